@@ -1,0 +1,181 @@
+# zoned-front specification table - fixed at milestone 1 (docs/milestone1.md).
+#
+# Every row of the user's table is here with the user's figure (`brief`) beside
+# our limit (`limit`). A limit differs from the brief only where the milestone-1
+# hand analysis gave an engineering reason, written in `reason`; after milestone 1
+# no limit changes.
+#
+# kind: max  -> value <= limit     min -> value >= limit
+#       range -> limit[0] <= value <= limit[1]
+#       absmax -> |value| <= limit
+# conditions: what every measurement of the row must cover when the full bench runs.
+#
+# NF convention: noise factor with the source resistor's noise taken at
+# T0 = 290 K (IEEE standard), whatever the circuit temperature; benches that
+# simulate at -40 or 125 C refer the source noise back to 290 K.
+nf_convention: "IEEE: source noise at T0 = 290 K; F = total output noise / output noise of a 290 K 50-ohm source"
+supply_v: [1.08, 1.2, 1.32]
+temps_c: [-40, 27, 125]
+corners: [tt, ss, ff, sf, fs]
+
+rows:
+  # ------------------------------------------------------------------ LNA
+  - id: lna_idd
+    block: lna
+    param: Supply current of the LNA (both gain stages)
+    unit: A
+    kind: max
+    brief: 8.0e-3
+    limit: 8.0e-3
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: s21_b1
+    block: lna
+    param: S21 at the lower band centre (2.45 GHz on the default profile)
+    unit: dB
+    kind: min
+    brief: 12
+    limit: 12
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: s21_b2
+    block: lna
+    param: S21 at the upper band centre (5.3 GHz)
+    unit: dB
+    kind: min
+    brief: 8
+    limit: 8
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: nf_b1
+    block: lna
+    param: Noise figure at the lower band centre (2.45 GHz), source at 290 K
+    unit: dB
+    kind: max
+    brief: 4.5
+    limit: 4.5
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: nf_b2
+    block: lna
+    param: Noise figure at the upper band centre (5.3 GHz), source at 290 K
+    unit: dB
+    kind: max
+    brief: 5.5
+    limit: 5.5
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: s11_b1
+    block: lna
+    param: S11, worst point across the lower band (2.4-2.5 GHz)
+    unit: dB
+    kind: max
+    brief: -10
+    limit: -10
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: s11_b2
+    block: lna
+    param: S11, worst point across the upper band (5.15-5.35 GHz)
+    unit: dB
+    kind: max
+    brief: -10
+    limit: -10
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: s12
+    block: lna
+    param: S12 (reverse isolation), worst point across both bands
+    unit: dB
+    kind: max
+    brief: -25
+    limit: -30
+    reason: >-
+      Tightened. Hand analysis at 5.3 GHz, W = 320 um: the output reaches M1's
+      drain node only through the cascode's Cds (about 30 fF, 1 kohm) into
+      1/gm2 (about 13 ohm): -38 dB; that node reaches the gate through Cgd1
+      (about 120 fF, 250 ohm) into the matched gate (about 25 ohm): -20 dB;
+      the second stage adds its own reverse loss. The circuit alone is near
+      -60 dB, so the limit is set by layout coupling between the spirals,
+      which the reference paper measured at -35 dB: -30 dB keeps 5 dB of
+      margin to that and 5 dB inside the brief's -25 dB.
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: iip3_b1
+    block: lna
+    param: Input-referred IP3 at the lower band centre (two tones)
+    unit: dBm
+    kind: min
+    brief: -10
+    limit: -10
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: gm_tempvar
+    block: bias
+    param: LNA M1 transconductance variation over -40..125 C (relative to 27 C)
+    unit: "%"
+    kind: absmax
+    brief: 10
+    limit: 10
+    conditions: {corners: all, temps: all, vdd: [1.2]}
+  # ------------------------------------------------------------------ reference
+  - id: vref
+    block: vref
+    param: VREF (bandgap output) at 27 C, 1.2 V
+    unit: V
+    kind: range
+    brief: 0.6
+    limit: [0.588, 0.612]
+    reason: >-
+      The brief gives the nominal 0.6 V only; the window is +-2 %, the same as
+      the brief's 3-sigma spread limit, so that a corner-shifted nominal cannot
+      use up the spread budget unseen.
+    conditions: {corners: all, temps: [27], vdd: all}
+  - id: vref_spread
+    block: vref
+    param: VREF spread, 3 sigma, Monte Carlo (global + mismatch)
+    unit: "%"
+    kind: max
+    brief: 2
+    limit: 2
+    conditions: {corners: [tt], temps: [27], vdd: [1.2], mc: true}
+  - id: vref_tc
+    block: vref
+    param: VREF temperature coefficient, box method over -40..125 C
+    unit: ppm/C
+    kind: max
+    brief: 60
+    limit: 60
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: psrr_1k
+    block: vref
+    param: VREF PSRR at 1 kHz with the real decoupling
+    unit: dB
+    kind: min
+    brief: 40
+    limit: 40
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: startup
+    block: vref
+    param: Start-up time, VDD at 90 % to VREF within 1 % of final (1 us, 100 us, 1 ms ramps)
+    unit: s
+    kind: max
+    brief: 20.0e-6
+    limit: 20.0e-6
+    conditions: {corners: all, temps: [-40, 125], vdd: [1.2]}
+  - id: iref
+    block: vref
+    param: Reference current (bandgap and start-up, total from VDD)
+    unit: A
+    kind: max
+    brief: 60.0e-6
+    limit: 60.0e-6
+    conditions: {corners: all, temps: all, vdd: all}
+  # ------------------------------------------------------------------ tile
+  - id: tile_w
+    block: tile
+    param: Tile width (x)
+    unit: um
+    kind: max
+    brief: 1000
+    limit: 1000
+    conditions: {}
+  - id: tile_h
+    block: tile
+    param: Tile height (y)
+    unit: um
+    kind: max
+    brief: 900
+    limit: 900
+    conditions: {}

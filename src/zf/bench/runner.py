@@ -1,0 +1,141 @@
+"""ngspice runner: one deck per run folder under build/, batch mode, parsed results.
+
+A deck reports a scalar with the lines `out(name, expr)` writes into its control
+script (`let zf_name = expr` and `print zf_name`, at 12 digits: ngspice's echo
+keeps only 6);
+and a curve with `wrdata <file> ...` into its own run folder. The runner raises a
+ZfError with the tail of the ngspice log when ngspice fails or when a value the
+deck promised is missing. Many decks run in parallel on all cores with a progress
+line; a deck's text fully determines its numbers (MC decks carry their seed).
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import hashlib
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from zf import BUILD, kit
+from zf.errors import ZfError
+
+_ZF_LINE = re.compile(r"^\s*zf_(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def out(name: str, expr: str) -> str:
+    """Control-script lines that report scalar `expr` as `name` (12 significant digits)."""
+    return f"set numdgt=12\nlet zf_{name} = {expr}\nprint zf_{name}"
+
+
+@dataclass
+class Deck:
+    name: str                      # unique within a batch; also the run folder name
+    text: str                      # full netlist with .control ... .endc
+    expect: tuple = ()             # names of scalars the deck must report
+    meta: dict = field(default_factory=dict)  # corner, temp, vdd ... carried to results
+
+
+@dataclass
+class Result:
+    deck: Deck
+    values: dict
+    run_dir: Path
+    log: str
+    seconds: float
+
+    def curve(self, fname: str) -> np.ndarray:
+        """Read a wrdata file (columns x1 y1 x2 y2 ...) written by the deck."""
+        p = self.run_dir / fname
+        if not p.exists():
+            raise ZfError(f"deck {self.deck.name}: curve file {fname} was not written; see {self.run_dir}/ngspice.log")
+        return np.atleast_2d(np.loadtxt(p))
+
+
+def _tail(text: str, n: int = 15) -> str:
+    return "\n".join(text.strip().splitlines()[-n:])
+
+
+def parse_values(log: str) -> dict:
+    vals = {}
+    for name, v in _ZF_LINE.findall(log):
+        try:
+            vals[name] = float(v)
+        except ValueError:
+            vals[name] = math.nan
+    return vals
+
+
+def run_deck(deck: Deck, group: str = "misc", timeout: float = 600) -> Result:
+    run_dir = BUILD / "runs" / group / deck.name
+    kit.prepare_run_dir(run_dir)
+    (run_dir / "deck.sp").write_text(deck.text)
+    t0 = time.time()
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=kit.sim_env(),
+                           capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise ZfError("missing tool: ngspice is not on PATH; install ngspice (45 or newer)")
+    except subprocess.TimeoutExpired:
+        raise ZfError(f"deck {deck.name}: ngspice ran over {timeout:.0f} s; run folder {run_dir}")
+    log = p.stdout + "\n" + p.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    fatal = re.search(r"(?i)(fatal|simulation\(s\) aborted|no such vector|doAnalyses: TRAN:  Timestep too small"
+                      r"|Error: circuit not parsed|could not find a valid modelname|unknown subckt|gmin stepping failed.*\n.*source stepping failed)", log)
+    vals = parse_values(log)
+    missing = [e for e in deck.expect if e not in vals or not math.isfinite(vals[e])]
+    if p.returncode != 0 or missing or (fatal and not vals):
+        why = f"exit {p.returncode}" if p.returncode else (f"missing {','.join(missing)}" if missing else fatal.group(0))
+        raise ZfError(f"deck {deck.name} failed ({why}); run folder {run_dir}\n--- ngspice log tail ---\n{_tail(log)}")
+    return Result(deck, vals, run_dir, log, time.time() - t0)
+
+
+def jobs_default() -> int:
+    env = os.environ.get("ZF_JOBS")
+    return int(env) if env else (os.cpu_count() or 2)
+
+
+def run_many(decks: list[Deck], group: str, jobs: int | None = None, label: str | None = None,
+             quiet: bool = False) -> list[Result]:
+    """Run decks in parallel; results come back in the order of `decks`."""
+    names = [d.name for d in decks]
+    if len(set(names)) != len(names):
+        raise ZfError(f"run group {group}: deck names repeat; every fan-out point needs its own name")
+    jobs = jobs or jobs_default()
+    label = label or group
+    out: list[Result | None] = [None] * len(decks)
+    done = 0
+    t0 = time.time()
+    tty = sys.stderr.isatty()
+    errors = []
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(run_deck, d, group): i for i, d in enumerate(decks)}
+        for f in cf.as_completed(futs):
+            i = futs[f]
+            try:
+                out[i] = f.result()
+            except ZfError as e:
+                errors.append(str(e))
+            done += 1
+            if not quiet:
+                msg = f"[{label}] {done}/{len(decks)} decks, {time.time() - t0:5.1f} s"
+                if tty:
+                    sys.stderr.write("\r" + msg)
+                elif done == len(decks) or done % max(1, round(len(decks) / 10)) == 0:
+                    sys.stderr.write(msg + "\n")
+                sys.stderr.flush()
+    if not quiet and tty:
+        sys.stderr.write("\n")
+    if errors:
+        raise ZfError(f"{len(errors)} of {len(decks)} decks failed in {group}; first:\n{errors[0]}")
+    return out  # type: ignore[return-value]
+
+
+def deck_hash(text: str) -> str:
+    return hashlib.sha1(text.encode()).hexdigest()[:10]

@@ -1,0 +1,152 @@
+"""zf: the zoned-front command line."""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+
+from zf import RESULTS
+from zf.errors import ZfError
+
+
+def _bands(s: str):
+    from zf.profile import check_bands
+    try:
+        vals = [float(x) for x in s.split(",")]
+    except ValueError:
+        raise ZfError(f"--bands: '{s}' is not a list of GHz figures; write e.g. --bands 2.45,5.3")
+    return check_bands(vals, "--bands")
+
+
+def cmd_size(a):
+    from zf import profile
+    from zf.hand import area, match, size
+    prof = profile.load(a.chip)
+    bands = _bands(a.bands) if a.bands else prof.bands_ghz
+    ids = profile.parse_current(a.ids) if a.ids else prof.lna_current_a
+    out = size.run(bands, ids)
+    n = out["input_net"]
+    net = match.InputNet(n["C_fF"] * 1e-15, out["op_chosen"]["gm"], n["Ls_nH"] * 1e-9, n["Lg_nH"] * 1e-9,
+                         n["Lp_nH"] * 1e-9, n["Cp_pF"] * 1e-12)
+    out["area_saving"] = area.saving(net, bands[0] * 1e9, bands[1] * 1e9)
+    (RESULTS / "lna_size.json").write_text(json.dumps(out, indent=1))
+    size.print_summary(out)
+    area.print_saving(out["area_saving"])
+    print(f"wrote {RESULTS / 'lna_size.json'} and {RESULTS / 'lna_size_nf_vs_w.png'}")
+    return 0
+
+
+def cmd_spiral(a):
+    from zf.hand import spiral
+    from zf.profile import parse_quantity
+    if a.solve:
+        L = parse_quantity(a.solve if a.solve.endswith("H") else a.solve + "H", "H", "--solve")
+        f = float(a.freq) * 1e9
+        m = spiral.solve(L, f, a.dout_max)
+    else:
+        missing = [k for k in ("turns", "width", "space", "din") if getattr(a, k) is None]
+        if missing:
+            raise ZfError(f"--{missing[0]} is missing: give --turns, --width, --space and --din (um), or --solve L")
+        m = spiral.build(spiral.Geometry(a.shape, a.turns, a.width, a.space, a.din))
+    freqs = [float(x) * 1e9 for x in str(a.freq).split(",")]
+    r = spiral.report(m, freqs)
+    g = m.geom
+    print(f"{g.shape}: n={g.turns} w={g.width_um} um s={g.space_um} um din={g.din_um} um dout={g.dout_um:.2f} um")
+    print(f"L = {r['L_nH']:.4f} nH (modified Wheeler)  Rdc = {r['Rdc_ohm']:.3f} ohm  Cs = {r['Cs_fF']:.2f} fF  "
+          f"Cox = {r['Cox_fF']:.2f} fF/port  Csi = {r['Csi_fF']:.2f} fF  Rsi = {r['Rsi_ohm']:.0f} ohm")
+    for p in r["points"]:
+        print(f"  f = {p['f_ghz']:g} GHz: R = {p['R_ohm']:.3f} ohm (series {p['R_series_ohm']:.3f}), "
+              f"L = {p['L_nH']:.4f} nH, Q = {p['Q']:.2f}")
+    print(f"peak Q = {r['q_peak']:.2f} at {r['f_q_peak_ghz']:.2f} GHz; self-resonance {r['srf_ghz']:.2f} GHz")
+    name = a.name or f"zf_spiral_{g.shape[:3]}_n{g.turns}_w{g.width_um:g}_s{g.space_um:g}_d{g.din_um:g}".replace(".", "p")
+    out = a.out or str(RESULTS / f"{name}.sp")
+    from pathlib import Path
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(m.subckt(name))
+    print(f"wrote subckt {name} to {out}")
+    return 0
+
+
+def cmd_spec(a):
+    from zf.signoff import spec
+    spec.print_table(a.block)
+    return 0
+
+
+def cmd_check(a):
+    from zf.signoff import spec
+    return 0 if spec.check(a.block, post=a.post) else 1
+
+
+def cmd_profile(a):
+    from zf import profile
+    p = profile.load(a.chip)
+    print(json.dumps(p.__dict__, indent=1))
+    return 0
+
+
+def cmd_doctor(a):
+    from zf import kit
+    kit.require_tools()
+    kit.pdk_root()
+    print("ngspice, klayout, magic and the kit are present")
+    return 0
+
+
+def build_parser():
+    p = argparse.ArgumentParser(prog="zf", description="zoned-front: SG13G2 dual-band receive front-end tile")
+    sub = p.add_subparsers(dest="cmd", required=True)
+
+    s = sub.add_parser("size", help="hand analysis: size a block (lna)")
+    s.add_argument("block", choices=["lna"])
+    s.add_argument("--bands", help="band centres in GHz, e.g. 2.45,5.3 (default: the chip profile's)")
+    s.add_argument("--ids", help="LNA current, e.g. 8m (default: the chip profile's)")
+    s.add_argument("--chip", help="chip profile YAML (default chips/sensor_hub.yaml)")
+    s.set_defaults(fn=cmd_size)
+
+    s = sub.add_parser("spiral", help="our spiral inductor model: L, R(f), C, Q(f), SRF, SPICE subckt")
+    s.add_argument("--shape", default="octagon", choices=["square", "hexagon", "octagon"])
+    s.add_argument("--turns", type=int)
+    s.add_argument("--width", type=float, help="trace width, um")
+    s.add_argument("--space", type=float, help="turn spacing, um")
+    s.add_argument("--din", type=float, help="inner diameter, um")
+    s.add_argument("--freq", default="2.45", help="frequency (GHz), or a comma list")
+    s.add_argument("--solve", help="required inductance (e.g. 2.5n): choose the highest-Q geometry at --freq")
+    s.add_argument("--dout-max", type=float, default=300.0, help="largest outer size for --solve, um")
+    s.add_argument("--name", help="subckt name")
+    s.add_argument("--out", help="where to write the subckt (default build/results/<name>.sp)")
+    s.set_defaults(fn=cmd_spiral)
+
+    s = sub.add_parser("spec", help="print the specification table, the user's figure beside ours")
+    s.add_argument("block", nargs="?")
+    s.set_defaults(fn=cmd_spec)
+
+    s = sub.add_parser("check", help="hold build/results/BLOCK.json against the table")
+    s.add_argument("block")
+    s.add_argument("--post", action="store_true", help="check the post-layout results (BLOCK_post.json)")
+    s.set_defaults(fn=cmd_check)
+
+    s = sub.add_parser("profile", help="validate a chip profile and print it")
+    s.add_argument("--chip")
+    s.set_defaults(fn=cmd_profile)
+
+    s = sub.add_parser("doctor", help="check that the tools and the kit are present")
+    s.set_defaults(fn=cmd_doctor)
+    return p
+
+
+def main(argv=None) -> int:
+    args = build_parser().parse_args(argv)
+    try:
+        return args.fn(args)
+    except ZfError as e:
+        msg = str(e)
+        first, _, rest = msg.partition("\n")
+        print(f"zf: error: {first}", file=sys.stderr)
+        if rest:
+            print(rest, file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

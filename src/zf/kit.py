@@ -1,0 +1,213 @@
+"""The only module that knows where the IHP SG13G2 kit lives and how ngspice loads it.
+
+Everything kit-specific - paths under $PDK_ROOT, the .spiceinit that loads the
+OSDI models, corner library names, device names and the process figures read
+from the kit's own files - is here. Other modules ask this one.
+"""
+from __future__ import annotations
+
+import functools
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from zf.errors import ZfError
+
+KIT_NAME = "ihp-sg13g2"
+
+# Device names (the kit's subcircuits).
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+NPN = "npn13G2"
+CMIM = "cap_cmim"
+RFCMIM = "cap_rfcmim"
+RPPD = "rppd"
+RHIGH = "rhigh"
+RSIL = "rsil"
+
+# Corner names, per library file.
+MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNER_LIBS = {
+    "mos": ("cornerMOSlv.lib", {c: f"mos_{c}" for c in MOS_CORNERS}),
+    "hbt": ("cornerHBT.lib", {"tt": "hbt_typ", "ss": "hbt_wcs", "ff": "hbt_bcs",
+                              "sf": "hbt_typ", "fs": "hbt_typ"}),
+    "res": ("cornerRES.lib", {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs",
+                              "sf": "res_typ", "fs": "res_typ"}),
+    "cap": ("cornerCAP.lib", {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs",
+                              "sf": "cap_typ", "fs": "cap_typ"}),
+}
+STAT_SECTIONS = {"mos": "mos_tt_stat", "hbt": "hbt_typ_stat", "res": "res_typ_stat",
+                 "cap": "cap_typ_stat"}
+# Mismatch model files that must be included BEFORE the _stat section (first
+# definition wins in ngspice), see KIT_NOTES.
+MISMATCH_INCLUDES = ("sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib")
+
+# Substrate resistivity is a process-spec figure that the open kit ships in no
+# machine-readable file (KIT_NOTES: 50 Ohm.cm); it is the one retyped number.
+SUBSTRATE_RHO_OHM_CM = 50.0
+EPS_SI = 11.9
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ZfError("PDK_ROOT is not set: export PDK_ROOT to the folder holding ihp-sg13g2")
+    p = Path(root) / KIT_NAME
+    if not p.is_dir():
+        raise ZfError(f"kit not found: $PDK_ROOT/{KIT_NAME} does not exist; install the IHP open PDK there")
+    return p
+
+
+def ngspice_dir() -> Path:
+    return pdk_root() / "libs.tech" / "ngspice"
+
+
+def models_dir() -> Path:
+    return ngspice_dir() / "models"
+
+
+def spiceinit() -> Path:
+    return ngspice_dir() / ".spiceinit"
+
+
+def klayout_tech_dir() -> Path:
+    return pdk_root() / "libs.tech" / "klayout"
+
+
+def itf_file() -> Path:
+    return pdk_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+
+
+def sim_env() -> dict:
+    """Environment for ngspice: the kit's .spiceinit reads $PDK_ROOT and $PDK."""
+    env = dict(os.environ)
+    env["PDK"] = KIT_NAME
+    env.setdefault("OMP_NUM_THREADS", "1")
+    return env
+
+
+def prepare_run_dir(run_dir: Path) -> None:
+    """Copy the kit's .spiceinit beside the deck so OSDI models and sourcepath load."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spiceinit(), run_dir / ".spiceinit")
+
+
+TOOLS = {"ngspice": "ngspice", "klayout": "klayout", "magic": "magic"}
+
+
+def require_tools(names=("ngspice", "klayout", "magic")) -> None:
+    for n in names:
+        if shutil.which(TOOLS[n]) is None:
+            raise ZfError(f"missing tool: {n} is not on PATH; install {n} (it is on the chip machine image)")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A process corner for every library: mos, hbt, res and cap move together."""
+    name: str = "tt"
+    mc: bool = False  # Monte Carlo: global (_stat) plus mismatch
+
+    def lib_lines(self, libs=("mos", "hbt", "res", "cap")) -> list[str]:
+        if self.name not in MOS_CORNERS:
+            raise ZfError(f"unknown corner '{self.name}': use one of {','.join(MOS_CORNERS)}")
+        lines = []
+        if self.mc:
+            if "mos" in libs:
+                lines += [f".include {f}" for f in MISMATCH_INCLUDES]
+            for lib in libs:
+                lines.append(f".lib {CORNER_LIBS[lib][0]} {STAT_SECTIONS[lib]}")
+        else:
+            for lib in libs:
+                fname, sections = CORNER_LIBS[lib]
+                lines.append(f".lib {fname} {sections[self.name]}")
+        return lines
+
+
+def op_param(inst: str, dev: str, param: str) -> str:
+    """ngspice vector name of an operating-point value of a kit MOS inside subckt XM."""
+    inner = "nsg13_lv_nmos" if dev == NMOS else "nsg13_lv_pmos"
+    return f"@n.{inst.lower()}.{inner}[{param}]"
+
+
+# ---------------------------------------------------------------- process figures
+@dataclass(frozen=True)
+class Metal:
+    name: str
+    thickness_um: float
+    rsh_ohm: float
+    wmin_um: float
+    smin_um: float
+    z_bottom_um: float  # above the silicon surface
+
+
+@dataclass(frozen=True)
+class Stack:
+    metals: dict
+    eps_ox: float
+    via_r: dict  # name -> (ohm per via, via area um^2)
+
+    def metal(self, name: str) -> Metal:
+        return self.metals[name]
+
+
+def _itf_fields(body: str) -> dict:
+    return {k: v for k, v in re.findall(r"(\w+)\s*=\s*([\w.+-]+)", body)}
+
+
+@functools.lru_cache(maxsize=1)
+def stack() -> Stack:
+    """Layer stack from the kit's ITF: thickness, sheet R, min width/space, height."""
+    text = itf_file().read_text()
+    items = []  # listed top to bottom
+    for kind, name, body in re.findall(r"^\s*(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}", text, re.M):
+        items.append((kind, name, _itf_fields(body)))
+    layers = [i for i in items if i[0] != "VIA"]
+    # Bottom-up: a conductor sits on the dielectrics listed below it (it is embedded
+    # in the dielectric listed just above it). Dielectrics below the diffusion are
+    # in the silicon and do not count.
+    z = 0.0
+    seen_diff = False
+    metals = {}
+    eps_t = 0.0
+    for kind, name, f in reversed(layers):
+        if kind == "CONDUCTOR":
+            if f.get("LAYER_TYPE") == "DIFFUSION":
+                seen_diff = True
+                continue
+            if f.get("LAYER_TYPE") == "GATE":
+                continue
+            metals[name] = Metal(name, float(f["THICKNESS"]), float(f["RPSQ"]), float(f["WMIN"]),
+                                 float(f["SMIN"]), z)
+        elif kind == "DIELECTRIC" and seen_diff and name != "air":
+            t = float(f["THICKNESS"])
+            if "TopMetal2" not in metals:
+                eps_t += t / float(f["ER"])
+            z += t
+    h_tm2 = metals["TopMetal2"].z_bottom_um
+    eps_eff = h_tm2 / eps_t  # series combination of the dielectrics under TM2
+    vias = {name: (float(f["RPV"]), float(f["AREA"])) for kind, name, f in items if kind == "VIA"}
+    return Stack(metals, eps_eff, vias)
+
+
+@functools.lru_cache(maxsize=1)
+def mim_cap_per_um2() -> float:
+    """MIM capacitance density (F/um^2) from the kit's typical cap corner."""
+    text = (models_dir() / "cornerCAP.lib").read_text()
+    m = re.search(r"\.LIB\s+cap_typ\s*\n\s*\.param\s+cap_carea\s*=\s*([0-9.eE+-]+)", text)
+    if not m:
+        raise ZfError("could not read cap_carea from cornerCAP.lib: the kit version is not supported")
+    # cmim_core takes l and w in um (l/sf with sf=1e-6), so CJ=cap_carea is F per um^2.
+    return float(m.group(1))
+
+
+# Shortest lv nmos gate the kit's models are fitted for (SG13G2 lv device, 0.13 um).
+NMOS_LMIN_UM = 0.13
+
+
+@functools.lru_cache(maxsize=1)
+def stack_poly_rsh() -> float:
+    """Gate poly sheet resistance (ohm/sq) from the kit's ITF."""
+    m = re.search(r"CONDUCTOR\s+GatPoly\s*\{([^}]*)\}", itf_file().read_text())
+    return float(_itf_fields(m.group(1))["RPSQ"])

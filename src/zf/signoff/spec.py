@@ -1,0 +1,148 @@
+"""The specification table (spec/spec.yaml): print it, and hold measured results against it.
+
+`zf check BLOCK` reads build/results/BLOCK.json - {"rows": [{param, corner, temp,
+vdd, value, unit}, ...]} where `param` is a spec row id - and writes
+build/results/BLOCK_check.json. It fails on any value outside its limit and on
+any spec row of the block that has no measurement at all.
+"""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import yaml
+
+from zf import REPO, RESULTS
+from zf.errors import ZfError
+
+SPEC = REPO / "spec" / "spec.yaml"
+
+
+def load(path: Path = SPEC) -> dict:
+    d = yaml.safe_load(path.read_text())
+    ids = [r["id"] for r in d["rows"]]
+    if len(ids) != len(set(ids)):
+        raise ZfError(f"{path}: spec row ids repeat")
+    for r in d["rows"]:
+        for k in ("id", "block", "param", "unit", "kind", "brief", "limit"):
+            if k not in r:
+                raise ZfError(f"{path}: spec row {r.get('id', '?')} lacks '{k}'")
+        if r["kind"] not in ("max", "min", "range", "absmax"):
+            raise ZfError(f"{path}: spec row {r['id']}: kind '{r['kind']}' unknown")
+        if r["limit"] != r["brief"] and not r.get("reason"):
+            raise ZfError(f"{path}: spec row {r['id']} differs from the brief without a written reason")
+    return d
+
+
+def rows(block: str | None = None, path: Path = SPEC) -> list[dict]:
+    return [r for r in load(path)["rows"] if block is None or r["block"] == block]
+
+
+def row(rid: str) -> dict:
+    for r in load()["rows"]:
+        if r["id"] == rid:
+            return r
+    raise ZfError(f"no spec row '{rid}'")
+
+
+def nf_limits(bands_ghz=None) -> tuple:
+    return (float(row("nf_b1")["limit"]), float(row("nf_b2")["limit"]))
+
+
+def margin(r: dict, value: float) -> float:
+    """Signed margin: positive passes, in the row's unit."""
+    lim = r["limit"]
+    k = r["kind"]
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return -math.inf
+    if k == "max":
+        return float(lim) - value
+    if k == "min":
+        return value - float(lim)
+    if k == "absmax":
+        return float(lim) - abs(value)
+    lo, hi = lim
+    return min(value - lo, hi - value)
+
+
+def fmt_limit(r: dict) -> str:
+    lim = r["limit"]
+    sym = {"max": "<=", "min": ">=", "absmax": "|x| <="}.get(r["kind"])
+    if r["kind"] == "range":
+        return f"{lim[0]:g}..{lim[1]:g}"
+    return f"{sym} {lim:g}"
+
+
+def fmt_brief(r: dict) -> str:
+    b = r["brief"]
+    if r["kind"] == "range":
+        return f"{b:g}"
+    sym = {"max": "<=", "min": ">=", "absmax": "+-"}[r["kind"]]
+    return f"{sym} {b:g}"
+
+
+def print_table(block: str | None = None) -> None:
+    d = load()
+    print(f"NF convention: {d['nf_convention']}")
+    print(f"{'id':<12} {'block':<6} {'unit':<6} {'brief':>10} {'ours':>14}  note / parameter")
+    for r in d["rows"]:
+        if block and r["block"] != block:
+            continue
+        note = "REVISED: " + " ".join(r["reason"].split())[:90] + "..." if r.get("reason") else r["param"]
+        print(f"{r['id']:<12} {r['block']:<6} {r['unit']:<6} {fmt_brief(r):>10} {fmt_limit(r):>14}  {note}")
+
+
+def condition(m: dict) -> str:
+    parts = [f"{k}={m[k]}" for k in ("corner", "temp", "vdd") if k in m and m[k] is not None]
+    if m.get("extra"):
+        parts.append(str(m["extra"]))
+    return " ".join(parts) or "-"
+
+
+def check(block: str, results_dir: Path = RESULTS, post: bool = False) -> bool:
+    name = f"{block}_post" if post else block
+    src = results_dir / f"{name}.json"
+    if not src.exists():
+        raise ZfError(f"no results for {name}: {src} is missing; run `zf bench {block}` first")
+    try:
+        measured = json.loads(src.read_text())["rows"]
+    except (ValueError, KeyError):
+        raise ZfError(f"{src}: not a results file (want {{'rows': [{{param, corner, temp, vdd, value, unit}}]}})")
+    spec_rows = {r["id"]: r for r in rows()}
+    block_rows = [r for r in spec_rows.values() if r["block"] == block]
+    out = []
+    unknown = sorted({m["param"] for m in measured} - set(spec_rows))
+    if unknown:
+        raise ZfError(f"{src}: parameter '{unknown[0]}' is not a spec row id; see `zf spec`")
+    for r in block_rows + [spec_rows[p] for p in sorted({m["param"] for m in measured})
+                           if spec_rows[p]["block"] != block]:
+        ms = [m for m in measured if m["param"] == r["id"]]
+        if not ms:
+            if r["block"] == block:
+                out.append({"param": r["id"], "condition": "-", "value": None, "limit": r["limit"],
+                            "brief": r["brief"], "margin": None, "pass": False, "unit": r["unit"],
+                            "note": "missing"})
+            continue
+        for m in ms:
+            if m.get("unit") not in (None, r["unit"]):
+                raise ZfError(f"{src}: {r['id']} given in {m['unit']}, the spec row is in {r['unit']}")
+            v = m["value"]
+            mg = margin(r, v if v is not None else math.nan)
+            out.append({"param": r["id"], "condition": condition(m), "value": v, "limit": r["limit"],
+                        "brief": r["brief"], "margin": mg, "pass": bool(mg >= 0), "unit": r["unit"]})
+    ok = all(o["pass"] for o in out)
+    (results_dir / f"{name}_check.json").write_text(json.dumps({"block": block, "post": post, "pass": ok,
+                                                                 "rows": out}, indent=1))
+    spec_by = spec_rows
+    print(f"{'param':<12} {'condition':<34} {'value':>11} {'ours':>14} {'brief':>10} {'margin':>10}  unit")
+    for o in out:
+        r = spec_by[o["param"]]
+        val = "MISSING" if o["value"] is None else f"{o['value']:.4g}"
+        mg = "-" if o["margin"] is None else f"{o['margin']:+.3g}"
+        flag = "" if o["pass"] else "  FAIL"
+        print(f"{o['param']:<12} {o['condition'][:34]:<34} {val:>11} {fmt_limit(r):>14} {fmt_brief(r):>10} "
+              f"{mg:>10}  {r['unit']}{flag}")
+    nfail = sum(not o["pass"] for o in out)
+    print(f"{name}: {len(out) - nfail} passed, {nfail} failed")
+    return ok

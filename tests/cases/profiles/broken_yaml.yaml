@@ -1,0 +1,2 @@
+name: t
+bands_ghz: [2.45, 5.3

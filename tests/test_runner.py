@@ -1,0 +1,53 @@
+import pytest
+
+from conftest import needs_ngspice
+from zf import kit
+from zf.bench.runner import Deck, out, run_deck, run_many
+from zf.errors import ZfError
+
+pytestmark = needs_ngspice
+
+
+def _divider(name, r2="1k"):
+    return Deck(name, "\n".join(["* divider", "V1 a 0 1.2", "R1 a b 1k", f"R2 b 0 {r2}", ".control", "op",
+                                 out("vb", "v(b)"), ".endc", ".end"]) + "\n", expect=("vb",))
+
+
+def test_values_parsed():
+    assert run_deck(_divider("div"), group="test").values["vb"] == pytest.approx(0.6)
+
+
+def test_missing_measurement_raises_with_log_tail():
+    d = _divider("div_missing")
+    d.expect = ("vb", "nothere")
+    with pytest.raises(ZfError) as e:
+        run_deck(d, group="test")
+    assert "nothere" in str(e.value) and "ngspice log tail" in str(e.value)
+
+
+def test_failed_run_raises():
+    d = Deck("broken", "* broken\nX1 a b nosuchsubckt\n.control\nop\n.endc\n.end\n", expect=("x",))
+    with pytest.raises(ZfError) as e:
+        run_deck(d, group="test")
+    assert "broken" in str(e.value)
+
+
+def test_parallel_fanout_keeps_order():
+    decks = [_divider(f"div{i}", f"{i + 1}k") for i in range(6)]
+    res = run_many(decks, group="test", jobs=3, quiet=True)
+    for i, r in enumerate(res):
+        assert r.values["vb"] == pytest.approx(1.2 * (i + 1) / (i + 2))
+
+
+def test_monte_carlo_seed_reproducible():
+    """KIT_NOTES: setseed + reset per sample gives a reproducible, varying sequence."""
+    def deck(name, seed):
+        lines = ["* mc", *kit.Corner("tt", mc=True).lib_lines(("mos",)), "Vd d 0 0.6", "Vg g 0 0.6",
+                 f"XM1 d g 0 0 {kit.NMOS} w=1u l=0.13u", ".control", f"setseed {seed}", "let k = 0", "let vals = vector(3)",
+                 "dowhile k < 3", "reset", "op", "let vals[k] = i(Vd)", "let k = k + 1", "end",
+                 out("i0", "vals[0]"), out("i1", "vals[1]"), out("i2", "vals[2]"), ".endc", ".end"]
+        return Deck(name, "\n".join(lines) + "\n", expect=("i0", "i1", "i2"))
+    a, b, c = run_many([deck("mc_a", 7), deck("mc_b", 7), deck("mc_c", 8)], group="test", quiet=True)
+    assert a.values == b.values
+    assert len({a.values["i0"], a.values["i1"], a.values["i2"]}) == 3
+    assert a.values != c.values

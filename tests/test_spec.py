@@ -1,0 +1,72 @@
+import json
+
+import pytest
+
+from zf.signoff import spec
+
+# The user's table (the brief): every row must stay, with the user's figure.
+USER_TABLE = {
+    "lna_idd": 8e-3, "s21_b1": 12, "s21_b2": 8, "nf_b1": 4.5, "nf_b2": 5.5, "s11_b1": -10, "s11_b2": -10,
+    "s12": -25, "iip3_b1": -10, "vref": 0.6, "vref_spread": 2, "vref_tc": 60, "psrr_1k": 40,
+    "startup": 20e-6, "iref": 60e-6, "gm_tempvar": 10, "tile_w": 1000, "tile_h": 900,
+}
+
+
+def test_every_user_row_stays_with_brief():
+    rows = {r["id"]: r for r in spec.rows()}
+    for rid, brief in USER_TABLE.items():
+        assert rid in rows, rid
+        assert rows[rid]["brief"] == pytest.approx(brief)
+
+
+def test_revised_rows_have_reason_and_are_not_looser():
+    for r in spec.rows():
+        if r["limit"] != r["brief"]:
+            assert r.get("reason")
+            if r["kind"] == "max":
+                assert r["limit"] <= r["brief"], r["id"]
+            if r["kind"] == "min":
+                assert r["limit"] >= r["brief"], r["id"]
+
+
+def _write(tmp_path, block, rows):
+    (tmp_path / f"{block}.json").write_text(json.dumps({"rows": rows}))
+
+
+def _row(param, value, unit):
+    return {"param": param, "corner": "tt", "temp": 27, "vdd": 1.2, "value": value, "unit": unit}
+
+
+def test_check_passes_in_limit(tmp_path):
+    _write(tmp_path, "tile", [_row("tile_w", 950, "um"), _row("tile_h", 880, "um")])
+    assert spec.check("tile", tmp_path)
+    out = json.loads((tmp_path / "tile_check.json").read_text())
+    assert all(r["pass"] for r in out["rows"])
+    assert out["rows"][0]["margin"] == pytest.approx(50)
+
+
+def test_check_fails_on_planted_out_of_limit_value(tmp_path):
+    _write(tmp_path, "tile", [_row("tile_w", 950, "um"), _row("tile_h", 901, "um")])
+    assert not spec.check("tile", tmp_path)
+    out = json.loads((tmp_path / "tile_check.json").read_text())
+    bad = [r for r in out["rows"] if not r["pass"]]
+    assert [r["param"] for r in bad] == ["tile_h"] and bad[0]["brief"] == 900
+
+
+def test_check_fails_on_missing_row(tmp_path):
+    _write(tmp_path, "tile", [_row("tile_w", 950, "um")])
+    assert not spec.check("tile", tmp_path)
+
+
+def test_check_cli_exit_code(tmp_path, monkeypatch):
+    from zf import cli
+    _write(tmp_path, "tile", [_row("tile_w", 1200, "um"), _row("tile_h", 800, "um")])
+    monkeypatch.setattr(spec, "RESULTS", tmp_path)
+    monkeypatch.setattr(spec.check, "__defaults__", (tmp_path, False))
+    assert cli.main(["check", "tile"]) == 1
+
+
+def test_margin_kinds():
+    assert spec.margin({"kind": "range", "limit": [0.588, 0.612]}, 0.6) == pytest.approx(0.012)
+    assert spec.margin({"kind": "absmax", "limit": 10}, -12) == pytest.approx(-2)
+    assert spec.margin({"kind": "min", "limit": 12}, 15) == pytest.approx(3)
