@@ -101,6 +101,18 @@ rows:
     brief: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
+  - id: lna_mu_min
+    block: lna
+    param: Stability, smallest Edwards-Sinsky mu from 0.1 to 20 GHz (mu > 1 is unconditional)
+    unit: "-"
+    kind: min
+    brief: null
+    limit: 1.0
+    reason: >-
+      Added at milestone 1 (not in the user's table): an LNA that can oscillate
+      into some source or load meets no other row. mu > 1 over 0.1-20 GHz is
+      the single-parameter test of unconditional stability.
+    conditions: {corners: all, temps: all, vdd: all}
   - id: gm_tempvar
     block: bias
     param: LNA M1 transconductance variation over -40..125 C (relative to 27 C)

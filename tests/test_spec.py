@@ -21,6 +21,9 @@ def test_every_user_row_stays_with_brief():
 
 def test_revised_rows_have_reason_and_are_not_looser():
     for r in spec.rows():
+        if r["brief"] is None:
+            assert r.get("reason", "").startswith("Added")
+            continue
         if r["limit"] != r["brief"]:
             assert r.get("reason")
             if r["kind"] == "max":

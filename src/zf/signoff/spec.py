@@ -30,7 +30,7 @@ def load(path: Path = SPEC) -> dict:
                 raise ZfError(f"{path}: spec row {r.get('id', '?')} lacks '{k}'")
         if r["kind"] not in ("max", "min", "range", "absmax"):
             raise ZfError(f"{path}: spec row {r['id']}: kind '{r['kind']}' unknown")
-        if r["limit"] != r["brief"] and not r.get("reason"):
+        if r["limit"] != r["brief"] and not r.get("reason"):  # revised or added rows carry a reason
             raise ZfError(f"{path}: spec row {r['id']} differs from the brief without a written reason")
     return d
 
@@ -76,6 +76,8 @@ def fmt_limit(r: dict) -> str:
 
 def fmt_brief(r: dict) -> str:
     b = r["brief"]
+    if b is None:
+        return "(none)"
     if r["kind"] == "range":
         return f"{b:g}"
     sym = {"max": "<=", "min": ">=", "absmax": "+-"}[r["kind"]]
