@@ -174,6 +174,140 @@ rows:
     brief: 60.0e-6
     limit: 60.0e-6
     conditions: {corners: all, temps: all, vdd: all}
+  # ------------------------------------------------------------------ buffer and chain (added with issue 5)
+  - id: buf_s22_b1
+    block: buffer
+    param: Buffer S22 into 50 ohm, worst across the lower band
+    unit: dB
+    kind: max
+    brief: null
+    limit: -10
+    reason: Added with issue 5, which asks S22 <= -10 dB across both bands into 50 ohm.
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: buf_s22_b2
+    block: buffer
+    param: Buffer S22 into 50 ohm, worst across the upper band
+    unit: dB
+    kind: max
+    brief: null
+    limit: -10
+    reason: Added with issue 5, which asks S22 <= -10 dB across both bands into 50 ohm.
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: buf_idd
+    block: buffer
+    param: Buffer supply current (from its share of the bias distribution)
+    unit: A
+    kind: max
+    brief: null
+    limit: 3.5e-3
+    reason: >-
+      Added with issue 5. The default profile gives the buffer 3 mA; the mirror
+      from the bias distribution moves with corner and temperature by about
+      +-8 % in simulation, so 3.5 mA bounds it inside the 12 mA tile budget
+      (8 + 3.5 + reference < 12 mA).
+    conditions: {corners: all, temps: all, vdd: all}
+  - id: chain_s21_b1
+    block: tile
+    param: Chain S21 RFIN to RFOUT (LNA + buffer) at the lower band centre
+    unit: dB
+    kind: min
+    brief: null
+    limit: 12
+    reason: Added with issue 5. The user's LNA gain figure must hold at the tile's output pin, so the buffer may not eat into it.
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: chain_s21_b2
+    block: tile
+    param: Chain S21 at the upper band centre
+    unit: dB
+    kind: min
+    brief: null
+    limit: 8
+    reason: Added with issue 5. The user's LNA gain figure must hold at the tile's output pin.
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: chain_nf_b1
+    block: tile
+    param: Chain NF at the lower band centre, source at 290 K
+    unit: dB
+    kind: max
+    brief: null
+    limit: 4.5
+    reason: Added with issue 5. The user's NF figure must hold through the buffer and with the real bias chain.
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: chain_nf_b2
+    block: tile
+    param: Chain NF at the upper band centre, source at 290 K
+    unit: dB
+    kind: max
+    brief: null
+    limit: 5.5
+    reason: Added with issue 5. The user's NF figure must hold through the buffer and with the real bias chain.
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: chain_s11
+    block: tile
+    param: Chain S11, worst across both bands
+    unit: dB
+    kind: max
+    brief: null
+    limit: -10
+    reason: Added with issue 5 (the user's S11 figure at the tile's input pin).
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: chain_s22
+    block: tile
+    param: Chain S22, worst across both bands
+    unit: dB
+    kind: max
+    brief: null
+    limit: -10
+    reason: Added with issue 5 (the buffer's S22 figure at the tile's output pin).
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: chain_s12
+    block: tile
+    param: Chain S12, worst across both bands
+    unit: dB
+    kind: max
+    brief: null
+    limit: -30
+    reason: Added with issue 5 (our LNA S12 limit; the buffer only adds isolation).
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: chain_iip3_b1
+    block: tile
+    param: Chain input IP3 at the lower band centre
+    unit: dBm
+    kind: min
+    brief: null
+    limit: -10
+    reason: Added with issue 5 (the user's IIP3 figure at the tile's pins; the buffer must not spoil it).
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: tile_idd
+    block: tile
+    param: Tile supply current (LNA, buffer, reference, bias)
+    unit: A
+    kind: max
+    brief: null
+    limit: 12.0e-3
+    reason: Added with issue 5 - the default chip profile's tile_current_budget.
+    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+  - id: tile_settle
+    block: tile
+    param: Power-up settle time, VDD at 90 % to VREF and M1 drain current within 1 % of final
+    unit: s
+    kind: max
+    brief: null
+    limit: 30.0e-6
+    reason: >-
+      Added with issue 5. The reference itself must start in 20 us (start-up
+      row); the bias chain after it (constant-gm start, mirrors, decoupling and
+      the M1 gate's RC through the large feed resistor) is given 10 us more.
+    conditions: {corners: [tt, ss, ff], temps: [-40, 125], vdd: [1.2]}
+  - id: tile_op_match
+    block: tile
+    param: Largest difference between the settled power-up transient and the small-signal operating point on any bias node
+    unit: V
+    kind: max
+    brief: null
+    limit: 5.0e-3
+    reason: Added with issue 5, which asks the small-signal figures to be taken at the very operating point the power-up reached ("a few mV").
+    conditions: {corners: [tt, ss, ff], temps: [-40, 125], vdd: [1.2]}
   # ------------------------------------------------------------------ tile
   - id: tile_w
     block: tile

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -22,7 +23,7 @@ def test_every_user_row_stays_with_brief():
 def test_revised_rows_have_reason_and_are_not_looser():
     for r in spec.rows():
         if r["brief"] is None:
-            assert r.get("reason", "").startswith("Added")
+            assert r.get("reason", "").startswith("Added")  # rows beyond the user's table say so
             continue
         if r["limit"] != r["brief"]:
             assert r.get("reason")
@@ -30,6 +31,9 @@ def test_revised_rows_have_reason_and_are_not_looser():
                 assert r["limit"] <= r["brief"], r["id"]
             if r["kind"] == "min":
                 assert r["limit"] >= r["brief"], r["id"]
+
+
+SMALL = Path(__file__).parent / "cases" / "spec" / "two_rows.yaml"
 
 
 def _write(tmp_path, block, rows):
@@ -42,7 +46,7 @@ def _row(param, value, unit):
 
 def test_check_passes_in_limit(tmp_path):
     _write(tmp_path, "tile", [_row("tile_w", 950, "um"), _row("tile_h", 880, "um")])
-    assert spec.check("tile", tmp_path)
+    assert spec.check("tile", tmp_path, spec_path=SMALL)
     out = json.loads((tmp_path / "tile_check.json").read_text())
     assert all(r["pass"] for r in out["rows"])
     assert out["rows"][0]["margin"] == pytest.approx(50)
@@ -50,7 +54,7 @@ def test_check_passes_in_limit(tmp_path):
 
 def test_check_fails_on_planted_out_of_limit_value(tmp_path):
     _write(tmp_path, "tile", [_row("tile_w", 950, "um"), _row("tile_h", 901, "um")])
-    assert not spec.check("tile", tmp_path)
+    assert not spec.check("tile", tmp_path, spec_path=SMALL)
     out = json.loads((tmp_path / "tile_check.json").read_text())
     bad = [r for r in out["rows"] if not r["pass"]]
     assert [r["param"] for r in bad] == ["tile_h"] and bad[0]["brief"] == 900
@@ -58,14 +62,14 @@ def test_check_fails_on_planted_out_of_limit_value(tmp_path):
 
 def test_check_fails_on_missing_row(tmp_path):
     _write(tmp_path, "tile", [_row("tile_w", 950, "um")])
-    assert not spec.check("tile", tmp_path)
+    assert not spec.check("tile", tmp_path, spec_path=SMALL)
 
 
 def test_check_cli_exit_code(tmp_path, monkeypatch):
     from zf import cli
     _write(tmp_path, "tile", [_row("tile_w", 1200, "um"), _row("tile_h", 800, "um")])
     monkeypatch.setattr(spec, "RESULTS", tmp_path)
-    monkeypatch.setattr(spec.check, "__defaults__", (tmp_path, False))
+    monkeypatch.setattr(spec.check, "__defaults__", (tmp_path, False, SMALL))
     assert cli.main(["check", "tile"]) == 1
 
 

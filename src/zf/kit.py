@@ -211,3 +211,15 @@ def stack_poly_rsh() -> float:
     """Gate poly sheet resistance (ohm/sq) from the kit's ITF."""
     m = re.search(r"CONDUCTOR\s+GatPoly\s*\{([^}]*)\}", itf_file().read_text())
     return float(_itf_fields(m.group(1))["RPSQ"])
+
+
+@functools.lru_cache(maxsize=None)
+def res_sheet(kind: str, corner: str = "tt") -> float:
+    """Sheet resistance (ohm/sq) of rppd, rhigh or rsil at a corner, from the kit's cornerRES.lib."""
+    fname, sections = CORNER_LIBS["res"]
+    text = (models_dir() / fname).read_text()
+    sec = re.search(rf"\.LIB\s+{sections[corner]}\s*\n(.*?)\.ENDL", text, re.S | re.I)
+    m = sec and re.search(rf"rsh_{kind}\s*=\s*([0-9.eE+-]+)", sec.group(1))
+    if not m:
+        raise ZfError(f"could not read rsh_{kind} for corner {corner} from {fname}")
+    return float(m.group(1))

@@ -91,7 +91,8 @@ def print_table(block: str | None = None) -> None:
     for r in d["rows"]:
         if block and r["block"] != block:
             continue
-        note = "REVISED: " + " ".join(r["reason"].split())[:90] + "..." if r.get("reason") else r["param"]
+        tag = "ADDED" if r["brief"] is None else "REVISED"
+        note = f"{tag}: " + " ".join(r["reason"].split())[:90] + "..." if r.get("reason") else r["param"]
         print(f"{r['id']:<12} {r['block']:<6} {r['unit']:<6} {fmt_brief(r):>10} {fmt_limit(r):>14}  {note}")
 
 
@@ -102,7 +103,7 @@ def condition(m: dict) -> str:
     return " ".join(parts) or "-"
 
 
-def check(block: str, results_dir: Path = RESULTS, post: bool = False) -> bool:
+def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path: Path = SPEC) -> bool:
     name = f"{block}_post" if post else block
     src = results_dir / f"{name}.json"
     if not src.exists():
@@ -111,7 +112,7 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False) -> bool:
         measured = json.loads(src.read_text())["rows"]
     except (ValueError, KeyError):
         raise ZfError(f"{src}: not a results file (want {{'rows': [{{param, corner, temp, vdd, value, unit}}]}})")
-    spec_rows = {r["id"]: r for r in rows()}
+    spec_rows = {r["id"]: r for r in rows(path=spec_path)}
     block_rows = [r for r in spec_rows.values() if r["block"] == block]
     out = []
     unknown = sorted({m["param"] for m in measured} - set(spec_rows))
