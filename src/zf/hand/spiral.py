@@ -16,7 +16,7 @@ No field solver is installed, so the model is analytic:
   space and the via resistance are read from the kit (kit.stack()).
 
 The frequency-dependent R is rebuilt for SPICE as L0 in series with
-Ra || (Rb + Lb) || (Rc + Lc) (fitted 1-12 GHz, DC value Rdc), so the subckt holds
+Ra || (Rb + Lb) || (Rc + Lc) || ... (fitted 1-12 GHz, DC value Rdc), so the subckt holds
 only R, L and C: ngspice simulates its thermal noise in .noise and .sp.
 """
 from __future__ import annotations
@@ -38,6 +38,8 @@ WHEELER = {"square": (2.34, 2.75), "hexagon": (2.33, 3.82), "octagon": (2.25, 3.
 # Perimeter of a regular polygon per unit across-flats diameter.
 PERIM = {"square": 4.0, "hexagon": 2 * math.sqrt(3.0), "octagon": 8 * math.tan(math.pi / 8)}
 
+LADDER_BRANCHES = 2  # R-L branches of the skin-effect ladder
+LADDER_L_MAX = 20.0  # largest branch inductance, in units of the spiral's L
 VIA_PITCH_UM = 1.8  # TopVia2 0.9 um square on a 1.8 um pitch inside a via stack
 
 
@@ -231,7 +233,7 @@ def _fit_ladder(m: Model) -> None:
 
     At DC the branches share the current (Rdc); as f rises Lb and Lc push the
     current into Ra (the skin), so R rises towards Ra. The branches are fitted to
-    the physical R(f) from 1 to 12 GHz; L0 keeps the low-frequency L equal to L.
+    the physical R(f) from 1 to 12 GHz; L0 makes L at 1 GHz equal to the Wheeler L.
     """
     from scipy.optimize import least_squares
 
@@ -242,12 +244,17 @@ def _fit_ladder(m: Model) -> None:
         return
     w = 2 * np.pi * f
 
+    nb = LADDER_BRANCHES
+
     def unpack(p):
         ra = m.Rdc * (1 + np.exp(p[0]))
         g_rest = 1 / m.Rdc - 1 / ra
-        k = 1 / (1 + np.exp(-p[1]))
-        rb, rc = 1 / (g_rest * k), 1 / (g_rest * (1 - k))
-        return (ra, [(rb, np.exp(p[2])), (rc, np.exp(p[3]))])
+        share = np.exp(p[1:1 + nb]) / np.sum(np.exp(p[1:1 + nb]))
+        # branch inductances bounded by LADDER_L_MAX x L: a branch with a huge L
+        # would be open at RF yet closed at DC and give transients time constants
+        # of seconds; at 20 L the slowest is L/R ~ 100 ns
+        ls = LADDER_L_MAX * m.L / (1 + np.exp(-np.asarray(p[1 + nb:1 + 2 * nb])))
+        return (ra, [(1 / (g_rest * sh), lk) for sh, lk in zip(share, ls)])
 
     def resid(p):
         z = _ladder_z(unpack(p), w)
@@ -257,11 +264,18 @@ def _fit_ladder(m: Model) -> None:
         return np.concatenate([(np.real(z) - target) / target, (lvar - lvar[0]) / m.L])
 
     l0 = m.Rdc / (2 * np.pi * 5e9)
-    p0 = [np.log(max(np.max(target) / m.Rdc - 1, 0.1) * 2), 0.0, np.log(l0), np.log(l0 / 5)]
+    lmax = LADDER_L_MAX * m.L
+    inv = lambda x: float(np.log(x / (lmax - x)))  # noqa: E731  (inverse of the bound)
+    p0 = ([np.log(max(np.max(target) / m.Rdc - 1, 0.1) * 2)] + [0.0] * nb
+          + [inv(min(l0 * 3.0 ** -k, 0.5 * m.L)) for k in range(nb)])
     sol = least_squares(resid, p0)
     ra, br = unpack(sol.x)
     m.ladder = [float(ra), [(float(r), float(l)) for r, l in br]]
-    m.L0 = m.L - float(np.imag(_ladder_z(m.ladder, 2 * np.pi * 1e6)) / (2 * np.pi * 1e6))
+    # L0 makes the RF inductance (at the fit's lowest frequency, 1 GHz) equal the
+    # Wheeler L; below that the ladder's DC branch adds a little, which no RF
+    # figure sees.
+    w_ref = 2 * np.pi * f[0]
+    m.L0 = m.L - float(np.imag(_ladder_z(m.ladder, w_ref)) / w_ref)
 
 
 def snap(x: float) -> float:
