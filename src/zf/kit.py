@@ -223,3 +223,65 @@ def res_sheet(kind: str, corner: str = "tt") -> float:
     if not m:
         raise ZfError(f"could not read rsh_{kind} for corner {corner} from {fname}")
     return float(m.group(1))
+
+
+# ---------------------------------------------------------------- layout / sign-off (KLayout, Magic)
+def klayout_env() -> dict:
+    """Environment for `klayout -zz`: KLAYOUT_PATH makes the kit's SG13_dev PCell library load."""
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(klayout_tech_dir())
+    return env
+
+
+def python_exe() -> str:
+    """The kit's Python with the klayout module (the DRC/LVS runners need it): $PYTHON_EXE."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise ZfError("PYTHON_EXE is not set: export PYTHON_EXE to a python3 that has the klayout module")
+    return exe
+
+
+def drc_script() -> Path:
+    return klayout_tech_dir() / "tech" / "drc" / "run_drc.py"
+
+
+def lvs_script() -> Path:
+    return klayout_tech_dir() / "tech" / "lvs" / "run_lvs.py"
+
+
+def magicrc() -> Path:
+    return pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def lyp_file() -> Path:
+    return klayout_tech_dir() / "tech" / "sg13g2.lyp"
+
+
+@functools.lru_cache(maxsize=1)
+def layers() -> dict:
+    """Layer name ('TopMetal2.drawing', 'IND.pin', ...) -> (gds layer, datatype), from the kit's .lyp."""
+    text = lyp_file().read_text()
+    out = {}
+    for name, src in re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)[^<]*</source>", text):
+        a, b = src.split("/")
+        out[name.strip()] = (int(a), int(b))
+    if "TopMetal2.drawing" not in out:
+        raise ZfError("could not read layers from the kit's sg13g2.lyp: the kit version is not supported")
+    return out
+
+
+def layer(name: str) -> tuple:
+    """(layer, datatype) of a kit layer; 'Metal1' alone means 'Metal1.drawing'."""
+    key = name if "." in name else name + ".drawing"
+    try:
+        return layers()[key]
+    except KeyError:
+        raise ZfError(f"layer '{name}' is not in the kit's sg13g2.lyp")
+
+
+@functools.lru_cache(maxsize=1)
+def drc_rules() -> dict:
+    """Rule values (um) the kit's DRC deck uses, from its sg13g2_tech_default.json."""
+    import json
+    p = klayout_tech_dir() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    return json.loads(p.read_text())["drc_rules"]

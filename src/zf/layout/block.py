@@ -1,0 +1,51 @@
+"""A built layout block: the gdstk library plus what the sign-off and the planted faults need.
+
+Builders (the test block here, the LNA later) fill a Block: the top cell, the schematic
+(LVS) netlist text, the spirals drawn (name, geometry, origin, nets), the guard-ring
+cell, the route shapes per net (so faults can short, open or squeeze them), the device
+instances with their kit parameters, and a rebuild hook taking layout-only overrides
+(used by the mis-size fault so strapping follows the new device geometry).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+import gdstk
+
+
+@dataclass
+class Block:
+    name: str
+    top: gdstk.Cell
+    schematic: str                                  # LVS netlist (.SUBCKT name ... .ENDS)
+    spirals: list = field(default_factory=list)     # dicts: name, geom, x, y, la, lb, sub, layout (SpiralLayout)
+    guard_rings: list = field(default_factory=list)  # gdstk.Reference objects of guard-ring cells in top
+    routes: dict = field(default_factory=dict)      # net -> [(metal, gdstk.Polygon)] route shapes in top
+    devices: dict = field(default_factory=dict)     # instance -> dict(pcell, params, ref)
+    ground: str = "VSS"
+    amplifying: list = field(default_factory=list)  # instance names that must sit in the guard ring
+    rebuild: Callable | None = None                 # rebuild(**layout_overrides) -> Block
+    notes: list = field(default_factory=list)
+
+    def route(self, net: str, metal: str, poly: gdstk.Polygon) -> gdstk.Polygon:
+        self.top.add(poly)
+        self.routes.setdefault(net, []).append((metal, poly))
+        return poly
+
+    def write(self, out_dir: Path) -> tuple[Path, Path]:
+        """Write <out_dir>/<name>.gds and <name>.cir (the schematic netlist)."""
+        out_dir = Path(out_dir)
+        out_dir.mkdir(parents=True, exist_ok=True)
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(self.top, *self.top.dependencies(True))
+        gds = out_dir / f"{self.name}.gds"
+        lib.write_gds(str(gds))
+        cir = out_dir / f"{self.name}.cir"
+        cir.write_text(self.schematic)
+        return gds, cir
+
+    def area_um2(self) -> float:
+        (x0, y0), (x1, y1) = self.top.bounding_box()
+        return (x1 - x0) * (y1 - y0)

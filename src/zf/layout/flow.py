@@ -1,0 +1,83 @@
+"""Sign-off flow on a Block: DRC, LVS, our layout rules, extraction; and the planted faults.
+
+    from zf.layout import flow, testblock
+    rep = flow.signoff(testblock.build(), Path("build/testblock"))        # dict, also signoff.json
+    caught = flow.run_faults(testblock.build, Path("build/testblock/faults"))
+
+Each check is the same function whether the layout is the design or a planted fault.
+DRC and LVS run side by side (two processes).
+"""
+from __future__ import annotations
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import Callable
+
+from zf.layout import faults as F
+from zf.layout.block import Block
+from zf.signoff import drc, extract, lvs, rules
+
+
+def _amp_boxes(b: Block):
+    return [b.devices[n]["bbox"] for n in b.amplifying if n in b.devices]
+
+
+def check(b: Block, gds: Path, cir: Path, out_dir: Path, which: str):
+    if which == "drc":
+        return drc.run(gds, out_dir / "drc", top=b.name)
+    if which == "lvs":
+        return lvs.run(gds, cir, out_dir / "lvs", top=b.name)
+    if which == "rules":
+        return rules.run(gds, b.name, b.ground, _amp_boxes(b), out_json=out_dir / "rules.json")
+    raise ValueError(which)
+
+
+def passed(which: str, r) -> bool:
+    return {"drc": lambda: r.clean, "lvs": lambda: r.match, "rules": lambda: r.ok}[which]()
+
+
+def signoff(b: Block, out_dir: Path, checks=("drc", "lvs", "rules", "extract"), extract_rc: bool = False) -> dict:
+    out_dir = Path(out_dir)
+    gds, cir = b.write(out_dir)
+    rep = {"block": b.name, "gds": str(gds), "schematic": str(cir), "area_um2": round(b.area_um2(), 1)}
+    runs = [c for c in checks if c in ("drc", "lvs", "rules")]
+    with ThreadPoolExecutor(2) as ex:
+        futs = {c: ex.submit(check, b, gds, cir, out_dir, c) for c in runs}
+        res = {c: f.result() for c, f in futs.items()}
+    for c, r in res.items():
+        rep[c] = {"pass": passed(c, r), "summary": r.summary()}
+        if c == "drc":
+            rep[c].update(counts=r.counts, seconds=round(r.seconds, 1))
+        if c == "lvs":
+            rep[c].update(reasons=r.reasons, seconds=round(r.seconds, 1))
+        if c == "rules":
+            rep[c].update(checks=r.checks)
+    if "extract" in checks:
+        e = extract.run(b, out_dir / "extract", rc=extract_rc)
+        rep["extract"] = {"method": e.method, "netlist": str(e.netlist), "notes": e.notes}
+    rep["pass"] = all(rep[c]["pass"] for c in runs)
+    (out_dir / "signoff.json").write_text(json.dumps(rep, indent=1))
+    return rep
+
+
+def run_faults(build: Callable[[], Block], out_dir: Path, names=None) -> dict:
+    """Build the block fresh for each fault, plant it, run the check that must catch it."""
+    names = list(names or F.FAULTS)
+
+    def one(name):
+        f = F.FAULTS[name]
+        b = F.apply(name, build())
+        d = Path(out_dir) / name
+        gds, cir = b.write(d)
+        r = check(b, gds, cir, d, f.check)
+        return name, {"check": f.check, "caught": not passed(f.check, r), "summary": r.summary(),
+                      "notes": [n for n in b.notes if n.startswith("FAULT")],
+                      "property_errors": r.property_errors() if f.check == "lvs" else [],
+                      "counts": r.counts if f.check == "drc" else {}}
+
+    with ThreadPoolExecutor(2) as ex:
+        out = dict(ex.map(one, names))
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    (Path(out_dir) / "faults.json").write_text(json.dumps(out, indent=1))
+    return out

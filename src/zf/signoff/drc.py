@@ -1,0 +1,93 @@
+"""DRC with the kit's full deck (run_drc.py); the result is read from the report database.
+
+Block level runs with --no_density only (density and fill belong to the tile); no other
+rule table is switched off. The count per rule comes from <run_dir>/*_full.lyrdb, read
+with klayout.rdb under $PYTHON_EXE (the kit's python), never from the exit code alone.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zf import kit
+from zf.errors import ZfError
+
+_READ_RDB = r"""
+import sys, json, glob
+import klayout.rdb as rdb
+out = {}
+files = sorted(glob.glob(sys.argv[1] + "/*.lyrdb"))
+full = [f for f in files if f.endswith("_full.lyrdb")] or files
+for f in full:
+    db = rdb.ReportDatabase("")
+    db.load(f)
+    for cat in db.each_category():
+        def walk(c):
+            n = c.num_items()
+            subs = list(c.each_sub_category())
+            if subs:
+                for s in subs:
+                    walk(s)
+            elif n:
+                out[c.name()] = out.get(c.name(), 0) + n
+        walk(cat)
+print(json.dumps({"files": full, "counts": out}))
+"""
+
+
+@dataclass
+class DrcResult:
+    gds: str
+    top: str
+    run_dir: str
+    counts: dict = field(default_factory=dict)   # rule -> number of markers
+    seconds: float = 0.0
+    exit_code: int = 0
+    lyrdb: list = field(default_factory=list)
+
+    @property
+    def total(self) -> int:
+        return sum(self.counts.values())
+
+    @property
+    def clean(self) -> bool:
+        return self.total == 0 and bool(self.lyrdb)
+
+    def summary(self) -> str:
+        if self.clean:
+            return f"DRC clean (0 violations, {self.seconds:.0f} s, report {self.lyrdb[0]})"
+        rules = ", ".join(f"{k}: {v}" for k, v in sorted(self.counts.items()))
+        return f"DRC {self.total} violations ({rules}) [{self.seconds:.0f} s]"
+
+
+def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False, timeout: int = 1800) -> DrcResult:
+    """Run the kit's deck on gds (top cell top); density off unless density=True."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if not gds.is_file():
+        raise ZfError(f"DRC: no layout at {gds}")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--run_dir={run_dir}"]
+    if top:
+        cmd.append(f"--topcell={top}")
+    if not density:
+        cmd.append("--no_density")
+    t0 = time.time()
+    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
+    dt = time.time() - t0
+    r = subprocess.run([kit.python_exe(), "-c", _READ_RDB, str(run_dir)], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise ZfError(f"DRC: could not read the report database in {run_dir}: {r.stderr.strip().splitlines()[-1:]}")
+    data = json.loads(r.stdout)
+    if not data["files"]:
+        raise ZfError(f"DRC: the deck wrote no report database in {run_dir} (see run_drc.out there)")
+    res = DrcResult(str(gds), top or "", str(run_dir), data["counts"], dt, p.returncode, data["files"])
+    if res.total == 0 and p.returncode != 0:
+        raise ZfError(f"DRC: the deck exited {p.returncode} with an empty report: see {run_dir}/run_drc.out")
+    return res

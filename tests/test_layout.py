@@ -1,0 +1,145 @@
+"""Layout and sign-off: our spiral is extracted by the kit's LVS at its drawn geometry, the test
+block passes the kit's DRC and LVS and our layout rules, extraction runs, and every planted
+layout fault is caught by the same checks. Outputs go under build/test_layout."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from zf import BUILD, kit
+from zf.hand.spiral import Geometry
+from zf.layout import faults, flow, testblock
+from zf.layout import spiral as S
+from zf.signoff import lvs
+
+OUT = BUILD / "test_layout"
+
+pytestmark = pytest.mark.skipif(
+    not os.environ.get("PYTHON_EXE") or not os.environ.get("PDK_ROOT") or shutil.which("klayout") is None,
+    reason="needs the kit ($PDK_ROOT), klayout and $PYTHON_EXE")
+
+
+def _spiral_cell(geo: Geometry, name: str, short: bool = False) -> Path:
+    sl = S.draw(geo, name)
+    top = sl.cell
+    for port, (x, y, metal, _) in sl.ports.items():
+        a, b = kit.layer(metal + ".text")
+        top.add(gdstk.Label(port, (x, y + 0.5), layer=a, texttype=b))
+    if short:  # the same planted fault as faults.spiral_turn_short, on a bare spiral
+        (ro0, _), (_, ri1) = sl.expected["turn_apothems"][:2]
+        top.add(gdstk.rectangle((-geo.width_um / 2, ri1), (geo.width_um / 2, ro0), **S.L("TopMetal2")))
+    d = OUT / name
+    d.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(top)
+    lib.write_gds(str(d / f"{name}.gds"))
+    (d / f"{name}.cir").write_text(f".SUBCKT {name} LA LB\n{S.lvs_line('L1', 'LA', 'LB', 'sub', geo)}\n.ENDS {name}\n")
+    return d
+
+
+def _extracted_inductor(run_dir: Path) -> dict:
+    text = next(Path(run_dir).glob("*_extracted.cir")).read_text()
+    m = re.search(r"inductor w=([\d.]+)u s=([\d.]+)u d=([\d.]+)u nr_r=(\d+)", text)
+    assert m, text
+    return {"w": float(m.group(1)), "s": float(m.group(2)), "d": float(m.group(3)), "nr_r": int(m.group(4))}
+
+
+@pytest.mark.parametrize("geo", [Geometry("octagon", 3, 8.0, 3.0, 120.0), Geometry("octagon", 2, 12.0, 2.0, 150.0)],
+                         ids=["n3w8", "n2w12"])
+def test_spiral_extracted_at_model_geometry(geo):
+    name = f"spl_n{geo.turns}w{geo.width_um:g}"
+    d = _spiral_cell(geo, name)
+    r = lvs.run(d / f"{name}.gds", d / f"{name}.cir", d / "lvs")
+    assert r.match, r.summary()
+    ex = _extracted_inductor(d / "lvs")
+    assert ex["nr_r"] == geo.turns
+    for k, v in (("w", geo.width_um), ("s", geo.space_um), ("d", geo.din_um)):
+        assert abs(ex[k] - v) <= 0.01 * v, (k, ex[k], v)
+
+
+def test_spiral_shorted_turn_fails_lvs():
+    geo = Geometry("octagon", 3, 8.0, 3.0, 120.0)
+    d = _spiral_cell(geo, "spl_short", short=True)
+    r = lvs.run(d / "spl_short.gds", d / "spl_short.cir", d / "lvs")
+    assert not r.match
+    assert any("inductor" in x.lower() for x in r.reasons), r.reasons
+
+
+def test_spiral_fit_and_netlist_line():
+    assert not S.fits(Geometry("octagon", 4, 20.0, 3.0, 60.0))
+    line = S.lvs_line("L3", "a", "b", "VSS", Geometry("octagon", 2, 6.0, 2.5, 80.0))
+    assert line == "L3 a b VSS inductor w=6u s=2.5u d=80u nr_r=2"
+
+
+@pytest.fixture(scope="module")
+def signed():
+    return flow.signoff(testblock.build(), OUT / "cs_stage", extract_rc=False)
+
+
+def test_testblock_drc_clean(signed):
+    assert signed["drc"]["pass"], signed["drc"]["summary"]
+    assert signed["drc"]["counts"] == {}
+
+
+def test_testblock_lvs_match(signed):
+    assert signed["lvs"]["pass"], signed["lvs"]["reasons"]
+
+
+def test_testblock_rules_pass(signed):
+    assert signed["rules"]["pass"], signed["rules"]["checks"]
+    assert {c["rule"] for c in signed["rules"]["checks"]} == {"GR.1", "GR.2", "SP.1", "SP.2"}
+
+
+def test_testblock_extraction(signed):
+    text = Path(signed["extract"]["netlist"]).read_text()
+    assert signed["extract"]["method"].startswith("magic")
+    assert "rfmode=1" in text and "cap_cmim" in text and "rppd" in text
+    assert re.search(r"^XL1 OUT VDD VSS zf_spiral_", text, re.M)
+    assert re.search(r"^C\d+ ", text, re.M)  # parasitic capacitors
+
+
+@pytest.fixture(scope="module")
+def fault_results():
+    return flow.run_faults(testblock.build, OUT / "faults")
+
+
+@pytest.mark.parametrize("name", list(faults.FAULTS))
+def test_fault_caught(fault_results, name):
+    r = fault_results[name]
+    assert r["caught"], r["summary"]
+
+
+def test_fault_details(fault_results):
+    assert any("W=(36, 40)" in e for e in fault_results["device_missized"]["property_errors"])
+    assert any(k.startswith("M2.b") for k in fault_results["spacing_cut"]["counts"]), fault_results["spacing_cut"]
+    assert "inductor" in fault_results["spiral_turn_short"]["summary"]
+    assert "GR.1" in fault_results["guard_ring_removed"]["summary"]
+
+
+def test_plain_nmos_finger_strapping_drc_lvs():
+    """nmos PCell with ng=4 (fingers and gates unwired by the kit) strapped by strap_nmos,
+    inside our ptap ring: DRC clean and LVS equal to one sg13_lv_nmos w=10u ng=4 (rfmode 0)."""
+    from zf.layout import pcells as P
+    from zf.signoff import drc
+    prm = {"w": "10u", "l": "0.13u", "ng": "4"}
+    d = P.generate([("nmos", prm)])
+    top = gdstk.Cell("sn")
+    st = P.strap_nmos(top, P.place(top, d[P.key("nmos", prm)], 0, 0))
+    P.ptap_ring(top, -4, -4, 6.5, 6.5, 1.5)
+    for net, (m, b) in (("D", st.d), ("G", st.g), ("S", st.s)):
+        P.pin(top, net, m, *b)
+    P.pin(top, "VSS", "Metal1", -4, -4, -2.5, -2.5)
+    out = OUT / "sn"
+    out.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(top, *top.dependencies(True))
+    lib.write_gds(str(out / "sn.gds"))
+    (out / "sn.cir").write_text(".SUBCKT sn D G S VSS\nMM1 D G S VSS sg13_lv_nmos w=10u l=0.13u ng=4 m=1\n.ENDS sn\n")
+    assert lvs.run(out / "sn.gds", out / "sn.cir", out / "lvs").match
+    r = drc.run(out / "sn.gds", out / "drc")
+    assert r.clean, r.summary()
