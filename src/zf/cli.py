@@ -93,6 +93,39 @@ def cmd_doctor(a):
     return 0
 
 
+def cmd_gds(a):
+    from zf import BUILD
+    if a.block == "lna":
+        from zf.blocks.lna import layout as lna_layout
+        return lna_layout.cmd_gds(a)
+    from zf.layout import testblock
+    b = testblock.build()
+    gds, cir = b.write(BUILD / b.name)
+    print(f"wrote {gds} and the LVS netlist {cir} (area {b.area_um2():.0f} um^2)")
+    return 0
+
+
+def cmd_signoff(a):
+    from zf import BUILD
+    if a.block == "lna":
+        from zf.blocks.lna import layout as lna_layout
+        return lna_layout.cmd_signoff(a)
+    from zf.layout import flow, testblock
+    out = BUILD / testblock.NAME
+    rep = flow.signoff(testblock.build(), out, extract_rc=a.rc)
+    for c in ("drc", "lvs", "rules"):
+        print(f"{c.upper():5s} {'PASS' if rep[c]['pass'] else 'FAIL'}  {rep[c]['summary']}")
+    print(f"EXTRACT {rep['extract']['method']}: {rep['extract']['netlist']}")
+    ok = rep["pass"]
+    if a.faults:
+        res = flow.run_faults(testblock.build, out / "faults")
+        for n, r in res.items():
+            print(f"fault {n:20s} {r['check']:5s} {'caught' if r['caught'] else 'MISSED'}: {r['summary'][:110]}")
+        ok = ok and all(r["caught"] for r in res.values())
+    print(f"report: {out / 'signoff.json'}")
+    return 0 if ok else 1
+
+
 def build_parser():
     p = argparse.ArgumentParser(prog="zf", description="zoned-front: SG13G2 dual-band receive front-end tile")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -130,8 +163,31 @@ def build_parser():
     s.add_argument("--chip")
     s.set_defaults(fn=cmd_profile)
 
+    s = sub.add_parser("gds", help="write a block's layout (GDS) and LVS netlist under build/")
+    s.add_argument("block", choices=["testblock", "lna"])
+    s.add_argument("--chip", help="chip profile YAML for the LNA (default chips/sensor_hub.yaml)")
+    s.set_defaults(fn=cmd_gds)
+
+    s = sub.add_parser("signoff", help="DRC, LVS, layout rules and extraction of a block (and its planted faults)")
+    s.add_argument("block", choices=["testblock", "lna"])
+    s.add_argument("--chip", help="chip profile YAML for the LNA (default chips/sensor_hub.yaml)")
+    s.add_argument("--no-rebench", action="store_true", help="LNA: skip the post-layout re-bench")
+    s.add_argument("--faults", action="store_true", help="also plant every layout fault and check it is caught")
+    s.add_argument("--rc", action="store_true", help="Magic R+C extraction (default C only)")
+    s.set_defaults(fn=cmd_signoff)
+
     s = sub.add_parser("doctor", help="check that the tools and the kit are present")
     s.set_defaults(fn=cmd_doctor)
+
+    # --- LNA benches, tuner and planted faults (zf.bench.lna, zf.blocks.lna.tune, zf.signoff.faults)
+    from zf.bench.lna import add_cli as _lna_cli
+    _lna_cli(sub)
+    # `zf fault lna --layout [--list | NAME]`: the LNA's planted layout faults (zf.blocks.lna.layout)
+    from zf.blocks.lna.layout import add_fault_layout_flag as _lna_layout_faults
+    _lna_layout_faults(sub)
+    # `zf bench vref|bias`, `zf fault vref`: reference and bias (zf.blocks.vref.cli)
+    from zf.blocks.vref.cli import add_cli as _vref_cli
+    _vref_cli(sub)
     return p
 
 

@@ -180,6 +180,7 @@ def run(b: Block, out_dir: Path, method: str = "magic", rc: bool = False) -> Ext
             text = sp.read_text()
             m = re.search(r"^\.subckt\s+\S+\s*(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
             body = _merge_mos([ln for ln in m.group(2).strip().splitlines() if ln.strip()], b.schematic, notes)
+            body = _drop_floating(body, ports, notes)
             missing = [p for p in ports if not re.search(rf"(^|\s){re.escape(p)}(\s|$)", m.group(2))]
             if missing:
                 notes.append(f"ports not found in the Magic netlist: {missing}")
@@ -207,6 +208,26 @@ def run(b: Block, out_dir: Path, method: str = "magic", rc: bool = False) -> Ext
     return Extracted(used, out, notes)
 
 
+def _drop_floating(lines: list, ports: list, notes: list) -> list:
+    """Drop nets that only parasitic capacitors touch (Magic marks them **FLOATING, e.g. the body of an
+    rhigh): with no DC path they make the simulator's matrix singular. Their capacitors go with them."""
+    dev_nets = set(ports)
+    for ln in lines:
+        t = ln.split()
+        if t and t[0][0].upper() != "C":
+            dev_nets.update(x for x in t[1:] if "=" not in x)
+    out, dropped = [], set()
+    for ln in lines:
+        t = ln.split()
+        if t and t[0][0].upper() == "C" and not {t[1], t[2]} <= dev_nets | {"0"}:
+            dropped.update({t[1], t[2]} - dev_nets)
+            continue
+        out.append(ln)
+    if dropped:
+        notes.append(f"{len(dropped)} floating net(s) touched only by parasitic C dropped: {sorted(dropped)[:4]}")
+    return out
+
+
 def _um_val(v: str) -> float:
     v = v.strip().lower()
     mult = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
@@ -224,7 +245,7 @@ def _merge_mos(lines: list, schematic: str, notes: list) -> list:
         if t and t[0][0].upper() == "M" and len(t) > 5:
             kv = dict(x.split("=", 1) for x in t[6:] if "=" in x)
             tot = _um_val(kv["w"]) * int(kv.get("m", "1"))
-            sch.append((t[5], round(_um_val(kv["l"]), 4), round(tot, 4), kv))
+            sch.append((t[5], round(_um_val(kv["l"]), 4), round(tot, 4), kv, [n.lower() for n in t[1:5]]))
     groups, order, rest = {}, [], []
     for ln in lines:
         t = ln.split()
@@ -242,7 +263,15 @@ def _merge_mos(lines: list, schematic: str, notes: list) -> list:
     for i, key in enumerate(order):
         model_, gnet, bnet, _, l_um = key
         d, s_, wtot, nf = groups[key]
-        match = next((kv for (mo, l2, tot, kv) in sch if mo == model_ and l2 == l_um and abs(tot - wtot) < 1e-3), None)
+        # same model, L and total width; among several (e.g. two devices of equal total W), the one whose
+        # schematic nets (d, g, s, b) agree with the extracted names in most places
+        cands = [(mo, l2, tot, kv, nets) for (mo, l2, tot, kv, nets) in sch
+                 if mo == model_ and l2 == l_um and abs(tot - wtot) < 1e-3]
+        ext = [n.lower() for n in (d, gnet, s_, bnet)]
+        def score(c):
+            flip = [c[4][2], c[4][1], c[4][0], c[4][3]]          # source and drain may be swapped
+            return max(sum(a == b for a, b in zip(ext, c[4])), sum(a == b for a, b in zip(ext, flip)))
+        match = max(cands, key=score)[3] if cands else None
         if match:
             extra = " ".join(f"{k}={v}" for k, v in match.items() if k not in ("w", "l"))
             out.append(f"XM{i} {d} {gnet} {s_} {bnet} {model_} w={match['w']} l={match['l']} {extra}")

@@ -1,0 +1,73 @@
+"""Noise contributions of a two-port: ngspice `.noise` and its per-generator output vectors.
+
+The deck drives the input from a 50 ohm source, loads the output with a noiseless
+50 ohm, runs `noise v(out) Vs lin ...` and writes the noise1 plot as an ASCII raw
+file. Each noise generator has a vector onoise_<kind>.<path> (its output noise
+density, V/sqrt(Hz)) and components onoise_<...>_<part>; the totals (vectors that
+are not a component of another) are grouped by the block instance they sit in
+(x1.<inst>...). Their squares add up to the total output noise, so each group's
+share of the added noise is exact (no correlation between generators of
+different instances in ngspice's noise analysis). The simulation runs at
+T = 290 K so the source resistor is at T0 (IEEE); the split is reported at
+typical only.
+"""
+from __future__ import annotations
+
+import re
+
+import numpy as np
+
+from zf.bench.runner import Deck, Result, out
+
+
+def noise_deck(name: str, libs: list[str], bench: list[str], freqs_hz, meta=None) -> Deck:
+    f = sorted(freqs_hz)
+    fl = [f"{x:.6g}" for x in f]
+    lines = [f"* {name}: noise contributions", *libs, *bench,
+             ".control", "option temp=16.85",
+             f"noise v(outp) Vs lin {len(f)} {fl[0]} {fl[-1]} 1",
+             "setplot noise1", "set filetype=ascii", "write noise.txt all",
+             out("done", "1"), ".endc", ".end"]
+    return Deck(name, "\n".join(lines) + "\n", expect=("done",), meta=meta or {})
+
+
+def read_ascii_raw(path) -> dict:
+    text = open(path).read()
+    nvar = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
+    npts = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
+    vsec = text.split("Variables:", 2)[2].split("Values:")[0]
+    names = [ln.split()[1] for ln in vsec.strip().splitlines()[:nvar]]
+    vals = text.split("Values:")[1].split()
+    data = np.zeros((npts, nvar))
+    k = 0
+    for p in range(npts):
+        k += 1  # point index
+        for v in range(nvar):
+            tok = vals[k]
+            data[p, v] = float(tok.split(",")[0])
+            k += 1
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def split(res: Result, inst: str = "x1", source: str = "rs") -> dict:
+    """{group: fraction of the output noise power} per frequency, plus the total F."""
+    vec = read_ascii_raw(res.run_dir / "noise.txt")
+    f = vec["frequency"]
+    names = [n for n in vec if n.startswith("onoise_") and n != "onoise_spectrum"]
+    totals = [n for n in names if not any(o != n and n.startswith(o + "_") for o in names)]
+    groups: dict[str, np.ndarray] = {}
+    for n in totals:
+        path = n[len("onoise_"):]
+        path = path.split(".", 1)[1] if "." in path else path
+        parts = path.split(".")
+        if parts[0] == inst and len(parts) > 2:
+            g = parts[1][1:] if parts[1].startswith("x") else parts[1]
+        elif parts[0] == source:
+            g = "source"
+        else:
+            g = "bench:" + path
+        groups[g] = groups.get(g, 0) + vec[n] ** 2
+    tot = vec["onoise_spectrum"] ** 2
+    src = groups.get("source")
+    return {"f": f, "total": tot, "groups": groups, "F": tot / src if src is not None else None,
+            "sum_check": sum(groups.values()) / tot}

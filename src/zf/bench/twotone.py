@@ -1,0 +1,109 @@
+"""Two-tone IIP3 and single-tone P1dB of a two-port from ngspice transients, FFT in Python.
+
+Tones sit on exact FFT bins: every frequency (tones, IM3 products) is a multiple
+of the bin spacing `df`, and the analysed window is exactly 1/df long after a
+settling time, so a rectangular window has no leakage. The available power of
+one tone from a 50 ohm source of open-circuit amplitude A is A^2 / (8 * 50).
+IIP3 = Pin + (P_fund - P_IM3) / 2 per tone pair (mean of the lower and upper
+product), at two input levels; the IM3 slope between the levels (ideally 3 dB/dB)
+is reported so the figure is known to come from the small-signal region.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from zf.bench.runner import Deck, Result, out
+
+DF = 25e6            # bin spacing: the window is 40 ns
+SETTLE = 10e-9
+
+
+def amp_for_dbm(p_dbm: float, r=50.0) -> float:
+    return math.sqrt(8 * r * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def tones(fc: float, spacing: float = 2 * DF):
+    f1, f2 = fc - spacing / 2, fc + spacing / 2
+    for f in (f1, f2):
+        if abs(f / DF - round(f / DF)) > 1e-6:
+            raise ValueError(f"tone {f/1e9:g} GHz is not on the {DF/1e6:g} MHz grid")
+    return f1, f2
+
+
+def tran_deck(name: str, libs: list[str], bench_lines: list[str], temp: float, freqs, p_dbm: float,
+              fmax: float, meta=None) -> Deck:
+    """bench_lines must connect the DUT between node `in` (through Rs from `src`) and `outp` (50 ohm load)."""
+    a = amp_for_dbm(p_dbm)
+    # sources in series: src - mid1 - ... - 0
+    srcs = []
+    nodes = ["src"] + [f"tmid{k}" for k in range(1, len(freqs))] + ["0"]
+    for k, f in enumerate(freqs):
+        srcs.append(f"Vt{k} {nodes[k]} {nodes[k + 1]} dc 0 sin(0 {a:.6g} {f:.6g})")
+    step = 1 / (8 * fmax)
+    step = 1 / DF / round(1 / DF / step)   # an integer number of steps per window
+    tstop = SETTLE + 1 / DF
+    lines = [f"* {name}: tones {[f/1e9 for f in freqs]} GHz at {p_dbm} dBm each", *libs, *bench_lines, *srcs,
+             "Rs src in 50", "Rl outp 0 50",
+             ".options reltol=1e-4",
+             ".control", f"option temp={temp}",
+             f"tran {step:.6g} {tstop:.6g} {SETTLE:.6g} {step:.6g}",
+             "wrdata tone.dat v(outp)",
+             out("done", "1"), ".endc", ".end"]
+    m = {"p_dbm": p_dbm, "freqs": list(freqs), "step": step}
+    m.update(meta or {})
+    return Deck(name, "\n".join(lines) + "\n", expect=("done",), meta=m)
+
+
+def spectrum(res: Result) -> tuple[np.ndarray, np.ndarray]:
+    """(f, output power per bin in dBm into 50 ohm)."""
+    d = res.curve("tone.dat")
+    t, v = d[:, 0], d[:, 1]
+    step = res.deck.meta["step"]
+    n = int(round(1 / DF / step))
+    tu = SETTLE + np.arange(n) * step          # uniform grid over exactly one window
+    if t[0] > tu[0] + step or t[-1] < tu[-1]:
+        raise ValueError(f"{res.deck.name}: the transient does not cover the analysis window")
+    v = np.interp(tu, t, v)
+    spec = np.fft.rfft(v) / n
+    amp = 2 * np.abs(spec)
+    p = 10 * np.log10(amp ** 2 / (2 * 50) / 1e-3 + 1e-30)
+    f = np.arange(len(spec)) * DF
+    return f, p
+
+
+def power_at(f, p, fx) -> float:
+    return float(p[int(round(fx / DF))])
+
+
+def iip3_from(res: Result) -> dict:
+    f, p = spectrum(res)
+    f1, f2 = res.deck.meta["freqs"]
+    pin = res.deck.meta["p_dbm"]
+    pf = 0.5 * (power_at(f, p, f1) + power_at(f, p, f2))
+    lo, hi = power_at(f, p, 2 * f1 - f2), power_at(f, p, 2 * f2 - f1)
+    pim = 10 * math.log10(0.5 * (10 ** (lo / 10) + 10 ** (hi / 10)))
+    return {"pin": pin, "pout": pf, "pim3": pim, "iip3": pin + (pf - pim) / 2, "gain": pf - pin}
+
+
+def iip3_two_levels(r_lo: Result, r_hi: Result) -> dict:
+    a, b = iip3_from(r_lo), iip3_from(r_hi)
+    dp = b["pin"] - a["pin"]
+    return {"iip3": a["iip3"], "iip3_hi": b["iip3"], "slope_im3": (b["pim3"] - a["pim3"]) / dp,
+            "slope_fund": (b["pout"] - a["pout"]) / dp, "gain_db": a["gain"], "levels": [a, b]}
+
+
+def p1db(results: list[Result]) -> dict:
+    """Input P1dB from single-tone runs at rising levels (interpolated where gain is 1 dB below the lowest level's)."""
+    pts = []
+    for r in sorted(results, key=lambda r: r.deck.meta["p_dbm"]):
+        f, p = spectrum(r)
+        pin = r.deck.meta["p_dbm"]
+        pts.append((pin, power_at(f, p, r.deck.meta["freqs"][0]) - pin))
+    g0 = pts[0][1]
+    for (p_a, g_a), (p_b, g_b) in zip(pts, pts[1:]):
+        if g_b <= g0 - 1 < g_a or g_b <= g0 - 1 <= g_a:
+            x = p_a + (g0 - 1 - g_a) * (p_b - p_a) / (g_b - g_a)
+            return {"ip1db": x, "gain_small": g0, "curve": pts}
+    return {"ip1db": math.nan, "gain_small": g0, "curve": pts}

@@ -1,0 +1,118 @@
+"""`zf bench bias`: the constant-gm generator, through the bias distribution, biasing the LNA's
+M1 through the LNA's own bias path (diode-connected mirror device MB1 and the rhigh gate
+resistor RB1 from zf.blocks.lna's design). M1's drain is held at 0.5 V by the bench (the
+cascode's source). gm(M1) over -40..125 C at each corner, vdd 1.2 V -> build/results/bias.json.
+"""
+from __future__ import annotations
+
+import json
+import time
+
+import numpy as np
+
+from zf import RESULTS, kit, profile
+from zf.bench.runner import Deck, out, run_many
+from zf.blocks import bias as B
+from zf.blocks import biasdist as D
+from zf.errors import ZfError
+
+TEMPS = (-40, -10, 27, 60, 90, 125)
+VDD = 1.2
+VD_M1 = 0.5
+
+
+def lna_bias_path():
+    """(M1, MB1, RB1, MB2, source) from the LNA's design; falls back to milestone-1 sizes."""
+    from types import SimpleNamespace as NS
+    try:
+        from zf.blocks.lna.design import for_profile
+        d = for_profile(profile.load())
+        return d.m1, d.mb1, d.rb1, d.mb2, "zf.blocks.lna design"
+    except Exception:
+        m1 = NS(w_um=20.0, ng=8, m=16, l_um=0.13, rfmode=1)     # 320 um (milestone 1)
+        mb1 = NS(w_um=5.0, ng=2, m=1, l_um=0.13, rfmode=0)
+        return m1, mb1, NS(w_um=0.5, l_um=10.0, kind=kit.RHIGH), NS(w_um=2.5, ng=1, m=5, l_um=0.13, rfmode=0), \
+            "milestone-1 M1 (320 um)"
+
+
+def _mos(inst, d, g, s, m):
+    ln = f"{inst} {d} {g} {s} 0 {kit.NMOS} w={m.w_um:g}u l={m.l_um:g}u ng={int(m.ng)} m={int(m.m)}"
+    return ln + (" rfmode=1" if getattr(m, "rfmode", 0) else "")
+
+
+def deck(bd: B.BiasDesign, dd: D.DistDesign, name, corner, temps=TEMPS) -> Deck:
+    m1, mb1, rb1, mb2, _ = lna_bias_path()
+    L = ["* zf bias bench"] + kit.Corner(corner).lib_lines() + [B.subckt(bd), D.subckt(dd),
+         f"Vdd vdd 0 {VDD}", f"Vd1 d1 0 {VD_M1}",
+         "XG vdd vgp 0 zf_cgm", "XD vdd vgp 0 ob1 ob2 obuf zf_biasdist",
+         "* LNA stage-1 bias path: MB1 diode, RB1 into M1's gate",
+         _mos("XMB1", "ob1", "ob1", "0", mb1),
+         f"XRB1 ob1 g1 0 {rb1.kind} w={rb1.w_um:g}u l={rb1.l_um:g}u",
+         _mos("XM1", "d1", "g1", "0", m1),
+         "* the other consumers' diode loads (LNA MB2, buffer Mb ~ 1.23 um)",
+         _mos("XMB2", "ob2", "ob2", "0", mb2),
+         f"XMBB obuf obuf 0 0 {kit.NMOS} w=1.23u l=0.13u ng=1",
+         f".nodeset v(vgp)={VDD - 0.55:.2f} v(xg.nga)=0.5",
+         ".control"]
+    for i, t in enumerate(temps):
+        L += [f"option temp={t}", "op", out(f"gm{i}", kit.op_param("XM1", kit.NMOS, "gm")),
+              out(f"id{i}", "-i(vd1)"), out(f"ig{i}", kit.op_param("XG.XMNA", kit.NMOS, "ids")),
+              out(f"ib{i}", "i(vdd)*-1")]
+    L += [".endc", ".end"]
+    exp = tuple(f"gm{i}" for i in range(len(temps)))
+    return Deck(name, "\n".join(L) + "\n", exp, {"corner": corner, "temps": list(temps)})
+
+
+def run(bd=None, corners=kit.MOS_CORNERS, quiet=False) -> dict:
+    bd = bd or B.design()
+    dd = D.design(bias=bd)
+    t0 = time.time()
+    res = run_many([deck(bd, dd, f"gm_{c}", c) for c in corners], "bias", label="bench bias", quiet=quiet)
+    rows, curves = [], []
+    for r in res:
+        ts = r.deck.meta["temps"]
+        gm = np.array([r.values[f"gm{i}"] for i in range(len(ts))])
+        g27 = gm[ts.index(27)]
+        var = (gm - g27) / g27 * 100
+        k = int(np.argmax(np.abs(var)))
+        c = r.deck.meta["corner"]
+        rows.append({"param": "gm_tempvar", "corner": c, "temp": ts[k], "vdd": VDD, "value": float(var[k]),
+                     "unit": "%", "extra": f"gm27={g27 * 1e3:.2f}mS"})
+        curves.append({"corner": c, "temps": ts, "gm": gm.tolist(), "var_pct": var.tolist(),
+                       "id_m1": [r.values[f"id{i}"] for i in range(len(ts))],
+                       "i_gen": [r.values[f"ig{i}"] for i in range(len(ts))]})
+    return {"rows": rows, "curves": curves, "seconds": time.time() - t0, "m1_source": lna_bias_path()[4],
+            "dist_currents_a": dd.currents()}
+
+
+def plot(o, where=RESULTS, name="bias_gm_vs_temp"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5, 3.5))
+    for c in o["curves"]:
+        ax.plot(c["temps"], c["var_pct"], marker="o", ms=3, label=c["corner"])
+    for y in (-10, 10):
+        ax.axhline(y, color="k", ls="--", lw=.8)
+    ax.set_xlabel("T (C)"); ax.set_ylabel("gm(M1) - gm(27 C)  (%)"); ax.grid(alpha=.3); ax.legend(fontsize=7)
+    fig.tight_layout()
+    p = where / f"{name}.png"
+    fig.savefig(p, dpi=80)
+    plt.close(fig)
+    return p
+
+
+def main(a) -> int:
+    corners = tuple(a.corner.split(",")) if getattr(a, "corner", None) else kit.MOS_CORNERS
+    for c in corners:
+        if c not in kit.MOS_CORNERS:
+            raise ZfError(f"--corner: unknown corner '{c}'")
+    o = run(corners=corners)
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    p = RESULTS / "bias.json"
+    p.write_text(json.dumps(o, indent=1))
+    plot(o)
+    for r in o["rows"]:
+        print(f"  gm_tempvar {r['corner']}: worst {r['value']:+.2f} % at {r['temp']} C ({r['extra']})")
+    print(f"wrote {p} ({o['seconds']:.1f} s); M1 from {o['m1_source']}")
+    return 0

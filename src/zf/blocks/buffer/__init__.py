@@ -1,0 +1,77 @@
+"""50 ohm output buffer: a common-source stage with a resistive back-termination.
+
+    vdd --- Rt (rsil, ~50 ohm) ---+--- Cout (cap_cmim) --- out
+                                  |
+                      in --- Cin? (no: the LNA's own output DC block drives `in`)
+                                  |
+                 in ---[Mb gate]  Mf (sg13_lv_nmos, rfmode=1, m copies)
+                                  |
+                                 vss
+
+Why this and not a source follower: at 1.08 V a follower needs its gate near
+Vgs_f + Vds_sink ~ 1.0 V, which leaves the bias mirror no headroom. The
+common-source stage needs its gate only at Vgs (~0.5 V), set by a
+diode-connected replica Mb fed from the bias distribution and passed to the
+gate through a large rhigh resistor; the drain sits at VDD - I Rt ~ 0.9 V.
+The output impedance is Rt || ro || 1/(jw Cd): Rt sets S22 across both bands
+at once (no tuned element, so no band-dependence). Gain into 50 ohm is
+gm (Rt || 50) ~ -3 dB: the buffer isolates, it does not amplify.
+
+Pins: vdd vss in out ibias. `ibias` takes the reference current INTO the pin
+(from a PMOS source of the bias distribution): I_buf = MIRROR * I_ibias.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+
+from zf import kit
+
+MIRROR = 100          # Mf : Mb
+FINGER_W_UM = 2.5
+
+
+@dataclass(frozen=True)
+class Buffer:
+    i_buf_a: float = 3e-3
+    wf_copy_um: float = 15.0     # per copy of Mf
+    m_f: int = 6                 # copies (rfmode=1: each carries its own gate resistance)
+    rt_l_um: float = 13.5        # rsil back-termination, w = rt_w_um
+    rt_w_um: float = 2.0
+    rg_l_um: float = 40.0        # rhigh gate feed (w 0.5 um): ~110 kohm
+    cout_um: float = 80.0        # cap_cmim side (square): ~9.6 pF, 7 ohm at 2.4 GHz
+    l_um: float = kit.NMOS_LMIN_UM
+    wb_um: float = 1.23          # Mb: set by simulation (tt, 27 C, 1.2 V) so that Mf carries 3.0 mA
+
+    @property
+    def w_f_um(self) -> float:
+        return self.wf_copy_um * self.m_f
+
+    @property
+    def i_ref_a(self) -> float:
+        return self.i_buf_a / MIRROR
+
+    def ng(self, w_um: float) -> int:
+        return max(1, int(round(w_um / FINGER_W_UM)))
+
+
+def for_profile(prof) -> Buffer:
+    """Mf copies scale with the profile's buffer current; the reference current per mA stays."""
+    base = Buffer()
+    m = max(2, int(round(base.m_f * prof.buffer_current_a / base.i_buf_a)))
+    return replace(base, i_buf_a=base.i_buf_a * m / base.m_f, m_f=m)
+
+
+def netlist(b: Buffer, name: str = "zf_buffer") -> str:
+    """The buffer subckt: kit devices only (sg13_lv_nmos, rsil, rhigh, cap_cmim)."""
+    wb = b.wb_um
+    ngb = 1
+    return "\n".join([
+        f"* zf 50 ohm output buffer: Ibuf {b.i_buf_a*1e3:g} mA, Mf {b.m_f} x {b.wf_copy_um:g} um",
+        f".subckt {name} vdd vss in out ibias",
+        f"XMf d in vss vss {kit.NMOS} w={b.wf_copy_um}u l={b.l_um}u ng={b.ng(b.wf_copy_um)} m={b.m_f} rfmode=1",
+        f"XMb ibias ibias vss vss {kit.NMOS} w={wb:.4g}u l={b.l_um}u ng={ngb}",
+        f"XRg ibias in vss {kit.RHIGH} w=0.5u l={b.rg_l_um}u",
+        f"XRt vdd d vss {kit.RSIL} w={b.rt_w_um}u l={b.rt_l_um}u",
+        f"XCo d out {kit.CMIM} w={b.cout_um}u l={b.cout_um}u",
+        f".ends {name}",
+    ]) + "\n"

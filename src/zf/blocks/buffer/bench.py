@@ -1,0 +1,93 @@
+"""Buffer bench: S22 across both bands into 50 ohm, gain, supply current, over PVT.
+
+The input is driven from a 50 ohm port through the bench only (in the tile the
+LNA's second stage drives it); S22 does not depend on the source here because
+the common-source stage's Cgd feedback is small at the buffer's gain.
+"""
+from __future__ import annotations
+
+import itertools
+
+import numpy as np
+
+from zf import kit
+from zf.bench.runner import Deck, out, run_many
+from zf.blocks import buffer as buf
+
+
+def deck(b: buf.Buffer, corner="tt", temp=27.0, vdd=1.2, name=None) -> Deck:
+    lines = [f"* buffer bench {corner} {temp} {vdd}", *kit.Corner(corner).lib_lines(),
+             buf.netlist(b),
+             f"Vdd vdd 0 {vdd}", f"Iref vdd ib {b.i_ref_a}",
+             "Xb vdd 0 in out ib zf_buffer",
+             "V1 p1 0 dc 0 ac 1 portnum 1 z0 50", "Cdc1 p1 in 100p",  # bench-only DC block
+             "V2 out 0 dc 0 ac 1 portnum 2 z0 50",
+             ".control", f"option temp={temp}", "op",
+             out("idd", "-i(Vdd)"),
+             "sp lin 200 0.1e9 20e9",
+             "wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2",
+             ".endc", ".end"]
+    nm = name or f"buf_{corner}_{temp:g}_{vdd:g}".replace("-", "m")
+    return Deck(nm, "\n".join(lines) + "\n", expect=("idd",), meta={"corner": corner, "temp": temp, "vdd": vdd})
+
+
+def sparams(res):
+    """(f, S[2x2 complex per f]) from the deck's sp.dat."""
+    d = res.curve("sp.dat")
+    f = d[:, 0]
+    s = np.empty((len(f), 2, 2), complex)
+    for k, (i, j) in enumerate(((0, 0), (1, 0), (0, 1), (1, 1))):
+        s[:, i, j] = d[:, 3 * k + 1] + 1j * d[:, 3 * k + 2]
+    return f, s
+
+
+def worst_in_band(f, y, lo_ghz, hi_ghz, worst=max):
+    sel = (f >= lo_ghz * 1e9 - 1) & (f <= hi_ghz * 1e9 + 1)
+    if not sel.any():  # band between grid points: interpolate its edges
+        return worst(np.interp([lo_ghz * 1e9, hi_ghz * 1e9], f, y))
+    return worst(np.concatenate([y[sel], np.interp([lo_ghz * 1e9, hi_ghz * 1e9], f, y)]))
+
+
+def measure(res, band_edges) -> dict:
+    f, s = sparams(res)
+    db = lambda x: 20 * np.log10(np.abs(x))  # noqa: E731
+    v = {"idd": res.values["idd"]}
+    for k, (lo, hi) in enumerate(band_edges, 1):
+        v[f"s22_b{k}"] = float(worst_in_band(f, db(s[:, 1, 1]), lo, hi, max))
+        v[f"s21_b{k}"] = float(worst_in_band(f, db(s[:, 1, 0]), lo, hi, min))
+    return v
+
+
+def run(b: buf.Buffer, band_edges, corners=("tt",), temps=(27.0,), vdds=(1.2,), group="buffer"):
+    decks = [deck(b, c, t, v) for c, t, v in itertools.product(corners, temps, vdds)]
+    return [(r.deck.meta, measure(r, band_edges)) for r in run_many(decks, group=group, label="buffer")]
+
+
+SHORT = (("tt", 27.0, 1.2), ("ss", 125.0, 1.08), ("ff", -40.0, 1.32))
+
+
+def bench(prof, short: bool = True, corners=None, temps=None, vdds=None, out_dir=None) -> dict:
+    """Run the buffer bench and write build/results/buffer.json for `zf check buffer`."""
+    import json
+
+    from zf import RESULTS
+    b = buf.for_profile(prof)
+    if short:
+        points = SHORT
+    else:
+        points = list(itertools.product(corners or kit.MOS_CORNERS, temps or (-40.0, 27.0, 125.0),
+                                         vdds or (1.08, 1.2, 1.32)))
+    decks = [deck(b, c, t, v) for c, t, v in points]
+    res = run_many(decks, group="buffer", label="buffer bench")
+    rows = []
+    for r in res:
+        m = r.deck.meta
+        v = measure(r, prof.band_edges_ghz)
+        base = {"corner": m["corner"], "temp": m["temp"], "vdd": m["vdd"]}
+        rows += [dict(base, param="buf_s22_b1", value=v["s22_b1"], unit="dB"),
+                 dict(base, param="buf_s22_b2", value=v["s22_b2"], unit="dB"),
+                 dict(base, param="buf_idd", value=v["idd"] - b.i_ref_a, unit="A")]
+    out_dir = out_dir or RESULTS
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "buffer.json").write_text(json.dumps({"rows": rows}, indent=1))
+    return {"rows": rows}

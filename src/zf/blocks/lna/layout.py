@@ -1,0 +1,959 @@
+"""The whole LNA laid out from its LnaDesign: spirals, kit devices, guard rings, routing, pins.
+
+Everything is generated from `LnaDesign` (design.for_profile): spiral geometries, the rfnmos
+copies of M1/M2/M3 (m copies of w/ng each), the bias mirrors, every cmim/rppd/rhigh.
+The LVS netlist comes from the same object (lvs_netlist.text). Nothing is retyped.
+
+Floorplan (x right, y up; all positions computed from the spiral sizes and device counts):
+
+    +-----------------+  +-----------------+  +-------------+
+    |       Lg        |  |       Lp        |  |     Ld1     |   top row, leads point down
+    +-----------------+  +-----------------+  +-------------+
+      tracks: na, nin, vdd (C), d1 (D) on TopMetal2 in the keep-out band
+    +-----+   Cin        Cp     Cc  Rd1
+    | Ls  |=s1=[stage 1: M1 row + M2 row in a ptap ring]        Cdec  |vdd  +-------+
+    +-----+    [bias ring Mb1 Mb2] Cb1 Cb2 [stage 2: M3 row in a ring] |spine|  Ld2  |
+    ==================== vss bus (TopMetal2) ==============================  +-------+
+      pins: vss (TM2 bus), vdd / rfout (TM1), ibias / ibias2 (Metal3) on the bottom edge;
+      rfin (TM2) on the left edge.
+
+Routing discipline: long routes use TopMetal2 for horizontal and TopMetal1 for vertical runs,
+joined by TopVia2 arrays at the corners, so different nets cross only on different layers.
+Bias nets (ibias, ibias2) use Metal3 (vertical) and Metal4 (horizontal) under the top metals.
+
+Current-carrying widths (route_width): DC limits we use, conservative figures for this
+stack (not read from the kit, whose process-spec PDF has no text layer here): Metal1-Metal5
+1 mA/um, TopMetal1 (2 um Al) 4 mA/um, TopMetal2 (3 um Al) 6 mA/um, at a safety factor of 1.5
+on the net's DC current; RF routes are never narrower than RF_MIN_UM (series R and L).
+
+Ground strategy: one vss bus on TopMetal2 along the bottom edge (the vss pin) under all three
+guard rings, which sit on it through Metal1-to-TopMetal2 via stacks along their bottom sides.
+M1's guard ring and the Ls return are joined at ONE point: the Ls LA lead (TopMetal1) drops
+onto the bus at the stage-1 ring's bottom-left via stack, so the RF ground of M1's
+degeneration loop and of its substrate ring is the same node. Stage 2 returns its source
+current through its own source bus straight down to the vss bus; the decoupling caps put
+their vss plates on the bus next to the stage they serve. Spiral keep-out: no device within
+zf.signoff.rules.SPIRAL_TO_DEVICE_UM of a spiral's IND marker, markers at least
+SPIRAL_TO_SPIRAL_UM apart; only TopMetal routes pass through the keep-out band.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import gdstk
+
+from zf import BUILD
+from zf.blocks.lna import lvs_netlist as LV
+from zf.blocks.lna.design import LnaDesign
+from zf.errors import ZfError
+from zf.hand.spiral import Geometry
+from zf.layout import pcells as P
+from zf.layout import spiral as S
+from zf.layout.block import Block
+from zf.layout.spiral import L, g
+from zf.signoff import rules
+
+NAME = LV.NAME
+OUT = BUILD / "lna"
+
+# current density (mA/um) used to size DC-carrying routes, and the safety factor on the current
+J_MA_PER_UM = {"Metal1": 1.0, "Metal2": 1.0, "Metal3": 1.0, "Metal4": 1.0, "Metal5": 1.0,
+               "TopMetal1": 4.0, "TopMetal2": 6.0}
+J_SAFETY = 1.5
+RF_MIN_UM = 6.0          # RF routes on the top metals
+KO_SS = rules.SPIRAL_TO_SPIRAL_UM + 4.0
+KO_SD = rules.SPIRAL_TO_DEVICE_UM + 4.0
+PITCH_RF = 7.0           # rfnmos copy pitch (cell 4.78 um wide)
+RING_W = 1.5             # guard-ring width (GR.1 wants >= 1 um)
+TRACK = 8.0              # top-metal track width
+TRACK_SP = 6.0           # TopMetal2 space between parallel tracks (TM2_bR is 5 um for wide long runs)
+VSS_BUS_H = 14.0         # vss bus height (TopMetal2)
+
+
+def route_width(metal: str, i_a: float, rf: bool = False) -> float:
+    """Width (um) for a DC current i_a on metal: J_SAFETY * I / J, at least the kit minimum (and RF_MIN_UM on RF)."""
+    w = J_SAFETY * i_a * 1e3 / J_MA_PER_UM[metal]
+    w = max(w, P.min_width(metal), RF_MIN_UM if rf else 0.0)
+    return g(math.ceil(w * 2) / 2)
+
+
+def min_fitting_din(geom: Geometry, step: float = 0.5) -> float:
+    """Smallest din (on a step grid) at which spiral.draw can lay the geometry out (same turns, w, s)."""
+    din = geom.din_um
+    while not S.fits(Geometry(geom.shape, geom.turns, geom.width_um, geom.space_um, din)):
+        din = round(din + step, 3)
+        if din > 1000:
+            raise ZfError("no din up to 1 mm fits")
+    return din
+
+
+def check_spirals(d: LnaDesign) -> list[str]:
+    """Spirals of the design that spiral.draw cannot lay out, with the smallest din that would fit."""
+    bad = []
+    for k in LV.SPIRAL_NETS:
+        geo = getattr(d, k).geometry()
+        if not S.fits(geo):
+            bad.append(f"{k}: n={geo.turns} w={geo.width_um:g} s={geo.space_um:g} din={geo.din_um:g} um does not "
+                       f"fit the jumper staircase; the smallest din that fits is {min_fitting_din(geo):g} um")
+    return bad
+
+
+# ------------------------------------------------------------------ small drawing helpers
+def rect(cell, layer, x0, y0, x1, y1):
+    P.box(cell, layer, x0, y0, x1, y1)
+
+
+class Router:
+    """Records route shapes per net in the Block (the planted faults work on them)."""
+
+    def __init__(self, blk: Block):
+        self.b = blk
+
+    def seg(self, net, metal, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        return self.b.route(net, metal, gdstk.rectangle((g(x0), g(y0)), (g(x1), g(y1)), **L(metal)))
+
+    def h(self, net, y, xa, xb, w=TRACK, metal="TopMetal2"):
+        """Horizontal run centred on y from xa to xb (ends extended by w/2)."""
+        xa, xb = sorted((xa, xb))
+        return self.seg(net, metal, xa - w / 2, y - w / 2, xb + w / 2, y + w / 2)
+
+    def v(self, net, x, ya, yb, w=TRACK, metal="TopMetal1"):
+        ya, yb = sorted((ya, yb))
+        return self.seg(net, metal, x - w / 2, ya - w / 2, x + w / 2, yb + w / 2)
+
+    def corner(self, x, y, w=TRACK):
+        """TopVia2 array joining a TopMetal1 and a TopMetal2 run that overlap in a w x w square at (x, y)."""
+        top = self.b.top
+        top.add(*S.via_array(g(x - w / 2), g(y - w / 2), g(x + w / 2), g(y + w / 2), via="TopVia2"))
+
+    def stack(self, x, y, bottom, topm, w=2.0, h=None):
+        h = h or w
+        P.via_stack(self.b.top, g(x - w / 2), g(y - h / 2), g(x + w / 2), g(y + h / 2), bottom, topm)
+
+
+@dataclass
+class Row:
+    """A row of strapped rfnmos copies with buses: source bus (Metal3) below, gate bus (Metal2) and
+    drain bus (Metal3) above, and a Metal1 strip joining the copies' substrate tie rings."""
+    x0: float
+    x1: float
+    y_src: tuple      # (y0, y1) of the source bus
+    y_gate: float     # centre of the gate bus (0.4 um high)
+    y_drn: tuple      # (y0, y1) of the drain bus
+    y_tie: tuple      # (y0, y1) of the tie strip
+    top: float        # highest shape of the row
+
+
+def mos_row(blk: Block, dev: P.Device, inst: str, n: int, x0: float, y0: float, src_w: float, drn_w: float,
+            params: dict, pitch: float = PITCH_RF) -> Row:
+    top = blk.top
+    h = dev.bbox[3]
+    ys = (g(y0 - 1.0 - src_w), g(y0 - 1.0))
+    y_gate = g(y0 + h + 1.1)
+    yd = (g(y0 + h + 2.3), g(y0 + h + 2.3 + drn_w))
+    for i in range(n):
+        p = P.place(top, dev, x0 + i * pitch, y0)
+        blk.devices[f"{inst}.{i}"] = {"pcell": dev.pcell, "params": params, "bbox": p.bbox, "instance": inst}
+        P.strap_rfnmos(top, p, out_top=yd[0] + 0.5, out_bottom=ys[0])
+    x1 = x0 + (n - 1) * pitch + dev.bbox[2]
+    # tie strip over the bottom side of every copy's own tie ring
+    yt = (g(y0 - 0.6), g(y0 + 0.25))
+    rect(top, "Metal1", x0, yt[0], x1, yt[1])
+    # buses
+    rect(top, "Metal3", x0, ys[0], x1, ys[1])
+    rect(top, "Metal2", x0 - 0.2, y_gate - 0.2, x1, y_gate + 0.2)
+    rect(top, "Metal3", x0, yd[0], x1, yd[1])
+    return Row(g(x0), g(x1), ys, y_gate, yd, yt, yd[1])
+
+
+def guard_ring(blk: Block, name: str, x0, y0, x1, y1, amplifying=True) -> gdstk.Reference:
+    ring = gdstk.Cell(f"{NAME}_{name}")
+    P.ptap_ring(ring, x0, y0, x1, y1, width=RING_W)
+    ref = gdstk.Reference(ring)
+    blk.top.add(ref)
+    if amplifying:
+        blk.guard_rings.append(ref)
+    return ref
+
+
+def ring_to_bus(blk: Block, r: Router, xs, y_ring_bot, y_bus):
+    """Metal1 straps at xs from the ring's bottom side down to the vss bus with Metal1-TopMetal2 stacks."""
+    for x in xs:
+        rect(blk.top, "Metal1", x - 1.0, y_bus, x + 1.0, y_ring_bot + RING_W)
+        r.stack(x, y_bus, "Metal1", "TopMetal2", w=2.0)
+
+
+def cap_plates(p: P.Placed):
+    """(MIM box, bottom-plate Metal5 box, top-plate TopMetal1 box) of a placed cmim."""
+    bb = p.bbox
+    mim = (bb[0] + 0.6, bb[1] + 0.6, bb[2] - 0.6, bb[3] - 0.6)
+    return mim, bb, (mim[0] - 0.01, mim[1] - 0.01, mim[2] + 0.01, mim[3] + 0.01)
+
+
+def cap_bottom_tab(blk: Block, p: P.Placed, side: str, length: float = 7.0, width: float = 6.0, at=None):
+    """Metal5 tab from the bottom plate out of `side` ('left','right','bottom','top'); returns the
+    tab end centre where a via stack can go (>= 3 um clear of the top plate)."""
+    _, m5, _ = cap_plates(p)
+    cx, cy = (m5[0] + m5[2]) / 2, (m5[1] + m5[3]) / 2
+    if side in ("left", "right"):
+        yc = at if at is not None else cy
+        xe = m5[0] - length if side == "left" else m5[2] + length
+        rect(blk.top, "Metal5", min(xe, m5[0] if side == "left" else m5[2]), yc - width / 2,
+             max(xe, m5[0] if side == "left" else m5[2]), yc + width / 2)
+        return (g(xe + (width / 2 if side == "left" else -width / 2)), g(yc))
+    xc = at if at is not None else cx
+    ye = m5[1] - length if side == "bottom" else m5[3] + length
+    rect(blk.top, "Metal5", xc - width / 2, min(ye, m5[1] if side == "bottom" else m5[3]), xc + width / 2,
+         max(ye, m5[1] if side == "bottom" else m5[3]))
+    return (g(xc), g(ye + (width / 2 if side == "bottom" else -width / 2)))
+
+
+# ------------------------------------------------------------------ the build
+def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
+    """Lay the LNA out. layout_overrides {"M1": {"w": "18u"}} changes a device in the LAYOUT only
+    (the schematic keeps the design): the mis-size fault uses it."""
+    bad = check_spirals(d)
+    if bad:
+        raise ZfError("LNA layout: " + "; ".join(bad) + " (the design object must change: zf.blocks.lna.design)")
+    ov = layout_overrides or {}
+    top = gdstk.Cell(NAME)
+    blk = Block(NAME, top, LV.text(d), ground=LV.GROUND, rebuild=lambda **kw: build(d, **kw))
+    r = Router(blk)
+
+    # ---- currents (from the design: mirror reference x ratio)
+    i1 = d.ibias_a * d.mirror1_ratio
+    i3 = d.ibias2_a * d.mirror2_ratio
+    i_tot = d.lna_current_a
+    w_s1 = route_width("Metal3", i1)           # stage-1 source/drain buses
+    w_s3 = route_width("Metal3", i3)
+    w_vdd = max(TRACK, route_width("TopMetal2", i_tot, rf=True))
+    w_tm = TRACK
+    blk.notes.append(f"currents: I(M1)={i1*1e3:.2f} mA, I(M3)={i3*1e3:.2f} mA, total {i_tot*1e3:.2f} mA; "
+                     f"stage-1 buses {w_s1} um Metal3, stage-2 {w_s3} um Metal3, vdd/vss top metal {w_vdd} um")
+
+    # ---- devices (one klayout run)
+    mp = {k: LV.mos_params(getattr(d, k)) for k in LV.MOS_NETS}
+    for inst, o in ov.items():
+        mp[inst.lower()] = dict(mp[inst.lower()], **o)
+    specs = [("rfnmos" if getattr(d, k).rfmode else "nmos", mp[k]) for k in LV.MOS_NETS]
+    caps = {k: getattr(d, k) for k in LV.CAP_NETS if getattr(d, k) is not None}
+    ress = {k: getattr(d, k) for k in LV.RES_NETS if getattr(d, k) is not None}
+    for k, c in caps.items():
+        if c.kind != "cap_cmim":
+            raise ZfError(f"LNA layout: {k} is a {c.kind}; only cap_cmim is laid out")
+        specs.append(("cmim", {"w": LV._u(c.w_um), "l": LV._u(c.l_um)}))
+    for k, rr in ress.items():
+        specs.append((rr.kind, {"w": LV._u(rr.w_um), "l": LV._u(rr.l_um)}))
+    devs = P.generate(specs)
+    dv = {k: devs[P.key(p, prm)] for k, (p, prm) in zip(list(LV.MOS_NETS), specs[:len(LV.MOS_NETS)])}
+    for k, c in caps.items():
+        dv[k] = devs[P.key("cmim", {"w": LV._u(c.w_um), "l": LV._u(c.l_um)})]
+    for k, rr in ress.items():
+        dv[k] = devs[P.key(rr.kind, {"w": LV._u(rr.w_um), "l": LV._u(rr.l_um)})]
+    for k in ("m1", "m2", "m3"):
+        if dv[k].pcell != "rfnmos":
+            raise ZfError(f"LNA layout: {k} must be an rfmode=1 device (rfnmos copies)")
+
+    # ---- spirals
+    sl = {k: S.draw(getattr(d, k).geometry(), f"{NAME}_{k}") for k in LV.SPIRAL_NETS}
+    A = {k: sl[k].bbox[1][0] for k in sl}                 # half marker size
+    sl["ls"] = rotated(sl["ls"], 90, f"{NAME}_ls_r")
+    # Ld2 is mirrored as well as turned, so its LA lead is the lower one like Ls's: the deck orders an
+    # inductor's two ports by position, and an unmirrored -90 turn would swap LA and LB.
+    sl["ld2"] = rotated(sl["ld2"], 90, f"{NAME}_ld2_r", reflect=True)
+
+    # ---- stage-1 row geometry (relative), to know its height
+    n1, n2, n3 = d.m1.m, d.m2.m, d.m3.m
+    h1, h2, h3 = dv["m1"].bbox[3], dv["m2"].bbox[3], dv["m3"].bbox[3]
+    # stage 1 inner stack height: src bus, M1 row, gate, dm1 bus, M2 row, gate, d1 bus
+    # M2 copies spread over M1's span, so the dm1 bus between them carries only about one copy's current
+    pitch2 = g(max(PITCH_RF, (n1 - 1) * PITCH_RF / max(1, n2 - 1))) if n2 > 1 else PITCH_RF
+    w_dm = route_width("Metal3", i1 / max(1, min(n1, n2)))
+    st1_h = (1.0 + w_s1) + h1 + 2.3 + w_dm + 1.0 + h2 + 2.3 + w_s1
+    st1_w = max((n1 - 1) * PITCH_RF, (n2 - 1) * pitch2) + PITCH_RF
+    M_IN = 3.5   # ring inner edge to contents
+    ring1_w = st1_w + 2 * (M_IN + RING_W)
+    ring1_h = st1_h + 2 * (M_IN + RING_W)
+    ring3_w = n3 * PITCH_RF + 2 * (M_IN + RING_W)
+
+    # ---- floorplan
+    # Ls: leads point right; LB (s1) lead y = stage-1 source bus centre
+    lb_ls = sl["ls"].ports["LB"]
+    la_ls = sl["ls"].ports["LA"]
+    xa0 = g(2 * A["ls"] + KO_SD)                            # device area left edge
+    y_bus = VSS_BUS_H / 2                                   # vss bus centre
+    # stage 1 sits above the bias/decoupling row (lower band height LOWER_H)
+    LOWER_H = 62.0
+    y1_ring0 = max(LOWER_H, 2 * A["ls"] - (A["ls"] + lb_ls[1]) + 0.0)
+    y_s1_c = y1_ring0 + RING_W + M_IN + w_s1 / 2
+    cy_ls = g(max(A["ls"], y_s1_c - lb_ls[1]))
+    y_s1_c = cy_ls + lb_ls[1]
+    y1_ring0 = g(y_s1_c - w_s1 / 2 - M_IN - RING_W)
+    x1_ring0 = xa0
+    # stage 2 ring (lower band), bias ring and Cb caps left of it
+    # device-area contents decide the width
+    bias_w = 30.0
+    cb_w = max(dv[k].bbox[2] - dv[k].bbox[0] for k in ("cb1", "cb2") if k in dv)
+    x_bias0 = xa0 + 10
+    x_cb1 = x_bias0 + bias_w + 8
+    x_cb2 = x_cb1 + cb_w + 8
+    x3_ring0 = g(max(x_cb2 + cb_w + 30, x1_ring0 + ring1_w + 64))
+    x3_ring1 = x3_ring0 + ring3_w
+    x_g3v = g(x3_ring0 - 8)          # g3 leaves stage 2 on the left; Rb2 sits under its vertical
+    # right of stage 2: d3 vertical, Cout, Cdec, then the vdd spine
+    cout_w = dv["cout"].bbox[2] - dv["cout"].bbox[0]
+    cdec_w = dv["cdec"].bbox[2] - dv["cdec"].bbox[0]
+    x_d3v = g(x3_ring1 + 6)
+    x_cout = x_d3v + 12
+    x_cdec = x_cout + cout_w + 14
+    x_spine = x_cdec + cdec_w + 14
+    xa1 = x_spine + w_vdd / 2 + 4
+    W_top = 2 * A["lg"] + KO_SS + 2 * A["lp"] + KO_SS + 2 * A["ld1"]
+    W = g(max(W_top, xa1 + KO_SD + 2 * A["ld2"]))
+    xa1 = W - KO_SD - 2 * A["ld2"]
+    # heights: top row bottom YT above Ld2 + two tracks, above the device area + keep-out
+    cap_top_h = max(dv[k].bbox[3] - dv[k].bbox[1] for k in ("cin", "cc") if k in dv)
+    da_top_need = y1_ring0 + ring1_h + 60 + cap_top_h
+    YT = g(max(da_top_need + 3 + 2 + 4 * TRACK + 3 * TRACK_SP + 4, da_top_need + KO_SD,
+                 2 * A["ld2"] + 4 * (TRACK + TRACK_SP) + 6, cy_ls + A["ls"] + KO_SS))
+    y_lead0 = YT - 3.0
+    da_top = g(min(YT - KO_SD, y_lead0 - 2 - 4 * TRACK - 3 * TRACK_SP - 4))   # below the four top tracks
+    H = g(YT + max(2 * A[k] for k in ("lg", "lp", "ld1")))
+
+    # ---- place spirals
+    cx = {"lg": A["lg"], "lp": 2 * A["lg"] + KO_SS + A["lp"],
+          "ld1": 2 * A["lg"] + KO_SS + 2 * A["lp"] + KO_SS + A["ld1"]}
+    pos = {k: (g(cx[k]), g(YT + A[k])) for k in ("lg", "lp", "ld1")}
+    pos["ls"] = (g(A["ls"]), cy_ls)
+    pos["ld2"] = (g(W - A["ld2"]), g(A["ld2"]))
+    for k in ("lg", "lp", "ld1", "ls", "ld2"):      # lg first: the turn-short fault uses spirals[0]
+        x, y = pos[k]
+        top.add(gdstk.Reference(sl[k].cell, (x, y)))
+        lb, la = LV.SPIRAL_NETS[k]
+        blk.spirals.append({"name": k.upper(), "geom": getattr(d, k).geometry(), "x": x, "y": y, "la": la, "lb": lb,
+                            "sub": LV.GROUND, "layout": sl[k]})
+
+    def port(k, lab):
+        px, py, metal, w = sl[k].ports[lab]
+        return g(pos[k][0] + px), g(pos[k][1] + py), metal, w
+
+    # ---- vss bus along the bottom (TopMetal2) and its pin
+    x_bus0 = g(2 * A["ls"] + 6)
+    r.seg("vss", "TopMetal2", x_bus0, 0, xa1, VSS_BUS_H)
+    P.pin(top, "vss", "TopMetal2", x_bus0, 0, x_bus0 + 10, 4)
+
+    # ================= stage 1 ==================
+    sx0 = x1_ring0 + RING_W + M_IN
+    sy_src1 = y1_ring0 + RING_W + M_IN + w_s1 + 1.0     # M1 row origin y
+    row1 = mos_row(blk, dv["m1"], "M1", n1, sx0, sy_src1, w_s1, w_dm, mp["m1"])
+    # M2 row: its source bus IS the M1 drain bus (dm1)
+    sy2 = g(row1.y_drn[0] + 1.0 + w_dm)
+    row2 = mos_row(blk, dv["m2"], "M2", n2, sx0, sy2, w_dm, w_s1, mp["m2"], pitch=pitch2)
+    ring1 = (x1_ring0, y1_ring0, g(x1_ring0 + ring1_w), g(row2.y_drn[1] + M_IN + RING_W))
+    guard_ring(blk, "guard1", *ring1)
+    blk.amplifying += [f"M1.{i}" for i in range(n1)] + [f"M2.{i}" for i in range(n2)]
+    # tie strips to the ring's vertical sides
+    for rw in (row1, row2):
+        rect(top, "Metal1", ring1[0] + 0.2, rw.y_tie[0], ring1[2] - 0.2, rw.y_tie[1])
+    # ring to the vss bus; the Ls LA return lands on the same (leftmost) stack
+    ring_to_bus(blk, r, (ring1[0] + 3, ring1[2] - 3), ring1[1], y_bus)
+    # s1: source bus out of the ring's left side to the Ls LB lead
+    lbx, lby, _, lbw = port("ls", "LB")
+    x_s1 = ring1[0] - 16.0
+    rect(top, "Metal3", x_s1 - 3, row1.y_src[0], row1.x0 + 1, row1.y_src[1])
+    r.stack(x_s1, (row1.y_src[0] + row1.y_src[1]) / 2, "Metal3", "TopMetal2", w=4.0, h=max(w_s1, 2.0))
+    r.h("s1", lby, lbx, x_s1, w=max(lbw, w_s1))
+    # Ls LA (vss, TopMetal1) down to the bus at the ring's bottom-left strap
+    lax, lay_, _, law = port("ls", "LA")
+    x_ret = ring1[0] + 3
+    r.h("vss", lay_, lax, x_ret - 6, w=law, metal="TopMetal1")
+    r.v("vss", x_ret - 6, lay_, y_bus, w=w_vdd)
+    r.h("vss", y_bus, x_ret - 6, x_ret, w=w_vdd, metal="TopMetal1")
+    r.corner(x_ret - 6, y_bus, w=w_vdd)
+    # exits on the right: d1 drain bus (M3), vdd = M2 gates (M2), g1 = M1 gates (M2)
+    xr = ring1[2]
+    x_d1v, x_vddg, x_g1v = g(xr + 6), g(xr + 6 + w_tm + 6), g(xr + 6 + 2 * (w_tm + 6))
+    yd1 = (row2.y_drn[0] + row2.y_drn[1]) / 2
+    rect(top, "Metal3", row2.x1 - 1, row2.y_drn[0], x_d1v, row2.y_drn[1])
+    r.stack(x_d1v, yd1, "Metal3", "TopMetal1", w=w_tm, h=max(2.0, w_s1))
+    rect(top, "Metal2", row2.x1 - 1, row2.y_gate - 0.2, x_vddg, row2.y_gate + 0.2)
+    r.stack(x_vddg, row2.y_gate, "Metal2", "TopMetal1", w=w_tm, h=2.0)
+    rect(top, "Metal2", row1.x1 - 1, row1.y_gate - 0.2, x_g1v, row1.y_gate + 0.2)
+    r.stack(x_g1v, row1.y_gate, "Metal2", "TopMetal1", w=w_tm, h=2.0)
+
+    # ================= top tracks ==================
+    lgla, lglb = port("lg", "LA"), port("lg", "LB")
+    lpla, lplb = port("lp", "LA"), port("lp", "LB")
+    l1la, l1lb = port("ld1", "LA"), port("ld1", "LB")
+    y_lead = lgla[1]
+    t_na = g(y_lead - 2 - TRACK / 2)
+    t_nin = g(t_na - TRACK - TRACK_SP)
+    t_vdd = g(t_nin - TRACK - TRACK_SP)
+    t_d1 = g(t_vdd - TRACK - TRACK_SP)
+    if t_d1 - TRACK / 2 < 2 * A["ld2"] + 2:
+        raise ZfError("LNA floorplan: the d1 track runs into the Ld2 marker")
+    # na: Lg LA (TM1) -> track (TM2) -> Lp LB (TM2 lead)
+    r.v("na", lgla[0], y_lead, t_na, w=lgla[3])
+    r.corner(lgla[0], t_na, w=min(lgla[3], TRACK))
+    r.h("na", t_na, lgla[0], lplb[0], w=TRACK)
+    # TopMetal2 joins to a lead go 1 um into the lead: the extraction copy labels the net there
+    r.seg("na", "TopMetal2", lplb[0] - lplb[3] / 2, t_na, lplb[0] + lplb[3] / 2, y_lead + 1.0)
+    # nin: Lg LB (TM2 lead) -> TM1 down to the nin track -> TM2 to Cin
+    y_nc = y_lead + TRACK / 2                       # nin corner on the lead's end (na track 2 um below)
+    r.seg("nin", "TopMetal2", lglb[0] - lglb[3] / 2, y_lead, lglb[0] + lglb[3] / 2, y_lead + TRACK)
+    r.corner(lglb[0], y_nc, w=min(lglb[3], TRACK))
+    r.v("nin", lglb[0], y_nc, t_nin, w=TRACK)
+    r.corner(lglb[0], t_nin)
+    # ================= input caps: Cin (under the nin track), Cp (under Lp LA) ==================
+    cin_bb = dv["cin"].bbox
+    cin_x = g(max(xa0 + 8, lglb[0] + 20))
+    cin_y = g(da_top - cin_bb[3])
+    p_cin = P.place(top, dv["cin"], cin_x - cin_bb[0], cin_y)
+    blk.devices["CIN"] = {"pcell": "cmim", "params": {}, "bbox": p_cin.bbox}
+    _, cin_m5, cin_tp = cap_plates(p_cin)
+    x_cin_c = g((cin_tp[0] + cin_tp[2]) / 2)
+    r.h("nin", t_nin, lglb[0], x_cin_c)
+    r.corner(x_cin_c, t_nin)
+    r.v("nin", x_cin_c, t_nin, cin_tp[3] - TRACK / 2)
+    # rfin: Cin bottom plate tab left -> TM2 to the left edge pin
+    tx, ty = cap_bottom_tab(blk, p_cin, "left", length=8.0, width=6.0)
+    r.stack(tx, ty, "Metal5", "TopMetal2", w=5.0)
+    r.h("rfin", ty, RF_MIN_UM / 2, tx, w=RF_MIN_UM)
+    P.pin(top, "rfin", "TopMetal2", 0, ty - 3, 3, ty + 3)
+    # Cp under Lp's LA lead (g1), bottom plate (na) tab right to the na drop (Lp LB x)
+    if "cp" in dv:
+        cp_bb = dv["cp"].bbox
+        cp_x = g(lpla[0] - (cp_bb[2] - cp_bb[0]) / 2 - cp_bb[0])
+        cp_y = g(da_top - cp_bb[3])
+        p_cp = P.place(top, dv["cp"], cp_x, cp_y)
+        blk.devices["CP"] = {"pcell": "cmim", "params": {}, "bbox": p_cp.bbox}
+        _, cp_m5, cp_tp = cap_plates(p_cp)
+        r.v("g1", lpla[0], y_lead, cp_tp[1] + 3, w=min(TRACK, cp_tp[2] - cp_tp[0]))
+        tx, ty = cap_bottom_tab(blk, p_cp, "right", length=lplb[0] - cp_m5[2] + 3, width=5.0)
+        r.stack(lplb[0], ty, "Metal5", "TopMetal1", w=5.0)
+        r.corner(lplb[0], t_na)
+        r.v("na", lplb[0], t_na, ty, w=5.0)
+        y_g1_from = cp_tp[1] + 3
+    else:
+        r.corner(lplb[0], t_na)
+        y_g1_from = y_lead
+        r.v("g1", lpla[0], y_lead, y_g1_from)
+    # g1 down to its track and over to the stage-1 gate exit
+    t_g1 = g(ring1[3] + 14)
+    r.v("g1", lpla[0], y_g1_from, t_g1)
+    r.corner(lpla[0], t_g1)
+    r.h("g1", t_g1, x_g1v, lpla[0])
+    r.corner(x_g1v, t_g1)
+    r.v("g1", x_g1v, t_g1, row1.y_gate)
+    # vdd (M2 gates) up to the vdd track; d1 up to the d1 track
+    r.v("vdd", x_vddg, row2.y_gate, t_vdd, w=w_tm)
+    r.corner(x_vddg, t_vdd)
+    r.v("d1", x_d1v, yd1, t_d1, w=w_tm)
+    r.corner(x_d1v, t_d1)
+    # Ld1: LA = d1 (TM1 lead down to the d1 track), LB = vdd (TM2 lead -> TM1 down to the vdd track)
+    r.h("d1", t_d1, x_d1v, l1la[0])
+    r.corner(l1la[0], t_d1)
+    r.v("d1", l1la[0], y_lead, t_d1, w=l1la[3])
+    r.seg("vdd", "TopMetal2", l1lb[0] - l1lb[3] / 2, t_na - TRACK / 2, l1lb[0] + l1lb[3] / 2, y_lead + 1.0)
+    r.corner(l1lb[0], t_na)
+    r.v("vdd", l1lb[0], t_na, t_vdd)
+    r.corner(l1lb[0], t_vdd)
+    r.h("vdd", t_vdd, x_vddg, l1lb[0], w=w_vdd)
+    # vdd spine: from the vdd track down to the bottom edge pin
+    r.corner(x_spine, t_vdd, w=w_vdd)
+    r.v("vdd", x_spine, t_vdd, 0 + w_vdd / 2, w=w_vdd)
+    P.pin(top, "vdd", "TopMetal1", x_spine - w_vdd / 2, 0, x_spine + w_vdd / 2, 3)
+
+    # ================= Cc (d1 -> g3) and Rd1 (vdd - d1) ==================
+    cc_bb = dv["cc"].bbox
+    x_cc = g(max(lplb[0] + 5.0 / 2 + 4 + 6, x_g1v + 20))   # clear of the na drop and Cp tab
+    x_cc = g(max(x_cc, x3_ring0))
+    cc_y = g(da_top - cc_bb[3])
+    p_cc = P.place(top, dv["cc"], x_cc - cc_bb[0], cc_y)
+    blk.devices["CC"] = {"pcell": "cmim", "params": {}, "bbox": p_cc.bbox}
+    _, cc_m5, cc_tp = cap_plates(p_cc)
+    x_ccd = g(cc_tp[0] + TRACK / 2 + 1)
+    r.corner(x_ccd, t_d1)
+    r.v("d1", x_ccd, t_d1, cc_tp[3] - TRACK / 2)
+    # Rd1 right of Cc: top pin -> vdd track, bottom pin -> d1 (TM2 stub to the Cc drop)
+    if "rd1" in dv:
+        rb = dv["rd1"].bbox
+        x_rd1 = g(cc_m5[2] + 14)
+        y_rd1 = g(da_top - rb[3] - 2)
+        p_rd1 = P.place(top, dv["rd1"], x_rd1 - rb[0], y_rd1)
+        blk.devices["RD1"] = {"pcell": dv["rd1"].pcell, "params": {}, "bbox": p_rd1.bbox}
+        pins = sorted(p_rd1.pins_on("Metal1"), key=lambda b: b[1])
+        bot, tp = pins[0], pins[-1]
+        xr1 = g((tp[0] + tp[2]) / 2)
+        yt = g(tp[3] + 3.0)
+        rect(top, "Metal1", tp[0], tp[1], tp[2], yt + 0.5)
+        r.stack(xr1, yt, "Metal1", "TopMetal1", w=2.0)
+        r.v("vdd", xr1, yt, t_vdd, w=2.0)
+        r.corner(xr1, t_vdd, w=2.0)
+        yb = g(bot[1] - 4)
+        rect(top, "Metal1", bot[0], yb, bot[2], bot[3])
+        r.stack(xr1, yb, "Metal1", "TopMetal2", w=2.0)
+        r.h("d1", yb, x_ccd, xr1, w=2.0)
+        r.corner(x_ccd, yb, w=2.0)
+        r.v("d1", x_ccd, cc_tp[3] - TRACK / 2, yb, w=TRACK)
+    # g3: Cc bottom-plate tab (left) -> TM1 down to the stage-2 gate exit
+    # ================= stage 2 ==================
+    y3_ring0 = 2.0
+    sx3 = x3_ring0 + RING_W + M_IN
+    sy3 = y3_ring0 + RING_W + M_IN + w_s3 + 1.0
+    row3 = mos_row(blk, dv["m3"], "M3", n3, sx3, sy3, w_s3, w_s3, mp["m3"])
+    ring3 = (g(x3_ring0), g(y3_ring0), g(x3_ring1), g(row3.y_drn[1] + M_IN + RING_W))
+    guard_ring(blk, "guard3", *ring3)
+    blk.amplifying += [f"M3.{i}" for i in range(n3)]
+    rect(top, "Metal1", ring3[0] + 0.2, row3.y_tie[0], ring3[2] - 0.2, row3.y_tie[1])
+    # source bus = vss: stacks down onto the vss bus (the ring's bottom side already sits on it)
+    for xs in (row3.x0 + 2, (row3.x0 + row3.x1) / 2, row3.x1 - 2):
+        r.stack(xs, (row3.y_src[0] + row3.y_src[1]) / 2, "Metal3", "TopMetal2", w=2.0, h=max(2.0, w_s3))
+    # ring bottom side over the bus: stacks along it
+    for i in range(4):
+        x = ring3[0] + 4 + i * (ring3[2] - ring3[0] - 8) / 3
+        r.stack(x, ring3[1] + RING_W / 2, "Metal1", "TopMetal2", w=2.0, h=1.5)
+    # exits right: d3 (M3 drain bus), g3 (M2 gate bus)
+    yd3 = (row3.y_drn[0] + row3.y_drn[1]) / 2
+    rect(top, "Metal3", row3.x1 - 1, row3.y_drn[0], x_d3v, row3.y_drn[1])
+    r.stack(x_d3v, yd3, "Metal3", "TopMetal1", w=w_tm, h=2.0)
+    rect(top, "Metal2", x_g3v, row3.y_gate - 0.2, row3.x0 + 1, row3.y_gate + 0.2)
+    r.stack(x_g3v, row3.y_gate, "Metal2", "TopMetal1", w=w_tm, h=2.0)
+    # g3 up to the Cc bottom plate: tab down from Cc, stack to TopMetal1
+    tx, ty = cap_bottom_tab(blk, p_cc, "bottom", length=8.0, width=6.0, at=cc_m5[0] + 6)
+    r.stack(tx, ty, "Metal5", "TopMetal2", w=5.0)
+    t_g3 = g(ty)
+    r.h("g3", t_g3, tx, x_g3v)
+    r.corner(x_g3v, t_g3)
+    r.v("g3", x_g3v, t_g3, row3.y_gate)
+    # d3: up to the Ld2 LA lead (TM1 lead pointing left) via a TM2 track
+    l2la, l2lb = port("ld2", "LA"), port("ld2", "LB")
+    r.v("d3", x_d3v, yd3, l2la[1])
+    r.corner(x_d3v, l2la[1])
+    r.h("d3", l2la[1], x_d3v, l2la[0] - 4, w=min(TRACK, l2la[3]))
+    r.seg("d3", "TopMetal1", l2la[0] - 6, l2la[1] - l2la[3] / 2, l2la[0] + 1, l2la[1] + l2la[3] / 2)
+    r.corner(l2la[0] - 3, l2la[1], w=min(TRACK, l2la[3]))
+    # Ld2 LB = vdd: TM2 lead to the spine
+    r.h("vdd", l2lb[1], x_spine, l2lb[0], w=min(w_vdd, l2lb[3]))
+    r.corner(x_spine, l2lb[1], w=min(w_vdd, l2lb[3]))
+
+    # remember a few coordinates for the later sections
+    blk.notes.append(f"floorplan: block {W:.0f} x {H:.0f} um; device area x {xa0:.0f}-{xa1:.0f}, y 0-{da_top:.0f}; "
+                     f"top spiral row from y {YT:.0f}")
+    blk._fp = dict(W=W, H=H, xa0=xa0, xa1=xa1, da_top=da_top, YT=YT, x_spine=x_spine, w_vdd=w_vdd, y_bus=y_bus,
+                   x_cout=x_cout, x_cdec=x_cdec, x_bias0=x_bias0, x_cb1=x_cb1, x_cb2=x_cb2, x_d3v=x_d3v,
+                   x_g1v=x_g1v, x_g3v=x_g3v, ring1=ring1, ring3=ring3, l2la=l2la, l2lb=l2lb, t_g1=t_g1,
+                   row1_gate=row1.y_gate, row3_gate=row3.y_gate)
+    _build_rest(d, blk, r, dv, mp)
+    return blk
+
+
+Y_IB, Y_IB2 = VSS_BUS_H + 4.0, VSS_BUS_H + 7.0     # Metal4 lines of ibias and ibias2
+LOW_Y = VSS_BUS_H + 12.0                             # bottom of the bias ring and the Cb caps
+
+
+def _diode_nmos(blk: Block, p: P.Placed) -> P.Strapped:
+    """strap_nmos plus the diode connection: the Metal1 gate strap joined to the Metal2 drain bus by a
+    riser left of the device."""
+    top = blk.top
+    st = P.strap_nmos(top, p)
+    gx0, gy0, gx1, gy1 = st.g[1]
+    dx0, dy0, dx1, dy1 = st.d[1]
+    xr = g(p.bbox[0] - 0.9)
+    rect(top, "Metal1", xr - 0.25, gy0, gx0 + 0.1, gy1)
+    r_ = blk.top
+    r_.add(*S.via_array(g(xr - 0.25), g(gy0), g(xr + 0.25), g(gy1), via="Via1", enc=0.05))
+    rect(top, "Metal2", xr - 0.25, gy0, xr + 0.25, dy1)
+    rect(top, "Metal2", xr - 0.25, dy0, dx1, dy1)
+    return st
+
+
+def _build_rest(d, blk, r, dv, mp):
+    top, fp = blk.top, blk._fp
+    y_bus = fp["y_bus"]
+    # ================= bias ring: Mb1 (m copies) and Mb2 (m copies), diode-connected ==================
+    xb = fp["x_bias0"] + RING_W + 3.5
+    yb = LOW_Y + RING_W + 3.5 + 1.0
+    x = xb + 1.2
+    drains = {"mb1": [], "mb2": []}
+    for k in ("mb1", "mb2"):
+        mos = getattr(d, k)
+        for i in range(int(mos.m)):
+            p = P.place(top, dv[k], x, yb)
+            blk.devices[f"{k.upper()}.{i}"] = {"pcell": dv[k].pcell, "params": mp[k], "bbox": p.bbox,
+                                             "instance": k.upper()}
+            st = _diode_nmos(blk, p)
+            drains[k].append((p, st))
+            x = g(x + (dv[k].bbox[2] - dv[k].bbox[0]) + 3.2)
+    x_end = x - 3.2 + 1.0
+    ys_bot = min(st.s[1][1] for k in drains for _, st in drains[k])
+    yd_top = max(st.d[1][3] for k in drains for _, st in drains[k])
+    ringb = (g(fp["x_bias0"]), g(LOW_Y), g(x_end + 3.5 + RING_W), g(yd_top + 3.0 + RING_W))
+    guard_ring(blk, "guard_bias", *ringb, amplifying=False)
+    # sources: Metal2 down to the ring's bottom side (Via1 onto the ring's Metal1)
+    for k in drains:
+        for p, st in drains[k]:
+            sx0, sy0, sx1, sy1 = st.s[1]
+            xc = g((sx0 + sx1) / 2)
+            rect(top, "Metal2", xc - 0.3, ringb[1] + 0.2, xc + 0.3, sy1)
+            top.add(*S.via_array(g(xc - 0.3), g(ringb[1] + 0.3), g(xc + 0.3), g(ringb[1] + RING_W - 0.3),
+                                 via="Via1", enc=0.05))
+    # ring on the bus
+    ring_to_bus(blk, r, ((ringb[0] + ringb[2]) / 2,), ringb[1], y_bus)
+    # drains of each mirror joined on Metal2 (copies side by side), then Metal2 -> Metal3 down to its line
+    x_pin = {}
+    for k, yl, net in (("mb1", Y_IB, "ibias"), ("mb2", Y_IB2, "ibias2")):
+        lst = drains[k]
+        dy0, dy1 = lst[0][1].d[1][1], lst[0][1].d[1][3]
+        if len(lst) > 1:
+            rect(top, "Metal2", lst[0][1].d[1][0], dy0, lst[-1][1].d[1][2], dy1)
+        xs = g(lst[-1][1].d[1][2] + 1.0)
+        rect(top, "Metal2", lst[-1][1].d[1][0], dy0, xs + 0.5, dy1)
+        r.stack(xs, (dy0 + dy1) / 2, "Metal2", "Metal3", w=0.6, h=0.6)
+        x_pin[net] = xs
+    # ibias: Metal3 from the Mb1 drain stack down to its Metal4 line, and on to the pin at y=0
+    # (the two mirrors' Metal3 drops are at different x; each has its own line)
+    for net, yl in (("ibias", Y_IB), ("ibias2", Y_IB2)):
+        xs = x_pin[net]
+        k = "mb1" if net == "ibias" else "mb2"
+        dy = (drains[k][0][1].d[1][1] + drains[k][0][1].d[1][3]) / 2
+        r.v(net, xs, dy, 0.5, w=1.0, metal="Metal3")
+        r.stack(xs, yl, "Metal3", "Metal4", w=1.0, h=0.6)
+        P.pin(top, net, "Metal3", xs - 0.5, 0, xs + 0.5, 2.0)
+    # ================= Cb1, Cb2: top plate (TM1) tab down to its Metal4 line; bottom plate to the bus
+    cb_x = {"cb1": fp["x_cb1"], "cb2": fp["x_cb2"]}
+    cb_stack = {}
+    for k, net, yl in (("cb1", "ibias", Y_IB), ("cb2", "ibias2", Y_IB2)):
+        if k not in dv:
+            continue
+        bb = dv[k].bbox
+        p = P.place(top, dv[k], cb_x[k] - bb[0], LOW_Y - bb[1])
+        blk.devices[k.upper()] = {"pcell": "cmim", "params": {}, "bbox": p.bbox}
+        mim, m5, tp = cap_plates(p)
+        # vss: Metal5 tab from the bottom plate down to the bus, near the left edge
+        tx, ty = cap_bottom_tab(blk, p, "bottom", length=m5[1] - y_bus + 2.5, width=5.0, at=m5[0] + 3.5)
+        r.stack(tx, y_bus, "Metal5", "TopMetal2", w=5.0)
+        # signal: TopMetal1 tab from the top plate down (right part) to a TopMetal1 -> Metal4 stack
+        xt = g(tp[2] - 4.0)
+        rect(top, "TopMetal1", xt - 2.0, yl - 1.5, xt + 2.0, tp[1] + 2.0)
+        r.stack(xt, yl, "Metal4", "TopMetal1", w=2.0)
+        cb_stack[net] = xt
+    # ================= Rb1 (ibias - g1) under the g1 exit, Rb2 (ibias2 - g3) under the g3 vertical
+    for k, net, gnet, xv, yl, ytop in (("rb1", "ibias", "g1", fp["x_g1v"], Y_IB, fp["row1_gate"]),
+                                       ("rb2", "ibias2", "g3", fp["x_g3v"], Y_IB2, None)):
+        if k not in dv:
+            continue
+        bb = dv[k].bbox
+        h = bb[3] - bb[1]
+        if ytop is None:      # Rb2: above the g3 exit, under the g3 vertical
+            y0 = fp["row3_gate"] + 5.0 - bb[1]
+        else:                 # Rb1: below the stage-1 gate exit
+            y0 = ytop - 4.0 - bb[3]
+        p = P.place(top, dv[k], xv - (bb[0] + bb[2]) / 2, y0)
+        blk.devices[k.upper()] = {"pcell": dv[k].pcell, "params": {}, "bbox": p.bbox}
+        pins = sorted(p.pins_on("Metal1"), key=lambda b: b[1])
+        bot, tp = pins[0], pins[-1]
+        # gate side: Metal1 -> TopMetal1 onto the gate net's vertical (extended over the resistor)
+        r.stack(xv, (tp[1] + tp[3]) / 2, "Metal1", "TopMetal1", w=2.0)
+        if ytop is not None:
+            r.v(gnet, xv, fp["row1_gate"], (tp[1] + tp[3]) / 2, w=2.0)
+        # bias side: Metal1 -> Metal3, Metal3 down to the line, Metal3 -> Metal4
+        yb = g(bot[1] - 2.0)
+        rect(top, "Metal1", bot[0], yb - 0.5, bot[2], bot[3])
+        r.stack(xv, yb, "Metal1", "Metal3", w=1.0)
+        r.v(net, xv, yb, yl, w=0.6, metal="Metal3")
+        r.stack(xv, yl, "Metal3", "Metal4", w=0.6, h=0.6)
+    # Metal4 lines: from the mirror drop to the farthest user
+    for net, yl, users in (("ibias", Y_IB, [x_pin["ibias"], cb_stack.get("ibias", x_pin["ibias"]), fp["x_g1v"]]),
+                           ("ibias2", Y_IB2, [x_pin["ibias2"], cb_stack.get("ibias2", x_pin["ibias2"]),
+                                              fp["x_g3v"]])):
+        r.h(net, yl, min(users), max(users), w=0.6, metal="Metal4")
+    # ================= Cout (d3 - rfout), Rd2 (vdd - d3), Cdec (vdd - vss)
+    l2la, l2lb = fp["l2la"], fp["l2lb"]
+    x_spine, w_vdd = fp["x_spine"], fp["w_vdd"]
+    bb = dv["cout"].bbox
+    p = P.place(top, dv["cout"], fp["x_cout"] - bb[0], LOW_Y + 6 - bb[1])
+    blk.devices["COUT"] = {"pcell": "cmim", "params": {}, "bbox": p.bbox}
+    mim, m5, tp = cap_plates(p)
+    # d3 onto the top plate: TopMetal2 stub from the d3 vertical, TopVia2 on the plate
+    yc = g((tp[1] + tp[3]) / 2)
+    r.h("d3", yc, fp["x_d3v"], tp[0] + 6)
+    r.corner(fp["x_d3v"], yc)
+    r.corner(tp[0] + 6, yc)
+    # rfout: bottom plate tab down, TopMetal1 to the bottom edge pin
+    xo = g(m5[2] - 5.0)
+    tx, ty = cap_bottom_tab(blk, p, "bottom", length=9.0, width=5.0, at=xo)
+    r.stack(tx, ty, "Metal5", "TopMetal1", w=5.0)
+    r.v("rfout", tx, ty, RF_MIN_UM / 2, w=RF_MIN_UM)
+    P.pin(top, "rfout", "TopMetal1", tx - 3, 0, tx + 3, 3)
+    # Cdec: bottom plate (vss) tab to the bus, top plate (vdd) TopMetal1 stub to the spine
+    bb = dv["cdec"].bbox
+    p = P.place(top, dv["cdec"], fp["x_cdec"] - bb[0], LOW_Y + 6 - bb[1])
+    blk.devices["CDEC"] = {"pcell": "cmim", "params": {}, "bbox": p.bbox}
+    mim, m5, tp = cap_plates(p)
+    tx, ty = cap_bottom_tab(blk, p, "bottom", length=m5[1] - y_bus + 2.5, width=6.0, at=m5[0] + 4)
+    r.stack(tx, y_bus, "Metal5", "TopMetal2", w=6.0)
+    yv = g((tp[1] + tp[3]) / 2)
+    r.seg("vdd", "TopMetal1", tp[2] - 1, yv - 4, x_spine, yv + 4)
+    # Rd2 above Cdec, left of the spine: bottom pin -> vdd (TM1 stub to the spine), top pin -> d3 track
+    if "rd2" in dv:
+        bb = dv["rd2"].bbox
+        xr2 = g(x_spine - w_vdd / 2 - 8)
+        y0 = g(max(tp[3] + 6, l2lb[1] + 8) - bb[1])
+        p = P.place(top, dv["rd2"], xr2 - (bb[0] + bb[2]) / 2, y0)
+        blk.devices["RD2"] = {"pcell": dv["rd2"].pcell, "params": {}, "bbox": p.bbox}
+        pins = sorted(p.pins_on("Metal1"), key=lambda b: b[1])
+        bot, tpn = pins[0], pins[-1]
+        yb2, yt2 = g(bot[1] - 3.0), g(tpn[3] + 3.0)
+        rect(top, "Metal1", bot[0], yb2 - 0.5, bot[2], bot[3])
+        rect(top, "Metal1", tpn[0], tpn[1], tpn[2], yt2 + 0.5)
+        r.stack(xr2, yb2, "Metal1", "TopMetal1", w=2.0)
+        r.seg("vdd", "TopMetal1", xr2 - 1, yb2 - 1, x_spine, yb2 + 1)
+        r.stack(xr2, yt2, "Metal1", "TopMetal2", w=2.0)
+        r.v("d3", xr2, yt2, l2la[1], w=2.0, metal="TopMetal2")
+
+
+def rotated(sl: S.SpiralLayout, angle_deg: int, name: str, reflect: bool = False) -> S.SpiralLayout:
+    """A copy of the spiral cell turned by a multiple of 90 degrees about its centre (after a reflection
+    y -> -y if reflect, as GDS applies them), with the ports transformed the same way."""
+    a = math.radians(angle_deg)
+    c = sl.cell.copy(name, rotation=a, x_reflection=reflect)
+    ca, sa = round(math.cos(a)), round(math.sin(a))
+    fy = -1 if reflect else 1
+    ports = {}
+    for lab, (x, y, m, w) in sl.ports.items():
+        ports[lab] = (g(ca * x - sa * fy * y), g(sa * x + ca * fy * y), m, w)
+    mk = [(ca * x - sa * fy * y, sa * x + ca * fy * y) for x, y in sl.marker]
+    return S.SpiralLayout(c, sl.geom, ports, mk, sl.bbox, sl.expected)
+
+
+_PNG_SCRIPT = r"""
+import pya
+lv = pya.LayoutView()
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.set_config("text-visible", "true")
+lv.load_layout(GDS, True)
+lv.load_layer_props(LYP)
+lv.max_hier()
+lv.zoom_fit()
+lv.save_image(PNG, WIDTH, HEIGHT)
+"""
+
+
+def render_png(gds, png, width: int = 1400) -> None:
+    """PNG of the layout with the kit's layer colours (klayout -zz, pya.LayoutView)."""
+    import subprocess
+    from pathlib import Path
+    from zf import kit
+    gds, png = Path(gds).resolve(), Path(png).resolve()
+    lay = gdstk.read_rawcells(str(gds))  # noqa: F841  (fails early on a broken file)
+    (x0, y0), (x1, y1) = gdstk.read_gds(str(gds)).top_level()[0].bounding_box()
+    height = int(width * (y1 - y0) / max(x1 - x0, 1)) + 1
+    script = png.with_suffix(".py")
+    script.write_text(f"GDS = {str(gds)!r}\nPNG = {str(png)!r}\nLYP = {str(kit.lyp_file())!r}\n"
+                      f"WIDTH = {width}\nHEIGHT = {height}\n" + _PNG_SCRIPT)
+    p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(), capture_output=True, text=True,
+                       timeout=300)
+    if p.returncode != 0 or not png.is_file():
+        raise ZfError(f"layout PNG: klayout failed: {(p.stdout + p.stderr).strip()[-300:]}")
+
+
+# ------------------------------------------------------------------ commands: gds, signoff, faults
+def design_for(chip=None) -> LnaDesign:
+    from zf import profile
+    from zf.blocks.lna import design
+    return design.for_profile(profile.load(chip))
+
+
+def write_gds(d: LnaDesign, out_dir=OUT, png: bool = True) -> tuple:
+    """build/lna/lna.gds, lna_lvs.cir (the LVS netlist from the same design) and lna.png."""
+    from pathlib import Path
+    out_dir = Path(out_dir)
+    b = build(d)
+    gds, cir = b.write(out_dir)
+    lvs_cir = out_dir / f"{NAME}_lvs.cir"
+    lvs_cir.write_text(b.schematic)
+    pngf = out_dir / f"{NAME}.png"
+    if png:
+        render_png(gds, pngf)
+    return b, gds, lvs_cir, pngf
+
+
+def post_connectivity(b: Block, netlist_path) -> list[str]:
+    """Problems of an extracted netlist a bench would not notice: a spiral port net that reaches no
+    kit device (the lead is open in the extraction copy), or a pin missing."""
+    import re
+    from pathlib import Path
+    text = Path(netlist_path).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(b.name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        return [f"no subckt {b.name} in {netlist_path}"]
+    body = m.group(2).splitlines()
+    dev_nets = set()
+    for ln in body:
+        t = ln.split()
+        if t and t[0][0].upper() == "X" and not t[-1].startswith("zf_spiral_"):
+            dev_nets.update(x for x in t[1:] if "=" not in x)
+    bad = []
+    for sp in b.spirals:
+        for net in (sp["la"], sp["lb"]):
+            if net not in dev_nets:
+                bad.append(f"spiral {sp['name']} net {net} reaches no device in the extracted netlist")
+    for p in LV.PINS:
+        if p not in m.group(1).split():
+            bad.append(f"pin {p} missing from the extracted subckt")
+    return bad
+
+
+# Planted layout faults on the LNA: the generic transformations of zf.layout.faults with the nets
+# and shapes of this block.
+def _longest(b: Block, net: str) -> int:
+    lst = b.routes[net]
+    return max(range(len(lst)), key=lambda i: max(lst[i][1].bounding_box()[1][0] - lst[i][1].bounding_box()[0][0],
+                                                   lst[i][1].bounding_box()[1][1] - lst[i][1].bounding_box()[0][1]))
+
+
+LAYOUT_FAULTS = {
+    "spiral_turn_short": ("Lg: its two outer turns shorted by a TopMetal2 bar", lambda b: {"spiral": 0}),
+    "guard_ring_removed": ("the guard rings of stage 1 (M1, M2) and stage 2 (M3) removed", lambda b: {}),
+    "net_short": ("the vdd and d1 tracks (TopMetal2) bridged", lambda b: {"net_a": "vdd", "net_b": "d1",
+                                                                          "metal": "TopMetal2"}),
+    "net_open": ("the longest g1 route shape (the TopMetal2 track to the M1 gate exit) cut open", lambda b: {"net": "g1", "index": _longest(b, "g1")}),
+    "device_missized": ("M1 drawn 10 % narrower in the layout only", lambda b: {"instance": "M1", "factor": 0.9}),
+    "spacing_cut": ("two route shapes moved to half the metal's minimum space", lambda b: {}),
+}
+
+
+def run_layout_faults(d: LnaDesign, out_dir, names=None) -> dict:
+    """Plant each fault in a fresh build and run the sign-off check that must catch it (two at a time)."""
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    from pathlib import Path
+    from zf.layout import faults as F
+    from zf.layout import flow
+    names = list(names or LAYOUT_FAULTS)
+    for n in names:
+        if n not in LAYOUT_FAULTS:
+            raise ZfError(f"unknown LNA layout fault '{n}': use one of {', '.join(LAYOUT_FAULTS)}")
+
+    def one(name):
+        b0 = build(d)
+        b = F.apply(name, b0, **LAYOUT_FAULTS[name][1](b0))
+        dd = Path(out_dir) / name
+        gds, cir = b.write(dd)
+        chk = F.FAULTS[name].check
+        r = flow.check(b, gds, cir, dd, chk)
+        return name, {"check": chk, "caught": not flow.passed(chk, r), "summary": r.summary(),
+                      "notes": [n for n in b.notes if n.startswith("FAULT")],
+                      "property_errors": r.property_errors() if chk == "lvs" else [],
+                      "counts": r.counts if chk == "drc" else {}}
+
+    # the DRC run (the longest) first, so the LVS/rules runs share the other worker meanwhile
+    names.sort(key=lambda n: F.FAULTS[n].check != "drc")
+    with ThreadPoolExecutor(2) as ex:
+        out = dict(ex.map(one, names))
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    (Path(out_dir) / "faults.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
+def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False, write_results: bool = True) -> dict:
+    """DRC, LVS, our rules, Magic extraction (C) -> post-layout netlist -> re-bench at the short PVT set;
+    writes <out_dir>/signoff.json and build/results/lna_signoff.json (and lna_post.json if rebench)."""
+    import json
+    from pathlib import Path
+    from zf import RESULTS
+    from zf.layout import flow
+    out_dir = Path(out_dir)
+    b = build(d)
+    rep = flow.signoff(b, out_dir, extract_rc=False)
+    (x0, y0), (x1, y1) = b.top.bounding_box()
+    rep["size_um"] = [round(x1 - x0, 1), round(y1 - y0, 1)]
+    rep["notes"] = b.notes
+    rep["extract"]["why"] = ("Magic C: Magic R+C (extresist) runs on this layout but splits every finger's terminals "
+                             "onto resistor nodes, so the 256 extracted fingers can no longer be merged back into the "
+                             "schematic's rfmode=1 instance form (the kit's gate-resistance model); C only keeps it")
+    conn = post_connectivity(b, rep["extract"]["netlist"])
+    rep["extract"]["connectivity"] = conn or "every spiral port net reaches a kit device; all pins present"
+    rep["extract"]["pass"] = not conn
+    rep["pass"] = rep["pass"] and not conn
+    if rebench:
+        from zf.blocks.lna import postlayout as PL
+        from zf.signoff import spec
+        cmp = PL.run(d, rep["extract"]["netlist"], b.name, quiet=quiet)
+        rep["rebench"] = {"points": cmp["points"], "table": PL.table(cmp)}
+        rep["check_post"] = spec.check("lna", post=True)
+    summary = {"block": "lna", "chip": d.chip, "drc_violations": sum(rep["drc"].get("counts", {}).values()),
+               "drc": rep["drc"]["summary"], "lvs": rep["lvs"]["summary"], "lvs_match": rep["lvs"]["pass"],
+               "rules": rep["rules"]["summary"], "extraction_method": rep["extract"]["method"],
+               "extraction_why": rep["extract"]["why"], "area_um2": rep["area_um2"], "size_um": rep["size_um"],
+               "pass": rep["pass"], "post_check_pass": rep.get("check_post")}
+    rep["summary"] = summary
+    if write_results:
+        RESULTS.mkdir(parents=True, exist_ok=True)
+        (RESULTS / "lna_signoff.json").write_text(json.dumps(summary, indent=1))
+    (out_dir / "signoff.json").write_text(json.dumps(rep, indent=1, default=str))
+    return rep
+
+
+def cmd_gds(a) -> int:
+    d = design_for(a.chip)
+    b, gds, cir, png = write_gds(d)
+    (x0, y0), (x1, y1) = b.top.bounding_box()
+    print(f"wrote {gds}, the LVS netlist {cir} and {png}: LNA for chip '{d.chip}', "
+          f"{x1 - x0:.0f} x {y1 - y0:.0f} um ({b.area_um2() / 1e6:.3f} mm2)")
+    return 0
+
+
+def cmd_signoff(a) -> int:
+    from pathlib import Path
+    d = design_for(a.chip)
+    rep = signoff(d, OUT, rebench=not a.no_rebench)
+    for c in ("drc", "lvs", "rules", "extract"):
+        ok_c = rep[c].get("pass", True)
+        print(f"{c.upper():7s} {'PASS' if ok_c else 'FAIL'}  {rep[c].get('summary', rep[c].get('method'))}")
+    print(f"extraction: {rep['extract']['method']} -> {rep['extract']['netlist']}; {rep['extract']['connectivity']}")
+    print(f"block {rep['size_um'][0]:.0f} x {rep['size_um'][1]:.0f} um, {rep['area_um2'] / 1e6:.3f} mm2")
+    ok = rep["pass"]
+    if "rebench" in rep:
+        print("pre- vs post-layout (schematic / extracted):")
+        print(rep["rebench"]["table"])
+        print(f"zf check lna --post: {'PASS' if rep['check_post'] else 'FAIL'} (build/results/lna_post_check.json)")
+    if a.faults:
+        res = run_layout_faults(d, Path(OUT) / "faults")
+        for n, r in res.items():
+            print(f"fault {n:20s} {r['check']:5s} {'caught' if r['caught'] else 'MISSED'}: {r['summary'][:110]}")
+        ok = ok and all(r["caught"] for r in res.values())
+    print(f"report: {Path(OUT) / 'signoff.json'}, build/results/lna_signoff.json")
+    return 0 if ok else 1
+
+
+def add_fault_layout_flag(sub) -> None:
+    """Add --layout to the existing `zf fault` subcommand: with it, the LNA's planted LAYOUT faults
+    (listed with --list, one by NAME, or all without NAME) run instead of the schematic faults."""
+    p = sub.choices.get("fault")
+    if p is None:
+        return
+    p.add_argument("--layout", action="store_true",
+                   help="planted LAYOUT faults of the LNA (DRC/LVS/rules must fail)")
+    schematic_fn = p.get_default("fn")
+
+    def fn(a):
+        if not getattr(a, "layout", False):
+            return schematic_fn(a)
+        from zf.layout import faults as F
+        if a.list:
+            for n, (desc, _) in LAYOUT_FAULTS.items():
+                print(f"{n:20s} must fail {F.FAULTS[n].check.upper():5s}  {desc}")
+            return 0
+        d = design_for(a.chip)
+        res = run_layout_faults(d, OUT / "faults", [a.name] if a.name else None)
+        for n, r in res.items():
+            print(f"fault {n:20s} {r['check']:5s} {'caught' if r['caught'] else 'MISSED'}: {r['summary'][:150]}")
+        return 0 if all(r["caught"] for r in res.values()) else 1
+
+    p.set_defaults(fn=fn)

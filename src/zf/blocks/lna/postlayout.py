@@ -1,0 +1,139 @@
+"""Post-layout re-bench of the LNA: the same S-parameter / noise and two-tone benches as `zf bench lna`,
+run on the extracted netlist and, side by side, on the schematic netlist at the same PVT points.
+
+The bench functions are the LNA engineer's (zf.bench.sparams.sp_deck, zf.bench.twotone.tran_deck,
+sparams.metrics, twotone.iip3_two_levels, sim.idd_total); they already take the block's netlist text
+and subckt name, so no hook was needed. Rows for `zf check lna --post` go to build/results/lna_post.json.
+"""
+from __future__ import annotations
+
+import json
+import re
+
+from zf import RESULTS
+from zf.bench import fanout, sparams, twotone
+from zf.bench.lna import IIP3_LEVELS_DBM
+from zf.bench.runner import run_many
+from zf.blocks.lna import netlist, sim
+from zf.blocks.lna.design import LnaDesign
+
+POINTS = fanout.SHORT          # typical, ss/125C/1.08V, ff/-40C/1.32V
+
+
+def net_map(text: str, subckt: str, d: LnaDesign | None) -> dict:
+    """Schematic net -> net of the block netlist. An extracted netlist names only the labelled nets;
+    the others are found through the transistors, whose instance form (w, l, ng, m) is unique per
+    schematic device: their terminals give the names."""
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    body = m.group(1) if m else text
+    out = {n: n for n in set(body.split())}
+    if d is None:
+        return out
+    from zf.blocks.lna import lvs_netlist as LV
+    form = lambda t: tuple(sorted(x for x in t if "=" in x and x.split("=")[0] in ("w", "l", "ng", "m")))  # noqa: E731
+    sch = {}
+    for k, nets in LV.MOS_NETS.items():
+        sch[form(LV.mos_line(k, nets, getattr(d, k)).split()[6:])] = nets
+    for ln in body.splitlines():
+        t = ln.split()
+        if t and t[0].upper().startswith("XM") and len(t) > 6 and form(t[6:]) in sch:
+            for a, b in zip(sch[form(t[6:])], t[1:5]):
+                out.setdefault(a, b)
+    return out
+
+
+def nodeset_for(text: str, subckt: str, vdd: float, d: LnaDesign | None = None) -> str:
+    """The bench's .nodeset on the nodes of this block netlist (see net_map)."""
+    nm = net_map(text, subckt, d)
+    keep = []
+    for tok in netlist.nodesets("X1", vdd, "ib1", "ib2").split()[1:]:
+        name = tok.split("(")[1].split(")")[0]
+        if not name.startswith("x1."):
+            keep.append(tok)
+        elif name[3:] in nm:
+            keep.append(tok.replace(name, "x1." + nm[name[3:]].lower()))
+    return ".nodeset " + " ".join(keep)
+
+
+def _bench_lines(d, text, subckt, vdd, ns):
+    return [text.rstrip(), f"Vdd vdd 0 {vdd}", f"Ib1 0 ib1 dc {d.ibias_a:.6g}", f"Ib2 0 ib2 dc {d.ibias2_a:.6g}",
+            f"X1 vdd 0 in outp ib1 ib2 {subckt}", ns]
+
+
+def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=POINTS, iip3=True) -> list:
+    out = []
+    for p in pts:
+        c, t, v = p
+        tg = f"{tag}_{fanout.tag(p)}"
+        ns = nodeset_for(text, subckt, v, d)
+        out.append(sparams.sp_deck(f"sp_{tg}", text, subckt, c, t, v, d.ibias_a, d.ibias2_a, ns,
+                                   meta={"kind": "sp", "pt": p, "tag": tag}))
+        if iip3:
+            f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
+            for lv in IIP3_LEVELS_DBM:
+                out.append(twotone.tran_deck(f"iip3_{tg}_{lv:g}".replace("-", "m"), sparams.lib_lines(c),
+                                             _bench_lines(d, text, subckt, v, ns), t, (f1, f2), lv, 3 * f2,
+                                             meta={"kind": "iip3", "pt": p, "lv": lv, "tag": tag}))
+    return out
+
+
+def collect(d: LnaDesign, res: list, tag: str) -> tuple[list, list]:
+    """(rows for zf check, per-point metrics) of one netlist's results."""
+    by = {}
+    for r in res:
+        m = r.deck.meta
+        if m["tag"] != tag:
+            continue
+        e = by.setdefault(m["pt"], {"iip3": {}})
+        if m["kind"] == "sp":
+            e["sp"] = sparams.metrics(sparams.parse(r), d.bands_ghz, d.band_edges_ghz)
+            e["idd"] = sim.idd_total(d, r)
+        else:
+            e["iip3"][m["lv"]] = r
+    rows, pts = [], []
+    for p, e in by.items():
+        c, t, v = p
+        mt = dict(e["sp"])
+        if len(e["iip3"]) == 2:
+            lo, hi = e["iip3"][IIP3_LEVELS_DBM[0]], e["iip3"][IIP3_LEVELS_DBM[1]]
+            mt["iip3_b1"] = twotone.iip3_two_levels(lo, hi)["iip3"]
+        mt["idd"] = e["idd"]
+        pts.append({"corner": c, "temp": t, "vdd": v, **mt})
+        for param, key, unit in (("lna_idd", "idd", "A"), ("s21_b1", "s21_b1", "dB"), ("s21_b2", "s21_b2", "dB"),
+                                 ("nf_b1", "nf_b1", "dB"), ("nf_b2", "nf_b2", "dB"), ("s11_b1", "s11_b1", "dB"),
+                                 ("s11_b2", "s11_b2", "dB"), ("s12", "s12", "dB"), ("iip3_b1", "iip3_b1", "dBm"),
+                                 ("lna_mu_min", "mu_min", "-")):
+            if key in mt:
+                rows.append({"param": param, "corner": c, "temp": t, "vdd": v, "value": float(mt[key]), "unit": unit})
+    return rows, pts
+
+
+def run(d: LnaDesign, post_netlist, subckt: str, quiet: bool = False, name: str = "lna_post") -> dict:
+    """Bench the schematic (pre) and the extracted netlist (post) at POINTS; write RESULTS/<name>.json
+    (post rows) and RESULTS/<name>_compare.json (pre and post per point)."""
+    post_text = open(post_netlist).read()
+    pre_text = netlist.block(d)
+    ds = decks(d, pre_text, netlist.SUBCKT, "pre") + decks(d, post_text, subckt, "post")
+    res = run_many(ds, group="lna_post", label="post-layout bench", quiet=quiet)
+    pre_rows, pre_pts = collect(d, res, "pre")
+    post_rows, post_pts = collect(d, res, "post")
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / f"{name}.json").write_text(json.dumps({"block": "lna", "post": True, "netlist": str(post_netlist),
+                                                      "rows": post_rows}, indent=1))
+    cmp = {"points": [{"pre": a, "post": b} for a, b in zip(pre_pts, post_pts)], "pre_rows": pre_rows}
+    (RESULTS / f"{name}_compare.json").write_text(json.dumps(cmp, indent=1))
+    return cmp
+
+
+def table(cmp: dict) -> str:
+    """Markdown table: pre vs post per PVT point (S21, NF, S11 per band; S12, IIP3, current)."""
+    hdr = ("| point | S21 b1 pre/post | S21 b2 pre/post | NF b1 pre/post | NF b2 pre/post | S11 b1 pre/post | "
+           "S11 b2 pre/post | S12 pre/post | IIP3 b1 pre/post | I mA pre/post |")
+    out = [hdr, "|" + "---|" * 10]
+    for e in cmp["points"]:
+        a, b = e["pre"], e["post"]
+        f = lambda k, n=1: f"{a[k]:.{n}f} / {b[k]:.{n}f}"  # noqa: E731
+        out.append(f"| {fanout.tag((a['corner'], a['temp'], a['vdd']))} | {f('s21_b1')} dB | {f('s21_b2')} dB | "
+                   f"{f('nf_b1', 2)} dB | {f('nf_b2', 2)} dB | {f('s11_b1')} dB | {f('s11_b2')} dB | {f('s12')} dB | "
+                   f"{f('iip3_b1')} dBm | {a['idd']*1e3:.2f} / {b['idd']*1e3:.2f} |")
+    return "\n".join(out)

@@ -1,0 +1,65 @@
+"""Command-line hook for the reference and bias blocks: `zf bench vref|bias`, `zf fault vref`.
+
+Other blocks may already own the `bench` and `fault` subcommands; we extend their block
+choices and dispatch on the block, or create the subcommands when nobody has.
+"""
+from __future__ import annotations
+
+BENCH_BLOCKS = ("vref", "bias")
+FAULT_BLOCKS = ("vref",)
+
+
+def _bench(a):
+    if a.block == "vref":
+        from zf.blocks.vref import bench
+        return bench.main(a)
+    from zf.blocks.bias import bench as bbench
+    return bbench.main(a)
+
+
+def _fault(a):
+    from zf.blocks.vref import faults
+    return faults.main(a)
+
+
+def _has(p, opt):
+    return any(opt in act.option_strings for act in p._actions)
+
+
+def _extend(sub, name, blocks, handler, help_):
+    p = sub.choices.get(name)
+    if p is None:
+        p = sub.add_parser(name, help=help_)
+        p.add_argument("block", choices=list(blocks))
+        old = None
+    else:
+        for act in p._actions:
+            if act.dest == "block" and act.choices is not None:
+                act.choices = list(act.choices) + [b for b in blocks if b not in act.choices]
+        old = p.get_default("fn")
+
+    def dispatch(a, _old=old):
+        if a.block in blocks:
+            return handler(a)
+        return _old(a)
+    p.set_defaults(fn=dispatch)
+    return p
+
+
+def add_cli(sub) -> None:
+    p = _extend(sub, "bench", BENCH_BLOCKS, _bench, "run a block's benches")
+    if not _has(p, "--corner"):
+        p.add_argument("--corner", help="comma list of tt,ss,ff,sf,fs (default all)")
+    if not _has(p, "--mc"):
+        p.add_argument("--mc", type=int, default=0, help="vref: Monte Carlo samples (global + mismatch, tt, 27 C)")
+    if not _has(p, "--seed"):
+        p.add_argument("--seed", type=int, default=7, help="vref: Monte Carlo seed (same seed, same samples)")
+    if not _has(p, "--short"):
+        p.add_argument("--short", action="store_true", help="vref: 6 temperatures and PSRR at 1.2 V only")
+    f = _extend(sub, "fault", FAULT_BLOCKS, _fault, "planted faults")
+    if not _has(f, "--list"):
+        f.add_argument("--list", action="store_true")
+    if not any(act.dest == "name" for act in f._actions):
+        f.add_argument("name", nargs="?")
+    if not _has(f, "--corner"):
+        f.add_argument("--corner", help="vref faults: corners to bench (default tt)")

@@ -1,0 +1,126 @@
+"""The LNA laid out whole from its LnaDesign and signed off: the kit's DRC (0 violations, density
+left to the tile), LVS match with device sizes, our layout rules, Magic extraction with every spiral
+port reaching a device; every planted layout fault caught by the same checks; and a profile with
+other bands regenerates spirals and devices and still passes DRC and LVS.
+Outputs under build/test_lna_layout. About 4 minutes on 2 cores."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from zf import BUILD, profile
+from zf.blocks.lna import design
+from zf.blocks.lna import layout as LY
+from zf.blocks.lna import lvs_netlist as LV
+from zf.layout import flow
+
+OUT = BUILD / "test_lna_layout"
+CASES = Path(__file__).parent / "cases" / "profiles"
+
+pytestmark = pytest.mark.skipif(
+    not os.environ.get("PYTHON_EXE") or not os.environ.get("PDK_ROOT") or shutil.which("klayout") is None
+    or shutil.which("magic") is None, reason="needs the kit ($PDK_ROOT), klayout, magic and $PYTHON_EXE")
+
+
+@pytest.fixture(scope="module")
+def d():
+    return design.for_profile(profile.load(None))
+
+
+@pytest.fixture(scope="module")
+def signed(d):
+    return LY.signoff(d, OUT / "lna", rebench=False, write_results=False)
+
+
+def test_layout_and_lvs_netlist_come_from_the_design(d):
+    b = LY.build(d)
+    for k in ("m1", "m2", "m3"):
+        m = getattr(d, k)
+        copies = [v for v in b.devices.values() if v.get("instance") == k.upper()]
+        assert len(copies) == m.m, k
+        assert all(v["params"]["w"] == f"{m.w_um:g}u" and v["params"]["ng"] == str(m.ng) for v in copies)
+        assert re.search(rf"^M{k.upper()} .* w={m.w_um:g}u l={m.l_um:g}u ng={m.ng} m={m.m} rfmode=1$",
+                         b.schematic, re.M)
+    for k in LV.SPIRAL_NETS:
+        g = getattr(d, k)
+        assert re.search(rf"^L{k.upper()} .* inductor w={g.width_um:g}u s={g.space_um:g}u d={g.din_um:g}u "
+                         rf"nr_r={g.turns}$", b.schematic, re.M)
+    assert [s["name"] for s in b.spirals][0] == "LG"
+    (x0, y0), (x1, y1) = b.top.bounding_box()
+    assert x1 - x0 <= 1000.5 and y1 - y0 <= 650.5, (x1 - x0, y1 - y0)
+
+
+def test_lna_drc_clean(signed):
+    assert signed["drc"]["pass"], signed["drc"]["summary"]
+    assert signed["drc"]["counts"] == {}
+
+
+def test_lna_lvs_match(signed):
+    assert signed["lvs"]["pass"], signed["lvs"]["reasons"]
+
+
+def test_lna_rules_pass(signed):
+    assert signed["rules"]["pass"], signed["rules"]["checks"]
+    gr1 = next(c for c in signed["rules"]["checks"] if c["rule"] == "GR.1")
+    assert gr1["detail"].startswith("256 gate regions")     # M1 16x8 + M2 8x8 + M3 16x4 fingers
+
+
+def test_lna_extraction(signed, d):
+    assert signed["extract"]["method"] == "magic C"
+    assert signed["extract"]["pass"], signed["extract"]["connectivity"]
+    text = Path(signed["extract"]["netlist"]).read_text()
+    for k in ("m1", "m2", "m3"):
+        m = getattr(d, k)
+        assert f"w={m.w_um:g}u l={m.l_um:g}u ng={m.ng} m={m.m} rfmode=1" in text, k
+    assert len(re.findall(r"^X\S+ .* zf_spiral_lna_\w+$", text, re.M)) == 5
+    assert len(re.findall(r"^C\d+ ", text, re.M)) > 20
+
+
+@pytest.fixture(scope="module")
+def fault_results(d):
+    return LY.run_layout_faults(d, OUT / "faults")
+
+
+@pytest.mark.parametrize("name", list(LY.LAYOUT_FAULTS))
+def test_lna_layout_fault_caught(fault_results, name):
+    r = fault_results[name]
+    assert r["caught"], r["summary"]
+
+
+def test_lna_fault_details(fault_results, d):
+    w = d.m1.w_um * d.m1.m
+    assert any(f"W=({0.9 * w:g}, {w:g})" in e for e in fault_results["device_missized"]["property_errors"]), \
+        fault_results["device_missized"]
+    assert "GR.1" in fault_results["guard_ring_removed"]["summary"]
+    assert "inductor" in fault_results["spiral_turn_short"]["summary"]
+    assert fault_results["spacing_cut"]["counts"]
+
+
+def test_other_bands_profile_regenerates_and_passes_drc_lvs(d):
+    """A profile with other bands: spirals and devices are regenerated from its design and pass DRC
+    and LVS. Its hand-start design (no tuned one is committed) asks for Lp/Ld1/Ld2 geometries the
+    spiral drawer cannot lay out (LY.check_spirals names them and the din that would fit); until the
+    design object honours that, the layout is checked with those spirals' din raised to the smallest
+    that fits, every other size as designed."""
+    d2 = design.for_profile(profile.load(CASES / "other_bands.yaml"))
+    assert d2.bands_ghz != d.bands_ghz
+    for k in LV.SPIRAL_NETS:
+        sp = getattr(d2, k)
+        if not LY.S.fits(sp.geometry()):
+            sp.din_um = LY.min_fitting_din(sp.geometry())
+    assert any(getattr(d2, k).din_um != getattr(d, k).din_um for k in LV.SPIRAL_NETS)
+    b = LY.build(d2)
+    assert f"ng={d2.m1.ng} m={d2.m1.m}" in b.schematic
+    out = OUT / "other_bands"
+    gds, cir = b.write(out)
+    with ThreadPoolExecutor(2) as ex:
+        rd = ex.submit(flow.check, b, gds, cir, out, "drc")
+        rl = ex.submit(flow.check, b, gds, cir, out, "lvs")
+        drc, lvs = rd.result(), rl.result()
+    assert drc.clean, drc.summary()
+    assert lvs.match, lvs.summary()

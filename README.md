@@ -75,3 +75,62 @@ and exits 1 if any row fails or a spec row of the block has no measurement.
   more loss, so NF figures err high.
 - Package versions are pinned to the newest the Python 3.11 registry serves
   (numpy 2.4.6, the 2.5 line needs Python 3.12).
+
+## Layout and sign-off (src/zf/layout, src/zf/signoff)
+
+Modules (kit paths and layers only through `zf.kit`: `klayout_env()`, `python_exe()` ($PYTHON_EXE),
+`drc_script()`, `lvs_script()`, `magicrc()`, `layer(name)` from the kit's sg13g2.lyp,
+`drc_rules()` from the DRC deck's JSON):
+
+- `zf.layout.spiral`: `draw(Geometry, name) -> SpiralLayout` draws our octagon spiral on TopMetal2
+  (one TopMetal2 piece per turn, TopMetal1 jumpers and underpass, TopVia2 arrays) with the kit's
+  inductor recognition (IND 27/0, IND pins 27/2 across the marker edge, LA/LB on 27/25,
+  `inductor2` on 63/0). The kit's LVS extracts it as `inductor` with w, s, d, nr_r equal to the
+  Geometry. `lvs_line(inst, la_net, lb_net, sub, geom)` writes the schematic line
+  `L1 <LA> <LB> <sub> inductor w=..u s=..u d=..u nr_r=n` (LA = inner end, LB = outer end).
+  `fits(geom)` says whether the jumper staircase fits (small din with many wide turns does not).
+- `zf.layout.pcells`: `generate([(pcell, params)])` makes SG13_dev PCells in one `klayout -zz` run
+  (cached in build/pcells); `place`, `wire`, `box`, `via_stack(bottom, top)`, `pin(net, metal, box)`,
+  `ptap_ring`/`ntap_ring`, `strap_rfnmos`, `strap_nmos` (fingers and gates of ng>1 devices).
+- `zf.layout.block.Block`: a built layout plus its LVS netlist, spirals, guard rings, routes and
+  devices; `zf.layout.faults`: planted layout faults as named transformations of a Block;
+  `zf.layout.flow`: `signoff(block, dir)` and `run_faults(build, dir)`;
+  `zf.layout.testblock`: the common-source test block (4 x rfnmos, cmim, rppd, spiral, guard ring).
+- `zf.signoff.drc` (kit deck, `--no_density` only, counts per rule from the lyrdb),
+  `zf.signoff.lvs` (kit deck in deep mode; verdict from the log and the lvsdb; property
+  mismatches, unmatched devices/nets/pins), `zf.signoff.rules` (our rules: GR.1/GR.2 guard ring
+  closed, >= 1 um wide and on the ground net around the amplifying gates; SP.1/SP.2 spiral keep-out),
+  `zf.signoff.extract` (Magic C or R+C with the spirals replaced by our model; KLayout
+  area/perimeter estimator as fallback; the header names the method).
+
+MOS instance form for LVS: schematic `M1 d g s b sg13_lv_nmos w=10u l=0.13u ng=4 m=4 rfmode=1`
+matches four rfnmos PCells (w=10u ng=4) wired in parallel: the reader multiplies W by m, the
+extracted fingers combine to W=40u, and rfmode is compared (rfnmos cells give 1, nmos cells 0).
+
+Commands:
+
+    zf gds lna [--chip X]            # build/lna/lna.gds, lna_lvs.cir (from the LnaDesign), lna.png
+    zf signoff lna [--faults]        # DRC, LVS, rules, Magic C extraction, post-layout re-bench
+                                     # (build/results/lna_post.json, zf check lna --post), lna_signoff.json
+    zf fault lna --layout [--list|NAME]  # the LNA's planted layout faults (docs/lna_signoff.md)
+    pytest tests/test_lna_layout.py  # LNA DRC/LVS/rules/extraction, faults, second profile
+    zf gds testblock                 # build/cs_stage/cs_stage.gds and .cir
+    zf signoff testblock [--faults] [--rc]   # DRC, LVS, rules, extraction (+ every planted fault)
+    pytest tests/test_layout.py      # about 2 minutes
+
+## The LNA (src/zf/blocks/lna, src/zf/bench, src/zf/signoff/faults.py)
+Design object, netlist, benches and planted faults; see docs/lna.md for the figures.
+
+    zf bench lna --short [--corner tt,ss,ff]   # CI set: typical, ss/125C/1.08V, ff/-40C/1.32V (a few minutes)
+    zf bench lna                               # all 5 x 3 x 3 PVT points (--corner/--temp/--vdd filter)
+    zf check lna                               # hold build/results/lna.json against the table
+    zf fault lna --list | zf fault lna NAME    # planted faults: exit 0 when the expected rows fail
+    zf tune lna [--fresh]                      # re-tune match/loads in ngspice -> src/zf/blocks/lna/design_<chip>.yaml
+    pytest tests/test_lna_netlist.py tests/test_lna_bench.py
+
+Pins of `zf_lna`: vdd vss rfin rfout ibias ibias2. `ibias` is the reference current into the
+diode-connected mirror of M1, `ibias2` the one of the second stage (M3); the bench drives both
+with ideal currents (the committed design's `ibias_a`, `ibias2_a`). `zf bench lna` writes
+build/results/lna.json (spec rows), lna_detail.json (S22, K, NFmin, IIP3 slope, P1dB, noise split),
+build/lna/*.s2p and build/results/lna_{s11,s21,nf}.png. The LNA current row counts the supply
+current plus both reference currents.
