@@ -188,6 +188,9 @@ def build_parser():
     # `zf bench vref|bias`, `zf fault vref`: reference and bias (zf.blocks.vref.cli)
     from zf.blocks.vref.cli import add_cli as _vref_cli
     _vref_cli(sub)
+    # `zf bench tile|buffer`, `zf fault tile` (zf.blocks.tile.cli)
+    from zf.blocks.tile.cli import add_cli as _tile_cli
+    _tile_cli(sub)
     return p
 
 

@@ -48,7 +48,7 @@ def _load2_half_turns(d):
 
 
 LNA_FAULTS = {f.name: f for f in (
-    Fault("m1_quarter", "M1 at a quarter of its width (a quarter of the parallel copies; same bias reference)",
+    Fault("m1_quarter", "M1 at a quarter of its width (a quarter of the copies, or of each copy when m is not divisible by 4; same bias reference)",
           _m1_quarter_width, ("nf_b1", "s11_b1")),
     Fault("cp_dropped", "Cp of the Lp||Cp gate tank removed", _cp_dropped, ("s11_b1",)),
     Fault("load2_half_turns", "stage-2 load spiral Ld2 at half its turns (same width, space, inner diameter)",

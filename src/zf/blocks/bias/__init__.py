@@ -40,8 +40,8 @@ class BiasDesign:
     wa_um: float = 1.35         # MNA width (L 0.13 um); MNB = K x MNA
     k: int = 4
     l_um: float = kit.NMOS_LMIN_UM
-    rs_rppd_l_um: float = 24.5  # RS rppd part, w = 2 um (~3.2 kohm)
-    rs_rhigh_l_um: float = 1.6  # RS rhigh part, w = 2 um
+    rs_rppd_l_um: float = 28.7  # RS rppd part, w = 2 um (~3.7 kohm)
+    rs_rhigh_l_um: float = 0.6  # RS rhigh part, w = 2 um (set by simulation of the chain)
     rs_w_um: float = 2.0
     wp_um: float = 20.0         # PMOS mirror (each), L = 1 um
     lp_um: float = 1.0

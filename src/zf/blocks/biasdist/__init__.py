@@ -32,7 +32,7 @@ class DistDesign:
 
 
 # Generator branch current at tt, 27 C, 1.2 V (from `zf bench bias`, op point of MPA).
-I_UNIT_A = 20e-6
+I_UNIT_A = 22.8e-6
 
 
 def targets(prof=None) -> dict:

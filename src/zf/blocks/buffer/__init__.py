@@ -13,6 +13,15 @@ Vgs_f + Vds_sink ~ 1.0 V, which leaves the bias mirror no headroom. The
 common-source stage needs its gate only at Vgs (~0.5 V), set by a
 diode-connected replica Mb fed from the bias distribution and passed to the
 gate through a large rhigh resistor; the drain sits at VDD - I Rt ~ 0.9 V.
+
+Known limit (tile bench): the LNA ahead gives 20-25 dB of gain into this
+high-impedance gate, so the buffer sees ~+10 dBm-equivalent swings when the
+chain input is at -10 dBm; a single common-source stage at 3 mA cannot stay
+linear there, and the chain IIP3 is -15 to -18 dBm. Terminating the gate in
+~50 ohm (tried: rppd to a decoupled bias node) buys only 2 dB of IIP3 and costs
+3 dB of gain at 5.3 GHz, below the 8 dB row at ss/125 C. The fix needs the
+gain moved after the linear stage or a more linear (degenerated, higher
+current) output stage: open work on issue 5.
 The output impedance is Rt || ro || 1/(jw Cd): Rt sets S22 across both bands
 at once (no tuned element, so no band-dependence). Gain into 50 ohm is
 gm (Rt || 50) ~ -3 dB: the buffer isolates, it does not amplify.

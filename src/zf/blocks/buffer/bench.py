@@ -8,9 +8,8 @@ from __future__ import annotations
 
 import itertools
 
-import numpy as np
-
 from zf import kit
+from zf.bench import sparams
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import buffer as buf
 
@@ -24,37 +23,20 @@ def deck(b: buf.Buffer, corner="tt", temp=27.0, vdd=1.2, name=None) -> Deck:
              "V2 out 0 dc 0 ac 1 portnum 2 z0 50",
              ".control", f"option temp={temp}", "op",
              out("idd", "-i(Vdd)"),
-             "sp lin 200 0.1e9 20e9",
-             "wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2",
+             f"sp lin {sparams.n_points()} {sparams.F_START:.6g} {sparams.F_STOP:.6g} 1",
+             "wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2 NF NFmin",
              ".endc", ".end"]
     nm = name or f"buf_{corner}_{temp:g}_{vdd:g}".replace("-", "m")
     return Deck(nm, "\n".join(lines) + "\n", expect=("idd",), meta={"corner": corner, "temp": temp, "vdd": vdd})
 
 
-def sparams(res):
-    """(f, S[2x2 complex per f]) from the deck's sp.dat."""
-    d = res.curve("sp.dat")
-    f = d[:, 0]
-    s = np.empty((len(f), 2, 2), complex)
-    for k, (i, j) in enumerate(((0, 0), (1, 0), (0, 1), (1, 1))):
-        s[:, i, j] = d[:, 3 * k + 1] + 1j * d[:, 3 * k + 2]
-    return f, s
-
-
-def worst_in_band(f, y, lo_ghz, hi_ghz, worst=max):
-    sel = (f >= lo_ghz * 1e9 - 1) & (f <= hi_ghz * 1e9 + 1)
-    if not sel.any():  # band between grid points: interpolate its edges
-        return worst(np.interp([lo_ghz * 1e9, hi_ghz * 1e9], f, y))
-    return worst(np.concatenate([y[sel], np.interp([lo_ghz * 1e9, hi_ghz * 1e9], f, y)]))
-
-
 def measure(res, band_edges) -> dict:
-    f, s = sparams(res)
-    db = lambda x: 20 * np.log10(np.abs(x))  # noqa: E731
+    sp = sparams.parse(res)
     v = {"idd": res.values["idd"]}
     for k, (lo, hi) in enumerate(band_edges, 1):
-        v[f"s22_b{k}"] = float(worst_in_band(f, db(s[:, 1, 1]), lo, hi, max))
-        v[f"s21_b{k}"] = float(worst_in_band(f, db(s[:, 1, 0]), lo, hi, min))
+        sel = sp.band(lo * 1e9, hi * 1e9)
+        v[f"s22_b{k}"] = float(sp.db(1, 1)[sel].max())
+        v[f"s21_b{k}"] = float(sp.db(1, 0)[sel].min())
     return v
 
 

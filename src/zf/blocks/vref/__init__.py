@@ -78,8 +78,8 @@ class VrefDesign:
     nx2: int = 10
     # resistors
     r1: Rppd = field(default_factory=lambda: Rppd(44e3))
-    r2: Rppd = field(default_factory=lambda: Rppd(219.0e3))
-    r3: Rppd = field(default_factory=lambda: Rppd(125.8e3))
+    r2: Rppd = field(default_factory=lambda: Rppd(222.4e3))
+    r3: Rppd = field(default_factory=lambda: Rppd(124.9e3))
     # R3T above the VREF tap lifts MP3's drain to ~0.69 V, nearer na/nb at cold, so the three
     # PMOS sources see closer Vds (their output conductance is what limits PSRR at -40 C, 1.08 V)
     r3_top: float = 0.15

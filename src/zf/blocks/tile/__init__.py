@@ -1,0 +1,69 @@
+"""The tile at schematic level: LNA + buffer + bandgap + constant-gm bias + bias distribution.
+
+    VDD VSS RFIN RFOUT VREF(out)
+
+    Xref  bandgap (zf_vref)          -> VREF: a pin, for the chip's other blocks (ADC, LO bias)
+    Xcgm  constant-gm generator      -> vgp (PMOS gate line)
+    Xdist distribution mirrors (vgp) -> ib_lna1, ib_lna2, ib_buf (currents into the consumers)
+    Xlna  dual-band LNA              RFIN -> lna_out (DC-blocked inside the LNA)
+    Xbuf  50 ohm buffer              lna_out -> RFOUT
+
+Pins chosen: VDD, VSS, RFIN, RFOUT as the issue asks, plus VREF as an output:
+the bandgap serves the rest of the chip and a probe point for test. No enable
+pin: the tile is on whenever VDD is (the reference and bias start by
+themselves, the start-up benches prove it); a chip that needs power-down
+gates VDD. Every block is generated from the chip profile.
+"""
+from __future__ import annotations
+
+from zf import profile as P
+from zf.blocks import bias, biasdist, buffer, vref
+from zf.blocks.lna import design as lna_design
+from zf.blocks.lna import netlist as lna_netlist
+
+SUBCKT = "zf_tile"
+PINS = ("vdd", "vss", "rfin", "rfout", "vref")
+
+
+def netlist(prof=None, lna_d=None, faults=()) -> str:
+    """All block subckts and the tile subckt. `faults`: names from FAULTS, applied to the tile's wiring."""
+    prof = prof or P.load()
+    d = lna_d or lna_design.for_profile(prof)
+    vd = vref.design()
+    if "no_startup" in faults:
+        vd = vref_without_startup(vd)
+    parts = [vref.subckt(vd), bias.subckt(), biasdist.subckt(biasdist.design(prof)),
+             lna_netlist.block(d), buffer.netlist(buffer.for_profile(prof))]
+    ib_lna1 = "ib_open" if "bias_open" in faults else "ib_lna1"
+    parts.append("\n".join([
+        f".subckt {SUBCKT} {' '.join(PINS)}",
+        "Xref vdd vref vss zf_vref",
+        "Xcgm vdd vgp vss zf_cgm",
+        f"Xdist vdd vgp vss {ib_lna1} ib_lna2 ib_buf zf_biasdist",
+        "Xlna vdd vss rfin lna_out ib_lna1 ib_lna2 zf_lna",
+        "Xbuf vdd vss lna_out rfout ib_buf zf_buffer",
+        f".ends {SUBCKT}"]) + "\n")
+    return "\n".join(parts)
+
+
+def vref_without_startup(vd):
+    """The bandgap's own planted fault (zf.blocks.vref.faults), applied to a copy."""
+    import copy
+
+    from zf.blocks.vref import faults as vf
+    vd = copy.deepcopy(vd)
+    vf.FAULTS["no_startup"].apply(vd)
+    return vd
+
+
+# name -> (what, the spec row that must fail). The LNA's bias comes from the constant-gm
+# generator (its own start-up), not from VREF, so a dead bandgap shows as a reference
+# that never settles (and an operating point the transient did not reach), not as lost gain.
+FAULTS = {
+    "no_startup": ("the bandgap's start-up circuit removed", "tile_settle"),
+    "bias_open": ("the bias chain opened: the LNA stage-1 reference never reaches its mirror", "chain_s21_b1"),
+}
+
+
+def total_current_budget(prof=None) -> float:
+    return (prof or P.load()).tile_current_budget_a

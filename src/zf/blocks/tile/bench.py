@@ -1,0 +1,217 @@
+"""`zf bench tile`: power-up through the whole chain, then RF figures at the operating point it reached.
+
+Per PVT point:
+1. power-up transient from VDD = 0 (ramps 1 us and 100 us, all caps starting
+   at 0 V: `uic`): VREF and the LNA's M1 drain current (the current in the source
+   spiral) are recorded; settle time = from VDD at 90 % until both stay within
+   1 % of their final values. The bias nodes' final voltages are kept.
+2. small-signal deck: the same netlist at DC VDD with a .nodeset of every bias
+   node at the transient's final value; its DC operating point is compared with
+   the transient (tile_op_match row: largest difference), then S-parameters and
+   NF RFIN -> RFOUT from 0.1 to 20 GHz around that very operating point.
+3. two-tone IIP3 at the lower band centre through the chain, same nodesets.
+Results: build/results/tile.json for `zf check tile`, plots, and a power-up PNG.
+"""
+from __future__ import annotations
+
+import json
+import math
+
+import numpy as np
+
+from zf import RESULTS, kit
+from zf import profile as P
+from zf.bench import sparams, twotone
+from zf.bench.runner import Deck, out, run_many
+from zf.blocks import tile
+
+RAMPS = (1e-6, 100e-6)
+SHORT = (("tt", 27.0, 1.2), ("ss", 125.0, 1.08), ("ff", -40.0, 1.32))
+IIP3_DBM = (-35.0, -30.0)
+# Bias nodes compared between the settled transient and the small-signal operating point.
+BIAS_NODES = ("vref", "xt.vgp", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.lna_out",
+              "xt.xlna.g1", "xt.xlna.g3", "xt.xlna.dm1", "xt.xlna.s1", "xt.xlna.d1", "xt.xlna.d3",
+              "xt.xbuf.d", "xt.xref.vg", "xt.xref.na", "xt.xref.nb")
+M1_CURRENT = "@l.xt.xlna.xls.l0[i]"
+VREF_NOMINAL = 0.6   # M1's drain current flows through the source spiral's L0
+
+
+def _tag(c, t, v, extra=""):
+    return f"{c}_{t:g}C_{v:g}V{extra}".replace("-", "m").replace(".", "p")
+
+
+def powerup_deck(prof, corner, temp, vdd, ramp, faults=(), lna_d=None) -> Deck:
+    t_end = ramp + max(60e-6, 0.5 * ramp)
+    step = min(ramp / 50, 0.2e-6)
+    vecs = " ".join([f"v({n})" for n in BIAS_NODES] + [M1_CURRENT, "v(vdd)"])
+    lines = [f"* tile power-up {corner} {temp} {vdd} ramp {ramp}", *kit.Corner(corner).lib_lines(),
+             tile.netlist(prof, lna_d, faults),
+             f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {vdd})",
+             "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
+             ".control", f"option temp={temp}", f"save {vecs}",
+             f"tran {step:.6g} {t_end:.6g} uic",
+             f"wrdata powerup.dat {vecs}",
+             out("done", "1"), ".endc", ".end"]
+    return Deck(f"pu_{_tag(corner, temp, vdd)}_{ramp*1e6:g}us" + ("_" + "_".join(faults) if faults else ""),
+                "\n".join(lines) + "\n", expect=("done",),
+                meta={"corner": corner, "temp": temp, "vdd": vdd, "ramp": ramp})
+
+
+def settle(res) -> dict:
+    d = res.curve("powerup.dat")
+    t = d[:, 0]
+    cols = {n: d[:, 2 * k + 1] for k, n in enumerate(list(BIAS_NODES) + ["i_m1", "vdd"])}
+    vdd = res.deck.meta["vdd"]
+    t90 = float(t[np.argmax(cols["vdd"] >= 0.9 * vdd)])
+    last = {}
+    for key in ("vref", "i_m1"):
+        y = cols[key]
+        fin = y[-1]
+        bad = np.abs(y - fin) > 0.01 * max(abs(fin), 1e-12)
+        idx = np.where(bad)[0]
+        last[key] = float(t[idx[-1] + 1] if len(idx) and idx[-1] + 1 < len(t) else t[0])
+    t_set = max(last.values()) - t90
+    if cols["vref"][-1] < 0.5 * VREF_NOMINAL:   # settled, but in the zero state: never started
+        t_set = math.inf
+    return {"t_settle": t_set, "vref": float(cols["vref"][-1]),
+            "i_m1": float(cols["i_m1"][-1]), "final": {n: float(cols[n][-1]) for n in BIAS_NODES},
+            "t": t, "vref_t": cols["vref"], "i_m1_t": cols["i_m1"], "vdd_t": cols["vdd"]}
+
+
+def _nodeset(final: dict) -> str:
+    return ".nodeset " + " ".join(f"v({n})={v:.6f}" for n, v in final.items())
+
+
+def sp_deck(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> Deck:
+    lines = [f"* tile small-signal {corner} {temp} {vdd}", *kit.Corner(corner).lib_lines(),
+             tile.netlist(prof, lna_d, faults),
+             f"Vdd vdd 0 {vdd}", "Xt vdd 0 rfin rfout vref zf_tile",
+             "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
+             _nodeset(final),
+             ".control", f"option temp={temp}", "op", out("idd", "-i(vdd)"),
+             *[out(f"op{k}", f"v({n})") for k, n in enumerate(BIAS_NODES)],
+             f"sp lin {sparams.n_points()} {sparams.F_START:.6g} {sparams.F_STOP:.6g} 1",
+             "wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2 NF NFmin",
+             ".endc", ".end"]
+    return Deck(f"sp_{_tag(corner, temp, vdd)}" + ("_" + "_".join(faults) if faults else ""),
+                "\n".join(lines) + "\n", expect=("idd",) + tuple(f"op{k}" for k in range(len(BIAS_NODES))),
+                meta={"corner": corner, "temp": temp, "vdd": vdd})
+
+
+def iip3_decks(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> list[Deck]:
+    fc = round(prof.bands_ghz[0] * 1e9 / twotone.DF) * twotone.DF
+    f1, f2 = twotone.tones(fc)
+    bl = [tile.netlist(prof, lna_d, faults), f"Vdd vdd 0 {vdd}", "Xt vdd 0 in outp vref zf_tile", _nodeset(final)]
+    return [twotone.tran_deck(f"iip3_{_tag(corner, temp, vdd)}_{p:g}".replace("-", "m")
+                              + ("_" + "_".join(faults) if faults else ""),
+                              kit.Corner(corner).lib_lines(), bl, temp, (f1, f2), p, 3 * f2,
+                              meta={"corner": corner, "temp": temp, "vdd": vdd}) for p in IIP3_DBM]
+
+
+def run(prof=None, points=SHORT, faults=(), name="tile", lna_d=None, plots=True, quiet=False,
+        with_iip3=True) -> dict:
+    prof = prof or P.load()
+    kit.require_tools(("ngspice",))
+    pu = run_many([powerup_deck(prof, c, t, v, r, faults, lna_d) for c, t, v in points for r in RAMPS],
+                  group=f"{name}_powerup", label="tile power-up", quiet=quiet)
+    st = {}
+    for r in pu:
+        m = r.deck.meta
+        st[(m["corner"], m["temp"], m["vdd"], m["ramp"])] = settle(r)
+    # small-signal at the state the slower ramp reached (the 1 us ramp must reach the same one)
+    ss_decks, tt_decks = [], []
+    for c, t, v in points:
+        fin = st[(c, t, v, RAMPS[-1])]["final"]
+        ss_decks.append(sp_deck(prof, c, t, v, fin, faults, lna_d))
+        if with_iip3:
+            tt_decks += iip3_decks(prof, c, t, v, fin, faults, lna_d)
+    res = run_many(ss_decks + tt_decks, group=f"{name}_rf", label="tile RF", quiet=quiet)
+    rows, detail = [], []
+    nss = len(ss_decks)
+    for k, (c, t, v) in enumerate(points):
+        r = res[k]
+        base = {"corner": c, "temp": t, "vdd": v}
+        spm = sparams.metrics(sparams.parse(r), prof.bands_ghz, prof.band_edges_ghz)
+        fin = st[(c, t, v, RAMPS[-1])]["final"]
+        op_diff = max(abs(r.values[f"op{j}"] - fin[n]) for j, n in enumerate(BIAS_NODES))
+        ramp_diff = max(abs(st[(c, t, v, RAMPS[0])]["final"][n] - fin[n]) for n in BIAS_NODES)
+        ip, iip3 = {}, None
+        if with_iip3:
+            try:
+                ip = twotone.iip3_two_levels(res[nss + 2 * k], res[nss + 2 * k + 1])
+                iip3 = ip["iip3"]
+            except (ValueError, ZeroDivisionError):
+                iip3 = -math.inf
+        t_set = max(st[(c, t, v, rp)]["t_settle"] for rp in RAMPS)
+        rows += [dict(base, param="chain_s21_b1", value=spm["s21_b1"], unit="dB"),
+                 dict(base, param="chain_s21_b2", value=spm["s21_b2"], unit="dB"),
+                 dict(base, param="chain_nf_b1", value=spm["nf_b1"], unit="dB"),
+                 dict(base, param="chain_nf_b2", value=spm["nf_b2"], unit="dB"),
+                 dict(base, param="chain_s11", value=max(spm["s11_b1"], spm["s11_b2"]), unit="dB"),
+                 dict(base, param="chain_s22", value=max(spm["s22_b1"], spm["s22_b2"]), unit="dB"),
+                 dict(base, param="chain_s12", value=spm["s12"], unit="dB"),
+                 dict(base, param="tile_idd", value=r.values["idd"], unit="A"),
+                 dict(base, param="tile_settle", value=t_set, unit="s"),
+                 dict(base, param="tile_op_match", value=max(op_diff, ramp_diff), unit="V")]
+        if with_iip3:
+            rows.append(dict(base, param="chain_iip3_b1", value=iip3, unit="dBm"))
+        detail.append({**base, **spm, "iip3": ip.get("iip3"), "iip3_slope": ip.get("slope_im3"),
+                       "op_diff_v": op_diff, "ramp_state_diff_v": ramp_diff,
+                       "settle_s": {f"{rp*1e6:g}us": st[(c, t, v, rp)]["t_settle"] for rp in RAMPS},
+                       "vref": st[(c, t, v, RAMPS[-1])]["vref"], "i_m1": st[(c, t, v, RAMPS[-1])]["i_m1"]})
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / f"{name}.json").write_text(json.dumps({"block": "tile", "rows": rows}, indent=1))
+    (RESULTS / f"{name}_detail.json").write_text(json.dumps(detail, indent=1))
+    if plots:
+        _plots(st, res[:nss], points, prof, name)
+    return {"rows": rows, "detail": detail}
+
+
+def _plots(st, sp_res, points, prof, name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(1, 2, figsize=(11, 4))
+    for (c, t, v, rp), s in st.items():
+        lab = f"{c} {t:g}C {v:g}V, {rp*1e6:g} us ramp"
+        ax[0].plot(s["t"] * 1e6, s["vref_t"], label=lab)
+        ax[1].plot(s["t"] * 1e6, s["i_m1_t"] * 1e3, label=lab)
+    ax[0].set_ylabel("VREF (V)")
+    ax[1].set_ylabel("M1 drain current (mA)")
+    for a in ax:
+        a.set_xlabel("time (us)")
+        a.grid(alpha=0.3)
+    ax[0].legend(fontsize=6)
+    fig.suptitle("tile power-up")
+    fig.tight_layout()
+    fig.savefig(RESULTS / f"{name}_powerup.png", dpi=100)
+    plt.close(fig)
+    fig, ax = plt.subplots(1, 3, figsize=(14, 4))
+    for r, (c, t, v) in zip(sp_res, points):
+        sp = sparams.parse(r)
+        lab = f"{c} {t:g}C {v:g}V"
+        ax[0].plot(sp.f / 1e9, sp.db(1, 0), label=lab)
+        ax[1].plot(sp.f / 1e9, sp.db(0, 0), label=lab)
+        ax[2].plot(sp.f / 1e9, sp.nf_db, label=lab)
+    for (lo, hi) in prof.band_edges_ghz:
+        for a in ax:
+            a.axvspan(lo, hi, color="g", alpha=0.1)
+    ax[0].set_ylabel("S21 RFIN->RFOUT (dB)")
+    ax[1].set_ylabel("S11 (dB)")
+    ax[1].axhline(-10, color="r", lw=0.8)
+    ax[2].set_ylabel("NF (dB, 290 K)")
+    ax[2].set_ylim(0, 10)
+    for a in ax:
+        a.set_xlim(0, 8)
+        a.set_xlabel("GHz")
+        a.grid(alpha=0.3)
+        a.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(RESULTS / f"{name}_sparams.png", dpi=100)
+    plt.close(fig)
+
+
+def full_points():
+    import itertools
+    return list(itertools.product(("tt", "ss", "ff"), (-40.0, 27.0, 125.0), (1.08, 1.2, 1.32)))

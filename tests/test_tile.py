@@ -1,0 +1,54 @@
+"""Tile at schematic level: power-up through the whole chain, RF at the reached operating point, faults."""
+import json
+
+import pytest
+
+from conftest import needs_ngspice
+from zf import RESULTS, profile
+from zf.blocks import tile
+from zf.blocks.buffer import bench as buffer_bench
+from zf.blocks.tile import bench
+from zf.signoff import spec
+
+pytestmark = needs_ngspice
+
+# Rows the tile meets today; chain_iip3_b1 does not (docs/tile.md, open work on issue 5).
+MEETS = ("chain_s21_b1", "chain_s21_b2", "chain_nf_b1", "chain_nf_b2", "chain_s11", "chain_s22", "chain_s12",
+         "tile_idd", "tile_settle", "tile_op_match")
+
+
+def test_tile_netlist_has_no_ideal_element():
+    text = tile.netlist()
+    body = text[text.index(f".subckt {tile.SUBCKT}"):]
+    for line in body.splitlines()[1:-1]:
+        assert line.split()[0][0].upper() == "X", line   # only subckt instances of our blocks
+
+
+@pytest.fixture(scope="module")
+def short_run():
+    return bench.run(points=bench.SHORT[:2], name="tile_test", plots=False, quiet=True)
+
+
+def test_powerup_settles_and_small_signal_matches_transient(short_run):
+    rows = {r["id"]: r for r in spec.rows("tile")}
+    for m in short_run["rows"]:
+        if m["param"] in MEETS:
+            assert spec.margin(rows[m["param"]], m["value"]) >= 0, m
+    for d in short_run["detail"]:
+        assert 0.588 < d["vref"] < 0.612
+        assert d["op_diff_v"] < 5e-3 and d["ramp_state_diff_v"] < 5e-3
+
+
+@pytest.mark.parametrize("fault", sorted(tile.FAULTS))
+def test_tile_fault_caught(fault):
+    name = f"tile_test_fault_{fault}"
+    bench.run(points=bench.SHORT[:1], faults=(fault,), name=name, plots=False, quiet=True, with_iip3=False)
+    meas = json.loads((RESULTS / f"{name}.json").read_text())["rows"]
+    rows = {r["id"]: r for r in spec.rows("tile")}
+    failed = {m["param"] for m in meas if spec.margin(rows[m["param"]], m["value"]) < 0}
+    assert tile.FAULTS[fault][1] in failed
+
+
+def test_buffer_short_bench_passes_check():
+    buffer_bench.bench(profile.load(), short=True)
+    assert spec.check("buffer")

@@ -134,3 +134,16 @@ with ideal currents (the committed design's `ibias_a`, `ibias2_a`). `zf bench ln
 build/results/lna.json (spec rows), lna_detail.json (S22, K, NFmin, IIP3 slope, P1dB, noise split),
 build/lna/*.s2p and build/results/lna_{s11,s21,nf}.png. The LNA current row counts the supply
 current plus both reference currents.
+
+## Reference and bias (src/zf/blocks/vref, bias, biasdist)
+Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution; see docs/vref.md.
+
+    zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 12 temps x 3 supplies, PSRR, start-up, 30-sample MC
+    zf bench vref [--corner tt,ss] [--short] [--mc N --seed S]   # same seed -> identical MC numbers
+    zf check vref                              # build/results/vref.json against the table
+    zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup: exit 0 when caught
+    zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner -> build/results/bias.json
+    pytest tests/test_vref*.py                 # about 2-3 minutes on 2 cores
+
+`zf.blocks.biasdist.currents()` gives the current of each distribution output (lna1, lna2, buf),
+sized from the chip profile and the LNA/buffer designs.

@@ -1,0 +1,164 @@
+# Reference and bias (issue 4)
+
+Sub-1 V Banba bandgap (`src/zf/blocks/vref/`), constant-gm bias for the LNA
+(`src/zf/blocks/bias/`) and the bias distribution (`src/zf/blocks/biasdist/`).
+Every block element is a kit device (sg13_lv_nmos/pmos, npn13G2, rppd, rhigh,
+cap_cmim); ideal sources live only in the benches. Figures below come from
+`zf bench vref --mc 30 --seed 7` (the CI form, all five corners, 12
+temperatures, three supplies), `zf bench bias`, and one 500-sample Monte
+Carlo run at typical (build/results/vref_mc500.json).
+
+## 1. Bandgap circuit
+
+    I = VBE1/R2 + VT ln(N)/R1,   VREF = R3 I,   N = (72 x Nx10)/(24 x Nx1) = 30
+
+| element | value | why |
+|---|---|---|
+| Q1 | 24 x npn13G2 Nx=1 | the kit's HBT mismatch gives **every instance** a 10 % (1 sigma) emitter-area error whatever its Nx (`sg13g2_hbt_mod_mismatch.lib`: `area=agauss(1,0.1,1)`); only separate instances average it |
+| Q2 | 72 x npn13G2 Nx=10 | N = 30: ln N = 3.4 halves the offset gain R3/R1 against N = 8 |
+| R1, R2A/R2B, R3 (+R3T) | rppd w=1 um: 44 k, 222.4 k (R2A x1.06), 124.9 k (+15 %) | R2/R1 sets the TC, R3 the value; R2A > R2B and R3T are explained below |
+| MP1-MP3 | pmos 2 x 20/8 um | 4.8 uA each; long and large for matching and output resistance |
+| OTA stage 1 | nmos pair 2 x 8/20 um, pmos load 20/8 um, tail 0.3 uA | NMOS input: the inputs sit at VBE (0.44-0.70 V), a PMOS pair has no headroom at -40 C, 1.08 V |
+| OTA stage 2 | pmos M6 4 x 40/4 um, nmos sink 4x the bias diode | single-stage gain of the kit's lv nmos is only ~50 (even at L = 16 um); the 2nd stage takes the loop's input error from 1-2 mV to ~0.1 mV, and its current is a copy of the tail so the stage-1 drains stay balanced over PVT (the systematic offset cancels) |
+| compensation | Cc 7.35 pF (cmim 70x70) + Rz 20 k rppd (Miller zero), Ca 5.4 pF on node A | Ca rolls the A branch off before B, so the net feedback (Z_B - Z_A) stays negative at high frequency |
+| start-up | RS rppd 650 k pull-up, MS3 = 4 x bias-diode copy (sense), MS2 kick on vg | releases when the core carries > ~77 % of its current |
+
+Three findings shaped it:
+
+* A single-stage OTA whose tail was mirrored from the core had a second,
+  high-current operating point (all PMOS on, OTA input in triode); a tail
+  fed from an rhigh avoided it but left a systematic offset that moved with
+  VDD (line regulation ~40 dB) and corner (TC 80 ppm/C at ff). The two-stage
+  OTA with a core-derived bias fixed both.
+* With both diodes nearly off (VA = VB = I R2 for any I) the Banba has a
+  continuum of low-current states up to about VBE_on/R2 (~50 % of the
+  nominal current at -40 C). The OTA's own offset held the circuit there
+  against the kick at -40 C / 100 us ramp. R2A is 6 % above R2B, so in that
+  region VA > VB and the OTA itself pushes the current up; at the operating
+  point the skew is trimmed into R2/R3.
+* The kit's lv MOS model gives nonphysical currents for fingers wider than
+  ~10 um (a 37 um pmos finger carried less than a 2 x 10 um device at the
+  same bias): every generated device uses fingers <= 10 um.
+
+### Headroom at -40 C, 1.08 V
+
+| node | value (sim, ss, -40 C, 1.08 V) |
+|---|---|
+| VBE1 = na = nb (Q1 at ~90 nA per device, lower than KIT_NOTES' 0.79 V at 5 uA) | 0.70 V |
+| MP1/MP2 Vds = VDD - VBE | 0.38 V (Vdsat ~0.1 V, moderate inversion, L = 8 um) |
+| MP3 Vds (drain at VREF x 1.15 through R3T) | 0.39 V |
+| OTA tail node nt = VBE - VGS(pair) | ~0.45 V; pair drain o1 ~0.6 V: 0.15 V across the pair (smallest margin of the design) |
+| vg = VDD - VSG(MP) | ~0.55 V |
+
+With the 5 uA figure of KIT_NOTES (0.79 V) the PMOS sources would keep
+0.29 V; we run Q1 at a lower density (24 instances share 2 uA), which buys
+~90 mV.
+
+R3T: MP3's drain is lifted from 0.60 V to 0.69 V by a small rppd above the
+VREF tap, close to na/nb at cold, so the three sources see similar Vds; this
+took the worst PSRR at 1 kHz from 39 to >40 dB.
+
+## 2. Results (all corners, -40..125 C, 1.08/1.2/1.32 V)
+
+| corner | VREF at 27 C (V), 3 supplies | TC box (ppm/C) worst supply | PSRR 1 kHz worst (dB) | start-up worst (us) | iref max (uA) |
+|---|---|---|---|---|---|
+| tt | 0.5983-0.5990 | 9.9 | 40.7 | 13.6 | 21.0 |
+| ss | 0.6014-0.6022 | 26.9 | 40.5 | 16.1 | 19.0 |
+| ff | 0.5964-0.5971 | 18.4 | 40.6 | 13.4 | 23.7 |
+| sf | 0.5983-0.5991 | 10.1 | 40.8 | 13.6 | 21.0 |
+| fs | 0.5982-0.5990 | 11.3 | 40.5 | 13.5 | 21.1 |
+
+Limits: VREF 0.588-0.612 V, TC <= 60 ppm/C, PSRR >= 40 dB, start-up <= 20 us,
+iref <= 60 uA. TC typical (tt, 1.2 V): 6.2 ppm/C. Line regulation (tt, 27 C,
+1.08 -> 1.32 V): ~0.7 mV.
+
+![VREF vs T](img/vref_vs_temp.png)
+
+PSRR (tt/ss/..., 1.2 V, three temperatures): ~50 dB below 1 kHz, falling to
+about 17-20 dB between 100 kHz and 1 MHz (loop crossover), back to ~40 dB
+above 10 MHz where the 1.35 pF VREF cmim and vg's coupling take over. The 1
+kHz figure passes with only ~0.5 dB margin at the worst corner.
+
+![PSRR](img/vref_psrr.png)
+
+Start-up: VDD ramps of 1 us, 100 us and 1 ms from 0, at -40 and 125 C, every
+corner, no nodeset; time from VDD = 90 % to VREF within 1 % of its final
+value. A run that ends below 0.3 V is reported as stuck (value 1 s).
+
+![start-up](img/vref_startup.png)
+
+## 3. Monte Carlo (global + mismatch, tt, 27 C, 1.2 V)
+
+Models: `sg13g2_moslv_mismatch.lib` and `sg13g2_moslv_mod_mismatch.lib`
+before `mos_tt_stat` (zf.kit.Corner(mc=True)); the HBT and rppd stat
+sections rebuilt with the kit's `*_mod_mismatch.lib` model files (including
+them ahead of the kit's stat section does not parse); cap stat. Each sample:
+`setseed S*100003+k+1`, `reset`, `op` - same seed, identical numbers
+(tested).
+
+**pmos stat bug.** `sg13g2_moslv_stat.lib` writes
+`gauss(sg13g2_lv_pmos_muew_norm, 0.0235  num_sigmas)` (no comma). Measured:
+that call returns its first argument, so pmos muew never varies (pmos MC
+otherwise runs). In ngspice a later `.param` of the same name wins, so the
+bench re-declares `mc_sg13g2_lv_pmos_muew` and `sg13g2_lv_pmos_muew` with the
+comma after the `.lib` line (verified: with an exaggerated sigma the pmos
+current spread grows). The kit file is untouched.
+
+| run | mean | sigma | 3 sigma |
+|---|---|---|---|
+| 500 samples, seed 7 | 0.5989 V | 3.40 mV | **1.71 %** |
+| 30 samples, seed 7 (CI) | 0.5983 V | 2.98 mV | 1.49 % |
+
+![MC](img/vref_mc500_hist.png)
+
+## 4. Constant-gm bias and distribution
+
+Beta multiplier (MNA 1.35/0.13 um, MNB 4x, PMOS 1:1 mirror 20/1 um, RS =
+rppd 28.7 um + rhigh 0.6 um at w = 2 um, own start-up RSU/MSS/MSK), at the
+LNA M1's length and about its current density. Its current (22.8 uA at tt)
+goes through the distribution (PMOS of the generator's length, width scaled
+by I_out/I_gen; `zf.blocks.biasdist.currents()` -> lna1 74.1 uA, lna2 60.8
+uA, buffer 30.0 uA from the chip profile, the LNA design's ibias/ibias2 and
+buffer_current/100) into the LNA's diode MB1 and its rhigh RB1 into M1's
+gate (`zf.blocks.lna` design: M1 14 x 20 um, L 0.13 um, mirror 1:56). M1's
+drain is held at 0.5 V.
+
+gm = 2(1 - 1/sqrt K)/RS in the square-law limit, so gm(T) follows 1/RS(T).
+The kit's rppd has tc1 = +170 ppm/K, tc2 = 0.4 ppm/K^2 (resistors_mod.lib): a
+plain rppd would pull gm down ~2.8 % over -40..125 C. The short rhigh in
+series (tc1 = -2300 ppm/K) was sized in simulation of the whole chain; it
+also absorbs the short-channel departure from the square law.
+
+| corner | gm(M1) at 27 C | worst (gm(T) - gm27)/gm27 over -40..125 C |
+|---|---|---|
+| tt | 46.1 mS | -3.1 % (-40 C) |
+| ss | 39.3 mS | +3.4 % (125 C) |
+| ff | 54.8 mS | -2.7 % (-40 C) |
+| sf | 45.7 mS | -3.0 % (-40 C) |
+| fs | 46.8 mS | -3.2 % (-40 C) |
+
+Over process corners the generator holds gm only as well as RS is held:
+27 C gm spans 39-55 mS (res corners move RS, mos corners the square-law
+departure).
+
+![gm vs T](img/bias_gm_vs_temp.png)
+
+## 5. Planted faults (`zf fault vref --list`)
+
+| fault | change to the design object | caught by |
+|---|---|---|
+| r2_ratio_skew | both R2 x 1.2 | vref_tc 265-282 ppm/C (and VREF 0.542 V) |
+| no_startup | RS, MS2, MS3 removed | startup: stuck at zero |
+
+## 6. Known weaknesses
+
+* PSRR at 1 kHz has ~0.5 dB margin; start-up ~4 us (16.1 us, ss, 125 C, 1 us ramp).
+* The bias generator's own start-up is not exercised by a transient bench
+  (its DC points use a nodeset).
+* DC/AC/MC benches start from a nodeset at the operating point; ngspice's
+  plain op found the high-current state at ss/fs, -40 C, 1.08 V. The start-up
+  transients (no nodeset) are the proof that the circuit reaches the right
+  state.
+* Area: about 8000 um^2 of cmim (Cc, Ca) and 96 HBT instances.
+* HBT mismatch is taken as the kit models it (10 % area per instance,
+  independent of Nx), which dominates the spread budget.
