@@ -6,9 +6,12 @@ PY := $(VENV)/bin/python
 ZF := $(VENV)/bin/zf
 CHIP ?= chips/sensor_hub.yaml
 
-.PHONY: all venv doctor size spec test clean
+.PHONY: all venv doctor size spec lna vref gds tile test clean
 
-all: doctor size spec
+# Main job on the default profile: hand sizing and the table, then every block's short
+# bench and check, the LNA's layout sign-off, and the tile's power-up + chain bench.
+# Every step holds its block against spec/spec.yaml; the first failing check stops it.
+all: doctor size spec lna vref gds tile
 
 $(VENV)/.done: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,6 +29,24 @@ size: doctor
 
 spec: venv
 	$(ZF) spec
+
+lna: doctor
+	$(ZF) bench lna --short --chip $(CHIP)
+	$(ZF) check lna
+
+vref: doctor
+	$(ZF) bench vref --mc 30 --seed 7
+	$(ZF) check vref
+	$(ZF) bench bias
+	$(ZF) check bias
+
+gds: doctor
+	$(ZF) gds lna --chip $(CHIP)
+	$(ZF) signoff lna --chip $(CHIP)
+
+tile: doctor
+	$(ZF) bench buffer --short --chip $(CHIP)
+	$(ZF) bench tile --short --chip $(CHIP)
 
 test: doctor
 	$(PY) -m pytest -q

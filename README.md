@@ -12,7 +12,7 @@ regenerates every block.
 On a fresh machine of the `chip` kind (ngspice, KLayout, Magic and the kit under
 `$PDK_ROOT/ihp-sg13g2` are on the image; `PDK_ROOT` is set):
 
-    make all     # main job: venv, tool check, size the LNA on the default profile, print the spec table
+    make all     # main job: generate, bench and check every block and the tile on the default profile
     make test    # the tests (CI runs exactly this through .ci/run)
 
 `make` builds its own virtual environment in `.venv/` with the pinned packages
@@ -22,9 +22,15 @@ one-line error naming ngspice, klayout or magic if one is missing. All
 generated files go under `build/` (never committed). Set `ZF_JOBS` to limit the
 parallel ngspice runs (default: all cores).
 
-The main job grows with the project: today it is milestone 1 (hand analysis and
-the fixed specification table); the bench, layout and sign-off of the tile on
-the default profile join it as their issues land.
+`make all` runs, in order: `zf size lna` and `zf spec` (milestone 1), the LNA's
+short PVT bench and `zf check lna`, the reference's CI bench (`--mc 30 --seed 7`)
+and `zf check vref`/`bias`, the LNA's layout and sign-off (`zf gds lna`, `zf
+signoff lna`: DRC, LVS, rules, extraction, post-layout re-bench), and the
+buffer's and the tile's benches with their checks. It stops at the first check
+that fails. State today (see docs/tile.md and docs/lna_signoff.md): the tile
+check fails on `chain_iip3_b1` (-15 to -18 dBm against -10 dBm), and the LNA's
+post-layout re-bench (`zf check lna --post`, printed by `zf signoff lna`) does
+not hold the table yet; everything before those passes.
 
 ## Commands
 
@@ -43,6 +49,19 @@ the default profile join it as their issues land.
 "corner", "temp", "vdd", "value", "unit"}]}`, prints value, our limit, the
 user's figure and the margin per row, writes `build/results/BLOCK_check.json`
 and exits 1 if any row fails or a spec row of the block has no measurement.
+
+## Buffer and tile (src/zf/blocks/buffer, src/zf/blocks/tile)
+
+    zf bench buffer [--short]      # S22 across both bands, current -> build/results/buffer.json, zf check buffer
+    zf bench tile [--short]        # power-up (1 us and 100 us ramps) -> settle time, then S-parameters, NF and
+                                   # two-tone IIP3 RFIN->RFOUT at the operating point the transient reached
+    zf fault tile --list | NAME    # no_startup (bandgap start-up removed), bias_open (LNA bias chain opened)
+
+Tile pins: VDD, VSS, RFIN, RFOUT and VREF (the bandgap's output, for the chip's
+other blocks and for test). No enable pin: the tile is on when VDD is; the
+reference and the bias start by themselves. The buffer is a common-source stage
+with a 50 ohm rsil back-termination (S22 set by a resistor, so it holds across
+both bands), biased from the distribution through a replica diode.
 
 ## Layout of the project
 
