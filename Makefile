@@ -11,7 +11,7 @@ CHIP ?= chips/sensor_hub.yaml
 # Main job on the default profile: hand sizing and the table, then every block's short
 # bench and check, the LNA's layout sign-off, and the tile's power-up + chain bench.
 # Every step holds its block against spec/spec.yaml; the first failing check stops it.
-all: doctor size spec lna vref gds tile
+all: doctor size spec lna vref tile gds
 
 $(VENV)/.done: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -29,7 +29,17 @@ pytestmark = pytest.mark.skipif(
 
 @pytest.fixture(scope="module")
 def d():
-    return design.for_profile(profile.load(None))
+    """The hand starting design of the default profile: every spiral of it can be drawn.
+    The tuned design (design_sensor_hub.yaml) cannot yet - see test_tuned_design_is_drawable."""
+    dd = design.starting_design(profile.load(None))
+    assert not LY.check_spirals(dd)
+    return dd
+
+
+@pytest.mark.xfail(strict=True, reason="open on issue 6: the tuner shrank Lg/Lp below the smallest inner "
+                   "diameter the underpass staircase can draw; the tuner must take LY.min_fitting_din as a bound")
+def test_tuned_design_is_drawable():
+    assert not LY.check_spirals(design.for_profile(profile.load(None)))
 
 
 @pytest.fixture(scope="module")

@@ -28,9 +28,11 @@ and `zf check vref`/`bias`, the LNA's layout and sign-off (`zf gds lna`, `zf
 signoff lna`: DRC, LVS, rules, extraction, post-layout re-bench), and the
 buffer's and the tile's benches with their checks. It stops at the first check
 that fails. State today (see docs/tile.md and docs/lna_signoff.md): the tile
-check fails on `chain_iip3_b1` (-15 to -18 dBm against -10 dBm), and the LNA's
-post-layout re-bench (`zf check lna --post`, printed by `zf signoff lna`) does
-not hold the table yet; everything before those passes.
+check fails (chain IIP3 -14 to -19 dBm against -10 dBm; more in docs/tile.md),
+and `zf gds lna` refuses the tuned LNA because two of its spirals are below the
+smallest inner diameter the underpass can draw (the layout tests sign off the
+hand starting design instead); the LNA's post-layout re-bench does not hold the
+table yet. Everything before the tile step passes.
 
 ## Commands
 
