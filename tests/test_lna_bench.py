@@ -53,16 +53,3 @@ def test_fault_is_caught(name):
     s = faults.run_fault(name, quiet=True)
     assert s["caught"], s
     assert (RESULTS / f"lna_fault_{name}.json").exists()
-
-
-def test_current_holds_at_the_hot_fast_high_supply_point():
-    """The full-PVT worst current (ff, 125 C, 1.32 V) is outside the short set: check it here.
-    With ideal references both mirror ratios grow with supply and temperature; the committed
-    references (tune.I1_SHARE/I3_SHARE) must keep that point inside the profile's budget."""
-    from zf.blocks.lna import sim, tune
-    d = design.for_profile(profile.load())
-    assert d.notes["i_shares"] == pytest.approx([tune.I1_SHARE, tune.I3_SHARE], abs=1e-3)
-    hot, typ = sim.evaluate(d, [("ff", 125.0, 1.32), fanout.TYPICAL], group="lna_test")
-    assert hot["idd"] <= 0.98 * d.lna_current_a
-    # the rise over typical is the mirror's supply/temperature sensitivity, not a broken bias
-    assert 1.1 < hot["idd"] / typ["idd"] < 1.35

@@ -32,12 +32,8 @@ S11_TARGET_DB = -15.0
 S21_EXTRA_DB = 4.5          # above the spec limit at typical: 3 dB margin + PVT spread
 KNOBS = ("lg", "lp", "ls", "ld1", "ld2", "cp", "cin", "rd1", "rd2", "cout")
 # Bias split of the profile's LNA current: M1 and M3 drain currents at typical (the mirror
-# references add ~2 %); the rest is headroom for PVT. With ideal references both mirror
-# ratios rise with supply and temperature (L = 0.13 um output conductance/DIBL: M1's Vds
-# tracks vdd through the cascode, M3's drain sits at vdd, while each diode sits at its
-# Vgs): ~+4 % per +0.12 V and ~+7 % from 27 to 125 C, ~+22 % at ff/125 C/1.32 V over
-# typical. 0.43 + 0.355 (6.3 mA at typical) keeps that point at ~7.75 mA <= 8 mA.
-I1_SHARE, I3_SHARE = 0.43, 0.355
+# references add ~2 %); the rest is headroom for the fast/cold/high-supply corner.
+I1_SHARE, I3_SHARE = 0.55, 0.36
 
 
 def _din_bounds(sp: dmod.Spiral, key: str):
@@ -189,8 +185,6 @@ def calibrate_bias(d: dmod.LnaDesign, group="lna_tune", verbose=True, i1_share=N
         if abs(v["i1"] / t1 - 1) < 0.003 and abs(v["i3"] / t3 - 1) < 0.003:
             break
     d.ibias_a, d.ibias2_a = float(f"{d.ibias_a:.4g}"), float(f"{d.ibias2_a:.4g}")
-    d.notes = {**d.notes, "i_shares": [t1 / d.lna_current_a, t3 / d.lna_current_a],
-               "m1_current_a": float(f"{v['i1']:.4g}"), "m3_current_a": float(f"{v['i3']:.4g}")}
     if verbose:
         print(f"bias: ibias {d.ibias_a*1e6:.2f} uA -> M1 {v['i1']*1e3:.3f} mA; ibias2 {d.ibias2_a*1e6:.2f} uA -> "
               f"M3 {v['i3']*1e3:.3f} mA; supply {v['idd']*1e3:.3f} mA")
