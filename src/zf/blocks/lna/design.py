@@ -181,14 +181,8 @@ def rppd_length(r_ohm: float, w_um: float) -> float:
 
 
 def rsh(kind: str) -> float:
-    """Typical sheet resistance (ohm/sq) of a kit resistor, read from the kit's cornerRES.lib (res_typ)."""
-    import re
-    text = (kit.models_dir() / "cornerRES.lib").read_text()
-    sec = re.search(r"\.LIB\s+res_typ\s*\n(.*?)\.ENDL", text, re.S | re.I)
-    mm = sec and re.search(rf"rsh_{kind}\s*=\s*([0-9.eE+-]+)", sec.group(1))
-    if not mm:
-        raise ZfError(f"could not read rsh_{kind} from the kit's cornerRES.lib (res_typ)")
-    return float(mm.group(1))
+    """Typical sheet resistance (ohm/sq) of a kit resistor (read from the kit by zf.kit)."""
+    return kit.res_sheet(kind, "tt")
 
 
 def design_path(chip: str) -> Path:
