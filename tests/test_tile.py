@@ -43,9 +43,7 @@ def test_powerup_settles_and_small_signal_matches_transient(short_run):
 def test_tile_fault_caught(fault):
     name = f"tile_test_fault_{fault}"
     bench.run(points=bench.SHORT[:1], faults=(fault,), name=name, plots=False, quiet=True, with_iip3=False)
-    meas = json.loads((RESULTS / f"{name}.json").read_text())["rows"]
-    rows = {r["id"]: r for r in spec.rows("tile")}
-    failed = {m["param"] for m in meas if spec.margin(rows[m["param"]], m["value"]) < 0}
+    failed = spec.failed_rows(json.loads((RESULTS / f"{name}.json").read_text())["rows"])
     assert tile.FAULTS[fault][1] in failed
 
 

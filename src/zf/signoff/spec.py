@@ -66,6 +66,12 @@ def margin(r: dict, value: float) -> float:
     return min(value - lo, hi - value)
 
 
+def failed_rows(measured: list[dict]) -> list[str]:
+    """Spec row ids among measured rows ({param, value, ...}) that miss their limit."""
+    rows = {r["id"]: r for r in load()["rows"]}
+    return sorted({m["param"] for m in measured if margin(rows[m["param"]], m["value"]) < 0})
+
+
 def fmt_limit(r: dict) -> str:
     lim = r["limit"]
     sym = {"max": "<=", "min": ">=", "absmax": "|x| <="}.get(r["kind"])

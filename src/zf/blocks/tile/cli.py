@@ -31,12 +31,10 @@ def _fault(a):
         raise ZfError(f"unknown tile fault '{a.name}'; known: {', '.join(tile.FAULTS)}")
     name = f"tile_fault_{a.name}"
     bench.run(points=bench.SHORT[:1], faults=(a.name,), name=name, plots=False, with_iip3=False)
-    rows = {r["id"]: r for r in spec.rows("tile")}
     import json
 
     from zf import RESULTS
-    meas = json.loads((RESULTS / f"{name}.json").read_text())["rows"]
-    failed = sorted({m["param"] for m in meas if spec.margin(rows[m["param"]], m["value"]) < 0})
+    failed = spec.failed_rows(json.loads((RESULTS / f"{name}.json").read_text())["rows"])
     caught = tile.FAULTS[a.name][1] in failed
     print(f"fault {a.name}: rows failing: {', '.join(failed) or 'none'} -> {'CAUGHT' if caught else 'MISSED'}")
     return 0 if caught else 1

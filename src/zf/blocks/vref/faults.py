@@ -51,8 +51,7 @@ def run_fault(name: str, corners=("tt",), quiet=False) -> dict:
     o = bench.run(d, corners=corners, group=f"vref_fault_{name}", quiet=quiet, **f.bench)
     o["fault"] = {"name": name, "what": f.what, "must_fail": f.must_fail}
     out = bench.write(o, f"vref_fault_{name}")
-    rows = {r["id"]: r for r in spec.rows("vref")}
-    failed = sorted({m["param"] for m in o["rows"] if spec.margin(rows[m["param"]], m["value"]) < 0})
+    failed = spec.failed_rows(o["rows"])
     caught = f.must_fail in failed
     res = {"fault": name, "caught": caught, "failed_rows": failed, "results": str(out)}
     (RESULTS / f"vref_fault_{name}_check.json").write_text(json.dumps(res, indent=1))
