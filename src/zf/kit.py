@@ -91,7 +91,11 @@ def sim_env() -> dict:
 def prepare_run_dir(run_dir: Path) -> None:
     """Copy the kit's .spiceinit beside the deck so OSDI models and sourcepath load."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit(), run_dir / ".spiceinit")
+    # One thread per ngspice: its OpenMP model evaluation defaults to 2 spinning threads,
+    # and with one run per core (the fan-out) that made runs 15x slower (8 decks: 89 s
+    # against 6 s); the results are bit-identical. The kit's file is copied, not changed.
+    text = spiceinit().read_text()
+    (run_dir / ".spiceinit").write_text(text.rstrip("\n") + "\n\n* zf: one thread per run\nset num_threads=1\n")
 
 
 TOOLS = {"ngspice": "ngspice", "klayout": "klayout", "magic": "magic"}

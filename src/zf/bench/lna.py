@@ -26,7 +26,6 @@ from zf.blocks.lna import netlist, sim
 from zf.blocks.lna.design import LnaDesign
 from zf.signoff import spec as specmod
 
-IIP3_LEVELS_DBM = (-35.0, -30.0)
 P1DB_LEVELS_DBM = (-35.0, -25.0, -20.0, -17.0, -14.0, -11.0, -8.0, -5.0, -2.0)
 
 
@@ -45,7 +44,7 @@ def decks_for(d: LnaDesign, pts, with_iip3=True, with_p1db=True) -> list:
         if with_iip3:
             for bi, fc in enumerate(d.bands_ghz):
                 f1, f2 = twotone.tones(fc * 1e9)
-                for lv in IIP3_LEVELS_DBM:
+                for lv in twotone.iip3_levels(bi):
                     decks.append(twotone.tran_deck(f"iip3_b{bi+1}_{lv:g}_{tg}".replace("-", "m"),
                                                    sparams.lib_lines(c), _tt_bench_lines(d, v), t, (f1, f2), lv,
                                                    3 * f2, meta={"kind": "iip3", "pt": p, "band": bi, "lv": lv}))
@@ -55,7 +54,7 @@ def decks_for(d: LnaDesign, pts, with_iip3=True, with_p1db=True) -> list:
             for lv in P1DB_LEVELS_DBM:
                 decks.append(twotone.tran_deck(f"p1db_{lv:g}_{tg}".replace("-", "m"), sparams.lib_lines(c),
                                                _tt_bench_lines(d, v), t, (f0,), lv, 3 * f0,
-                                               meta={"kind": "p1db", "pt": p, "lv": lv}))
+                                               meta={"kind": "p1db", "pt": p, "lv": lv}, per_period=8))
     return decks
 
 
@@ -86,7 +85,7 @@ def run(d: LnaDesign, pts, name="lna", group="lna", with_iip3=True, with_p1db=Tr
         if with_iip3:
             for bi in (0, 1):
                 lv = e["iip3"][bi]
-                r2 = twotone.iip3_two_levels(lv[IIP3_LEVELS_DBM[0]], lv[IIP3_LEVELS_DBM[1]])
+                r2 = twotone.iip3_two_levels(*(lv[x] for x in twotone.iip3_levels(bi)))
                 pd[f"iip3_b{bi+1}"] = r2["iip3"]
                 pd[f"iip3_b{bi+1}_hi"] = r2["iip3_hi"]
                 pd[f"iip3_b{bi+1}_slope"] = r2["slope_im3"]

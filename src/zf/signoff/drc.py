@@ -64,19 +64,18 @@ class DrcResult:
         return f"DRC {self.total} violations ({rules}) [{self.seconds:.0f} s]"
 
 
-def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False, timeout: int = 1800) -> DrcResult:
-    """Run the kit's deck on gds (top cell top); density off unless density=True."""
-    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
-    if not gds.is_file():
-        raise ZfError(f"DRC: no layout at {gds}")
+def _tail(path: Path, n: int = 6) -> str:
+    try:
+        lines = [l for l in path.read_text(errors="replace").splitlines() if l.strip()]
+    except OSError:
+        return "(no log)"
+    return " | ".join(lines[-n:])
+
+
+def _run_once(cmd: list, gds: Path, run_dir: Path, top: str | None, timeout: int) -> tuple:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--run_dir={run_dir}"]
-    if top:
-        cmd.append(f"--topcell={top}")
-    if not density:
-        cmd.append("--no_density")
     t0 = time.time()
     p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
@@ -85,9 +84,36 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False,
     if r.returncode != 0:
         raise ZfError(f"DRC: could not read the report database in {run_dir}: {r.stderr.strip().splitlines()[-1:]}")
     data = json.loads(r.stdout)
+    return p.returncode, data, dt
+
+
+def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False, timeout: int = 1800) -> DrcResult:
+    """Run the kit's deck on gds (top cell top); density off unless density=True.
+
+    A deck that exits non-zero with no marker in its report crashed (a rule deck did not
+    finish, so the merged *_full report is missing): that is never read as clean. It is
+    run once more, because a first run on a fresh machine was seen to do this once in CI;
+    a second crash raises with the tail of the deck's own log.
+    """
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if not gds.is_file():
+        raise ZfError(f"DRC: no layout at {gds}")
+    cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--run_dir={run_dir}"]
+    if top:
+        cmd.append(f"--topcell={top}")
+    if not density:
+        cmd.append("--no_density")
+    for attempt in (1, 2):
+        code, data, dt = _run_once(cmd, gds, run_dir, top, timeout)
+        total = sum(data["counts"].values())
+        crashed = code != 0 and total == 0
+        if not crashed:
+            break
+        if attempt == 1:
+            (run_dir.parent / f"{run_dir.name}_crash1.out").write_text((run_dir / "run_drc.out").read_text())
     if not data["files"]:
-        raise ZfError(f"DRC: the deck wrote no report database in {run_dir} (see run_drc.out there)")
-    res = DrcResult(str(gds), top or "", str(run_dir), data["counts"], dt, p.returncode, data["files"])
-    if res.total == 0 and p.returncode != 0:
-        raise ZfError(f"DRC: the deck exited {p.returncode} with an empty report: see {run_dir}/run_drc.out")
-    return res
+        raise ZfError(f"DRC: the deck wrote no report database in {run_dir}: {_tail(run_dir / 'run_drc.out')}")
+    if crashed:
+        raise ZfError(f"DRC: the deck exited {code} with an empty report twice; its log ends: "
+                      f"{_tail(run_dir / 'run_drc.out')}")
+    return DrcResult(str(gds), top or "", str(run_dir), data["counts"], dt, code, data["files"])

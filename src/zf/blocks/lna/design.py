@@ -141,7 +141,7 @@ class LnaDesign:
         return asdict(self)
 
     def save(self, path: Path) -> None:
-        path.write_text(yaml.safe_dump(_round(self.to_dict()), sort_keys=False))
+        Path(path).write_text(yaml.safe_dump(_round(self.to_dict()), sort_keys=False))
 
     @staticmethod
     def from_dict(d: dict) -> "LnaDesign":

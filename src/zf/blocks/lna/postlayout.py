@@ -12,7 +12,6 @@ import re
 
 from zf import RESULTS
 from zf.bench import fanout, sparams, twotone
-from zf.bench.lna import IIP3_LEVELS_DBM
 from zf.bench.runner import run_many
 from zf.blocks.lna import netlist, sim
 from zf.blocks.lna.design import LnaDesign
@@ -70,7 +69,7 @@ def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=POINTS, iip3=True)
                                    meta={"kind": "sp", "pt": p, "tag": tag}))
         if iip3:
             f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
-            for lv in IIP3_LEVELS_DBM:
+            for lv in twotone.iip3_levels(0):
                 out.append(twotone.tran_deck(f"iip3_{tg}_{lv:g}".replace("-", "m"), sparams.lib_lines(c),
                                              _bench_lines(d, text, subckt, v, ns), t, (f1, f2), lv, 3 * f2,
                                              meta={"kind": "iip3", "pt": p, "lv": lv, "tag": tag}))
@@ -95,8 +94,8 @@ def collect(d: LnaDesign, res: list, tag: str) -> tuple[list, list]:
         c, t, v = p
         mt = dict(e["sp"])
         if len(e["iip3"]) == 2:
-            lo, hi = e["iip3"][IIP3_LEVELS_DBM[0]], e["iip3"][IIP3_LEVELS_DBM[1]]
-            mt["iip3_b1"] = twotone.iip3_two_levels(lo, hi)["iip3"]
+            r2 = twotone.iip3_two_levels(*(e["iip3"][x] for x in twotone.iip3_levels(0)))
+            mt["iip3_b1"] = min(r2["iip3"], r2["iip3_hi"])   # as the schematic bench's row
         mt["idd"] = e["idd"]
         pts.append({"corner": c, "temp": t, "vdd": v, **mt})
         for param, key, unit in (("lna_idd", "idd", "A"), ("s21_b1", "s21_b1", "dB"), ("s21_b2", "s21_b2", "dB"),

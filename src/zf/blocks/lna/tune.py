@@ -32,8 +32,11 @@ S11_TARGET_DB = -15.0
 S21_EXTRA_DB = 4.5          # above the spec limit at typical: 3 dB margin + PVT spread
 KNOBS = ("lg", "lp", "ls", "ld1", "ld2", "cp", "cin", "rd1", "rd2", "cout")
 # Bias split of the profile's LNA current: M1 and M3 drain currents at typical (the mirror
-# references add ~2 %); the rest is headroom for the fast/cold/high-supply corner.
-I1_SHARE, I3_SHARE = 0.55, 0.36
+# references add ~2 %). The rest is headroom: with an ideal reference current the supply
+# current still rises ~20 % from typical to ff/125 C/1.32 V (channel-length modulation of
+# M3 at Vds = VDD against its mirror diode at Vgs, and the mobility/Vt drift of the
+# mirrors), so typical sits at 0.80 of the profile's current.
+I1_SHARE, I3_SHARE = 0.44, 0.36
 
 
 def _din_bounds(sp: dmod.Spiral, key: str):
@@ -113,7 +116,7 @@ def evaluate_tt(d: dmod.LnaDesign, group="lna_tune", iip3=True) -> dict:
     if iip3:
         f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
         decks.append(twotone.tran_deck("tune_iip3", sparams.lib_lines("tt"), _tt_bench_lines(d, 1.2), 27.0,
-                                       (f1, f2), -35.0, 3 * f2))
+                                       (f1, f2), twotone.iip3_levels(0)[0], 3 * f2))
     res = run_many(decks, group=group, quiet=True, jobs=2)
     m = sparams.metrics(sparams.parse(res[0]), d.bands_ghz, d.band_edges_ghz)
     m["idd"] = sim.idd_total(d, res[0])
@@ -226,7 +229,7 @@ def _batch(designs, group, iip3=True):
             if iip3:
                 f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
                 r1 = run_deck(twotone.tran_deck(f"b{k}_iip3", sparams.lib_lines("tt"), _tt_bench_lines(d, 1.2),
-                                                27.0, (f1, f2), -35.0, 3 * f2), group=group)
+                                                27.0, (f1, f2), twotone.iip3_levels(0)[0], 3 * f2), group=group)
                 m["iip3_b1"] = twotone.iip3_from(r1)["iip3"]
             return m
         except Exception:

@@ -27,7 +27,7 @@ from zf.blocks import tile
 
 RAMPS = (1e-6, 100e-6)
 SHORT = (("tt", 27.0, 1.2), ("ss", 125.0, 1.08), ("ff", -40.0, 1.32))
-IIP3_DBM = (-35.0, -30.0)
+IIP3_DBM = twotone.iip3_levels(0)     # band 1 (the chain's IIP3 row), the LNA bench's levels
 # Bias nodes compared between the settled transient and the small-signal operating point.
 BIAS_NODES = ("vref", "xt.vgp", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.lna_out",
               "xt.xlna.g1", "xt.xlna.g3", "xt.xlna.dm1", "xt.xlna.s1", "xt.xlna.d1", "xt.xlna.d3",
