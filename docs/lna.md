@@ -19,7 +19,7 @@ netlist, the faults and later the LVS netlist are generated from it by `zf.block
 | Ls | octagon n=1 w=20 din=110 um (dout 150 um), 0.24 nH |
 | Ld1, Ld2 | octagon n=3 w=16 s=2 din=196 um (dout 300 um), 3.62 nH; Rd1 rppd 2 x 1.03 um, Rd2 rppd 2 x 1.48 um |
 | Cin / Cc / Cout | cap_cmim 3.92 / 1.50 / 4.92 pF |
-| bias | ibias 74.1 uA (M1 4.00 mA), ibias2 60.8 uA (M3 3.26 mA) at typical |
+| bias | ibias 64.1 uA (M1 3.52 mA), ibias2 51.7 uA (M3 2.88 mA) at typical |
 
 Every inductor is one of our spirals (zf.hand.spiral model subckt), every C a cap_cmim, every R
 an rppd/rhigh: `tests/test_lna_netlist.py` parses the subckt and fails on any other element.
@@ -30,7 +30,8 @@ layout must draw 14 cells wired in parallel (one X line, m=14).
 common-source M3: NF 2.7/2.7 dB, but IIP3 -18 dBm. The two-tone probe at the nodes showed stage
 1 to be linear (IM3 56 dB down at g3 at -35 dBm) and stage 2 the limit: a class-A stage into
 50 ohm has an OIP3 set by its current. The current went to 4.0 mA (M1) / 3.3 mA (M3, wide, 400 um)
-and Rd1 low (stage-1 gain down, so less swing at g3): IIP3 -3.3 dBm at typical, at the cost of
+and Rd1 low (stage-1 gain down, so less swing at g3): IIP3 -3.3 dBm at typical as then measured
+(the old, optimistic two-tone bench: see below), at the cost of
 NF in the upper band (2.7 -> 3.6 dB). The load is a low-Q broadband one (Ld || Rd to vdd on
 both stages); the dual-band selectivity comes from the input network (Lp||Cp gate tank).
 
@@ -42,52 +43,63 @@ loaded 8-core machine, so its result is committed; tests/test_lna_bench.py re-ch
 
 ## Worst case over the full PVT run (5 corners x -40/27/125 C x 1.08/1.2/1.32 V, 45 points)
 
-`zf bench lna` (1367 s on a shared 8-core machine), then `zf check lna`: **442 rows pass, 8 fail
-(all lna_idd)**.
+`zf bench lna` (151 s on 6 cores), then `zf check lna`: **435 rows pass, 15 fail (all
+iip3_b1, every -40 C point)**.
 
 | row | limit | worst | where | margin | points |
 |---|---|---|---|---|---|
-| lna_idd | <= 0.008 A | 8.884 mA | ff_125C_1p32V | -0.884 mA | 45 |
-| s21_b1 | >= 12 dB | 18.53 dB | sf_125C_1p08V | +6.53 | 45 |
-| s21_b2 | >= 8 dB | 9.59 dB | ff_125C_1p08V | +1.59 | 45 |
-| nf_b1 | <= 4.5 dB | 3.70 dB | ss_125C_1p08V | +0.80 | 45 |
-| nf_b2 | <= 5.5 dB | 4.87 dB | ff_125C_1p08V | +0.63 | 45 |
-| s11_b1 | <= -10 dB | -10.77 dB | ff_125C_1p32V | +0.77 | 45 |
-| s11_b2 | <= -10 dB | -10.47 dB | ff_125C_1p08V | +0.47 | 45 |
-| s12 | <= -30 dB | -48.95 dB | fs_125C_1p08V | +18.95 | 45 |
-| iip3_b1 | >= -10 dBm | -9.74 dBm | tt_m40C_1p08V | +0.26 | 45 |
+| lna_idd | <= 0.008 A | 7.872 mA | ff_125C_1p32V | +0.128 mA | 45 |
+| s21_b1 | >= 12 dB | 17.18 dB | sf_125C_1p08V | +5.18 | 45 |
+| s21_b2 | >= 8 dB | 8.62 dB | ff_125C_1p08V | +0.62 | 45 |
+| nf_b1 | <= 4.5 dB | 3.81 dB | ss_125C_1p08V | +0.69 | 45 |
+| nf_b2 | <= 5.5 dB | 5.12 dB | ff_125C_1p08V | +0.38 | 45 |
+| s11_b1 | <= -10 dB | -10.51 dB | ff_125C_1p32V | +0.51 | 45 |
+| s11_b2 | <= -10 dB | -10.29 dB | ff_125C_1p08V | +0.29 | 45 |
+| s12 | <= -30 dB | -48.47 dB | fs_125C_1p08V | +18.47 | 45 |
+| iip3_b1 | >= -10 dBm | **-12.58 dBm** | sf_m40C_1p32V | **-2.58** | 45 |
 | lna_mu_min | >= 1 - | 1.00 - | ff_m40C_1p32V | +0.00 | 45 |
 
-The lna_idd row counts the supply current plus both reference currents. **It fails at 8 of 45
-points** (hot and/or 1.32 V, worst ff/125 C/1.32 V 8.88 mA): with ideal constant references the
-rise comes from the mirrors: M3's drain sits at vdd (Vds 1.2-1.32 V) while its diode mirror sits
-at ~0.5 V, so DIBL and output conductance at L = 0.13 um move the ratio with supply and
-temperature (+0.5 mA per +0.12 V, +0.5 mA from 27 to 125 C at typical). The --short set
-(tt, ss/125/1.08, ff/-40/1.32) does not contain these points and passes. Fix (not done here):
-cascode M3 (or give Mb2 the same Vds) and/or lower the references ~12 %, then re-tune.
+**Current.** The references were cut to 0.44/0.36 of the profile's 8 mA (M1 3.52 mA, M3
+2.88 mA at typical, 6.40 mA supply + references): with ideal constant references the current
+still rises 23 % to ff/125 C/1.32 V (M3's drain at VDD against its diode mirror at Vgs,
+output conductance at L = 0.13 um; mirror drift with temperature), and the worst point now
+sits at 7.87 mA. A cascoded M3 or a Vds-matched mirror would take most of that spread away
+and give the current back to the devices: not done.
 
-Design-margin goals of the issue, against this run: NF margin 0.80/0.63 dB (goal 1 dB: missed),
-S21 margin 6.5/1.6 dB (goal 3 dB: missed in the upper band), S11 at typical -14.0/-11.9 dB (goal
--12: missed by 0.1 dB in the upper band), S11 <= -10 everywhere (met), IIP3 margin 0.26 dB
-(worst at -40 C, where the IM3 slope is ~2 instead of 3: a gm3 cancellation moves with
-temperature; the row holds the lower figure of the two levels), mu > 1 at every point (met, but
-the minimum is 1.002-1.003 at 0.1 GHz, where the DC-blocked input is nearly lossless: |S11| ~ 1,
-so mu -> 1 from above; K >= 14 everywhere).
+**IIP3: fails at -40 C.** Session 2 found the two-tone bench optimistic: at 8 steps per
+period of 3 f2 the trapezoidal error of ngspice's uneven time steps left a floor near
+-85 dBm on the IM3 bins, so at -35/-30 dBm the IM3 read was partly that floor (band-2 slopes
+of -0.2 to -1 gave it away). The bench now takes 32 steps per period (64 agrees within
+0.4 dB), a Hann window and cubic resampling, and measures band 1 at -50/-45 dBm and band 2
+at -40/-35 dBm; tests/test_twotone.py reads a cubic of known IIP3 to 0.1 dB. With it the IM3
+slopes are 2.79-2.98 (band 1) and 2.54-3.32 (band 2) over the 45 points, and band 1 is -12.6
+to -11.1 dBm at every -40 C point (the other 30 points pass; typical -6.6 dBm, owed partly to
+an IM3 cancellation that moves with temperature and bias). Sweeping the M3 width (10-72
+copies) and the two currents (0.8-1.4x) moved the cold figure only between -10.4 and -15 dBm
+with no setting above -10 at all four probe points: the fix needs a change of topology
+(more linear second stage, e.g. degenerated or cascoded, or stage-1 gain moved after it),
+open on issue 3.
+
+Design-margin goals of the issue, against this run: NF margin 0.69/0.38 dB (goal 1 dB:
+missed), S21 margin 5.2/0.6 dB (goal 3 dB: missed in the upper band), S11 at typical
+-13.9/-11.7 dB (goal -12: missed in the upper band), S11 <= -10 everywhere (met), mu > 1 at
+every point (met, but the minimum is 1.003 at 0.1 GHz, where the DC-blocked input is nearly
+lossless: |S11| ~ 1, so mu -> 1 from above; K >= 14 everywhere).
 
 ## Typical figures (tt, 27 C, 1.2 V)
 
 | figure | 2.45 GHz band | 5.3 GHz band |
 |---|---|---|
-| S21 (centre / worst in band) | 20.8 / 20.6 dB | 11.3 / 11.1 dB |
-| NF (centre / worst in band), source at 290 K | 2.68 / 2.78 dB | 3.63 / 3.65 dB |
-| NFmin | 2.26 dB | 3.62 dB |
-| S11 worst in band | -14.0 dB | -11.9 dB |
-| S22 worst in band | -6.6 dB | -12.7 dB |
-| S12 worst over both bands | -51.2 dB | |
-| IIP3 (two tones 50 MHz apart, -35 / -30 dBm, IM3 slope) | -3.3 dBm (slope 3.10) | -5.3 dBm (slope -0.65: not a clean 3:1 fit, cancellation) |
-| input P1dB | -10.2 dBm | - |
-| current (supply + references) | 7.41 mA | |
-| mu min / K min (0.1-20 GHz) | 1.003 / 17.7 | |
+| S21 (centre / worst in band) | 19.5 / 19.3 dB | 10.4 / 10.2 dB |
+| NF (centre / worst in band), source at 290 K | 2.76 / 2.87 dB | 3.84 / 3.87 dB |
+| NFmin | 2.37 dB | 3.83 dB |
+| S11 worst in band | -13.9 dB | -11.7 dB |
+| S22 worst in band | -6.4 dB | -13.1 dB |
+| S12 worst over both bands | -50.8 dB | |
+| IIP3 (two tones 50 MHz apart; -50/-45 and -40/-35 dBm; IM3 slope) | -6.6 dBm (slope 2.89) | +8.4 dBm (slope 3.08) |
+| input P1dB | -9.0 dBm | - |
+| current (supply + references) | 6.53 mA | |
+| mu min / K min (0.1-20 GHz) | 1.003 / 19.8 | |
 
 ## Noise split at typical (ngspice .noise, per-generator output noise, source at 290 K)
 

@@ -16,8 +16,15 @@ that settles in the zero state counts as never settled.
 
 | point | settle (1 us / 100 us ramp) | VREF | M1 current | op point vs transient |
 |---|---|---|---|---|
-| tt 27 C 1.2 V | 13.8 / 9.4 us | 0.599 V | 4.0 mA | < 1 uV |
-| ss 125 C 1.08 V | 18.4 / 9.4 us | 0.602 V | 3.5 mA | < 1 uV |
+| tt 27 C 1.2 V | 13.8 / 9.4 us | 0.599 V | 3.53 mA | < 1 uV |
+| ss 125 C 1.08 V | 18.4 / 9.4 us | 0.602 V | 2.93 mA | < 1 uV |
+| ff -40 C 1.32 V | **60 (not settled at the end of the run)** / 9.2 us | 0.597 V | 4.51 mA | < 1 uV (the two ramps differ by 0.29 V) |
+
+At ff/-40 C/1.32 V the 1 us ramp leaves the bandgap overshooting (VREF ~1.0 V, its OTA
+output low, so the PMOS sources are fully on) and VREF is still walking down at 60 us; the
+100 us ramp settles in 9.2 us. The bandgap's own bench (issue 4) starts in 16 us at that
+corner, so the difference is what the tile hangs on it; the previous test checked only tt and
+ss and did not see it. Open on issue 5.
 
 The small-signal deck takes a .nodeset of every bias node (VREF, the
 constant-gm gate line, the three distribution outputs, the LNA's gates,
@@ -30,26 +37,35 @@ reach the same state.
 
 ![chain](img/tile_sparams.png)
 
-| figure | tt 27 C 1.2 V | ss 125 C 1.08 V | limit |
-|---|---|---|---|
-| S21 2.45 / 5.3 GHz | 24.8 / 11.8 dB | 21.1 / 9.6 dB | >= 12 / 8 dB |
-| NF 2.45 / 5.3 GHz (290 K) | 2.69 / 3.89 dB | 3.83 / 5.30 dB | <= 4.5 / 5.5 dB |
-| S11 worst in band | -13.0 / -11.7 dB | -12.4 / -10.8 dB | <= -10 dB |
-| S22 worst in band | -18.2 / -18.3 dB | -13.0 / -14.7 dB | <= -10 dB |
-| S12 | -76 dB | -73 dB | <= -30 dB |
-| IIP3 2.45 GHz | **-17.7 dBm** | **-14.8 dBm** | >= -10 dBm: FAILS |
-| tile current | 10.6 mA | 9.0 mA | <= 12 mA |
+| figure | tt 27 C 1.2 V | ss 125 C 1.08 V | ff -40 C 1.32 V | limit |
+|---|---|---|---|---|
+| S21 worst in band 2.45 / 5.3 GHz | 22.8 / 10.8 dB | 19.0 / 8.5 dB | 25.1 / 12.3 dB | >= 12 / 8 dB |
+| NF 2.45 / 5.3 GHz (290 K) | 2.8 / 4.1 dB | 4.1 / **5.64** dB | 2.0 / 3.2 dB | <= 4.5 / 5.5 dB |
+| S11 worst in band | -13.3 / -11.5 dB | -12.9 / -10.7 dB | -12.2 / -10.9 dB | <= -10 dB |
+| S22 worst in band | -18.3 / -18.2 dB | -13.0 / -14.7 dB | -13.4 / -12.7 dB | <= -10 dB |
+| S12 | -76 dB | -72 dB | -80 dB | <= -30 dB |
+| IIP3 2.45 GHz (IM3 slope) | **-17.9 dBm** (2.95) | **-13.4 dBm** (2.99) | **-20.8 dBm** (2.96) | >= -10 dBm |
+| tile current | 9.7 mA | 8.2 mA | 11.94 mA | <= 12 mA |
+
+Figures from `zf bench tile --short` in session 2, after the two-tone bench was corrected
+(docs/lna.md) and the LNA's references were cut to 0.44/0.36 of its 8 mA.
 
 ## What fails, and why
 
-The chain IIP3 is the buffer's: the LNA gives 20-25 dB of voltage gain into the
-buffer's high-impedance gate, so at the chain's -10 dBm input the buffer's
-common-source device swings far beyond its overdrive. Terminating the buffer's
-gate in about 50 ohm (an rppd to a decoupled bias node) was tried: IIP3 rose
-only 2 dB and S21 at 5.3 GHz fell to 6.4 dB at ss/125 C, below its row. The
-fix belongs in the chain plan: less LNA gain in the lower band ahead of the
-buffer (the 2.45 GHz gain is 12 dB above its row) and a degenerated,
-higher-current output stage. Open work on issue 5; the limit is not moved.
+- **Chain IIP3, every point.** The buffer sets it: the LNA gives 20-25 dB of voltage gain
+  into the buffer's high-impedance gate. Hand estimate for a resistively back-terminated
+  class-A stage at 3 mA: output P1dB ~ (3 mA x 25 ohm)^2 / (2 x 50 ohm) = -12.5 dBm into the
+  load, OIP3 ~ +10 dB above that, ~ -2.5 dBm; with the chain's 19-25 dB of gain that puts the
+  chain IIP3 near -22..-16 dBm, as measured. Meeting -10 dBm with the chain S21 row (>= 12 dB)
+  needs an output stage with OIP3 >= +2 dBm, which with a 50 ohm back-termination takes
+  roughly 3x the buffer current, beyond the 12 mA tile row at ff/-40 C (11.94 mA already).
+  Terminating the buffer's gate in ~50 ohm (tried in session 1) bought 2 dB and cost 3 dB of
+  gain at 5.3 GHz. The rows contradict each other at this current; which one gives is the
+  user's call (more tile current, a lower chain gain, or a chain IIP3 row set from the
+  cascade). The limit is not moved.
+- **Chain NF at 5.3 GHz, ss/125 C/1.08 V: 5.64 dB (row 5.5).** Came with the cut of the LNA's
+  references that brought the LNA's own current row (8 mA, the user's) inside at ff/125 C/1.32 V.
+- **Settle and ramp-state match at ff/-40 C/1.32 V with the 1 us ramp** (above).
 
 Planted faults (`zf fault tile NAME`, run by the tests): the bandgap's start-up
 removed -> VREF never leaves zero, tile_settle fails (the LNA's bias comes from
