@@ -6,12 +6,16 @@ PY := $(VENV)/bin/python
 ZF := $(VENV)/bin/zf
 CHIP ?= chips/sensor_hub.yaml
 
-.PHONY: all venv doctor size spec lna vref gds tile test clean
+.PHONY: all steps venv doctor size spec lna vref gds tile test clean
 
 # Main job on the default profile: hand sizing and the table, then every block's short
 # bench and check, the LNA's layout sign-off, and the tile's power-up + chain bench.
-# Every step holds its block against spec/spec.yaml; the first failing check stops it.
-all: doctor size spec lna vref tile gds
+# Every step holds its block against spec/spec.yaml. A failing check does not stop the
+# other blocks (make -k): the job runs every step, then exits 1 if any check failed.
+all:
+	@$(MAKE) --no-print-directory -k steps || { echo "make all: at least one block's check failed (see its table above)"; exit 1; }
+
+steps: doctor size spec lna vref tile gds
 
 $(VENV)/.done: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)

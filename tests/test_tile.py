@@ -24,13 +24,11 @@ def test_tile_netlist_has_no_ideal_element():
         assert line.split()[0][0].upper() == "X", line   # only subckt instances of our blocks
 
 
-# Open on issue 5 at ff/-40 C/1.32 V: after the 1 us ramp the bandgap overshoots (VREF
-# ~1.0 V) and is still recovering at 60 us, so tile_settle fails and the two ramps end in
-# different states (tile_op_match, which compares them). At ss/125 C/1.08 V the chain NF
-# at 5.3 GHz is 5.64 dB (row 5.5) since the LNA's share of the current was cut for its
-# own 8 mA row. The typical point meets every row but the chain IIP3.
-KNOWN_FAILING = {"chain_iip3_b1", "chain_nf_b2", "tile_settle", "tile_op_match"}
-PASSING_POINTS = bench.SHORT[:1]
+# Open on issue 5: the chain IIP3 at every point, and at ss/125 C/1.08 V the chain NF at
+# 5.3 GHz (5.64 dB, row 5.5) since the LNA's share of the current was cut for its own
+# 8 mA row. The typical and fast/cold points meet every other row.
+KNOWN_FAILING = {"chain_iip3_b1", "chain_nf_b2"}
+PASSING_POINTS = (bench.SHORT[0], bench.SHORT[2])
 
 
 @pytest.fixture(scope="module")
@@ -54,7 +52,7 @@ def test_tile_fails_only_the_known_rows(short_run):
     assert set(spec.failed_rows(short_run["rows"])) <= KNOWN_FAILING
 
 
-@pytest.mark.xfail(strict=True, reason="issue 5 open: chain IIP3; NF 5.3 GHz at ss/125 C; settle at ff/-40 C/1.32 V")
+@pytest.mark.xfail(strict=True, reason="issue 5 open: chain IIP3; chain NF at 5.3 GHz at ss/125 C")
 def test_tile_meets_every_measured_row(short_run):
     assert spec.failed_rows(short_run["rows"]) == []
 

@@ -102,7 +102,11 @@ class VrefDesign:
     # start-up
     startup: bool = True
     rs: Rppd = field(default_factory=lambda: Rppd(650e3, 0.5))     # pull-up: ~1.85 uA into nx
-    ms2: Mos = field(default_factory=lambda: Mos(4.0, 0.5, 1))    # kick: pulls vg down
+    # kick: pulls vg down. Was 4/0.5 um: at ff/-40 C after a 1 us ramp that kick and the loop
+    # formed a relaxation oscillation (VREF 0.2-1.1 V for ever), hidden in session 1 by a
+    # 25 ns max step. Now 3/1 um: W/L 4 and up still oscillates there, W/L 2 and below starts
+    # in over 20 us at ss/-40 C/1.08 V; 3 is the middle (docs/vref.md, start-up).
+    ms2: Mos = field(default_factory=lambda: Mos(3.0, 1.0, 1))
     ms3: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 8))    # sense: 4x MNB = 1/2 the core current
     # capacitors (cap_cmim)
     cg: Cap = field(default_factory=lambda: Cap(10.0, 10.0))      # vg to vdd: dominant pole, PSRR

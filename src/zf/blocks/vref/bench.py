@@ -27,6 +27,9 @@ RAMPS = (1e-6, 100e-6, 1e-3)
 SU_TEMPS = (-40, 125)
 SETTLE_TOL = 0.01          # start-up: within 1 % of the final value
 SU_WINDOW = 60e-6          # simulated time after the ramp ends
+# Max time step of the start-up transients. 25 ns (session 1) damped a relaxation oscillation
+# of the start-up loop into a clean start; 10, 5, 2 and 1 ns all show it, so 10 ns is the cap.
+TMAX_SU = 1e-8
 ZERO_STATE_V = 0.3         # a VREF below this at the end of a transient is the zero state
 MC_CHUNKS = 8
 
@@ -100,7 +103,7 @@ def startup_deck(d, name, corner, temp, ramp, vdd=1.2) -> Deck:
     step = min(ramp, SU_WINDOW) / 200
     L = _head(d, corner) + [f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
                             ".control", f"option temp={temp}",
-                            f"tran {step:g} {tstop:g} 0 {step * 5:g} uic",
+                            f"tran {step:g} {tstop:g} 0 {min(step, TMAX_SU):g} uic",
                             "wrdata su.dat v(vref) v(vdd)", out("vend", "v(vref)[length(v(vref))-1]"),
                             out("iend", "-i(vdd)[length(v(vref))-1]"), ".endc", ".end"]
     return Deck(name, "\n".join(L) + "\n", ("vend",), {"corner": corner, "temp": temp, "ramp": ramp, "vdd": vdd})
@@ -158,7 +161,8 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
         pv = (1.2,) if short else VDDS
         decks += [psrr_deck(d, f"psrr_{c}_{v}", c, v, PSRR_TEMPS) for c in corners for v in pv]
     if do_startup:
-        decks += [startup_deck(d, f"su_{c}_{t}_{r:g}", c, t, r) for c in corners for t in SU_TEMPS for r in RAMPS]
+        decks += [startup_deck(d, f"su_{c}_{t}_{r:g}_{v:g}", c, t, r, v) for c in corners for t in SU_TEMPS
+                  for r in RAMPS for v in VDDS]
     if mc:
         seeds = mc_seeds(seed, mc)
         chunks = [seeds[i::MC_CHUNKS] for i in range(MC_CHUNKS) if seeds[i::MC_CHUNKS]]
@@ -186,12 +190,13 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
         elif n.startswith("su_"):
             c = r.curve("su.dat")
             t, v = c[:, 0], c[:, 1]
-            ts, vf, stuck = startup_time(t, v, m["ramp"])
+            ts, vf, stuck = startup_time(t, v, m["ramp"], m["vdd"])
             sel = slice(None, None, max(1, len(t) // 400))
-            curves["startup"].append({"corner": m["corner"], "temp": m["temp"], "ramp": m["ramp"], "t": t[sel].tolist(),
+            curves["startup"].append({"corner": m["corner"], "temp": m["temp"], "ramp": m["ramp"], "vdd": m["vdd"],
+                                      "t": t[sel].tolist(),
                                       "vref": v[sel].tolist(), "vdd": c[sel, 3].tolist(), "t_su": ts,
                                       "stuck": stuck, "vfinal": vf})
-            rows.append(row("startup", m["corner"], m["temp"], 1.2, ts if math.isfinite(ts) else 1.0, "s",
+            rows.append(row("startup", m["corner"], m["temp"], m["vdd"], ts if math.isfinite(ts) else 1.0, "s",
                             ramp=f"{m['ramp']:g}s", final=f"{vf:.4f}V" + (" STUCK" if stuck else "")))
     mcres = [r for r in res if r.deck.name.startswith("mc_")]
     if mcres:

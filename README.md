@@ -26,13 +26,16 @@ parallel ngspice runs (default: all cores).
 short PVT bench and `zf check lna`, the reference's CI bench (`--mc 30 --seed 7`)
 and `zf check vref`/`bias`, the LNA's layout and sign-off (`zf gds lna`, `zf
 signoff lna`: DRC, LVS, rules, extraction, post-layout re-bench), and the
-buffer's and the tile's benches with their checks. It stops at the first check
-that fails. State today (see docs/tile.md and docs/lna_signoff.md): the tile
-check fails (chain IIP3 -14 to -19 dBm against -10 dBm; more in docs/tile.md),
-and `zf gds lna` refuses the tuned LNA because two of its spirals are below the
-smallest inner diameter the underpass can draw (the layout tests sign off the
-hand starting design instead); the LNA's post-layout re-bench does not hold the
-table yet. Everything before the tile step passes.
+buffer's and the tile's benches with their checks. A failing check does not stop
+the other steps (make -k); the job exits 1 at the end if any failed. State today
+(docs/lna.md, docs/tile.md, docs/lna_signoff.md): the LNA check fails on iip3_b1 at
+the -40 C points (-11.5 dBm at ff/-40 C/1.32 V in the short set, row -10 dBm, found
+when the two-tone bench was corrected in session 2); the tile check fails on the chain
+IIP3 (-21 to -13 dBm) and the chain NF at 5.3 GHz at ss/125 C (5.64 dB, row 5.5);
+`zf gds lna` refuses the tuned LNA
+because two of its spirals are below the smallest inner diameter the underpass can draw
+(the layout tests sign off the hand starting design instead), and the LNA's post-layout
+re-bench does not hold the table yet. The reference and bias pass.
 
 ## Commands
 
@@ -142,7 +145,7 @@ Commands:
 ## The LNA (src/zf/blocks/lna, src/zf/bench, src/zf/signoff/faults.py)
 Design object, netlist, benches and planted faults; see docs/lna.md for the figures.
 
-    zf bench lna --short [--corner tt,ss,ff]   # CI set: typical, ss/125C/1.08V, ff/-40C/1.32V (a few minutes)
+    zf bench lna --short [--corner tt,ss,ff]   # CI set: typical, ss/125C/1.08V, ff/-40C/1.32V (~20 s on 8 cores)
     zf bench lna                               # all 5 x 3 x 3 PVT points (--corner/--temp/--vdd filter)
     zf check lna                               # hold build/results/lna.json against the table
     zf fault lna --list | zf fault lna NAME    # planted faults: exit 0 when the expected rows fail

@@ -16,15 +16,13 @@ that settles in the zero state counts as never settled.
 
 | point | settle (1 us / 100 us ramp) | VREF | M1 current | op point vs transient |
 |---|---|---|---|---|
-| tt 27 C 1.2 V | 13.8 / 9.4 us | 0.599 V | 3.53 mA | < 1 uV |
-| ss 125 C 1.08 V | 18.4 / 9.4 us | 0.602 V | 2.93 mA | < 1 uV |
-| ff -40 C 1.32 V | **60 (not settled at the end of the run)** / 9.2 us | 0.597 V | 4.51 mA | < 1 uV (the two ramps differ by 0.29 V) |
+| tt 27 C 1.2 V | 14.0 / 9.4 us | 0.599 V | 3.53 mA | < 1 uV |
+| ss 125 C 1.08 V | 19.2 / 9.5 us | 0.602 V | 2.93 mA | < 1 uV |
+| ff -40 C 1.32 V | 13.7 / 9.3 us | 0.597 V | 4.51 mA | < 1 uV |
 
-At ff/-40 C/1.32 V the 1 us ramp leaves the bandgap overshooting (VREF ~1.0 V, its OTA
-output low, so the PMOS sources are fully on) and VREF is still walking down at 60 us; the
-100 us ramp settles in 9.2 us. The bandgap's own bench (issue 4) starts in 16 us at that
-corner, so the difference is what the tile hangs on it; the previous test checked only tt and
-ss and did not see it. Open on issue 5.
+This bench found the bandgap's start-up oscillation at ff/-40 C/1.32 V with the 1 us ramp
+(docs/vref.md, session 2 correction); the previous test checked only tt and ss. The kick was
+resized, both benches now cap the time step at 10 ns, and all three points settle.
 
 The small-signal deck takes a .nodeset of every bias node (VREF, the
 constant-gm gate line, the three distribution outputs, the LNA's gates,
@@ -65,7 +63,6 @@ Figures from `zf bench tile --short` in session 2, after the two-tone bench was 
   cascade). The limit is not moved.
 - **Chain NF at 5.3 GHz, ss/125 C/1.08 V: 5.64 dB (row 5.5).** Came with the cut of the LNA's
   references that brought the LNA's own current row (8 mA, the user's) inside at ff/125 C/1.32 V.
-- **Settle and ramp-state match at ff/-40 C/1.32 V with the 1 us ramp** (above).
 
 Planted faults (`zf fault tile NAME`, run by the tests): the bandgap's start-up
 removed -> VREF never leaves zero, tile_settle fails (the LNA's bias comes from

@@ -62,11 +62,11 @@ took the worst PSRR at 1 kHz from 39 to >40 dB.
 
 | corner | VREF at 27 C (V), 3 supplies | TC box (ppm/C) worst supply | PSRR 1 kHz worst (dB) | start-up worst (us) | iref max (uA) |
 |---|---|---|---|---|---|
-| tt | 0.5983-0.5990 | 9.9 | 40.7 | 13.6 | 21.0 |
-| ss | 0.6014-0.6022 | 26.9 | 40.5 | 16.1 | 19.0 |
-| ff | 0.5964-0.5971 | 18.4 | 40.6 | 13.4 | 23.7 |
-| sf | 0.5983-0.5991 | 10.1 | 40.8 | 13.6 | 21.0 |
-| fs | 0.5982-0.5990 | 11.3 | 40.5 | 13.5 | 21.1 |
+| tt | 0.5983-0.5990 | 9.9 | 40.7 | 15.6 | 21.0 |
+| ss | 0.6014-0.6022 | 26.9 | 40.5 | 19.2 (was 16.1 at 1.2 V only) | 19.0 |
+| ff | 0.5964-0.5971 | 18.4 | 40.6 | 14.3 | 23.7 |
+| sf | 0.5983-0.5991 | 10.1 | 40.8 | 16.4 | 21.0 |
+| fs | 0.5982-0.5990 | 11.3 | 40.5 | 14.6 | 21.1 |
 
 Limits: VREF 0.588-0.612 V, TC <= 60 ppm/C, PSRR >= 40 dB, start-up <= 20 us,
 iref <= 60 uA. TC typical (tt, 1.2 V): 6.2 ppm/C. Line regulation (tt, 27 C,
@@ -84,6 +84,27 @@ kHz figure passes with only ~0.5 dB margin at the worst corner.
 Start-up: VDD ramps of 1 us, 100 us and 1 ms from 0, at -40 and 125 C, every
 corner, no nodeset; time from VDD = 90 % to VREF within 1 % of its final
 value. A run that ends below 0.3 V is reported as stuck (value 1 s).
+
+**Session 2 correction.** The start-up bench ran only at 1.2 V and with a 25 ns
+maximum step. With 10, 5, 2 or 1 ns steps, the design as signed off in session 1
+(kick MS2 4/0.5 um) went into a relaxation oscillation at ff/-40 C after the 1 us
+ramp: VREF swung 0.2-1.1 V for the whole 60 us window, at 1.2 V and at 1.32 V. The
+tile's power-up bench showed it first. The 25 ns step had damped it into a clean
+start. The bench now caps the step at 10 ns and ramps each of the three supplies
+(90 runs). MS2 is 3/1 um, chosen from a sweep at the five worst points (1 us ramp):
+
+| MS2 W/L (um) | ss -40 1.08 | ff -40 1.32 | ff -40 1.2 | tt -40 1.08 | ss 125 1.08 |
+|---|---|---|---|---|---|
+| 4/0.5 (session 1) | - | oscillates | oscillates | - | - |
+| 4/1 | 16.1 | oscillates | 13.6 | 13.6 | 18.7 |
+| 3/1 (chosen) | 18.5 | 14.2 | 13.3 | 14.9 | 19.2 |
+| 2/0.75 | 22.4 | 13.3 | 13.4 | 17.5 | 19.9 |
+| 1/2 | 32 | 17.9 | 20.3 | 27 | - |
+
+Start-up times are in us. With the 3/1 um kick, all 90 start-up runs pass; the worst is
+19.2 us at ss/125 C/1.08 V with the 1 us ramp, against a 20 us limit. That margin is thin, and
+W/L 4 oscillates again, so the kick sits between two failures about a factor of 1.5 apart. A
+start-up that switches itself off by hysteresis would be sturdier. Not done.
 
 ![start-up](img/vref_startup.png)
 
@@ -152,7 +173,7 @@ departure).
 
 ## 6. Known weaknesses
 
-* PSRR at 1 kHz has ~0.5 dB margin; start-up ~4 us (16.1 us, ss, 125 C, 1 us ramp).
+* PSRR at 1 kHz has ~0.5 dB margin; start-up 0.8 us margin (19.2 us, ss, 125 C, 1.08 V, 1 us ramp).
 * The bias generator's own start-up is not exercised by a transient bench
   (its DC points use a nodeset).
 * DC/AC/MC benches start from a nodeset at the operating point; ngspice's
