@@ -72,7 +72,7 @@ def _tail(path: Path, n: int = 6) -> str:
     return " | ".join(lines[-n:])
 
 
-def _run_once(cmd: list, gds: Path, run_dir: Path, top: str | None, timeout: int) -> tuple:
+def _run_once(cmd: list, run_dir: Path, timeout: int) -> tuple:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -104,7 +104,7 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False,
     if not density:
         cmd.append("--no_density")
     for attempt in (1, 2):
-        code, data, dt = _run_once(cmd, gds, run_dir, top, timeout)
+        code, data, dt = _run_once(cmd, run_dir, timeout)
         total = sum(data["counts"].values())
         crashed = code != 0 and total == 0
         if not crashed:

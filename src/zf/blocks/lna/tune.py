@@ -188,6 +188,8 @@ def calibrate_bias(d: dmod.LnaDesign, group="lna_tune", verbose=True, i1_share=N
         if abs(v["i1"] / t1 - 1) < 0.003 and abs(v["i3"] / t3 - 1) < 0.003:
             break
     d.ibias_a, d.ibias2_a = float(f"{d.ibias_a:.4g}"), float(f"{d.ibias2_a:.4g}")
+    d.notes = {**d.notes, "i_shares": [t1 / d.lna_current_a, t3 / d.lna_current_a],
+               "m1_current_a": float(f"{v['i1']:.4g}"), "m3_current_a": float(f"{v['i3']:.4g}")}
     if verbose:
         print(f"bias: ibias {d.ibias_a*1e6:.2f} uA -> M1 {v['i1']*1e3:.3f} mA; ibias2 {d.ibias2_a*1e6:.2f} uA -> "
               f"M3 {v['i3']*1e3:.3f} mA; supply {v['idd']*1e3:.3f} mA")

@@ -24,9 +24,9 @@ from zf import profile as P
 from zf.bench import sparams, twotone
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import tile
+from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the bandgap's loop sets it
 
 RAMPS = (1e-6, 100e-6)
-TMAX = 1e-8      # max step: coarser steps damped the bandgap's start-up oscillation (docs/vref.md)
 SHORT = (("tt", 27.0, 1.2), ("ss", 125.0, 1.08), ("ff", -40.0, 1.32))
 IIP3_DBM = twotone.iip3_levels(0)     # band 1 (the chain's IIP3 row), the LNA bench's levels
 # Bias nodes compared between the settled transient and the small-signal operating point.
@@ -50,7 +50,7 @@ def powerup_deck(prof, corner, temp, vdd, ramp, faults=(), lna_d=None) -> Deck:
              f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {vdd})",
              "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
              ".control", f"option temp={temp}", f"save {vecs}",
-             f"tran {step:.6g} {t_end:.6g} 0 {min(step, TMAX):.6g} uic",
+             f"tran {step:.6g} {t_end:.6g} 0 {min(step, vref_bench.TMAX_SU):.6g} uic",
              f"wrdata powerup.dat {vecs}",
              out("done", "1"), ".endc", ".end"]
     return Deck(f"pu_{_tag(corner, temp, vdd)}_{ramp*1e6:g}us" + ("_" + "_".join(faults) if faults else ""),
