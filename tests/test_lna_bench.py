@@ -27,20 +27,14 @@ def test_short_bench_covers_every_row_and_point(short_run):
     assert len({(r["corner"], r["temp"], r["vdd"]) for r in rows}) == 3
 
 
-# Open on issue 3: with the corrected two-tone bench (32 steps per period, -50/-45 dBm)
-# the band-1 IIP3 is -11.5 dBm at ff/-40 C/1.32 V (row: >= -10). Every other row passes;
-# the next test pins that, so a new failure cannot hide behind this one.
-KNOWN_FAILING = {"iip3_b1"}
-
-
-@pytest.mark.xfail(strict=True, reason="issue 3 open: iip3_b1 misses -10 dBm at the cold corners")
 def test_short_bench_passes_check(short_run):
+    """Every LNA row at the three short points, with the layout's wiring capacitors in the bench."""
     assert spec.check("lna") is True
 
 
-def test_short_bench_fails_only_the_known_rows(short_run):
+def test_short_bench_fails_no_row(short_run):
     rows = json.loads((RESULTS / "lna.json").read_text())["rows"]
-    assert set(spec.failed_rows(rows)) <= KNOWN_FAILING
+    assert spec.failed_rows(rows) == []
 
 
 def test_short_bench_figures_are_physical(short_run):
@@ -56,6 +50,8 @@ def test_short_bench_figures_are_physical(short_run):
     # NF never below NFmin, and the two-tone gain agrees with S21 within 1 dB
     assert typ["nf_b1"] >= typ["nfmin_b1"] - 1e-6
     assert abs(typ["iip3_b1_gain_tran"] - typ["s21_b1"]) < 1.0
+    # unconditionally stable from 0.1 to 20 GHz at every point (the cascoded second stage)
+    assert all(p["mu_min"] >= 1.0 for p in pts.values())
     # noise split of the typical point adds up to the total
     ns = out["detail"]["noise_split"]
     total = sum(v["share_of_added"][0] for v in ns["groups"].values())

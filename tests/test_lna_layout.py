@@ -29,17 +29,19 @@ pytestmark = pytest.mark.skipif(
 
 @pytest.fixture(scope="module")
 def d():
-    """The hand starting design of the default profile: every spiral of it can be drawn.
-    The tuned design (design_sensor_hub.yaml) cannot yet - see test_tuned_design_is_drawable."""
-    dd = design.starting_design(profile.load(None))
-    assert not LY.check_spirals(dd)
-    return dd
+    """The committed tuned design of the default profile (design_sensor_hub.yaml)."""
+    return design.for_profile(profile.load(None))
 
 
-@pytest.mark.xfail(strict=True, reason="open on issue 6: the tuner shrank Lg/Lp below the smallest inner "
-                   "diameter the underpass staircase can draw; the tuner must take LY.min_fitting_din as a bound")
-def test_tuned_design_is_drawable():
-    assert not LY.check_spirals(design.for_profile(profile.load(None)))
+def test_tuned_design_is_drawable(d):
+    """The tuner keeps every din at or above the smallest the jumper staircase can draw."""
+    assert not LY.check_spirals(d)
+
+
+def test_hand_start_is_drawable():
+    """The hand sizing picks only drawable spirals (zf.hand.spiral.solve with drawable=fits)."""
+    for chip in (None, CASES / "other_bands.yaml"):
+        assert not LY.check_spirals(design.starting_design(profile.load(chip)))
 
 
 @pytest.fixture(scope="module")
@@ -62,7 +64,8 @@ def test_layout_and_lvs_netlist_come_from_the_design(d):
                          rf"nr_r={g.turns}$", b.schematic, re.M)
     assert [s["name"] for s in b.spirals][0] == "LG"
     (x0, y0), (x1, y1) = b.top.bounding_box()
-    assert x1 - x0 <= 1000.5 and y1 - y0 <= 650.5, (x1 - x0, y1 - y0)
+    # the LNA leaves the tile (spec rows tile_w, tile_h) a strip for reference, bias and buffer
+    assert x1 - x0 <= LY.MAX_W_UM + 0.5 and y1 - y0 <= LY.MAX_H_UM + 0.5, (x1 - x0, y1 - y0)
 
 
 def test_lna_drc_clean(signed):
@@ -74,10 +77,11 @@ def test_lna_lvs_match(signed):
     assert signed["lvs"]["pass"], signed["lvs"]["reasons"]
 
 
-def test_lna_rules_pass(signed):
+def test_lna_rules_pass(signed, d):
     assert signed["rules"]["pass"], signed["rules"]["checks"]
     gr1 = next(c for c in signed["rules"]["checks"] if c["rule"] == "GR.1")
-    assert gr1["detail"].startswith("256 gate regions")     # M1 16x8 + M2 8x8 + M3 16x4 fingers
+    fingers = sum(getattr(d, k).m * getattr(d, k).ng for k in ("m1", "m2", "m3", "m4"))
+    assert gr1["detail"].startswith(f"{fingers} gate regions")
 
 
 def test_lna_extraction(signed, d):
@@ -112,17 +116,11 @@ def test_lna_fault_details(fault_results, d):
 
 
 def test_other_bands_profile_regenerates_and_passes_drc_lvs(d):
-    """A profile with other bands: spirals and devices are regenerated from its design and pass DRC
-    and LVS. Its hand-start design (no tuned one is committed) asks for Lp/Ld1/Ld2 geometries the
-    spiral drawer cannot lay out (LY.check_spirals names them and the din that would fit); until the
-    design object honours that, the layout is checked with those spirals' din raised to the smallest
-    that fits, every other size as designed."""
+    """A profile with other bands: spirals and devices are regenerated from its design (the hand
+    start: no tuned design is committed for it) and pass DRC and LVS as drawn, no size touched."""
     d2 = design.for_profile(profile.load(CASES / "other_bands.yaml"))
     assert d2.bands_ghz != d.bands_ghz
-    for k in LV.SPIRAL_NETS:
-        sp = getattr(d2, k)
-        if not LY.S.fits(sp.geometry()):
-            sp.din_um = LY.min_fitting_din(sp.geometry())
+    assert not LY.check_spirals(d2)
     assert any(getattr(d2, k).din_um != getattr(d, k).din_um for k in LV.SPIRAL_NETS)
     b = LY.build(d2)
     assert f"ng={d2.m1.ng} m={d2.m1.m}" in b.schematic

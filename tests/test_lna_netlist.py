@@ -101,3 +101,45 @@ def test_tones_on_bins():
     with pytest.raises(ValueError):
         twotone.tones(2.4501e9)
     assert 10 * math.log10(twotone.amp_for_dbm(-30) ** 2 / 400 / 1e-3) == pytest.approx(-30)
+
+
+def test_bench_block_adds_the_wiring_estimate_only_to_the_bench(committed):
+    """The layout's wiring capacitors are bench parasitics: block() (LVS, layout, tile) never holds
+    them; bench_block() adds each one inside the subckt, on schematic nets."""
+    d = committed.copy()
+    d.notes = {**d.notes, "wiring_c": [["g1", "vss", 100.0], ["d1", "dm1", 40.0]]}
+    assert netlist.foreign_elements(netlist.block(d)) == []
+    bench = netlist.bench_block(d)
+    pins, body = netlist.subckt_body(bench)
+    caps = [ln for ln in body if ln.startswith("Cwire")]
+    assert caps == ["Cwire0 g1 vss 100f", "Cwire1 d1 dm1 40f"]
+    assert netlist.foreign_elements(bench) == caps          # the check that guards the block sees them
+    d.notes = {k: v for k, v in d.notes.items() if k != "wiring_c"}
+    assert netlist.bench_block(d) == netlist.block(d)
+
+
+def test_wiring_caps_map_extracted_nets_to_schematic_nets(committed):
+    """An extraction that swaps M1's drain and source and leaves the cascode node unlabelled: the
+    capacitors still land on the schematic's nets (dm1, s1, ...), parallel ones summed, and an
+    unknown node counts as vss."""
+    from zf.blocks.lna import postlayout as PL
+    d = committed.copy()
+    d.m1.w_um, d.m1.ng, d.m1.m = 20.0, 8, 14
+    d.m2.w_um, d.m2.ng, d.m2.m = 20.0, 8, 8
+    text = (Path(__file__).parent / "cases" / "extract" / "swapped_sd.cir").read_text()
+    assert PL.net_map(text, "lna", d)["dm1"] == "a_1_2#"
+    got = {(a, b): c for a, b, c in PL.wiring_caps(text, "lna", d)}
+    assert got == {("dm1", "s1"): 80.0, ("g1", "vss"): 100.0, ("g1", "s1"): 20.0, ("d1", "dm1"): 40.0,
+                   ("d1", "vdd"): 36.0}
+
+
+def test_tuner_never_asks_for_an_undrawable_spiral(committed):
+    """Every din knob of the tuner starts at the smallest din the layout can draw."""
+    from zf.blocks.lna import tune
+    from zf.hand.spiral import Geometry
+    from zf.layout.spiral import fits
+    for k in tune.knobs(committed):
+        if k.name.endswith(".din"):
+            sp = getattr(committed, k.name.split(".")[0])
+            assert fits(Geometry(sp.shape, sp.turns, sp.width_um, sp.space_um, k.lo)), k.name
+            assert k.lo <= k.get(committed) <= k.hi, k.name

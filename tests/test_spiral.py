@@ -89,3 +89,29 @@ def test_subckt_in_ngspice_matches_model(tmp_path):
     r = run_deck(Deck("spiral_q", "* spiral\n" + txt, expect=("q0", "q2")), group="test")
     assert r.values["q0"] == pytest.approx(float(m.q(2.45e9)), rel=0.01)
     assert r.values["q2"] == pytest.approx(float(m.q(5.3e9)), rel=0.01)
+
+
+def test_spiral_metal_carries_the_kit_temperature_coefficient():
+    """The metal resistors of the subckt carry the TC1 of the kit's aluminium (Rparasitic model)."""
+    from zf import kit
+    tc = kit.metal_tc1()
+    assert 0.002 < tc < 0.005
+    text = spiral.build(spiral.Geometry("octagon", 2, 12, 3, 200)).subckt("x")
+    rlines = [ln for ln in text.splitlines() if ln[:2] in ("Ra", "Rb", "Rd")]
+    assert rlines and all(f"tc1={tc:.6g}" in ln for ln in rlines)
+    assert not any("tc1" in ln for ln in text.splitlines() if ln.startswith("Rsi"))
+
+
+@needs_ngspice
+def test_spiral_loses_more_when_hot(tmp_path):
+    """ngspice honours it: the series resistance at 2.45 GHz rises about TC1 x 98 K from 27 to 125 C."""
+    from zf import kit
+    from zf.bench.runner import Deck, out, run_many
+    m = spiral.build(spiral.Geometry("octagon", 2, 12, 3, 200))
+    decks = []
+    for t in (27, 125):
+        txt = "\n".join([f"* r vs t", m.subckt("sp"), "X1 a 0 0 sp", "I1 0 a dc 0 ac 1", ".control",
+                         f"option temp={t}", "ac lin 1 2.45e9 2.45e9", out("r", "real(v(a))"), ".endc", ".end"])
+        decks.append(Deck(f"rt{t}", txt, expect=("r",)))
+    r27, r125 = (r.values["r"] for r in run_many(decks, group="test_spiral_tc", quiet=True))
+    assert r125 / r27 == pytest.approx(1 + kit.metal_tc1() * 98, rel=0.15)

@@ -42,7 +42,8 @@ def cmd_spiral(a):
     if a.solve:
         L = parse_quantity(a.solve if a.solve.endswith("H") else a.solve + "H", "H", "--solve")
         f = float(a.freq) * 1e9
-        m = spiral.solve(L, f, a.dout_max)
+        from zf.layout.spiral import fits
+        m = spiral.solve(L, f, a.dout_max, drawable=fits)
     else:
         missing = [k for k in ("turns", "width", "space", "din") if getattr(a, k) is None]
         if missing:

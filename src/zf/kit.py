@@ -229,6 +229,17 @@ def res_sheet(kind: str, corner: str = "tt") -> float:
     return float(m.group(1))
 
 
+@functools.lru_cache(maxsize=1)
+def metal_tc1() -> float:
+    """Linear temperature coefficient (1/K, referred to 27 C) of the aluminium interconnect: the TC1 of
+    the kit's `Rparasitic` model (resistors_mod.lib), which its extraction flow puts on wiring R."""
+    text = (models_dir() / "resistors_mod.lib").read_text()
+    m = re.search(r"\.subckt\s+Rparasitic\b.*?\.param[^\n]*?\bTC1\s*=\s*([0-9.eE+-]+)", text, re.S | re.I)
+    if not m:
+        raise ZfError("could not read the TC1 of Rparasitic from resistors_mod.lib: the kit version is not supported")
+    return float(m.group(1))
+
+
 # ---------------------------------------------------------------- layout / sign-off (KLayout, Magic)
 def klayout_env() -> dict:
     """Environment for `klayout -zz`: KLAYOUT_PATH makes the kit's SG13_dev PCell library load."""

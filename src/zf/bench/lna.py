@@ -30,7 +30,7 @@ P1DB_LEVELS_DBM = (-35.0, -25.0, -20.0, -17.0, -14.0, -11.0, -8.0, -5.0, -2.0)
 
 
 def _tt_bench_lines(d: LnaDesign, vdd: float) -> list[str]:
-    return [netlist.block(d).rstrip(), f"Vdd vdd 0 {vdd}", f"Ib1 0 ib1 dc {d.ibias_a:.6g}",
+    return [netlist.bench_block(d).rstrip(), f"Vdd vdd 0 {vdd}", f"Ib1 0 ib1 dc {d.ibias_a:.6g}",
             f"Ib2 0 ib2 dc {d.ibias2_a:.6g}", f"X1 vdd 0 in outp ib1 ib2 {netlist.SUBCKT}",
             netlist.nodesets("X1", vdd, "ib1", "ib2")]
 
@@ -133,8 +133,8 @@ def _js(o):
 
 
 GROUPS = {"M1": ("m1",), "gate spirals Lg+Lp (+Cp)": ("lg", "lp", "cp", "cin"), "Ls": ("ls",),
-          "cascode M2": ("m2",), "stage-1 load Ld1/Rd1": ("ld1", "rd1"), "stage 2 (M3, Ld2, Rd2, Cc)":
-          ("m3", "ld2", "rd2", "cc", "cout"), "bias (Rb, mirrors)": ("rb1", "rb2", "mb1", "mb2", "cb1", "cb2")}
+          "cascode M2": ("m2",), "stage-1 load Ld1/Rd1": ("ld1", "rd1"), "stage 2 (M3, M4, Ld2, Rd2, Cc)":
+          ("m3", "m4", "ld2", "rd2", "cc", "cout"), "bias (Rb, mirrors)": ("rb1", "rb2", "mb1", "mb2", "cb1", "cb2")}
 
 
 def noise_summary(ns: dict, d: LnaDesign) -> dict:
@@ -232,7 +232,7 @@ def cmd_fault(a) -> int:
 
 def cmd_tune(a) -> int:
     from zf.blocks.lna import tune
-    d = tune.run(a.chip, maxiter=a.maxiter, fresh=a.fresh)
+    d = tune.run(a.chip, iters=a.iters, fresh=a.fresh, wiring=a.wiring)
     from zf.blocks.lna.design import design_path
     print(f"wrote {design_path(d.chip)}")
     return 0
@@ -256,11 +256,15 @@ def add_cli(sub) -> None:
     s.add_argument("--chip", help="chip profile YAML (default chips/sensor_hub.yaml)")
     s.set_defaults(fn=cmd_fault)
 
-    s = sub.add_parser("tune", help="tune the LNA's match and loads in ngspice; writes the committed design YAML")
+    s = sub.add_parser("tune", help="tune the LNA's match, loads and bias at its worst PVT points in ngspice; "
+                                       "writes the committed design YAML")
     s.add_argument("block", choices=["lna"])
     s.add_argument("--chip", help="chip profile YAML (default chips/sensor_hub.yaml)")
-    s.add_argument("--maxiter", type=int, default=300, help="ngspice evaluations of the optimiser")
+    s.add_argument("--iters", type=int, default=20, help="Levenberg-Marquardt iterations (each: one parallel "
+                   "Jacobian over the tune points)")
     s.add_argument("--fresh", action="store_true", help="start from the hand design, not the committed one")
+    s.add_argument("--wiring", help="tune against the layout's extracted wiring capacitors as well "
+                   "(build/lna/wiring_c.json, written by `zf signoff lna`)")
     s.set_defaults(fn=cmd_tune)
 
 

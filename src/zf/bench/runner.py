@@ -102,8 +102,10 @@ def jobs_default() -> int:
 
 
 def run_many(decks: list[Deck], group: str, jobs: int | None = None, label: str | None = None,
-             quiet: bool = False) -> list[Result]:
-    """Run decks in parallel; results come back in the order of `decks`."""
+             quiet: bool = False, tolerant: bool = False) -> list[Result]:
+    """Run decks in parallel; results come back in the order of `decks`.
+    tolerant: a failed deck gives None in its place instead of raising (optimisers: a knob set
+    that does not converge is just a bad point)."""
     names = [d.name for d in decks]
     if len(set(names)) != len(names):
         raise ZfError(f"run group {group}: deck names repeat; every fan-out point needs its own name")
@@ -132,7 +134,7 @@ def run_many(decks: list[Deck], group: str, jobs: int | None = None, label: str 
                 sys.stderr.flush()
     if not quiet and tty:
         sys.stderr.write("\n")
-    if errors:
+    if errors and not tolerant:
         raise ZfError(f"{len(errors)} of {len(decks)} decks failed in {group}; first:\n{errors[0]}")
     return out  # type: ignore[return-value]
 

@@ -32,10 +32,12 @@ SPIRAL_DOUT_MAX_UM = 300.0   # one spiral in a 300 um square: four fit the 1.0 x
 
 
 def spirals_for(net: match.InputNet, f1: float, f2: float) -> dict:
-    """Spirals for Lg (series), Lp (tank) and Ls (source), each at its highest-Q geometry."""
+    """Spirals for Lg (series), Lp (tank) and Ls (source), each at its highest-Q geometry that the
+    layout can draw (zf.layout.spiral.fits)."""
+    from zf.layout.spiral import fits
     out = {}
     for name, L in (("Lg", net.Lg), ("Lp", net.Lp), ("Ls", net.Ls)):
-        out[name] = spiral.solve(L, f1, SPIRAL_DOUT_MAX_UM, srf_min=2 * f2)
+        out[name] = spiral.solve(L, f1, SPIRAL_DOUT_MAX_UM, srf_min=2 * f2, drawable=fits)
     return out
 
 
@@ -100,14 +102,22 @@ def run(bands_ghz, ids: float, out_dir=RESULTS, plot=True) -> dict:
     fits_bare = [noise.fit(ops, f, gamma_a, 0.0) for f in (f1, f2)]
     limits = specmod.nf_limits(bands_ghz)
     # Each candidate W gets its own input network and spirals, hence its own Rg/Rs.
-    table = []
+    table, undrawable = [], []
     for op in ops:
         if op.w_um < W_CHOICE_MIN_UM:
             continue
-        lt, net, sp, rg = design_at(op, f1, f2)
+        try:
+            lt, net, sp, rg = design_at(op, f1, f2)
+        except ZfError:           # the spirals this width needs are larger than the layout can draw
+            undrawable.append(op.w_um)
+            continue
         nf = [float(noise.fit(ops, f, gamma_a, r).nf_db(op.w_um)) for f, r in zip((f1, f2), rg)]
         table.append({"w_um": op.w_um, "lt_margin": lt, "rg_over_rs": rg, "nf_model_db": nf,
                       "margin_db": min(limits[0] - nf[0], limits[1] - nf[1]), "_net": net, "_sp": sp, "_op": op})
+    if not table:
+        raise ZfError(f"no M1 width from {W_CHOICE_MIN_UM} um up can be matched in both bands with spirals the "
+                      f"layout can draw (inside {SPIRAL_DOUT_MAX_UM:g} um): bands {list(bands_ghz)} GHz need "
+                      f"other band centres or a larger spiral square")
     best = max(t["margin_db"] for t in table)
     pick = [t for t in table if t["margin_db"] >= best - 0.05][-1]   # widest within 0.05 dB of the best
     chosen = pick["w_um"]
@@ -140,6 +150,7 @@ def run(bands_ghz, ids: float, out_dir=RESULTS, plot=True) -> dict:
         "bands_ghz": list(bands_ghz), "ids_a": ids,
         "b1": [f.b1 for f in fits], "b2": [f.b2 for f in fits],
         "wopt_um": [f.wopt_um for f in fits], "chosen_w_um": chosen, "reason": reason,
+        "w_without_drawable_match_um": undrawable,
         "gamma_over_alpha": gamma_a, "alpha": noise.ALPHA, "delta_over_gamma": noise.DELTA_OVER_GAMMA,
         "rs_ohm": match.RS, "leff_um": noise.L_UM, "vds_v": noise.VDS_M1, "finger_w_um": noise.FINGER_W_UM,
         "rg_over_rs": rg, "poly_gate_r_ohm": noise.poly_gate_r(chosen),

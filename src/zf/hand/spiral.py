@@ -165,17 +165,20 @@ class Model:
         return float(q[i]), float(f[i])
 
     def subckt(self, name: str) -> str:
+        """SPICE subckt. The metal resistors carry the kit's aluminium TC1 (kit.metal_tc1, about
+        +0.35 %/K from 27 C): at 125 C the spiral loses 35 % more than at 27 C, at -40 C 24 % less."""
         g = self.geom
+        tc = f" tc1={kit.metal_tc1():.6g}"
         lines = [f"* spiral {name}: {g.shape} n={g.turns} w={g.width_um}u s={g.space_um}u din={g.din_um}u "
                  f"dout={g.dout_um:.2f}u  L={self.L*1e9:.4f}n (zf spiral model)",
                  f".subckt {name} a b sub",
                  f"L0 a n0 {self.L0:.6g}"]
         if self.ladder:
-            lines += [f"Ra n0 b {self.ladder[0]:.6g}"]
+            lines += [f"Ra n0 b {self.ladder[0]:.6g}{tc}"]
             for k, (r, l) in enumerate(self.ladder[1]):
-                lines += [f"Rb{k} n0 n{k + 1} {r:.6g}", f"Lb{k} n{k + 1} b {l:.6g}"]
+                lines += [f"Rb{k} n0 n{k + 1} {r:.6g}{tc}", f"Lb{k} n{k + 1} b {l:.6g}"]
         else:
-            lines += [f"Rdc n0 b {self.Rdc:.6g}"]
+            lines += [f"Rdc n0 b {self.Rdc:.6g}{tc}"]
         lines += [f"Cs a b {self.Cs:.6g}",
                   f"Coxa a sa {self.Cox:.6g}", f"Rsia sa sub {self.Rsi:.6g}", f"Csia sa sub {self.Csi:.6g}",
                   f"Coxb b sb {self.Cox:.6g}", f"Rsib sb sub {self.Rsi:.6g}", f"Csib sb sub {self.Csi:.6g}",
@@ -299,8 +302,11 @@ def din_for(L_target: float, shape: str, turns: int, w: float, s: float, din_max
 
 
 def solve(L_target: float, f: float, dout_max_um: float = 400.0, shape: str = "octagon",
-          srf_min: float | None = None, turns=range(1, 9), widths=None, spaces=None) -> Model:
-    """Geometry on the kit grid and rules that maximises Q(f) for L at f within a square of dout_max."""
+          srf_min: float | None = None, turns=range(1, 9), widths=None, spaces=None, drawable=None) -> Model:
+    """Geometry on the kit grid and rules that maximises Q(f) for L at f within a square of dout_max.
+
+    drawable: optional predicate Geometry -> bool (the layout's zf.layout.spiral.fits); geometries
+    it refuses are skipped, so the solver never picks a spiral the layout cannot draw."""
     tm2 = kit.stack().metal("TopMetal2")
     widths = widths or [x for x in (2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 18, 20) if x >= tm2.wmin_um]
     spaces = spaces or [x for x in (2, 2.5, 3, 4, 5) if x >= tm2.smin_um]
@@ -314,6 +320,8 @@ def solve(L_target: float, f: float, dout_max_um: float = 400.0, shape: str = "o
                     continue
                 din = din_for(L_target, shape, n, w, s, dmax)
                 if din is None:
+                    continue
+                if drawable is not None and not drawable(Geometry(shape, n, w, s, din)):
                     continue
                 m = build(Geometry(shape, n, w, s, din), fit_ladder=False)
                 m.ladder, m.L0 = [], m.L
@@ -329,7 +337,8 @@ def solve(L_target: float, f: float, dout_max_um: float = 400.0, shape: str = "o
                 best = (q, m.geom)
     if best is None:
         raise ZfError(f"no spiral gives {L_target*1e9:.2f} nH at {f/1e9:g} GHz within {dout_max_um:g} um "
-                      f"with self-resonance above {srf_min/1e9:.1f} GHz: allow more area or a smaller L")
+                      f"with self-resonance above {srf_min/1e9:.1f} GHz"
+                      f"{' that the layout can draw' if drawable else ''}: allow more area or a smaller L")
     return build(best[1])
 
 

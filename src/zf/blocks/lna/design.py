@@ -10,8 +10,8 @@ Topology (pins vdd vss rfin rfout ibias ibias2):
 
     rfin -Cin- Lg -(Lp||Cp)- g1 ; M1 (m copies, rfmode=1) source -Ls- vss
     M1 drain -> cascode M2 (gate at vdd) -> d1 ; stage-1 load Ld1 || Rd1 to vdd
-    d1 -Cc- g3 ; M3 (CS, rfmode=1) source vss, drain d3 ; stage-2 load Ld2 || Rd2 to vdd
-    d3 -Cout- rfout
+    d1 -Cc- g3 ; M3 (CS, rfmode=1) source vss, cascode M4 (gate at vdd), drain d3 ; load Ld2 || Rd2 to vdd
+    M3 drain = M4 source = dm3 ; d3 -Cout- rfout
     ibias -> Mb1 (diode, mirror of M1) ; bias node decoupled by Cb1 ; -Rb1- g1
     ibias2 -> Mb2 (diode, mirror of M3) ; decoupled by Cb2 ; -Rb2- g3
     Cdec vdd-vss
@@ -85,7 +85,7 @@ class Spiral:
         return Spiral(g.shape, g.turns, g.width_um, g.space_um, g.din_um)
 
 
-MOS_NAMES = ("m1", "m2", "m3", "mb1", "mb2")
+MOS_NAMES = ("m1", "m2", "m3", "m4", "mb1", "mb2")
 SPIRAL_NAMES = ("lg", "lp", "ls", "ld1", "ld2")
 CAP_NAMES = ("cin", "cp", "cc", "cout", "cb1", "cb2", "cdec")
 RES_NAMES = ("rb1", "rb2", "rd1", "rd2")
@@ -100,6 +100,7 @@ class LnaDesign:
     m1: Mos
     m2: Mos
     m3: Mos
+    m4: Mos              # cascode of M3 (gate at vdd)
     mb1: Mos
     mb2: Mos
     lg: Spiral
@@ -205,19 +206,21 @@ def starting_design(prof, m1_copies: int = 16) -> LnaDesign:
     C = 396e-15 * m1.w_total_um / 320
     net = match.design(gm, C, f1, f2, 2.5, 12.0)
     from zf.hand.size import SPIRAL_DOUT_MAX_UM
+    from zf.layout.spiral import fits       # only geometries the layout can draw
     sp = {}
     for k, L in (("lg", net.Lg), ("lp", net.Lp), ("ls", net.Ls)):
-        sp[k] = Spiral.of(spiral.solve(L, f1, SPIRAL_DOUT_MAX_UM, srf_min=2 * f2).geom)
+        sp[k] = Spiral.of(spiral.solve(L, f1, SPIRAL_DOUT_MAX_UM, srf_min=2 * f2, drawable=fits).geom)
     fmid = math.sqrt(f1 * f2) * 1.1
-    sp["ld1"] = Spiral.of(spiral.solve(2.5e-9, fmid, 250, srf_min=2.2 * f2).geom)
-    sp["ld2"] = Spiral.of(spiral.solve(2.5e-9, fmid, 250, srf_min=2.2 * f2).geom)
+    sp["ld1"] = Spiral.of(spiral.solve(2.5e-9, fmid, 250, srf_min=2.2 * f2, drawable=fits).geom)
+    sp["ld2"] = Spiral.of(spiral.solve(2.5e-9, fmid, 250, srf_min=2.2 * f2, drawable=fits).geom)
     mb1 = Mos(5.0, 2, 1)
     m3 = Mos(10.0, 4, 16, rfmode=1)
     mb2 = Mos(2.5, 1, 2)
     d = LnaDesign(
         chip=prof.name, bands_ghz=list(prof.bands_ghz), band_edges_ghz=[list(e) for e in prof.band_edges_ghz],
         lna_current_a=i_total,
-        m1=m1, m2=Mos(20.0, 8, max(2, m1.m // 2), rfmode=1), m3=m3, mb1=mb1, mb2=mb2,
+        m1=m1, m2=Mos(20.0, 8, max(2, m1.m // 2), rfmode=1), m3=m3,
+        m4=Mos(m3.w_um, m3.ng, max(2, m3.m // 2), rfmode=1), mb1=mb1, mb2=mb2,
         lg=sp["lg"], lp=sp["lp"], ls=sp["ls"], ld1=sp["ld1"], ld2=sp["ld2"],
         cin=Cap.square(4e-12), cp=Cap.square(net.Cp), cc=Cap.square(1.5e-12), cout=Cap.square(3e-12),
         cb1=Cap.square(2e-12), cb2=Cap.square(2e-12), cdec=Cap.square(8e-12),

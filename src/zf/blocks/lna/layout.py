@@ -57,6 +57,20 @@ from zf.signoff import rules
 NAME = LV.NAME
 OUT = BUILD / "lna"
 
+
+def _tile_limits() -> tuple[float, float]:
+    from zf.signoff import spec
+    lim = {r["id"]: r["limit"] for r in spec.rows("tile")}
+    return float(lim["tile_w"]), float(lim["tile_h"])
+
+
+# The LNA's share of the tile (rows tile_w x tile_h): the full width, and the height less a strip for
+# the bandgap, constant-gm bias, distribution and buffer (about 60 transistors, 8 small MIM caps and
+# the bandgap's npn array: 1000 x 180 um is 4x their device area, room for their own rings and routes).
+RESERVE_H_UM = 180.0
+MAX_W_UM = _tile_limits()[0]
+MAX_H_UM = _tile_limits()[1] - RESERVE_H_UM
+
 # current density (mA/um) used to size DC-carrying routes, and the safety factor on the current
 J_MA_PER_UM = {"Metal1": 1.0, "Metal2": 1.0, "Metal3": 1.0, "Metal4": 1.0, "Metal5": 1.0,
                "TopMetal1": 4.0, "TopMetal2": 6.0}
@@ -300,16 +314,28 @@ def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
     x_bias0 = xa0 + 10
     x_cb1 = x_bias0 + bias_w + 8
     x_cb2 = x_cb1 + cb_w + 8
-    x3_ring0 = g(max(x_cb2 + cb_w + 30, x1_ring0 + ring1_w + 64))
+    # the three stage-1 exits (d1, vdd, g1 verticals, 14 um pitch) and the g3 vertical fit in 56 um
+    x3_ring0 = g(max(x_cb2 + cb_w + 30, x1_ring0 + ring1_w + 56))
     x3_ring1 = x3_ring0 + ring3_w
     x_g3v = g(x3_ring0 - 8)          # g3 leaves stage 2 on the left; Rb2 sits under its vertical
-    # right of stage 2: d3 vertical, Cout, Cdec, then the vdd spine
+    # right of stage 2: d3 vertical, one column with Cdec (bottom, on the vss bus) and Cout above it,
+    # the rfout drop right of that column, then the vdd spine
     cout_w = dv["cout"].bbox[2] - dv["cout"].bbox[0]
     cdec_w = dv["cdec"].bbox[2] - dv["cdec"].bbox[0]
-    x_d3v = g(x3_ring1 + 6)
-    x_cout = x_d3v + 12
-    x_cdec = x_cout + cout_w + 14
-    x_spine = x_cdec + cdec_w + 14
+    # the g1 drop from Lp's LA lead (TopMetal1) comes down at x_lpla: the column stays right of it
+    x_lpla = 2 * A["lg"] + KO_SS + A["lp"] + sl["lp"].ports["LA"][0]
+    x_d3v = g(max(x3_ring1 + 6, x_lpla + TRACK + 8))
+    x_cout = x_cdec = x_d3v + 12
+    x_rfout = g(x_cout + max(cout_w, cdec_w) + 4 + RF_MIN_UM / 2)
+    x_spine = g(x_rfout + RF_MIN_UM / 2 + 6 + w_vdd / 2)
+    # Cc (d1 -> g3) and Rd1 sit at the top of the device area, right of the Lp LB drop and the stage-1
+    # exits: the vdd spine must pass right of both (Cc's top plate is TopMetal1, like the spine)
+    x_lplb = 2 * A["lg"] + KO_SS + A["lp"] + sl["lp"].ports["LB"][0]
+    x_g1v_ = g(x1_ring0 + ring1_w + 6 + 2 * (TRACK + 6))           # the stage-1 g1 exit (below)
+    x_cc = g(max(x_lplb + 5.0 / 2 + 4 + 6, x_g1v_ + 20, x3_ring0))  # clear of the na drop and Cp tab
+    x_rd1 = g(x_cc + (dv["cc"].bbox[2] - dv["cc"].bbox[0]) + 14)
+    rd1_w = (dv["rd1"].bbox[2] - dv["rd1"].bbox[0]) if "rd1" in dv else 0.0
+    x_spine = g(max(x_spine, x_rd1 + rd1_w + 14 + w_vdd / 2))
     xa1 = x_spine + w_vdd / 2 + 4
     W_top = 2 * A["lg"] + KO_SS + 2 * A["lp"] + KO_SS + 2 * A["ld1"]
     W = g(max(W_top, xa1 + KO_SD + 2 * A["ld2"]))
@@ -469,8 +495,7 @@ def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
 
     # ================= Cc (d1 -> g3) and Rd1 (vdd - d1) ==================
     cc_bb = dv["cc"].bbox
-    x_cc = g(max(lplb[0] + 5.0 / 2 + 4 + 6, x_g1v + 20))   # clear of the na drop and Cp tab
-    x_cc = g(max(x_cc, x3_ring0))
+    assert abs(lplb[0] - x_lplb) < 0.01 and x_g1v == x_g1v_   # the early estimates the spine was placed by
     cc_y = g(da_top - cc_bb[3])
     p_cc = P.place(top, dv["cc"], x_cc - cc_bb[0], cc_y)
     blk.devices["CC"] = {"pcell": "cmim", "params": {}, "bbox": p_cc.bbox}
@@ -501,14 +526,22 @@ def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
         r.v("d1", x_ccd, cc_tp[3] - TRACK / 2, yb, w=TRACK)
     # g3: Cc bottom-plate tab (left) -> TM1 down to the stage-2 gate exit
     # ================= stage 2 ==================
+    # M3 row, and its cascode M4 above it (the dm3 bus between them is M3's drain and M4's source bus,
+    # M4 copies spread over M3's span as M2 over M1)
     y3_ring0 = 2.0
     sx3 = x3_ring0 + RING_W + M_IN
     sy3 = y3_ring0 + RING_W + M_IN + w_s3 + 1.0
-    row3 = mos_row(blk, dv["m3"], "M3", n3, sx3, sy3, w_s3, w_s3, mp["m3"])
-    ring3 = (g(x3_ring0), g(y3_ring0), g(x3_ring1), g(row3.y_drn[1] + M_IN + RING_W))
+    n4 = d.m4.m
+    pitch4 = g(max(PITCH_RF, (n3 - 1) * PITCH_RF / max(1, n4 - 1))) if n4 > 1 else PITCH_RF
+    w_dm3 = route_width("Metal3", i3 / max(1, min(n3, n4)))
+    row3 = mos_row(blk, dv["m3"], "M3", n3, sx3, sy3, w_s3, w_dm3, mp["m3"])
+    sy4 = g(row3.y_drn[0] + 1.0 + w_dm3)
+    row4 = mos_row(blk, dv["m4"], "M4", n4, sx3, sy4, w_dm3, w_s3, mp["m4"], pitch=pitch4)
+    ring3 = (g(x3_ring0), g(y3_ring0), g(x3_ring1), g(row4.y_drn[1] + M_IN + RING_W))
     guard_ring(blk, "guard3", *ring3)
-    blk.amplifying += [f"M3.{i}" for i in range(n3)]
-    rect(top, "Metal1", ring3[0] + 0.2, row3.y_tie[0], ring3[2] - 0.2, row3.y_tie[1])
+    blk.amplifying += [f"M3.{i}" for i in range(n3)] + [f"M4.{i}" for i in range(n4)]
+    for rw in (row3, row4):
+        rect(top, "Metal1", ring3[0] + 0.2, rw.y_tie[0], ring3[2] - 0.2, rw.y_tie[1])
     # source bus = vss: stacks down onto the vss bus (the ring's bottom side already sits on it)
     for xs in (row3.x0 + 2, (row3.x0 + row3.x1) / 2, row3.x1 - 2):
         r.stack(xs, (row3.y_src[0] + row3.y_src[1]) / 2, "Metal3", "TopMetal2", w=2.0, h=max(2.0, w_s3))
@@ -516,12 +549,19 @@ def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
     for i in range(4):
         x = ring3[0] + 4 + i * (ring3[2] - ring3[0] - 8) / 3
         r.stack(x, ring3[1] + RING_W / 2, "Metal1", "TopMetal2", w=2.0, h=1.5)
-    # exits right: d3 (M3 drain bus), g3 (M2 gate bus)
-    yd3 = (row3.y_drn[0] + row3.y_drn[1]) / 2
-    rect(top, "Metal3", row3.x1 - 1, row3.y_drn[0], x_d3v, row3.y_drn[1])
+    # exits right: d3 (M4 drain bus) up the d3 vertical; M4's gate bus (vdd) on Metal2 under that
+    # vertical, up to TopMetal2 beyond it and across to the vdd spine; g3 (M3 gate bus) left
+    yd3 = (row4.y_drn[0] + row4.y_drn[1]) / 2
+    rect(top, "Metal3", row4.x1 - 1, row4.y_drn[0], x_d3v, row4.y_drn[1])
     r.stack(x_d3v, yd3, "Metal3", "TopMetal1", w=w_tm, h=2.0)
+    x_g4 = g(x_d3v + w_tm / 2 + 4)
+    rect(top, "Metal2", row4.x1 - 1, row4.y_gate - 0.2, x_g4 + 1, row4.y_gate + 0.2)
+    r.stack(x_g4, row4.y_gate, "Metal2", "TopMetal2", w=2.0, h=1.0)
+    r.h("vdd", row4.y_gate, x_g4, x_spine, w=2.0)
+    r.corner(x_spine, row4.y_gate, w=2.0)
     rect(top, "Metal2", x_g3v, row3.y_gate - 0.2, row3.x0 + 1, row3.y_gate + 0.2)
-    r.stack(x_g3v, row3.y_gate, "Metal2", "TopMetal1", w=w_tm, h=2.0)
+    # 2 um wide: it sits in the band of the Metal4 bias lines (Y_IB, Y_IB2) and beside Rb2's drop
+    r.stack(x_g3v, row3.y_gate, "Metal2", "TopMetal1", w=2.0, h=2.0)
     # g3 up to the Cc bottom plate: tab down from Cc, stack to TopMetal1
     tx, ty = cap_bottom_tab(blk, p_cc, "bottom", length=8.0, width=6.0, at=cc_m5[0] + 6)
     r.stack(tx, ty, "Metal5", "TopMetal2", w=5.0)
@@ -544,7 +584,7 @@ def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
     blk.notes.append(f"floorplan: block {W:.0f} x {H:.0f} um; device area x {xa0:.0f}-{xa1:.0f}, y 0-{da_top:.0f}; "
                      f"top spiral row from y {YT:.0f}")
     blk._fp = dict(W=W, H=H, xa0=xa0, xa1=xa1, da_top=da_top, YT=YT, x_spine=x_spine, w_vdd=w_vdd, y_bus=y_bus,
-                   x_cout=x_cout, x_cdec=x_cdec, x_bias0=x_bias0, x_cb1=x_cb1, x_cb2=x_cb2, x_d3v=x_d3v,
+                   x_cout=x_cout, x_cdec=x_cdec, x_rfout=x_rfout, x_bias0=x_bias0, x_cb1=x_cb1, x_cb2=x_cb2, x_d3v=x_d3v,
                    x_g1v=x_g1v, x_g3v=x_g3v, ring1=ring1, ring3=ring3, l2la=l2la, l2lb=l2lb, t_g1=t_g1,
                    row1_gate=row1.y_gate, row3_gate=row3.y_gate)
     _build_rest(d, blk, r, dv, mp)
@@ -660,36 +700,25 @@ def _build_rest(d, blk, r, dv, mp):
         r.stack(xv, (tp[1] + tp[3]) / 2, "Metal1", "TopMetal1", w=2.0)
         if ytop is not None:
             r.v(gnet, xv, fp["row1_gate"], (tp[1] + tp[3]) / 2, w=2.0)
-        # bias side: Metal1 -> Metal3, Metal3 down to the line, Metal3 -> Metal4
+        # bias side: Metal1 -> Metal3, Metal3 down to the line, Metal3 -> Metal4. Rb2's drop runs 3 um left
+        # of the g3 vertical: it passes the stage-2 gate exit, whose Metal2->TopMetal1 stack holds Metal3
+        xm = xv if ytop is not None else g(xv - 3.0)
         yb = g(bot[1] - 2.0)
-        rect(top, "Metal1", bot[0], yb - 0.5, bot[2], bot[3])
-        r.stack(xv, yb, "Metal1", "Metal3", w=1.0)
-        r.v(net, xv, yb, yl, w=0.6, metal="Metal3")
-        r.stack(xv, yl, "Metal3", "Metal4", w=0.6, h=0.6)
+        rect(top, "Metal1", min(bot[0], xm - 0.5), yb - 0.5, max(bot[2], xm + 0.5), bot[3])
+        r.stack(xm, yb, "Metal1", "Metal3", w=1.0)
+        r.v(net, xm, yb, yl, w=0.6, metal="Metal3")
+        r.stack(xm, yl, "Metal3", "Metal4", w=0.6, h=0.6)
     # Metal4 lines: from the mirror drop to the farthest user
     for net, yl, users in (("ibias", Y_IB, [x_pin["ibias"], cb_stack.get("ibias", x_pin["ibias"]), fp["x_g1v"]]),
                            ("ibias2", Y_IB2, [x_pin["ibias2"], cb_stack.get("ibias2", x_pin["ibias2"]),
-                                              fp["x_g3v"]])):
+                                              fp["x_g3v"] - 3.0])):
         r.h(net, yl, min(users), max(users), w=0.6, metal="Metal4")
-    # ================= Cout (d3 - rfout), Rd2 (vdd - d3), Cdec (vdd - vss)
+    # ================= Cdec (vdd - vss) at the bottom of the column, Cout (d3 - rfout) above it,
+    # Rd2 (vdd - d3) above Cout
     l2la, l2lb = fp["l2la"], fp["l2lb"]
     x_spine, w_vdd = fp["x_spine"], fp["w_vdd"]
-    bb = dv["cout"].bbox
-    p = P.place(top, dv["cout"], fp["x_cout"] - bb[0], LOW_Y + 6 - bb[1])
-    blk.devices["COUT"] = {"pcell": "cmim", "params": {}, "bbox": p.bbox}
-    mim, m5, tp = cap_plates(p)
-    # d3 onto the top plate: TopMetal2 stub from the d3 vertical, TopVia2 on the plate
-    yc = g((tp[1] + tp[3]) / 2)
-    r.h("d3", yc, fp["x_d3v"], tp[0] + 6)
-    r.corner(fp["x_d3v"], yc)
-    r.corner(tp[0] + 6, yc)
-    # rfout: bottom plate tab down, TopMetal1 to the bottom edge pin
-    xo = g(m5[2] - 5.0)
-    tx, ty = cap_bottom_tab(blk, p, "bottom", length=9.0, width=5.0, at=xo)
-    r.stack(tx, ty, "Metal5", "TopMetal1", w=5.0)
-    r.v("rfout", tx, ty, RF_MIN_UM / 2, w=RF_MIN_UM)
-    P.pin(top, "rfout", "TopMetal1", tx - 3, 0, tx + 3, 3)
-    # Cdec: bottom plate (vss) tab to the bus, top plate (vdd) TopMetal1 stub to the spine
+    # Cdec: bottom plate (vss) tab down to the bus; top plate (vdd) TopMetal2 stub across the rfout drop
+    # to the spine (TopVia2 at both ends)
     bb = dv["cdec"].bbox
     p = P.place(top, dv["cdec"], fp["x_cdec"] - bb[0], LOW_Y + 6 - bb[1])
     blk.devices["CDEC"] = {"pcell": "cmim", "params": {}, "bbox": p.bbox}
@@ -697,7 +726,30 @@ def _build_rest(d, blk, r, dv, mp):
     tx, ty = cap_bottom_tab(blk, p, "bottom", length=m5[1] - y_bus + 2.5, width=6.0, at=m5[0] + 4)
     r.stack(tx, y_bus, "Metal5", "TopMetal2", w=6.0)
     yv = g((tp[1] + tp[3]) / 2)
-    r.seg("vdd", "TopMetal1", tp[2] - 1, yv - 4, x_spine, yv + 4)
+    r.h("vdd", yv, tp[2] - 5, x_spine, w=TRACK)
+    r.corner(tp[2] - 5, yv)
+    r.corner(x_spine, yv)
+    cdec_top = m5[3]
+    # Cout above Cdec; d3 onto its top plate (TopMetal2 stub from the d3 vertical, TopVia2 on the plate)
+    bb = dv["cout"].bbox
+    p = P.place(top, dv["cout"], fp["x_cout"] - bb[0], cdec_top + 8 - bb[1])
+    blk.devices["COUT"] = {"pcell": "cmim", "params": {}, "bbox": p.bbox}
+    mim, m5, tp = cap_plates(p)
+    if tp[1] + TRACK / 2 + 1 <= l2la[1] <= tp[3] - TRACK / 2 - 1:
+        yc = l2la[1]                             # the d3 track to Ld2 already crosses the plate
+    else:
+        yc = g((tp[1] + tp[3]) / 2)
+        r.v("d3", fp["x_d3v"], l2la[1], yc)      # the d3 vertical, on up to Cout's height
+        r.h("d3", yc, fp["x_d3v"], tp[0] + 6)
+        r.corner(fp["x_d3v"], yc)
+    r.corner(tp[0] + 6, yc)
+    # rfout: bottom plate tab right, TopMetal1 down beside the column to the bottom edge pin
+    # (it crosses the Cdec stub and the vss bus on TopMetal2)
+    xo = fp["x_rfout"]
+    tx, ty = cap_bottom_tab(blk, p, "right", length=xo + RF_MIN_UM / 2 - m5[2], width=RF_MIN_UM, at=m5[1] + 6)
+    r.stack(xo, ty, "Metal5", "TopMetal1", w=RF_MIN_UM)
+    r.v("rfout", xo, ty, RF_MIN_UM / 2, w=RF_MIN_UM)
+    P.pin(top, "rfout", "TopMetal1", xo - 3, 0, xo + 3, 3)
     # Rd2 above Cdec, left of the spine: bottom pin -> vdd (TM1 stub to the spine), top pin -> d3 track
     if "rd2" in dv:
         bb = dv["rd2"].bbox
@@ -875,12 +927,19 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
     rep["size_um"] = [round(x1 - x0, 1), round(y1 - y0, 1)]
     rep["notes"] = b.notes
     rep["extract"]["why"] = ("Magic C: Magic R+C (extresist) runs on this layout but splits every finger's terminals "
-                             "onto resistor nodes, so the 256 extracted fingers can no longer be merged back into the "
+                             "onto resistor nodes, so the 400-odd extracted fingers can no longer be merged back into the "
                              "schematic's rfmode=1 instance form (the kit's gate-resistance model); C only keeps it")
     conn = post_connectivity(b, rep["extract"]["netlist"])
     rep["extract"]["connectivity"] = conn or "every spiral port net reaches a kit device; all pins present"
     rep["extract"]["pass"] = not conn
     rep["pass"] = rep["pass"] and not conn
+    if not conn:
+        # the wiring capacitors on schematic nets, for `zf tune lna --wiring` (tuning for the layout)
+        from zf.blocks.lna import postlayout as PL
+        wc = PL.wiring_caps(Path(rep["extract"]["netlist"]).read_text(), b.name, d)
+        (out_dir / "wiring_c.json").write_text(json.dumps({"method": rep["extract"]["method"], "wiring_c": wc},
+                                                         indent=1))
+        rep["extract"]["wiring_c_total_ff"] = round(sum(c for _, _, c in wc), 1)
     if rebench:
         from zf.blocks.lna import postlayout as PL
         from zf.signoff import spec
@@ -920,7 +979,7 @@ def cmd_signoff(a) -> int:
     print(f"block {rep['size_um'][0]:.0f} x {rep['size_um'][1]:.0f} um, {rep['area_um2'] / 1e6:.3f} mm2")
     ok = rep["pass"]
     if "rebench" in rep:
-        print("pre- vs post-layout (schematic / extracted):")
+        print("pre- vs post-layout (bare schematic / schematic + wiring estimate, as benched / extracted):")
         print(rep["rebench"]["table"])
         print(f"zf check lna --post: {'PASS' if rep['check_post'] else 'FAIL'} (build/results/lna_post_check.json)")
     if a.faults:

@@ -26,7 +26,8 @@ GROUND = "vss"
 SPIRAL_NETS = {"lg": ("nin", "na"), "lp": ("na", "g1"), "ls": ("s1", "vss"), "ld1": ("vdd", "d1"),
                "ld2": ("vdd", "d3")}
 # MOS (d, g, s, b) and passives (a, b) per instance, the nets of netlist.block.
-MOS_NETS = {"m1": ("dm1", "g1", "s1", "vss"), "m2": ("d1", "vdd", "dm1", "vss"), "m3": ("d3", "g3", "vss", "vss"),
+MOS_NETS = {"m1": ("dm1", "g1", "s1", "vss"), "m2": ("d1", "vdd", "dm1", "vss"), "m3": ("dm3", "g3", "vss", "vss"),
+            "m4": ("d3", "vdd", "dm3", "vss"),
             "mb1": ("ibias", "ibias", "vss", "vss"), "mb2": ("ibias2", "ibias2", "vss", "vss")}
 # caps as (top plate TopMetal1, bottom plate Metal5): the deck's cap_cmim is polarised (first pin = top plate)
 CAP_NETS = {"cin": ("nin", "rfin"), "cp": ("g1", "na"), "cc": ("d1", "g3"), "cout": ("d3", "rfout"),

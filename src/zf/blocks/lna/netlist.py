@@ -65,9 +65,11 @@ def block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
           f"XLd1 vdd d1 vss {sp('ld1')}"]
     if d.rd1 is not None:
         L.append(res_line("XRd1", "vdd", "d1", d.rd1))
-    L += ["* stage 2: common source M3, load Ld2 || Rd2, DC-blocked output",
+    L += ["* stage 2: common source M3 cascoded by M4 (no Cgd feedback: stable without resistive damping),"
+          " load Ld2 || Rd2, DC-blocked output",
           cap_line("XCc", "d1", "g3", d.cc),
-          mos_line("XM3", "d3", "g3", "vss", "vss", d.m3),
+          mos_line("XM3", "dm3", "g3", "vss", "vss", d.m3),
+          mos_line("XM4", "d3", "vdd", "dm3", "vss", d.m4),
           f"XLd2 vdd d3 vss {sp('ld2')}"]
     if d.rd2 is not None:
         L.append(res_line("XRd2", "vdd", "d3", d.rd2))
@@ -85,12 +87,34 @@ def block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
     return "\n".join(L) + "\n"
 
 
+def bench_block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
+    """The block as the benches simulate it: `block()` plus, when the design carries them
+    (notes.wiring_c: [net_a, net_b, fF], from the extraction of its own layout, see
+    zf.blocks.lna.tune), the layout's wiring capacitors as annotated bench parasitics.
+
+    They are not part of the block: LVS, the layout and the no-ideal-element check use block(),
+    and the post-layout re-bench replaces them by the fresh extraction. Without them the
+    schematic would be benched as if the routes from the spirals to the devices had no
+    capacitance, which the layout cannot give (docs/lna_signoff.md)."""
+    text = block(d, prefix, noiseless)
+    wc = (d.notes or {}).get("wiring_c") if isinstance(d.notes, dict) else None
+    if not wc:
+        return text
+    end = f".ends {prefix}\n"
+    caps = [f"* bench-only: wiring capacitance of the layout (extraction '{d.notes.get('wiring_c_from', '?')}'), "
+            f"{sum(c for _, _, c in wc):.0f} fF in {len(wc)} capacitors"]
+    k = float(d.notes.get("wiring_scale", 1.0))     # < 1 only inside the tuner's continuation
+    caps += [f"Cwire{i} {a} {b} {c * k:.5g}f" for i, (a, b, c) in enumerate(wc) if c > 0]
+    assert text.count(end) == 1
+    return text.replace(end, "\n".join(caps) + "\n" + end)
+
+
 def nodesets(inst: str, vdd: float, ibias: str = "ibias", ibias2: str = "ibias2") -> str:
     """.nodeset near the operating point (rfmode=1 devices want one, KIT_NOTES).
     `ibias`/`ibias2` are the bench's node names on those pins."""
     i = inst.lower()
     v = {f"{i}.g1": 0.55, ibias: 0.55, f"{i}.s1": 0.0, f"{i}.dm1": max(0.3, vdd - 0.62), f"{i}.d1": vdd,
-         f"{i}.g3": 0.5, ibias2: 0.5, f"{i}.d3": vdd, f"{i}.na": 0.55, f"{i}.nin": 0.55}
+         f"{i}.g3": 0.5, ibias2: 0.5, f"{i}.d3": vdd, f"{i}.dm3": max(0.3, vdd - 0.62), f"{i}.na": 0.55, f"{i}.nin": 0.55}
     return ".nodeset " + " ".join(f"v({k})={x:.3f}" for k, x in v.items())
 
 

@@ -33,12 +33,59 @@ def net_map(text: str, subckt: str, d: LnaDesign | None) -> dict:
     sch = {}
     for k, nets in LV.MOS_NETS.items():
         sch[form(LV.mos_line(k, nets, getattr(d, k)).split()[6:])] = nets
+    named = set(out)
     for ln in body.splitlines():
         t = ln.split()
         if t and t[0].upper().startswith("XM") and len(t) > 6 and form(t[6:]) in sch:
-            for a, b in zip(sch[form(t[6:])], t[1:5]):
-                out.setdefault(a, b)
+            nets = sch[form(t[6:])]
+            ext = t[1:5]
+            # the extractor may swap drain and source (the device is symmetric): take the order in
+            # which more of the labelled nets agree by name
+            swapped = [ext[2], ext[1], ext[0], ext[3]]
+            agree = lambda e: sum(a == b for a, b in zip(nets, e) if a in named)  # noqa: E731
+            for a, b in zip(nets, swapped if agree(swapped) > agree(ext) else ext):
+                if out.get(a, a) == a:
+                    out[a] = b
     return out
+
+
+def wiring_caps(text: str, subckt: str, d: LnaDesign) -> list:
+    """The extracted parasitic capacitors of the block as [[net_a, net_b, fF]] on SCHEMATIC net names
+    (unnamed extraction nodes are translated through the transistors, see net_map; a node that maps
+    to no schematic net is taken as vss). Parallel capacitors between the same two nets are summed.
+    The tuner (zf.blocks.lna.tune) adds these to its decks so the design is tuned for its layout."""
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    body = m.group(1) if m else text
+    inv = {ext.lower(): sch.lower() for sch, ext in net_map(text, subckt, d).items() if sch != ext}
+    sch_nets = {n for nets in _schematic_nets(d) for n in nets}
+    tot: dict = {}
+    for ln in body.splitlines():
+        t = ln.split()
+        if len(t) < 4 or not t[0].upper().startswith("C") or t[0].upper().startswith("CX"):
+            continue
+        a, b = (inv.get(x.lower(), x.lower()) for x in t[1:3])
+        a, b = (x if x in sch_nets else "vss" for x in (a, b))
+        if a == b:
+            continue
+        key = tuple(sorted((a, b)))
+        tot[key] = tot.get(key, 0.0) + _farad(t[3]) * 1e15
+    return [[a, b, round(c, 3)] for (a, b), c in sorted(tot.items()) if c >= 0.01]
+
+
+def _schematic_nets(d: LnaDesign) -> list:
+    from zf.blocks.lna import netlist as NL
+    _, body = NL.subckt_body(NL.block(d))
+    return [[x.lower() for x in ln.split()[1:] if "=" not in x][:-1] for ln in body] + [[p for p in NL.PINS]]
+
+
+def _farad(v: str) -> float:
+    v = v.lower().rstrip("f") if v.lower().endswith("ff") else v.lower()
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+    if v[-1] in mult:
+        return float(v[:-1]) * mult[v[-1]]
+    if v.endswith("ff"):
+        return float(v[:-2]) * 1e-15
+    return float(v)
 
 
 def nodeset_for(text: str, subckt: str, vdd: float, d: LnaDesign | None = None) -> str:
@@ -108,31 +155,39 @@ def collect(d: LnaDesign, res: list, tag: str) -> tuple[list, list]:
 
 
 def run(d: LnaDesign, post_netlist, subckt: str, quiet: bool = False, name: str = "lna_post") -> dict:
-    """Bench the schematic (pre) and the extracted netlist (post) at POINTS; write RESULTS/<name>.json
-    (post rows) and RESULTS/<name>_compare.json (pre and post per point)."""
+    """Bench at POINTS: the bare schematic (sch), the schematic with the layout wiring estimate the
+    design was tuned with (pre: what `zf bench lna` runs, netlist.bench_block) and the extracted
+    netlist (post). Writes RESULTS/<name>.json (post rows) and RESULTS/<name>_compare.json."""
     post_text = open(post_netlist).read()
-    pre_text = netlist.block(d)
-    ds = decks(d, pre_text, netlist.SUBCKT, "pre") + decks(d, post_text, subckt, "post")
+    ds = (decks(d, netlist.block(d), netlist.SUBCKT, "sch", iip3=False)
+          + decks(d, netlist.bench_block(d), netlist.SUBCKT, "pre") + decks(d, post_text, subckt, "post"))
     res = run_many(ds, group="lna_post", label="post-layout bench", quiet=quiet)
+    _, sch_pts = collect(d, res, "sch")
     pre_rows, pre_pts = collect(d, res, "pre")
     post_rows, post_pts = collect(d, res, "post")
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"{name}.json").write_text(json.dumps({"block": "lna", "post": True, "netlist": str(post_netlist),
                                                       "rows": post_rows}, indent=1))
-    cmp = {"points": [{"pre": a, "post": b} for a, b in zip(pre_pts, post_pts)], "pre_rows": pre_rows}
+    key = lambda p: (p["corner"], p["temp"], p["vdd"])  # noqa: E731
+    sch = {key(p): p for p in sch_pts}
+    post = {key(p): p for p in post_pts}
+    cmp = {"points": [{"sch": sch[key(a)], "pre": a, "post": post[key(a)]} for a in pre_pts], "pre_rows": pre_rows}
     (RESULTS / f"{name}_compare.json").write_text(json.dumps(cmp, indent=1))
     return cmp
 
 
 def table(cmp: dict) -> str:
-    """Markdown table: pre vs post per PVT point (S21, NF, S11 per band; S12, IIP3, current)."""
-    hdr = ("| point | S21 b1 pre/post | S21 b2 pre/post | NF b1 pre/post | NF b2 pre/post | S11 b1 pre/post | "
-           "S11 b2 pre/post | S12 pre/post | IIP3 b1 pre/post | I mA pre/post |")
+    """Markdown table per PVT point (S21, NF, S11 per band; S12, IIP3, current): bare schematic /
+    schematic with the wiring estimate (the bench) / extracted layout; IIP3 and current pre / post."""
+    hdr = ("| point | S21 b1 sch/pre/post | S21 b2 sch/pre/post | NF b1 sch/pre/post | NF b2 sch/pre/post | "
+           "S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | I mA pre/post |")
     out = [hdr, "|" + "---|" * 10]
     for e in cmp["points"]:
         a, b = e["pre"], e["post"]
+        s0 = e.get("sch", a)
         f = lambda k, n=1: f"{a[k]:.{n}f} / {b[k]:.{n}f}"  # noqa: E731
-        out.append(f"| {fanout.tag((a['corner'], a['temp'], a['vdd']))} | {f('s21_b1')} dB | {f('s21_b2')} dB | "
-                   f"{f('nf_b1', 2)} dB | {f('nf_b2', 2)} dB | {f('s11_b1')} dB | {f('s11_b2')} dB | {f('s12')} dB | "
+        f3 = lambda k, n=1: f"{s0[k]:.{n}f} / {a[k]:.{n}f} / {b[k]:.{n}f}"  # noqa: E731
+        out.append(f"| {fanout.tag((a['corner'], a['temp'], a['vdd']))} | {f3('s21_b1')} dB | {f3('s21_b2')} dB | "
+                   f"{f3('nf_b1', 2)} dB | {f3('nf_b2', 2)} dB | {f3('s11_b1')} dB | {f3('s11_b2')} dB | {f('s12')} dB | "
                    f"{f('iip3_b1')} dBm | {a['idd']*1e3:.2f} / {b['idd']*1e3:.2f} |")
     return "\n".join(out)

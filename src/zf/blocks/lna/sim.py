@@ -9,7 +9,7 @@ from zf.blocks.lna.design import LnaDesign
 
 def sp_deck(d: LnaDesign, name: str, corner="tt", temp=27.0, vdd=1.2, f1=sparams.F_START, f2=sparams.F_STOP,
             npts=None, meta=None) -> Deck:
-    return sparams.sp_deck(name, netlist.block(d), netlist.SUBCKT, corner, temp, vdd, d.ibias_a, d.ibias2_a,
+    return sparams.sp_deck(name, netlist.bench_block(d), netlist.SUBCKT, corner, temp, vdd, d.ibias_a, d.ibias2_a,
                            netlist.nodesets("X1", vdd, "ib1", "ib2"), f1, f2, npts, meta)
 
 
@@ -38,7 +38,7 @@ def noise_split(d: LnaDesign, group="lna_noise", corner="tt", vdd=1.2, noiseless
     from zf.bench import noisesplit
     from zf.bench.runner import run_deck
     f = [b * 1e9 for b in d.bands_ghz]
-    bench = [netlist.block(d, noiseless=noiseless).rstrip(), f"Vdd vdd 0 {vdd}",
+    bench = [netlist.bench_block(d, noiseless=noiseless).rstrip(), f"Vdd vdd 0 {vdd}",
              f"Ib1 0 ib1 dc {d.ibias_a:.6g}", f"Ib2 0 ib2 dc {d.ibias2_a:.6g}",
              "Vs src 0 dc 0 ac 1", "Rs src in 50", "Rl outp 0 50 noisy=0",
              f"X1 vdd 0 in outp ib1 ib2 {netlist.SUBCKT}", netlist.nodesets("X1", vdd, "ib1", "ib2")]

@@ -1,284 +1,340 @@
-"""Numerical tuning of the LNA in ngspice: spiral geometries, caps and load resistors.
+"""Numerical tuning of the LNA in ngspice, held against the worst PVT points, not typical alone.
 
-The hand match (zf.hand.match) treats M1 as one capacitor and ignores Cgd and the
-spirals' own capacitance, so it misses (worst in the upper band). Here the
-continuous knobs - inner diameters of the five spirals (turns, width and space
-stay at the solver's choice), the Cp and Cin sizes and the two load resistors -
-are adjusted by Nelder-Mead on an ngspice `sp` run (with noise) of the whole LNA
-at the typical corner. The cost asks for
+The hand match (zf.hand.match) treats M1 as one capacitor and ignores Cgd and the spirals'
+own capacitance. Here the continuous knobs - the inner diameters of the five spirals (turns,
+width and space stay at the solver's drawable choice, and din never goes below the smallest
+one the layout can draw), the Cp, Cin, Cc and Cout sizes, the two load resistors, M3's width
+per copy and the two bias references - are adjusted by Levenberg-Marquardt steps on residuals
+measured in ngspice at the PVT points where each spec row was found to be worst (TUNE_POINTS):
 
-  * S11 <= -15 dB across both bands (3 dB below the -12 dB design target, so PVT keeps -10),
-  * S21 at least 3 dB + a PVT allowance above the spec in each band,
-  * the lowest NF across both bands,
+  * S11 <= S11_TARGET_DB across both bands at every point,
+  * S21 (worst in band) >= the spec limit + S21_MARGIN_DB at every point,
+  * NF (worst in band) <= the spec limit - NF_MARGIN_DB at every point,
+  * IIP3 (band 1, two tones) >= the spec limit + IIP3_MARGIN_DB at the points that carry it,
+  * the LNA current <= the spec limit - IDD_MARGIN_A at the hottest, highest-supply fast point,
+  * and, at typical, a small pull towards lower NF.
 
-and keeps every spiral inside its square (outer diameter limits). The result is
-written to design_<chip>.yaml beside this file and committed; a test re-checks
-it against the spec.
+Why PVT points and not typical: session 2's design met every row at typical and lost IIP3 at
+every -40 C point. The IM3 of this two-stage LNA is a vector sum (M1, M3, and M3 mixing the
+band-1 second harmonic that stage 1 hands it near the upper band), which moves with temperature;
+only a cost that sees the cold points can keep it.
+
+Layout parasitics: when the design carries `notes.wiring_c` ([net_a, net_b, fF] on schematic net
+names, from the extraction of its own layout: `zf signoff lna` writes build/lna/wiring_c.json and
+`zf tune lna --wiring` takes it in), the tuner and every bench simulate the block with those
+capacitors (netlist.bench_block): about 1 pF over the RF nets, which moves S11 by 7 dB and the
+upper-band gain by 10 dB, so a design tuned without them cannot pass after layout. The block itself
+(LVS, layout) never holds them; two tune/extract rounds make the estimate consistent with the layout.
+
+The result is written to design_<chip>.yaml beside this file and committed; tests re-check it.
 """
 from __future__ import annotations
 
 import math
 import time
+from dataclasses import dataclass
+from typing import Callable
 
 import numpy as np
 
 from zf import profile as profmod
+from zf.bench import sparams, twotone
+from zf.bench.runner import Deck, out, run_deck, run_many
 from zf.blocks.lna import design as dmod
-from zf.blocks.lna import sim
+from zf.blocks.lna import netlist, sim
 from zf.signoff import spec as specmod
 
-DOUT_MAX_UM = {"lg": 300.0, "lp": 300.0, "ls": 150.0, "ld1": 300.0, "ld2": 300.0}
-S11_TARGET_DB = -15.0
-S21_EXTRA_DB = 4.5          # above the spec limit at typical: 3 dB margin + PVT spread
-KNOBS = ("lg", "lp", "ls", "ld1", "ld2", "cp", "cin", "rd1", "rd2", "cout")
-# Bias split of the profile's LNA current: M1 and M3 drain currents at typical (the mirror
-# references add ~2 %). The rest is headroom: with an ideal reference current the supply
-# current still rises ~20 % from typical to ff/125 C/1.32 V (channel-length modulation of
-# M3 at Vds = VDD against its mirror diode at Vgs, and the mobility/Vt drift of the
-# mirrors), so typical sits at 0.80 of the profile's current.
-I1_SHARE, I3_SHARE = 0.44, 0.36
+DOUT_MAX_UM = {"lg": 300.0, "lp": 300.0, "ls": 190.0, "ld1": 300.0, "ld2": 300.0}
+
+# Margins the tuner aims for at the worst tune point. Issue 3 asks 1 dB NF and 3 dB S21 margin and
+# S11 <= -12 dB. With the layout's ~1.2 pF of wiring capacitance on the RF nets, the kit's metal TC in
+# the spirals and mu > 1 from 0.1 to 20 GHz, the 8 mA design cannot hold those (session 3: from
+# S11 -11.5 / S21 +2 / NF -0.6 / IIP3 +1 the cost stalled with every target short and the hot slow
+# corner still outside the table), so the targets sit just inside the table's limits; the residuals
+# are one-sided, so a target met gives nothing more. docs/lna.md reports what is reached.
+S11_TARGET_DB = -10.6
+S21_MARGIN_DB = 0.8
+NF_MARGIN_DB = 0.25
+IIP3_MARGIN_DB = 0.6
+IDD_MARGIN_A = 0.15e-3
+MU_MARGIN = 0.0      # mu -> 1 from above at 0.1 GHz, where the DC-blocked ports reflect almost fully
+
+# (corner, temp C, vdd V, two-tone IIP3 here?) - where the full 45-point run found each row worst
+TUNE_POINTS = (
+    ("tt", 27.0, 1.2, True),       # typical: NF pull
+    ("ss", 125.0, 1.08, True),     # lowest gain, highest NF
+    ("ff", 125.0, 1.08, False),    # worst upper-band S21 / NF in session 2
+    ("ff", 125.0, 1.32, False),    # highest current, worst lower-band S11
+    ("ff", -40.0, 1.32, True),     # cold: IIP3
+    ("sf", -40.0, 1.32, True),     # cold: worst IIP3 in session 2
+    ("fs", -40.0, 1.08, True),     # cold, low supply
+)
+IDD_POINT = ("ff", 125.0, 1.32)
+TYPICAL = ("tt", 27.0, 1.2)
 
 
-def _din_bounds(sp: dmod.Spiral, key: str):
+# ------------------------------------------------------------------ knobs
+@dataclass
+class Knob:
+    name: str
+    get: Callable
+    put: Callable
+    lo: float
+    hi: float
+    grid: float = 0.01
+
+
+def _spiral_knob(d: dmod.LnaDesign, k: str) -> Knob:
+    from zf.hand.spiral import Geometry
+    from zf.layout.spiral import fits
+    sp = getattr(d, k)
+    hi = DOUT_MAX_UM[k] - 2 * sp.turns * sp.width_um - 2 * (sp.turns - 1) * sp.space_um
     lo = 2 * sp.width_um
-    hi = DOUT_MAX_UM[key] - 2 * sp.turns * sp.width_um - 2 * (sp.turns - 1) * sp.space_um
-    return lo, hi
+    # smallest drawable din on a 0.5 um grid (the jumper staircase must fit on the bottom flats)
+    while lo < hi and not fits(Geometry(sp.shape, sp.turns, sp.width_um, sp.space_um, lo)):
+        lo += 0.5
+    return Knob(f"{k}.din", lambda dd, k=k: getattr(dd, k).din_um,
+                lambda dd, v, k=k: setattr(getattr(dd, k), "din_um", v), lo, hi, 0.005)
 
 
-def pack(d: dmod.LnaDesign) -> np.ndarray:
-    x = []
-    for k in ("lg", "lp", "ls", "ld1", "ld2"):
-        x.append(math.log(getattr(d, k).din_um))
-    x.append(math.log(d.cp.w_um))
-    x.append(math.log(d.cin.w_um))
-    x.append(math.log(d.rd1.l_um))
-    x.append(math.log(d.rd2.l_um))
-    x.append(math.log(d.cout.w_um))
-    return np.array(x)
+def _cap_knob(k: str, lo: float, hi: float) -> Knob:
+    def put(dd, v, k=k):
+        c = getattr(dd, k)
+        c.w_um = c.l_um = v
+    return Knob(f"{k}.side", lambda dd, k=k: getattr(dd, k).w_um, put, lo, hi, 0.01)
 
 
-def unpack(x, base: dmod.LnaDesign) -> tuple[dmod.LnaDesign, float]:
-    """Design from knob vector; also returns a penalty for knobs pushed outside their bounds."""
+def _res_knob(k: str, lo: float, hi: float) -> Knob:
+    return Knob(f"{k}.l", lambda dd, k=k: getattr(dd, k).l_um,
+                lambda dd, v, k=k: setattr(getattr(dd, k), "l_um", v), lo, hi, 0.01)
+
+
+def knobs(d: dmod.LnaDesign) -> list[Knob]:
+    from zf import kit
+    ks = [_spiral_knob(d, k) for k in dmod.SPIRAL_NAMES]
+    side_max = math.floor(math.sqrt(kit.drc_rules()["Mim_g"]) * 10) / 10 - 0.1   # MIM.g: area per device
+    ks += [_cap_knob("cp", 5.0, 60.0), _cap_knob("cin", 20.0, side_max), _cap_knob("cc", 10.0, 60.0),
+           _cap_knob("cout", 8.0, side_max), _res_knob("rd1", 0.5, 20.0), _res_knob("rd2", 0.5, 20.0)]
+    # M3's width per copy, fingers of 1-4 um (ng and the copy count stay: the layout row is drawn from them)
+    ks.append(Knob("m3.w", lambda dd: dd.m3.w_um, lambda dd, v: setattr(dd.m3, "w_um", v), 1.0 * d.m3.ng,
+                   4.0 * d.m3.ng, 0.01 * d.m3.ng))         # the PCell puts each finger on a 10 nm grid
+    i1, i3 = d.ibias_a, d.ibias2_a
+    ks.append(Knob("ibias", lambda dd: dd.ibias_a, lambda dd, v: setattr(dd, "ibias_a", v), 0.6 * i1, 1.5 * i1, 1e-8))
+    ks.append(Knob("ibias2", lambda dd: dd.ibias2_a, lambda dd, v: setattr(dd, "ibias2_a", v), 0.6 * i3, 1.8 * i3,
+                   1e-8))
+    return ks
+
+
+def pack(d: dmod.LnaDesign, ks: list[Knob]) -> np.ndarray:
+    return np.array([math.log(min(max(k.get(d), k.lo), k.hi)) for k in ks])
+
+
+def unpack(x, base: dmod.LnaDesign, ks: list[Knob]) -> dmod.LnaDesign:
     d = base.copy()
-    pen = 0.0
-    for i, k in enumerate(("lg", "lp", "ls", "ld1", "ld2")):
-        sp = getattr(d, k)
-        lo, hi = _din_bounds(sp, k)
-        v = math.exp(x[i])
-        vc = min(max(v, lo), hi)
-        pen += (math.log(v / vc)) ** 2 * 100
-        sp.din_um = round(vc / 0.005) * 0.005
-        sp.din_um = round(sp.din_um, 3)
-    for j, (k, lo, hi) in enumerate((("cp", 5.0, 60.0), ("cin", 20.0, 90.0))):
-        v = math.exp(x[5 + j])
-        vc = min(max(v, lo), hi)
-        pen += (math.log(v / vc)) ** 2 * 100
-        c = getattr(d, k)
-        c.w_um = c.l_um = round(vc, 2)
-    for j, (k, lo, hi) in enumerate((("rd1", 0.5, 200.0), ("rd2", 0.5, 200.0))):
-        v = math.exp(x[7 + j])
-        vc = min(max(v, lo), hi)
-        pen += (math.log(v / vc)) ** 2 * 100
-        getattr(d, k).l_um = round(vc, 2)
-    v = math.exp(x[9])
-    vc = min(max(v, 8.0), 60.0)
-    pen += (math.log(v / vc)) ** 2 * 100
-    d.cout.w_um = d.cout.l_um = round(vc, 2)
-    return d, pen
+    for xi, k in zip(x, ks):
+        v = min(max(math.exp(xi), k.lo), k.hi)
+        k.put(d, round(round(v / k.grid) * k.grid, 9))
+    return d
 
 
-IIP3_TARGET_DBM = -6.0       # typical; the spec's -10 dBm with room for PVT
+def clip(x, ks) -> np.ndarray:
+    return np.array([min(max(xi, math.log(k.lo)), math.log(k.hi)) for xi, k in zip(x, ks)])
 
 
-def cost(m: dict, limits: dict) -> float:
-    c = 0.0
-    if "iip3_b1" in m:
-        c += 3 * max(0.0, IIP3_TARGET_DBM - m["iip3_b1"]) ** 2
-    for b in ("b1", "b2"):
-        c += 4 * max(0.0, m[f"s11_{b}"] - S11_TARGET_DB) ** 2
-        c += 2 * max(0.0, limits[f"s21_{b}"] + S21_EXTRA_DB - m[f"s21_{b}_min"]) ** 2
-    c += m["nf_b1_max"] + 1.5 * m["nf_b2_max"]
-    return c
+# ------------------------------------------------------------------ evaluation
+def _decks(d: dmod.LnaDesign, tag: str) -> list[Deck]:
+    block = netlist.bench_block(d)          # with the layout's wiring capacitors when the design has them
+    decks = []
+    for c, t, v, ip in TUNE_POINTS:
+        ptag = f"{tag}_{c}_{t:g}_{v:g}".replace("-", "m").replace(".", "p")
+        # the whole 0.1-20 GHz sweep of the bench: the stability row (mu) is held between and above the bands
+        decks.append(sparams.sp_deck(f"{ptag}_sp", block, netlist.SUBCKT, c, t, v, d.ibias_a, d.ibias2_a,
+                                     netlist.nodesets("X1", v, "ib1", "ib2"), meta={"pt": (c, t, v), "kind": "sp"}))
+        if ip:
+            from zf.bench.lna import _tt_bench_lines     # the LNA bench's own two-tone wiring
+            f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
+            decks.append(twotone.tran_deck(f"{ptag}_ip", sparams.lib_lines(c), _tt_bench_lines(d, v), t, (f1, f2),
+                                           twotone.iip3_levels(0)[0], 3 * f2, meta={"pt": (c, t, v), "kind": "ip"}))
+    return decks
+
+
+def _metrics(d: dmod.LnaDesign, results) -> dict | None:
+    """{pt: metrics} from one design's decks; None if any deck failed."""
+    if any(r is None for r in results):
+        return None
+    m: dict = {}
+    for r in results:
+        pt = r.deck.meta["pt"]
+        e = m.setdefault(pt, {})
+        if r.deck.meta["kind"] == "sp":
+            e.update(sparams.metrics(sparams.parse(r), d.bands_ghz, d.band_edges_ghz))
+            e["idd"] = sim.idd_total(d, r)
+        else:
+            e["iip3_b1"] = twotone.iip3_from(r)["iip3"]
+    return m
+
+
+def evaluate(designs: list[dmod.LnaDesign], group="lna_tune") -> list:
+    """Metrics ({pt: metrics}, or None where a deck failed) of several designs at every tune point,
+    all decks in one parallel batch."""
+    decks, spans = [], []
+    for i, d in enumerate(designs):
+        ds = _decks(d, f"d{i}")
+        spans.append((len(decks), len(ds)))
+        decks += ds
+    res = run_many(decks, group=group, quiet=True, tolerant=True)
+    return [_metrics(d, res[a:a + n]) for d, (a, n) in zip(designs, spans)]
 
 
 def spec_limits() -> dict:
     return {r["id"]: r["limit"] for r in specmod.rows("lna")}
 
 
-def evaluate_tt(d: dmod.LnaDesign, group="lna_tune", iip3=True) -> dict:
-    """sp + noise over the two bands and (iip3) one two-tone transient in band 1, at typical."""
-    from zf.bench import sparams, twotone
-    from zf.bench.lna import _tt_bench_lines
-    from zf.bench.runner import run_many
-    e = [(a - 0.15, b + 0.15) for a, b in d.band_edges_ghz]
-    decks = [sim.sp_deck(d, "tune_sp", f1=e[0][0] * 1e9, f2=e[1][1] * 1e9,
-                         npts=int(round((e[1][1] - e[0][0]) / 0.025)) + 1)]
-    if iip3:
-        f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
-        decks.append(twotone.tran_deck("tune_iip3", sparams.lib_lines("tt"), _tt_bench_lines(d, 1.2), 27.0,
-                                       (f1, f2), twotone.iip3_levels(0)[0], 3 * f2))
-    res = run_many(decks, group=group, quiet=True, jobs=2)
-    m = sparams.metrics(sparams.parse(res[0]), d.bands_ghz, d.band_edges_ghz)
-    m["idd"] = sim.idd_total(d, res[0])
-    if iip3:
-        m["iip3_b1"] = twotone.iip3_from(res[1])["iip3"]
-    return m
-
-
-def tune(d: dmod.LnaDesign, maxiter=250, verbose=True, group="lna_tune") -> dmod.LnaDesign:
-    from scipy.optimize import minimize
-    limits = spec_limits()
-    best = {"c": math.inf, "d": d, "m": None}
-    t0 = time.time()
-    n = [0]
-
-    def f(x):
-        dd, pen = unpack(x, d)
-        try:
-            m = evaluate_tt(dd, group)
-        except Exception as e:  # a knob set that does not converge is just a bad point
-            if verbose:
-                print(f"  eval failed: {str(e).splitlines()[0]}")
-            return 1e6
-        c = cost(m, limits) + pen
-        n[0] += 1
-        if c < best["c"]:
-            best.update(c=c, d=dd, m=m)
-            if verbose:
-                print(f"  [{n[0]:3d} {time.time()-t0:5.0f}s] cost {c:7.3f}  S11 {m['s11_b1']:6.2f}/{m['s11_b2']:6.2f}"
-                      f"  S21 {m['s21_b1_min']:5.2f}/{m['s21_b2_min']:5.2f}  NF {m['nf_b1_max']:4.2f}/{m['nf_b2_max']:4.2f}"
-                      f"  IIP3 {m.get('iip3_b1', float('nan')):5.1f}  I {m['idd']*1e3:.2f} mA", flush=True)
-        return c
-
-    x0 = pack(d)
-    simplex = [x0] + [x0 + np.eye(len(x0))[i] * 0.08 for i in range(len(x0))]
-    minimize(f, x0, method="Nelder-Mead",
-             options={"maxfev": maxiter, "initial_simplex": np.array(simplex), "xatol": 2e-3, "fatol": 1e-3})
-    out = best["d"]
-    out.notes = dict(out.notes)
-    out.notes.update(source="zf.blocks.lna.tune (Nelder-Mead in ngspice, typical corner)",
-                     tuned_cost=round(best["c"], 4), evaluations=n[0])
-    return out
-
-
-def op_deck(d: dmod.LnaDesign, name: str):
-    from zf import kit
-    from zf.bench.runner import Deck, out
-    from zf.blocks.lna import netlist
-    from zf.bench import sparams
-    p1, p3 = kit.op_param("X1.XM1", kit.NMOS, "ids"), kit.op_param("X1.XM3", kit.NMOS, "ids")
-    lines = [f"* {name}", *sparams.lib_lines("tt"),
-             *sparams.bench_lines(netlist.block(d), netlist.SUBCKT, 1.2, d.ibias_a, d.ibias2_a,
-                                  netlist.nodesets("X1", 1.2, "ib1", "ib2")),
-             ".control", "option temp=27", "op", out("i1", p1), out("i3", p3),
-             out("idd", "-i(vdd)"), ".endc", ".end"]
-    return Deck(name, "\n".join(lines) + "\n", expect=("i1", "i3", "idd"))
-
-
-def calibrate_bias(d: dmod.LnaDesign, group="lna_tune", verbose=True, i1_share=None, i3_share=None) -> dmod.LnaDesign:
-    """Set the two mirror references so M1 and M3 carry their shares of the profile's current (typical)."""
-    from zf.bench.runner import run_deck
-    t1 = (i1_share or I1_SHARE) * d.lna_current_a
-    t3 = (i3_share or I3_SHARE) * d.lna_current_a
-    d = d.copy()
-    for _ in range(4):
-        v = run_deck(op_deck(d, "bias_cal"), group=group).values
-        d.ibias_a *= t1 / v["i1"]
-        d.ibias2_a *= t3 / v["i3"]
-        if abs(v["i1"] / t1 - 1) < 0.003 and abs(v["i3"] / t3 - 1) < 0.003:
-            break
-    d.ibias_a, d.ibias2_a = float(f"{d.ibias_a:.4g}"), float(f"{d.ibias2_a:.4g}")
-    d.notes = {**d.notes, "i_shares": [t1 / d.lna_current_a, t3 / d.lna_current_a],
-               "m1_current_a": float(f"{v['i1']:.4g}"), "m3_current_a": float(f"{v['i3']:.4g}")}
-    if verbose:
-        print(f"bias: ibias {d.ibias_a*1e6:.2f} uA -> M1 {v['i1']*1e3:.3f} mA; ibias2 {d.ibias2_a*1e6:.2f} uA -> "
-              f"M3 {v['i3']*1e3:.3f} mA; supply {v['idd']*1e3:.3f} mA")
-    return d
-
-
-NF_TARGET_DB = (2.8, 3.3)    # typical targets; beyond them NF still counts (weight below)
-
-
-def residuals(m: dict, limits: dict) -> np.ndarray:
-    """Least-squares form of the cost: one-sided terms, zero when a target is met."""
+def residuals(m: dict | None, lim: dict) -> np.ndarray | None:
+    """One-sided residuals (zero when a target is met)."""
+    if m is None:
+        return None
     r = []
-    for b in ("b1", "b2"):
-        r.append(2 * max(0.0, m[f"s11_{b}"] - S11_TARGET_DB))
-        r.append(1.5 * max(0.0, limits[f"s21_{b}"] + S21_EXTRA_DB - m[f"s21_{b}_min"]))
-    r.append(1.7 * max(0.0, IIP3_TARGET_DBM - m.get("iip3_b1", IIP3_TARGET_DBM)))
-    r.append(2 * max(0.0, m["nf_b1_max"] - NF_TARGET_DB[0]))
-    r.append(2 * max(0.0, m["nf_b2_max"] - NF_TARGET_DB[1]))
-    r.append(0.3 * (m["nf_b1_max"] + m["nf_b2_max"]))    # and always a little lower
+    for pt, e in sorted(m.items()):
+        for b in ("b1", "b2"):
+            r.append(2.0 * max(0.0, e[f"s11_{b}"] - S11_TARGET_DB))
+            r.append(1.5 * max(0.0, lim[f"s21_{b}"] + S21_MARGIN_DB - e[f"s21_{b}_min"]))
+            r.append(2.0 * max(0.0, e[f"nf_{b}_max"] - (lim[f"nf_{b}"] - NF_MARGIN_DB)))
+        r.append(1.7 * max(0.0, lim["iip3_b1"] + IIP3_MARGIN_DB - e["iip3_b1"]) if "iip3_b1" in e else 0.0)
+        # the current is a hard row: 20 per mA over
+        r.append(2e4 * max(0.0, e["idd"] - (lim["lna_idd"] - IDD_MARGIN_A)) if pt == IDD_POINT else 0.0)
+        # unconditional stability 0.1-20 GHz (mu > 1): 0.4 per 0.01 short
+        r.append(40.0 * max(0.0, lim["lna_mu_min"] + MU_MARGIN - e["mu_min"]))
+    tt = m[TYPICAL]
+    r.append(0.25 * (tt["nf_b1_max"] + tt["nf_b2_max"]))      # and always a little lower NF
     return np.array(r)
 
 
-def _batch(designs, group, iip3=True):
-    """Evaluate several designs at once (all cores): list of metrics (None where a deck failed)."""
-    from zf.bench import sparams, twotone
-    from zf.bench.lna import _tt_bench_lines
-    from zf.bench.runner import run_deck
-    import concurrent.futures as cf
-    from zf.bench.runner import jobs_default
+def summary(m: dict) -> str:
+    """Worst figures over the tune points."""
+    es = list(m.values())
+    w = lambda key, f=min: f(e[key] for e in es if key in e)  # noqa: E731
+    return (f"S11 {w('s11_b1', max):6.2f}/{w('s11_b2', max):6.2f}  S21 {w('s21_b1_min'):5.2f}/{w('s21_b2_min'):5.2f}  "
+            f"NF {w('nf_b1_max', max):4.2f}/{w('nf_b2_max', max):4.2f}  IIP3 {w('iip3_b1'):5.1f}  "
+            f"I {w('idd', max)*1e3:.2f} mA  mu {w('mu_min'):.3f}")
 
-    def one(k_d):
-        k, d = k_d
-        e = [(a - 0.15, b + 0.15) for a, b in d.band_edges_ghz]
+
+def refamily(d: dmod.LnaDesign, verbose=True) -> tuple[dmod.LnaDesign, list]:
+    """Spirals whose din knob sits on a bound want an inductance their family (turns, width, space)
+    cannot draw inside its square: re-pick the family (zf.hand.spiral.solve, drawable only) for 15 %
+    more or less L than the bound gives. Returns the design and the spirals changed."""
+    from zf.hand import spiral
+    from zf.layout.spiral import fits
+    d = d.copy()
+    f1, f2 = (b * 1e9 for b in d.bands_ghz)
+    changed = []
+    for k in (kn for kn in knobs(d) if kn.name.endswith(".din")):
+        name = k.name.split(".")[0]
+        v = k.get(d)
+        side = 1.15 if v >= k.hi * 0.999 else (1 / 1.15 if v <= k.lo * 1.001 else None)
+        if side is None:
+            continue
+        L = spiral.wheeler_L(getattr(d, name).geometry()) * side
+        srf = 2 * f2 if name in ("lg", "lp", "ls") else 2.2 * f2
         try:
-            r0 = run_deck(sim.sp_deck(d, f"b{k}_sp", f1=e[0][0] * 1e9, f2=e[1][1] * 1e9,
-                                      npts=int(round((e[1][1] - e[0][0]) / 0.025)) + 1), group=group)
-            m = sparams.metrics(sparams.parse(r0), d.bands_ghz, d.band_edges_ghz)
-            m["idd"] = sim.idd_total(d, r0)
-            if iip3:
-                f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
-                r1 = run_deck(twotone.tran_deck(f"b{k}_iip3", sparams.lib_lines("tt"), _tt_bench_lines(d, 1.2),
-                                                27.0, (f1, f2), twotone.iip3_levels(0)[0], 3 * f2), group=group)
-                m["iip3_b1"] = twotone.iip3_from(r1)["iip3"]
-            return m
+            g = spiral.solve(L, f1, DOUT_MAX_UM[name], srf_min=srf, drawable=fits).geom
         except Exception:
-            return None
-    with cf.ThreadPoolExecutor(jobs_default()) as ex:
-        return list(ex.map(one, enumerate(designs)))
+            continue
+        old = getattr(d, name)
+        if (g.turns, g.width_um, g.space_um) != (old.turns, old.width_um, old.space_um):
+            setattr(d, name, dmod.Spiral.of(g))
+            changed.append(f"{name}: n={old.turns} w={old.width_um:g} -> n={g.turns} w={g.width_um:g} "
+                           f"({L*1e9:.2f} nH)")
+    if verbose and changed:
+        print("  new spiral families: " + "; ".join(changed), flush=True)
+    return d, changed
 
 
-def tune_lsq(d: dmod.LnaDesign, iters=12, group="lna_tune", verbose=True, checkpoint=None) -> dmod.LnaDesign:
-    """Gauss-Newton (Levenberg-Marquardt steps) with a forward-difference Jacobian evaluated in parallel."""
-    limits = spec_limits()
-    x = pack(d)
+WIRING_RAMP = (0.25, 0.5, 0.75, 1.0)
+RAMP_ABOVE_COST = 100.0
+
+
+def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint=None, rounds=3) -> dmod.LnaDesign:
+    """Levenberg-Marquardt rounds; between rounds a spiral whose din sits on a bound moves to the
+    drawable family that holds the inductance it asks for (refamily), and the better design is kept.
+
+    When the design carries layout wiring capacitors and does not yet meet its targets with them,
+    they are brought in by continuation (WIRING_RAMP: a quarter, half, ... of each capacitor, a few
+    LM steps each): the full ~1 pF at once detunes both matches so far that LM from the schematic
+    optimum stalls."""
+    from zf.errors import ZfError
+    ramp = (1.0,)
+    if (d.notes or {}).get("wiring_c"):
+        r0 = residuals(evaluate([d], group)[0], spec_limits())
+        if r0 is None or float(r0 @ r0) > RAMP_ABOVE_COST:   # far from its targets with the wiring: ramp it in
+            ramp = WIRING_RAMP
+    for k in ramp[:-1]:
+        d = d.copy()
+        d.notes = {**d.notes, "wiring_scale": k}
+        if verbose:
+            print(f"  wiring capacitors at {k:.0%}", flush=True)
+        d, _ = _tune_lm(d, max(4, iters // 2), group, verbose, None)
+        dn, changed = refamily(d, verbose)
+        if changed and evaluate([dn], group)[0] is not None:
+            d = dn
+    d = d.copy()
+    d.notes = {k: v for k, v in d.notes.items() if k != "wiring_scale"}
+    best_d, best_c = d, math.inf
+    for rnd in range(rounds):
+        try:
+            dd, c = _tune_lm(d, iters, group, verbose, checkpoint)
+        except ZfError as e:          # a new spiral family that does not simulate: keep the best so far
+            if verbose:
+                print(f"  round {rnd}: {e}", flush=True)
+            break
+        if c < best_c:
+            best_d, best_c = dd, c
+        d, changed = refamily(dd, verbose)
+        if not changed or best_c < 1e-6:
+            break
+    return best_d
+
+
+def _tune_lm(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint=None):
+    """Levenberg-Marquardt with a forward-difference Jacobian; every batch runs on all cores.
+    Returns (design, cost)."""
+    from zf.errors import ZfError
+    lim = spec_limits()
+    ks = knobs(d)
+    x = clip(pack(d, ks), ks)
     h = 0.03
     lam = 1.0
     t0 = time.time()
-
-    def rvec(xx, m):
-        dd, pen = unpack(xx, d)
-        return np.append(residuals(m, limits), math.sqrt(pen)) if m else None
-
-    m0 = _batch([unpack(x, d)[0]], group)[0]
-    r = rvec(x, m0)
+    m0 = evaluate([unpack(x, d, ks)], group)[0]
+    r = residuals(m0, lim)
+    if r is None:
+        raise ZfError("zf tune lna: the starting design does not simulate (see build/runs/lna_tune)")
     best = (float(r @ r), x.copy(), m0)
+    if verbose:
+        print(f"  [start] cost {best[0]:8.3f}  {summary(m0)}", flush=True)
     for it in range(iters):
-        xs = [x + h * np.eye(len(x))[i] for i in range(len(x))]
-        ms = _batch([unpack(xx, d)[0] for xx in xs], group)
+        xs = [clip(x + h * np.eye(len(x))[i], ks) for i in range(len(x))]
+        ms = evaluate([unpack(xx, d, ks) for xx in xs], group)
         J = np.zeros((len(r), len(x)))
         for i, mm in enumerate(ms):
-            ri = rvec(xs[i], mm)
-            J[:, i] = 0 if ri is None else (ri - r) / h
-        # a few damping values tried at once
-        lams = [lam * f for f in (0.1, 1.0, 10.0)]
+            ri = residuals(mm, lim)
+            dx = xs[i][i] - x[i]
+            J[:, i] = 0 if (ri is None or abs(dx) < 1e-9) else (ri - r) / dx
+        lams = [lam * f for f in (0.03, 0.3, 3.0)]
         cands = []
         for lm in lams:
             A = J.T @ J + lm * np.diag(np.diag(J.T @ J) + 1e-6)
-            step = -np.linalg.solve(A, J.T @ r)
-            step = np.clip(step, -0.25, 0.25)
-            cands.append(x + step)
-        mc = _batch([unpack(xx, d)[0] for xx in cands], group)
+            step = np.clip(-np.linalg.solve(A, J.T @ r), -0.25, 0.25)
+            cands.append(clip(x + step, ks))
+        mc = evaluate([unpack(xx, d, ks) for xx in cands], group)
         scored = []
         for lm, xx, mm in zip(lams, cands, mc):
-            rr = rvec(xx, mm)
+            rr = residuals(mm, lim)
             if rr is not None:
                 scored.append((float(rr @ rr), lm, xx, rr, mm))
-        if not scored:
-            break
-        c, lm, xx, rr, mm = min(scored, key=lambda t: t[0])
+        c = math.inf
+        if scored:
+            c, lm, xx, rr, mm = min(scored, key=lambda s: s[0])
         if c < best[0]:
             x, r, lam = xx, rr, lm
             best = (c, x.copy(), mm)
@@ -287,25 +343,74 @@ def tune_lsq(d: dmod.LnaDesign, iters=12, group="lna_tune", verbose=True, checkp
             if lam > 1e4:
                 break
         if checkpoint:
-            unpack(best[1], d)[0].save(checkpoint)
+            unpack(best[1], d, ks).save(checkpoint)
         if verbose:
-            m = best[2]
-            print(f"  [it {it} {time.time()-t0:5.0f}s] cost {best[0]:7.3f}  S11 {m['s11_b1']:6.2f}/{m['s11_b2']:6.2f}"
-                  f"  S21 {m['s21_b1_min']:5.2f}/{m['s21_b2_min']:5.2f}  NF {m['nf_b1_max']:4.2f}/{m['nf_b2_max']:4.2f}"
-                  f"  IIP3 {m.get('iip3_b1', float('nan')):5.1f}  I {m['idd']*1e3:.2f} mA", flush=True)
-    out = unpack(best[1], d)[0]
-    out.notes = dict(out.notes)
-    out.notes.update(source="zf.blocks.lna.tune (ngspice, typical corner: Nelder-Mead then Gauss-Newton)",
-                     tuned_cost=round(best[0], 4))
-    return out
+            print(f"  [it {it:2d} {time.time()-t0:5.0f}s] cost {best[0]:8.3f}  {summary(best[2])}", flush=True)
+    outd = unpack(best[1], d, ks)
+    outd.notes = dict(outd.notes)
+    wired = bool(outd.notes.get("wiring_c"))
+    outd.notes.update(source="zf.blocks.lna.tune: Levenberg-Marquardt in ngspice at the worst PVT points "
+                             "(TUNE_POINTS)" + (", with the layout's extracted wiring capacitors" if wired else ""),
+                      tuned_cost=round(best[0], 4))
+    return outd, best[0]
 
 
-def run(chip=None, start=None, maxiter=250, write=True, fresh=False) -> dmod.LnaDesign:
+# ------------------------------------------------------------------ bias references
+def op_deck(d: dmod.LnaDesign, name: str, corner="tt", temp=27.0, vdd=1.2) -> Deck:
+    from zf import kit
+    p1, p3 = kit.op_param("X1.XM1", kit.NMOS, "ids"), kit.op_param("X1.XM3", kit.NMOS, "ids")
+    lines = [f"* {name}", *sparams.lib_lines(corner),
+             *sparams.bench_lines(netlist.bench_block(d), netlist.SUBCKT, vdd, d.ibias_a, d.ibias2_a,
+                                  netlist.nodesets("X1", vdd, "ib1", "ib2")),
+             ".control", f"option temp={temp}", "op", out("i1", p1), out("i3", p3),
+             out("idd", "-i(vdd)"), ".endc", ".end"]
+    return Deck(name, "\n".join(lines) + "\n", expect=("i1", "i3", "idd"))
+
+
+def record_currents(d: dmod.LnaDesign, group="lna_tune") -> dmod.LnaDesign:
+    """Write M1's and M3's typical drain currents into the design notes (what the references give)."""
+    v = run_deck(op_deck(d, "bias_rec"), group=group).values
+    d = d.copy()
+    d.notes = {**d.notes, "m1_current_a": float(f"{v['i1']:.4g}"), "m3_current_a": float(f"{v['i3']:.4g}"),
+               "i_shares": [round(v["i1"] / d.lna_current_a, 4), round(v["i3"] / d.lna_current_a, 4)]}
+    return d
+
+
+def redraw_spirals(d: dmod.LnaDesign) -> dmod.LnaDesign:
+    """Re-pick each spiral's turns/width/space at its present inductance among the geometries the
+    layout can draw (a design tuned before the drawable bound existed), keeping L."""
+    from zf.hand import spiral
+    from zf.layout.spiral import fits
+    d = d.copy()
+    f1, f2 = (b * 1e9 for b in d.bands_ghz)
+    for k in dmod.SPIRAL_NAMES:
+        g = getattr(d, k).geometry()
+        if fits(g):
+            continue
+        L = spiral.wheeler_L(g)
+        srf = 2 * f2 if k in ("lg", "lp", "ls") else 2.2 * f2
+        setattr(d, k, dmod.Spiral.of(spiral.solve(L, f1, DOUT_MAX_UM[k], srf_min=srf, drawable=fits).geom))
+    return d
+
+
+def run(chip=None, start=None, iters=20, write=True, fresh=False, wiring=None) -> dmod.LnaDesign:
+    """wiring: a wiring_c.json from `zf signoff lna` (build/lna/wiring_c.json) to tune against."""
+    import json
+    from pathlib import Path
+    from zf.errors import ZfError
     prof = profmod.load(chip)
     d = start or (dmod.starting_design(prof) if fresh else dmod.for_profile(prof))
-    d = calibrate_bias(d)
-    d = tune(d, maxiter=maxiter)
-    d = calibrate_bias(d)
+    d = redraw_spirals(d)
+    if wiring:
+        p = Path(wiring)
+        if not p.exists():
+            raise ZfError(f"--wiring {p}: no such file; run `zf signoff lna --no-rebench` first "
+                          f"(it writes build/lna/wiring_c.json)")
+        d.notes = {**d.notes, "wiring_c": json.loads(p.read_text())["wiring_c"],
+                   "wiring_c_from": f"zf signoff lna, {time.strftime('%Y-%m-%d')}"}
+    path = dmod.design_path(prof.name)
+    d = tune(d, iters=iters, checkpoint=path if write else None)
+    d = record_currents(d)
     if write:
-        d.save(dmod.design_path(prof.name))
+        d.save(path)
     return d

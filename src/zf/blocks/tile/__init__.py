@@ -25,15 +25,17 @@ SUBCKT = "zf_tile"
 PINS = ("vdd", "vss", "rfin", "rfout", "vref")
 
 
-def netlist(prof=None, lna_d=None, faults=()) -> str:
-    """All block subckts and the tile subckt. `faults`: names from FAULTS, applied to the tile's wiring."""
+def netlist(prof=None, lna_d=None, faults=(), bench: bool = False) -> str:
+    """All block subckts and the tile subckt. `faults`: names from FAULTS, applied to the tile's wiring.
+    bench: the LNA as its benches simulate it, with its layout's wiring capacitors
+    (zf.blocks.lna.netlist.bench_block); the tile itself (bench=False) holds kit devices only."""
     prof = prof or P.load()
     d = lna_d or lna_design.for_profile(prof)
     vd = vref.design()
     if "no_startup" in faults:
         vd = vref_without_startup(vd)
     parts = [vref.subckt(vd), bias.subckt(), biasdist.subckt(biasdist.design(prof)),
-             lna_netlist.block(d), buffer.netlist(buffer.for_profile(prof))]
+             (lna_netlist.bench_block(d) if bench else lna_netlist.block(d)), buffer.netlist(buffer.for_profile(prof))]
     ib_lna1 = "ib_open" if "bias_open" in faults else "ib_lna1"
     parts.append("\n".join([
         f".subckt {SUBCKT} {' '.join(PINS)}",

@@ -46,7 +46,7 @@ def powerup_deck(prof, corner, temp, vdd, ramp, faults=(), lna_d=None) -> Deck:
     step = min(ramp / 50, 0.2e-6)
     vecs = " ".join([f"v({n})" for n in BIAS_NODES] + [M1_CURRENT, "v(vdd)"])
     lines = [f"* tile power-up {corner} {temp} {vdd} ramp {ramp}", *kit.Corner(corner).lib_lines(),
-             tile.netlist(prof, lna_d, faults),
+             tile.netlist(prof, lna_d, faults, bench=True),
              f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {vdd})",
              "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
              ".control", f"option temp={temp}", f"save {vecs}",
@@ -85,7 +85,7 @@ def _nodeset(final: dict) -> str:
 
 def sp_deck(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> Deck:
     lines = [f"* tile small-signal {corner} {temp} {vdd}", *kit.Corner(corner).lib_lines(),
-             tile.netlist(prof, lna_d, faults),
+             tile.netlist(prof, lna_d, faults, bench=True),
              f"Vdd vdd 0 {vdd}", "Xt vdd 0 rfin rfout vref zf_tile",
              "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
              _nodeset(final),
@@ -102,7 +102,7 @@ def sp_deck(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> Deck:
 def iip3_decks(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> list[Deck]:
     fc = round(prof.bands_ghz[0] * 1e9 / twotone.DF) * twotone.DF
     f1, f2 = twotone.tones(fc)
-    bl = [tile.netlist(prof, lna_d, faults), f"Vdd vdd 0 {vdd}", "Xt vdd 0 in outp vref zf_tile", _nodeset(final)]
+    bl = [tile.netlist(prof, lna_d, faults, bench=True), f"Vdd vdd 0 {vdd}", "Xt vdd 0 in outp vref zf_tile", _nodeset(final)]
     return [twotone.tran_deck(f"iip3_{_tag(corner, temp, vdd)}_{p:g}".replace("-", "m")
                               + ("_" + "_".join(faults) if faults else ""),
                               kit.Corner(corner).lib_lines(), bl, temp, (f1, f2), p, 3 * f2,

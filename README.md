@@ -28,14 +28,12 @@ and `zf check vref`/`bias`, the LNA's layout and sign-off (`zf gds lna`, `zf
 signoff lna`: DRC, LVS, rules, extraction, post-layout re-bench), and the
 buffer's and the tile's benches with their checks. A failing check does not stop
 the other steps (make -k); the job exits 1 at the end if any failed. State today
-(docs/lna.md, docs/tile.md, docs/lna_signoff.md): the LNA check fails on iip3_b1 at
-the -40 C points (-11.5 dBm at ff/-40 C/1.32 V in the short set, row -10 dBm, found
-when the two-tone bench was corrected in session 2); the tile check fails on the chain
-IIP3 (-21 to -13 dBm) and the chain NF at 5.3 GHz at ss/125 C (5.64 dB, row 5.5);
-`zf gds lna` refuses the tuned LNA
-because two of its spirals are below the smallest inner diameter the underpass can draw
-(the layout tests sign off the hand starting design instead), and the LNA's post-layout
-re-bench does not hold the table yet. The reference and bias pass.
+(docs/lna.md, docs/lna_signoff.md, docs/tile.md): the LNA meets every row of the table over the
+full 5 x 3 x 3 PVT grid (450 rows, with its layout's wiring capacitance in the bench; margins are
+thin: NF 0.07 dB and IIP3 0.23 dB at their worst points), its layout is DRC-clean and LVS-matched
+and `zf check lna --post` passes on the extracted netlist; the reference and bias pass; the tile
+check fails (chain IIP3 at every point: a spec conflict for the user, docs/tile.md; the buffer's
+input is not yet the 50 ohm load the LNA is tuned for; tile_w/tile_h have no tile layout yet).
 
 ## Commands
 
@@ -96,7 +94,12 @@ both bands), biased from the distribution through a replica diode.
 - Noise figures are IEEE: source noise at 290 K at every circuit temperature.
 - The spiral model is pessimistic against the one measured SG13G2 octagon in
   KIT_NOTES (Q 16 against 23.5 at 9 GHz): we prefer a model that errs towards
-  more loss, so NF figures err high.
+  more loss, so NF figures err high. Its metal resistance carries the kit's
+  aluminium TC1 (the `Rparasitic` model of resistors_mod.lib, 3.53e-3/K).
+- The LNA's second stage is a cascode (M3 + M4): without it the LNA was only
+  stable with resistive loads that cost 2 dB of gain at 125 C.
+- Post-layout netlists hold extracted C, not route R or L (docs/lna_signoff.md
+  says why and what that leaves out).
 - Package versions are pinned to the newest the Python 3.11 registry serves
   (numpy 2.4.6, the 2.5 line needs Python 3.12).
 
@@ -149,8 +152,18 @@ Design object, netlist, benches and planted faults; see docs/lna.md for the figu
     zf bench lna                               # all 5 x 3 x 3 PVT points (--corner/--temp/--vdd filter)
     zf check lna                               # hold build/results/lna.json against the table
     zf fault lna --list | zf fault lna NAME    # planted faults: exit 0 when the expected rows fail
-    zf tune lna [--fresh]                      # re-tune match/loads in ngspice -> src/zf/blocks/lna/design_<chip>.yaml
+    zf tune lna [--fresh] [--wiring build/lna/wiring_c.json] [--iters N]
+                                               # re-tune at the worst PVT points in ngspice (with the
+                                               # layout's extracted wiring C) -> src/zf/blocks/lna/design_<chip>.yaml
     pytest tests/test_lna_netlist.py tests/test_lna_bench.py
+
+Bench parasitics: the committed design carries the wiring capacitors extracted from its own layout
+(`notes.wiring_c`, written by `zf signoff lna` to build/lna/wiring_c.json); every LNA bench, the
+tuner and the tile bench simulate the block with them (`zf.blocks.lna.netlist.bench_block`). The
+block itself (`block()`: LVS, layout, the no-ideal-element check) never holds them. A chip profile
+that regenerates the LNA re-runs `zf tune lna`, `zf signoff lna --no-rebench` and `zf tune lna
+--wiring build/lna/wiring_c.json` until the extracted wiring stops moving (for the default profile
+the last of five rounds moved it by 0.1 %; see docs/lna.md for the session-3 tuning).
 
 Pins of `zf_lna`: vdd vss rfin rfout ibias ibias2. `ibias` is the reference current into the
 diode-connected mirror of M1, `ibias2` the one of the second stage (M3); the bench drives both

@@ -1,10 +1,9 @@
 # LNA layout and sign-off (issue 6)
 
 Everything below comes from `zf gds lna` and `zf signoff lna` on the default profile
-(`chips/sensor_hub.yaml`), with the LNA design object as it stood when this was written:
-`design.for_profile()` returned the **hand starting design** (no tuned `design_sensor_hub.yaml`
-was committed yet). Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
-`build/results/lna_post.json`, `build/results/lna_post_compare.json`.
+(`chips/sensor_hub.yaml`) with the committed tuned design (`design_sensor_hub.yaml`, docs/lna.md).
+Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
+`build/results/lna_post.json`, `build/results/lna_post_compare.json`, `build/lna/wiring_c.json`.
 
 ![LNA layout](img/lna_layout.png)
 
@@ -12,98 +11,91 @@ was committed yet). Machine-readable: `build/results/lna_signoff.json`, `build/l
 
 | check | result |
 |---|---|
-| DRC (kit deck, full, `--no_density` only) | **0 violations** (read from the lyrdb), ~30 s |
-| LVS (kit deck, deep) | **match**, incl. device sizes (M1 `w=20u ng=8 m=16 rfmode=1`, the five inductors' w/s/d/turns), no property errors, no black box, non-empty extraction |
-| our rules | GR.1 (256 gate fingers of M1/M2/M3 inside closed p+ rings >= 1 um), GR.2 (rings on vss, contacted), SP.1/SP.2 (spiral keep-out) **pass** |
+| DRC (kit deck, full, `--no_density` only) | **0 violations** (read from the lyrdb), 25-40 s |
+| LVS (kit deck, deep) | **match**, incl. device sizes (M1 `w=20u ng=8 m=14 rfmode=1`, M3/M4 cascode rows, the five inductors' w/s/d/turns), no property errors, no black box, non-empty extraction |
+| our rules | GR.1 (296 gate fingers of M1/M2/M3/M4 inside closed p+ rings >= 1 um), GR.2 (rings on vss, contacted), SP.1/SP.2 (spiral keep-out) **pass** |
 | extraction | **Magic C** (see below); every spiral port net reaches a kit device, all pins present |
-| block | **1000 x 643 um = 0.643 mm2** (target about 1000 x 650 um) |
+| post-layout re-bench | `zf check lna --post` **passes** at tt, ss/125 C/1.08 V, ff/-40 C/1.32 V (30 rows) |
+| block | **966 x 702 um = 0.678 mm2**: the tile's width and its height less a 180 um strip for reference, bias and buffer (`layout.MAX_W_UM`, `MAX_H_UM`) |
 | planted layout faults | 6 of 6 caught (`zf fault lna --layout`) |
 
 ## Layout (src/zf/blocks/lna/layout.py)
 
 Generated from `LnaDesign`: the five spirals (`zf.layout.spiral.draw` at each geometry; Ls turned
-+90 degrees, Ld2 mirrored and turned so both leads face the devices), M1/M2/M3 as m copies of
-`rfnmos` PCells strapped into rows, the bias mirrors as strapped `nmos` cells, every cmim, rppd and
-rhigh. The LVS netlist (`lvs_netlist.py`, `build/lna/lna_lvs.cir`) is generated from the same
-object; nothing is retyped.
++90 degrees, Ld2 mirrored and turned so both leads face the devices), M1/M2 and M3/M4 as m copies of
+`rfnmos` PCells strapped into stacked rows in one p+ ring per stage (the cascode's source bus is the
+lower row's drain bus), the bias mirrors as strapped `nmos` cells in their own ring, every cmim,
+rppd and rhigh. The LVS netlist (`lvs_netlist.py`) is generated from the same object.
 
-- Floorplan: Lg, Lp, Ld1 in the top row (leads down), Ls bottom-left and Ld2 bottom-right; devices
-  in the area between, at >= 44 um from every IND marker (rule SP.2 asks 40), markers >= 34 um apart
-  (SP.1 asks 30). Only TopMetal routes cross the keep-out band.
-- Routing: TopMetal2 horizontal / TopMetal1 vertical with TopVia2 arrays at the corners, so nets
-  cross only on different layers; bias nets on Metal3/Metal4 underneath.
-- Current rule (conservative figures we chose, not read from the kit: the process-spec PDF has no
-  text layer here): Metal1-5 1 mA/um, TopMetal1 4 mA/um, TopMetal2 6 mA/um, x1.5 on the DC current.
-  M1 6.0 mA -> stage-1 source/drain buses 9.5 um Metal3; the dm1 bus between M1 and M2 carries one
-  copy's current because the 8 M2 copies are spread over the 16 M1 copies; M3 1.2 mA -> 2 um;
-  vdd/vss 8 um top metal (8 mA).
-- Ground: one vss bus on TopMetal2 along the bottom edge (the vss pin). The three p+ rings
-  (stage 1, stage 2, bias) sit on it through Metal1-TopMetal2 stacks. The Ls return (its LA lead,
-  TopMetal1) lands on the bus at the same stack as the stage-1 ring's bottom-left strap: M1's
-  degeneration loop and its substrate ring share one ground point. Stage 2's source bus drops
-  straight onto the bus; the decoupling caps' vss plates land on it beside the stage they serve.
-- Substrate ties: every rfnmos copy carries its own tie ring (joined by a Metal1 strip); the bias
-  nmos cells sit in their own ptap ring (LU.b: tie within 20 um).
+Session 3 changes:
+- The tuned design is drawable: the tuner's din bounds come from `zf.layout.spiral.fits`, and the
+  solver (`zf.hand.spiral.solve(..., drawable=fits)`) only picks drawable families. Session 2's
+  tuned Lg (n=5, din 58 um) and Lp (n=4, din 82 um) could not be drawn.
+- Stage 2 is a cascode: an M4 row above the M3 row; M4's gate bus leaves right on Metal2 under the
+  d3 vertical and crosses to the vdd spine on TopMetal2.
+- Floorplan compacted to the tile width: Cdec (56 x 95 um, under the MIM.g area limit) and Cout in
+  one column right of stage 2 with the rfout drop beside it; the column stays right of the g1 drop
+  from Lp; the spine is placed right of Cc and Rd1 (from early estimates of their positions, checked
+  by an assertion when they are placed); the g3 exit stack is 2 um wide so it clears the Metal4 bias
+  lines and Rb2's drop (which runs 3 um left of the g3 vertical).
+- Current rule (conservative figures we chose, not read from the kit): Metal1-5 1 mA/um, TopMetal1
+  4 mA/um, TopMetal2 6 mA/um, x1.5 on the DC current.
+- Ground: one vss bus on TopMetal2 along the bottom edge (the vss pin). The three p+ rings sit on
+  it through Metal1-TopMetal2 stacks; the Ls return lands on the bus at the stage-1 ring's
+  bottom-left stack (one ground point for M1's degeneration loop and its ring); stage 2's source bus
+  drops straight onto the bus; the decoupling caps put their vss plates on the bus.
 
 ## Extraction
 
 Magic with the kit's magicrc on a copy without the spirals (each spiral comes back as our model at
-its drawn geometry). **C only**: Magic R+C (extresist) runs on this layout, but the resistor network
-puts every finger's terminals on separate nodes, so the 256 extracted fingers can no longer be
-merged back into the schematic's `rfmode=1` instance form, which carries the kit's gate-resistance
-model (KIT_NOTES: 1.6 vs 3.7 dB NF); a post-layout netlist without it would be optimistic. Route R
-is therefore not in the post-layout netlist. Nets touched only by parasitic C (Magic marks them
-FLOATING, e.g. rhigh bodies) are dropped: they made the DC operating point singular.
-The post-layout netlist without its parasitic capacitors reproduces the schematic figures to 0.02 dB
-(checked): devices, instance forms and spiral orientation are right; the differences below are the
-parasitics.
+its drawn geometry). **C only**: Magic R+C (extresist) runs, but its resistor network puts every
+finger's terminals on separate nodes, so the extracted fingers can no longer be merged back into the
+schematic's `rfmode=1` instance form, which carries the kit's gate-resistance model (KIT_NOTES: 1.6
+vs 3.7 dB NF). **Not in the post-layout netlist: route resistance and route inductance.** The RF
+routes are 200-600 um of 8 um top metal: about 0.2-0.6 nH and under 1 ohm each. On g1 that is in
+series with Lp (2 nH), on d1 with Ld1 (2.1 nH, a 10-25 % shift of its resonance), on s1 short
+(Ls sits beside the stage-1 ring). This is the largest gap between these figures and silicon; an EM
+or a PEX-with-L run of the RF routes is the next sign-off step.
 
-## Pre- vs post-layout (schematic / extracted), `zf signoff lna`
+**The extracted capacitance is large (1284 fF over the nets) and it is designed for.** `zf signoff
+lna` writes the extracted capacitors on schematic nets to build/lna/wiring_c.json; `zf tune lna
+--wiring` tunes against them and the design file carries them, so every bench simulates the block
+with its own layout's wiring (netlist.bench_block). Largest: g1 106 fF to ground + 25 fF to s1
+(route 54 fF, M1's 14 gate rings 45 fF), d1 96 + 36 (vdd) + 49 (dm1), g3 143, d3 126, s1-dm1 87
+(M1's finger-to-finger coupling), na 55, rfin 67 (Cin's bottom plate), vdd 175 fF.
 
-| point | S21 b1 | S21 b2 | NF b1 | NF b2 | S11 b1 | S11 b2 | S12 | IIP3 b1 | I (mA) |
+## Pre- vs post-layout (`zf signoff lna`)
+
+sch = the bare schematic (no wiring), pre = the schematic with its layout's wiring estimate (what
+`zf bench lna` runs), post = the extracted netlist.
+
+| point | S21 b1 sch/pre/post | S21 b2 sch/pre/post | NF b1 sch/pre/post | NF b2 sch/pre/post | S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | I mA pre/post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 27 C 1.2 V | 10.5 / 9.1 dB | 16.3 / 4.9 dB | 2.90 / 3.28 dB | 4.60 / 8.00 dB | -5.8 / -3.2 dB | -4.4 / -2.1 dB | -49.0 / -50.6 dB | -14.7 / -11.3 dBm | 7.56 / 7.56 |
-| ss 125 C 1.08 V | 8.1 / 6.6 dB | 14.3 / 2.9 dB | 3.99 / 4.60 dB | 5.91 / 9.86 dB | -5.6 / -3.1 dB | -3.4 / -1.8 dB | -48.2 / -50.0 dB | -12.7 / -8.8 dBm | 7.01 / 7.01 |
-| ff -40 C 1.32 V | 11.8 / 10.6 dB | 17.3 / 6.0 dB | 2.21 / 2.48 dB | 3.75 / 6.69 dB | -6.0 / -3.4 dB | -6.7 / -2.7 dB | -50.2 / -51.1 dB | -15.5 / -12.2 dBm | 8.11 / 8.11 |
+| tt_27C_1p2V | 14.0 / 15.8 / 15.8 dB | 21.3 / 10.9 / 10.9 dB | 3.10 / 2.87 / 2.88 dB | 2.97 / 3.83 / 3.85 dB | -8.0 / -12.4 / -12.4 dB | -13.6 / -12.6 / -12.7 dB | -60.8 / -60.8 dB | -9.2 / -9.2 dBm | 6.55 / 6.55 |
+| ss_125C_1p08V | 11.1 / 12.6 / 12.7 dB | 18.7 / 8.3 / 8.3 dB | 4.66 / 4.43 / 4.44 dB | 4.04 / 5.27 / 5.31 dB | -8.0 / -14.1 / -14.1 dB | -16.8 / -13.0 / -13.0 dB | -59.8 / -59.8 dB | -7.0 / -7.0 dBm | 5.98 / 5.98 |
+| ff_m40C_1p32V | 15.5 / 17.6 / 17.6 dB | 22.7 / 12.5 / 12.4 dB | 2.18 / 1.99 / 1.99 dB | 2.33 / 2.97 / 2.98 dB | -7.9 / -11.4 / -11.4 dB | -10.5 / -10.6 / -10.6 dB | -62.1 / -62.1 dB | -9.6 / -9.6 dBm | 7.17 / 7.17 |
 
-`zf check lna --post`: **fails** (11 of 30 rows pass). The schematic itself (the untuned hand start)
-already misses S11 and S21 in band 1; the layout parasitics then detune both band-2 tanks.
-Extracted net capacitance (wiring + MIM bottom plates): vdd 220 fF, dm1 211, d1 188, s1 174, g1 165,
-g3 149, d3 133, na 68 fF. Taking one net's parasitic C out at a time (tt): g1 alone moves
-S21 b2 4.9 -> 7.0 dB and S11 b1 -3.2 -> -6.0 dB; d1 4.9 -> 8.8 dB; na NF b2 8.0 -> 5.8 dB; g3 -> 8.4 dB.
-The design has to be retuned with these parasitics (the tuner can take the extracted netlist, or
-its per-net C), and the floorplan can shorten g1/d1 (stage 1 nearer Lp's and Ld1's leads).
+`zf check lna --post`: **passes**. Pre and post agree within 0.1 dB: the extraction is the wiring
+estimate's source, and the remaining differences (device forms as extracted, the capacitors Magic
+puts on nodes that map to no schematic net) are small. The bare-schematic column shows why the
+estimate has to be in the bench: without it the upper band's gain reads 10 dB high and the lower
+band's match 4 dB wrong.
 
 ## Planted layout faults (`zf fault lna --layout --list`)
 
 | fault | check | caught by |
 |---|---|---|
-| spiral_turn_short (Lg, TopMetal2 bar across two turns) | LVS | inductor LG: nr_r 3 vs 4, d 204 vs 172 um |
-| guard_ring_removed (stage-1 and stage-2 rings) | rules | GR.1: 256 of 256 gate fingers outside a ring |
-| net_short (vdd and d1 TopMetal2 tracks bridged) | LVS | nets and devices no longer match |
+| spiral_turn_short (Lg, TopMetal2 bar across two turns) | LVS | inductor LG: nr_r 2 vs 3, d 187.9 vs 155.9 um |
+| guard_ring_removed (the stage rings) | rules | GR.1: 296 of 296 gate fingers outside a ring |
+| net_short (vdd and d1 TopMetal2 tracks bridged) | LVS | nets and devices (Cc, Rd1, M2, Ld1) no longer match |
 | net_open (longest g1 route shape cut) | LVS | Cp/Lp/M1 gate terminals connect differently |
-| device_missized (M1 w 20 -> 18 um, layout only) | LVS | property mismatch W=(288, 320) |
+| device_missized (M1 w 20 -> 18 um, layout only) | LVS | property mismatch W=(252, 280) |
 | spacing_cut (TopMetal2 shapes moved to 1 um) | DRC | TM2.b |
 
 ## Second profile
 
-`tests/cases/profiles/other_bands.yaml` (2.0 / 4.5 GHz): no tuned design exists, and the hand start
-asks for spirals the drawer cannot lay out: Lp n=4 w=16 din 155.6 (needs >= 161.1 um) and Ld1/Ld2
-n=4 w=20 din 74.4 (needs >= 197.4 um). `zf.blocks.lna.layout.check_spirals()` names them and the
-smallest din that fits. With those three din raised to that value (every other size as designed) the
-layout regenerates (1125 x 841 um: over the area budget) and passes DRC and LVS
-(`tests/test_lna_layout.py`). Left: the design object / spiral solver must only pick geometries
-with `zf.layout.spiral.fits()`, and the larger load spirals do not fit 1000 x 650 um.
-
-## Changes outside the LNA files (small, reported)
-
-- `zf.layout.spiral`: 45-degree half-flats snapped down on a turn's outer edge and up on its inner
-  edge (the LNA's s = 2 um, the kit minimum, came out 2.5 nm short at the diagonals: 24 TM2.b); the
-  staircase clearance from the flat's corner is 0.5 um (was 1.0, which refused the LNA's Lp and Ls
-  by 0.6 and 1.5 um of din). The deck now extracts w 15.995 for a 16 um trace (inside its 5 %).
-- `zf.signoff.extract`: MOS instance form chosen among equal-width candidates by the nets (M2 and M3
-  both total 160 um and took each other's form); nets touched only by parasitic C dropped.
-- `zf.cli`: `gds`/`signoff` accept `lna` (`--chip`, `--no-rebench`, `--faults`); `zf fault` gets
-  `--layout` (added from `zf.blocks.lna.layout.add_fault_layout_flag`, without touching the LNA
-  engineer's `add_cli`). The bench needed no hook: `sparams.sp_deck` and `twotone.tran_deck` already
-  take the block text and subckt name.
+`tests/cases/profiles/other_bands.yaml` (2.0 / 4.5 GHz): no tuned design is committed for it; its
+hand start now picks only drawable spirals (Lg n=5 w=12, Lp n=4 w=14, Ld n=3 w=16) and the layout
+regenerates at 944 x 639 um and passes DRC and LVS as drawn, no size touched
+(`tests/test_lna_layout.py`). Its electrical figures are those of an untuned hand start: a chip that
+adopts it runs `zf tune lna --chip` and two tune/extract rounds as for the default profile.

@@ -62,13 +62,16 @@ misses, worst in the upper band, and a mismatched input adds noise the model
 does not have. The model is good for the trend and the width; the LNA issue
 matches numerically in ngspice.
 
-## 3. Spirals for the LNA input (our model, 300 um square each)
+## 3. Spirals for the LNA input (our model, 300 um square each; drawable geometries only since session 3)
 
 | spiral | L | geometry (octagon) | dout | Q at 2.45 / 5.3 GHz | peak Q | SRF |
 |---|---|---|---|---|---|---|
 | Lg (series gate) | 5.50 nH | n=4, w=14, s=2, din=173.17 um | 297 um | 12.3 / 10.7 | 12.6 at 3.0 GHz | 13.6 GHz |
 | Lp (tank) | 2.98 nH | n=3, w=20, s=2, din=167.62 um | 296 um | 14.2 / 14.8 | 15.5 at 3.9 GHz | 16.5 GHz |
-| Ls (source) | 0.19 nH | n=1, w=20, s=2, din=91.17 um | 131 um | 5.7 / 9.1 | - | 122 GHz |
+| Ls (source) | 0.19 nH | n=1, w=16, s=2, din=88.67 um | 121 um | 4.8 / 7.7 | - | 147 GHz |
+
+Session 3: the solver takes only geometries the layout can draw (`zf.layout.spiral.fits`, the
+jumper staircase on the bottom flats); Lg and Lp were already drawable, Ls moved from w=20 to w=16.
 
 Cp = 0.567 pF (cap_cmim, about 19.4 x 19.4 um), tank resonance 3.87 GHz, C = 396 fF.
 Ls = 0.19 nH is small enough that the layout's own source and ground-return

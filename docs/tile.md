@@ -3,7 +3,8 @@
 `zf bench tile --short` on the default profile (chips/sensor_hub.yaml): LNA +
 50 ohm buffer + Banba bandgap + constant-gm bias + bias distribution, every
 block generated from the profile, no ideal element inside the tile (the bench
-holds only VDD's ramp source and the 50 ohm ports).
+holds only VDD's ramp source and the 50 ohm ports, and the LNA's layout wiring
+estimate, docs/lna_signoff.md, as bench parasitics).
 
 ## Power-up
 
@@ -16,13 +17,9 @@ that settles in the zero state counts as never settled.
 
 | point | settle (1 us / 100 us ramp) | VREF | M1 current | op point vs transient |
 |---|---|---|---|---|
-| tt 27 C 1.2 V | 14.0 / 9.4 us | 0.599 V | 3.53 mA | < 1 uV |
-| ss 125 C 1.08 V | 19.2 / 9.5 us | 0.602 V | 2.93 mA | < 1 uV |
-| ff -40 C 1.32 V | 13.7 / 9.3 us | 0.597 V | 4.51 mA | < 1 uV |
-
-This bench found the bandgap's start-up oscillation at ff/-40 C/1.32 V with the 1 us ramp
-(docs/vref.md, session 2 correction); the previous test checked only tt and ss. The kick was
-resized, both benches now cap the time step at 10 ns, and all three points settle.
+| tt 27 C 1.2 V | 14.0 / 9.5 us | 0.599 V | 3.81 mA | < 1 uV |
+| ss 125 C 1.08 V | 19.2 / 9.6 us | 0.602 V | 3.13 mA | < 1 uV |
+| ff -40 C 1.32 V | 13.7 / 9.3 us | 0.597 V | 4.89 mA | < 1 uV |
 
 The small-signal deck takes a .nodeset of every bias node (VREF, the
 constant-gm gate line, the three distribution outputs, the LNA's gates,
@@ -31,38 +28,48 @@ transient's final value; its operating point agrees with the transient to
 under a microvolt (row tile_op_match <= 5 mV), and the 1 us and 100 us ramps
 reach the same state.
 
-## Chain RFIN -> RFOUT at that operating point
+## Chain RFIN -> RFOUT at that operating point (session 3, with the redesigned LNA)
 
 ![chain](img/tile_sparams.png)
 
 | figure | tt 27 C 1.2 V | ss 125 C 1.08 V | ff -40 C 1.32 V | limit |
 |---|---|---|---|---|
-| S21 worst in band 2.45 / 5.3 GHz | 22.8 / 10.8 dB | 19.0 / 8.5 dB | 25.1 / 12.3 dB | >= 12 / 8 dB |
-| NF 2.45 / 5.3 GHz (290 K) | 2.8 / 4.1 dB | 4.1 / **5.64** dB | 2.0 / 3.2 dB | <= 4.5 / 5.5 dB |
-| S11 worst in band | -13.3 / -11.5 dB | -12.9 / -10.7 dB | -12.2 / -10.9 dB | <= -10 dB |
-| S22 worst in band | -18.3 / -18.2 dB | -13.0 / -14.7 dB | -13.4 / -12.7 dB | <= -10 dB |
-| S12 | -76 dB | -72 dB | -80 dB | <= -30 dB |
-| IIP3 2.45 GHz (IM3 slope) | **-17.9 dBm** (2.95) | **-13.4 dBm** (2.99) | **-20.8 dBm** (2.96) | >= -10 dBm |
-| tile current | 9.7 mA | 8.2 mA | 11.94 mA | <= 12 mA |
+| S21 at 2.45 / 5.3 GHz | 13.2 / 19.9 dB | **8.7** / 16.2 dB | 16.6 / 22.5 dB | >= 12 / 8 dB |
+| NF 2.45 / 5.3 GHz (290 K) | 3.12 / 3.85 dB | **5.26 / 5.56** dB | 1.95 / 2.79 dB | <= 4.5 / 5.5 dB |
+| S11 worst in band | -12.4 dB | -12.7 dB | -10.1 dB | <= -10 dB |
+| S22 worst in band | -12.3 dB | -14.4 dB | **-9.0** dB | <= -10 dB |
+| S12 | -77 dB | -74 dB | -80 dB | <= -30 dB |
+| IIP3 2.45 GHz (IM3 slope) | **-19.1 dBm** (3.00) | **-16.3 dBm** (3.00) | **-20.6 dBm** (2.99) | >= -10 dBm |
+| tile current | 9.71 mA | 8.10 mA | **12.22 mA** | <= 12 mA |
+| settle (1 us ramp) | 14.0 us | 19.2 us | 13.7 us | <= 30 us |
 
-Figures from `zf bench tile --short` in session 2, after the two-tone bench was corrected
-(docs/lna.md) and the LNA's references were cut to 0.44/0.36 of its 8 mA.
+`zf check tile` also reports tile_w and tile_h as missing: there is no tile layout yet.
 
 ## What fails, and why
 
-- **Chain IIP3, every point.** The buffer sets it: the LNA gives 20-25 dB of voltage gain
-  into the buffer's high-impedance gate. Hand estimate for a resistively back-terminated
-  class-A stage at 3 mA: output P1dB ~ (3 mA x 25 ohm)^2 / (2 x 50 ohm) = -12.5 dBm into the
-  load, OIP3 ~ +10 dB above that, ~ -2.5 dBm; with the chain's 19-25 dB of gain that puts the
-  chain IIP3 near -22..-16 dBm, as measured. Meeting -10 dBm with the chain S21 row (>= 12 dB)
-  needs an output stage with OIP3 >= +2 dBm, which with a 50 ohm back-termination takes
-  roughly 3x the buffer current, beyond the 12 mA tile row at ff/-40 C (11.94 mA already).
-  Terminating the buffer's gate in ~50 ohm (tried in session 1) bought 2 dB and cost 3 dB of
-  gain at 5.3 GHz. The rows contradict each other at this current; which one gives is the
-  user's call (more tile current, a lower chain gain, or a chain IIP3 row set from the
-  cascade). The limit is not moved.
-- **Chain NF at 5.3 GHz, ss/125 C/1.08 V: 5.64 dB (row 5.5).** Came with the cut of the LNA's
-  references that brought the LNA's own current row (8 mA, the user's) inside at ff/125 C/1.32 V.
+- **The LNA is now designed for the 50 ohm load of its bench, and the buffer is not one.** Session 3
+  tuned the LNA with its layout's wiring capacitance (docs/lna.md); its output network (Ld2, Cout)
+  is an L-match into 50 ohm. The buffer's input is a transistor gate behind a 110 kohm bias resistor,
+  so in the tile the LNA's output resonance moves up: the chain gains 9 dB in the upper band over
+  the LNA's own S21 and loses 3 dB in the lower band. At the hot slow corner the lower band then
+  falls to 8.7 dB and its NF rises to 5.3 dB. Tried in session 3: a 50 ohm input for the buffer
+  (rsil from the gate to a decoupled copy of its bias). The LNA then sees its load, and the chain is
+  the LNA's S21 plus the buffer's gm x (Rt || 50 ohm): at 3 mA that is -4 dB, so the chain read
+  11.6 / 6.8 dB at typical (rows 12 / 8 dB), the chain IIP3 -13.6 / -11.5 / -14.2 dBm, S22
+  -17.8 dB. A terminated buffer needs about twice its current for unity gain; the 3.5 mA buffer row
+  and the 12 mA tile row do not allow it. Reverted: the buffer is as in session 2.
+- **The bias chain gives M1 less current hot and more cold than the LNA's bench does** (3.13 mA at
+  ss/125 C/1.08 V against 3.43 mA with the ideal reference; 4.89 mA against 4.16 mA at ff/-40 C/1.32 V): the
+  constant-gm generator holds M1's gm over temperature, the LNA's own row is benched with a
+  constant current as issue 3 asks. The tile current at ff/-40 C/1.32 V is 12.22 mA (row 12 mA).
+- **Chain IIP3, every point: the row cannot be met with any buffer.** The LNA's own IIP3, into
+  50 ohm, is -9.77 dBm at its worst point (row >= -10 dBm: 0.23 dB of margin). A buffer after it
+  can only lower the cascade's IIP3 (1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_buffer), and with the chain's
+  gain >= 12 dB the buffer would need an input IIP3 above +15 dBm to cost less than 0.2 dB: a
+  class-A stage at 3 mA reaches about +4 dBm. The chain row (ours, added with issue 5) therefore
+  contradicts the LNA's own row plus the 12 mA tile budget. This is the user's call: a chain IIP3
+  row set from the cascade (for example the LNA's row less 3 dB), or more buffer current (the tile
+  budget), or a tighter LNA IIP3. The limit is not moved.
 
 Planted faults (`zf fault tile NAME`, run by the tests): the bandgap's start-up
 removed -> VREF never leaves zero, tile_settle fails (the LNA's bias comes from
