@@ -46,7 +46,7 @@ def test_hand_start_is_drawable():
 
 @pytest.fixture(scope="module")
 def signed(d):
-    return LY.signoff(d, OUT / "lna", rebench=False, write_results=False)
+    return LY.signoff(d, OUT / "lna", rebench=True, quiet=True, write_results=False)
 
 
 def test_layout_and_lvs_netlist_come_from_the_design(d):
@@ -85,7 +85,15 @@ def test_lna_rules_pass(signed, d):
 
 
 def test_lna_extraction(signed, d):
-    assert signed["extract"]["method"] == "magic C"
+    assert signed["extract"]["method"] == "magic C + route R/L estimate"
+    # the post-layout netlist the re-bench runs carries every RF route's series R and L, each on the
+    # extracted device or spiral the route starts from
+    rt = signed["extract"]["routes"]
+    assert [x[0] for x in rt["rl"]] == list(LY.ROUTE_ANCHORS)
+    post = Path(rt["netlist"]).read_text()
+    for j, (net, _, r_ohm, l_ph) in enumerate(rt["rl"]):
+        assert r_ohm > 0 and (l_ph > 0 or net == "s1")
+        assert re.search(rf"^Lroute{j} \S+ \S+_rt{j} ", post, re.M), net
     assert signed["extract"]["pass"], signed["extract"]["connectivity"]
     text = Path(signed["extract"]["netlist"]).read_text()
     for k in ("m1", "m2", "m3"):
@@ -93,6 +101,18 @@ def test_lna_extraction(signed, d):
         assert f"w={m.w_um:g}u l={m.l_um:g}u ng={m.ng} m={m.m} rfmode=1" in text, k
     assert len(re.findall(r"^X\S+ .* zf_spiral_lna_\w+$", text, re.M)) == 5
     assert len(re.findall(r"^C\d+ ", text, re.M)) > 20
+
+
+def test_lna_post_layout_rebench_meets_spec(signed):
+    """The extracted netlist (Magic C, the routes' R and L, our spirals) re-benched at typical and the
+    two extreme corners holds every LNA row (`zf check lna --post`), and it is a different circuit
+    from the bare schematic (the parasitics are really in it)."""
+    assert signed["check_post"] is True
+    pts = signed["rebench"]["points"]
+    assert len(pts) == 3
+    for e in pts:
+        assert abs(e["post"]["s21_b2"] - e["sch"]["s21_b2"]) > 1.0
+        assert abs(e["post"]["nf_b1"] - e["pre"]["nf_b1"]) < 0.3
 
 
 @pytest.fixture(scope="module")

@@ -107,7 +107,8 @@ def test_bench_block_adds_the_wiring_estimate_only_to_the_bench(committed):
     """The layout's wiring capacitors are bench parasitics: block() (LVS, layout, tile) never holds
     them; bench_block() adds each one inside the subckt, on schematic nets."""
     d = committed.copy()
-    d.notes = {**d.notes, "wiring_c": [["g1", "vss", 100.0], ["d1", "dm1", 40.0]]}
+    d.notes = {**{k: v for k, v in d.notes.items() if k != "wiring_rl"},
+               "wiring_c": [["g1", "vss", 100.0], ["d1", "dm1", 40.0]]}
     assert netlist.foreign_elements(netlist.block(d)) == []
     bench = netlist.bench_block(d)
     pins, body = netlist.subckt_body(bench)

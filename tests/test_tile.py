@@ -29,7 +29,7 @@ def test_tile_netlist_has_no_ideal_element():
 # Open on issue 5 (docs/tile.md). The LNA is now tuned, with its layout's wiring capacitance, for the
 # 50 ohm load of its own bench; the buffer's gate is a high-impedance load, so the chain's gain moves
 # towards the upper band and the hot slow corner loses gain and NF in the lower band. The buffer needs a
-# 50 ohm input (and chain_iip3_b1 cannot be met with any buffer: the LNA's own IIP3 is -9.8 dBm worst).
+# 50 ohm input (and chain_iip3_b1 cannot be met with any buffer: the LNA's own IIP3 is -9.6 dBm worst).
 KNOWN_FAILING = {"chain_iip3_b1", "chain_s21_b1", "chain_nf_b1", "chain_nf_b2", "chain_s22", "tile_idd"}
 PASSING_POINTS = (bench.SHORT[0],)
 

@@ -63,7 +63,7 @@ def test_ci_form_bench_and_check_pass():
     params = {r["param"] for r in o["rows"]}
     assert params == {"vref", "vref_tc", "iref", "psrr_1k", "startup", "vref_spread"}
     su = [r for r in o["rows"] if r["param"] == "startup"]
-    assert len(su) == 5 * 2 * 3 * 3 and not any("STUCK" in r.get("extra", "") for r in su)
+    assert len(su) == 5 * 2 * (3 + 3 + 1) and not any("STUCK" in r.get("extra", "") for r in su)
     assert all(math.isfinite(r["value"]) for r in o["rows"])
     for p in ("vs_temp", "psrr", "startup", "mc_hist"):
         assert (RESULTS / f"vref_{p}.png").exists()

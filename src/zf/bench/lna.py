@@ -134,7 +134,16 @@ def _js(o):
 
 GROUPS = {"M1": ("m1",), "gate spirals Lg+Lp (+Cp)": ("lg", "lp", "cp", "cin"), "Ls": ("ls",),
           "cascode M2": ("m2",), "stage-1 load Ld1/Rd1": ("ld1", "rd1"), "stage 2 (M3, M4, Ld2, Rd2, Cc)":
-          ("m3", "m4", "ld2", "rd2", "cc", "cout"), "bias (Rb, mirrors)": ("rb1", "rb2", "mb1", "mb2", "cb1", "cb2")}
+          ("m3", "m4", "ld2", "rd2", "cc", "cout"), "bias (Rb, mirrors)": ("rb1", "rb2", "mb1", "mb2", "cb1", "cb2"),
+          "routes (series R of the layout)": ("bench:x1.rroute*",)}
+
+
+def _members(ns_groups: dict, members: tuple) -> list:
+    """Instance keys of a group; a member ending in * takes every key with that prefix."""
+    out = []
+    for m in members:
+        out += [k for k in ns_groups if k.startswith(m[:-1])] if m.endswith("*") else [m]
+    return out
 
 
 def noise_summary(ns: dict, d: LnaDesign) -> dict:
@@ -144,9 +153,9 @@ def noise_summary(ns: dict, d: LnaDesign) -> dict:
            "groups": {}}
     added = ns["F"] - 1
     for g, members in GROUPS.items():
-        val = sum((ns["groups"].get(k, 0 * src) for k in members), 0 * src) / src
+        val = sum((ns["groups"].get(k, 0 * src) for k in _members(ns["groups"], members)), 0 * src) / src
         out["groups"][g] = {"F_minus_1": [float(x) for x in val], "share_of_added": [float(x) for x in val / added]}
-    seen = {k for ms in GROUPS.values() for k in ms}
+    seen = {k for ms in GROUPS.values() for k in _members(ns["groups"], ms)}
     rest = sum((v for k, v in ns["groups"].items() if k not in seen and k != "source"), 0 * src) / src
     out["groups"]["other"] = {"F_minus_1": [float(x) for x in rest], "share_of_added": [float(x) for x in rest / added]}
     return out

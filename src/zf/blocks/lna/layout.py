@@ -796,6 +796,29 @@ lv.save_image(PNG, WIDTH, HEIGHT)
 """
 
 
+# Route series R and L (zf.hand.route): each RF net's route runs from the device named here (its
+# near end) to the rest of the net (spirals, caps). Supply and ground nets are trees closed on-block
+# by Cdec and the vss bus, and the bias nets carry DC: they get no series element.
+ROUTE_ANCHORS = {"rfin": "XCin", "nin": "XLg", "na": "XLg", "g1": "XM1", "s1": "XM1", "d1": "XM2",
+                 "g3": "XM3", "d3": "XM4", "rfout": "XCout"}
+
+
+def route_rl(b: Block, d: LnaDesign, skin: str = "perimeter") -> list:
+    """[[net, instance, R ohm, L pH]] of the block's RF routes at the upper band centre (the skin
+    effect raises R with frequency, so this is the higher R of the two bands)."""
+    from zf.hand import route
+    out = []
+    for net, inst in ROUTE_ANCHORS.items():
+        shapes = []
+        for metal, poly in b.routes.get(net, []):
+            (x0, y0), (x1, y1) = poly.bounding_box()
+            shapes.append((metal, (x0, y0, x1, y1)))
+        if shapes:
+            e = route.net_rl(shapes, max(d.bands_ghz) * 1e9, skin)
+            out.append([net, inst, round(e["r_ohm"], 4), round(e["l_h"] * 1e12, 2)])
+    return out
+
+
 def render_png(gds, png, width: int = 1400) -> None:
     """PNG of the layout with the kit's layer colours (klayout -zz, pya.LayoutView)."""
     import subprocess
@@ -914,7 +937,8 @@ def run_layout_faults(d: LnaDesign, out_dir, names=None) -> dict:
 
 
 def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False, write_results: bool = True) -> dict:
-    """DRC, LVS, our rules, Magic extraction (C) -> post-layout netlist -> re-bench at the short PVT set;
+    """DRC, LVS, our rules, Magic extraction (C) plus the routes' R and L (zf.hand.route) -> post-layout
+    netlist -> re-bench at the short PVT set;
     writes <out_dir>/signoff.json and build/results/lna_signoff.json (and lna_post.json if rebench)."""
     import json
     from pathlib import Path
@@ -933,17 +957,32 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
     rep["extract"]["connectivity"] = conn or "every spiral port net reaches a kit device; all pins present"
     rep["extract"]["pass"] = not conn
     rep["pass"] = rep["pass"] and not conn
+    from zf.blocks.lna import netlist as NL
+    from zf.blocks.lna import postlayout as PL
     if not conn:
         # the wiring capacitors on schematic nets, for `zf tune lna --wiring` (tuning for the layout)
-        from zf.blocks.lna import postlayout as PL
         wc = PL.wiring_caps(Path(rep["extract"]["netlist"]).read_text(), b.name, d)
         (out_dir / "wiring_c.json").write_text(json.dumps({"method": rep["extract"]["method"], "wiring_c": wc},
                                                          indent=1))
         rep["extract"]["wiring_c_total_ff"] = round(sum(c for _, _, c in wc), 1)
+        # the routes' series R and L (zf.hand.route; Magic gives neither in a form the rfmode devices
+        # survive), on schematic names for the tuner and inserted into the post-layout netlist
+        rl = route_rl(b, d)
+        (out_dir / "wiring_rl.json").write_text(json.dumps({"method": "zf.hand.route (perimeter skin, partial "
+                                                                      "self-inductance, segments in series)",
+                                                            "wiring_rl": rl}, indent=1))
+        ext = Path(rep["extract"]["netlist"])
+        txt = ext.read_text()
+        with_rl = ext.with_name(ext.stem + "_routes.spice")
+        with_rl.write_text(NL.series_routes(txt, b.name, PL.post_routes(txt, b.name, d, rl), 1.0,
+                                            "zf.hand.route on the drawn route shapes"))
+        rep["extract"]["routes"] = {"netlist": str(with_rl), "rl": rl,
+                                    "total_l_ph": round(sum(x[3] for x in rl), 1)}
+        rep["extract"]["method"] += " + route R/L estimate"
     if rebench:
-        from zf.blocks.lna import postlayout as PL
         from zf.signoff import spec
-        cmp = PL.run(d, rep["extract"]["netlist"], b.name, quiet=quiet)
+        post = rep["extract"].get("routes", {}).get("netlist", rep["extract"]["netlist"])
+        cmp = PL.run(d, post, b.name, quiet=quiet)
         rep["rebench"] = {"points": cmp["points"], "table": PL.table(cmp)}
         rep["check_post"] = spec.check("lna", post=True)
     summary = {"block": "lna", "chip": d.chip, "drc_violations": sum(rep["drc"].get("counts", {}).values()),
@@ -976,6 +1015,9 @@ def cmd_signoff(a) -> int:
         ok_c = rep[c].get("pass", True)
         print(f"{c.upper():7s} {'PASS' if ok_c else 'FAIL'}  {rep[c].get('summary', rep[c].get('method'))}")
     print(f"extraction: {rep['extract']['method']} -> {rep['extract']['netlist']}; {rep['extract']['connectivity']}")
+    if "routes" in rep["extract"]:
+        rt = rep["extract"]["routes"]
+        print(f"routes: {rt['total_l_ph']:.0f} pH in {len(rt['rl'])} RF routes (zf.hand.route) -> {rt['netlist']}")
     print(f"block {rep['size_um'][0]:.0f} x {rep['size_um'][1]:.0f} um, {rep['area_um2'] / 1e6:.3f} mm2")
     ok = rep["pass"]
     if "rebench" in rep:

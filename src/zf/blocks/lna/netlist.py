@@ -89,24 +89,55 @@ def block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
 
 def bench_block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
     """The block as the benches simulate it: `block()` plus, when the design carries them
-    (notes.wiring_c: [net_a, net_b, fF], from the extraction of its own layout, see
-    zf.blocks.lna.tune), the layout's wiring capacitors as annotated bench parasitics.
+    (notes.wiring_c: [net_a, net_b, fF], from the extraction of its own layout, and notes.wiring_rl:
+    [net, instance, ohm, pH], the routes' series R and L estimated from the same layout, see
+    zf.blocks.lna.tune and zf.hand.route), the layout's parasitics as annotated bench elements.
 
     They are not part of the block: LVS, the layout and the no-ideal-element check use block(),
     and the post-layout re-bench replaces them by the fresh extraction. Without them the
     schematic would be benched as if the routes from the spirals to the devices had no
     capacitance, which the layout cannot give (docs/lna_signoff.md)."""
     text = block(d, prefix, noiseless)
-    wc = (d.notes or {}).get("wiring_c") if isinstance(d.notes, dict) else None
+    notes = d.notes if isinstance(d.notes, dict) else {}
+    wc, rl = notes.get("wiring_c"), notes.get("wiring_rl")
+    k = float(notes.get("wiring_scale", 1.0))     # < 1 only inside the tuner's continuation
+    if rl:
+        text = series_routes(text, prefix, rl, k, f"route estimate '{notes.get('wiring_rl_from', '?')}'")
     if not wc:
         return text
     end = f".ends {prefix}\n"
-    caps = [f"* bench-only: wiring capacitance of the layout (extraction '{d.notes.get('wiring_c_from', '?')}'), "
+    caps = [f"* bench-only: wiring capacitance of the layout (extraction '{notes.get('wiring_c_from', '?')}'), "
             f"{sum(c for _, _, c in wc):.0f} fF in {len(wc)} capacitors"]
-    k = float(d.notes.get("wiring_scale", 1.0))     # < 1 only inside the tuner's continuation
     caps += [f"Cwire{i} {a} {b} {c * k:.5g}f" for i, (a, b, c) in enumerate(wc) if c > 0]
     assert text.count(end) == 1
     return text.replace(end, "\n".join(caps) + "\n" + end)
+
+
+def series_routes(text: str, subckt: str, rl: list, scale: float = 1.0, source: str = "") -> str:
+    """Put each route's series R and L ([net, instance, ohm, pH], zf.hand.route via the layout) between
+    `instance`'s terminal on `net` and the rest of the net: the instance is the device at the route's
+    near end (M1's gate for g1), the rest of the net (spirals, caps, wiring C) sits at its far end.
+    Works on the schematic block and on the extracted netlist alike (instance names as given)."""
+    lines = text.split("\n")
+    start = next(i for i, ln in enumerate(lines) if ln.lower().startswith(f".subckt {subckt.lower()} "))
+    stop = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    extra = [f"* bench-only: series R and L of the layout's routes ({source}), "
+             f"{sum(x[3] for x in rl) * scale:.0f} pH in {len(rl)} routes"]
+    for j, (net, inst, r_ohm, l_ph) in enumerate(rl):
+        hit = [i for i in range(start + 1, stop) if lines[i].split()[:1] and lines[i].split()[0].lower() == inst.lower()]
+        if len(hit) != 1:
+            raise ValueError(f"route {net}: instance {inst} found {len(hit)} times in subckt {subckt}")
+        tok = lines[hit[0]].split()
+        pos = [i for i, t in enumerate(tok[1:], 1) if "=" not in t and t.lower() == net.lower()]
+        if not pos:
+            raise ValueError(f"route {net}: instance {inst} has no terminal on {net}")
+        near = f"{net}_rt{j}"
+        tok[pos[0]] = near
+        lines[hit[0]] = " ".join(tok)
+        extra += [f"Rroute{j} {net} {net}_rm{j} {max(r_ohm * scale, 1e-3):.5g}",
+                  f"Lroute{j} {net}_rm{j} {near} {l_ph * scale:.5g}p"]
+    lines[stop:stop] = extra
+    return "\n".join(lines)
 
 
 def nodesets(inst: str, vdd: float, ibias: str = "ibias", ibias2: str = "ibias2") -> str:

@@ -19,12 +19,17 @@ from zf.blocks.lna.design import LnaDesign
 POINTS = fanout.SHORT          # typical, ss/125C/1.08V, ff/-40C/1.32V
 
 
+def _body(text: str, subckt: str) -> str:
+    """The lines between `.subckt <subckt>` and its `.ends` (the whole text if there is no such subckt)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    return m.group(1) if m else text
+
+
 def net_map(text: str, subckt: str, d: LnaDesign | None) -> dict:
     """Schematic net -> net of the block netlist. An extracted netlist names only the labelled nets;
     the others are found through the transistors, whose instance form (w, l, ng, m) is unique per
     schematic device: their terminals give the names."""
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
-    body = m.group(1) if m else text
+    body = _body(text, subckt)
     out = {n: n for n in set(body.split())}
     if d is None:
         return out
@@ -54,8 +59,7 @@ def wiring_caps(text: str, subckt: str, d: LnaDesign) -> list:
     (unnamed extraction nodes are translated through the transistors, see net_map; a node that maps
     to no schematic net is taken as vss). Parallel capacitors between the same two nets are summed.
     The tuner (zf.blocks.lna.tune) adds these to its decks so the design is tuned for its layout."""
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
-    body = m.group(1) if m else text
+    body = _body(text, subckt)
     inv = {ext.lower(): sch.lower() for sch, ext in net_map(text, subckt, d).items() if sch != ext}
     sch_nets = {n for nets in _schematic_nets(d) for n in nets}
     tot: dict = {}
@@ -191,3 +195,47 @@ def table(cmp: dict) -> str:
                    f"{f3('nf_b1', 2)} dB | {f3('nf_b2', 2)} dB | {f3('s11_b1')} dB | {f3('s11_b2')} dB | {f('s12')} dB | "
                    f"{f('iip3_b1')} dBm | {a['idd']*1e3:.2f} / {b['idd']*1e3:.2f} |")
     return "\n".join(out)
+
+
+def _body_lines(text: str, subckt: str) -> list:
+    return [ln.split() for ln in _body(text, subckt).splitlines() if ln.split()]
+
+
+def post_instance(text: str, subckt: str, d: LnaDesign, inst: str, net: str) -> str:
+    """Name, in the extracted netlist, of the schematic instance `inst` (one with a terminal on the
+    extracted name of `net`): spirals keep their names (X + LG...), transistors are found by their
+    instance form (as net_map does), capacitors by model and w/l."""
+    from zf.blocks.lna import lvs_netlist as LV
+    body = _body_lines(text, subckt)
+    pos = lambda t: [x.lower() for x in t[1:] if "=" not in x]  # noqa: E731
+    key = inst[1:].lower()
+    if key in LV.MOS_NETS:
+        form = lambda t: tuple(sorted(x for x in t if "=" in x and x.split("=")[0] in ("w", "l", "ng", "m")))  # noqa: E731
+        want = form(LV.mos_line(key, LV.MOS_NETS[key], getattr(d, key)).split()[6:])
+        hits = [t for t in body if t[0].upper().startswith("XM") and form(t[5:]) == want and net.lower() in pos(t)]
+    elif key in d.spiral_models():
+        hits = [t for t in body if t[0].lower() == inst.lower() and net.lower() in pos(t)]
+    else:
+        cap = getattr(d, key)
+        kv = lambda t: dict(x.split("=", 1) for x in t if "=" in x)  # noqa: E731
+        hits = [t for t in body if t[0].upper().startswith("X") and cap.kind in t
+                and abs(_um(kv(t).get("w", "0")) - cap.w_um) < 0.02 and abs(_um(kv(t).get("l", "0")) - cap.l_um) < 0.02
+                and net.lower() in pos(t)]
+    if len(hits) != 1:
+        raise ValueError(f"post-layout netlist: {len(hits)} instances match schematic {inst} on net {net}")
+    return hits[0][0]
+
+
+def _um(v: str) -> float:
+    v = v.lower()
+    return float(v[:-1]) if v.endswith("u") else float(v) * 1e6
+
+
+def post_routes(text: str, subckt: str, d: LnaDesign, rl: list) -> list:
+    """The schematic-named route list [net, instance, ohm, pH] translated to the extracted netlist."""
+    nm = {k.lower(): v.lower() for k, v in net_map(text, subckt, d).items()}
+    out = []
+    for net, inst, r, l in rl:
+        pnet = nm.get(net.lower(), net.lower())
+        out.append([pnet, post_instance(text, subckt, d, inst, pnet), r, l])
+    return out

@@ -264,7 +264,7 @@ def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint
     optimum stalls."""
     from zf.errors import ZfError
     ramp = (1.0,)
-    if (d.notes or {}).get("wiring_c"):
+    if (d.notes or {}).get("wiring_c") or (d.notes or {}).get("wiring_rl"):
         r0 = residuals(evaluate([d], group)[0], spec_limits())
         if r0 is None or float(r0 @ r0) > RAMP_ABOVE_COST:   # far from its targets with the wiring: ramp it in
             ramp = WIRING_RAMP
@@ -272,7 +272,7 @@ def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint
         d = d.copy()
         d.notes = {**d.notes, "wiring_scale": k}
         if verbose:
-            print(f"  wiring capacitors at {k:.0%}", flush=True)
+            print(f"  wiring parasitics at {k:.0%}", flush=True)
         d, _ = _tune_lm(d, max(4, iters // 2), group, verbose, None)
         dn, changed = refamily(d, verbose)
         if changed and evaluate([dn], group)[0] is not None:
@@ -348,9 +348,11 @@ def _tune_lm(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkp
             print(f"  [it {it:2d} {time.time()-t0:5.0f}s] cost {best[0]:8.3f}  {summary(best[2])}", flush=True)
     outd = unpack(best[1], d, ks)
     outd.notes = dict(outd.notes)
-    wired = bool(outd.notes.get("wiring_c"))
+    wired = [w for k, w in (("wiring_c", "extracted wiring capacitors"), ("wiring_rl", "route R and L"))
+             if outd.notes.get(k)]
     outd.notes.update(source="zf.blocks.lna.tune: Levenberg-Marquardt in ngspice at the worst PVT points "
-                             "(TUNE_POINTS)" + (", with the layout's extracted wiring capacitors" if wired else ""),
+                             "(TUNE_POINTS), with the kit's metal TC in the spirals and mu >= 1 from 0.1 to "
+                             "20 GHz" + (", with the layout's " + " and ".join(wired) if wired else ""),
                       tuned_cost=round(best[0], 4))
     return outd, best[0]
 
@@ -394,7 +396,8 @@ def redraw_spirals(d: dmod.LnaDesign) -> dmod.LnaDesign:
 
 
 def run(chip=None, start=None, iters=20, write=True, fresh=False, wiring=None) -> dmod.LnaDesign:
-    """wiring: a wiring_c.json from `zf signoff lna` (build/lna/wiring_c.json) to tune against."""
+    """wiring: a wiring_c.json from `zf signoff lna` (build/lna/wiring_c.json) to tune against; the
+    route R/L estimate written beside it (wiring_rl.json) is taken in too."""
     import json
     from pathlib import Path
     from zf.errors import ZfError
@@ -408,6 +411,10 @@ def run(chip=None, start=None, iters=20, write=True, fresh=False, wiring=None) -
                           f"(it writes build/lna/wiring_c.json)")
         d.notes = {**d.notes, "wiring_c": json.loads(p.read_text())["wiring_c"],
                    "wiring_c_from": f"zf signoff lna, {time.strftime('%Y-%m-%d')}"}
+        prl = p.with_name("wiring_rl.json")      # the routes' series R and L, written beside it
+        if prl.exists():
+            d.notes = {**d.notes, "wiring_rl": json.loads(prl.read_text())["wiring_rl"],
+                       "wiring_rl_from": f"zf signoff lna (zf.hand.route), {time.strftime('%Y-%m-%d')}"}
     path = dmod.design_path(prof.name)
     d = tune(d, iters=iters, checkpoint=path if write else None)
     d = record_currents(d)

@@ -30,6 +30,11 @@ SU_WINDOW = 60e-6          # simulated time after the ramp ends
 # Max time step of the start-up transients. 25 ns (session 1) damped a relaxation oscillation
 # of the start-up loop into a clean start; 10, 5, 2 and 1 ns all show it, so 10 ns is the cap.
 TMAX_SU = 1e-8
+# Supplies per ramp. The 1 ms ramp at 10 ns steps costs 110 s a run (8x a 1 us run); the reference
+# tracks such a ramp quasi-statically and was settled before VDD reached 90 % at every corner,
+# temperature and supply (session 4, all 30 runs: start-up 0 us). It runs at the table's 1.2 V;
+# the fast ramps, where the start-up loop can ring, keep all three supplies.
+SU_VDDS = {1e-6: VDDS, 100e-6: VDDS, 1e-3: (1.2,)}
 ZERO_STATE_V = 0.3         # a VREF below this at the end of a transient is the zero state
 MC_CHUNKS = 8
 
@@ -162,7 +167,7 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
         decks += [psrr_deck(d, f"psrr_{c}_{v}", c, v, PSRR_TEMPS) for c in corners for v in pv]
     if do_startup:
         decks += [startup_deck(d, f"su_{c}_{t}_{r:g}_{v:g}", c, t, r, v) for c in corners for t in SU_TEMPS
-                  for r in RAMPS for v in VDDS]
+                  for r in RAMPS for v in SU_VDDS[r]]
     if mc:
         seeds = mc_seeds(seed, mc)
         chunks = [seeds[i::MC_CHUNKS] for i in range(MC_CHUNKS) if seeds[i::MC_CHUNKS]]

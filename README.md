@@ -29,9 +29,9 @@ signoff lna`: DRC, LVS, rules, extraction, post-layout re-bench), and the
 buffer's and the tile's benches with their checks. A failing check does not stop
 the other steps (make -k); the job exits 1 at the end if any failed. State today
 (docs/lna.md, docs/lna_signoff.md, docs/tile.md): the LNA meets every row of the table over the
-full 5 x 3 x 3 PVT grid (450 rows, with its layout's wiring capacitance in the bench; margins are
-thin: NF 0.07 dB and IIP3 0.23 dB at their worst points), its layout is DRC-clean and LVS-matched
-and `zf check lna --post` passes on the extracted netlist; the reference and bias pass; the tile
+full 5 x 3 x 3 PVT grid (450 rows, with its layout's wiring capacitance and routes' R and L in
+the bench; margins are thin: NF 0.19 / 0.20 dB and IIP3 0.37 dB at their worst points), its layout
+is DRC-clean and LVS-matched and `zf check lna --post` passes on the extracted netlist; the reference and bias pass; the tile
 check fails (chain IIP3 at every point: a spec conflict for the user, docs/tile.md; the buffer's
 input is not yet the 50 ohm load the LNA is tuned for; tile_w/tile_h have no tile layout yet).
 
@@ -76,7 +76,8 @@ both bands), biased from the distribution through a replica diode.
   the log tail, parallel fan-out on all cores with progress.
 - `src/zf/hand/` - analysis as code: `noise.py` (the paper's eqs. 13/14 fitted to
   ngspice op points), `spiral.py` (our spiral model and solver), `match.py`
-  (dual-band input match), `size.py` (`zf size lna`), `area.py` (Lg||Cp saving).
+  (dual-band input match), `size.py` (`zf size lna`), `area.py` (Lg||Cp saving),
+  `route.py` (series R and L of drawn routes).
 - `src/zf/signoff/spec.py` - the table and `zf check`.
 - `src/zf/profile.py` - chip profiles; `chips/sensor_hub.yaml` is the default.
 - `spec/spec.yaml` - the specification table, fixed at milestone 1.
@@ -98,8 +99,11 @@ both bands), biased from the distribution through a replica diode.
   aluminium TC1 (the `Rparasitic` model of resistors_mod.lib, 3.53e-3/K).
 - The LNA's second stage is a cascode (M3 + M4): without it the LNA was only
   stable with resistive loads that cost 2 dB of gain at 125 C.
-- Post-layout netlists hold extracted C, not route R or L (docs/lna_signoff.md
-  says why and what that leaves out).
+- Post-layout netlists hold Magic's extracted C and, for the RF routes, our own
+  series R and L estimate (`zf.hand.route`: partial self-inductance per segment,
+  sheet R with a perimeter skin effect), because Magic gives no L and its R network
+  cannot keep the rfmode=1 device form. Supply/ground trees and mutual inductance
+  are not in it (docs/lna_signoff.md).
 - Package versions are pinned to the newest the Python 3.11 registry serves
   (numpy 2.4.6, the 2.5 line needs Python 3.12).
 
@@ -154,16 +158,18 @@ Design object, netlist, benches and planted faults; see docs/lna.md for the figu
     zf fault lna --list | zf fault lna NAME    # planted faults: exit 0 when the expected rows fail
     zf tune lna [--fresh] [--wiring build/lna/wiring_c.json] [--iters N]
                                                # re-tune at the worst PVT points in ngspice (with the
-                                               # layout's extracted wiring C) -> src/zf/blocks/lna/design_<chip>.yaml
+                                               # layout's extracted wiring C and, from wiring_rl.json
+                                               # beside it, the routes' R and L) -> src/zf/blocks/lna/design_<chip>.yaml
     pytest tests/test_lna_netlist.py tests/test_lna_bench.py
 
 Bench parasitics: the committed design carries the wiring capacitors extracted from its own layout
-(`notes.wiring_c`, written by `zf signoff lna` to build/lna/wiring_c.json); every LNA bench, the
+(`notes.wiring_c`, written by `zf signoff lna` to build/lna/wiring_c.json) and its RF routes'
+series R and L (`notes.wiring_rl`, build/lna/wiring_rl.json, `zf.hand.route`); every LNA bench, the
 tuner and the tile bench simulate the block with them (`zf.blocks.lna.netlist.bench_block`). The
 block itself (`block()`: LVS, layout, the no-ideal-element check) never holds them. A chip profile
 that regenerates the LNA re-runs `zf tune lna`, `zf signoff lna --no-rebench` and `zf tune lna
 --wiring build/lna/wiring_c.json` until the extracted wiring stops moving (for the default profile
-the last of five rounds moved it by 0.1 %; see docs/lna.md for the session-3 tuning).
+the last round moved C by under 0.1 % and L by 0.4 %; see docs/lna.md for the tuning history).
 
 Pins of `zf_lna`: vdd vss rfin rfout ibias ibias2. `ibias` is the reference current into the
 diode-connected mirror of M1, `ibias2` the one of the second stage (M3); the bench drives both
@@ -175,7 +181,7 @@ current plus both reference currents.
 ## Reference and bias (src/zf/blocks/vref, bias, biasdist)
 Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution; see docs/vref.md.
 
-    zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 12 temps x 3 supplies, PSRR, start-up, 30-sample MC
+    zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 12 temps x 3 supplies, PSRR, start-up (70 runs), 30-sample MC
     zf bench vref [--corner tt,ss] [--short] [--mc N --seed S]   # same seed -> identical MC numbers
     zf check vref                              # build/results/vref.json against the table
     zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup: exit 0 when caught

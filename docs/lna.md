@@ -8,25 +8,46 @@ netlist, the LVS netlist, the layout and the faults are generated from it by `zf
 
     rfin -Cin- Lg -(Lp||Cp)- g1;  M1 (14 x 20 um, ng=8, rfmode=1) source -Ls- vss
     M1 -> cascode M2 (8 x 20 um, gate at vdd) -> d1;  stage-1 load Ld1 || Rd1 to vdd
-    d1 -Cc- g3;  M3 (10 x 22.72 um, ng=8) -> cascode M4 (5 x 23.28 um, gate at vdd) -> d3
+    d1 -Cc- g3;  M3 (10 x 22.56 um, ng=8) -> cascode M4 (5 x 23.28 um, gate at vdd) -> d3
     load Ld2 || Rd2 to vdd;  d3 -Cout- rfout
     ibias  -> Mb1 (5 um diode) decoupled by Cb1, -> Rb1 (rhigh) -> g1
     ibias2 -> Mb2 (5 x 2.5 um diode) decoupled by Cb2, -> Rb2 (rhigh) -> g3;  Cdec vdd-vss
 
 | element | value (our spiral model at 27 C) |
 |---|---|
-| Lg | octagon n=3 w=14 s=2 din=155.9 um (dout 248 um), 2.84 nH, Q 11.9 / 15.0 at 2.45 / 5.3 GHz |
-| Lp, Cp | octagon n=2 w=18 s=2 din=224 um (dout 300 um), 1.96 nH, Q 12.5 / 16.8; Cp cap_cmim 26.32 um square, 1.04 pF |
-| Ls | octagon n=2 w=8 s=2 din=105 um (dout 141 um), 0.92 nH, Q 5.5 / 8.6 |
-| Ld1 | octagon n=3 w=12 s=2 din=117.3 um (dout 197 um), 2.10 nH; Rd1 rppd 2 x 20 um |
+| Lg | octagon n=3 w=14 s=2 din=127.7 um (dout 220 um), 2.28 nH, Q 11.3 / 15.1 at 2.45 / 5.3 GHz |
+| Lp, Cp | octagon n=2 w=18 s=2 din=224 um (dout 300 um), 1.96 nH, Q 12.5 / 16.8; Cp cap_cmim 25.39 um square, 0.97 pF |
+| Ls | octagon n=2 w=8 s=2 din=112.8 um (dout 149 um), 0.99 nH, Q 5.6 / 8.8 |
+| Ld1 | octagon n=3 w=12 s=2 din=121.3 um (dout 201 um), 2.18 nH; Rd1 rppd 2 x 20 um |
 | Ld2 | octagon n=3 w=14 s=2 din=208 um (dout 300 um), 3.93 nH; Rd2 rppd 2 x 20 um |
-| Cin / Cc / Cout | cap_cmim 8.42 / 5.40 / 0.78 pF (Cin at the kit's largest MIM, MIM.g) |
-| bias | ibias 73.5 uA (M1 3.78 mA), ibias2 135.7 uA (M3 2.56 mA) at typical |
+| Cin / Cc / Cout | cap_cmim 8.42 / 5.40 / 0.68 pF (Cin at the kit's largest MIM, MIM.g) |
+| bias | ibias 71.9 uA (M1 3.69 mA), ibias2 141.8 uA (M3 2.64 mA) at typical |
 
 Every inductor is one of our spirals (zf.hand.spiral, now with the kit's aluminium TC1 on its
 metal), every C a cap_cmim, every R an rppd/rhigh; `tests/test_lna_netlist.py` parses the block
 and fails on anything else. Every spiral is one the layout can draw: the solver and the tuner only
 take geometries `zf.layout.spiral.fits` accepts.
+
+## What changed in session 4, and why
+
+**The routes' series R and L are in the bench and in the post-layout netlist.** Magic gives the
+routes' capacitance; their inductance it cannot give, and its R network cannot be merged back into
+the rfmode=1 devices (docs/lna_signoff.md). The LNA's RF routes are 100-700 um of 8 um top metal:
+2.4 nH over nine routes (d1 0.68 nH between M2 and Ld1, na 0.40 nH between Lg and Lp, g3 0.30,
+d3 0.28, g1 0.26 nH ...), beside 1-4 nH spirals. `zf.hand.route` estimates each (partial
+self-inductance of every segment; sheet R with the skin effect, from the kit's ITF), `zf signoff lna`
+writes them (build/lna/wiring_rl.json) and inserts them into the extracted netlist, and the design
+carries them (`notes.wiring_rl`) so every bench and the tuner see them (`netlist.bench_block`, each
+route between the device at its near end and the rest of its net).
+
+Session 3's design, signed off with capacitance only, reads with its routes NF 4.48 / 5.67 dB and
+S11 -8.2 dB at 5.3 GHz at ss/125 C/1.08 V, S11 -9.2 dB at 5.3 GHz at typical: it would have failed
+on silicon. Re-tuned against them (`zf tune lna --wiring build/lna/wiring_c.json` takes
+wiring_rl.json beside it; two tune/extract rounds): Lg 2.84 -> 2.28 nH (the na route adds to it),
+Ls 0.92 -> 0.99 nH, Ld1 2.10 -> 2.18 nH, Cp 1.04 -> 0.97 pF, Cout 0.78 -> 0.68 pF. The re-tune (whose third
+round left Lp's and Ld2's families where they were, from a different start) also found a better point
+than session 3's, so every margin grew: NF 0.07 -> 0.19 dB (2.45 GHz) and 0.18 -> 0.20 dB (5.3 GHz), S21 0.64 -> 1.15 and 0.35 -> 1.02 dB,
+S11 0.45 -> 0.93 and 0.55 -> 0.63 dB, IIP3 0.23 -> 0.37 dB. The block is 938 x 702 um.
 
 ## What changed in session 3, and why
 
@@ -55,27 +76,28 @@ take geometries `zf.layout.spiral.fits` accepts.
 
 ## Worst case over the full PVT run (5 corners x -40/27/125 C x 1.08/1.2/1.32 V, 45 points)
 
-`zf bench lna` (161 s on 8 cores), then `zf check lna`: **450 rows pass, 0 fail.**
+`zf bench lna` (174 s on 8 cores), then `zf check lna`: **450 rows pass, 0 fail.** With the
+layout's wiring capacitors and route R/L (session 4).
 
 | row | limit | worst | where | margin | points |
 |---|---|---|---|---|---|
-| lna_idd | <= 8 mA | 7.869 mA | ff_125C_1p32V | +0.131 mA | 45 |
-| s21_b1 | >= 12 dB | 12.64 dB | ss_125C_1p08V | +0.64 | 45 |
-| s21_b2 | >= 8 dB | 8.35 dB | ss_125C_1p08V | +0.35 | 45 |
-| nf_b1 | <= 4.5 dB | 4.43 dB | ss_125C_1p08V | +0.07 | 45 |
-| nf_b2 | <= 5.5 dB | 5.32 dB | sf_125C_1p08V | +0.18 | 45 |
-| s11_b1 | <= -10 dB | -10.45 dB | ff_125C_1p32V | +0.45 | 45 |
-| s11_b2 | <= -10 dB | -10.55 dB | ff_m40C_1p32V | +0.55 | 45 |
-| s12 | <= -30 dB | -59.14 dB | fs_125C_1p08V | +29.14 | 45 |
-| iip3_b1 | >= -10 dBm | -9.77 dBm | tt_m40C_1p32V | +0.23 | 45 |
-| lna_mu_min | >= 1 | 1.00005 | every point, at 0.1 GHz | +0.0001 | 45 |
+| lna_idd | <= 8 mA | 7.854 mA | ff_125C_1p32V | +0.146 mA | 45 |
+| s21_b1 | >= 12 dB | 13.15 dB | sf_125C_1p08V | +1.15 | 45 |
+| s21_b2 | >= 8 dB | 9.02 dB | ss_125C_1p08V | +1.02 | 45 |
+| nf_b1 | <= 4.5 dB | 4.31 dB | ss_125C_1p08V | +0.19 | 45 |
+| nf_b2 | <= 5.5 dB | 5.30 dB | sf_125C_1p08V | +0.20 | 45 |
+| s11_b1 | <= -10 dB | -10.93 dB | ff_125C_1p32V | +0.93 | 45 |
+| s11_b2 | <= -10 dB | -10.63 dB | ff_m40C_1p32V | +0.63 | 45 |
+| s12 | <= -30 dB | -59.15 dB | fs_125C_1p08V | +29.15 | 45 |
+| iip3_b1 | >= -10 dBm | -9.63 dBm | fs_m40C_1p32V | +0.37 | 45 |
+| lna_mu_min | >= 1 | 1.00003 | every point, at 0.1 GHz | +0.00003 | 45 |
 
 mu's minimum is at 0.1 GHz, where both DC-blocked ports reflect almost fully (|S11| -> 1, so
-mu -> 1 from above); K >= 4.45 at every point.
+mu -> 1 from above); K >= 7.3 at every point.
 
 **The margins are thin, and that is the state of this design, not a target met with room.** Issue
 3 asks 1 dB of NF and 3 dB of S21 margin at the worst point and S11 <= -12 dB: reached at typical
-(S11 -12.4/-12.6 dB), not at the hot slow corner. With the layout's parasitics, the metal TC and
+(S11 -12.9/-13.5 dB), not at the hot slow corner. With the layout's parasitics, the metal TC and
 mu > 1 held, the tuner stalled with every one of those targets short (session 3, tune.py's header),
 so its targets sit just inside the table. The hot, slow, low-supply corner is the binding one: the
 mirrors give M1 10 % less current there than at typical (M1 sits at Vds = VDD - Vgs(M2), 0.43 V at
@@ -89,18 +111,18 @@ agree on it), and a floorplan with stage 1 under Lp (g1's route is 54 fF of its 
 
 | figure | 2.45 GHz band | 5.3 GHz band |
 |---|---|---|
-| S21 (centre / worst in band) | 15.8 / 15.2 dB | 10.9 / 10.6 dB |
-| NF (centre / worst in band), source at 290 K | 2.87 / 2.89 dB | 3.83 / 3.89 dB |
-| NFmin | 2.73 dB | 3.78 dB |
-| S11 worst in band | -12.4 dB | -12.6 dB |
-| S22 worst in band (no LNA row: the buffer sets the tile's S22) | -2.7 dB | -1.3 dB |
-| S12 worst over both bands | -60.8 dB | |
-| IIP3 (two tones 50 MHz apart; -50/-45 and -40/-35 dBm; IM3 slope) | -9.2 dBm (2.98) | -4.1 dBm (2.98) |
-| input P1dB | -10.5 dBm | - |
-| current (supply + references) | 6.55 mA | |
-| mu min / K min (0.1-20 GHz) | 1.00005 / 10.2 | |
+| S21 (centre / worst in band) | 16.1 / 15.4 dB | 11.6 / 11.3 dB |
+| NF (centre / worst in band), source at 290 K | 2.86 / 2.87 dB | 3.85 / 3.90 dB |
+| NFmin | 2.70 dB | 3.83 dB |
+| S11 worst in band | -12.9 dB | -13.5 dB |
+| S22 worst in band (no LNA row: the buffer sets the tile's S22) | -2.4 dB | -1.3 dB |
+| S12 worst over both bands | -60.9 dB | |
+| IIP3 (two tones 50 MHz apart; -50/-45 and -40/-35 dBm; IM3 slope) | -9.1 dBm (3.00) | -4.1 dBm (2.99) |
+| input P1dB | -11.6 dBm | - |
+| current (supply + references) | 6.54 mA | |
+| mu min / K min (0.1-20 GHz) | 1.00007 / 17.1 | |
 
-IM3 slopes over the 45 points: 2.97-3.01 (band 1) and 2.95-3.01 (band 2): every IIP3 comes from the
+IM3 slopes over the 45 points: 2.98-3.00 (band 1): every IIP3 comes from the
 small-signal region.
 
 ## Noise split at typical (ngspice .noise, per-generator output noise, source at 290 K)
@@ -109,16 +131,17 @@ Share of the added noise (F - 1) by instance group; the groups add to the total 
 
 | group | 2.45 GHz | 5.3 GHz |
 |---|---|---|
-| M1 (channel, induced gate, rgo/rshg, substrate) | 19.9 % | 35.0 % |
-| gate spirals Lg + Lp (+ Cp, Cin) | 33.4 % | 16.4 % |
-| Ls | 3.0 % | 3.9 % |
-| cascode M2 | 7.6 % | 18.8 % |
-| stage-1 load Ld1 / Rd1 | 5.8 % | 6.6 % |
-| stage 2 (M3, M4, Ld2, Rd2, Cc, Cout) | 29.5 % | 18.8 % |
+| M1 (channel, induced gate, rgo/rshg, substrate) | 19.9 % | 33.6 % |
+| gate spirals Lg + Lp (+ Cp, Cin) | 29.9 % | 15.4 % |
+| Ls | 3.2 % | 3.8 % |
+| cascode M2 | 8.1 % | 19.9 % |
+| stage-1 load Ld1 / Rd1 | 5.8 % | 5.7 % |
+| stage 2 (M3, M4, Ld2, Rd2, Cc, Cout) | 26.4 % | 17.6 % |
 | bias (Rb1, Rb2, mirrors) | 0.8 % | 0.5 % |
+| routes (their series R, session 4) | 6.0 % | 3.5 % |
 
-So: M1 20/35 %, the gate spirals 33/16 %, the rest 47/49 %. Stage 2 weighs more than in session 2
-because stage 1's gain in the lower band is lower (the band-1 excess of session 2 went into IIP3).
+So: M1 20/34 %, the gate spirals 30/15 %, the rest 50/51 %. Of the routes, na (Lg to Lp) adds
+2.0 %, g1 1.2 %, rfin 1.0 %, nin 0.9 % at 2.45 GHz. Within stage 2, M3 is 24 % / 11 %.
 
 ## Planted faults (`zf fault lna NAME`, typical point, results build/results/lna_fault_NAME.json)
 
@@ -139,7 +162,9 @@ the two references) and one-sided residuals at the seven TUNE_POINTS (sp 0.1-20 
 and a band-1 two-tone transient at five of them). Between rounds a spiral whose din sits on a
 bound moves to the drawable family that holds the inductance it asks for. When the design is far
 from its targets with the wiring capacitors, they are ramped in (25/50/75/100 %). About 45 s per
-iteration on 8 cores; the committed design took five tune/extract rounds in session 3.
+iteration on 8 cores; the committed design took five tune/extract rounds in session 3 and two
+more with the route R/L in session 4. When wiring_rl.json lies beside the --wiring file, it is
+taken in too.
 
 ## Plots (full PVT run, typical bold, spec masks in red)
 

@@ -14,9 +14,9 @@ Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
 | DRC (kit deck, full, `--no_density` only) | **0 violations** (read from the lyrdb), 25-40 s |
 | LVS (kit deck, deep) | **match**, incl. device sizes (M1 `w=20u ng=8 m=14 rfmode=1`, M3/M4 cascode rows, the five inductors' w/s/d/turns), no property errors, no black box, non-empty extraction |
 | our rules | GR.1 (296 gate fingers of M1/M2/M3/M4 inside closed p+ rings >= 1 um), GR.2 (rings on vss, contacted), SP.1/SP.2 (spiral keep-out) **pass** |
-| extraction | **Magic C** (see below); every spiral port net reaches a kit device, all pins present |
+| extraction | **Magic C + our route R/L estimate** (see below); every spiral port net reaches a kit device, all pins present |
 | post-layout re-bench | `zf check lna --post` **passes** at tt, ss/125 C/1.08 V, ff/-40 C/1.32 V (30 rows) |
-| block | **966 x 702 um = 0.678 mm2**: the tile's width and its height less a 180 um strip for reference, bias and buffer (`layout.MAX_W_UM`, `MAX_H_UM`) |
+| block | **938 x 702 um = 0.658 mm2**: the tile's width and its height less a 180 um strip for reference, bias and buffer (`layout.MAX_W_UM`, `MAX_H_UM`) |
 | planted layout faults | 6 of 6 caught (`zf fault lna --layout`) |
 
 ## Layout (src/zf/blocks/lna/layout.py)
@@ -48,16 +48,52 @@ Session 3 changes:
 ## Extraction
 
 Magic with the kit's magicrc on a copy without the spirals (each spiral comes back as our model at
-its drawn geometry). **C only**: Magic R+C (extresist) runs, but its resistor network puts every
-finger's terminals on separate nodes, so the extracted fingers can no longer be merged back into the
-schematic's `rfmode=1` instance form, which carries the kit's gate-resistance model (KIT_NOTES: 1.6
-vs 3.7 dB NF). **Not in the post-layout netlist: route resistance and route inductance.** The RF
-routes are 200-600 um of 8 um top metal: about 0.2-0.6 nH and under 1 ohm each. On g1 that is in
-series with Lp (2 nH), on d1 with Ld1 (2.1 nH, a 10-25 % shift of its resonance), on s1 short
-(Ls sits beside the stage-1 ring). This is the largest gap between these figures and silicon; an EM
-or a PEX-with-L run of the RF routes is the next sign-off step.
+its drawn geometry) gives the devices and the **capacitance**. Magic R+C (extresist) runs too, but
+its resistor network puts every finger's terminals on separate nodes, so the extracted fingers can
+no longer be merged back into the schematic's `rfmode=1` instance form, which carries the kit's
+gate-resistance model (KIT_NOTES: 1.6 vs 3.7 dB NF). The **routes' series R and L** therefore come
+from our own estimate on the drawn route shapes (`zf.hand.route`, session 4):
 
-**The extracted capacitance is large (1284 fF over the nets) and it is designed for.** `zf signoff
+- L: partial self-inductance of each straight segment (Ruehli/Grover closed form, metal thickness
+  from the kit's ITF; `tests/test_route.py` checks it against a filament sum of the Neumann
+  formula to 3 %), segments of a net in series, mutual inductance left out;
+- R: sheet resistance from the ITF with the skin effect of an isolated conductor (current in a skin
+  around the whole perimeter). The spiral model keeps its one-sided (Yue-Wong) factor, because in
+  a coil the neighbouring turns push the current to one face; a straight route has none.
+  The one-sided form on the routes would double R (x2.6 on TopMetal2 at 5.3 GHz against x1.13):
+  on session 3's design at ss/125 C/1.08 V it adds 0.29 dB NF at 2.45 GHz, the perimeter form
+  0.05 dB (and 0.64 against 0.40 dB at 5.3 GHz, where the detuning by L dominates);
+- each route sits between the device at its near end and the rest of its net
+  (`layout.ROUTE_ANCHORS`: g1 between M1's gate and Lp/Cp/Rb1, d1 between M2's drain and
+  Ld1/Rd1/Cc, na between Lg and Lp/Cp, ...). A branch (d1 to Cc, na to Cp) counts as if in the
+  main path: the figures are upper estimates.
+
+`zf signoff lna` writes them to build/lna/wiring_rl.json and inserts them into the extracted
+netlist (`extract/lna_post_routes.spice`), which the post-layout re-bench runs. The supply and
+ground nets (trees closed on-block by Cdec and the vss bus) and the DC bias nets get no series
+element; that, and the mutual inductance between the four parallel top tracks, is what an EM run
+would still add.
+
+| route | from the device ... to | R at 5.3 GHz | L |
+|---|---|---|---|
+| rfin | pin to Cin | 0.44 ohm | 192 pH |
+| nin | Cin to Lg | 0.38 ohm | 131 pH |
+| na | Lg to Lp/Cp | 0.87 ohm | 402 pH |
+| g1 | M1 gate to Lp/Cp/Rb1 | 0.83 ohm | 259 pH |
+| s1 | M1 source to Ls | 0.05 ohm | 16 pH |
+| d1 | M2 drain to Ld1/Rd1/Cc | 1.71 ohm | 684 pH |
+| g3 | M3 gate to Cc/Rb2 | 0.73 ohm | 298 pH |
+| d3 | M4 drain to Ld2/Rd2/Cout | 0.99 ohm | 276 pH |
+| rfout | Cout to pin | 0.44 ohm | 119 pH |
+| all | | 6.44 ohm | 2377 pH |
+
+What it did: the design tuned with capacitance only (session 3, signed off then) reads, with these
+routes, NF 4.48 / 5.67 dB (limits 4.5 / 5.5) and S11 -8.2 dB at 5.3 GHz at ss/125 C/1.08 V, and
+S11 -9.2 dB at 5.3 GHz at typical: it would have failed after layout.
+The largest single term is na (Lg to Lp, 0.4 nH across the top of the block): it adds to Lg and
+detunes the upper band's match. The design was re-tuned against the routes (below).
+
+**The extracted capacitance is large (1262 fF over the nets) and it is designed for.** `zf signoff
 lna` writes the extracted capacitors on schematic nets to build/lna/wiring_c.json; `zf tune lna
 --wiring` tunes against them and the design file carries them, so every bench simulates the block
 with its own layout's wiring (netlist.bench_block). Largest: g1 106 fF to ground + 25 fF to s1
@@ -66,26 +102,26 @@ with its own layout's wiring (netlist.bench_block). Largest: g1 106 fF to ground
 
 ## Pre- vs post-layout (`zf signoff lna`)
 
-sch = the bare schematic (no wiring), pre = the schematic with its layout's wiring estimate (what
-`zf bench lna` runs), post = the extracted netlist.
+sch = the bare schematic (no wiring), pre = the schematic with its layout's wiring estimate (C and
+route R/L; what `zf bench lna` runs), post = the extracted netlist with the routes' R and L.
 
 | point | S21 b1 sch/pre/post | S21 b2 sch/pre/post | NF b1 sch/pre/post | NF b2 sch/pre/post | S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | I mA pre/post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p2V | 14.0 / 15.8 / 15.8 dB | 21.3 / 10.9 / 10.9 dB | 3.10 / 2.87 / 2.88 dB | 2.97 / 3.83 / 3.85 dB | -8.0 / -12.4 / -12.4 dB | -13.6 / -12.6 / -12.7 dB | -60.8 / -60.8 dB | -9.2 / -9.2 dBm | 6.55 / 6.55 |
-| ss_125C_1p08V | 11.1 / 12.6 / 12.7 dB | 18.7 / 8.3 / 8.3 dB | 4.66 / 4.43 / 4.44 dB | 4.04 / 5.27 / 5.31 dB | -8.0 / -14.1 / -14.1 dB | -16.8 / -13.0 / -13.0 dB | -59.8 / -59.8 dB | -7.0 / -7.0 dBm | 5.98 / 5.98 |
-| ff_m40C_1p32V | 15.5 / 17.6 / 17.6 dB | 22.7 / 12.5 / 12.4 dB | 2.18 / 1.99 / 1.99 dB | 2.33 / 2.97 / 2.98 dB | -7.9 / -11.4 / -11.4 dB | -10.5 / -10.6 / -10.6 dB | -62.1 / -62.1 dB | -9.6 / -9.6 dBm | 7.17 / 7.17 |
+| tt_27C_1p2V | 13.3 / 16.1 / 16.1 dB | 20.4 / 11.6 / 11.6 dB | 3.09 / 2.86 / 2.86 dB | 3.19 / 3.85 / 3.85 dB | -6.5 / -12.9 / -12.9 dB | -7.6 / -13.5 / -13.5 dB | -60.9 / -60.9 dB | -9.1 / -9.1 dBm | 6.54 / 6.54 |
+| ss_125C_1p08V | 10.8 / 13.3 / 13.3 dB | 18.1 / 9.0 / 9.0 dB | 4.62 / 4.31 / 4.31 dB | 4.23 / 5.24 / 5.24 dB | -6.4 / -14.1 / -14.1 dB | -9.1 / -14.2 / -14.2 dB | -59.9 / -59.9 dB | -6.7 / -6.7 dBm | 5.97 / 5.97 |
+| ff_m40C_1p32V | 14.6 / 17.6 / 17.6 dB | 21.5 / 13.0 / 13.0 dB | 2.19 / 2.02 / 2.02 dB | 2.62 / 3.03 / 3.03 dB | -6.5 / -12.0 / -12.1 dB | -6.1 / -10.6 / -10.6 dB | -62.2 / -62.2 dB | -9.5 / -9.5 dBm | 7.16 / 7.16 |
 
 `zf check lna --post`: **passes**. Pre and post agree within 0.1 dB: the extraction is the wiring
 estimate's source, and the remaining differences (device forms as extracted, the capacitors Magic
 puts on nodes that map to no schematic net) are small. The bare-schematic column shows why the
 estimate has to be in the bench: without it the upper band's gain reads 10 dB high and the lower
-band's match 4 dB wrong.
+band's match 6 dB wrong.
 
 ## Planted layout faults (`zf fault lna --layout --list`)
 
 | fault | check | caught by |
 |---|---|---|
-| spiral_turn_short (Lg, TopMetal2 bar across two turns) | LVS | inductor LG: nr_r 2 vs 3, d 187.9 vs 155.9 um |
+| spiral_turn_short (Lg, TopMetal2 bar across two turns) | LVS | inductor LG: nr_r 2 vs 3, d 159.8 vs 127.7 um |
 | guard_ring_removed (the stage rings) | rules | GR.1: 296 of 296 gate fingers outside a ring |
 | net_short (vdd and d1 TopMetal2 tracks bridged) | LVS | nets and devices (Cc, Rd1, M2, Ld1) no longer match |
 | net_open (longest g1 route shape cut) | LVS | Cp/Lp/M1 gate terminals connect differently |

@@ -106,6 +106,12 @@ Start-up times are in us. With the 3/1 um kick, all 90 start-up runs pass; the w
 W/L 4 oscillates again, so the kick sits between two failures about a factor of 1.5 apart. A
 start-up that switches itself off by hysteresis would be sturdier. Not done.
 
+**Session 4: the 1 ms ramp runs at 1.2 V only** (the table's condition for this row), 70 runs
+instead of 90. At a 10 ns step a 1 ms-ramp run costs 110 s, eight times a 1 us-ramp run, and the 30
+of them were most of the CI time on 2 cores. In all 30 (five corners, -40 and 125 C, three supplies)
+VREF had settled before VDD reached 90 %: start-up 0 us. The 100 us ramp gives 0-10 us and the 1 us
+ramp 10-19.2 us, so the fast ramps, where the loop can ring, keep all three supplies.
+
 ![start-up](img/vref_startup.png)
 
 ## 3. Monte Carlo (global + mismatch, tt, 27 C, 1.2 V)
