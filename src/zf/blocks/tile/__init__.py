@@ -25,10 +25,18 @@ SUBCKT = "zf_tile"
 PINS = ("vdd", "vss", "rfin", "rfout", "vref")
 
 
-def netlist(prof=None, lna_d=None, faults=(), bench: bool = False) -> str:
+# Bench-only 0 V ammeters (probes=True), each between the tile's node and the block pin it feeds:
+# the LNA's supply pin and its two reference inputs, and the buffer's supply pin, so that a bench
+# reads each block's current with the real bias chain driving it: i(v.<tile instance>.<name>).
+PROBES = ("vp_lna", "vp_ib1", "vp_ib2", "vp_buf")
+
+
+def netlist(prof=None, lna_d=None, faults=(), bench: bool = False, probes: bool = False) -> str:
     """All block subckts and the tile subckt. `faults`: names from FAULTS, applied to the tile's wiring.
     bench: the LNA as its benches simulate it, with its layout's wiring capacitors
-    (zf.blocks.lna.netlist.bench_block); the tile itself (bench=False) holds kit devices only."""
+    (zf.blocks.lna.netlist.bench_block); the tile itself (bench=False) holds kit devices only.
+    probes: bench-only 0 V sources in series with the LNA's and the buffer's supply and bias pins
+    (PROBES; read as i(v.<tile instance>.<source>))."""
     prof = prof or P.load()
     d = lna_d or lna_design.for_profile(prof)
     vd = vref.design()
@@ -37,13 +45,19 @@ def netlist(prof=None, lna_d=None, faults=(), bench: bool = False) -> str:
     parts = [vref.subckt(vd), bias.subckt(), biasdist.subckt(biasdist.design(prof)),
              (lna_netlist.bench_block(d) if bench else lna_netlist.block(d)), buffer.netlist(buffer.for_profile(prof))]
     ib_lna1 = "ib_open" if "bias_open" in faults else "ib_lna1"
+    # with probes, each block pin sits on its own node behind a 0 V source
+    pv_lna, pi1, pi2, pv_buf = (("vdd_lna", "ib_lna1_p", "ib_lna2_p", "vdd_buf") if probes
+                                else ("vdd", "ib_lna1", "ib_lna2", "vdd"))
+    meters = ([f"{PROBES[0]} vdd vdd_lna 0", f"{PROBES[1]} ib_lna1 ib_lna1_p 0",
+               f"{PROBES[2]} ib_lna2 ib_lna2_p 0", f"{PROBES[3]} vdd vdd_buf 0"] if probes else [])
     parts.append("\n".join([
         f".subckt {SUBCKT} {' '.join(PINS)}",
         "Xref vdd vref vss zf_vref",
         "Xcgm vdd vgp vss zf_cgm",
         f"Xdist vdd vgp vss {ib_lna1} ib_lna2 ib_buf zf_biasdist",
-        "Xlna vdd vss rfin lna_out ib_lna1 ib_lna2 zf_lna",
-        "Xbuf vdd vss lna_out rfout ib_buf zf_buffer",
+        f"Xlna {pv_lna} vss rfin lna_out {pi1} {pi2} zf_lna",
+        f"Xbuf {pv_buf} vss lna_out rfout ib_buf zf_buffer",
+        *meters,
         f".ends {SUBCKT}"]) + "\n")
     return "\n".join(parts)
 

@@ -99,6 +99,68 @@ def sp_deck(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> Deck:
                 meta={"corner": corner, "temp": temp, "vdd": vdd})
 
 
+def current_decks(prof, faults=(), lna_d=None, points=None) -> list[Deck]:
+    """DC operating point of the whole tile at every PVT point (default: all corners, temperatures and
+    supplies): each block's current with the real bias chain driving it, through bench-only 0 V
+    ammeters (zf.blocks.tile.PROBES). A plain `op`: VREF is read back so a point that landed in
+    the bandgap's zero state shows (currents_rows refuses it)."""
+    import itertools
+    pts = points or list(itertools.product(kit.MOS_CORNERS, (-40.0, 27.0, 125.0), (1.08, 1.2, 1.32)))
+    meters = {p: f"i(v.xt.{p})" for p in tile.PROBES}
+    decks = []
+    for c, t, v in pts:
+        lines = [f"* tile currents {c} {t} {v}", *kit.Corner(c).lib_lines(),
+                 tile.netlist(prof, lna_d, faults, bench=True, probes=True),
+                 f"Vdd vdd 0 {v}", "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
+                 ".control", f"option temp={t}", "op", out("itot", "-i(vdd)"), out("vref", "v(vref)"),
+                 *[out(p, m) for p, m in meters.items()], ".endc", ".end"]
+        decks.append(Deck(f"idd_{_tag(c, t, v)}" + ("_" + "_".join(faults) if faults else ""),
+                          "\n".join(lines) + "\n", expect=("itot", "vref") + tile.PROBES,
+                          meta={"corner": c, "temp": t, "vdd": v}))
+    return decks
+
+
+def currents_rows(res) -> tuple[list[dict], list[dict]]:
+    """Spec rows tile_idd, lna_idd (supply plus both references: the LNA bench's definition) and
+    buf_idd (supply, without its reference: the buffer bench's definition) at every point, and the
+    split per point for the report."""
+    from zf.errors import ZfError
+    rows, split = [], []
+    for r in res:
+        base = dict(r.deck.meta)
+        x = r.values
+        if not 0.5 * VREF_NOMINAL < x["vref"] < 1.5 * VREF_NOMINAL:
+            raise ZfError(f"{r.deck.name}: the DC operating point has VREF = {x['vref']:.3f} V (not the "
+                          f"bandgap's running state); run folder {r.run_dir}")
+        lna = x["vp_lna"] + x["vp_ib1"] + x["vp_ib2"]
+        rows += [dict(base, param="tile_idd", value=x["itot"], unit="A"),
+                 dict(base, param="lna_idd", value=lna, unit="A"),
+                 dict(base, param="buf_idd", value=x["vp_buf"], unit="A")]
+        split.append(dict(base, tile=x["itot"], lna=lna, buf=x["vp_buf"], rest=x["itot"] - lna - x["vp_buf"],
+                          vref=x["vref"]))
+    return rows, split
+
+
+def print_currents(split: list[dict]) -> None:
+    """Human table: the largest and smallest current of each block over the PVT points, and where."""
+    if not split:
+        return
+    print("currents with the real bias chain (DC operating point at every PVT point):")
+    for key, lim in (("tile", "tile_idd"), ("lna", "lna_idd"), ("buf", "buf_idd")):
+        lo = min(split, key=lambda e: e[key])
+        hi = max(split, key=lambda e: e[key])
+        limit = next(r["limit"] for r in spec_rows() if r["id"] == lim)
+        over = sum(e[key] > limit for e in split)
+        print(f"  {key:5s} {lo[key]*1e3:6.2f} mA ({_tag(lo['corner'], lo['temp'], lo['vdd'])}) .. "
+              f"{hi[key]*1e3:6.2f} mA ({_tag(hi['corner'], hi['temp'], hi['vdd'])}); row {lim} <= {limit*1e3:g} mA: "
+              f"{over} of {len(split)} points over")
+
+
+def spec_rows():
+    from zf.signoff import spec
+    return spec.rows()
+
+
 def iip3_decks(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> list[Deck]:
     fc = round(prof.bands_ghz[0] * 1e9 / twotone.DF) * twotone.DF
     f1, f2 = twotone.tones(fc)
@@ -110,7 +172,9 @@ def iip3_decks(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> list[De
 
 
 def run(prof=None, points=SHORT, faults=(), name="tile", lna_d=None, plots=True, quiet=False,
-        with_iip3=True) -> dict:
+        with_iip3=True, with_currents=True) -> dict:
+    """with_currents: the tile's, the LNA's and the buffer's currents at every PVT point from DC
+    operating points (current_decks), whatever `points` the RF benches run at."""
     prof = prof or P.load()
     kit.require_tools(("ngspice",))
     pu = run_many([powerup_deck(prof, c, t, v, r, faults, lna_d) for c, t, v in points for r in RAMPS],
@@ -126,8 +190,14 @@ def run(prof=None, points=SHORT, faults=(), name="tile", lna_d=None, plots=True,
         ss_decks.append(sp_deck(prof, c, t, v, fin, faults, lna_d))
         if with_iip3:
             tt_decks += iip3_decks(prof, c, t, v, fin, faults, lna_d)
-    res = run_many(ss_decks + tt_decks, group=f"{name}_rf", label="tile RF", quiet=quiet)
+    idd_decks = current_decks(prof, faults, lna_d) if with_currents else []
+    res = run_many(ss_decks + tt_decks + idd_decks, group=f"{name}_rf", label="tile RF and currents",
+                   quiet=quiet)
     rows, detail = [], []
+    split = []
+    if idd_decks:
+        cur_rows, split = currents_rows(res[len(ss_decks) + len(tt_decks):])
+        rows += cur_rows
     nss = len(ss_decks)
     for k, (c, t, v) in enumerate(points):
         r = res[k]
@@ -151,21 +221,24 @@ def run(prof=None, points=SHORT, faults=(), name="tile", lna_d=None, plots=True,
                  dict(base, param="chain_s11", value=max(spm["s11_b1"], spm["s11_b2"]), unit="dB"),
                  dict(base, param="chain_s22", value=max(spm["s22_b1"], spm["s22_b2"]), unit="dB"),
                  dict(base, param="chain_s12", value=spm["s12"], unit="dB"),
-                 dict(base, param="tile_idd", value=r.values["idd"], unit="A"),
                  dict(base, param="tile_settle", value=t_set, unit="s"),
                  dict(base, param="tile_op_match", value=max(op_diff, ramp_diff), unit="V")]
         if with_iip3:
             rows.append(dict(base, param="chain_iip3_b1", value=iip3, unit="dBm"))
-        detail.append({**base, **spm, "iip3": ip.get("iip3"), "iip3_slope": ip.get("slope_im3"),
+        detail.append({**base, **spm, "idd": r.values["idd"], "iip3": ip.get("iip3"), "iip3_slope": ip.get("slope_im3"),
                        "op_diff_v": op_diff, "ramp_state_diff_v": ramp_diff,
                        "settle_s": {f"{rp*1e6:g}us": st[(c, t, v, rp)]["t_settle"] for rp in RAMPS},
                        "vref": st[(c, t, v, RAMPS[-1])]["vref"], "i_m1": st[(c, t, v, RAMPS[-1])]["i_m1"]})
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"{name}.json").write_text(json.dumps({"block": "tile", "rows": rows}, indent=1))
     (RESULTS / f"{name}_detail.json").write_text(json.dumps(detail, indent=1))
+    if split:
+        (RESULTS / f"{name}_currents.json").write_text(json.dumps(split, indent=1))
     if plots:
         _plots(st, res[:nss], points, prof, name)
-    return {"rows": rows, "detail": detail}
+        if split:
+            plot_currents(split, RESULTS / f"{name}_currents.png")
+    return {"rows": rows, "detail": detail, "currents": split}
 
 
 def _plots(st, sp_res, points, prof, name):
@@ -210,6 +283,34 @@ def _plots(st, sp_res, points, prof, name):
         a.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(RESULTS / f"{name}_sparams.png", dpi=100)
+    plt.close(fig)
+
+
+def plot_currents(split: list[dict], path) -> None:
+    """Each block's current at every PVT point (corner groups, temperature by marker, supply by
+    position), its spec limit drawn."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(1, 3, figsize=(14, 3.8))
+    lims = {r["id"]: r["limit"] for r in spec_rows()}
+    marks = {-40.0: "v", 27.0: "o", 125.0: "^"}
+    for a, (key, lim) in zip(ax, (("tile", "tile_idd"), ("lna", "lna_idd"), ("buf", "buf_idd"))):
+        for k, e in enumerate(split):
+            a.plot(k, e[key] * 1e3, marks[e["temp"]], color={1.08: "tab:blue", 1.2: "tab:green",
+                                                            1.32: "tab:red"}[e["vdd"]], ms=5)
+        a.axhline(lims[lim] * 1e3, color="k", ls="--", lw=0.8)
+        corners = list(dict.fromkeys(e["corner"] for e in split))
+        n = len(split) // len(corners)
+        a.set_xticks([n * i + (n - 1) / 2 for i in range(len(corners))], corners)
+        a.set_ylabel(f"{key} current (mA)")
+        a.set_title(f"{lim} <= {lims[lim]*1e3:g} mA  (v -40, o 27, ^ 125 C; blue/green/red 1.08/1.2/1.32 V)",
+                    fontsize=7)
+        a.grid(alpha=0.3)
+    fig.suptitle("tile currents with the real bias chain (constant-gm generator and distribution)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
     plt.close(fig)
 
 

@@ -14,7 +14,8 @@ def _bench(a):
     else:
         from zf.blocks.tile import bench
         pts = bench.SHORT if a.short else bench.full_points()
-        bench.run(prof, pts)
+        o = bench.run(prof, pts)
+        bench.print_currents(o["currents"])
     return 0 if spec.check(a.block) else 1
 
 
@@ -30,7 +31,8 @@ def _fault(a):
         from zf.errors import ZfError
         raise ZfError(f"unknown tile fault '{a.name}'; known: {', '.join(tile.FAULTS)}")
     name = f"tile_fault_{a.name}"
-    bench.run(points=bench.SHORT[:1], faults=(a.name,), name=name, plots=False, with_iip3=False)
+    bench.run(points=bench.SHORT[:1], faults=(a.name,), name=name, plots=False, with_iip3=False,
+              with_currents=False)
     import json
 
     from zf import RESULTS

@@ -32,8 +32,10 @@ the other steps (make -k); the job exits 1 at the end if any failed. State today
 full 5 x 3 x 3 PVT grid (450 rows, with its layout's wiring capacitance and routes' R and L in
 the bench; margins are thin: NF 0.19 / 0.20 dB and IIP3 0.37 dB at their worst points), its layout
 is DRC-clean and LVS-matched and `zf check lna --post` passes on the extracted netlist; the reference and bias pass; the tile
-check fails (chain IIP3 at every point: a spec conflict for the user, docs/tile.md; the buffer's
-input is not yet the 50 ohm load the LNA is tuned for; tile_w/tile_h have no tile layout yet).
+check fails and issue 5 waits for three decisions of the user (docs/tile.md, "Decisions the tile
+waits for"). These are: where the LNA's rows hold (alone into 50 ohm, or at the tile's pins), a
+budget for the chain's IIP3 and NF, and the bias concept. With the real constant-gm bias the LNA
+draws 3.5-11.6 mA over PVT, against the 8 mA row. tile_w/tile_h have no tile layout yet.
 
 ## Commands
 
@@ -57,7 +59,10 @@ and exits 1 if any row fails or a spec row of the block has no measurement.
 
     zf bench buffer [--short]      # S22 across both bands, current -> build/results/buffer.json, zf check buffer
     zf bench tile [--short]        # power-up (1 us and 100 us ramps) -> settle time, then S-parameters, NF and
-                                   # two-tone IIP3 RFIN->RFOUT at the operating point the transient reached
+                                   # two-tone IIP3 RFIN->RFOUT at the operating point the transient reached;
+                                   # and at all 45 PVT points the DC currents of the tile, the LNA and the
+                                   # buffer as the real bias chain sets them (rows tile_idd, lna_idd, buf_idd;
+                                   # build/results/tile_currents.json and .png)
     zf fault tile --list | NAME    # no_startup (bandgap start-up removed), bias_open (LNA bias chain opened)
 
 Tile pins: VDD, VSS, RFIN, RFOUT and VREF (the bandgap's output, for the chip's

@@ -43,7 +43,60 @@ reach the same state.
 | tile current | 9.71 mA | 8.10 mA | **12.22 mA** | <= 12 mA |
 | settle (1 us ramp) | 14.0 us | 19.2 us | 13.8 us | <= 30 us |
 
-`zf check tile` also reports tile_w and tile_h as missing: there is no tile layout yet.
+`zf check tile` also reports tile_w and tile_h as missing: there is no tile layout yet. The
+tile-current row in this table is the short point's; the next section has every PVT point.
+
+## Currents with the real bias chain (session 5)
+
+`zf bench tile` now also solves the tile's DC operating point at all 45 PVT points (5 corners x
+-40/27/125 C x 1.08/1.2/1.32 V) and reads each block's current through bench-only 0 V ammeters
+(`zf.blocks.tile.PROBES`; the tile subckt itself is unchanged). tile.json carries `tile_idd`,
+the user's `lna_idd` (supply plus both references, as the LNA bench counts it) and `buf_idd` at
+every point, so `zf check tile` holds the LNA and the buffer to their own rows **as the tile biases
+them**. Until now the LNA's current row was only benched with ideal reference currents, and the
+tile's only at its three short points. Those three points miss the high-current corner.
+
+![currents](img/tile_currents.png)
+
+| block | smallest | largest | row | points over |
+|---|---|---|---|---|
+| tile | 5.43 mA (ss -40 C 1.08 V) | 16.53 mA (ff 125 C 1.32 V) | <= 12 mA | 10 of 45 |
+| LNA | 3.52 mA (ss -40 C 1.08 V) | 11.64 mA (ff 125 C 1.32 V) | <= 8 mA (user's row) | 11 of 45 |
+| buffer | 1.84 mA (ss -40 C 1.08 V) | 4.73 mA (ff 125 C 1.32 V) | <= 3.5 mA | 12 of 45 |
+
+At typical the distribution hands the LNA 6.59 mA (its own bench: 6.54 mA) and the buffer 3.02 mA.
+The test checks that agreement. The spread comes from the constant-gm generator (`zf.blocks.bias`).
+The distribution mirrors and the LNA's own mirror keep their ratios: I(lna1)/I(gen) = 3.18-3.19 and
+I(M1)/I(lna1) = 52.7-53.0 from 1.08 to 1.32 V. The generator's own current (measured at tt unless
+noted) splits into:
+
+- **Supply: +-10 % for +-10 % VDD** (20.5 / 22.8 / 24.9 uA at 27 C). MNB (L = 0.13 um, to match
+  M1's current density) has its drain on vgp = VDD - VSG, and its drain-induced barrier lowering
+  sets the loop's current. PMOS mirror at L = 4 um instead of 1 um: +-8.5 %. A self-cascoded MNB
+  (a top device on the same gate, no extra headroom): +-3 to 4 %. A true NMOS cascode needs its
+  gate near 1.05 V and has no headroom at 1.08 V. Not adopted: it changes the generator's
+  calibration (RS) and it does not remove the two rises below.
+- **Temperature: +25 % from 27 to 125 C.** This is the constant-gm principle itself: holding gm
+  while the mobility falls takes more current (gm(M1) stays within -3.1 / +3.4 %, docs/vref.md).
+- **Process: -21 / +24 %** (ss / ff at 27 C). The short-channel loop does not hold gm over process:
+  gm(M1) at 27 C spans 38.5-53.7 mS over the corners.
+
+For comparison, the bias bench with an *ideal* 72.6 uA reference into the same LNA bias path:
+M1's gm moves +5 % at -40 C and -10 to -11 % at 125 C at every corner, M1 stays at 3.7-4.2 mA,
+and gm at 27 C spans only 45.2-46.7 mS over the corners.
+
+What this means for the user's rows: the LNA's current row (<= 8 mA at every PVT point), its gm
+row (+-10 % over temperature) and its NF rows (0.19 dB margin at ss/125 C/1.08 V, where M1 runs at
+about 3.1 mA) cannot all hold with a strictly constant-gm bias. The +25 % hot rise and the process
+spread would force the typical LNA current down to about 5 mA, and the hot slow corner would lose
+the current its NF needs. The ideal-reference LNA bench is the best case, and it already leaves only
+0.15 mA at ff/125 C/1.32 V (7.85 mA). The LNA's own mirrors (M1's drain at VDD - VGS(M2)) carry
+that supply and temperature dependence. A reference that uses the gm budget (a current rising
+~5 % per 100 K: gm about +3 / -7 % by the figures above, the process spread of a fixed reference,
+no supply dependence) comes closest. It still needs the LNA re-centred a few percent lower, or
+M2/M4's gates on a supply-independent bias, as docs/lna.md proposes. That is a different bias
+concept from the brief's "constant-gm bias", and it interacts with the chain decisions below, so
+it is put to the user with them.
 
 ## What fails, and why
 
@@ -58,10 +111,16 @@ reach the same state.
   11.6 / 6.8 dB at typical (rows 12 / 8 dB), the chain IIP3 -13.6 / -11.5 / -14.2 dBm, S22
   -17.8 dB. A terminated buffer needs about twice its current for unity gain; the 3.5 mA buffer row
   and the 12 mA tile row do not allow it. Reverted: the buffer is as in session 2.
-- **The bias chain gives M1 less current hot and more cold than the LNA's bench does** (3.06 mA at
-  ss/125 C/1.08 V and 4.78 mA at ff/-40 C/1.32 V, against 3.69 mA at typical with the ideal reference): the
-  constant-gm generator holds M1's gm over temperature, the LNA's own row is benched with a
-  constant current as issue 3 asks. The tile current at ff/-40 C/1.32 V is 12.22 mA (row 12 mA).
+- **The bias chain moves the currents far more than the LNA's bench does** (section above): the
+  LNA takes 3.5-11.6 mA and the tile 5.4-16.5 mA over PVT; at ss/125 C/1.08 V M1 gets 3.06 mA.
+- **Chain NF and S21 rows leave the buffer no budget.** They equal the LNA's rows, and the LNA has
+  0.19 / 0.20 dB of NF margin and 1.3 / 1.0 dB of gain margin at ss/125 C/1.08 V (13.3 / 9.0 dB of
+  gain). A buffer whose input is the 50 ohm load the LNA is tuned for adds at least the noise of
+  that termination: (F_buf - 1) / G_LNA with NF_buf >= 3 dB (about 6 dB for a resistive
+  termination plus its transistor) is +0.2 to 0.4 dB at 2.45 GHz and +0.45 to 0.9 dB at 5.3 GHz
+  there, and it costs the gain above. Only a high-impedance buffer input, where the LNA's second
+  stage works into the buffer's gate with voltage gain, makes the buffer's noise negligible, and
+  then the LNA's output network has to be tuned for that gate, not for 50 ohm.
 - **Chain IIP3, every point: the row cannot be met with any buffer.** The LNA's own IIP3, into
   50 ohm, is -9.63 dBm at its worst point (row >= -10 dBm: 0.37 dB of margin). A buffer after it
   can only lower the cascade's IIP3 (1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_buffer), and with the chain's
@@ -70,6 +129,23 @@ reach the same state.
   contradicts the LNA's own row plus the 12 mA tile budget. This is the user's call: a chain IIP3
   row set from the cascade (for example the LNA's row less 3 dB), or more buffer current (the tile
   budget), or a tighter LNA IIP3. The limit is not moved.
+
+## Decisions the tile waits for (issue 5 is blocked on them)
+
+1. **Where the user's LNA rows hold.** (a) The LNA alone between 50 ohm ports, as now (450/450
+   rows). Then the chain rows, set equal to the LNA's at issue 5, need a stated budget for the
+   buffer (for example chain NF = LNA row + 0.5 dB, chain S21 = LNA row - 3 dB). Those are limit
+   revisions after milestone 1, and only the user can grant them. Or (b) at the tile's pins, RFIN
+   to RFOUT: the LNA's output network is re-tuned into the buffer's gate, and the LNA's 50 ohm
+   bench becomes characterisation only. (b) moves the LNA's spirals and caps, so its layout and
+   sign-off run again.
+2. **Chain IIP3 >= -10 dBm at RFOUT.** The cascade bound rules it out with any buffer after this
+   LNA: the LNA alone is -9.1 dBm at typical and -9.6 dBm at its worst point. It needs a budget
+   (for example LNA row - 3 dB), more buffer current than the 3.5 mA buffer row and 12 mA tile row
+   allow, or a more linear (lower-gain) LNA, which costs NF margin.
+3. **Bias concept.** A strictly constant-gm bias (the brief's words) against the user's 8 mA LNA
+   current row: +25 % current hot and +-22 % over process (section above). Or a reference that
+   uses the +-10 % gm budget to hold the current.
 
 Planted faults (`zf fault tile NAME`, run by the tests): the bandgap's start-up
 removed -> VREF never leaves zero, tile_settle fails (the LNA's bias comes from
