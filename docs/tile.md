@@ -73,7 +73,10 @@ noted) splits into:
 - **Supply: +-10 % for +-10 % VDD** (20.5 / 22.8 / 24.9 uA at 27 C). MNB (L = 0.13 um, to match
   M1's current density) has its drain on vgp = VDD - VSG, and its drain-induced barrier lowering
   sets the loop's current. PMOS mirror at L = 4 um instead of 1 um: +-8.5 %. A self-cascoded MNB
-  (a top device on the same gate, no extra headroom): +-3 to 4 %. A true NMOS cascode needs its
+  (a top device of 5.4/0.3 um per copy on the same gate, no extra headroom): -3.8 / +3.2 % at tt,
+  -4.4 / +3.6 % at ss. With it, RS = 20.5 um rppd + 0.3 um rhigh restores 22.7 uA, but gm(M1) then
+  rises with temperature (-2.8 / +5.2 % over -40..125 C). An rsil part of RS (tc1 +3100 ppm/K in
+  the kit) in place of the rhigh would flatten it. A true NMOS cascode needs its
   gate near 1.05 V and has no headroom at 1.08 V. Not adopted: it changes the generator's
   calibration (RS) and it does not remove the two rises below.
 - **Temperature: +25 % from 27 to 125 C.** This is the constant-gm principle itself: holding gm
