@@ -135,3 +135,11 @@ hand start now picks only drawable spirals (Lg n=5 w=12, Lp n=4 w=14, Ld n=3 w=1
 regenerates at 944 x 639 um and passes DRC and LVS as drawn, no size touched
 (`tests/test_lna_layout.py`). Its electrical figures are those of an untuned hand start: a chip that
 adopts it runs `zf tune lna --chip` and two tune/extract rounds as for the default profile.
+
+Session 5 ran that tune from the hand start (`zf tune lna --chip tests/cases/profiles/other_bands.yaml
+--fresh`, 4 parallel runs, about 90 s an iteration) and stopped it after five iterations. The cost
+fell from 3580 to 592, and at the tune points' worst it read S21 6.2 / 7.4 dB (from 1.1 / 7.1), NF
+4.9 / 7.6 dB (from 5.9 / 6.9) and S11 -8.6 / -7.0 dB (from -4.4 / -2.9). That is still far outside
+the table. The hand start for a 2.0 / 4.5 GHz plan is too far from a working point for the tuner
+to close in a session, so this profile's electrical sign-off (tune, extract, re-tune, post-layout
+check) is still to do. Its layout sign-off (DRC, LVS) holds.

@@ -142,6 +142,26 @@ it is put to the user with them.
    to RFOUT: the LNA's output network is re-tuned into the buffer's gate, and the LNA's 50 ohm
    bench becomes characterisation only. (b) moves the LNA's spirals and caps, so its layout and
    sign-off run again.
+   What (b) gives, measured in session 5 (a scratch run, not committed as the design). Only the
+   LNA's output network was moved: Ld2 from 3.93 nH (3 turns, w 14, din 208 um) to 5.78 nH (a
+   drawable 4-turn octagon, w 12, din 179 um, dout 287 um, inside the floorplan's 300 um) and Cout
+   from 21 to 25 um. `zf bench tile --short` with the real bias chain and the power-up, against
+   today's tile at the same points:
+
+   | row | tt 27 C 1.2 V | ss 125 C 1.08 V | ff -40 C 1.32 V | limit |
+   |---|---|---|---|---|
+   | chain S21 2.45 / 5.3 GHz | 19.8 / 16.5 dB | 15.3 / 12.8 dB (today 9.4 / 17.0) | 23.1 / 19.0 dB | >= 12 / 8 |
+   | chain NF 2.45 / 5.3 GHz | 2.91 / 3.90 dB | **4.64 / 5.60** dB (today 5.05 / 5.50) | 1.91 / 2.87 dB | <= 4.5 / 5.5 |
+   | chain S11 | -12.9 dB | -14.1 dB | -10.24 dB | <= -10 |
+   | chain S22 | -15.5 dB | -13.0 dB | -10.4 dB (today -8.9) | <= -10 |
+   | chain IIP3 | -17.0 dBm | -13.9 dBm | -18.7 dBm | >= -10 |
+
+   With ideal references in place of the bias chain, the same network gives a worst-case chain NF
+   of 3.75 / 4.54 dB over the three points. The buffer's noise no longer counts, because stage 2
+   now has voltage gain into the gate. The 0.14 / 0.10 dB still missing at ss/125 C is the real
+   bias's lower current there (decision 3). A tile-level re-tune of the LNA with the bias chain in
+   its bench is the work (b) asks for, and it looks closable.
+
 2. **Chain IIP3 >= -10 dBm at RFOUT.** The cascade bound rules it out with any buffer after this
    LNA: the LNA alone is -9.1 dBm at typical and -9.6 dBm at its worst point. It needs a budget
    (for example LNA row - 3 dB), more buffer current than the 3.5 mA buffer row and 12 mA tile row
