@@ -22,3 +22,33 @@ def test_bias_bench_and_check_pass():
     from zf.cli import main
     assert main(["bench", "bias"]) == 0
     assert main(["check", "bias"]) == 0
+
+
+def test_bias_current_barely_moves_with_supply():
+    """The self-cascoded generator (MNT) holds its current, and so M1's, within 5 % for a +-10 %
+    supply at every corner and temperature; the generator without it moved +-10 % (session 5)."""
+    import copy
+    from zf.blocks import bias
+    from zf.blocks.bias import bench
+    o = bench.run(quiet=True)
+    for k in ("i_gen_pct", "id_m1_pct"):
+        assert abs(o["supply"]["worst"][k][k]) < 5.0, o["supply"]["worst"][k]
+    # the same bench sees the old generator's sensitivity: the check can fail
+    old = copy.deepcopy(bias.design())
+    old.wt_um, old.rs_rsil_l_um, old.rs_rppd_l_um, old.rs_rhigh_l_um = 0.0, 0.0, 28.7, 0.6
+    o_old = bench.run(bd=old, corners=("tt",), quiet=True)
+    assert abs(o_old["supply"]["worst"]["i_gen_pct"]["i_gen_pct"]) > 8.0
+
+
+def test_bias_generator_starts_from_every_ramp_and_the_check_can_fail():
+    """From VDD = 0 (1 and 100 us ramps, no nodeset) the generator, through the distribution, brings
+    M1 to the current of its DC operating point at every corner, -40 and 125 C, and all three
+    supplies; without its start-up circuit it stays at zero in some of them."""
+    from zf.blocks import bias
+    from zf.blocks.bias import bench
+    runs = bench.startup()
+    assert len(runs) == 60 and all(e["ok"] for e in runs), [e for e in runs if not e["ok"]][:3]
+    dead = bias.design()
+    dead.startup = False
+    stuck = [e for e in bench.startup(bd=dead, temps=(-40.0,), vdds=(1.08,)) if not e["ok"]]
+    assert stuck and all(e["id_m1_end"] < 1e-6 for e in stuck)

@@ -1,7 +1,9 @@
 """`zf bench bias`: the constant-gm generator, through the bias distribution, biasing the LNA's
 M1 through the LNA's own bias path (diode-connected mirror device MB1 and the rhigh gate
 resistor RB1 from zf.blocks.lna's design). M1's drain is held at 0.5 V by the bench (the
-cascode's source). gm(M1) over -40..125 C at each corner, vdd 1.2 V -> build/results/bias.json.
+cascode's source). gm(M1) over -40..125 C at each corner, vdd 1.2 V -> build/results/bias.json;
+and the same at 1.08 and 1.32 V for the line sensitivity of the generator's and M1's currents
+(bias.json "supply"); and the generator's start-up from VDD ramps (bias.json "startup").
 """
 from __future__ import annotations
 
@@ -40,10 +42,10 @@ def _mos(inst, d, g, s, m):
     return ln + (" rfmode=1" if getattr(m, "rfmode", 0) else "")
 
 
-def deck(bd: B.BiasDesign, dd: D.DistDesign, name, corner, temps=TEMPS) -> Deck:
+def deck(bd: B.BiasDesign, dd: D.DistDesign, name, corner, temps=TEMPS, vdd=VDD) -> Deck:
     m1, mb1, rb1, mb2, _ = lna_bias_path()
     L = ["* zf bias bench"] + kit.Corner(corner).lib_lines() + [B.subckt(bd), D.subckt(dd),
-         f"Vdd vdd 0 {VDD}", f"Vd1 d1 0 {VD_M1}",
+         f"Vdd vdd 0 {vdd}", f"Vd1 d1 0 {VD_M1}",
          "XG vdd vgp 0 zf_cgm", "XD vdd vgp 0 ob1 ob2 obuf zf_biasdist",
          "* LNA stage-1 bias path: MB1 diode, RB1 into M1's gate",
          _mos("XMB1", "ob1", "ob1", "0", mb1),
@@ -52,7 +54,7 @@ def deck(bd: B.BiasDesign, dd: D.DistDesign, name, corner, temps=TEMPS) -> Deck:
          "* the other consumers' diode loads (LNA MB2, buffer Mb ~ 1.23 um)",
          _mos("XMB2", "ob2", "ob2", "0", mb2),
          f"XMBB obuf obuf 0 0 {kit.NMOS} w=1.23u l=0.13u ng=1",
-         f".nodeset v(vgp)={VDD - 0.55:.2f} v(xg.nga)=0.5",
+         f".nodeset v(vgp)={vdd - 0.55:.2f} v(xg.nga)=0.5",
          ".control"]
     for i, t in enumerate(temps):
         L += [f"option temp={t}", "op", out(f"gm{i}", kit.op_param("XM1", kit.NMOS, "gm")),
@@ -60,16 +62,82 @@ def deck(bd: B.BiasDesign, dd: D.DistDesign, name, corner, temps=TEMPS) -> Deck:
               out(f"ib{i}", "i(vdd)*-1")]
     L += [".endc", ".end"]
     exp = tuple(f"gm{i}" for i in range(len(temps)))
-    return Deck(name, "\n".join(L) + "\n", exp, {"corner": corner, "temps": list(temps)})
+    return Deck(name, "\n".join(L) + "\n", exp, {"corner": corner, "temps": list(temps), "vdd": vdd})
+
+
+SUPPLIES = (1.08, 1.32)
+
+
+def supply_figures(res) -> dict:
+    """Line sensitivity: the generator's current and M1's drain current at each supply against 1.2 V,
+    per corner and temperature, in %; and the worst of each."""
+    by = {(r.deck.meta["corner"], r.deck.meta["vdd"]): r for r in res}
+    table = []
+    for (c, v), r in sorted(by.items()):
+        if v == VDD:
+            continue
+        ref = by[(c, VDD)]
+        for i, t in enumerate(r.deck.meta["temps"]):
+            table.append({"corner": c, "temp": t, "vdd": v,
+                          "i_gen_pct": (r.values[f"ig{i}"] / ref.values[f"ig{i}"] - 1) * 100,
+                          "id_m1_pct": (r.values[f"id{i}"] / ref.values[f"id{i}"] - 1) * 100})
+    worst = {k: max(table, key=lambda e: abs(e[k])) for k in ("i_gen_pct", "id_m1_pct")}
+    return {"points": table, "worst": worst}
+
+
+RAMPS = (1e-6, 100e-6)
+
+
+def startup_deck(bd: B.BiasDesign, dd: D.DistDesign, corner, temp, vdd, ramp) -> Deck:
+    """The generator, the distribution and the consumers' diode loads (as in `deck`) from VDD = 0:
+    a ramp, every capacitor at 0 V (`uic`), no nodeset; the generator's current at the end, and
+    after an `op` of the same circuit (the running state)."""
+    text = deck(bd, dd, "su", corner, temps=(temp,), vdd=vdd).text
+    body = text[:text.index(".nodeset")]
+    body = body.replace(f"Vdd vdd 0 {vdd}", f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {vdd})")
+    t_end = ramp + 40e-6
+    lines = [body.rstrip(), ".control", f"option temp={temp}",
+             f"tran {min(ramp / 50, 0.2e-6):.6g} {t_end:.6g} 0 {min(ramp / 50, 0.1e-6):.6g} uic",
+             "let id_t = i(vd1)", out("ig_tran", "id_t[length(id_t)-1]"),
+             ".endc", ".end"]
+    return Deck(f"su_{corner}_{temp:g}_{vdd:g}_{ramp*1e6:g}us".replace("-", "m").replace(".", "p"),
+                "\n".join(lines) + "\n", expect=("ig_tran",),
+                meta={"corner": corner, "temp": temp, "vdd": vdd, "ramp": ramp})
+
+
+def startup(bd=None, corners=kit.MOS_CORNERS, temps=(-40.0, 125.0), vdds=(1.08, 1.2, 1.32),
+            quiet=True) -> list[dict]:
+    """Start-up of the generator from every supply ramp: M1's drain current (through the whole
+    distribution and the LNA's bias path) at the end of the ramp + 40 us, against the DC operating
+    point of the same circuit at the same corner, temperature and supply. `ok` when within 1 %."""
+    bd = bd or B.design()
+    dd = D.design(bias=bd)
+    pts = [(c, t, v) for c in corners for t in temps for v in vdds]
+    su = [startup_deck(bd, dd, c, t, v, r) for c, t, v in pts for r in RAMPS]
+    dc = [deck(bd, dd, f"sudc_{c}_{t:g}_{v:g}".replace("-", "m").replace(".", "p"), c, temps=(t,), vdd=v)
+          for c, t, v in pts]
+    res = run_many(su + dc, "bias_startup", label="bias start-up", quiet=quiet)
+    ref = {(r.deck.meta["corner"], r.deck.meta["temps"][0], r.deck.meta["vdd"]): r.values["id0"]
+           for r in res[len(su):]}
+    out_ = []
+    for r in res[:len(su)]:
+        m = r.deck.meta
+        i_end = -r.values["ig_tran"]
+        i_dc = ref[(m["corner"], m["temp"], m["vdd"])]
+        out_.append({**m, "id_m1_end": i_end, "id_m1_dc": i_dc, "ok": abs(i_end / i_dc - 1) < 0.01})
+    return out_
 
 
 def run(bd=None, corners=kit.MOS_CORNERS, quiet=False) -> dict:
     bd = bd or B.design()
     dd = D.design(bias=bd)
     t0 = time.time()
-    res = run_many([deck(bd, dd, f"gm_{c}", c) for c in corners], "bias", label="bench bias", quiet=quiet)
+    decks = [deck(bd, dd, f"gm_{c}", c) for c in corners]
+    decks += [deck(bd, dd, f"gm_{c}_{v:g}V".replace(".", "p"), c, vdd=v) for c in corners for v in SUPPLIES]
+    res = run_many(decks, "bias", label="bench bias", quiet=quiet)
+    supply = supply_figures(res)
     rows, curves = [], []
-    for r in res:
+    for r in res[:len(corners)]:
         ts = r.deck.meta["temps"]
         gm = np.array([r.values[f"gm{i}"] for i in range(len(ts))])
         g27 = gm[ts.index(27)]
@@ -81,8 +149,8 @@ def run(bd=None, corners=kit.MOS_CORNERS, quiet=False) -> dict:
         curves.append({"corner": c, "temps": ts, "gm": gm.tolist(), "var_pct": var.tolist(),
                        "id_m1": [r.values[f"id{i}"] for i in range(len(ts))],
                        "i_gen": [r.values[f"ig{i}"] for i in range(len(ts))]})
-    return {"rows": rows, "curves": curves, "seconds": time.time() - t0, "m1_source": lna_bias_path()[4],
-            "dist_currents_a": dd.currents()}
+    return {"rows": rows, "curves": curves, "supply": supply, "seconds": time.time() - t0,
+            "m1_source": lna_bias_path()[4], "dist_currents_a": dd.currents()}
 
 
 def plot(o, where=RESULTS, name="bias_gm_vs_temp"):
@@ -108,11 +176,23 @@ def main(a) -> int:
         if c not in kit.MOS_CORNERS:
             raise ZfError(f"--corner: unknown corner '{c}'")
     o = run(corners=corners)
+    o["startup"] = startup(corners=corners)
     RESULTS.mkdir(parents=True, exist_ok=True)
     p = RESULTS / "bias.json"
     p.write_text(json.dumps(o, indent=1))
     plot(o)
     for r in o["rows"]:
         print(f"  gm_tempvar {r['corner']}: worst {r['value']:+.2f} % at {r['temp']} C ({r['extra']})")
+    for k, what in (("i_gen_pct", "generator current"), ("id_m1_pct", "M1 drain current")):
+        w = o["supply"]["worst"][k]
+        print(f"  supply: {what} moves at most {w[k]:+.2f} % from 1.2 V ({w['corner']}, {w['temp']} C, {w['vdd']} V)")
+    stuck = [e for e in o["startup"] if not e["ok"]]
+    print(f"  start-up: {len(o['startup']) - len(stuck)} of {len(o['startup'])} ramps (1 and 100 us, -40/125 C, "
+          f"3 supplies) reach the running state within 1 %")
+    for e in stuck:
+        print(f"    STUCK {e['corner']} {e['temp']:g} C {e['vdd']} V {e['ramp']*1e6:g} us: M1 {e['id_m1_end']*1e3:.4g} mA "
+              f"against {e['id_m1_dc']*1e3:.4g} mA")
     print(f"wrote {p} ({o['seconds']:.1f} s); M1 from {o['m1_source']}")
+    if stuck:
+        return 1
     return 0

@@ -10,11 +10,10 @@ Pins: vdd vgp vss o_lna1 o_lna2 o_buf.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 from zf import kit
-from zf.blocks.bias import BiasDesign, design as bias_design
+from zf.blocks.bias import BiasDesign, pmos_fingers, design as bias_design
 
 SUBCKT = "zf_biasdist"
 OUTPUTS = ("lna1", "lna2", "buf")
@@ -63,7 +62,6 @@ def currents(prof=None) -> dict:
 def subckt(d: DistDesign, name: str = SUBCKT) -> str:
     L = [f".subckt {name} vdd vgp vss " + " ".join(f"o_{k}" for k in OUTPUTS)]
     for k in OUTPUTS:
-        ng = max(2, 2 * math.ceil(d.w[k] / 20.0))        # fingers <= 10 um (kit model), even count
-        L.append(f"XM{k} o_{k} vgp vdd vdd {kit.PMOS} w={d.w[k]:g}u l={d.lp_um:g}u ng={ng}")
+        L.append(f"XM{k} o_{k} vgp vdd vdd {kit.PMOS} w={d.w[k]:g}u l={d.lp_um:g}u ng={pmos_fingers(d.w[k])}")
     L.append(f".ends {name}")
     return "\n".join(L) + "\n"

@@ -190,7 +190,8 @@ Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution
     zf bench vref [--corner tt,ss] [--short] [--mc N --seed S]   # same seed -> identical MC numbers
     zf check vref                              # build/results/vref.json against the table
     zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup: exit 0 when caught
-    zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner -> build/results/bias.json
+    zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner, its line sensitivity (1.08/1.32 V)
+                                               # and the generator's start-up from 60 ramps -> build/results/bias.json
     pytest tests/test_vref*.py                 # about 2-3 minutes on 2 cores
 
 `zf.blocks.biasdist.currents()` gives the current of each distribution output (lna1, lna2, buf),

@@ -140,6 +140,9 @@ Session 5 ran that tune from the hand start (`zf tune lna --chip tests/cases/pro
 --fresh`, 4 parallel runs, about 90 s an iteration) and stopped it after five iterations. The cost
 fell from 3580 to 592, and at the tune points' worst it read S21 6.2 / 7.4 dB (from 1.1 / 7.1), NF
 4.9 / 7.6 dB (from 5.9 / 6.9) and S11 -8.6 / -7.0 dB (from -4.4 / -2.9). That is still far outside
-the table. The hand start for a 2.0 / 4.5 GHz plan is too far from a working point for the tuner
-to close in a session, so this profile's electrical sign-off (tune, extract, re-tune, post-layout
-check) is still to do. Its layout sign-off (DRC, LVS) holds.
+the table. A second run started from stop 9's checkpoint instead (cost 34 under this session's
+evaluation). It stalled after 11 iterations at cost 16.7, S21 12.4 / 9.8 dB, S11 -10.5 / -10.8 dB
+and NF 5.40 / 5.98 dB at the hot slow point. The NF rows (4.5 / 5.5 dB) are 0.9 / 0.5 dB away:
+at 2.0 GHz the gate spirals need more inductance at a lower Q. So this profile's electrical
+sign-off (tune, extract, re-tune, post-layout check) is still to do, and the NF rows may not be
+reachable for this band plan at 8 mA with this topology. Its layout sign-off (DRC, LVS) holds.

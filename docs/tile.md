@@ -17,9 +17,9 @@ that settles in the zero state counts as never settled.
 
 | point | settle (1 us / 100 us ramp) | VREF | M1 current | op point vs transient |
 |---|---|---|---|---|
-| tt 27 C 1.2 V | 14.0 / 9.5 us | 0.599 V | 3.72 mA | < 1 uV |
-| ss 125 C 1.08 V | 19.2 / 9.6 us | 0.602 V | 3.06 mA | < 1 uV |
-| ff -40 C 1.32 V | 13.8 / 9.3 us | 0.597 V | 4.78 mA | < 1 uV |
+| tt 27 C 1.2 V | 14.0 / 8.9 us | 0.599 V | 3.71 mA | < 1 uV |
+| ss 125 C 1.08 V | 19.2 / 9.0 us | 0.602 V | 3.19 mA | < 1 uV |
+| ff -40 C 1.32 V | 13.8 / 8.7 us | 0.597 V | 4.76 mA | < 1 uV |
 
 The small-signal deck takes a .nodeset of every bias node (VREF, the
 constant-gm gate line, the three distribution outputs, the LNA's gates,
@@ -28,20 +28,23 @@ transient's final value; its operating point agrees with the transient to
 under a microvolt (row tile_op_match <= 5 mV), and the 1 us and 100 us ramps
 reach the same state.
 
-## Chain RFIN -> RFOUT at that operating point (session 4: the LNA tuned with its routes' R and L)
+## Chain RFIN -> RFOUT at that operating point (session 5: supply-independent bias generator)
 
 ![chain](img/tile_sparams.png)
 
 | figure | tt 27 C 1.2 V | ss 125 C 1.08 V | ff -40 C 1.32 V | limit |
 |---|---|---|---|---|
-| S21 at 2.45 / 5.3 GHz | 13.8 / 20.7 dB | **9.4** / 17.0 dB | 17.1 / 23.2 dB | >= 12 / 8 dB |
-| NF 2.45 / 5.3 GHz (290 K) | 3.07 / 3.86 dB | **5.05 / 5.503** dB | 1.98 / 2.85 dB | <= 4.5 / 5.5 dB |
-| S11 worst in band | -12.9 dB | -14.0 dB | -10.1 dB | <= -10 dB |
-| S22 worst in band | -12.2 dB | -14.5 dB | **-8.9** dB | <= -10 dB |
+| S21 at 2.45 / 5.3 GHz | 13.8 / 20.7 dB | **10.05** / 17.6 dB | 17.0 / 23.1 dB | >= 12 / 8 dB |
+| NF 2.45 / 5.3 GHz (290 K) | 3.08 / 3.86 dB | **4.90** / 5.40 dB | 1.98 / 2.85 dB | <= 4.5 / 5.5 dB |
+| S11 worst in band | -12.9 dB | -14.0 dB | -10.2 dB | <= -10 dB |
+| S22 worst in band | -12.2 dB | -14.6 dB | **-9.0** dB | <= -10 dB |
 | S12 | -77 dB | -74 dB | -80 dB | <= -30 dB |
-| IIP3 2.45 GHz (IM3 slope) | **-19.6 dBm** (2.99) | **-16.8 dBm** (2.99) | **-21.1 dBm** (2.99) | >= -10 dBm |
-| tile current | 9.71 mA | 8.10 mA | **12.22 mA** | <= 12 mA |
+| IIP3 2.45 GHz | **-19.6 dBm** | **-16.7 dBm** | **-21.1 dBm** | >= -10 dBm |
+| tile current | 9.68 mA | 8.45 mA | **12.15** mA | <= 12 mA |
 | settle (1 us ramp) | 14.0 us | 19.2 us | 13.8 us | <= 30 us |
+
+Session 4's generator (supply-dependent) gave S21 9.4 dB and NF 5.05 / 5.503 dB at ss/125 C/1.08 V:
+its current fell 10 % at the low supply; the new one holds it within 3.7 % (next section).
 
 `zf check tile` also reports tile_w and tile_h as missing: there is no tile layout yet. The
 tile-current row in this table is the short point's; the next section has every PVT point.
@@ -60,29 +63,33 @@ tile's only at its three short points. Those three points miss the high-current 
 
 | block | smallest | largest | row | points over |
 |---|---|---|---|---|
-| tile | 5.43 mA (ss -40 C 1.08 V) | 16.53 mA (ff 125 C 1.32 V) | <= 12 mA | 10 of 45 |
-| LNA | 3.52 mA (ss -40 C 1.08 V) | 11.64 mA (ff 125 C 1.32 V) | <= 8 mA (user's row) | 11 of 45 |
-| buffer | 1.84 mA (ss -40 C 1.08 V) | 4.73 mA (ff 125 C 1.32 V) | <= 3.5 mA | 12 of 45 |
+| tile | 6.26 mA (ss -40 C 1.08 V) | 15.58 mA (ff 125 C 1.32 V) | <= 12 mA | 10 of 45 |
+| LNA | 4.08 mA (ss -40 C 1.08 V) | 10.98 mA (ff 125 C 1.32 V) | <= 8 mA (user's row) | 11 of 45 |
+| buffer | 2.10 mA (ss -40 C 1.08 V) | 4.45 mA (ff 125 C 1.32 V) | <= 3.5 mA | 10 of 45 |
 
-At typical the distribution hands the LNA 6.59 mA (its own bench: 6.54 mA) and the buffer 3.02 mA.
-The test checks that agreement. The spread comes from the constant-gm generator (`zf.blocks.bias`).
+With session 4's generator: tile 5.43-16.53 mA, LNA 3.52-11.64 mA, buffer 1.84-4.73 mA (same counts
+over, give or take two). At typical the distribution hands the LNA 6.59 mA (its own bench: 6.54 mA) and the buffer 3.02 mA.
+The test checks that agreement. The spread comes from the constant-gm generator (`zf.blocks.bias`); below, what session 4's
+generator did, and what session 5 changed.
 The distribution mirrors and the LNA's own mirror keep their ratios: I(lna1)/I(gen) = 3.18-3.19 and
 I(M1)/I(lna1) = 52.7-53.0 from 1.08 to 1.32 V. The generator's own current (measured at tt unless
 noted) splits into:
 
-- **Supply: +-10 % for +-10 % VDD** (20.5 / 22.8 / 24.9 uA at 27 C). MNB (L = 0.13 um, to match
-  M1's current density) has its drain on vgp = VDD - VSG, and its drain-induced barrier lowering
-  sets the loop's current. PMOS mirror at L = 4 um instead of 1 um: +-8.5 %. A self-cascoded MNB
-  (a top device of 5.4/0.3 um per copy on the same gate, no extra headroom): -3.8 / +3.2 % at tt,
-  -4.4 / +3.6 % at ss. With it, RS = 20.5 um rppd + 0.3 um rhigh restores 22.7 uA, but gm(M1) then
-  rises with temperature (-2.8 / +5.2 % over -40..125 C). An rsil part of RS (tc1 +3100 ppm/K in
-  the kit) in place of the rhigh would flatten it. A true NMOS cascode needs its
-  gate near 1.05 V and has no headroom at 1.08 V. Not adopted: it changes the generator's
-  calibration (RS) and it does not remove the two rises below.
-- **Temperature: +25 % from 27 to 125 C.** This is the constant-gm principle itself: holding gm
-  while the mobility falls takes more current (gm(M1) stays within -3.1 / +3.4 %, docs/vref.md).
-- **Process: -21 / +24 %** (ss / ff at 27 C). The short-channel loop does not hold gm over process:
-  gm(M1) at 27 C spans 38.5-53.7 mS over the corners.
+- **Supply: +-10 % for +-10 % VDD in session 4's generator** (20.5 / 22.8 / 24.9 uA at 27 C). MNB
+  (L = 0.13 um, to match M1's current density) had its drain on vgp = VDD - VSG, and its
+  drain-induced barrier lowering set the loop's current. A true NMOS cascode needs its gate near
+  1.05 V, which 1.08 V does not leave. Measured: PMOS mirror at L = 4 um alone +-8.5 %; a
+  self-cascoded MNB (MNT, 5.4/0.3 um per copy on MNB's gate, no extra headroom) -3.8 / +3.2 %.
+  **Session 5 adopts** MNT with the PMOS mirror at 40/2 um (fingers <= 10 um, as the kit model
+  needs). The worst line sensitivity is -3.7 % (ss, -40 C, 1.08 V), for the generator's current
+  and for M1's (`zf bench bias`, "supply"; a test holds it under 5 % and shows the old generator
+  above 8 %). With MNB's drain fixed, the loop's gm rose with temperature, so RS is now rppd
+  20.9 um + rsil 30 um (tc1 +3100 ppm/K) in place of the rhigh trim: gm(M1) within +1.4 % over
+  -40..125 C at every corner (was -3.2 / +3.4 %), 22.9 uA at typical as before.
+- **Temperature: +25 % from 27 to 125 C** (22.9 -> 27.5 uA at tt, new generator). This is the
+  constant-gm principle itself: holding gm while the mobility falls takes more current.
+- **Process: -21 / +24 %** (18.1 / 28.5 uA at ss / ff, 27 C). The short-channel loop does not
+  hold gm over process: gm(M1) at 27 C spans 38.6-53.8 mS over the corners.
 
 For comparison, the bias bench with an *ideal* 72.6 uA reference into the same LNA bias path:
 M1's gm moves +5 % at -40 C and -10 to -11 % at 125 C at every corner, M1 stays at 3.7-4.2 mA,
@@ -150,17 +157,18 @@ it is put to the user with them.
 
    | row | tt 27 C 1.2 V | ss 125 C 1.08 V | ff -40 C 1.32 V | limit |
    |---|---|---|---|---|
-   | chain S21 2.45 / 5.3 GHz | 19.8 / 16.5 dB | 15.3 / 12.8 dB (today 9.4 / 17.0) | 23.1 / 19.0 dB | >= 12 / 8 |
-   | chain NF 2.45 / 5.3 GHz | 2.91 / 3.90 dB | **4.64 / 5.60** dB (today 5.05 / 5.50) | 1.91 / 2.87 dB | <= 4.5 / 5.5 |
-   | chain S11 | -12.9 dB | -14.1 dB | -10.24 dB | <= -10 |
-   | chain S22 | -15.5 dB | -13.0 dB | -10.4 dB (today -8.9) | <= -10 |
-   | chain IIP3 | -17.0 dBm | -13.9 dBm | -18.7 dBm | >= -10 |
+   | chain S21 2.45 / 5.3 GHz | 19.7 / 16.5 dB | 15.9 / 13.4 dB (today 10.05 / 17.6) | 23.0 / 19.0 dB | >= 12 / 8 |
+   | chain NF 2.45 / 5.3 GHz | 2.91 / 3.91 dB | **4.54** / 5.48 dB (today 4.90 / 5.40) | 1.92 / 2.87 dB | <= 4.5 / 5.5 |
+   | chain S11 | -12.9 dB | -14.1 dB | -10.25 dB | <= -10 |
+   | chain S22 | -15.5 dB | -13.0 dB | -10.5 dB (today -9.0) | <= -10 |
+   | chain IIP3 | -17.0 dBm | -13.7 dBm | -18.8 dBm | >= -10 |
 
    With ideal references in place of the bias chain, the same network gives a worst-case chain NF
    of 3.75 / 4.54 dB over the three points. The buffer's noise no longer counts, because stage 2
-   now has voltage gain into the gate. The 0.14 / 0.10 dB still missing at ss/125 C is the real
-   bias's lower current there (decision 3). A tile-level re-tune of the LNA with the bias chain in
-   its bench is the work (b) asks for, and it looks closable.
+   now has voltage gain into the gate. With session 4's supply-dependent generator the ss/125 C
+   NF read 4.64 / 5.60 dB. The 0.04 dB still missing at 2.45 GHz is the constant-gm bias's lower
+   current at the hot slow corner (decision 3). A tile-level re-tune of the LNA with the bias
+   chain in its bench is the work (b) asks for, and it is within reach.
 
 2. **Chain IIP3 >= -10 dBm at RFOUT.** The cascade bound rules it out with any buffer after this
    LNA: the LNA alone is -9.1 dBm at typical and -9.6 dBm at its worst point. It needs a budget

@@ -140,33 +140,41 @@ current spread grows). The kit file is untouched.
 
 ## 4. Constant-gm bias and distribution
 
-Beta multiplier (MNA 1.35/0.13 um, MNB 4x, PMOS 1:1 mirror 20/1 um, RS =
-rppd 28.7 um + rhigh 0.6 um at w = 2 um, own start-up RSU/MSS/MSK), at the
-LNA M1's length and about its current density. Its current (22.8 uA at tt)
-goes through the distribution (PMOS of the generator's length, width scaled
-by I_out/I_gen; `zf.blocks.biasdist.currents()` -> lna1 74.1 uA, lna2 60.8
-uA, buffer 30.0 uA from the chip profile, the LNA design's ibias/ibias2 and
-buffer_current/100) into the LNA's diode MB1 and its rhigh RB1 into M1's
-gate (`zf.blocks.lna` design: M1 14 x 20 um, L 0.13 um, mirror 1:56). M1's
-drain is held at 0.5 V.
+Beta multiplier (MNA 1.35/0.13 um, MNB 4x with its self-cascode MNT 4 x 5.4/0.3 um on the same
+gate, PMOS 1:1 mirror 40/2 um, RS = rppd 20.9 um at w = 2 um + rsil 30 um at w = 1 um, own
+start-up RSU/MSS/MSK), at the LNA M1's length and about its current density. Its current (22.9 uA
+at tt) goes through the distribution (PMOS of the generator's length, width scaled by
+I_out/I_gen, fingers <= 10 um; `zf.blocks.biasdist.currents()` -> lna1 71.9 uA, lna2 141.8 uA,
+buffer 30.0 uA from the chip profile, the LNA design's ibias/ibias2 and buffer_current/100) into
+the LNA's diode MB1 and its rhigh RB1 into M1's gate (`zf.blocks.lna` design: M1 14 x 20 um,
+L 0.13 um, mirror 1:56). M1's drain is held at 0.5 V.
 
-gm = 2(1 - 1/sqrt K)/RS in the square-law limit, so gm(T) follows 1/RS(T).
-The kit's rppd has tc1 = +170 ppm/K, tc2 = 0.4 ppm/K^2 (resistors_mod.lib): a
-plain rppd would pull gm down ~2.8 % over -40..125 C. The short rhigh in
-series (tc1 = -2300 ppm/K) was sized in simulation of the whole chain; it
-also absorbs the short-channel departure from the square law.
+gm = 2(1 - 1/sqrt K)/RS in the square-law limit, so gm(T) follows 1/RS(T). How the resistor TC
+enters: the kit's rppd has tc1 = +170 ppm/K and rsil +3100 ppm/K (resistors_mod.lib). Session 4's
+generator needed gm pulled up when hot, and had a short rhigh (-2300 ppm/K) in RS. Session 5's
+generator holds MNB's drain fixed (below), and then the loop's own gm rises with temperature, so
+RS takes an rsil share instead. Both shares were set by simulating the whole chain.
+
+**Supply (session 5).** MNB's drain used to sit on vgp = VDD - VSG, and at L = 0.13 um its
+drain-induced barrier lowering set the loop's current: +-10 % for +-10 % VDD, handed to every
+consumer. The tile bench found it. MNT holds MNB's drain near nga - VGS(MNT), a self-cascode with
+no extra headroom (a true cascode needs a gate near 1.05 V, which 1.08 V does not leave), and the
+PMOS mirror went from 20/1 to 40/2 um. The line sensitivity of the generator's and M1's current
+is now -3.7 % at worst (ss, -40 C, 1.08 V; `zf bench bias` reports it, and
+tests/test_vref_bias.py holds it under 5 % and shows the old generator above 8 %).
 
 | corner | gm(M1) at 27 C | worst (gm(T) - gm27)/gm27 over -40..125 C |
 |---|---|---|
-| tt | 46.1 mS | -3.1 % (-40 C) |
-| ss | 39.3 mS | +3.4 % (125 C) |
-| ff | 54.8 mS | -2.7 % (-40 C) |
-| sf | 45.7 mS | -3.0 % (-40 C) |
-| fs | 46.8 mS | -3.2 % (-40 C) |
+| tt | 45.1 mS | +1.05 % (125 C) |
+| ss | 38.6 mS | +1.42 % (125 C) |
+| ff | 53.8 mS | +0.66 % (-40 C) |
+| sf | 44.3 mS | +1.06 % (-40 C) |
+| fs | 46.4 mS | +1.07 % (125 C) |
 
-Over process corners the generator holds gm only as well as RS is held:
-27 C gm spans 39-55 mS (res corners move RS, mos corners the square-law
-departure).
+Over process corners the generator holds gm only as well as the short-channel loop does: gm at
+27 C spans 39-54 mS, and the current -21 / +24 %. A fixed reference current gives 45-47 mS. With
+the +25 % hot rise of a constant gm, this sets the LNA's current over PVT in the tile (4.1-11.0 mA
+against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 
 ![gm vs T](img/bias_gm_vs_temp.png)
 
@@ -180,8 +188,10 @@ departure).
 ## 6. Known weaknesses
 
 * PSRR at 1 kHz has ~0.5 dB margin; start-up 0.8 us margin (19.2 us, ss, 125 C, 1.08 V, 1 us ramp).
-* The bias generator's own start-up is not exercised by a transient bench
-  (its DC points use a nodeset).
+* The bias generator's DC points use a nodeset. Its start-up is a transient of its own
+  (`zf bench bias`, session 5): VDD ramps of 1 and 100 us at every corner, -40 and 125 C and
+  three supplies. All 60 reach the DC operating point's M1 current within 1 %. Without the
+  start-up circuit, 30 of them stay at zero (tested).
 * DC/AC/MC benches start from a nodeset at the operating point; ngspice's
   plain op found the high-current state at ss/fs, -40 C, 1.08 V. The start-up
   transients (no nodeset) are the proof that the circuit reaches the right
