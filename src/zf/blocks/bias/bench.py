@@ -90,8 +90,8 @@ RAMPS = (1e-6, 100e-6)
 
 def startup_deck(bd: B.BiasDesign, dd: D.DistDesign, corner, temp, vdd, ramp) -> Deck:
     """The generator, the distribution and the consumers' diode loads (as in `deck`) from VDD = 0:
-    a ramp, every capacitor at 0 V (`uic`), no nodeset; the generator's current at the end, and
-    after an `op` of the same circuit (the running state)."""
+    a ramp, every capacitor at 0 V (`uic`), no nodeset; M1's drain current at the end (`startup`
+    holds it against the DC operating point of `deck`, the running state)."""
     text = deck(bd, dd, "su", corner, temps=(temp,), vdd=vdd).text
     body = text[:text.index(".nodeset")]
     body = body.replace(f"Vdd vdd 0 {vdd}", f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {vdd})")

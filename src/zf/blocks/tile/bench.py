@@ -25,6 +25,7 @@ from zf.bench import sparams, twotone
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import tile
 from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the bandgap's loop sets it
+from zf.signoff import spec
 
 RAMPS = (1e-6, 100e-6)
 SHORT = (("tt", 27.0, 1.2), ("ss", 125.0, 1.08), ("ff", -40.0, 1.32))
@@ -149,16 +150,11 @@ def print_currents(split: list[dict]) -> None:
     for key, lim in (("tile", "tile_idd"), ("lna", "lna_idd"), ("buf", "buf_idd")):
         lo = min(split, key=lambda e: e[key])
         hi = max(split, key=lambda e: e[key])
-        limit = next(r["limit"] for r in spec_rows() if r["id"] == lim)
+        limit = next(r["limit"] for r in spec.rows() if r["id"] == lim)
         over = sum(e[key] > limit for e in split)
         print(f"  {key:5s} {lo[key]*1e3:6.2f} mA ({_tag(lo['corner'], lo['temp'], lo['vdd'])}) .. "
               f"{hi[key]*1e3:6.2f} mA ({_tag(hi['corner'], hi['temp'], hi['vdd'])}); row {lim} <= {limit*1e3:g} mA: "
               f"{over} of {len(split)} points over")
-
-
-def spec_rows():
-    from zf.signoff import spec
-    return spec.rows()
 
 
 def iip3_decks(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> list[Deck]:
@@ -294,7 +290,7 @@ def plot_currents(split: list[dict], path) -> None:
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(1, 3, figsize=(14, 3.8))
-    lims = {r["id"]: r["limit"] for r in spec_rows()}
+    lims = {r["id"]: r["limit"] for r in spec.rows()}
     marks = {-40.0: "v", 27.0: "o", 125.0: "^"}
     for a, (key, lim) in zip(ax, (("tile", "tile_idd"), ("lna", "lna_idd"), ("buf", "buf_idd"))):
         for k, e in enumerate(split):
