@@ -18,8 +18,9 @@ def test_block_netlists_hold_no_ideal_element():
         assert t.count(".subckt") == 1
     # the check itself catches an ideal element
     assert V.ideal_elements(V.subckt() + "R9 a b 1k\nC3 a 0 1p\n")
-    # and every device line is a kit device
-    kit_devices = {"sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "rhigh", "cap_cmim"}
+    # and every device line is a kit device (the project's one list of them)
+    from zf.blocks.lna.netlist import KIT_CELLS
+    kit_devices = set(KIT_CELLS)
     for t in texts:
         for ln in t.splitlines():
             if ln.startswith("X"):
