@@ -163,6 +163,21 @@ it is put to the user with them.
    | chain S22 | -15.5 dB | -13.0 dB | -10.5 dB (today -9.0) | <= -10 |
    | chain IIP3 | -17.0 dBm | -13.7 dBm | -18.8 dBm | >= -10 |
 
+   Over the chain rows' full conditions (`zf bench tile`: tt/ss/ff x -40/27/125 C x 1.08/1.2/1.32 V,
+   27 points, real bias chain), worst point of each row, today's tile against (b):
+
+   | row | limit | today: worst (where), points failing | (b): worst (where), points failing |
+   |---|---|---|---|
+   | chain S21 2.45 GHz | >= 12 dB | 8.77 dB (ss -40 C 1.08 V), 8 of 27 | 14.63 dB (ss -40 C 1.08 V), 0 |
+   | chain S21 5.3 GHz | >= 8 dB | 16.6 dB, 0 | 12.03 dB (ss -40 C 1.08 V), 0 |
+   | chain NF 2.45 GHz | <= 4.5 dB | 4.90 dB (ss 125 C 1.08 V), 2 | **4.536** dB (ss 125 C 1.08 V), 1 |
+   | chain NF 5.3 GHz | <= 5.5 dB | 5.40 dB (ss 125 C 1.08 V), 0 | 5.481 dB (ss 125 C 1.08 V), 0 |
+   | chain S11 | <= -10 dB | -10.16 dB (ff -40 C 1.32 V), 0 | -10.25 dB (ff -40 C 1.32 V), 0 |
+   | chain S22 | <= -10 dB | -8.97 dB (ff -40 C 1.32 V), 3 | -10.45 dB (ff -40 C 1.32 V), 0 |
+   | chain S12 | <= -30 dB | -73.8 dB, 0 | -78.4 dB, 0 |
+   | chain IIP3 | >= -10 dBm | -21.4 dBm (ss -40 C 1.32 V), 27 | -18.8 dBm (ff -40 C 1.32 V), 27 |
+   | settle / op match | 30 us / 5 mV | 19.2 us / < 1 uV, 0 | 19.2 us / 15 uV, 0 |
+
    With ideal references in place of the bias chain, the same network gives a worst-case chain NF
    of 3.75 / 4.54 dB over the three points. The buffer's noise no longer counts, because stage 2
    now has voltage gain into the gate. With session 4's supply-dependent generator the ss/125 C
