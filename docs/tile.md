@@ -178,6 +178,10 @@ it is put to the user with them.
    | chain IIP3 | >= -10 dBm | -21.4 dBm (ss -40 C 1.32 V), 27 | -18.8 dBm (ff -40 C 1.32 V), 27 |
    | settle / op match | 30 us / 5 mV | 19.2 us / < 1 uV, 0 | 19.2 us / 15 uV, 0 |
 
+   Small moves of the same network at ss/125 C/1.08 V trade the two bands' NF against each other.
+   Ld2 din 190 um with Cout 32 um gives 4.491 / 5.493 dB, inside both rows by under 0.01 dB: that is
+   the edge, not a margin. Margin needs the re-tune below.
+
    With ideal references in place of the bias chain, the same network gives a worst-case chain NF
    of 3.75 / 4.54 dB over the three points. The buffer's noise no longer counts, because stage 2
    now has voltage gain into the gate. With session 4's supply-dependent generator the ss/125 C
