@@ -68,7 +68,7 @@ tile's only at its three short points. Those three points miss the high-current 
 | buffer | 2.10 mA (ss -40 C 1.08 V) | 4.45 mA (ff 125 C 1.32 V) | <= 3.5 mA | 10 of 45 |
 
 With session 4's generator: tile 5.43-16.53 mA, LNA 3.52-11.64 mA, buffer 1.84-4.73 mA (same counts
-over, give or take two). At typical the distribution hands the LNA 6.59 mA (its own bench: 6.54 mA) and the buffer 3.02 mA.
+over, give or take two). At typical the distribution hands the LNA 6.58 mA (its own bench: 6.54 mA) and the buffer 3.00 mA.
 The test checks that agreement. The spread comes from the constant-gm generator (`zf.blocks.bias`); below, what session 4's
 generator did, and what session 5 changed.
 The distribution mirrors and the LNA's own mirror keep their ratios: I(lna1)/I(gen) = 3.18-3.19 and
