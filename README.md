@@ -35,7 +35,7 @@ is DRC-clean and LVS-matched and `zf check lna --post` passes on the extracted n
 check fails and issue 5 waits for three decisions of the user (docs/tile.md, "Decisions the tile
 waits for"). These are: where the LNA's rows hold (alone into 50 ohm, or at the tile's pins), a
 budget for the chain's IIP3 and NF, and the bias concept. With the real constant-gm bias the LNA
-draws 3.5-11.6 mA over PVT, against the 8 mA row. tile_w/tile_h have no tile layout yet.
+draws 4.1-11.0 mA over PVT, against the 8 mA row. tile_w/tile_h have no tile layout yet.
 
 ## Commands
 

@@ -122,7 +122,7 @@ it is put to the user with them.
   -17.8 dB. A terminated buffer needs about twice its current for unity gain; the 3.5 mA buffer row
   and the 12 mA tile row do not allow it. Reverted: the buffer is as in session 2.
 - **The bias chain moves the currents far more than the LNA's bench does** (section above): the
-  LNA takes 3.5-11.6 mA and the tile 5.4-16.5 mA over PVT; at ss/125 C/1.08 V M1 gets 3.06 mA.
+  LNA takes 4.1-11.0 mA and the tile 6.3-15.6 mA over PVT; at ss/125 C/1.08 V M1 gets 3.19 mA.
 - **Chain NF and S21 rows leave the buffer no budget.** They equal the LNA's rows, and the LNA has
   0.19 / 0.20 dB of NF margin and 1.3 / 1.0 dB of gain margin at ss/125 C/1.08 V (13.3 / 9.0 dB of
   gain). A buffer whose input is the 50 ohm load the LNA is tuned for adds at least the noise of
