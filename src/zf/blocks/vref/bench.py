@@ -199,7 +199,7 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
             sel = slice(None, None, max(1, len(t) // 400))
             curves["startup"].append({"corner": m["corner"], "temp": m["temp"], "ramp": m["ramp"], "vdd": m["vdd"],
                                       "t": t[sel].tolist(),
-                                      "vref": v[sel].tolist(), "vdd": c[sel, 3].tolist(), "t_su": ts,
+                                      "vref": v[sel].tolist(), "vdd_t": c[sel, 3].tolist(), "t_su": ts,
                                       "stuck": stuck, "vfinal": vf})
             rows.append(row("startup", m["corner"], m["temp"], m["vdd"], ts if math.isfinite(ts) else 1.0, "s",
                             ramp=f"{m['ramp']:g}s", final=f"{vf:.4f}V" + (" STUCK" if stuck else "")))
