@@ -188,6 +188,22 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 ## 6. Known weaknesses
 
 * PSRR at 1 kHz has ~0.5 dB margin; start-up 0.8 us margin (19.2 us, ss, 125 C, 1.08 V, 1 us ramp).
+* **Start-up rings** (img/vref_startup.png). After a 1 us ramp VREF overshoots by up to 62 %
+  (fs, -40 C, 1.32 V), and during the 1 ms ramp it oscillates for about 300 us before it settles:
+  the kick releases, the core dips, and the kick fires again. Session 5 tried hysteresis in the
+  start-up, not kept:
+
+  | variant | stuck (of 70) | worst start-up | worst overshoot |
+  |---|---|---|---|
+  | as designed | 0 | 19.2 us | 62 % |
+  | plain latch (an inverter on nx holds it low) | 50 | - | - |
+  | hysteresis (MS4 + MS5 switched in once started) | 0 | 45.3 us (ss, -40 C) | 13 % |
+  | twice that hysteresis | 1 | - | 26 % |
+
+  The hysteresis removes the ringing, but the loop alone then needs 45 us at ss/-40 C. Today's
+  19.2 us comes from the re-firing kick. The sturdy fix is a faster loop at low current (more OTA
+  current into the compensation, or a smaller Cc with the phase margin checked), followed by
+  hysteresis. Start-up under Monte Carlo is not run.
 * The bias generator's DC points use a nodeset. Its start-up is a transient of its own
   (`zf bench bias`, session 5): VDD ramps of 1 and 100 us at every corner, -40 and 125 C and
   three supplies. All 60 reach the DC operating point's M1 current within 1 %. Without the
