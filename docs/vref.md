@@ -199,11 +199,18 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
   | plain latch (an inverter on nx holds it low) | 50 | - | - |
   | hysteresis (MS4 + MS5 switched in once started) | 0 | 45.3 us (ss, -40 C) | 13 % |
   | twice that hysteresis | 1 | - | 26 % |
+  | hysteresis + OTA tail and stage-2 sink x2 | 0 | 18.7 us (ff, 125 C) | 40 % |
+  | the same + Cc 70 -> 50 um | 10 | - | 211 % (unstable) |
+  | OTA x2 without hysteresis | 0 | 36.2 us | 34 % |
 
-  The hysteresis removes the ringing, but the loop alone then needs 45 us at ss/-40 C. Today's
-  19.2 us comes from the re-firing kick. The sturdy fix is a faster loop at low current (more OTA
-  current into the compensation, or a smaller Cc with the phase margin checked), followed by
-  hysteresis. Start-up under Monte Carlo is not run.
+  The hysteresis removes the ringing, but the loop alone then needs 45 us at ss/-40 C: the loop
+  is slew-limited (a 0.3 uA tail into Cc 7.35 pF). Today's 19.2 us comes from the re-firing kick.
+  The best candidate is hysteresis with the OTA at twice its current. It passes all 161 rows of
+  `zf bench vref --mc 30 --seed 7` (TC 26.9 ppm/C, PSRR 40.57 dB, 3 sigma 1.50 %, start-up 18.7 us,
+  no run stuck), but only once the DC benches' nodeset holds the hysteresis's "started" state.
+  Without it, ngspice's op found the other state at one TC point (3952 ppm/C). It is not adopted
+  yet: the tile's DC benches (plain op) would need the same care, and a single 40 % overshoot
+  remains. Start-up under Monte Carlo is not run.
 * The bias generator's DC points use a nodeset. Its start-up is a transient of its own
   (`zf bench bias`, session 5): VDD ramps of 1 and 100 us at every corner, -40 and 125 C and
   three supplies. All 60 reach the DC operating point's M1 current within 1 %. Without the
