@@ -23,7 +23,7 @@ from zf import RESULTS, kit
 from zf import profile as P
 from zf.bench import sparams, twotone
 from zf.bench.runner import Deck, out, run_many
-from zf.blocks import tile
+from zf.blocks import tile, vref
 from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the bandgap's loop sets it
 from zf.signoff import spec
 
@@ -33,7 +33,13 @@ IIP3_DBM = twotone.iip3_levels(0)     # band 1 (the chain's IIP3 row), the LNA b
 # Bias nodes compared between the settled transient and the small-signal operating point.
 BIAS_NODES = ("vref", "xt.vgp", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.lna_out",
               "xt.xlna.g1", "xt.xlna.g3", "xt.xlna.dm1", "xt.xlna.s1", "xt.xlna.d1", "xt.xlna.d3",
-              "xt.xbuf.d", "xt.xref.vg", "xt.xref.na", "xt.xref.nb")
+              "xt.xbuf.d", "xt.xref.vg", "xt.xref.na", "xt.xref.nb", "xt.xref.nx", "xt.xref.ny")
+STARTUP_NODES = ("xt.xref.nx", "xt.xref.ny")   # the bandgap's start-up and its hysteresis state
+
+
+def bias_nodes(faults=()) -> tuple:
+    """The bias nodes the netlist has: a bandgap without its start-up circuit has no nx, ny."""
+    return tuple(n for n in BIAS_NODES if not ("no_startup" in faults and n in STARTUP_NODES))
 M1_CURRENT = "@l.xt.xlna.xls.l0[i]"
 VREF_NOMINAL = 0.6   # M1's drain current flows through the source spiral's L0
 
@@ -45,7 +51,8 @@ def _tag(c, t, v, extra=""):
 def powerup_deck(prof, corner, temp, vdd, ramp, faults=(), lna_d=None) -> Deck:
     t_end = ramp + max(60e-6, 0.5 * ramp)
     step = min(ramp / 50, 0.2e-6)
-    vecs = " ".join([f"v({n})" for n in BIAS_NODES] + [M1_CURRENT, "v(vdd)"])
+    nodes = bias_nodes(faults)
+    vecs = " ".join([f"v({n})" for n in nodes] + [M1_CURRENT, "v(vdd)"])
     lines = [f"* tile power-up {corner} {temp} {vdd} ramp {ramp}", *kit.Corner(corner).lib_lines(),
              tile.netlist(prof, lna_d, faults, bench=True),
              f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {vdd})",
@@ -56,13 +63,14 @@ def powerup_deck(prof, corner, temp, vdd, ramp, faults=(), lna_d=None) -> Deck:
              out("done", "1"), ".endc", ".end"]
     return Deck(f"pu_{_tag(corner, temp, vdd)}_{ramp*1e6:g}us" + ("_" + "_".join(faults) if faults else ""),
                 "\n".join(lines) + "\n", expect=("done",),
-                meta={"corner": corner, "temp": temp, "vdd": vdd, "ramp": ramp})
+                meta={"corner": corner, "temp": temp, "vdd": vdd, "ramp": ramp, "nodes": nodes})
 
 
 def settle(res) -> dict:
     d = res.curve("powerup.dat")
     t = d[:, 0]
-    cols = {n: d[:, 2 * k + 1] for k, n in enumerate(list(BIAS_NODES) + ["i_m1", "vdd"])}
+    nodes = res.deck.meta["nodes"]
+    cols = {n: d[:, 2 * k + 1] for k, n in enumerate(list(nodes) + ["i_m1", "vdd"])}
     vdd = res.deck.meta["vdd"]
     t90 = float(t[np.argmax(cols["vdd"] >= 0.9 * vdd)])
     last = {}
@@ -76,7 +84,7 @@ def settle(res) -> dict:
     if cols["vref"][-1] < 0.5 * VREF_NOMINAL:   # settled, but in the zero state: never started
         t_set = math.inf
     return {"t_settle": t_set, "vref": float(cols["vref"][-1]),
-            "i_m1": float(cols["i_m1"][-1]), "final": {n: float(cols[n][-1]) for n in BIAS_NODES},
+            "i_m1": float(cols["i_m1"][-1]), "final": {n: float(cols[n][-1]) for n in nodes},
             "t": t, "vref_t": cols["vref"], "i_m1_t": cols["i_m1"], "vdd_t": cols["vdd"]}
 
 
@@ -91,20 +99,21 @@ def sp_deck(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> Deck:
              "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
              _nodeset(final),
              ".control", f"option temp={temp}", "op", out("idd", "-i(vdd)"),
-             *[out(f"op{k}", f"v({n})") for k, n in enumerate(BIAS_NODES)],
+             *[out(f"op{k}", f"v({n})") for k, n in enumerate(final)],
              f"sp lin {sparams.n_points()} {sparams.F_START:.6g} {sparams.F_STOP:.6g} 1",
              "wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2 NF NFmin",
              ".endc", ".end"]
     return Deck(f"sp_{_tag(corner, temp, vdd)}" + ("_" + "_".join(faults) if faults else ""),
-                "\n".join(lines) + "\n", expect=("idd",) + tuple(f"op{k}" for k in range(len(BIAS_NODES))),
+                "\n".join(lines) + "\n", expect=("idd",) + tuple(f"op{k}" for k in range(len(final))),
                 meta={"corner": corner, "temp": temp, "vdd": vdd})
 
 
 def current_decks(prof, faults=(), lna_d=None, points=None) -> list[Deck]:
     """DC operating point of the whole tile at every PVT point (default: all corners, temperatures and
     supplies): each block's current with the real bias chain driving it, through bench-only 0 V
-    ammeters (zf.blocks.tile.PROBES). A plain `op`: VREF is read back so a point that landed in
-    the bandgap's zero state shows (currents_rows refuses it)."""
+    ammeters (zf.blocks.tile.PROBES). The `op` starts from the bandgap's running-state nodeset
+    (its start-up hysteresis is bistable); VREF is read back so a point that landed in the zero
+    state shows (currents_rows refuses it)."""
     import itertools
     pts = points or list(itertools.product(kit.MOS_CORNERS, (-40.0, 27.0, 125.0), (1.08, 1.2, 1.32)))
     meters = {p: f"i(v.xt.{p})" for p in tile.PROBES}
@@ -113,6 +122,7 @@ def current_decks(prof, faults=(), lna_d=None, points=None) -> list[Deck]:
         lines = [f"* tile currents {c} {t} {v}", *kit.Corner(c).lib_lines(),
                  tile.netlist(prof, lna_d, faults, bench=True, probes=True),
                  f"Vdd vdd 0 {v}", "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
+                 vref.nodesets("xt.xref", v),
                  ".control", f"option temp={t}", "op", out("itot", "-i(vdd)"), out("vref", "v(vref)"),
                  *[out(p, m) for p, m in meters.items()], ".endc", ".end"]
         decks.append(Deck(f"idd_{_tag(c, t, v)}" + ("_" + "_".join(faults) if faults else ""),
@@ -200,8 +210,8 @@ def run(prof=None, points=SHORT, faults=(), name="tile", lna_d=None, plots=True,
         base = {"corner": c, "temp": t, "vdd": v}
         spm = sparams.metrics(sparams.parse(r), prof.bands_ghz, prof.band_edges_ghz)
         fin = st[(c, t, v, RAMPS[-1])]["final"]
-        op_diff = max(abs(r.values[f"op{j}"] - fin[n]) for j, n in enumerate(BIAS_NODES))
-        ramp_diff = max(abs(st[(c, t, v, RAMPS[0])]["final"][n] - fin[n]) for n in BIAS_NODES)
+        op_diff = max(abs(r.values[f"op{j}"] - fin[n]) for j, n in enumerate(fin))
+        ramp_diff = max(abs(st[(c, t, v, RAMPS[0])]["final"][n] - fin[n]) for n in fin)
         ip, iip3 = {}, None
         if with_iip3:
             try:

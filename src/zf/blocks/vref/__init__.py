@@ -93,10 +93,10 @@ class VrefDesign:
     # OTA
     mn_pair: Mos = field(default_factory=lambda: Mos(8.0, 20.0, 2))
     mp_load: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 1))
-    mn_tail: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 1))
+    mn_tail: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 2))   # x2 in session 5: start-up slew
     mn_bias: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 2))
     m6: Mos = field(default_factory=lambda: Mos(40.0, 4.0, 4))    # stage 2: 16x the load at 16x its current
-    mn7: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 8))    # stage-2 sink, 4x MNB
+    mn7: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 16))   # stage-2 sink, 8x MNB (2x the tail's copy)
     cc: Cap = field(default_factory=lambda: Cap(70.0, 70.0))      # Miller o1-vg
     rz: Rppd = field(default_factory=lambda: Rppd(20e3))           # Miller zero (in series with Cc)
     # start-up
@@ -108,6 +108,17 @@ class VrefDesign:
     # in over 20 us at ss/-40 C/1.08 V; 3 is the middle (docs/vref.md, start-up).
     ms2: Mos = field(default_factory=lambda: Mos(3.0, 1.0, 1))
     ms3: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 8))    # sense: 4x MNB = 1/2 the core current
+    # hysteresis (session 5): an inverter on nx (MSIP/MSIN) switches in MS4 + MS5 once nx is low.
+    # MS5 is gated by the core-current sense nbn like MS3, so the kick fires again only if the
+    # core current falls well below the level that released it. Without it the kick released,
+    # the core dipped and the kick fired again: VREF rang (62 % overshoot, ~300 us in a 1 ms ramp)
+    # and the start-up time depended on that relaxation. A plain latch (MS4 alone) stranded 50
+    # of 70 ramps at zero (docs/vref.md).
+    hysteresis: bool = True
+    ms4: Mos = field(default_factory=lambda: Mos(2.0, 1.0, 1))
+    ms5: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 8))
+    msip: Mos = field(default_factory=lambda: Mos(1.0, 1.0, 1))
+    msin: Mos = field(default_factory=lambda: Mos(1.0, 1.0, 1))
     # capacitors (cap_cmim)
     cg: Cap = field(default_factory=lambda: Cap(10.0, 10.0))      # vg to vdd: dominant pole, PSRR
     co: Cap = field(default_factory=lambda: Cap(30.0, 30.0))      # vref to vss
@@ -191,6 +202,11 @@ def subckt(d: VrefDesign | None = None, name: str = SUBCKT) -> str:
               _res("XRS", "vdd", "nx", d.rs),
               _mos("XMS3", "nx", "nbn", "vss", "vss", N, d.ms3),
               _mos("XMS2", "vg", "nx", "vss", "vss", N, d.ms2)]
+        if d.hysteresis:
+            L += [_mos("XMSIP", "ny", "nx", "vdd", "vdd", P, d.msip),
+                  _mos("XMSIN", "ny", "nx", "vss", "vss", N, d.msin),
+                  _mos("XMS4", "nx", "ny", "n4", "vss", N, d.ms4),
+                  _mos("XMS5", "n4", "nbn", "vss", "vss", N, d.ms5)]
     L.append(f".ends {name}")
     return "\n".join(L) + "\n"
 
@@ -214,7 +230,10 @@ def check_no_ideal(text: str) -> None:
 def nodesets(inst: str, vdd: float) -> str:
     """A .nodeset at the operating point for DC/AC/MC benches (ngspice's op otherwise may
     start gmin stepping towards the zero or a high-current state). Start-up from zero is
-    proven separately by the transient start-up bench, which uses no nodeset."""
+    proven separately by the transient start-up bench, which uses no nodeset. The start-up's
+    hysteresis is bistable by design: ny = vdd is its "started" state, which every power-up
+    transient reaches (without it, op once found the other state at one TC point)."""
     i = inst.lower()
-    v = {f"{i}.vg": vdd - 0.5, f"{i}.na": 0.6, f"{i}.nb": 0.6, f"{i}.nq2": 0.55, f"{i}.nx": 0.0}
+    v = {f"{i}.vg": vdd - 0.5, f"{i}.na": 0.6, f"{i}.nb": 0.6, f"{i}.nq2": 0.55, f"{i}.nx": 0.0,
+         f"{i}.ny": vdd}
     return ".nodeset " + " ".join(f"v({k})={x:.3f}" for k, x in v.items())

@@ -35,7 +35,7 @@ def _nostart(d):
 FAULTS = {
     "r2_ratio_skew": Fault("r2_ratio_skew", "both R2 resistors 20 % high (R2/R1 and R2/R3 ratios skewed)",
                            "vref_tc", _skew, {"do_psrr": False, "do_startup": False}),
-    "no_startup": Fault("no_startup", "start-up circuit (RS, MS2, MS3) removed", "startup", _nostart,
+    "no_startup": Fault("no_startup", "start-up circuit (RS, MS2, MS3 and its hysteresis) removed", "startup", _nostart,
                         {"do_psrr": False, "do_tc": False}),
 }
 

@@ -17,9 +17,9 @@ that settles in the zero state counts as never settled.
 
 | point | settle (1 us / 100 us ramp) | VREF | M1 current | op point vs transient |
 |---|---|---|---|---|
-| tt 27 C 1.2 V | 14.0 / 8.9 us | 0.599 V | 3.71 mA | < 1 uV |
-| ss 125 C 1.08 V | 19.2 / 9.0 us | 0.602 V | 3.19 mA | < 1 uV |
-| ff -40 C 1.32 V | 13.8 / 8.7 us | 0.597 V | 4.76 mA | < 1 uV |
+| tt 27 C 1.2 V | 12.1 / 8.9 us | 0.599 V | 3.71 mA | < 1 uV |
+| ss 125 C 1.08 V | 17.9 / 9.0 us | 0.602 V | 3.19 mA | < 1 uV |
+| ff -40 C 1.32 V | 13.9 / 8.7 us | 0.597 V | 4.76 mA | < 1 uV |
 
 The small-signal deck takes a .nodeset of every bias node (VREF, the
 constant-gm gate line, the three distribution outputs, the LNA's gates,
@@ -41,7 +41,7 @@ reach the same state.
 | S12 | -77 dB | -74 dB | -80 dB | <= -30 dB |
 | IIP3 2.45 GHz | **-19.6 dBm** | **-16.7 dBm** | **-21.1 dBm** | >= -10 dBm |
 | tile current | 9.68 mA | 8.45 mA | **12.15** mA | <= 12 mA |
-| settle (1 us ramp) | 14.0 us | 19.2 us | 13.8 us | <= 30 us |
+| settle (1 us ramp) | 12.1 us | 17.9 us | 13.9 us | <= 30 us |
 
 Session 4's generator (supply-dependent) gave S21 9.4 dB and NF 5.05 / 5.503 dB at ss/125 C/1.08 V:
 its current fell 10 % at the low supply; the new one holds it within 3.7 % (next section).
@@ -177,6 +177,9 @@ it is put to the user with them.
    | chain S12 | <= -30 dB | -73.8 dB, 0 | -78.4 dB, 0 |
    | chain IIP3 | >= -10 dBm | -21.4 dBm (ss -40 C 1.32 V), 27 | -18.8 dBm (ff -40 C 1.32 V), 27 |
    | settle / op match | 30 us / 5 mV | 19.2 us / < 1 uV, 0 | 19.2 us / 15 uV, 0 |
+
+   (Settle times in this table predate the bandgap's start-up hysteresis, which came later in
+   session 5 and moved them to 12.1 / 17.9 / 13.9 us at the short points; the RF rows do not depend on it.)
 
    Small moves of the same network at ss/125 C/1.08 V trade the two bands' NF against each other.
    Ld2 din 190 um with Cout 32 um gives 4.491 / 5.493 dB, inside both rows by under 0.01 dB: that is

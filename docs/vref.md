@@ -19,9 +19,9 @@ Carlo run at typical (build/results/vref_mc500.json).
 | R1, R2A/R2B, R3 (+R3T) | rppd w=1 um: 44 k, 222.4 k (R2A x1.06), 124.9 k (+15 %) | R2/R1 sets the TC, R3 the value; R2A > R2B and R3T are explained below |
 | MP1-MP3 | pmos 2 x 20/8 um | 4.8 uA each; long and large for matching and output resistance |
 | OTA stage 1 | nmos pair 2 x 8/20 um, pmos load 20/8 um, tail 0.3 uA | NMOS input: the inputs sit at VBE (0.44-0.70 V), a PMOS pair has no headroom at -40 C, 1.08 V |
-| OTA stage 2 | pmos M6 4 x 40/4 um, nmos sink 4x the bias diode | single-stage gain of the kit's lv nmos is only ~50 (even at L = 16 um); the 2nd stage takes the loop's input error from 1-2 mV to ~0.1 mV, and its current is a copy of the tail so the stage-1 drains stay balanced over PVT (the systematic offset cancels) |
+| OTA stage 2 | pmos M6 4 x 40/4 um, nmos sink 8x the bias diode (tail 2x, session 5) | single-stage gain of the kit's lv nmos is only ~50 (even at L = 16 um); the 2nd stage takes the loop's input error from 1-2 mV to ~0.1 mV, and its current is a copy of the tail so the stage-1 drains stay balanced over PVT (the systematic offset cancels) |
 | compensation | Cc 7.35 pF (cmim 70x70) + Rz 20 k rppd (Miller zero), Ca 5.4 pF on node A | Ca rolls the A branch off before B, so the net feedback (Z_B - Z_A) stays negative at high frequency |
-| start-up | RS rppd 650 k pull-up, MS3 = 4 x bias-diode copy (sense), MS2 kick on vg | releases when the core carries > ~77 % of its current |
+| start-up | RS rppd 650 k pull-up, MS3 = 4 x bias-diode copy (sense), MS2 kick on vg; hysteresis: inverter MSIP/MSIN on nx switches in MS4 + MS5 (MS5 a second sense copy) | releases when the core carries > ~77 % of its current, and fires again only well below that (session 5) |
 
 Three findings shaped it:
 
@@ -62,14 +62,14 @@ took the worst PSRR at 1 kHz from 39 to >40 dB.
 
 | corner | VREF at 27 C (V), 3 supplies | TC box (ppm/C) worst supply | PSRR 1 kHz worst (dB) | start-up worst (us) | iref max (uA) |
 |---|---|---|---|---|---|
-| tt | 0.5983-0.5990 | 9.9 | 40.7 | 15.6 | 21.0 |
-| ss | 0.6014-0.6022 | 26.9 | 40.5 | 19.2 (was 16.1 at 1.2 V only) | 19.0 |
-| ff | 0.5964-0.5971 | 18.4 | 40.6 | 14.3 | 23.7 |
-| sf | 0.5983-0.5991 | 10.1 | 40.8 | 16.4 | 21.0 |
-| fs | 0.5982-0.5990 | 11.3 | 40.5 | 14.6 | 21.1 |
+| tt | 0.5984-0.5991 | 9.8 | 40.9 | 16.9 | 24.8 |
+| ss | 0.6015-0.6023 | 26.9 | 40.6 | 17.9 | 22.4 |
+| ff | 0.5965-0.5972 | 19.4 | 40.9 | 18.7 | 27.8 |
+| sf | 0.5984-0.5992 | 9.6 | 41.0 | 16.9 | 24.9 |
+| fs | 0.5983-0.5991 | 10.6 | 40.8 | 17.1 | 24.8 |
 
 Limits: VREF 0.588-0.612 V, TC <= 60 ppm/C, PSRR >= 40 dB, start-up <= 20 us,
-iref <= 60 uA. TC typical (tt, 1.2 V): 6.2 ppm/C. Line regulation (tt, 27 C,
+iref <= 60 uA. TC typical (tt, 1.2 V): 4.8 ppm/C. Line regulation (tt, 27 C,
 1.08 -> 1.32 V): ~0.7 mV.
 
 ![VREF vs T](img/vref_vs_temp.png)
@@ -104,7 +104,9 @@ start. The bench now caps the step at 10 ns and ramps each of the three supplies
 Start-up times are in us. With the 3/1 um kick, all 90 start-up runs pass; the worst is
 19.2 us at ss/125 C/1.08 V with the 1 us ramp, against a 20 us limit. That margin is thin, and
 W/L 4 oscillates again, so the kick sits between two failures about a factor of 1.5 apart. A
-start-up that switches itself off by hysteresis would be sturdier. Not done.
+start-up that switches itself off by hysteresis would be sturdier: session 5 added it, with the
+OTA at twice its current so that the loop no longer needs the kick to fire again (section 6):
+worst 18.7 us, none stuck.
 
 **Session 4: the 1 ms ramp runs at 1.2 V only** (the table's condition for this row), 70 runs
 instead of 90. At a 10 ns step a 1 ms-ramp run costs 110 s, eight times a 1 us-ramp run, and the 30
@@ -133,8 +135,8 @@ current spread grows). The kit file is untouched.
 
 | run | mean | sigma | 3 sigma |
 |---|---|---|---|
-| 500 samples, seed 7 | 0.5989 V | 3.40 mV | **1.71 %** |
-| 30 samples, seed 7 (CI) | 0.5983 V | 2.98 mV | 1.49 % |
+| 500 samples, seed 7 | 0.5990 V | 3.40 mV | **1.70 %** |
+| 30 samples, seed 7 (CI) | 0.5984 V | 2.99 mV | 1.50 % |
 
 ![MC](img/vref_mc500_hist.png)
 
@@ -187,30 +189,32 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 
 ## 6. Known weaknesses
 
-* PSRR at 1 kHz has ~0.5 dB margin; start-up 0.8 us margin (19.2 us, ss, 125 C, 1.08 V, 1 us ramp).
-* **Start-up rings** (img/vref_startup.png). After a 1 us ramp VREF overshoots by up to 62 %
-  (fs, -40 C, 1.32 V), and during the 1 ms ramp it oscillates for about 300 us before it settles:
-  the kick releases, the core dips, and the kick fires again. Session 5 tried hysteresis in the
-  start-up, not kept:
+* PSRR at 1 kHz has ~0.6 dB margin; start-up 1.3 us margin (18.7 us, ff, 125 C, 1.08 V, 1 us ramp).
+* **Start-up (session 5).** Until session 5, after a 1 us ramp VREF overshot by up to 62 % (fs,
+  -40 C, 1.32 V) and rang for ~10 us. The kick released, the core dipped, and the kick fired
+  again. The 19.2 us worst start-up came from that relaxation, and session 2 had found that a
+  1.5x stronger kick oscillates for ever. Variants measured over the 70 start-up runs:
 
-  | variant | stuck (of 70) | worst start-up | worst overshoot |
+  | variant | stuck (of 70) | worst start-up | worst overshoot after 90 % VDD |
   |---|---|---|---|
-  | as designed | 0 | 19.2 us | 62 % |
+  | session 4's design | 0 | 19.2 us | 62 % |
   | plain latch (an inverter on nx holds it low) | 50 | - | - |
   | hysteresis (MS4 + MS5 switched in once started) | 0 | 45.3 us (ss, -40 C) | 13 % |
   | twice that hysteresis | 1 | - | 26 % |
-  | hysteresis + OTA tail and stage-2 sink x2 | 0 | 18.7 us (ff, 125 C) | 40 % |
+  | **hysteresis + OTA tail and stage-2 sink x2 (adopted)** | 0 | **18.7 us** (ff, 125 C, 1.08 V) | 40 % |
   | the same + Cc 70 -> 50 um | 10 | - | 211 % (unstable) |
   | OTA x2 without hysteresis | 0 | 36.2 us | 34 % |
 
-  The hysteresis removes the ringing, but the loop alone then needs 45 us at ss/-40 C: the loop
-  is slew-limited (a 0.3 uA tail into Cc 7.35 pF). Today's 19.2 us comes from the re-firing kick.
-  The best candidate is hysteresis with the OTA at twice its current. It passes all 161 rows of
-  `zf bench vref --mc 30 --seed 7` (TC 26.9 ppm/C, PSRR 40.57 dB, 3 sigma 1.50 %, start-up 18.7 us,
-  no run stuck), but only once the DC benches' nodeset holds the hysteresis's "started" state.
-  Without it, ngspice's op found the other state at one TC point (3952 ppm/C). It is not adopted
-  yet: the tile's DC benches (plain op) would need the same care, and a single 40 % overshoot
-  remains. Start-up under Monte Carlo is not run.
+  The loop alone is slew-limited (the tail into Cc), so hysteresis on its own made the start-up
+  slow. With twice the OTA current it is 18.7 us without the kick firing again. The DC benches
+  hold the hysteresis in its "started" state through the nodeset (ny = VDD); without that,
+  ngspice's op once found the other state at one TC point (3952 ppm/C). The tile's power-up and
+  current benches do the same.
+* **Still open: the loop rings while VDD ramps slowly** (img/vref_startup.png, 100 us and 1 ms
+  ramps), with VDD at about 0.5-0.85 V, below the operating range, both before and after the
+  change. Its phase margin with too little headroom is the cause; the kick is not. It settles
+  before VDD reaches 90 % (start-up 0-10 us on those ramps). Start-up under Monte Carlo is not
+  run. Together with the 1.3 us start-up margin, these are what keep issue 4 open.
 * The bias generator's DC points use a nodeset. Its start-up is a transient of its own
   (`zf bench bias`, session 5): VDD ramps of 1 and 100 us at every corner, -40 and 125 C and
   three supplies. All 60 reach the DC operating point's M1 current within 1 %. Without the
