@@ -80,3 +80,14 @@ def test_planted_fault_is_caught(name):
     assert r["caught"] and faults.FAULTS[name].must_fail in r["failed_rows"]
     # the fault run never overwrites the real results
     assert (RESULTS / f"vref_fault_{name}.json").exists()
+
+
+def test_startup_under_monte_carlo_few_samples():
+    """Start-up with global + mismatch (the kit's stat models, typical): a few samples at the cold,
+    low-supply point with the fast ramp all leave the zero state and settle within the 20 us row.
+    `zf bench vref --startup-mc 20` runs 80 (docs/vref.md: worst 19.6 us)."""
+    from zf.blocks.vref import bench
+    o = bench.startup_mc(n=3, temps=(-40,), vdds=(1.08,))
+    assert len(o["runs"]) == 3 and o["stuck"] == 0
+    assert all(0.58 < e["vfinal"] < 0.62 for e in o["runs"])
+    assert o["worst"]["t_su"] < 20e-6, o["worst"]

@@ -103,14 +103,18 @@ def psrr_deck(d, name, corner, vdd, temps) -> Deck:
                 {"corner": corner, "vdd": vdd, "temps": list(temps)})
 
 
-def startup_deck(d, name, corner, temp, ramp, vdd=1.2) -> Deck:
+def _startup_tran(ramp: float) -> list[str]:
+    """The start-up transient from VDD = 0 (every capacitor at 0 V, the step capped at TMAX_SU)."""
     tstop = ramp + SU_WINDOW
     step = min(ramp, SU_WINDOW) / 200
+    return [f"tran {step:g} {tstop:g} 0 {min(step, TMAX_SU):g} uic",
+            "wrdata su.dat v(vref) v(vdd)", out("vend", "v(vref)[length(v(vref))-1]"),
+            out("iend", "-i(vdd)[length(v(vref))-1]")]
+
+
+def startup_deck(d, name, corner, temp, ramp, vdd=1.2) -> Deck:
     L = _head(d, corner) + [f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
-                            ".control", f"option temp={temp}",
-                            f"tran {step:g} {tstop:g} 0 {min(step, TMAX_SU):g} uic",
-                            "wrdata su.dat v(vref) v(vdd)", out("vend", "v(vref)[length(v(vref))-1]"),
-                            out("iend", "-i(vdd)[length(v(vref))-1]"), ".endc", ".end"]
+                            ".control", f"option temp={temp}", *_startup_tran(ramp), ".endc", ".end"]
     return Deck(name, "\n".join(L) + "\n", ("vend",), {"corner": corner, "temp": temp, "ramp": ramp, "vdd": vdd})
 
 
@@ -121,6 +125,30 @@ def mc_deck(d, name, seeds) -> Deck:
         L += [f"setseed {s}", "reset", "op", out(f"v{k}", "v(vref)"), out(f"i{k}", "-i(vdd)")]
     L += [".endc", ".end"]
     return Deck(name, "\n".join(L) + "\n", tuple(f"v{k}" for k in range(len(seeds))), {"seeds": list(seeds)})
+
+
+def startup_mc(d: V.VrefDesign | None = None, n: int = 20, seed: int = 11, temps=SU_TEMPS, vdds=(1.08, 1.32),
+               ramp: float = 1e-6, quiet=True) -> dict:
+    """Start-up under Monte Carlo (global + mismatch at typical, the kit's stat models): n samples
+    at each temperature and supply, the fast ramp (where the loop can ring), no nodeset. The kit's
+    MC models are typical only, so corners and mismatch are not combined here."""
+    d = d or V.design()
+    decks = []
+    for temp in temps:
+        for vdd in vdds:
+            for k, s in enumerate(mc_seeds(seed, n)):
+                L = _head(d, "tt", mc=True) + [f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
+                                               ".control", f"setseed {s}", "reset", f"option temp={temp}",
+                                               *_startup_tran(ramp), ".endc", ".end"]
+                decks.append(Deck(f"sumc_{temp}_{vdd:g}_{k}".replace("-", "m").replace(".", "p"), "\n".join(L) + "\n",
+                                  ("vend",), {"temp": temp, "vdd": vdd, "seed": s, "ramp": ramp}))
+    runs = []
+    for r in run_many(decks, "vref_startup_mc", label="start-up MC", quiet=quiet):
+        c = r.curve("su.dat")
+        ts, vf, stuck = startup_time(c[:, 0], c[:, 1], ramp, r.deck.meta["vdd"])
+        runs.append({**r.deck.meta, "t_su": ts if math.isfinite(ts) else 1.0, "vfinal": vf, "stuck": stuck})
+    worst = max(runs, key=lambda e: e["t_su"])
+    return {"n": n, "seed": seed, "runs": runs, "worst": worst, "stuck": sum(e["stuck"] for e in runs)}
 
 
 def mc_seeds(seed: int, n: int) -> list[int]:
@@ -293,6 +321,11 @@ def main(a) -> int:
         if c not in CORNERS:
             raise ZfError(f"--corner: unknown corner '{c}'; use some of {','.join(CORNERS)}")
     o = run(corners=corners, short=a.short, mc=a.mc or 0, seed=a.seed)
+    if getattr(a, "startup_mc", 0):
+        o["startup_mc"] = smc = startup_mc(n=a.startup_mc)
+        w = smc["worst"]
+        print(f"start-up under Monte Carlo ({len(smc['runs'])} runs, tt + mismatch): worst {w['t_su'] * 1e6:.2f} us "
+              f"({w['temp']} C, {w['vdd']} V, seed {w['seed']}), {smc['stuck']} stuck")
     p = write(o)
     files = plots(o)
     summary(o)

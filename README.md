@@ -188,6 +188,7 @@ Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution
 
     zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 12 temps x 3 supplies, PSRR, start-up (70 runs), 30-sample MC
     zf bench vref [--corner tt,ss] [--short] [--mc N --seed S]   # same seed -> identical MC numbers
+    zf bench vref --startup-mc 20              # + start-up under Monte Carlo (80 runs, tt + mismatch)
     zf check vref                              # build/results/vref.json against the table
     zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup: exit 0 when caught
     zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner, its line sensitivity (1.08/1.32 V)

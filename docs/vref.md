@@ -213,8 +213,14 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 * **Still open: the loop rings while VDD ramps slowly** (img/vref_startup.png, 100 us and 1 ms
   ramps), with VDD at about 0.5-0.85 V, below the operating range, both before and after the
   change. Its phase margin with too little headroom is the cause; the kick is not. It settles
-  before VDD reaches 90 % (start-up 0-10 us on those ramps). Start-up under Monte Carlo is not
-  run. Together with the 1.3 us start-up margin, these are what keep issue 4 open.
+  before VDD reaches 90 % (start-up 0-10 us on those ramps).
+* **Start-up under Monte Carlo** (`zf bench vref --startup-mc 20`: global + mismatch, the kit's
+  stat models at typical process; -40 and 125 C, 1.08 and 1.32 V, 1 us ramp; 80 runs): none stuck,
+  worst **19.58 us**, overshoot up to 48 %, VREF 0.5905-0.6091 V. Mismatch alone takes the typical
+  corner from 16.9 to 19.6 us. The slow and fast corners (17.9 / 18.7 us without mismatch) cannot
+  be combined with the kit's stat models here, but mismatch on top of them would very likely
+  cross 20 us. That and the ringing below the operating supply keep issue 4 open: the loop needs
+  more speed at low current (or the row a reason to move, which only the user can give).
 * The bias generator's DC points use a nodeset. Its start-up is a transient of its own
   (`zf bench bias`, session 5): VDD ramps of 1 and 100 us at every corner, -40 and 125 C and
   three supplies. All 60 reach the DC operating point's M1 current within 1 %. Without the
