@@ -31,7 +31,7 @@ def test_tile_netlist_has_no_ideal_element():
 # towards the upper band and the hot slow corner loses gain and NF in the lower band. The buffer needs a
 # 50 ohm input (and chain_iip3_b1 cannot be met with any buffer: the LNA's own IIP3 is -9.6 dBm worst).
 # With the real bias chain the currents rise with temperature (the constant-gm generator), supply and
-# the fast corner: the LNA takes 3.5-11.6 mA over the 45 PVT points, the buffer 1.8-4.7 mA
+# the fast corner: the LNA takes 4.1-11.0 mA over the 45 PVT points, the buffer 2.1-4.4 mA
 # (docs/tile.md, "Currents with the real bias chain").
 KNOWN_FAILING = {"chain_iip3_b1", "chain_s21_b1", "chain_nf_b1", "chain_nf_b2", "chain_s22", "tile_idd",
                  "lna_idd", "buf_idd"}

@@ -39,9 +39,7 @@ def netlist(prof=None, lna_d=None, faults=(), bench: bool = False, probes: bool 
     (PROBES; read as i(v.<tile instance>.<source>))."""
     prof = prof or P.load()
     d = lna_d or lna_design.for_profile(prof)
-    vd = vref.design()
-    if "no_startup" in faults:
-        vd = vref_without_startup(vd)
+    vd = vref_design(faults)
     parts = [vref.subckt(vd), bias.subckt(), biasdist.subckt(biasdist.design(prof)),
              (lna_netlist.bench_block(d) if bench else lna_netlist.block(d)), buffer.netlist(buffer.for_profile(prof))]
     ib_lna1 = "ib_open" if "bias_open" in faults else "ib_lna1"
@@ -60,6 +58,12 @@ def netlist(prof=None, lna_d=None, faults=(), bench: bool = False, probes: bool 
         *meters,
         f".ends {SUBCKT}"]) + "\n")
     return "\n".join(parts)
+
+
+def vref_design(faults=()):
+    """The bandgap the tile holds: the committed design, or its planted no_startup fault."""
+    vd = vref.design()
+    return vref_without_startup(vd) if "no_startup" in faults else vd
 
 
 def vref_without_startup(vd):

@@ -21,7 +21,7 @@ import numpy as np
 
 from zf import RESULTS, kit
 from zf import profile as P
-from zf.bench import sparams, twotone
+from zf.bench import fanout, sparams, twotone
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import tile, vref
 from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the bandgap's loop sets it
@@ -34,12 +34,18 @@ IIP3_DBM = twotone.iip3_levels(0)     # band 1 (the chain's IIP3 row), the LNA b
 BIAS_NODES = ("vref", "xt.vgp", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.lna_out",
               "xt.xlna.g1", "xt.xlna.g3", "xt.xlna.dm1", "xt.xlna.s1", "xt.xlna.d1", "xt.xlna.d3",
               "xt.xbuf.d", "xt.xref.vg", "xt.xref.na", "xt.xref.nb", "xt.xref.nx", "xt.xref.ny")
-STARTUP_NODES = ("xt.xref.nx", "xt.xref.ny")   # the bandgap's start-up and its hysteresis state
 
 
 def bias_nodes(faults=()) -> tuple:
-    """The bias nodes the netlist has: a bandgap without its start-up circuit has no nx, ny."""
-    return tuple(n for n in BIAS_NODES if not ("no_startup" in faults and n in STARTUP_NODES))
+    """The bias nodes the tile's netlist has: the bandgap's start-up node nx exists only with its
+    start-up circuit, and the hysteresis state ny only with the hysteresis too."""
+    vd = tile.vref_design(faults)
+    absent = set() if vd.startup else {"xt.xref.nx", "xt.xref.ny"}
+    if not vd.hysteresis:
+        absent.add("xt.xref.ny")
+    return tuple(n for n in BIAS_NODES if n not in absent)
+
+
 M1_CURRENT = "@l.xt.xlna.xls.l0[i]"
 VREF_NOMINAL = 0.6   # M1's drain current flows through the source spiral's L0
 
@@ -114,8 +120,7 @@ def current_decks(prof, faults=(), lna_d=None, points=None) -> list[Deck]:
     ammeters (zf.blocks.tile.PROBES). The `op` starts from the bandgap's running-state nodeset
     (its start-up hysteresis is bistable); VREF is read back so a point that landed in the zero
     state shows (currents_rows refuses it)."""
-    import itertools
-    pts = points or list(itertools.product(kit.MOS_CORNERS, (-40.0, 27.0, 125.0), (1.08, 1.2, 1.32)))
+    pts = points or fanout.points()
     meters = {p: f"i(v.xt.{p})" for p in tile.PROBES}
     decks = []
     for c, t, v in pts:
