@@ -174,6 +174,19 @@ rows:
     brief: 60.0e-6
     limit: 60.0e-6
     conditions: {corners: all, temps: all, vdd: all}
+  - id: vref_pm
+    block: vref
+    param: Phase margin of the reference's loop (loop gain at the PMOS gate line, Tian's method), at the running state
+    unit: deg
+    kind: min
+    brief: null
+    limit: 45
+    reason: >-
+      Added with issue 4 (session 6). The brief's start-up row only sees a loop's ringing
+      through its settling time; measured, the signed-off loop had 8.6 deg at ff/-40 C/1.08 V
+      and rang in every start-up. 45 deg over corners, temperatures, supplies and mismatch is the
+      usual floor for a loop whose step response must settle without a long ringing tail.
+    conditions: {corners: all, temps: [-40, 27, 125], vdd: all}
   # ------------------------------------------------------------------ buffer and chain (added with issue 5)
   - id: buf_s22_b1
     block: buffer

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from conftest import needs_ngspice
@@ -51,3 +52,34 @@ def test_monte_carlo_seed_reproducible():
     assert a.values == b.values
     assert len({a.values["i0"], a.values["i1"], a.values["i2"]}) == 3
     assert a.values != c.values
+
+
+def test_corner_plus_mismatch_sections():
+    """kit.Corner(c, mismatch=True) names each library's `<section>_mismatch`, and an MC sample of
+    it is the corner moved by mismatch only: a small device varies from seed to seed around the
+    corner's own current, and the ss and ff samples stay on their side of typical."""
+    lines = kit.Corner("ss", mismatch=True).lib_lines()
+    assert lines == [".lib cornerMOSlv.lib mos_ss_mismatch", ".lib cornerHBT.lib hbt_wcs_mismatch",
+                     ".lib cornerRES.lib res_wcs_mismatch", ".lib cornerCAP.lib cap_wcs_mismatch"]
+    with pytest.raises(ZfError):
+        kit.Corner("tt", mc=True, mismatch=True).lib_lines()
+
+    def deck(name, corner, mismatch, seeds):
+        lines = ["* corner mc", *kit.Corner(corner, mismatch=mismatch).lib_lines(("mos",)), "Vd d 0 0.6", "Vg g 0 0.5",
+                 f"XM1 d g 0 0 {kit.NMOS} w=0.5u l=0.13u", ".control"]
+        for k, s in enumerate(seeds):
+            lines += [f"setseed {s}", "reset", "op", out(f"i{k}", "i(Vd)")]
+        lines += [".endc", ".end"]
+        return Deck(name, "\n".join(lines) + "\n", expect=tuple(f"i{k}" for k in range(len(seeds))))
+    seeds = (11, 12, 13, 14, 15, 16)
+    res = run_many([deck("cm_tt", "tt", False, (1,)), deck("cm_ss", "ss", False, (1,)), deck("cm_ff", "ff", False, (1,)),
+                    deck("cm_ss_mm", "ss", True, seeds), deck("cm_ss_mm2", "ss", True, seeds),
+                    deck("cm_ff_mm", "ff", True, seeds)], group="test", quiet=True)
+    tt, ss, ff = (-r.values["i0"] for r in res[:3])
+    ssm = [-res[3].values[f"i{k}"] for k in range(len(seeds))]
+    ffm = [-res[5].values[f"i{k}"] for k in range(len(seeds))]
+    assert res[3].values == res[4].values                      # same seeds, same samples
+    assert len(set(ssm)) == len(seeds)                         # mismatch varies
+    assert ss < tt < ff
+    assert abs(np.mean(ssm) / ss - 1) < 0.1 and abs(np.mean(ffm) / ff - 1) < 0.1   # centred on the corner
+    assert max(ssm) < tt < min(ffm)                            # the corner, not typical, is the centre

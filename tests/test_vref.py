@@ -34,6 +34,13 @@ def test_faults_change_the_design_not_the_default():
     d2 = V.design()
     faults.FAULTS["r2_ratio_skew"].apply(d2)
     assert V.subckt(d2) != V.subckt()
+    d3 = V.design()
+    faults.FAULTS["rz_shorted"].apply(d3)
+    assert "XRZ" not in V.subckt(d3) and "XCC o1 vg " in V.subckt(d3) and "XRZ" in V.subckt()
+    # the loop-gain form cuts the gate line only: same devices, the PMOS gates on vgl
+    lb = V.subckt(loop_break=True)
+    assert lb.count("\n") == V.subckt().count("\n") and lb.split("\n")[0].endswith("vg vgl")
+    assert all(" vgl " in ln for ln in lb.splitlines() if ln.startswith(("XMP1", "XMP2", "XMP3", "XMP4", "XCG")))
 
 
 def test_mc_libs_have_mismatch_before_stat_and_pmos_fix():
@@ -46,7 +53,7 @@ def test_mc_libs_have_mismatch_before_stat_and_pmos_fix():
 
 @needs_ngspice
 def test_mc_reproducible_for_a_seed():
-    kw = dict(do_tc=False, do_psrr=False, do_startup=False, quiet=True)
+    kw = dict(do_tc=False, do_psrr=False, do_startup=False, do_loop=False, quiet=True)
     a = bench.run(mc=6, seed=11, group="test_vref_mc_a", **kw)["curves"]["mc"]["vref"]
     b = bench.run(mc=6, seed=11, group="test_vref_mc_b", **kw)["curves"]["mc"]["vref"]
     c = bench.run(mc=6, seed=12, group="test_vref_mc_c", **kw)["curves"]["mc"]["vref"]
@@ -62,11 +69,13 @@ def test_ci_form_bench_and_check_pass():
     assert main(["bench", "vref", "--mc", "30", "--seed", "7"]) == 0
     o = json.loads((RESULTS / "vref.json").read_text())
     params = {r["param"] for r in o["rows"]}
-    assert params == {"vref", "vref_tc", "iref", "psrr_1k", "startup", "vref_spread"}
+    assert params == {"vref", "vref_tc", "iref", "psrr_1k", "startup", "vref_spread", "vref_pm"}
+    pm = [r for r in o["rows"] if r["param"] == "vref_pm"]
+    assert len(pm) == 5 * 3 * 3                      # corners x supplies x LG_TEMPS
     su = [r for r in o["rows"] if r["param"] == "startup"]
     assert len(su) == 5 * 2 * (3 + 3 + 1) and not any("STUCK" in r.get("extra", "") for r in su)
     assert all(math.isfinite(r["value"]) for r in o["rows"])
-    for p in ("vs_temp", "psrr", "startup", "mc_hist"):
+    for p in ("vs_temp", "psrr", "startup", "mc_hist", "loop"):
         assert (RESULTS / f"vref_{p}.png").exists()
     assert main(["check", "vref"]) == 0
 
@@ -82,12 +91,44 @@ def test_planted_fault_is_caught(name):
     assert (RESULTS / f"vref_fault_{name}.json").exists()
 
 
-def test_startup_under_monte_carlo_few_samples():
-    """Start-up with global + mismatch (the kit's stat models, typical): a few samples at the cold,
-    low-supply point with the fast ramp all leave the zero state and settle within the 20 us row.
-    `zf bench vref --startup-mc 20` runs 80 (docs/vref.md: worst 19.6 us)."""
-    from zf.blocks.vref import bench
-    o = bench.startup_mc(n=3, temps=(-40,), vdds=(1.08,))
-    assert len(o["runs"]) == 3 and o["stuck"] == 0
-    assert all(0.58 < e["vfinal"] < 0.62 for e in o["runs"])
-    assert o["worst"]["t_su"] < 20e-6, o["worst"]
+@needs_ngspice
+def test_corners_plus_mismatch_few_samples():
+    """Every corner's mismatch run (the kit's `<corner>_mismatch` sections) on two samples at the
+    points where the nominal runs are closest to their limits: start-up at ff and ss (the slowest
+    and the most ringing), TC at ss and 1.32 V (the largest nominal TC): every run leaves the zero
+    state and meets its rows, and a seed repeats its numbers. `zf bench vref --corner-mc 20` runs
+    600 start-ups, 300 loops and 300 TC sweeps (docs/vref.md)."""
+    from zf.signoff import spec
+    o = bench.corner_mc(n=2, corners=("ff", "ss"), vdds=(1.08,), tc=False, group="test_vref_cmc")
+    assert len(o["runs"]) == 2 * 2 * 2 and o["stuck"] == 0
+    assert len(o["loops"]) == 2 * 2 * len(bench.LG_TEMPS)
+    assert len({e["vfinal"] for e in o["runs"]}) == len(o["runs"])        # mismatch moves every sample
+    assert all(abs(e["vfinal"] / bench.VREF_NOMINAL - 1) < 0.03 for e in o["runs"])
+    t = bench.corner_mc(n=2, corners=("ss",), vdds=(1.32,), temps=(125,), loop=False, group="test_vref_cmc_tc")
+    assert len(t["tcs"]) == 2 and len({e["tc"] for e in t["tcs"]}) == 2
+    rows = o["rows"] + t["rows"]
+    assert {r["param"] for r in rows} == {"startup", "vref_pm", "psrr_1k", "vref_tc", "iref"}
+    assert all("mc=seed" in r["extra"] for r in rows)
+    assert spec.failed_rows(rows) == []
+    # same seed, same numbers (the first sample of the TC run's start-up at ss/125 C/1.32 V)
+    again = bench.corner_mc(n=1, corners=("ss",), vdds=(1.32,), temps=(125,), loop=False, group="test_vref_cmc2")
+    assert again["runs"][0]["t_su"] == t["runs"][0]["t_su"] and again["tcs"][0]["tc"] == t["tcs"][0]["tc"]
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_phase_margin_gate_just_past_its_limit(past):
+    """The vref_pm row (min 45 deg) fails a loop 0.1 deg under it and passes one 0.1 deg over."""
+    from zf.signoff import spec
+    lim = float(spec.row("vref_pm")["limit"])
+    r = bench.row("vref_pm", "ff", -40, 1.08, lim - 0.1 if past else lim + 0.1, "deg")
+    assert spec.failed_rows([r]) == (["vref_pm"] if past else [])
+    nan = bench.row("vref_pm", "ff", -40, 1.08, float("nan"), "deg")    # positive feedback: no margin
+    assert spec.failed_rows([nan]) == ["vref_pm"]
+
+
+@pytest.mark.parametrize("opt", ["--mc", "--corner-mc"])
+def test_negative_sample_count_is_a_one_line_error(opt, capsys):
+    from zf.cli import main
+    assert main(["bench", "vref", opt, "-3"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and opt in err[0] and "positive count" in err[0]

@@ -111,11 +111,17 @@ def require_tools(names=("ngspice", "klayout", "magic")) -> None:
 class Corner:
     """A process corner for every library: mos, hbt, res and cap move together."""
     name: str = "tt"
-    mc: bool = False  # Monte Carlo: global (_stat) plus mismatch
+    mc: bool = False  # Monte Carlo: global (_stat) plus mismatch, typical process only
+    # Monte Carlo of mismatch on top of this corner: each library's `<section>_mismatch`
+    # (mos_ss_mismatch, hbt_wcs_mismatch, res_wcs_mismatch, cap_wcs_mismatch, ...), which hold the
+    # corner's parameters and include the kit's mismatch model files.
+    mismatch: bool = False
 
     def lib_lines(self, libs=("mos", "hbt", "res", "cap")) -> list[str]:
         if self.name not in MOS_CORNERS:
             raise ZfError(f"unknown corner '{self.name}': use one of {','.join(MOS_CORNERS)}")
+        if self.mc and self.mismatch:
+            raise ZfError("a corner is either the kit's global+mismatch MC (typical) or a corner plus mismatch")
         lines = []
         if self.mc:
             if "mos" in libs:
@@ -123,9 +129,10 @@ class Corner:
             for lib in libs:
                 lines.append(f".lib {CORNER_LIBS[lib][0]} {STAT_SECTIONS[lib]}")
         else:
+            suffix = "_mismatch" if self.mismatch else ""
             for lib in libs:
                 fname, sections = CORNER_LIBS[lib]
-                lines.append(f".lib {fname} {sections[self.name]}")
+                lines.append(f".lib {fname} {sections[self.name]}{suffix}")
         return lines
 
 

@@ -37,12 +37,10 @@ BIAS_NODES = ("vref", "xt.vgp", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.lna
 
 
 def bias_nodes(faults=()) -> tuple:
-    """The bias nodes the tile's netlist has: the bandgap's start-up node nx exists only with its
-    start-up circuit, and the hysteresis state ny only with the hysteresis too."""
+    """The bias nodes the tile's netlist has: the bandgap's start-up nodes nx and ny exist only
+    with its start-up circuit."""
     vd = tile.vref_design(faults)
     absent = set() if vd.startup else {"xt.xref.nx", "xt.xref.ny"}
-    if not vd.hysteresis:
-        absent.add("xt.xref.ny")
     return tuple(n for n in BIAS_NODES if n not in absent)
 
 
@@ -118,7 +116,7 @@ def current_decks(prof, faults=(), lna_d=None, points=None) -> list[Deck]:
     """DC operating point of the whole tile at every PVT point (default: all corners, temperatures and
     supplies): each block's current with the real bias chain driving it, through bench-only 0 V
     ammeters (zf.blocks.tile.PROBES). The `op` starts from the bandgap's running-state nodeset
-    (its start-up hysteresis is bistable); VREF is read back so a point that landed in the zero
+    (ngspice may otherwise find the zero state); VREF is read back so a point that landed in the zero
     state shows (currents_rows refuses it)."""
     pts = points or fanout.points()
     meters = {p: f"i(v.xt.{p})" for p in tile.PROBES}

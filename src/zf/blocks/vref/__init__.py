@@ -1,17 +1,19 @@
 """Sub-1 V Banba (current-mode) bandgap reference: design object and SPICE subckt.
 
-    vdd ─┬──────────┬──────────┬──────────┬───────────────┐
-        MP1        MP2        MP3        RT (rhigh)   (PMOS gates = vg; Cg vg-vdd)
+    vdd ─┬──────────┬──────────┬──────────┬───────────────┐     (PMOS gates = vg; Cg vg-vdd)
+        MP1        MP2        MP3(+R3T)  MP4           MPL1/MPL2 (OTA load), M6 (stage 2)
          │ na       │ nb       │ vref     │ nbn
-      Q1 ║ R2a   R1 ┤ R2b      R3 ║ Co    MNB (diode) ── MNT (OTA tail)
+      Q1 ║ R2a   R1 ┤ R2b      R3 ║ Co    MNB (diode) ── MNT (OTA tail), MN7 (stage-2 sink)
       (K1 x Nx1)  Q2 (K2 x Nx2)
-    OTA: NMOS pair MN1 (gate nb, diode-side load) / MN2 (gate na, output vg), PMOS mirror load;
-    its tail is fed from vdd through RT, so the OTA is biased whatever state the core is in
-    (a tail mirrored from vg had a second, high-current operating point).
+    OTA: NMOS pair MN1 (gate na, diode-side load) / MN2 (gate nb, output o1), PMOS mirror load,
+    stage 2 M6 (gate o1) driving vg against MN7; Miller Cc + Rz from o1 to vg. Its tail and
+    stage-2 sink are copies of the core current (MP4 -> MNB), so the stage-1 drains stay balanced
+    over PVT and the systematic offset cancels.
     Start-up: RS (rppd, 650 kohm) pulls nx up with ~1.85 uA; MS3, 4x MNB (half the core current
-    through MP4), pulls it down once the core carries more than ~75 % of its current; while nx
-    is high MS2 pulls vg down (the PMOS sources on). Sensing the core current, not VBE, also
-    catches the starved low-current state (diodes half on, OTA tail ~0) seen at 125 C.
+    through MP4), pulls it down once the core carries more than ~77 % of its current. While nx
+    is high MS2 pulls vg down (the PMOS sources on) and MSO, through the inverter ny = not nx,
+    holds o1 at vdd so that M6 does not pull vg back up. Sensing the core current, not VBE, also
+    catches the starved low-current states (diodes half on, OTA pair below threshold).
 
 I = VBE1/R2 + VT ln(N)/R1 (N = K2*Nx2 / (K1*Nx1)); VREF = R3 * I.
 Q1 and Q2 are K1 and K2 separate instances: the kit's npn13G2 mismatch model gives every
@@ -95,30 +97,27 @@ class VrefDesign:
     mp_load: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 1))
     mn_tail: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 2))   # x2 in session 5: start-up slew
     mn_bias: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 2))
-    m6: Mos = field(default_factory=lambda: Mos(40.0, 4.0, 4))    # stage 2: 16x the load at 16x its current
+    # Stage 2. Session 6: L 4 -> 1 um at the same W/L. At L = 4 um (4 x 40/4) its 640 um^2 gate
+    # put ~5 pF on o1, and with ~8 pF of PMOS gates on vg the split second pole fell near the
+    # loop's unity-gain frequency: phase margin 8.6 deg at ff/-40 C (zf.bench.loopgain), the
+    # ringing seen in every start-up. At L = 1 um the margin is >= 60 deg with Rz = 45 k.
+    m6: Mos = field(default_factory=lambda: Mos(40.0, 1.0, 1))
     mn7: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 16))   # stage-2 sink, 8x MNB (2x the tail's copy)
     cc: Cap = field(default_factory=lambda: Cap(70.0, 70.0))      # Miller o1-vg
-    rz: Rppd = field(default_factory=lambda: Rppd(20e3))           # Miller zero (in series with Cc)
-    # start-up
+    rz: Rppd | None = field(default_factory=lambda: Rppd(45e3))    # Miller zero (in series with Cc)
+    # start-up: RS pulls nx up, the sense MS3 (4x MNB, half the core current) pulls it down once
+    # the core carries > ~77 % of its current. While nx is high, MS2 pulls vg down (the PMOS
+    # sources on) and, through the inverter MSIP/MSIN (ny = not nx), MSO holds o1 at vdd so the
+    # OTA's stage 2 (M6) cannot pull vg back up: at low core current the OTA's NMOS pair sits
+    # below its threshold and its output is undefined, and M6 fought the kick there for 10-20 us
+    # (session 6; the session-5 hysteresis, which latched on the ramp's first spike, is gone).
     startup: bool = True
     rs: Rppd = field(default_factory=lambda: Rppd(650e3, 0.5))     # pull-up: ~1.85 uA into nx
-    # kick: pulls vg down. Was 4/0.5 um: at ff/-40 C after a 1 us ramp that kick and the loop
-    # formed a relaxation oscillation (VREF 0.2-1.1 V for ever), hidden in session 1 by a
-    # 25 ns max step. Now 3/1 um: W/L 4 and up still oscillates there, W/L 2 and below starts
-    # in over 20 us at ss/-40 C/1.08 V; 3 is the middle (docs/vref.md, start-up).
-    ms2: Mos = field(default_factory=lambda: Mos(3.0, 1.0, 1))
+    ms2: Mos = field(default_factory=lambda: Mos(3.0, 1.0, 1))     # kick on vg
     ms3: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 8))    # sense: 4x MNB = 1/2 the core current
-    # hysteresis (session 5): an inverter on nx (MSIP/MSIN) switches in MS4 + MS5 once nx is low.
-    # MS5 is gated by the core-current sense nbn like MS3, so the kick fires again only if the
-    # core current falls well below the level that released it. Without it the kick released,
-    # the core dipped and the kick fired again: VREF rang (62 % overshoot, ~300 us in a 1 ms ramp)
-    # and the start-up time depended on that relaxation. A plain latch (MS4 alone) stranded 50
-    # of 70 ramps at zero (docs/vref.md).
-    hysteresis: bool = True
-    ms4: Mos = field(default_factory=lambda: Mos(2.0, 1.0, 1))
-    ms5: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 8))
-    msip: Mos = field(default_factory=lambda: Mos(1.0, 1.0, 1))
+    msip: Mos = field(default_factory=lambda: Mos(1.0, 1.0, 1))   # inverter nx -> ny
     msin: Mos = field(default_factory=lambda: Mos(1.0, 1.0, 1))
+    mso: Mos = field(default_factory=lambda: Mos(1.0, 1.0, 1))    # o1 pull-up while not started (gate ny)
     # capacitors (cap_cmim)
     cg: Cap = field(default_factory=lambda: Cap(10.0, 10.0))      # vg to vdd: dominant pole, PSRR
     co: Cap = field(default_factory=lambda: Cap(30.0, 30.0))      # vref to vss
@@ -162,15 +161,19 @@ def _cap(inst, a, b, c: Cap) -> str:
     return f"{inst} {a} {b} {kit.CMIM} w={_u(c.w_um)} l={_u(c.l_um)}"
 
 
-def subckt(d: VrefDesign | None = None, name: str = SUBCKT) -> str:
+def subckt(d: VrefDesign | None = None, name: str = SUBCKT, loop_break: bool = False) -> str:
+    """The block's subckt. loop_break (benches only): the PMOS gate line (MP1-MP5 and Cg, node vgl)
+    is cut from the OTA's output vg (M6, MN7, Rz, the kick) and both come out as pins
+    `vdd vref vss vg vgl`, for a loop-gain probe; every loop of the reference passes that line."""
     d = d or design()
     P, N = kit.PMOS, kit.NMOS
-    L = [f".subckt {name} vdd vref vss",
+    g = "vgl" if loop_break else "vg"
+    L = [f".subckt {name} vdd vref vss" + (" vg vgl" if loop_break else ""),
          "* PMOS current sources (gates vg)",
-         _mos("XMP1", "na", "vg", "vdd", "vdd", P, d.mp),
-         _mos("XMP2", "nb", "vg", "vdd", "vdd", P, d.mp),
-         _mos("XMP3", "nr3", "vg", "vdd", "vdd", P, d.mp),
-         _mos("XMP4", "nbn", "vg", "vdd", "vdd", P, d.mp4),
+         _mos("XMP1", "na", g, "vdd", "vdd", P, d.mp),
+         _mos("XMP2", "nb", g, "vdd", "vdd", P, d.mp),
+         _mos("XMP3", "nr3", g, "vdd", "vdd", P, d.mp),
+         _mos("XMP4", "nbn", g, "vdd", "vdd", P, d.mp4),
          "* bipolar diodes"]
     # selft=0: no self-heating network (80 nA per device; it only slowed and upset the transients)
     L += [f"XQ1_{i} na na vss vss {kit.NPN} Nx={d.nx1} selft=0" for i in range(d.k1)]
@@ -190,23 +193,21 @@ def subckt(d: VrefDesign | None = None, name: str = SUBCKT) -> str:
           _mos("XMNB", "nbn", "nbn", "vss", "vss", N, d.mn_bias),
           _mos("XM6", "vg", "o1", "vdd", "vdd", P, d.m6),
           _mos("XMN7", "vg", "nbn", "vss", "vss", N, d.mn7),
-          _cap("XCC", "o1", "ncz", d.cc),
-          _res("XRZ", "ncz", "vg", d.rz),
+          *([_cap("XCC", "o1", "ncz", d.cc), _res("XRZ", "ncz", "vg", d.rz)] if d.rz else
+            [_cap("XCC", "o1", "vg", d.cc)]),
           "* decoupling / compensation",
-          _cap("XCG", "vdd", "vg", d.cg),
+          _cap("XCG", "vdd", g, d.cg),
           _cap("XCO", "vref", "vss", d.co)]
     if d.ca:
         L.append(_cap("XCA", "na", "vss", d.ca))
     if d.startup:
-        L += ["* start-up",
+        L += ["* start-up: sense, kick on vg, inverter, o1 held up while not started",
               _res("XRS", "vdd", "nx", d.rs),
               _mos("XMS3", "nx", "nbn", "vss", "vss", N, d.ms3),
-              _mos("XMS2", "vg", "nx", "vss", "vss", N, d.ms2)]
-        if d.hysteresis:
-            L += [_mos("XMSIP", "ny", "nx", "vdd", "vdd", P, d.msip),
-                  _mos("XMSIN", "ny", "nx", "vss", "vss", N, d.msin),
-                  _mos("XMS4", "nx", "ny", "n4", "vss", N, d.ms4),
-                  _mos("XMS5", "n4", "nbn", "vss", "vss", N, d.ms5)]
+              _mos("XMS2", "vg", "nx", "vss", "vss", N, d.ms2),
+              _mos("XMSIP", "ny", "nx", "vdd", "vdd", P, d.msip),
+              _mos("XMSIN", "ny", "nx", "vss", "vss", N, d.msin),
+              _mos("XMSO", "o1", "ny", "vdd", "vdd", P, d.mso)]
     L.append(f".ends {name}")
     return "\n".join(L) + "\n"
 
@@ -230,9 +231,8 @@ def check_no_ideal(text: str) -> None:
 def nodesets(inst: str, vdd: float) -> str:
     """A .nodeset at the operating point for DC/AC/MC benches (ngspice's op otherwise may
     start gmin stepping towards the zero or a high-current state). Start-up from zero is
-    proven separately by the transient start-up bench, which uses no nodeset. The start-up's
-    hysteresis is bistable by design: ny = vdd is its "started" state, which every power-up
-    transient reaches (without it, op once found the other state at one TC point)."""
+    proven separately by the transient start-up bench, which uses no nodeset. Started: nx low,
+    ny = vdd (MSO off)."""
     i = inst.lower()
     v = {f"{i}.vg": vdd - 0.5, f"{i}.na": 0.6, f"{i}.nb": 0.6, f"{i}.nq2": 0.55, f"{i}.nx": 0.0,
          f"{i}.ny": vdd}

@@ -14,14 +14,14 @@ from pathlib import Path
 import numpy as np
 
 from zf import RESULTS, kit
+from zf.bench import loopgain
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import vref as V
 from zf.errors import ZfError
+from zf.signoff import spec
 
 CORNERS = kit.MOS_CORNERS
 VDDS = (1.08, 1.2, 1.32)
-TEMPS = (-40, -25, -10, 5, 20, 27, 40, 55, 70, 85, 105, 125)
-TEMPS_SHORT = (-40, 0, 27, 60, 90, 125)
 PSRR_TEMPS = (-40, 27, 125)
 RAMPS = (1e-6, 100e-6, 1e-3)
 SU_TEMPS = (-40, 125)
@@ -35,8 +35,19 @@ TMAX_SU = 1e-8
 # temperature and supply (session 4, all 30 runs: start-up 0 us). It runs at the table's 1.2 V;
 # the fast ramps, where the start-up loop can ring, keep all three supplies.
 SU_VDDS = {1e-6: VDDS, 100e-6: VDDS, 1e-3: (1.2,)}
+VREF_NOMINAL = float(spec.row("vref")["brief"])   # the brief's 0.6 V
 ZERO_STATE_V = 0.3         # a VREF below this at the end of a transient is the zero state
 MC_CHUNKS = 8
+LG_F = (10.0, 1e8)         # loop-gain sweep (Hz) ...
+LG_PPD = 20                # ... points per decade
+LG_TEMPS = (-40, 27, 125)
+# TC: one `dc temp` sweep per deck (or per Monte Carlo sample), continued from the started state,
+# with KIT_NOTES' tolerances (forward and backward sweeps agreed within 1.5 uV). One `op` per
+# temperature at default tolerances read VREF up to 0.6 mV off at some points (6 ppm/C of box TC).
+DC_OPTS = ".options reltol=1e-5 vntol=1e-7 itl1=2000 itl2=1000"
+T_RANGE = (-40, 125)
+TC_STEP = 1                # degrees; the short form and Monte Carlo samples: TC_STEP_MC
+TC_STEP_MC = 5
 
 
 # ---------------------------------------------------------------- Monte Carlo libraries
@@ -77,18 +88,44 @@ def mc_lib_lines() -> list[str]:
 
 
 # ---------------------------------------------------------------- decks
-def _head(d: V.VrefDesign, corner: str, mc=False) -> list[str]:
-    lib = mc_lib_lines() if mc else kit.Corner(corner).lib_lines()
+def _head(d: V.VrefDesign, corner: str, mc=False, mismatch=False) -> list[str]:
+    """mc: the kit's global + mismatch statistics (typical); mismatch: `corner` plus mismatch."""
+    lib = mc_lib_lines() if mc else kit.Corner(corner, mismatch=mismatch).lib_lines()
     return ["* zf vref bench"] + lib + [V.subckt(d)]
 
 
-def tc_deck(d, name, corner, vdd, temps) -> Deck:
-    L = _head(d, corner) + [f"Vdd vdd 0 {vdd}", "X1 vdd vref 0 zf_vref", V.nodesets("X1", vdd), ".control"]
-    for i, t in enumerate(temps):
-        L += [f"option temp={t}", "op", out(f"v{i}", "v(vref)"), out(f"i{i}", "-i(vdd)")]
+def tc_sweep(tag: str, step: float) -> list[str]:
+    """Control lines: VREF and the supply current over T_RANGE by a continued dc sweep -> tc<tag>.dat."""
+    return [f"dc temp {T_RANGE[0]} {T_RANGE[1]} {step:g}", f"wrdata tc{tag}.dat v(vref) i(vdd)",
+            out(f"n{tag}", "length(v(vref))")]
+
+
+def tc_deck(d, name, corner, vdd, step=TC_STEP, seeds=None) -> Deck:
+    """VREF(T) at a corner and supply; with seeds, one sweep per sample of the corner plus mismatch."""
+    L = _head(d, corner, mismatch=seeds is not None) + [f"Vdd vdd 0 {vdd}", "X1 vdd vref 0 zf_vref",
+                                                        V.nodesets("X1", vdd), DC_OPTS, ".control"]
+    for k, s_ in enumerate(seeds or [None]):
+        if s_ is not None:
+            L += [f"setseed {s_}", "reset"]
+        L += tc_sweep(f"_{k}", step)
     L += [".endc", ".end"]
-    exp = tuple(f"v{i}" for i in range(len(temps))) + tuple(f"i{i}" for i in range(len(temps)))
-    return Deck(name, "\n".join(L) + "\n", exp, {"corner": corner, "vdd": vdd, "temps": list(temps)})
+    return Deck(name, "\n".join(L) + "\n", tuple(f"n_{k}" for k in range(len(seeds or [None]))),
+                {"corner": corner, "vdd": vdd, "step": step, "seeds": list(seeds) if seeds else None})
+
+
+def read_tc(r, tag: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(T, VREF, supply current) of one sweep; every point must be the started state (KIT_NOTES)."""
+    c = r.curve(f"tc{tag}.dat")
+    t, v, i = c[:, 0], c[:, 1], -c[:, 3]
+    if not np.all(np.abs(v / VREF_NOMINAL - 1) < 0.1):
+        k = int(np.argmax(np.abs(v / VREF_NOMINAL - 1)))
+        raise ZfError(f"deck {r.deck.name}: VREF = {v[k]:.3f} V at {t[k]:g} C in the TC sweep is not the started "
+                      f"state; see {r.run_dir}")
+    return t, v, i
+
+
+def at(t, y, temp) -> float:
+    return float(np.interp(temp, t, y))
 
 
 def psrr_deck(d, name, corner, vdd, temps) -> Deck:
@@ -101,6 +138,52 @@ def psrr_deck(d, name, corner, vdd, temps) -> Deck:
     L += [".endc", ".end"]
     return Deck(name, "\n".join(L) + "\n", tuple(f"p{i}" for i in range(len(temps))),
                 {"corner": corner, "vdd": vdd, "temps": list(temps)})
+
+
+def loop_deck(d, name, corner, vdd, temps, mismatch_seed: int | None = None, psrr: bool = False) -> Deck:
+    """Loop gain at the operating point (Tian's probe on the PMOS gate line, zf.bench.loopgain),
+    one AC pair per temperature; mismatch_seed: the corner plus mismatch, that sample; psrr: a
+    third AC run from the supply (probe sources off, so the loop is whole) gives PSRR at 1 kHz."""
+    sub = V.subckt(d, name=V.SUBCKT + "_lb", loop_break=True)
+    lib = kit.Corner(corner, mismatch=mismatch_seed is not None).lib_lines()
+    ns = V.nodesets("X1", vdd).replace("v(x1.vg)", "v(vgo)") + f" v(vgl)={vdd - 0.5:.3f}"
+    L = ["* zf vref loop gain", *lib, sub, f"Vdd vdd 0 dc {vdd} ac 0", f"X1 vdd vref 0 vgo vgl {V.SUBCKT}_lb",
+         *loopgain.probe("vgo", "vgl"), ns, DC_OPTS, ".control"]
+    if mismatch_seed is not None:
+        L += [f"setseed {mismatch_seed}", "reset"]
+    for i, t in enumerate(temps):
+        L += [f"option temp={t}", "op", out(f"v{i}", "v(vref)"),
+              *loopgain.control(LG_F[0], LG_F[1], LG_PPD, b="vgl", tag=f"_{i}")]
+        if psrr:
+            L += ["alter @vdd[acmag]=1", "ac dec 10 100 1e4", f"meas ac pm{i} find vdb(vref) at=1e3",
+                  out(f"p{i}", f"-pm{i}"), "alter @vdd[acmag]=0"]
+    L += [".endc", ".end"]
+    exp = tuple(f"v{i}" for i in range(len(temps))) + (tuple(f"p{i}" for i in range(len(temps))) if psrr else ())
+    return Deck(name, "\n".join(L) + "\n", exp,
+                {"corner": corner, "vdd": vdd, "temps": list(temps), "seed": mismatch_seed, "psrr": psrr})
+
+
+def loop_margins(r, curve: bool = True) -> list[dict]:
+    """Margins per temperature of a loop_deck result (with the Bode curve when `curve`). An
+    operating point outside the started state (VREF off by more than 10 %) is an error: its
+    margins would describe another circuit."""
+    outl = []
+    for i, t in enumerate(r.deck.meta["temps"]):
+        v = r.values[f"v{i}"]
+        if not 0.9 * VREF_NOMINAL < v < 1.1 * VREF_NOMINAL:
+            raise ZfError(f"deck {r.deck.name}: the loop-gain operating point at {t} C has VREF = {v:.3f} V, "
+                          f"not the started state; see {r.run_dir}")
+        f, tg = loopgain.loop_gain(r, tag=f"_{i}")
+        e = {"corner": r.deck.meta["corner"], "vdd": r.deck.meta["vdd"], "temp": t,
+             "seed": r.deck.meta.get("seed"), **loopgain.margins(f, tg)}
+        if r.deck.meta.get("psrr"):
+            e["psrr_1k"] = r.values[f"p{i}"]
+        if curve:
+            sel = slice(None, None, 2)
+            e.update(f=f[sel].tolist(), mag_db=(20 * np.log10(np.abs(tg[sel]))).tolist(),
+                     phase_deg=np.degrees(np.unwrap(np.angle(tg)))[sel].tolist())
+        outl.append(e)
+    return outl
 
 
 def _startup_tran(ramp: float) -> list[str]:
@@ -119,36 +202,89 @@ def startup_deck(d, name, corner, temp, ramp, vdd=1.2) -> Deck:
 
 
 def mc_deck(d, name, seeds) -> Deck:
-    L = _head(d, "tt", mc=True) + ["Vdd vdd 0 1.2", "X1 vdd vref 0 zf_vref", V.nodesets("X1", 1.2), ".control",
-                                   "option temp=27"]
+    """Global + mismatch at typical, 1.2 V: per sample VREF at 27 C (the spread) and its TC sweep."""
+    L = _head(d, "tt", mc=True) + ["Vdd vdd 0 1.2", "X1 vdd vref 0 zf_vref", V.nodesets("X1", 1.2), DC_OPTS,
+                                   ".control"]
     for k, s in enumerate(seeds):
-        L += [f"setseed {s}", "reset", "op", out(f"v{k}", "v(vref)"), out(f"i{k}", "-i(vdd)")]
+        L += [f"setseed {s}", "reset", "option temp=27", "op", out(f"v{k}", "v(vref)"), out(f"i{k}", "-i(vdd)"),
+              *tc_sweep(f"_{k}", TC_STEP_MC)]
     L += [".endc", ".end"]
     return Deck(name, "\n".join(L) + "\n", tuple(f"v{k}" for k in range(len(seeds))), {"seeds": list(seeds)})
 
 
-def startup_mc(d: V.VrefDesign | None = None, n: int = 20, seed: int = 11, temps=SU_TEMPS, vdds=(1.08, 1.32),
-               ramp: float = 1e-6, quiet=True) -> dict:
-    """Start-up under Monte Carlo (global + mismatch at typical, the kit's stat models): n samples
-    at each temperature and supply, the fast ramp (where the loop can ring), no nodeset. The kit's
-    MC models are typical only, so corners and mismatch are not combined here."""
+TC_CHUNK = 5               # Monte Carlo TC sweeps per deck
+
+
+def corner_mc(d: V.VrefDesign | None = None, n: int = 10, seed: int = 7, corners=CORNERS, temps=SU_TEMPS,
+              vdds=VDDS, ramp: float = 1e-6, loop: bool = True, tc: bool = True, group: str = "vref_corner_mc",
+              quiet=True) -> dict:
+    """Mismatch at every process corner: n samples of the kit's `<corner>_mismatch` libraries (the
+    corner's parameters plus per-device mismatch, KIT_NOTES) at each corner and supply:
+      - start-up after the fast ramp (where the loop rings and starts slowest) at each of `temps`,
+        no nodeset;
+      - loop gain (zf.bench.loopgain) and PSRR at 1 kHz at LG_TEMPS, from the running state;
+      - VREF(T) by a dc sweep every TC_STEP_MC degrees: the box TC and the largest supply current.
+    Sample k uses ngspice seed mc_seeds(seed, n)[k] at every point, so a seed reproduces the run.
+    Returns the runs, the worst cases, and spec rows (startup, vref_pm, psrr_1k, vref_tc, iref)
+    tagged mc=seed<S>. VREF at 27 C is held by the nominal window over corners and by the spread
+    row (global + mismatch); its samples here are in `tcs`."""
     d = d or V.design()
+    seeds = mc_seeds(seed, n)
     decks = []
-    for temp in temps:
+    for corner in corners:
         for vdd in vdds:
-            for k, s in enumerate(mc_seeds(seed, n)):
-                L = _head(d, "tt", mc=True) + [f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
-                                               ".control", f"setseed {s}", "reset", f"option temp={temp}",
-                                               *_startup_tran(ramp), ".endc", ".end"]
-                decks.append(Deck(f"sumc_{temp}_{vdd:g}_{k}".replace("-", "m").replace(".", "p"), "\n".join(L) + "\n",
-                                  ("vend",), {"temp": temp, "vdd": vdd, "seed": s, "ramp": ramp}))
-    runs = []
-    for r in run_many(decks, "vref_startup_mc", label="start-up MC", quiet=quiet):
-        c = r.curve("su.dat")
-        ts, vf, stuck = startup_time(c[:, 0], c[:, 1], ramp, r.deck.meta["vdd"])
-        runs.append({**r.deck.meta, "t_su": ts if math.isfinite(ts) else 1.0, "vfinal": vf, "stuck": stuck})
-    worst = max(runs, key=lambda e: e["t_su"])
-    return {"n": n, "seed": seed, "runs": runs, "worst": worst, "stuck": sum(e["stuck"] for e in runs)}
+            for k, s_ in enumerate(seeds):
+                for temp in temps:
+                    L = _head(d, corner, mismatch=True) + [
+                        f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
+                        ".control", f"setseed {s_}", "reset", f"option temp={temp}", *_startup_tran(ramp), ".endc", ".end"]
+                    name = f"sumc_{corner}_{temp}_{vdd:g}_{k}".replace("-", "m").replace(".", "p")
+                    decks.append(Deck(name, "\n".join(L) + "\n", ("vend",),
+                                      {"corner": corner, "temp": temp, "vdd": vdd, "seed": s_, "ramp": ramp}))
+                if loop:
+                    decks.append(loop_deck(d, f"lgmc_{corner}_{vdd:g}_{k}".replace(".", "p"), corner, vdd, LG_TEMPS,
+                                           mismatch_seed=s_, psrr=True))
+            if tc:
+                for j in range(0, n, TC_CHUNK):
+                    decks.append(tc_deck(d, f"tcmc_{corner}_{vdd:g}_{j}".replace(".", "p"), corner, vdd, TC_STEP_MC,
+                                         seeds=seeds[j:j + TC_CHUNK]))
+    runs, loops, tcs, rows = [], [], [], []
+    for r in run_many(decks, group, label="corners + mismatch", quiet=quiet):
+        m = r.deck.meta
+        if r.deck.name.startswith("lgmc_"):
+            for e in loop_margins(r, curve=False):
+                loops.append(e)
+                tag = {"mc": f"seed{e['seed']}"}
+                rows.append(row("vref_pm", e["corner"], e["temp"], e["vdd"], e["pm_deg"], "deg", **tag,
+                                ugf=f"{e['ugf'] / 1e3:.0f}kHz", gm=f"{e['gm_db']:.1f}dB"))
+                rows.append(row("psrr_1k", e["corner"], e["temp"], e["vdd"], e["psrr_1k"], "dB", **tag))
+        elif r.deck.name.startswith("tcmc_"):
+            for k, s_ in enumerate(m["seeds"]):
+                ts, v, i = read_tc(r, f"_{k}")
+                e = {"corner": m["corner"], "vdd": m["vdd"], "seed": s_, "tc": box_tc_ppm(ts, v),
+                     "v27": at(ts, v, 27), "imax": float(i.max()), "t_imax": float(ts[int(np.argmax(i))])}
+                tcs.append(e)
+                rows.append(row("vref_tc", m["corner"], "-40..125", m["vdd"], e["tc"], "ppm/C", mc=f"seed{s_}",
+                                points=f"{len(ts)}"))
+                rows.append(row("iref", m["corner"], e["t_imax"], m["vdd"], e["imax"], "A", mc=f"seed{s_}"))
+        else:
+            c = r.curve("su.dat")
+            ts, vf, stuck = startup_time(c[:, 0], c[:, 1], ramp, m["vdd"])
+            e = {**m, "t_su": ts if math.isfinite(ts) else 1.0, "vfinal": vf, "stuck": stuck,
+                 "overshoot": float(c[:, 1].max() / vf - 1) if vf > 0 else math.nan}
+            runs.append(e)
+            rows.append(row("startup", m["corner"], m["temp"], m["vdd"], e["t_su"], "s", mc=f"seed{m['seed']}",
+                            ramp=f"{ramp:g}s", final=f"{vf:.4f}V" + (" STUCK" if stuck else "")))
+    out_ = {"n": n, "seed": seed, "ramp": ramp, "runs": runs, "loops": loops, "tcs": tcs, "rows": rows,
+            "stuck": sum(e["stuck"] for e in runs)}
+    if runs:
+        out_["worst"] = max(runs, key=lambda e: e["t_su"])
+    if loops:
+        out_["worst_loop"] = min(loops, key=lambda e: e["pm_deg"] if math.isfinite(e["pm_deg"]) else -math.inf)
+        out_["worst_psrr"] = min(loops, key=lambda e: e["psrr_1k"])
+    if tcs:
+        out_["worst_tc"] = max(tcs, key=lambda e: e["tc"])
+    return out_
 
 
 def mc_seeds(seed: int, n: int) -> list[int]:
@@ -158,6 +294,7 @@ def mc_seeds(seed: int, n: int) -> list[int]:
 
 # ---------------------------------------------------------------- analysis
 def box_tc_ppm(temps, v) -> float:
+    """Box method: (max - min) / (VREF at 27 C, or the mean without a 27 C point) / (T span), in ppm/C."""
     v = np.asarray(v)
     return float((v.max() - v.min()) / (v[list(temps).index(27)] if 27 in temps else v.mean())
                  / (max(temps) - min(temps)) * 1e6)
@@ -184,12 +321,14 @@ def row(param, corner, temp, vdd, value, unit, **extra) -> dict:
 
 
 def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=7, group="vref",
-        do_psrr=True, do_startup=True, do_tc=True, quiet=False) -> dict:
+        do_psrr=True, do_startup=True, do_tc=True, do_loop=True, quiet=False) -> dict:
     d = d or V.design()
-    temps = TEMPS_SHORT if short else TEMPS
+    step = TC_STEP_MC if short else TC_STEP
     decks = []
+    if do_loop:
+        decks += [loop_deck(d, f"lg_{c}_{v:g}".replace(".", "p"), c, v, LG_TEMPS) for c in corners for v in VDDS]
     if do_tc:
-        decks += [tc_deck(d, f"tc_{c}_{v}", c, v, temps) for c in corners for v in VDDS]
+        decks += [tc_deck(d, f"tc_{c}_{v}", c, v, step) for c in corners for v in VDDS]
     if do_psrr:
         pv = (1.2,) if short else VDDS
         decks += [psrr_deck(d, f"psrr_{c}_{v}", c, v, PSRR_TEMPS) for c in corners for v in pv]
@@ -202,18 +341,23 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
         decks += [mc_deck(d, f"mc_{seed}_{i}", ch) for i, ch in enumerate(chunks)]
     t0 = time.time()
     res = run_many(decks, group, label="bench vref", quiet=quiet)
-    rows, curves = [], {"tc": [], "psrr": [], "startup": [], "mc": None}
+    rows, curves = [], {"tc": [], "psrr": [], "startup": [], "mc": None, "loop": []}
     for r in res:
         n, m = r.deck.name, r.deck.meta
-        if n.startswith("tc_"):
-            ts = m["temps"]
-            v = [r.values[f"v{i}"] for i in range(len(ts))]
-            i = [r.values[f"i{k}"] for k in range(len(ts))]
-            curves["tc"].append({"corner": m["corner"], "vdd": m["vdd"], "temps": ts, "vref": v, "iref": i})
-            rows.append(row("vref", m["corner"], 27, m["vdd"], v[ts.index(27)], "V"))
-            rows.append(row("vref_tc", m["corner"], "-40..125", m["vdd"], box_tc_ppm(ts, v), "ppm/C"))
+        if n.startswith("lg_"):
+            for e in loop_margins(r):
+                rows.append(row("vref_pm", e["corner"], e["temp"], e["vdd"], e["pm_deg"], "deg",
+                                ugf=f"{e['ugf'] / 1e3:.0f}kHz", gm=f"{e['gm_db']:.1f}dB", dc=f"{e['dc_gain_db']:.1f}dB"))
+                curves["loop"].append(e)
+        elif n.startswith("tc_"):
+            ts, v, i = read_tc(r, "_0")
+            curves["tc"].append({"corner": m["corner"], "vdd": m["vdd"], "temps": ts.tolist(), "vref": v.tolist(),
+                                 "iref": i.tolist()})
+            rows.append(row("vref", m["corner"], 27, m["vdd"], at(ts, v, 27), "V"))
+            rows.append(row("vref_tc", m["corner"], "-40..125", m["vdd"], box_tc_ppm(ts, v), "ppm/C",
+                            points=f"{len(ts)}"))
             k = int(np.argmax(i))
-            rows.append(row("iref", m["corner"], ts[k], m["vdd"], i[k], "A", worst_of=f"{len(ts)}_temps"))
+            rows.append(row("iref", m["corner"], float(ts[k]), m["vdd"], float(i[k]), "A", worst_of=f"{len(ts)}_temps"))
         elif n.startswith("psrr_"):
             for k, t in enumerate(m["temps"]):
                 c = r.curve(f"psrr_{k}.dat")
@@ -233,13 +377,18 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
                             ramp=f"{m['ramp']:g}s", final=f"{vf:.4f}V" + (" STUCK" if stuck else "")))
     mcres = [r for r in res if r.deck.name.startswith("mc_")]
     if mcres:
-        bys = {}
+        bys, tcs = {}, {}
         for r in mcres:
             for k, s in enumerate(r.deck.meta["seeds"]):
                 bys[s] = r.values[f"v{k}"]
+                ts, v, _ = read_tc(r, f"_{k}")
+                tcs[s] = box_tc_ppm(ts, v)
+        for s in mc_seeds(seed, mc):
+            rows.append(row("vref_tc", "tt", "-40..125", 1.2, tcs[s], "ppm/C", mc=f"seed{s}", points=f"{len(ts)}"))
         v = np.array([bys[s] for s in mc_seeds(seed, mc)])
         mu, sd = float(v.mean()), float(v.std(ddof=1)) if len(v) > 1 else 0.0
         curves["mc"] = {"seed": seed, "n": mc, "vref": v.tolist(), "mean": mu, "sigma": sd,
+                        "tc": [tcs[s] for s in mc_seeds(seed, mc)],
                         "three_sigma_pct": 3 * sd / mu * 100}
         rows.append(row("vref_spread", "tt", 27, 1.2, 3 * sd / mu * 100, "%", mc=f"n{mc}_seed{seed}",
                         mean=f"{mu:.5f}V", sigma=f"{sd * 1e3:.3f}mV"))
@@ -289,6 +438,33 @@ def plots(out_: dict, prefix: str = "vref", where: Path = RESULTS) -> list[Path]
             ax.set_xlabel("t (us)"); ax.grid(alpha=.3)
         axs[0].set_ylabel("VREF (V)"); axs[0].legend(fontsize=5)
         save(fig, "startup")
+    if c.get("loop"):
+        fig, (am, ap) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+        for k in c["loop"]:
+            if k["vdd"] == 1.2:
+                lab = f"{k['corner']} {k['temp']}C: PM {k['pm_deg']:.0f}"
+                am.semilogx(k["f"], k["mag_db"], lw=1, label=lab)
+                ap.semilogx(k["f"], k["phase_deg"], lw=1)
+        am.axhline(0, color="k", lw=.8); ap.axhline(-180, color="k", lw=.8)
+        am.set_ylabel("|T| (dB)"); ap.set_ylabel("phase T (deg)"); ap.set_xlabel("f (Hz)")
+        for ax in (am, ap):
+            ax.grid(alpha=.3, which="both")
+        am.legend(fontsize=5, ncol=3)
+        am.set_title("loop gain at the PMOS gate line (Tian), 1.2 V", fontsize=8)
+        save(fig, "loop")
+    if out_.get("corner_mc"):
+        cm = out_["corner_mc"]
+        fig, axs = plt.subplots(1, 3, figsize=(11, 3.4))
+        panels = ((axs[0], [e["t_su"] * 1e6 for e in cm["runs"]], "startup", 1e6, "start-up (us), 1 us ramp"),
+                  (axs[1], [e["pm_deg"] for e in cm["loops"]], "vref_pm", 1, "phase margin (deg)"),
+                  (axs[2], [e["tc"] for e in cm["tcs"]], "vref_tc", 1, "TC box (ppm/C)"))
+        for ax, vals, rid, scale, lab in panels:
+            if vals:
+                ax.hist(vals, bins=30)
+                ax.axvline(float(spec.row(rid)["limit"]) * scale, color="k", ls="--", lw=.8)
+            ax.set_xlabel(lab); ax.set_ylabel("count")
+        axs[1].set_title(f"every corner + mismatch, n={cm['n']} per corner and supply, seed {cm['seed']}", fontsize=8)
+        save(fig, "corner_mc")
     if c["mc"]:
         m = c["mc"]
         fig, ax = plt.subplots(figsize=(5, 3.5))
@@ -320,12 +496,19 @@ def main(a) -> int:
     for c in corners:
         if c not in CORNERS:
             raise ZfError(f"--corner: unknown corner '{c}'; use some of {','.join(CORNERS)}")
+    for opt, val in (("--mc", a.mc), ("--corner-mc", getattr(a, "corner_mc", 0))):
+        if val and val < 0:
+            raise ZfError(f"{opt}: {val} samples; give a positive count (or leave it out)")
     o = run(corners=corners, short=a.short, mc=a.mc or 0, seed=a.seed)
-    if getattr(a, "startup_mc", 0):
-        o["startup_mc"] = smc = startup_mc(n=a.startup_mc)
-        w = smc["worst"]
-        print(f"start-up under Monte Carlo ({len(smc['runs'])} runs, tt + mismatch): worst {w['t_su'] * 1e6:.2f} us "
-              f"({w['temp']} C, {w['vdd']} V, seed {w['seed']}), {smc['stuck']} stuck")
+    if getattr(a, "corner_mc", 0):
+        o["corner_mc"] = cm = corner_mc(corners=corners, n=a.corner_mc, seed=a.seed, quiet=False)
+        o["rows"] += cm.pop("rows")
+        w, wl, wp, wt = cm["worst"], cm["worst_loop"], cm["worst_psrr"], cm["worst_tc"]
+        print(f"corners + mismatch, {a.corner_mc} samples each (seed {a.seed}): start-up worst {w['t_su'] * 1e6:.2f} us "
+              f"({w['corner']}, {w['temp']} C, {w['vdd']} V) of {len(cm['runs'])} runs, {cm['stuck']} stuck; "
+              f"phase margin worst {wl['pm_deg']:.1f} deg ({wl['corner']}, {wl['temp']} C, {wl['vdd']} V); "
+              f"PSRR 1 kHz worst {wp['psrr_1k']:.2f} dB ({wp['corner']}, {wp['temp']} C, {wp['vdd']} V); "
+              f"TC worst {wt['tc']:.1f} ppm/C ({wt['corner']}, {wt['vdd']} V, ngspice seed {wt['seed']})")
     p = write(o)
     files = plots(o)
     summary(o)

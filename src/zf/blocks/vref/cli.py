@@ -55,10 +55,11 @@ def add_cli(sub) -> None:
     if not _has(p, "--seed"):
         p.add_argument("--seed", type=int, default=7, help="vref: Monte Carlo seed (same seed, same samples)")
     if not _has(p, "--short"):
-        p.add_argument("--short", action="store_true", help="vref: 6 temperatures and PSRR at 1.2 V only")
-    if not _has(p, "--startup-mc"):
-        p.add_argument("--startup-mc", type=int, default=0,
-                       help="vref: start-up under Monte Carlo, N samples at each of -40/125 C x 1.08/1.32 V (1 us ramp)")
+        p.add_argument("--short", action="store_true", help="vref: TC swept every 5 C and PSRR at 1.2 V only")
+    if not _has(p, "--corner-mc"):
+        p.add_argument("--corner-mc", type=int, default=0, metavar="N",
+                       help="vref: N samples of each corner plus mismatch at each supply (seeds from --seed): "
+                            "start-up (1 us ramp, -40/125 C), loop gain and PSRR, TC and current")
     f = _extend(sub, "fault", FAULT_BLOCKS, _fault, "planted faults")
     if not _has(f, "--list"):
         f.add_argument("--list", action="store_true")

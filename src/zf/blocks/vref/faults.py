@@ -32,11 +32,17 @@ def _nostart(d):
     d.startup = False
 
 
+def _rz_short(d):
+    d.rz = None
+
+
 FAULTS = {
     "r2_ratio_skew": Fault("r2_ratio_skew", "both R2 resistors 20 % high (R2/R1 and R2/R3 ratios skewed)",
-                           "vref_tc", _skew, {"do_psrr": False, "do_startup": False}),
-    "no_startup": Fault("no_startup", "start-up circuit (RS, MS2, MS3 and its hysteresis) removed", "startup", _nostart,
-                        {"do_psrr": False, "do_tc": False}),
+                           "vref_tc", _skew, {"do_psrr": False, "do_startup": False, "do_loop": False}),
+    "no_startup": Fault("no_startup", "start-up circuit (RS, MS3, MS2, the inverter and MSO) removed", "startup", _nostart,
+                        {"do_psrr": False, "do_tc": False, "do_loop": False}),
+    "rz_shorted": Fault("rz_shorted", "Miller zero resistor Rz shorted (Cc straight from o1 onto vg)", "vref_pm",
+                        _rz_short, {"do_psrr": False, "do_tc": False, "do_startup": False}),
 }
 
 

@@ -31,7 +31,9 @@ the other steps (make -k); the job exits 1 at the end if any failed. State today
 (docs/lna.md, docs/lna_signoff.md, docs/tile.md): the LNA meets every row of the table over the
 full 5 x 3 x 3 PVT grid (450 rows, with its layout's wiring capacitance and routes' R and L in
 the bench; margins are thin: NF 0.19 / 0.20 dB and IIP3 0.37 dB at their worst points), its layout
-is DRC-clean and LVS-matched and `zf check lna --post` passes on the extracted netlist; the reference and bias pass; the tile
+is DRC-clean and LVS-matched and `zf check lna --post` passes on the extracted netlist; the reference
+(with its loop's phase margin, and its start-up and loop under mismatch at every corner, docs/vref.md)
+and the bias pass; the reference and bias have no layout yet; the tile
 check fails and issue 5 waits for three decisions of the user (docs/tile.md, "Decisions the tile
 waits for"). These are: where the LNA's rows hold (alone into 50 ohm, or at the tile's pins), a
 budget for the chain's IIP3 and NF, and the bias concept. With the real constant-gm bias the LNA
@@ -74,11 +76,15 @@ both bands), biased from the distribution through a replica diode.
 ## Layout of the project
 
 - `src/zf/kit.py` - the only module that knows kit paths, the .spiceinit/OSDI
-  loading, corner names (mos_tt/ss/ff/sf/fs, hbt, res, cap, _stat, _mismatch)
+  loading, corner names (mos_tt/ss/ff/sf/fs, hbt, res, cap, _stat, and each
+  corner's _mismatch section: `Corner(c, mismatch=True)`)
   and the process figures it reads from the kit (ITF layer stack, MIM density).
 - `src/zf/bench/runner.py` - ngspice runner: run folder per deck under
   `build/runs/`, batch mode, parsed `zf_<name>` values at 12 digits, errors with
   the log tail, parallel fan-out on all cores with progress.
+- `src/zf/bench/loopgain.py` - loop gain of a loop cut at one node by Tian's
+  two-injection method (probe lines, control lines, T(f), unity-gain frequency,
+  phase and gain margin); checked against hand-solved loops in tests/test_loopgain.py.
 - `src/zf/hand/` - analysis as code: `noise.py` (the paper's eqs. 13/14 fitted to
   ngspice op points), `spiral.py` (our spiral model and solver), `match.py`
   (dual-band input match), `size.py` (`zf size lna`), `area.py` (Lg||Cp saving),
@@ -186,11 +192,16 @@ current plus both reference currents.
 ## Reference and bias (src/zf/blocks/vref, bias, biasdist)
 Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution; see docs/vref.md.
 
-    zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 12 temps x 3 supplies, PSRR, start-up (70 runs), 30-sample MC
+    zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 3 supplies, TC by a dc sweep every 1 C, PSRR,
+                                               # start-up (70 runs), loop gain and phase margin (45 points),
+                                               # 30-sample MC (spread, and each sample's TC)
     zf bench vref [--corner tt,ss] [--short] [--mc N --seed S]   # same seed -> identical MC numbers
-    zf bench vref --startup-mc 20              # + start-up under Monte Carlo (80 runs, tt + mismatch)
+    zf bench vref --corner-mc 20               # + each corner plus mismatch (the kit's <corner>_mismatch sections),
+                                               # 20 samples per corner and supply: start-up (1 us ramp, -40/125 C),
+                                               # loop gain and PSRR, TC sweep and current: 600 + 300 + 60 decks;
+                                               # rows tagged mc=seed..., held by zf check vref
     zf check vref                              # build/results/vref.json against the table
-    zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup: exit 0 when caught
+    zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup, rz_shorted: exit 0 when caught
     zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner, its line sensitivity (1.08/1.32 V)
                                                # and the generator's start-up from 60 ramps -> build/results/bias.json
     pytest tests/test_vref*.py                 # about 2-3 minutes on 2 cores

@@ -6,7 +6,8 @@ Every block element is a kit device (sg13_lv_nmos/pmos, npn13G2, rppd, rhigh,
 cap_cmim); ideal sources live only in the benches. Figures below come from
 `zf bench vref --mc 30 --seed 7` (the CI form, all five corners, 12
 temperatures, three supplies), `zf bench bias`, and one 500-sample Monte
-Carlo run at typical (build/results/vref_mc500.json).
+Carlo run at typical (build/results/vref_mc500.json); the mismatch at every corner from
+`zf bench vref --mc 30 --seed 7 --corner-mc 20` (section 3b).
 
 ## 1. Bandgap circuit
 
@@ -19,11 +20,11 @@ Carlo run at typical (build/results/vref_mc500.json).
 | R1, R2A/R2B, R3 (+R3T) | rppd w=1 um: 44 k, 222.4 k (R2A x1.06), 124.9 k (+15 %) | R2/R1 sets the TC, R3 the value; R2A > R2B and R3T are explained below |
 | MP1-MP3 | pmos 2 x 20/8 um | 4.8 uA each; long and large for matching and output resistance |
 | OTA stage 1 | nmos pair 2 x 8/20 um, pmos load 20/8 um, tail 0.3 uA | NMOS input: the inputs sit at VBE (0.44-0.70 V), a PMOS pair has no headroom at -40 C, 1.08 V |
-| OTA stage 2 | pmos M6 4 x 40/4 um, nmos sink 8x the bias diode (tail 2x, session 5) | single-stage gain of the kit's lv nmos is only ~50 (even at L = 16 um); the 2nd stage takes the loop's input error from 1-2 mV to ~0.1 mV, and its current is a copy of the tail so the stage-1 drains stay balanced over PVT (the systematic offset cancels) |
-| compensation | Cc 7.35 pF (cmim 70x70) + Rz 20 k rppd (Miller zero), Ca 5.4 pF on node A | Ca rolls the A branch off before B, so the net feedback (Z_B - Z_A) stays negative at high frequency |
-| start-up | RS rppd 650 k pull-up, MS3 = 4 x bias-diode copy (sense), MS2 kick on vg; hysteresis: inverter MSIP/MSIN on nx switches in MS4 + MS5 (MS5 a second sense copy) | releases when the core carries > ~77 % of its current, and fires again only well below that (session 5) |
+| OTA stage 2 | pmos M6 40/1 um (4 x 40/4 um until session 6), nmos sink 8x the bias diode (tail 2x, session 5) | single-stage gain of the kit's lv nmos is only ~50 (even at L = 16 um); the 2nd stage takes the loop's input error from 1-2 mV to ~0.1 mV, and its current is a copy of the tail so the stage-1 drains stay balanced over PVT (the systematic offset cancels) |
+| compensation | Cc 7.35 pF (cmim 70x70) + Rz 45 k rppd (Miller zero; 20 k until session 6), Ca 5.4 pF on node A | Ca rolls the A branch off before B, so the net feedback (Z_B - Z_A) stays negative at high frequency; M6's short gate and Rz give >= 62 deg of phase margin (section 2a) |
+| start-up | RS rppd 650 k pull-up, MS3 = 4 x bias-diode copy (sense), MS2 3/1 um kick on vg; inverter MSIP/MSIN (ny = not nx) drives MSO 1/1 um, which holds o1 at VDD while nx is high | releases when the core carries > ~77 % of its current; while it kicks, M6 cannot pull vg back up (session 6, section 2b) |
 
-Three findings shaped it:
+Four findings shaped it:
 
 * A single-stage OTA whose tail was mirrored from the core had a second,
   high-current operating point (all PMOS on, OTA input in triode); a tail
@@ -39,6 +40,9 @@ Three findings shaped it:
 * The kit's lv MOS model gives nonphysical currents for fingers wider than
   ~10 um (a 37 um pmos finger carried less than a 2 x 10 um device at the
   same bias): every generated device uses fingers <= 10 um.
+* (Session 6) The loop had 8.6 deg of phase margin: measured for the first
+  time with a loop-gain probe (section 2a), it explained the ringing and the
+  slow start-ups of every earlier session.
 
 ### Headroom at -40 C, 1.08 V
 
@@ -60,59 +64,99 @@ took the worst PSRR at 1 kHz from 39 to >40 dB.
 
 ## 2. Results (all corners, -40..125 C, 1.08/1.2/1.32 V)
 
-| corner | VREF at 27 C (V), 3 supplies | TC box (ppm/C) worst supply | PSRR 1 kHz worst (dB) | start-up worst (us) | iref max (uA) |
-|---|---|---|---|---|---|
-| tt | 0.5984-0.5991 | 9.8 | 40.9 | 16.9 | 24.8 |
-| ss | 0.6015-0.6023 | 26.9 | 40.6 | 17.9 | 22.4 |
-| ff | 0.5965-0.5972 | 19.4 | 40.9 | 18.7 | 27.8 |
-| sf | 0.5984-0.5992 | 9.6 | 41.0 | 16.9 | 24.9 |
-| fs | 0.5983-0.5991 | 10.6 | 40.8 | 17.1 | 24.8 |
+`zf bench vref --mc 30 --seed 7` (session 6 design, 206 rows, all pass):
 
-Limits: VREF 0.588-0.612 V, TC <= 60 ppm/C, PSRR >= 40 dB, start-up <= 20 us,
-iref <= 60 uA. TC typical (tt, 1.2 V): 4.8 ppm/C. Line regulation (tt, 27 C,
-1.08 -> 1.32 V): ~0.7 mV.
+| corner | VREF at 27 C (V), 3 supplies | TC box (ppm/C) worst supply | PSRR 1 kHz worst (dB) | start-up worst (us) | phase margin worst (deg) | iref max (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.5989-0.5995 | 9.9 | 41.3 | 2.8 (125 C, 1.08 V) | 63.5 (125 C, 1.08 V) | 24.8 |
+| ss | 0.6020-0.6027 | 28.1 | 41.1 | 3.9 (-40 C, 1.32 V) | 64.5 (125 C, 1.08 V) | 22.4 |
+| ff | 0.5969-0.5976 | 18.1 | 41.3 | 3.6 (125 C, 1.08 V) | 62.0 (27 C, 1.08 V) | 28.1 |
+| sf | 0.5989-0.5996 | 10.9 | 41.4 | 2.6 (125 C, 1.08 V) | 62.5 (125 C, 1.08 V) | 24.8 |
+| fs | 0.5988-0.5995 | 9.7 | 41.2 | 3.2 (-40 C, 1.32 V) | 64.8 (125 C, 1.08 V) | 24.9 |
+
+Limits: VREF 0.588-0.612 V, TC <= 60 ppm/C, PSRR >= 40 dB, start-up <= 20 us, phase margin >=
+45 deg (vref_pm, added in session 6), iref <= 60 uA. TC typical (tt, 1.2 V): 6.7 ppm/C. Line
+regulation (tt, 27 C, 1.08 -> 1.32 V): 0.63 mV. Session 5's design, for comparison: TC 4.8 ppm/C
+typical and 26.9 worst, PSRR 40.57 dB worst, start-up 18.7 us worst, phase margin 8.6 deg worst.
 
 ![VREF vs T](img/vref_vs_temp.png)
 
 PSRR (tt/ss/..., 1.2 V, three temperatures): ~50 dB below 1 kHz, falling to
 about 17-20 dB between 100 kHz and 1 MHz (loop crossover), back to ~40 dB
 above 10 MHz where the 1.35 pF VREF cmim and vg's coupling take over. The 1
-kHz figure passes with only ~0.5 dB margin at the worst corner.
+kHz figure passes with 1.1 dB of margin at the worst corner (0.6 dB before session 6).
 
 ![PSRR](img/vref_psrr.png)
 
-Start-up: VDD ramps of 1 us, 100 us and 1 ms from 0, at -40 and 125 C, every
-corner, no nodeset; time from VDD = 90 % to VREF within 1 % of its final
-value. A run that ends below 0.3 V is reported as stuck (value 1 s).
+### 2a. Loop stability (session 6)
 
-**Session 2 correction.** The start-up bench ran only at 1.2 V and with a 25 ns
-maximum step. With 10, 5, 2 or 1 ns steps, the design as signed off in session 1
-(kick MS2 4/0.5 um) went into a relaxation oscillation at ff/-40 C after the 1 us
-ramp: VREF swung 0.2-1.1 V for the whole 60 us window, at 1.2 V and at 1.32 V. The
-tile's power-up bench showed it first. The 25 ns step had damped it into a clean
-start. The bench now caps the step at 10 ns and ramps each of the three supplies
-(90 runs). MS2 is 3/1 um, chosen from a sweep at the five worst points (1 us ramp):
+Every loop of the reference (the main loop through the OTA, the core-current copies that bias the
+OTA's tail and stage-2 sink, and the kick) passes through the PMOS gate line. `loop_deck` cuts it
+there (`subckt(loop_break=True)`: the OTA's output vg on one side, the gates of MP1-MP4 and Cg on the
+other) and measures the loop gain at the running state by Tian's two-injection method
+(`zf.bench.loopgain`, checked against hand-solved one- and two-pole loops in
+tests/test_loopgain.py). Every operating point is checked to be the started state before its
+margins count.
 
-| MS2 W/L (um) | ss -40 1.08 | ff -40 1.32 | ff -40 1.2 | tt -40 1.08 | ss 125 1.08 |
-|---|---|---|---|---|---|
-| 4/0.5 (session 1) | - | oscillates | oscillates | - | - |
-| 4/1 | 16.1 | oscillates | 13.6 | 13.6 | 18.7 |
-| 3/1 (chosen) | 18.5 | 14.2 | 13.3 | 14.9 | 19.2 |
-| 2/0.75 | 22.4 | 13.3 | 13.4 | 17.5 | 19.9 |
-| 1/2 | 32 | 17.9 | 20.3 | 27 | - |
+Session 5's design had **8.6 deg** of phase margin at ff/-40 C/1.08 V and 32.5 deg at best, with a
+gain margin of 0.8 dB: the ringing in every start-up plot of earlier sessions, and the reason a
+stronger kick had oscillated for ever in session 2. The cause was the stage-2 PMOS M6 (4 x 40/4 um):
+its 640 um^2 gate put ~5 pF on o1, and with ~8 pF of PMOS gates on vg the split second pole,
+gm6 Cc / (C_o1 C_vg + Cc (C_o1 + C_vg)), fell to about 1.1 MHz, on top of the loop's unity-gain
+frequency (0.2-0.7 MHz). Measured steps (worst over 5 corners x 3 temperatures x 2 supplies):
 
-Start-up times are in us. With the 3/1 um kick, all 90 start-up runs pass; the worst is
-19.2 us at ss/125 C/1.08 V with the 1 us ramp, against a 20 us limit. That margin is thin, and
-W/L 4 oscillates again, so the kick sits between two failures about a factor of 1.5 apart. A
-start-up that switches itself off by hysteresis would be sturdier: session 5 added it, with the
-OTA at twice its current so that the loop no longer needs the kick to fire again (section 6):
-worst 18.7 us, none stuck.
+| change | PM worst (deg) | UGF (kHz) |
+|---|---|---|
+| session 5 (M6 4 x 40/4, Rz 20 k) | 8.6 | 195-674 |
+| Cc 70 -> 100 um | 45.0 | 91-313 (less loop gain at 1 kHz, where PSRR had 0.6 dB of margin; twice the area) |
+| M6 40/1 um (same W/L) | 40.1 | 172-554 |
+| M6 40/1, MP1-3 2 x 10/4 (a quarter of the gate area) | 48.8 | 172-555 (costs PMOS matching) |
+| M6 40/1, Rz 30 k | 51.4 | 166-715 |
+| **M6 40/1, Rz 45 k (adopted)** | **62.0** | 166-609 |
+| M6 40/1, Cc 85 um, Rz 45 k | 66.0 | 110-777 |
 
-**Session 4: the 1 ms ramp runs at 1.2 V only** (the table's condition for this row), 70 runs
-instead of 90. At a 10 ns step a 1 ms-ramp run costs 110 s, eight times a 1 us-ramp run, and the 30
-of them were most of the CI time on 2 cores. In all 30 (five corners, -40 and 125 C, three supplies)
-VREF had settled before VDD reached 90 %: start-up 0 us. The 100 us ramp gives 0-10 us and the 1 us
-ramp 10-19.2 us, so the fast ramps, where the loop can ring, keep all three supplies.
+The adopted step keeps Cc, the PMOS sources and the loop gain at 1 kHz (PSRR went up 0.5 dB).
+Gain margin >= 8.2 dB, low-frequency loop gain 69-77 dB.
+
+![loop gain](img/vref_loop.png)
+
+### 2b. Start-up (session 6)
+
+VDD ramps of 1 us, 100 us and 1 ms from 0, at -40 and 125 C, every corner, no nodeset; time
+from VDD = 90 % to VREF within 1 % of its final value. A run that ends below 0.3 V is reported
+as stuck (value 1 s). The step is capped at 10 ns (session 2: a 25 ns step had damped a
+relaxation oscillation into a clean start). The 1 us and 100 us ramps run at all three
+supplies, the 1 ms ramp at 1.2 V (70 runs).
+
+Now: 1.4-3.9 us after the 1 us ramp, 0 us after the 100 us and 1 ms ramps (VREF has settled
+before VDD reaches 90 %), none stuck; before session 6: 10-18.7 us and 0-10 us.
+
+Where the old start-up spent its time (waveforms of ss/125 C/1.08 V): the kick fired during the
+ramp, the core overshot, the sense released, and the core fell back to about 20 % of its
+current, where the diodes are off (na, nb = I R2 ~ 0.2 V) and the OTA's NMOS pair sits below its
+threshold. There the OTA's tail, a copy of the starved core current (~0.14 uA), slewed vg through
+the Miller capacitor at I/Cc ~ 0.02 V/us, while M6 held vg up against a kick that the
+hysteresis (latched by the ramp's first spike) had weakened: 10-12 us of creep, then the 8.6 deg
+loop rang for 5 us more. Measured over the 30 fast-ramp runs:
+
+| variant | worst (us) | stuck | what it showed |
+|---|---|---|---|
+| session 5 | 18.7 | 0 | |
+| + a PMOS current floor (0.5/20 um, gate at vss) into the OTA bias | 5.6 | 0 | fast, but the floor's 0.5-1.3 uA made the sense hold the kick off for good: the start then rested on the ramp alone, and without the kick 1-8 of 30 runs stuck at 0.05-0.07 V |
+| the floor with a sense of its own (core current only) | 9.2-17.5 | 0 | the 7 deg loop rang |
+| well-compensated loop (M6 40/1, Rz 45 k), session-5 start-up | 31.9 | 0 | slower: M6 at L = 1 um pulls vg up harder in the creep |
+| the same, hysteresis off | 24.4 | 0 | the kick alone is too weak in the creep |
+| the same with a digital kick (second inverter) | - | 10 | full-strength kick: runs end stuck, oscillating or high (VREF 0.02-1.1 V) |
+| **well-compensated loop + MSO holding o1 up while nx is high, no hysteresis (adopted)** | **3.9** | **0** | the kick is unopposed until the sense releases it; the loop settles the rest |
+
+With the loop at >= 62 deg the release no longer rings down into the kick's threshold, which
+is what the session-5 hysteresis guarded against, so MS4, MS5 and the latch went. VREF still
+overshoots after a 1 us ramp (up to 54 %, about 1 us long), as before.
+
+History: session 2 found the 25 ns step artefact and sized the kick (MS2 3/1 um, between a 4/1
+kick that oscillated and a 2/0.75 kick that was slow at ss/-40 C); session 4 moved the 1 ms ramp
+to 1.2 V only; session 5 added the hysteresis and doubled the OTA's tail and stage-2 sink
+(18.7 us worst). The tail and sink stay doubled.
 
 ![start-up](img/vref_startup.png)
 
@@ -184,8 +228,9 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 
 | fault | change to the design object | caught by |
 |---|---|---|
-| r2_ratio_skew | both R2 x 1.2 | vref_tc 265-282 ppm/C (and VREF 0.542 V) |
-| no_startup | RS, MS2, MS3 removed | startup: stuck at zero |
+| r2_ratio_skew | both R2 x 1.2 | vref_tc (and VREF) |
+| no_startup | RS, MS3, MS2, the inverter and MSO removed | startup: stuck at zero |
+| rz_shorted | the Miller zero resistor Rz shorted (Cc straight from o1 onto vg) | vref_pm: 8.7 deg worst, 39 deg best over the 45 points |
 
 ## 6. Known weaknesses
 
