@@ -132,3 +132,24 @@ def test_negative_sample_count_is_a_one_line_error(opt, capsys):
     assert main(["bench", "vref", opt, "-3"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and opt in err[0] and "positive count" in err[0]
+
+
+def test_started_state_window():
+    """A TC sweep or loop point counts only in the running state: the low-current states (VREF near
+    0.1 V) and the high one are refused, a fault's 10 % shift is not."""
+    assert list(bench.started([0.12, 0.29, 0.54, 0.6, 0.66, 0.95])) == [False, False, True, True, True, False]
+
+
+def test_a_jumping_tc_sweep_is_no_figure():
+    """A smooth VREF(T) gives its box TC; one with a jump (the numerical fault seen in 5 of 500 MC
+    sweeps) gives NaN, which fails the vref_tc row instead of passing or failing on a wrong number."""
+    import numpy as np
+    from zf.signoff import spec
+    t = np.arange(-40, 126, 5.0)
+    v = 0.6 + 1e-6 * (t - 27) + 2e-8 * (t - 27) ** 2
+    tc = bench.tc_of(t, v)
+    assert tc == pytest.approx((v.max() - v.min()) / 0.6 / 165 * 1e6, rel=1e-3)
+    vj = v.copy()
+    vj[1:] -= 0.014
+    assert math.isnan(bench.tc_of(t, vj))
+    assert spec.failed_rows([bench.row("vref_tc", "tt", "-40..125", 1.2, bench.tc_of(t, vj), "ppm/C")]) == ["vref_tc"]

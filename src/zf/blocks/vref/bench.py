@@ -113,15 +113,38 @@ def tc_deck(d, name, corner, vdd, step=TC_STEP, seeds=None) -> Deck:
                 {"corner": corner, "vdd": vdd, "step": step, "seeds": list(seeds) if seeds else None})
 
 
+SMOOTH_V = 0.5e-3          # largest second difference of a VREF(T) sweep that is a curve, not a jump (the
+                           # sharpest real one, the hot end at 5 C steps, reaches 0.15 mV)
+
+
+def smooth(v) -> bool:
+    """A sweep whose VREF jumps between neighbouring points (seen in 5 of 500 global-MC samples: a
+    14 mV step after the first point, then +-1 mV from point to point) is not a measurement; its
+    TC is reported as NaN, which fails the check, rather than read as a figure."""
+    v = np.asarray(v)
+    return len(v) < 3 or float(np.abs(np.diff(v, 2)).max()) <= SMOOTH_V
+
+
+def tc_of(t, v) -> float:
+    return box_tc_ppm(t, v) if smooth(v) else math.nan
+
+
 def read_tc(r, tag: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """(T, VREF, supply current) of one sweep; every point must be the started state (KIT_NOTES)."""
     c = r.curve(f"tc{tag}.dat")
     t, v, i = c[:, 0], c[:, 1], -c[:, 3]
-    if not np.all(np.abs(v / VREF_NOMINAL - 1) < 0.1):
+    if not np.all(started(v)):
         k = int(np.argmax(np.abs(v / VREF_NOMINAL - 1)))
         raise ZfError(f"deck {r.deck.name}: VREF = {v[k]:.3f} V at {t[k]:g} C in the TC sweep is not the started "
                       f"state; see {r.run_dir}")
     return t, v, i
+
+
+def started(v):
+    """The running state, not the zero or low-current states (VREF near 0.1 V) nor the high one: VREF
+    within half to 1.5 times its nominal. A planted fault may move VREF by 10 % and still be running."""
+    v = np.asarray(v)
+    return (v > 0.5 * VREF_NOMINAL) & (v < 1.5 * VREF_NOMINAL)
 
 
 def at(t, y, temp) -> float:
@@ -165,12 +188,12 @@ def loop_deck(d, name, corner, vdd, temps, mismatch_seed: int | None = None, psr
 
 def loop_margins(r, curve: bool = True) -> list[dict]:
     """Margins per temperature of a loop_deck result (with the Bode curve when `curve`). An
-    operating point outside the started state (VREF off by more than 10 %) is an error: its
-    margins would describe another circuit."""
+    operating point outside the started state (`started`) is an error: its margins would
+    describe another circuit."""
     outl = []
     for i, t in enumerate(r.deck.meta["temps"]):
         v = r.values[f"v{i}"]
-        if not 0.9 * VREF_NOMINAL < v < 1.1 * VREF_NOMINAL:
+        if not started(v):
             raise ZfError(f"deck {r.deck.name}: the loop-gain operating point at {t} C has VREF = {v:.3f} V, "
                           f"not the started state; see {r.run_dir}")
         f, tg = loopgain.loop_gain(r, tag=f"_{i}")
@@ -261,7 +284,7 @@ def corner_mc(d: V.VrefDesign | None = None, n: int = 10, seed: int = 7, corners
         elif r.deck.name.startswith("tcmc_"):
             for k, s_ in enumerate(m["seeds"]):
                 ts, v, i = read_tc(r, f"_{k}")
-                e = {"corner": m["corner"], "vdd": m["vdd"], "seed": s_, "tc": box_tc_ppm(ts, v),
+                e = {"corner": m["corner"], "vdd": m["vdd"], "seed": s_, "tc": tc_of(ts, v),
                      "v27": at(ts, v, 27), "imax": float(i.max()), "t_imax": float(ts[int(np.argmax(i))])}
                 tcs.append(e)
                 rows.append(row("vref_tc", m["corner"], "-40..125", m["vdd"], e["tc"], "ppm/C", mc=f"seed{s_}",
@@ -283,7 +306,7 @@ def corner_mc(d: V.VrefDesign | None = None, n: int = 10, seed: int = 7, corners
         out_["worst_loop"] = min(loops, key=lambda e: e["pm_deg"] if math.isfinite(e["pm_deg"]) else -math.inf)
         out_["worst_psrr"] = min(loops, key=lambda e: e["psrr_1k"])
     if tcs:
-        out_["worst_tc"] = max(tcs, key=lambda e: e["tc"])
+        out_["worst_tc"] = max(tcs, key=lambda e: e["tc"] if math.isfinite(e["tc"]) else math.inf)
     return out_
 
 
@@ -354,7 +377,7 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
             curves["tc"].append({"corner": m["corner"], "vdd": m["vdd"], "temps": ts.tolist(), "vref": v.tolist(),
                                  "iref": i.tolist()})
             rows.append(row("vref", m["corner"], 27, m["vdd"], at(ts, v, 27), "V"))
-            rows.append(row("vref_tc", m["corner"], "-40..125", m["vdd"], box_tc_ppm(ts, v), "ppm/C",
+            rows.append(row("vref_tc", m["corner"], "-40..125", m["vdd"], tc_of(ts, v), "ppm/C",
                             points=f"{len(ts)}"))
             k = int(np.argmax(i))
             rows.append(row("iref", m["corner"], float(ts[k]), m["vdd"], float(i[k]), "A", worst_of=f"{len(ts)}_temps"))
@@ -382,7 +405,7 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
             for k, s in enumerate(r.deck.meta["seeds"]):
                 bys[s] = r.values[f"v{k}"]
                 ts, v, _ = read_tc(r, f"_{k}")
-                tcs[s] = box_tc_ppm(ts, v)
+                tcs[s] = tc_of(ts, v)
         for s in mc_seeds(seed, mc):
             rows.append(row("vref_tc", "tt", "-40..125", 1.2, tcs[s], "ppm/C", mc=f"seed{s}", points=f"{len(ts)}"))
         v = np.array([bys[s] for s in mc_seeds(seed, mc)])

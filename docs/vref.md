@@ -64,13 +64,13 @@ took the worst PSRR at 1 kHz from 39 to >40 dB.
 
 ## 2. Results (all corners, -40..125 C, 1.08/1.2/1.32 V)
 
-`zf bench vref --mc 30 --seed 7` (session 6 design, 206 rows, all pass):
+`zf bench vref --mc 30 --seed 7` (session 6 design, 236 rows, all pass; TC from a dc sweep every 1 C):
 
 | corner | VREF at 27 C (V), 3 supplies | TC box (ppm/C) worst supply | PSRR 1 kHz worst (dB) | start-up worst (us) | phase margin worst (deg) | iref max (uA) |
 |---|---|---|---|---|---|---|
 | tt | 0.5989-0.5995 | 9.9 | 41.3 | 2.8 (125 C, 1.08 V) | 63.5 (125 C, 1.08 V) | 24.8 |
 | ss | 0.6020-0.6027 | 28.1 | 41.1 | 3.9 (-40 C, 1.32 V) | 64.5 (125 C, 1.08 V) | 22.4 |
-| ff | 0.5969-0.5976 | 18.1 | 41.3 | 3.6 (125 C, 1.08 V) | 62.0 (27 C, 1.08 V) | 28.1 |
+| ff | 0.5969-0.5976 | 18.0 | 41.3 | 3.6 (125 C, 1.08 V) | 62.0 (27 C, 1.08 V) | 28.1 |
 | sf | 0.5989-0.5996 | 10.9 | 41.4 | 2.6 (125 C, 1.08 V) | 62.5 (125 C, 1.08 V) | 24.8 |
 | fs | 0.5988-0.5995 | 9.7 | 41.2 | 3.2 (-40 C, 1.32 V) | 64.8 (125 C, 1.08 V) | 24.9 |
 
@@ -177,12 +177,63 @@ bench re-declares `mc_sg13g2_lv_pmos_muew` and `sg13g2_lv_pmos_muew` with the
 comma after the `.lib` line (verified: with an exaggerated sigma the pmos
 current spread grows). The kit file is untouched.
 
-| run | mean | sigma | 3 sigma |
-|---|---|---|---|
-| 500 samples, seed 7 | 0.5990 V | 3.40 mV | **1.70 %** |
-| 30 samples, seed 7 (CI) | 0.5984 V | 2.99 mV | 1.50 % |
+| run | mean | sigma | 3 sigma | TC per sample (ppm/C), 1.2 V |
+|---|---|---|---|---|
+| 500 samples, seed 7 | 0.5994 V | 3.41 mV | **1.70 %** | mean 15.8, sigma 8.7, max 50.7 (495 sweeps; 5 not smooth, below) |
+| 30 samples, seed 7 (CI) | 0.5988 V | 2.99 mV | 1.50 % | max 36.2 (every sample a vref_tc row) |
+
+Session 6 adds each sample's TC: one dc sweep per sample (every 5 C). In 5 of the 500 samples
+(ngspice seeds 700126, 700200, 700290, 700355, 700433) the sweep jumped by ~14 mV after its first
+point and then jittered by +-1 mV from point to point while VREF at 27 C by `op` was normal: a
+numerical fault of the continued sweep, not a curve. `zf.blocks.vref.bench.smooth` refuses such a
+sweep (its TC becomes NaN, which fails the row) rather than reading 88-154 ppm/C from it; the CI
+form's 30 seeds have none. Why the sweep jumps there is open.
 
 ![MC](img/vref_mc500_hist.png)
+
+## 3b. Every corner plus mismatch (session 6)
+
+KIT_NOTES: each corner library has a `<section>_mismatch` (mos_ss_mismatch, hbt_wcs_mismatch,
+res_wcs_mismatch, cap_wcs_mismatch, ...): the corner's parameters plus per-device mismatch.
+`kit.Corner(c, mismatch=True)` selects them (tested: an MC sample moves around the corner's own
+current, not typical's), and `zf bench vref --corner-mc N` runs N samples at every corner and supply
+(seed from `--seed`, one ngspice seed per sample at every point). `--mc 30 --seed 7 --corner-mc 20`:
+
+| figure | runs | worst | where | limit |
+|---|---|---|---|---|
+| start-up, 1 us ramp, -40 and 125 C | 600 | **4.17 us**, none stuck | ss, -40 C, 1.2 V | 20 us |
+| phase margin, -40/27/125 C | 900 | **61.6 deg** | ff, 27 C, 1.08 V | 45 deg |
+| PSRR at 1 kHz, -40/27/125 C | 900 | **40.63 dB** | ss, 125 C, 1.08 V | 40 dB |
+| TC, box, -40..125 C | 300 | **44.7 ppm/C** | ss, 1.32 V | 60 ppm/C |
+| reference current | 300 | 28.4 uA | | 60 uA |
+
+`zf check vref` holds all 3236 rows: pass. Session 5's start-up, by the same kind of run (8 samples
+per point): 19.04 us worst (ff, 125 C, 1.08 V) against 20 us.
+
+**But 30 samples fail one row.** The same TC run with 30 samples (seeds 7's first 30, the CI MC's
+count) at ss, tt and ff: one sample at ss/1.32 V, ngspice seed 700051, has **63.5 ppm/C** (a
+smooth, straight tilt of 6.4 mV over 165 C, with VREF 0.6084 V at 27 C):
+
+| corner, supply | TC mean | sigma | max (30 samples) |
+|---|---|---|---|
+| ss 1.08 / 1.2 / 1.32 V | 18.3 / 24.8 / 29.5 | 9.7 / 11.9 / 12.4 | 49.9 / 58.5 / **63.5** |
+| tt 1.08 / 1.2 / 1.32 V | 13.6 / 13.3 / 15.1 | 6.9 / 7.2 / 8.5 | 31.5 / 40.0 / 45.1 |
+| ff 1.08 / 1.2 / 1.32 V | 18.6 / 14.0 / 13.1 | 8.6 / 7.0 / 6.6 | 36.6 / 30.6 / 35.8 |
+
+What sets it (ss, 1.32 V, 24 samples per source of mismatch alone): HBT mismatch TC sigma 11.1
+ppm/C, MOS 3.9, resistors 3.0, all 10.2; nominal 28.1. The kit gives every npn13G2 instance a 10 %
+area error, so Q1 (24 instances, 2.0 %) and Q2 (72, 1.2 %) put a 2.4 % error on N, a
+VT x 0.024 = 0.6 mV error on the PTAT voltage (88 mV): a PTAT tilt of about 10 ppm/C per sigma,
+together with a VREF error of the same sign (the failing sample is 1.1 % high). The nominal 28
+ppm/C at ss/1.32 V is a tilt that grows with the supply (5.0 to 12.6 uV/C from 1.08 to 1.32 V at
+ss, 7.5 uV/C per 0.24 V at every corner); longer PMOS sources, OTA devices, the start-up removed
+or R3T changed do not move it (measured), so its source is still to be found. Measured and not
+adopted: Q1/Q2 at 48/144 instances (same total current) halves the density, and the curvature rose
+(tt 17.8 ppm/C at zero tilt). Next: both counts doubled at twice the core current (R halved,
+sources doubled, the loop re-checked), or the trim of issue 27, which removes this PTAT error
+with the VREF error it comes with.
+
+![corners + mismatch](img/vref_corner_mc.png)
 
 ## 4. Constant-gm bias and distribution
 
@@ -234,38 +285,14 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 
 ## 6. Known weaknesses
 
-* PSRR at 1 kHz has ~0.6 dB margin; start-up 1.3 us margin (18.7 us, ff, 125 C, 1.08 V, 1 us ramp).
-* **Start-up (session 5).** Until session 5, after a 1 us ramp VREF overshot by up to 62 % (fs,
-  -40 C, 1.32 V) and rang for ~10 us. The kick released, the core dipped, and the kick fired
-  again. The 19.2 us worst start-up came from that relaxation, and session 2 had found that a
-  1.5x stronger kick oscillates for ever. Variants measured over the 70 start-up runs:
-
-  | variant | stuck (of 70) | worst start-up | worst overshoot after 90 % VDD |
-  |---|---|---|---|
-  | session 4's design | 0 | 19.2 us | 62 % |
-  | plain latch (an inverter on nx holds it low) | 50 | - | - |
-  | hysteresis (MS4 + MS5 switched in once started) | 0 | 45.3 us (ss, -40 C) | 13 % |
-  | twice that hysteresis | 1 | - | 26 % |
-  | **hysteresis + OTA tail and stage-2 sink x2 (adopted)** | 0 | **18.7 us** (ff, 125 C, 1.08 V) | 40 % |
-  | the same + Cc 70 -> 50 um | 10 | - | 211 % (unstable) |
-  | OTA x2 without hysteresis | 0 | 36.2 us | 34 % |
-
-  The loop alone is slew-limited (the tail into Cc), so hysteresis on its own made the start-up
-  slow. With twice the OTA current it is 18.7 us without the kick firing again. The DC benches
-  hold the hysteresis in its "started" state through the nodeset (ny = VDD); without that,
-  ngspice's op once found the other state at one TC point (3952 ppm/C). The tile's power-up and
-  current benches do the same.
-* **Still open: the loop rings while VDD ramps slowly** (img/vref_startup.png, 100 us and 1 ms
-  ramps), with VDD at about 0.5-0.85 V, below the operating range, both before and after the
-  change. Its phase margin with too little headroom is the cause; the kick is not. It settles
-  before VDD reaches 90 % (start-up 0-10 us on those ramps).
-* **Start-up under Monte Carlo** (`zf bench vref --startup-mc 20`: global + mismatch, the kit's
-  stat models at typical process; -40 and 125 C, 1.08 and 1.32 V, 1 us ramp; 80 runs): none stuck,
-  worst **19.58 us**, overshoot up to 48 %, VREF 0.5905-0.6091 V. Mismatch alone takes the typical
-  corner from 16.9 to 19.6 us. The slow and fast corners (17.9 / 18.7 us without mismatch) cannot
-  be combined with the kit's stat models here, but mismatch on top of them would very likely
-  cross 20 us. That and the ringing below the operating supply keep issue 4 open: the loop needs
-  more speed at low current (or the row a reason to move, which only the user can give).
+* **TC under mismatch at ss, 1.32 V fails in 1 of 30 samples** (63.5 ppm/C against 60; section
+  3b). Issue 4 stays open on it.
+* PSRR at 1 kHz: 41.06 dB worst nominal, 40.63 dB worst under mismatch (0.6 dB of margin).
+* After a 1 us ramp VREF overshoots by up to 54 % for about 1 us before it settles (no row
+  limits it; a consumer that cannot take 0.93 V for 1 us should know).
+* The loop still rings briefly while VDD ramps slowly through 0.4-0.5 V, below the operating range
+  (img/vref_startup.png, 1 ms ramp); VREF has settled before VDD reaches 90 %.
+* 5 of 500 global-MC TC sweeps jumped (section 3); refused, not explained.
 * The bias generator's DC points use a nodeset. Its start-up is a transient of its own
   (`zf bench bias`, session 5): VDD ramps of 1 and 100 us at every corner, -40 and 125 C and
   three supplies. All 60 reach the DC operating point's M1 current within 1 %. Without the
