@@ -226,8 +226,13 @@ area error, so Q1 (24 instances, 2.0 %) and Q2 (72, 1.2 %) put a 2.4 % error on 
 VT x 0.024 = 0.6 mV error on the PTAT voltage (88 mV): a PTAT tilt of about 10 ppm/C per sigma,
 together with a VREF error of the same sign (the failing sample is 1.1 % high). The nominal 28
 ppm/C at ss/1.32 V is a tilt that grows with the supply (5.0 to 12.6 uV/C from 1.08 to 1.32 V at
-ss, 7.5 uV/C per 0.24 V at every corner); longer PMOS sources, OTA devices, the start-up removed
-or R3T changed do not move it (measured), so its source is still to be found. Measured and not
+ss, 7.5 uV/C per 0.24 V at every corner). Moving the supply of the OTA and start-up alone
+(1.08 -> 1.32 V, the rest at 1.2 V) shifts VREF by a constant -0.3 mV at every temperature; moving
+the supply of the PMOS sources MP1-MP4 alone shifts it by +0.15 mV at -40 C and +1.5 mV at 125 C:
+the sources carry it. A difference in their Vsd (MP1/MP2 at VDD - VBE, MP3 at VDD - 0.69 V, equal
+only when VBE = 0.69 V, near -40 C) would give exactly a tilt whose change with VDD does not depend
+on R3T (measured: R3T 0, 0.15 and 0.3 give 8.4, 7.5 and 7.7 uV/C), but sources at L = 16 um moved it
+only from 7.5 to 6.8 uV/C, so the mechanism is not settled. Measured and not
 adopted: Q1/Q2 at 48/144 instances (same total current) halves the density, and the curvature rose
 (tt 17.8 ppm/C at zero tilt). Next: both counts doubled at twice the core current (R halved,
 sources doubled, the loop re-checked), or the trim of issue 27, which removes this PTAT error
