@@ -73,15 +73,19 @@ class Cap:
 
 @dataclass
 class VrefDesign:
-    # bipolar diodes: K instances of npn13G2 with Nx each
-    k1: int = 24
+    # bipolar diodes: K instances of npn13G2 with Nx each. Session 6: 48 / 144 (was 24 / 72) at twice
+    # the core current, so the current density and VBE(T) stay: the kit's 10 % area mismatch per
+    # instance put a sigma of 11 ppm/C on the TC (a PTAT error on N), and at ss/1.32 V one of 30
+    # corner-plus-mismatch samples had 63.5 ppm/C; now sigma 9.9 and 49.9 worst (docs/vref.md, 3b).
+    k1: int = 48
     nx1: int = 1
-    k2: int = 72
+    k2: int = 144
     nx2: int = 10
-    # resistors
-    r1: Rppd = field(default_factory=lambda: Rppd(44e3))
-    r2: Rppd = field(default_factory=lambda: Rppd(222.4e3))
-    r3: Rppd = field(default_factory=lambda: Rppd(124.9e3))
+    # resistors: half the values of session 5 at twice the width (same area, same mismatch), for
+    # twice the core current
+    r1: Rppd = field(default_factory=lambda: Rppd(22e3, 2.0))
+    r2: Rppd = field(default_factory=lambda: Rppd(111.2e3, 2.0))
+    r3: Rppd = field(default_factory=lambda: Rppd(62.45e3, 2.0))
     # R3T above the VREF tap lifts MP3's drain to ~0.69 V, nearer na/nb at cold, so the three
     # PMOS sources see closer Vds (their output conductance is what limits PSRR at -40 C, 1.08 V)
     r3_top: float = 0.15
@@ -90,7 +94,7 @@ class VrefDesign:
     # down with its systematic offset; at the operating point the skew is trimmed into R2/R3.
     r2a_ratio: float = 1.06
     # PMOS sources (MP1..MP3 equal)
-    mp: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 2))
+    mp: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 4))     # 9.6 uA each (session 6: m 2 -> 4)
     mp4: Mos = field(default_factory=lambda: Mos(5.0, 8.0, 1))  # OTA bias copy -> MNB
     # OTA
     mn_pair: Mos = field(default_factory=lambda: Mos(8.0, 20.0, 2))
