@@ -11,14 +11,14 @@ Carlo run at typical (build/results/vref_mc500.json); the mismatch at every corn
 
 ## 1. Bandgap circuit
 
-    I = VBE1/R2 + VT ln(N)/R1,   VREF = R3 I,   N = (72 x Nx10)/(24 x Nx1) = 30
+    I = VBE1/R2 + VT ln(N)/R1,   VREF = R3 I,   N = (144 x Nx10)/(48 x Nx1) = 30
 
 | element | value | why |
 |---|---|---|
-| Q1 | 24 x npn13G2 Nx=1 | the kit's HBT mismatch gives **every instance** a 10 % (1 sigma) emitter-area error whatever its Nx (`sg13g2_hbt_mod_mismatch.lib`: `area=agauss(1,0.1,1)`); only separate instances average it |
-| Q2 | 72 x npn13G2 Nx=10 | N = 30: ln N = 3.4 halves the offset gain R3/R1 against N = 8 |
-| R1, R2A/R2B, R3 (+R3T) | rppd w=1 um: 44 k, 222.4 k (R2A x1.06), 124.9 k (+15 %) | R2/R1 sets the TC, R3 the value; R2A > R2B and R3T are explained below |
-| MP1-MP3 | pmos 2 x 20/8 um | 4.8 uA each; long and large for matching and output resistance |
+| Q1 | 48 x npn13G2 Nx=1 (24 until session 6) | the kit's HBT mismatch gives **every instance** a 10 % (1 sigma) emitter-area error whatever its Nx (`sg13g2_hbt_mod_mismatch.lib`: `area=agauss(1,0.1,1)`); only separate instances average it, and it sets the TC's spread (section 3b) |
+| Q2 | 144 x npn13G2 Nx=10 (72 until session 6) | N = 30: ln N = 3.4 halves the offset gain R3/R1 against N = 8 |
+| R1, R2A/R2B, R3 (+R3T) | rppd w=2 um: 22 k, 111.2 k (R2A x1.06), 62.45 k (+15 %); session 5: twice the values at w=1 um, the same area | R2/R1 sets the TC, R3 the value; R2A > R2B and R3T are explained below |
+| MP1-MP3 | pmos 4 x 20/8 um (2 x until session 6) | 9.6 uA each (4.8 until session 6); long and large for matching and output resistance |
 | OTA stage 1 | nmos pair 2 x 8/20 um, pmos load 20/8 um, tail 0.3 uA | NMOS input: the inputs sit at VBE (0.44-0.70 V), a PMOS pair has no headroom at -40 C, 1.08 V |
 | OTA stage 2 | pmos M6 40/1 um (4 x 40/4 um until session 6), nmos sink 8x the bias diode (tail 2x, session 5) | single-stage gain of the kit's lv nmos is only ~50 (even at L = 16 um); the 2nd stage takes the loop's input error from 1-2 mV to ~0.1 mV, and its current is a copy of the tail so the stage-1 drains stay balanced over PVT (the systematic offset cancels) |
 | compensation | Cc 7.35 pF (cmim 70x70) + Rz 45 k rppd (Miller zero; 20 k until session 6), Ca 5.4 pF on node A | Ca rolls the A branch off before B, so the net feedback (Z_B - Z_A) stays negative at high frequency; M6's short gate and Rz give >= 62 deg of phase margin (section 2a) |
@@ -48,14 +48,14 @@ Four findings shaped it:
 
 | node | value (sim, ss, -40 C, 1.08 V) |
 |---|---|
-| VBE1 = na = nb (Q1 at ~90 nA per device, lower than KIT_NOTES' 0.79 V at 5 uA) | 0.70 V |
+| VBE1 = na = nb (Q1 at ~90 nA per device, lower than KIT_NOTES' 0.79 V at 5 uA) | 0.70 V (the density is kept in session 6: twice the devices at twice the current) |
 | MP1/MP2 Vds = VDD - VBE | 0.38 V (Vdsat ~0.1 V, moderate inversion, L = 8 um) |
 | MP3 Vds (drain at VREF x 1.15 through R3T) | 0.39 V |
 | OTA tail node nt = VBE - VGS(pair) | ~0.45 V; pair drain o1 ~0.6 V: 0.15 V across the pair (smallest margin of the design) |
 | vg = VDD - VSG(MP) | ~0.55 V |
 
 With the 5 uA figure of KIT_NOTES (0.79 V) the PMOS sources would keep
-0.29 V; we run Q1 at a lower density (24 instances share 2 uA), which buys
+0.29 V; we run Q1 at a lower density (48 instances share 4 uA), which buys
 ~90 mV.
 
 R3T: MP3's drain is lifted from 0.60 V to 0.69 V by a small rppd above the
@@ -64,27 +64,29 @@ took the worst PSRR at 1 kHz from 39 to >40 dB.
 
 ## 2. Results (all corners, -40..125 C, 1.08/1.2/1.32 V)
 
-`zf bench vref --mc 30 --seed 7` (session 6 design, 236 rows, all pass; TC from a dc sweep every 1 C):
+`zf bench vref --mc 30 --seed 7` (session 6 design, from a clean clone's CI run: 236 rows, all pass;
+TC from a dc sweep every 1 C):
 
 | corner | VREF at 27 C (V), 3 supplies | TC box (ppm/C) worst supply | PSRR 1 kHz worst (dB) | start-up worst (us) | phase margin worst (deg) | iref max (uA) |
 |---|---|---|---|---|---|---|
-| tt | 0.5989-0.5995 | 9.9 | 41.3 | 2.8 (125 C, 1.08 V) | 63.5 (125 C, 1.08 V) | 24.8 |
-| ss | 0.6020-0.6027 | 28.1 | 41.1 | 3.9 (-40 C, 1.32 V) | 64.5 (125 C, 1.08 V) | 22.4 |
-| ff | 0.5969-0.5976 | 18.0 | 41.3 | 3.6 (125 C, 1.08 V) | 62.0 (27 C, 1.08 V) | 28.1 |
-| sf | 0.5989-0.5996 | 10.9 | 41.4 | 2.6 (125 C, 1.08 V) | 62.5 (125 C, 1.08 V) | 24.8 |
-| fs | 0.5988-0.5995 | 9.7 | 41.2 | 3.2 (-40 C, 1.32 V) | 64.8 (125 C, 1.08 V) | 24.9 |
+| tt | 0.5988-0.5995 | 9.7 | 41.3 | 2.7 (-40 C, 1.08 V) | 60.6 (125 C, 1.08 V) | 39.3 |
+| ss | 0.6020-0.6026 | 27.9 | 41.1 | 4.4 (-40 C, 1.08 V) | 61.6 (125 C, 1.08 V) | 35.6 |
+| ff | 0.5969-0.5975 | 18.2 | 41.3 | 1.9 (125 C, 1.08 V) | 58.3 (27 C, 1.08 V) | 43.8 |
+| sf | 0.5989-0.5995 | 10.7 | 41.4 | 3.2 (125 C, 1.08 V) | 59.5 (125 C, 1.08 V) | 39.3 |
+| fs | 0.5988-0.5995 | 9.6 | 41.2 | 4.5 (-40 C, 1.08 V) | 61.9 (125 C, 1.08 V) | 39.3 |
 
 Limits: VREF 0.588-0.612 V, TC <= 60 ppm/C, PSRR >= 40 dB, start-up <= 20 us, phase margin >=
-45 deg (vref_pm, added in session 6), iref <= 60 uA. TC typical (tt, 1.2 V): 6.7 ppm/C. Line
-regulation (tt, 27 C, 1.08 -> 1.32 V): 0.63 mV. Session 5's design, for comparison: TC 4.8 ppm/C
-typical and 26.9 worst, PSRR 40.57 dB worst, start-up 18.7 us worst, phase margin 8.6 deg worst.
+45 deg (vref_pm, added in session 6), iref <= 60 uA. TC typical (tt, 1.2 V): 6.75 ppm/C. Line
+regulation (tt, 27 C, 1.08 -> 1.32 V): 0.64 mV. Session 5's design, for comparison: TC 4.8 ppm/C
+typical and 26.9 worst, PSRR 40.57 dB worst, start-up 18.7 us worst, phase margin 8.6 deg worst,
+iref 27.8 uA.
 
 ![VREF vs T](img/vref_vs_temp.png)
 
 PSRR (tt/ss/..., 1.2 V, three temperatures): ~50 dB below 1 kHz, falling to
 about 17-20 dB between 100 kHz and 1 MHz (loop crossover), back to ~40 dB
 above 10 MHz where the 1.35 pF VREF cmim and vg's coupling take over. The 1
-kHz figure passes with 1.1 dB of margin at the worst corner (0.6 dB before session 6).
+kHz figure passes with 1.07 dB of margin at the worst corner (0.6 dB before session 6).
 
 ![PSRR](img/vref_psrr.png)
 
@@ -114,9 +116,10 @@ frequency (0.2-0.7 MHz). Measured steps (worst over 5 corners x 3 temperatures x
 | M6 40/1, Rz 30 k | 51.4 | 166-715 |
 | **M6 40/1, Rz 45 k (adopted)** | **62.0** | 166-609 |
 | M6 40/1, Cc 85 um, Rz 45 k | 66.0 | 110-777 |
+| the adopted step, then twice the HBTs and core current (section 3b), all 3 supplies | **58.3** | 163-579 |
 
-The adopted step keeps Cc, the PMOS sources and the loop gain at 1 kHz (PSRR went up 0.5 dB).
-Gain margin >= 8.2 dB, low-frequency loop gain 69-77 dB.
+The adopted step keeps Cc and the loop gain at 1 kHz (PSRR went up 0.5 dB). Final design: gain
+margin >= 10.1 dB, low-frequency loop gain 69-77 dB.
 
 ![loop gain](img/vref_loop.png)
 
@@ -128,8 +131,9 @@ as stuck (value 1 s). The step is capped at 10 ns (session 2: a 25 ns step had d
 relaxation oscillation into a clean start). The 1 us and 100 us ramps run at all three
 supplies, the 1 ms ramp at 1.2 V (70 runs).
 
-Now: 1.4-3.9 us after the 1 us ramp, 0 us after the 100 us and 1 ms ramps (VREF has settled
-before VDD reaches 90 %), none stuck; before session 6: 10-18.7 us and 0-10 us.
+Now: 0.9-4.5 us after the 1 us ramp, 0 us after the 100 us and 1 ms ramps (VREF has settled
+before VDD reaches 90 %), none stuck; before session 6: 10-18.7 us and 0-10 us. (The table below
+was measured before the HBT/current change of section 3b, which took the worst from 3.9 to 4.5 us.)
 
 Where the old start-up spent its time (waveforms of ss/125 C/1.08 V): the kick fired during the
 ramp, the core overshot, the sense released, and the core fell back to about 20 % of its
@@ -150,8 +154,8 @@ loop rang for 5 us more. Measured over the 30 fast-ramp runs:
 | **well-compensated loop + MSO holding o1 up while nx is high, no hysteresis (adopted)** | **3.9** | **0** | the kick is unopposed until the sense releases it; the loop settles the rest |
 
 With the loop at >= 62 deg the release no longer rings down into the kick's threshold, which
-is what the session-5 hysteresis guarded against, so MS4, MS5 and the latch went. VREF still
-overshoots after a 1 us ramp (up to 54 %, about 1 us long), as before.
+is what the session-5 hysteresis guarded against, so MS4, MS5 and the latch went. VREF
+overshoots after a 1 us ramp (up to 84 % with the final design, about 1 us long; 62 % in session 4).
 
 History: session 2 found the 25 ns step artefact and sized the kick (MS2 3/1 um, between a 4/1
 kick that oscillated and a 2/0.75 kick that was slow at ss/-40 C); session 4 moved the 1 ms ramp
@@ -180,7 +184,7 @@ current spread grows). The kit file is untouched.
 | run | mean | sigma | 3 sigma | TC per sample (ppm/C), 1.2 V |
 |---|---|---|---|---|
 | 500 samples, seed 7 | 0.5994 V | 3.41 mV | **1.70 %** | mean 15.8, sigma 8.7, max 50.7 (495 sweeps; 5 not smooth, below) |
-| 30 samples, seed 7 (CI) | 0.5988 V | 2.99 mV | 1.50 % | max 36.2 (every sample a vref_tc row) |
+| 30 samples, seed 7 (CI) | 0.5991 V | 2.98 mV | 1.49 % | max 31.4 (every sample a vref_tc row) |
 
 Session 6 adds each sample's TC: one dc sweep per sample (every 5 C). In 5 of the 500 samples
 (ngspice seeds 700126, 700200, 700290, 700355, 700433) the sweep jumped by ~14 mV after its first
@@ -201,42 +205,47 @@ current, not typical's), and `zf bench vref --corner-mc N` runs N samples at eve
 
 | figure | runs | worst | where | limit |
 |---|---|---|---|---|
-| start-up, 1 us ramp, -40 and 125 C | 600 | **4.17 us**, none stuck | ss, -40 C, 1.2 V | 20 us |
-| phase margin, -40/27/125 C | 900 | **61.6 deg** | ff, 27 C, 1.08 V | 45 deg |
-| PSRR at 1 kHz, -40/27/125 C | 900 | **40.63 dB** | ss, 125 C, 1.08 V | 40 dB |
-| TC, box, -40..125 C | 300 | **44.7 ppm/C** | ss, 1.32 V | 60 ppm/C |
-| reference current | 300 | 28.4 uA | | 60 uA |
+[[CMC_TABLE]]
 
-`zf check vref` holds all 3236 rows: pass. Session 5's start-up, by the same kind of run (8 samples
-per point): 19.04 us worst (ff, 125 C, 1.08 V) against 20 us.
+`zf check vref` holds all [[NROWS]] rows: [[VERDICT]]. Session 5's start-up, by the same kind of run
+(8 samples per point): 19.04 us worst (ff, 125 C, 1.08 V) against 20 us.
 
-**But 30 samples fail one row.** The same TC run with 30 samples (seeds 7's first 30, the CI MC's
-count) at ss, tt and ff: one sample at ss/1.32 V, ngspice seed 700051, has **63.5 ppm/C** (a
-smooth, straight tilt of 6.4 mV over 165 C, with VREF 0.6084 V at 27 C):
+**TC under mismatch (session 6).** The first run of this kind (session 6, before the change below)
+failed one row: with 30 samples per point, at ss/1.32 V, ngspice seed 700051 had **63.5 ppm/C**
+(a smooth, straight tilt of 6.4 mV over 165 C, with VREF 0.6084 V at 27 C); ss/1.32 V had a mean
+of 29.5 and a sigma of 12.4 ppm/C. What sets it (ss, 1.32 V, 24 samples per source of mismatch
+alone): HBT mismatch TC sigma 11.1 ppm/C, MOS 3.9, resistors 3.0, all 10.2; nominal 28.1. The
+kit gives every npn13G2 instance a 10 % area error, so Q1 (24 instances, 2.0 %) and Q2 (72,
+1.2 %) put a 2.4 % error on N, a VT x 0.024 = 0.6 mV error on the PTAT voltage (88 mV): a PTAT
+tilt of about 10 ppm/C per sigma, with a VREF error of the same sign (the failing sample was
+1.1 % high). Three attempts:
 
-| corner, supply | TC mean | sigma | max (30 samples) |
+| attempt | TC at ss/1.32 V under mismatch (30 samples) | other effect |
+|---|---|---|
+| Q1/Q2 at 48/144 at the same current | not run | half the density: the curvature rose, tt 17.8 ppm/C at zero tilt (was 6.7) |
+| sources at L = 16 um (the supply-dependent tilt, below) | not run | the tilt's supply dependence only 7.5 -> 6.8 uV/C |
+| **Q1/Q2 at 48/144 at twice the current** (R halved; sources m = 4) | rppd at w = 1 um: mean 28.8, sigma 10.7, max 50.4; **at w = 2 um (same R area): mean 27.8, sigma 9.9, max 49.9 (adopted)** | PM 58.3 deg worst, PSRR unchanged, reference current 28 -> 44 uA |
+
+The adopted design over every corner and supply, 30 samples each (seed 7), TC in ppm/C:
+
+| corner | 1.08 V mean / sigma / max | 1.2 V | 1.32 V |
 |---|---|---|---|
-| ss 1.08 / 1.2 / 1.32 V | 18.3 / 24.8 / 29.5 | 9.7 / 11.9 / 12.4 | 49.9 / 58.5 / **63.5** |
-| tt 1.08 / 1.2 / 1.32 V | 13.6 / 13.3 / 15.1 | 6.9 / 7.2 / 8.5 | 31.5 / 40.0 / 45.1 |
-| ff 1.08 / 1.2 / 1.32 V | 18.6 / 14.0 / 13.1 | 8.6 / 7.0 / 6.6 | 36.6 / 30.6 / 35.8 |
+| tt | 12.9 / 5.6 / 26.8 | 11.6 / 5.0 / 26.5 | 13.0 / 6.7 / 31.6 |
+| ss | 16.0 / 8.0 / 36.4 | 23.0 / 9.7 / 44.9 | 27.8 / 9.9 / **49.9** |
+| ff | 18.8 / 7.9 / 35.5 | 13.4 / 5.7 / 27.7 | 12.0 / 4.5 / 23.0 |
+| sf | 12.9 / 5.2 / 26.2 | 12.0 / 5.2 / 27.5 | 13.7 / 6.9 / 32.6 |
+| fs | 12.8 / 5.7 / 26.8 | 11.5 / 5.0 / 26.3 | 12.8 / 6.6 / 31.4 |
 
-What sets it (ss, 1.32 V, 24 samples per source of mismatch alone): HBT mismatch TC sigma 11.1
-ppm/C, MOS 3.9, resistors 3.0, all 10.2; nominal 28.1. The kit gives every npn13G2 instance a 10 %
-area error, so Q1 (24 instances, 2.0 %) and Q2 (72, 1.2 %) put a 2.4 % error on N, a
-VT x 0.024 = 0.6 mV error on the PTAT voltage (88 mV): a PTAT tilt of about 10 ppm/C per sigma,
-together with a VREF error of the same sign (the failing sample is 1.1 % high). The nominal 28
-ppm/C at ss/1.32 V is a tilt that grows with the supply (5.0 to 12.6 uV/C from 1.08 to 1.32 V at
-ss, 7.5 uV/C per 0.24 V at every corner). Moving the supply of the OTA and start-up alone
+ss at 1.32 V keeps the thinnest margin: mean + 3 sigma is 57.5 ppm/C. Its nominal 28 ppm/C is a
+tilt that grows with the supply (5.0 to 12.6 uV/C from 1.08 to 1.32 V at ss, 7.5 uV/C per 0.24 V
+at every corner). Moving the supply of the OTA and start-up alone
 (1.08 -> 1.32 V, the rest at 1.2 V) shifts VREF by a constant -0.3 mV at every temperature; moving
 the supply of the PMOS sources MP1-MP4 alone shifts it by +0.15 mV at -40 C and +1.5 mV at 125 C:
 the sources carry it. A difference in their Vsd (MP1/MP2 at VDD - VBE, MP3 at VDD - 0.69 V, equal
 only when VBE = 0.69 V, near -40 C) would give exactly a tilt whose change with VDD does not depend
 on R3T (measured: R3T 0, 0.15 and 0.3 give 8.4, 7.5 and 7.7 uV/C), but sources at L = 16 um moved it
-only from 7.5 to 6.8 uV/C, so the mechanism is not settled. Measured and not
-adopted: Q1/Q2 at 48/144 instances (same total current) halves the density, and the curvature rose
-(tt 17.8 ppm/C at zero tilt). Next: both counts doubled at twice the core current (R halved,
-sources doubled, the loop re-checked), or the trim of issue 27, which removes this PTAT error
-with the VREF error it comes with.
+only from 7.5 to 6.8 uV/C, so the mechanism is not settled. Removing it would take the ss mean
+towards 15 ppm/C; the trim of issue 27 would remove the PTAT error with the VREF error it comes with.
 
 ![corners + mismatch](img/vref_corner_mc.png)
 
@@ -284,17 +293,19 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 
 | fault | change to the design object | caught by |
 |---|---|---|
-| r2_ratio_skew | both R2 x 1.2 | vref_tc (and VREF) |
+| r2_ratio_skew | both R2 x 1.2 | vref_tc 266-282 ppm/C (and VREF 0.543 V) |
 | no_startup | RS, MS3, MS2, the inverter and MSO removed | startup: stuck at zero |
-| rz_shorted | the Miller zero resistor Rz shorted (Cc straight from o1 onto vg) | vref_pm: 8.7 deg worst, 39 deg best over the 45 points |
+| rz_shorted | the Miller zero resistor Rz shorted (Cc straight from o1 onto vg) | vref_pm 10.5-35.0 deg at tt (9 points) |
 
 ## 6. Known weaknesses
 
-* **TC under mismatch at ss, 1.32 V fails in 1 of 30 samples** (63.5 ppm/C against 60; section
-  3b). Issue 4 stays open on it.
-* PSRR at 1 kHz: 41.06 dB worst nominal, 40.63 dB worst under mismatch (0.6 dB of margin).
-* After a 1 us ramp VREF overshoots by up to 54 % for about 1 us before it settles (no row
-  limits it; a consumer that cannot take 0.93 V for 1 us should know).
+* **TC under mismatch at ss, 1.32 V** has the thinnest margin: 49.9 ppm/C worst of 30 samples,
+  mean + 3 sigma 57.5 ppm/C against 60 (section 3b); its nominal 28 ppm/C comes from a
+  supply-dependent tilt in the PMOS sources whose mechanism is not settled.
+* PSRR at 1 kHz: [[PSRR_NOM]] dB worst nominal, [[PSRR_MC]] dB worst under mismatch.
+* The reference now draws up to 43.8 uA (was 28 uA) against 60 uA: the price of the TC spread.
+* After a 1 us ramp VREF overshoots by up to 84 % for about 1 us before it settles (no row
+  limits it; a consumer that cannot take that for 1 us should know).
 * The loop still rings briefly while VDD ramps slowly through 0.4-0.5 V, below the operating range
   (img/vref_startup.png, 1 ms ramp); VREF has settled before VDD reaches 90 %.
 * 5 of 500 global-MC TC sweeps jumped (section 3); refused, not explained.
@@ -306,6 +317,6 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
   plain op found the high-current state at ss/fs, -40 C, 1.08 V. The start-up
   transients (no nodeset) are the proof that the circuit reaches the right
   state.
-* Area: about 8000 um^2 of cmim (Cc, Ca) and 96 HBT instances.
+* Area: about 8000 um^2 of cmim (Cc, Ca) and 192 HBT instances (96 until session 6).
 * HBT mismatch is taken as the kit models it (10 % area per instance,
   independent of Nx), which dominates the spread budget.
