@@ -183,7 +183,7 @@ current spread grows). The kit file is untouched.
 
 | run | mean | sigma | 3 sigma | TC per sample (ppm/C), 1.2 V |
 |---|---|---|---|---|
-| 500 samples, seed 7 | 0.5994 V | 3.41 mV | **1.70 %** | mean 15.8, sigma 8.7, max 50.7 (495 sweeps; 5 not smooth, below) |
+| 500 samples, seed 7 (design before the HBT change of 3b) | 0.5994 V | 3.41 mV | **1.70 %** | mean 15.8, sigma 8.7, max 50.7 (495 sweeps; 5 not smooth, below) |
 | 30 samples, seed 7 (CI) | 0.5991 V | 2.98 mV | 1.49 % | max 31.4 (every sample a vref_tc row) |
 
 Session 6 adds each sample's TC: one dc sweep per sample (every 5 C). In 5 of the 500 samples
@@ -205,9 +205,16 @@ current, not typical's), and `zf bench vref --corner-mc N` runs N samples at eve
 
 | figure | runs | worst | where | limit |
 |---|---|---|---|---|
-[[CMC_TABLE]]
+| start-up, 1 us ramp, -40 and 125 C | 600 | **4.17 us**, none stuck | ss, -40 C, 1.2 V | 20 us |
+| phase margin, -40/27/125 C | 900 | **61.6 deg** | ff, 27 C, 1.08 V | 45 deg |
+| PSRR at 1 kHz, -40/27/125 C | 900 | **40.63 dB** | ss, 125 C, 1.08 V | 40 dB |
+| TC, box, -40..125 C | 300 | **44.7 ppm/C** | ss, 1.32 V | 60 ppm/C |
+| reference current | 300 | 28.4 uA | | 60 uA |
 
-`zf check vref` holds all [[NROWS]] rows: [[VERDICT]]. Session 5's start-up, by the same kind of run
+These figures are from the design before the HBT/current change below (same start-up and
+compensation, half the core current); `zf check vref` held all 3236 rows: pass. On the final design
+the TC run below (30 samples, every corner and supply) and the CI test's two samples at ff and ss
+(start-up, loop gain, PSRR) pass; its full `--corner-mc` run did not finish in session 6. Session 5's start-up, by the same kind of run
 (8 samples per point): 19.04 us worst (ff, 125 C, 1.08 V) against 20 us.
 
 **TC under mismatch (session 6).** The first run of this kind (session 6, before the change below)
@@ -302,7 +309,7 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 * **TC under mismatch at ss, 1.32 V** has the thinnest margin: 49.9 ppm/C worst of 30 samples,
   mean + 3 sigma 57.5 ppm/C against 60 (section 3b); its nominal 28 ppm/C comes from a
   supply-dependent tilt in the PMOS sources whose mechanism is not settled.
-* PSRR at 1 kHz: [[PSRR_NOM]] dB worst nominal, [[PSRR_MC]] dB worst under mismatch.
+* PSRR at 1 kHz: 41.07 dB worst nominal, 40.63 (previous design) dB worst under mismatch.
 * The reference now draws up to 43.8 uA (was 28 uA) against 60 uA: the price of the TC spread.
 * After a 1 us ramp VREF overshoots by up to 84 % for about 1 us before it settles (no row
   limits it; a consumer that cannot take that for 1 us should know).
