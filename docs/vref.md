@@ -201,20 +201,20 @@ KIT_NOTES: each corner library has a `<section>_mismatch` (mos_ss_mismatch, hbt_
 res_wcs_mismatch, cap_wcs_mismatch, ...): the corner's parameters plus per-device mismatch.
 `kit.Corner(c, mismatch=True)` selects them (tested: an MC sample moves around the corner's own
 current, not typical's), and `zf bench vref --corner-mc N` runs N samples at every corner and supply
-(seed from `--seed`, one ngspice seed per sample at every point). `--mc 30 --seed 7 --corner-mc 20`:
+(seed from `--seed`, one ngspice seed per sample at every point). Final design,
+`zf bench vref --mc 30 --seed 7 --corner-mc 10`:
 
 | figure | runs | worst | where | limit |
 |---|---|---|---|---|
-| start-up, 1 us ramp, -40 and 125 C | 600 | **4.17 us**, none stuck | ss, -40 C, 1.2 V | 20 us |
-| phase margin, -40/27/125 C | 900 | **61.6 deg** | ff, 27 C, 1.08 V | 45 deg |
-| PSRR at 1 kHz, -40/27/125 C | 900 | **40.63 dB** | ss, 125 C, 1.08 V | 40 dB |
-| TC, box, -40..125 C | 300 | **44.7 ppm/C** | ss, 1.32 V | 60 ppm/C |
-| reference current | 300 | 28.4 uA | | 60 uA |
+| start-up, 1 us ramp, -40 and 125 C | 300 | **4.81 us**, none stuck | fs, -40 C, 1.08 V | 20 us |
+| phase margin, -40/27/125 C | 450 | **57.5 deg** | ff, 27 C, 1.08 V | 45 deg |
+| PSRR at 1 kHz, -40/27/125 C | 450 | **40.65 dB** | ss, 125 C, 1.08 V | 40 dB |
+| TC, box, -40..125 C | 150 | **38.8 ppm/C** | ss, 1.32 V | 60 ppm/C |
+| reference current | 150 | 44.2 uA | | 60 uA |
 
-These figures are from the design before the HBT/current change below (same start-up and
-compensation, half the core current); `zf check vref` held all 3236 rows: pass. On the final design
-the TC run below (30 samples, every corner and supply) and the CI test's two samples at ff and ss
-(start-up, loop gain, PSRR) pass; its full `--corner-mc` run did not finish in session 6. Session 5's start-up, by the same kind of run
+`zf check vref` on that run: 1736 passed, 0 failed. The design before the HBT/current change below
+(same start-up and compensation), with 20 samples: start-up 4.17 us of 600, phase margin 61.6 deg
+of 900, PSRR 40.63 dB, TC 44.7 ppm/C of 300, 3236 rows passing. Session 5's start-up, by the same kind of run
 (8 samples per point): 19.04 us worst (ff, 125 C, 1.08 V) against 20 us.
 
 **TC under mismatch (session 6).** The first run of this kind (session 6, before the change below)
@@ -309,7 +309,7 @@ against the 8 mA row, docs/tile.md), which is decision 3 of issue 5.
 * **TC under mismatch at ss, 1.32 V** has the thinnest margin: 49.9 ppm/C worst of 30 samples,
   mean + 3 sigma 57.5 ppm/C against 60 (section 3b); its nominal 28 ppm/C comes from a
   supply-dependent tilt in the PMOS sources whose mechanism is not settled.
-* PSRR at 1 kHz: 41.07 dB worst nominal, 40.63 (previous design) dB worst under mismatch.
+* PSRR at 1 kHz: 41.07 dB worst nominal, 40.65 dB worst under mismatch.
 * The reference now draws up to 43.8 uA (was 28 uA) against 60 uA: the price of the TC spread.
 * After a 1 us ramp VREF overshoots by up to 84 % for about 1 us before it settles (no row
   limits it; a consumer that cannot take that for 1 us should know).
