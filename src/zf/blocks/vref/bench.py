@@ -218,10 +218,14 @@ def _startup_tran(ramp: float) -> list[str]:
             out("iend", "-i(vdd)[length(v(vref))-1]")]
 
 
-def startup_deck(d, name, corner, temp, ramp, vdd=1.2) -> Deck:
-    L = _head(d, corner) + [f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
-                            ".control", f"option temp={temp}", *_startup_tran(ramp), ".endc", ".end"]
-    return Deck(name, "\n".join(L) + "\n", ("vend",), {"corner": corner, "temp": temp, "ramp": ramp, "vdd": vdd})
+def startup_deck(d, name, corner, temp, ramp, vdd=1.2, seed: int | None = None) -> Deck:
+    """VDD ramped from 0, no nodeset; seed: that sample of the corner plus mismatch."""
+    mc = [f"setseed {seed}", "reset"] if seed is not None else []
+    L = _head(d, corner, mismatch=seed is not None) + [
+        f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
+        ".control", *mc, f"option temp={temp}", *_startup_tran(ramp), ".endc", ".end"]
+    meta = {"corner": corner, "temp": temp, "ramp": ramp, "vdd": vdd, **({"seed": seed} if seed is not None else {})}
+    return Deck(name, "\n".join(L) + "\n", ("vend",), meta)
 
 
 def mc_deck(d, name, seeds) -> Deck:
@@ -258,12 +262,8 @@ def corner_mc(d: V.VrefDesign | None = None, n: int = 10, seed: int = 7, corners
         for vdd in vdds:
             for k, s_ in enumerate(seeds):
                 for temp in temps:
-                    L = _head(d, corner, mismatch=True) + [
-                        f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
-                        ".control", f"setseed {s_}", "reset", f"option temp={temp}", *_startup_tran(ramp), ".endc", ".end"]
                     name = f"sumc_{corner}_{temp}_{vdd:g}_{k}".replace("-", "m").replace(".", "p")
-                    decks.append(Deck(name, "\n".join(L) + "\n", ("vend",),
-                                      {"corner": corner, "temp": temp, "vdd": vdd, "seed": s_, "ramp": ramp}))
+                    decks.append(startup_deck(d, name, corner, temp, ramp, vdd, seed=s_))
                 if loop:
                     decks.append(loop_deck(d, f"lgmc_{corner}_{vdd:g}_{k}".replace(".", "p"), corner, vdd, LG_TEMPS,
                                            mismatch_seed=s_, psrr=True))
