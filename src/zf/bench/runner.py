@@ -6,7 +6,12 @@ keeps only 6);
 and a curve with `wrdata <file> ...` into its own run folder. The runner raises a
 ZfError with the tail of the ngspice log when ngspice fails or when a value the
 deck promised is missing. Many decks run in parallel on all cores with a progress
-line; a deck's text fully determines its numbers (MC decks carry their seed).
+line, the costliest first; a deck's text fully determines its numbers (MC decks carry their seed).
+
+A run is bounded by counts, never by seconds: ngspice's own iteration limits (itl1, itl2, itl4;
+a transient that cannot take a step aborts with "timestep too small") and the deck's own stop
+time and largest step bound every analysis, so a loaded machine makes a run slower, never failed.
+Each deck runs in its own folder, wiped before the run, so no file of an earlier run is read.
 """
 from __future__ import annotations
 
@@ -15,8 +20,10 @@ import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +34,8 @@ from zf import BUILD, kit
 from zf.errors import ZfError
 
 _ZF_LINE = re.compile(r"^\s*zf_(\w+)\s*=\s*(\S+)\s*$", re.M)
+_COUNT_LOCK = threading.Lock()
+DECKS_RUN = [0]                 # ngspice decks started by this process (the CI profile reads it)
 
 
 def out(name: str, expr: str) -> str:
@@ -40,6 +49,7 @@ class Deck:
     text: str                      # full netlist with .control ... .endc
     expect: tuple = ()             # names of scalars the deck must report
     meta: dict = field(default_factory=dict)  # corner, temp, vdd ... carried to results
+    cost: float = 1.0              # relative run time: a fan-out starts the costliest decks first
 
 
 @dataclass
@@ -72,18 +82,20 @@ def parse_values(log: str) -> dict:
     return vals
 
 
-def run_deck(deck: Deck, group: str = "misc", timeout: float = 600) -> Result:
+def run_deck(deck: Deck, group: str = "misc") -> Result:
     run_dir = BUILD / "runs" / group / deck.name
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
     kit.prepare_run_dir(run_dir)
     (run_dir / "deck.sp").write_text(deck.text)
+    with _COUNT_LOCK:
+        DECKS_RUN[0] += 1
     t0 = time.time()
     try:
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=kit.sim_env(),
-                           capture_output=True, text=True, timeout=timeout)
+                           capture_output=True, text=True)
     except FileNotFoundError:
         raise ZfError("missing tool: ngspice is not on PATH; install ngspice (45 or newer)")
-    except subprocess.TimeoutExpired:
-        raise ZfError(f"deck {deck.name}: ngspice ran over {timeout:.0f} s; run folder {run_dir}")
     log = p.stdout + "\n" + p.stderr
     (run_dir / "ngspice.log").write_text(log)
     fatal = re.search(r"(?i)(fatal|simulation\(s\) aborted|no such vector|doAnalyses: TRAN:  Timestep too small"
@@ -116,8 +128,9 @@ def run_many(decks: list[Deck], group: str, jobs: int | None = None, label: str 
     t0 = time.time()
     tty = sys.stderr.isatty()
     errors = []
+    order = sorted(range(len(decks)), key=lambda i: -decks[i].cost)   # longest first: no long tail
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(run_deck, d, group): i for i, d in enumerate(decks)}
+        futs = {ex.submit(run_deck, decks[i], group): i for i in order}
         for f in cf.as_completed(futs):
             i = futs[f]
             try:

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import os
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -86,15 +87,23 @@ def generate(specs: list, build_dir: Path | None = None) -> dict:
     h = hashlib.sha1(json.dumps(req, sort_keys=True).encode()).hexdigest()[:12]
     out = build_dir / f"pcells_{h}.gds"
     if not out.is_file() or not Path(str(out) + ".json").is_file():
-        spec_f = build_dir / f"pcells_{h}.spec.json"
+        # Each process writes its own files and renames them into place: two workers that ask for
+        # the same cells never read each other's half-written GDS.
+        tag = f"pcells_{h}.{os.getpid()}"
+        spec_f = build_dir / f"{tag}.spec.json"
         spec_f.write_text(json.dumps(req))
-        script = build_dir / f"pcells_{h}.py"
-        script.write_text(f"SPEC = {str(spec_f)!r}\nOUT = {str(out)!r}\n" + _KLAYOUT_SCRIPT)
+        tmp = build_dir / f"{tag}.gds"
+        script = build_dir / f"{tag}.py"
+        script.write_text(f"SPEC = {str(spec_f)!r}\nOUT = {str(tmp)!r}\n" + _KLAYOUT_SCRIPT)
         p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(),
-                           capture_output=True, text=True, timeout=600)
-        if p.returncode != 0 or not out.is_file():
+                           capture_output=True, text=True)
+        if p.returncode != 0 or not tmp.is_file():
             msg = (p.stdout + p.stderr).strip().splitlines()
             raise ZfError(f"PCell generation failed: {msg[-1] if msg else 'klayout returned ' + str(p.returncode)}")
+        os.replace(tmp, out)
+        os.replace(str(tmp) + ".json", str(out) + ".json")
+        for f in (spec_f, script):
+            f.unlink()
     info = json.loads(Path(str(out) + ".json").read_text())
     lib = gdstk.read_gds(str(out))
     cells = {c.name: c for c in lib.cells}

@@ -72,12 +72,12 @@ def _tail(path: Path, n: int = 6) -> str:
     return " | ".join(lines[-n:])
 
 
-def _run_once(cmd: list, run_dir: Path, timeout: int) -> tuple:
+def _run_once(cmd: list, run_dir: Path) -> tuple:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dt = time.time() - t0
     r = subprocess.run([kit.python_exe(), "-c", _READ_RDB, str(run_dir)], capture_output=True, text=True)
@@ -87,7 +87,7 @@ def _run_once(cmd: list, run_dir: Path, timeout: int) -> tuple:
     return p.returncode, data, dt
 
 
-def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False, timeout: int = 1800) -> DrcResult:
+def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False) -> DrcResult:
     """Run the kit's deck on gds (top cell top); density off unless density=True.
 
     A deck that exits non-zero with no marker in its report crashed (a rule deck did not
@@ -104,7 +104,7 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False,
     if not density:
         cmd.append("--no_density")
     for attempt in (1, 2):
-        code, data, dt = _run_once(cmd, run_dir, timeout)
+        code, data, dt = _run_once(cmd, run_dir)
         total = sum(data["counts"].values())
         crashed = code != 0 and total == 0
         if not crashed:

@@ -74,7 +74,7 @@ def _magic(gds: Path, top: str, run: Path, rc: bool) -> Path:
     if shutil.which("magic") is None:
         raise ZfError("magic is not on PATH")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"], cwd=run,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     (run / "magic.log").write_text(p.stdout + p.stderr)
     out = run / f"{flat}.spice"
     if p.returncode != 0 or not out.is_file() or ".subckt" not in out.read_text():
@@ -146,8 +146,7 @@ def _klayout_caps(gds: Path) -> dict:
     layers = {n: kit.layer(n) for n in seq}
     layers.update({m + ".text": kit.layer(m + ".text") for m in metals})
     cfg = {"gds": str(gds), "seq": seq, "metals": metals, "layers": layers, "fringe": FRINGE_PER_UM}
-    p = subprocess.run([kit.python_exe(), "-c", _KL_SCRIPT, json.dumps(cfg)], capture_output=True, text=True,
-                       timeout=600)
+    p = subprocess.run([kit.python_exe(), "-c", _KL_SCRIPT, json.dumps(cfg)], capture_output=True, text=True)
     if p.returncode != 0:
         raise ZfError(f"KLayout C estimator failed: {(p.stderr.strip().splitlines() or ['?'])[-1]}")
     return json.loads(p.stdout)

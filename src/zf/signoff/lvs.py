@@ -94,7 +94,7 @@ class LvsResult:
         return f"LVS FAIL ({self.seconds:.0f} s): " + "; ".join(self.reasons)
 
 
-def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None, timeout: int = 1800) -> LvsResult:
+def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None) -> LvsResult:
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     for f in (gds, netlist):
         if not f.is_file():
@@ -107,7 +107,7 @@ def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None, timeout
     if top:
         cmd.append(f"--topcell={top}")
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (run_dir / "run_lvs.out").write_text(log)
     res = LvsResult(str(gds), str(netlist), str(run_dir), seconds=time.time() - t0)
