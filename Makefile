@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 ZF := $(VENV)/bin/zf
 CHIP ?= chips/sensor_hub.yaml
 
-.PHONY: all steps venv doctor size spec lna vref gds tile test clean
+.PHONY: all steps venv doctor size spec lna vref gds tile test ci-profile clean
 
 # Main job on the default profile: hand sizing and the table, then every block's short
 # bench and check, the LNA's layout sign-off, and the tile's power-up + chain bench.
@@ -54,6 +54,11 @@ tile: doctor
 
 test: doctor
 	$(PY) -m pytest -q
+
+# The suite with every test's CPU time (ngspice, KLayout and Magic included) and ngspice decks:
+# build/ci_profile.json and the whole table (build/ci_profile.md). A benchmark: nothing asserts on it.
+ci-profile: doctor
+	$(PY) -m pytest -q; status=$$?; cat build/ci_profile.md; exit $$status
 
 clean:
 	rm -rf build

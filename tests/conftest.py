@@ -1,7 +1,52 @@
+"""Test set-up: every run writes into its own folder, build/test-run/ (wiped when the run starts, so no
+test passes on a file an earlier run left), and each bench that several tests read runs once per run
+(the session fixtures below). tests/ci_profile.py records what each test costs."""
+import json
 import os
 import shutil
+from pathlib import Path
 
 import pytest
 
+RUN_DIR = Path(__file__).resolve().parents[1] / "build" / "test-run"
+if RUN_DIR.exists():
+    shutil.rmtree(RUN_DIR)
+RUN_DIR.mkdir(parents=True)
+os.environ["ZF_BUILD"] = str(RUN_DIR)
+
+pytest_plugins = ("ci_profile",)
+
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
                                    reason="ngspice or PDK_ROOT missing")
+
+
+@pytest.fixture(scope="session")
+def vref_ci():
+    """`zf bench vref --mc 30 --seed 7` (the reference's CI form: every corner and supply, start-up,
+    loop gain, PSRR, TC and 30 Monte Carlo samples) and its exit code; the results as written."""
+    from zf import RESULTS
+    from zf.cli import main
+    code = main(["bench", "vref", "--mc", "30", "--seed", "7"])
+    return code, json.loads((RESULTS / "vref.json").read_text())
+
+
+@pytest.fixture(scope="session")
+def lna_short():
+    """`zf bench lna --short` on the default profile (typical and every row's known worst point): the
+    committed design and the bench's output (rows, per-point detail)."""
+    from zf import profile
+    from zf.bench import fanout
+    from zf.bench import lna as bench
+    from zf.blocks.lna import design
+    d = design.for_profile(profile.load())
+    return d, bench.run(d, fanout.points(short=True), quiet=True)
+
+
+@pytest.fixture(scope="session")
+def bias_ci():
+    """`zf bench bias` (gm over temperature per corner, the supply sensitivity, the generator's start-up
+    from 60 ramps) and its exit code; the results as written."""
+    from zf import RESULTS
+    from zf.cli import main
+    code = main(["bench", "bias"])
+    return code, json.loads((RESULTS / "bias.json").read_text())
