@@ -1,7 +1,7 @@
 # zoned-front specification table - fixed at milestone 1 (docs/milestone1.md).
 #
 # Every row of the user's table is here with the user's figure (`brief`) beside
-# our limit (`limit`). A limit differs from the brief only where the milestone-1
+# our limit (`limit`). A limit differs from the user's figure only where the milestone-1
 # hand analysis gave an engineering reason, written in `reason`; after milestone 1
 # no limit changes.
 #
@@ -9,6 +9,8 @@
 #       range -> limit[0] <= value <= limit[1]
 #       absmax -> |value| <= limit
 # conditions: what every measurement of the row must cover when the full bench runs.
+# worst: the row's known worst PVT point(s) [corner, temp C, vdd V], read from the block's last full
+#        run (docs/ci_budget.md lists the runs); a short bench runs typical plus these points.
 #
 # NF convention: noise factor with the source resistor's noise taken at
 # T0 = 290 K (IEEE standard), whatever the circuit temperature; benches that
@@ -28,6 +30,7 @@ rows:
     brief: 8.0e-3
     limit: 8.0e-3
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, 125, 1.32]]
   - id: s21_b1
     block: lna
     param: S21 at the lower band centre (2.45 GHz on the default profile)
@@ -36,6 +39,7 @@ rows:
     brief: 12
     limit: 12
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[sf, 125, 1.08]]
   - id: s21_b2
     block: lna
     param: S21 at the upper band centre (5.3 GHz)
@@ -44,6 +48,7 @@ rows:
     brief: 8
     limit: 8
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ss, 125, 1.08]]
   - id: nf_b1
     block: lna
     param: Noise figure at the lower band centre (2.45 GHz), source at 290 K
@@ -52,6 +57,7 @@ rows:
     brief: 4.5
     limit: 4.5
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ss, 125, 1.08]]
   - id: nf_b2
     block: lna
     param: Noise figure at the upper band centre (5.3 GHz), source at 290 K
@@ -60,6 +66,7 @@ rows:
     brief: 5.5
     limit: 5.5
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[sf, 125, 1.08]]
   - id: s11_b1
     block: lna
     param: S11, worst point across the lower band (2.4-2.5 GHz)
@@ -68,6 +75,7 @@ rows:
     brief: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, 125, 1.32]]
   - id: s11_b2
     block: lna
     param: S11, worst point across the upper band (5.15-5.35 GHz)
@@ -76,6 +84,7 @@ rows:
     brief: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, -40, 1.32]]
   - id: s12
     block: lna
     param: S12 (reverse isolation), worst point across both bands
@@ -91,8 +100,9 @@ rows:
       the second stage adds its own reverse loss. The circuit alone is near
       -60 dB, so the limit is set by layout coupling between the spirals,
       which the reference paper measured at -35 dB: -30 dB keeps 5 dB of
-      margin to that and 5 dB inside the brief's -25 dB.
+      margin to that and 5 dB inside the user's -25 dB.
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[fs, 125, 1.08]]
   - id: iip3_b1
     block: lna
     param: Input-referred IP3 at the lower band centre (two tones)
@@ -101,6 +111,7 @@ rows:
     brief: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[fs, -40, 1.32]]
   - id: lna_mu_min
     block: lna
     param: Stability, smallest Edwards-Sinsky mu from 0.1 to 20 GHz (mu > 1 is unconditional)
@@ -113,6 +124,7 @@ rows:
       into some source or load meets no other row. mu > 1 over 0.1-20 GHz is
       the single-parameter test of unconditional stability.
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, -40, 1.32]]
   - id: gm_tempvar
     block: bias
     param: LNA M1 transconductance variation over -40..125 C (relative to 27 C)
@@ -130,10 +142,11 @@ rows:
     brief: 0.6
     limit: [0.588, 0.612]
     reason: >-
-      The brief gives the nominal 0.6 V only; the window is +-2 %, the same as
-      the brief's 3-sigma spread limit, so that a corner-shifted nominal cannot
+      The user's table gives the nominal 0.6 V only; the window is +-2 %, the same as
+      the table's 3-sigma spread limit, so that a corner-shifted nominal cannot
       use up the spread budget unseen.
     conditions: {corners: all, temps: [27], vdd: all}
+    worst: [[ff, 27, 1.08], [ss, 27, 1.32]]
   - id: vref_spread
     block: vref
     param: VREF spread, 3 sigma, Monte Carlo (global + mismatch)
@@ -150,6 +163,7 @@ rows:
     brief: 60
     limit: 60
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ss, 27, 1.32]]
   - id: psrr_1k
     block: vref
     param: VREF PSRR at 1 kHz with the real decoupling
@@ -158,14 +172,16 @@ rows:
     brief: 40
     limit: 40
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ss, 125, 1.08]]
   - id: startup
     block: vref
-    param: Start-up time, VDD at 90 % to VREF within 1 % of final (1 us, 100 us, 1 ms ramps)
+    param: Start-up time, from VDD at the lowest supply (1.08 V) or at 90 % of its final value, whichever comes first, to VREF within 1 % of final (1 us, 100 us, 1 ms ramps from 0 V)
     unit: s
     kind: max
     brief: 20.0e-6
     limit: 20.0e-6
-    conditions: {corners: all, temps: [-40, 125], vdd: [1.2]}
+    conditions: {corners: all, temps: [-40, 125], vdd: all}
+    worst: [[fs, -40, 1.08]]
   - id: iref
     block: vref
     param: Reference current (bandgap and start-up, total from VDD)
@@ -174,6 +190,7 @@ rows:
     brief: 60.0e-6
     limit: 60.0e-6
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, -40, 1.32]]
   - id: vref_pm
     block: vref
     param: Phase margin of the reference's loop (loop gain at the PMOS gate line, Tian's method), at the running state
@@ -182,12 +199,13 @@ rows:
     brief: null
     limit: 45
     reason: >-
-      Added with issue 4 (session 6). The brief's start-up row only sees a loop's ringing
-      through its settling time; measured, the signed-off loop had 8.6 deg at ff/-40 C/1.08 V
-      and rang in every start-up. 45 deg over corners, temperatures, supplies and mismatch is the
-      usual floor for a loop whose step response must settle without a long ringing tail.
+      The start-up row only sees a loop's ringing through its settling time; measured with a
+      loop-gain probe, a design of this loop that passed every other row had 8.6 deg at
+      ff/-40 C/1.08 V and rang in every start-up. 45 deg over corners, temperatures, supplies and
+      mismatch is the usual floor for a loop whose step response must settle without a long ringing tail.
     conditions: {corners: all, temps: [-40, 27, 125], vdd: all}
-  # ------------------------------------------------------------------ buffer and chain (added with issue 5)
+    worst: [[ff, 27, 1.08]]
+  # ------------------------------------------------------------------ buffer and chain
   - id: buf_s22_b1
     block: buffer
     param: Buffer S22 into 50 ohm, worst across the lower band
@@ -195,8 +213,9 @@ rows:
     kind: max
     brief: null
     limit: -10
-    reason: Added with issue 5, which asks S22 <= -10 dB across both bands into 50 ohm.
+    reason: The buffer's output match, S22 <= -10 dB across both bands into 50 ohm.
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, -40, 1.08]]
   - id: buf_s22_b2
     block: buffer
     param: Buffer S22 into 50 ohm, worst across the upper band
@@ -204,8 +223,9 @@ rows:
     kind: max
     brief: null
     limit: -10
-    reason: Added with issue 5, which asks S22 <= -10 dB across both bands into 50 ohm.
+    reason: The buffer's output match, S22 <= -10 dB across both bands into 50 ohm.
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, -40, 1.08]]
   - id: buf_idd
     block: buffer
     param: Buffer supply current (from its share of the bias distribution)
@@ -214,11 +234,12 @@ rows:
     brief: null
     limit: 3.5e-3
     reason: >-
-      Added with issue 5. The default profile gives the buffer 3 mA; the mirror
-      from the bias distribution moves with corner and temperature by about
+      The buffer's share of the tile budget. The default profile gives the buffer 3 mA;
+      the mirror from the bias distribution moves with corner and temperature by about
       +-8 % in simulation, so 3.5 mA bounds it inside the 12 mA tile budget
       (8 + 3.5 + reference < 12 mA).
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, 125, 1.32]]
   - id: chain_s21_b1
     block: tile
     param: Chain S21 RFIN to RFOUT (LNA + buffer) at the lower band centre
@@ -226,8 +247,9 @@ rows:
     kind: min
     brief: null
     limit: 12
-    reason: Added with issue 5. The user's LNA gain figure must hold at the tile's output pin, so the buffer may not eat into it.
+    reason: The user's LNA gain figure must hold at the tile's output pin, so the buffer may not eat into it.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    worst: [[ss, -40, 1.08]]
   - id: chain_s21_b2
     block: tile
     param: Chain S21 at the upper band centre
@@ -235,7 +257,7 @@ rows:
     kind: min
     brief: null
     limit: 8
-    reason: Added with issue 5. The user's LNA gain figure must hold at the tile's output pin.
+    reason: The user's LNA gain figure must hold at the tile's output pin.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
   - id: chain_nf_b1
     block: tile
@@ -244,8 +266,9 @@ rows:
     kind: max
     brief: null
     limit: 4.5
-    reason: Added with issue 5. The user's NF figure must hold through the buffer and with the real bias chain.
+    reason: The user's NF figure must hold through the buffer and with the real bias chain.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    worst: [[ss, 125, 1.08]]
   - id: chain_nf_b2
     block: tile
     param: Chain NF at the upper band centre, source at 290 K
@@ -253,8 +276,9 @@ rows:
     kind: max
     brief: null
     limit: 5.5
-    reason: Added with issue 5. The user's NF figure must hold through the buffer and with the real bias chain.
+    reason: The user's NF figure must hold through the buffer and with the real bias chain.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    worst: [[ss, 125, 1.08]]
   - id: chain_s11
     block: tile
     param: Chain S11, worst across both bands
@@ -262,8 +286,9 @@ rows:
     kind: max
     brief: null
     limit: -10
-    reason: Added with issue 5 (the user's S11 figure at the tile's input pin).
+    reason: The user's S11 figure must hold at the tile's input pin.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    worst: [[ff, -40, 1.32]]
   - id: chain_s22
     block: tile
     param: Chain S22, worst across both bands
@@ -271,8 +296,9 @@ rows:
     kind: max
     brief: null
     limit: -10
-    reason: Added with issue 5 (the buffer's S22 figure at the tile's output pin).
+    reason: The buffer's S22 figure must hold at the tile's output pin.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    worst: [[ff, -40, 1.32]]
   - id: chain_s12
     block: tile
     param: Chain S12, worst across both bands
@@ -280,7 +306,7 @@ rows:
     kind: max
     brief: null
     limit: -30
-    reason: Added with issue 5 (our LNA S12 limit; the buffer only adds isolation).
+    reason: Our LNA S12 limit, at the tile's pins; the buffer only adds isolation.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
   - id: chain_iip3_b1
     block: tile
@@ -289,8 +315,9 @@ rows:
     kind: min
     brief: null
     limit: -10
-    reason: Added with issue 5 (the user's IIP3 figure at the tile's pins; the buffer must not spoil it).
+    reason: The user's IIP3 figure must hold at the tile's pins; the buffer must not spoil it.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    worst: [[ss, -40, 1.32]]
   - id: tile_idd
     block: tile
     param: Tile supply current (LNA, buffer, reference, bias)
@@ -298,7 +325,7 @@ rows:
     kind: max
     brief: null
     limit: 12.0e-3
-    reason: Added with issue 5 - the default chip profile's tile_current_budget.
+    reason: The default chip profile's tile_current_budget.
     conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
   - id: tile_settle
     block: tile
@@ -308,7 +335,7 @@ rows:
     brief: null
     limit: 30.0e-6
     reason: >-
-      Added with issue 5. The reference itself must start in 20 us (start-up
+      The reference itself must start in 20 us (start-up
       row); the bias chain after it (constant-gm start, mirrors, decoupling and
       the M1 gate's RC through the large feed resistor) is given 10 us more.
     conditions: {corners: [tt, ss, ff], temps: [-40, 125], vdd: [1.2]}
@@ -319,7 +346,7 @@ rows:
     kind: max
     brief: null
     limit: 5.0e-3
-    reason: Added with issue 5, which asks the small-signal figures to be taken at the very operating point the power-up reached ("a few mV").
+    reason: The small-signal figures are only valid at the very operating point the power-up reaches, within a few mV on every bias node.
     conditions: {corners: [tt, ss, ff], temps: [-40, 125], vdd: [1.2]}
   # ------------------------------------------------------------------ tile
   - id: tile_w

@@ -14,17 +14,15 @@ pytestmark = needs_ngspice
 
 
 @pytest.fixture(scope="module")
-def short_run():
-    d = design.for_profile(profile.load())
-    out = bench.run(d, fanout.points("tt,ss,ff", short=True), quiet=True)
-    return d, out
+def short_run(lna_short):
+    return lna_short
 
 
 def test_short_bench_covers_every_row_and_point(short_run):
     rows = json.loads((RESULTS / "lna.json").read_text())["rows"]
     ids = {r["param"] for r in rows}
     assert {r["id"] for r in spec.rows("lna")} <= ids
-    assert len({(r["corner"], r["temp"], r["vdd"]) for r in rows}) == 3
+    assert {(r["corner"], r["temp"], r["vdd"]) for r in rows} == set(fanout.short_points("lna"))
 
 
 def test_short_bench_passes_check(short_run):
@@ -40,7 +38,7 @@ def test_short_bench_fails_no_row(short_run):
 def test_short_bench_figures_are_physical(short_run):
     d, out = short_run
     pts = {(p["corner"], p["temp"], p["vdd"]): p for p in out["detail"]["points"]}
-    typ, slow, fast = pts[fanout.SHORT[0]], pts[fanout.SHORT[1]], pts[fanout.SHORT[2]]
+    typ, slow, fast = pts[fanout.TYPICAL], pts[("ss", 125.0, 1.08)], pts[("ff", -40.0, 1.32)]
     # hot slow corner is noisier and has less gain than typical; the cold fast one the reverse
     assert slow["nf_b1"] > typ["nf_b1"] > fast["nf_b1"]
     assert slow["s21_b1"] < typ["s21_b1"]

@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from zf import BUILD, profile
+from zf.bench import fanout
 from zf.blocks.lna import design
 from zf.blocks.lna import layout as LY
 from zf.blocks.lna import lvs_netlist as LV
@@ -45,8 +46,12 @@ def test_hand_start_is_drawable():
 
 
 @pytest.fixture(scope="module")
-def signed(d):
-    return LY.signoff(d, OUT / "lna", rebench=True, quiet=True, write_results=False)
+def signed(d, lna_short):
+    """The sign-off with its post-layout re-bench; the schematic-with-wiring column is the run's LNA short
+    bench (the same decks, lna_short), not a second run of it."""
+    assert lna_short[0] == d
+    return LY.signoff(d, OUT / "lna", rebench=True, quiet=True, write_results=False,
+                      pre_points=lna_short[1]["detail"]["points"])
 
 
 def test_layout_and_lvs_netlist_come_from_the_design(d):
@@ -109,7 +114,7 @@ def test_lna_post_layout_rebench_meets_spec(signed):
     from the bare schematic (the parasitics are really in it)."""
     assert signed["check_post"] is True
     pts = signed["rebench"]["points"]
-    assert len(pts) == 3
+    assert len(pts) == len(fanout.short_points("lna"))
     for e in pts:
         assert abs(e["post"]["s21_b2"] - e["sch"]["s21_b2"]) > 1.0
         assert abs(e["post"]["nf_b1"] - e["pre"]["nf_b1"]) < 0.3

@@ -78,13 +78,14 @@ def test_other_bands_generate():
 
 def test_fanout_sets():
     assert len(fanout.points()) == 45
-    assert fanout.points(short=True) == list(fanout.SHORT)
-    assert fanout.points("tt,ss", short=True) == [fanout.SHORT[0], fanout.SHORT[1]]
+    short = fanout.short_points("lna")
+    assert fanout.points(short=True) == list(short)
+    assert fanout.points("tt,ss", short=True) == [p for p in short if p[0] in ("tt", "ss")]
     assert len(fanout.points("tt", "27", None)) == 3
     with pytest.raises(ZfError):
         fanout.points("xx")
     with pytest.raises(ZfError):
-        fanout.points("sf", short=True)
+        fanout.points("tt", "125", short=True)     # no short point is typical-process and hot
 
 
 def test_nf_reference_temperature():

@@ -23,7 +23,8 @@ def test_every_user_row_stays_with_brief():
 def test_revised_rows_have_reason_and_are_not_looser():
     for r in spec.rows():
         if r["brief"] is None:
-            assert r.get("reason", "").startswith("Added")  # rows beyond the user's table say so
+            # rows beyond the user's table say why they are there, in a sentence of their own
+            assert len(r.get("reason", "").split()) >= 5, r["id"]
             continue
         if r["limit"] != r["brief"]:
             assert r.get("reason")
@@ -77,3 +78,24 @@ def test_margin_kinds():
     assert spec.margin({"kind": "range", "limit": [0.588, 0.612]}, 0.6) == pytest.approx(0.012)
     assert spec.margin({"kind": "absmax", "limit": 10}, -12) == pytest.approx(-2)
     assert spec.margin({"kind": "min", "limit": 12}, 15) == pytest.approx(3)
+
+
+def test_short_sets_run_every_rows_stated_worst_point():
+    """A short bench runs typical plus each of its rows' known worst points, as the table states them."""
+    from zf.bench import fanout
+    for block in ("lna", "buffer", "tile"):
+        pts = fanout.short_points(block)
+        assert pts[0] == fanout.TYPICAL and len(set(pts)) == len(pts)
+        for r in spec.rows(block):
+            for c, t, v in r.get("worst") or []:
+                assert (c, float(t), float(v)) in pts, (block, r["id"])
+    # the post-layout re-bench and `zf bench lna --short` run the same set
+    assert fanout.points(short=True) == list(fanout.short_points("lna"))
+
+
+def test_a_worst_point_off_the_table_is_refused(tmp_path):
+    from zf.errors import ZfError
+    bad = tmp_path / "spec.yaml"
+    bad.write_text(SMALL.read_text().replace("  kind: max", "  kind: max\n  worst: [[xx, 27, 1.2]]", 1))
+    with pytest.raises(ZfError, match="worst point"):
+        spec.load(bad)

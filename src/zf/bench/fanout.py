@@ -1,4 +1,5 @@
-"""PVT points of a bench: the full corner x temperature x supply grid, or the short CI set."""
+"""PVT points of a bench: the full corner x temperature x supply grid, or the short set: typical plus
+the known worst point of each of the block's rows, as the specification table states them (`worst`)."""
 from __future__ import annotations
 
 import itertools
@@ -9,7 +10,16 @@ from zf.kit import MOS_CORNERS
 TEMPS = (-40.0, 27.0, 125.0)
 VDDS = (1.08, 1.2, 1.32)
 TYPICAL = ("tt", 27.0, 1.2)
-SHORT = (TYPICAL, ("ss", 125.0, 1.08), ("ff", -40.0, 1.32))
+
+
+def short_points(block: str) -> tuple:
+    """Typical, then the block's rows' known worst points (zf.signoff.spec.worst_points)."""
+    from zf.signoff import spec
+    worst = spec.worst_points(block)
+    if not worst:
+        raise ZfError(f"the table states no worst point for a row of block '{block}': give its rows a `worst` "
+                      f"list (from a full run) before asking for its short bench")
+    return tuple([TYPICAL] + [p for p in worst if p != TYPICAL])
 
 
 def _list(s, conv, name, allowed=None):
@@ -26,13 +36,13 @@ def _list(s, conv, name, allowed=None):
     return vals
 
 
-def points(corners=None, temps=None, vdds=None, short=False) -> list[tuple]:
-    """[(corner, temp_c, vdd)]. short: typical + the two extreme corners, filtered by the given lists."""
+def points(corners=None, temps=None, vdds=None, short=False, block: str = "lna") -> list[tuple]:
+    """[(corner, temp_c, vdd)]. short: the block's short set (short_points), filtered by the given lists."""
     cs = _list(corners, str, "corner", MOS_CORNERS)
     ts = _list(temps, float, "temp")
     vs = _list(vdds, float, "vdd")
     if short:
-        pts = [p for p in SHORT if (cs is None or p[0] in cs) and (ts is None or p[1] in ts)
+        pts = [p for p in short_points(block) if (cs is None or p[0] in cs) and (ts is None or p[1] in ts)
                and (vs is None or p[2] in vs)]
     else:
         pts = list(itertools.product(cs or MOS_CORNERS, ts or TEMPS, vs or VDDS))

@@ -254,7 +254,7 @@ def add_cli(sub) -> None:
     s.add_argument("--temp", help="comma list of temperatures in C (default -40,27,125)")
     s.add_argument("--vdd", help="comma list of supplies in V (default 1.08,1.2,1.32)")
     s.add_argument("--short", action="store_true",
-                   help="CI set: typical, ss/125C/1.08V, ff/-40C/1.32V (filtered by the lists above)")
+                   help="typical and each row's known worst point (spec.yaml `worst`), filtered by the lists above")
     s.add_argument("--chip", help="chip profile YAML (default chips/sensor_hub.yaml)")
     s.set_defaults(fn=cmd_bench)
 

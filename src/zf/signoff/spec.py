@@ -32,6 +32,12 @@ def load(path: Path = SPEC) -> dict:
             raise ZfError(f"{path}: spec row {r['id']}: kind '{r['kind']}' unknown")
         if r["limit"] != r["brief"] and not r.get("reason"):  # revised or added rows carry a reason
             raise ZfError(f"{path}: spec row {r['id']} differs from the brief without a written reason")
+        for p in r.get("worst") or []:
+            ok = (isinstance(p, list) and len(p) == 3 and p[0] in d["corners"] and p[1] in d["temps_c"]
+                  and p[2] in d["supply_v"])
+            if not ok:
+                raise ZfError(f"{path}: spec row {r['id']}: worst point {p} is not [corner, temp, vdd] of the table; "
+                              f"write e.g. [ss, 125, 1.08]")
     return d
 
 
@@ -44,6 +50,24 @@ def row(rid: str) -> dict:
         if r["id"] == rid:
             return r
     raise ZfError(f"no spec row '{rid}'")
+
+
+def worst_points(block: str, path: Path = SPEC) -> list[tuple]:
+    """The known worst PVT points of a block's rows (each row's `worst`: [[corner, temp, vdd], ...], read
+    from the block's last full run and written into the table), in table order, each once. A short
+    bench runs these, so each row is measured where it is closest to its limit."""
+    pts = []
+    for r in rows(block, path):
+        for c, t, v in r.get("worst") or []:
+            p = (str(c), float(t), float(v))
+            if p not in pts:
+                pts.append(p)
+    return pts
+
+
+def supplies(path: Path = SPEC) -> tuple:
+    """The table's supplies (V), lowest first."""
+    return tuple(sorted(float(v) for v in load(path)["supply_v"]))
 
 
 def nf_limits(bands_ghz=None) -> tuple:

@@ -9,7 +9,7 @@ from __future__ import annotations
 import itertools
 
 from zf import kit
-from zf.bench import sparams
+from zf.bench import fanout, sparams
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import buffer as buf
 
@@ -45,7 +45,6 @@ def run(b: buf.Buffer, band_edges, corners=("tt",), temps=(27.0,), vdds=(1.2,), 
     return [(r.deck.meta, measure(r, band_edges)) for r in run_many(decks, group=group, label="buffer")]
 
 
-SHORT = (("tt", 27.0, 1.2), ("ss", 125.0, 1.08), ("ff", -40.0, 1.32))
 
 
 def bench(prof, short: bool = True, corners=None, temps=None, vdds=None, out_dir=None) -> dict:
@@ -55,7 +54,7 @@ def bench(prof, short: bool = True, corners=None, temps=None, vdds=None, out_dir
     from zf import RESULTS
     b = buf.for_profile(prof)
     if short:
-        points = SHORT
+        points = fanout.short_points("buffer")
     else:
         points = list(itertools.product(corners or kit.MOS_CORNERS, temps or (-40.0, 27.0, 125.0),
                                          vdds or (1.08, 1.2, 1.32)))

@@ -831,8 +831,7 @@ def render_png(gds, png, width: int = 1400) -> None:
     script = png.with_suffix(".py")
     script.write_text(f"GDS = {str(gds)!r}\nPNG = {str(png)!r}\nLYP = {str(kit.lyp_file())!r}\n"
                       f"WIDTH = {width}\nHEIGHT = {height}\n" + _PNG_SCRIPT)
-    p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(), capture_output=True, text=True,
-                       timeout=300)
+    p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(), capture_output=True, text=True)
     if p.returncode != 0 or not png.is_file():
         raise ZfError(f"layout PNG: klayout failed: {(p.stdout + p.stderr).strip()[-300:]}")
 
@@ -936,9 +935,10 @@ def run_layout_faults(d: LnaDesign, out_dir, names=None) -> dict:
     return out
 
 
-def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False, write_results: bool = True) -> dict:
+def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False, write_results: bool = True,
+            pre_points: list | None = None) -> dict:
     """DRC, LVS, our rules, Magic extraction (C) plus the routes' R and L (zf.hand.route) -> post-layout
-    netlist -> re-bench at the short PVT set;
+    netlist -> re-bench at the short PVT set (pre_points: postlayout.run's);
     writes <out_dir>/signoff.json and build/results/lna_signoff.json (and lna_post.json if rebench)."""
     import json
     from pathlib import Path
@@ -982,7 +982,7 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
     if rebench:
         from zf.signoff import spec
         post = rep["extract"].get("routes", {}).get("netlist", rep["extract"]["netlist"])
-        cmp = PL.run(d, post, b.name, quiet=quiet)
+        cmp = PL.run(d, post, b.name, quiet=quiet, pre_points=pre_points)
         rep["rebench"] = {"points": cmp["points"], "table": PL.table(cmp)}
         rep["check_post"] = spec.check("lna", post=True)
     summary = {"block": "lna", "chip": d.chip, "drc_violations": sum(rep["drc"].get("counts", {}).values()),

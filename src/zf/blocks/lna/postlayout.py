@@ -15,9 +15,7 @@ from zf.bench import fanout, sparams, twotone
 from zf.bench.runner import run_many
 from zf.blocks.lna import netlist, sim
 from zf.blocks.lna.design import LnaDesign
-
-POINTS = fanout.SHORT          # typical, ss/125C/1.08V, ff/-40C/1.32V
-
+from zf.errors import ZfError
 
 def _body(text: str, subckt: str) -> str:
     """The lines between `.subckt <subckt>` and its `.ends` (the whole text if there is no such subckt)."""
@@ -110,9 +108,10 @@ def _bench_lines(d, text, subckt, vdd, ns):
             f"X1 vdd 0 in outp ib1 ib2 {subckt}", ns]
 
 
-def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=POINTS, iip3=True) -> list:
+def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True) -> list:
+    """pts: default the LNA's short set (typical and each row's known worst point)."""
     out = []
-    for p in pts:
+    for p in pts or fanout.short_points("lna"):
         c, t, v = p
         tg = f"{tag}_{fanout.tag(p)}"
         ns = nodeset_for(text, subckt, v, d)
@@ -158,16 +157,26 @@ def collect(d: LnaDesign, res: list, tag: str) -> tuple[list, list]:
     return rows, pts
 
 
-def run(d: LnaDesign, post_netlist, subckt: str, quiet: bool = False, name: str = "lna_post") -> dict:
-    """Bench at POINTS: the bare schematic (sch), the schematic with the layout wiring estimate the
+def run(d: LnaDesign, post_netlist, subckt: str, quiet: bool = False, name: str = "lna_post",
+        pre_points: list | None = None) -> dict:
+    """Bench at the LNA's short set (fanout.short_points): the bare schematic (sch), the schematic with the layout wiring estimate the
     design was tuned with (pre: what `zf bench lna` runs, netlist.bench_block) and the extracted
-    netlist (post). Writes RESULTS/<name>.json (post rows) and RESULTS/<name>_compare.json."""
+    netlist (post). Writes RESULTS/<name>.json (post rows) and RESULTS/<name>_compare.json.
+    pre_points: the per-point figures of a `zf bench lna --short` run of the same design already made
+    (its detail["points"]), used as the 'pre' column instead of benching the same decks again."""
     post_text = open(post_netlist).read()
-    ds = (decks(d, netlist.block(d), netlist.SUBCKT, "sch", iip3=False)
-          + decks(d, netlist.bench_block(d), netlist.SUBCKT, "pre") + decks(d, post_text, subckt, "post"))
+    pts = fanout.short_points("lna")
+    if pre_points is not None and {(p["corner"], p["temp"], p["vdd"]) for p in pre_points} != set(pts):
+        raise ZfError("post-layout bench: the given 'pre' figures are not at the LNA's short points")
+    ds = (decks(d, netlist.block(d), netlist.SUBCKT, "sch", pts, iip3=False) + decks(d, post_text, subckt, "post", pts)
+          + ([] if pre_points is not None else decks(d, netlist.bench_block(d), netlist.SUBCKT, "pre", pts)))
     res = run_many(ds, group="lna_post", label="post-layout bench", quiet=quiet)
     _, sch_pts = collect(d, res, "sch")
-    pre_rows, pre_pts = collect(d, res, "pre")
+    if pre_points is None:
+        pre_rows, pre_pts = collect(d, res, "pre")
+    else:
+        pre_pts = [{k: v for k, v in p.items() if k != "p1db_curve"} for p in pre_points]
+        pre_rows = None
     post_rows, post_pts = collect(d, res, "post")
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"{name}.json").write_text(json.dumps({"block": "lna", "post": True, "netlist": str(post_netlist),

@@ -34,13 +34,14 @@ PROBES = ("vp_lna", "vp_ib1", "vp_ib2", "vp_buf")
 def netlist(prof=None, lna_d=None, faults=(), bench: bool = False, probes: bool = False) -> str:
     """All block subckts and the tile subckt. `faults`: names from FAULTS, applied to the tile's wiring.
     bench: the LNA as its benches simulate it, with its layout's wiring capacitors
-    (zf.blocks.lna.netlist.bench_block); the tile itself (bench=False) holds kit devices only.
+    (zf.blocks.lna.netlist.bench_block), and the bandgap's diode instances merged (zf.blocks.vref.subckt:
+    the same devices without mismatch); the tile itself (bench=False) holds kit devices only.
     probes: bench-only 0 V sources in series with the LNA's and the buffer's supply and bias pins
     (PROBES; read as i(v.<tile instance>.<source>))."""
     prof = prof or P.load()
     d = lna_d or lna_design.for_profile(prof)
     vd = vref_design(faults)
-    parts = [vref.subckt(vd), bias.subckt(), biasdist.subckt(biasdist.design(prof)),
+    parts = [vref.subckt(vd, merged=bench), bias.subckt(), biasdist.subckt(biasdist.design(prof)),
              (lna_netlist.bench_block(d) if bench else lna_netlist.block(d)), buffer.netlist(buffer.for_profile(prof))]
     ib_lna1 = "ib_open" if "bias_open" in faults else "ib_lna1"
     # with probes, each block pin sits on its own node behind a 0 V source

@@ -28,7 +28,7 @@ from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the ba
 from zf.signoff import spec
 
 RAMPS = (1e-6, 100e-6)
-SHORT = (("tt", 27.0, 1.2), ("ss", 125.0, 1.08), ("ff", -40.0, 1.32))
+SHORT = fanout.short_points("tile")   # typical and each tile row's known worst point (spec.yaml)
 IIP3_DBM = twotone.iip3_levels(0)     # band 1 (the chain's IIP3 row), the LNA bench's levels
 # Bias nodes compared between the settled transient and the small-signal operating point.
 BIAS_NODES = ("vref", "xt.vgp", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.lna_out",
@@ -62,7 +62,7 @@ def powerup_deck(prof, corner, temp, vdd, ramp, faults=(), lna_d=None) -> Deck:
              f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {vdd})",
              "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
              ".control", f"option temp={temp}", f"save {vecs}",
-             f"tran {step:.6g} {t_end:.6g} 0 {min(step, vref_bench.TMAX_SU):.6g} uic",
+             f"tran {step:.6g} {t_end:.6g} 0 {min(step, vref_bench.su_cap(ramp)):.6g} uic",
              f"wrdata powerup.dat {vecs}",
              out("done", "1"), ".endc", ".end"]
     return Deck(f"pu_{_tag(corner, temp, vdd)}_{ramp*1e6:g}us" + ("_" + "_".join(faults) if faults else ""),
