@@ -1,4 +1,4 @@
-"""Reference (issue 4): CI-form bench + check, MC reproducibility, planted faults, netlist hygiene."""
+"""Reference: CI-form bench + check, MC reproducibility, planted faults, netlist hygiene."""
 import json
 import math
 
@@ -52,28 +52,31 @@ def test_mc_libs_have_mismatch_before_stat_and_pmos_fix():
 
 
 @needs_ngspice
-def test_mc_reproducible_for_a_seed():
+def test_mc_reproducible_for_a_seed(vref_ci):
+    """The CI form's first two samples (seed 7, each in a deck of four) come back to the last of 12
+    digits from a run of two samples (each alone in its deck); another seed gives another sample."""
+    ci = vref_ci[1]["curves"]["mc"]["vref"]
     kw = dict(do_tc=False, do_psrr=False, do_startup=False, do_loop=False, quiet=True)
-    a = bench.run(mc=6, seed=11, group="test_vref_mc_a", **kw)["curves"]["mc"]["vref"]
-    b = bench.run(mc=6, seed=11, group="test_vref_mc_b", **kw)["curves"]["mc"]["vref"]
-    c = bench.run(mc=6, seed=12, group="test_vref_mc_c", **kw)["curves"]["mc"]["vref"]
-    assert a == b                       # same seed -> identical numbers (12 digits)
-    assert a != c                       # another seed -> other samples
-    assert len(set(a)) == 6             # the samples differ from each other
-    assert all(0.55 < v < 0.65 for v in a)
+    a = bench.run(mc=2, seed=7, group="test_vref_mc_a", **kw)["curves"]["mc"]["vref"]
+    c = bench.run(mc=1, seed=12, group="test_vref_mc_c", **kw)["curves"]["mc"]["vref"]
+    assert a == ci[:2]                  # same seed -> identical numbers (12 digits)
+    assert c[0] not in ci               # another seed -> another sample
+    assert len(set(ci)) == len(ci) == 30   # the samples differ from each other
+    assert all(0.55 < v < 0.65 for v in ci)
 
 
 @needs_ngspice
-def test_ci_form_bench_and_check_pass():
+def test_ci_form_bench_and_check_pass(vref_ci):
     from zf.cli import main
-    assert main(["bench", "vref", "--mc", "30", "--seed", "7"]) == 0
-    o = json.loads((RESULTS / "vref.json").read_text())
+    code, o = vref_ci
+    assert code == 0
     params = {r["param"] for r in o["rows"]}
     assert params == {"vref", "vref_tc", "iref", "psrr_1k", "startup", "vref_spread", "vref_pm"}
     pm = [r for r in o["rows"] if r["param"] == "vref_pm"]
     assert len(pm) == 5 * 3 * 3                      # corners x supplies x LG_TEMPS
     su = [r for r in o["rows"] if r["param"] == "startup"]
-    assert len(su) == 5 * 2 * (3 + 3 + 1) and not any("STUCK" in r.get("extra", "") for r in su)
+    assert len(su) == 5 * 2 * 3 * 3 and not any("STUCK" in r.get("extra", "") for r in su)   # corners x temps x ramps x supplies
+    assert all("overshoot=" in r["extra"] and "ipeak=" in r["extra"] and "settled_at=" in r["extra"] for r in su)
     assert all(math.isfinite(r["value"]) for r in o["rows"])
     for p in ("vs_temp", "psrr", "startup", "mc_hist", "loop"):
         assert (RESULTS / f"vref_{p}.png").exists()
@@ -81,7 +84,7 @@ def test_ci_form_bench_and_check_pass():
 
 
 @needs_ngspice
-@pytest.mark.parametrize("name", sorted(faults.FAULTS))
+@pytest.mark.parametrize("name", ["r2_ratio_skew", "rz_shorted"])   # the start-up fault: tests/faults
 def test_planted_fault_is_caught(name):
     from zf.cli import main
     assert main(["fault", "vref", name]) == 0
@@ -110,9 +113,9 @@ def test_corners_plus_mismatch_few_samples():
     assert {r["param"] for r in rows} == {"startup", "vref_pm", "psrr_1k", "vref_tc", "iref"}
     assert all("mc=seed" in r["extra"] for r in rows)
     assert spec.failed_rows(rows) == []
-    # same seed, same numbers (the first sample of the TC run's start-up at ss/125 C/1.32 V)
-    again = bench.corner_mc(n=1, corners=("ss",), vdds=(1.32,), temps=(125,), loop=False, group="test_vref_cmc2")
-    assert again["runs"][0]["t_su"] == t["runs"][0]["t_su"] and again["tcs"][0]["tc"] == t["tcs"][0]["tc"]
+    # same seed, same numbers (the first sample's TC at ss/1.32 V)
+    again = bench.corner_mc(n=1, corners=("ss",), vdds=(1.32,), temps=(), loop=False, group="test_vref_cmc2")
+    assert again["tcs"][0]["tc"] == t["tcs"][0]["tc"]
 
 
 @pytest.mark.parametrize("past", [True, False])
@@ -153,3 +156,74 @@ def test_a_jumping_tc_sweep_is_no_figure():
     vj[1:] -= 0.014
     assert math.isnan(bench.tc_of(t, vj))
     assert spec.failed_rows([bench.row("vref_tc", "tt", "-40..125", 1.2, bench.tc_of(t, vj), "ppm/C")]) == ["vref_tc"]
+
+
+def test_startup_time_is_counted_from_the_lowest_supply():
+    """A start-up is timed from VDD reaching the table's lowest supply (1.08 V) or 90 % of the ramp's own
+    supply, whichever comes first: on a ramp to 1.32 V from 1.08 V (earlier than 90 %), on one to 1.08 V
+    from 0.972 V (never later than 90 %), on one to 1.2 V from 1.08 V (both agree). The
+    overshoot and the peak current are the waveform's own; a run that settles at the limit still shows
+    it holds; an oscillation whose last points happen to agree is not a start-up; the zero state is."""
+    import numpy as np
+    assert bench.V_VALID == min(spec_supplies())
+    t = np.linspace(0, 1e-6 + bench.SU_WINDOW, 20001)
+    for vdd in (1.08, 1.2, 1.32):
+        vdd_t = np.minimum(t / 1e-6, 1.0) * vdd
+        v = np.where(t < 3e-6, 0.9, 0.6)                # settles at 3 us, overshoot 50 %
+        i = np.where(t < 2e-6, 120e-6, 43e-6)
+        e = bench.startup_time(t, v, vdd_t, i)
+        t_valid = min(1.08, 0.9 * vdd) / vdd * 1e-6
+        assert e["t_valid"] == pytest.approx(t_valid, abs=2 * (t[1] - t[0]))
+        assert e["t_su"] == pytest.approx(3e-6 - t_valid, abs=2 * (t[1] - t[0]))
+        assert e["overshoot"] == pytest.approx(0.5) and e["ipeak"] == pytest.approx(120e-6)
+        assert not e["stuck"]
+    # settled before the supply was valid: 0 s, and the supply it settled at is reported
+    vdd_t = np.minimum(t / 1e-6, 1.0) * 1.2
+    e = bench.startup_time(t, np.where(t < 0.5e-6, 0.0, 0.6), vdd_t, np.full_like(t, 43e-6))
+    assert e["t_su"] == 0.0 and e["settled_vdd"] == pytest.approx(0.6, abs=1e-3)
+    # an oscillation to the end: never settled, though its last two points agree
+    osc = 0.6 + 0.3 * np.sign(np.sin(2 * np.pi * t / 0.47e-6))
+    assert math.isinf(bench.startup_time(t, osc, vdd_t, osc * 0)["t_su"])
+    # at the limit: settles 20 us after the supply is valid, and holds for the rest of the run
+    lim = float(spec_row("startup")["limit"])
+    v = np.where(t < 0.9e-6 + lim, 0.7, 0.6)
+    assert bench.startup_time(t, v, vdd_t, v * 0)["t_su"] == pytest.approx(lim, abs=2 * (t[1] - t[0]))
+    stuck = bench.startup_time(t, np.full_like(t, 0.01), vdd_t, t * 0)
+    assert stuck["stuck"] and math.isinf(stuck["t_su"])
+    r = bench.startup_row({**stuck, "corner": "tt", "temp": -40, "vdd": 1.2, "ramp": 1e-6})
+    assert r["value"] == 1.0 and "STUCK" in r["extra"]
+
+
+def spec_supplies():
+    from zf.signoff import spec
+    return spec.supplies()
+
+
+def spec_row(rid):
+    from zf.signoff import spec
+    return spec.row(rid)
+
+
+@needs_ngspice
+def test_merged_diodes_are_the_same_circuit_without_mismatch():
+    """The benches' form of the bandgap (each diode group one instance with m = K) has the operating
+    point of the block's own netlist (K separate instances) at a corner: every node and the supply
+    current agree; with mismatch the benches keep the separate instances."""
+    from zf import kit
+    from zf.bench.runner import Deck, out, run_many
+    d = V.design()
+    merged, sep = V.subckt(d, merged=True), V.subckt(d)
+    assert merged.count(" npn13G2 ") == 2 and f"m={d.k1}" in merged and f"m={d.k2}" in merged
+    assert sep.count(" npn13G2 ") == d.k1 + d.k2
+    assert V.subckt(d, merged=False) == sep and bench._head(d, "ss", mismatch=True)[-1] == sep
+    nodes = ("vref", "x1.vg", "x1.na", "x1.nb", "x1.nq2", "x1.o1", "x1.nbn")
+
+    def deck(name, sub):
+        L = ["* merged or not", *kit.Corner("ss").lib_lines(), sub, "Vdd vdd 0 1.08", "X1 vdd vref 0 zf_vref",
+             V.nodesets("X1", 1.08), bench.DC_OPTS, ".control", "option temp=125", "op", out("i", "-i(vdd)"),
+             *[out(f"n{k}", f"v({n})") for k, n in enumerate(nodes)], ".endc", ".end"]
+        return Deck(name, "\n".join(L) + "\n", ("i",) + tuple(f"n{k}" for k in range(len(nodes))))
+    a, b = run_many([deck("merged", merged), deck("separate", sep)], "test_vref_merged", quiet=True)
+    assert a.values["i"] == pytest.approx(b.values["i"], rel=1e-4)
+    for k in range(len(nodes)):
+        assert a.values[f"n{k}"] == pytest.approx(b.values[f"n{k}"], abs=5e-6), nodes[k]

@@ -1,4 +1,4 @@
-"""Constant-gm bias and bias distribution (issue 4)."""
+"""Constant-gm bias and bias distribution."""
 import pytest
 
 from conftest import needs_ngspice
@@ -18,19 +18,19 @@ def test_distribution_currents_follow_the_profile():
 
 
 @needs_ngspice
-def test_bias_bench_and_check_pass():
+def test_bias_bench_and_check_pass(bias_ci):
     from zf.cli import main
-    assert main(["bench", "bias"]) == 0
+    assert bias_ci[0] == 0
     assert main(["check", "bias"]) == 0
 
 
-def test_bias_current_barely_moves_with_supply():
+def test_bias_current_barely_moves_with_supply(bias_ci):
     """The self-cascoded generator (MNT) holds its current, and so M1's, within 5 % for a +-10 %
-    supply at every corner and temperature; the generator without it moved +-10 % (session 5)."""
+    supply at every corner and temperature; the generator without it moved +-10 %."""
     import copy
     from zf.blocks import bias
     from zf.blocks.bias import bench
-    o = bench.run(quiet=True)
+    o = bias_ci[1]
     for k in ("i_gen_pct", "id_m1_pct"):
         assert abs(o["supply"]["worst"][k][k]) < 5.0, o["supply"]["worst"][k]
     # the same bench sees the old generator's sensitivity: the check can fail
@@ -40,13 +40,13 @@ def test_bias_current_barely_moves_with_supply():
     assert abs(o_old["supply"]["worst"]["i_gen_pct"]["i_gen_pct"]) > 8.0
 
 
-def test_bias_generator_starts_from_every_ramp_and_the_check_can_fail():
+def test_bias_generator_starts_from_every_ramp_and_the_check_can_fail(bias_ci):
     """From VDD = 0 (1 and 100 us ramps, no nodeset) the generator, through the distribution, brings
     M1 to the current of its DC operating point at every corner, -40 and 125 C, and all three
     supplies; without its start-up circuit it stays at zero in some of them."""
     from zf.blocks import bias
     from zf.blocks.bias import bench
-    runs = bench.startup()
+    runs = bias_ci[1]["startup"]
     assert len(runs) == 60 and all(e["ok"] for e in runs), [e for e in runs if not e["ok"]][:3]
     dead = bias.design()
     dead.startup = False

@@ -73,7 +73,7 @@ class Cap:
 
 @dataclass
 class VrefDesign:
-    # bipolar diodes: K instances of npn13G2 with Nx each. Session 6: 48 / 144 (was 24 / 72) at twice
+    # bipolar diodes: K instances of npn13G2 with Nx each. 48 / 144 (twice the earlier 24 / 72) at twice
     # the core current, so the current density and VBE(T) stay: the kit's 10 % area mismatch per
     # instance put a sigma of 11 ppm/C on the TC (a PTAT error on N), and at ss/1.32 V one of 30
     # corner-plus-mismatch samples had 63.5 ppm/C; now sigma 9.9 and 49.9 worst (docs/vref.md, 3b).
@@ -81,7 +81,7 @@ class VrefDesign:
     nx1: int = 1
     k2: int = 144
     nx2: int = 10
-    # resistors: half the values of session 5 at twice the width (same area, same mismatch), for
+    # resistors: half the earlier values at twice the width (same area, same mismatch), for
     # twice the core current
     r1: Rppd = field(default_factory=lambda: Rppd(22e3, 2.0))
     r2: Rppd = field(default_factory=lambda: Rppd(111.2e3, 2.0))
@@ -94,14 +94,14 @@ class VrefDesign:
     # down with its systematic offset; at the operating point the skew is trimmed into R2/R3.
     r2a_ratio: float = 1.06
     # PMOS sources (MP1..MP3 equal)
-    mp: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 4))     # 9.6 uA each (session 6: m 2 -> 4)
+    mp: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 4))     # 9.6 uA each (m 4, twice the earlier 2)
     mp4: Mos = field(default_factory=lambda: Mos(5.0, 8.0, 1))  # OTA bias copy -> MNB
     # OTA
     mn_pair: Mos = field(default_factory=lambda: Mos(8.0, 20.0, 2))
     mp_load: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 1))
-    mn_tail: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 2))   # x2 in session 5: start-up slew
+    mn_tail: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 2))   # doubled for start-up slew
     mn_bias: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 2))
-    # Stage 2. Session 6: L 4 -> 1 um at the same W/L. At L = 4 um (4 x 40/4) its 640 um^2 gate
+    # Stage 2. L 1 um (earlier 4 um) at the same W/L. At L = 4 um (4 x 40/4) its 640 um^2 gate
     # put ~5 pF on o1, and with ~8 pF of PMOS gates on vg the split second pole fell near the
     # loop's unity-gain frequency: phase margin 8.6 deg at ff/-40 C (zf.bench.loopgain), the
     # ringing seen in every start-up. At L = 1 um the margin is >= 60 deg with Rz = 45 k.
@@ -114,7 +114,7 @@ class VrefDesign:
     # sources on) and, through the inverter MSIP/MSIN (ny = not nx), MSO holds o1 at vdd so the
     # OTA's stage 2 (M6) cannot pull vg back up: at low core current the OTA's NMOS pair sits
     # below its threshold and its output is undefined, and M6 fought the kick there for 10-20 us
-    # (session 6; the session-5 hysteresis, which latched on the ramp's first spike, is gone).
+    # (this replaces an earlier hysteresis, which latched on the ramp's first spike).
     startup: bool = True
     rs: Rppd = field(default_factory=lambda: Rppd(650e3, 0.5))     # pull-up: ~1.85 uA into nx
     ms2: Mos = field(default_factory=lambda: Mos(3.0, 1.0, 1))     # kick on vg
@@ -165,10 +165,16 @@ def _cap(inst, a, b, c: Cap) -> str:
     return f"{inst} {a} {b} {kit.CMIM} w={_u(c.w_um)} l={_u(c.l_um)}"
 
 
-def subckt(d: VrefDesign | None = None, name: str = SUBCKT, loop_break: bool = False) -> str:
+def subckt(d: VrefDesign | None = None, name: str = SUBCKT, loop_break: bool = False,
+           merged: bool = False) -> str:
     """The block's subckt. loop_break (benches only): the PMOS gate line (MP1-MP5 and Cg, node vgl)
     is cut from the OTA's output vg (M6, MN7, Rz, the kick) and both come out as pins
-    `vdd vref vss vg vgl`, for a loop-gain probe; every loop of the reference passes that line."""
+    `vdd vref vss vg vgl`, for a loop-gain probe; every loop of the reference passes that line.
+    merged (benches without mismatch only): the K1 and K2 identical diode instances as one instance
+    each with m = K1, K2. Without mismatch statistics they are the same devices in parallel; each
+    npn13G2 instance carries its own VBIC model card, and one instance in place of 192 made the
+    reference's decks 5 to 8 times cheaper with the same operating point (docs/ci_budget.md). A
+    Monte Carlo or corner-plus-mismatch bench must not merge: mismatch is per instance."""
     d = d or design()
     P, N = kit.PMOS, kit.NMOS
     g = "vgl" if loop_break else "vg"
@@ -180,8 +186,12 @@ def subckt(d: VrefDesign | None = None, name: str = SUBCKT, loop_break: bool = F
          _mos("XMP4", "nbn", g, "vdd", "vdd", P, d.mp4),
          "* bipolar diodes"]
     # selft=0: no self-heating network (80 nA per device; it only slowed and upset the transients)
-    L += [f"XQ1_{i} na na vss vss {kit.NPN} Nx={d.nx1} selft=0" for i in range(d.k1)]
-    L += [f"XQ2_{i} nq2 nq2 vss vss {kit.NPN} Nx={d.nx2} selft=0" for i in range(d.k2)]
+    if merged:
+        L += [f"XQ1 na na vss vss {kit.NPN} Nx={d.nx1} selft=0 m={d.k1}",
+              f"XQ2 nq2 nq2 vss vss {kit.NPN} Nx={d.nx2} selft=0 m={d.k2}"]
+    else:
+        L += [f"XQ1_{i} na na vss vss {kit.NPN} Nx={d.nx1} selft=0" for i in range(d.k1)]
+        L += [f"XQ2_{i} nq2 nq2 vss vss {kit.NPN} Nx={d.nx2} selft=0" for i in range(d.k2)]
     L += ["* resistors (rppd)",
           _res("XR1", "nb", "nq2", d.r1),
           _res("XR2A", "na", "vss", d.r2, d.r2_skew * d.r2a_ratio),

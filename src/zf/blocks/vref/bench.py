@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from zf import RESULTS, kit
-from zf.bench import loopgain
+from zf.bench import fanout, loopgain
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import vref as V
 from zf.errors import ZfError
@@ -26,28 +26,46 @@ PSRR_TEMPS = (-40, 27, 125)
 RAMPS = (1e-6, 100e-6, 1e-3)
 SU_TEMPS = (-40, 125)
 SETTLE_TOL = 0.01          # start-up: within 1 % of the final value
-SU_WINDOW = 60e-6          # simulated time after the ramp ends
-# Max time step of the start-up transients. 25 ns (session 1) damped a relaxation oscillation
-# of the start-up loop into a clean start; 10, 5, 2 and 1 ns all show it, so 10 ns is the cap.
+SU_HOLD = 20e-6            # VREF settled only if it then stays in its band this long before the run ends
+                           # (an oscillation's last few points are "within 1 %" of the last one)
+SU_WINDOW = float(spec.row("startup")["limit"]) + SU_HOLD   # simulated time after the ramp ends: a start-up
+                           # at the limit still shows it holds
+# Max time step of the start-up transients. On the fast ramp the kick's release is a fast edge: a
+# 25 ns cap once damped a relaxation oscillation of the start-up loop into a clean start, 10, 5, 2
+# and 1 ns all showed it, so the fast ramp runs at 10 ns. A long ramp is followed quasi-statically
+# (the kick releases at VDD ~ 0.3-0.4 V and the loop tracks the supply from there): its cap is
+# 1/2000 of the ramp. Measured at ff/-40 C on the committed design and on a copy with an
+# oscillating (full-strength) kick, 10 ns and ramp/2000 gave the same peak VREF (0.1 mV), peak
+# current and release time on the 100 us and 1 ms ramps, and only the 1 us ramp oscillates
+# (docs/ci_budget.md, "Start-up at a cost").
 TMAX_SU = 1e-8
-# Supplies per ramp. The 1 ms ramp at 10 ns steps costs 110 s a run (8x a 1 us run); the reference
-# tracks such a ramp quasi-statically and was settled before VDD reached 90 % at every corner,
-# temperature and supply (session 4, all 30 runs: start-up 0 us). It runs at the table's 1.2 V;
-# the fast ramps, where the start-up loop can ring, keep all three supplies.
-SU_VDDS = {1e-6: VDDS, 100e-6: VDDS, 1e-3: (1.2,)}
-VREF_NOMINAL = float(spec.row("vref")["brief"])   # the brief's 0.6 V
+LONG_RAMP = 10e-6          # a ramp this long or longer is a long ramp
+LONG_CAP = 1 / 2000        # ... capped at this fraction of its duration
+# A start-up is timed from the moment VDD reaches the table's lowest supply (the reference must be
+# valid within the limit of the supply being valid) or 90 % of the ramp's own supply, whichever comes
+# first (on a ramp to 1.08 V the latter: no supply is timed later than from 90 %), to VREF staying
+# within 1 % of its final value.
+V_VALID = min(spec.supplies())
+VALID_FRAC = 0.9
+VREF_NOMINAL = float(spec.row("vref")["brief"])   # the table's 0.6 V
 ZERO_STATE_V = 0.3         # a VREF below this at the end of a transient is the zero state
 MC_CHUNKS = 8
 LG_F = (10.0, 1e8)         # loop-gain sweep (Hz) ...
-LG_PPD = 20                # ... points per decade
+LG_PPD = 10                # ... points per decade (20 read the phase margin at most 0.18 deg higher over all
+                           # 45 points, docs/ci_budget.md)
 LG_TEMPS = (-40, 27, 125)
 # TC: one `dc temp` sweep per deck (or per Monte Carlo sample), continued from the started state,
 # with KIT_NOTES' tolerances (forward and backward sweeps agreed within 1.5 uV). One `op` per
 # temperature at default tolerances read VREF up to 0.6 mV off at some points (6 ppm/C of box TC).
 DC_OPTS = ".options reltol=1e-5 vntol=1e-7 itl1=2000 itl2=1000"
 T_RANGE = (-40, 125)
-TC_STEP = 1                # degrees; the short form and Monte Carlo samples: TC_STEP_MC
-TC_STEP_MC = 5
+# A sweep every 5 C reads the box TC within 0.03 ppm/C of a sweep every 1 C at all 15 corner and supply
+# points (the curve is smooth: docs/ci_budget.md); the denominator is VREF at 27 C, interpolated.
+TC_STEP = 5                # degrees, nominal sweeps
+TC_STEP_MC = 5             # ... and Monte Carlo samples
+# Relative run times (seconds of one core, measured here) by which a fan-out starts its costliest
+# decks first: a dc temp point, a loop-gain temperature, a start-up run, a PSRR deck.
+COST_TC_POINT, COST_LOOP, COST_SU_FAST, COST_SU_LONG, COST_PSRR = 0.07, 2.0, 9.0, 4.0, 2.0
 
 
 # ---------------------------------------------------------------- Monte Carlo libraries
@@ -91,12 +109,22 @@ def mc_lib_lines() -> list[str]:
 def _head(d: V.VrefDesign, corner: str, mc=False, mismatch=False) -> list[str]:
     """mc: the kit's global + mismatch statistics (typical); mismatch: `corner` plus mismatch."""
     lib = mc_lib_lines() if mc else kit.Corner(corner, mismatch=mismatch).lib_lines()
-    return ["* zf vref bench"] + lib + [V.subckt(d)]
+    return ["* zf vref bench"] + lib + [V.subckt(d, merged=not (mc or mismatch))]
+
+
+def t_start(step: float) -> float:
+    """The grid point of a TC sweep nearest 27 C, where its two halves start."""
+    return T_RANGE[0] + round((27 - T_RANGE[0]) / step) * step
 
 
 def tc_sweep(tag: str, step: float) -> list[str]:
-    """Control lines: VREF and the supply current over T_RANGE by a continued dc sweep -> tc<tag>.dat."""
-    return [f"dc temp {T_RANGE[0]} {T_RANGE[1]} {step:g}", f"wrdata tc{tag}.dat v(vref) i(vdd)",
+    """Control lines: VREF and the supply current over T_RANGE by continued dc sweeps -> tc<tag>a.dat
+    (from near 27 C down to the cold end) and tc<tag>b.dat (up to the hot end). Both start from an
+    operating point near room temperature, where the nodeset lands at once; a sweep that starts at
+    -40 C reached its first point through gmin stepping, 2-9 s at the table's tolerances."""
+    t0 = t_start(step)
+    return [f"dc temp {t0:g} {T_RANGE[0]} {-step:g}", f"wrdata tc{tag}a.dat v(vref) i(vdd)",
+            f"dc temp {t0:g} {T_RANGE[1]} {step:g}", f"wrdata tc{tag}b.dat v(vref) i(vdd)",
             out(f"n{tag}", "length(v(vref))")]
 
 
@@ -109,8 +137,10 @@ def tc_deck(d, name, corner, vdd, step=TC_STEP, seeds=None) -> Deck:
             L += [f"setseed {s_}", "reset"]
         L += tc_sweep(f"_{k}", step)
     L += [".endc", ".end"]
+    npts = (T_RANGE[1] - T_RANGE[0]) / step + 1
     return Deck(name, "\n".join(L) + "\n", tuple(f"n_{k}" for k in range(len(seeds or [None]))),
-                {"corner": corner, "vdd": vdd, "step": step, "seeds": list(seeds) if seeds else None})
+                {"corner": corner, "vdd": vdd, "step": step, "seeds": list(seeds) if seeds else None},
+                cost=COST_TC_POINT * npts * len(seeds or [None]))
 
 
 SMOOTH_V = 0.5e-3          # largest second difference of a VREF(T) sweep that is a curve, not a jump (the
@@ -131,8 +161,11 @@ def tc_of(t, v) -> float:
 
 def read_tc(r, tag: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """(T, VREF, supply current) of one sweep; every point must be the started state (KIT_NOTES)."""
-    c = r.curve(f"tc{tag}.dat")
+    c = np.vstack([r.curve(f"tc{tag}a.dat")[::-1], r.curve(f"tc{tag}b.dat")[1:]])
     t, v, i = c[:, 0], c[:, 1], -c[:, 3]
+    if not (np.all(np.diff(t) > 0) and t[0] == T_RANGE[0] and t[-1] == T_RANGE[1]):
+        raise ZfError(f"deck {r.deck.name}: the TC sweep does not span {T_RANGE[0]}..{T_RANGE[1]} C in order; "
+                      f"see {r.run_dir}")
     if not np.all(started(v)):
         k = int(np.argmax(np.abs(v / VREF_NOMINAL - 1)))
         raise ZfError(f"deck {r.deck.name}: VREF = {v[k]:.3f} V at {t[k]:g} C in the TC sweep is not the started "
@@ -160,18 +193,20 @@ def psrr_deck(d, name, corner, vdd, temps) -> Deck:
               f"wrdata psrr_{i}.dat vdb(vref)"]
     L += [".endc", ".end"]
     return Deck(name, "\n".join(L) + "\n", tuple(f"p{i}" for i in range(len(temps))),
-                {"corner": corner, "vdd": vdd, "temps": list(temps)})
+                {"corner": corner, "vdd": vdd, "temps": list(temps)}, cost=COST_PSRR)
 
 
 def loop_deck(d, name, corner, vdd, temps, mismatch_seed: int | None = None, psrr: bool = False) -> Deck:
     """Loop gain at the operating point (Tian's probe on the PMOS gate line, zf.bench.loopgain),
     one AC pair per temperature; mismatch_seed: the corner plus mismatch, that sample; psrr: a
     third AC run from the supply (probe sources off, so the loop is whole) gives PSRR at 1 kHz."""
-    sub = V.subckt(d, name=V.SUBCKT + "_lb", loop_break=True)
+    sub = V.subckt(d, name=V.SUBCKT + "_lb", loop_break=True, merged=mismatch_seed is None)
     lib = kit.Corner(corner, mismatch=mismatch_seed is not None).lib_lines()
     ns = V.nodesets("X1", vdd).replace("v(x1.vg)", "v(vgo)") + f" v(vgl)={vdd - 0.5:.3f}"
+    # default tolerances: the table's tighter ones (DC_OPTS, for the TC) gave the same phase margins to
+    # 0.001 deg and VREF within 6 uV, at 2.5 to 6 times the cost (gmin stepping at -40 and 125 C)
     L = ["* zf vref loop gain", *lib, sub, f"Vdd vdd 0 dc {vdd} ac 0", f"X1 vdd vref 0 vgo vgl {V.SUBCKT}_lb",
-         *loopgain.probe("vgo", "vgl"), ns, DC_OPTS, ".control"]
+         *loopgain.probe("vgo", "vgl"), ns, ".control"]
     if mismatch_seed is not None:
         L += [f"setseed {mismatch_seed}", "reset"]
     for i, t in enumerate(temps):
@@ -183,7 +218,8 @@ def loop_deck(d, name, corner, vdd, temps, mismatch_seed: int | None = None, psr
     L += [".endc", ".end"]
     exp = tuple(f"v{i}" for i in range(len(temps))) + (tuple(f"p{i}" for i in range(len(temps))) if psrr else ())
     return Deck(name, "\n".join(L) + "\n", exp,
-                {"corner": corner, "vdd": vdd, "temps": list(temps), "seed": mismatch_seed, "psrr": psrr})
+                {"corner": corner, "vdd": vdd, "temps": list(temps), "seed": mismatch_seed, "psrr": psrr},
+                cost=COST_LOOP * len(temps))
 
 
 def loop_margins(r, curve: bool = True) -> list[dict]:
@@ -209,12 +245,17 @@ def loop_margins(r, curve: bool = True) -> list[dict]:
     return outl
 
 
+def su_cap(ramp: float) -> float:
+    """The start-up transient's largest time step (TMAX_SU, LONG_CAP)."""
+    return max(TMAX_SU, ramp * LONG_CAP) if ramp >= LONG_RAMP else TMAX_SU
+
+
 def _startup_tran(ramp: float) -> list[str]:
-    """The start-up transient from VDD = 0 (every capacitor at 0 V, the step capped at TMAX_SU)."""
+    """The start-up transient from VDD = 0 (every capacitor at 0 V, the step capped by su_cap)."""
     tstop = ramp + SU_WINDOW
     step = min(ramp, SU_WINDOW) / 200
-    return [f"tran {step:g} {tstop:g} 0 {min(step, TMAX_SU):g} uic",
-            "wrdata su.dat v(vref) v(vdd)", out("vend", "v(vref)[length(v(vref))-1]"),
+    return [f"tran {step:g} {tstop:g} 0 {su_cap(ramp):g} uic",
+            "wrdata su.dat v(vref) v(vdd) i(vdd)", out("vend", "v(vref)[length(v(vref))-1]"),
             out("iend", "-i(vdd)[length(v(vref))-1]")]
 
 
@@ -225,7 +266,7 @@ def startup_deck(d, name, corner, temp, ramp, vdd=1.2, seed: int | None = None) 
         f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
         ".control", *mc, f"option temp={temp}", *_startup_tran(ramp), ".endc", ".end"]
     meta = {"corner": corner, "temp": temp, "ramp": ramp, "vdd": vdd, **({"seed": seed} if seed is not None else {})}
-    return Deck(name, "\n".join(L) + "\n", ("vend",), meta)
+    return Deck(name, "\n".join(L) + "\n", ("vend",), meta, cost=COST_SU_LONG if ramp >= LONG_RAMP else COST_SU_FAST)
 
 
 def mc_deck(d, name, seeds) -> Deck:
@@ -236,7 +277,9 @@ def mc_deck(d, name, seeds) -> Deck:
         L += [f"setseed {s}", "reset", "option temp=27", "op", out(f"v{k}", "v(vref)"), out(f"i{k}", "-i(vdd)"),
               *tc_sweep(f"_{k}", TC_STEP_MC)]
     L += [".endc", ".end"]
-    return Deck(name, "\n".join(L) + "\n", tuple(f"v{k}" for k in range(len(seeds))), {"seeds": list(seeds)})
+    npts = (T_RANGE[1] - T_RANGE[0]) / TC_STEP_MC + 1
+    return Deck(name, "\n".join(L) + "\n", tuple(f"v{k}" for k in range(len(seeds))), {"seeds": list(seeds)},
+                cost=COST_TC_POINT * npts * len(seeds))
 
 
 TC_CHUNK = 5               # Monte Carlo TC sweeps per deck
@@ -292,16 +335,15 @@ def corner_mc(d: V.VrefDesign | None = None, n: int = 10, seed: int = 7, corners
                 rows.append(row("iref", m["corner"], e["t_imax"], m["vdd"], e["imax"], "A", mc=f"seed{s_}"))
         else:
             c = r.curve("su.dat")
-            ts, vf, stuck = startup_time(c[:, 0], c[:, 1], ramp, m["vdd"])
-            e = {**m, "t_su": ts if math.isfinite(ts) else 1.0, "vfinal": vf, "stuck": stuck,
-                 "overshoot": float(c[:, 1].max() / vf - 1) if vf > 0 else math.nan}
+            e = {**m, **startup_time(c[:, 0], c[:, 1], c[:, 3], -c[:, 5])}
             runs.append(e)
-            rows.append(row("startup", m["corner"], m["temp"], m["vdd"], e["t_su"], "s", mc=f"seed{m['seed']}",
-                            ramp=f"{ramp:g}s", final=f"{vf:.4f}V" + (" STUCK" if stuck else "")))
+            rows.append(startup_row(e, mc=f"seed{m['seed']}"))
     out_ = {"n": n, "seed": seed, "ramp": ramp, "runs": runs, "loops": loops, "tcs": tcs, "rows": rows,
             "stuck": sum(e["stuck"] for e in runs)}
     if runs:
         out_["worst"] = max(runs, key=lambda e: e["t_su"])
+        out_["worst_overshoot"] = max(runs, key=lambda e: e["overshoot"] if math.isfinite(e["overshoot"]) else -math.inf)
+        out_["worst_ipeak"] = max(runs, key=lambda e: e["ipeak"])
     if loops:
         out_["worst_loop"] = min(loops, key=lambda e: e["pm_deg"] if math.isfinite(e["pm_deg"]) else -math.inf)
         out_["worst_psrr"] = min(loops, key=lambda e: e["psrr_1k"])
@@ -317,23 +359,46 @@ def mc_seeds(seed: int, n: int) -> list[int]:
 
 # ---------------------------------------------------------------- analysis
 def box_tc_ppm(temps, v) -> float:
-    """Box method: (max - min) / (VREF at 27 C, or the mean without a 27 C point) / (T span), in ppm/C."""
-    v = np.asarray(v)
-    return float((v.max() - v.min()) / (v[list(temps).index(27)] if 27 in temps else v.mean())
-                 / (max(temps) - min(temps)) * 1e6)
+    """Box method: (max - min) / (VREF at 27 C, interpolated; the mean where 27 C lies outside the
+    sweep) / (T span), in ppm/C."""
+    t, v = np.asarray(temps, float), np.asarray(v)
+    ref = float(np.interp(27.0, t, v)) if t.min() <= 27 <= t.max() else float(v.mean())
+    return float((v.max() - v.min()) / ref / (t.max() - t.min()) * 1e6)
 
 
-def startup_time(t, v, ramp, vdd=1.2) -> tuple[float, float, bool]:
-    """(t_startup, v_final, stuck): from VDD at 90 % (0.9 ramp) to VREF staying within 1 % of final."""
+def startup_time(t, v, vdd_t, idd=None) -> dict:
+    """Start-up figures of one transient: t_su from VDD reaching V_VALID (or VALID_FRAC of its final
+    value, whichever is lower) to VREF staying within
+    SETTLE_TOL of its final value (0 when it was there already; inf when it never settles for
+    SU_HOLD, or ends in the zero state: stuck), v_final, the overshoot (largest VREF over the
+    settled one, minus 1; NaN when it never settled) and the peak supply current (idd = the current
+    drawn from VDD)."""
+    t, v, vdd_t = np.asarray(t), np.asarray(v), np.asarray(vdd_t)
     vf = float(v[-1])
-    stuck = vf < ZERO_STATE_V
-    if stuck:
-        return math.inf, vf, True
-    outside = np.nonzero(np.abs(v - vf) > SETTLE_TOL * vf)[0]
-    t_in = t[outside[-1] + 1] if len(outside) else t[0]
-    if len(outside) and outside[-1] + 1 >= len(t):
-        return math.inf, vf, False
-    return max(0.0, float(t_in - 0.9 * ramp)), vf, False
+    # the peak of the supply current averaged over each time step (the charge the step drew over its
+    # length): the trapezoidal rule leaves a two-step ringing of a few uA on the raw samples
+    ipk = float(np.max((np.asarray(idd)[1:] + np.asarray(idd)[:-1]) / 2)) if idd is not None and len(idd) > 1 else math.nan
+    e = {"vfinal": vf, "stuck": vf < ZERO_STATE_V, "overshoot": math.nan, "ipeak": ipk}
+    valid = np.nonzero(vdd_t >= min(V_VALID, VALID_FRAC * float(vdd_t[-1])) * (1 - 1e-9))[0]
+    e["t_valid"] = float(t[valid[0]]) if len(valid) else math.inf
+    outside = np.nonzero(np.abs(v - vf) > SETTLE_TOL * abs(vf))[0]
+    if e["stuck"] or not len(valid) or (len(outside) and t[-1] - t[min(outside[-1] + 1, len(t) - 1)] < SU_HOLD):
+        e["t_su"] = math.inf
+    else:
+        t_in = t[outside[-1] + 1] if len(outside) else t[0]
+        e["t_su"] = max(0.0, float(t_in - e["t_valid"]))
+        e["settled_vdd"] = float(vdd_t[outside[-1] + 1] if len(outside) else vdd_t[0])
+        e["overshoot"] = float(v.max() / vf - 1)     # against the value it settled to (none if it never did)
+    return e
+
+
+def startup_row(e: dict, **extra) -> dict:
+    """The table row of one start-up (a run that never settles reads 1 s, which fails the row)."""
+    ts = e["t_su"] if math.isfinite(e["t_su"]) else 1.0
+    fin = f"{e['vfinal']:.4f}V" + (" STUCK" if e["stuck"] else "")
+    settled = {"settled_at": f"{e['settled_vdd']:.3f}V"} if "settled_vdd" in e else {}
+    return row("startup", e["corner"], e["temp"], e["vdd"], ts, "s", **extra, ramp=f"{e['ramp']:g}s", final=fin,
+               **settled, overshoot=f"{e['overshoot'] * 100:.1f}%", ipeak=f"{e['ipeak'] * 1e6:.1f}uA")
 
 
 def row(param, corner, temp, vdd, value, unit, **extra) -> dict:
@@ -343,21 +408,37 @@ def row(param, corner, temp, vdd, value, unit, **extra) -> dict:
     return r
 
 
+# The rows each part of the bench measures (`zf bench vref --rows`).
+PARTS = {"loop": ("vref_pm",), "tc": ("vref", "vref_tc", "iref"), "psrr": ("psrr_1k",), "startup": ("startup",)}
+
+
 def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=7, group="vref",
-        do_psrr=True, do_startup=True, do_tc=True, do_loop=True, quiet=False) -> dict:
+        do_psrr=True, do_startup=True, do_tc=True, do_loop=True, quiet=False, vdds=VDDS, temps=None) -> dict:
+    """Every corner and supply (filtered by corners, vdds); temps: the start-up, loop and PSRR
+    temperatures (default SU_TEMPS, LG_TEMPS, PSRR_TEMPS); the TC sweep always spans T_RANGE.
+    short: only typical and the rows' known worst points (fanout.short_points): the loop, TC and PSRR
+    decks at their corner and supply pairs, the start-ups at the points themselves."""
     d = d or V.design()
-    step = TC_STEP_MC if short else TC_STEP
+    su_t, lg_t, ps_t = (SU_TEMPS, LG_TEMPS, PSRR_TEMPS) if temps is None else (temps,) * 3
+    if short:
+        pts = [p for p in fanout.short_points("vref") if p[0] in corners and p[2] in vdds
+               and (temps is None or p[1] in temps)]
+        if not pts:
+            raise ZfError("--short: no short point is left by the --corner/--temp/--vdd lists")
+        pairs = list(dict.fromkeys((c, v) for c, _, v in pts))
+        su_pts = pts
+    else:
+        pairs = [(c, v) for c in corners for v in vdds]
+        su_pts = [(c, t, v) for c in corners for t in su_t for v in vdds]
     decks = []
     if do_loop:
-        decks += [loop_deck(d, f"lg_{c}_{v:g}".replace(".", "p"), c, v, LG_TEMPS) for c in corners for v in VDDS]
+        decks += [loop_deck(d, f"lg_{c}_{v:g}".replace(".", "p"), c, v, lg_t) for c, v in pairs]
     if do_tc:
-        decks += [tc_deck(d, f"tc_{c}_{v}", c, v, step) for c in corners for v in VDDS]
+        decks += [tc_deck(d, f"tc_{c}_{v}", c, v, TC_STEP) for c, v in pairs]
     if do_psrr:
-        pv = (1.2,) if short else VDDS
-        decks += [psrr_deck(d, f"psrr_{c}_{v}", c, v, PSRR_TEMPS) for c in corners for v in pv]
+        decks += [psrr_deck(d, f"psrr_{c}_{v}", c, v, ps_t) for c, v in pairs]
     if do_startup:
-        decks += [startup_deck(d, f"su_{c}_{t}_{r:g}_{v:g}", c, t, r, v) for c in corners for t in SU_TEMPS
-                  for r in RAMPS for v in SU_VDDS[r]]
+        decks += [startup_deck(d, f"su_{c}_{t:g}_{r:g}_{v:g}", c, t, r, v) for c, t, v in su_pts for r in RAMPS]
     if mc:
         seeds = mc_seeds(seed, mc)
         chunks = [seeds[i::MC_CHUNKS] for i in range(MC_CHUNKS) if seeds[i::MC_CHUNKS]]
@@ -390,14 +471,11 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
         elif n.startswith("su_"):
             c = r.curve("su.dat")
             t, v = c[:, 0], c[:, 1]
-            ts, vf, stuck = startup_time(t, v, m["ramp"], m["vdd"])
+            e = {**m, **startup_time(t, v, c[:, 3], -c[:, 5])}
             sel = slice(None, None, max(1, len(t) // 400))
-            curves["startup"].append({"corner": m["corner"], "temp": m["temp"], "ramp": m["ramp"], "vdd": m["vdd"],
-                                      "t": t[sel].tolist(),
-                                      "vref": v[sel].tolist(), "vdd_t": c[sel, 3].tolist(), "t_su": ts,
-                                      "stuck": stuck, "vfinal": vf})
-            rows.append(row("startup", m["corner"], m["temp"], m["vdd"], ts if math.isfinite(ts) else 1.0, "s",
-                            ramp=f"{m['ramp']:g}s", final=f"{vf:.4f}V" + (" STUCK" if stuck else "")))
+            curves["startup"].append({**e, "t": t[sel].tolist(), "vref": v[sel].tolist(), "vdd_t": c[sel, 3].tolist(),
+                                      "idd": (-c[sel, 5]).tolist()})
+            rows.append(startup_row(e))
     mcres = [r for r in res if r.deck.name.startswith("mc_")]
     if mcres:
         bys, tcs = {}, {}
@@ -522,7 +600,21 @@ def main(a) -> int:
     for opt, val in (("--mc", a.mc), ("--corner-mc", getattr(a, "corner_mc", 0))):
         if val and val < 0:
             raise ZfError(f"{opt}: {val} samples; give a positive count (or leave it out)")
-    o = run(corners=corners, short=a.short, mc=a.mc or 0, seed=a.seed)
+    parts = {k: True for k in PARTS}
+    if getattr(a, "rows", None):
+        want = [r.strip() for r in a.rows.split(",") if r.strip()]
+        known = [r for rs in PARTS.values() for r in rs] + ["vref_spread"]
+        bad = [r for r in want if r not in known]
+        if bad:
+            raise ZfError(f"--rows: '{bad[0]}' is not a row of the reference; use some of {','.join(known)}")
+        parts = {k: any(r in want for r in rs) for k, rs in PARTS.items()}
+    vdds = tuple(float(v) for v in a.vdd.split(",")) if getattr(a, "vdd", None) else VDDS
+    temps = tuple(float(t) for t in a.temp.split(",")) if getattr(a, "temp", None) else None
+    for v in vdds:
+        if v not in VDDS:
+            raise ZfError(f"--vdd: {v:g} V is not a supply of the table; use some of {','.join(map(str, VDDS))}")
+    o = run(corners=corners, short=a.short, mc=a.mc or 0, seed=a.seed, vdds=vdds, temps=temps,
+            **{f"do_{k}": on for k, on in parts.items()})
     if getattr(a, "corner_mc", 0):
         o["corner_mc"] = cm = corner_mc(corners=corners, n=a.corner_mc, seed=a.seed, quiet=False)
         o["rows"] += cm.pop("rows")

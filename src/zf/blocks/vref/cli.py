@@ -56,6 +56,9 @@ def add_cli(sub) -> None:
         p.add_argument("--seed", type=int, default=7, help="vref: Monte Carlo seed (same seed, same samples)")
     if not _has(p, "--short"):
         p.add_argument("--short", action="store_true", help="vref: TC swept every 5 C and PSRR at 1.2 V only")
+    if not _has(p, "--rows"):
+        p.add_argument("--rows", help="vref: comma list of the reference's spec rows to measure (default all): "
+                                      "vref_pm, vref, vref_tc, iref, psrr_1k, startup")
     if not _has(p, "--corner-mc"):
         p.add_argument("--corner-mc", type=int, default=0, metavar="N",
                        help="vref: N samples of each corner plus mismatch at each supply (seeds from --seed): "

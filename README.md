@@ -14,6 +14,7 @@ On a fresh machine of the `chip` kind (ngspice, KLayout, Magic and the kit under
 
     make all     # main job: generate, bench and check every block and the tile on the default profile
     make test    # the tests (CI runs exactly this through .ci/run)
+    make ci-profile   # the same, then every test's CPU time and ngspice decks (build/ci_profile.json, .md)
 
 `make` builds its own virtual environment in `.venv/` with the pinned packages
 of `requirements.txt` (numpy, scipy, matplotlib, PyYAML, pytest) and installs
@@ -163,7 +164,8 @@ Commands:
 ## The LNA (src/zf/blocks/lna, src/zf/bench, src/zf/signoff/faults.py)
 Design object, netlist, benches and planted faults; see docs/lna.md for the figures.
 
-    zf bench lna --short [--corner tt,ss,ff]   # CI set: typical, ss/125C/1.08V, ff/-40C/1.32V (~20 s on 8 cores)
+    zf bench lna --short [--corner tt,ss,ff]   # typical and each row's known worst point (spec.yaml `worst`, from
+                                               # the last full run: 7 points), filtered by --corner/--temp/--vdd
     zf bench lna                               # all 5 x 3 x 3 PVT points (--corner/--temp/--vdd filter)
     zf check lna                               # hold build/results/lna.json against the table
     zf fault lna --list | zf fault lna NAME    # planted faults: exit 0 when the expected rows fail
@@ -192,16 +194,21 @@ current plus both reference currents.
 ## Reference and bias (src/zf/blocks/vref, bias, biasdist)
 Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution; see docs/vref.md.
 
-    zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 3 supplies, TC by a dc sweep every 1 C, PSRR,
-                                               # start-up (70 runs), loop gain and phase margin (45 points),
+    zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 3 supplies, TC by dc sweeps every 5 C, PSRR,
+                                               # start-up (90 runs: 1 us, 100 us, 1 ms ramps, -40/125 C, 3 supplies;
+                                               # timed from VDD = 1.08 V, with overshoot and peak supply current),
+                                               # loop gain and phase margin (45 points),
                                                # 30-sample MC (spread, and each sample's TC)
-    zf bench vref [--corner tt,ss] [--short] [--mc N --seed S]   # same seed -> identical MC numbers
+    zf bench vref [--short] [--corner tt,ss] [--temp -40] [--vdd 1.2] [--rows startup,psrr_1k] [--mc N --seed S]
+                                               # a part of it; same seed -> identical MC numbers
     zf bench vref --corner-mc 20               # + each corner plus mismatch (the kit's <corner>_mismatch sections),
                                                # 20 samples per corner and supply: start-up (1 us ramp, -40/125 C),
                                                # loop gain and PSRR, TC sweep and current: 600 + 300 + 60 decks;
                                                # rows tagged mc=seed..., held by zf check vref
     zf check vref                              # build/results/vref.json against the table
-    zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup, rz_shorted: exit 0 when caught
+    zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup, rz_shorted: exit 0 when caught; the
+                                               # tests also patch copies of the tree (tests/faults/): no start-up
+                                               # circuit (stuck at zero) and a full-strength kick (oscillates)
     zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner, its line sensitivity (1.08/1.32 V)
                                                # and the generator's start-up from 60 ramps -> build/results/bias.json
     pytest tests/test_vref*.py                 # about 2-3 minutes on 2 cores
