@@ -3,14 +3,11 @@ import json
 
 import pytest
 
-from conftest import needs_ngspice
-from zf import RESULTS, profile
+from conftest import check_follows_figures
+from zf import RESULTS
 from zf.bench import fanout
 from zf.bench import lna as bench
-from zf.blocks.lna import design
 from zf.signoff import faults, spec
-
-pytestmark = needs_ngspice
 
 
 @pytest.fixture(scope="module")
@@ -25,14 +22,13 @@ def test_short_bench_covers_every_row_and_point(short_run):
     assert {(r["corner"], r["temp"], r["vdd"]) for r in rows} == set(fanout.short_points("lna"))
 
 
-def test_short_bench_passes_check(short_run):
-    """Every LNA row at the three short points, with the layout's wiring capacitors in the bench."""
-    assert spec.check("lna") is True
-
-
-def test_short_bench_fails_no_row(short_run):
-    rows = json.loads((RESULTS / "lna.json").read_text())["rows"]
-    assert spec.failed_rows(rows) == []
+def test_short_bench_check_follows_its_figures(short_run):
+    """`zf check lna` on the short bench: its verdict follows the measured values, and every row's points
+    outside the short set are printed as not measured (45 - 7 of them), never as met."""
+    chk = check_follows_figures("lna")
+    nm = {o["param"]: len(o["points"]) for o in chk["rows"] if o.get("note") == "not measured"}
+    n_short = len(fanout.short_points("lna"))
+    assert nm == {r["id"]: 45 - n_short for r in spec.rows("lna")}
 
 
 def test_short_bench_figures_are_physical(short_run):
@@ -54,6 +50,9 @@ def test_short_bench_figures_are_physical(short_run):
     ns = out["detail"]["noise_split"]
     total = sum(v["share_of_added"][0] for v in ns["groups"].values())
     assert total == pytest.approx(1.0, abs=1e-6)
+    # the NF beside the split is the table's; the split's own F (same temperature, source at 290 K) agrees
+    assert ns["nf_db"] == pytest.approx([typ["nf_b1"], typ["nf_b2"]], abs=1e-12)
+    assert all(abs(x) < bench.NF_AGREE_DB for x in ns["nf_split_minus_bench_db"])
     assert (RESULTS / "lna_s11.png").exists()
 
 

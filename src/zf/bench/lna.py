@@ -3,7 +3,9 @@
 Every deck of the run goes to ngspice in one parallel batch (zf.bench.runner.run_many):
 per PVT point one `sp` deck (0.1-20 GHz, 25 MHz grid, with noise) and four
 two-tone transients (2 bands x 2 input levels); at typical also a single-tone
-level sweep for the input P1dB and a `.noise` run for the noise contributions.
+level sweep for the input P1dB and a `.noise` run for the noise contributions (at the
+typical point's own temperature, source at 290 K; the NF printed beside the split is
+the sp bench's, the split's own F is kept as its cross-check).
 
 Writes
   build/results/<name>.json         rows for `zf check` (spec row ids)
@@ -27,6 +29,9 @@ from zf.blocks.lna.design import LnaDesign
 from zf.signoff import spec as specmod
 
 P1DB_LEVELS_DBM = (-35.0, -25.0, -20.0, -17.0, -14.0, -11.0, -8.0, -5.0, -2.0)
+# The noise split's own F and the sp bench's NF are one figure from two analyses of the same
+# circuit at the same temperature: they agree within this (dB) or the split is not of the benched point.
+NF_AGREE_DB = 0.05
 
 
 def _tt_bench_lines(d: LnaDesign, vdd: float) -> list[str]:
@@ -113,10 +118,11 @@ def run(d: LnaDesign, pts, name="lna", group="lna", with_iip3=True, with_p1db=Tr
             row("iip3_b1", min(pd["iip3_b1"], pd["iip3_b1_hi"]), "dBm")
         row("lna_mu_min", mt["mu_min"], "-")
     if noise and fanout.TYPICAL in pts:
-        ns = sim.noise_split(d, group=group)
-        detail["noise_split"] = noise_summary(ns, d)
+        c, t, v = fanout.TYPICAL
+        ns = sim.noise_split(d, group=group, corner=c, temp=t, vdd=v)
+        detail["noise_split"] = noise_summary(ns, d, by_pt[fanout.TYPICAL]["sp"])
     RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"{name}.json").write_text(json.dumps({"block": "lna", "rows": rows}, indent=1))
+    (RESULTS / f"{name}.json").write_text(json.dumps({"block": "lna", **fanout.stated(pts), "rows": rows}, indent=1))
     detail["seconds"] = time.time() - t0
     (RESULTS / f"{name}_detail.json").write_text(json.dumps(detail, indent=1, default=_js))
     if plots:
@@ -146,9 +152,15 @@ def _members(ns_groups: dict, members: tuple) -> list:
     return out
 
 
-def noise_summary(ns: dict, d: LnaDesign) -> dict:
+def noise_summary(ns: dict, d: LnaDesign, sp: sparams.SP) -> dict:
+    """The split's shares at its frequencies. nf_db is the sp bench's NF of the same point (`sp`, the
+    figure of the table); nf_split_db the split's own F = total / source, and their difference."""
     src = ns["groups"]["source"]
-    out = {"f_ghz": [float(x) / 1e9 for x in ns["f"]], "nf_db": [float(x) for x in 10 * np.log10(ns["F"])],
+    nf_bench = np.array([sp.at(sp.nf_db, f) for f in ns["f"]])
+    nf_split = 10 * np.log10(ns["F"])
+    out = {"f_ghz": [float(x) / 1e9 for x in ns["f"]], "nf_db": [float(x) for x in nf_bench],
+           "nf_split_db": [float(x) for x in nf_split],
+           "nf_split_minus_bench_db": [float(x) for x in nf_split - nf_bench],
            "by_instance": {k: [float(x) for x in v / src] for k, v in ns["groups"].items() if k != "source"},
            "groups": {}}
     added = ns["F"] - 1
@@ -211,7 +223,12 @@ def print_summary(out: dict) -> None:
             print(f"input P1dB at {fanout.tag((p['corner'], p['temp'], p['vdd']))}, band 1: {p['ip1db_b1']:.1f} dBm")
     ns = out["detail"].get("noise_split")
     if ns:
-        print(f"noise split at typical (F-1 share of the added noise) at {ns['f_ghz']} GHz, NF {[round(x, 2) for x in ns['nf_db']]} dB:")
+        r2 = lambda xs: "/".join(f"{x:.2f}" for x in xs)  # noqa: E731
+        print(f"noise split at typical (F-1 share of the added noise) at {r2(ns['f_ghz'])} GHz, "
+              f"NF {r2(ns['nf_db'])} dB (the table's; the split's own F gives {r2(ns['nf_split_db'])} dB):")
+        if max(abs(x) for x in ns["nf_split_minus_bench_db"]) > NF_AGREE_DB:
+            print(f"  WARNING: the split's F is off the table's NF by more than {NF_AGREE_DB} dB: "
+                  f"its shares are not of the benched point")
         for g, v in ns["groups"].items():
             print(f"  {g:<28} {v['share_of_added'][0]*100:5.1f} % / {v['share_of_added'][1]*100:5.1f} %")
 

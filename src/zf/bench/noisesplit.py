@@ -7,9 +7,15 @@ density, V/sqrt(Hz)) and components onoise_<...>_<part>; the totals (vectors tha
 are not a component of another) are grouped by the block instance they sit in
 (x1.<inst>...). Their squares add up to the total output noise, so each group's
 share of the added noise is exact (no correlation between generators of
-different instances in ngspice's noise analysis). The simulation runs at
-T = 290 K so the source resistor is at T0 (IEEE); the split is reported at
-typical only.
+different instances in ngspice's noise analysis).
+
+Temperatures: the circuit runs at the bench point's own temperature (its devices,
+spiral resistances and bias as the S-parameter bench sees them); only the source
+resistor is held at T0 = 290 K, by its `dtemp` instance parameter (source_lines).
+F = total / source is then the IEEE figure directly (spec nf_convention), with no
+referral. The NF the bench reports is the S-parameter bench's (zf.bench.sparams,
+referred to 290 K by refer_290); this F is the split's cross-check of it, and the
+split itself only gives the shares.
 """
 from __future__ import annotations
 
@@ -18,13 +24,21 @@ import re
 import numpy as np
 
 from zf.bench.runner import Deck, Result, out
+from zf.bench.sparams import T0
 
 
-def noise_deck(name: str, libs: list[str], bench: list[str], freqs_hz, meta=None) -> Deck:
+def source_lines(temp_c: float, node: str = "in", r_ohm: float = 50.0) -> list[str]:
+    """The input drive: `Vs` (ac 1) behind the source resistor `Rs` held at T0 whatever the
+    circuit temperature temp_c (dtemp = T0 - T, in kelvin)."""
+    return ["Vs src 0 dc 0 ac 1", f"Rs src {node} {r_ohm:g} dtemp={round(T0 - (temp_c + 273.15), 6):g}"]
+
+
+def noise_deck(name: str, libs: list[str], bench: list[str], freqs_hz, temp_c: float, meta=None) -> Deck:
+    """`bench` drives the input through source_lines(temp_c); the deck runs at temp_c."""
     f = sorted(freqs_hz)
     fl = [f"{x:.6g}" for x in f]
-    lines = [f"* {name}: noise contributions", *libs, *bench,
-             ".control", "option temp=16.85",
+    lines = [f"* {name}: noise contributions at {temp_c:g} C, source at {T0:g} K", *libs, *bench,
+             ".control", f"option temp={temp_c:g}",
              f"noise v(outp) Vs lin {len(f)} {fl[0]} {fl[-1]} 1",
              "setplot noise1", "set filetype=ascii", "write noise.txt all",
              out("done", "1"), ".endc", ".end"]
@@ -50,7 +64,8 @@ def read_ascii_raw(path) -> dict:
 
 
 def split(res: Result, inst: str = "x1", source: str = "rs") -> dict:
-    """{group: fraction of the output noise power} per frequency, plus the total F."""
+    """Output noise power per group (the source resistor's as "source") per frequency, the total,
+    and the split's own F = total / source (IEEE when the source sits at T0, source_lines)."""
     vec = read_ascii_raw(res.run_dir / "noise.txt")
     f = vec["frequency"]
     names = [n for n in vec if n.startswith("onoise_") and n != "onoise_spectrum"]

@@ -33,14 +33,17 @@ def evaluate(d: LnaDesign, points, group="lna_eval", label=None, quiet=True, **k
     return outm
 
 
-def noise_split(d: LnaDesign, group="lna_noise", corner="tt", vdd=1.2, noiseless=()) -> dict:
-    """Noise contributions at the two band centres (typical corner, source at 290 K)."""
+def noise_split(d: LnaDesign, group="lna_noise", corner="tt", temp=27.0, vdd=1.2, noiseless=()) -> dict:
+    """Noise contributions at the two band centres at one PVT point (the bench asks for typical):
+    the circuit at `temp`, the source resistor at 290 K (zf.bench.noisesplit)."""
     from zf.bench import noisesplit
     from zf.bench.runner import run_deck
     f = [b * 1e9 for b in d.bands_ghz]
     bench = [netlist.bench_block(d, noiseless=noiseless).rstrip(), f"Vdd vdd 0 {vdd}",
              f"Ib1 0 ib1 dc {d.ibias_a:.6g}", f"Ib2 0 ib2 dc {d.ibias2_a:.6g}",
-             "Vs src 0 dc 0 ac 1", "Rs src in 50", "Rl outp 0 50 noisy=0",
+             *noisesplit.source_lines(temp, "in"), "Rl outp 0 50 noisy=0",
              f"X1 vdd 0 in outp ib1 ib2 {netlist.SUBCKT}", netlist.nodesets("X1", vdd, "ib1", "ib2")]
-    r = run_deck(noisesplit.noise_deck("noise_split", sparams.lib_lines(corner), bench, f), group=group)
+    name = f"noise_split_{corner}_{temp:g}_{vdd:g}".replace("-", "m").replace(".", "p")
+    r = run_deck(noisesplit.noise_deck(name, sparams.lib_lines(corner), bench, f, temp,
+                                       meta={"corner": corner, "temp": temp, "vdd": vdd}), group=group)
     return noisesplit.split(r)

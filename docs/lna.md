@@ -127,20 +127,28 @@ small-signal region.
 
 ## Noise split at typical (ngspice .noise, per-generator output noise, source at 290 K)
 
+The `.noise` deck runs the circuit at the typical point's own 27 C; only the source resistor sits at
+290 K (its `dtemp`, -10.15 K). Its own F = total / source is then the IEEE figure with no referral,
+and it is the table's NF above: 2.86 / 3.85 dB, equal to the sp bench's to 1e-12 dB (also at -40 and
+125 C). The bench prints the table's NF beside the split and keeps the split's F as the cross-check
+(detail `nf_split_db`; tests/test_nf_one_figure.py holds them within 0.05 dB). With the whole circuit
+at 290 K the split would read 2.75 / 3.73 dB, 0.11 / 0.12 dB low: the devices and spirals 10 K cooler
+than the benched point.
+
 Share of the added noise (F - 1) by instance group; the groups add to the total exactly.
 
 | group | 2.45 GHz | 5.3 GHz |
 |---|---|---|
-| M1 (channel, induced gate, rgo/rshg, substrate) | 19.9 % | 33.6 % |
-| gate spirals Lg + Lp (+ Cp, Cin) | 29.9 % | 15.4 % |
-| Ls | 3.2 % | 3.8 % |
-| cascode M2 | 8.1 % | 19.9 % |
-| stage-1 load Ld1 / Rd1 | 5.8 % | 5.7 % |
-| stage 2 (M3, M4, Ld2, Rd2, Cc, Cout) | 26.4 % | 17.6 % |
+| M1 (channel, induced gate, rgo/rshg, substrate) | 19.7 % | 33.4 % |
+| gate spirals Lg + Lp (+ Cp, Cin) | 29.9 % | 15.3 % |
+| Ls | 3.2 % | 3.9 % |
+| cascode M2 | 8.0 % | 19.9 % |
+| stage-1 load Ld1 / Rd1 | 5.9 % | 5.7 % |
+| stage 2 (M3, M4, Ld2, Rd2, Cc, Cout) | 26.6 % | 17.7 % |
 | bias (Rb1, Rb2, mirrors) | 0.8 % | 0.5 % |
-| routes (their series R, session 4) | 6.0 % | 3.5 % |
+| routes (their series R) | 5.9 % | 3.4 % |
 
-So: M1 20/34 %, the gate spirals 30/15 %, the rest 50/51 %. Of the routes, na (Lg to Lp) adds
+So: M1 20/33 %, the gate spirals 30/15 %, the rest 50/51 %. Of the routes, na (Lg to Lp) adds
 2.0 %, g1 1.2 %, rfin 1.0 %, nin 0.9 % at 2.45 GHz. Within stage 2, M3 is 24 % / 11 %.
 
 ## Planted faults (`zf fault lna NAME`, typical point, results build/results/lna_fault_NAME.json)
