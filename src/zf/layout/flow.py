@@ -2,6 +2,7 @@
 
     from zf.layout import flow, testblock
     rep = flow.signoff(testblock.build(), Path("build/testblock"))        # dict, also signoff.json
+    flow.signoff(b, d, extract_method="klayout")   # the KLayout estimator instead of Magic, named so
     caught = flow.run_faults(testblock.build, Path("build/testblock/faults"))
 
 Each check is the same function whether the layout is the design or a planted fault.
@@ -37,7 +38,11 @@ def passed(which: str, r) -> bool:
     return {"drc": lambda: r.clean, "lvs": lambda: r.match, "rules": lambda: r.ok}[which]()
 
 
-def signoff(b: Block, out_dir: Path, checks=("drc", "lvs", "rules", "extract"), extract_rc: bool = False) -> dict:
+def signoff(b: Block, out_dir: Path, checks=("drc", "lvs", "rules", "extract"), extract_rc: bool = False,
+            extract_method: str = "magic") -> dict:
+    """The report (also <out_dir>/signoff.json): per check pass and summary; rep["pass"] holds when
+    every check run passes, the extraction included (it passes when it ran as asked, `asked` and
+    `method` name both, and no block port is missing from its netlist). A tool that fails raises ZfError."""
     out_dir = Path(out_dir)
     gds, cir = b.write(out_dir)
     rep = {"block": b.name, "gds": str(gds), "schematic": str(cir), "area_um2": round(b.area_um2(), 1)}
@@ -54,9 +59,10 @@ def signoff(b: Block, out_dir: Path, checks=("drc", "lvs", "rules", "extract"), 
         if c == "rules":
             rep[c].update(checks=r.checks)
     if "extract" in checks:
-        e = extract.run(b, out_dir / "extract", rc=extract_rc)
-        rep["extract"] = {"method": e.method, "netlist": str(e.netlist), "notes": e.notes}
-    rep["pass"] = all(rep[c]["pass"] for c in runs)
+        e = extract.run(b, out_dir / "extract", method=extract_method, rc=extract_rc)
+        rep["extract"] = {"pass": e.ok, "summary": e.summary(), "asked": e.asked, "method": e.method,
+                          "netlist": str(e.netlist), "problems": e.problems, "notes": e.notes}
+    rep["pass"] = all(rep[c]["pass"] for c in runs) and rep.get("extract", {}).get("pass", True)
     (out_dir / "signoff.json").write_text(json.dumps(rep, indent=1))
     return rep
 

@@ -48,6 +48,7 @@ class DrcResult:
     seconds: float = 0.0
     exit_code: int = 0
     lyrdb: list = field(default_factory=list)
+    first_crash: str = ""       # log of a first run that crashed (the result is the second run's)
 
     @property
     def total(self) -> int:
@@ -58,10 +59,11 @@ class DrcResult:
         return self.total == 0 and bool(self.lyrdb)
 
     def summary(self) -> str:
+        rerun = f"; second run, the first crashed (log {self.first_crash})" if self.first_crash else ""
         if self.clean:
-            return f"DRC clean (0 violations, {self.seconds:.0f} s, report {self.lyrdb[0]})"
+            return f"DRC clean (0 violations, {self.seconds:.0f} s, report {self.lyrdb[0]}){rerun}"
         rules = ", ".join(f"{k}: {v}" for k, v in sorted(self.counts.items()))
-        return f"DRC {self.total} violations ({rules}) [{self.seconds:.0f} s]"
+        return f"DRC {self.total} violations ({rules}) [{self.seconds:.0f} s]{rerun}"
 
 
 def _tail(path: Path, n: int = 6) -> str:
@@ -93,7 +95,8 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False)
     A deck that exits non-zero with no marker in its report crashed (a rule deck did not
     finish, so the merged *_full report is missing): that is never read as clean. It is
     run once more, because a first run on a fresh machine was seen to do this once in CI;
-    a second crash raises with the tail of the deck's own log.
+    a second crash raises with the tail of the deck's own log. A result read from the second
+    run says so in its summary (first_crash: the first run's log).
     """
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
@@ -103,6 +106,7 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False)
         cmd.append(f"--topcell={top}")
     if not density:
         cmd.append("--no_density")
+    first_crash = ""
     for attempt in (1, 2):
         code, data, dt = _run_once(cmd, run_dir)
         total = sum(data["counts"].values())
@@ -110,10 +114,12 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False)
         if not crashed:
             break
         if attempt == 1:
-            (run_dir.parent / f"{run_dir.name}_crash1.out").write_text((run_dir / "run_drc.out").read_text())
+            crash_log = run_dir.parent / f"{run_dir.name}_crash1.out"
+            crash_log.write_text((run_dir / "run_drc.out").read_text())
+            first_crash = str(crash_log)
     if not data["files"]:
         raise ZfError(f"DRC: the deck wrote no report database in {run_dir}: {_tail(run_dir / 'run_drc.out')}")
     if crashed:
         raise ZfError(f"DRC: the deck exited {code} with an empty report twice; its log ends: "
                       f"{_tail(run_dir / 'run_drc.out')}")
-    return DrcResult(str(gds), top or "", str(run_dir), data["counts"], dt, code, data["files"])
+    return DrcResult(str(gds), top or "", str(run_dir), data["counts"], dt, code, data["files"], first_crash)

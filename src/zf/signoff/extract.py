@@ -1,18 +1,23 @@
-"""Post-layout netlist: Magic R-C extraction with our spiral model, KLayout estimator as fallback.
+"""Post-layout netlist of a Block with our spiral model: Magic C or R+C, or, asked by name, the
+KLayout area/perimeter estimator.
 
-Magic (the kit's magicrc) sees a spiral as plain metal that shorts its two ports, so the
-spiral cells are taken out of the copy Magic reads, and their lead ends get the net names
-as labels. Magic extracts the kit devices and the parasitic C (and, with rc=True, the R
-of the routing through extresist, which has segfaulted on some layouts: then the C-only
-result is kept and the output says so). Each spiral comes back as our model subckt
-(zf.hand.spiral.build at its drawn geometry, ports a = LB outer end, b = LA inner end,
-sub = the block's ground) plus the coupling of its metal to other nets' metal inside its
-marker (parallel-plate estimate over the kit's stack; with the keep-out it is normally 0).
+method="magic" (the sign-off's): Magic (the kit's magicrc) sees a spiral as plain metal that shorts
+its two ports, so the spiral cells are taken out of the copy Magic reads, and their lead ends get
+the net names as labels. Magic extracts the kit devices and the parasitic C and, with rc=True, the
+R of the routing through extresist. Each spiral comes back as our model subckt (zf.hand.spiral.build
+at its drawn geometry, ports a = LB outer end, b = LA inner end, sub = the block's ground) plus the
+coupling of its metal to other nets' metal inside its marker (parallel-plate estimate over the kit's
+stack; with the keep-out it is normally 0).
 
-Fallback (Magic missing, failing or crashing): the KLayout estimator (klayout.db) computes
-each net's capacitance to the substrate from area and perimeter per metal layer (heights
-and permittivity from the kit's ITF through zf.kit.stack()); the netlist is the LVS-matched
-schematic plus those capacitors and the spiral models. The header line names the method.
+method="klayout": each net's capacitance to the substrate from area and perimeter per metal layer
+(klayout.db; heights and permittivity from the kit's ITF through zf.kit.stack()); the netlist is the
+LVS-matched schematic plus those capacitors and the spiral models. C only (rc=True is refused).
+
+A method runs as asked or raises ZfError: Magic missing, failing, crashing or writing no subckt, and
+R+C failing, are errors naming the run folder and magic.log; nothing falls back to another method.
+The netlist's header line, Extracted.method and Extracted.summary() name the method that ran;
+Extracted.ok is False when that is not the method asked or a block port is missing from the
+extracted netlist, so a report built on it cannot read PASS.
 """
 from __future__ import annotations
 
@@ -20,7 +25,7 @@ import json
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
@@ -35,14 +40,36 @@ EPS0 = 8.854e-12
 FRINGE_PER_UM = 0.04e-15 / 1.0  # F per um of edge (lateral fringe, order of kit M1-M5 fringe values)
 
 
+KLAYOUT = "klayout estimator"   # the method name of method="klayout" in reports and the netlist header
+
+
+def method_name(method: str, rc: bool = False) -> str:
+    """The name a report gives the extraction run(method, rc) performs."""
+    if method == "magic":
+        return "magic R+C" if rc else "magic C"
+    if method == "klayout":
+        if rc:
+            raise ZfError("extraction method 'klayout' gives C only; rc=True (R+C) needs method 'magic'")
+        return KLAYOUT
+    raise ZfError(f"extraction method '{method}': choose 'magic' or 'klayout'")
+
+
 @dataclass
 class Extracted:
-    method: str
+    asked: str                  # method_name() of the method asked
+    method: str                 # the method that ran
     netlist: Path
     notes: list
+    problems: list = field(default_factory=list)   # findings that fail the extraction (ports missing)
+
+    @property
+    def ok(self) -> bool:
+        return self.method == self.asked and not self.problems
 
     def summary(self) -> str:
-        return f"extraction: {self.method} -> {self.netlist}" + ("; " + "; ".join(self.notes) if self.notes else "")
+        """The method that ran (and the one asked where they differ), the netlist, problems, notes."""
+        head = self.method if self.method == self.asked else f"{self.method} (asked {self.asked})"
+        return f"{head} -> {self.netlist}" + "".join("; " + n for n in self.problems + self.notes)
 
 
 def _layout_without_spirals(b: Block, out: Path) -> Path:
@@ -62,6 +89,7 @@ def _layout_without_spirals(b: Block, out: Path) -> Path:
 
 
 def _magic(gds: Path, top: str, run: Path, rc: bool) -> Path:
+    what = f"Magic {'R+C (extresist)' if rc else 'C'} extraction of {top}"
     flat = f"{top}_flat"
     lines = ["crashbackups stop", f"gds read {gds.name}", f"load {top}", "select top cell", f"flatten {flat}",
              f"load {flat}", "select top cell", "extract path .", "extract all"]
@@ -72,13 +100,17 @@ def _magic(gds: Path, top: str, run: Path, rc: bool) -> Path:
               "quit -noprompt"]
     (run / "extract.tcl").write_text("\n".join(lines) + "\n")
     if shutil.which("magic") is None:
-        raise ZfError("magic is not on PATH")
+        raise ZfError(f"{what}: magic is not on PATH; install Magic (run folder {run})")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"], cwd=run,
                        capture_output=True, text=True)
-    (run / "magic.log").write_text(p.stdout + p.stderr)
+    log = run / "magic.log"
+    log.write_text(p.stdout + p.stderr)
     out = run / f"{flat}.spice"
-    if p.returncode != 0 or not out.is_file() or ".subckt" not in out.read_text():
-        raise ZfError(f"magic extraction failed (exit {p.returncode}); see {run / 'magic.log'}")
+    if p.returncode != 0:
+        how = f"killed by signal {-p.returncode}" if p.returncode < 0 else f"exit {p.returncode}"
+        raise ZfError(f"{what} failed ({how}); see {log}")
+    if not out.is_file() or not re.search(r"^\.subckt\s", out.read_text(), re.M | re.I):
+        raise ZfError(f"{what} wrote no subckt to {out.name}; see {log}")
     return out
 
 
@@ -147,48 +179,42 @@ def _klayout_caps(gds: Path) -> dict:
     layers.update({m + ".text": kit.layer(m + ".text") for m in metals})
     cfg = {"gds": str(gds), "seq": seq, "metals": metals, "layers": layers, "fringe": FRINGE_PER_UM}
     p = subprocess.run([kit.python_exe(), "-c", _KL_SCRIPT, json.dumps(cfg)], capture_output=True, text=True)
+    log = gds.parent / "klayout_estimator.log"
+    log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
-        raise ZfError(f"KLayout C estimator failed: {(p.stderr.strip().splitlines() or ['?'])[-1]}")
+        raise ZfError(f"KLayout C estimator failed: {(p.stderr.strip().splitlines() or ['?'])[-1]}; see {log}")
     return json.loads(p.stdout)
 
 
 def run(b: Block, out_dir: Path, method: str = "magic", rc: bool = False) -> Extracted:
-    """Write <out_dir>/<name>_post.spice; method 'magic' (falls back to 'klayout') or 'klayout'."""
+    """Write <out_dir>/<name>_post.spice with `method` ('magic': C, or R+C with rc=True; 'klayout':
+    the area/perimeter estimator, C only). A method that fails raises ZfError; none stands in for another."""
+    asked = method_name(method, rc)
     out_dir = Path(out_dir).resolve()
     if out_dir.exists():
         shutil.rmtree(out_dir)
     out_dir.mkdir(parents=True)
     gds = _layout_without_spirals(b, out_dir / f"{b.name}_nospiral.gds")
     ports = _ports(b.schematic, b.name)
-    notes = []
+    notes, problems = [], []
     couplings = {sp["name"]: {} for sp in b.spirals}  # keep-out: nothing of another net under a spiral
     inst, subs = _spiral_lines(b, couplings)
-    body = None
-    used = method
     if method == "magic":
-        try:
-            try:
-                sp = _magic(gds, b.name, out_dir, rc)
-                used = "magic R+C" if rc else "magic C"
-            except ZfError as e:
-                if not rc:
-                    raise
-                notes.append(f"magic R+C failed ({e}); C only")
-                sp = _magic(gds, b.name, out_dir, False)
-                used = "magic C"
-            text = sp.read_text()
-            m = re.search(r"^\.subckt\s+\S+\s*(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-            body = _merge_mos([ln for ln in m.group(2).strip().splitlines() if ln.strip()], b.schematic, notes)
-            body = _drop_floating(body, ports, notes)
-            missing = [p for p in ports if not re.search(rf"(^|\s){re.escape(p)}(\s|$)", m.group(2))]
-            if missing:
-                notes.append(f"ports not found in the Magic netlist: {missing}")
-        except ZfError as e:
-            notes.append(f"magic failed ({e}); KLayout estimator used instead")
-            used = "klayout"
-    if used == "klayout":
+        sp = _magic(gds, b.name, out_dir, rc)
+        text = sp.read_text()
+        m = re.search(r"^\.subckt\s+\S+\s*(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+        if not m:
+            raise ZfError(f"{asked} of {b.name}: no .subckt ... .ends in {sp}; see {out_dir / 'magic.log'}")
+        body = _merge_mos([ln for ln in m.group(2).strip().splitlines() if ln.strip()], b.schematic, notes)
+        body = _drop_floating(body, ports, notes)
+        missing = [p for p in ports if not re.search(rf"(^|\s){re.escape(p)}(\s|$)", m.group(2))]
+        if missing:
+            problems.append(f"ports not found in the Magic netlist: {missing}")
+    else:
         caps = _klayout_caps(gds)
         sch = re.search(rf"^\.SUBCKT\s+{re.escape(b.name)}.*?$(.*?)^\.ENDS", b.schematic, re.M | re.S | re.I)
+        if not sch:
+            raise ZfError(f"{asked} of {b.name}: the block's schematic has no .SUBCKT {b.name} ... .ENDS")
         spiral_names = {f"L{sp['name']}" if not sp['name'].upper().startswith("L") else sp["name"] for sp in b.spirals}
         body = [_sim_line(ln) for ln in sch.group(1).strip().splitlines()
                 if ln.strip() and ln.split()[0] not in spiral_names]
@@ -198,13 +224,13 @@ def run(b: Block, out_dir: Path, method: str = "magic", rc: bool = False) -> Ext
                 body.append(f"Cpar{i} {nm} {b.ground} {c:.4g}")
         notes.append("net C from the KLayout area/perimeter estimator; devices from the LVS-matched schematic")
     out = out_dir / f"{b.name}_post.spice"
-    txt = [f"* post-layout netlist of {b.name}: method = {used}",
+    txt = [f"* post-layout netlist of {b.name}: method = {asked}",
            "* spirals: zf spiral model at the drawn geometry (a = LB outer end, b = LA inner end)"]
-    txt += [f"* note: {n}" for n in notes]
+    txt += [f"* problem: {n}" for n in problems] + [f"* note: {n}" for n in notes]
     txt += subs
     txt += [f".subckt {b.name} {' '.join(ports)}"] + body + inst + [f".ends {b.name}", ""]
     out.write_text("\n".join(txt))
-    return Extracted(used, out, notes)
+    return Extracted(asked, asked, out, notes, problems)
 
 
 def _drop_floating(lines: list, ports: list, notes: list) -> list:

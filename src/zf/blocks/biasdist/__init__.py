@@ -35,17 +35,14 @@ I_UNIT_A = 22.8e-6
 
 
 def targets(prof=None) -> dict:
-    """Reference current (A) per consumer from the chip profile (and the LNA's design if present)."""
+    """Reference current (A) per consumer from the chip profile: the LNA's stages from its design
+    (design.for_profile; a design that does not load raises its ZfError), the buffer's from the profile."""
     from zf import profile as P
     from zf.blocks import buffer
+    from zf.blocks.lna.design import for_profile
     prof = prof or P.load()
-    try:
-        from zf.blocks.lna.design import for_profile
-        d = for_profile(prof)
-        i1, i2 = d.ibias_a, d.ibias2_a
-    except Exception:   # LNA design not available: the milestone-1 split, 1:56 and 1:32 mirrors
-        i1, i2 = 0.66 * prof.lna_current_a / 56, 0.20 * prof.lna_current_a / 32
-    return {"lna1": i1, "lna2": i2, "buf": prof.buffer_current_a / buffer.MIRROR}
+    d = for_profile(prof)
+    return {"lna1": d.ibias_a, "lna2": d.ibias2_a, "buf": prof.buffer_current_a / buffer.MIRROR}
 
 
 def design(prof=None, bias: BiasDesign | None = None) -> DistDesign:

@@ -946,7 +946,7 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
     from zf.layout import flow
     out_dir = Path(out_dir)
     b = build(d)
-    rep = flow.signoff(b, out_dir, extract_rc=False)
+    rep = flow.signoff(b, out_dir, extract_method="magic", extract_rc=False)
     (x0, y0), (x1, y1) = b.top.bounding_box()
     rep["size_um"] = [round(x1 - x0, 1), round(y1 - y0, 1)]
     rep["notes"] = b.notes
@@ -955,7 +955,10 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
                              "schematic's rfmode=1 instance form (the kit's gate-resistance model); C only keeps it")
     conn = post_connectivity(b, rep["extract"]["netlist"])
     rep["extract"]["connectivity"] = conn or "every spiral port net reaches a kit device; all pins present"
-    rep["extract"]["pass"] = not conn
+    # flow's verdict (ran as asked, no port missing) and the connectivity both
+    rep["extract"]["pass"] = rep["extract"]["pass"] and not conn
+    if conn:
+        rep["extract"]["summary"] += "; " + "; ".join(conn)
     rep["pass"] = rep["pass"] and not conn
     from zf.blocks.lna import netlist as NL
     from zf.blocks.lna import postlayout as PL
@@ -987,7 +990,8 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
         rep["check_post"] = spec.check("lna", post=True)
     summary = {"block": "lna", "chip": d.chip, "drc_violations": sum(rep["drc"].get("counts", {}).values()),
                "drc": rep["drc"]["summary"], "lvs": rep["lvs"]["summary"], "lvs_match": rep["lvs"]["pass"],
-               "rules": rep["rules"]["summary"], "extraction_method": rep["extract"]["method"],
+               "rules": rep["rules"]["summary"], "extraction_asked": rep["extract"]["asked"],
+               "extraction_method": rep["extract"]["method"], "extraction_pass": rep["extract"]["pass"],
                "extraction_why": rep["extract"]["why"], "area_um2": rep["area_um2"], "size_um": rep["size_um"],
                "pass": rep["pass"], "post_check_pass": rep.get("check_post")}
     rep["summary"] = summary
@@ -1009,6 +1013,9 @@ def cmd_gds(a) -> int:
 
 def cmd_signoff(a) -> int:
     from pathlib import Path
+    if getattr(a, "rc", False):
+        raise ZfError("--rc: the LNA is signed off with Magic C extraction (R+C splits the fingers the rfmode "
+                      "devices are merged from; see signoff's extraction_why); drop --rc")
     d = design_for(a.chip)
     rep = signoff(d, OUT, rebench=not a.no_rebench)
     for c in ("drc", "lvs", "rules", "extract"):

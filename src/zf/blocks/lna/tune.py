@@ -14,8 +14,8 @@ measured in ngspice at the PVT points where each spec row was found to be worst 
   * the LNA current <= the spec limit - IDD_MARGIN_A at the hottest, highest-supply fast point,
   * and, at typical, a small pull towards lower NF.
 
-Why PVT points and not typical: session 2's design met every row at typical and lost IIP3 at
-every -40 C point. The IM3 of this two-stage LNA is a vector sum (M1, M3, and M3 mixing the
+Why PVT points and not typical: a design tuned at typical alone met every row there and lost IIP3
+at every -40 C point. The IM3 of this two-stage LNA is a vector sum (M1, M3, and M3 mixing the
 band-1 second harmonic that stage 1 hands it near the upper band), which moves with temperature;
 only a cost that sees the cold points can keep it.
 
@@ -42,13 +42,14 @@ from zf.bench import sparams, twotone
 from zf.bench.runner import Deck, out, run_deck, run_many
 from zf.blocks.lna import design as dmod
 from zf.blocks.lna import netlist, sim
+from zf.errors import ZfError
 from zf.signoff import spec as specmod
 
 DOUT_MAX_UM = {"lg": 300.0, "lp": 300.0, "ls": 190.0, "ld1": 300.0, "ld2": 300.0}
 
-# Margins the tuner aims for at the worst tune point. Issue 3 asks 1 dB NF and 3 dB S21 margin and
+# Margins the tuner aims for at the worst tune point. The ask was 1 dB NF and 3 dB S21 margin and
 # S11 <= -12 dB. With the layout's ~1.2 pF of wiring capacitance on the RF nets, the kit's metal TC in
-# the spirals and mu > 1 from 0.1 to 20 GHz, the 8 mA design cannot hold those (session 3: from
+# the spirals and mu > 1 from 0.1 to 20 GHz, the 8 mA design cannot hold those (with targets
 # S11 -11.5 / S21 +2 / NF -0.6 / IIP3 +1 the cost stalled with every target short and the hot slow
 # corner still outside the table), so the targets sit just inside the table's limits; the residuals
 # are one-sided, so a target met gives nothing more. docs/lna.md reports what is reached.
@@ -63,10 +64,10 @@ MU_MARGIN = 0.0      # mu -> 1 from above at 0.1 GHz, where the DC-blocked ports
 TUNE_POINTS = (
     ("tt", 27.0, 1.2, True),       # typical: NF pull
     ("ss", 125.0, 1.08, True),     # lowest gain, highest NF
-    ("ff", 125.0, 1.08, False),    # worst upper-band S21 / NF in session 2
+    ("ff", 125.0, 1.08, False),    # worst upper-band S21 / NF of the design tuned at typical
     ("ff", 125.0, 1.32, False),    # highest current, worst lower-band S11
     ("ff", -40.0, 1.32, True),     # cold: IIP3
-    ("sf", -40.0, 1.32, True),     # cold: worst IIP3 in session 2
+    ("sf", -40.0, 1.32, True),     # cold: worst IIP3 of the design tuned at typical
     ("fs", -40.0, 1.08, True),     # cold, low supply
 )
 IDD_POINT = ("ff", 125.0, 1.32)
@@ -238,7 +239,7 @@ def refamily(d: dmod.LnaDesign, verbose=True) -> tuple[dmod.LnaDesign, list]:
         srf = 2 * f2 if name in ("lg", "lp", "ls") else 2.2 * f2
         try:
             g = spiral.solve(L, f1, DOUT_MAX_UM[name], srf_min=srf, drawable=fits).geom
-        except Exception:
+        except ZfError:     # no drawable family holds that inductance: this spiral keeps its family
             continue
         old = getattr(d, name)
         if (g.turns, g.width_um, g.space_um) != (old.turns, old.width_um, old.space_um):
@@ -283,9 +284,12 @@ def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint
     for rnd in range(rounds):
         try:
             dd, c = _tune_lm(d, iters, group, verbose, checkpoint)
-        except ZfError as e:          # a new spiral family that does not simulate: keep the best so far
+        except ZfError as e:
+            if rnd == 0:              # no round ran: there is no tuned design to return
+                raise
+            # a new spiral family (refamily, after round rnd-1) that does not simulate: keep the best so far
             if verbose:
-                print(f"  round {rnd}: {e}", flush=True)
+                print(f"  round {rnd}: {e}; the best design of the rounds before is kept", flush=True)
             break
         if c < best_c:
             best_d, best_c = dd, c

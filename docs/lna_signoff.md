@@ -47,6 +47,12 @@ Session 3 changes:
 
 ## Extraction
 
+The sign-off asks Magic C and gets it or stops: Magic missing, failing or crashing is an error
+naming its run folder and log, never a switch to another method. `lna_signoff.json` names the
+method asked and the one that ran (`extraction_asked`, `extraction_method`, the latter with the
+route R/L estimate added), and `extraction_pass` holds only when the extraction ran as asked, every
+block port is in the extracted netlist and every spiral port net reaches a device.
+
 Magic with the kit's magicrc on a copy without the spirals (each spiral comes back as our model at
 its drawn geometry) gives the devices and the **capacitance**. Magic R+C (extresist) runs too, but
 its resistor network puts every finger's terminals on separate nodes, so the extracted fingers can
