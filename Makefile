@@ -6,14 +6,17 @@ PY := $(VENV)/bin/python
 ZF := $(VENV)/bin/zf
 CHIP ?= chips/sensor_hub.yaml
 
-.PHONY: all steps venv doctor size spec lna vref gds tile test ci-profile clean
+.PHONY: all steps venv doctor size spec lna vref gds tile test ci-profile unmet clean
 
 # Main job on the default profile: hand sizing and the table, then every block's short
 # bench and check, the LNA's layout sign-off, and the tile's power-up + chain bench.
 # Every step holds its block against spec/spec.yaml. A failing check does not stop the
-# other blocks (make -k): the job runs every step, then exits 1 if any check failed.
+# other blocks (make -k): the job runs every step, prints `zf unmet` last (every row not met or
+# not measured, every item not built), then exits 1 if any check failed.
 all:
-	@$(MAKE) --no-print-directory -k steps || { echo "make all: at least one block's check failed (see its table above)"; exit 1; }
+	@status=0; $(MAKE) --no-print-directory -k steps || status=$$?; \
+	if [ -x $(ZF) ]; then $(ZF) unmet; fi; \
+	if [ $$status -ne 0 ]; then echo "make all: at least one block's check failed (see its table above)"; exit 1; fi
 
 steps: doctor size spec lna vref tile gds
 
@@ -59,6 +62,9 @@ test: doctor
 # build/ci_profile.json and the whole table (build/ci_profile.md). A benchmark: nothing asserts on it.
 ci-profile: doctor
 	$(PY) -m pytest -q; status=$$?; cat build/ci_profile.md; exit $$status
+
+unmet: venv
+	$(ZF) unmet
 
 clean:
 	rm -rf build

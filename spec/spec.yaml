@@ -1,14 +1,16 @@
 # zoned-front specification table - fixed at milestone 1 (docs/milestone1.md).
 #
-# Every row of the user's table is here with the user's figure (`brief`) beside
-# our limit (`limit`). A limit differs from the user's figure only where the milestone-1
-# hand analysis gave an engineering reason, written in `reason`; after milestone 1
-# no limit changes.
+# Every row of the user's table is here with the user's figure (`requested`) beside
+# our limit (`limit`); a row the user did not ask for has `requested: null`. A limit
+# differs from the user's figure only where the milestone-1 hand analysis gave an
+# engineering reason, written in `reason`; after milestone 1 no limit changes.
 #
 # kind: max  -> value <= limit     min -> value >= limit
 #       range -> limit[0] <= value <= limit[1]
 #       absmax -> |value| <= limit
-# conditions: what every measurement of the row must cover when the full bench runs.
+# conditions: the PVT points the row must be measured at (all = every corner, temperature or supply
+#        of the table below); a point without a measurement is "not measured", never met (zf unmet).
+# conditions_why: why a row is defined at fewer points than the whole table.
 # worst: the row's known worst PVT point(s) [corner, temp C, vdd V], read from the block's last full
 #        run (docs/ci_budget.md lists the runs); a short bench runs typical plus these points.
 #
@@ -27,7 +29,7 @@ rows:
     param: Supply current of the LNA (both gain stages)
     unit: A
     kind: max
-    brief: 8.0e-3
+    requested: 8.0e-3
     limit: 8.0e-3
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[ff, 125, 1.32]]
@@ -36,7 +38,7 @@ rows:
     param: S21 at the lower band centre (2.45 GHz on the default profile)
     unit: dB
     kind: min
-    brief: 12
+    requested: 12
     limit: 12
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[sf, 125, 1.08]]
@@ -45,7 +47,7 @@ rows:
     param: S21 at the upper band centre (5.3 GHz)
     unit: dB
     kind: min
-    brief: 8
+    requested: 8
     limit: 8
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[ss, 125, 1.08]]
@@ -54,7 +56,7 @@ rows:
     param: Noise figure at the lower band centre (2.45 GHz), source at 290 K
     unit: dB
     kind: max
-    brief: 4.5
+    requested: 4.5
     limit: 4.5
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[ss, 125, 1.08]]
@@ -63,7 +65,7 @@ rows:
     param: Noise figure at the upper band centre (5.3 GHz), source at 290 K
     unit: dB
     kind: max
-    brief: 5.5
+    requested: 5.5
     limit: 5.5
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[sf, 125, 1.08]]
@@ -72,7 +74,7 @@ rows:
     param: S11, worst point across the lower band (2.4-2.5 GHz)
     unit: dB
     kind: max
-    brief: -10
+    requested: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[ff, 125, 1.32]]
@@ -81,7 +83,7 @@ rows:
     param: S11, worst point across the upper band (5.15-5.35 GHz)
     unit: dB
     kind: max
-    brief: -10
+    requested: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[ff, -40, 1.32]]
@@ -90,7 +92,7 @@ rows:
     param: S12 (reverse isolation), worst point across both bands
     unit: dB
     kind: max
-    brief: -25
+    requested: -25
     limit: -30
     reason: >-
       Tightened. Hand analysis at 5.3 GHz, W = 320 um: the output reaches M1's
@@ -108,7 +110,7 @@ rows:
     param: Input-referred IP3 at the lower band centre (two tones)
     unit: dBm
     kind: min
-    brief: -10
+    requested: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[fs, -40, 1.32]]
@@ -117,10 +119,10 @@ rows:
     param: Stability, smallest Edwards-Sinsky mu from 0.1 to 20 GHz (mu > 1 is unconditional)
     unit: "-"
     kind: min
-    brief: null
+    requested: null
     limit: 1.0
     reason: >-
-      Added at milestone 1 (not in the user's table): an LNA that can oscillate
+      Not in the user's table: an LNA that can oscillate
       into some source or load meets no other row. mu > 1 over 0.1-20 GHz is
       the single-parameter test of unconditional stability.
     conditions: {corners: all, temps: all, vdd: all}
@@ -130,37 +132,44 @@ rows:
     param: LNA M1 transconductance variation over -40..125 C (relative to 27 C)
     unit: "%"
     kind: absmax
-    brief: 10
+    requested: 10
     limit: 10
-    conditions: {corners: all, temps: all, vdd: [1.2]}
+    conditions: {corners: all, temps: all, vdd: all}
   # ------------------------------------------------------------------ reference
   - id: vref
     block: vref
     param: VREF (bandgap output) at 27 C, 1.2 V
     unit: V
     kind: range
-    brief: 0.6
+    requested: 0.6
     limit: [0.588, 0.612]
     reason: >-
       The user's table gives the nominal 0.6 V only; the window is +-2 %, the same as
       the table's 3-sigma spread limit, so that a corner-shifted nominal cannot
       use up the spread budget unseen.
     conditions: {corners: all, temps: [27], vdd: all}
+    conditions_why: >-
+      The nominal at 27 C, where the user states 0.6 V; VREF over temperature is the
+      TC row's (vref_tc, every corner, temperature and supply).
     worst: [[ff, 27, 1.08], [ss, 27, 1.32]]
   - id: vref_spread
     block: vref
     param: VREF spread, 3 sigma, Monte Carlo (global + mismatch)
     unit: "%"
     kind: max
-    brief: 2
+    requested: 2
     limit: 2
     conditions: {corners: [tt], temps: [27], vdd: [1.2], mc: true}
+    conditions_why: >-
+      A 3-sigma spread of the typical process with mismatch, at the nominal point; the
+      corners' shifts are the vref row's, temperature the TC row's, and each corner
+      plus mismatch is `zf bench vref --corner-mc`.
   - id: vref_tc
     block: vref
     param: VREF temperature coefficient, box method over -40..125 C
     unit: ppm/C
     kind: max
-    brief: 60
+    requested: 60
     limit: 60
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[ss, 27, 1.32]]
@@ -169,7 +178,7 @@ rows:
     param: VREF PSRR at 1 kHz with the real decoupling
     unit: dB
     kind: min
-    brief: 40
+    requested: 40
     limit: 40
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[ss, 125, 1.08]]
@@ -178,16 +187,16 @@ rows:
     param: Start-up time, from VDD at the lowest supply (1.08 V) or at 90 % of its final value, whichever comes first, to VREF within 1 % of final (1 us, 100 us, 1 ms ramps from 0 V)
     unit: s
     kind: max
-    brief: 20.0e-6
+    requested: 20.0e-6
     limit: 20.0e-6
-    conditions: {corners: all, temps: [-40, 125], vdd: all}
+    conditions: {corners: all, temps: all, vdd: all}
     worst: [[fs, -40, 1.08]]
   - id: iref
     block: vref
     param: Reference current (bandgap and start-up, total from VDD)
     unit: A
     kind: max
-    brief: 60.0e-6
+    requested: 60.0e-6
     limit: 60.0e-6
     conditions: {corners: all, temps: all, vdd: all}
     worst: [[ff, -40, 1.32]]
@@ -196,14 +205,14 @@ rows:
     param: Phase margin of the reference's loop (loop gain at the PMOS gate line, Tian's method), at the running state
     unit: deg
     kind: min
-    brief: null
+    requested: null
     limit: 45
     reason: >-
       The start-up row only sees a loop's ringing through its settling time; measured with a
       loop-gain probe, a design of this loop that passed every other row had 8.6 deg at
       ff/-40 C/1.08 V and rang in every start-up. 45 deg over corners, temperatures, supplies and
       mismatch is the usual floor for a loop whose step response must settle without a long ringing tail.
-    conditions: {corners: all, temps: [-40, 27, 125], vdd: all}
+    conditions: {corners: all, temps: all, vdd: all}
     worst: [[ff, 27, 1.08]]
   # ------------------------------------------------------------------ buffer and chain
   - id: buf_s22_b1
@@ -211,7 +220,7 @@ rows:
     param: Buffer S22 into 50 ohm, worst across the lower band
     unit: dB
     kind: max
-    brief: null
+    requested: null
     limit: -10
     reason: The buffer's output match, S22 <= -10 dB across both bands into 50 ohm.
     conditions: {corners: all, temps: all, vdd: all}
@@ -221,7 +230,7 @@ rows:
     param: Buffer S22 into 50 ohm, worst across the upper band
     unit: dB
     kind: max
-    brief: null
+    requested: null
     limit: -10
     reason: The buffer's output match, S22 <= -10 dB across both bands into 50 ohm.
     conditions: {corners: all, temps: all, vdd: all}
@@ -231,7 +240,7 @@ rows:
     param: Buffer supply current (from its share of the bias distribution)
     unit: A
     kind: max
-    brief: null
+    requested: null
     limit: 3.5e-3
     reason: >-
       The buffer's share of the tile budget. The default profile gives the buffer 3 mA;
@@ -245,123 +254,125 @@ rows:
     param: Chain S21 RFIN to RFOUT (LNA + buffer) at the lower band centre
     unit: dB
     kind: min
-    brief: null
+    requested: null
     limit: 12
     reason: The user's LNA gain figure must hold at the tile's output pin, so the buffer may not eat into it.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
     worst: [[ss, -40, 1.08]]
   - id: chain_s21_b2
     block: tile
     param: Chain S21 at the upper band centre
     unit: dB
     kind: min
-    brief: null
+    requested: null
     limit: 8
     reason: The user's LNA gain figure must hold at the tile's output pin.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
   - id: chain_nf_b1
     block: tile
     param: Chain NF at the lower band centre, source at 290 K
     unit: dB
     kind: max
-    brief: null
+    requested: null
     limit: 4.5
     reason: The user's NF figure must hold through the buffer and with the real bias chain.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
     worst: [[ss, 125, 1.08]]
   - id: chain_nf_b2
     block: tile
     param: Chain NF at the upper band centre, source at 290 K
     unit: dB
     kind: max
-    brief: null
+    requested: null
     limit: 5.5
     reason: The user's NF figure must hold through the buffer and with the real bias chain.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
     worst: [[ss, 125, 1.08]]
   - id: chain_s11
     block: tile
     param: Chain S11, worst across both bands
     unit: dB
     kind: max
-    brief: null
+    requested: null
     limit: -10
     reason: The user's S11 figure must hold at the tile's input pin.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
     worst: [[ff, -40, 1.32]]
   - id: chain_s22
     block: tile
     param: Chain S22, worst across both bands
     unit: dB
     kind: max
-    brief: null
+    requested: null
     limit: -10
     reason: The buffer's S22 figure must hold at the tile's output pin.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
     worst: [[ff, -40, 1.32]]
   - id: chain_s12
     block: tile
     param: Chain S12, worst across both bands
     unit: dB
     kind: max
-    brief: null
+    requested: null
     limit: -30
     reason: Our LNA S12 limit, at the tile's pins; the buffer only adds isolation.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
   - id: chain_iip3_b1
     block: tile
     param: Chain input IP3 at the lower band centre
     unit: dBm
     kind: min
-    brief: null
+    requested: null
     limit: -10
     reason: The user's IIP3 figure must hold at the tile's pins; the buffer must not spoil it.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
     worst: [[ss, -40, 1.32]]
   - id: tile_idd
     block: tile
     param: Tile supply current (LNA, buffer, reference, bias)
     unit: A
     kind: max
-    brief: null
+    requested: null
     limit: 12.0e-3
     reason: The default chip profile's tile_current_budget.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 27, 125], vdd: [1.08, 1.2, 1.32]}
+    conditions: {corners: all, temps: all, vdd: all}
   - id: tile_settle
     block: tile
     param: Power-up settle time, VDD at 90 % to VREF and M1 drain current within 1 % of final
     unit: s
     kind: max
-    brief: null
+    requested: null
     limit: 30.0e-6
     reason: >-
       The reference itself must start in 20 us (start-up
       row); the bias chain after it (constant-gm start, mirrors, decoupling and
       the M1 gate's RC through the large feed resistor) is given 10 us more.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 125], vdd: [1.2]}
+    conditions: {corners: all, temps: all, vdd: all}
   - id: tile_op_match
     block: tile
     param: Largest difference between the settled power-up transient and the small-signal operating point on any bias node
     unit: V
     kind: max
-    brief: null
+    requested: null
     limit: 5.0e-3
     reason: The small-signal figures are only valid at the very operating point the power-up reaches, within a few mV on every bias node.
-    conditions: {corners: [tt, ss, ff], temps: [-40, 125], vdd: [1.2]}
+    conditions: {corners: all, temps: all, vdd: all}
   # ------------------------------------------------------------------ tile
   - id: tile_w
     block: tile
     param: Tile width (x)
     unit: um
     kind: max
-    brief: 1000
+    requested: 1000
     limit: 1000
     conditions: {}
+    conditions_why: A dimension of the drawn tile (zf gds tile), one figure at no PVT point.
   - id: tile_h
     block: tile
     param: Tile height (y)
     unit: um
     kind: max
-    brief: 900
+    requested: 900
     limit: 900
     conditions: {}
+    conditions_why: A dimension of the drawn tile (zf gds tile), one figure at no PVT point.

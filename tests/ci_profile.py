@@ -2,6 +2,9 @@
 KLayout, Magic) and the ngspice decks it started, written to build/ci_profile.json and a table
 (build/ci_profile.md). The figures are a benchmark: no test asserts on them.
 
+It also writes the run's test record, <build of the run>/tests.json ({nodeid: "passed" | "failed"}):
+`zf unmet` counts an item of spec/deliverables.yaml as built only when its proof passed there.
+
 A session-scoped fixture's work is counted in the first test that asks for it.
 """
 from __future__ import annotations
@@ -62,6 +65,9 @@ def table(prof: dict, most: int | None = None) -> str:
 def pytest_terminal_summary(terminalreporter):
     if not _ROWS:            # nothing ran (--collect-only): keep the last run's profile
         return
+    run_build = Path(os.environ.get("ZF_BUILD", BUILD))
+    run_build.mkdir(parents=True, exist_ok=True)
+    (run_build / "tests.json").write_text(json.dumps({r["test"]: r["outcome"] for r in _ROWS}, indent=0))
     s, c = _cpu()
     prof = {"wall_s": round(time.time() - _T0, 1), "cpu_s": round(s + c, 1), "decks": runner.DECKS_RUN[0],
             "jobs": os.environ.get("ZF_JOBS", str(os.cpu_count())), "tests": _ROWS}

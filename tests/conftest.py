@@ -16,8 +16,15 @@ os.environ["ZF_BUILD"] = str(RUN_DIR)
 
 pytest_plugins = ("ci_profile",)
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                                   reason="ngspice or PDK_ROOT missing")
+
+def pytest_sessionstart(session):
+    """No test is skipped for a missing tool: the run stops at once with the doctor's one-line error."""
+    from zf import kit
+    from zf.errors import ZfError
+    try:
+        kit.doctor()
+    except ZfError as e:
+        pytest.exit(f"zf doctor: {e}", returncode=2)
 
 
 @pytest.fixture(scope="session")
@@ -50,3 +57,22 @@ def bias_ci():
     from zf.cli import main
     code = main(["bench", "bias"])
     return code, json.loads((RESULTS / "bias.json").read_text())
+
+
+def check_follows_figures(block: str) -> dict:
+    """`zf check BLOCK` on the run's results: its exit code is 0 exactly when no measured value lies outside
+    its limit and no point the rows ask for is missing (a short bench's missing points are printed as not
+    measured and left to `zf unmet`); its table flags exactly the failing values. Whether the design
+    meets its rows is the unmet list's to say, not a test's. Returns the check's JSON."""
+    from zf import RESULTS
+    from zf.cli import main
+    from zf.signoff import spec
+    res = json.loads((RESULTS / f"{block}.json").read_text())
+    code = main(["check", block])
+    chk = json.loads((RESULTS / f"{block}_check.json").read_text())
+    failing = spec.failed_rows(res["rows"])
+    missing = [o for o in chk["rows"] if o.get("note") in ("not measured", "missing")]
+    assert code == (0 if not failing and (res.get("short") or not missing) else 1), (failing, missing)
+    flagged = sorted({o["param"] for o in chk["rows"] if o["margin"] is not None and o["margin"] < 0})
+    assert flagged == failing
+    return chk

@@ -3,9 +3,7 @@ block passes the kit's DRC and LVS and our layout rules, extraction runs, and ev
 layout fault is caught by the same checks. Outputs go under build/test_layout."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
 from pathlib import Path
 
 import gdstk
@@ -19,9 +17,6 @@ from zf.signoff import lvs
 
 OUT = BUILD / "test_layout"
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PYTHON_EXE") or not os.environ.get("PDK_ROOT") or shutil.which("klayout") is None,
-    reason="needs the kit ($PDK_ROOT), klayout and $PYTHON_EXE")
 
 
 def _spiral_cell(geo: Geometry, name: str, short: bool = False) -> Path:
@@ -97,7 +92,10 @@ def test_testblock_rules_pass(signed):
 
 def test_testblock_extraction(signed):
     text = Path(signed["extract"]["netlist"]).read_text()
-    assert signed["extract"]["method"].startswith("magic")
+    # the method asked is the one that ran, and both are in the report, whose verdict holds it
+    assert signed["extract"]["asked"] == signed["extract"]["method"] == "magic C"
+    assert signed["extract"]["pass"] and signed["pass"], signed["extract"]["summary"]
+    assert text.splitlines()[0].endswith("method = magic C")
     assert "rfmode=1" in text and "cap_cmim" in text and "rppd" in text
     assert re.search(r"^XL1 OUT VDD VSS zf_spiral_", text, re.M)
     assert re.search(r"^C\d+ ", text, re.M)  # parasitic capacitors

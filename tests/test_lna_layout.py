@@ -5,9 +5,7 @@ other bands regenerates spirals and devices and still passes DRC and LVS.
 Outputs under build/test_lna_layout. About 4 minutes on 2 cores."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,9 +21,6 @@ from zf.layout import flow
 OUT = BUILD / "test_lna_layout"
 CASES = Path(__file__).parent / "cases" / "profiles"
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PYTHON_EXE") or not os.environ.get("PDK_ROOT") or shutil.which("klayout") is None
-    or shutil.which("magic") is None, reason="needs the kit ($PDK_ROOT), klayout, magic and $PYTHON_EXE")
 
 
 @pytest.fixture(scope="module")
@@ -90,7 +85,9 @@ def test_lna_rules_pass(signed, d):
 
 
 def test_lna_extraction(signed, d):
+    assert signed["extract"]["asked"] == "magic C"
     assert signed["extract"]["method"] == "magic C + route R/L estimate"
+    assert signed["summary"]["extraction_asked"] == "magic C" and signed["summary"]["extraction_pass"]
     # the post-layout netlist the re-bench runs carries every RF route's series R and L, each on the
     # extracted device or spiral the route starts from
     rt = signed["extract"]["routes"]

@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import needs_ngspice
 from zf.bench import loopgain as LG
 from zf.bench.runner import Deck, run_deck
 
@@ -27,7 +26,6 @@ def _loop(name, rout, rl, f2=None):
     return LG.loop_gain(r)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("rout,rl", [(1e-3, 1e6), (10e3, 1e6), (100e3, 100e3)])
 def test_one_pole_loop_matches_hand_value(rout, rl):
     f, t = _loop(f"p1_{rout:g}_{rl:g}", rout, rl)
@@ -41,7 +39,6 @@ def test_one_pole_loop_matches_hand_value(rout, rl):
     assert m["gm_db"] == math.inf                           # one pole never reaches -180
 
 
-@needs_ngspice
 def test_two_pole_phase_margin_matches_hand_value():
     f2 = 50e3
     f, t = _loop("p2", 1e-3, 1e6, f2)

@@ -1,10 +1,8 @@
 import numpy as np
 import pytest
 
-from conftest import needs_ngspice
 from zf.hand import noise
 
-pytestmark = needs_ngspice
 
 
 @pytest.fixture(scope="module")

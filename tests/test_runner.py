@@ -1,12 +1,10 @@
 import numpy as np
 import pytest
 
-from conftest import needs_ngspice
 from zf import kit
 from zf.bench.runner import Deck, out, run_deck, run_many
 from zf.errors import ZfError
 
-pytestmark = needs_ngspice
 
 
 def _divider(name, r2="1k"):

@@ -2,11 +2,9 @@ import json
 
 import pytest
 
-from conftest import needs_ngspice
 from zf import RESULTS
 from zf.cli import main
 
-pytestmark = needs_ngspice
 
 
 @pytest.fixture(scope="module")

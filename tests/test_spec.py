@@ -5,7 +5,7 @@ import pytest
 
 from zf.signoff import spec
 
-# The user's table (the brief): every row must stay, with the user's figure.
+# The user's table: every row must stay, with the user's figure (`requested`).
 USER_TABLE = {
     "lna_idd": 8e-3, "s21_b1": 12, "s21_b2": 8, "nf_b1": 4.5, "nf_b2": 5.5, "s11_b1": -10, "s11_b2": -10,
     "s12": -25, "iip3_b1": -10, "vref": 0.6, "vref_spread": 2, "vref_tc": 60, "psrr_1k": 40,
@@ -13,25 +13,25 @@ USER_TABLE = {
 }
 
 
-def test_every_user_row_stays_with_brief():
+def test_every_user_row_stays_with_the_users_figure():
     rows = {r["id"]: r for r in spec.rows()}
-    for rid, brief in USER_TABLE.items():
+    for rid, req in USER_TABLE.items():
         assert rid in rows, rid
-        assert rows[rid]["brief"] == pytest.approx(brief)
+        assert rows[rid]["requested"] == pytest.approx(req)
 
 
 def test_revised_rows_have_reason_and_are_not_looser():
     for r in spec.rows():
-        if r["brief"] is None:
+        if r["requested"] is None:
             # rows beyond the user's table say why they are there, in a sentence of their own
             assert len(r.get("reason", "").split()) >= 5, r["id"]
             continue
-        if r["limit"] != r["brief"]:
+        if r["limit"] != r["requested"]:
             assert r.get("reason")
             if r["kind"] == "max":
-                assert r["limit"] <= r["brief"], r["id"]
+                assert r["limit"] <= r["requested"], r["id"]
             if r["kind"] == "min":
-                assert r["limit"] >= r["brief"], r["id"]
+                assert r["limit"] >= r["requested"], r["id"]
 
 
 SMALL = Path(__file__).parent / "cases" / "spec" / "two_rows.yaml"
@@ -58,7 +58,7 @@ def test_check_fails_on_planted_out_of_limit_value(tmp_path):
     assert not spec.check("tile", tmp_path, spec_path=SMALL)
     out = json.loads((tmp_path / "tile_check.json").read_text())
     bad = [r for r in out["rows"] if not r["pass"]]
-    assert [r["param"] for r in bad] == ["tile_h"] and bad[0]["brief"] == 900
+    assert [r["param"] for r in bad] == ["tile_h"] and bad[0]["requested"] == 900
 
 
 def test_check_fails_on_missing_row(tmp_path):
@@ -99,3 +99,38 @@ def test_a_worst_point_off_the_table_is_refused(tmp_path):
     bad.write_text(SMALL.read_text().replace("  kind: max", "  kind: max\n  worst: [[xx, 27, 1.2]]", 1))
     with pytest.raises(ZfError, match="worst point"):
         spec.load(bad)
+
+
+KINDS = Path(__file__).parent / "cases" / "unmet" / "kinds.yaml"
+
+
+def _kinds_rows(without_ss_min=False):
+    vals = {"k_max": (8.0, "dB"), "k_min": (7.0, "dB"), "k_range": (0.6, "V"), "k_absmax": (2.0, "%")}
+    return [{"param": rid, "corner": c, "temp": 27, "vdd": 1.2, "value": v, "unit": u}
+            for rid, (v, u) in vals.items() for c in ("tt", "ss") if not (without_ss_min and rid == "k_min" and c == "ss")]
+
+
+@pytest.mark.parametrize("short", [False, True])
+def test_check_holds_every_point_the_conditions_ask_for(tmp_path, short):
+    """A row measured at one of its two points: a full run fails the check; a short bench (which says so
+    in its results) passes what it measured and prints the other point as not measured, never met."""
+    (tmp_path / "blk.json").write_text(json.dumps({"short": short, "rows": _kinds_rows(without_ss_min=True)}))
+    assert spec.check("blk", tmp_path, spec_path=KINDS) is short
+    out = json.loads((tmp_path / "blk_check.json").read_text())
+    nm = [r for r in out["rows"] if r.get("note") == "not measured"]
+    assert [(r["param"], r["points"]) for r in nm] == [("k_min", [["ss", 27.0, 1.2]])]
+    (tmp_path / "blk.json").write_text(json.dumps({"short": short, "rows": _kinds_rows()}))
+    assert spec.check("blk", tmp_path, spec_path=KINDS)
+
+
+def test_rows_ask_the_whole_table_unless_they_say_why():
+    d = spec.load()
+    whole = len(d["corners"]) * len(d["temps_c"]) * len(d["supply_v"])
+    for r in d["rows"]:
+        pts = spec.required_points(r, d)
+        if pts is None or len(pts) < whole:
+            assert len(r.get("conditions_why", "").split()) >= 5, r["id"]
+    # the rows once narrowed ask every corner, temperature and supply
+    for rid in ("gm_tempvar", "startup", "chain_s21_b1", "chain_s21_b2", "chain_nf_b1", "chain_nf_b2", "chain_s11",
+                "chain_s22", "chain_s12", "chain_iip3_b1", "tile_idd", "tile_settle", "tile_op_match"):
+        assert len(spec.required_points(spec.row(rid), d)) == whole, rid

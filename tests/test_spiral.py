@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from zf.hand import spiral
-from conftest import needs_ngspice
 
 
 def test_wheeler_coefficients_are_mohan_1999():
@@ -77,7 +76,6 @@ def test_impossible_spiral_is_refused():
         spiral.Geometry("octagon", 2, 1.0, 3, 100)
 
 
-@needs_ngspice
 def test_subckt_in_ngspice_matches_model(tmp_path):
     """The written subckt, simulated by ngspice, gives the model's Q and L (it is the same circuit)."""
     from zf.bench.runner import Deck, out, run_deck
@@ -102,7 +100,6 @@ def test_spiral_metal_carries_the_kit_temperature_coefficient():
     assert not any("tc1" in ln for ln in text.splitlines() if ln.startswith("Rsi"))
 
 
-@needs_ngspice
 def test_spiral_loses_more_when_hot(tmp_path):
     """ngspice honours it: the series resistance at 2.45 GHz rises about TC1 x 98 K from 27 to 125 C."""
     from zf import kit

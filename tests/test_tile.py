@@ -1,20 +1,16 @@
 """Tile at schematic level: power-up through the whole chain, RF at the reached operating point, faults."""
+import itertools
 import json
+import shutil
 
 import pytest
 
-from conftest import needs_ngspice
+from conftest import check_follows_figures
 from zf import RESULTS, profile
 from zf.blocks import tile
 from zf.blocks.buffer import bench as buffer_bench
 from zf.blocks.tile import bench
-from zf.signoff import spec
-
-pytestmark = needs_ngspice
-
-# Rows the tile meets at every short point today, and at typical every row but the chain IIP3
-# (docs/tile.md; issue 5 is open).
-MEETS = ("chain_s11", "chain_s12", "chain_s21_b2", "tile_settle", "tile_op_match")
+from zf.signoff import spec, unmet
 
 
 def test_tile_netlist_has_no_ideal_element():
@@ -26,38 +22,77 @@ def test_tile_netlist_has_no_ideal_element():
     assert lna_netlist.foreign_elements(text) == []      # and the LNA inside it: kit devices and spirals only
 
 
-# Open on issue 5 (docs/tile.md). The LNA is now tuned, with its layout's wiring capacitance, for the
-# 50 ohm load of its own bench; the buffer's gate is a high-impedance load, so the chain's gain moves
-# towards the upper band and the hot slow corner loses gain and NF in the lower band. The buffer needs a
-# 50 ohm input (and chain_iip3_b1 cannot be met with any buffer: the LNA's own IIP3 is -9.6 dBm worst).
-# With the real bias chain the currents rise with temperature (the constant-gm generator), supply and
-# the fast corner: the LNA takes 4.1-11.0 mA over the 45 PVT points, the buffer 2.1-4.4 mA
-# (docs/tile.md, "Currents with the real bias chain").
-KNOWN_FAILING = {"chain_iip3_b1", "chain_s21_b1", "chain_nf_b1", "chain_nf_b2", "chain_s22", "tile_idd",
-                 "lna_idd", "buf_idd"}
-PASSING_POINTS = (bench.SHORT[0],)
-
-
 @pytest.fixture(scope="module")
 def short_run():
-    return bench.run(points=bench.SHORT, name="tile_test", plots=False, quiet=True)
+    """`zf bench tile --short`: typical and each tile row's known worst point, results in tile.json."""
+    return bench.run(points=bench.SHORT, name="tile", plots=False, quiet=True)
 
 
 def test_powerup_settles_and_small_signal_matches_transient(short_run):
-    rows = {r["id"]: r for r in spec.rows()}   # tile rows, and the LNA and buffer rows it measures too
-    for m in short_run["rows"]:
-        at_typ = (m["corner"], m["temp"], m["vdd"]) in PASSING_POINTS
-        if m["param"] in MEETS or (at_typ and m["param"] != "chain_iip3_b1"):
-            assert spec.margin(rows[m["param"]], m["value"]) >= 0, m
+    """Every power-up (1 us and 100 us ramps) reaches the started state, and the small-signal operating
+    point is the state the transient reached: the figures the settle and operating-point rows hold are
+    there for every point, physical, and agree with the detail they come from. (Whether they meet
+    their limits is the unmet list's to say.)"""
+    pts = {tuple(p) for p in bench.SHORT}
+    rows = {(m["param"], m["corner"], m["temp"], m["vdd"]): m["value"] for m in short_run["rows"]
+            if m["param"] in ("tile_settle", "tile_op_match")}
+    assert {(c, t, v) for _, c, t, v in rows} == pts
     for d in short_run["detail"]:
-        assert 0.588 < d["vref"] < 0.612
-        assert d["op_diff_v"] < 5e-3
-        if (d["corner"], d["temp"], d["vdd"]) in PASSING_POINTS:
-            assert d["ramp_state_diff_v"] < 5e-3
+        key = (d["corner"], d["temp"], d["vdd"])
+        assert 0.5 < d["vref"] < 0.7                               # started, not the zero state
+        assert 0 <= rows[("tile_settle",) + key] == max(d["settle_s"].values()) < bench.RAMPS[-1] + 1e-3
+        assert rows[("tile_op_match",) + key] == max(d["op_diff_v"], d["ramp_state_diff_v"]) < 0.05
+        assert d["i_m1"] > 0
 
 
-def test_tile_fails_only_the_known_rows(short_run):
-    assert set(spec.failed_rows(short_run["rows"])) <= KNOWN_FAILING
+def _expected_unmet(measured: list, short_points) -> set:
+    """The rows the list must hold when these are the only results, computed here from them and the table
+    alone: a value outside its limit (plain comparisons), or a point of the table's grid the row asks for
+    and lacks (every row of the table: the tile's bench also measures the LNA's and the buffer's currents)."""
+    d = spec.load()
+    out = set()
+    for r in spec.rows():
+        ms = [m for m in measured if m["param"] == r["id"]]
+        lim, k = r["limit"], r["kind"]
+        bad = [m for m in ms if (k == "max" and m["value"] > lim) or (k == "min" and m["value"] < lim)
+               or (k == "absmax" and abs(m["value"]) > lim) or (k == "range" and not lim[0] <= m["value"] <= lim[1])]
+        cond = r["conditions"]
+        if cond:
+            grid = set(itertools.product(d["corners"], map(float, d["temps_c"]), map(float, d["supply_v"])))
+            have = {(m["corner"], float(m["temp"]), float(m["vdd"])) for m in ms}
+            lacks = bool(grid - have)
+        else:
+            lacks = not ms
+        if bad or lacks:
+            out.add(r["id"])
+    return out
+
+
+def test_the_unmet_list_is_exact_on_the_tiles_short_bench(short_run, tmp_path):
+    """Every row that fails at a short point of the tile's bench, or lacks a point its conditions ask for,
+    is listed and no other; when the results change (the failing values brought inside their limits),
+    the list follows them and keeps no stale entry."""
+    res = tmp_path / "build" / "results"
+    res.mkdir(parents=True)
+    shutil.copy(RESULTS / "tile.json", res / "tile.json")
+    measured = json.loads((res / "tile.json").read_text())["rows"]
+    got = {e["id"]: e for e in unmet.row_entries(res)}
+    assert set(got) == _expected_unmet(measured, bench.SHORT)
+    failing = set(spec.failed_rows(measured))
+    assert all("fails" in got[f]["what"] for f in failing)
+    rows = {r["id"]: r for r in spec.rows()}
+    fixed = []
+    for m in measured:                      # every value put just inside its limit
+        r = rows[m["param"]]
+        if spec.margin(r, m["value"]) < 0:
+            lim = r["limit"]
+            m = dict(m, value={"max": lim - 1e-9 * abs(lim), "min": lim + 1e-9 * abs(lim), "absmax": 0.0,
+                               "range": (lim[0] + lim[1]) / 2 if isinstance(lim, list) else lim}[r["kind"]])
+        fixed.append(m)
+    (res / "tile.json").write_text(json.dumps({"short": True, "rows": fixed}))
+    after = {e["id"]: e for e in unmet.row_entries(res)}
+    assert set(after) == _expected_unmet(fixed, bench.SHORT)
+    assert all("fails" not in e["what"] for e in after.values())
 
 
 def test_currents_cover_every_pvt_point_and_match_the_blocks_at_typical(short_run):
@@ -79,11 +114,6 @@ def test_currents_cover_every_pvt_point_and_match_the_blocks_at_typical(short_ru
         assert abs(e["tile"] - e["lna"] - e["buf"] - e["rest"]) < 1e-12
 
 
-@pytest.mark.xfail(strict=True, reason="issue 5 open: chain IIP3; the buffer's input is not the LNA's 50 ohm load")
-def test_tile_meets_every_measured_row(short_run):
-    assert spec.failed_rows(short_run["rows"]) == []
-
-
 @pytest.mark.parametrize("fault", sorted(tile.FAULTS))
 def test_tile_fault_caught(fault):
     name = f"tile_test_fault_{fault}"
@@ -93,6 +123,9 @@ def test_tile_fault_caught(fault):
     assert tile.FAULTS[fault][1] in failed
 
 
-def test_buffer_short_bench_passes_check():
+def test_buffer_short_bench_check_follows_its_figures():
     buffer_bench.bench(profile.load(), short=True)
-    assert spec.check("buffer")
+    chk = check_follows_figures("buffer")
+    n = len(bench.fanout.short_points("buffer"))
+    assert {o["param"]: len(o["points"]) for o in chk["rows"] if o.get("note")} == \
+        {r["id"]: 45 - n for r in spec.rows("buffer")}

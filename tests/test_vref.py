@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from conftest import needs_ngspice
+from conftest import check_follows_figures
 from zf import RESULTS
 from zf.blocks import bias, biasdist
 from zf.blocks import vref as V
@@ -51,7 +51,6 @@ def test_mc_libs_have_mismatch_before_stat_and_pmos_fix():
     assert "gauss(sg13g2_lv_pmos_muew_norm, 0.0235, num_sigmas)" in txt
 
 
-@needs_ngspice
 def test_mc_reproducible_for_a_seed(vref_ci):
     """The CI form's first two samples (seed 7, each in a deck of four) come back to the last of 12
     digits from a run of two samples (each alone in its deck); another seed gives another sample."""
@@ -65,9 +64,7 @@ def test_mc_reproducible_for_a_seed(vref_ci):
     assert all(0.55 < v < 0.65 for v in ci)
 
 
-@needs_ngspice
-def test_ci_form_bench_and_check_pass(vref_ci):
-    from zf.cli import main
+def test_ci_form_bench_covers_every_point_and_the_check_follows_it(vref_ci):
     code, o = vref_ci
     assert code == 0
     params = {r["param"] for r in o["rows"]}
@@ -75,15 +72,16 @@ def test_ci_form_bench_and_check_pass(vref_ci):
     pm = [r for r in o["rows"] if r["param"] == "vref_pm"]
     assert len(pm) == 5 * 3 * 3                      # corners x supplies x LG_TEMPS
     su = [r for r in o["rows"] if r["param"] == "startup"]
-    assert len(su) == 5 * 2 * 3 * 3 and not any("STUCK" in r.get("extra", "") for r in su)   # corners x temps x ramps x supplies
+    assert len(su) == 5 * 3 * 3 * 3 and not any("STUCK" in r.get("extra", "") for r in su)   # corners x temps x ramps x supplies
     assert all("overshoot=" in r["extra"] and "ipeak=" in r["extra"] and "settled_at=" in r["extra"] for r in su)
     assert all(math.isfinite(r["value"]) for r in o["rows"])
     for p in ("vs_temp", "psrr", "startup", "mc_hist", "loop"):
         assert (RESULTS / f"vref_{p}.png").exists()
-    assert main(["check", "vref"]) == 0
+    assert o["short"] is False
+    chk = check_follows_figures("vref")
+    assert not [r for r in chk["rows"] if r.get("note")]          # every point each row asks for is measured
 
 
-@needs_ngspice
 @pytest.mark.parametrize("name", ["r2_ratio_skew", "rz_shorted"])   # the start-up fault: tests/faults
 def test_planted_fault_is_caught(name):
     from zf.cli import main
@@ -94,7 +92,6 @@ def test_planted_fault_is_caught(name):
     assert (RESULTS / f"vref_fault_{name}.json").exists()
 
 
-@needs_ngspice
 def test_corners_plus_mismatch_few_samples():
     """Every corner's mismatch run (the kit's `<corner>_mismatch` sections) on two samples at the
     points where the nominal runs are closest to their limits: start-up at ff and ss (the slowest
@@ -102,7 +99,7 @@ def test_corners_plus_mismatch_few_samples():
     state and meets its rows, and a seed repeats its numbers. `zf bench vref --corner-mc 20` runs
     600 start-ups, 300 loops and 300 TC sweeps (docs/vref.md)."""
     from zf.signoff import spec
-    o = bench.corner_mc(n=2, corners=("ff", "ss"), vdds=(1.08,), tc=False, group="test_vref_cmc")
+    o = bench.corner_mc(n=2, corners=("ff", "ss"), vdds=(1.08,), temps=(-40, 125), tc=False, group="test_vref_cmc")
     assert len(o["runs"]) == 2 * 2 * 2 and o["stuck"] == 0
     assert len(o["loops"]) == 2 * 2 * len(bench.LG_TEMPS)
     assert len({e["vfinal"] for e in o["runs"]}) == len(o["runs"])        # mismatch moves every sample
@@ -204,7 +201,6 @@ def spec_row(rid):
     return spec.row(rid)
 
 
-@needs_ngspice
 def test_merged_diodes_are_the_same_circuit_without_mismatch():
     """The benches' form of the bandgap (each diode group one instance with m = K) has the operating
     point of the block's own netlist (K separate instances) at a corner: every node and the supply

@@ -1,7 +1,7 @@
 """Constant-gm bias and bias distribution."""
 import pytest
 
-from conftest import needs_ngspice
+from conftest import check_follows_figures
 from zf import profile
 from zf.blocks import biasdist
 
@@ -17,11 +17,11 @@ def test_distribution_currents_follow_the_profile():
     assert t["buf"] == pytest.approx(prof.buffer_current_a / buffer.MIRROR)
 
 
-@needs_ngspice
-def test_bias_bench_and_check_pass(bias_ci):
-    from zf.cli import main
+def test_bias_bench_covers_every_point_and_the_check_follows_it(bias_ci):
     assert bias_ci[0] == 0
-    assert main(["check", "bias"]) == 0
+    chk = check_follows_figures("bias")
+    assert not [r for r in chk["rows"] if r.get("note")]          # gm over temperature at every corner and supply
+    assert len([r for r in bias_ci[1]["rows"] if r["param"] == "gm_tempvar"]) == 5 * 3
 
 
 def test_bias_current_barely_moves_with_supply(bias_ci):
@@ -52,3 +52,40 @@ def test_bias_generator_starts_from_every_ramp_and_the_check_can_fail(bias_ci):
     dead.startup = False
     stuck = [e for e in bench.startup(bd=dead, temps=(-40.0,), vdds=(1.08,)) if not e["ok"]]
     assert stuck and all(e["id_m1_end"] < 1e-6 for e in stuck)
+
+
+def _lna_design_does_not_load(monkeypatch):
+    """Planted: the LNA's committed design file cannot be read."""
+    from zf.blocks.lna import design
+    from zf.errors import ZfError
+
+    def load(path):
+        raise ZfError(f"{path.name}: planted unreadable LNA design")
+    monkeypatch.setattr(design.LnaDesign, "load", staticmethod(load))
+
+
+def test_bias_path_needs_the_lna_design(monkeypatch):
+    """M1, MB1, RB1 and MB2 of the bias bench come from the LNA's design, which names its source; a
+    design that does not load stops the bench with its own error, no stand-in sizes."""
+    from zf.blocks import bias
+    from zf.blocks.bias import bench
+    from zf.errors import ZfError
+    assert bench.lna_bias_path()[4] == "zf.blocks.lna design (zf.blocks.lna.tune)"
+    bd, dd = bias.design(), biasdist.design()
+    _lna_design_does_not_load(monkeypatch)
+    with pytest.raises(ZfError, match="design_sensor_hub.yaml: planted unreadable LNA design"):
+        bench.lna_bias_path()
+    with pytest.raises(ZfError, match="planted unreadable LNA design"):
+        bench.deck(bd, dd, "planted", "tt")
+
+
+def test_distribution_targets_need_the_lna_design(monkeypatch):
+    """The LNA's reference currents come from its design; one that does not load is an error, no
+    stand-in split of the LNA current."""
+    from zf.errors import ZfError
+    prof = profile.load()
+    _lna_design_does_not_load(monkeypatch)
+    with pytest.raises(ZfError, match="planted unreadable LNA design"):
+        biasdist.targets(prof)
+    with pytest.raises(ZfError, match="planted unreadable LNA design"):
+        biasdist.design(prof)

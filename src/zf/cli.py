@@ -79,6 +79,14 @@ def cmd_check(a):
     return 0 if spec.check(a.block, post=a.post) else 1
 
 
+def cmd_unmet(a):
+    """The list of what is not met and not built; it prints and writes it, and exits 0 whatever it holds
+    (a row on the list is a figure to report, not a failure of the command)."""
+    from zf.signoff import unmet
+    unmet.main()
+    return 0
+
+
 def cmd_profile(a):
     from zf import profile
     p = profile.load(a.chip)
@@ -88,9 +96,7 @@ def cmd_profile(a):
 
 def cmd_doctor(a):
     from zf import kit
-    kit.require_tools()
-    kit.pdk_root()
-    print("ngspice, klayout, magic and the kit are present")
+    print(kit.doctor())
     return 0
 
 
@@ -114,9 +120,8 @@ def cmd_signoff(a):
     from zf.layout import flow, testblock
     out = BUILD / testblock.NAME
     rep = flow.signoff(testblock.build(), out, extract_rc=a.rc)
-    for c in ("drc", "lvs", "rules"):
-        print(f"{c.upper():5s} {'PASS' if rep[c]['pass'] else 'FAIL'}  {rep[c]['summary']}")
-    print(f"EXTRACT {rep['extract']['method']}: {rep['extract']['netlist']}")
+    for c in ("drc", "lvs", "rules", "extract"):
+        print(f"{c.upper():7s} {'PASS' if rep[c]['pass'] else 'FAIL'}  {rep[c]['summary']}")
     ok = rep["pass"]
     if a.faults:
         res = flow.run_faults(testblock.build, out / "faults")
@@ -160,6 +165,10 @@ def build_parser():
     s.add_argument("--post", action="store_true", help="check the post-layout results (BLOCK_post.json)")
     s.set_defaults(fn=cmd_check)
 
+    s = sub.add_parser("unmet", help="every row not met (or not measured at a point it asks for) and every item "
+                                     "of spec/deliverables.yaml not built, from this build's results")
+    s.set_defaults(fn=cmd_unmet)
+
     s = sub.add_parser("profile", help="validate a chip profile and print it")
     s.add_argument("--chip")
     s.set_defaults(fn=cmd_profile)
@@ -174,7 +183,8 @@ def build_parser():
     s.add_argument("--chip", help="chip profile YAML for the LNA (default chips/sensor_hub.yaml)")
     s.add_argument("--no-rebench", action="store_true", help="LNA: skip the post-layout re-bench")
     s.add_argument("--faults", action="store_true", help="also plant every layout fault and check it is caught")
-    s.add_argument("--rc", action="store_true", help="Magic R+C extraction (default C only)")
+    s.add_argument("--rc", action="store_true", help="testblock: Magic R+C extraction (default C only); "
+                                                     "the LNA is extracted C only and refuses --rc")
     s.set_defaults(fn=cmd_signoff)
 
     s = sub.add_parser("doctor", help="check that the tools and the kit are present")

@@ -10,6 +10,7 @@ import functools
 import os
 import re
 import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -261,6 +262,32 @@ def python_exe() -> str:
     if not exe:
         raise ZfError("PYTHON_EXE is not set: export PYTHON_EXE to a python3 that has the klayout module")
     return exe
+
+
+NGSPICE_MIN = 45          # the kit's models and our control scripts need ngspice 45 or newer
+
+
+def ngspice_version() -> int:
+    p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    m = re.search(r"ngspice-(\d+)", p.stdout + p.stderr)
+    if not m:
+        raise ZfError("ngspice -v printed no version; install ngspice 45 or newer")
+    return int(m.group(1))
+
+
+def doctor() -> str:
+    """Every tool and the kit the flow needs, or a one-line error naming what is missing and the fix."""
+    require_tools()
+    pdk_root()
+    v = ngspice_version()
+    if v < NGSPICE_MIN:
+        raise ZfError(f"ngspice {v} is too old: install ngspice {NGSPICE_MIN} or newer")
+    exe = python_exe()
+    p = subprocess.run([exe, "-c", "import klayout.db"], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise ZfError(f"PYTHON_EXE ({exe}) cannot import klayout.db: point PYTHON_EXE to a python3 with the "
+                      f"klayout module (pip install klayout)")
+    return f"ngspice {v}, klayout, magic, $PYTHON_EXE with klayout.db and the kit ($PDK_ROOT/{KIT_NAME}) are present"
 
 
 def drc_script() -> Path:

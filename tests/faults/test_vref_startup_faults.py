@@ -31,7 +31,7 @@ def check_rows(tree, corner, temp, vdd):
     p = zf(tree, "check", "vref")
     assert p.returncode == 1, p.stdout + p.stderr
     out = json.loads((tree / "build" / "results" / "vref_check.json").read_text())["rows"]
-    return [o for o in out if o["param"] == "startup"]
+    return [o for o in out if o["param"] == "startup" and not o.get("note")]   # not the "not measured" entry
 
 
 def committed(vref_ci, corner, temp, vdd):

@@ -51,6 +51,17 @@ def points(corners=None, temps=None, vdds=None, short=False, block: str = "lna")
     return pts
 
 
+def is_full(pts) -> bool:
+    """Whether the points are the whole corner x temperature x supply grid of the table."""
+    return set(itertools.product(MOS_CORNERS, TEMPS, VDDS)) <= {(c, float(t), float(v)) for c, t, v in pts}
+
+
+def stated(pts) -> dict:
+    """What a results file says of the points its bench ran: `points` and `short` (not the whole grid:
+    the rest is not measured, and `zf check` / `zf unmet` say so)."""
+    return {"short": not is_full(pts), "points": [list(p) for p in pts]}
+
+
 def tag(p) -> str:
     c, t, v = p
     return f"{c}_{t:g}C_{v:g}V".replace("-", "m").replace(".", "p")

@@ -1,4 +1,4 @@
-"""The reference paper's noise model (000_7cfac4c4f30e937d, eqs. 13 and 14), fitted to SG13G2.
+"""The dual-band LNA paper's noise model (Noise figure optimization, eqs. 13 and 14), fitted to SG13G2.
 
     F = 1 + Rg/Rs + b1 W^-1/2 + b2 w0^2 Leff^2 W^3/2,   Wopt = sqrt(b1 / (3 b2 w0^2 Leff^2))
 

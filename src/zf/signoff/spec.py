@@ -2,8 +2,15 @@
 
 `zf check BLOCK` reads build/results/BLOCK.json - {"rows": [{param, corner, temp,
 vdd, value, unit}, ...]} where `param` is a spec row id - and writes
-build/results/BLOCK_check.json. It fails on any value outside its limit and on
-any spec row of the block that has no measurement at all.
+build/results/BLOCK_check.json. It fails on any value outside its limit, on any spec
+row of the block that has no measurement at all, and on any PVT point a row's
+`conditions` ask for that has no measurement - unless the results file states that
+a short bench made it (`"short": true`): then those points are printed as not
+measured (never met), and `zf unmet` lists the row until a full run covers them.
+
+A measurement covers a point when its corner, temperature and supply are the
+point's; a temperature or supply given as a span "lo..hi" (a figure over a sweep,
+like the box TC) covers every table value inside it.
 """
 from __future__ import annotations
 
@@ -25,13 +32,27 @@ def load(path: Path = SPEC) -> dict:
     if len(ids) != len(set(ids)):
         raise ZfError(f"{path}: spec row ids repeat")
     for r in d["rows"]:
-        for k in ("id", "block", "param", "unit", "kind", "brief", "limit"):
+        for k in ("id", "block", "param", "unit", "kind", "requested", "limit", "conditions"):
             if k not in r:
                 raise ZfError(f"{path}: spec row {r.get('id', '?')} lacks '{k}'")
         if r["kind"] not in ("max", "min", "range", "absmax"):
             raise ZfError(f"{path}: spec row {r['id']}: kind '{r['kind']}' unknown")
-        if r["limit"] != r["brief"] and not r.get("reason"):  # revised or added rows carry a reason
-            raise ZfError(f"{path}: spec row {r['id']} differs from the brief without a written reason")
+        if r["limit"] != r["requested"] and not r.get("reason"):  # revised or added rows carry a reason
+            raise ZfError(f"{path}: spec row {r['id']} differs from the user's figure without a written reason")
+        cond = r["conditions"] or {}
+        for k, table in (("corners", d["corners"]), ("temps", d["temps_c"]), ("vdd", d["supply_v"])):
+            v = cond.get(k, "all")
+            if v != "all" and (not isinstance(v, list) or any(x not in table for x in v)):
+                raise ZfError(f"{path}: spec row {r['id']}: conditions {k} {v} is neither 'all' nor a list of the "
+                              f"table's {k} {table}")
+        narrowed = not cond or any(cond.get(k, "all") != "all" for k in ("corners", "temps", "vdd"))
+        if narrowed and not r.get("conditions_why"):
+            raise ZfError(f"{path}: spec row {r['id']} is defined at fewer points than the whole table; say why "
+                          f"in conditions_why, or make its conditions all")
+        oor = r.get("out_of_reach")
+        if oor is not None and not (isinstance(oor, dict) and oor.get("doc") and "best" in oor):
+            raise ZfError(f"{path}: spec row {r['id']}: out_of_reach needs doc (docs/<file>.md#<section> with the "
+                          f"three attempts) and best (the best figure reached)")
         for p in r.get("worst") or []:
             ok = (isinstance(p, list) and len(p) == 3 and p[0] in d["corners"] and p[1] in d["temps_c"]
                   and p[2] in d["supply_v"])
@@ -63,6 +84,46 @@ def worst_points(block: str, path: Path = SPEC) -> list[tuple]:
             if p not in pts:
                 pts.append(p)
     return pts
+
+
+def required_points(r: dict, d: dict | None = None) -> list[tuple] | None:
+    """The (corner, temp, vdd) points a row's conditions ask for; None for a row measured once, at no
+    PVT point (conditions {})."""
+    cond = r.get("conditions") or {}
+    if not cond:
+        return None
+    d = d or load()
+    pick = lambda k, table: table if cond.get(k, "all") == "all" else cond[k]
+    return [(c, float(t), float(v)) for c in pick("corners", d["corners"]) for t in pick("temps", d["temps_c"])
+            for v in pick("vdd", d["supply_v"])]
+
+
+def _covers(x, want: float) -> bool:
+    """A measured temperature or supply: a number, or a span 'lo..hi' of a sweep."""
+    if x is None:
+        return False
+    if isinstance(x, str) and ".." in x:
+        lo, hi = (float(p) for p in x.split(".."))
+        return lo - 1e-9 <= want <= hi + 1e-9
+    try:
+        return abs(float(x) - want) < 1e-9
+    except (TypeError, ValueError):
+        return False
+
+
+def covers(m: dict, point: tuple) -> bool:
+    c, t, v = point
+    return m.get("corner") == c and _covers(m.get("temp"), t) and _covers(m.get("vdd"), v)
+
+
+def unmeasured(r: dict, measured: list[dict], d: dict | None = None) -> list[tuple]:
+    """The points the row asks for that no measurement of it covers ([] when all are covered; for a
+    row of no PVT point, [()] when it has no measurement at all)."""
+    ms = [m for m in measured if m["param"] == r["id"] and m.get("value") is not None]
+    pts = required_points(r, d)
+    if pts is None:
+        return [] if ms else [()]
+    return [p for p in pts if not any(covers(m, p) for m in ms)]
 
 
 def supplies(path: Path = SPEC) -> tuple:
@@ -104,8 +165,8 @@ def fmt_limit(r: dict) -> str:
     return f"{sym} {lim:g}"
 
 
-def fmt_brief(r: dict) -> str:
-    b = r["brief"]
+def fmt_requested(r: dict) -> str:
+    b = r["requested"]
     if b is None:
         return "(none)"
     if r["kind"] == "range":
@@ -117,13 +178,13 @@ def fmt_brief(r: dict) -> str:
 def print_table(block: str | None = None) -> None:
     d = load()
     print(f"NF convention: {d['nf_convention']}")
-    print(f"{'id':<12} {'block':<6} {'unit':<6} {'brief':>10} {'ours':>14}  note / parameter")
+    print(f"{'id':<12} {'block':<6} {'unit':<6} {'requested':>10} {'ours':>14}  note / parameter")
     for r in d["rows"]:
         if block and r["block"] != block:
             continue
-        tag = "ADDED" if r["brief"] is None else "REVISED"
+        tag = "ADDED" if r["requested"] is None else "REVISED"
         note = f"{tag}: " + " ".join(r["reason"].split())[:90] + "..." if r.get("reason") else r["param"]
-        print(f"{r['id']:<12} {r['block']:<6} {r['unit']:<6} {fmt_brief(r):>10} {fmt_limit(r):>14}  {note}")
+        print(f"{r['id']:<12} {r['block']:<6} {r['unit']:<6} {fmt_requested(r):>10} {fmt_limit(r):>14}  {note}")
 
 
 def condition(m: dict) -> str:
@@ -133,16 +194,25 @@ def condition(m: dict) -> str:
     return " ".join(parts) or "-"
 
 
+def read_results(src: Path) -> dict:
+    """A results file: {"rows": [...], "short": bool (a short bench: not every point was run)}."""
+    try:
+        d = json.loads(src.read_text())
+        d["rows"]
+    except (ValueError, KeyError, TypeError):
+        raise ZfError(f"{src}: not a results file (want {{'rows': [{{param, corner, temp, vdd, value, unit}}]}})")
+    return d
+
+
 def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path: Path = SPEC) -> bool:
     name = f"{block}_post" if post else block
     src = results_dir / f"{name}.json"
     if not src.exists():
         raise ZfError(f"no results for {name}: {src} is missing; run `zf bench {block}` first")
-    try:
-        measured = json.loads(src.read_text())["rows"]
-    except (ValueError, KeyError):
-        raise ZfError(f"{src}: not a results file (want {{'rows': [{{param, corner, temp, vdd, value, unit}}]}})")
-    spec_rows = {r["id"]: r for r in rows(path=spec_path)}
+    res = read_results(src)
+    measured, short = res["rows"], bool(res.get("short")) or post
+    table = load(spec_path)
+    spec_rows = {r["id"]: r for r in table["rows"]}
     block_rows = [r for r in spec_rows.values() if r["block"] == block]
     out = []
     unknown = sorted({m["param"] for m in measured} - set(spec_rows))
@@ -154,7 +224,7 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
         if not ms:
             if r["block"] == block:
                 out.append({"param": r["id"], "condition": "-", "value": None, "limit": r["limit"],
-                            "brief": r["brief"], "margin": None, "pass": False, "unit": r["unit"],
+                            "requested": r["requested"], "margin": None, "pass": False, "unit": r["unit"],
                             "note": "missing"})
             continue
         for m in ms:
@@ -163,19 +233,30 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
             v = m["value"]
             mg = margin(r, v if v is not None else math.nan)
             out.append({"param": r["id"], "condition": condition(m), "value": v, "limit": r["limit"],
-                        "brief": r["brief"], "margin": mg, "pass": bool(mg >= 0), "unit": r["unit"]})
+                        "requested": r["requested"], "margin": mg, "pass": bool(mg >= 0), "unit": r["unit"]})
+        if r["block"] == block:
+            miss = unmeasured(r, measured, table)
+            if miss:
+                total = len(required_points(r, table) or [()])
+                out.append({"param": r["id"], "condition": f"{len(miss)} of {total} points",
+                            "value": None, "limit": r["limit"], "requested": r["requested"], "margin": None,
+                            "pass": short, "unit": r["unit"], "note": "not measured",
+                            "points": [list(p) for p in miss]})
     ok = all(o["pass"] for o in out)
-    (results_dir / f"{name}_check.json").write_text(json.dumps({"block": block, "post": post, "pass": ok,
-                                                                 "rows": out}, indent=1))
-    spec_by = spec_rows
-    print(f"{'param':<12} {'condition':<34} {'value':>11} {'ours':>14} {'brief':>10} {'margin':>10}  unit")
+    (results_dir / f"{name}_check.json").write_text(json.dumps({"block": block, "post": post, "short": short,
+                                                                 "pass": ok, "rows": out}, indent=1))
+    print(f"{'param':<12} {'condition':<34} {'value':>11} {'ours':>14} {'requested':>10} {'margin':>10}  unit")
     for o in out:
-        r = spec_by[o["param"]]
-        val = "MISSING" if o["value"] is None else f"{o['value']:.4g}"
+        r = spec_rows[o["param"]]
+        val = ("NOT MEASURED" if o.get("note") == "not measured" else "MISSING") if o["value"] is None \
+            else f"{o['value']:.4g}"
         mg = "-" if o["margin"] is None else f"{o['margin']:+.3g}"
-        flag = "" if o["pass"] else "  FAIL"
-        print(f"{o['param']:<12} {o['condition'][:34]:<34} {val:>11} {fmt_limit(r):>14} {fmt_brief(r):>10} "
+        flag = "" if o["pass"] and o.get("note") != "not measured" else ("  (short bench)" if o["pass"] else "  FAIL")
+        print(f"{o['param']:<12} {o['condition'][:34]:<34} {val:>11} {fmt_limit(r):>14} {fmt_requested(r):>10} "
               f"{mg:>10}  {r['unit']}{flag}")
     nfail = sum(not o["pass"] for o in out)
-    print(f"{name}: {len(out) - nfail} passed, {nfail} failed")
+    nmiss = sum(o.get("note") == "not measured" for o in out)
+    print(f"{name}: {len(out) - nfail - (nmiss if short else 0)} passed, {nfail} failed"
+          + (f", {nmiss} rows not measured at every point their conditions ask for (a short bench: not met; "
+             f"see `zf unmet`)" if short and nmiss else ""))
     return ok

@@ -21,14 +21,16 @@ rows:
   param: Tile width (x)
   unit: um
   kind: max
-  brief: 1000
+  requested: 1000
   limit: 1000
   conditions: {}
+  conditions_why: a dimension of the drawn tile
 - id: tile_h
   block: tile
   param: Tile height (y)
   unit: um
   kind: max
-  brief: 900
+  requested: 900
   limit: 900
   conditions: {}
+  conditions_why: a dimension of the drawn tile

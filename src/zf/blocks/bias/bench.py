@@ -24,17 +24,12 @@ VD_M1 = 0.5
 
 
 def lna_bias_path():
-    """(M1, MB1, RB1, MB2, source) from the LNA's design; falls back to milestone-1 sizes."""
-    from types import SimpleNamespace as NS
-    try:
-        from zf.blocks.lna.design import for_profile
-        d = for_profile(profile.load())
-        return d.m1, d.mb1, d.rb1, d.mb2, "zf.blocks.lna design"
-    except Exception:
-        m1 = NS(w_um=20.0, ng=8, m=16, l_um=0.13, rfmode=1)     # 320 um (milestone 1)
-        mb1 = NS(w_um=5.0, ng=2, m=1, l_um=0.13, rfmode=0)
-        return m1, mb1, NS(w_um=0.5, l_um=10.0, kind=kit.RHIGH), NS(w_um=2.5, ng=1, m=5, l_um=0.13, rfmode=0), \
-            "milestone-1 M1 (320 um)"
+    """(M1, MB1, RB1, MB2, source) from the LNA's design for the chip profile (design.for_profile:
+    the committed tuned design, else the hand starting point; `source` names which). A design that
+    does not load raises its ZfError."""
+    from zf.blocks.lna.design import for_profile
+    d = for_profile(profile.load())
+    return d.m1, d.mb1, d.rb1, d.mb2, f"zf.blocks.lna design ({(d.notes or {}).get('source', '?').split(':')[0]})"
 
 
 def _mos(inst, d, g, s, m):
@@ -137,18 +132,20 @@ def run(bd=None, corners=kit.MOS_CORNERS, quiet=False) -> dict:
     res = run_many(decks, "bias", label="bench bias", quiet=quiet)
     supply = supply_figures(res)
     rows, curves = [], []
-    for r in res[:len(corners)]:
-        ts = r.deck.meta["temps"]
+    for r in res:
+        # gm's variation over the temperature sweep against 27 C at the same corner and supply: one row
+        # per corner and supply, spanning the sweep (the temperature of its worst is in `extra`)
+        ts, c, v = r.deck.meta["temps"], r.deck.meta["corner"], r.deck.meta["vdd"]
         gm = np.array([r.values[f"gm{i}"] for i in range(len(ts))])
         g27 = gm[ts.index(27)]
         var = (gm - g27) / g27 * 100
         k = int(np.argmax(np.abs(var)))
-        c = r.deck.meta["corner"]
-        rows.append({"param": "gm_tempvar", "corner": c, "temp": ts[k], "vdd": VDD, "value": float(var[k]),
-                     "unit": "%", "extra": f"gm27={g27 * 1e3:.2f}mS"})
-        curves.append({"corner": c, "temps": ts, "gm": gm.tolist(), "var_pct": var.tolist(),
-                       "id_m1": [r.values[f"id{i}"] for i in range(len(ts))],
-                       "i_gen": [r.values[f"ig{i}"] for i in range(len(ts))]})
+        rows.append({"param": "gm_tempvar", "corner": c, "temp": f"{min(ts):g}..{max(ts):g}", "vdd": v,
+                     "value": float(var[k]), "unit": "%", "extra": f"at={ts[k]:g}C gm27={g27 * 1e3:.2f}mS"})
+        if v == VDD:
+            curves.append({"corner": c, "temps": ts, "gm": gm.tolist(), "var_pct": var.tolist(),
+                           "id_m1": [r.values[f"id{i}"] for i in range(len(ts))],
+                           "i_gen": [r.values[f"ig{i}"] for i in range(len(ts))]})
     return {"rows": rows, "curves": curves, "supply": supply, "seconds": time.time() - t0,
             "m1_source": lna_bias_path()[4], "dist_currents_a": dd.currents()}
 
@@ -182,7 +179,7 @@ def main(a) -> int:
     p.write_text(json.dumps(o, indent=1))
     plot(o)
     for r in o["rows"]:
-        print(f"  gm_tempvar {r['corner']}: worst {r['value']:+.2f} % at {r['temp']} C ({r['extra']})")
+        print(f"  gm_tempvar {r['corner']} {r['vdd']:g} V: worst {r['value']:+.2f} % ({r['extra']})")
     for k, what in (("i_gen_pct", "generator current"), ("id_m1_pct", "M1 drain current")):
         w = o["supply"]["worst"][k]
         print(f"  supply: {what} moves at most {w[k]:+.2f} % from 1.2 V ({w['corner']}, {w['temp']} C, {w['vdd']} V)")

@@ -70,5 +70,6 @@ def bench(prof, short: bool = True, corners=None, temps=None, vdds=None, out_dir
                  dict(base, param="buf_idd", value=v["idd"] - b.i_ref_a, unit="A")]
     out_dir = out_dir or RESULTS
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "buffer.json").write_text(json.dumps({"rows": rows}, indent=1))
+    (out_dir / "buffer.json").write_text(json.dumps({"block": "buffer", **fanout.stated(points), "rows": rows},
+                                                    indent=1))
     return {"rows": rows}

@@ -239,7 +239,8 @@ def run(prof=None, points=SHORT, faults=(), name="tile", lna_d=None, plots=True,
                        "settle_s": {f"{rp*1e6:g}us": st[(c, t, v, rp)]["t_settle"] for rp in RAMPS},
                        "vref": st[(c, t, v, RAMPS[-1])]["vref"], "i_m1": st[(c, t, v, RAMPS[-1])]["i_m1"]})
     RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"{name}.json").write_text(json.dumps({"block": "tile", "rows": rows}, indent=1))
+    (RESULTS / f"{name}.json").write_text(json.dumps({"block": "tile", **fanout.stated(points), "rows": rows},
+                                                     indent=1))
     (RESULTS / f"{name}_detail.json").write_text(json.dumps(detail, indent=1))
     if split:
         (RESULTS / f"{name}_currents.json").write_text(json.dumps(split, indent=1))

@@ -24,7 +24,7 @@ CORNERS = kit.MOS_CORNERS
 VDDS = (1.08, 1.2, 1.32)
 PSRR_TEMPS = (-40, 27, 125)
 RAMPS = (1e-6, 100e-6, 1e-3)
-SU_TEMPS = (-40, 125)
+SU_TEMPS = (-40, 27, 125)  # the start-up row's conditions: every temperature of the table
 SETTLE_TOL = 0.01          # start-up: within 1 % of the final value
 SU_HOLD = 20e-6            # VREF settled only if it then stays in its band this long before the run ends
                            # (an oscillation's last few points are "within 1 %" of the last one)
@@ -47,7 +47,7 @@ LONG_CAP = 1 / 2000        # ... capped at this fraction of its duration
 # within 1 % of its final value.
 V_VALID = min(spec.supplies())
 VALID_FRAC = 0.9
-VREF_NOMINAL = float(spec.row("vref")["brief"])   # the table's 0.6 V
+VREF_NOMINAL = float(spec.row("vref")["requested"])   # the user's 0.6 V
 ZERO_STATE_V = 0.3         # a VREF below this at the end of a transient is the zero state
 MC_CHUNKS = 8
 LG_F = (10.0, 1e8)         # loop-gain sweep (Hz) ...
@@ -332,7 +332,8 @@ def corner_mc(d: V.VrefDesign | None = None, n: int = 10, seed: int = 7, corners
                 tcs.append(e)
                 rows.append(row("vref_tc", m["corner"], "-40..125", m["vdd"], e["tc"], "ppm/C", mc=f"seed{s_}",
                                 points=f"{len(ts)}"))
-                rows.append(row("iref", m["corner"], e["t_imax"], m["vdd"], e["imax"], "A", mc=f"seed{s_}"))
+                rows.append(row("iref", m["corner"], f"{T_RANGE[0]}..{T_RANGE[1]}", m["vdd"], e["imax"], "A",
+                                mc=f"seed{s_}", at=f"{e['t_imax']:g}C"))
         else:
             c = r.curve("su.dat")
             e = {**m, **startup_time(c[:, 0], c[:, 1], c[:, 3], -c[:, 5])}
@@ -461,7 +462,8 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
             rows.append(row("vref_tc", m["corner"], "-40..125", m["vdd"], tc_of(ts, v), "ppm/C",
                             points=f"{len(ts)}"))
             k = int(np.argmax(i))
-            rows.append(row("iref", m["corner"], float(ts[k]), m["vdd"], float(i[k]), "A", worst_of=f"{len(ts)}_temps"))
+            rows.append(row("iref", m["corner"], f"{T_RANGE[0]}..{T_RANGE[1]}", m["vdd"], float(i[k]), "A",
+                            at=f"{ts[k]:g}C", worst_of=f"{len(ts)}_temps"))
         elif n.startswith("psrr_"):
             for k, t in enumerate(m["temps"]):
                 c = r.curve(f"psrr_{k}.dat")
@@ -493,7 +495,9 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
                         "three_sigma_pct": 3 * sd / mu * 100}
         rows.append(row("vref_spread", "tt", 27, 1.2, 3 * sd / mu * 100, "%", mc=f"n{mc}_seed{seed}",
                         mean=f"{mu:.5f}V", sigma=f"{sd * 1e3:.3f}mV"))
-    return {"rows": rows, "curves": curves, "seconds": time.time() - t0,
+    partial = (short or tuple(corners) != tuple(CORNERS) or tuple(vdds) != tuple(VDDS) or temps is not None
+               or not (do_psrr and do_startup and do_tc and do_loop and mc))
+    return {"rows": rows, "short": partial, "curves": curves, "seconds": time.time() - t0,
             "design": {"n_ratio": d.n_ratio, "startup": d.startup, "r2_skew": d.r2_skew}}
 
 

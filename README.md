@@ -15,11 +15,15 @@ On a fresh machine of the `chip` kind (ngspice, KLayout, Magic and the kit under
     make all     # main job: generate, bench and check every block and the tile on the default profile
     make test    # the tests (CI runs exactly this through .ci/run)
     make ci-profile   # the same, then every test's CPU time and ngspice decks (build/ci_profile.json, .md)
+    make unmet        # `zf unmet`: every row not met or not measured, every item not built (see below)
 
 `make` builds its own virtual environment in `.venv/` with the pinned packages
 of `requirements.txt` (numpy, scipy, matplotlib, PyYAML, pytest) and installs
 `zf` into it. Every make target first runs `zf doctor`, which stops with a
-one-line error naming ngspice, klayout or magic if one is missing. All
+one-line error naming what is missing and the fix: ngspice (45 or newer), klayout, magic,
+`$PYTHON_EXE` with the klayout module, or the kit. The tests stop on the same error (no test is
+skipped for a missing tool). `.ci/run` installs what the image lacks (apt), runs `make test` and
+prints `zf unmet` last, from the results of that test run. All
 generated files go under `build/` (never committed). Set `ZF_JOBS` to limit the
 parallel ngspice runs (default: all cores).
 
@@ -28,7 +32,7 @@ short PVT bench and `zf check lna`, the reference's CI bench (`--mc 30 --seed 7`
 and `zf check vref`/`bias`, the LNA's layout and sign-off (`zf gds lna`, `zf
 signoff lna`: DRC, LVS, rules, extraction, post-layout re-bench), and the
 buffer's and the tile's benches with their checks. A failing check does not stop
-the other steps (make -k); the job exits 1 at the end if any failed. State today
+the other steps (make -k); the job prints `zf unmet` last and exits 1 if any check failed. State today
 (docs/lna.md, docs/lna_signoff.md, docs/tile.md): the LNA meets every row of the table over the
 full 5 x 3 x 3 PVT grid (450 rows, with its layout's wiring capacitance and routes' R and L in
 the bench; margins are thin: NF 0.19 / 0.20 dB and IIP3 0.37 dB at their worst points), its layout
@@ -50,13 +54,28 @@ draws 4.1-11.0 mA over PVT, against the 8 mA row. tile_w/tile_h have no tile lay
     zf spiral --solve 3n --freq 2.45 --dout-max 300   # highest-Q geometry for 3 nH at 2.45 GHz
     zf spec [BLOCK]                            # the specification table, the user's figure beside ours
     zf check BLOCK [--post]                    # hold build/results/BLOCK.json against the table
+    zf unmet                                   # the one list: rows not met or not measured, items not built
     zf profile --chip chips/X.yaml             # validate a chip profile
     zf doctor                                  # tools and kit present?
 
 `zf check` reads `build/results/BLOCK.json` = `{"rows": [{"param": <spec row id>,
-"corner", "temp", "vdd", "value", "unit"}]}`, prints value, our limit, the
-user's figure and the margin per row, writes `build/results/BLOCK_check.json`
-and exits 1 if any row fails or a spec row of the block has no measurement.
+"corner", "temp", "vdd", "value", "unit"}], "short": bool, "points": [...]}`, prints value, our
+limit, the user's figure (`requested`) and the margin per row, writes
+`build/results/BLOCK_check.json` and exits 1 if any value fails, a spec row of the block has no
+measurement, or a point a row's `conditions` ask for has none. A short bench says so in its results
+(`"short": true`): its missing points are printed as NOT MEASURED (never met) and do not fail the
+check; `zf unmet` lists those rows until a full run covers them. A temperature or supply given as a
+span ("-40..125", a figure over a sweep) covers every table value inside it.
+
+`zf unmet` prints one table and writes `build/results/unmet.json` (`{"rows": [...]}`, each with
+`kind`, `id`, `what`; spec rows also `value`, `where`, `limit`, `requested`, `margin`):
+`row` - a row of spec/spec.yaml that fails in the latest results (its post-layout results
+included) or lacks a measurement at a point its conditions ask for; `item` - an entry of
+spec/deliverables.yaml (what the tile must be made of) whose proof did not run and pass in the
+same build (the tests it names, recorded by the test run in `<build>/tests.json`, or a result
+file); `out_of_reach` - a row with an `out_of_reach` entry (the docs section with three recorded
+attempts, and its best figure), which stays listed. It is empty only when every row is met and
+every item built. `ZF_BUILD` chooses the build (CI: `build/test-run`).
 
 ## Buffer and tile (src/zf/blocks/buffer, src/zf/blocks/tile)
 
@@ -143,8 +162,9 @@ Modules (kit paths and layers only through `zf.kit`: `klayout_env()`, `python_ex
   `zf.signoff.lvs` (kit deck in deep mode; verdict from the log and the lvsdb; property
   mismatches, unmatched devices/nets/pins), `zf.signoff.rules` (our rules: GR.1/GR.2 guard ring
   closed, >= 1 um wide and on the ground net around the amplifying gates; SP.1/SP.2 spiral keep-out),
-  `zf.signoff.extract` (Magic C or R+C with the spirals replaced by our model; KLayout
-  area/perimeter estimator as fallback; the header names the method).
+  `zf.signoff.extract` (Magic C or R+C with the spirals replaced by our model; the KLayout
+  area/perimeter estimator only when asked, `method="klayout"`; a Magic failure is an error, never
+  a switch of method; the netlist header and the sign-off report name the method that ran).
 
 MOS instance form for LVS: schematic `M1 d g s b sg13_lv_nmos w=10u l=0.13u ng=4 m=4 rfmode=1`
 matches four rfnmos PCells (w=10u ng=4) wired in parallel: the reader multiplies W by m, the
