@@ -43,7 +43,7 @@ def lna_short():
     committed design and the bench's output (rows, per-point detail)."""
     from zf import profile
     from zf.bench import fanout
-    from zf.bench import lna as bench
+    from zf.blocks.lna import bench
     from zf.blocks.lna import design
     d = design.for_profile(profile.load())
     return d, bench.run(d, fanout.points(short=True), quiet=True)

@@ -6,7 +6,7 @@ import pytest
 from conftest import check_follows_figures
 from zf import RESULTS
 from zf.bench import fanout
-from zf.bench import lna as bench
+from zf.blocks.lna import bench
 from zf.signoff import faults, spec
 
 

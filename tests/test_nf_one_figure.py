@@ -6,7 +6,7 @@ import pytest
 
 from zf import profile
 from zf.bench import fanout, noisesplit, sparams
-from zf.bench import lna as bench
+from zf.blocks.lna import bench
 from zf.bench.runner import run_deck
 from zf.blocks.lna import design, sim
 

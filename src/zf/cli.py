@@ -190,8 +190,8 @@ def build_parser():
     s = sub.add_parser("doctor", help="check that the tools and the kit are present")
     s.set_defaults(fn=cmd_doctor)
 
-    # --- LNA benches, tuner and planted faults (zf.bench.lna, zf.blocks.lna.tune, zf.signoff.faults)
-    from zf.bench.lna import add_cli as _lna_cli
+    # --- LNA benches, tuner and planted faults (zf.blocks.lna.bench, zf.blocks.lna.tune, zf.signoff.faults)
+    from zf.blocks.lna.bench import add_cli as _lna_cli
     _lna_cli(sub)
     # `zf fault lna --layout [--list | NAME]`: the LNA's planted layout faults (zf.blocks.lna.layout)
     from zf.blocks.lna.layout import add_fault_layout_flag as _lna_layout_faults

@@ -60,7 +60,7 @@ def run_fault(name: str, chip=None, quiet=False) -> dict:
     """Bench the faulty design; returns {caught, failed, must_fail, rows}."""
     import shutil
     from zf import profile
-    from zf.bench import lna as bench
+    from zf.blocks.lna import bench
     from zf.blocks.lna import design
     from zf.signoff import spec
     if name not in LNA_FAULTS:

@@ -152,7 +152,7 @@ def _decks(d: dmod.LnaDesign, tag: str) -> list[Deck]:
         decks.append(sparams.sp_deck(f"{ptag}_sp", block, netlist.SUBCKT, c, t, v, d.ibias_a, d.ibias2_a,
                                      netlist.nodesets("X1", v, "ib1", "ib2"), meta={"pt": (c, t, v), "kind": "sp"}))
         if ip:
-            from zf.bench.lna import _tt_bench_lines     # the LNA bench's own two-tone wiring
+            from zf.blocks.lna.bench import _tt_bench_lines     # the LNA bench's own two-tone wiring
             f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
             decks.append(twotone.tran_deck(f"{ptag}_ip", sparams.lib_lines(c), _tt_bench_lines(d, v), t, (f1, f2),
                                            twotone.iip3_levels(0)[0], 3 * f2, meta={"pt": (c, t, v), "kind": "ip"}))
