@@ -15,6 +15,8 @@ import hashlib
 import json
 import os
 import subprocess
+import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,11 +31,17 @@ BUILD = _BUILD / "pcells"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")  # VIAS[i] joins METALS[i] and METALS[i+1]
 
+# KLayout started several at a time with an empty home folder has been seen, once in a CI run, to come
+# up without the kit's PCell library; such a start is tried again, at most this many times in all.
+LOAD_ATTEMPTS = 3
+
 _KLAYOUT_SCRIPT = r"""
 import json, pya
 spec = json.load(open(SPEC))
 ly = pya.Layout(); ly.technology_name = "sg13g2"; ly.dbu = 0.001
 lib = pya.Library.library_by_name("SG13_dev")
+if lib is None:
+    raise SystemExit("LIBRARY NOT LOADED: KLayout started without the kit's SG13_dev PCell library")
 decl_names = lib.layout().pcell_names()
 info = {}
 for key, (pcell, params) in spec.items():
@@ -87,19 +95,26 @@ def generate(specs: list, build_dir: Path | None = None) -> dict:
     h = hashlib.sha1(json.dumps(req, sort_keys=True).encode()).hexdigest()[:12]
     out = build_dir / f"pcells_{h}.gds"
     if not out.is_file() or not Path(str(out) + ".json").is_file():
-        # Each process writes its own files and renames them into place: two workers that ask for
-        # the same cells never read each other's half-written GDS.
-        tag = f"pcells_{h}.{os.getpid()}"
+        # Each worker (process and thread) writes its own files and renames them into place: two
+        # workers that ask for the same cells never read or overwrite each other's half-written files.
+        tag = f"pcells_{h}.{os.getpid()}_{threading.get_ident()}"
         spec_f = build_dir / f"{tag}.spec.json"
         spec_f.write_text(json.dumps(req))
         tmp = build_dir / f"{tag}.gds"
         script = build_dir / f"{tag}.py"
         script.write_text(f"SPEC = {str(spec_f)!r}\nOUT = {str(tmp)!r}\n" + _KLAYOUT_SCRIPT)
-        p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(),
-                           capture_output=True, text=True)
+        for attempt in range(1, LOAD_ATTEMPTS + 1):
+            p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(),
+                               capture_output=True, text=True)
+            log = (p.stdout + p.stderr).strip()
+            if p.returncode == 0 and tmp.is_file() or "LIBRARY NOT LOADED" not in log:
+                break
+            print(f"zf: PCells: KLayout started without the SG13_dev library (attempt {attempt} of "
+                  f"{LOAD_ATTEMPTS}){'; starting it again' if attempt < LOAD_ATTEMPTS else ''}", file=sys.stderr)
         if p.returncode != 0 or not tmp.is_file():
-            msg = (p.stdout + p.stderr).strip().splitlines()
-            raise ZfError(f"PCell generation failed: {msg[-1] if msg else 'klayout returned ' + str(p.returncode)}")
+            msg = [ln for ln in log.splitlines() if ln.strip()]
+            raise ZfError(f"PCell generation failed ({script}): " + (" | ".join(msg[-3:]) if msg
+                                                                     else f"klayout returned {p.returncode}"))
         os.replace(tmp, out)
         os.replace(str(tmp) + ".json", str(out) + ".json")
         for f in (spec_f, script):
