@@ -70,13 +70,13 @@ items:
   # ------------------------------------------------------------------ planted faults
   - id: fault_m1_quarter
     what: "planted fault: M1 at a quarter width; NF and S11 fail"
-    proof: {tests: ["tests/test_lna_bench.py::test_fault_is_caught[m1_quarter]"]}
+    proof: {tests: ["tests/faults/test_lna_faults.py::test_lna_fault_is_caught[m1_quarter]"]}
   - id: fault_cp_dropped
     what: "planted fault: Cp dropped; the 2.45 GHz match fails"
-    proof: {tests: ["tests/test_lna_bench.py::test_fault_is_caught[cp_dropped]"]}
+    proof: {tests: ["tests/faults/test_lna_faults.py::test_lna_fault_is_caught[cp_dropped]"]}
   - id: fault_r2_ratio
     what: "planted fault: the bandgap resistor ratio +20 %; TC fails"
-    proof: {tests: ["tests/test_vref.py::test_planted_fault_is_caught[r2_ratio_skew]"]}
+    proof: {tests: ["tests/faults/test_vref_faults.py::test_vref_fault_is_caught[r2_ratio_skew]"]}
   - id: fault_spiral_turn_short
     what: "planted fault: a spiral turn shorted; LVS fails"
     proof: {tests: ["tests/test_lna_layout.py::test_lna_layout_fault_caught[spiral_turn_short]"]}

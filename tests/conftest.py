@@ -50,6 +50,14 @@ def lna_short():
 
 
 @pytest.fixture(scope="session")
+def tile_short():
+    """`zf bench tile --short` (typical and each tile row's known worst point, the currents at every PVT
+    point): the bench's output, its results in tile.json."""
+    from zf.blocks.tile import bench
+    return bench.run(points=bench.SHORT, name="tile", plots=False, quiet=True)
+
+
+@pytest.fixture(scope="session")
 def bias_ci():
     """`zf bench bias` (gm over temperature per corner, the supply sensitivity, the generator's start-up
     from 60 ramps) and its exit code; the results as written."""

@@ -1,4 +1,4 @@
-"""The LNA's short bench against the spec table, and the planted faults (CI set)."""
+"""The LNA's short bench against the spec table (its planted faults: tests/faults)."""
 import json
 
 import pytest
@@ -7,7 +7,7 @@ from conftest import check_follows_figures
 from zf import RESULTS
 from zf.bench import fanout
 from zf.blocks.lna import bench
-from zf.signoff import faults, spec
+from zf.signoff import spec
 
 
 @pytest.fixture(scope="module")
@@ -56,8 +56,9 @@ def test_short_bench_figures_are_physical(short_run):
     assert (RESULTS / "lna_s11.png").exists()
 
 
-@pytest.mark.parametrize("name", sorted(faults.LNA_FAULTS))
-def test_fault_is_caught(name):
-    s = faults.run_fault(name, quiet=True)
-    assert s["caught"], s
-    assert (RESULTS / f"lna_fault_{name}.json").exists()
+def test_bench_rows_asked():
+    """`zf bench lna --rows`: the rows named are known ones; without them the whole bench runs."""
+    from zf.errors import ZfError
+    assert bench.bench_rows(None) is None and bench.bench_rows("s11_b1, nf_b1") == ["s11_b1", "nf_b1"]
+    with pytest.raises(ZfError, match="'s11' is not a row of the LNA"):
+        bench.bench_rows("s11_b1,s11")

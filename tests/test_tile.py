@@ -1,4 +1,5 @@
-"""Tile at schematic level: power-up through the whole chain, RF at the reached operating point, faults."""
+"""Tile at schematic level: power-up through the whole chain, RF at the reached operating point, the
+command line's points (its planted faults: tests/faults)."""
 import itertools
 import json
 import shutil
@@ -23,9 +24,9 @@ def test_tile_netlist_has_no_ideal_element():
 
 
 @pytest.fixture(scope="module")
-def short_run():
-    """`zf bench tile --short`: typical and each tile row's known worst point, results in tile.json."""
-    return bench.run(points=bench.SHORT, name="tile", plots=False, quiet=True)
+def short_run(tile_short):
+    """`zf bench tile --short` (the session's run, tests/conftest.py)."""
+    return tile_short
 
 
 def test_powerup_settles_and_small_signal_matches_transient(short_run):
@@ -114,13 +115,34 @@ def test_currents_cover_every_pvt_point_and_match_the_blocks_at_typical(short_ru
         assert abs(e["tile"] - e["lna"] - e["buf"] - e["rest"]) < 1e-12
 
 
-@pytest.mark.parametrize("fault", sorted(tile.FAULTS))
-def test_tile_fault_caught(fault):
-    name = f"tile_test_fault_{fault}"
-    bench.run(points=bench.SHORT[:1], faults=(fault,), name=name, plots=False, quiet=True, with_iip3=False,
-              with_currents=False)
-    failed = spec.failed_rows(json.loads((RESULTS / f"{name}.json").read_text())["rows"])
-    assert tile.FAULTS[fault][1] in failed
+def test_command_line_points():
+    """`zf bench tile`: the short set or the full grid, narrowed by --corner/--temp/--vdd; the currents at
+    every point of the table's grid the lists allow (all 45 without them); a list that leaves no point
+    is an error."""
+    from zf.blocks.tile.cli import tile_points
+    from zf.errors import ZfError
+    assert tile_points(True) == (list(bench.SHORT), bench.fanout.points())
+    assert len(tile_points(True)[1]) == 45
+    assert tile_points(False)[0] == bench.full_points()
+    assert tile_points(False, "tt", "27", "1.2") == ([("tt", 27.0, 1.2)], [("tt", 27.0, 1.2)])
+    pts, cur = tile_points(True, "ss")
+    assert pts == [p for p in bench.SHORT if p[0] == "ss"] and len(cur) == 9
+    assert [p[0] for p in tile_points(False, "ss,sf")[0]] == ["ss"] * 9      # the full RF set: tt, ss, ff
+    with pytest.raises(ZfError, match="no PVT point left"):
+        tile_points(False, "sf")
+    with pytest.raises(ZfError, match="--corner"):
+        tile_points(True, "xx")
+
+
+def test_bias_nodes_are_the_nodes_the_netlist_holds():
+    """The power-up reads the bias nodes its netlist holds: every one of the committed tile; of a netlist
+    whose bandgap names no nx and ny, all but those two (ngspice stops on a node it does not have)."""
+    text = tile.netlist(bench=True)
+    assert bench.bias_nodes(text) == bench.BIAS_NODES == bench.bias_nodes()
+    fewer = "\n".join(ln for ln in text.splitlines() if not {"nx", "ny"} & set(ln.split()))
+    assert bench.bias_nodes(fewer) == tuple(n for n in bench.BIAS_NODES if n not in ("xt.xref.nx", "xt.xref.ny"))
+    # a tile node: the distribution's output to the LNA's stage-1 reference, named otherwise
+    assert "xt.ib_lna1" not in bench.bias_nodes(text.replace(" ib_lna1 ", " ib_x "))
 
 
 def test_buffer_short_bench_check_follows_its_figures():

@@ -1,5 +1,4 @@
-"""Reference: CI-form bench + check, MC reproducibility, planted faults, netlist hygiene."""
-import json
+"""Reference: CI-form bench + check, MC reproducibility, netlist hygiene (its planted faults: tests/faults)."""
 import math
 
 import pytest
@@ -8,7 +7,7 @@ from conftest import check_follows_figures
 from zf import RESULTS
 from zf.blocks import bias, biasdist
 from zf.blocks import vref as V
-from zf.blocks.vref import bench, faults
+from zf.blocks.vref import bench
 
 
 def test_block_netlists_hold_no_ideal_element():
@@ -27,16 +26,10 @@ def test_block_netlists_hold_no_ideal_element():
                 assert kit_devices & set(ln.split()), ln
 
 
-def test_faults_change_the_design_not_the_default():
+def test_a_changed_copy_leaves_the_design_and_the_loop_break_cuts_the_gate_line_only():
     d = V.design()
-    faults.FAULTS["no_startup"].apply(d)
-    assert "XMS2" not in V.subckt(d) and "XMS2" in V.subckt()
-    d2 = V.design()
-    faults.FAULTS["r2_ratio_skew"].apply(d2)
-    assert V.subckt(d2) != V.subckt()
-    d3 = V.design()
-    faults.FAULTS["rz_shorted"].apply(d3)
-    assert "XRZ" not in V.subckt(d3) and "XCC o1 vg " in V.subckt(d3) and "XRZ" in V.subckt()
+    d.r2.r_ohm *= 1.2
+    assert V.subckt(d) != V.subckt() and V.design().r2.r_ohm == V.DEFAULT.r2.r_ohm
     # the loop-gain form cuts the gate line only: same devices, the PMOS gates on vgl
     lb = V.subckt(loop_break=True)
     assert lb.count("\n") == V.subckt().count("\n") and lb.split("\n")[0].endswith("vg vgl")
@@ -80,16 +73,6 @@ def test_ci_form_bench_covers_every_point_and_the_check_follows_it(vref_ci):
     assert o["short"] is False
     chk = check_follows_figures("vref")
     assert not [r for r in chk["rows"] if r.get("note")]          # every point each row asks for is measured
-
-
-@pytest.mark.parametrize("name", ["r2_ratio_skew", "rz_shorted"])   # the start-up fault: tests/faults
-def test_planted_fault_is_caught(name):
-    from zf.cli import main
-    assert main(["fault", "vref", name]) == 0
-    r = json.loads((RESULTS / f"vref_fault_{name}_check.json").read_text())
-    assert r["caught"] and faults.FAULTS[name].must_fail in r["failed_rows"]
-    # the fault run never overwrites the real results
-    assert (RESULTS / f"vref_fault_{name}.json").exists()
 
 
 def test_corners_plus_mismatch_few_samples():

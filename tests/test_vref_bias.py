@@ -40,18 +40,13 @@ def test_bias_current_barely_moves_with_supply(bias_ci):
     assert abs(o_old["supply"]["worst"]["i_gen_pct"]["i_gen_pct"]) > 8.0
 
 
-def test_bias_generator_starts_from_every_ramp_and_the_check_can_fail(bias_ci):
+def test_bias_generator_starts_from_every_ramp(bias_ci):
     """From VDD = 0 (1 and 100 us ramps, no nodeset) the generator, through the distribution, brings
     M1 to the current of its DC operating point at every corner, -40 and 125 C, and all three
-    supplies; without its start-up circuit it stays at zero in some of them."""
-    from zf.blocks import bias
-    from zf.blocks.bias import bench
+    supplies. Without its start-up circuit it stays at zero in some of them: the check can fail
+    (tests/faults/test_bias_faults.py)."""
     runs = bias_ci[1]["startup"]
     assert len(runs) == 60 and all(e["ok"] for e in runs), [e for e in runs if not e["ok"]][:3]
-    dead = bias.design()
-    dead.startup = False
-    stuck = [e for e in bench.startup(bd=dead, temps=(-40.0,), vdds=(1.08,)) if not e["ok"]]
-    assert stuck and all(e["id_m1_end"] < 1e-6 for e in stuck)
 
 
 def _lna_design_does_not_load(monkeypatch):

@@ -190,16 +190,16 @@ def build_parser():
     s = sub.add_parser("doctor", help="check that the tools and the kit are present")
     s.set_defaults(fn=cmd_doctor)
 
-    # --- LNA benches, tuner and planted faults (zf.blocks.lna.bench, zf.blocks.lna.tune, zf.signoff.faults)
+    # --- LNA benches and tuner (zf.blocks.lna.bench, zf.blocks.lna.tune)
     from zf.blocks.lna.bench import add_cli as _lna_cli
     _lna_cli(sub)
     # `zf fault lna --layout [--list | NAME]`: the LNA's planted layout faults (zf.blocks.lna.layout)
     from zf.blocks.lna.layout import add_fault_layout_flag as _lna_layout_faults
     _lna_layout_faults(sub)
-    # `zf bench vref|bias`, `zf fault vref`: reference and bias (zf.blocks.vref.cli)
+    # `zf bench vref|bias`: reference and bias (zf.blocks.vref.cli)
     from zf.blocks.vref.cli import add_cli as _vref_cli
     _vref_cli(sub)
-    # `zf bench tile|buffer`, `zf fault tile` (zf.blocks.tile.cli)
+    # `zf bench tile|buffer` (zf.blocks.tile.cli)
     from zf.blocks.tile.cli import add_cli as _tile_cli
     _tile_cli(sub)
     return p

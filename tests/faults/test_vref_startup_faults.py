@@ -16,6 +16,8 @@ from patched import patched, zf
 from zf.blocks.vref import bench
 from zf.signoff import spec
 
+VREF = "src/zf/blocks/vref/__init__.py"
+
 
 def startup_rows(tree):
     return [r for r in json.loads((tree / "build" / "results" / "vref.json").read_text())["rows"]
@@ -40,7 +42,7 @@ def committed(vref_ci, corner, temp, vdd):
 
 
 def test_a_full_strength_kick_oscillates_after_the_fast_ramp(tmp_path, vref_ci):
-    tree = patched(tmp_path, "vref_full_strength_kick.diff")
+    tree = patched(tmp_path, "vref_full_strength_kick.diff", touches=VREF)
     p = zf(tree, "bench", "vref", "--corner", "ff", "--temp", "-40", "--vdd", "1.2", "--rows", "startup")
     assert p.returncode == 0, p.stderr
     rows = startup_rows(tree)
@@ -60,7 +62,7 @@ def test_a_full_strength_kick_oscillates_after_the_fast_ramp(tmp_path, vref_ci):
 
 
 def test_no_startup_circuit_sticks_at_zero_on_every_ramp(tmp_path, vref_ci):
-    tree = patched(tmp_path, "vref_no_startup.diff")
+    tree = patched(tmp_path, "vref_no_startup.diff", touches=VREF)
     p = zf(tree, "bench", "vref", "--corner", "tt", "--temp", "-40", "--vdd", "1.2", "--rows", "startup")
     assert p.returncode == 0, p.stderr
     rows = startup_rows(tree)
@@ -74,9 +76,9 @@ def test_no_startup_circuit_sticks_at_zero_on_every_ramp(tmp_path, vref_ci):
 @pytest.mark.parametrize("patch", ["vref_full_strength_kick.diff", "vref_no_startup.diff"])
 def test_the_patch_changes_only_the_start_up(tmp_path, patch):
     """A patch that no longer applies fails; applied, it touches the bandgap's start-up lines only."""
-    tree = patched(tmp_path, patch)
-    src = (tree / "src" / "zf" / "blocks" / "vref" / "__init__.py").read_text()
+    tree = patched(tmp_path, patch, touches=VREF)
+    src = (tree / VREF).read_text()
     from zf import REPO
-    ours = (REPO / "src" / "zf" / "blocks" / "vref" / "__init__.py").read_text()
+    ours = (REPO / VREF).read_text()
     gone = set(ours.splitlines()) - set(src.splitlines())
-    assert gone and all(("XMS" in ln or "XRS" in ln or "start-up" in ln or "if d.startup" in ln) for ln in gone), gone
+    assert gone and all(("XMS" in ln or "XRS" in ln or "start-up" in ln) for ln in gone), gone

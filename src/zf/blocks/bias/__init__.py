@@ -58,7 +58,6 @@ class BiasDesign:
     wp_um: float = 40.0         # PMOS mirror (each), L = 2 um (1 um in session 4: its output
     lp_um: float = 2.0          # conductance was a third of the supply sensitivity left after MNT)
     cg_um: float = 20.0         # cap_cmim vgp-vdd (square side)
-    startup: bool = True
 
     def copy(self):
         return copy.deepcopy(self)
@@ -92,11 +91,11 @@ def subckt(d: BiasDesign | None = None, name: str = SUBCKT) -> str:
     nodes = ["ns"] + [f"nr{i}" for i in range(1, len(parts))] + ["vss"]
     for i, (kind, w, ln) in enumerate(parts):
         L.append(f"XRS{i + 1} {nodes[i]} {nodes[i + 1]} vss {kind} w={_u(w)} l={_u(ln)}")
-    L += [
-         f"XCG vdd vgp {kit.CMIM} w={_u(d.cg_um)} l={_u(d.cg_um)}"]
-    if d.startup:
-        L += [f"XRSU vdd nsu vss {kit.RPPD} w=0.5u l=400u",
-              f"XMSS nsu nga vss vss {N} w=2u l=1u ng=1",
-              f"XMSK vgp nsu vss vss {N} w=1u l=0.5u ng=1"]
+    L.append(f"XCG vdd vgp {kit.CMIM} w={_u(d.cg_um)} l={_u(d.cg_um)}")
+    # start-up: RSU pulls nsu up, MSS (gate nga) pulls it down once the loop runs, MSK (gate nsu)
+    # pulls vgp down while it does not
+    L += [f"XRSU vdd nsu vss {kit.RPPD} w=0.5u l=400u",
+          f"XMSS nsu nga vss vss {N} w=2u l=1u ng=1",
+          f"XMSK vgp nsu vss vss {N} w=1u l=0.5u ng=1"]
     L.append(f".ends {name}")
     return "\n".join(L) + "\n"

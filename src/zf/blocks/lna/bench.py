@@ -243,7 +243,9 @@ def cmd_bench(a) -> int:
     prof = profile.load(a.chip)
     d = design.for_profile(prof)
     pts = fanout.points(a.corner, a.temp, a.vdd, a.short)
-    out = run(d, pts)
+    want = bench_rows(getattr(a, "rows", None))
+    full = want is None
+    out = run(d, pts, with_iip3=full or "iip3_b1" in want, with_p1db=full, noise=full)
     print_summary(out)
     print_worst()
     print(f"wrote {RESULTS / 'lna.json'}, {RESULTS / 'lna_detail.json'}, {BUILD / 'lna'}/*.s2p, "
@@ -251,9 +253,19 @@ def cmd_bench(a) -> int:
     return 0
 
 
-def cmd_fault(a) -> int:
-    from zf.signoff import faults
-    return faults.cli(a)
+def bench_rows(rows: str | None) -> list[str] | None:
+    """`--rows` of `zf bench lna`: the spec rows asked for (None: all, with the P1dB sweep and the noise
+    split at typical, which are no rows). The S-parameter deck of each point runs whatever is asked (every
+    row but iip3_b1 comes from it); iip3_b1 adds the two-tone decks."""
+    if not rows:
+        return None
+    from zf.errors import ZfError
+    want = [r.strip() for r in rows.split(",") if r.strip()]
+    known = [r["id"] for r in specmod.rows("lna")]
+    bad = [r for r in want if r not in known]
+    if bad or not want:
+        raise ZfError(f"--rows: '{bad[0] if bad else rows}' is not a row of the LNA; use some of {','.join(known)}")
+    return want
 
 
 def cmd_tune(a) -> int:
@@ -272,15 +284,12 @@ def add_cli(sub) -> None:
     s.add_argument("--vdd", help="comma list of supplies in V (default 1.08,1.2,1.32)")
     s.add_argument("--short", action="store_true",
                    help="typical and each row's known worst point (spec.yaml `worst`), filtered by the lists above")
+    s.add_argument("--rows", help="comma list of the block's spec rows to measure (default all). lna: the rows of "
+                                  "the S-parameter deck run whatever is asked, iip3_b1 adds the two-tone; the P1dB "
+                                  "sweep and the noise split run only without --rows. vref: vref_pm, vref, "
+                                  "vref_tc, iref, psrr_1k, startup")
     s.add_argument("--chip", help="chip profile YAML (default chips/sensor_hub.yaml)")
     s.set_defaults(fn=cmd_bench)
-
-    s = sub.add_parser("fault", help="planted faults: apply one to the design, bench it, report the failed rows")
-    s.add_argument("block", choices=["lna"])
-    s.add_argument("name", nargs="?", help="fault name (see --list)")
-    s.add_argument("--list", action="store_true", help="list the faults and what each must make fail")
-    s.add_argument("--chip", help="chip profile YAML (default chips/sensor_hub.yaml)")
-    s.set_defaults(fn=cmd_fault)
 
     s = sub.add_parser("tune", help="tune the LNA's match, loads and bias at its worst PVT points in ngspice; "
                                        "writes the committed design YAML")

@@ -31,8 +31,8 @@ PINS = ("vdd", "vss", "rfin", "rfout", "vref")
 PROBES = ("vp_lna", "vp_ib1", "vp_ib2", "vp_buf")
 
 
-def netlist(prof=None, lna_d=None, faults=(), bench: bool = False, probes: bool = False) -> str:
-    """All block subckts and the tile subckt. `faults`: names from FAULTS, applied to the tile's wiring.
+def netlist(prof=None, lna_d=None, bench: bool = False, probes: bool = False) -> str:
+    """All block subckts and the tile subckt.
     bench: the LNA as its benches simulate it, with its layout's wiring capacitors
     (zf.blocks.lna.netlist.bench_block), and the bandgap's diode instances merged (zf.blocks.vref.subckt:
     the same devices without mismatch); the tile itself (bench=False) holds kit devices only.
@@ -40,10 +40,8 @@ def netlist(prof=None, lna_d=None, faults=(), bench: bool = False, probes: bool 
     (PROBES; read as i(v.<tile instance>.<source>))."""
     prof = prof or P.load()
     d = lna_d or lna_design.for_profile(prof)
-    vd = vref_design(faults)
-    parts = [vref.subckt(vd, merged=bench), bias.subckt(), biasdist.subckt(biasdist.design(prof)),
+    parts = [vref.subckt(merged=bench), bias.subckt(), biasdist.subckt(biasdist.design(prof)),
              (lna_netlist.bench_block(d) if bench else lna_netlist.block(d)), buffer.netlist(buffer.for_profile(prof))]
-    ib_lna1 = "ib_open" if "bias_open" in faults else "ib_lna1"
     # with probes, each block pin sits on its own node behind a 0 V source
     pv_lna, pi1, pi2, pv_buf = (("vdd_lna", "ib_lna1_p", "ib_lna2_p", "vdd_buf") if probes
                                 else ("vdd", "ib_lna1", "ib_lna2", "vdd"))
@@ -53,37 +51,12 @@ def netlist(prof=None, lna_d=None, faults=(), bench: bool = False, probes: bool 
         f".subckt {SUBCKT} {' '.join(PINS)}",
         "Xref vdd vref vss zf_vref",
         "Xcgm vdd vgp vss zf_cgm",
-        f"Xdist vdd vgp vss {ib_lna1} ib_lna2 ib_buf zf_biasdist",
+        "Xdist vdd vgp vss ib_lna1 ib_lna2 ib_buf zf_biasdist",
         f"Xlna {pv_lna} vss rfin lna_out {pi1} {pi2} zf_lna",
         f"Xbuf {pv_buf} vss lna_out rfout ib_buf zf_buffer",
         *meters,
         f".ends {SUBCKT}"]) + "\n")
     return "\n".join(parts)
-
-
-def vref_design(faults=()):
-    """The bandgap the tile holds: the committed design, or its planted no_startup fault."""
-    vd = vref.design()
-    return vref_without_startup(vd) if "no_startup" in faults else vd
-
-
-def vref_without_startup(vd):
-    """The bandgap's own planted fault (zf.blocks.vref.faults), applied to a copy."""
-    import copy
-
-    from zf.blocks.vref import faults as vf
-    vd = copy.deepcopy(vd)
-    vf.FAULTS["no_startup"].apply(vd)
-    return vd
-
-
-# name -> (what, the spec row that must fail). The LNA's bias comes from the constant-gm
-# generator (its own start-up), not from VREF, so a dead bandgap shows as a reference
-# that never settles (and an operating point the transient did not reach), not as lost gain.
-FAULTS = {
-    "no_startup": ("the bandgap's start-up circuit removed", "tile_settle"),
-    "bias_open": ("the bias chain opened: the LNA stage-1 reference never reaches its mirror", "chain_s21_b1"),
-}
 
 
 def total_current_budget(prof=None) -> float:

@@ -36,12 +36,43 @@ BIAS_NODES = ("vref", "xt.vgp", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.lna
               "xt.xbuf.d", "xt.xref.vg", "xt.xref.na", "xt.xref.nb", "xt.xref.nx", "xt.xref.ny")
 
 
-def bias_nodes(faults=()) -> tuple:
-    """The bias nodes the tile's netlist has: the bandgap's start-up nodes nx and ny exist only
-    with its start-up circuit."""
-    vd = tile.vref_design(faults)
-    absent = set() if vd.startup else {"xt.xref.nx", "xt.xref.ny"}
-    return tuple(n for n in BIAS_NODES if n not in absent)
+def bias_nodes(text: str | None = None) -> tuple:
+    """The nodes of BIAS_NODES that the tile's bench netlist `text` (default: the committed design's)
+    holds, each named as the benches name it through their tile instance Xt: the bench reads the
+    nodes its netlist has, whatever the blocks inside hold."""
+    subs = _subckts(text if text is not None else tile.netlist(bench=True))
+    return tuple(n for n in BIAS_NODES if _holds(subs, n))
+
+
+def _subckts(text: str) -> dict:
+    """Per subckt of a netlist (lower case): the nodes its pins and X instances name, and each X
+    instance's subckt."""
+    subs, cur = {}, None
+    for ln in text.lower().splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0] == ".subckt":
+            cur = subs.setdefault(tok[1], {"nodes": set(tok[2:]), "inst": {}})
+        elif tok[0] == ".ends":
+            cur = None
+        elif cur is not None and tok[0].startswith("x"):
+            conn = [t for t in tok[1:] if "=" not in t]
+            cur["nodes"].update(conn[:-1])
+            cur["inst"][tok[0]] = conn[-1]
+    return subs
+
+
+def _holds(subs: dict, path: str) -> bool:
+    """Whether the bench's node `path` exists: a node of the bench itself (vref), of the tile (xt.vgp)
+    or of a block inside it (xt.xref.nx)."""
+    _, *rest = path.lower().split(".")
+    if not rest:
+        return True
+    s = subs.get(tile.SUBCKT)
+    for inst in rest[:-1]:
+        s = subs.get(s["inst"].get(inst)) if s else None
+    return s is not None and rest[-1] in s["nodes"]
 
 
 M1_CURRENT = "@l.xt.xlna.xls.l0[i]"
@@ -52,20 +83,21 @@ def _tag(c, t, v, extra=""):
     return f"{c}_{t:g}C_{v:g}V{extra}".replace("-", "m").replace(".", "p")
 
 
-def powerup_deck(prof, corner, temp, vdd, ramp, faults=(), lna_d=None) -> Deck:
+def powerup_deck(prof, corner, temp, vdd, ramp, lna_d=None) -> Deck:
     t_end = ramp + max(60e-6, 0.5 * ramp)
     step = min(ramp / 50, 0.2e-6)
-    nodes = bias_nodes(faults)
+    net = tile.netlist(prof, lna_d, bench=True)
+    nodes = bias_nodes(net)
     vecs = " ".join([f"v({n})" for n in nodes] + [M1_CURRENT, "v(vdd)"])
     lines = [f"* tile power-up {corner} {temp} {vdd} ramp {ramp}", *kit.Corner(corner).lib_lines(),
-             tile.netlist(prof, lna_d, faults, bench=True),
+             net,
              f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {vdd})",
              "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
              ".control", f"option temp={temp}", f"save {vecs}",
              f"tran {step:.6g} {t_end:.6g} 0 {min(step, vref_bench.su_cap(ramp)):.6g} uic",
              f"wrdata powerup.dat {vecs}",
              out("done", "1"), ".endc", ".end"]
-    return Deck(f"pu_{_tag(corner, temp, vdd)}_{ramp*1e6:g}us" + ("_" + "_".join(faults) if faults else ""),
+    return Deck(f"pu_{_tag(corner, temp, vdd)}_{ramp*1e6:g}us",
                 "\n".join(lines) + "\n", expect=("done",),
                 meta={"corner": corner, "temp": temp, "vdd": vdd, "ramp": ramp, "nodes": nodes})
 
@@ -96,9 +128,9 @@ def _nodeset(final: dict) -> str:
     return ".nodeset " + " ".join(f"v({n})={v:.6f}" for n, v in final.items())
 
 
-def sp_deck(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> Deck:
+def sp_deck(prof, corner, temp, vdd, final, lna_d=None) -> Deck:
     lines = [f"* tile small-signal {corner} {temp} {vdd}", *kit.Corner(corner).lib_lines(),
-             tile.netlist(prof, lna_d, faults, bench=True),
+             tile.netlist(prof, lna_d, bench=True),
              f"Vdd vdd 0 {vdd}", "Xt vdd 0 rfin rfout vref zf_tile",
              "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
              _nodeset(final),
@@ -107,12 +139,12 @@ def sp_deck(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> Deck:
              f"sp lin {sparams.n_points()} {sparams.F_START:.6g} {sparams.F_STOP:.6g} 1",
              "wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2 NF NFmin",
              ".endc", ".end"]
-    return Deck(f"sp_{_tag(corner, temp, vdd)}" + ("_" + "_".join(faults) if faults else ""),
+    return Deck(f"sp_{_tag(corner, temp, vdd)}",
                 "\n".join(lines) + "\n", expect=("idd",) + tuple(f"op{k}" for k in range(len(final))),
                 meta={"corner": corner, "temp": temp, "vdd": vdd})
 
 
-def current_decks(prof, faults=(), lna_d=None, points=None) -> list[Deck]:
+def current_decks(prof, lna_d=None, points=None) -> list[Deck]:
     """DC operating point of the whole tile at every PVT point (default: all corners, temperatures and
     supplies): each block's current with the real bias chain driving it, through bench-only 0 V
     ammeters (zf.blocks.tile.PROBES). The `op` starts from the bandgap's running-state nodeset
@@ -123,12 +155,12 @@ def current_decks(prof, faults=(), lna_d=None, points=None) -> list[Deck]:
     decks = []
     for c, t, v in pts:
         lines = [f"* tile currents {c} {t} {v}", *kit.Corner(c).lib_lines(),
-                 tile.netlist(prof, lna_d, faults, bench=True, probes=True),
+                 tile.netlist(prof, lna_d, bench=True, probes=True),
                  f"Vdd vdd 0 {v}", "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
                  vref.nodesets("xt.xref", v),
                  ".control", f"option temp={t}", "op", out("itot", "-i(vdd)"), out("vref", "v(vref)"),
                  *[out(p, m) for p, m in meters.items()], ".endc", ".end"]
-        decks.append(Deck(f"idd_{_tag(c, t, v)}" + ("_" + "_".join(faults) if faults else ""),
+        decks.append(Deck(f"idd_{_tag(c, t, v)}",
                           "\n".join(lines) + "\n", expect=("itot", "vref") + tile.PROBES,
                           meta={"corner": c, "temp": t, "vdd": v}))
     return decks
@@ -170,23 +202,23 @@ def print_currents(split: list[dict]) -> None:
               f"{over} of {len(split)} points over")
 
 
-def iip3_decks(prof, corner, temp, vdd, final, faults=(), lna_d=None) -> list[Deck]:
+def iip3_decks(prof, corner, temp, vdd, final, lna_d=None) -> list[Deck]:
     fc = round(prof.bands_ghz[0] * 1e9 / twotone.DF) * twotone.DF
     f1, f2 = twotone.tones(fc)
-    bl = [tile.netlist(prof, lna_d, faults, bench=True), f"Vdd vdd 0 {vdd}", "Xt vdd 0 in outp vref zf_tile", _nodeset(final)]
-    return [twotone.tran_deck(f"iip3_{_tag(corner, temp, vdd)}_{p:g}".replace("-", "m")
-                              + ("_" + "_".join(faults) if faults else ""),
+    bl = [tile.netlist(prof, lna_d, bench=True), f"Vdd vdd 0 {vdd}", "Xt vdd 0 in outp vref zf_tile", _nodeset(final)]
+    return [twotone.tran_deck(f"iip3_{_tag(corner, temp, vdd)}_{p:g}".replace("-", "m"),
                               kit.Corner(corner).lib_lines(), bl, temp, (f1, f2), p, 3 * f2,
                               meta={"corner": corner, "temp": temp, "vdd": vdd}) for p in IIP3_DBM]
 
 
-def run(prof=None, points=SHORT, faults=(), name="tile", lna_d=None, plots=True, quiet=False,
-        with_iip3=True, with_currents=True) -> dict:
-    """with_currents: the tile's, the LNA's and the buffer's currents at every PVT point from DC
-    operating points (current_decks), whatever `points` the RF benches run at."""
+def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=False,
+        with_iip3=True, with_currents=True, current_points=None) -> dict:
+    """with_currents: the tile's, the LNA's and the buffer's currents from DC operating points
+    (current_decks) at `current_points` (default every PVT point), whatever `points` the RF benches
+    run at."""
     prof = prof or P.load()
     kit.require_tools(("ngspice",))
-    pu = run_many([powerup_deck(prof, c, t, v, r, faults, lna_d) for c, t, v in points for r in RAMPS],
+    pu = run_many([powerup_deck(prof, c, t, v, r, lna_d) for c, t, v in points for r in RAMPS],
                   group=f"{name}_powerup", label="tile power-up", quiet=quiet)
     st = {}
     for r in pu:
@@ -196,10 +228,10 @@ def run(prof=None, points=SHORT, faults=(), name="tile", lna_d=None, plots=True,
     ss_decks, tt_decks = [], []
     for c, t, v in points:
         fin = st[(c, t, v, RAMPS[-1])]["final"]
-        ss_decks.append(sp_deck(prof, c, t, v, fin, faults, lna_d))
+        ss_decks.append(sp_deck(prof, c, t, v, fin, lna_d))
         if with_iip3:
-            tt_decks += iip3_decks(prof, c, t, v, fin, faults, lna_d)
-    idd_decks = current_decks(prof, faults, lna_d) if with_currents else []
+            tt_decks += iip3_decks(prof, c, t, v, fin, lna_d)
+    idd_decks = current_decks(prof, lna_d, current_points) if with_currents else []
     res = run_many(ss_decks + tt_decks + idd_decks, group=f"{name}_rf", label="tile RF and currents",
                    quiet=quiet)
     rows, detail = [], []

@@ -1,7 +1,22 @@
-"""`zf bench tile|buffer` and `zf fault tile NAME`: hooked onto the shared bench/fault subcommands."""
+"""`zf bench tile|buffer`: hooked onto the shared bench subcommand."""
 from __future__ import annotations
 
 from zf.blocks.vref.cli import _extend
+
+
+def tile_points(short: bool, corners=None, temps=None, vdds=None) -> tuple[list, list]:
+    """The tile bench's points from the command line: (RF points, current points). RF: the short set
+    (--short) or the full grid, narrowed by the --corner/--temp/--vdd lists; the currents: every
+    point of the table's grid the lists allow (all 45 without them)."""
+    from zf.bench import fanout
+    from zf.blocks.tile import bench
+    from zf.errors import ZfError
+    grid = fanout.points(corners, temps, vdds)          # validates the lists
+    allowed = set(grid)
+    pts = [p for p in (bench.SHORT if short else bench.full_points()) if p in allowed]
+    if not pts:
+        raise ZfError("no PVT point left: the --corner/--temp/--vdd lists exclude every point of the tile's set")
+    return pts, grid
 
 
 def _bench(a):
@@ -13,35 +28,12 @@ def _bench(a):
         bench.bench(prof, short=a.short)
     else:
         from zf.blocks.tile import bench
-        pts = bench.SHORT if a.short else bench.full_points()
-        o = bench.run(prof, pts)
+        pts, cur = tile_points(a.short, getattr(a, "corner", None), getattr(a, "temp", None),
+                               getattr(a, "vdd", None))
+        o = bench.run(prof, pts, current_points=cur)
         bench.print_currents(o["currents"])
     return 0 if spec.check(a.block) else 1
 
 
-def _fault(a):
-    from zf.blocks import tile
-    from zf.blocks.tile import bench
-    from zf.signoff import spec
-    if a.list or not a.name:
-        for k, (what, row) in tile.FAULTS.items():
-            print(f"{k:12s} {what}; must fail: {row}")
-        return 0
-    if a.name not in tile.FAULTS:
-        from zf.errors import ZfError
-        raise ZfError(f"unknown tile fault '{a.name}'; known: {', '.join(tile.FAULTS)}")
-    name = f"tile_fault_{a.name}"
-    bench.run(points=bench.SHORT[:1], faults=(a.name,), name=name, plots=False, with_iip3=False,
-              with_currents=False)
-    import json
-
-    from zf import RESULTS
-    failed = spec.failed_rows(json.loads((RESULTS / f"{name}.json").read_text())["rows"])
-    caught = tile.FAULTS[a.name][1] in failed
-    print(f"fault {a.name}: rows failing: {', '.join(failed) or 'none'} -> {'CAUGHT' if caught else 'MISSED'}")
-    return 0 if caught else 1
-
-
 def add_cli(sub) -> None:
     _extend(sub, "bench", ("tile", "buffer"), _bench, "run a block's benches")
-    _extend(sub, "fault", ("tile",), _fault, "planted faults")

@@ -108,14 +108,13 @@ class VrefDesign:
     m6: Mos = field(default_factory=lambda: Mos(40.0, 1.0, 1))
     mn7: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 16))   # stage-2 sink, 8x MNB (2x the tail's copy)
     cc: Cap = field(default_factory=lambda: Cap(70.0, 70.0))      # Miller o1-vg
-    rz: Rppd | None = field(default_factory=lambda: Rppd(45e3))    # Miller zero (in series with Cc)
+    rz: Rppd = field(default_factory=lambda: Rppd(45e3))           # Miller zero (in series with Cc)
     # start-up: RS pulls nx up, the sense MS3 (4x MNB, half the core current) pulls it down once
     # the core carries > ~77 % of its current. While nx is high, MS2 pulls vg down (the PMOS
     # sources on) and, through the inverter MSIP/MSIN (ny = not nx), MSO holds o1 at vdd so the
     # OTA's stage 2 (M6) cannot pull vg back up: at low core current the OTA's NMOS pair sits
     # below its threshold and its output is undefined, and M6 fought the kick there for 10-20 us
     # (this replaces an earlier hysteresis, which latched on the ramp's first spike).
-    startup: bool = True
     rs: Rppd = field(default_factory=lambda: Rppd(650e3, 0.5))     # pull-up: ~1.85 uA into nx
     ms2: Mos = field(default_factory=lambda: Mos(3.0, 1.0, 1))     # kick on vg
     ms3: Mos = field(default_factory=lambda: Mos(4.0, 4.0, 8))    # sense: 4x MNB = 1/2 the core current
@@ -126,8 +125,6 @@ class VrefDesign:
     cg: Cap = field(default_factory=lambda: Cap(10.0, 10.0))      # vg to vdd: dominant pole, PSRR
     co: Cap = field(default_factory=lambda: Cap(30.0, 30.0))      # vref to vss
     ca: Cap | None = field(default_factory=lambda: Cap(60.0, 60.0))                                    # na to vss (rolls the A branch off first)
-    # fault knob: factor on R2 (both branches), 1.0 = as designed
-    r2_skew: float = 1.0
 
     def copy(self) -> "VrefDesign":
         return copy.deepcopy(self)
@@ -141,7 +138,7 @@ DEFAULT = VrefDesign()
 
 
 def design() -> VrefDesign:
-    """The signed-off design (a fresh copy: faults change copies only)."""
+    """The signed-off design, as a fresh copy (a caller that changes it changes its copy only)."""
     return DEFAULT.copy()
 
 
@@ -194,8 +191,8 @@ def subckt(d: VrefDesign | None = None, name: str = SUBCKT, loop_break: bool = F
         L += [f"XQ2_{i} nq2 nq2 vss vss {kit.NPN} Nx={d.nx2} selft=0" for i in range(d.k2)]
     L += ["* resistors (rppd)",
           _res("XR1", "nb", "nq2", d.r1),
-          _res("XR2A", "na", "vss", d.r2, d.r2_skew * d.r2a_ratio),
-          _res("XR2B", "nb", "vss", d.r2, d.r2_skew),
+          _res("XR2A", "na", "vss", d.r2, d.r2a_ratio),
+          _res("XR2B", "nb", "vss", d.r2),
           _res("XR3", "vref", "vss", d.r3),
           _res("XR3T", "nr3", "vref", Rppd(d.r3.r_ohm * d.r3_top, d.r3.w_um, d.r3.seg_um)),
           "* two-stage OTA: stage 1 NMOS pair (na diode side, nb output side), stage 2 PMOS CS M6",
@@ -207,21 +204,20 @@ def subckt(d: VrefDesign | None = None, name: str = SUBCKT, loop_break: bool = F
           _mos("XMNB", "nbn", "nbn", "vss", "vss", N, d.mn_bias),
           _mos("XM6", "vg", "o1", "vdd", "vdd", P, d.m6),
           _mos("XMN7", "vg", "nbn", "vss", "vss", N, d.mn7),
-          *([_cap("XCC", "o1", "ncz", d.cc), _res("XRZ", "ncz", "vg", d.rz)] if d.rz else
-            [_cap("XCC", "o1", "vg", d.cc)]),
+          _cap("XCC", "o1", "ncz", d.cc),
+          _res("XRZ", "ncz", "vg", d.rz),
           "* decoupling / compensation",
           _cap("XCG", "vdd", g, d.cg),
           _cap("XCO", "vref", "vss", d.co)]
     if d.ca:
         L.append(_cap("XCA", "na", "vss", d.ca))
-    if d.startup:
-        L += ["* start-up: sense, kick on vg, inverter, o1 held up while not started",
-              _res("XRS", "vdd", "nx", d.rs),
-              _mos("XMS3", "nx", "nbn", "vss", "vss", N, d.ms3),
-              _mos("XMS2", "vg", "nx", "vss", "vss", N, d.ms2),
-              _mos("XMSIP", "ny", "nx", "vdd", "vdd", P, d.msip),
-              _mos("XMSIN", "ny", "nx", "vss", "vss", N, d.msin),
-              _mos("XMSO", "o1", "ny", "vdd", "vdd", P, d.mso)]
+    L += ["* start-up: sense, kick on vg, inverter, o1 held up while not started",
+          _res("XRS", "vdd", "nx", d.rs),
+          _mos("XMS3", "nx", "nbn", "vss", "vss", N, d.ms3),
+          _mos("XMS2", "vg", "nx", "vss", "vss", N, d.ms2),
+          _mos("XMSIP", "ny", "nx", "vdd", "vdd", P, d.msip),
+          _mos("XMSIN", "ny", "nx", "vss", "vss", N, d.msin),
+          _mos("XMSO", "o1", "ny", "vdd", "vdd", P, d.mso)]
     L.append(f".ends {name}")
     return "\n".join(L) + "\n"
 

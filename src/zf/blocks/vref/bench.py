@@ -175,7 +175,7 @@ def read_tc(r, tag: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
 
 def started(v):
     """The running state, not the zero or low-current states (VREF near 0.1 V) nor the high one: VREF
-    within half to 1.5 times its nominal. A planted fault may move VREF by 10 % and still be running."""
+    within half to 1.5 times its nominal. A design 10 % off its VREF is still running."""
     v = np.asarray(v)
     return (v > 0.5 * VREF_NOMINAL) & (v < 1.5 * VREF_NOMINAL)
 
@@ -498,7 +498,7 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
     partial = (short or tuple(corners) != tuple(CORNERS) or tuple(vdds) != tuple(VDDS) or temps is not None
                or not (do_psrr and do_startup and do_tc and do_loop and mc))
     return {"rows": rows, "short": partial, "curves": curves, "seconds": time.time() - t0,
-            "design": {"n_ratio": d.n_ratio, "startup": d.startup, "r2_skew": d.r2_skew}}
+            "design": {"n_ratio": d.n_ratio}}
 
 
 # ---------------------------------------------------------------- plots

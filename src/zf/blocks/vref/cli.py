@@ -1,12 +1,11 @@
-"""Command-line hook for the reference and bias blocks: `zf bench vref|bias`, `zf fault vref`.
+"""Command-line hook for the reference and bias blocks: `zf bench vref|bias`.
 
-Other blocks may already own the `bench` and `fault` subcommands; we extend their block
-choices and dispatch on the block, or create the subcommands when nobody has.
+Other blocks may already own the `bench` subcommand; we extend its block choices and dispatch
+on the block, or create the subcommand when nobody has.
 """
 from __future__ import annotations
 
 BENCH_BLOCKS = ("vref", "bias")
-FAULT_BLOCKS = ("vref",)
 
 
 def _bench(a):
@@ -15,11 +14,6 @@ def _bench(a):
         return bench.main(a)
     from zf.blocks.bias import bench as bbench
     return bbench.main(a)
-
-
-def _fault(a):
-    from zf.blocks.vref import faults
-    return faults.main(a)
 
 
 def _has(p, opt):
@@ -63,10 +57,3 @@ def add_cli(sub) -> None:
         p.add_argument("--corner-mc", type=int, default=0, metavar="N",
                        help="vref: N samples of each corner plus mismatch at each supply (seeds from --seed): "
                             "start-up (1 us ramp, -40/125 C), loop gain and PSRR, TC and current")
-    f = _extend(sub, "fault", FAULT_BLOCKS, _fault, "planted faults")
-    if not _has(f, "--list"):
-        f.add_argument("--list", action="store_true")
-    if not any(act.dest == "name" for act in f._actions):
-        f.add_argument("name", nargs="?")
-    if not _has(f, "--corner"):
-        f.add_argument("--corner", help="vref faults: corners to bench (default tt)")

@@ -1,0 +1,33 @@
+"""The LNA's planted faults: each a patch of its committed design (design_sensor_hub.yaml), caught by the
+product's own bench at the typical point (`zf bench lna --corner tt --temp 27 --vdd 1.2 --rows ...`, the
+S-parameter deck only) and `zf check lna`; the committed design passes the same rows at the same point
+(the session's short bench, tests/conftest.py).
+
+- lna_m1_quarter.diff: M1 at a quarter of its width (14 copies: each copy a quarter wide), the same
+  bias reference: the gain, the match and the noise go; NF and S11 of band 1 fail.
+- lna_cp_dropped.diff: Cp of the Lp||Cp gate tank removed: the 2.45 GHz match fails.
+- lna_load2_half_turns.diff: the stage-2 load spiral Ld2 at half its turns (3 -> 1; same width, space and
+  inner diameter): the gain of band 1 fails.
+"""
+import pytest
+
+from patched import TYPICAL, at, checked, failing, patched, results, zf
+from zf.signoff import spec
+
+DESIGN = "src/zf/blocks/lna/design_sensor_hub.yaml"
+FAULTS = {"m1_quarter": ("lna_m1_quarter.diff", ("nf_b1", "s11_b1")),
+          "cp_dropped": ("lna_cp_dropped.diff", ("s11_b1",)),
+          "load2_half_turns": ("lna_load2_half_turns.diff", ("s21_b1",))}
+
+
+@pytest.mark.parametrize("name", list(FAULTS))
+def test_lna_fault_is_caught(tmp_path, lna_short, name):
+    patch, rows = FAULTS[name]
+    tree = patched(tmp_path, patch, touches=DESIGN)
+    p = zf(tree, "bench", "lna", "--corner", "tt", "--temp", "27", "--vdd", "1.2", "--rows", ",".join(rows))
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert results(tree, "lna")["points"] == [list(TYPICAL)]
+    assert set(rows) <= failing(checked(tree, "lna")), p.stdout
+    # the committed design passes the same rows at the same point
+    ours = [r for r in lna_short[1]["rows"] if r["param"] in rows and at(r, TYPICAL)]
+    assert sorted(r["param"] for r in ours) == sorted(rows) and spec.failed_rows(ours) == []

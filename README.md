@@ -85,7 +85,7 @@ every item built. `ZF_BUILD` chooses the build (CI: `build/test-run`).
                                    # and at all 45 PVT points the DC currents of the tile, the LNA and the
                                    # buffer as the real bias chain sets them (rows tile_idd, lna_idd, buf_idd;
                                    # build/results/tile_currents.json and .png)
-    zf fault tile --list | NAME    # no_startup (bandgap start-up removed), bias_open (LNA bias chain opened)
+    zf bench tile --corner tt --temp 27 --vdd 1.2   # the same at the points the lists leave (currents included)
 
 Tile pins: VDD, VSS, RFIN, RFOUT and VREF (the bandgap's output, for the chip's
 other blocks and for test). No enable pin: the tile is on when VDD is; the
@@ -181,14 +181,17 @@ Commands:
     zf signoff testblock [--faults] [--rc]   # DRC, LVS, rules, extraction (+ every planted fault)
     pytest tests/test_layout.py      # about 2 minutes
 
-## The LNA (src/zf/blocks/lna, src/zf/bench, src/zf/signoff/faults.py)
-Design object, netlist, benches and planted faults; see docs/lna.md for the figures.
+## The LNA (src/zf/blocks/lna, src/zf/bench)
+Design object, netlist and benches; see docs/lna.md for the figures. The planted faults of every block
+are patches that the tests apply to copies of the tree: tests/faults/README.md.
 
     zf bench lna --short [--corner tt,ss,ff]   # typical and each row's known worst point (spec.yaml `worst`, from
                                                # the last full run: 7 points), filtered by --corner/--temp/--vdd
     zf bench lna                               # all 5 x 3 x 3 PVT points (--corner/--temp/--vdd filter)
     zf check lna                               # hold build/results/lna.json against the table
-    zf fault lna --list | zf fault lna NAME    # planted faults: exit 0 when the expected rows fail
+    zf bench lna --corner tt --temp 27 --vdd 1.2 --rows s11_b1,nf_b1
+                                               # some rows only: the S-parameter deck of each point (iip3_b1
+                                               # adds the two-tone; no P1dB sweep, no noise split)
     zf tune lna [--fresh] [--wiring build/lna/wiring_c.json] [--iters N]
                                                # re-tune at the worst PVT points in ngspice (with the
                                                # layout's extracted wiring C and, from wiring_rl.json
@@ -226,9 +229,6 @@ Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution
                                                # loop gain and PSRR, TC sweep and current: 600 + 300 + 60 decks;
                                                # rows tagged mc=seed..., held by zf check vref
     zf check vref                              # build/results/vref.json against the table
-    zf fault vref --list | zf fault vref NAME  # r2_ratio_skew, no_startup, rz_shorted: exit 0 when caught; the
-                                               # tests also patch copies of the tree (tests/faults/): no start-up
-                                               # circuit (stuck at zero) and a full-strength kick (oscillates)
     zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner, its line sensitivity (1.08/1.32 V)
                                                # and the generator's start-up from 60 ramps -> build/results/bias.json
     pytest tests/test_vref*.py                 # about 2-3 minutes on 2 cores

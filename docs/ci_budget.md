@@ -165,7 +165,7 @@ Every test of the suite before is still there, checking the same rows at the sam
 | ... corners x supplies (loop gain, TC, PSRR) | 5 x 3 | 5 x 3 |
 | ... start-ups | 70 (1 ms at 1.2 V only) | 90 (every ramp at every supply) |
 | ... Monte Carlo samples | 30, seed 7 | 30, seed 7 |
-| the reference's faults | r2_ratio_skew, rz_shorted, no_startup (`zf fault`) | r2_ratio_skew, rz_shorted (`zf fault`); no start-up circuit and a full-strength kick (patches) |
+| the reference's faults | r2_ratio_skew, rz_shorted, no_startup (`zf fault`) | r2_ratio_skew, rz_shorted, no start-up circuit and a full-strength kick (patches, tests/faults) |
 | LNA short bench | 3 points, every row | 7 points (the 3 among them), every row |
 | LNA post-layout bench | 3 points, sch/pre/post | 7 points, sch/pre/post |
 | LNA faults, layout faults, tile faults | as listed in README | the same |
@@ -177,6 +177,4 @@ Every test of the suite before is still there, checking the same rows at the sam
 
 * The tile's and the buffer's worst points come from the 27-point study of docs/tile.md, not from a
   45-point run of today's chain; the chain's issues will rerun it.
-* The no-start-up fault of the reference still also exists as a `zf fault` design change (used by the
-  tile's fault test); planted faults as patches only is the faults issue's work.
 * A missing tool still skips tests (`needs_ngspice`); the unmet list replaces that.

@@ -151,7 +151,7 @@ Share of the added noise (F - 1) by instance group; the groups add to the total 
 So: M1 20/33 %, the gate spirals 30/15 %, the rest 50/51 %. Of the routes, na (Lg to Lp) adds
 2.0 %, g1 1.2 %, rfin 1.0 %, nin 0.9 % at 2.45 GHz. Within stage 2, M3 is 24 % / 11 %.
 
-## Planted faults (`zf fault lna NAME`, typical point, results build/results/lna_fault_NAME.json)
+## Planted faults (patches of design_sensor_hub.yaml, tests/faults; `zf bench lna` at the typical point)
 
 | fault | change | must fail | failed |
 |---|---|---|---|
@@ -159,8 +159,9 @@ So: M1 20/33 %, the gate spirals 30/15 %, the rest 50/51 %. Of the routes, na (L
 | cp_dropped | Cp removed | s11_b1 | s11_b1, s11_b2 |
 | load2_half_turns | Ld2 3 -> 1 turn | s21_b1 | s21_b1, s21_b2 |
 
-All three are caught (tests/test_lna_bench.py), through the same bench (with the wiring estimate)
-and `zf check`.
+All three are caught (tests/faults/test_lna_faults.py): each patch is applied to a copy of the tree,
+whose own `zf bench lna --corner tt --temp 27 --vdd 1.2 --rows ...` (the same S-parameter deck, with
+the wiring estimate) and `zf check lna` fail the rows; see tests/faults/README.md.
 
 ## Tuning (`zf tune lna [--wiring build/lna/wiring_c.json] [--iters N]`)
 

@@ -200,7 +200,7 @@ it is put to the user with them.
    current row: +25 % current hot and +-22 % over process (section above). Or a reference that
    uses the +-10 % gm budget to hold the current.
 
-Planted faults (`zf fault tile NAME`, run by the tests): the bandgap's start-up
-removed -> VREF never leaves zero, tile_settle fails (the LNA's bias comes from
-the constant-gm generator, which has its own start-up, so gain survives); the
-LNA's bias chain opened -> no gain, chain_s21 and NF fail.
+Planted faults (patches the tests apply to copies of the tree, tests/faults; `zf bench tile` at the
+typical point): the bandgap's start-up removed -> VREF never leaves zero, tile_settle fails (the LNA's
+bias comes from the constant-gm generator, which has its own start-up, so gain survives); the LNA's
+bias chain opened -> no gain, chain_s21 and NF fail.

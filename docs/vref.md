@@ -315,13 +315,18 @@ against the 8 mA row, docs/tile.md), which is decision 3 (bias concept) of docs/
 
 ![gm vs T](img/bias_gm_vs_temp.png)
 
-## 5. Planted faults (`zf fault vref --list`)
+## 5. Planted faults (patches of src/zf/blocks/vref/__init__.py and bias/__init__.py, tests/faults)
 
-| fault | change to the design object | caught by |
+| fault | change (the patch) | caught by |
 |---|---|---|
-| r2_ratio_skew | both R2 x 1.2 | vref_tc 266-282 ppm/C (and VREF 0.543 V) |
-| no_startup | RS, MS3, MS2, the inverter and MSO removed | startup: stuck at zero |
-| rz_shorted | the Miller zero resistor Rz shorted (Cc straight from o1 onto vg) | vref_pm 10.5-35.0 deg at tt (9 points) |
+| r2_ratio_skew | both R2 x 1.2 | vref_tc 276 ppm/C at tt, 1.2 V (and VREF 0.543 V) |
+| no_startup | RS, MS3, MS2, the inverter and MSO removed | startup: stuck at zero on every ramp |
+| full_strength_kick | MS2 driven rail to rail through a second inverter | startup: oscillates after the 1 us ramp at ff/-40 C |
+| rz_shorted | the Miller zero resistor Rz shorted (Cc straight from o1 onto vg) | vref_pm 10.3-34.6 deg at tt (9 points) |
+| bias no_startup | the generator's RSU, MSS and MSK removed | `zf bench bias`: M1 at zero after every ramp at tt/-40 C |
+
+Each patch is applied to a copy of the tree, whose own `zf bench vref --rows ...` (or `zf bench bias`)
+and `zf check vref` must fail; see tests/faults/README.md.
 
 ## 6. Known weaknesses
 
