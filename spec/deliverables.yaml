@@ -85,7 +85,17 @@ items:
     proof: {tests: ["tests/test_lna_layout.py::test_lna_layout_fault_caught[guard_ring_removed]"]}
   - id: lvs_damage_wl
     what: "LVS damage: one device's W or L just past the LVS deck's tolerance; LVS alone catches it"
-    proof: {tests: [tests/test_lvs_damage.py::test_wl_just_past_tolerance_fails_lvs]}
+    proof:
+      tests:
+        - "tests/faults/test_lvs_damage.py::test_wl_just_past_tolerance_fails_lvs[cs_stage-mos_l]"
+        - "tests/faults/test_lvs_damage.py::test_wl_just_past_tolerance_fails_lvs[cs_stage-res_w]"
+        - "tests/faults/test_lvs_damage.py::test_wl_just_past_tolerance_fails_lvs[cs_stage-spiral_w]"
+        - "tests/faults/test_lvs_damage.py::test_wl_just_past_tolerance_fails_lvs[lna-mos_w]"
+        - "tests/faults/test_lvs_damage.py::test_wl_just_past_tolerance_fails_lvs[lna-res_l]"
+        - "tests/faults/test_lvs_damage.py::test_wl_just_past_tolerance_fails_lvs[lna-spiral_d]"
   - id: lvs_damage_ports
     what: "LVS damage: two ports swapped in the subcircuit line; LVS alone catches it"
-    proof: {tests: [tests/test_lvs_damage.py::test_swapped_ports_fail_lvs]}
+    proof:
+      tests:
+        - "tests/faults/test_lvs_damage.py::test_swapped_ports_fail_lvs[cs_stage-IN-OUT]"
+        - "tests/faults/test_lvs_damage.py::test_swapped_ports_fail_lvs[lna-vdd-vss]"

@@ -29,7 +29,7 @@ def _tiny_block() -> Block:
     a, d = kit.layer("Metal1.text")
     top.add(gdstk.Label("a", (10, 10), layer=a, texttype=d))
     sch = f".SUBCKT {NAME} a VSS\nC1 a VSS cap_cmim w=5u l=5u\n.ENDS\n"
-    return Block(NAME, top, sch)
+    return Block(NAME, top, sch, pins=("a", "VSS"))
 
 
 def _fake_magic(monkeypatch, folder: Path, script: str, keep_path: bool = True) -> Path:

@@ -1,10 +1,12 @@
 """A built layout block: the gdstk library plus what the sign-off and the planted faults need.
 
 Builders (the test block here, the LNA later) fill a Block: the top cell, the schematic
-(LVS) netlist text, the spirals drawn (name, geometry, origin, nets), the guard-ring
-cell, the route shapes per net (so faults can short, open or squeeze them), the device
-instances with their kit parameters, and a rebuild hook taking layout-only overrides
-(used by the mis-size fault so strapping follows the new device geometry).
+(LVS) netlist text, the declared pins (the block's ports in call order: the schematic's .SUBCKT
+line, the post-layout netlist and every bench calling the block by position follow them, and
+the LVS step checks the schematic line against them), the spirals drawn (name, geometry,
+origin, nets), the guard-ring cell, the route shapes per net (so faults can short, open or
+squeeze them), the device instances with their kit parameters, and a rebuild hook taking
+layout-only overrides (used by the mis-size fault so strapping follows the new device geometry).
 """
 from __future__ import annotations
 
@@ -28,6 +30,7 @@ class Block:
     amplifying: list = field(default_factory=list)  # instance names that must sit in the guard ring
     rebuild: Callable | None = None                 # rebuild(**layout_overrides) -> Block
     notes: list = field(default_factory=list)
+    pins: tuple = ()                                # declared ports, in call order
 
     def route(self, net: str, metal: str, poly: gdstk.Polygon) -> gdstk.Polygon:
         self.top.add(poly)

@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Callable
 
+from zf.errors import ZfError
 from zf.layout import faults as F
 from zf.layout.block import Block
 from zf.signoff import drc, extract, lvs, rules
@@ -28,7 +29,9 @@ def check(b: Block, gds: Path, cir: Path, out_dir: Path, which: str):
     if which == "drc":
         return drc.run(gds, out_dir / "drc", top=b.name)
     if which == "lvs":
-        return lvs.run(gds, cir, out_dir / "lvs", top=b.name)
+        if not b.pins:
+            raise ZfError(f"LVS of block {b.name}: the block declares no pins (Block.pins)")
+        return lvs.run(gds, cir, out_dir / "lvs", top=b.name, pins=b.pins)
     if which == "rules":
         return rules.run(gds, b.name, b.ground, _amp_boxes(b), out_json=out_dir / "rules.json")
     raise ValueError(which)
@@ -55,7 +58,7 @@ def signoff(b: Block, out_dir: Path, checks=("drc", "lvs", "rules", "extract"), 
         if c == "drc":
             rep[c].update(counts=r.counts, seconds=round(r.seconds, 1))
         if c == "lvs":
-            rep[c].update(reasons=r.reasons, seconds=round(r.seconds, 1))
+            rep[c].update(reasons=r.reasons, seconds=round(r.seconds, 1), ports=r.ports)
         if c == "rules":
             rep[c].update(checks=r.checks)
     if "extract" in checks:

@@ -21,6 +21,7 @@ from zf.layout.block import Block
 from zf.layout.spiral import L, g
 
 NAME = "cs_stage"
+PINS = ("IN", "OUT", "VDD", "VB", "VSS")   # the block's ports in call order
 MOS = {"w": "10u", "l": "0.13u", "ng": "4", "rfmode": 1}
 M = 4
 PITCH = 7.0
@@ -42,7 +43,7 @@ def lvs_mos(inst, d, gate, s, b, mos: dict, m: int, model="sg13_lv_nmos") -> str
 
 def schematic(mos=MOS, m=M, cmim=CMIM, rppd=RPPD, geom=SPIRAL) -> str:
     return "\n".join([
-        f".SUBCKT {NAME} IN OUT VDD VB VSS",
+        f".SUBCKT {NAME} {' '.join(PINS)}",
         lvs_mos("M1", "OUT", "G", "VSS", "VSS", mos, m),
         f"CC1 IN G cap_cmim w={cmim['w']} l={cmim['l']} m=1",
         f"RR1 G VB VSS rppd w={rppd['w']} l={rppd['l']} b=0 m=1",
@@ -58,7 +59,7 @@ def build(layout_overrides: dict | None = None) -> Block:
     dn, dc, dr = (devs[P.key("rfnmos", mos_l)], devs[P.key("cmim", CMIM)], devs[P.key("rppd", RPPD)])
     top = gdstk.Cell(NAME)
     blk = Block(NAME, top, schematic(), ground="VSS", amplifying=[f"M1.{i}" for i in range(M)],
-                rebuild=lambda **kw: build(**kw))
+                rebuild=lambda **kw: build(**kw), pins=PINS)
 
     # ---- transistors: M copies in a row, strapped, buses above and below
     h = dn.bbox[3]

@@ -13,6 +13,10 @@ method="klayout": each net's capacitance to the substrate from area and perimete
 (klayout.db; heights and permittivity from the kit's ITF through zf.kit.stack()); the netlist is the
 LVS-matched schematic plus those capacitors and the spiral models. C only (rc=True is refused).
 
+Port order: the netlist's `.subckt` line lists the block's declared pins (Block.pins) in their
+order, never the order of Magic's or any extracted subcircuit line (those follow the extractor's own
+net numbering); the benches call the block by position, so they get the declared order.
+
 A method runs as asked or raises ZfError: Magic missing, failing, crashing or writing no subckt, and
 R+C failing, are errors naming the run folder and magic.log; nothing falls back to another method.
 The netlist's header line, Extracted.method and Extracted.summary() name the method that ran;
@@ -114,9 +118,12 @@ def _magic(gds: Path, top: str, run: Path, rc: bool) -> Path:
     return out
 
 
-def _ports(schematic: str, name: str) -> list:
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", schematic, re.M | re.I)
-    return m.group(1).split() if m else []
+def ports(b: Block) -> list:
+    """The post-layout netlist's port order: the block's declared pins."""
+    if not b.pins:
+        raise ZfError(f"extraction of {b.name}: the block declares no pins (Block.pins), so the post-layout "
+                      f"netlist would have no port order")
+    return list(b.pins)
 
 
 def _spiral_lines(b: Block, couplings: dict) -> tuple[list, list]:
@@ -195,7 +202,7 @@ def run(b: Block, out_dir: Path, method: str = "magic", rc: bool = False) -> Ext
         shutil.rmtree(out_dir)
     out_dir.mkdir(parents=True)
     gds = _layout_without_spirals(b, out_dir / f"{b.name}_nospiral.gds")
-    ports = _ports(b.schematic, b.name)
+    pins = ports(b)
     notes, problems = [], []
     couplings = {sp["name"]: {} for sp in b.spirals}  # keep-out: nothing of another net under a spiral
     inst, subs = _spiral_lines(b, couplings)
@@ -206,8 +213,8 @@ def run(b: Block, out_dir: Path, method: str = "magic", rc: bool = False) -> Ext
         if not m:
             raise ZfError(f"{asked} of {b.name}: no .subckt ... .ends in {sp}; see {out_dir / 'magic.log'}")
         body = _merge_mos([ln for ln in m.group(2).strip().splitlines() if ln.strip()], b.schematic, notes)
-        body = _drop_floating(body, ports, notes)
-        missing = [p for p in ports if not re.search(rf"(^|\s){re.escape(p)}(\s|$)", m.group(2))]
+        body = _drop_floating(body, pins, notes)
+        missing = [p for p in pins if not re.search(rf"(^|\s){re.escape(p)}(\s|$)", m.group(2))]
         if missing:
             problems.append(f"ports not found in the Magic netlist: {missing}")
     else:
@@ -228,7 +235,7 @@ def run(b: Block, out_dir: Path, method: str = "magic", rc: bool = False) -> Ext
            "* spirals: zf spiral model at the drawn geometry (a = LB outer end, b = LA inner end)"]
     txt += [f"* problem: {n}" for n in problems] + [f"* note: {n}" for n in notes]
     txt += subs
-    txt += [f".subckt {b.name} {' '.join(ports)}"] + body + inst + [f".ends {b.name}", ""]
+    txt += [f".subckt {b.name} {' '.join(pins)}"] + body + inst + [f".ends {b.name}", ""]
     out.write_text("\n".join(txt))
     return Extracted(asked, asked, out, notes, problems)
 

@@ -234,7 +234,7 @@ def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
         raise ZfError("LNA layout: " + "; ".join(bad) + " (the design object must change: zf.blocks.lna.design)")
     ov = layout_overrides or {}
     top = gdstk.Cell(NAME)
-    blk = Block(NAME, top, LV.text(d), ground=LV.GROUND, rebuild=lambda **kw: build(d, **kw))
+    blk = Block(NAME, top, LV.text(d), ground=LV.GROUND, rebuild=lambda **kw: build(d, **kw), pins=LV.PINS)
     r = Router(blk)
 
     # ---- currents (from the design: mirror reference x ratio)
@@ -877,7 +877,7 @@ def post_connectivity(b: Block, netlist_path) -> list[str]:
         for net in (sp["la"], sp["lb"]):
             if net not in dev_nets:
                 bad.append(f"spiral {sp['name']} net {net} reaches no device in the extracted netlist")
-    for p in LV.PINS:
+    for p in b.pins:
         if p not in m.group(1).split():
             bad.append(f"pin {p} missing from the extracted subckt")
     return bad
@@ -985,7 +985,7 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
     if rebench:
         from zf.signoff import spec
         post = rep["extract"].get("routes", {}).get("netlist", rep["extract"]["netlist"])
-        cmp = PL.run(d, post, b.name, quiet=quiet, pre_points=pre_points)
+        cmp = PL.run(d, post, b.name, quiet=quiet, pre_points=pre_points, pins=b.pins)
         rep["rebench"] = {"points": cmp["points"], "table": PL.table(cmp)}
         rep["check_post"] = spec.check("lna", post=True)
     summary = {"block": "lna", "chip": d.chip, "drc_violations": sum(rep["drc"].get("counts", {}).values()),

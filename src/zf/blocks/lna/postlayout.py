@@ -4,6 +4,12 @@ run on the extracted netlist and, side by side, on the schematic netlist at the 
 The bench functions are the LNA engineer's (zf.bench.sparams.sp_deck, zf.bench.twotone.tran_deck,
 sparams.metrics, twotone.iip3_two_levels, sim.idd_total); they already take the block's netlist text
 and subckt name, so no hook was needed. Rows for `zf check lna --post` go to build/results/lna_post.json.
+
+Port order: the benches call the block by position (`X1 vdd 0 in outp ib1 ib2 <subckt>` for the LNA's
+declared pins vdd vss rfin rfout ibias ibias2). That line is built from the block's declared pins
+(zf.layout.block.Block.pins, lvs_netlist.PINS) through BENCH_NODES, and every netlist benched must have
+its `.subckt` line in that same order (the post-layout netlist takes it from the declared pins,
+zf.signoff.extract), or the bench refuses it naming the ports that differ.
 """
 from __future__ import annotations
 
@@ -16,6 +22,38 @@ from zf.bench.runner import run_many
 from zf.blocks.lna import netlist, sim
 from zf.blocks.lna.design import LnaDesign
 from zf.errors import ZfError
+from zf.signoff.lvs import subckt_ports
+
+# The bench node each declared pin of the LNA is tied to.
+BENCH_NODES = {"vdd": "vdd", "vss": "0", "rfin": "in", "rfout": "outp", "ibias": "ib1", "ibias2": "ib2"}
+
+
+def _pins_default() -> tuple:
+    from zf.blocks.lna import lvs_netlist as LV
+    return tuple(LV.PINS)
+
+
+def call_line(subckt: str, pins=None, inst: str = "X1") -> str:
+    """The bench's instance line of the block, its nodes in the order of the declared pins."""
+    pins = tuple(pins or _pins_default())
+    unknown = [p for p in pins if p.lower() not in BENCH_NODES]
+    if unknown:
+        raise ZfError(f"post-layout bench: declared pin(s) {unknown} have no bench node (BENCH_NODES)")
+    return f"{inst} {' '.join(BENCH_NODES[p.lower()] for p in pins)} {subckt}"
+
+
+def check_port_order(text: str, subckt: str, pins=None, what: str = "netlist") -> None:
+    """ZfError unless the `.subckt <subckt>` line of `text` lists the declared pins in their order."""
+    pins = [p.lower() for p in (pins or _pins_default())]
+    got = subckt_ports(text, subckt)
+    if got is None:
+        raise ZfError(f"post-layout bench: the {what} has no .subckt {subckt}")
+    if [p.lower() for p in got] != pins:
+        diff = [f"{i + 1}: {a} declared, {b} in the line" for i, (a, b) in enumerate(zip(pins, got)) if a != b.lower()]
+        raise ZfError(f"post-layout bench: the {what}'s .subckt {subckt} line ({' '.join(got)}) is not in the "
+                      f"declared pin order ({' '.join(pins)}): "
+                      + ("; ".join(diff) if diff and len(got) == len(pins) else f"{len(got)} ports"))
+
 
 def _body(text: str, subckt: str) -> str:
     """The lines between `.subckt <subckt>` and its `.ends` (the whole text if there is no such subckt)."""
@@ -103,25 +141,28 @@ def nodeset_for(text: str, subckt: str, vdd: float, d: LnaDesign | None = None) 
     return ".nodeset " + " ".join(keep)
 
 
-def _bench_lines(d, text, subckt, vdd, ns):
+def _bench_lines(d, text, subckt, vdd, ns, pins=None):
     return [text.rstrip(), f"Vdd vdd 0 {vdd}", f"Ib1 0 ib1 dc {d.ibias_a:.6g}", f"Ib2 0 ib2 dc {d.ibias2_a:.6g}",
-            f"X1 vdd 0 in outp ib1 ib2 {subckt}", ns]
+            call_line(subckt, pins), ns]
 
 
-def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True) -> list:
-    """pts: default the LNA's short set (typical and each row's known worst point)."""
+def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True, pins=None) -> list:
+    """pts: default the LNA's short set (typical and each row's known worst point); pins: the block's
+    declared pins (default the LNA's), the order the netlist's .subckt line must have and the bench calls."""
+    check_port_order(text, subckt, pins, f"{tag} netlist")
+    call = call_line(subckt, pins)
     out = []
     for p in pts or fanout.short_points("lna"):
         c, t, v = p
         tg = f"{tag}_{fanout.tag(p)}"
         ns = nodeset_for(text, subckt, v, d)
         out.append(sparams.sp_deck(f"sp_{tg}", text, subckt, c, t, v, d.ibias_a, d.ibias2_a, ns,
-                                   meta={"kind": "sp", "pt": p, "tag": tag}))
+                                   meta={"kind": "sp", "pt": p, "tag": tag}, call=call))
         if iip3:
             f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
             for lv in twotone.iip3_levels(0):
                 out.append(twotone.tran_deck(f"iip3_{tg}_{lv:g}".replace("-", "m"), sparams.lib_lines(c),
-                                             _bench_lines(d, text, subckt, v, ns), t, (f1, f2), lv, 3 * f2,
+                                             _bench_lines(d, text, subckt, v, ns, pins), t, (f1, f2), lv, 3 * f2,
                                              meta={"kind": "iip3", "pt": p, "lv": lv, "tag": tag}))
     return out
 
@@ -158,18 +199,22 @@ def collect(d: LnaDesign, res: list, tag: str) -> tuple[list, list]:
 
 
 def run(d: LnaDesign, post_netlist, subckt: str, quiet: bool = False, name: str = "lna_post",
-        pre_points: list | None = None) -> dict:
+        pre_points: list | None = None, pins=None) -> dict:
     """Bench at the LNA's short set (fanout.short_points): the bare schematic (sch), the schematic with the layout wiring estimate the
     design was tuned with (pre: what `zf bench lna` runs, netlist.bench_block) and the extracted
     netlist (post). Writes RESULTS/<name>.json (post rows) and RESULTS/<name>_compare.json.
     pre_points: the per-point figures of a `zf bench lna --short` run of the same design already made
-    (its detail["points"]), used as the 'pre' column instead of benching the same decks again."""
+    (its detail["points"]), used as the 'pre' column instead of benching the same decks again.
+    pins: the block's declared pins (Block.pins; default the LNA's): each netlist's .subckt line must
+    list them in that order, and the bench calls the block in it."""
     post_text = open(post_netlist).read()
     pts = fanout.short_points("lna")
     if pre_points is not None and {(p["corner"], p["temp"], p["vdd"]) for p in pre_points} != set(pts):
         raise ZfError("post-layout bench: the given 'pre' figures are not at the LNA's short points")
-    ds = (decks(d, netlist.block(d), netlist.SUBCKT, "sch", pts, iip3=False) + decks(d, post_text, subckt, "post", pts)
-          + ([] if pre_points is not None else decks(d, netlist.bench_block(d), netlist.SUBCKT, "pre", pts)))
+    ds = (decks(d, netlist.block(d), netlist.SUBCKT, "sch", pts, iip3=False, pins=pins)
+          + decks(d, post_text, subckt, "post", pts, pins=pins)
+          + ([] if pre_points is not None
+             else decks(d, netlist.bench_block(d), netlist.SUBCKT, "pre", pts, pins=pins)))
     res = run_many(ds, group="lna_post", label="post-layout bench", quiet=quiet)
     _, sch_pts = collect(d, res, "sch")
     if pre_points is None:
