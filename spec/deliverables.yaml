@@ -79,10 +79,10 @@ items:
     proof: {tests: ["tests/test_vref.py::test_planted_fault_is_caught[r2_ratio_skew]"]}
   - id: fault_spiral_turn_short
     what: "planted fault: a spiral turn shorted; LVS fails"
-    proof: {tests: ["tests/test_lna_layout.py::test_lna_layout_fault_caught[spiral_turn_short]"]}
+    proof: {tests: ["tests/faults/test_layout_faults.py::test_lna_layout_fault[spiral_turn_short]"]}
   - id: fault_guard_ring_removed
     what: "planted fault: the LNA guard ring removed; our rule script flags it"
-    proof: {tests: ["tests/test_lna_layout.py::test_lna_layout_fault_caught[guard_ring_removed]"]}
+    proof: {tests: ["tests/faults/test_layout_faults.py::test_lna_layout_fault[guard_ring_removed]"]}
   - id: lvs_damage_wl
     what: "LVS damage: one device's W or L just past the LVS deck's tolerance; LVS alone catches it"
     proof: {tests: [tests/test_lvs_damage.py::test_wl_just_past_tolerance_fails_lvs]}

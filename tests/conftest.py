@@ -76,3 +76,23 @@ def check_follows_figures(block: str) -> dict:
     flagged = sorted({o["param"] for o in chk["rows"] if o["margin"] is not None and o["margin"] < 0})
     assert flagged == failing
     return chk
+
+
+@pytest.fixture(scope="session")
+def lna_signed(lna_short):
+    """The LNA's sign-off (zf.blocks.lna.layout.signoff: DRC, LVS, our rules, Magic extraction and the
+    post-layout re-bench) of the committed design, once per run; the schematic-with-wiring column is the
+    run's LNA short bench (lna_short), not a second run of it. Outputs under test_lna_layout/lna."""
+    from zf import BUILD
+    from zf.blocks.lna import layout
+    return layout.signoff(lna_short[0], BUILD / "test_lna_layout" / "lna", rebench=True, quiet=True,
+                          write_results=False, pre_points=lna_short[1]["detail"]["points"])
+
+
+@pytest.fixture(scope="session")
+def testblock_signed():
+    """The test block's sign-off (zf.layout.flow.signoff: DRC, LVS, our rules, Magic C extraction), once
+    per run. Outputs under test_layout/cs_stage."""
+    from zf import BUILD
+    from zf.layout import flow, testblock
+    return flow.signoff(testblock.build(), BUILD / "test_layout" / "cs_stage", extract_rc=False)

@@ -1,6 +1,6 @@
 """Layout and sign-off: our spiral is extracted by the kit's LVS at its drawn geometry, the test
-block passes the kit's DRC and LVS and our layout rules, extraction runs, and every planted
-layout fault is caught by the same checks. Outputs go under build/test_layout."""
+block passes the kit's DRC and LVS and our layout rules, and extraction runs. The planted layout
+faults are in tests/faults/test_layout_faults.py. Outputs go under build/test_layout."""
 from __future__ import annotations
 
 import re
@@ -11,7 +11,6 @@ import pytest
 
 from zf import BUILD, kit
 from zf.hand.spiral import Geometry
-from zf.layout import faults, flow, testblock
 from zf.layout import spiral as S
 from zf.signoff import lvs
 
@@ -25,7 +24,7 @@ def _spiral_cell(geo: Geometry, name: str, short: bool = False) -> Path:
     for port, (x, y, metal, _) in sl.ports.items():
         a, b = kit.layer(metal + ".text")
         top.add(gdstk.Label(port, (x, y + 0.5), layer=a, texttype=b))
-    if short:  # the same planted fault as faults.spiral_turn_short, on a bare spiral
+    if short:  # a TopMetal2 bar across the two outer turns on the top flat
         (ro0, _), (_, ri1) = sl.expected["turn_apothems"][:2]
         top.add(gdstk.rectangle((-geo.width_um / 2, ri1), (geo.width_um / 2, ro0), **S.L("TopMetal2")))
     d = OUT / name
@@ -72,8 +71,9 @@ def test_spiral_fit_and_netlist_line():
 
 
 @pytest.fixture(scope="module")
-def signed():
-    return flow.signoff(testblock.build(), OUT / "cs_stage", extract_rc=False)
+def signed(testblock_signed):
+    """The test block's sign-off (the session's testblock_signed, tests/conftest.py)."""
+    return testblock_signed
 
 
 def test_testblock_drc_clean(signed):
@@ -99,24 +99,6 @@ def test_testblock_extraction(signed):
     assert "rfmode=1" in text and "cap_cmim" in text and "rppd" in text
     assert re.search(r"^XL1 OUT VDD VSS zf_spiral_", text, re.M)
     assert re.search(r"^C\d+ ", text, re.M)  # parasitic capacitors
-
-
-@pytest.fixture(scope="module")
-def fault_results():
-    return flow.run_faults(testblock.build, OUT / "faults")
-
-
-@pytest.mark.parametrize("name", list(faults.FAULTS))
-def test_fault_caught(fault_results, name):
-    r = fault_results[name]
-    assert r["caught"], r["summary"]
-
-
-def test_fault_details(fault_results):
-    assert any("W=(36, 40)" in e for e in fault_results["device_missized"]["property_errors"])
-    assert any(k.startswith("M2.b") for k in fault_results["spacing_cut"]["counts"]), fault_results["spacing_cut"]
-    assert "inductor" in fault_results["spiral_turn_short"]["summary"]
-    assert "GR.1" in fault_results["guard_ring_removed"]["summary"]
 
 
 def test_plain_nmos_finger_strapping_drc_lvs():

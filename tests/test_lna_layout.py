@@ -1,7 +1,7 @@
 """The LNA laid out whole from its LnaDesign and signed off: the kit's DRC (0 violations, density
 left to the tile), LVS match with device sizes, our layout rules, Magic extraction with every spiral
-port reaching a device; every planted layout fault caught by the same checks; and a profile with
-other bands regenerates spirals and devices and still passes DRC and LVS.
+port reaching a device; and a profile with other bands regenerates spirals and devices and still
+passes DRC and LVS. The planted layout faults are in tests/faults/test_layout_faults.py.
 Outputs under build/test_lna_layout. About 4 minutes on 2 cores."""
 from __future__ import annotations
 
@@ -41,12 +41,10 @@ def test_hand_start_is_drawable():
 
 
 @pytest.fixture(scope="module")
-def signed(d, lna_short):
-    """The sign-off with its post-layout re-bench; the schematic-with-wiring column is the run's LNA short
-    bench (the same decks, lna_short), not a second run of it."""
+def signed(d, lna_short, lna_signed):
+    """The sign-off with its post-layout re-bench (the session's lna_signed, tests/conftest.py)."""
     assert lna_short[0] == d
-    return LY.signoff(d, OUT / "lna", rebench=True, quiet=True, write_results=False,
-                      pre_points=lna_short[1]["detail"]["points"])
+    return lna_signed
 
 
 def test_layout_and_lvs_netlist_come_from_the_design(d):
@@ -62,7 +60,6 @@ def test_layout_and_lvs_netlist_come_from_the_design(d):
         g = getattr(d, k)
         assert re.search(rf"^L{k.upper()} .* inductor w={g.width_um:g}u s={g.space_um:g}u d={g.din_um:g}u "
                          rf"nr_r={g.turns}$", b.schematic, re.M)
-    assert [s["name"] for s in b.spirals][0] == "LG"
     (x0, y0), (x1, y1) = b.top.bounding_box()
     # the LNA leaves the tile (spec rows tile_w, tile_h) a strip for reference, bias and buffer
     assert x1 - x0 <= LY.MAX_W_UM + 0.5 and y1 - y0 <= LY.MAX_H_UM + 0.5, (x1 - x0, y1 - y0)
@@ -115,26 +112,6 @@ def test_lna_post_layout_rebench_meets_spec(signed):
     for e in pts:
         assert abs(e["post"]["s21_b2"] - e["sch"]["s21_b2"]) > 1.0
         assert abs(e["post"]["nf_b1"] - e["pre"]["nf_b1"]) < 0.3
-
-
-@pytest.fixture(scope="module")
-def fault_results(d):
-    return LY.run_layout_faults(d, OUT / "faults")
-
-
-@pytest.mark.parametrize("name", list(LY.LAYOUT_FAULTS))
-def test_lna_layout_fault_caught(fault_results, name):
-    r = fault_results[name]
-    assert r["caught"], r["summary"]
-
-
-def test_lna_fault_details(fault_results, d):
-    w = d.m1.w_um * d.m1.m
-    assert any(f"W=({0.9 * w:g}, {w:g})" in e for e in fault_results["device_missized"]["property_errors"]), \
-        fault_results["device_missized"]
-    assert "GR.1" in fault_results["guard_ring_removed"]["summary"]
-    assert "inductor" in fault_results["spiral_turn_short"]["summary"]
-    assert fault_results["spacing_cut"]["counts"]
 
 
 def test_other_bands_profile_regenerates_and_passes_drc_lvs(d):

@@ -122,14 +122,8 @@ def cmd_signoff(a):
     rep = flow.signoff(testblock.build(), out, extract_rc=a.rc)
     for c in ("drc", "lvs", "rules", "extract"):
         print(f"{c.upper():7s} {'PASS' if rep[c]['pass'] else 'FAIL'}  {rep[c]['summary']}")
-    ok = rep["pass"]
-    if a.faults:
-        res = flow.run_faults(testblock.build, out / "faults")
-        for n, r in res.items():
-            print(f"fault {n:20s} {r['check']:5s} {'caught' if r['caught'] else 'MISSED'}: {r['summary'][:110]}")
-        ok = ok and all(r["caught"] for r in res.values())
     print(f"report: {out / 'signoff.json'}")
-    return 0 if ok else 1
+    return 0 if rep["pass"] else 1
 
 
 def build_parser():
@@ -178,11 +172,10 @@ def build_parser():
     s.add_argument("--chip", help="chip profile YAML for the LNA (default chips/sensor_hub.yaml)")
     s.set_defaults(fn=cmd_gds)
 
-    s = sub.add_parser("signoff", help="DRC, LVS, layout rules and extraction of a block (and its planted faults)")
+    s = sub.add_parser("signoff", help="DRC, LVS, layout rules and extraction of a block")
     s.add_argument("block", choices=["testblock", "lna"])
     s.add_argument("--chip", help="chip profile YAML for the LNA (default chips/sensor_hub.yaml)")
     s.add_argument("--no-rebench", action="store_true", help="LNA: skip the post-layout re-bench")
-    s.add_argument("--faults", action="store_true", help="also plant every layout fault and check it is caught")
     s.add_argument("--rc", action="store_true", help="testblock: Magic R+C extraction (default C only); "
                                                      "the LNA is extracted C only and refuses --rc")
     s.set_defaults(fn=cmd_signoff)
@@ -193,9 +186,6 @@ def build_parser():
     # --- LNA benches, tuner and planted faults (zf.blocks.lna.bench, zf.blocks.lna.tune, zf.signoff.faults)
     from zf.blocks.lna.bench import add_cli as _lna_cli
     _lna_cli(sub)
-    # `zf fault lna --layout [--list | NAME]`: the LNA's planted layout faults (zf.blocks.lna.layout)
-    from zf.blocks.lna.layout import add_fault_layout_flag as _lna_layout_faults
-    _lna_layout_faults(sub)
     # `zf bench vref|bias`, `zf fault vref`: reference and bias (zf.blocks.vref.cli)
     from zf.blocks.vref.cli import add_cli as _vref_cli
     _vref_cli(sub)

@@ -1,16 +1,15 @@
-"""A built layout block: the gdstk library plus what the sign-off and the planted faults need.
+"""A built layout block: the gdstk library plus what the sign-off needs.
 
-Builders (the test block here, the LNA later) fill a Block: the top cell, the schematic
-(LVS) netlist text, the spirals drawn (name, geometry, origin, nets), the guard-ring
-cell, the route shapes per net (so faults can short, open or squeeze them), the device
-instances with their kit parameters, and a rebuild hook taking layout-only overrides
-(used by the mis-size fault so strapping follows the new device geometry).
+Builders (zf.layout.testblock, zf.blocks.lna.layout) fill a Block: the top cell, the schematic
+(LVS) netlist text, the spirals drawn (name, geometry, origin, nets: the extraction replaces them
+by our model), the route shapes per net (the routes' series R and L are estimated from them), the
+device instances with their kit parameters and boxes, and which of them are amplifying (our rule
+script holds those inside a guard ring).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
 
 import gdstk
 
@@ -21,12 +20,10 @@ class Block:
     top: gdstk.Cell
     schematic: str                                  # LVS netlist (.SUBCKT name ... .ENDS)
     spirals: list = field(default_factory=list)     # dicts: name, geom, x, y, la, lb, sub, layout (SpiralLayout)
-    guard_rings: list = field(default_factory=list)  # gdstk.Reference objects of guard-ring cells in top
     routes: dict = field(default_factory=dict)      # net -> [(metal, gdstk.Polygon)] route shapes in top
     devices: dict = field(default_factory=dict)     # instance -> dict(pcell, params, ref)
     ground: str = "VSS"
     amplifying: list = field(default_factory=list)  # instance names that must sit in the guard ring
-    rebuild: Callable | None = None                 # rebuild(**layout_overrides) -> Block
     notes: list = field(default_factory=list)
 
     def route(self, net: str, metal: str, poly: gdstk.Polygon) -> gdstk.Polygon:

@@ -1,11 +1,10 @@
-"""Sign-off flow on a Block: DRC, LVS, our layout rules, extraction; and the planted faults.
+"""Sign-off flow on a Block: DRC, LVS, our layout rules, extraction.
 
     from zf.layout import flow, testblock
     rep = flow.signoff(testblock.build(), Path("build/testblock"))        # dict, also signoff.json
     flow.signoff(b, d, extract_method="klayout")   # the KLayout estimator instead of Magic, named so
-    caught = flow.run_faults(testblock.build, Path("build/testblock/faults"))
+    r = flow.check(b, gds, cir, out_dir, "lvs")    # one check on a GDS and its LVS netlist
 
-Each check is the same function whether the layout is the design or a planted fault.
 DRC and LVS run side by side (two processes).
 """
 from __future__ import annotations
@@ -13,9 +12,7 @@ from __future__ import annotations
 import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from typing import Callable
 
-from zf.layout import faults as F
 from zf.layout.block import Block
 from zf.signoff import drc, extract, lvs, rules
 
@@ -66,24 +63,3 @@ def signoff(b: Block, out_dir: Path, checks=("drc", "lvs", "rules", "extract"), 
     (out_dir / "signoff.json").write_text(json.dumps(rep, indent=1))
     return rep
 
-
-def run_faults(build: Callable[[], Block], out_dir: Path, names=None) -> dict:
-    """Build the block fresh for each fault, plant it, run the check that must catch it."""
-    names = list(names or F.FAULTS)
-
-    def one(name):
-        f = F.FAULTS[name]
-        b = F.apply(name, build())
-        d = Path(out_dir) / name
-        gds, cir = b.write(d)
-        r = check(b, gds, cir, d, f.check)
-        return name, {"check": f.check, "caught": not passed(f.check, r), "summary": r.summary(),
-                      "notes": [n for n in b.notes if n.startswith("FAULT")],
-                      "property_errors": r.property_errors() if f.check == "lvs" else [],
-                      "counts": r.counts if f.check == "drc" else {}}
-
-    with ThreadPoolExecutor(2) as ex:
-        out = dict(ex.map(one, names))
-    Path(out_dir).mkdir(parents=True, exist_ok=True)
-    (Path(out_dir) / "faults.json").write_text(json.dumps(out, indent=1))
-    return out

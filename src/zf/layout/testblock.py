@@ -50,15 +50,12 @@ def schematic(mos=MOS, m=M, cmim=CMIM, rppd=RPPD, geom=SPIRAL) -> str:
         f".ENDS {NAME}", ""])
 
 
-def build(layout_overrides: dict | None = None) -> Block:
-    """Build the block. layout_overrides {"M1": {"w": "9u"}} changes device parameters in the
-    LAYOUT only (the schematic keeps the design values): the mis-size fault uses it."""
-    mos_l = dict(MOS, **(layout_overrides or {}).get("M1", {}))
-    devs = P.generate([("rfnmos", mos_l), ("cmim", CMIM), ("rppd", RPPD)])
-    dn, dc, dr = (devs[P.key("rfnmos", mos_l)], devs[P.key("cmim", CMIM)], devs[P.key("rppd", RPPD)])
+def build() -> Block:
+    """Build the block (layout and schematic from the parameters above)."""
+    devs = P.generate([("rfnmos", MOS), ("cmim", CMIM), ("rppd", RPPD)])
+    dn, dc, dr = (devs[P.key("rfnmos", MOS)], devs[P.key("cmim", CMIM)], devs[P.key("rppd", RPPD)])
     top = gdstk.Cell(NAME)
-    blk = Block(NAME, top, schematic(), ground="VSS", amplifying=[f"M1.{i}" for i in range(M)],
-                rebuild=lambda **kw: build(**kw))
+    blk = Block(NAME, top, schematic(), ground="VSS", amplifying=[f"M1.{i}" for i in range(M)])
 
     # ---- transistors: M copies in a row, strapped, buses above and below
     h = dn.bbox[3]
@@ -66,7 +63,7 @@ def build(layout_overrides: dict | None = None) -> Block:
     straps = []
     for i in range(M):
         p = P.place(top, dn, i * PITCH, 0.0)
-        blk.devices[f"M1.{i}"] = {"pcell": "rfnmos", "params": mos_l, "bbox": p.bbox, "instance": "M1"}
+        blk.devices[f"M1.{i}"] = {"pcell": "rfnmos", "params": MOS, "bbox": p.bbox, "instance": "M1"}
         st = P.strap_rfnmos(top, p, out_top=y_out + 0.3, out_bottom=y_vss - 0.3)
         straps.append((p, st))
         # the source is grounded: tie the PCell's own substrate ring to the source bar
@@ -84,13 +81,11 @@ def build(layout_overrides: dict | None = None) -> Block:
         x0, _, x1, _ = st.g[1]
         blk.route("G", "Metal2", gdstk.rectangle((x0, y_gate - 0.2), (x1, y_out + 0.3 - 0.5), **L("Metal2")))
 
-    # ---- guard ring (own cell so faults and the rule script can find it), tied to VSS
+    # ---- guard ring (its own cell), tied to VSS
     ring = gdstk.Cell(f"{NAME}_guard")
     rx0, ry0, rx1, ry1 = -4.0, -5.0, xr + 3.5, y_out + 3.0
     P.ptap_ring(ring, rx0, ry0, rx1, ry1, width=1.5)
-    ref = gdstk.Reference(ring)
-    top.add(ref)
-    blk.guard_rings.append(ref)
+    top.add(gdstk.Reference(ring))
     # VSS bus down to the ring's bottom side
     cx = 0.5 * (xl + xr)
     blk.route("VSS", "Metal3", gdstk.rectangle((cx - 1.0, ry0 + 0.2), (cx + 1.0, y_vss), **L("Metal3")))

@@ -119,7 +119,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 class Router:
-    """Records route shapes per net in the Block (the planted faults work on them)."""
+    """Records route shapes per net in the Block (route_rl estimates the routes' series R and L from them)."""
 
     def __init__(self, blk: Block):
         self.b = blk
@@ -183,13 +183,12 @@ def mos_row(blk: Block, dev: P.Device, inst: str, n: int, x0: float, y0: float, 
     return Row(g(x0), g(x1), ys, y_gate, yd, yt, yd[1])
 
 
-def guard_ring(blk: Block, name: str, x0, y0, x1, y1, amplifying=True) -> gdstk.Reference:
+def guard_ring(blk: Block, name: str, x0, y0, x1, y1) -> gdstk.Reference:
+    """A closed ptap ring, its own cell <NAME>_<name>, placed in the top cell."""
     ring = gdstk.Cell(f"{NAME}_{name}")
     P.ptap_ring(ring, x0, y0, x1, y1, width=RING_W)
     ref = gdstk.Reference(ring)
     blk.top.add(ref)
-    if amplifying:
-        blk.guard_rings.append(ref)
     return ref
 
 
@@ -226,15 +225,13 @@ def cap_bottom_tab(blk: Block, p: P.Placed, side: str, length: float = 7.0, widt
 
 
 # ------------------------------------------------------------------ the build
-def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
-    """Lay the LNA out. layout_overrides {"M1": {"w": "18u"}} changes a device in the LAYOUT only
-    (the schematic keeps the design): the mis-size fault uses it."""
+def build(d: LnaDesign) -> Block:
+    """Lay the LNA out (layout and LVS netlist from the same design)."""
     bad = check_spirals(d)
     if bad:
         raise ZfError("LNA layout: " + "; ".join(bad) + " (the design object must change: zf.blocks.lna.design)")
-    ov = layout_overrides or {}
     top = gdstk.Cell(NAME)
-    blk = Block(NAME, top, LV.text(d), ground=LV.GROUND, rebuild=lambda **kw: build(d, **kw))
+    blk = Block(NAME, top, LV.text(d), ground=LV.GROUND)
     r = Router(blk)
 
     # ---- currents (from the design: mirror reference x ratio)
@@ -250,8 +247,6 @@ def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
 
     # ---- devices (one klayout run)
     mp = {k: LV.mos_params(getattr(d, k)) for k in LV.MOS_NETS}
-    for inst, o in ov.items():
-        mp[inst.lower()] = dict(mp[inst.lower()], **o)
     specs = [("rfnmos" if getattr(d, k).rfmode else "nmos", mp[k]) for k in LV.MOS_NETS]
     caps = {k: getattr(d, k) for k in LV.CAP_NETS if getattr(d, k) is not None}
     ress = {k: getattr(d, k) for k in LV.RES_NETS if getattr(d, k) is not None}
@@ -355,7 +350,7 @@ def build(d: LnaDesign, layout_overrides: dict | None = None) -> Block:
     pos = {k: (g(cx[k]), g(YT + A[k])) for k in ("lg", "lp", "ld1")}
     pos["ls"] = (g(A["ls"]), cy_ls)
     pos["ld2"] = (g(W - A["ld2"]), g(A["ld2"]))
-    for k in ("lg", "lp", "ld1", "ls", "ld2"):      # lg first: the turn-short fault uses spirals[0]
+    for k in ("lg", "lp", "ld1", "ls", "ld2"):
         x, y = pos[k]
         top.add(gdstk.Reference(sl[k].cell, (x, y)))
         lb, la = LV.SPIRAL_NETS[k]
@@ -632,7 +627,7 @@ def _build_rest(d, blk, r, dv, mp):
     ys_bot = min(st.s[1][1] for k in drains for _, st in drains[k])
     yd_top = max(st.d[1][3] for k in drains for _, st in drains[k])
     ringb = (g(fp["x_bias0"]), g(LOW_Y), g(x_end + 3.5 + RING_W), g(yd_top + 3.0 + RING_W))
-    guard_ring(blk, "guard_bias", *ringb, amplifying=False)
+    guard_ring(blk, "guard_bias", *ringb)
     # sources: Metal2 down to the ring's bottom side (Via1 onto the ring's Metal1)
     for k in drains:
         for p, st in drains[k]:
@@ -836,7 +831,7 @@ def render_png(gds, png, width: int = 1400) -> None:
         raise ZfError(f"layout PNG: klayout failed: {(p.stdout + p.stderr).strip()[-300:]}")
 
 
-# ------------------------------------------------------------------ commands: gds, signoff, faults
+# ------------------------------------------------------------------ commands: gds, signoff
 def design_for(chip=None) -> LnaDesign:
     from zf import profile
     from zf.blocks.lna import design
@@ -881,58 +876,6 @@ def post_connectivity(b: Block, netlist_path) -> list[str]:
         if p not in m.group(1).split():
             bad.append(f"pin {p} missing from the extracted subckt")
     return bad
-
-
-# Planted layout faults on the LNA: the generic transformations of zf.layout.faults with the nets
-# and shapes of this block.
-def _longest(b: Block, net: str) -> int:
-    lst = b.routes[net]
-    return max(range(len(lst)), key=lambda i: max(lst[i][1].bounding_box()[1][0] - lst[i][1].bounding_box()[0][0],
-                                                   lst[i][1].bounding_box()[1][1] - lst[i][1].bounding_box()[0][1]))
-
-
-LAYOUT_FAULTS = {
-    "spiral_turn_short": ("Lg: its two outer turns shorted by a TopMetal2 bar", lambda b: {"spiral": 0}),
-    "guard_ring_removed": ("the guard rings of stage 1 (M1, M2) and stage 2 (M3) removed", lambda b: {}),
-    "net_short": ("the vdd and d1 tracks (TopMetal2) bridged", lambda b: {"net_a": "vdd", "net_b": "d1",
-                                                                          "metal": "TopMetal2"}),
-    "net_open": ("the longest g1 route shape (the TopMetal2 track to the M1 gate exit) cut open", lambda b: {"net": "g1", "index": _longest(b, "g1")}),
-    "device_missized": ("M1 drawn 10 % narrower in the layout only", lambda b: {"instance": "M1", "factor": 0.9}),
-    "spacing_cut": ("two route shapes moved to half the metal's minimum space", lambda b: {}),
-}
-
-
-def run_layout_faults(d: LnaDesign, out_dir, names=None) -> dict:
-    """Plant each fault in a fresh build and run the sign-off check that must catch it (two at a time)."""
-    import json
-    from concurrent.futures import ThreadPoolExecutor
-    from pathlib import Path
-    from zf.layout import faults as F
-    from zf.layout import flow
-    names = list(names or LAYOUT_FAULTS)
-    for n in names:
-        if n not in LAYOUT_FAULTS:
-            raise ZfError(f"unknown LNA layout fault '{n}': use one of {', '.join(LAYOUT_FAULTS)}")
-
-    def one(name):
-        b0 = build(d)
-        b = F.apply(name, b0, **LAYOUT_FAULTS[name][1](b0))
-        dd = Path(out_dir) / name
-        gds, cir = b.write(dd)
-        chk = F.FAULTS[name].check
-        r = flow.check(b, gds, cir, dd, chk)
-        return name, {"check": chk, "caught": not flow.passed(chk, r), "summary": r.summary(),
-                      "notes": [n for n in b.notes if n.startswith("FAULT")],
-                      "property_errors": r.property_errors() if chk == "lvs" else [],
-                      "counts": r.counts if chk == "drc" else {}}
-
-    # the DRC run (the longest) first, so the LVS/rules runs share the other worker meanwhile
-    names.sort(key=lambda n: F.FAULTS[n].check != "drc")
-    with ThreadPoolExecutor(2) as ex:
-        out = dict(ex.map(one, names))
-    Path(out_dir).mkdir(parents=True, exist_ok=True)
-    (Path(out_dir) / "faults.json").write_text(json.dumps(out, indent=1))
-    return out
 
 
 def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False, write_results: bool = True,
@@ -1031,37 +974,6 @@ def cmd_signoff(a) -> int:
         print("pre- vs post-layout (bare schematic / schematic + wiring estimate, as benched / extracted):")
         print(rep["rebench"]["table"])
         print(f"zf check lna --post: {'PASS' if rep['check_post'] else 'FAIL'} (build/results/lna_post_check.json)")
-    if a.faults:
-        res = run_layout_faults(d, Path(OUT) / "faults")
-        for n, r in res.items():
-            print(f"fault {n:20s} {r['check']:5s} {'caught' if r['caught'] else 'MISSED'}: {r['summary'][:110]}")
-        ok = ok and all(r["caught"] for r in res.values())
     print(f"report: {Path(OUT) / 'signoff.json'}, build/results/lna_signoff.json")
     return 0 if ok else 1
 
-
-def add_fault_layout_flag(sub) -> None:
-    """Add --layout to the existing `zf fault` subcommand: with it, the LNA's planted LAYOUT faults
-    (listed with --list, one by NAME, or all without NAME) run instead of the schematic faults."""
-    p = sub.choices.get("fault")
-    if p is None:
-        return
-    p.add_argument("--layout", action="store_true",
-                   help="planted LAYOUT faults of the LNA (DRC/LVS/rules must fail)")
-    schematic_fn = p.get_default("fn")
-
-    def fn(a):
-        if not getattr(a, "layout", False):
-            return schematic_fn(a)
-        from zf.layout import faults as F
-        if a.list:
-            for n, (desc, _) in LAYOUT_FAULTS.items():
-                print(f"{n:20s} must fail {F.FAULTS[n].check.upper():5s}  {desc}")
-            return 0
-        d = design_for(a.chip)
-        res = run_layout_faults(d, OUT / "faults", [a.name] if a.name else None)
-        for n, r in res.items():
-            print(f"fault {n:20s} {r['check']:5s} {'caught' if r['caught'] else 'MISSED'}: {r['summary'][:150]}")
-        return 0 if all(r["caught"] for r in res.values()) else 1
-
-    p.set_defaults(fn=fn)

@@ -154,9 +154,8 @@ Modules (kit paths and layers only through `zf.kit`: `klayout_env()`, `python_ex
 - `zf.layout.pcells`: `generate([(pcell, params)])` makes SG13_dev PCells in one `klayout -zz` run
   (cached in build/pcells); `place`, `wire`, `box`, `via_stack(bottom, top)`, `pin(net, metal, box)`,
   `ptap_ring`/`ntap_ring`, `strap_rfnmos`, `strap_nmos` (fingers and gates of ng>1 devices).
-- `zf.layout.block.Block`: a built layout plus its LVS netlist, spirals, guard rings, routes and
-  devices; `zf.layout.faults`: planted layout faults as named transformations of a Block;
-  `zf.layout.flow`: `signoff(block, dir)` and `run_faults(build, dir)`;
+- `zf.layout.block.Block`: a built layout plus its LVS netlist, spirals, routes and devices;
+  `zf.layout.flow`: `signoff(block, dir)` and `check(block, gds, netlist, dir, "drc"|"lvs"|"rules")`;
   `zf.layout.testblock`: the common-source test block (4 x rfnmos, cmim, rppd, spiral, guard ring).
 - `zf.signoff.drc` (kit deck, `--no_density` only, counts per rule from the lyrdb),
   `zf.signoff.lvs` (kit deck in deep mode; verdict from the log and the lvsdb; property
@@ -173,13 +172,14 @@ extracted fingers combine to W=40u, and rfmode is compared (rfnmos cells give 1,
 Commands:
 
     zf gds lna [--chip X]            # build/lna/lna.gds, lna_lvs.cir (from the LnaDesign), lna.png
-    zf signoff lna [--faults]        # DRC, LVS, rules, Magic C extraction, post-layout re-bench
+    zf signoff lna                   # DRC, LVS, rules, Magic C extraction, post-layout re-bench
                                      # (build/results/lna_post.json, zf check lna --post), lna_signoff.json
-    zf fault lna --layout [--list|NAME]  # the LNA's planted layout faults (docs/lna_signoff.md)
-    pytest tests/test_lna_layout.py  # LNA DRC/LVS/rules/extraction, faults, second profile
+    pytest tests/test_lna_layout.py  # LNA DRC/LVS/rules/extraction, second profile
     zf gds testblock                 # build/cs_stage/cs_stage.gds and .cir
-    zf signoff testblock [--faults] [--rc]   # DRC, LVS, rules, extraction (+ every planted fault)
+    zf signoff testblock [--rc]      # DRC, LVS, rules, extraction
     pytest tests/test_layout.py      # about 2 minutes
+    pytest tests/faults/test_layout_faults.py   # planted layout faults: scripts editing a copy of the GDS
+                                                # (tests/faults/README.md)
 
 ## The LNA (src/zf/blocks/lna, src/zf/bench, src/zf/signoff/faults.py)
 Design object, netlist, benches and planted faults; see docs/lna.md for the figures.

@@ -17,7 +17,7 @@ Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
 | extraction | **Magic C + our route R/L estimate** (see below); every spiral port net reaches a kit device, all pins present |
 | post-layout re-bench | `zf check lna --post` **passes** at tt, ss/125 C/1.08 V, ff/-40 C/1.32 V (30 rows) |
 | block | **938 x 702 um = 0.658 mm2**: the tile's width and its height less a 180 um strip for reference, bias and buffer (`layout.MAX_W_UM`, `MAX_H_UM`) |
-| planted layout faults | 6 of 6 caught (`zf fault lna --layout`) |
+| planted layout faults | 6 of 6 caught (`tests/faults/test_layout_faults.py`, tests/faults/README.md) |
 
 ## Layout (src/zf/blocks/lna/layout.py)
 
@@ -123,16 +123,19 @@ puts on nodes that map to no schematic net) are small. The bare-schematic column
 estimate has to be in the bench: without it the upper band's gain reads 10 dB high and the lower
 band's match 6 dB wrong.
 
-## Planted layout faults (`zf fault lna --layout --list`)
+## Planted layout faults (tests/faults/test_layout_faults.py)
 
-| fault | check | caught by |
-|---|---|---|
-| spiral_turn_short (Lg, TopMetal2 bar across two turns) | LVS | inductor LG: nr_r 2 vs 3, d 159.8 vs 127.7 um |
-| guard_ring_removed (the stage rings) | rules | GR.1: 296 of 296 gate fingers outside a ring |
-| net_short (vdd and d1 TopMetal2 tracks bridged) | LVS | nets and devices (Cc, Rd1, M2, Ld1) no longer match |
-| net_open (longest g1 route shape cut) | LVS | Cp/Lp/M1 gate terminals connect differently |
-| device_missized (M1 w 20 -> 18 um, layout only) | LVS | property mismatch W=(252, 280) |
-| spacing_cut (TopMetal2 shapes moved to 1 um) | DRC | TM2.b |
+Each is a KLayout script editing a copy of `lna.gds` (tests/faults/README.md); the check named must
+fail, the others listed still pass on the same copy.
+
+| fault | check | caught by | still passes |
+|---|---|---|---|
+| spiral_turn_short (Lg, TopMetal2 bar across its two outer turns) | LVS | inductor LG: nr_r 2 vs 3, d 159.8 vs 127.7 um | rules |
+| guard_ring_removed (the stage-1 and stage-2 ring cells) | rules | GR.1: 296 of 296 gate fingers outside a ring | LVS |
+| net_short (vdd and d1 TopMetal2 tracks bridged) | LVS | nets and devices (Cc, Rd1, M2, Ld1) no longer match | rules |
+| net_open (the ibias Metal4 line cut) | LVS | Mb1's terminals connect differently, IBIAS net mismatch | rules |
+| device_missized (M1's channel 20 -> 18 um wide, layout only) | LVS | property mismatch W=(252, 280), nothing else | DRC, rules |
+| spacing_cut (the na track moved 5 nm: 1.995 um from the nin lead stub) | DRC | TM2.b only | LVS, rules |
 
 ## Second profile
 
