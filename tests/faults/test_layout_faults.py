@@ -116,7 +116,8 @@ def width_only(inst: str, w_layout: float, w_schematic: float):
     def check(r, did):
         props = r.property_errors()
         assert len(props) == 1, (did, r.reasons)
-        assert re.search(rf"sg13_lv_nmos \S+<->{inst} property mismatch \(layout, schematic\): "
+        assert re.search(rf"sg13_lv_nmos \S+<->{inst} property mismatch \(layout, schematic\)"
+                         rf" past the deck's tolerance: "
                          rf"W=\({w_layout:g}, {w_schematic:g}\)$", props[0]), (did, props)
         assert not [x for x in r.reasons if "unmatched" in x or "connect differently" in x], (did, r.reasons)
     return check

@@ -93,6 +93,18 @@ reference and the bias start by themselves. The buffer is a common-source stage
 with a 50 ohm rsil back-termination (S22 set by a resistor, so it holds across
 both bands), biased from the distribution through a replica diode.
 
+## Planted faults (tests/faults)
+
+Nothing in the product can be told to break itself. Each planted fault lives in tests/faults/: a
+schematic fault is a unified diff against a committed source (the LNA's design YAML, a block's design
+module) that a test applies to a copy of the tree with `git apply` and then runs `zf bench` / `zf
+check` on; a layout fault is a KLayout Python script (tests/faults/layout/) that edits a copy of the
+generated GDS, then the product's DRC, LVS and rule steps run on it; an LVS damage edits a copy of the
+generated LVS netlist (a W, L or spiral dimension just past the kit deck's tolerance, read from the
+deck; two ports swapped in the `.SUBCKT` line, which our LVS step checks against the block's declared
+pins). tests/faults/README.md has how to add one and the table of every fault with the check that
+catches it.
+
 ## Layout of the project
 
 - `src/zf/kit.py` - the only module that knows kit paths, the .spiceinit/OSDI
@@ -181,7 +193,7 @@ Commands:
     pytest tests/faults/test_layout_faults.py   # planted layout faults: scripts editing a copy of the GDS
                                                 # (tests/faults/README.md)
 
-## The LNA (src/zf/blocks/lna, src/zf/bench)
+## The LNA (src/zf/blocks/lna)
 Design object, netlist and benches; see docs/lna.md for the figures. The planted faults of every block
 are patches that the tests apply to copies of the tree: tests/faults/README.md.
 
