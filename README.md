@@ -149,6 +149,14 @@ catches it.
   are not in it (docs/lna_signoff.md).
 - Package versions are pinned to the newest the Python 3.11 registry serves
   (numpy 2.4.6, the 2.5 line needs Python 3.12).
+- `zf unmet` exits 0 whatever the list holds (a row on it is a figure to report, not a failure of the
+  command); a release reads the list, not the exit code. `zf check` after a short bench passes on
+  what it measured and prints every other point NOT MEASURED; only a full run can make a row leave
+  the list.
+- A start-up is timed from VDD reaching the table's lowest supply (1.08 V) or 90 % of its own final
+  value, whichever comes first, so no supply's row reads later than from 90 % as before.
+- KLayout started with an empty home folder came up once without the kit's PCell library; the PCell
+  step names such a start and tries again, three starts at most (a count, never a time limit).
 
 ## Layout and sign-off (src/zf/layout, src/zf/signoff)
 

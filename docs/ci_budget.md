@@ -61,6 +61,10 @@ The reference's CI form (143 decks) runs inside the first test that asks for it,
 test, which also runs its patched copies: the two together cost 195 CPU-s, against 3341 CPU-s for the
 CI form alone before. The whole suite: 21.5 CPU-minutes of the 50 allowed, 12.8 minutes of the 25.
 
+After the unmet list and the planted faults as patches (234 tests, every planted fault run on a patched
+copy, the LVS damages, the layout fault scripts), the same clean-clone run on 2 cores: 15.3 minutes of
+pytest (15.9 for the whole `.ci/run`), 23.8 CPU-minutes, 589 ngspice decks.
+
 ## What changed
 
 ### Start-up at a cost (the reference and the tile's power-up)
