@@ -27,11 +27,8 @@ ap.add_argument("--factor", type=float, default=0.9, help="drawn finger width / 
 a = ap.parse_args()
 
 g = Gds(a.gds_in)
-ring = g.cell(a.ring)
-refs = g.instances_of(ring)
-if len(refs) != 1:
-    fail(f"{a.ring} is placed {len(refs)} times; expected once")
-inside = refs[0].bbox()
+_, ring_ref = g.placed_once(a.ring)
+inside = ring_ref.bbox()
 
 
 def is_mos(cell) -> bool:

@@ -118,6 +118,14 @@ class Gds:
     def instances_of(self, cell) -> list:
         return [i for i in self.top.each_inst() if i.cell_index == cell.cell_index()]
 
+    def placed_once(self, name: str):
+        """(cell, its one reference in the top cell); any other count is a one-line failure."""
+        c = self.cell(name)
+        refs = self.instances_of(c)
+        if len(refs) != 1:
+            fail(f"{name} is placed {len(refs)} times in the top cell; expected once")
+        return c, refs[0]
+
     def top_boxes(self, metal: str) -> list:
         """The box shapes of a metal drawn in the top cell itself (routes, buses, via-stack pads)."""
         return [s for s in self.top.shapes(self.li(metal)).each() if s.is_box()]

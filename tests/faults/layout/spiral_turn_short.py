@@ -23,10 +23,7 @@ ap.add_argument("--cell", required=True, help="the spiral's cell (one reference 
 a = ap.parse_args()
 
 g = Gds(a.gds_in)
-cell = g.cell(a.cell)
-refs = g.instances_of(cell)
-if len(refs) != 1:
-    fail(f"{a.cell} is placed {len(refs)} times in the top cell; expected once")
+cell, ref = g.placed_once(a.cell)
 marker = g.region("IND", cell).bbox()
 pins = g.region("IND.pin", cell).bbox()
 if marker.empty() or pins.empty():
@@ -50,7 +47,7 @@ if uy:   # bar along y, from the second turn's inner edge to the outer turn's ou
 else:
     x0, x1 = (second.left, outer.right) if ux > 0 else (outer.left, second.right)
     bar = db.Box(x0, c.y - half, x1, c.y + half)
-bar_top = bar.transformed(refs[0].cplx_trans)
+bar_top = bar.transformed(ref.cplx_trans)
 g.top.shapes(g.li("TopMetal2")).insert(bar_top)
 g.write(a.gds_out)
 print(f"spiral_turn_short: {a.cell}: its two outer turns joined by a TopMetal2 bar {g.box_um(bar_top)}")
