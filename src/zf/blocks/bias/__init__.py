@@ -15,16 +15,16 @@ gm(MNA) = 2 (1 - 1/sqrt(K)) / RS in the square-law limit: the current is whateve
 device's gm equal a resistor's conductance, so a copy of the current into a device of the same
 type, length and current density (the LNA's M1, through the LNA's diode-connected bias device)
 has a gm that tracks 1/RS, not the mobility or the threshold.
-Supply (session 5): MNB's drain used to sit on vgp = VDD - VSG, and at L = 0.13 um its
-drain-induced barrier lowering set the loop's current: +-10 % for +-10 % VDD, passed on to every
-consumer (the LNA took up to 11.6 mA in the tile). MNT, a wider, longer device on MNB's gate,
+Supply: with MNB's drain on vgp = VDD - VSG, at L = 0.13 um its drain-induced barrier
+lowering would set the loop's current: +-10 % for +-10 % VDD, passed on to every
+consumer (measured: the LNA took up to 11.6 mA in the tile). MNT, a wider, longer device on MNB's gate,
 holds MNB's drain near nga - VGS(MNT) whatever VDD does (a self-cascode: no extra headroom; a
 true cascode would need a gate near 1.05 V, which 1.08 V does not leave).
 RS temperature: the loop's gm with MNT rises with temperature by itself (the short-channel
 departure from the square law, with MNB's drain now fixed), so RS takes a share of rsil
-(tc1 = +3100 ppm/K in resistors_mod.lib) beside the rppd (+170 ppm/K) to hold gm flat. Session 4's
-generator (no MNT) needed the opposite, a short rhigh (-2300 ppm/K); rs_rhigh_l_um = 0 leaves it
-out. The shares are set by simulation of the whole chain (`zf bench bias`).
+(tc1 = +3100 ppm/K in resistors_mod.lib) beside the rppd (+170 ppm/K) to hold gm flat. Without MNT
+the loop's gm falls with temperature and RS needs the opposite, a short rhigh (-2300 ppm/K);
+rs_rhigh_l_um = 0 leaves it out. The shares are set by simulation of the whole chain (`zf bench bias`).
 Pins: vdd vgp vss (vgp: the PMOS gate line for the distribution mirrors).
 """
 from __future__ import annotations
@@ -49,13 +49,13 @@ class BiasDesign:
     k: int = 4
     l_um: float = kit.NMOS_LMIN_UM
     rs_rppd_l_um: float = 20.9  # RS rppd part, w = 2 um (~2.7 kohm)
-    rs_rhigh_l_um: float = 0.0  # RS rhigh part, w = 2 um (0: none; session 4's generator had 0.6)
+    rs_rhigh_l_um: float = 0.0  # RS rhigh part, w = 2 um (0: none; 0.6 um holds gm flat without MNT)
     rs_w_um: float = 2.0
     rs_rsil_l_um: float = 30.0  # RS rsil part, w = rs_rsil_w_um (~0.2 kohm; 0: none)
     rs_rsil_w_um: float = 1.0
     wt_um: float = 5.4          # MNT (self-cascode of MNB), width per copy (0: none) ...
     lt_um: float = 0.3          # ... and length
-    wp_um: float = 40.0         # PMOS mirror (each), L = 2 um (1 um in session 4: its output
+    wp_um: float = 40.0         # PMOS mirror (each), L = 2 um (at 1 um its output
     lp_um: float = 2.0          # conductance was a third of the supply sensitivity left after MNT)
     cg_um: float = 20.0         # cap_cmim vgp-vdd (square side)
 

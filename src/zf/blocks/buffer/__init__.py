@@ -21,7 +21,7 @@ linear there, and the chain IIP3 is -15 to -18 dBm. Terminating the gate in
 ~50 ohm (tried: rppd to a decoupled bias node) buys only 2 dB of IIP3 and costs
 3 dB of gain at 5.3 GHz, below the 8 dB row at ss/125 C. The fix needs the
 gain moved after the linear stage or a more linear (degenerated, higher
-current) output stage: open work on issue 5.
+current) output stage; until then the chain's IIP3 row stays on `zf unmet`.
 The output impedance is Rt || ro || 1/(jw Cd): Rt sets S22 across both bands
 at once (no tuned element, so no band-dependence). Gain into 50 ohm is
 gm (Rt || 50) ~ -3 dB: the buffer isolates, it does not amplify.
