@@ -32,6 +32,7 @@ past it; the spiral's turn count nr_r is compared exactly.
 from __future__ import annotations
 
 import functools
+import itertools
 import json
 import re
 import shutil
@@ -253,6 +254,18 @@ def subckt_ports(text: str, name: str | None = None) -> list | None:
     return None
 
 
+def order_problem(declared, line, what: str) -> str | None:
+    """A reason when the ports of a subcircuit line (`what` names it) are not the declared pins in their
+    order (SPICE names compare case-insensitively), naming each position that differs; None when they are."""
+    declared, line = list(declared), list(line)
+    if [x.upper() for x in line] == [x.upper() for x in declared]:
+        return None
+    diff = [f"{i + 1}: {a or '(none)'} declared, {b or '(none)'} in the line"
+            for i, (a, b) in enumerate(itertools.zip_longest(declared, line)) if (a or "").upper() != (b or "").upper()]
+    return (f"port order: {what} ({' '.join(line)}) is not the block's declared pins ({' '.join(declared)}); "
+            f"ports differ at position " + "; ".join(diff))
+
+
 def port_order_problems(declared, schematic, extracted, top: str) -> list:
     """Reasons (empty when none): the schematic's .SUBCKT line not in the declared order, the
     extracted circuit's subcircuit line not holding exactly the declared pins."""
@@ -261,11 +274,10 @@ def port_order_problems(declared, schematic, extracted, top: str) -> list:
     up = lambda xs: [x.upper() for x in xs]  # noqa: E731  (SPICE names are case-insensitive)
     if schematic is None:
         out.append(f"port order: the schematic has no .SUBCKT {top} line")
-    elif up(schematic) != up(declared):
-        diff = [f"{i + 1}: {a or '(none)'} declared, {b or '(none)'} in the line"
-                for i, (a, b) in enumerate(_zip_long(declared, schematic)) if (a or "").upper() != (b or "").upper()]
-        out.append(f"port order: the schematic's .SUBCKT {top} line ({' '.join(schematic)}) is not the block's "
-                   f"declared pins ({' '.join(declared)}); ports differ at position " + "; ".join(diff))
+    else:
+        bad = order_problem(declared, schematic, f"the schematic's .SUBCKT {top} line")
+        if bad:
+            out.append(bad)
     if extracted is None:
         out.append(f"port order: no extracted subcircuit {top} to compare with the declared pins")
     else:
@@ -276,11 +288,6 @@ def port_order_problems(declared, schematic, extracted, top: str) -> list:
             out.append(f"ports: the extracted subcircuit {top} ({' '.join(extracted)}) does not hold exactly the "
                        f"declared pins ({' '.join(declared)}): missing {missing}, extra {extra}, twice {dup}")
     return out
-
-
-def _zip_long(a, b):
-    n = max(len(a), len(b))
-    return [(a[i] if i < len(a) else None, b[i] if i < len(b) else None) for i in range(n)]
 
 
 # ------------------------------------------------------------------ the run

@@ -22,7 +22,7 @@ from zf.bench.runner import run_many
 from zf.blocks.lna import netlist, sim
 from zf.blocks.lna.design import LnaDesign
 from zf.errors import ZfError
-from zf.signoff.lvs import subckt_ports
+from zf.signoff.lvs import order_problem, subckt_ports
 
 # The bench node each declared pin of the LNA is tied to.
 BENCH_NODES = {"vdd": "vdd", "vss": "0", "rfin": "in", "rfout": "outp", "ibias": "ib1", "ibias2": "ib2"}
@@ -44,15 +44,12 @@ def call_line(subckt: str, pins=None, inst: str = "X1") -> str:
 
 def check_port_order(text: str, subckt: str, pins=None, what: str = "netlist") -> None:
     """ZfError unless the `.subckt <subckt>` line of `text` lists the declared pins in their order."""
-    pins = [p.lower() for p in (pins or _pins_default())]
     got = subckt_ports(text, subckt)
     if got is None:
         raise ZfError(f"post-layout bench: the {what} has no .subckt {subckt}")
-    if [p.lower() for p in got] != pins:
-        diff = [f"{i + 1}: {a} declared, {b} in the line" for i, (a, b) in enumerate(zip(pins, got)) if a != b.lower()]
-        raise ZfError(f"post-layout bench: the {what}'s .subckt {subckt} line ({' '.join(got)}) is not in the "
-                      f"declared pin order ({' '.join(pins)}): "
-                      + ("; ".join(diff) if diff and len(got) == len(pins) else f"{len(got)} ports"))
+    bad = order_problem(pins or _pins_default(), got, f"the {what}'s .subckt {subckt} line")
+    if bad:
+        raise ZfError(f"post-layout bench: {bad}")
 
 
 def _body(text: str, subckt: str) -> str:
