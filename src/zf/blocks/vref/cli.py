@@ -49,7 +49,7 @@ def add_cli(sub) -> None:
     if not _has(p, "--seed"):
         p.add_argument("--seed", type=int, default=7, help="vref: Monte Carlo seed (same seed, same samples)")
     if not _has(p, "--short"):
-        p.add_argument("--short", action="store_true", help="vref: TC swept every 5 C and PSRR at 1.2 V only")
+        p.add_argument("--short", action="store_true", help="vref: typical and each row's known worst point (spec.yaml `worst`)")
     if not _has(p, "--rows"):
         p.add_argument("--rows", help="vref: comma list of the reference's spec rows to measure (default all): "
                                       "vref_pm, vref, vref_tc, iref, psrr_1k, startup")
