@@ -151,3 +151,41 @@ def test_buffer_short_bench_check_follows_its_figures():
     n = len(bench.fanout.short_points("buffer"))
     assert {o["param"]: len(o["points"]) for o in chk["rows"] if o.get("note")} == \
         {r["id"]: 45 - n for r in spec.rows("buffer")}
+
+
+def test_extremes_are_least_then_greatest_in_either_order():
+    from zf.blocks.tile import bench
+    a, b = {"k": 1.0, "n": "a"}, {"k": 2.0, "n": "b"}
+    for order in ([a, b], [b, a]):
+        lo, hi = bench.extremes(order, "k")
+        assert (lo["n"], hi["n"]) == ("a", "b")
+
+
+def test_m1_report_beside_the_lnas_own_bench(short_run):
+    """At every one of the 45 points M1's current as the chain sets it stands beside the LNA bench's (the
+    design's ideal references); at typical they agree (the distribution was sized for the LNA's design).
+    At the NF rows' known worst points the LNA is benched on the chain's reference currents; an independent
+    operating point of the LNA's own bench on those same currents gives M1 the chain's current (the tile's
+    ammeters and the report read the same bias)."""
+    from zf.bench.runner import run_many
+    from zf.blocks.lna import design, sim
+    from zf.signoff import spec
+    rep = short_run["bias"]
+    assert len({(e["corner"], e["temp"], e["vdd"]) for e in rep["m1"]}) == 45
+    typ = next(e for e in rep["m1"] if (e["corner"], e["temp"], e["vdd"]) == ("tt", 27.0, 1.2))
+    assert abs(typ["ratio"] - 1) < 0.03, typ
+    worst = {tuple(w) for rid in ("nf_b1", "nf_b2") for w in spec.row(rid)["worst"]}
+    assert {(e["corner"], e["temp"], e["vdd"]) for e in rep["nf"]} == {(c, float(t), float(v)) for c, t, v in worst}
+    d = design.for_profile(profile.load())
+    decks = []
+    for e in rep["nf"]:
+        dc = d.copy()
+        dc.ibias_a, dc.ibias2_a = e["ib1"], e["ib2"]
+        decks.append(sim.op_deck(dc, f"chk_{e['corner']}_{e['temp']:g}".replace("-", "m"), e["corner"], e["temp"],
+                                 e["vdd"], meta={"chain": e["i_m1_chain"]}))
+    for r in run_many(decks, "tile_m1_check", quiet=True):
+        assert abs(abs(r.values["im1"]) / r.deck.meta["chain"] - 1) < 0.01, (r.deck.name, r.values["im1"])
+    # the NF on the chain's references moves with M1's current against the ideal bench's, as the chain sets it
+    for e in rep["nf"]:
+        more = e["i_m1_chain"] > e["i_m1_bench"]
+        assert (e["chain"]["nf_b1"] < e["bench"]["nf_b1"]) == more, e

@@ -24,15 +24,23 @@ def test_bias_bench_covers_every_point_and_the_check_follows_it(bias_ci):
     assert len([r for r in bias_ci[1]["rows"] if r["param"] == "gm_tempvar"]) == 5 * 3
 
 
-def test_bias_current_barely_moves_with_supply(bias_ci):
-    """The self-cascoded generator (MNT) holds its current, and so M1's, within 5 % for a +-10 %
-    supply at every corner and temperature; the generator without it moved +-10 %."""
+def test_bias_current_barely_moves_with_supply(bias_ci, tile_short):
+    """The self-cascoded generator (MNT) holds its own current within 5 % for a +-10 % supply at every corner
+    and temperature; the generator without it moved +-10 %. M1, under its cascode M2 with the gate on VDD,
+    moves more than the generator (its drain follows VDD), and the bias bench's figure for it agrees with
+    the tile's DC sweep (the whole chain and the whole LNA) at the same point."""
     import copy
     from zf.blocks import bias
     from zf.blocks.bias import bench
     o = bias_ci[1]
-    for k in ("i_gen_pct", "id_m1_pct"):
-        assert abs(o["supply"]["worst"][k][k]) < 5.0, o["supply"]["worst"][k]
+    w = o["supply"]["worst"]
+    assert abs(w["i_gen_pct"]["i_gen_pct"]) < 5.0, w["i_gen_pct"]
+    m = w["id_m1_pct"]
+    assert abs(m["id_m1_pct"]) > abs(w["i_gen_pct"]["i_gen_pct"])
+    split = {(e["corner"], e["temp"], e["vdd"]): e["i_m1"] for e in tile_short["currents"]}
+    c, t = m["corner"], float(m["temp"])
+    tile_pct = (split[(c, t, float(m["vdd"]))] / split[(c, t, 1.2)] - 1) * 100
+    assert abs(tile_pct - m["id_m1_pct"]) < 1.5, (tile_pct, m)
     # the same bench sees the old generator's sensitivity: the check can fail
     old = copy.deepcopy(bias.design())
     old.wt_um, old.rs_rsil_l_um, old.rs_rppd_l_um, old.rs_rhigh_l_um = 0.0, 0.0, 28.7, 0.6
@@ -60,12 +68,12 @@ def _lna_design_does_not_load(monkeypatch):
 
 
 def test_bias_path_needs_the_lna_design(monkeypatch):
-    """M1, MB1, RB1 and MB2 of the bias bench come from the LNA's design, which names its source; a
+    """M1, MB1, RB1, MB2 and M2 of the bias bench come from the LNA's design, which names its source; a
     design that does not load stops the bench with its own error, no stand-in sizes."""
     from zf.blocks import bias
     from zf.blocks.bias import bench
     from zf.errors import ZfError
-    assert bench.lna_bias_path()[4] == "zf.blocks.lna design (zf.blocks.lna.tune)"
+    assert bench.lna_bias_path()[-1] == "zf.blocks.lna design (zf.blocks.lna.tune)"
     bd, dd = bias.design(), biasdist.design()
     _lna_design_does_not_load(monkeypatch)
     with pytest.raises(ZfError, match="design_sensor_hub.yaml: planted unreadable LNA design"):

@@ -9,6 +9,9 @@ tests/conftest.py).
   settles and an operating point the transient did not reach, not as lost gain.
 - tile_bias_open.diff: the distribution's output to the LNA's stage-1 reference left open (the LNA's
   ibias pin no longer reaches its mirror): M1 carries no current and the chain's band-1 gain fails.
+- bias_rs_low.diff: the constant-gm generator's gm-setting resistor RS (its rppd and rsil parts) at 0.7 of
+  its length: the loop's current rises about 1/0.7^2 and with it every consumer's, and the LNA's current
+  row fails at the typical point, where the committed chain holds it.
 """
 import pytest
 
@@ -17,7 +20,8 @@ from zf.signoff import spec
 
 # name: patch, the file it changes, the row that must fail
 FAULTS = {"no_startup": ("vref_no_startup.diff", "src/zf/blocks/vref/__init__.py", "tile_settle"),
-          "bias_open": ("tile_bias_open.diff", "src/zf/blocks/tile/__init__.py", "chain_s21_b1")}
+          "bias_open": ("tile_bias_open.diff", "src/zf/blocks/tile/__init__.py", "chain_s21_b1"),
+          "rs_low": ("bias_rs_low.diff", "src/zf/blocks/bias/__init__.py", "lna_idd")}
 
 
 @pytest.mark.parametrize("name", list(FAULTS))

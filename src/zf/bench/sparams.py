@@ -29,32 +29,27 @@ def lib_lines(corner: str) -> list[str]:
     return kit.Corner(corner).lib_lines(("mos", "res", "cap"))
 
 
-def bench_lines(block_text: str, subckt: str, vdd: float, ibias: float, ibias2: float, nodeset: str,
-                call: str | None = None) -> list[str]:
-    """call: the block's instance line (default `X1 vdd 0 in outp ib1 ib2 <subckt>`); a caller whose block
-    declares its pins passes the line built in that order."""
-    return [block_text.rstrip(),
-            f"Vdd vdd 0 {vdd}",
-            f"Ib1 0 ib1 dc {ibias:.6g}",
-            f"Ib2 0 ib2 dc {ibias2:.6g}",
+def bench_lines(block_text: str, vdd: float, sources: list[str], call: str, nodeset: str) -> list[str]:
+    """A two-port bench around a block: the block's text, the supply, the block's bias `sources` (lines), the
+    50 ohm ports `in` and `outp`, the block's instance line `call` (its pins in its declared order) and
+    the nodeset."""
+    return [block_text.rstrip(), f"Vdd vdd 0 {vdd}", *sources,
             "V1 in 0 dc 0 ac 1 portnum 1 z0 50",
             "V2 outp 0 dc 0 ac 1 portnum 2 z0 50",
-            call or f"X1 vdd 0 in outp ib1 ib2 {subckt}",
-            nodeset]
+            call, nodeset]
 
 
-def sp_deck(name: str, block_text: str, subckt: str, corner: str, temp: float, vdd: float,
-            ibias: float, ibias2: float, nodeset: str, f1=F_START, f2=F_STOP, npts=None,
-            meta: dict | None = None, call: str | None = None) -> Deck:
+def sp_deck(name: str, block_text: str, corner: str, temp: float, vdd: float, sources: list[str], call: str,
+            nodeset: str, f1=F_START, f2=F_STOP, npts=None, meta: dict | None = None) -> Deck:
     npts = npts or n_points(f1, f2)
     lines = [f"* {name}: sp + noise, {corner} {temp} C {vdd} V", *lib_lines(corner),
-             *bench_lines(block_text, subckt, vdd, ibias, ibias2, nodeset, call),
+             *bench_lines(block_text, vdd, sources, call, nodeset),
              ".control", f"option temp={temp}", "op",
-             out("idd", "-i(vdd)"), out("vib1", "v(ib1)"), out("vib2", "v(ib2)"),
+             out("idd", "-i(vdd)"),
              f"sp lin {npts} {f1:.6g} {f2:.6g} 1",
              "wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2 NF NFmin",
              out("done", "1"), ".endc", ".end"]
-    m = {"corner": corner, "temp": temp, "vdd": vdd, "ibias": ibias, "ibias2": ibias2}
+    m = {"corner": corner, "temp": temp, "vdd": vdd}
     m.update(meta or {})
     return Deck(name, "\n".join(lines) + "\n", expect=("idd", "done"), meta=m)
 

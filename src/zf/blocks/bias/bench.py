@@ -1,9 +1,10 @@
 """`zf bench bias`: the constant-gm generator, through the bias distribution, biasing the LNA's
 M1 through the LNA's own bias path (diode-connected mirror device MB1 and the rhigh gate
-resistor RB1 from zf.blocks.lna's design). M1's drain is held at 0.5 V by the bench (the
-cascode's source). gm(M1) over -40..125 C at each corner, vdd 1.2 V -> build/results/bias.json;
-and the same at 1.08 and 1.32 V for the line sensitivity of the generator's and M1's currents
-(bias.json "supply"); and the generator's start-up from VDD ramps (bias.json "startup").
+resistor RB1 from zf.blocks.lna's design), M1 under its cascode M2 as the LNA has it (M2's gate and
+drain on VDD: M1's drain sits at VDD - VGS(M2), so M1 sees the supply as it does in the LNA).
+gm(M1) over -40..125 C at each corner and supply (1.08, 1.2, 1.32 V) -> build/results/bias.json;
+the line sensitivity of the generator's and M1's currents (bias.json "supply"); and the generator's
+start-up from VDD ramps (bias.json "startup").
 """
 from __future__ import annotations
 
@@ -20,16 +21,16 @@ from zf.errors import ZfError
 
 TEMPS = (-40, -10, 27, 60, 90, 125)
 VDD = 1.2
-VD_M1 = 0.5
 
 
 def lna_bias_path():
-    """(M1, MB1, RB1, MB2, source) from the LNA's design for the chip profile (design.for_profile:
+    """(M1, MB1, RB1, MB2, M2, source) from the LNA's design for the chip profile (design.for_profile:
     the committed tuned design, else the hand starting point; `source` names which). A design that
     does not load raises its ZfError."""
     from zf.blocks.lna.design import for_profile
     d = for_profile(profile.load())
-    return d.m1, d.mb1, d.rb1, d.mb2, f"zf.blocks.lna design ({(d.notes or {}).get('source', '?').split(':')[0]})"
+    return (d.m1, d.mb1, d.rb1, d.mb2, d.m2,
+            f"zf.blocks.lna design ({(d.notes or {}).get('source', '?').split(':')[0]})")
 
 
 def _mos(inst, d, g, s, m):
@@ -38,9 +39,10 @@ def _mos(inst, d, g, s, m):
 
 
 def deck(bd: B.BiasDesign, dd: D.DistDesign, name, corner, temps=TEMPS, vdd=VDD) -> Deck:
-    m1, mb1, rb1, mb2, _ = lna_bias_path()
+    m1, mb1, rb1, mb2, m2, _ = lna_bias_path()
     L = ["* zf bias bench"] + kit.Corner(corner).lib_lines() + [B.subckt(bd), D.subckt(dd),
-         f"Vdd vdd 0 {vdd}", f"Vd1 d1 0 {VD_M1}",
+         f"Vdd vdd 0 {vdd}", "* M1's drain current through its cascode M2 (gate and drain on vdd), read by Vd1",
+         "Vd1 vdd nd2 0", _mos("XM2", "nd2", "vdd", "d1", m2),
          "XG vdd vgp 0 zf_cgm", "XD vdd vgp 0 ob1 ob2 obuf zf_biasdist",
          "* LNA stage-1 bias path: MB1 diode, RB1 into M1's gate",
          _mos("XMB1", "ob1", "ob1", "0", mb1),
@@ -53,7 +55,7 @@ def deck(bd: B.BiasDesign, dd: D.DistDesign, name, corner, temps=TEMPS, vdd=VDD)
          ".control"]
     for i, t in enumerate(temps):
         L += [f"option temp={t}", "op", out(f"gm{i}", kit.op_param("XM1", kit.NMOS, "gm")),
-              out(f"id{i}", "-i(vd1)"), out(f"ig{i}", kit.op_param("XG.XMNA", kit.NMOS, "ids")),
+              out(f"id{i}", "i(vd1)"), out(f"ig{i}", kit.op_param("XG.XMNA", kit.NMOS, "ids")),
               out(f"ib{i}", "i(vdd)*-1")]
     L += [".endc", ".end"]
     exp = tuple(f"gm{i}" for i in range(len(temps)))
@@ -117,7 +119,7 @@ def startup(bd=None, corners=kit.MOS_CORNERS, temps=(-40.0, 125.0), vdds=(1.08, 
     out_ = []
     for r in res[:len(su)]:
         m = r.deck.meta
-        i_end = -r.values["ig_tran"]
+        i_end = r.values["ig_tran"]
         i_dc = ref[(m["corner"], m["temp"], m["vdd"])]
         out_.append({**m, "id_m1_end": i_end, "id_m1_dc": i_dc, "ok": abs(i_end / i_dc - 1) < 0.01})
     return out_
@@ -142,12 +144,11 @@ def run(bd=None, corners=kit.MOS_CORNERS, quiet=False) -> dict:
         k = int(np.argmax(np.abs(var)))
         rows.append({"param": "gm_tempvar", "corner": c, "temp": f"{min(ts):g}..{max(ts):g}", "vdd": v,
                      "value": float(var[k]), "unit": "%", "extra": f"at={ts[k]:g}C gm27={g27 * 1e3:.2f}mS"})
-        if v == VDD:
-            curves.append({"corner": c, "temps": ts, "gm": gm.tolist(), "var_pct": var.tolist(),
-                           "id_m1": [r.values[f"id{i}"] for i in range(len(ts))],
-                           "i_gen": [r.values[f"ig{i}"] for i in range(len(ts))]})
+        curves.append({"corner": c, "vdd": v, "temps": ts, "gm": gm.tolist(), "var_pct": var.tolist(),
+                       "id_m1": [r.values[f"id{i}"] for i in range(len(ts))],
+                       "i_gen": [r.values[f"ig{i}"] for i in range(len(ts))]})
     return {"rows": rows, "curves": curves, "supply": supply, "seconds": time.time() - t0,
-            "m1_source": lna_bias_path()[4], "dist_currents_a": dd.currents()}
+            "m1_source": lna_bias_path()[5], "dist_currents_a": dd.currents()}
 
 
 def plot(o, where=RESULTS, name="bias_gm_vs_temp"):
@@ -155,11 +156,15 @@ def plot(o, where=RESULTS, name="bias_gm_vs_temp"):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5, 3.5))
+    colours = {}
     for c in o["curves"]:
-        ax.plot(c["temps"], c["var_pct"], marker="o", ms=3, label=c["corner"])
+        col = colours.setdefault(c["corner"], f"C{len(colours)}")
+        ls = {1.08: ":", 1.2: "-", 1.32: "--"}.get(c.get("vdd", VDD), "-")
+        ax.plot(c["temps"], c["var_pct"], ls, color=col, marker="o", ms=3,
+                label=f"{c['corner']} {c.get('vdd', VDD):g} V")
     for y in (-10, 10):
         ax.axhline(y, color="k", ls="--", lw=.8)
-    ax.set_xlabel("T (C)"); ax.set_ylabel("gm(M1) - gm(27 C)  (%)"); ax.grid(alpha=.3); ax.legend(fontsize=7)
+    ax.set_xlabel("T (C)"); ax.set_ylabel("gm(M1) - gm(27 C)  (%)"); ax.grid(alpha=.3); ax.legend(fontsize=5, ncol=3)
     fig.tight_layout()
     p = where / f"{name}.png"
     fig.savefig(p, dpi=80)

@@ -35,9 +35,8 @@ NF_AGREE_DB = 0.05
 
 
 def _tt_bench_lines(d: LnaDesign, vdd: float) -> list[str]:
-    return [netlist.bench_block(d).rstrip(), f"Vdd vdd 0 {vdd}", f"Ib1 0 ib1 dc {d.ibias_a:.6g}",
-            f"Ib2 0 ib2 dc {d.ibias2_a:.6g}", f"X1 vdd 0 in outp ib1 ib2 {netlist.SUBCKT}",
-            netlist.nodesets("X1", vdd, "ib1", "ib2")]
+    return [netlist.bench_block(d).rstrip(), f"Vdd vdd 0 {vdd}", *netlist.bench_sources(d), netlist.bench_call(),
+            netlist.nodesets("X1", vdd)]
 
 
 def decks_for(d: LnaDesign, pts, with_iip3=True, with_p1db=True) -> list:

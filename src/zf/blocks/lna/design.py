@@ -6,14 +6,17 @@ profile is a small committed YAML beside this file (design_<chip>.yaml), written
 the tuner (tune.py); `for_profile()` loads it, or derives a starting design from
 the hand sizing when none is committed.
 
-Topology (pins vdd vss rfin rfout ibias ibias2):
+Topology (pins vdd vss rfin rfout ibias ibias2 vcas):
 
     rfin -Cin- Lg -(Lp||Cp)- g1 ; M1 (m copies, rfmode=1) source -Ls- vss
-    M1 drain -> cascode M2 (gate at vdd) -> d1 ; stage-1 load Ld1 || Rd1 to vdd
-    d1 -Cc- g3 ; M3 (CS, rfmode=1) source vss, cascode M4 (gate at vdd), drain d3 ; load Ld2 || Rd2 to vdd
-    M3 drain = M4 source = dm3 ; d3 -Cout- rfout
-    ibias -> Mb1 (diode, mirror of M1) ; bias node decoupled by Cb1 ; -Rb1- g1
-    ibias2 -> Mb2 (diode, mirror of M3) ; decoupled by Cb2 ; -Rb2- g3
+    M1 drain -> cascode M2 (gate at vcas) -> d1 ; stage-1 load Ld1 || Rd1 to vdd
+    d1 -Cc- g3 ; M3 (CS, rfmode=1) source vss, cascode M4 (gate at vcas), drain d3 ; load Ld2 || Rd2 to vdd
+    M3 drain = M4 source = dm3 ; d3 -Cout- rfout ; M4's gate g4 -Rg4- vcas, Cg4 to vss
+    ibias -> Mb1c (copy of M2, gate vcas) over Mb1 (copy of M1, gate ibias): a wide-swing mirror, Mb1's
+             drain where M1's is ; bias node decoupled by Cb1 ; -Rb1- g1
+    ibias2 -> Mb2c (copy of M4) over Mb2 (copy of M3) likewise ; decoupled by Cb2 ; -Rb2- g3
+    vcas (a current in) -> Mbc (diode, M2's current density) over Mbx (diode, M1's): the cascode gates sit
+             at VGS(M2) + VGS(M1), or just under VDD when the supply is lower ; decoupled by Ccas
     Cdec vdd-vss
 """
 from __future__ import annotations
@@ -85,10 +88,10 @@ class Spiral:
         return Spiral(g.shape, g.turns, g.width_um, g.space_um, g.din_um)
 
 
-MOS_NAMES = ("m1", "m2", "m3", "m4", "mb1", "mb2")
+MOS_NAMES = ("m1", "m2", "m3", "m4", "mb1", "mb2", "mb1c", "mb2c", "mbc", "mbx")
 SPIRAL_NAMES = ("lg", "lp", "ls", "ld1", "ld2")
-CAP_NAMES = ("cin", "cp", "cc", "cout", "cb1", "cb2", "cdec")
-RES_NAMES = ("rb1", "rb2", "rd1", "rd2")
+CAP_NAMES = ("cin", "cp", "cc", "cout", "cb1", "cb2", "cdec", "ccas", "cg4")
+RES_NAMES = ("rb1", "rb2", "rd1", "rd2", "rg4")
 
 
 @dataclass
@@ -100,9 +103,13 @@ class LnaDesign:
     m1: Mos
     m2: Mos
     m3: Mos
-    m4: Mos              # cascode of M3 (gate at vdd)
+    m4: Mos              # cascode of M3 (gate at vcas)
     mb1: Mos
     mb2: Mos
+    mb1c: Mos            # cascode of Mb1: M2 scaled by Mb1 / M1
+    mb2c: Mos            # cascode of Mb2: M4 scaled by Mb2 / M3
+    mbc: Mos             # cascode-gate stack: diode at M2's current density ...
+    mbx: Mos             # ... over a diode at M1's (pin vcas: the cascode gates' bias)
     lg: Spiral
     lp: Spiral
     ls: Spiral
@@ -115,12 +122,16 @@ class LnaDesign:
     cb1: Cap
     cb2: Cap
     cdec: Cap
+    ccas: Cap            # vcas to vss: M2's gate's RF ground
+    cg4: Cap             # M4's gate to vss, behind rg4
     rb1: Res
     rb2: Res
     rd1: Res | None
     rd2: Res | None
+    rg4: Res             # vcas to M4's gate
     ibias_a: float       # bench drive of pin ibias (M1 mirror reference)
     ibias2_a: float      # bench drive of pin ibias2 (M3 mirror reference)
+    icas_a: float        # bench drive of pin vcas (the cascode-gate stack)
     notes: dict = field(default_factory=dict)
 
     # ------------------------------------------------------------- helpers
@@ -186,6 +197,24 @@ def rsh(kind: str) -> float:
     return kit.res_sheet(kind, "tt")
 
 
+# The cascode-gate stack: its current, its two diodes (one finger, L = 0.13 um) and its decoupling
+# (zf bench bias and the tile's DC sweep set them; docs/bias.md).
+ICAS_A = 10e-6
+MBC_W_UM = 0.5
+MBX_W_UM = 0.8
+CCAS_F = 4e-12
+CG4_F = 2.4e-12
+RG4_L_UM = 20.0     # rppd, w = 1 um: ~5 kohm
+
+
+def cascode_copy(casc: Mos, ref: Mos, main: Mos) -> Mos:
+    """The cascode of a mirror's reference device: the stage's cascode `casc` scaled by ref / main (total
+    widths), one copy with the reference device's finger count, so it runs at the cascode's current
+    density and holds the reference's drain where the cascode holds the main device's."""
+    w = casc.w_total_um * ref.w_total_um / main.w_total_um
+    return Mos(round(w / ref.m, 3), ref.ng, ref.m)
+
+
 def design_path(chip: str) -> Path:
     return HERE / f"design_{chip}.yaml"
 
@@ -216,17 +245,22 @@ def starting_design(prof, m1_copies: int = 16) -> LnaDesign:
     mb1 = Mos(5.0, 2, 1)
     m3 = Mos(10.0, 4, 16, rfmode=1)
     mb2 = Mos(2.5, 1, 2)
+    m2 = Mos(20.0, 8, max(2, m1.m // 2), rfmode=1)
+    m4 = Mos(m3.w_um, m3.ng, max(2, m3.m // 2), rfmode=1)
     d = LnaDesign(
         chip=prof.name, bands_ghz=list(prof.bands_ghz), band_edges_ghz=[list(e) for e in prof.band_edges_ghz],
         lna_current_a=i_total,
-        m1=m1, m2=Mos(20.0, 8, max(2, m1.m // 2), rfmode=1), m3=m3,
-        m4=Mos(m3.w_um, m3.ng, max(2, m3.m // 2), rfmode=1), mb1=mb1, mb2=mb2,
+        m1=m1, m2=m2, m3=m3,
+        m4=m4, mb1=mb1, mb2=mb2, mb1c=cascode_copy(m2, mb1, m1), mb2c=cascode_copy(m4, mb2, m3),
+        mbc=Mos(MBC_W_UM, 1), mbx=Mos(MBX_W_UM, 1),
         lg=sp["lg"], lp=sp["lp"], ls=sp["ls"], ld1=sp["ld1"], ld2=sp["ld2"],
         cin=Cap.square(4e-12), cp=Cap.square(net.Cp), cc=Cap.square(1.5e-12), cout=Cap.square(3e-12),
-        cb1=Cap.square(2e-12), cb2=Cap.square(2e-12), cdec=Cap.square(8e-12),
+        cb1=Cap.square(2e-12), cb2=Cap.square(2e-12), cdec=Cap.square(8e-12), ccas=Cap.square(CCAS_F),
+        cg4=Cap.square(CG4_F), rg4=Res(1.0, RG4_L_UM),
         rb1=Res(0.5, 10.0, kit.RHIGH), rb2=Res(0.5, 5.0, kit.RHIGH),
         rd1=Res(2.0, rppd_length(300, 2.0)), rd2=Res(2.0, rppd_length(150, 2.0)),
         ibias_a=i1 / (m1.w_total_um / mb1.w_total_um), ibias2_a=i3 / (m3.w_total_um / mb2.w_total_um),
+        icas_a=ICAS_A,
         notes={"source": "hand start (design.starting_design)"},
     )
     return d

@@ -18,7 +18,7 @@ from zf.blocks.lna.design import LnaDesign
 from zf.layout import spiral as S
 
 NAME = "lna"
-PINS = netlist.PINS          # vdd vss rfin rfout ibias ibias2
+PINS = netlist.PINS          # vdd vss rfin rfout ibias ibias2 vcas
 GROUND = "vss"
 
 # Spiral connections (LB = outer end = the model's `a`, LA = inner end = `b`), as netlist.block wires
@@ -26,13 +26,17 @@ GROUND = "vss"
 SPIRAL_NETS = {"lg": ("nin", "na"), "lp": ("na", "g1"), "ls": ("s1", "vss"), "ld1": ("vdd", "d1"),
                "ld2": ("vdd", "d3")}
 # MOS (d, g, s, b) and passives (a, b) per instance, the nets of netlist.block.
-MOS_NETS = {"m1": ("dm1", "g1", "s1", "vss"), "m2": ("d1", "vdd", "dm1", "vss"), "m3": ("dm3", "g3", "vss", "vss"),
-            "m4": ("d3", "vdd", "dm3", "vss"),
-            "mb1": ("ibias", "ibias", "vss", "vss"), "mb2": ("ibias2", "ibias2", "vss", "vss")}
+MOS_NETS = {"m1": ("dm1", "g1", "s1", "vss"), "m2": ("d1", "vcas", "dm1", "vss"), "m3": ("dm3", "g3", "vss", "vss"),
+            "m4": ("d3", "g4", "dm3", "vss"),
+            "mb1": ("nb1", "ibias", "vss", "vss"), "mb2": ("nb2", "ibias2", "vss", "vss"),
+            "mb1c": ("ibias", "vcas", "nb1", "vss"), "mb2c": ("ibias2", "vcas", "nb2", "vss"),
+            "mbc": ("vcas", "vcas", "nx", "vss"), "mbx": ("nx", "nx", "vss", "vss")}
 # caps as (top plate TopMetal1, bottom plate Metal5): the deck's cap_cmim is polarised (first pin = top plate)
 CAP_NETS = {"cin": ("nin", "rfin"), "cp": ("g1", "na"), "cc": ("d1", "g3"), "cout": ("d3", "rfout"),
-            "cb1": ("ibias", "vss"), "cb2": ("ibias2", "vss"), "cdec": ("vdd", "vss")}
-RES_NETS = {"rb1": ("ibias", "g1"), "rb2": ("ibias2", "g3"), "rd1": ("vdd", "d1"), "rd2": ("vdd", "d3")}
+            "cb1": ("ibias", "vss"), "cb2": ("ibias2", "vss"), "cdec": ("vdd", "vss"), "ccas": ("vcas", "vss"),
+            "cg4": ("g4", "vss")}
+RES_NETS = {"rb1": ("ibias", "g1"), "rb2": ("ibias2", "g3"), "rd1": ("vdd", "d1"), "rd2": ("vdd", "d3"),
+            "rg4": ("vcas", "g4")}
 
 
 def _u(x: float) -> str:

@@ -25,7 +25,7 @@ from zf.errors import ZfError
 from zf.signoff.lvs import order_problem, subckt_ports
 
 # The bench node each declared pin of the LNA is tied to.
-BENCH_NODES = {"vdd": "vdd", "vss": "0", "rfin": "in", "rfout": "outp", "ibias": "ib1", "ibias2": "ib2"}
+BENCH_NODES = {"vdd": "vdd", "vss": "0", "rfin": "in", "rfout": "outp", **netlist.REF_PINS}
 
 
 def _pins_default() -> tuple:
@@ -129,7 +129,7 @@ def nodeset_for(text: str, subckt: str, vdd: float, d: LnaDesign | None = None) 
     """The bench's .nodeset on the nodes of this block netlist (see net_map)."""
     nm = net_map(text, subckt, d)
     keep = []
-    for tok in netlist.nodesets("X1", vdd, "ib1", "ib2").split()[1:]:
+    for tok in netlist.nodesets("X1", vdd).split()[1:]:
         name = tok.split("(")[1].split(")")[0]
         if not name.startswith("x1."):
             keep.append(tok)
@@ -139,8 +139,7 @@ def nodeset_for(text: str, subckt: str, vdd: float, d: LnaDesign | None = None) 
 
 
 def _bench_lines(d, text, subckt, vdd, ns, pins=None):
-    return [text.rstrip(), f"Vdd vdd 0 {vdd}", f"Ib1 0 ib1 dc {d.ibias_a:.6g}", f"Ib2 0 ib2 dc {d.ibias2_a:.6g}",
-            call_line(subckt, pins), ns]
+    return [text.rstrip(), f"Vdd vdd 0 {vdd}", *netlist.bench_sources(d), call_line(subckt, pins), ns]
 
 
 def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True, pins=None) -> list:
@@ -153,8 +152,8 @@ def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True, p
         c, t, v = p
         tg = f"{tag}_{fanout.tag(p)}"
         ns = nodeset_for(text, subckt, v, d)
-        out.append(sparams.sp_deck(f"sp_{tg}", text, subckt, c, t, v, d.ibias_a, d.ibias2_a, ns,
-                                   meta={"kind": "sp", "pt": p, "tag": tag}, call=call))
+        out.append(sparams.sp_deck(f"sp_{tg}", text, c, t, v, netlist.bench_sources(d), call, ns,
+                                   meta={"kind": "sp", "pt": p, "tag": tag}))
         if iip3:
             f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
             for lv in twotone.iip3_levels(0):

@@ -2,20 +2,20 @@
 from __future__ import annotations
 
 from zf.bench import sparams
-from zf.bench.runner import Deck, run_many
+from zf.bench.runner import Deck, out, run_many
 from zf.blocks.lna import netlist
 from zf.blocks.lna.design import LnaDesign
 
 
 def sp_deck(d: LnaDesign, name: str, corner="tt", temp=27.0, vdd=1.2, f1=sparams.F_START, f2=sparams.F_STOP,
             npts=None, meta=None) -> Deck:
-    return sparams.sp_deck(name, netlist.bench_block(d), netlist.SUBCKT, corner, temp, vdd, d.ibias_a, d.ibias2_a,
-                           netlist.nodesets("X1", vdd, "ib1", "ib2"), f1, f2, npts, meta)
+    return sparams.sp_deck(name, netlist.bench_block(d), corner, temp, vdd, netlist.bench_sources(d),
+                           netlist.bench_call(), netlist.nodesets("X1", vdd), f1, f2, npts, meta)
 
 
 def idd_total(d: LnaDesign, res) -> float:
-    """LNA current: the supply current plus the two mirror reference currents (all of it is the LNA's)."""
-    return res.values["idd"] + d.ibias_a + d.ibias2_a
+    """LNA current: the supply current plus the reference currents (all of it is the LNA's)."""
+    return res.values["idd"] + sum(netlist.ref_currents(d).values())
 
 
 def evaluate(d: LnaDesign, points, group="lna_eval", label=None, quiet=True, **kw) -> list[dict]:
@@ -39,11 +39,32 @@ def noise_split(d: LnaDesign, group="lna_noise", corner="tt", temp=27.0, vdd=1.2
     from zf.bench import noisesplit
     from zf.bench.runner import run_deck
     f = [b * 1e9 for b in d.bands_ghz]
-    bench = [netlist.bench_block(d, noiseless=noiseless).rstrip(), f"Vdd vdd 0 {vdd}",
-             f"Ib1 0 ib1 dc {d.ibias_a:.6g}", f"Ib2 0 ib2 dc {d.ibias2_a:.6g}",
+    bench = [netlist.bench_block(d, noiseless=noiseless).rstrip(), f"Vdd vdd 0 {vdd}", *netlist.bench_sources(d),
              *noisesplit.source_lines(temp, "in"), "Rl outp 0 50 noisy=0",
-             f"X1 vdd 0 in outp ib1 ib2 {netlist.SUBCKT}", netlist.nodesets("X1", vdd, "ib1", "ib2")]
+             netlist.bench_call(), netlist.nodesets("X1", vdd)]
     name = f"noise_split_{corner}_{temp:g}_{vdd:g}".replace("-", "m").replace(".", "p")
     r = run_deck(noisesplit.noise_deck(name, sparams.lib_lines(corner), bench, f, temp,
                                        meta={"corner": corner, "temp": temp, "vdd": vdd}), group=group)
     return noisesplit.split(r)
+
+
+M1_CURRENT = "@l.x1.xls.l0[i]"     # M1's drain current: the current in the source spiral's L0
+
+
+def op_deck(d: LnaDesign, name: str, corner: str, temp: float, vdd: float, meta=None) -> Deck:
+    """The LNA's own bench (its design's reference currents from ideal sources, 50 ohm ports) at one PVT
+    point, operating point only: M1's drain current and the supply current."""
+    lines = [f"* {name}: LNA operating point, {corner} {temp} C {vdd} V", *sparams.lib_lines(corner),
+             *sparams.bench_lines(netlist.bench_block(d), vdd, netlist.bench_sources(d), netlist.bench_call(),
+                                  netlist.nodesets("X1", vdd)),
+             ".control", f"option temp={temp}", "op", out("im1", M1_CURRENT), out("idd", "-i(vdd)"),
+             ".endc", ".end"]
+    return Deck(name, "\n".join(lines) + "\n", expect=("im1", "idd"),
+                meta={"corner": corner, "temp": temp, "vdd": vdd, **(meta or {})})
+
+
+def m1_currents(d: LnaDesign, points, group="lna_m1", quiet=True) -> dict:
+    """{(corner, temp, vdd): M1's drain current} in the LNA's own bench, where its rows are benched."""
+    decks = [op_deck(d, f"op_{c}_{t:g}_{v:g}".replace("-", "m").replace(".", "p"), c, t, v) for c, t, v in points]
+    res = run_many(decks, group=group, quiet=quiet)
+    return {(r.deck.meta["corner"], r.deck.meta["temp"], r.deck.meta["vdd"]): abs(r.values["im1"]) for r in res}

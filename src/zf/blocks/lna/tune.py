@@ -149,8 +149,8 @@ def _decks(d: dmod.LnaDesign, tag: str) -> list[Deck]:
     for c, t, v, ip in TUNE_POINTS:
         ptag = f"{tag}_{c}_{t:g}_{v:g}".replace("-", "m").replace(".", "p")
         # the whole 0.1-20 GHz sweep of the bench: the stability row (mu) is held between and above the bands
-        decks.append(sparams.sp_deck(f"{ptag}_sp", block, netlist.SUBCKT, c, t, v, d.ibias_a, d.ibias2_a,
-                                     netlist.nodesets("X1", v, "ib1", "ib2"), meta={"pt": (c, t, v), "kind": "sp"}))
+        decks.append(sparams.sp_deck(f"{ptag}_sp", block, c, t, v, netlist.bench_sources(d), netlist.bench_call(),
+                                     netlist.nodesets("X1", v), meta={"pt": (c, t, v), "kind": "sp"}))
         if ip:
             from zf.blocks.lna.bench import _tt_bench_lines     # the LNA bench's own two-tone wiring
             f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
@@ -366,8 +366,8 @@ def op_deck(d: dmod.LnaDesign, name: str, corner="tt", temp=27.0, vdd=1.2) -> De
     from zf import kit
     p1, p3 = kit.op_param("X1.XM1", kit.NMOS, "ids"), kit.op_param("X1.XM3", kit.NMOS, "ids")
     lines = [f"* {name}", *sparams.lib_lines(corner),
-             *sparams.bench_lines(netlist.bench_block(d), netlist.SUBCKT, vdd, d.ibias_a, d.ibias2_a,
-                                  netlist.nodesets("X1", vdd, "ib1", "ib2")),
+             *sparams.bench_lines(netlist.bench_block(d), vdd, netlist.bench_sources(d), netlist.bench_call(),
+                                  netlist.nodesets("X1", vdd)),
              ".control", f"option temp={temp}", "op", out("i1", p1), out("i3", p3),
              out("idd", "-i(vdd)"), ".endc", ".end"]
     return Deck(name, "\n".join(lines) + "\n", expect=("i1", "i3", "idd"))

@@ -75,8 +75,8 @@ def _holds(subs: dict, path: str) -> bool:
     return s is not None and rest[-1] in s["nodes"]
 
 
-M1_CURRENT = "@l.xt.xlna.xls.l0[i]"
-VREF_NOMINAL = 0.6   # M1's drain current flows through the source spiral's L0
+M1_CURRENT = "@l.xt.xlna.xls.l0[i]"   # M1's drain current flows through the source spiral's L0
+VREF_NOMINAL = 0.6
 
 
 def _tag(c, t, v, extra=""):
@@ -159,9 +159,9 @@ def current_decks(prof, lna_d=None, points=None) -> list[Deck]:
                  f"Vdd vdd 0 {v}", "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
                  vref.nodesets("xt.xref", v),
                  ".control", f"option temp={t}", "op", out("itot", "-i(vdd)"), out("vref", "v(vref)"),
-                 *[out(p, m) for p, m in meters.items()], ".endc", ".end"]
+                 out("im1", M1_CURRENT), *[out(p, m) for p, m in meters.items()], ".endc", ".end"]
         decks.append(Deck(f"idd_{_tag(c, t, v)}",
-                          "\n".join(lines) + "\n", expect=("itot", "vref") + tile.PROBES,
+                          "\n".join(lines) + "\n", expect=("itot", "vref", "im1") + tile.PROBES,
                           meta={"corner": c, "temp": t, "vdd": v}))
     return decks
 
@@ -183,8 +183,13 @@ def currents_rows(res) -> tuple[list[dict], list[dict]]:
                  dict(base, param="lna_idd", value=lna, unit="A"),
                  dict(base, param="buf_idd", value=x["vp_buf"], unit="A")]
         split.append(dict(base, tile=x["itot"], lna=lna, buf=x["vp_buf"], rest=x["itot"] - lna - x["vp_buf"],
-                          vref=x["vref"]))
+                          vref=x["vref"], i_m1=abs(x["im1"]), ib1=x["vp_ib1"], ib2=x["vp_ib2"]))
     return rows, split
+
+
+def extremes(entries: list[dict], key: str) -> tuple[dict, dict]:
+    """(the entry with the least `key`, the entry with the greatest)."""
+    return min(entries, key=lambda e: e[key]), max(entries, key=lambda e: e[key])
 
 
 def print_currents(split: list[dict]) -> None:
@@ -193,13 +198,89 @@ def print_currents(split: list[dict]) -> None:
         return
     print("currents with the real bias chain (DC operating point at every PVT point):")
     for key, lim in (("tile", "tile_idd"), ("lna", "lna_idd"), ("buf", "buf_idd")):
-        lo = min(split, key=lambda e: e[key])
-        hi = max(split, key=lambda e: e[key])
+        lo, hi = extremes(split, key)
         limit = next(r["limit"] for r in spec.rows() if r["id"] == lim)
         over = sum(e[key] > limit for e in split)
         print(f"  {key:5s} {lo[key]*1e3:6.2f} mA ({_tag(lo['corner'], lo['temp'], lo['vdd'])}) .. "
               f"{hi[key]*1e3:6.2f} mA ({_tag(hi['corner'], hi['temp'], hi['vdd'])}); row {lim} <= {limit*1e3:g} mA: "
               f"{over} of {len(split)} points over")
+
+
+NF_ROWS = ("nf_b1", "nf_b2")
+
+
+def bias_report(prof, split: list[dict], lna_d=None, quiet=True) -> dict:
+    """M1's drain current as the real bias chain sets it (the DC sweep, `split`) beside the current the LNA's
+    own bench gives M1 at the same point (its design's reference currents from ideal sources: the bench where
+    the LNA's NF rows are met), at every point of `split`. And at the NF rows' known worst points (the table's
+    `worst`) among them: the LNA alone into 50 ohm, biased by the chain's reference currents at that point
+    (the pins ibias and ibias2 carry what the distribution delivered there), its NF against the same LNA on
+    its design's ideal references."""
+    from zf.blocks.lna import design as lna_design
+    from zf.blocks.lna import sim
+    d = lna_d or lna_design.for_profile(prof)
+    pts = [(e["corner"], e["temp"], e["vdd"]) for e in split]
+    bench_m1 = sim.m1_currents(d, pts, group="tile_m1", quiet=quiet)
+    m1 = [dict(corner=c, temp=t, vdd=v, chain=e["i_m1"], bench=bench_m1[(c, t, v)],
+               ratio=e["i_m1"] / bench_m1[(c, t, v)]) for (c, t, v), e in zip(pts, split)]
+    worst = []
+    for rid in NF_ROWS:
+        for w in spec.row(rid).get("worst") or []:
+            q = (str(w[0]), float(w[1]), float(w[2]))
+            if q in pts and q not in worst:
+                worst.append(q)
+    nf = []
+    for q in worst:
+        e = split[pts.index(q)]
+        dc = d.copy()
+        dc.ibias_a, dc.ibias2_a = e["ib1"], e["ib2"]
+        (with_chain,) = sim.evaluate(dc, [q], group="tile_nf_chain")
+        (ideal,) = sim.evaluate(d, [q], group="tile_nf_ideal")
+        nf.append(dict(corner=q[0], temp=q[1], vdd=q[2], ib1=e["ib1"], ib2=e["ib2"], i_m1_chain=e["i_m1"],
+                       i_m1_bench=bench_m1[q],
+                       chain={k: with_chain[k] for k in ("nf_b1", "nf_b2", "s21_b1", "s21_b2")},
+                       bench={k: ideal[k] for k in ("nf_b1", "nf_b2", "s21_b1", "s21_b2")},
+                       limits={k: spec.row(k)["limit"] for k in NF_ROWS}))
+    return {"m1": m1, "nf": nf}
+
+
+def print_bias_report(rep: dict) -> None:
+    m1 = rep["m1"]
+    if not m1:
+        return
+    lo, hi = extremes(m1, "ratio")
+    print(f"M1's drain current, real bias chain against the LNA's own bench (ideal references), {len(m1)} points:")
+    for e, what in ((lo, "least"), (hi, "most")):
+        print(f"  {what:5s} {e['chain']*1e3:.3f} mA against {e['bench']*1e3:.3f} mA (x{e['ratio']:.3f}) at "
+              f"{_tag(e['corner'], e['temp'], e['vdd'])}")
+    for e in rep["nf"]:
+        lim = e["limits"]
+        print(f"  NF at {_tag(e['corner'], e['temp'], e['vdd'])} with the chain's references "
+              f"(M1 {e['i_m1_chain']*1e3:.3f} mA): {e['chain']['nf_b1']:.3f} / {e['chain']['nf_b2']:.3f} dB "
+              f"(rows <= {lim['nf_b1']:g} / {lim['nf_b2']:g}); on ideal references (M1 {e['i_m1_bench']*1e3:.3f} mA): "
+              f"{e['bench']['nf_b1']:.3f} / {e['bench']['nf_b2']:.3f} dB")
+
+
+def plot_m1(rep: dict, path) -> None:
+    """M1's drain current per PVT point: the real chain's against the LNA's own bench's."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    m1 = rep["m1"]
+    fig, ax = plt.subplots(figsize=(10, 3.6))
+    x = range(len(m1))
+    ax.plot(x, [e["chain"] * 1e3 for e in m1], "o", ms=4, label="real bias chain (tile DC sweep)")
+    ax.plot(x, [e["bench"] * 1e3 for e in m1], "x", ms=5, label="LNA bench, ideal references")
+    corners = list(dict.fromkeys(e["corner"] for e in m1))
+    n = max(1, len(m1) // len(corners))
+    ax.set_xticks([n * i + (n - 1) / 2 for i in range(len(corners))], corners)
+    ax.set_ylabel("M1 drain current (mA)")
+    ax.set_title("per corner: -40 / 27 / 125 C, each at 1.08 / 1.2 / 1.32 V", fontsize=8)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
 
 
 def iip3_decks(prof, corner, temp, vdd, final, lna_d=None) -> list[Deck]:
@@ -274,13 +355,17 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
     (RESULTS / f"{name}.json").write_text(json.dumps({"block": "tile", **fanout.stated(points), "rows": rows},
                                                      indent=1))
     (RESULTS / f"{name}_detail.json").write_text(json.dumps(detail, indent=1))
+    rep = None
     if split:
         (RESULTS / f"{name}_currents.json").write_text(json.dumps(split, indent=1))
+        rep = bias_report(prof, split, lna_d, quiet=quiet)
+        (RESULTS / f"{name}_bias.json").write_text(json.dumps(rep, indent=1))
     if plots:
         _plots(st, res[:nss], points, prof, name)
         if split:
             plot_currents(split, RESULTS / f"{name}_currents.png")
-    return {"rows": rows, "detail": detail, "currents": split}
+            plot_m1(rep, RESULTS / f"{name}_m1.png")
+    return {"rows": rows, "detail": detail, "currents": split, "bias": rep}
 
 
 def _plots(st, sp_res, points, prof, name):

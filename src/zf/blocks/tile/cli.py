@@ -32,6 +32,8 @@ def _bench(a):
                                getattr(a, "vdd", None))
         o = bench.run(prof, pts, current_points=cur)
         bench.print_currents(o["currents"])
+        if o["bias"]:
+            bench.print_bias_report(o["bias"])
     return 0 if spec.check(a.block) else 1
 
 
