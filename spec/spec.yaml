@@ -41,7 +41,7 @@ rows:
     requested: 12
     limit: 12
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[sf, 125, 1.08]]
+    worst: [[ss, 125, 1.08]]
   - id: s21_b2
     block: lna
     param: S21 at the upper band centre (5.3 GHz)
@@ -68,7 +68,7 @@ rows:
     requested: 5.5
     limit: 5.5
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[sf, 125, 1.08]]
+    worst: [[ss, 125, 1.08]]
   - id: s11_b1
     block: lna
     param: S11, worst point across the lower band (2.4-2.5 GHz)
@@ -113,7 +113,7 @@ rows:
     requested: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[fs, -40, 1.32]]
+    worst: [[ss, -40, 1.32]]
   - id: lna_mu_min
     block: lna
     param: Stability, smallest Edwards-Sinsky mu from 0.1 to 20 GHz (mu > 1 is unconditional)

@@ -98,16 +98,22 @@ def test_the_unmet_list_is_exact_on_the_tiles_short_bench(short_run, tmp_path):
 
 def test_currents_cover_every_pvt_point_and_match_the_blocks_at_typical(short_run):
     """The DC sweep reads each block's current through the bench-only ammeters at all 45 points; at
-    typical the distribution hands the LNA and the buffer the currents their own designs and benches
-    were made for (so the ammeters sit on the right pins), and the parts add up to the tile's supply."""
+    typical the distribution hands the LNA its design's three reference currents and the buffer the
+    current its design was made for (so the ammeters sit on the right pins), the LNA's current is its own
+    bench's on those references (an independent operating point), and the parts add up to the tile's supply."""
+    from zf.bench.runner import run_deck
     from zf.blocks import buffer
-    from zf.blocks.lna import design
+    from zf.blocks.lna import design, netlist, sim
     split = short_run["currents"]
     assert len({(e["corner"], e["temp"], e["vdd"]) for e in split}) == 45
     typ = next(e for e in split if (e["corner"], e["temp"], e["vdd"]) == ("tt", 27.0, 1.2))
     d = design.for_profile(profile.load())
-    lna_typ = d.notes["m1_current_a"] + d.notes["m3_current_a"] + d.ibias_a + d.ibias2_a
-    assert abs(typ["lna"] / lna_typ - 1) < 0.05, (typ["lna"], lna_typ)
+    refs = netlist.ref_currents(d)
+    for pin, key in (("ibias", "ib1"), ("ibias2", "ib2"), ("vcas", "icas")):
+        assert abs(typ[key] / refs[pin] - 1) < 0.02, (pin, typ[key], refs[pin])
+    r = run_deck(sim.op_deck(d, "lna_typ_op", "tt", 27.0, 1.2), group="tile_typ_check")
+    lna_typ = r.values["idd"] + sum(refs.values())
+    assert abs(typ["lna"] / lna_typ - 1) < 0.03, (typ["lna"], lna_typ)
     assert abs(typ["buf"] / buffer.for_profile(profile.load()).i_buf_a - 1) < 0.05, typ["buf"]
     # the rest (bandgap, constant-gm generator, the buffer's reference) is the reference budget
     assert 0 < typ["rest"] < 0.5e-3
@@ -143,6 +149,11 @@ def test_bias_nodes_are_the_nodes_the_netlist_holds():
     assert bench.bias_nodes(fewer) == tuple(n for n in bench.BIAS_NODES if n not in ("xt.xref.nx", "xt.xref.ny"))
     # a tile node: the distribution's output to the LNA's stage-1 reference, named otherwise
     assert "xt.ib_lna1" not in bench.bias_nodes(text.replace(" ib_lna1 ", " ib_x "))
+    # a block's pin is named by the tile's node it is tied to, never through the block (ngspice has no
+    # xt.xlna.vcas); a node inside the block is
+    subs = bench._subckts(text)
+    assert not bench._holds(subs, "xt.xlna.vcas") and bench._holds(subs, "xt.ib_cas")
+    assert bench._holds(subs, "xt.xlna.g4")
 
 
 def test_buffer_short_bench_check_follows_its_figures():
@@ -161,13 +172,14 @@ def test_extremes_are_least_then_greatest_in_either_order():
         assert (lo["n"], hi["n"]) == ("a", "b")
 
 
-def test_m1_report_beside_the_lnas_own_bench(short_run):
-    """At every one of the 45 points M1's current as the chain sets it stands beside the LNA bench's (the
-    design's ideal references); at typical they agree (the distribution was sized for the LNA's design).
-    At the NF rows' known worst points the LNA is benched on the chain's reference currents; an independent
-    operating point of the LNA's own bench on those same currents gives M1 the chain's current (the tile's
-    ammeters and the report read the same bias)."""
-    from zf.bench.runner import run_many
+def test_m1_report_beside_the_lnas_own_bench(short_run, lna_short):
+    """At every one of the 45 points M1's current as the chain sets it stands beside the LNA's design point
+    (its design's references from ideal sources); at typical they agree (the distribution was sized for
+    the LNA's design). At the NF rows' known worst points the LNA is benched on the chain's reference
+    currents; an independent operating point of the LNA's own bench on those same currents gives M1 the
+    chain's current (the tile's ammeters and the report read the same bias), and `zf bench lna` (which
+    drives its pins from the chain through its own path, sim.on_chain) reads the same NF there."""
+    from zf.bench.runner import run_deck
     from zf.blocks.lna import design, sim
     from zf.signoff import spec
     rep = short_run["bias"]
@@ -177,15 +189,14 @@ def test_m1_report_beside_the_lnas_own_bench(short_run):
     worst = {tuple(w) for rid in ("nf_b1", "nf_b2") for w in spec.row(rid)["worst"]}
     assert {(e["corner"], e["temp"], e["vdd"]) for e in rep["nf"]} == {(c, float(t), float(v)) for c, t, v in worst}
     d = design.for_profile(profile.load())
-    decks = []
+    lna_rows = lna_short[1]["rows"]
     for e in rep["nf"]:
         dc = d.copy()
-        dc.ibias_a, dc.ibias2_a = e["ib1"], e["ib2"]
-        decks.append(sim.op_deck(dc, f"chk_{e['corner']}_{e['temp']:g}".replace("-", "m"), e["corner"], e["temp"],
-                                 e["vdd"], meta={"chain": e["i_m1_chain"]}))
-    for r in run_many(decks, "tile_m1_check", quiet=True):
-        assert abs(abs(r.values["im1"]) / r.deck.meta["chain"] - 1) < 0.01, (r.deck.name, r.values["im1"])
-    # the NF on the chain's references moves with M1's current against the ideal bench's, as the chain sets it
-    for e in rep["nf"]:
-        more = e["i_m1_chain"] > e["i_m1_bench"]
-        assert (e["chain"]["nf_b1"] < e["bench"]["nf_b1"]) == more, e
+        dc.ibias_a, dc.ibias2_a, dc.icas_a = e["ib1"], e["ib2"], e["icas"]
+        r = run_deck(sim.op_deck(dc, f"chk_{e['corner']}_{e['temp']:g}".replace("-", "m"), e["corner"], e["temp"],
+                                 e["vdd"]), group="tile_m1_check")
+        assert abs(abs(r.values["im1"]) / e["i_m1_chain"] - 1) < 0.01, (e["corner"], r.values["im1"])
+        for rid in ("nf_b1", "nf_b2"):
+            (row,) = [x for x in lna_rows if x["param"] == rid and (x["corner"], x["temp"], x["vdd"]) ==
+                      (e["corner"], e["temp"], e["vdd"])]
+            assert abs(row["value"] - e["chain"][rid]) < 0.01, (rid, row["value"], e["chain"][rid])

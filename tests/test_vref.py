@@ -198,7 +198,7 @@ def test_merged_diodes_are_the_same_circuit_without_mismatch():
     nodes = ("vref", "x1.vg", "x1.na", "x1.nb", "x1.nq2", "x1.o1", "x1.nbn")
 
     def deck(name, sub):
-        L = ["* merged or not", *kit.Corner("ss").lib_lines(), sub, "Vdd vdd 0 1.08", "X1 vdd vref 0 zf_vref",
+        L = ["* merged or not", *kit.Corner("ss").lib_lines(), sub, "Vdd vdd 0 1.08", "X1 vdd vref 0 0 zf_vref",
              V.nodesets("X1", 1.08), bench.DC_OPTS, ".control", "option temp=125", "op", out("i", "-i(vdd)"),
              *[out(f"n{k}", f"v({n})") for k, n in enumerate(nodes)], ".endc", ".end"]
         return Deck(name, "\n".join(L) + "\n", ("i",) + tuple(f"n{k}" for k in range(len(nodes))))

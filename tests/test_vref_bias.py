@@ -10,7 +10,7 @@ def test_distribution_currents_follow_the_profile():
     prof = profile.load()
     t = biasdist.targets(prof)
     c = biasdist.currents(prof)
-    assert set(c) == {"lna1", "lna2", "buf"}
+    assert set(c) == {"lna1", "lna2", "buf", "cas"}
     for k in c:
         assert c[k] == pytest.approx(t[k], rel=0.01)
     from zf.blocks import buffer
@@ -25,27 +25,26 @@ def test_bias_bench_covers_every_point_and_the_check_follows_it(bias_ci):
 
 
 def test_bias_current_barely_moves_with_supply(bias_ci, tile_short):
-    """The self-cascoded generator (MNT) holds its own current within 5 % for a +-10 % supply at every corner
-    and temperature; the generator without it moved +-10 %. M1, under its cascode M2 with the gate on VDD,
-    moves more than the generator (its drain follows VDD), and the bias bench's figure for it agrees with
-    the tile's DC sweep (the whole chain and the whole LNA) at the same point."""
+    """The cascoded generator (MNT on MNB, its gate on the diode MCG) holds its own current within 2.5 % for a
+    +-10 % supply at every corner and temperature; without the cascode the same bench sees about 4 %.
+    M1's own figure, from the bias bench (the LNA's bias path alone), agrees with the tile's DC sweep (the
+    whole chain and the whole LNA) at the same point."""
     import copy
     from zf.blocks import bias
     from zf.blocks.bias import bench
     o = bias_ci[1]
     w = o["supply"]["worst"]
-    assert abs(w["i_gen_pct"]["i_gen_pct"]) < 5.0, w["i_gen_pct"]
+    assert abs(w["i_gen_pct"]["i_gen_pct"]) < 2.5, w["i_gen_pct"]
     m = w["id_m1_pct"]
-    assert abs(m["id_m1_pct"]) > abs(w["i_gen_pct"]["i_gen_pct"])
     split = {(e["corner"], e["temp"], e["vdd"]): e["i_m1"] for e in tile_short["currents"]}
     c, t = m["corner"], float(m["temp"])
     tile_pct = (split[(c, t, float(m["vdd"]))] / split[(c, t, 1.2)] - 1) * 100
     assert abs(tile_pct - m["id_m1_pct"]) < 1.5, (tile_pct, m)
-    # the same bench sees the old generator's sensitivity: the check can fail
-    old = copy.deepcopy(bias.design())
-    old.wt_um, old.rs_rsil_l_um, old.rs_rppd_l_um, old.rs_rhigh_l_um = 0.0, 0.0, 28.7, 0.6
-    o_old = bench.run(bd=old, corners=("tt",), quiet=True)
-    assert abs(o_old["supply"]["worst"]["i_gen_pct"]["i_gen_pct"]) > 8.0
+    # the same bench sees the generator without its cascode: the check can fail
+    bare = copy.deepcopy(bias.design())
+    bare.wt_um = 0.0
+    o_bare = bench.run(bd=bare, corners=("ss",), quiet=True)
+    assert abs(o_bare["supply"]["worst"]["i_gen_pct"]["i_gen_pct"]) > 3.0
 
 
 def test_bias_generator_starts_from_every_ramp(bias_ci):
@@ -68,7 +67,7 @@ def _lna_design_does_not_load(monkeypatch):
 
 
 def test_bias_path_needs_the_lna_design(monkeypatch):
-    """M1, MB1, RB1, MB2 and M2 of the bias bench come from the LNA's design, which names its source; a
+    """The LNA's devices in the bias bench (M1, M2, the mirrors, the cascode-gate stack) come from the LNA's design, which names its source; a
     design that does not load stops the bench with its own error, no stand-in sizes."""
     from zf.blocks import bias
     from zf.blocks.bias import bench

@@ -1,10 +1,11 @@
 """`zf bench bias`: the constant-gm generator, through the bias distribution, biasing the LNA's
-M1 through the LNA's own bias path (diode-connected mirror device MB1 and the rhigh gate
-resistor RB1 from zf.blocks.lna's design), M1 under its cascode M2 as the LNA has it (M2's gate and
-drain on VDD: M1's drain sits at VDD - VGS(M2), so M1 sees the supply as it does in the LNA).
-gm(M1) over -40..125 C at each corner and supply (1.08, 1.2, 1.32 V) -> build/results/bias.json;
-the line sensitivity of the generator's and M1's currents (bias.json "supply"); and the generator's
-start-up from VDD ramps (bias.json "startup").
+M1 through the LNA's own bias path as zf.blocks.lna's design has it: the wide-swing mirror (MB1 under
+its cascode MB1C) and the rhigh gate resistor RB1 into M1, M1 under its cascode M2, the cascode gates
+(vcas) set by the LNA's stack (MBC over MBX) from the distribution's bandgap line; the bandgap (its tap
+feeds that line) and the other consumers' reference devices are there as in the tile. gm(M1) over
+-40..125 C at each corner and supply (1.08, 1.2, 1.32 V) -> build/results/bias.json; the line
+sensitivity of the generator's and M1's currents (bias.json "supply"); and the generator's start-up
+from VDD ramps (bias.json "startup").
 """
 from __future__ import annotations
 
@@ -17,6 +18,7 @@ from zf import RESULTS, kit, profile
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import bias as B
 from zf.blocks import biasdist as D
+from zf.blocks import vref as V
 from zf.errors import ZfError
 
 TEMPS = (-40, -10, 27, 60, 90, 125)
@@ -24,13 +26,11 @@ VDD = 1.2
 
 
 def lna_bias_path():
-    """(M1, MB1, RB1, MB2, M2, source) from the LNA's design for the chip profile (design.for_profile:
-    the committed tuned design, else the hand starting point; `source` names which). A design that
-    does not load raises its ZfError."""
+    """(the LNA's design for the chip profile, source): design.for_profile, the committed tuned design, else
+    the hand starting point; `source` names which. A design that does not load raises its ZfError."""
     from zf.blocks.lna.design import for_profile
     d = for_profile(profile.load())
-    return (d.m1, d.mb1, d.rb1, d.mb2, d.m2,
-            f"zf.blocks.lna design ({(d.notes or {}).get('source', '?').split(':')[0]})")
+    return d, f"zf.blocks.lna design ({(d.notes or {}).get('source', '?').split(':')[0]})"
 
 
 def _mos(inst, d, g, s, m):
@@ -39,19 +39,21 @@ def _mos(inst, d, g, s, m):
 
 
 def deck(bd: B.BiasDesign, dd: D.DistDesign, name, corner, temps=TEMPS, vdd=VDD) -> Deck:
-    m1, mb1, rb1, mb2, m2, _ = lna_bias_path()
-    L = ["* zf bias bench"] + kit.Corner(corner).lib_lines() + [B.subckt(bd), D.subckt(dd),
-         f"Vdd vdd 0 {vdd}", "* M1's drain current through its cascode M2 (gate and drain on vdd), read by Vd1",
-         "Vd1 vdd nd2 0", _mos("XM2", "nd2", "vdd", "d1", m2),
-         "XG vdd vgp 0 zf_cgm", "XD vdd vgp 0 ob1 ob2 obuf zf_biasdist",
-         "* LNA stage-1 bias path: MB1 diode, RB1 into M1's gate",
-         _mos("XMB1", "ob1", "ob1", "0", mb1),
+    d, _ = lna_bias_path()
+    rb1 = d.rb1
+    L = ["* zf bias bench"] + kit.Corner(corner).lib_lines() + [V.subckt(merged=True), B.subckt(bd), D.subckt(dd),
+         f"Vdd vdd 0 {vdd}",
+         "XR vdd vref 0 ibg zf_vref", "XG vdd vgp 0 zf_cgm", "XD vdd vgp 0 ibg ob1 ob2 obuf vcas zf_biasdist",
+         "* LNA stage 1: MB1 under MB1C (wide-swing), RB1 into M1's gate; M1 under M2, read by Vd1",
+         _mos("XMB1", "nb1", "ob1", "0", d.mb1), _mos("XMB1C", "ob1", "vcas", "nb1", d.mb1c),
          f"XRB1 ob1 g1 0 {rb1.kind} w={rb1.w_um:g}u l={rb1.l_um:g}u",
-         _mos("XM1", "d1", "g1", "0", m1),
-         "* the other consumers' diode loads (LNA MB2, buffer Mb ~ 1.23 um)",
-         _mos("XMB2", "ob2", "ob2", "0", mb2),
+         _mos("XM1", "d1", "g1", "0", d.m1), _mos("XM2", "nd2", "vcas", "d1", d.m2), "Vd1 vdd nd2 0",
+         "* the cascode gates' stack, and the other consumers' reference devices",
+         _mos("XMBC", "vcas", "vcas", "ncs", d.mbc), _mos("XMBX", "ncs", "ncs", "0", d.mbx),
+         _mos("XMB2", "nb2", "ob2", "0", d.mb2), _mos("XMB2C", "ob2", "vcas", "nb2", d.mb2c),
          f"XMBB obuf obuf 0 0 {kit.NMOS} w=1.23u l=0.13u ng=1",
-         f".nodeset v(vgp)={vdd - 0.55:.2f} v(xg.nga)=0.5",
+         f".nodeset v(vgp)={vdd - 0.5:.2f} v(xg.nga)=0.25 v(vcas)={min(vdd - 0.03, 1.12):.3f}",
+         V.nodesets("xr", vdd),
          ".control"]
     for i, t in enumerate(temps):
         L += [f"option temp={t}", "op", out(f"gm{i}", kit.op_param("XM1", kit.NMOS, "gm")),
@@ -148,7 +150,7 @@ def run(bd=None, corners=kit.MOS_CORNERS, quiet=False) -> dict:
                        "id_m1": [r.values[f"id{i}"] for i in range(len(ts))],
                        "i_gen": [r.values[f"ig{i}"] for i in range(len(ts))]})
     return {"rows": rows, "curves": curves, "supply": supply, "seconds": time.time() - t0,
-            "m1_source": lna_bias_path()[5], "dist_currents_a": dd.currents()}
+            "m1_source": lna_bias_path()[1], "dist_currents_a": dd.currents()}
 
 
 def plot(o, where=RESULTS, name="bias_gm_vs_temp"):

@@ -39,33 +39,40 @@ def _tt_bench_lines(d: LnaDesign, vdd: float) -> list[str]:
             netlist.nodesets("X1", vdd)]
 
 
-def decks_for(d: LnaDesign, pts, with_iip3=True, with_p1db=True) -> list:
+def decks_for(d: LnaDesign, pts, with_iip3=True, with_p1db=True, at=None) -> list:
+    """at: {point: the design with the bias chain's reference currents there} (sim.on_chain); the design's
+    own (ideal) references where it is None."""
     decks = []
     for p in pts:
         c, t, v = p
         tg = fanout.tag(p)
-        decks.append(sim.sp_deck(d, f"sp_{tg}", c, t, v, meta={"kind": "sp", "pt": p}))
+        dp = (at or {}).get(p, d)
+        decks.append(sim.sp_deck(dp, f"sp_{tg}", c, t, v, meta={"kind": "sp", "pt": p}))
         if with_iip3:
             for bi, fc in enumerate(d.bands_ghz):
                 f1, f2 = twotone.tones(fc * 1e9)
                 for lv in twotone.iip3_levels(bi):
                     decks.append(twotone.tran_deck(f"iip3_b{bi+1}_{lv:g}_{tg}".replace("-", "m"),
-                                                   sparams.lib_lines(c), _tt_bench_lines(d, v), t, (f1, f2), lv,
+                                                   sparams.lib_lines(c), _tt_bench_lines(dp, v), t, (f1, f2), lv,
                                                    3 * f2, meta={"kind": "iip3", "pt": p, "band": bi, "lv": lv}))
         if with_p1db and p == fanout.TYPICAL:
-            f0 = d.bands_ghz[0] * 1e9
+            f0 = dp.bands_ghz[0] * 1e9
             f0 = round(f0 / twotone.DF) * twotone.DF
             for lv in P1DB_LEVELS_DBM:
                 decks.append(twotone.tran_deck(f"p1db_{lv:g}_{tg}".replace("-", "m"), sparams.lib_lines(c),
-                                               _tt_bench_lines(d, v), t, (f0,), lv, 3 * f0,
+                                               _tt_bench_lines(dp, v), t, (f0,), lv, 3 * f0,
                                                meta={"kind": "p1db", "pt": p, "lv": lv}, per_period=8))
     return decks
 
 
 def run(d: LnaDesign, pts, name="lna", group="lna", with_iip3=True, with_p1db=True, plots=True,
-        noise=True, quiet=False) -> dict:
+        noise=True, quiet=False, prof=None) -> dict:
+    """The LNA's reference pins carry, at each point, the currents the tile's bias chain delivers there
+    (sim.on_chain): its rows hold with the real bias chain, not with ideal references."""
     t0 = time.time()
-    decks = decks_for(d, pts, with_iip3, with_p1db)
+    pts = [(c, float(t), float(v)) for c, t, v in pts]
+    at = sim.on_chain(d, pts, prof)
+    decks = decks_for(d, pts, with_iip3, with_p1db, at)
     res = run_many(decks, group=group, label=f"bench {name}", quiet=quiet)
     by_pt: dict = {p: {"iip3": {0: {}, 1: {}}, "p1db": []} for p in pts}
     for r in res:
@@ -73,7 +80,7 @@ def run(d: LnaDesign, pts, name="lna", group="lna", with_iip3=True, with_p1db=Tr
         e = by_pt[m["pt"]]
         if m["kind"] == "sp":
             e["sp"] = sparams.parse(r)
-            e["idd"] = sim.idd_total(d, r)
+            e["idd"] = sim.idd_total(r)
             e["supply"] = r.values["idd"]
         elif m["kind"] == "iip3":
             e["iip3"][m["band"]][m["lv"]] = r
@@ -85,7 +92,8 @@ def run(d: LnaDesign, pts, name="lna", group="lna", with_iip3=True, with_p1db=Tr
         e = by_pt[p]
         mt = sparams.metrics(e["sp"], d.bands_ghz, d.band_edges_ghz)
         c, t, v = p
-        pd = {"corner": c, "temp": t, "vdd": v, "idd": e["idd"], "supply_only": e["supply"], **mt}
+        pd = {"corner": c, "temp": t, "vdd": v, "idd": e["idd"], "supply_only": e["supply"],
+              "refs": netlist.ref_currents(at[p]), **mt}
         if with_iip3:
             for bi in (0, 1):
                 lv = e["iip3"][bi]
@@ -118,7 +126,7 @@ def run(d: LnaDesign, pts, name="lna", group="lna", with_iip3=True, with_p1db=Tr
         row("lna_mu_min", mt["mu_min"], "-")
     if noise and fanout.TYPICAL in pts:
         c, t, v = fanout.TYPICAL
-        ns = sim.noise_split(d, group=group, corner=c, temp=t, vdd=v)
+        ns = sim.noise_split(at[fanout.TYPICAL], group=group, corner=c, temp=t, vdd=v)
         detail["noise_split"] = noise_summary(ns, d, by_pt[fanout.TYPICAL]["sp"])
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"{name}.json").write_text(json.dumps({"block": "lna", **fanout.stated(pts), "rows": rows}, indent=1))
@@ -139,7 +147,8 @@ def _js(o):
 
 GROUPS = {"M1": ("m1",), "gate spirals Lg+Lp (+Cp)": ("lg", "lp", "cp", "cin"), "Ls": ("ls",),
           "cascode M2": ("m2",), "stage-1 load Ld1/Rd1": ("ld1", "rd1"), "stage 2 (M3, M4, Ld2, Rd2, Cc)":
-          ("m3", "m4", "ld2", "rd2", "cc", "cout"), "bias (Rb, mirrors)": ("rb1", "rb2", "mb1", "mb2", "cb1", "cb2"),
+          ("m3", "m4", "ld2", "rd2", "cc", "cout"), "bias (Rb, mirrors, cascode-gate stack)": ("rb1", "rb2", "mb1", "mb2", "mb1c", "mb2c", "cb1",
+                                                        "cb2", "mbc", "mbx", "ccas", "rg4", "cg4"),
           "routes (series R of the layout)": ("bench:x1.rroute*",)}
 
 
@@ -244,7 +253,7 @@ def cmd_bench(a) -> int:
     pts = fanout.points(a.corner, a.temp, a.vdd, a.short)
     want = bench_rows(getattr(a, "rows", None))
     full = want is None
-    out = run(d, pts, with_iip3=full or "iip3_b1" in want, with_p1db=full, noise=full)
+    out = run(d, pts, with_iip3=full or "iip3_b1" in want, with_p1db=full, noise=full, prof=prof)
     print_summary(out)
     print_worst()
     print(f"wrote {RESULTS / 'lna.json'}, {RESULTS / 'lna_detail.json'}, {BUILD / 'lna'}/*.s2p, "

@@ -131,7 +131,7 @@ class LnaDesign:
     rg4: Res             # vcas to M4's gate
     ibias_a: float       # bench drive of pin ibias (M1 mirror reference)
     ibias2_a: float      # bench drive of pin ibias2 (M3 mirror reference)
-    icas_a: float        # bench drive of pin vcas (the cascode-gate stack)
+    icas_a: float        # bench drive of pin vcas (the cascode-gate stack; the tile's delivers 4.3 uA at typical)
     notes: dict = field(default_factory=dict)
 
     # ------------------------------------------------------------- helpers
@@ -197,9 +197,10 @@ def rsh(kind: str) -> float:
     return kit.res_sheet(kind, "tt")
 
 
-# The cascode-gate stack: its current, its two diodes (one finger, L = 0.13 um) and its decoupling
-# (zf bench bias and the tile's DC sweep set them; docs/bias.md).
-ICAS_A = 10e-6
+# The cascode-gate stack: its current at tt, 27 C, 1.2 V as the distribution delivers it (its source
+# is short of headroom there: zf.blocks.biasdist), its two diodes (one finger, L = 0.13 um) and its
+# decoupling (the tile's DC sweep sets them; docs/bias.md).
+ICAS_A = 4.3e-6
 MBC_W_UM = 0.5
 MBX_W_UM = 0.8
 CCAS_F = 4e-12

@@ -30,7 +30,7 @@ MOS_NETS = {"m1": ("dm1", "g1", "s1", "vss"), "m2": ("d1", "vcas", "dm1", "vss")
             "m4": ("d3", "g4", "dm3", "vss"),
             "mb1": ("nb1", "ibias", "vss", "vss"), "mb2": ("nb2", "ibias2", "vss", "vss"),
             "mb1c": ("ibias", "vcas", "nb1", "vss"), "mb2c": ("ibias2", "vcas", "nb2", "vss"),
-            "mbc": ("vcas", "vcas", "nx", "vss"), "mbx": ("nx", "nx", "vss", "vss")}
+            "mbc": ("vcas", "vcas", "ncs", "vss"), "mbx": ("ncs", "ncs", "vss", "vss")}
 # caps as (top plate TopMetal1, bottom plate Metal5): the deck's cap_cmim is polarised (first pin = top plate)
 CAP_NETS = {"cin": ("nin", "rfin"), "cp": ("g1", "na"), "cc": ("d1", "g3"), "cout": ("d3", "rfout"),
             "cb1": ("ibias", "vss"), "cb2": ("ibias2", "vss"), "cdec": ("vdd", "vss"), "ccas": ("vcas", "vss"),

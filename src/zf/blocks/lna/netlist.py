@@ -88,8 +88,8 @@ def block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
           res_line("XRb2", "ibias2", "g3", d.rb2),
           "* cascode gates: the current at vcas into Mbc (M2's current density) over Mbx (M1's), decoupled;",
           "* M4's gate behind its own RC (Rg4, Cg4): one shared gate node coupled the two stages (mu < 1)",
-          mos_line("XMbc", "vcas", "vcas", "nx", "vss", d.mbc),
-          mos_line("XMbx", "nx", "nx", "vss", "vss", d.mbx),
+          mos_line("XMbc", "vcas", "vcas", "ncs", "vss", d.mbc),
+          mos_line("XMbx", "ncs", "ncs", "vss", "vss", d.mbx),
           cap_line("XCcas", "vcas", "vss", d.ccas),
           res_line("XRg4", "vcas", "g4", d.rg4),
           cap_line("XCg4", "g4", "vss", d.cg4),
@@ -159,7 +159,7 @@ def nodesets(inst: str, vdd: float, ibias: str = "ib1", ibias2: str = "ib2", vca
     vc = min(vdd - 0.03, 1.12)
     v = {f"{i}.g1": 0.55, ibias: 0.55, f"{i}.s1": 0.0, f"{i}.dm1": vc - 0.62, f"{i}.d1": vdd,
          f"{i}.g3": 0.5, ibias2: 0.5, f"{i}.d3": vdd, f"{i}.dm3": vc - 0.62, f"{i}.na": 0.55, f"{i}.nin": 0.55,
-         vcas: vc, f"{i}.nx": 0.5, f"{i}.nb1": vc - 0.62, f"{i}.nb2": vc - 0.62}
+         vcas: vc, f"{i}.ncs": 0.5, f"{i}.nb1": vc - 0.62, f"{i}.nb2": vc - 0.62}
     return ".nodeset " + " ".join(f"v({k})={x:.3f}" for k, x in v.items())
 
 

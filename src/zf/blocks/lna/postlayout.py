@@ -142,23 +142,27 @@ def _bench_lines(d, text, subckt, vdd, ns, pins=None):
     return [text.rstrip(), f"Vdd vdd 0 {vdd}", *netlist.bench_sources(d), call_line(subckt, pins), ns]
 
 
-def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True, pins=None) -> list:
+def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True, pins=None, at=None) -> list:
     """pts: default the LNA's short set (typical and each row's known worst point); pins: the block's
-    declared pins (default the LNA's), the order the netlist's .subckt line must have and the bench calls."""
+    declared pins (default the LNA's), the order the netlist's .subckt line must have and the bench calls;
+    at: {point: the design with the bias chain's reference currents there} (sim.on_chain), as `zf bench lna`
+    drives the pins; the design's own where it is None."""
     check_port_order(text, subckt, pins, f"{tag} netlist")
     call = call_line(subckt, pins)
     out = []
     for p in pts or fanout.short_points("lna"):
         c, t, v = p
         tg = f"{tag}_{fanout.tag(p)}"
+        dp = (at or {}).get(p, d)
         ns = nodeset_for(text, subckt, v, d)
-        out.append(sparams.sp_deck(f"sp_{tg}", text, c, t, v, netlist.bench_sources(d), call, ns,
-                                   meta={"kind": "sp", "pt": p, "tag": tag}))
+        out.append(sparams.sp_deck(f"sp_{tg}", text, c, t, v, netlist.bench_sources(dp), call, ns,
+                                   meta={"kind": "sp", "pt": p, "tag": tag,
+                                         "refs_a": sum(netlist.ref_currents(dp).values())}))
         if iip3:
             f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
             for lv in twotone.iip3_levels(0):
                 out.append(twotone.tran_deck(f"iip3_{tg}_{lv:g}".replace("-", "m"), sparams.lib_lines(c),
-                                             _bench_lines(d, text, subckt, v, ns, pins), t, (f1, f2), lv, 3 * f2,
+                                             _bench_lines(dp, text, subckt, v, ns, pins), t, (f1, f2), lv, 3 * f2,
                                              meta={"kind": "iip3", "pt": p, "lv": lv, "tag": tag}))
     return out
 
@@ -173,7 +177,7 @@ def collect(d: LnaDesign, res: list, tag: str) -> tuple[list, list]:
         e = by.setdefault(m["pt"], {"iip3": {}})
         if m["kind"] == "sp":
             e["sp"] = sparams.metrics(sparams.parse(r), d.bands_ghz, d.band_edges_ghz)
-            e["idd"] = sim.idd_total(d, r)
+            e["idd"] = sim.idd_total(r)
         else:
             e["iip3"][m["lv"]] = r
     rows, pts = [], []
@@ -207,10 +211,11 @@ def run(d: LnaDesign, post_netlist, subckt: str, quiet: bool = False, name: str 
     pts = fanout.short_points("lna")
     if pre_points is not None and {(p["corner"], p["temp"], p["vdd"]) for p in pre_points} != set(pts):
         raise ZfError("post-layout bench: the given 'pre' figures are not at the LNA's short points")
-    ds = (decks(d, netlist.block(d), netlist.SUBCKT, "sch", pts, iip3=False, pins=pins)
-          + decks(d, post_text, subckt, "post", pts, pins=pins)
+    at = sim.on_chain(d, pts)
+    ds = (decks(d, netlist.block(d), netlist.SUBCKT, "sch", pts, iip3=False, pins=pins, at=at)
+          + decks(d, post_text, subckt, "post", pts, pins=pins, at=at)
           + ([] if pre_points is not None
-             else decks(d, netlist.bench_block(d), netlist.SUBCKT, "pre", pts, pins=pins)))
+             else decks(d, netlist.bench_block(d), netlist.SUBCKT, "pre", pts, pins=pins, at=at)))
     res = run_many(ds, group="lna_post", label="post-layout bench", quiet=quiet)
     _, sch_pts = collect(d, res, "sch")
     if pre_points is None:

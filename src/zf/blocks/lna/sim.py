@@ -10,12 +10,13 @@ from zf.blocks.lna.design import LnaDesign
 def sp_deck(d: LnaDesign, name: str, corner="tt", temp=27.0, vdd=1.2, f1=sparams.F_START, f2=sparams.F_STOP,
             npts=None, meta=None) -> Deck:
     return sparams.sp_deck(name, netlist.bench_block(d), corner, temp, vdd, netlist.bench_sources(d),
-                           netlist.bench_call(), netlist.nodesets("X1", vdd), f1, f2, npts, meta)
+                           netlist.bench_call(), netlist.nodesets("X1", vdd), f1, f2, npts,
+                           {"refs_a": sum(netlist.ref_currents(d).values()), **(meta or {})})
 
 
-def idd_total(d: LnaDesign, res) -> float:
-    """LNA current: the supply current plus the reference currents (all of it is the LNA's)."""
-    return res.values["idd"] + sum(netlist.ref_currents(d).values())
+def idd_total(res) -> float:
+    """LNA current: the supply current plus the reference currents its deck drove (all of it is the LNA's)."""
+    return res.values["idd"] + res.deck.meta["refs_a"]
 
 
 def evaluate(d: LnaDesign, points, group="lna_eval", label=None, quiet=True, **kw) -> list[dict]:
@@ -28,7 +29,7 @@ def evaluate(d: LnaDesign, points, group="lna_eval", label=None, quiet=True, **k
         s = sparams.parse(r)
         m = sparams.metrics(s, d.bands_ghz, d.band_edges_ghz)
         m.update(corner=r.deck.meta["corner"], temp=r.deck.meta["temp"], vdd=r.deck.meta["vdd"],
-                 idd=idd_total(d, r), _sp=s, _res=r)
+                 idd=idd_total(r), _sp=s, _res=r)
         outm.append(m)
     return outm
 
@@ -68,3 +69,21 @@ def m1_currents(d: LnaDesign, points, group="lna_m1", quiet=True) -> dict:
     decks = [op_deck(d, f"op_{c}_{t:g}_{v:g}".replace("-", "m").replace(".", "p"), c, t, v) for c, t, v in points]
     res = run_many(decks, group=group, quiet=quiet)
     return {(r.deck.meta["corner"], r.deck.meta["temp"], r.deck.meta["vdd"]): abs(r.values["im1"]) for r in res}
+
+
+def on_chain(d: LnaDesign, points, prof=None, group="lna_chain", quiet=True) -> dict:
+    """{(corner, temp, vdd): a copy of the design whose reference currents (ibias_a, ibias2_a, icas_a) are
+    what the tile's bias chain delivers into the LNA's reference pins at that point}: the tile's DC operating
+    point (zf.blocks.tile.bench.current_decks, bandgap, constant-gm generator and distribution as built).
+    The LNA's benches drive its pins with these, so its rows are held with the real bias chain."""
+    from zf import profile
+    from zf.blocks.tile import bench as TB
+    pts = [(c, float(t), float(v)) for c, t, v in points]
+    res = run_many(TB.current_decks(prof or profile.load(), d, pts), group=group, quiet=quiet)
+    _, split = TB.currents_rows(res)
+    out = {}
+    for e in split:
+        dp = d.copy()
+        dp.ibias_a, dp.ibias2_a, dp.icas_a = e["ib1"], e["ib2"], e["icas"]
+        out[(e["corner"], e["temp"], e["vdd"])] = dp
+    return out

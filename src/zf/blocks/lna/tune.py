@@ -150,7 +150,8 @@ def _decks(d: dmod.LnaDesign, tag: str) -> list[Deck]:
         ptag = f"{tag}_{c}_{t:g}_{v:g}".replace("-", "m").replace(".", "p")
         # the whole 0.1-20 GHz sweep of the bench: the stability row (mu) is held between and above the bands
         decks.append(sparams.sp_deck(f"{ptag}_sp", block, c, t, v, netlist.bench_sources(d), netlist.bench_call(),
-                                     netlist.nodesets("X1", v), meta={"pt": (c, t, v), "kind": "sp"}))
+                                     netlist.nodesets("X1", v), meta={"pt": (c, t, v), "kind": "sp",
+                                                                      "refs_a": sum(netlist.ref_currents(d).values())}))
         if ip:
             from zf.blocks.lna.bench import _tt_bench_lines     # the LNA bench's own two-tone wiring
             f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
@@ -169,7 +170,7 @@ def _metrics(d: dmod.LnaDesign, results) -> dict | None:
         e = m.setdefault(pt, {})
         if r.deck.meta["kind"] == "sp":
             e.update(sparams.metrics(sparams.parse(r), d.bands_ghz, d.band_edges_ghz))
-            e["idd"] = sim.idd_total(d, r)
+            e["idd"] = sim.idd_total(r)
         else:
             e["iip3_b1"] = twotone.iip3_from(r)["iip3"]
     return m

@@ -31,8 +31,9 @@ RAMPS = (1e-6, 100e-6)
 SHORT = fanout.short_points("tile")   # typical and each tile row's known worst point (spec.yaml)
 IIP3_DBM = twotone.iip3_levels(0)     # band 1 (the chain's IIP3 row), the LNA bench's levels
 # Bias nodes compared between the settled transient and the small-signal operating point.
-BIAS_NODES = ("vref", "xt.vgp", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.lna_out",
-              "xt.xlna.g1", "xt.xlna.g3", "xt.xlna.dm1", "xt.xlna.s1", "xt.xlna.d1", "xt.xlna.d3",
+BIAS_NODES = ("vref", "xt.vgp", "xt.ibg", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.ib_cas", "xt.lna_out",
+              "xt.xlna.g1", "xt.xlna.g3", "xt.xlna.dm1", "xt.xlna.s1", "xt.xlna.d1", "xt.xlna.d3", "xt.xlna.g4",
+              "xt.xlna.nb1", "xt.xlna.nb2", "xt.xlna.ncs",
               "xt.xbuf.d", "xt.xref.vg", "xt.xref.na", "xt.xref.nb", "xt.xref.nx", "xt.xref.ny")
 
 
@@ -45,7 +46,7 @@ def bias_nodes(text: str | None = None) -> tuple:
 
 
 def _subckts(text: str) -> dict:
-    """Per subckt of a netlist (lower case): the nodes its pins and X instances name, and each X
+    """Per subckt of a netlist (lower case): its pins, the nodes its pins and X instances name, and each X
     instance's subckt."""
     subs, cur = {}, None
     for ln in text.lower().splitlines():
@@ -53,7 +54,7 @@ def _subckts(text: str) -> dict:
         if not tok or tok[0].startswith("*"):
             continue
         if tok[0] == ".subckt":
-            cur = subs.setdefault(tok[1], {"nodes": set(tok[2:]), "inst": {}})
+            cur = subs.setdefault(tok[1], {"pins": set(tok[2:]), "nodes": set(tok[2:]), "inst": {}})
         elif tok[0] == ".ends":
             cur = None
         elif cur is not None and tok[0].startswith("x"):
@@ -65,14 +66,15 @@ def _subckts(text: str) -> dict:
 
 def _holds(subs: dict, path: str) -> bool:
     """Whether the bench's node `path` exists: a node of the bench itself (vref), of the tile (xt.vgp)
-    or of a block inside it (xt.xref.nx)."""
+    or of a block inside it (xt.xref.nx). A subckt's pin is no node of its own there: ngspice names it by
+    the node the instance ties it to, one level up."""
     _, *rest = path.lower().split(".")
     if not rest:
         return True
     s = subs.get(tile.SUBCKT)
     for inst in rest[:-1]:
         s = subs.get(s["inst"].get(inst)) if s else None
-    return s is not None and rest[-1] in s["nodes"]
+    return s is not None and rest[-1] in s["nodes"] - s["pins"]
 
 
 M1_CURRENT = "@l.xt.xlna.xls.l0[i]"   # M1's drain current flows through the source spiral's L0
@@ -167,7 +169,7 @@ def current_decks(prof, lna_d=None, points=None) -> list[Deck]:
 
 
 def currents_rows(res) -> tuple[list[dict], list[dict]]:
-    """Spec rows tile_idd, lna_idd (supply plus both references: the LNA bench's definition) and
+    """Spec rows tile_idd, lna_idd (supply plus its three references: the LNA bench's definition) and
     buf_idd (supply, without its reference: the buffer bench's definition) at every point, and the
     split per point for the report."""
     from zf.errors import ZfError
@@ -178,12 +180,12 @@ def currents_rows(res) -> tuple[list[dict], list[dict]]:
         if not 0.5 * VREF_NOMINAL < x["vref"] < 1.5 * VREF_NOMINAL:
             raise ZfError(f"{r.deck.name}: the DC operating point has VREF = {x['vref']:.3f} V (not the "
                           f"bandgap's running state); run folder {r.run_dir}")
-        lna = x["vp_lna"] + x["vp_ib1"] + x["vp_ib2"]
+        lna = x["vp_lna"] + x["vp_ib1"] + x["vp_ib2"] + x["vp_cas"]
         rows += [dict(base, param="tile_idd", value=x["itot"], unit="A"),
                  dict(base, param="lna_idd", value=lna, unit="A"),
                  dict(base, param="buf_idd", value=x["vp_buf"], unit="A")]
         split.append(dict(base, tile=x["itot"], lna=lna, buf=x["vp_buf"], rest=x["itot"] - lna - x["vp_buf"],
-                          vref=x["vref"], i_m1=abs(x["im1"]), ib1=x["vp_ib1"], ib2=x["vp_ib2"]))
+                          vref=x["vref"], i_m1=abs(x["im1"]), ib1=x["vp_ib1"], ib2=x["vp_ib2"], icas=x["vp_cas"]))
     return rows, split
 
 
@@ -233,10 +235,10 @@ def bias_report(prof, split: list[dict], lna_d=None, quiet=True) -> dict:
     for q in worst:
         e = split[pts.index(q)]
         dc = d.copy()
-        dc.ibias_a, dc.ibias2_a = e["ib1"], e["ib2"]
+        dc.ibias_a, dc.ibias2_a, dc.icas_a = e["ib1"], e["ib2"], e["icas"]
         (with_chain,) = sim.evaluate(dc, [q], group="tile_nf_chain")
         (ideal,) = sim.evaluate(d, [q], group="tile_nf_ideal")
-        nf.append(dict(corner=q[0], temp=q[1], vdd=q[2], ib1=e["ib1"], ib2=e["ib2"], i_m1_chain=e["i_m1"],
+        nf.append(dict(corner=q[0], temp=q[1], vdd=q[2], ib1=e["ib1"], ib2=e["ib2"], icas=e["icas"], i_m1_chain=e["i_m1"],
                        i_m1_bench=bench_m1[q],
                        chain={k: with_chain[k] for k in ("nf_b1", "nf_b2", "s21_b1", "s21_b2")},
                        bench={k: ideal[k] for k in ("nf_b1", "nf_b2", "s21_b1", "s21_b2")},
@@ -249,7 +251,8 @@ def print_bias_report(rep: dict) -> None:
     if not m1:
         return
     lo, hi = extremes(m1, "ratio")
-    print(f"M1's drain current, real bias chain against the LNA's own bench (ideal references), {len(m1)} points:")
+    print(f"M1's drain current, real bias chain against the LNA's design point (ideal references), {len(m1)} points "
+          f"(every point: build/results/tile_bias.md):")
     for e, what in ((lo, "least"), (hi, "most")):
         print(f"  {what:5s} {e['chain']*1e3:.3f} mA against {e['bench']*1e3:.3f} mA (x{e['ratio']:.3f}) at "
               f"{_tag(e['corner'], e['temp'], e['vdd'])}")
@@ -259,6 +262,21 @@ def print_bias_report(rep: dict) -> None:
               f"(M1 {e['i_m1_chain']*1e3:.3f} mA): {e['chain']['nf_b1']:.3f} / {e['chain']['nf_b2']:.3f} dB "
               f"(rows <= {lim['nf_b1']:g} / {lim['nf_b2']:g}); on ideal references (M1 {e['i_m1_bench']*1e3:.3f} mA): "
               f"{e['bench']['nf_b1']:.3f} / {e['bench']['nf_b2']:.3f} dB")
+
+
+def bias_table(rep: dict) -> str:
+    """Markdown: M1's current per PVT point, the chain's beside the LNA's design point (ideal references),
+    then the NF at the NF rows' worst points on the chain's references and on the design's."""
+    out = ["| point | M1, real chain (mA) | M1, design references (mA) | chain / design |", "|---|---|---|---|"]
+    out += [f"| {_tag(e['corner'], e['temp'], e['vdd'])} | {e['chain']*1e3:.3f} | {e['bench']*1e3:.3f} | "
+            f"{e['ratio']:.3f} |" for e in rep["m1"]]
+    if rep["nf"]:
+        out += ["", "| point | M1 chain / design (mA) | NF b1 chain / design (dB) | NF b2 chain / design (dB) | rows |",
+                "|---|---|---|---|---|"]
+        out += [f"| {_tag(e['corner'], e['temp'], e['vdd'])} | {e['i_m1_chain']*1e3:.3f} / {e['i_m1_bench']*1e3:.3f} | "
+                f"{e['chain']['nf_b1']:.3f} / {e['bench']['nf_b1']:.3f} | {e['chain']['nf_b2']:.3f} / "
+                f"{e['bench']['nf_b2']:.3f} | <= {e['limits']['nf_b1']:g} / {e['limits']['nf_b2']:g} |" for e in rep["nf"]]
+    return "\n".join(out) + "\n"
 
 
 def plot_m1(rep: dict, path) -> None:
@@ -360,6 +378,7 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
         (RESULTS / f"{name}_currents.json").write_text(json.dumps(split, indent=1))
         rep = bias_report(prof, split, lna_d, quiet=quiet)
         (RESULTS / f"{name}_bias.json").write_text(json.dumps(rep, indent=1))
+        (RESULTS / f"{name}_bias.md").write_text(bias_table(rep))
     if plots:
         _plots(st, res[:nss], points, prof, name)
         if split:

@@ -20,7 +20,8 @@ Q1 and Q2 are K1 and K2 separate instances: the kit's npn13G2 mismatch model giv
 instance an independent 10 % (1 sigma) emitter-area error whatever its Nx, so only
 separate instances average it (see docs/vref.md).
 
-Pins: vdd vref vss. Every element is a kit device (no ideal element).
+Pins: vdd vref vss ibg (ibg: the tap's current out of the block, for the bias distribution; the reference's own
+benches tie it to vss). Every element is a kit device (no ideal element).
 """
 from __future__ import annotations
 
@@ -33,7 +34,7 @@ from zf import kit
 from zf.errors import ZfError
 
 SUBCKT = "zf_vref"
-PINS = ("vdd", "vref", "vss")
+PINS = ("vdd", "vref", "vss", "ibg")
 
 
 def _u(x: float) -> str:
@@ -96,6 +97,10 @@ class VrefDesign:
     # PMOS sources (MP1..MP3 equal)
     mp: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 4))     # 9.6 uA each (m 4, twice the earlier 2)
     mp4: Mos = field(default_factory=lambda: Mos(5.0, 8.0, 1))  # OTA bias copy -> MNB
+    # Tap: a quarter of one core branch (2.4 uA) out of pin ibg, for the tile's bias distribution. The
+    # core current is VBE / R2 + VT ln N / R1: flat in temperature and spread only by rppd's sheet
+    # resistance, the steadiest current on the chip (docs/bias.md).
+    mp_tap: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 1))
     # OTA
     mn_pair: Mos = field(default_factory=lambda: Mos(8.0, 20.0, 2))
     mp_load: Mos = field(default_factory=lambda: Mos(20.0, 8.0, 1))
@@ -175,12 +180,13 @@ def subckt(d: VrefDesign | None = None, name: str = SUBCKT, loop_break: bool = F
     d = d or design()
     P, N = kit.PMOS, kit.NMOS
     g = "vgl" if loop_break else "vg"
-    L = [f".subckt {name} vdd vref vss" + (" vg vgl" if loop_break else ""),
+    L = [f".subckt {name} vdd vref vss ibg" + (" vg vgl" if loop_break else ""),
          "* PMOS current sources (gates vg)",
          _mos("XMP1", "na", g, "vdd", "vdd", P, d.mp),
          _mos("XMP2", "nb", g, "vdd", "vdd", P, d.mp),
          _mos("XMP3", "nr3", g, "vdd", "vdd", P, d.mp),
          _mos("XMP4", "nbn", g, "vdd", "vdd", P, d.mp4),
+         _mos("XMP5", "ibg", g, "vdd", "vdd", P, d.mp_tap),
          "* bipolar diodes"]
     # selft=0: no self-heating network (80 nA per device; it only slowed and upset the transients)
     if merged:

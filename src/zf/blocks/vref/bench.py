@@ -130,7 +130,7 @@ def tc_sweep(tag: str, step: float) -> list[str]:
 
 def tc_deck(d, name, corner, vdd, step=TC_STEP, seeds=None) -> Deck:
     """VREF(T) at a corner and supply; with seeds, one sweep per sample of the corner plus mismatch."""
-    L = _head(d, corner, mismatch=seeds is not None) + [f"Vdd vdd 0 {vdd}", "X1 vdd vref 0 zf_vref",
+    L = _head(d, corner, mismatch=seeds is not None) + [f"Vdd vdd 0 {vdd}", "X1 vdd vref 0 0 zf_vref",
                                                         V.nodesets("X1", vdd), DC_OPTS, ".control"]
     for k, s_ in enumerate(seeds or [None]):
         if s_ is not None:
@@ -185,7 +185,7 @@ def at(t, y, temp) -> float:
 
 
 def psrr_deck(d, name, corner, vdd, temps) -> Deck:
-    L = _head(d, corner) + [f"Vdd vdd 0 dc {vdd} ac 1", "X1 vdd vref 0 zf_vref", V.nodesets("X1", vdd), ".control"]
+    L = _head(d, corner) + [f"Vdd vdd 0 dc {vdd} ac 1", "X1 vdd vref 0 0 zf_vref", V.nodesets("X1", vdd), ".control"]
     for i, t in enumerate(temps):
         L += [f"option temp={t}", "ac dec 10 10 100e6",
               f"meas ac m{i} find vdb(vref) at=1e3",
@@ -205,7 +205,7 @@ def loop_deck(d, name, corner, vdd, temps, mismatch_seed: int | None = None, psr
     ns = V.nodesets("X1", vdd).replace("v(x1.vg)", "v(vgo)") + f" v(vgl)={vdd - 0.5:.3f}"
     # default tolerances: the table's tighter ones (DC_OPTS, for the TC) gave the same phase margins to
     # 0.001 deg and VREF within 6 uV, at 2.5 to 6 times the cost (gmin stepping at -40 and 125 C)
-    L = ["* zf vref loop gain", *lib, sub, f"Vdd vdd 0 dc {vdd} ac 0", f"X1 vdd vref 0 vgo vgl {V.SUBCKT}_lb",
+    L = ["* zf vref loop gain", *lib, sub, f"Vdd vdd 0 dc {vdd} ac 0", f"X1 vdd vref 0 0 vgo vgl {V.SUBCKT}_lb",
          *loopgain.probe("vgo", "vgl"), ns, ".control"]
     if mismatch_seed is not None:
         L += [f"setseed {mismatch_seed}", "reset"]
@@ -263,7 +263,7 @@ def startup_deck(d, name, corner, temp, ramp, vdd=1.2, seed: int | None = None) 
     """VDD ramped from 0, no nodeset; seed: that sample of the corner plus mismatch."""
     mc = [f"setseed {seed}", "reset"] if seed is not None else []
     L = _head(d, corner, mismatch=seed is not None) + [
-        f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 zf_vref",
+        f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", "X1 vdd vref 0 0 zf_vref",
         ".control", *mc, f"option temp={temp}", *_startup_tran(ramp), ".endc", ".end"]
     meta = {"corner": corner, "temp": temp, "ramp": ramp, "vdd": vdd, **({"seed": seed} if seed is not None else {})}
     return Deck(name, "\n".join(L) + "\n", ("vend",), meta, cost=COST_SU_LONG if ramp >= LONG_RAMP else COST_SU_FAST)
@@ -271,7 +271,7 @@ def startup_deck(d, name, corner, temp, ramp, vdd=1.2, seed: int | None = None) 
 
 def mc_deck(d, name, seeds) -> Deck:
     """Global + mismatch at typical, 1.2 V: per sample VREF at 27 C (the spread) and its TC sweep."""
-    L = _head(d, "tt", mc=True) + ["Vdd vdd 0 1.2", "X1 vdd vref 0 zf_vref", V.nodesets("X1", 1.2), DC_OPTS,
+    L = _head(d, "tt", mc=True) + ["Vdd vdd 0 1.2", "X1 vdd vref 0 0 zf_vref", V.nodesets("X1", 1.2), DC_OPTS,
                                    ".control"]
     for k, s in enumerate(seeds):
         L += [f"setseed {s}", "reset", "option temp=27", "op", out(f"v{k}", "v(vref)"), out(f"i{k}", "-i(vdd)"),

@@ -33,16 +33,17 @@ and `zf check vref`/`bias`, the LNA's layout and sign-off (`zf gds lna`, `zf
 signoff lna`: DRC, LVS, rules, extraction, post-layout re-bench), and the
 buffer's and the tile's benches with their checks. A failing check does not stop
 the other steps (make -k); the job prints `zf unmet` last and exits 1 if any check failed. State today
-(docs/lna.md, docs/lna_signoff.md, docs/tile.md): the LNA meets every row of the table over the
-full 5 x 3 x 3 PVT grid (450 rows, with its layout's wiring capacitance and routes' R and L in
-the bench; margins are thin: NF 0.19 / 0.20 dB and IIP3 0.37 dB at their worst points), its layout
-is DRC-clean and LVS-matched and `zf check lna --post` passes on the extracted netlist; the reference
-(with its loop's phase margin, and its start-up and loop under mismatch at every corner, docs/vref.md)
-and the bias pass; the reference and bias have no layout yet; the tile
-check fails and issue 5 waits for three decisions of the user (docs/tile.md, "Decisions the tile
-waits for"). These are: where the LNA's rows hold (alone into 50 ohm, or at the tile's pins), a
-budget for the chain's IIP3 and NF, and the bias concept. With the real constant-gm bias the LNA
-draws 4.1-11.0 mA over PVT, against the 8 mA row. tile_w/tile_h have no tile layout yet.
+(docs/lna.md, docs/lna_signoff.md, docs/bias.md, docs/tile.md): with the real bias chain driving its
+reference pins at every point, the LNA meets every row of the table over the full 5 x 3 x 3 PVT grid
+(450 rows, with its layout's wiring capacitance and routes' R and L in the bench; margins are thin:
+LNA_MARGINS), its layout is DRC-clean and LVS-matched and `zf check lna --post` passes on the
+extracted netlist; the reference (with its loop's phase margin, and its start-up and loop under
+mismatch at every corner, docs/vref.md) and the bias pass (M1's gm within GM_WORST over temperature);
+the LNA's, the buffer's and the tile's currents hold their rows at all 45 points (LNA LNA_RANGE,
+buffer BUF_RANGE, tile TILE_RANGE: docs/bias.md); the reference and bias have no layout yet; the
+tile's chain rows at RFOUT fail where docs/tile.md says (the LNA's output network is tuned for 50 ohm,
+not for the buffer's gate; the chain's IIP3 cannot be met after this LNA). tile_w/tile_h have no tile
+layout yet.
 
 ## Commands
 

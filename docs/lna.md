@@ -1,17 +1,31 @@
-# The dual-band LNA (issue 3): schematic level, benches over PVT, planted faults
+# The dual-band LNA: schematic level, benches over PVT, planted faults
 
 Default profile (chips/sensor_hub.yaml): 2.4-2.5 and 5.15-5.35 GHz, LNA 8 mA, 1.2 V.
 Design file: `src/zf/blocks/lna/design_sensor_hub.yaml` (the one source of truth: the bench
 netlist, the LVS netlist, the layout and the faults are generated from it by `zf.blocks.lna`).
 
-## Circuit (subckt `zf_lna`, pins vdd vss rfin rfout ibias ibias2)
+## Circuit (subckt `zf_lna`, pins vdd vss rfin rfout ibias ibias2 vcas)
 
     rfin -Cin- Lg -(Lp||Cp)- g1;  M1 (14 x 20 um, ng=8, rfmode=1) source -Ls- vss
-    M1 -> cascode M2 (8 x 20 um, gate at vdd) -> d1;  stage-1 load Ld1 || Rd1 to vdd
-    d1 -Cc- g3;  M3 (10 x 22.56 um, ng=8) -> cascode M4 (5 x 23.28 um, gate at vdd) -> d3
+    M1 -> cascode M2 (8 x 20 um, gate at vcas) -> d1;  stage-1 load Ld1 || Rd1 to vdd
+    d1 -Cc- g3;  M3 (10 x 22.56 um, ng=8) -> cascode M4 (5 x 23.28 um, gate g4) -> d3
     load Ld2 || Rd2 to vdd;  d3 -Cout- rfout
-    ibias  -> Mb1 (5 um diode) decoupled by Cb1, -> Rb1 (rhigh) -> g1
-    ibias2 -> Mb2 (5 x 2.5 um diode) decoupled by Cb2, -> Rb2 (rhigh) -> g3;  Cdec vdd-vss
+    ibias  -> Mb1c (copy of M2) over Mb1 (5 um, copy of M1): a wide-swing mirror; Cb1; -> Rb1 (rhigh) -> g1
+    ibias2 -> Mb2c (copy of M4) over Mb2 (5 x 2.5 um, copy of M3) likewise; Cb2; -> Rb2 (rhigh) -> g3
+    vcas   -> Mbc (0.5 um, M2's current density) over Mbx (0.8 um, M1's): the cascode gates' bias; Ccas
+              (4 pF) to vss; vcas -Rg4 (rppd ~5 kohm)- g4, Cg4 (2.4 pF) to vss;  Cdec vdd-vss
+
+The cascode gates sit on vcas, not on VDD, and the mirrors are wide-swing, so M1's and M3's currents
+are their references' times fixed ratios at every supply, corner and temperature (docs/bias.md: on
+constant references M1 moves 3.94-4.03 mA over the 45 points, where it moved 3.18-4.39 mA with the
+gates on VDD). The stack asks for more voltage than VDD leaves at 1.08 and 1.2 V, so there vcas sits
+just under VDD (M1 keeps the drain voltage its NF needs), and it clamps at 1.32 V. M4's gate has its own
+RC: one shared gate node coupled the stages (mu < 1 at ff, -40 C, 1.32 V).
+
+`zf bench lna` drives the three reference pins, at each PVT point, with the currents the tile's bias
+chain delivers there (`zf.blocks.lna.sim.on_chain`, the tile's DC operating point): the LNA's rows hold
+with the real bias chain, not with ideal references. Its design file's references are the chain's at
+tt, 27 C, 1.2 V (the ideal-source benches of the tuner use them).
 
 | element | value (our spiral model at 27 C) |
 |---|---|
@@ -21,14 +35,14 @@ netlist, the LVS netlist, the layout and the faults are generated from it by `zf
 | Ld1 | octagon n=3 w=12 s=2 din=121.3 um (dout 201 um), 2.18 nH; Rd1 rppd 2 x 20 um |
 | Ld2 | octagon n=3 w=14 s=2 din=208 um (dout 300 um), 3.93 nH; Rd2 rppd 2 x 20 um |
 | Cin / Cc / Cout | cap_cmim 8.42 / 5.40 / 0.68 pF (Cin at the kit's largest MIM, MIM.g) |
-| bias | ibias 71.9 uA (M1 3.69 mA), ibias2 141.8 uA (M3 2.64 mA) at typical |
+| bias | ibias 58.0 uA (M1 3.18 mA), ibias2 130.4 uA (M3 2.64 mA), vcas 4.3 uA, at typical on the chain |
 
 Every inductor is one of our spirals (zf.hand.spiral, now with the kit's aluminium TC1 on its
 metal), every C a cap_cmim, every R an rppd/rhigh; `tests/test_lna_netlist.py` parses the block
 and fails on anything else. Every spiral is one the layout can draw: the solver and the tuner only
 take geometries `zf.layout.spiral.fits` accepts.
 
-## What changed in session 4, and why
+## The routes' series R and L in the bench
 
 **The routes' series R and L are in the bench and in the post-layout netlist.** Magic gives the
 routes' capacitance; their inductance it cannot give, and its R network cannot be merged back into
@@ -40,20 +54,20 @@ writes them (build/lna/wiring_rl.json) and inserts them into the extracted netli
 carries them (`notes.wiring_rl`) so every bench and the tuner see them (`netlist.bench_block`, each
 route between the device at its near end and the rest of its net).
 
-Session 3's design, signed off with capacitance only, reads with its routes NF 4.48 / 5.67 dB and
+The design signed off with capacitance only reads with its routes NF 4.48 / 5.67 dB and
 S11 -8.2 dB at 5.3 GHz at ss/125 C/1.08 V, S11 -9.2 dB at 5.3 GHz at typical: it would have failed
 on silicon. Re-tuned against them (`zf tune lna --wiring build/lna/wiring_c.json` takes
 wiring_rl.json beside it; two tune/extract rounds): Lg 2.84 -> 2.28 nH (the na route adds to it),
 Ls 0.92 -> 0.99 nH, Ld1 2.10 -> 2.18 nH, Cp 1.04 -> 0.97 pF, Cout 0.78 -> 0.68 pF. The re-tune (whose third
 round left Lp's and Ld2's families where they were, from a different start) also found a better point
-than session 3's, so every margin grew: NF 0.07 -> 0.19 dB (2.45 GHz) and 0.18 -> 0.20 dB (5.3 GHz), S21 0.64 -> 1.15 and 0.35 -> 1.02 dB,
+than the earlier one, so every margin grew: NF 0.07 -> 0.19 dB (2.45 GHz) and 0.18 -> 0.20 dB (5.3 GHz), S21 0.64 -> 1.15 and 0.35 -> 1.02 dB,
 S11 0.45 -> 0.93 and 0.55 -> 0.63 dB, IIP3 0.23 -> 0.37 dB. The block is 938 x 702 um.
 
-## What changed in session 3, and why
+## Layout parasitics in the bench, and the hot corners
 
 1. **Layout parasitics are in the bench.** The extracted wiring capacitance of the LNA's own
    layout is about 1.3 pF over the RF nets (g1 106 fF to ground plus 25 fF to s1, d1 96 + 36 to
-   vdd + 49 to dm1, g3 143, d3 126, na 55 fF ...). Benched without it, the session-2 design lost
+   vdd + 49 to dm1, g3 143, d3 126, na 55 fF ...). Benched without it, the design before this lost
    7 dB of S11 and 10 dB of upper-band gain after layout. `zf signoff lna` now writes the
    extracted capacitors on schematic nets (build/lna/wiring_c.json, `postlayout.wiring_caps`,
    which also survives the extractor swapping a device's drain and source); the design file keeps

@@ -1,0 +1,143 @@
+# Bias chain: how process, supply and temperature reach the LNA's current and M1's gm
+
+The user's rows this chain answers to: the LNA's current (supply plus its reference currents) at most
+8 mA, the buffer's at most 3.5 mA and the tile's at most 12 mA at all 45 PVT points (5 corners x -40 / 27 /
+125 C x 1.08 / 1.2 / 1.32 V); M1's gm within +-10 % of its 27 C value over -40..125 C at every corner and
+supply; and the LNA's NF, gain, match, IIP3 and stability rows, which need current where the devices
+are slowest. Every figure below is from the real chain (bandgap, constant-gm generator, distribution,
+the LNA's own mirrors and cascode bias), in `zf bench tile` (its DC sweep at all 45 points), `zf bench
+bias` and `zf bench lna` (whose reference pins now carry, at each point, what the chain delivers there).
+
+## The chain
+
+    bandgap (zf.blocks.vref) ── tap MP5: its core current, 2.4 uA ──┐
+    constant-gm generator (zf.blocks.bias) ── vgp ─────────────┐    │
+                                                               │    │
+    distribution (zf.blocks.biasdist):  vgp ─> o_lna1 ─> LNA ibias  (M1's mirror)
+                                        ibg ─> MNG/MNH ─> MPG: vgb ─> o_lna2 ─> LNA ibias2 (M3's mirror)
+                                                                 ─> o_buf  ─> buffer ibias
+                                                                 ─> o_cas  ─> LNA vcas (cascode gates)
+    LNA: Mb1 under Mb1c, Mb2 under Mb2c (wide-swing mirrors: the reference device's drain sits where the
+         main device's does); M2's gate on vcas, M4's behind Rg4/Cg4; vcas set by Mbc over Mbx (about
+         VGS(M2) + VGS(M1), or just under VDD when the supply is lower).
+
+## What moved the current, and what each part of the design does about it
+
+Measured on the chain as it stood before this design (docs/tile.md): the LNA took 4.1-11.0 mA over the 45
+points, the buffer 2.1-4.45 mA, the tile 6.3-15.6 mA. Split into factors against tt, 27 C, 1.2 V (the
+LNA's current; the generator's own in brackets):
+
+| cause | factor on the LNA's current (generator's) | where it came from |
+|---|---|---|
+| process ff / ss | 1.28 / 0.77 (1.25 / 0.79) | RS at res_bcs / res_wcs (rppd -10 / +10 %, rsil -14 / +14 %), and a strong-inversion loop: I ~ 1 / (mu RS^2) |
+| 125 C / -40 C | 1.23 / 0.92 (1.20 / 0.94) | the constant-gm principle: holding gm while the mobility falls takes current |
+| 1.32 V / 1.08 V | 1.09 / 0.90 (1.02 / 0.97) | the LNA's own mirrors: M1's drain at VDD - VGS(M2) moved 0.44-0.64 V with VDD while Mb1's sat at VGS |
+| the LNA's mirrors at ff, 125 C | +3 % over the reference | Mb1 at VDS = VGS (lower when fast and hot), M1 at VDD - VGS(M2) (higher) |
+
+Even on ideal (constant) references the old LNA moved from 6.54 mA at typical to 7.85 mA at ff, 125 C,
+1.32 V: no reference could have held the 8 mA row with the NF rows, which need M1 near 3.3 mA at ss, 125 C,
+1.08 V (M1's ratio between the two points was 1.31 on a constant reference).
+
+**Supply (the LNA).** The cascode gates moved off VDD onto vcas, and the mirrors became wide-swing.
+M1's drain now follows vcas - VGS(M2) and Mb1's drain follows vcas - VGS(Mb1c), the same node through a
+copy of M2 at M2's current density, so the mirror ratio holds whatever the supply: M1 moves 0.99-1.02 over
+1.08-1.32 V on a constant reference (was 0.90-1.09). vcas cannot rise above VDD, and at 1.08 V M1's NF
+wants every millivolt of drain voltage, so the stack asks for more than VDD leaves there and its source
+(o_cas) runs short of headroom: vcas sits 45 mV under VDD at 1.08 V (the NF cost: about 0.09 dB at
+ss, 125 C, 1.08 V for the same current) and clamps at 1.02-1.18 V at 1.32 V. One shared gate node for M2
+and M4 coupled the two stages (mu 0.84 at ff, -40 C, 1.32 V with 4 pF on it); M4's gate behind its own
+RC (Rg4 ~5 kohm, Cg4 2.4 pF) removed it (mu >= 1 at all 45 points).
+
+**Supply (the generator).** MNB's drain follows VDD through the PMOS diode; a cascode MNT on it, its gate
+on the diode MCG (fed by MPC, a copy of MPA), holds it: the generator's current moves at most 1.2 % over
+1.08-1.32 V (4.2 % without MNT).
+
+**Process.** Every on-chip current here is a voltage over a resistor, and the kit pairs the fast MOS corner
+with the low resistor corner (spec.yaml), so no reference can spread less than rppd's +-10 %. Two choices
+bring the chain close to that floor:
+- The generator runs in weak inversion (W/L ~ 50 per copy at 23 uA): the loop forces gm(MNA) = ln(K) / RS,
+  and with gm = I / (n UT) that is I = n UT ln(K) / RS, a current that follows 1 / RS, not 1 / (mu RS^2):
+  ff / ss 1.16 / 0.87 (was 1.25 / 0.79).
+- Only M1's reference comes from the generator. Stage 2, the buffer and the cascode stack take the bandgap's
+  core current (VBE / R2 + VT ln N / R1 through a 2.4 uA tap): ff / ss 1.11 / 0.91, the rppd's spread alone.
+
+**Temperature, and how the resistors' TCs enter gm.** In weak inversion I = n UT ln(K) / RS(T) rises as
+T / RS(T): with rppd alone (tc1 +170 ppm/K) 33 % from 27 to 125 C. M1 works in strong inversion at the
+mirrored current; on a temperature-flat current its gm falls about 10 % at 125 C (the mobility) and rises
+5 % at -40 C. RS takes rsil (tc1 +3100 ppm/K) for about 45 % of its resistance: RS then rises about 15 %
+from 27 to 125 C, the current about +20 % (and -15 % at -40 C), and M1's gm stays within -7.5 / +2 % at
+every corner and supply (the row allows +-10 %). More rsil flattens the current further and moves gm down
+hot; less lets it rise hot and fall cold. rsil's own spread (+-14 %) widens the process spread a little
+(1.16 against 1.15 with rppd alone). The bandgap's line moves 2 % over temperature; its stage-2 gain loss
+hot is what the S21 rows at ss, 125 C, 1.08 V carry.
+
+## The budget, and where the design sits
+
+With the LNA's mirrors exact, the LNA's current is its references' times fixed ratios. The max point is
+ff, 125 C, 1.32 V; the NF, S21 and the worst-case points of the old design (ss / sf, 125 C, 1.08 V) need
+current at the other end of the same temperature:
+
+    I_LNA(ff,125,1.32) ~ M1(ss,125,1.08) x r1 + M3(ss,125,1.08) x r3 + references
+    r1 = 1.43 (generator: process and supply between the two points)
+    r3 = 1.26 (bandgap line, and the stage's residual)
+
+M1's typical reference was then set 12 % under the LNA's former design value (M1 3.18 mA at typical,
+3.31 mA at ss, 125 C, 1.08 V, 4.75 mA at ff, 125 C, 1.32 V), the point where the LNA's current row and
+its NF / S21 rows at the hot slow corner leave about the same small margin.
+
+RESULTS
+
+## Tried and measured (the design space, in figures)
+
+Each line is a run of the tile's DC sweep at all 45 points (and of the LNA's bench where it says so),
+the rest of the chain as it was at the time.
+
+1. **The generator's operating region and its resistor** (old LNA, every consumer on the generator):
+
+   | generator | ff / ss (27 C) | 125 C / -40 C | supply 1.32 / 1.08 V | gm(M1) worst | LNA max |
+   |---|---|---|---|---|---|
+   | strong inversion, L 0.13 um, K 4, self-cascode (the old one) | 1.25 / 0.79 | 1.20 / 0.94 | 1.02 / 0.97 | +1.8 % | 10.98 mA |
+   | moderate inversion, W/L 20/1, K 4, rppd | 1.17 / 0.86 | 1.38 / 0.78 | 1.05 / 0.94 | -10.9 % | 11.90 mA |
+   | the same, RS 60 / 80 / 100 % rsil | 1.21 / 1.22 / 1.24 (ff) | 1.15 / 1.09 / 1.03 (125 C) | 1.05 / 0.94 | -3.0 / -5.8 / -8.7 % | 10.56 / 10.19 / 9.84 mA |
+   | weak inversion, W/L 100/1, K 8, rppd | 1.15 / 0.87 | 1.33 / 0.79 | 1.04 / 0.96 | -9.4 % | - |
+   | weak inversion, W/L 100/2, K 8, 30 % rsil, no cascode | 1.16 / 0.87 | 1.24 / 0.83 | 1.03 / 0.96 | -5.9 % | - |
+   | the same, 45 % rsil, MNB cascoded (adopted) | 1.16 / 0.87 | 1.20 / 0.85 | 1.01 / 0.99 | -7.5 % | see below |
+
+   Weak inversion halves the process spread; the temperature rise it brings is what the rsil share trims.
+   At 5-10 uA (deeper weak inversion) the start-up's pull-up outran its sense device and the loop did not
+   settle where RS puts it: not pursued.
+
+2. **The bandgap's current as the steady reference** (a tap of one core branch): at the tap ff / ss 1.108 /
+   0.914, 125 C / -40 C 0.980 / 1.010, supply flat within 0.1 %. Through the distribution's NMOS mirror
+   (drain on the PMOS line, which follows VDD) the line moved 0.955 / 1.041 over 1.08 / 1.32 V at L = 2 um,
+   0.979 / 1.018 at L = 8 um, 0.993 / 1.005 with the self-cascodes (adopted). The buffer on it: 2.57-3.50 mA
+   (it was 2.10-4.45 mA on the generator); its own mirror adds about 3 % at 1.32 V (its drain follows VDD
+   through the 50 ohm back-termination).
+
+3. **The cascode gates.** With the gates on an ideal fixed voltage (the LNA alone, ideal references), M1's
+   drain voltage and NF at ss, 125 C, 1.08 V:
+
+   | M2 / M4 gate | M1 drain | M1 current | NF b1 / b2 (dB) | S21 b1 / b2 (dB) |
+   |---|---|---|---|---|
+   | VDD (old) | 0.432 V | 3.35 mA | 4.31 / 5.24 | 13.3 / 9.0 |
+   | 1.0 V | 0.369 V | 3.18 mA | 4.44 / 5.41 | 12.6 / 8.4 |
+   | 0.9 V | 0.290 V | 2.95 mA | 4.66 / 5.68 | 11.5 / 7.4 |
+
+   So the gates must stay at VDD when VDD is low and be held only when it is high: the stack over a current
+   source does that by running out of headroom. On the old mirrors the stack alone took the LNA's maximum
+   from 10.98 to 9.4-9.8 mA (stack sizes), M1's drain at 1.08 V 10-25 mV under the gate-on-VDD value.
+   With the wide-swing mirrors added, M1's current no longer depends on its drain voltage: 3.94-4.03 mA
+   over all 45 points on a constant reference (was 3.18-4.39). A stronger stack source (20 / 40 uA in place
+   of 10) holds vcas nearer VDD at 1.08 V (M1's drain 0.407 / 0.419 against 0.388 V at ss, 125 C) but
+   clamps less at 1.32 V: the LNA's maximum 8.12 / 8.37 mA.
+
+4. **Where the margin went.** The combinations, LNA current over 45 points (the NF and S21 rows as the
+   LNA's bench measured them on the chain's currents):
+   - strong-inversion generator for M1, bandgap line for the rest, stack (old mirrors): 4.43-8.96 mA;
+   - weak-inversion generator, bandgap line, stack (old mirrors): 4.26-9.17 mA;
+   - the adopted chain with M1's reference at the LNA's old design value: 5.23-8.43 mA, NF b1 at ss, 125 C,
+     1.08 V 4.29 dB; at 0.88 of it: 4.61-7.89 mA, NF b1 4.41 dB (the design).
+   The maximum and the hot slow NF trade about 0.07 dB of NF for 1 % of the current: the row pair is met
+   with small margins on both sides, and no bias choice inside a gm-referenced M1 reference widens both.
+   What would: a process spread under rppd's (none on this kit without a trim), or an LNA that needs less
+   current at the hot slow corner for its NF and gain.
