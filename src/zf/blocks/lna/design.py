@@ -205,14 +205,19 @@ MBX_W_UM = 0.8
 CCAS_F = 4e-12
 CG4_F = 2.4e-12
 RG4_L_UM = 20.0     # rppd, w = 1 um: ~5 kohm
+# The kit's nmos PCell draws each finger on the layout grid and the LVS deck compares W to 1e-6: a finger
+# off this step cannot be drawn at the schematic's width (the tuner keeps M3's fingers on it too).
+FINGER_STEP_UM = 0.01
 
 
 def cascode_copy(casc: Mos, ref: Mos, main: Mos) -> Mos:
     """The cascode of a mirror's reference device: the stage's cascode `casc` scaled by ref / main (total
     widths), one copy with the reference device's finger count, so it runs at the cascode's current
-    density and holds the reference's drain where the cascode holds the main device's."""
+    density and holds the reference's drain where the cascode holds the main device's. Each finger is
+    rounded to FINGER_STEP_UM, so the copy can be drawn at its schematic width."""
     w = casc.w_total_um * ref.w_total_um / main.w_total_um
-    return Mos(round(w / ref.m, 3), ref.ng, ref.m)
+    finger = round(w / ref.m / ref.ng / FINGER_STEP_UM) * FINGER_STEP_UM
+    return Mos(round(finger * ref.ng, 6), ref.ng, ref.m)
 
 
 def design_path(chip: str) -> Path:
