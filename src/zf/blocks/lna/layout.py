@@ -1,7 +1,8 @@
 """The whole LNA laid out from its LnaDesign: spirals, kit devices, guard rings, routing, pins.
 
 Everything is generated from `LnaDesign` (design.for_profile): spiral geometries, the rfnmos
-copies of M1/M2/M3 (m copies of w/ng each), the bias mirrors, every cmim/rppd/rhigh.
+copies of M1/M2/M3/M4 (m copies of w/ng each), the wide-swing bias mirrors and the cascode-gate
+stack, every cmim/rppd/rhigh.
 The LVS netlist comes from the same object (lvs_netlist.text). Nothing is retyped.
 
 Floorplan (x right, y up; all positions computed from the spiral sizes and device counts):
@@ -11,15 +12,22 @@ Floorplan (x right, y up; all positions computed from the spiral sizes and devic
     +-----------------+  +-----------------+  +-------------+
       tracks: na, nin, vdd (C), d1 (D) on TopMetal2 in the keep-out band
     +-----+   Cin        Cp     Cc  Rd1
-    | Ls  |=s1=[stage 1: M1 row + M2 row in a ptap ring]        Cdec  |vdd  +-------+
-    +-----+    [bias ring Mb1 Mb2] Cb1 Cb2 [stage 2: M3 row in a ring] |spine|  Ld2  |
+    |     |  Ccas                                  Rg4 Cg4          Cout  |vdd  +-------+
+    | Ls  |=s1=[stage 1: M1 row + M2 row in a ptap ring]              Cdec  |spine|  Ld2  |
+    +-----+    [bias ring] Cb1 Cb2 [stage 2: M3 row + M4 row in a ring]     |     |       |
     ==================== vss bus (TopMetal2) ==============================  +-------+
-      pins: vss (TM2 bus), vdd / rfout (TM1), ibias / ibias2 (Metal3) on the bottom edge;
+      pins: vss (TM2 bus), vdd / rfout (TM1), ibias / ibias2 / vcas (Metal3) on the bottom edge;
       rfin (TM2) on the left edge.
+
+Cascode gates: M2's gate bus (vcas) leaves stage 1 on the left and rises on TopMetal1 straight onto
+Ccas, which sits on the stage-1 ring (its RF ground: a short, wide run, the bottom plate on the ring's
+top side); M4's gate bus (g4) climbs out of the stage-2 ring on its right to Cg4, which sits on that
+ring, with Rg4 from vcas beside it. The bias ring holds three groups of stacked pairs (Mb1 under
+Mb1c, Mb2 under Mb2c, Mbx under Mbc: each cascode's source bus is its lower device's drain bus).
 
 Routing discipline: long routes use TopMetal2 for horizontal and TopMetal1 for vertical runs,
 joined by TopVia2 arrays at the corners, so different nets cross only on different layers.
-Bias nets (ibias, ibias2) use Metal3 (vertical) and Metal4 (horizontal) under the top metals.
+Bias nets (ibias, ibias2, vcas) use Metal3 (vertical) and Metal4 (horizontal) under the top metals.
 
 Current-carrying widths (route_width): DC limits we use, conservative figures for this
 stack (not read from the kit, whose process-spec PDF has no text layer here): Metal1-Metal5
@@ -32,7 +40,8 @@ M1's guard ring and the Ls return are joined at ONE point: the Ls LA lead (TopMe
 onto the bus at the stage-1 ring's bottom-left via stack, so the RF ground of M1's
 degeneration loop and of its substrate ring is the same node. Stage 2 returns its source
 current through its own source bus straight down to the vss bus; the decoupling caps put
-their vss plates on the bus next to the stage they serve. Spiral keep-out: no device within
+their vss plates on the bus next to the stage they serve, and the cascode-gate caps (Ccas, Cg4) on
+the top side of the ring of the stage whose cascode they hold. Spiral keep-out: no device within
 zf.signoff.rules.SPIRAL_TO_DEVICE_UM of a spiral's IND marker, markers at least
 SPIRAL_TO_SPIRAL_UM apart; only TopMetal routes pass through the keep-out band.
 """
@@ -110,6 +119,27 @@ def check_spirals(d: LnaDesign) -> list[str]:
         if not S.fits(geo):
             bad.append(f"{k}: n={geo.turns} w={geo.width_um:g} s={geo.space_um:g} din={geo.din_um:g} um does not "
                        f"fit the jumper staircase; the smallest din that fits is {min_fitting_din(geo):g} um")
+    return bad
+
+
+def check_devices(d: LnaDesign) -> list[str]:
+    """Devices of the design the kit's PCells cannot draw as the LVS netlist states them: a MOS finger
+    (w / ng) off the layout grid (the PCell snaps it and the deck compares W to 1e-6), a MIM cap above
+    the kit's per-device area (rule Mim_g)."""
+    from zf import kit
+    bad = []
+    for k in LV.MOS_NETS:
+        m = getattr(d, k)
+        f = m.w_um / m.ng
+        if abs(f / S.GRID - round(f / S.GRID)) > 1e-6:
+            bad.append(f"{k}: w={m.w_um:g} um over ng={m.ng} is a {f:g} um finger, off the {S.GRID * 1e3:g} nm grid "
+                       f"the PCell draws it on")
+    amax = kit.drc_rules()["Mim_g"]
+    for k in LV.CAP_NETS:
+        c = getattr(d, k)
+        if c is not None and c.w_um * c.l_um > amax:
+            bad.append(f"{k}: {c.w_um:g} x {c.l_um:g} um is {c.w_um * c.l_um:.0f} um2 of MIM, above the kit's "
+                       f"{amax:g} um2 per device (Mim_g)")
     return bad
 
 
@@ -224,10 +254,28 @@ def cap_bottom_tab(blk: Block, p: P.Placed, side: str, length: float = 7.0, widt
     return (g(xc), g(ye + (width / 2 if side == "bottom" else -width / 2)))
 
 
+def cap_to_ring(blk: Block, r: Router, p: P.Placed, x_lo: float, x_hi: float, y_ring_top: float,
+                pitch: float = 12.0) -> None:
+    """A cmim sitting just above a guard ring: its bottom plate (vss) down onto the ring's top side
+    (outer edge y_ring_top) by 4 um Metal5 tabs with Metal5-Metal1 stacks, one every `pitch` um from
+    x_lo to x_hi (at most three; one in the middle of the plate if that span is empty)."""
+    _, m5, _ = cap_plates(p)
+    y_rt = g(y_ring_top - RING_W / 2)
+    if x_hi < x_lo:
+        xs = [(m5[0] + m5[2]) / 2]
+    else:
+        n = min(3, int((x_hi - x_lo) // pitch) + 1)
+        xs = [x_lo + i * (x_hi - x_lo) / max(1, n - 1) for i in range(n)] if n > 1 else [(x_lo + x_hi) / 2]
+    for xt in xs:
+        xt = g(xt)
+        cap_bottom_tab(blk, p, "bottom", length=m5[1] - y_rt + 1.0, width=4.0, at=xt)
+        r.stack(xt, y_rt, "Metal1", "Metal5", w=4.0, h=RING_W)
+
+
 # ------------------------------------------------------------------ the build
 def build(d: LnaDesign) -> Block:
     """Lay the LNA out (layout and LVS netlist from the same design)."""
-    bad = check_spirals(d)
+    bad = check_spirals(d) + check_devices(d)
     if bad:
         raise ZfError("LNA layout: " + "; ".join(bad) + " (the design object must change: zf.blocks.lna.design)")
     top = gdstk.Cell(NAME)
@@ -304,11 +352,10 @@ def build(d: LnaDesign) -> Block:
     x1_ring0 = xa0
     # stage 2 ring (lower band), bias ring and Cb caps left of it
     # device-area contents decide the width
-    bias_w = 30.0
     cb_w = max(dv[k].bbox[2] - dv[k].bbox[0] for k in ("cb1", "cb2") if k in dv)
     x_bias0 = xa0 + 10
-    x_cb1 = x_bias0 + bias_w + 8
-    x_cb2 = x_cb1 + cb_w + 8
+    x_cb1 = g(bias_ring_x1(d, dv, x_bias0) + CB_GAP)
+    x_cb2 = g(x_cb1 + cb_w + CB_GAP)
     # the three stage-1 exits (d1, vdd, g1 verticals, 14 um pitch) and the g3 vertical fit in 56 um
     x3_ring0 = g(max(x_cb2 + cb_w + 30, x1_ring0 + ring1_w + 56))
     x3_ring1 = x3_ring0 + ring3_w
@@ -380,7 +427,8 @@ def build(d: LnaDesign) -> Block:
     for rw in (row1, row2):
         rect(top, "Metal1", ring1[0] + 0.2, rw.y_tie[0], ring1[2] - 0.2, rw.y_tie[1])
     # ring to the vss bus; the Ls LA return lands on the same (leftmost) stack
-    ring_to_bus(blk, r, (ring1[0] + 3, ring1[2] - 3), ring1[1], y_bus)
+    ring1_straps = (ring1[0] + 3, ring1[2] - 3)
+    ring_to_bus(blk, r, ring1_straps, ring1[1], y_bus)
     # s1: source bus out of the ring's left side to the Ls LB lead
     lbx, lby, _, lbw = port("ls", "LB")
     x_s1 = ring1[0] - 16.0
@@ -394,16 +442,33 @@ def build(d: LnaDesign) -> Block:
     r.v("vss", x_ret - 6, lay_, y_bus, w=w_vdd)
     r.h("vss", y_bus, x_ret - 6, x_ret, w=w_vdd, metal="TopMetal1")
     r.corner(x_ret - 6, y_bus, w=w_vdd)
-    # exits on the right: d1 drain bus (M3), vdd = M2 gates (M2), g1 = M1 gates (M2)
+    # exits on the right: d1 drain bus (M3) and g1 = M1 gates (M2), on the columns they have always had
+    # (the one between them is free since M2's gate left the supply)
     xr = ring1[2]
-    x_d1v, x_vddg, x_g1v = g(xr + 6), g(xr + 6 + w_tm + 6), g(xr + 6 + 2 * (w_tm + 6))
+    x_d1v, x_g1v = g(xr + 6), g(xr + 6 + 2 * (w_tm + 6))
     yd1 = (row2.y_drn[0] + row2.y_drn[1]) / 2
     rect(top, "Metal3", row2.x1 - 1, row2.y_drn[0], x_d1v, row2.y_drn[1])
     r.stack(x_d1v, yd1, "Metal3", "TopMetal1", w=w_tm, h=max(2.0, w_s1))
-    rect(top, "Metal2", row2.x1 - 1, row2.y_gate - 0.2, x_vddg, row2.y_gate + 0.2)
-    r.stack(x_vddg, row2.y_gate, "Metal2", "TopMetal1", w=w_tm, h=2.0)
     rect(top, "Metal2", row1.x1 - 1, row1.y_gate - 0.2, x_g1v, row1.y_gate + 0.2)
     r.stack(x_g1v, row1.y_gate, "Metal2", "TopMetal1", w=w_tm, h=2.0)
+    # M2's gate = vcas, whose RF ground is Ccas: the gate bus leaves on the left, past the ring's left side
+    # (the right side carries d1 and g1), to a Metal2-TopMetal1 stack; Ccas sits on the ring right above,
+    # its top plate reached by a short, wide TopMetal1 run, its bottom plate on the ring's top side. vcas
+    # goes on down from the stack on Metal4 to its line along the bias row (Y_VC).
+    x_vcl = g(ring1[0] - 6.0)
+    rect(top, "Metal2", x_vcl, row2.y_gate - 0.2, row2.x0, row2.y_gate + 0.2)
+    rect(top, "Metal2", x_vcl, row2.y_gate - 0.5, ring1[0] - 0.5, row2.y_gate + 0.5)
+    r.stack(x_vcl, row2.y_gate, "Metal2", "TopMetal1", w=2.0, h=2.0)
+    bb = dv["ccas"].bbox
+    p_cas = P.place(top, dv["ccas"], xa0 + 1.0 - bb[0], ring1[3] + 5.0 - bb[1])
+    blk.devices["CCAS"] = {"pcell": "cmim", "params": {}, "bbox": p_cas.bbox}
+    _, cas_m5, cas_tp = cap_plates(p_cas)
+    w_cas = 6.0
+    y_cas = g(cas_tp[1] + w_cas / 2 + 1.0)
+    r.v("vcas", x_vcl, row2.y_gate, y_cas, w=w_cas)
+    r.h("vcas", y_cas, x_vcl, cas_tp[0] + w_cas, w=w_cas, metal="TopMetal1")
+    # the bottom plate onto the ring's top side (right of where vcas comes in)
+    cap_to_ring(blk, r, p_cas, cas_m5[0] + w_cas + 6, min(cas_m5[2], ring1[2]) - 4, ring1[3])
 
     # ================= top tracks ==================
     lgla, lglb = port("lg", "LA"), port("lg", "LB")
@@ -469,9 +534,7 @@ def build(d: LnaDesign) -> Block:
     r.h("g1", t_g1, x_g1v, lpla[0])
     r.corner(x_g1v, t_g1)
     r.v("g1", x_g1v, t_g1, row1.y_gate)
-    # vdd (M2 gates) up to the vdd track; d1 up to the d1 track
-    r.v("vdd", x_vddg, row2.y_gate, t_vdd, w=w_tm)
-    r.corner(x_vddg, t_vdd)
+    # d1 up to the d1 track
     r.v("d1", x_d1v, yd1, t_d1, w=w_tm)
     r.corner(x_d1v, t_d1)
     # Ld1: LA = d1 (TM1 lead down to the d1 track), LB = vdd (TM2 lead -> TM1 down to the vdd track)
@@ -482,7 +545,7 @@ def build(d: LnaDesign) -> Block:
     r.corner(l1lb[0], t_na)
     r.v("vdd", l1lb[0], t_na, t_vdd)
     r.corner(l1lb[0], t_vdd)
-    r.h("vdd", t_vdd, x_vddg, l1lb[0], w=w_vdd)
+    vdd_users = [l1lb[0], x_spine]      # the vdd track runs from its leftmost user (Rd1, below) to Ld1
     # vdd spine: from the vdd track down to the bottom edge pin
     r.corner(x_spine, t_vdd, w=w_vdd)
     r.v("vdd", x_spine, t_vdd, 0 + w_vdd / 2, w=w_vdd)
@@ -513,12 +576,14 @@ def build(d: LnaDesign) -> Block:
         r.stack(xr1, yt, "Metal1", "TopMetal1", w=2.0)
         r.v("vdd", xr1, yt, t_vdd, w=2.0)
         r.corner(xr1, t_vdd, w=2.0)
+        vdd_users.append(xr1)
         yb = g(bot[1] - 4)
         rect(top, "Metal1", bot[0], yb, bot[2], bot[3])
         r.stack(xr1, yb, "Metal1", "TopMetal2", w=2.0)
         r.h("d1", yb, x_ccd, xr1, w=2.0)
         r.corner(x_ccd, yb, w=2.0)
         r.v("d1", x_ccd, cc_tp[3] - TRACK / 2, yb, w=TRACK)
+    r.h("vdd", t_vdd, min(vdd_users), max(vdd_users), w=w_vdd)
     # g3: Cc bottom-plate tab (left) -> TM1 down to the stage-2 gate exit
     # ================= stage 2 ==================
     # M3 row, and its cascode M4 above it (the dm3 bus between them is M3's drain and M4's source bus,
@@ -544,16 +609,45 @@ def build(d: LnaDesign) -> Block:
     for i in range(4):
         x = ring3[0] + 4 + i * (ring3[2] - ring3[0] - 8) / 3
         r.stack(x, ring3[1] + RING_W / 2, "Metal1", "TopMetal2", w=2.0, h=1.5)
-    # exits right: d3 (M4 drain bus) up the d3 vertical; M4's gate bus (vdd) on Metal2 under that
-    # vertical, up to TopMetal2 beyond it and across to the vdd spine; g3 (M3 gate bus) left
+    # exits right: d3 (M4 drain bus) up the d3 vertical; g3 (M3 gate bus) left
     yd3 = (row4.y_drn[0] + row4.y_drn[1]) / 2
     rect(top, "Metal3", row4.x1 - 1, row4.y_drn[0], x_d3v, row4.y_drn[1])
     r.stack(x_d3v, yd3, "Metal3", "TopMetal1", w=w_tm, h=2.0)
-    x_g4 = g(x_d3v + w_tm / 2 + 4)
-    rect(top, "Metal2", row4.x1 - 1, row4.y_gate - 0.2, x_g4 + 1, row4.y_gate + 0.2)
-    r.stack(x_g4, row4.y_gate, "Metal2", "TopMetal2", w=2.0, h=1.0)
-    r.h("vdd", row4.y_gate, x_g4, x_spine, w=2.0)
-    r.corner(x_spine, row4.y_gate, w=2.0)
+    # M4's gate g4, whose RF ground is Cg4: the gate bus runs on past the last copy to a Metal2 riser that
+    # climbs inside the ring (under the d3 bus) and out over its top side; Cg4 sits on the ring just
+    # above, its top plate joined to the riser by TopMetal1, its bottom plate on the ring's top side;
+    # Rg4 (from vcas) stands left of it
+    x_r4 = g(min(row4.x1 + 2.5, ring3[2] - RING_W - 1.0))
+    if x_r4 - 0.3 < row4.x1 + 1.0:
+        raise ZfError("LNA floorplan: no room for M4's gate riser between the last M4 copy and the ring")
+    y_r4 = g(ring3[3] + 3.0)
+    rect(top, "Metal2", row4.x1 - 1, row4.y_gate - 0.2, x_r4 + 0.3, row4.y_gate + 0.2)
+    r.v("g4", x_r4, row4.y_gate, y_r4, w=0.6, metal="Metal2")
+    r.stack(x_r4, y_r4, "Metal2", "TopMetal1", w=2.0, h=2.0)
+    bb = dv["cg4"].bbox
+    p_g4 = P.place(top, dv["cg4"], x_r4 - 4.0 - bb[2], ring3[3] + 5.0 - bb[1])
+    blk.devices["CG4"] = {"pcell": "cmim", "params": {}, "bbox": p_g4.bbox}
+    _, g4_m5, g4_tp = cap_plates(p_g4)
+    if g4_m5[0] < x3_ring0 + 2:
+        raise ZfError("LNA floorplan: Cg4 is wider than the stage-2 ring it sits on")
+    r.seg("g4", "TopMetal1", g4_tp[2] - 4.0, y_r4 - 1.0, x_r4 + 1.0, g4_tp[1] + 4.0)
+    cap_to_ring(blk, r, p_g4, g4_m5[0] + 4.0, (g4_m5[0] + g4_m5[2]) / 2, ring3[3])
+    # Rg4: its foot (vcas) on a Metal1-Metal4 stack just over the ring, its head (g4) by TopMetal1 onto
+    # Cg4's top plate
+    bb = dv["rg4"].bbox
+    x_rg4 = g(g4_m5[0] - 6.0)
+    if x_rg4 - 2.0 < x3_ring0:
+        raise ZfError("LNA floorplan: no room for Rg4 left of Cg4 over the stage-2 ring")
+    p_rg = P.place(top, dv["rg4"], x_rg4 - (bb[0] + bb[2]) / 2, y_r4 + 3.0 - bb[1])
+    blk.devices["RG4"] = {"pcell": dv["rg4"].pcell, "params": {}, "bbox": p_rg.bbox}
+    pins = sorted(p_rg.pins_on("Metal1"), key=lambda b: b[1])
+    foot, head = pins[0], pins[-1]
+    rect(top, "Metal1", foot[0], y_r4 - 0.5, foot[2], foot[3])
+    r.stack(x_rg4, y_r4, "Metal1", "Metal4", w=1.0, h=1.0)
+    y_hd = g(head[3] + 3.0)
+    rect(top, "Metal1", head[0], head[1], head[2], y_hd + 0.5)
+    r.stack(x_rg4, y_hd, "Metal1", "TopMetal1", w=2.0, h=2.0)
+    r.h("g4", y_hd, x_rg4, g4_tp[0] + 4.0, w=2.0, metal="TopMetal1")
     rect(top, "Metal2", x_g3v, row3.y_gate - 0.2, row3.x0 + 1, row3.y_gate + 0.2)
     # 2 um wide: it sits in the band of the Metal4 bias lines (Y_IB, Y_IB2) and beside Rb2's drop
     r.stack(x_g3v, row3.y_gate, "Metal2", "TopMetal1", w=2.0, h=2.0)
@@ -581,83 +675,146 @@ def build(d: LnaDesign) -> Block:
     blk._fp = dict(W=W, H=H, xa0=xa0, xa1=xa1, da_top=da_top, YT=YT, x_spine=x_spine, w_vdd=w_vdd, y_bus=y_bus,
                    x_cout=x_cout, x_cdec=x_cdec, x_rfout=x_rfout, x_bias0=x_bias0, x_cb1=x_cb1, x_cb2=x_cb2, x_d3v=x_d3v,
                    x_g1v=x_g1v, x_g3v=x_g3v, ring1=ring1, ring3=ring3, l2la=l2la, l2lb=l2lb, t_g1=t_g1,
-                   row1_gate=row1.y_gate, row3_gate=row3.y_gate)
+                   row1_gate=row1.y_gate, row3_gate=row3.y_gate, x_vcas_l=x_vcl, y_vcas_l=row2.y_gate, ring1_straps=ring1_straps,
+                   x_vcas_r=g(x3_ring0 - 2.5), x_rg4=x_rg4, y_rg4=y_r4)
     _build_rest(d, blk, r, dv, mp)
     return blk
 
 
 Y_IB, Y_IB2 = VSS_BUS_H + 4.0, VSS_BUS_H + 7.0     # Metal4 lines of ibias and ibias2
+Y_VC = VSS_BUS_H + 10.0                              # Metal4 line of vcas
 LOW_Y = VSS_BUS_H + 12.0                             # bottom of the bias ring and the Cb caps
 
+# The bias row: one guard ring holding three groups, left to right, each a row of stacked pairs (the
+# bottom device with its cascode right above it, the bottom's drain bus and the top's source bus one
+# Metal2 bar): M1's wide-swing mirror (Mb1 under Mb1c, pin ibias), M3's (Mb2 under Mb2c, pin ibias2),
+# and the cascode-gate stack (Mbx under Mbc, both diodes, pin vcas).
+BIAS_GROUPS = (("mb1", "mb1c", "ibias"), ("mb2", "mb2c", "ibias2"), ("mbx", "mbc", "vcas"))
+BIAS_COL_GAP = 1.2     # between the copies of a group (Metal1 gate bars and Metal2 buses run across)
+BIAS_RISER = 1.2       # left of a column: a Metal2 riser from a gate strap up to a drain bus
+BIAS_EXIT = (1.0, 2.6)  # right of a group: the Metal3 drops of its top drains and of its top gates (vcas)
+BIAS_GROUP_GAP = 5.0   # a group's last column to the next group's first (its exits and the next riser)
+BIAS_MARGIN = 3.5      # ring inner edge to contents
+CB_GAP = 6.0           # bias ring to Cb1, Cb1 to Cb2
 
-def _diode_nmos(blk: Block, p: P.Placed) -> P.Strapped:
-    """strap_nmos plus the diode connection: the Metal1 gate strap joined to the Metal2 drain bus by a
-    riser left of the device."""
-    top = blk.top
-    st = P.strap_nmos(top, p)
-    gx0, gy0, gx1, gy1 = st.g[1]
-    dx0, dy0, dx1, dy1 = st.d[1]
-    xr = g(p.bbox[0] - 0.9)
+
+def bias_plan(d: LnaDesign, dv: dict, x0: float) -> tuple[list, float]:
+    """Columns of the bias row from x0 (the ring's inner edge plus its margin): per group (bottom key,
+    top key, pin net, [column x], x of the top drains' drop, x of the top gates' drop or None), and the
+    right end of the row's shapes."""
+    groups, x = [], x0 + BIAS_RISER
+    for kb, kt, net in BIAS_GROUPS:
+        mb, mt = getattr(d, kb), getattr(d, kt)
+        if int(mb.m) != int(mt.m):
+            raise ZfError(f"LNA layout: {kt} stacks on {kb} copy by copy; their copy counts differ ({mt.m}, {mb.m})")
+        diode = net == "vcas"
+        wcol = max(dv[kb].bbox[2] - dv[kb].bbox[0], dv[kt].bbox[2] - dv[kt].bbox[0])
+        pitch = wcol + BIAS_COL_GAP + (BIAS_RISER if diode else 0.0)    # diodes: a riser per column
+        xs = [g(x + i * pitch) for i in range(int(mb.m))]
+        right = xs[-1] + wcol
+        e1 = g(right + BIAS_EXIT[0])
+        e2 = None if diode else g(right + BIAS_EXIT[1])
+        groups.append((kb, kt, net, xs, e1, e2))
+        x = right + BIAS_GROUP_GAP
+    return groups, g(max(e for grp in groups for e in grp[4:] if e is not None) + 0.5)
+
+
+def bias_ring_x1(d: LnaDesign, dv: dict, x_ring0: float) -> float:
+    """Right outer edge of the bias ring whose left outer edge is x_ring0."""
+    _, x_end = bias_plan(d, dv, x_ring0 + RING_W + BIAS_MARGIN)
+    return g(x_end + BIAS_MARGIN + RING_W)
+
+
+def _gate_to_drain(top, x_col: float, gate: tuple, drain: tuple) -> None:
+    """A Metal1 gate strap (box `gate`) joined to a Metal2 drain bus above it (box `drain`): Metal1 from
+    the strap out to a Via1 left of the column at x_col, a Metal2 riser up to the bus, Metal2 across."""
+    gx0, gy0, gx1, gy1 = gate
+    dx0, dy0, dx1, dy1 = drain
+    xr = g(x_col - 0.9)
     rect(top, "Metal1", xr - 0.25, gy0, gx0 + 0.1, gy1)
-    r_ = blk.top
-    r_.add(*S.via_array(g(xr - 0.25), g(gy0), g(xr + 0.25), g(gy1), via="Via1", enc=0.05))
+    top.add(*S.via_array(g(xr - 0.25), g(gy0), g(xr + 0.25), g(gy1), via="Via1", enc=0.05))
     rect(top, "Metal2", xr - 0.25, gy0, xr + 0.25, dy1)
     rect(top, "Metal2", xr - 0.25, dy0, dx1, dy1)
-    return st
+
+
+def _bias_row(d, blk, r, dv, mp) -> dict:
+    """The bias ring and its three groups (BIAS_GROUPS); returns {pin net: x of its Metal3 drop}."""
+    top, fp = blk.top, blk._fp
+    y_bus = fp["y_bus"]
+    xb = fp["x_bias0"] + RING_W + BIAS_MARGIN
+    yb = LOW_Y + RING_W + BIAS_MARGIN + 1.0
+    groups, x_end = bias_plan(d, dv, xb)
+    cols_all, drops = [], {}
+    for kb, kt, net, xs, e1, e2 in groups:
+        cols = []
+        for i, x in enumerate(xs):
+            pb = P.place(top, dv[kb], x - dv[kb].bbox[0], yb)
+            sb = P.strap_nmos(top, pb)
+            # the cascode's source bus lands on the bottom device's drain bus (strap_nmos puts the source
+            # bus 0.6 um under the Activ, 0.3 um high)
+            pt = P.place(top, dv[kt], x - dv[kt].bbox[0], sb.d[1][1] + 0.9)
+            st = P.strap_nmos(top, pt)
+            for k, pl in ((kb, pb), (kt, pt)):
+                blk.devices[f"{k.upper()}.{i}"] = {"pcell": dv[k].pcell, "params": mp[k], "bbox": pl.bbox,
+                                                 "instance": k.upper()}
+            cols.append((pb, sb, pt, st))
+            if net == "vcas":        # Mbx and Mbc are diodes
+                _gate_to_drain(top, x, sb.g[1], sb.d[1])
+                _gate_to_drain(top, x, st.g[1], st.d[1])
+        if net != "vcas":            # the mirror's gates on its reference (the cascode's drain)
+            _gate_to_drain(top, xs[0], cols[0][1].g[1], cols[0][3].d[1])
+        (_, sb0, pt0, st0), (_, sb1, pt1, st1) = cols[0], cols[-1]
+        if len(cols) > 1:            # the copies joined: internal node, bottom gates, top gates
+            rect(top, "Metal2", pt0.bbox[0] - 0.03, sb0.d[1][1], pt1.bbox[2] + 0.03, sb0.d[1][3])
+            rect(top, "Metal1", sb0.g[1][0], sb0.g[1][1], sb1.g[1][2], sb0.g[1][3])
+            rect(top, "Metal1", st0.g[1][0], st0.g[1][1], st1.g[1][2], st0.g[1][3])
+        # the top drains (the pin net) across the copies and out to their drop
+        dy0, dy1 = st0.d[1][1], st0.d[1][3]
+        rect(top, "Metal2", st0.d[1][0] - 0.1, dy0, e1 + 0.3, dy1)
+        r.stack(e1, (dy0 + dy1) / 2, "Metal2", "Metal3", w=0.6, h=0.6)
+        drops[net] = (e1, (dy0 + dy1) / 2)
+        if e2 is not None:           # the top gates (vcas) out to their own drop
+            gy0, gy1 = st0.g[1][1], st0.g[1][3]
+            rect(top, "Metal1", st1.g[1][2] - 0.1, gy0, e2 + 0.4, gy1)
+            r.stack(e2, (gy0 + gy1) / 2, "Metal1", "Metal3", w=0.8, h=0.8)
+            r.v("vcas", e2, (gy0 + gy1) / 2, Y_VC, w=0.6, metal="Metal3")
+            r.stack(e2, Y_VC, "Metal3", "Metal4", w=0.6, h=0.6)
+        cols_all += cols
+    yd_top = max(st.d[1][3] for _, _, _, st in cols_all)
+    ringb = (g(fp["x_bias0"]), g(LOW_Y), g(x_end + BIAS_MARGIN + RING_W), g(yd_top + 3.0 + RING_W))
+    guard_ring(blk, "guard_bias", *ringb)
+    # sources of the bottom devices: Metal2 down to the ring's bottom side (Via1 onto the ring's Metal1)
+    for _, sb, _, _ in cols_all:
+        sx0, sy0, sx1, sy1 = sb.s[1]
+        xc = g((sx0 + sx1) / 2)
+        rect(top, "Metal2", xc - 0.3, ringb[1] + 0.2, xc + 0.3, sy1)
+        top.add(*S.via_array(g(xc - 0.3), g(ringb[1] + 0.3), g(xc + 0.3), g(ringb[1] + RING_W - 0.3),
+                             via="Via1", enc=0.05))
+    # ring on the bus, at its left end (the pins' drops are at the right ends of the groups)
+    ring_to_bus(blk, r, (ringb[0] + 2.5,), ringb[1], y_bus)
+    # each pin net's drop: Metal3 from its top drains down to the bottom edge, onto its Metal4 line
+    x_pin = {}
+    for net, yl in (("ibias", Y_IB), ("ibias2", Y_IB2), ("vcas", Y_VC)):
+        xs, dy = drops[net]
+        r.v(net, xs, dy, 0.5, w=1.0, metal="Metal3")
+        r.stack(xs, yl, "Metal3", "Metal4", w=1.0, h=0.6)
+        P.pin(top, net, "Metal3", xs - 0.5, 0, xs + 0.5, 2.0)
+        x_pin[net] = xs
+    return x_pin
 
 
 def _build_rest(d, blk, r, dv, mp):
     top, fp = blk.top, blk._fp
     y_bus = fp["y_bus"]
-    # ================= bias ring: Mb1 (m copies) and Mb2 (m copies), diode-connected ==================
-    xb = fp["x_bias0"] + RING_W + 3.5
-    yb = LOW_Y + RING_W + 3.5 + 1.0
-    x = xb + 1.2
-    drains = {"mb1": [], "mb2": []}
-    for k in ("mb1", "mb2"):
-        mos = getattr(d, k)
-        for i in range(int(mos.m)):
-            p = P.place(top, dv[k], x, yb)
-            blk.devices[f"{k.upper()}.{i}"] = {"pcell": dv[k].pcell, "params": mp[k], "bbox": p.bbox,
-                                             "instance": k.upper()}
-            st = _diode_nmos(blk, p)
-            drains[k].append((p, st))
-            x = g(x + (dv[k].bbox[2] - dv[k].bbox[0]) + 3.2)
-    x_end = x - 3.2 + 1.0
-    ys_bot = min(st.s[1][1] for k in drains for _, st in drains[k])
-    yd_top = max(st.d[1][3] for k in drains for _, st in drains[k])
-    ringb = (g(fp["x_bias0"]), g(LOW_Y), g(x_end + 3.5 + RING_W), g(yd_top + 3.0 + RING_W))
-    guard_ring(blk, "guard_bias", *ringb)
-    # sources: Metal2 down to the ring's bottom side (Via1 onto the ring's Metal1)
-    for k in drains:
-        for p, st in drains[k]:
-            sx0, sy0, sx1, sy1 = st.s[1]
-            xc = g((sx0 + sx1) / 2)
-            rect(top, "Metal2", xc - 0.3, ringb[1] + 0.2, xc + 0.3, sy1)
-            top.add(*S.via_array(g(xc - 0.3), g(ringb[1] + 0.3), g(xc + 0.3), g(ringb[1] + RING_W - 0.3),
-                                 via="Via1", enc=0.05))
-    # ring on the bus
-    ring_to_bus(blk, r, ((ringb[0] + ringb[2]) / 2,), ringb[1], y_bus)
-    # drains of each mirror joined on Metal2 (copies side by side), then Metal2 -> Metal3 down to its line
-    x_pin = {}
-    for k, yl, net in (("mb1", Y_IB, "ibias"), ("mb2", Y_IB2, "ibias2")):
-        lst = drains[k]
-        dy0, dy1 = lst[0][1].d[1][1], lst[0][1].d[1][3]
-        if len(lst) > 1:
-            rect(top, "Metal2", lst[0][1].d[1][0], dy0, lst[-1][1].d[1][2], dy1)
-        xs = g(lst[-1][1].d[1][2] + 1.0)
-        rect(top, "Metal2", lst[-1][1].d[1][0], dy0, xs + 0.5, dy1)
-        r.stack(xs, (dy0 + dy1) / 2, "Metal2", "Metal3", w=0.6, h=0.6)
-        x_pin[net] = xs
-    # ibias: Metal3 from the Mb1 drain stack down to its Metal4 line, and on to the pin at y=0
-    # (the two mirrors' Metal3 drops are at different x; each has its own line)
-    for net, yl in (("ibias", Y_IB), ("ibias2", Y_IB2)):
-        xs = x_pin[net]
-        k = "mb1" if net == "ibias" else "mb2"
-        dy = (drains[k][0][1].d[1][1] + drains[k][0][1].d[1][3]) / 2
-        r.v(net, xs, dy, 0.5, w=1.0, metal="Metal3")
-        r.stack(xs, yl, "Metal3", "Metal4", w=1.0, h=0.6)
-        P.pin(top, net, "Metal3", xs - 0.5, 0, xs + 0.5, 2.0)
+    # ================= bias ring: the two wide-swing mirrors and the cascode-gate stack ==================
+    x_pin = _bias_row(d, blk, r, dv, mp)
+    # vcas: its Metal4 line from M2's gate exit (left of stage 1, where Ccas is) along the bias row to the
+    # foot of Rg4 (above stage 2)
+    x_vl, x_vr = fp["x_vcas_l"], fp["x_vcas_r"]
+    r.v("vcas", x_vl, fp["y_vcas_l"], Y_VC, w=0.6, metal="Metal4")
+    r.h("vcas", Y_VC, x_vl, x_vr, w=0.6, metal="Metal4")
+    r.v("vcas", x_vr, Y_VC, fp["y_rg4"], w=0.6, metal="Metal4")
+    r.h("vcas", fp["y_rg4"], x_vr, fp["x_rg4"], w=0.6, metal="Metal4")
     # ================= Cb1, Cb2: top plate (TM1) tab down to its Metal4 line; bottom plate to the bus
     cb_x = {"cb1": fp["x_cb1"], "cb2": fp["x_cb2"]}
     cb_stack = {}
@@ -668,8 +825,16 @@ def _build_rest(d, blk, r, dv, mp):
         p = P.place(top, dv[k], cb_x[k] - bb[0], LOW_Y - bb[1])
         blk.devices[k.upper()] = {"pcell": "cmim", "params": {}, "bbox": p.bbox}
         mim, m5, tp = cap_plates(p)
-        # vss: Metal5 tab from the bottom plate down to the bus, near the left edge
-        tx, ty = cap_bottom_tab(blk, p, "bottom", length=m5[1] - y_bus + 2.5, width=5.0, at=m5[0] + 3.5)
+        # vss: Metal5 tab from the bottom plate down to the bus, near the left edge; its stack on the bus
+        # stays clear of the stage-1 ring's straps to the bus (Cb1 and Cb2 sit under that ring) and its
+        # tab clear of the top plate's own tab (right part, below)
+        straps, x_sig = fp["ring1_straps"], tp[2] - 4.0
+        cands = [m5[0] + 3.5] + [x + dx for x in straps for dx in (5.5, -5.5)]
+        ok = [x for x in cands if m5[0] + 2.5 <= x <= m5[2] - 2.5 and abs(x - x_sig) >= 5.0
+              and all(abs(x - xs_) >= 5.5 for xs_ in straps)]
+        if not ok:
+            raise ZfError(f"LNA floorplan: no place for {k}'s vss tab clear of the stage-1 ring's straps")
+        tx, ty = cap_bottom_tab(blk, p, "bottom", length=m5[1] - y_bus + 2.5, width=5.0, at=ok[0])
         r.stack(tx, y_bus, "Metal5", "TopMetal2", w=5.0)
         # signal: TopMetal1 tab from the top plate down (right part) to a TopMetal1 -> Metal4 stack
         xt = g(tp[2] - 4.0)
