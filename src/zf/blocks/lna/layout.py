@@ -20,9 +20,9 @@ Floorplan (x right, y up; all positions computed from the spiral sizes and devic
       rfin (TM2) on the left edge.
 
 Cascode gates: M2's gate bus (vcas) leaves stage 1 on the left and rises on TopMetal1 straight onto
-Ccas, which sits on the stage-1 ring (its RF ground: a short, wide run, the bottom plate on the ring's
-top side); M4's gate bus (g4) climbs out of the stage-2 ring on its right to Cg4, which sits on that
-ring, with Rg4 from vcas beside it. The bias ring holds three groups of stacked pairs (Mb1 under
+Ccas, which sits just above the stage-1 ring (its RF ground: a short, wide run); M4's gate bus (g4)
+climbs out of the stage-2 ring on its right to Cg4, which sits just above that ring, with Rg4 from
+vcas beside it. The bias ring holds three groups of stacked pairs (Mb1 under
 Mb1c, Mb2 under Mb2c, Mbx under Mbc: each cascode's source bus is its lower device's drain bus).
 
 Routing discipline: long routes use TopMetal2 for horizontal and TopMetal1 for vertical runs,
@@ -40,8 +40,9 @@ M1's guard ring and the Ls return are joined at ONE point: the Ls LA lead (TopMe
 onto the bus at the stage-1 ring's bottom-left via stack, so the RF ground of M1's
 degeneration loop and of its substrate ring is the same node. Stage 2 returns its source
 current through its own source bus straight down to the vss bus; the decoupling caps put
-their vss plates on the bus next to the stage they serve, and the cascode-gate caps (Ccas, Cg4) on
-the top side of the ring of the stage whose cascode they hold. Spiral keep-out: no device within
+their vss plates on the bus next to the stage they serve; the cascode-gate caps reach it by their own
+Metal5 straps (Ccas onto the Ls return's foot, the stage-1 ground point; Cg4 beside stage 2). No
+circuit current flows in a guard ring: removing one changes no connection. Spiral keep-out: no device within
 zf.signoff.rules.SPIRAL_TO_DEVICE_UM of a spiral's IND marker, markers at least
 SPIRAL_TO_SPIRAL_UM apart; only TopMetal routes pass through the keep-out band.
 """
@@ -254,24 +255,6 @@ def cap_bottom_tab(blk: Block, p: P.Placed, side: str, length: float = 7.0, widt
     return (g(xc), g(ye + (width / 2 if side == "bottom" else -width / 2)))
 
 
-def cap_to_ring(blk: Block, r: Router, p: P.Placed, x_lo: float, x_hi: float, y_ring_top: float,
-                pitch: float = 12.0) -> None:
-    """A cmim sitting just above a guard ring: its bottom plate (vss) down onto the ring's top side
-    (outer edge y_ring_top) by 4 um Metal5 tabs with Metal5-Metal1 stacks, one every `pitch` um from
-    x_lo to x_hi (at most three; one in the middle of the plate if that span is empty)."""
-    _, m5, _ = cap_plates(p)
-    y_rt = g(y_ring_top - RING_W / 2)
-    if x_hi < x_lo:
-        xs = [(m5[0] + m5[2]) / 2]
-    else:
-        n = min(3, int((x_hi - x_lo) // pitch) + 1)
-        xs = [x_lo + i * (x_hi - x_lo) / max(1, n - 1) for i in range(n)] if n > 1 else [(x_lo + x_hi) / 2]
-    for xt in xs:
-        xt = g(xt)
-        cap_bottom_tab(blk, p, "bottom", length=m5[1] - y_rt + 1.0, width=4.0, at=xt)
-        r.stack(xt, y_rt, "Metal1", "Metal5", w=4.0, h=RING_W)
-
-
 # ------------------------------------------------------------------ the build
 def build(d: LnaDesign) -> Block:
     """Lay the LNA out (layout and LVS netlist from the same design)."""
@@ -452,9 +435,9 @@ def build(d: LnaDesign) -> Block:
     rect(top, "Metal2", row1.x1 - 1, row1.y_gate - 0.2, x_g1v, row1.y_gate + 0.2)
     r.stack(x_g1v, row1.y_gate, "Metal2", "TopMetal1", w=w_tm, h=2.0)
     # M2's gate = vcas, whose RF ground is Ccas: the gate bus leaves on the left, past the ring's left side
-    # (the right side carries d1 and g1), to a Metal2-TopMetal1 stack; Ccas sits on the ring right above,
-    # its top plate reached by a short, wide TopMetal1 run, its bottom plate on the ring's top side. vcas
-    # goes on down from the stack on Metal4 to its line along the bias row (Y_VC).
+    # (the right side carries d1 and g1), to a Metal2-TopMetal1 stack; Ccas sits just above the ring, its
+    # top plate reached by a short, wide TopMetal1 run. vcas goes on down from the stack on Metal4 to its
+    # line along the bias row (Y_VC).
     x_vcl = g(ring1[0] - 6.0)
     rect(top, "Metal2", x_vcl, row2.y_gate - 0.2, row2.x0, row2.y_gate + 0.2)
     rect(top, "Metal2", x_vcl, row2.y_gate - 0.5, ring1[0] - 0.5, row2.y_gate + 0.5)
@@ -467,8 +450,13 @@ def build(d: LnaDesign) -> Block:
     y_cas = g(cas_tp[1] + w_cas / 2 + 1.0)
     r.v("vcas", x_vcl, row2.y_gate, y_cas, w=w_cas)
     r.h("vcas", y_cas, x_vcl, cas_tp[0] + w_cas, w=w_cas, metal="TopMetal1")
-    # the bottom plate onto the ring's top side (right of where vcas comes in)
-    cap_to_ring(blk, r, p_cas, cas_m5[0] + w_cas + 6, min(cas_m5[2], ring1[2]) - 4, ring1[3])
+    # Ccas's bottom plate: its own Metal5 strap down the ring's left side (beside vcas's stack, under the
+    # Ls return) onto the Ls return's foot on the vss bus, the stage's ground point. Not onto the guard
+    # ring: a ring is a substrate collector and carries no circuit current.
+    xs0, xs1 = g(x_vcl + 1.5), g(ring1[0] + 1.0)
+    rect(top, "Metal5", xs0, y_bus - 2.5, xs1, cas_m5[1] + 6.0)
+    rect(top, "Metal5", xs0, cas_m5[1], cas_m5[0] + 6.0, cas_m5[1] + 6.0)
+    r.stack((xs0 + xs1) / 2, y_bus, "Metal5", "TopMetal1", w=xs1 - xs0, h=5.0)
 
     # ================= top tracks ==================
     lgla, lglb = port("lg", "LA"), port("lg", "LB")
@@ -631,7 +619,12 @@ def build(d: LnaDesign) -> Block:
     if g4_m5[0] < x3_ring0 + 2:
         raise ZfError("LNA floorplan: Cg4 is wider than the stage-2 ring it sits on")
     r.seg("g4", "TopMetal1", g4_tp[2] - 4.0, y_r4 - 1.0, x_r4 + 1.0, g4_tp[1] + 4.0)
-    cap_to_ring(blk, r, p_g4, g4_m5[0] + 4.0, (g4_m5[0] + g4_m5[2]) / 2, ring3[3])
+    # Cg4's bottom plate: its own Metal5 strap left along just above the ring and down along its left side
+    # onto the vss bus, not onto the guard ring (see Ccas); kept clear of the g3 vertical beside it
+    xs0 = g(x3_ring0 - 2.0)
+    rect(top, "Metal5", xs0, y_bus - 1.5, xs0 + 3.0, g4_m5[1] + 3.0)
+    rect(top, "Metal5", xs0, g4_m5[1] - 3.5, g4_m5[0] + 6.0, g4_m5[1] + 3.0)
+    r.stack(xs0 + 1.5, y_bus, "Metal5", "TopMetal2", w=3.0, h=3.0)
     # Rg4: its foot (vcas) on a Metal1-Metal4 stack just over the ring, its head (g4) by TopMetal1 onto
     # Cg4's top plate
     bb = dv["rg4"].bbox
