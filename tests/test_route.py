@@ -61,7 +61,7 @@ def test_series_routes_split_the_named_terminal_only_in_the_bench():
     m1 = next(ln for ln in body if ln.startswith("XM1 ")).split()
     m2 = next(ln for ln in body if ln.startswith("XM2 ")).split()
     assert m1[1:5] == ["dm1", "g1_rt0", "s1", "vss"]
-    assert m2[1:5] == ["d1_rt1", "vdd", "dm1", "vss"]
+    assert m2[1:5] == ["d1_rt1", "vcas", "dm1", "vss"]
     assert "Rroute0 g1 g1_rm0 0.9" in body and "Lroute0 g1_rm0 g1_rt0 300p" in body
     assert "Lroute1 d1_rm1 d1_rt1 700p" in body
     # Lp and Cp stay on g1, beyond the route
