@@ -22,8 +22,8 @@ Floorplan (x right, y up; all positions computed from the spiral sizes and devic
 Cascode gates: M2's gate bus (vcas) leaves stage 1 on the left and rises on TopMetal1 straight onto
 Ccas, which sits just above the stage-1 ring (its RF ground: a short, wide run); M4's gate bus (g4)
 climbs out of the stage-2 ring on its right to Cg4, which sits just above that ring, with Rg4 from
-vcas beside it. The bias ring holds three groups of stacked pairs (Mb1 under
-Mb1c, Mb2 under Mb2c, Mbx under Mbc: each cascode's source bus is its lower device's drain bus).
+vcas beside it. The bias ring holds three groups of stacked pairs (Mb1 under Mb1c, Mb2 under Mb2c,
+Mbx under Mbc: each cascode's source bus is its lower device's drain bus).
 
 Routing discipline: long routes use TopMetal2 for horizontal and TopMetal1 for vertical runs,
 joined by TopVia2 arrays at the corners, so different nets cross only on different layers.
@@ -41,8 +41,9 @@ onto the bus at the stage-1 ring's bottom-left via stack, so the RF ground of M1
 degeneration loop and of its substrate ring is the same node. Stage 2 returns its source
 current through its own source bus straight down to the vss bus; the decoupling caps put
 their vss plates on the bus next to the stage they serve; the cascode-gate caps reach it by their own
-Metal5 straps (Ccas onto the Ls return's foot, the stage-1 ground point; Cg4 beside stage 2). No
-circuit current flows in a guard ring: removing one changes no connection. Spiral keep-out: no device within
+Metal5 straps (Ccas onto the Ls return's foot, the stage-1 ground point; Cg4 beside stage 2): no
+circuit current flows in the two stages' guard rings, and removing one changes no connection (the
+bias ring does return its mirrors' DC source currents). Spiral keep-out: no device within
 zf.signoff.rules.SPIRAL_TO_DEVICE_UM of a spiral's IND marker, markers at least
 SPIRAL_TO_SPIRAL_UM apart; only TopMetal routes pass through the keep-out band.
 """
@@ -602,9 +603,8 @@ def build(d: LnaDesign) -> Block:
     rect(top, "Metal3", row4.x1 - 1, row4.y_drn[0], x_d3v, row4.y_drn[1])
     r.stack(x_d3v, yd3, "Metal3", "TopMetal1", w=w_tm, h=2.0)
     # M4's gate g4, whose RF ground is Cg4: the gate bus runs on past the last copy to a Metal2 riser that
-    # climbs inside the ring (under the d3 bus) and out over its top side; Cg4 sits on the ring just
-    # above, its top plate joined to the riser by TopMetal1, its bottom plate on the ring's top side;
-    # Rg4 (from vcas) stands left of it
+    # climbs inside the ring (under the d3 bus) and out over its top side; Cg4 sits just above the ring,
+    # its top plate joined to the riser by TopMetal1; Rg4 (from vcas) stands left of it
     x_r4 = g(min(row4.x1 + 2.5, ring3[2] - RING_W - 1.0))
     if x_r4 - 0.3 < row4.x1 + 1.0:
         raise ZfError("LNA floorplan: no room for M4's gate riser between the last M4 copy and the ring")
@@ -668,8 +668,8 @@ def build(d: LnaDesign) -> Block:
     blk._fp = dict(W=W, H=H, xa0=xa0, xa1=xa1, da_top=da_top, YT=YT, x_spine=x_spine, w_vdd=w_vdd, y_bus=y_bus,
                    x_cout=x_cout, x_cdec=x_cdec, x_rfout=x_rfout, x_bias0=x_bias0, x_cb1=x_cb1, x_cb2=x_cb2, x_d3v=x_d3v,
                    x_g1v=x_g1v, x_g3v=x_g3v, ring1=ring1, ring3=ring3, l2la=l2la, l2lb=l2lb, t_g1=t_g1,
-                   row1_gate=row1.y_gate, row3_gate=row3.y_gate, x_vcas_l=x_vcl, y_vcas_l=row2.y_gate, ring1_straps=ring1_straps,
-                   x_vcas_r=g(x3_ring0 - 2.5), x_rg4=x_rg4, y_rg4=y_r4)
+                   row1_gate=row1.y_gate, row3_gate=row3.y_gate, ring1_straps=ring1_straps,
+                   x_vcas_l=x_vcl, y_vcas_l=row2.y_gate, x_vcas_r=g(x3_ring0 - 2.5), x_rg4=x_rg4, y_rg4=y_r4)
     _build_rest(d, blk, r, dv, mp)
     return blk
 
