@@ -15,7 +15,7 @@ Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
 | LVS (kit deck, deep) | **match**, incl. device sizes (M1 `w=20u ng=8 m=14 rfmode=1`, M3/M4 cascode rows, the five inductors' w/s/d/turns), no property errors, no black box, non-empty extraction |
 | our rules | GR.1 (296 gate fingers of M1/M2/M3/M4 inside closed p+ rings >= 1 um), GR.2 (rings on vss, contacted), SP.1/SP.2 (spiral keep-out) **pass** |
 | extraction | **Magic C + our route R/L estimate** (see below); every spiral port net reaches a kit device, all pins present |
-| post-layout re-bench | `zf check lna --post` **passes** at tt, ss/125 C/1.08 V, ff/-40 C/1.32 V (30 rows) |
+| post-layout re-bench | `zf check lna --post` **passes** at the short set: typical and each row's known worst point (7 points, 70 rows) |
 | block | **938 x 702 um = 0.658 mm2**: the tile's width and its height less a 180 um strip for reference, bias and buffer (`layout.MAX_W_UM`, `MAX_H_UM`) |
 | planted layout faults | 6 of 6 caught (`tests/faults/test_layout_faults.py`, tests/faults/README.md) |
 
@@ -27,12 +27,32 @@ Generated from `LnaDesign`: the five spirals (`zf.layout.spiral.draw` at each ge
 lower row's drain bus), the bias mirrors as strapped `nmos` cells in their own ring, every cmim,
 rppd and rhigh. The LVS netlist (`lvs_netlist.py`) is generated from the same object.
 
+The cascode gates on the bias pin vcas (pins vdd vss rfin rfout ibias ibias2 vcas; vcas on the
+bottom edge on Metal3 beside ibias and ibias2):
+- M2's gate bus leaves stage 1 on the left (the right side carries d1 and g1) to a Metal2-TopMetal1
+  stack, and a 6 um TopMetal1 run of about 25 um goes straight up onto Ccas, which sits just above
+  the stage-1 ring. From the same stack vcas runs down on Metal4 to its line along the bias row.
+- M4's gate (g4) leaves stage 2 by a Metal2 riser past the last M4 copy, up through the ring's top
+  side, onto Cg4 just above the ring (TopMetal1 tab); Rg4 stands left of Cg4, its foot on the vcas
+  line, its head on Cg4's top plate.
+- Ccas and Cg4 return to the vss bus by their own Metal5 straps (Ccas onto the Ls return's foot, the
+  stage-1 ground point; Cg4 down the left side of the stage-2 ring), not through the guard rings:
+  the two stages' rings carry no circuit current, so removing them changes no connection.
+- The bias ring holds three groups of stacked pairs, each cascode placed on its lower device so the
+  lower drain bus is the upper source bus: Mb1 under Mb1c (pin ibias), Mb2 under Mb2c (pin ibias2),
+  Mbx under Mbc (both diodes, pin vcas). Each group's reference pin and its vcas gates leave on
+  Metal3 drops at its right end.
+- The M2 gate column that used to rise to the vdd track is gone, and the vdd track now starts at
+  its leftmost user (Rd1), so it no longer crosses the g1 and na drops. Every RF route (rfin, nin,
+  na, g1, s1, d1, g3, d3, rfout) is drawn as before: the same shapes, the same R and L.
+- The layout refuses a design it cannot draw as the LVS netlist states it (`layout.check_devices`): a
+  MOS finger off the 5 nm grid, a MIM cap above the kit's 5625 um2 (Mim_g).
+
 Session 3 changes:
 - The tuned design is drawable: the tuner's din bounds come from `zf.layout.spiral.fits`, and the
   solver (`zf.hand.spiral.solve(..., drawable=fits)`) only picks drawable families. Session 2's
   tuned Lg (n=5, din 58 um) and Lp (n=4, din 82 um) could not be drawn.
-- Stage 2 is a cascode: an M4 row above the M3 row; M4's gate bus leaves right on Metal2 under the
-  d3 vertical and crosses to the vdd spine on TopMetal2.
+- Stage 2 is a cascode: an M4 row above the M3 row (its gate now on g4, above).
 - Floorplan compacted to the tile width: Cdec (56 x 95 um, under the MIM.g area limit) and Cout in
   one column right of stage 2 with the rfout drop beside it; the column stays right of the g1 drop
   from Lp; the spine is placed right of Cc and Rd1 (from early estimates of their positions, checked
@@ -113,13 +133,37 @@ route R/L; what `zf bench lna` runs), post = the extracted netlist with the rout
 
 | point | S21 b1 sch/pre/post | S21 b2 sch/pre/post | NF b1 sch/pre/post | NF b2 sch/pre/post | S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | I mA pre/post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p2V | 13.3 / 16.1 / 16.1 dB | 20.4 / 11.6 / 11.6 dB | 3.09 / 2.86 / 2.86 dB | 3.19 / 3.85 / 3.85 dB | -6.5 / -12.9 / -12.9 dB | -7.6 / -13.5 / -13.5 dB | -60.9 / -60.9 dB | -9.1 / -9.1 dBm | 6.54 / 6.54 |
-| ss_125C_1p08V | 10.8 / 13.3 / 13.3 dB | 18.1 / 9.0 / 9.0 dB | 4.62 / 4.31 / 4.31 dB | 4.23 / 5.24 / 5.24 dB | -6.4 / -14.1 / -14.1 dB | -9.1 / -14.2 / -14.2 dB | -59.9 / -59.9 dB | -6.7 / -6.7 dBm | 5.97 / 5.97 |
-| ff_m40C_1p32V | 14.6 / 17.6 / 17.6 dB | 21.5 / 13.0 / 13.0 dB | 2.19 / 2.02 / 2.02 dB | 2.62 / 3.03 / 3.03 dB | -6.5 / -12.0 / -12.1 dB | -6.1 / -10.6 / -10.6 dB | -62.2 / -62.2 dB | -9.5 / -9.5 dBm | 7.16 / 7.16 |
+| tt_27C_1p2V | 13.4 / 16.2 / 16.2 dB | 19.7 / 11.2 / 11.2 dB | 3.10 / 2.87 / 2.87 dB | 3.20 / 3.88 / 3.86 dB | -6.5 / -13.0 / -12.9 dB | -8.0 / -13.9 / -14.0 dB | -58.3 / -58.0 dB | -9.1 / -9.1 dBm | 6.54 / 6.54 |
+| ff_125C_1p32V | 10.2 / 13.0 / 13.0 dB | 17.2 / 9.0 / 8.9 dB | 4.43 / 4.12 / 4.11 dB | 4.74 / 5.49 / 5.48 dB | -6.2 / -12.0 / -12.0 dB | -6.7 / -12.2 / -12.2 dB | -58.2 / -57.9 dB | -6.5 / -6.5 dBm | 6.65 / 6.65 |
+| sf_125C_1p08V | 11.2 / 13.9 / 14.0 dB | 17.8 / 9.4 / 9.4 dB | 4.42 / 4.09 / 4.08 dB | 4.31 / 5.17 / 5.15 dB | -6.0 / -12.2 / -12.2 dB | -8.1 / -14.4 / -14.5 dB | -56.8 / -56.6 dB | -7.2 / -7.2 dBm | 6.54 / 6.54 |
+| ss_125C_1p08V | 11.9 / 14.5 / 14.5 dB | 18.4 / 9.8 / 9.7 dB | 4.44 / 4.13 / 4.12 dB | 4.08 / 5.03 / 5.01 dB | -6.2 / -13.7 / -13.7 dB | -9.4 / -14.8 / -15.2 dB | -56.9 / -56.7 dB | -7.3 / -7.2 dBm | 6.52 / 6.52 |
+| ff_m40C_1p32V | 13.6 / 16.6 / 16.6 dB | 19.9 / 11.7 / 11.7 dB | 2.29 / 2.13 / 2.12 dB | 2.74 / 3.20 / 3.19 dB | -6.9 / -12.7 / -12.7 dB | -6.5 / -11.1 / -11.2 dB | -59.6 / -59.3 dB | -9.3 / -9.3 dBm | 6.53 / 6.53 |
+| fs_125C_1p08V | 11.1 / 13.8 / 13.8 dB | 17.5 / 9.2 / 9.1 dB | 4.42 / 4.11 / 4.11 dB | 4.32 / 5.23 / 5.21 dB | -6.3 / -12.9 / -12.9 dB | -8.3 / -14.5 / -14.6 dB | -56.9 / -56.7 dB | -6.9 / -6.9 dBm | 6.57 / 6.57 |
+| fs_m40C_1p32V | 14.5 / 17.4 / 17.4 dB | 20.5 / 12.1 / 12.1 dB | 2.30 / 2.14 / 2.14 dB | 2.48 / 3.04 / 3.03 dB | -7.1 / -14.0 / -13.9 dB | -8.0 / -13.5 / -13.6 dB | -59.6 / -59.3 dB | -9.5 / -9.5 dBm | 6.53 / 6.53 |
 
-`zf check lna --post`: **passes**. Pre and post agree within 0.1 dB: the extraction is the wiring
-estimate's source, and the remaining differences (device forms as extracted, the capacitors Magic
-puts on nodes that map to no schematic net) are small. The bare-schematic column shows why the
+`zf check lna --post`: **passes** (70 rows at the 7 points). Its thinnest margin is NF at 5.3 GHz at
+ff/125 C/1.32 V: 5.48 dB post against 5.5 dB (5.49 dB pre), the design's own margin, which the
+layout does not move. Pre and post agree within 0.1 dB in gain, NF and IIP3 and within 0.4 dB in
+S11: the pre column's wiring estimate is the previous layout's extraction (the design file's notes),
+and this layout leaves every RF route as drawn (the same R and L) and moves the RF nets'
+capacitance by at most 3 fF each (table below); the remaining differences (device forms as
+extracted, the capacitors Magic puts on nodes that map to no schematic net) are small.
+
+| net | wiring C in the design notes | this layout | change |
+|---|---|---|---|
+| g1 | 153.5 fF | 151.7 fF | -1.7 fF |
+| dm1 | 178.5 fF | 178.6 fF | +0.0 fF |
+| d1 | 181.3 fF | 177.4 fF | -3.8 fF (the vdd column beside it is gone; M2's gate bus now couples to vcas) |
+| g3 | 156.8 fF | 158.0 fF | +1.3 fF (Cg4's vss strap beside the g3 vertical) |
+| dm3 | 135.2 fF | 135.3 fF | +0.0 fF |
+| d3 | 98.6 fF | 98.9 fF | +0.3 fF |
+| s1 | 140.3 fF | 141.6 fF | +1.3 fF (Ccas's vss strap and the vcas riser cross the s1 bus) |
+
+The routes' R and L read 0.1 % above the notes on g1 and d1 (0.8296 against 0.829 ohm, 259.5
+against 259.2 pH; 1.715 against 1.714 ohm, 684.1 against 683.5 pH): the stage-1 buses are sized
+from the design's bias current, which the design's last change lowered; the old layout code draws
+the same on the present design. `zf signoff lna --no-rebench` then `zf tune lna --wiring
+build/lna/wiring_c.json` carries this layout's figures into the design file (a re-tune). The bare-schematic column shows why the
 estimate has to be in the bench: without it the upper band's gain reads 10 dB high and the lower
 band's match 6 dB wrong.
 
