@@ -454,7 +454,7 @@ def plot_currents(split: list[dict], path) -> None:
         a.set_title(f"{lim} <= {lims[lim]*1e3:g} mA  (v -40, o 27, ^ 125 C; blue/green/red 1.08/1.2/1.32 V)",
                     fontsize=7)
         a.grid(alpha=0.3)
-    fig.suptitle("tile currents with the real bias chain (constant-gm generator and distribution)")
+    fig.suptitle("tile currents with the real bias chain (bandgap tap, constant-gm generator, distribution)")
     fig.tight_layout()
     fig.savefig(path, dpi=100)
     plt.close(fig)

@@ -36,11 +36,12 @@ the other steps (make -k); the job prints `zf unmet` last and exits 1 if any che
 (docs/lna.md, docs/lna_signoff.md, docs/bias.md, docs/tile.md): with the real bias chain driving its
 reference pins at every point, the LNA meets every row of the table over the full 5 x 3 x 3 PVT grid
 (450 rows, with its layout's wiring capacitance and routes' R and L in the bench; margins are thin:
-LNA_MARGINS), its layout is DRC-clean and LVS-matched and `zf check lna --post` passes on the
-extracted netlist; the reference (with its loop's phase margin, and its start-up and loop under
-mismatch at every corner, docs/vref.md) and the bias pass (M1's gm within GM_WORST over temperature);
-the LNA's, the buffer's and the tile's currents hold their rows at all 45 points (LNA LNA_RANGE,
-buffer BUF_RANGE, tile TILE_RANGE: docs/bias.md); the reference and bias have no layout yet; the
+NF 0.09 / 0.11 dB, S21 0.07 dB and IIP3 0.10 dB at their worst points, the current 0.12 mA),
+its layout is DRC-clean and LVS-matched and `zf check lna --post` passes on the extracted netlist; the reference (with its loop's phase margin, and its start-up and loop under
+mismatch at every corner, docs/vref.md) and the bias pass (M1's gm within -7.6 / +3.9 % over
+temperature);
+the LNA's, the buffer's and the tile's currents hold their rows at all 45 points (LNA 4.61-7.89 mA,
+buffer 2.47-3.42 mA, tile 7.29-11.49 mA: docs/bias.md); the reference and bias have no layout yet; the
 tile's chain rows at RFOUT fail where docs/tile.md says (the LNA's output network is tuned for 50 ohm,
 not for the buffer's gate; the chain's IIP3 cannot be met after this LNA). tile_w/tile_h have no tile
 layout yet.
@@ -85,7 +86,9 @@ every item built. `ZF_BUILD` chooses the build (CI: `build/test-run`).
                                    # two-tone IIP3 RFIN->RFOUT at the operating point the transient reached;
                                    # and at all 45 PVT points the DC currents of the tile, the LNA and the
                                    # buffer as the real bias chain sets them (rows tile_idd, lna_idd, buf_idd;
-                                   # build/results/tile_currents.json and .png)
+                                   # build/results/tile_currents.json and .png), and M1's current at each point
+                                   # beside the LNA's design point, with the NF on the chain's references at the
+                                   # NF rows' worst point (build/results/tile_bias.json, .md, tile_m1.png)
     zf bench tile --corner tt --temp 27 --vdd 1.2   # the same at the points the lists leave (currents included)
 
 Tile pins: VDD, VSS, RFIN, RFOUT and VREF (the bandgap's output, for the chip's
@@ -228,15 +231,19 @@ that regenerates the LNA re-runs `zf tune lna`, `zf signoff lna --no-rebench` an
 --wiring build/lna/wiring_c.json` until the extracted wiring stops moving (for the default profile
 the last round moved C by under 0.1 % and L by 0.4 %; see docs/lna.md for the tuning history).
 
-Pins of `zf_lna`: vdd vss rfin rfout ibias ibias2. `ibias` is the reference current into the
-diode-connected mirror of M1, `ibias2` the one of the second stage (M3); the bench drives both
-with ideal currents (the committed design's `ibias_a`, `ibias2_a`). `zf bench lna` writes
-build/results/lna.json (spec rows), lna_detail.json (S22, K, NFmin, IIP3 slope, P1dB, noise split),
+Pins of `zf_lna`: vdd vss rfin rfout ibias ibias2 vcas. `ibias` is the reference current into M1's
+wide-swing mirror, `ibias2` the one of the second stage (M3), `vcas` the current into the stack that
+biases the cascode gates (M2, M4). `zf bench lna` drives the three, at each PVT point, with the
+currents the tile's bias chain delivers there (`zf.blocks.lna.sim.on_chain`, the tile's DC operating
+point); the tuner drives them with the design's own (`ibias_a`, `ibias2_a`, `icas_a`: the chain's at
+typical) from ideal sources. `zf bench lna` writes build/results/lna.json (spec rows),
+lna_detail.json (S22, K, NFmin, IIP3 slope, P1dB, noise split, each point's reference currents),
 build/lna/*.s2p and build/results/lna_{s11,s21,nf}.png. The LNA current row counts the supply
-current plus both reference currents.
+current plus the three reference currents.
 
 ## Reference and bias (src/zf/blocks/vref, bias, biasdist)
-Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution; see docs/vref.md.
+Banba bandgap (VREF 0.6 V; its core current's tap feeds the distribution), constant-gm bias for the
+LNA's M1, bias distribution; see docs/vref.md and docs/bias.md.
 
     zf bench vref --mc 30 --seed 7             # CI form: 5 corners x 3 supplies, TC by dc sweeps every 5 C, PSRR,
                                                # start-up (90 runs: 1 us, 100 us, 1 ms ramps, -40/125 C, 3 supplies;
@@ -250,9 +257,11 @@ Banba bandgap (VREF 0.6 V), constant-gm bias for the LNA's M1, bias distribution
                                                # loop gain and PSRR, TC sweep and current: 600 + 300 + 60 decks;
                                                # rows tagged mc=seed..., held by zf check vref
     zf check vref                              # build/results/vref.json against the table
-    zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner, its line sensitivity (1.08/1.32 V)
-                                               # and the generator's start-up from 60 ramps -> build/results/bias.json
+    zf bench bias && zf check bias             # gm(M1) over -40..125 C per corner and supply (1.08/1.2/1.32 V), the
+                                               # generator's and M1's line sensitivity, and the chain's start-up
+                                               # from 60 ramps -> build/results/bias.json, bias_gm_vs_temp.png
     pytest tests/test_vref*.py                 # about 2-3 minutes on 2 cores
 
-`zf.blocks.biasdist.currents()` gives the current of each distribution output (lna1, lna2, buf),
-sized from the chip profile and the LNA/buffer designs.
+`zf.blocks.biasdist.currents()` gives the current of each distribution output (lna1 from the constant-gm
+generator's line; lna2, buf and cas from the bandgap's), sized from the chip profile and the LNA/buffer
+designs. docs/bias.md has the chain's analysis.

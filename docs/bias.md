@@ -1,6 +1,6 @@
 # Bias chain: how process, supply and temperature reach the LNA's current and M1's gm
 
-The user's rows this chain answers to: the LNA's current (supply plus its reference currents) at most
+The specification's rows this chain answers to: the LNA's current (supply plus its reference currents) at most
 8 mA, the buffer's at most 3.5 mA and the tile's at most 12 mA at all 45 PVT points (5 corners x -40 / 27 /
 125 C x 1.08 / 1.2 / 1.32 V); M1's gm within +-10 % of its 27 C value over -40..125 C at every corner and
 supply; and the LNA's NF, gain, match, IIP3 and stability rows, which need current where the devices
@@ -40,8 +40,10 @@ Even on ideal (constant) references the old LNA moved from 6.54 mA at typical to
 
 **Supply (the LNA).** The cascode gates moved off VDD onto vcas, and the mirrors became wide-swing.
 M1's drain now follows vcas - VGS(M2) and Mb1's drain follows vcas - VGS(Mb1c), the same node through a
-copy of M2 at M2's current density, so the mirror ratio holds whatever the supply: M1 moves 0.99-1.02 over
-1.08-1.32 V on a constant reference (was 0.90-1.09). vcas cannot rise above VDD, and at 1.08 V M1's NF
+copy of M2 at M2's current density, so the mirror ratio holds whatever the supply, corner and temperature:
+on constant references the LNA's current stays within 6.46-6.65 mA over all 45 points (it moved up to
+7.85 mA, +20 % over its typical, with the gates on VDD); through the whole chain M1's current moves at
+most 2.8 % with the supply (was 9 %). vcas cannot rise above VDD, and at 1.08 V M1's NF
 wants every millivolt of drain voltage, so the stack asks for more than VDD leaves there and its source
 (o_cas) runs short of headroom: vcas sits 45 mV under VDD at 1.08 V (the NF cost: about 0.09 dB at
 ss, 125 C, 1.08 V for the same current) and clamps at 1.02-1.18 V at 1.32 V. One shared gate node for M2
@@ -57,7 +59,7 @@ with the low resistor corner (spec.yaml), so no reference can spread less than r
 bring the chain close to that floor:
 - The generator runs in weak inversion (W/L ~ 50 per copy at 23 uA): the loop forces gm(MNA) = ln(K) / RS,
   and with gm = I / (n UT) that is I = n UT ln(K) / RS, a current that follows 1 / RS, not 1 / (mu RS^2):
-  ff / ss 1.16 / 0.87 (was 1.25 / 0.79).
+  ff / ss 1.18 / 0.86 (was 1.25 / 0.79).
 - Only M1's reference comes from the generator. Stage 2, the buffer and the cascode stack take the bandgap's
   core current (VBE / R2 + VT ln N / R1 through a 2.4 uA tap): ff / ss 1.11 / 0.91, the rppd's spread alone.
 
@@ -65,10 +67,10 @@ bring the chain close to that floor:
 T / RS(T): with rppd alone (tc1 +170 ppm/K) 33 % from 27 to 125 C. M1 works in strong inversion at the
 mirrored current; on a temperature-flat current its gm falls about 10 % at 125 C (the mobility) and rises
 5 % at -40 C. RS takes rsil (tc1 +3100 ppm/K) for about 45 % of its resistance: RS then rises about 15 %
-from 27 to 125 C, the current about +20 % (and -15 % at -40 C), and M1's gm stays within -7.5 / +2 % at
+from 27 to 125 C, the current about +25 % (and -18 % at -40 C), and M1's gm stays within -7.6 / +3.9 % at
 every corner and supply (the row allows +-10 %). More rsil flattens the current further and moves gm down
 hot; less lets it rise hot and fall cold. rsil's own spread (+-14 %) widens the process spread a little
-(1.16 against 1.15 with rppd alone). The bandgap's line moves 2 % over temperature; its stage-2 gain loss
+(1.18 against 1.15 with rppd alone). The bandgap's line moves 2 % over temperature; its stage-2 gain loss
 hot is what the S21 rows at ss, 125 C, 1.08 V carry.
 
 ## The budget, and where the design sits
@@ -79,13 +81,68 @@ current at the other end of the same temperature:
 
     I_LNA(ff,125,1.32) ~ M1(ss,125,1.08) x r1 + M3(ss,125,1.08) x r3 + references
     r1 = 1.43 (generator: process and supply between the two points)
-    r3 = 1.26 (bandgap line, and the stage's residual)
+    r3 = 1.32 (bandgap line, and the stage's own residual)
 
 M1's typical reference was then set 12 % under the LNA's former design value (M1 3.18 mA at typical,
 3.31 mA at ss, 125 C, 1.08 V, 4.75 mA at ff, 125 C, 1.32 V), the point where the LNA's current row and
 its NF / S21 rows at the hot slow corner leave about the same small margin.
 
-RESULTS
+### Where it lands (`zf bench tile`, `zf bench bias`, `zf bench lna` over all 45 points)
+
+![currents](img/tile_currents.png)
+
+| block | smallest | largest | row | points over |
+|---|---|---|---|---|
+| tile | 7.29 mA (ss -40 C 1.08 V) | 11.49 mA (ff 125 C 1.32 V) | <= 12 mA | 0 of 45 |
+| LNA | 4.61 mA (ss -40 C 1.08 V) | 7.89 mA (ff 125 C 1.32 V) | <= 8 mA | 0 of 45 |
+| buffer | 2.47 mA (ss 125 C 1.08 V) | 3.42 mA (ff 27 C 1.32 V) | <= 3.5 mA | 0 of 45 |
+
+At typical the LNA takes 5.90 mA (M1 3.18 mA, its references 58 / 129 / 4.3 uA), the buffer 2.96 mA,
+the bandgap, generator and distribution 0.16 mA: 9.02 mA for the tile.
+
+M1's gm against 27 C over -40..125 C (`zf bench bias`, six temperatures, each corner at each supply):
+
+![gm](img/bias_gm_vs_temp.png)
+
+| corner | worst excursion | where | span over temperature, all three supplies |
+|---|---|---|---|
+| tt | -7.53 % | -40 C, 1.2 V | -7.53 .. +3.51 % |
+| ss | -6.97 % | -40 C, 1.08 V | -6.97 .. +2.65 % |
+| ff | -7.56 % | -40 C, 1.08 V | -7.56 .. +3.91 % |
+| sf | -7.31 % | -40 C, 1.08 V | -7.31 .. +3.06 % |
+| fs | -7.48 % | -40 C, 1.2 V | -7.48 .. +3.70 % |
+
+The generator's current moves at most 1.2 % with the supply (fs, 125 C, 1.08 V), M1's at most 2.8 %
+(fs, -40 C, 1.32 V). Its start-up: all 60 ramps (1 and 100 us, -40 and 125 C, three supplies, five
+corners) reach the running state.
+
+M1's current, the chain's beside the LNA's design point (its design references on ideal sources;
+every point in build/results/tile_bias.md, plotted below): 0.69 of it at ss, -40 C, 1.08 V (2.20 mA,
+cold, where NF, gain and IIP3 hold on less) to 1.47 at ff, 125 C, 1.32 V (4.75 mA). At the NF rows'
+worst point, ss, 125 C, 1.08 V, the chain gives M1 3.31 mA: the LNA alone into 50 ohm on the chain's
+references reads NF 4.41 / 5.39 dB (rows 4.5 / 5.5 dB); on its design references (M1 3.17 mA,
+but stage 2 on its full 130 uA) 4.36 / 5.34 dB.
+
+![M1](img/tile_m1.png)
+
+The LNA's rows on the chain's currents at all 45 points (`zf bench lna`, 450 rows, 0 fail):
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| lna_idd | <= 8 mA | 7.880 mA | ff 125 C 1.32 V | +0.12 mA |
+| s21_b1 | >= 12 dB | 12.50 dB | ss 125 C 1.08 V | +0.50 |
+| s21_b2 | >= 8 dB | 8.069 dB | ss 125 C 1.08 V | +0.069 |
+| nf_b1 | <= 4.5 dB | 4.414 dB | ss 125 C 1.08 V | +0.086 |
+| nf_b2 | <= 5.5 dB | 5.387 dB | ss 125 C 1.08 V | +0.113 |
+| s11_b1 | <= -10 dB | -11.71 dB | ff 125 C 1.32 V | +1.71 |
+| s11_b2 | <= -10 dB | -11.44 dB | ff -40 C 1.32 V | +1.44 |
+| s12 | <= -30 dB | -57.4 dB | fs 125 C 1.08 V | +27.4 |
+| iip3_b1 | >= -10 dBm | -9.900 dBm | ss -40 C 1.32 V | +0.100 |
+| lna_mu_min | >= 1 | 1.00005 | ff -40 C 1.32 V (at 0.1 GHz) | +0.00005 |
+
+The margins are thin, as they were; the chain did not buy any. NF and S21 at ss, 125 C, 1.08 V and
+IIP3 at ss, -40 C, 1.32 V sit 0.07-0.11 dB inside their rows, the LNA's current 0.11-0.12 mA inside its
+row (the tile's sweep / the LNA's bench), the buffer's 0.08 mA. What would widen them is listed at the end of the attempts.
 
 ## Tried and measured (the design space, in figures)
 
@@ -101,7 +158,7 @@ the rest of the chain as it was at the time.
    | the same, RS 60 / 80 / 100 % rsil | 1.21 / 1.22 / 1.24 (ff) | 1.15 / 1.09 / 1.03 (125 C) | 1.05 / 0.94 | -3.0 / -5.8 / -8.7 % | 10.56 / 10.19 / 9.84 mA |
    | weak inversion, W/L 100/1, K 8, rppd | 1.15 / 0.87 | 1.33 / 0.79 | 1.04 / 0.96 | -9.4 % | - |
    | weak inversion, W/L 100/2, K 8, 30 % rsil, no cascode | 1.16 / 0.87 | 1.24 / 0.83 | 1.03 / 0.96 | -5.9 % | - |
-   | the same, 45 % rsil, MNB cascoded (adopted) | 1.16 / 0.87 | 1.20 / 0.85 | 1.01 / 0.99 | -7.5 % | see below |
+   | the same, 45 % rsil, MNB cascoded (adopted) | 1.18 / 0.86 | 1.25 / 0.82 | 1.01 / 0.99 | -7.6 % | see below |
 
    Weak inversion halves the process spread; the temperature rise it brings is what the rsil share trims.
    At 5-10 uA (deeper weak inversion) the start-up's pull-up outran its sense device and the loop did not
@@ -110,7 +167,7 @@ the rest of the chain as it was at the time.
 2. **The bandgap's current as the steady reference** (a tap of one core branch): at the tap ff / ss 1.108 /
    0.914, 125 C / -40 C 0.980 / 1.010, supply flat within 0.1 %. Through the distribution's NMOS mirror
    (drain on the PMOS line, which follows VDD) the line moved 0.955 / 1.041 over 1.08 / 1.32 V at L = 2 um,
-   0.979 / 1.018 at L = 8 um, 0.993 / 1.005 with the self-cascodes (adopted). The buffer on it: 2.57-3.50 mA
+   0.979 / 1.018 at L = 8 um, 0.993 / 1.005 with the self-cascodes (adopted). The buffer on it: 2.47-3.42 mA
    (it was 2.10-4.45 mA on the generator); its own mirror adds about 3 % at 1.32 V (its drain follows VDD
    through the 50 ohm back-termination).
 
@@ -126,8 +183,9 @@ the rest of the chain as it was at the time.
    So the gates must stay at VDD when VDD is low and be held only when it is high: the stack over a current
    source does that by running out of headroom. On the old mirrors the stack alone took the LNA's maximum
    from 10.98 to 9.4-9.8 mA (stack sizes), M1's drain at 1.08 V 10-25 mV under the gate-on-VDD value.
-   With the wide-swing mirrors added, M1's current no longer depends on its drain voltage: 3.94-4.03 mA
-   over all 45 points on a constant reference (was 3.18-4.39). A stronger stack source (20 / 40 uA in place
+   With the wide-swing mirrors added, M1's current no longer depends on its drain voltage: on constant
+   references M1 stays within 3.94-4.03 mA at six corner points (was 3.18-4.39 mA over the 45) and the
+   LNA within 6.46-6.65 mA over all 45. A stronger stack source (20 / 40 uA in place
    of 10) holds vcas nearer VDD at 1.08 V (M1's drain 0.407 / 0.419 against 0.388 V at ss, 125 C) but
    clamps less at 1.32 V: the LNA's maximum 8.12 / 8.37 mA.
 
@@ -135,9 +193,11 @@ the rest of the chain as it was at the time.
    LNA's bench measured them on the chain's currents):
    - strong-inversion generator for M1, bandgap line for the rest, stack (old mirrors): 4.43-8.96 mA;
    - weak-inversion generator, bandgap line, stack (old mirrors): 4.26-9.17 mA;
-   - the adopted chain with M1's reference at the LNA's old design value: 5.23-8.43 mA, NF b1 at ss, 125 C,
-     1.08 V 4.29 dB; at 0.88 of it: 4.61-7.89 mA, NF b1 4.41 dB (the design).
-   The maximum and the hot slow NF trade about 0.07 dB of NF for 1 % of the current: the row pair is met
-   with small margins on both sides, and no bias choice inside a gm-referenced M1 reference widens both.
+   - the adopted chain (its generator still without the cascode) with M1's reference at the LNA's former
+     design value: the LNA's maximum 8.43 mA, NF b1 at ss, 125 C, 1.08 V 4.29 dB; at 0.89 of it 7.93 mA and
+     4.43 dB; the adopted design (cascoded generator, 0.88): 4.61-7.89 mA, NF b1 4.41 dB.
+   The maximum and the hot slow NF trade about 0.013 dB of NF per 1 % of M1's reference (0.05 mA at ff,
+   125 C, 1.32 V): the row pair is met with small margins on both sides, and no bias choice inside a
+   gm-referenced M1 reference widens both.
    What would: a process spread under rppd's (none on this kit without a trim), or an LNA that needs less
    current at the hot slow corner for its NF and gain.

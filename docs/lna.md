@@ -76,7 +76,7 @@ S11 0.45 -> 0.93 and 0.55 -> 0.63 dB, IIP3 0.23 -> 0.37 dB. The block is 938 x 7
    holds them. Two tune/extract rounds made them consistent: the layout of the final design
    extracts 1284 fF, the estimate it was tuned with 1283 fF.
 2. **The spiral metal has a temperature coefficient**: TC1 = 3.53e-3/K, read from the kit's
-   `Rparasitic` model. At 125 C a spiral loses 35 % more than at 27 C; session 2's hot-corner NF
+   `Rparasitic` model. At 125 C a spiral loses 35 % more than at 27 C; the hot-corner NF of a model without it
    was optimistic by about 0.4 dB.
 3. **Unconditional stability is held by the tuner**, over 0.1-20 GHz at every tune point. A
    design tuned without it showed |S22| = 1.48 at 3.7 GHz (M3's Cgd with an inductive gate
@@ -85,56 +85,61 @@ S11 0.45 -> 0.93 and 0.55 -> 0.63 dB, IIP3 0.23 -> 0.37 dB. The block is 938 x 7
 4. **Drawable spirals only**; the tuner moves a spiral to another drawable family (turns, width)
    when its din sits on a bound (`tune.refamily`).
 5. **The tuner holds the worst PVT points, not typical** (TUNE_POINTS: tt, ss/125/1.08,
-   ff/125/1.08, ff/125/1.32, ff/-40/1.32, sf/-40/1.32, fs/-40/1.08): session 2's design passed
+   ff/125/1.08, ff/125/1.32, ff/-40/1.32, sf/-40/1.32, fs/-40/1.08): a design tuned at typical passed
    at typical and lost IIP3 at every -40 C point.
 
 ## Worst case over the full PVT run (5 corners x -40/27/125 C x 1.08/1.2/1.32 V, 45 points)
 
-`zf bench lna` (174 s on 8 cores), then `zf check lna`: **450 rows pass, 0 fail.** With the
-layout's wiring capacitors and route R/L (session 4).
+`zf bench lna` on the real bias chain's currents at every point (docs/bias.md), then `zf check lna`:
+**450 rows pass, 0 fail.** With the layout's wiring capacitors and route R/L.
 
-| row | limit | worst | where | margin | points |
-|---|---|---|---|---|---|
-| lna_idd | <= 8 mA | 7.854 mA | ff_125C_1p32V | +0.146 mA | 45 |
-| s21_b1 | >= 12 dB | 13.15 dB | sf_125C_1p08V | +1.15 | 45 |
-| s21_b2 | >= 8 dB | 9.02 dB | ss_125C_1p08V | +1.02 | 45 |
-| nf_b1 | <= 4.5 dB | 4.31 dB | ss_125C_1p08V | +0.19 | 45 |
-| nf_b2 | <= 5.5 dB | 5.30 dB | sf_125C_1p08V | +0.20 | 45 |
-| s11_b1 | <= -10 dB | -10.93 dB | ff_125C_1p32V | +0.93 | 45 |
-| s11_b2 | <= -10 dB | -10.63 dB | ff_m40C_1p32V | +0.63 | 45 |
-| s12 | <= -30 dB | -59.15 dB | fs_125C_1p08V | +29.15 | 45 |
-| iip3_b1 | >= -10 dBm | -9.63 dBm | fs_m40C_1p32V | +0.37 | 45 |
-| lna_mu_min | >= 1 | 1.00003 | every point, at 0.1 GHz | +0.00003 | 45 |
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| lna_idd | <= 8 mA | 7.880 mA | ff 125 C 1.32 V | +0.12 mA |
+| s21_b1 | >= 12 dB | 12.50 dB | ss 125 C 1.08 V | +0.50 |
+| s21_b2 | >= 8 dB | 8.069 dB | ss 125 C 1.08 V | +0.069 |
+| nf_b1 | <= 4.5 dB | 4.414 dB | ss 125 C 1.08 V | +0.086 |
+| nf_b2 | <= 5.5 dB | 5.387 dB | ss 125 C 1.08 V | +0.113 |
+| s11_b1 | <= -10 dB | -11.71 dB | ff 125 C 1.32 V | +1.71 |
+| s11_b2 | <= -10 dB | -11.44 dB | ff -40 C 1.32 V | +1.44 |
+| s12 | <= -30 dB | -57.4 dB | fs 125 C 1.08 V | +27.4 |
+| iip3_b1 | >= -10 dBm | -9.900 dBm | ss -40 C 1.32 V | +0.100 |
+| lna_mu_min | >= 1 | 1.00005 | ff -40 C 1.32 V (at 0.1 GHz) | +0.00005 |
 
 mu's minimum is at 0.1 GHz, where both DC-blocked ports reflect almost fully (|S11| -> 1, so
 mu -> 1 from above); K >= 7.3 at every point.
 
-**The margins are thin, and that is the state of this design, not a target met with room.** Issue
-3 asks 1 dB of NF and 3 dB of S21 margin at the worst point and S11 <= -12 dB: reached at typical
-(S11 -12.9/-13.5 dB), not at the hot slow corner. With the layout's parasitics, the metal TC and
-mu > 1 held, the tuner stalled with every one of those targets short (session 3, tune.py's header),
-so its targets sit just inside the table. The hot, slow, low-supply corner is the binding one: the
-mirrors give M1 10 % less current there than at typical (M1 sits at Vds = VDD - Vgs(M2), 0.43 V at
-ss/125 C/1.08 V against 0.54 V at typical) while the spirals lose 35 % more. What would buy margin:
-a supply-independent gate bias for M2 and M4 (the current spread between ss/125/1.08 and
-ff/125/1.32 is 31 %; with it flat the typical current could rise ~10 %), spirals with TopMetal1
-strapped under TopMetal2 (a 40 % lower series R; it needs the drawer and the LVS recognition to
-agree on it), and a floorplan with stage 1 under Lp (g1's route is 54 fF of its 131 fF).
+**The margins are thin, and that is the state of this design, not a target met with room.** The
+user's issue asked 1 dB of NF and 3 dB of S21 margin at the worst point and S11 <= -12 dB: reached at
+typical, not at the hot slow corner. With the layout's parasitics, the metal TC and mu > 1 held, the
+tuner stalled with every one of those targets short (tune.py's header), so its targets sit just inside
+the table. The hot, slow, low-supply corner is the binding one: the spirals lose 35 % more there, and M1's
+drain sits at 0.39 V (vcas just under VDD). The LNA's 8 mA row takes the rest: with the real bias chain
+the current at ff, 125 C, 1.32 V is 1.43 times M1's at ss, 125 C, 1.08 V (the resistors' process spread
+and the generator's supply and corner moves between the two points, docs/bias.md), so every 1 % of hot
+slow current costs 1 % at the hot fast corner. What would buy margin: spirals with TopMetal1 strapped
+under TopMetal2 (a 40 % lower series R; it needs the drawer and the LVS recognition to agree on it), a
+floorplan with stage 1 under Lp (g1's route is 54 fF of its 131 fF), a larger M2 (a lower VGS(M2) gives M1
+drain voltage at 1.08 V), and a trimmed reference (the next release), which takes the resistor spread
+out of the current budget.
 
-## Typical figures (tt, 27 C, 1.2 V)
+## Typical figures (tt, 27 C, 1.2 V, on the chain's references)
 
 | figure | 2.45 GHz band | 5.3 GHz band |
 |---|---|---|
-| S21 (centre / worst in band) | 16.1 / 15.4 dB | 11.6 / 11.3 dB |
-| NF (centre / worst in band), source at 290 K | 2.86 / 2.87 dB | 3.85 / 3.90 dB |
-| NFmin | 2.70 dB | 3.83 dB |
-| S11 worst in band | -12.9 dB | -13.5 dB |
-| S22 worst in band (no LNA row: the buffer sets the tile's S22) | -2.4 dB | -1.3 dB |
-| S12 worst over both bands | -60.9 dB | |
-| IIP3 (two tones 50 MHz apart; -50/-45 and -40/-35 dBm; IM3 slope) | -9.1 dBm (3.00) | -4.1 dBm (2.99) |
-| input P1dB | -11.6 dBm | - |
-| current (supply + references) | 6.54 mA | |
-| mu min / K min (0.1-20 GHz) | 1.00007 / 17.1 | |
+| S21 (centre / worst in band) | 15.2 / 14.5 dB | 10.4 / 10.1 dB |
+| NF (centre / worst in band), source at 290 K | 3.05 / 3.06 dB | 4.14 / 4.19 dB |
+| NFmin | 2.90 dB | 4.11 dB |
+| S11 worst in band | -13.6 dB | -14.1 dB |
+| S22 worst in band (no LNA row: the buffer sets the tile's S22) | -2.5 dB | -1.5 dB |
+| S12 worst over both bands | -58.9 dB | |
+| IIP3 (two tones 50 MHz apart; -50/-45 and -40/-35 dBm; IM3 slope) | -8.7 dBm (3.00) | -3.4 dBm (2.99) |
+| input P1dB | -11.1 dBm | - |
+| current (supply + references) | 5.90 mA (M1 3.18 mA) | |
+| mu min / K min (0.1-20 GHz) | 1.00007 / 18.8 | |
+
+The typical NF is 0.2-0.3 dB above the former design's because M1's reference is set for the hot corners
+(docs/bias.md): M1 runs 3.18 mA at 27 C and 3.3-4.7 mA at 125 C.
 
 IM3 slopes over the 45 points: 2.98-3.00 (band 1): every IIP3 comes from the
 small-signal region.
@@ -143,27 +148,25 @@ small-signal region.
 
 The `.noise` deck runs the circuit at the typical point's own 27 C; only the source resistor sits at
 290 K (its `dtemp`, -10.15 K). Its own F = total / source is then the IEEE figure with no referral,
-and it is the table's NF above: 2.86 / 3.85 dB, equal to the sp bench's to 1e-12 dB (also at -40 and
+and it is the table's NF above: 3.05 / 4.14 dB, equal to the sp bench's to 1e-12 dB (also at -40 and
 125 C). The bench prints the table's NF beside the split and keeps the split's F as the cross-check
 (detail `nf_split_db`; tests/test_nf_one_figure.py holds them within 0.05 dB). With the whole circuit
-at 290 K the split would read 2.75 / 3.73 dB, 0.11 / 0.12 dB low: the devices and spirals 10 K cooler
-than the benched point.
+at 290 K the split reads about 0.11 dB low: the devices and spirals 10 K cooler than the benched point.
 
 Share of the added noise (F - 1) by instance group; the groups add to the total exactly.
 
 | group | 2.45 GHz | 5.3 GHz |
 |---|---|---|
-| M1 (channel, induced gate, rgo/rshg, substrate) | 19.7 % | 33.4 % |
-| gate spirals Lg + Lp (+ Cp, Cin) | 29.9 % | 15.3 % |
-| Ls | 3.2 % | 3.9 % |
-| cascode M2 | 8.0 % | 19.9 % |
-| stage-1 load Ld1 / Rd1 | 5.9 % | 5.7 % |
-| stage 2 (M3, M4, Ld2, Rd2, Cc, Cout) | 26.6 % | 17.7 % |
-| bias (Rb1, Rb2, mirrors) | 0.8 % | 0.5 % |
-| routes (their series R) | 5.9 % | 3.4 % |
+| M1 (channel, induced gate, rgo/rshg, substrate) | 19.2 % | 31.7 % |
+| gate spirals Lg + Lp (+ Cp, Cin) | 27.5 % | 13.7 % |
+| Ls | 2.9 % | 3.4 % |
+| cascode M2 | 9.0 % | 22.1 % |
+| stage-1 load Ld1 / Rd1 | 6.3 % | 5.9 % |
+| stage 2 (M3, M4, Ld2, Rd2, Cc, Cout) | 28.9 % | 19.5 % |
+| bias (Rb1, Rb2, mirrors, the cascode-gate stack and its RC) | 0.8 % | 0.5 % |
+| routes (their series R) | 5.5 % | 3.1 % |
 
-So: M1 20/33 %, the gate spirals 30/15 %, the rest 50/51 %. Of the routes, na (Lg to Lp) adds
-2.0 %, g1 1.2 %, rfin 1.0 %, nin 0.9 % at 2.45 GHz. Within stage 2, M3 is 24 % / 11 %.
+So: M1 19/32 %, the gate spirals 28/14 %, the rest 53/54 %.
 
 ## Planted faults (patches of design_sensor_hub.yaml, tests/faults; `zf bench lna` at the typical point)
 
@@ -185,8 +188,8 @@ the two references) and one-sided residuals at the seven TUNE_POINTS (sp 0.1-20 
 and a band-1 two-tone transient at five of them). Between rounds a spiral whose din sits on a
 bound moves to the drawable family that holds the inductance it asks for. When the design is far
 from its targets with the wiring capacitors, they are ramped in (25/50/75/100 %). About 45 s per
-iteration on 8 cores; the committed design took five tune/extract rounds in session 3 and two
-more with the route R/L in session 4. When wiring_rl.json lies beside the --wiring file, it is
+iteration on 8 cores; the committed design took five tune/extract rounds, and two
+more with the route R/L. When wiring_rl.json lies beside the --wiring file, it is
 taken in too.
 
 ## Plots (full PVT run, typical bold, spec masks in red)

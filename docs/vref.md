@@ -19,6 +19,7 @@ Carlo run at typical (build/results/vref_mc500.json); the mismatch at every corn
 | Q2 | 144 x npn13G2 Nx=10 (72 before the HBT/current doubling) | N = 30: ln N = 3.4 halves the offset gain R3/R1 against N = 8 |
 | R1, R2A/R2B, R3 (+R3T) | rppd w=2 um: 22 k, 111.2 k (R2A x1.06), 62.45 k (+15 %); before the HBT/current doubling: twice the values at w=1 um, the same area | R2/R1 sets the TC, R3 the value; R2A > R2B and R3T are explained below |
 | MP1-MP3 | pmos 4 x 20/8 um (2 x before the HBT/current doubling) | 9.6 uA each (4.8 before the doubling); long and large for matching and output resistance |
+| MP5 (tap, pin ibg) | pmos 1 x 20/8 um | a quarter of one core branch, 2.4 uA, out to the bias distribution: the core current is flat in temperature and spread only by rppd, the steadiest current on the chip for the LNA's second stage, the buffer and the LNA's cascode stack (docs/bias.md); its gate adds 8 % to the PMOS gates on vg, and the loop's rows hold (the reference's own benches tie ibg to vss) |
 | OTA stage 1 | nmos pair 2 x 8/20 um, pmos load 20/8 um, tail 0.3 uA | NMOS input: the inputs sit at VBE (0.44-0.70 V), a PMOS pair has no headroom at -40 C, 1.08 V |
 | OTA stage 2 | pmos M6 40/1 um (4 x 40/4 um before the loop compensation), nmos sink 8x the bias diode (tail 2x, doubled for start-up slew) | single-stage gain of the kit's lv nmos is only ~50 (even at L = 16 um); the 2nd stage takes the loop's input error from 1-2 mV to ~0.1 mV, and its current is a copy of the tail so the stage-1 drains stay balanced over PVT (the systematic offset cancels) |
 | compensation | Cc 7.35 pF (cmim 70x70) + Rz 45 k rppd (Miller zero; 20 k before the loop compensation), Ca 5.4 pF on node A | Ca rolls the A branch off before B, so the net feedback (Z_B - Z_A) stays negative at high frequency; M6's short gate and Rz give >= 62 deg of phase margin (section 2a) |
