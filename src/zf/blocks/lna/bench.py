@@ -46,7 +46,7 @@ def decks_for(d: LnaDesign, pts, with_iip3=True, with_p1db=True, at=None) -> lis
     for p in pts:
         c, t, v = p
         tg = fanout.tag(p)
-        dp = (at or {}).get(p, d)
+        dp = at[p] if at is not None else d
         decks.append(sim.sp_deck(dp, f"sp_{tg}", c, t, v, meta={"kind": "sp", "pt": p}))
         if with_iip3:
             for bi, fc in enumerate(d.bands_ghz):

@@ -153,7 +153,7 @@ def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True, p
     for p in pts or fanout.short_points("lna"):
         c, t, v = p
         tg = f"{tag}_{fanout.tag(p)}"
-        dp = (at or {}).get(p, d)
+        dp = at[p] if at is not None else d
         ns = nodeset_for(text, subckt, v, d)
         out.append(sparams.sp_deck(f"sp_{tg}", text, c, t, v, netlist.bench_sources(dp), call, ns,
                                    meta={"kind": "sp", "pt": p, "tag": tag,
