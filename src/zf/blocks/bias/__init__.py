@@ -1,9 +1,11 @@
 """Constant-gm bias generator (beta multiplier) for the LNA's M1, in weak inversion.
 
-    vdd ──┬──────────────┬──────────── (distribution PMOS, gate vgp: zf.blocks.biasdist)
-         MPA            MPB (diode)    PMOS 1:1 mirror, gates vgp
-          │ nga          │ vgp
-         MNA (diode)    MNB (K x MNA)  sg13_lv_nmos, W/L ~ 50 per copy: weak inversion at ~23 uA
+    vdd ──┬──────────────┬──────────────┬───── (distribution PMOS, gate vgp: zf.blocks.biasdist)
+         MPA            MPB (diode)    MPC              PMOS copies, gates vgp
+          │ nga          │ vgp          │ ncg
+          │             MNT (K copies, gate ncg)  MCG (diode): MNB's cascode gate
+          │              │ nbd
+         MNA (diode)    MNB (K x MNA)  sg13_lv_nmos, W/L = 50 per copy: weak inversion at ~23 uA
           │              │ ns
          vss            RS = rppd + rsil in series ── vss
     start-up: RSU (rppd) pulls nsu up; MSS, a half-size copy of MNA (gate nga), pulls it down once the
@@ -12,14 +14,14 @@
 The loop forces gm(MNA) = ln(K) / RS: in weak inversion gm = I / (n UT), so I = n UT ln(K) / RS.
 - Process: the current follows 1 / RS only (rppd +-10 %, rsil +-14 % over the kit's resistor corners,
   paired with the MOS corners in spec.yaml); in strong inversion the same loop sets I ~ 1 / (mu RS^2),
-  which doubled the spread (-21 / +24 % against about -13 / +16 % here).
+  which doubled the spread: -21 / +24 % there, -14 / +18 % here.
 - Temperature: I ~ T / RS(T). With rppd alone (+170 ppm/K) the current rises 33 % from 27 to 125 C and
   M1's gm rises with it; rsil (+3100 ppm/K) in RS takes part of that rise back. The rsil share sets how
   M1's gm moves over temperature: the LNA's gm row allows +-10 % against 27 C, and M1 (strong inversion)
   loses about 10 % of gm at 125 C on a flat current, so the current must rise, but less than T / R.
-  RS = 70 % rppd + 30 % rsil by resistance: +23 % at 125 C, -17 % at -40 C, gm within about -6 / +2 %.
-- Supply: long devices (L = 2 um) keep the drain-induced barrier lowering of MNB, whose drain follows
-  VDD, to a few percent (a self-cascode needs a W/L ratio of ~50 in weak inversion).
+  RS = 55 % rppd + 45 % rsil by resistance: +25 % at 125 C, -18 % at -40 C, gm within -7.6 / +3.9 %.
+- Supply: MNB's drain follows VDD through MPB; its cascode MNT, gated by the diode MCG (fed by MPC), holds
+  it: 1.2 % over 1.08-1.32 V, 4.2 % without MNT (a self-cascode would need a W/L ratio of ~50 here).
 Only M1's reference comes from here: the other consumers take the bandgap's current (zf.blocks.biasdist),
 whose spread is the rppd's alone. docs/bias.md has the budget.
 Pins: vdd vgp vss (vgp: the PMOS gate line for the distribution mirrors).
@@ -100,7 +102,7 @@ def subckt(d: BiasDesign | None = None, name: str = SUBCKT) -> str:
     for i, (kind, w, ln) in enumerate(parts):
         L.append(f"XRS{i + 1} {nodes[i]} {nodes[i + 1]} vss {kind} w={_u(w)} l={_u(ln)}")
     L.append(f"XCG vdd vgp {kit.CMIM} w={_u(d.cg_um)} l={_u(d.cg_um)}")
-    # start-up: RSU pulls nsu up (~3 uA), MSS (a copy of MNA: half the loop current once it runs) pulls it
+    # start-up: RSU pulls nsu up (~5 uA), MSS (a copy of MNA: half the loop current once it runs) pulls it
     # down, MSK (gate nsu) pulls vgp down while the loop is off
     L += [f"XRSU vdd nsu vss {kit.RPPD} w=0.5u l=400u",
           f"XMSS nsu nga vss vss {N} w={_u(d.wss_um)} l={_u(d.l_um)} ng={nmos_fingers(d.wss_um)}",
