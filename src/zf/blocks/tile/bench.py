@@ -238,7 +238,8 @@ def bias_report(prof, split: list[dict], lna_d=None, quiet=True) -> dict:
         dc.ibias_a, dc.ibias2_a, dc.icas_a = e["ib1"], e["ib2"], e["icas"]
         (with_chain,) = sim.evaluate(dc, [q], group="tile_nf_chain")
         (ideal,) = sim.evaluate(d, [q], group="tile_nf_ideal")
-        nf.append(dict(corner=q[0], temp=q[1], vdd=q[2], ib1=e["ib1"], ib2=e["ib2"], icas=e["icas"], i_m1_chain=e["i_m1"],
+        nf.append(dict(corner=q[0], temp=q[1], vdd=q[2], ib1=e["ib1"], ib2=e["ib2"], icas=e["icas"],
+                       i_m1_chain=e["i_m1"],
                        i_m1_bench=bench_m1[q],
                        chain={k: with_chain[k] for k in ("nf_b1", "nf_b2", "s21_b1", "s21_b2")},
                        bench={k: ideal[k] for k in ("nf_b1", "nf_b2", "s21_b1", "s21_b2")},
