@@ -88,14 +88,15 @@ With the chain before this design: tile 6.26-15.58 mA, LNA 4.08-10.98 mA, buffer
   -17.8 dB. A terminated buffer needs about twice its current for unity gain; the 3.5 mA buffer row
   and the 12 mA tile row do not allow it. Reverted: the buffer kept its high-impedance input.
 - **Chain NF and S21 rows leave the buffer no budget.** They equal the LNA's rows, and the LNA has
-  LNA_SS125_MARGINS at ss/125 C/1.08 V. A buffer whose input is the 50 ohm load the LNA is tuned for adds at least the noise of
-  that termination: (F_buf - 1) / G_LNA with NF_buf >= 3 dB (about 6 dB for a resistive
+  0.09 / 0.11 dB of NF margin and 0.50 / 0.07 dB of gain margin at ss/125 C/1.08 V (12.5 / 8.07 dB of
+  gain, on the bias chain's currents). A buffer whose input is the 50 ohm load the LNA is tuned for adds
+  at least the noise of that termination: (F_buf - 1) / G_LNA with NF_buf >= 3 dB (about 6 dB for a resistive
   termination plus its transistor) is +0.2 to 0.4 dB at 2.45 GHz and +0.45 to 0.9 dB at 5.3 GHz
   there, and it costs the gain above. Only a high-impedance buffer input, where the LNA's second
   stage works into the buffer's gate with voltage gain, makes the buffer's noise negligible, and
   then the LNA's output network has to be tuned for that gate, not for 50 ohm.
 - **Chain IIP3, every point: the row cannot be met with any buffer.** The LNA's own IIP3, into
-  50 ohm, is LNA_IIP3_WORST at its worst point. A buffer after it
+  50 ohm, is -9.90 dBm at its worst point (row >= -10 dBm: 0.10 dB of margin). A buffer after it
   can only lower the cascade's IIP3 (1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_buffer), and with the chain's
   gain >= 12 dB the buffer would need an input IIP3 above +15 dBm to cost less than 0.2 dB: a
   class-A stage at 3 mA reaches about +4 dBm. The chain row (ours, added with the tile) therefore
@@ -154,7 +155,7 @@ With the chain before this design: tile 6.26-15.58 mA, LNA 4.08-10.98 mA, buffer
    in its bench is the work (b) asks for (the LNA's bench now drives its pins from the chain).
 
 2. **Chain IIP3 >= -10 dBm at RFOUT.** The cascade bound rules it out with any buffer after this
-   LNA: the LNA alone is -9.1 dBm at typical and -9.6 dBm at its worst point. It needs a budget
+   LNA: the LNA alone is -8.7 dBm at typical and -9.9 dBm at its worst point. It needs a budget
    (for example LNA row - 3 dB), more buffer current than the 3.5 mA buffer row and 12 mA tile row
    allow, or a more linear (lower-gain) LNA, which costs NF margin.
 The bias concept, the third decision this section held, is settled (docs/bias.md): a gm-referenced
