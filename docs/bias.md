@@ -67,7 +67,8 @@ bring the chain close to that floor:
 T / RS(T): with rppd alone (tc1 +170 ppm/K) 33 % from 27 to 125 C. M1 works in strong inversion at the
 mirrored current; on a temperature-flat current its gm falls about 10 % at 125 C (the mobility) and rises
 5 % at -40 C. RS takes rsil (tc1 +3100 ppm/K) for about 45 % of its resistance: RS then rises about 15 %
-from 27 to 125 C, the current about +25 % (and -18 % at -40 C), and M1's gm stays within -7.6 / +3.9 % at
+from 27 to 125 C, the current about +25 % (and -18 % at -40 C; more than T / RS alone gives, +16 %: the
+loop sits where weak inversion meets moderate), and M1's gm stays within -7.6 / +3.9 % at
 every corner and supply (the row allows +-10 %). More rsil flattens the current further and moves gm down
 hot; less lets it rise hot and fall cold. rsil's own spread (+-14 %) widens the process spread a little
 (1.18 against 1.15 with rppd alone). The bandgap's line moves 2 % over temperature; its stage-2 gain loss
