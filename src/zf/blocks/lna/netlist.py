@@ -9,6 +9,14 @@ SUBCKT = "zf_lna"
 PINS = ("vdd", "vss", "rfin", "rfout", "ibias", "ibias2", "vcas")
 # The reference pins (each takes a current in) and the bench nodes that drive them.
 REF_PINS = {"ibias": "ib1", "ibias2": "ib2", "vcas": "ib3"}
+# The bench node each pin is tied to (the ports `in` / `outp`, the reference nodes).
+BENCH_NODES = {"vdd": "vdd", "vss": "0", "rfin": "in", "rfout": "outp", **REF_PINS}
+
+
+def m1_current(inst: str) -> str:
+    """ngspice vector of M1's drain current in the block instance at path `inst` (x1, xt.xlna): the current
+    in the source spiral's series inductor (XLs, the spiral model's L0)."""
+    return f"@l.{inst.lower()}.xls.l0[i]"
 
 
 def _u(x: float) -> str:
@@ -152,10 +160,11 @@ def series_routes(text: str, subckt: str, rl: list, scale: float = 1.0, source: 
     return "\n".join(lines)
 
 
-def nodesets(inst: str, vdd: float, ibias: str = "ib1", ibias2: str = "ib2", vcas: str = "ib3") -> str:
-    """.nodeset near the operating point (rfmode=1 devices want one, KIT_NOTES).
-    `ibias`/`ibias2`/`vcas` are the bench's node names on those pins."""
+def nodesets(inst: str, vdd: float) -> str:
+    """.nodeset near the operating point (rfmode=1 devices want one, KIT_NOTES); the reference pins by their
+    bench nodes (REF_PINS)."""
     i = inst.lower()
+    ibias, ibias2, vcas = (REF_PINS[p] for p in ("ibias", "ibias2", "vcas"))
     vc = min(vdd - 0.03, 1.12)
     v = {f"{i}.g1": 0.55, ibias: 0.55, f"{i}.s1": 0.0, f"{i}.dm1": vc - 0.62, f"{i}.d1": vdd,
          f"{i}.g3": 0.5, ibias2: 0.5, f"{i}.d3": vdd, f"{i}.dm3": vc - 0.62, f"{i}.na": 0.55, f"{i}.nin": 0.55,
@@ -178,8 +187,7 @@ def bench_sources(d: LnaDesign, currents: dict | None = None) -> list[str]:
 def bench_call(subckt: str = SUBCKT, pins=PINS, inst: str = "X1") -> str:
     """The block's instance line in a bench (vdd, ground, ports `in` / `outp`, the reference nodes), in the
     order of `pins` (the block's declared pins)."""
-    nodes = {"vdd": "vdd", "vss": "0", "rfin": "in", "rfout": "outp", **REF_PINS}
-    return f"{inst} {' '.join(nodes[p] for p in pins)} {subckt}"
+    return f"{inst} {' '.join(BENCH_NODES[p.lower()] for p in pins)} {subckt}"
 
 
 KIT_CELLS = (kit.NMOS, kit.PMOS, kit.CMIM, kit.RFCMIM, kit.RPPD, kit.RHIGH, kit.RSIL, kit.NPN)

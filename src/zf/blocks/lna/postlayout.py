@@ -5,9 +5,9 @@ The bench functions are the LNA engineer's (zf.bench.sparams.sp_deck, zf.bench.t
 sparams.metrics, twotone.iip3_two_levels, sim.idd_total); they already take the block's netlist text
 and subckt name, so no hook was needed. Rows for `zf check lna --post` go to build/results/lna_post.json.
 
-Port order: the benches call the block by position (`X1 vdd 0 in outp ib1 ib2 <subckt>` for the LNA's
-declared pins vdd vss rfin rfout ibias ibias2). That line is built from the block's declared pins
-(zf.layout.block.Block.pins, lvs_netlist.PINS) through BENCH_NODES, and every netlist benched must have
+Port order: the benches call the block by position (`X1 vdd 0 in outp ib1 ib2 ib3 <subckt>` for the LNA's
+declared pins vdd vss rfin rfout ibias ibias2 vcas). That line is built from the block's declared pins
+(zf.layout.block.Block.pins, lvs_netlist.PINS) through netlist.BENCH_NODES, and every netlist benched must have
 its `.subckt` line in that same order (the post-layout netlist takes it from the declared pins,
 zf.signoff.extract), or the bench refuses it naming the ports that differ.
 """
@@ -24,10 +24,6 @@ from zf.blocks.lna.design import LnaDesign
 from zf.errors import ZfError
 from zf.signoff.lvs import order_problem, subckt_ports
 
-# The bench node each declared pin of the LNA is tied to.
-BENCH_NODES = {"vdd": "vdd", "vss": "0", "rfin": "in", "rfout": "outp", **netlist.REF_PINS}
-
-
 def _pins_default() -> tuple:
     from zf.blocks.lna import lvs_netlist as LV
     return tuple(LV.PINS)
@@ -36,10 +32,10 @@ def _pins_default() -> tuple:
 def call_line(subckt: str, pins=None, inst: str = "X1") -> str:
     """The bench's instance line of the block, its nodes in the order of the declared pins."""
     pins = tuple(pins or _pins_default())
-    unknown = [p for p in pins if p.lower() not in BENCH_NODES]
+    unknown = [p for p in pins if p.lower() not in netlist.BENCH_NODES]
     if unknown:
-        raise ZfError(f"post-layout bench: declared pin(s) {unknown} have no bench node (BENCH_NODES)")
-    return f"{inst} {' '.join(BENCH_NODES[p.lower()] for p in pins)} {subckt}"
+        raise ZfError(f"post-layout bench: declared pin(s) {unknown} have no bench node (netlist.BENCH_NODES)")
+    return netlist.bench_call(subckt, pins, inst)
 
 
 def check_port_order(text: str, subckt: str, pins=None, what: str = "netlist") -> None:

@@ -49,16 +49,13 @@ def noise_split(d: LnaDesign, group="lna_noise", corner="tt", temp=27.0, vdd=1.2
     return noisesplit.split(r)
 
 
-M1_CURRENT = "@l.x1.xls.l0[i]"     # M1's drain current: the current in the source spiral's L0
-
-
 def op_deck(d: LnaDesign, name: str, corner: str, temp: float, vdd: float, meta=None) -> Deck:
     """The LNA's own bench (its design's reference currents from ideal sources, 50 ohm ports) at one PVT
     point, operating point only: M1's drain current and the supply current."""
     lines = [f"* {name}: LNA operating point, {corner} {temp} C {vdd} V", *sparams.lib_lines(corner),
              *sparams.bench_lines(netlist.bench_block(d), vdd, netlist.bench_sources(d), netlist.bench_call(),
                                   netlist.nodesets("X1", vdd)),
-             ".control", f"option temp={temp}", "op", out("im1", M1_CURRENT), out("idd", "-i(vdd)"),
+             ".control", f"option temp={temp}", "op", out("im1", netlist.m1_current("X1")), out("idd", "-i(vdd)"),
              ".endc", ".end"]
     return Deck(name, "\n".join(lines) + "\n", expect=("im1", "idd"),
                 meta={"corner": corner, "temp": temp, "vdd": vdd, **(meta or {})})

@@ -24,6 +24,7 @@ from zf import profile as P
 from zf.bench import fanout, sparams, twotone
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import tile, vref
+from zf.blocks.lna import netlist as lna_netlist
 from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the bandgap's loop sets it
 from zf.signoff import spec
 
@@ -77,7 +78,7 @@ def _holds(subs: dict, path: str) -> bool:
     return s is not None and rest[-1] in s["nodes"] - s["pins"]
 
 
-M1_CURRENT = "@l.xt.xlna.xls.l0[i]"   # M1's drain current flows through the source spiral's L0
+M1_CURRENT = lna_netlist.m1_current("xt.xlna")
 VREF_NOMINAL = 0.6
 
 
