@@ -55,8 +55,9 @@ tile: doctor
 	$(ZF) bench buffer --short --chip $(CHIP)
 	$(ZF) bench tile --short --chip $(CHIP)
 
+# One line per test, named as it starts: a run that stalls shows where.
 test: doctor
-	$(PY) -m pytest -q
+	$(PY) -m pytest -v
 
 # The suite with every test's CPU time (ngspice, KLayout and Magic included) and ngspice decks:
 # build/ci_profile.json and the whole table (build/ci_profile.md). A benchmark: nothing asserts on it.

@@ -21,8 +21,8 @@ TYPICAL = ("tt", 27.0, 1.2)
 
 
 def _files() -> list[str]:
-    out = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=REPO, capture_output=True,
-                         text=True, check=True).stdout.split("\n")
+    out = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=REPO, stdin=subprocess.DEVNULL,
+                         capture_output=True, text=True, check=True).stdout.split("\n")
     return [f for f in out if f and (REPO / f).is_file()]
 
 
@@ -39,8 +39,8 @@ def apply(tree: Path, patch: str) -> None:
     repository around it for its own (inside one, git apply skips the paths outside the folder it runs
     in and still succeeds)."""
     env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(Path(tree).resolve().parent))
-    p = subprocess.run(["git", "apply", "--verbose", str(FAULTS / patch)], cwd=tree, capture_output=True, text=True,
-                       env=env)
+    p = subprocess.run(["git", "apply", "--verbose", str(FAULTS / patch)], cwd=tree, stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True, env=env)
     assert p.returncode == 0, f"patch {patch} no longer applies:\n{p.stderr}"
     assert "Skipped" not in p.stderr and "Applied patch" in p.stderr, p.stderr
 
@@ -72,7 +72,8 @@ def zf(tree: Path, *args: str) -> subprocess.CompletedProcess:
     env = dict(os.environ, PYTHONPATH=str(Path(tree) / "src"), ZF_BUILD=str(Path(tree) / "build"))
     runs = Path(tree) / "build" / "runs"
     before = len(list(runs.rglob("deck.sp"))) if runs.exists() else 0
-    p = subprocess.run([sys.executable, "-m", "zf.cli", *args], cwd=tree, env=env, capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "zf.cli", *args], cwd=tree, env=env, stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
     runner.DECKS_RUN[0] += (len(list(runs.rglob("deck.sp"))) if runs.exists() else 0) - before
     return p
 
@@ -108,6 +109,7 @@ def at(row: dict, point: tuple) -> bool:
 def python(tree: Path, code: str) -> str:
     """Python code run on the copy (its src/ first on the path): its standard output."""
     env = dict(os.environ, PYTHONPATH=str(Path(tree) / "src"), ZF_BUILD=str(Path(tree) / "build"))
-    p = subprocess.run([sys.executable, "-c", code], cwd=tree, env=env, capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-c", code], cwd=tree, env=env, stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     return p.stdout

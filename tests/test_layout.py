@@ -123,3 +123,17 @@ def test_plain_nmos_finger_strapping_drc_lvs():
     assert lvs.run(out / "sn.gds", out / "sn.cir", out / "lvs").match
     r = drc.run(out / "sn.gds", out / "drc")
     assert r.clean, r.summary()
+
+
+def test_pcells_started_together_all_load_the_library(tmp_path):
+    """Six PCell generations at once, each into a build folder of its own (none reuses another's cells):
+    every KLayout comes up with the kit's SG13_dev library and leaves no temp folder behind. Each has a
+    temp folder of its own (kit.klayout_env); on one shared temp folder 7 of 48 such starts came up
+    without it, and nothing retries a start."""
+    from concurrent.futures import ThreadPoolExecutor
+    from zf.layout import pcells as P
+    prm = {"w": "1u", "l": "0.13u", "ng": "1"}
+    with ThreadPoolExecutor(6) as ex:
+        got = list(ex.map(lambda i: P.generate([("nmos", prm)], tmp_path / f"b{i}"), range(6)))
+    assert all(set(d) == {P.key("nmos", prm)} and d[P.key("nmos", prm)].bbox for d in got)
+    assert not list(tmp_path.rglob("*.tmp"))

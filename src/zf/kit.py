@@ -249,10 +249,23 @@ def metal_tc1() -> float:
 
 
 # ---------------------------------------------------------------- layout / sign-off (KLayout, Magic)
-def klayout_env() -> dict:
-    """Environment for `klayout -zz`: KLAYOUT_PATH makes the kit's SG13_dev PCell library load."""
+def klayout_env(tmp: Path, pcells: bool = False) -> dict:
+    """Environment for a KLayout we start (klayout, or $PYTHON_EXE running the kit's DRC and LVS, which
+    start klayout -b): tmp (made here) is a folder of this KLayout's own, its TMPDIR and, in tmp/home, its
+    KLAYOUT_HOME, so no run reads macros from, or writes into, the user's ~/.klayout. With pcells,
+    KLAYOUT_PATH makes the kit's SG13_dev PCell library load. That library's loader writes a preprocessed
+    module to <temp folder>/bondpad_code_pre.py, runs it and removes it: KLayouts started together on one
+    temp folder remove each other's file, and one then comes up without the library (7 of 48 starts, six
+    at a time, FileNotFoundError on that file; none of 48 with a folder each)."""
+    tmp = Path(tmp)
+    (tmp / "home").mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
-    env["KLAYOUT_PATH"] = str(klayout_tech_dir())
+    env["TMPDIR"] = str(tmp)
+    env["KLAYOUT_HOME"] = str(tmp / "home")
+    if pcells:
+        env["KLAYOUT_PATH"] = str(klayout_tech_dir())
+    else:
+        env.pop("KLAYOUT_PATH", None)
     return env
 
 
@@ -268,7 +281,7 @@ NGSPICE_MIN = 45          # the kit's models and our control scripts need ngspic
 
 
 def ngspice_version() -> int:
-    p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    p = subprocess.run(["ngspice", "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
     m = re.search(r"ngspice-(\d+)", p.stdout + p.stderr)
     if not m:
         raise ZfError("ngspice -v printed no version; install ngspice 45 or newer")
@@ -283,7 +296,7 @@ def doctor() -> str:
     if v < NGSPICE_MIN:
         raise ZfError(f"ngspice {v} is too old: install ngspice {NGSPICE_MIN} or newer")
     exe = python_exe()
-    p = subprocess.run([exe, "-c", "import klayout.db"], capture_output=True, text=True)
+    p = subprocess.run([exe, "-c", "import klayout.db"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if p.returncode != 0:
         raise ZfError(f"PYTHON_EXE ({exe}) cannot import klayout.db: point PYTHON_EXE to a python3 with the "
                       f"klayout module (pip install klayout)")

@@ -58,7 +58,7 @@ def plant(fault: str, gds: Path, out: Path, options: list) -> tuple[Path, str]:
     shutil.copyfile(gds, copy)
     edited = out / gds.name
     p = subprocess.run([kit.python_exe(), str(SCRIPTS / f"{fault}.py"), str(copy), str(edited), *options],
-                       capture_output=True, text=True)
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert p.returncode == 0 and edited.is_file(), p.stdout + p.stderr
     assert _sha(gds) == before
     (out / "fault.txt").write_text(p.stdout)

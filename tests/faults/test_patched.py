@@ -29,6 +29,6 @@ def test_a_patch_must_change_the_file_it_names_and_no_other(tmp_path):
 def test_a_copy_inside_a_repository_is_patched(tmp_path):
     """git apply inside a repository skips the paths outside the folder it runs in, and succeeds: the copy
     is patched as a plain folder whatever is around it."""
-    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    subprocess.run(["git", "init", "-q", str(tmp_path)], stdin=subprocess.DEVNULL, check=True)
     tree = patched(tmp_path / "in_a_repo", "lna_m1_quarter.diff", touches=DESIGN)
     assert "  w_um: 5.0\n  ng: 8\n  m: 14" in (tree / DESIGN).read_text()

@@ -93,7 +93,7 @@ def run_deck(deck: Deck, group: str = "misc") -> Result:
     t0 = time.time()
     try:
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=kit.sim_env(),
-                           capture_output=True, text=True)
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
         raise ZfError("missing tool: ngspice is not on PATH; install ngspice (45 or newer)")
     log = p.stdout + "\n" + p.stderr

@@ -15,7 +15,7 @@ import hashlib
 import json
 import os
 import subprocess
-import sys
+import shutil
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,10 +30,6 @@ BUILD = _BUILD / "pcells"
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")  # VIAS[i] joins METALS[i] and METALS[i+1]
-
-# KLayout started several at a time with an empty home folder has been seen, once in a CI run, to come
-# up without the kit's PCell library; such a start is tried again, at most this many times in all.
-LOAD_ATTEMPTS = 3
 
 _KLAYOUT_SCRIPT = r"""
 import json, pya
@@ -103,14 +99,11 @@ def generate(specs: list, build_dir: Path | None = None) -> dict:
         tmp = build_dir / f"{tag}.gds"
         script = build_dir / f"{tag}.py"
         script.write_text(f"SPEC = {str(spec_f)!r}\nOUT = {str(tmp)!r}\n" + _KLAYOUT_SCRIPT)
-        for attempt in range(1, LOAD_ATTEMPTS + 1):
-            p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(),
-                               capture_output=True, text=True)
-            log = (p.stdout + p.stderr).strip()
-            if p.returncode == 0 and tmp.is_file() or "LIBRARY NOT LOADED" not in log:
-                break
-            print(f"zf: PCells: KLayout started without the SG13_dev library (attempt {attempt} of "
-                  f"{LOAD_ATTEMPTS}){'; starting it again' if attempt < LOAD_ATTEMPTS else ''}", file=sys.stderr)
+        own_tmp = build_dir / f"{tag}.tmp"      # this KLayout's temp folder (kit.klayout_env)
+        p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(own_tmp, pcells=True),
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        log = (p.stdout + p.stderr).strip()
+        shutil.rmtree(own_tmp, ignore_errors=True)
         if p.returncode != 0 or not tmp.is_file():
             msg = [ln for ln in log.splitlines() if ln.strip()]
             raise ZfError(f"PCell generation failed ({script}): " + (" | ".join(msg[-3:]) if msg

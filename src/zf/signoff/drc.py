@@ -79,10 +79,12 @@ def _run_once(cmd: list, run_dir: Path) -> tuple:
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+    p = subprocess.run(cmd, cwd=run_dir, env=kit.klayout_env(run_dir / "klayout_tmp"), stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dt = time.time() - t0
-    r = subprocess.run([kit.python_exe(), "-c", _READ_RDB, str(run_dir)], capture_output=True, text=True)
+    r = subprocess.run([kit.python_exe(), "-c", _READ_RDB, str(run_dir)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
     if r.returncode != 0:
         raise ZfError(f"DRC: could not read the report database in {run_dir}: {r.stderr.strip().splitlines()[-1:]}")
     data = json.loads(r.stdout)

@@ -106,7 +106,7 @@ def _magic(gds: Path, top: str, run: Path, rc: bool) -> Path:
     if shutil.which("magic") is None:
         raise ZfError(f"{what}: magic is not on PATH; install Magic (run folder {run})")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"], cwd=run,
-                       capture_output=True, text=True)
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = run / "magic.log"
     log.write_text(p.stdout + p.stderr)
     out = run / f"{flat}.spice"
@@ -185,7 +185,8 @@ def _klayout_caps(gds: Path) -> dict:
     layers = {n: kit.layer(n) for n in seq}
     layers.update({m + ".text": kit.layer(m + ".text") for m in metals})
     cfg = {"gds": str(gds), "seq": seq, "metals": metals, "layers": layers, "fringe": FRINGE_PER_UM}
-    p = subprocess.run([kit.python_exe(), "-c", _KL_SCRIPT, json.dumps(cfg)], capture_output=True, text=True)
+    p = subprocess.run([kit.python_exe(), "-c", _KL_SCRIPT, json.dumps(cfg)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
     log = gds.parent / "klayout_estimator.log"
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:

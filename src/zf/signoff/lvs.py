@@ -350,12 +350,14 @@ def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None, pins=No
     if top:
         cmd.append(f"--topcell={top}")
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+    p = subprocess.run(cmd, cwd=run_dir, env=kit.klayout_env(run_dir / "klayout_tmp"), stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
     log = p.stdout + p.stderr
     (run_dir / "run_lvs.out").write_text(log)
     res = LvsResult(str(gds), str(netlist), str(run_dir), seconds=time.time() - t0)
     res.log_match = "Netlists match" in log and "Netlists don't match" not in log
-    r = subprocess.run([kit.python_exe(), "-c", _READ_LVSDB, str(run_dir)], capture_output=True, text=True)
+    r = subprocess.run([kit.python_exe(), "-c", _READ_LVSDB, str(run_dir)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
     if r.returncode != 0:
         raise ZfError(f"LVS: could not read the LVS database in {run_dir}: {r.stderr.strip().splitlines()[-1:]}")
     res.db = json.loads(r.stdout)

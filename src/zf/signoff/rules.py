@@ -161,7 +161,8 @@ def run(gds: Path, top: str | None = None, ground: str = "VSS", amp_boxes: list 
     cfg = {"gds": str(Path(gds).resolve()), "top": top, "ground": ground, "amp_boxes": amp_boxes or [],
            "guard_min": GUARD_MIN_WIDTH_UM, "sp_sp": SPIRAL_TO_SPIRAL_UM, "sp_dev": SPIRAL_TO_DEVICE_UM,
            "layers": layers}
-    p = subprocess.run([kit.python_exe(), "-c", _SCRIPT, json.dumps(cfg)], capture_output=True, text=True)
+    p = subprocess.run([kit.python_exe(), "-c", _SCRIPT, json.dumps(cfg)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
     if p.returncode != 0:
         raise ZfError(f"layout rules: the klayout.db script failed: {(p.stderr.strip().splitlines() or ['?'])[-1]}")
     res = RulesResult(json.loads(p.stdout))

@@ -159,12 +159,16 @@ catches it.
   the list.
 - A start-up is timed from VDD reaching the table's lowest supply (1.08 V) or 90 % of its own final
   value, whichever comes first, so no supply's row reads later than from 90 % as before.
-- KLayout started with an empty home folder came up once without the kit's PCell library; the PCell
-  step names such a start and tries again, three starts at most (a count, never a time limit).
+- Every KLayout we start (PCells, DRC, LVS, PNGs) has a folder of its own for TMPDIR and KLAYOUT_HOME:
+  the kit's PCell library writes, runs and removes one fixed file in the temp folder while it loads, and
+  KLayouts started together on a shared one came up without the library (7 of 48 starts, six at a time;
+  none of 48 with their own). No start is retried, and no run reads or writes the user's ~/.klayout.
+- Every tool we start (ngspice, KLayout, Magic, $PYTHON_EXE, git) gets /dev/null for its input: none
+  can stop to wait for a terminal or a pipe.
 
 ## Layout and sign-off (src/zf/layout, src/zf/signoff)
 
-Modules (kit paths and layers only through `zf.kit`: `klayout_env()`, `python_exe()` ($PYTHON_EXE),
+Modules (kit paths and layers only through `zf.kit`: `klayout_env(tmp)`, `python_exe()` ($PYTHON_EXE),
 `drc_script()`, `lvs_script()`, `magicrc()`, `layer(name)` from the kit's sg13g2.lyp,
 `drc_rules()` from the DRC deck's JSON):
 
