@@ -315,6 +315,12 @@ def magicrc() -> Path:
     return pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
 
+def magic_env(run: Path) -> dict:
+    """Environment for Magic: HOME is its run folder, so no user's ~/.magicrc changes an extraction, and a
+    shell without HOME still runs it (Magic 8.3 started with HOME unset dies at start, signal 11)."""
+    return dict(os.environ, HOME=str(run))
+
+
 def lyp_file() -> Path:
     return klayout_tech_dir() / "tech" / "sg13g2.lyp"
 

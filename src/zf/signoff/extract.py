@@ -106,7 +106,7 @@ def _magic(gds: Path, top: str, run: Path, rc: bool) -> Path:
     if shutil.which("magic") is None:
         raise ZfError(f"{what}: magic is not on PATH; install Magic (run folder {run})")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"], cwd=run,
-                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
+                       env=kit.magic_env(run), stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = run / "magic.log"
     log.write_text(p.stdout + p.stderr)
     out = run / f"{flat}.spice"
