@@ -137,3 +137,20 @@ def test_pcells_started_together_all_load_the_library(tmp_path):
         got = list(ex.map(lambda i: P.generate([("nmos", prm)], tmp_path / f"b{i}"), range(6)))
     assert all(set(d) == {P.key("nmos", prm)} and d[P.key("nmos", prm)].bbox for d in got)
     assert not list(tmp_path.rglob("*.tmp"))
+
+
+def test_extraction_runs_in_a_shell_without_home(monkeypatch, signed):
+    """Magic 8.3 started with HOME unset dies at start (signal 11); the extraction gives it its run folder
+    as HOME (kit.magic_env), so a shell without HOME extracts the test block to the same netlist (the
+    same elements: Magic's order and numbering of them change from run to run)."""
+    from zf.layout import testblock
+    from zf.signoff import extract
+
+    def elements(path):
+        return sorted(ln.split(None, 1)[1] for ln in Path(path).read_text().splitlines()
+                      if ln.strip() and ln[0] not in "*." and len(ln.split()) > 1)
+    monkeypatch.delenv("HOME", raising=False)
+    got = extract.run(testblock.build(), OUT / "no_home")
+    assert got.ok, got.summary()
+    ref = elements(signed["extract"]["netlist"])
+    assert len(ref) > 20 and elements(got.netlist) == ref
