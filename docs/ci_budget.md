@@ -147,6 +147,19 @@ on their own. A loaded machine makes CI slower, never red. `git grep -n "timeout
 nothing. Each ngspice run has its own folder, wiped before it runs; the PCell cache is written to a
 per-process file and renamed into place.
 
+### Nothing waits on anything but its own work
+
+A CI run has no standard input and an empty or missing HOME. Every tool the product or a test starts
+(ngspice, KLayout, Magic, $PYTHON_EXE, git) reads /dev/null, so none can stop at a prompt. Each KLayout
+gets a folder of its own for TMPDIR and KLAYOUT_HOME: the kit's PCell loader writes, runs and removes
+one fixed file in the temp folder, and on a shared one 7 of 48 starts (six at a time) came up without
+the library (none of 48 with their own; tests/test_layout.py starts six at once). Magic runs with its
+run folder as HOME: started with HOME unset it dies at once (signal 11).
+
+`make test` runs pytest -v, which names each test as it starts, and pytest prints every thread's Python
+stack once when a test is still running after 20 minutes (`faulthandler_timeout`; it stops and fails
+nothing): a run that stalls shows which test, and which tool call in it, it waits on.
+
 ## Short forms run the known worst points
 
 A short bench runs typical plus the known worst point of each of its block's rows, stated in
@@ -181,4 +194,4 @@ Every test of the suite before is still there, checking the same rows at the sam
 
 * The tile's and the buffer's worst points come from the 27-point study of docs/tile.md, not from a
   45-point run of today's chain; the chain's issues will rerun it.
-* A missing tool still skips tests (`needs_ngspice`); the unmet list replaces that.
+* A missing tool stops the run at once with the doctor's one-line error; no test is skipped.
