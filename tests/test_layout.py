@@ -79,6 +79,10 @@ def signed(testblock_signed):
 def test_testblock_drc_clean(signed):
     assert signed["drc"]["pass"], signed["drc"]["summary"]
     assert signed["drc"]["counts"] == {}
+    # every table's KLayout ran on one thread (zf.signoff.drc: deep mode on several has crashed)
+    logs = "".join(f.read_text() for f in (OUT / "cs_stage" / "drc").glob("*.log"))
+    said = re.findall(r"will use (\d+) thread", logs)
+    assert said and set(said) == {"1"}, said
 
 
 def test_testblock_lvs_match(signed):

@@ -1,7 +1,7 @@
 """DRC with the kit's full deck (run_drc.py); the result is read from the report database.
 
 Block level runs with --no_density only (density and fill belong to the tile); no other
-rule table is switched off. The count per rule comes from <run_dir>/*_full.lyrdb, read
+rule table is switched off. Each KLayout runs on one thread (--density_thr=1; see run()). The count per rule comes from <run_dir>/*_full.lyrdb, read
 with klayout.rdb under $PYTHON_EXE (the kit's python), never from the exit code alone.
 """
 from __future__ import annotations
@@ -103,7 +103,12 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False)
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise ZfError(f"DRC: no layout at {gds}")
-    cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--run_dir={run_dir}"]
+    # One thread inside each KLayout (the kit's --density_thr sets every table's `threads`, the machine's
+    # core count when not given); run_drc.py still runs its tables side by side, one process each. Deep
+    # mode on several threads has crashed at random on this kit's deck, and a KLayout that crashes runs a
+    # handler that forks addr2line and allocates on the heap that failed; on one thread the LNA's DRC takes
+    # 34.5 s against 31.6 s on eight (6 cores).
+    cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--run_dir={run_dir}", "--density_thr=1"]
     if top:
         cmd.append(f"--topcell={top}")
     if not density:

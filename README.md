@@ -163,6 +163,9 @@ catches it.
   the kit's PCell library writes, runs and removes one fixed file in the temp folder while it loads, and
   KLayouts started together on a shared one came up without the library (7 of 48 starts, six at a time;
   none of 48 with their own). No start is retried, and no run reads or writes the user's ~/.klayout.
+- The kit's DRC runs each of its tables on one thread (`--density_thr=1`; the tables still run side by
+  side): its deep mode on several threads has crashed at random, and KLayout's crash handler then forks
+  and allocates on the damaged heap. The LNA's DRC takes 34.5 s instead of 31.6 s.
 - Every tool we start (ngspice, KLayout, Magic, $PYTHON_EXE, git) gets /dev/null for its input: none
   can stop to wait for a terminal or a pipe.
 
