@@ -269,6 +269,15 @@ def klayout_env(tmp: Path, pcells: bool = False) -> dict:
     return env
 
 
+def run_klayout(script: Path, tmp: Path, pcells: bool = False) -> subprocess.CompletedProcess:
+    """`klayout -zz -r script` in klayout_env(tmp, pcells), reading /dev/null; tmp is removed afterwards."""
+    try:
+        return subprocess.run(["klayout", "-zz", "-r", str(script)], env=klayout_env(tmp, pcells),
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
 def python_exe() -> str:
     """The kit's Python with the klayout module (the DRC/LVS runners need it): $PYTHON_EXE."""
     exe = os.environ.get("PYTHON_EXE")

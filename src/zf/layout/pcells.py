@@ -14,8 +14,6 @@ from __future__ import annotations
 import hashlib
 import json
 import os
-import subprocess
-import shutil
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -99,11 +97,8 @@ def generate(specs: list, build_dir: Path | None = None) -> dict:
         tmp = build_dir / f"{tag}.gds"
         script = build_dir / f"{tag}.py"
         script.write_text(f"SPEC = {str(spec_f)!r}\nOUT = {str(tmp)!r}\n" + _KLAYOUT_SCRIPT)
-        own_tmp = build_dir / f"{tag}.tmp"      # this KLayout's temp folder (kit.klayout_env)
-        p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(own_tmp, pcells=True),
-                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        p = kit.run_klayout(script, build_dir / f"{tag}.tmp", pcells=True)
         log = (p.stdout + p.stderr).strip()
-        shutil.rmtree(own_tmp, ignore_errors=True)
         if p.returncode != 0 or not tmp.is_file():
             msg = [ln for ln in log.splitlines() if ln.strip()]
             raise ZfError(f"PCell generation failed ({script}): " + (" | ".join(msg[-3:]) if msg

@@ -1,8 +1,9 @@
 """DRC with the kit's full deck (run_drc.py); the result is read from the report database.
 
 Block level runs with --no_density only (density and fill belong to the tile); no other
-rule table is switched off. Each KLayout runs on one thread (--density_thr=1; see run()). The count per rule comes from <run_dir>/*_full.lyrdb, read
-with klayout.rdb under $PYTHON_EXE (the kit's python), never from the exit code alone.
+rule table is switched off. Each KLayout runs on one thread (--density_thr=1; see run()). The
+count per rule comes from <run_dir>/*_full.lyrdb, read with klayout.rdb under $PYTHON_EXE (the
+kit's python), never from the exit code alone.
 """
 from __future__ import annotations
 

@@ -974,8 +974,6 @@ def route_rl(b: Block, d: LnaDesign, skin: str = "perimeter") -> list:
 
 def render_png(gds, png, width: int = 1400) -> None:
     """PNG of the layout with the kit's layer colours (klayout -zz, pya.LayoutView)."""
-    import shutil
-    import subprocess
     from pathlib import Path
     from zf import kit
     gds, png = Path(gds).resolve(), Path(png).resolve()
@@ -985,10 +983,7 @@ def render_png(gds, png, width: int = 1400) -> None:
     script = png.with_suffix(".py")
     script.write_text(f"GDS = {str(gds)!r}\nPNG = {str(png)!r}\nLYP = {str(kit.lyp_file())!r}\n"
                       f"WIDTH = {width}\nHEIGHT = {height}\n" + _PNG_SCRIPT)
-    own_tmp = png.parent / f"{png.stem}.tmp"      # this KLayout's temp folder (kit.klayout_env)
-    p = subprocess.run(["klayout", "-zz", "-r", str(script)], env=kit.klayout_env(own_tmp), stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True)
-    shutil.rmtree(own_tmp, ignore_errors=True)
+    p = kit.run_klayout(script, png.parent / f"{png.stem}.tmp")
     if p.returncode != 0 or not png.is_file():
         raise ZfError(f"layout PNG: klayout failed: {(p.stdout + p.stderr).strip()[-300:]}")
 

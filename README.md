@@ -171,9 +171,9 @@ catches it.
 
 ## Layout and sign-off (src/zf/layout, src/zf/signoff)
 
-Modules (kit paths and layers only through `zf.kit`: `klayout_env(tmp)`, `python_exe()` ($PYTHON_EXE),
-`drc_script()`, `lvs_script()`, `magicrc()`, `layer(name)` from the kit's sg13g2.lyp,
-`drc_rules()` from the DRC deck's JSON):
+Modules (kit paths and layers only through `zf.kit`: `klayout_env(tmp)`, `run_klayout(script, tmp)`,
+`magic_env(run)`, `python_exe()` ($PYTHON_EXE), `drc_script()`, `lvs_script()`, `magicrc()`,
+`layer(name)` from the kit's sg13g2.lyp, `drc_rules()` from the DRC deck's JSON):
 
 - `zf.layout.spiral`: `draw(Geometry, name) -> SpiralLayout` draws our octagon spiral on TopMetal2
   (one TopMetal2 piece per turn, TopMetal1 jumpers and underpass, TopVia2 arrays) with the kit's
