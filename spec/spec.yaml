@@ -11,8 +11,13 @@
 # conditions: the PVT points the row must be measured at (all = every corner, temperature or supply
 #        of the table below); a point without a measurement is "not measured", never met (zf unmet).
 # conditions_why: why a row is defined at fewer points than the whole table.
-# worst: the row's known worst PVT point(s) [corner, temp C, vdd V], read from the block's last full
-#        run (docs/ci_budget.md lists the runs); a short bench runs typical plus these points.
+# worst: the row's known worst PVT point(s) [corner, temp C, vdd V], read from the last full run of the
+#        bench that measures it (docs/ci_budget.md lists the runs); a short bench runs typical plus these points.
+# bench: where the row is measured, the bench whose results hold it (`zf bench <bench>`, results/<bench>.json
+#        and, after layout, <bench>_post.json); without it, the block's own bench. The LNA's rows and the
+#        buffer's hold at the tile's pins: RFIN to RFOUT through the LNA and the buffer, on the real bias
+#        chain, at the operating point the power-up reaches (`zf bench tile`). The LNA's bench between
+#        50 ohm ports and the buffer's alone are characterisation: they gate nothing (docs/lna.md, docs/tile.md).
 #
 # NF convention: noise factor with the source resistor's noise taken at
 # T0 = 290 K (IEEE standard), whatever the circuit temperature; benches that
@@ -26,6 +31,7 @@ rows:
   # ------------------------------------------------------------------ LNA
   - id: lna_idd
     block: lna
+    bench: tile
     param: Supply current of the LNA (both gain stages)
     unit: A
     kind: max
@@ -35,6 +41,7 @@ rows:
     worst: [[ff, 125, 1.32]]
   - id: s21_b1
     block: lna
+    bench: tile
     param: S21 at the lower band centre (2.45 GHz on the default profile)
     unit: dB
     kind: min
@@ -44,6 +51,7 @@ rows:
     worst: [[ss, 125, 1.08]]
   - id: s21_b2
     block: lna
+    bench: tile
     param: S21 at the upper band centre (5.3 GHz)
     unit: dB
     kind: min
@@ -53,6 +61,7 @@ rows:
     worst: [[ss, 125, 1.08]]
   - id: nf_b1
     block: lna
+    bench: tile
     param: Noise figure at the lower band centre (2.45 GHz), source at 290 K
     unit: dB
     kind: max
@@ -62,6 +71,7 @@ rows:
     worst: [[ss, 125, 1.08]]
   - id: nf_b2
     block: lna
+    bench: tile
     param: Noise figure at the upper band centre (5.3 GHz), source at 290 K
     unit: dB
     kind: max
@@ -71,24 +81,27 @@ rows:
     worst: [[ss, 125, 1.08]]
   - id: s11_b1
     block: lna
+    bench: tile
     param: S11, worst point across the lower band (2.4-2.5 GHz)
     unit: dB
     kind: max
     requested: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ff, 125, 1.32]]
+    worst: [[ff, 125, 1.2]]
   - id: s11_b2
     block: lna
+    bench: tile
     param: S11, worst point across the upper band (5.15-5.35 GHz)
     unit: dB
     kind: max
     requested: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ff, -40, 1.32]]
+    worst: [[ss, -40, 1.08]]
   - id: s12
     block: lna
+    bench: tile
     param: S12 (reverse isolation), worst point across both bands
     unit: dB
     kind: max
@@ -107,15 +120,17 @@ rows:
     worst: [[fs, 125, 1.08]]
   - id: iip3_b1
     block: lna
+    bench: tile
     param: Input-referred IP3 at the lower band centre (two tones)
     unit: dBm
     kind: min
     requested: -10
     limit: -10
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ss, -40, 1.32]]
+    worst: [[ff, -40, 1.32]]
   - id: lna_mu_min
     block: lna
+    bench: tile
     param: Stability, smallest Edwards-Sinsky mu from 0.1 to 20 GHz (mu > 1 is unconditional)
     unit: "-"
     kind: min
@@ -126,7 +141,7 @@ rows:
       into some source or load meets no other row. mu > 1 over 0.1-20 GHz is
       the single-parameter test of unconditional stability.
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ff, -40, 1.32]]
+    worst: [[ff, -40, 1.08]]
   - id: gm_tempvar
     block: bias
     param: LNA M1 transconductance variation over -40..125 C (relative to 27 C)
@@ -217,26 +232,29 @@ rows:
   # ------------------------------------------------------------------ buffer and chain
   - id: buf_s22_b1
     block: buffer
-    param: Buffer S22 into 50 ohm, worst across the lower band
+    bench: tile
+    param: S22 at RFOUT (the buffer's output, the tile's pin) into 50 ohm, worst across the lower band
     unit: dB
     kind: max
     requested: null
     limit: -10
     reason: The buffer's output match, S22 <= -10 dB across both bands into 50 ohm.
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ff, -40, 1.08]]
+    worst: [[ss, 125, 1.32]]
   - id: buf_s22_b2
     block: buffer
-    param: Buffer S22 into 50 ohm, worst across the upper band
+    bench: tile
+    param: S22 at RFOUT (the buffer's output, the tile's pin) into 50 ohm, worst across the upper band
     unit: dB
     kind: max
     requested: null
     limit: -10
     reason: The buffer's output match, S22 <= -10 dB across both bands into 50 ohm.
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ff, -40, 1.08]]
+    worst: [[ff, -40, 1.2]]
   - id: buf_idd
     block: buffer
+    bench: tile
     param: Buffer supply current (from its share of the bias distribution)
     unit: A
     kind: max
@@ -248,85 +266,7 @@ rows:
       +-8 % in simulation, so 3.5 mA bounds it inside the 12 mA tile budget
       (8 + 3.5 + reference < 12 mA).
     conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ff, 125, 1.32]]
-  - id: chain_s21_b1
-    block: tile
-    param: Chain S21 RFIN to RFOUT (LNA + buffer) at the lower band centre
-    unit: dB
-    kind: min
-    requested: null
-    limit: 12
-    reason: The user's LNA gain figure must hold at the tile's output pin, so the buffer may not eat into it.
-    conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ss, -40, 1.08]]
-  - id: chain_s21_b2
-    block: tile
-    param: Chain S21 at the upper band centre
-    unit: dB
-    kind: min
-    requested: null
-    limit: 8
-    reason: The user's LNA gain figure must hold at the tile's output pin.
-    conditions: {corners: all, temps: all, vdd: all}
-  - id: chain_nf_b1
-    block: tile
-    param: Chain NF at the lower band centre, source at 290 K
-    unit: dB
-    kind: max
-    requested: null
-    limit: 4.5
-    reason: The user's NF figure must hold through the buffer and with the real bias chain.
-    conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ss, 125, 1.08]]
-  - id: chain_nf_b2
-    block: tile
-    param: Chain NF at the upper band centre, source at 290 K
-    unit: dB
-    kind: max
-    requested: null
-    limit: 5.5
-    reason: The user's NF figure must hold through the buffer and with the real bias chain.
-    conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ss, 125, 1.08]]
-  - id: chain_s11
-    block: tile
-    param: Chain S11, worst across both bands
-    unit: dB
-    kind: max
-    requested: null
-    limit: -10
-    reason: The user's S11 figure must hold at the tile's input pin.
-    conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ff, -40, 1.32]]
-  - id: chain_s22
-    block: tile
-    param: Chain S22, worst across both bands
-    unit: dB
-    kind: max
-    requested: null
-    limit: -10
-    reason: The buffer's S22 figure must hold at the tile's output pin.
-    conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ff, -40, 1.32]]
-  - id: chain_s12
-    block: tile
-    param: Chain S12, worst across both bands
-    unit: dB
-    kind: max
-    requested: null
-    limit: -30
-    reason: Our LNA S12 limit, at the tile's pins; the buffer only adds isolation.
-    conditions: {corners: all, temps: all, vdd: all}
-  - id: chain_iip3_b1
-    block: tile
-    param: Chain input IP3 at the lower band centre
-    unit: dBm
-    kind: min
-    requested: null
-    limit: -10
-    reason: The user's IIP3 figure must hold at the tile's pins; the buffer must not spoil it.
-    conditions: {corners: all, temps: all, vdd: all}
-    worst: [[ss, -40, 1.32]]
+    worst: [[ff, 27, 1.32]]
   - id: tile_idd
     block: tile
     param: Tile supply current (LNA, buffer, reference, bias)
@@ -348,6 +288,7 @@ rows:
       row); the bias chain after it (constant-gm start, mirrors, decoupling and
       the M1 gate's RC through the large feed resistor) is given 10 us more.
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[fs, 125, 1.08]]
   - id: tile_op_match
     block: tile
     param: Largest difference between the settled power-up transient and the small-signal operating point on any bias node
@@ -357,6 +298,7 @@ rows:
     limit: 5.0e-3
     reason: The small-signal figures are only valid at the very operating point the power-up reaches, within a few mV on every bias node.
     conditions: {corners: all, temps: all, vdd: all}
+    worst: [[ff, -40, 1.08]]
   # ------------------------------------------------------------------ tile
   - id: tile_w
     block: tile

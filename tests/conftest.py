@@ -78,23 +78,30 @@ def check_follows_figures(block: str) -> dict:
     res = json.loads((RESULTS / f"{block}.json").read_text())
     code = main(["check", block])
     chk = json.loads((RESULTS / f"{block}_check.json").read_text())
-    failing = spec.failed_rows(res["rows"])
+    held = {r["id"] for r in spec.rows() if spec.bench_of(r) == block}
+    failing = [f for f in spec.failed_rows(res["rows"]) if f in held]
     missing = [o for o in chk["rows"] if o.get("note") in ("not measured", "missing")]
     assert code == (0 if not failing and (res.get("short") or not missing) else 1), (failing, missing)
-    flagged = sorted({o["param"] for o in chk["rows"] if o["margin"] is not None and o["margin"] < 0})
+    flagged = sorted({o["param"] for o in chk["rows"] if o["margin"] is not None and o["margin"] < 0
+                      and not o["pass"]})
     assert flagged == failing
+    # another bench's rows measured here are characterisation: never failing, their margin kept
+    for o in chk["rows"]:
+        if o["param"] not in held:
+            assert o["pass"] and o["note"].startswith("characterisation"), o
     return chk
 
 
 @pytest.fixture(scope="session")
-def lna_signed(lna_short):
+def lna_signed(tile_short):
     """The LNA's sign-off (zf.blocks.lna.layout.signoff: DRC, LVS, our rules, Magic extraction and the
-    post-layout re-bench) of the committed design, once per run; the schematic-with-wiring column is the
-    run's LNA short bench (lna_short), not a second run of it. Outputs under test_lna_layout/lna."""
-    from zf import BUILD
-    from zf.blocks.lna import layout
-    return layout.signoff(lna_short[0], BUILD / "test_lna_layout" / "lna", rebench=True, quiet=True,
-                          write_results=False, pre_points=lna_short[1]["detail"]["points"])
+    post-layout re-bench in the tile, at its pins) of the committed design, once per run; the
+    schematic-with-wiring column is the run's tile short bench (tile_short), not a second run of it.
+    Outputs under test_lna_layout/lna."""
+    from zf import BUILD, profile
+    from zf.blocks.lna import design, layout
+    return layout.signoff(design.for_profile(profile.load()), BUILD / "test_lna_layout" / "lna", rebench=True,
+                          quiet=True, write_results=False, pre_points=tile_short["detail"])
 
 
 @pytest.fixture(scope="session")

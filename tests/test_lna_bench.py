@@ -23,12 +23,12 @@ def test_short_bench_covers_every_row_and_point(short_run):
 
 
 def test_short_bench_check_follows_its_figures(short_run):
-    """`zf check lna` on the short bench: its verdict follows the measured values, and every row's points
-    outside the short set are printed as not measured (45 - 7 of them), never as met."""
+    """`zf check lna` on the short bench: the LNA's rows hold at the tile's pins, so every figure of its own
+    bench (between 50 ohm ports) is characterisation, printed with its margin, gating nothing."""
     chk = check_follows_figures("lna")
-    nm = {o["param"]: len(o["points"]) for o in chk["rows"] if o.get("note") == "not measured"}
-    n_short = len(fanout.short_points("lna"))
-    assert nm == {r["id"]: 45 - n_short for r in spec.rows("lna")}
+    assert {o["param"] for o in chk["rows"]} == {r["id"] for r in spec.rows("lna")}
+    assert all(o["pass"] and o["note"] == "characterisation (held by zf bench tile)" for o in chk["rows"])
+    assert not [o for o in chk["rows"] if o.get("note") in ("not measured", "missing")]
 
 
 def test_short_bench_figures_are_physical(short_run):

@@ -12,7 +12,6 @@ from pathlib import Path
 import pytest
 
 from zf import BUILD, profile
-from zf.bench import fanout
 from zf.blocks.lna import design
 from zf.blocks.lna import layout as LY
 from zf.blocks.lna import lvs_netlist as LV
@@ -41,9 +40,8 @@ def test_hand_start_is_drawable():
 
 
 @pytest.fixture(scope="module")
-def signed(d, lna_short, lna_signed):
-    """The sign-off with its post-layout re-bench (the session's lna_signed, tests/conftest.py)."""
-    assert lna_short[0] == d
+def signed(lna_signed):
+    """The sign-off with its post-layout re-bench in the tile (the session's lna_signed, tests/conftest.py)."""
     return lna_signed
 
 
@@ -102,16 +100,29 @@ def test_lna_extraction(signed, d):
     assert len(re.findall(r"^C\d+ ", text, re.M)) > 20
 
 
-def test_lna_post_layout_rebench_meets_spec(signed):
-    """The extracted netlist (Magic C, the routes' R and L, our spirals) re-benched at typical and the
-    two extreme corners holds every LNA row (`zf check lna --post`), and it is a different circuit
-    from the bare schematic (the parasitics are really in it)."""
-    assert signed["check_post"] is True
+def test_lna_post_layout_rebench_meets_spec(signed, tile_short):
+    """The extracted netlist (Magic C, the routes' R and L, our spirals) re-benched in the tile, at its pins, at
+    the tile's short RF set: `zf check tile --post` fails no row there that the schematic with the layout's
+    wiring estimate (the session's `zf bench tile --short`) passes at the same point, the two agree within
+    0.3 dB of NF and 1.5 dB of gain, and the extracted netlist is a different circuit from the bare schematic
+    (the parasitics are really in it). A row both fail (IIP3 at the tile's pins) is the unmet list's."""
+    import json
+    from zf import RESULTS
+    from zf.blocks.tile import bench as tile_bench
+    from zf.signoff import spec
     pts = signed["rebench"]["points"]
-    assert len(pts) == len(fanout.short_points("lna"))
+    assert {(e["pre"]["corner"], e["pre"]["temp"], e["pre"]["vdd"]) for e in pts} == set(tile_bench.SHORT)
     for e in pts:
         assert abs(e["post"]["s21_b2"] - e["sch"]["s21_b2"]) > 1.0
-        assert abs(e["post"]["nf_b1"] - e["pre"]["nf_b1"]) < 0.3
+        assert abs(e["post"]["nf_b1"] - e["pre"]["nf_b1"]) < 0.3 and abs(e["post"]["nf_b2"] - e["pre"]["nf_b2"]) < 0.3
+        assert abs(e["post"]["s21_b1"] - e["pre"]["s21_b1"]) < 1.5 and abs(e["post"]["s21_b2"] - e["pre"]["s21_b2"]) < 1.5
+    post = json.loads((RESULTS / "tile_post.json").read_text())
+    assert post["post"] is True
+    key = lambda m: (m["param"], m["corner"], m["temp"], m["vdd"])  # noqa: E731
+    pre_fail = {key(m) for m in tile_short["rows"] if m["param"] in spec.failed_rows([m])}
+    post_fail = {key(m) for m in post["rows"] if m["param"] in spec.failed_rows([m])}
+    assert post_fail <= pre_fail, sorted(post_fail - pre_fail)
+    assert signed["check_post"] is (not post_fail)
 
 
 def test_other_bands_profile_regenerates_and_passes_drc_lvs(d):

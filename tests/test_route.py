@@ -62,7 +62,9 @@ def test_series_routes_split_the_named_terminal_only_in_the_bench():
     m2 = next(ln for ln in body if ln.startswith("XM2 ")).split()
     assert m1[1:5] == ["dm1", "g1_rt0", "s1", "vss"]
     assert m2[1:5] == ["d1_rt1", "vcas", "dm1", "vss"]
-    assert "Rroute0 g1 g1_rm0 0.9" in body and "Lroute0 g1_rm0 g1_rt0 300p" in body
+    # the route's R carries the metal's TC1, as the spirals' do (the same aluminium)
+    assert f"Rroute0 g1 g1_rm0 0.9 tc1={kit.metal_tc1():.6g}" in body and "Lroute0 g1_rm0 g1_rt0 300p" in body
+    assert 0.002 < kit.metal_tc1() < 0.006
     assert "Lroute1 d1_rm1 d1_rt1 700p" in body
     # Lp and Cp stay on g1, beyond the route
     assert any(ln.startswith("XLp na g1 ") for ln in body)

@@ -62,7 +62,15 @@ def test_check_fails_on_planted_out_of_limit_value(tmp_path):
 
 
 def test_check_fails_on_missing_row(tmp_path):
+    """A full run without a row fails; a short bench (or a post-layout one) without it passes what it measured
+    and prints the row as missing, which `zf unmet` lists as not measured."""
     _write(tmp_path, "tile", [_row("tile_w", 950, "um")])
+    assert not spec.check("tile", tmp_path, spec_path=SMALL)
+    (tmp_path / "tile.json").write_text(json.dumps({"short": True, "rows": [_row("tile_w", 950, "um")]}))
+    assert spec.check("tile", tmp_path, spec_path=SMALL)
+    out = json.loads((tmp_path / "tile_check.json").read_text())["rows"]
+    assert [(o["param"], o.get("note")) for o in out] == [("tile_w", None), ("tile_h", "missing")]
+    (tmp_path / "tile.json").write_text(json.dumps({"short": True, "rows": [_row("tile_w", 1001, "um")]}))
     assert not spec.check("tile", tmp_path, spec_path=SMALL)
 
 
@@ -81,16 +89,43 @@ def test_margin_kinds():
 
 
 def test_short_sets_run_every_rows_stated_worst_point():
-    """A short bench runs typical plus each of its rows' known worst points, as the table states them."""
+    """A short bench runs typical plus the known worst points of the rows it holds or characterises, as the
+    table states them; the tile's short RF set those of the rows it measures only there (power-up, two-tone),
+    every other row it holds being measured at all 45 points in every run."""
     from zf.bench import fanout
-    for block in ("lna", "buffer", "tile"):
+    from zf.blocks.tile import bench as tile_bench
+    for block in ("lna", "buffer"):
         pts = fanout.short_points(block)
         assert pts[0] == fanout.TYPICAL and len(set(pts)) == len(pts)
         for r in spec.rows(block):
             for c, t, v in r.get("worst") or []:
                 assert (c, float(t), float(v)) in pts, (block, r["id"])
-    # the post-layout re-bench and `zf bench lna --short` run the same set
+    pts = tile_bench.SHORT
+    assert pts[0] == fanout.TYPICAL and len(set(pts)) == len(pts)
+    for rid in tile_bench.RF_SET_ROWS:
+        assert spec.bench_of(spec.row(rid)) == "tile"
+        for c, t, v in spec.row(rid)["worst"]:
+            assert (c, float(t), float(v)) in pts, rid
+    # `zf bench lna --short` runs the LNA's set
     assert fanout.points(short=True) == list(fanout.short_points("lna"))
+
+
+def test_the_lnas_and_the_buffers_rows_hold_at_the_tiles_pins(tmp_path):
+    """Where each row is measured: the user's LNA rows and the buffer's at the tile's pins (the tile's
+    bench), one row per figure with the user's id; the reference's and the bias generator's at their own
+    benches. A bench no block of the table names is refused."""
+    from zf.errors import ZfError
+    at_tile = {"lna_idd", "s21_b1", "s21_b2", "nf_b1", "nf_b2", "s11_b1", "s11_b2", "s12", "iip3_b1",
+               "lna_mu_min", "buf_s22_b1", "buf_s22_b2", "buf_idd", "tile_idd", "tile_settle", "tile_op_match",
+               "tile_w", "tile_h"}
+    assert {r["id"] for r in spec.rows() if spec.bench_of(r) == "tile"} == at_tile
+    assert not [r["id"] for r in spec.rows() if r["id"].startswith("chain_")]
+    assert {r["id"] for r in spec.bench_rows("lna")} == set() and {r["id"] for r in spec.bench_rows("buffer")} == set()
+    assert {spec.bench_of(r) for r in spec.rows("vref")} == {"vref"} and spec.bench_of(spec.row("gm_tempvar")) == "bias"
+    bad = tmp_path / "spec.yaml"
+    bad.write_text(spec.SPEC.read_text().replace("    bench: tile\n", "    bench: nobench\n", 1))
+    with pytest.raises(ZfError, match="bench 'nobench' is no block of the table"):
+        spec.load(bad)
 
 
 def test_a_worst_point_off_the_table_is_refused(tmp_path):
@@ -131,6 +166,42 @@ def test_rows_ask_the_whole_table_unless_they_say_why():
         if pts is None or len(pts) < whole:
             assert len(r.get("conditions_why", "").split()) >= 5, r["id"]
     # the rows once narrowed ask every corner, temperature and supply
-    for rid in ("gm_tempvar", "startup", "chain_s21_b1", "chain_s21_b2", "chain_nf_b1", "chain_nf_b2", "chain_s11",
-                "chain_s22", "chain_s12", "chain_iip3_b1", "tile_idd", "tile_settle", "tile_op_match"):
+    for rid in ("gm_tempvar", "startup", "s21_b1", "s21_b2", "nf_b1", "nf_b2", "s11_b1", "s11_b2", "s12", "iip3_b1",
+                "lna_mu_min", "buf_s22_b1", "buf_s22_b2", "tile_idd", "tile_settle", "tile_op_match"):
         assert len(spec.required_points(spec.row(rid), d)) == whole, rid
+
+
+def test_another_benchs_figures_are_characterisation(tmp_path):
+    """A row held by the tile's bench, measured by the LNA's own: `zf check lna` prints it with its margin as
+    characterisation and passes whatever it holds (a value just past the limit, on either side of the
+    limit's sense); `zf check tile` with the same value fails."""
+    lim_nf, lim_s21 = spec.row("nf_b1")["limit"], spec.row("s21_b1")["limit"]
+    rows = [{"param": "nf_b1", "corner": "tt", "temp": 27, "vdd": 1.2, "value": lim_nf + 0.01, "unit": "dB"},
+            {"param": "s21_b1", "corner": "tt", "temp": 27, "vdd": 1.2, "value": lim_s21 - 0.01, "unit": "dB"}]
+    for name in ("lna", "tile"):
+        (tmp_path / f"{name}.json").write_text(json.dumps({"short": True, "rows": rows}))
+    assert spec.check("lna", tmp_path) is True
+    out = json.loads((tmp_path / "lna_check.json").read_text())["rows"]
+    assert [(o["param"], o["pass"], o["margin"] < 0) for o in out] == [("nf_b1", True, True), ("s21_b1", True, True)]
+    assert all(o["note"] == "characterisation (held by zf bench tile)" for o in out)
+    assert spec.check("tile", tmp_path) is False
+    out = json.loads((tmp_path / "tile_check.json").read_text())["rows"]
+    assert {o["param"] for o in out if not o["pass"] and o.get("note") is None} == {"nf_b1", "s21_b1"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("rid,worse,better", [("nf_b1", 4.4, 4.1), ("s21_b1", 12.5, 14.0), ("gm_tempvar", -9.0, 3.0),
+                                              ("vref", 0.611, 0.6)])
+def test_worst_entry_is_the_least_margin_in_either_order(rid, worse, better, order):
+    """The worst-case table takes, per row, the value of least margin (the largest NF, the smallest S21, the
+    largest magnitude, the one nearest a window's edge) whichever comes first, and counts the failing ones."""
+    pts = [("tt", 27.0, 1.2), ("ss", 125.0, 1.08)]
+    vals = (worse, better) if order == 0 else (better, worse)
+    ms = [{"param": rid, "corner": c, "temp": t, "vdd": v, "value": x} for (c, t, v), x in zip(pts, vals)]
+    (e,) = spec.worst_entries(ms, [spec.row(rid)])
+    assert e["worst"] == worse and (e["corner"], e["temp"]) == pts[order][:2] and e["n"] == 2
+    assert e["failing"] == 0 and e["margin"] == pytest.approx(spec.margin(spec.row(rid), worse))
+    ms[order]["value"] = {"max": 1e3, "min": -1e3, "absmax": 1e3, "range": 1e3}[spec.row(rid)["kind"]]
+    (e,) = spec.worst_entries(ms, [spec.row(rid)])
+    assert e["failing"] == 1 and e["margin"] < 0
+    assert f"| {rid} |" in spec.worst_markdown([e])

@@ -38,7 +38,7 @@ def test_powerup_settles_and_small_signal_matches_transient(short_run):
     rows = {(m["param"], m["corner"], m["temp"], m["vdd"]): m["value"] for m in short_run["rows"]
             if m["param"] in ("tile_settle", "tile_op_match")}
     assert {(c, t, v) for _, c, t, v in rows} == pts
-    for d in short_run["detail"]:
+    for d in (e for e in short_run["detail"] if e["rf_set"]):
         key = (d["corner"], d["temp"], d["vdd"])
         assert 0.5 < d["vref"] < 0.7                               # started, not the zero state
         assert 0 <= rows[("tile_settle",) + key] == max(d["settle_s"].values()) < bench.RAMPS[-1] + 1e-3
@@ -49,11 +49,12 @@ def test_powerup_settles_and_small_signal_matches_transient(short_run):
 def _expected_unmet(measured: list, short_points) -> set:
     """The rows the list must hold when these are the only results, computed here from them and the table
     alone: a value outside its limit (plain comparisons), or a point of the table's grid the row asks for
-    and lacks (every row of the table: the tile's bench also measures the LNA's and the buffer's currents)."""
+    and lacks (every row of the table; only the rows the tile's bench holds have figures here)."""
     d = spec.load()
     out = set()
     for r in spec.rows():
-        ms = [m for m in measured if m["param"] == r["id"]]
+        # a row counts the tile's figures only if the tile's bench holds it (spec.bench_of)
+        ms = [m for m in measured if m["param"] == r["id"]] if spec.bench_of(r) == "tile" else []
         lim, k = r["limit"], r["kind"]
         bad = [m for m in ms if (k == "max" and m["value"] > lim) or (k == "min" and m["value"] < lim)
                or (k == "absmax" and abs(m["value"]) > lim) or (k == "range" and not lim[0] <= m["value"] <= lim[1])]
@@ -122,22 +123,49 @@ def test_currents_cover_every_pvt_point_and_match_the_blocks_at_typical(short_ru
 
 
 def test_command_line_points():
-    """`zf bench tile`: the short set or the full grid, narrowed by --corner/--temp/--vdd; the currents at
-    every point of the table's grid the lists allow (all 45 without them); a list that leaves no point
-    is an error."""
+    """`zf bench tile`: the short set or the full grid (all 45 points), narrowed by --corner/--temp/--vdd; the
+    currents and small-signal figures at every point of the table's grid the lists allow (all 45 without
+    them); a list that leaves no point is an error."""
     from zf.blocks.tile.cli import tile_points
     from zf.errors import ZfError
     assert tile_points(True) == (list(bench.SHORT), bench.fanout.points())
-    assert len(tile_points(True)[1]) == 45
-    assert tile_points(False)[0] == bench.full_points()
+    assert len(tile_points(True)[1]) == 45 and len(tile_points(False)[0]) == 45
+    assert tile_points(False)[0] == bench.full_points() == bench.fanout.points()
     assert tile_points(False, "tt", "27", "1.2") == ([("tt", 27.0, 1.2)], [("tt", 27.0, 1.2)])
-    pts, cur = tile_points(True, "ss")
-    assert pts == [p for p in bench.SHORT if p[0] == "ss"] and len(cur) == 9
-    assert [p[0] for p in tile_points(False, "ss,sf")[0]] == ["ss"] * 9      # the full RF set: tt, ss, ff
+    pts, cur = tile_points(True, "ff")
+    assert pts == [p for p in bench.SHORT if p[0] == "ff"] and pts and len(cur) == 9
+    assert [p[0] for p in tile_points(False, "ss,sf")[0]] == ["ss"] * 9 + ["sf"] * 9
     with pytest.raises(ZfError, match="no PVT point left"):
-        tile_points(False, "sf")
+        tile_points(True, "sf", "27")
     with pytest.raises(ZfError, match="--corner"):
         tile_points(True, "xx")
+
+
+def test_small_signal_rows_at_every_point(short_run):
+    """Every row the tile's bench holds but the power-up and two-tone ones is measured at all 45 points in the
+    short run; those at the short RF set."""
+    rows = short_run["rows"]
+    for rid in list(bench.SP_ROWS) + ["lna_idd", "buf_idd", "tile_idd"]:
+        assert len({(m["corner"], m["temp"], m["vdd"]) for m in rows if m["param"] == rid}) == 45, rid
+    for rid in bench.RF_SET_ROWS:
+        assert {(m["corner"], m["temp"], m["vdd"]) for m in rows if m["param"] == rid} == set(bench.SHORT), rid
+
+
+def test_small_signal_at_a_dc_operating_point_is_the_power_ups(short_run):
+    """The small-signal figures the sweep takes at a DC operating point (the bandgap's running-state nodeset,
+    current_decks) are those of the deck at the state the power-up reached, at typical: an independent
+    operating point and deck, the same S21, NF, S11, S22 and mu."""
+    from zf.bench import sparams
+    from zf.bench.runner import run_many
+    (r,) = run_many(bench.current_decks(profile.load(), None, [bench.fanout.TYPICAL], [bench.fanout.TYPICAL],
+                                        tag="indep"), group="tile_indep", quiet=True)
+    prof = profile.load()
+    m = sparams.metrics(sparams.parse(r), prof.bands_ghz, prof.band_edges_ghz)
+    typ = next(e for e in short_run["detail"] if e["rf_set"] and (e["corner"], e["temp"], e["vdd"]) ==
+               bench.fanout.TYPICAL)
+    for k in ("s21_b1", "s21_b2", "nf_b1", "nf_b2", "s11_b1", "s11_b2", "s22_b1", "s22_b2"):
+        assert abs(m[k] - typ[k]) < 0.02, (k, m[k], typ[k])
+    assert abs(m["mu_min"] - typ["mu_min"]) < 1e-3
 
 
 def test_bias_nodes_are_the_nodes_the_netlist_holds():
@@ -156,12 +184,13 @@ def test_bias_nodes_are_the_nodes_the_netlist_holds():
     assert bench._holds(subs, "xt.xlna.g4")
 
 
-def test_buffer_short_bench_check_follows_its_figures():
+def test_buffer_short_bench_is_characterisation():
+    """The buffer's own bench (50 ohm source) holds no row: its rows are the tile's, at RFOUT. `zf check
+    buffer` prints its figures as characterisation and gates nothing."""
     buffer_bench.bench(profile.load(), short=True)
     chk = check_follows_figures("buffer")
-    n = len(bench.fanout.short_points("buffer"))
-    assert {o["param"]: len(o["points"]) for o in chk["rows"] if o.get("note")} == \
-        {r["id"]: 45 - n for r in spec.rows("buffer")}
+    assert chk["rows"] and all(o["note"].startswith("characterisation") for o in chk["rows"])
+    assert {o["param"] for o in chk["rows"]} == {r["id"] for r in spec.rows("buffer")}
 
 
 def test_extremes_are_least_then_greatest_in_either_order():
@@ -200,3 +229,39 @@ def test_m1_report_beside_the_lnas_own_bench(short_run, lna_short):
             (row,) = [x for x in lna_rows if x["param"] == rid and (x["corner"], x["temp"], x["vdd"]) ==
                       (e["corner"], e["temp"], e["vdd"])]
             assert abs(row["value"] - e["chain"][rid]) < 0.01, (rid, row["value"], e["chain"][rid])
+
+
+def test_spiral_r_scaling_touches_only_the_spirals_series_r():
+    """The sensitivity's netlist: every spiral's metal ladder (Ra, Rb*, Rdc) times k, nothing else: the
+    substrate resistors, the inductances, the route resistors and the devices as they were; and the LNA's
+    own bench reads a lower S21 and higher NF at typical with it (lossier spirals)."""
+    from zf.blocks.lna import design, netlist
+    d = design.for_profile(profile.load())
+    text = netlist.bench_block(d)
+    out = bench.scale_spiral_r(text, 1.5)
+    a, b = text.split("\n"), out.split("\n")
+    assert len(a) == len(b)
+    changed = [(x, y) for x, y in zip(a, b) if x != y]
+    n_series = sum(len(m.ladder[1]) + 1 if m.ladder else 1 for m in d.spiral_models().values())
+    assert len(changed) == n_series
+    for x, y in changed:
+        assert x.split()[0] in ("Ra", "Rdc") or x.split()[0].startswith("Rb")
+        assert float(y.split()[3]) == pytest.approx(1.5 * float(x.split()[3]), rel=1e-5)
+        assert x.split()[4:] == y.split()[4:]            # the metal TC stays
+    assert not any(x.startswith(("Rsi", "Rroute")) for x, _ in changed)
+    assert bench.scale_spiral_r(text, 1.0) == text
+
+
+def test_chain_nf_and_iip3_agree_with_independent_analyses(short_run):
+    """At typical: the chain's NF from the sp deck equals the .noise analysis' own F (its generators summed,
+    the source at 290 K) within 0.05 dB in both bands, and the generators add up to the total; the two-tone's
+    fundamental gain is the S21 at the tones within 1 dB and its IM3 rises 3 dB per dB of input (2.7-3.3),
+    so the IIP3 comes from the small-signal region."""
+    typ = next(e for e in short_run["detail"] if e["rf_set"] and (e["corner"], e["temp"], e["vdd"]) ==
+               bench.fanout.TYPICAL)
+    ns = bench.noise_split()
+    assert ns["f"] == pytest.approx([b * 1e9 for b in profile.load().bands_ghz])
+    assert abs(ns["F_db"][0] - typ["nf_b1"]) < 0.05 and abs(ns["F_db"][1] - typ["nf_b2"]) < 0.05, (ns["F_db"], typ)
+    assert ns["sum_check"] == pytest.approx([1.0, 1.0], abs=1e-6)
+    assert abs(typ["iip3_gain_db"] - typ["s21_b1"]) < 1.0
+    assert 2.7 < typ["iip3_slope"] < 3.3

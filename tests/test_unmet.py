@@ -170,3 +170,30 @@ def test_the_cli_prints_and_writes_the_list(tmp_path, monkeypatch, capsys):
     assert all({"kind", "id", "what"} <= set(e) for e in saved)
     assert {"value", "where", "limit", "requested", "margin"} <= set(saved[0])
     assert not math.isnan(saved[0]["margin"])
+
+
+def test_a_row_counts_only_its_own_benchs_figures(tmp_path):
+    """k_max held by bench `pins` (its `bench`): the figures of its block's own bench (blk.json) are
+    characterisation: one far past the limit lists nothing once pins.json holds the row inside it, and the
+    row's points that pins.json lacks are not measured whatever blk.json holds; a figure just past the limit
+    in pins.json (or in pins_post.json) lists it."""
+    table = yaml.safe_load(KINDS.read_text())
+    table["rows"][0]["bench"] = "pins"
+    table["rows"].append({"id": "k_pin", "block": "pins", "param": "a second block's row", "unit": "dB",
+                          "kind": "max", "requested": 10, "limit": 10, "conditions": {}, "conditions_why":
+                          "one figure for the test, at no point"})
+    sp = tmp_path / "kinds_bench.yaml"
+    sp.write_text(yaml.safe_dump(table))
+    blk = [m for m in _all_inside() if m["param"] != "k_max"] + [_m("k_max", p, 50.0) for p in POINTS]
+    pin_row = {"param": "k_pin", "value": 1.0, "unit": "dB"}
+    inside = [pin_row] + [_m("k_max", p, 8.0) for p in POINTS]
+    b = _build(tmp_path / "a", blk, extra={"pins.json": json.dumps({"rows": inside})})
+    assert _rows(b, sp) == []
+    b = _build(tmp_path / "b", blk, extra={"pins.json": json.dumps({"rows": [pin_row, _m("k_max", POINTS[0], 8.0)]})})
+    (e,) = _rows(b, sp)
+    assert e["id"] == "k_max" and "not measured at 1 of 2" in e["what"] and "fails" not in e["what"]
+    for name, rows in (("pins.json", [pin_row, _m("k_max", POINTS[0], 8.0), _m("k_max", POINTS[1], 10.01)]),
+                       ("pins_post.json", [_m("k_max", POINTS[1], 10.01)])):
+        extra = {"pins.json": json.dumps({"rows": inside}), name: json.dumps({"rows": rows})}
+        (e,) = _rows(_build(tmp_path / name, blk, extra=extra), sp)
+        assert e["id"] == "k_max" and e["value"] == 10.01 and "fails at 1 of" in e["what"]

@@ -132,9 +132,12 @@ def space_rule_only(rule: str, minimum: float):
 
 # ---------------------------------------------------------------- the LNA
 @pytest.fixture(scope="module")
-def lna(lna_short):
+def lna():
     """The committed design the sign-off ran on, and its Block (the rule script's amplifying devices)."""
-    return lna_short[0], LY.build(lna_short[0])
+    from zf import profile
+    from zf.blocks.lna import design
+    d = design.for_profile(profile.load())
+    return d, LY.build(d)
 
 
 def reason_on_lna(fault: str, d):

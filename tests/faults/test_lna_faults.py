@@ -1,7 +1,8 @@
-"""The LNA's planted faults: each a patch of its committed design (design_sensor_hub.yaml), caught by the
-product's own bench at the typical point (`zf bench lna --corner tt --temp 27 --vdd 1.2 --rows ...`, the
-S-parameter deck only) and `zf check lna`; the committed design passes the same rows at the same point
-(the session's short bench, tests/conftest.py).
+"""The LNA's planted faults: each a patch of its committed design (design_sensor_hub.yaml), caught at the
+tile's pins, where the LNA's rows hold, by the product's own bench at the typical point (`zf bench tile
+--corner tt --temp 27 --vdd 1.2`: power-up, the chain's S-parameters, noise and IIP3, the currents) and
+`zf check tile`; the committed design passes the same rows at the same point (the session's tile short
+bench, tests/conftest.py).
 
 - lna_m1_quarter.diff: M1 at a quarter of its width (14 copies: each copy a quarter wide), the same
   bias reference: the gain, the match and the noise go; NF and S11 of band 1 fail.
@@ -21,13 +22,13 @@ FAULTS = {"m1_quarter": ("lna_m1_quarter.diff", ("nf_b1", "s11_b1")),
 
 
 @pytest.mark.parametrize("name", list(FAULTS))
-def test_lna_fault_is_caught(tmp_path, lna_short, name):
+def test_lna_fault_is_caught(tmp_path, tile_short, name):
     patch, rows = FAULTS[name]
     tree = patched(tmp_path, patch, touches=DESIGN)
-    p = zf(tree, "bench", "lna", "--corner", "tt", "--temp", "27", "--vdd", "1.2", "--rows", ",".join(rows))
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert results(tree, "lna")["points"] == [list(TYPICAL)]
-    assert set(rows) <= failing(checked(tree, "lna")), p.stdout
+    p = zf(tree, "bench", "tile", "--corner", "tt", "--temp", "27", "--vdd", "1.2")
+    assert p.returncode == 1, p.stdout + p.stderr               # its own check fails
+    assert results(tree, "tile")["points"] == [list(TYPICAL)]
+    assert set(rows) <= failing(checked(tree, "tile")), p.stdout
     # the committed design passes the same rows at the same point
-    ours = [r for r in lna_short[1]["rows"] if r["param"] in rows and at(r, TYPICAL)]
+    ours = [r for r in tile_short["rows"] if r["param"] in rows and at(r, TYPICAL)]
     assert sorted(r["param"] for r in ours) == sorted(rows) and spec.failed_rows(ours) == []

@@ -31,4 +31,8 @@ def test_a_copy_inside_a_repository_is_patched(tmp_path):
     is patched as a plain folder whatever is around it."""
     subprocess.run(["git", "init", "-q", str(tmp_path)], stdin=subprocess.DEVNULL, check=True)
     tree = patched(tmp_path / "in_a_repo", "lna_m1_quarter.diff", touches=DESIGN)
-    assert "  w_um: 5.0\n  ng: 8\n  m: 14" in (tree / DESIGN).read_text()
+    from zf import REPO
+    ours = (REPO / DESIGN).read_text()
+    m1 = ours[ours.index("\nm1:\n"):ours.index("\nm2:\n")]
+    assert "  w_um: 20.0\n" in m1
+    assert m1.replace("  w_um: 20.0\n", "  w_um: 5.0\n") in (tree / DESIGN).read_text()

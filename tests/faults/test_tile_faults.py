@@ -21,7 +21,7 @@ from zf.signoff import spec
 
 # name: patch, the file it changes, the row that must fail, the point where it must
 FAULTS = {"no_startup": ("vref_no_startup.diff", "src/zf/blocks/vref/__init__.py", "tile_settle", TYPICAL),
-          "bias_open": ("tile_bias_open.diff", "src/zf/blocks/tile/__init__.py", "chain_s21_b1", TYPICAL),
+          "bias_open": ("tile_bias_open.diff", "src/zf/blocks/tile/__init__.py", "s21_b1", TYPICAL),
           "rs_low": ("bias_rs_low.diff", "src/zf/blocks/bias/__init__.py", "lna_idd", ("ff", 125.0, 1.32))}
 
 

@@ -49,6 +49,10 @@ def load(path: Path = SPEC) -> dict:
         if narrowed and not r.get("conditions_why"):
             raise ZfError(f"{path}: spec row {r['id']} is defined at fewer points than the whole table; say why "
                           f"in conditions_why, or make its conditions all")
+        blocks = {x["block"] for x in d["rows"]}
+        if r.get("bench", r["block"]) not in blocks:
+            raise ZfError(f"{path}: spec row {r['id']}: bench '{r['bench']}' is no block of the table "
+                          f"({', '.join(sorted(blocks))}); name the bench whose results hold the row")
         oor = r.get("out_of_reach")
         if oor is not None and not (isinstance(oor, dict) and oor.get("doc") and "best" in oor):
             raise ZfError(f"{path}: spec row {r['id']}: out_of_reach needs doc (docs/<file>.md#<section> with the "
@@ -66,6 +70,16 @@ def rows(block: str | None = None, path: Path = SPEC) -> list[dict]:
     return [r for r in load(path)["rows"] if block is None or r["block"] == block]
 
 
+def bench_of(r: dict) -> str:
+    """The bench whose results hold the row (results/<bench>.json): its `bench`, else its block's own."""
+    return r.get("bench") or r["block"]
+
+
+def bench_rows(bench: str, path: Path = SPEC) -> list[dict]:
+    """The rows the bench `bench` holds (bench_of)."""
+    return [r for r in load(path)["rows"] if bench_of(r) == bench]
+
+
 def row(rid: str) -> dict:
     for r in load()["rows"]:
         if r["id"] == rid:
@@ -73,12 +87,18 @@ def row(rid: str) -> dict:
     raise ZfError(f"no spec row '{rid}'")
 
 
-def worst_points(block: str, path: Path = SPEC) -> list[tuple]:
-    """The known worst PVT points of a block's rows (each row's `worst`: [[corner, temp, vdd], ...], read
-    from the block's last full run and written into the table), in table order, each once. A short
-    bench runs these, so each row is measured where it is closest to its limit."""
+def worst_points(bench: str, path: Path = SPEC, ids=None) -> list[tuple]:
+    """The known worst PVT points of the rows a bench holds, or that belong to its block (a block's own bench
+    that only characterises it runs where the block's rows are worst): each row's `worst`, [[corner, temp,
+    vdd], ...], read from the last full run of the bench that holds it and written into the table, in table
+    order, each once; `ids`: of these rows only. A short bench runs these, so each row is measured where it
+    is closest to its limit."""
     pts = []
-    for r in rows(block, path):
+    for r in load(path)["rows"]:
+        if bench_of(r) != bench and r["block"] != bench:
+            continue
+        if ids is not None and r["id"] not in ids:
+            continue
         for c, t, v in r.get("worst") or []:
             p = (str(c), float(t), float(v))
             if p not in pts:
@@ -151,6 +171,37 @@ def margin(r: dict, value: float) -> float:
     return min(value - lo, hi - value)
 
 
+def worst_entries(measured: list[dict], rows_: list[dict]) -> list[dict]:
+    """Per spec row of `rows_` that `measured` holds: its worst value (the least margin, whichever the row's
+    kind), where, the margin, and how many of its measurements fail (the worst-case table of a bench)."""
+    out = []
+    for r in rows_:
+        ms = [m for m in measured if m["param"] == r["id"] and m.get("value") is not None]
+        if not ms:
+            continue
+        w = min(ms, key=lambda m: margin(r, m["value"]))
+        out.append({"param": r["id"], "limit": fmt_limit(r), "unit": r["unit"], "worst": w["value"],
+                    "corner": w.get("corner"), "temp": w.get("temp"), "vdd": w.get("vdd"),
+                    "margin": margin(r, w["value"]), "n": len(ms),
+                    "failing": sum(margin(r, m["value"]) < 0 for m in ms)})
+    return out
+
+
+def worst_markdown(entries: list[dict]) -> str:
+    """worst_entries as a markdown table (currents in mA, times in us)."""
+    scale = {"A": (1e3, "mA"), "s": (1e6, "us")}
+    out = ["| row | limit | worst | where | margin | points failing |", "|---|---|---|---|---|---|"]
+    for w in entries:
+        k, u = scale.get(w["unit"], (1.0, "" if w["unit"] == "-" else w["unit"]))
+        r = row(w["param"])
+        lim = fmt_limit({**r, "limit": [x * k for x in r["limit"]] if isinstance(r["limit"], list)
+                         else r["limit"] * k})
+        where = f"{w['corner']} {w['temp']:g} C {w['vdd']:g} V" if w.get("corner") else "-"
+        out.append(f"| {w['param']} | {lim} {u} | {w['worst'] * k:.4g} {u} | {where} | {w['margin'] * k:+.3g} | "
+                   f"{w['failing']} of {w['n']} |")
+    return "\n".join(out) + "\n"
+
+
 def failed_rows(measured: list[dict]) -> list[str]:
     """Spec row ids among measured rows ({param, value, ...}) that miss their limit."""
     rows = {r["id"]: r for r in load()["rows"]}
@@ -205,6 +256,9 @@ def read_results(src: Path) -> dict:
 
 
 def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path: Path = SPEC) -> bool:
+    """The rows the bench `block` holds (bench_of) against their limits: a failing value or a missing row
+    fails. A row held by another bench that this bench also measures (the LNA's own bench measures the rows
+    the tile's pins hold) is printed as characterisation, with its margin, and gates nothing."""
     name = f"{block}_post" if post else block
     src = results_dir / f"{name}.json"
     if not src.exists():
@@ -213,18 +267,19 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
     measured, short = res["rows"], bool(res.get("short")) or post
     table = load(spec_path)
     spec_rows = {r["id"]: r for r in table["rows"]}
-    block_rows = [r for r in spec_rows.values() if r["block"] == block]
+    held = [r for r in spec_rows.values() if bench_of(r) == block]
     out = []
     unknown = sorted({m["param"] for m in measured} - set(spec_rows))
     if unknown:
         raise ZfError(f"{src}: parameter '{unknown[0]}' is not a spec row id; see `zf spec`")
-    for r in block_rows + [spec_rows[p] for p in sorted({m["param"] for m in measured})
-                           if spec_rows[p]["block"] != block]:
+    for r in held + [spec_rows[p] for p in sorted({m["param"] for m in measured})
+                     if bench_of(spec_rows[p]) != block]:
+        ours = bench_of(r) == block
         ms = [m for m in measured if m["param"] == r["id"]]
         if not ms:
-            if r["block"] == block:
+            if ours:     # a short bench's row it never measured is not measured (never met), as its points are
                 out.append({"param": r["id"], "condition": "-", "value": None, "limit": r["limit"],
-                            "requested": r["requested"], "margin": None, "pass": False, "unit": r["unit"],
+                            "requested": r["requested"], "margin": None, "pass": short, "unit": r["unit"],
                             "note": "missing"})
             continue
         for m in ms:
@@ -232,9 +287,12 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
                 raise ZfError(f"{src}: {r['id']} given in {m['unit']}, the spec row is in {r['unit']}")
             v = m["value"]
             mg = margin(r, v if v is not None else math.nan)
-            out.append({"param": r["id"], "condition": condition(m), "value": v, "limit": r["limit"],
-                        "requested": r["requested"], "margin": mg, "pass": bool(mg >= 0), "unit": r["unit"]})
-        if r["block"] == block:
+            o = {"param": r["id"], "condition": condition(m), "value": v, "limit": r["limit"],
+                 "requested": r["requested"], "margin": mg, "pass": bool(mg >= 0) or not ours, "unit": r["unit"]}
+            if not ours:
+                o["note"] = f"characterisation (held by zf bench {bench_of(r)})"
+            out.append(o)
+        if ours:
             miss = unmeasured(r, measured, table)
             if miss:
                 total = len(required_points(r, table) or [()])
@@ -251,12 +309,18 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
         val = ("NOT MEASURED" if o.get("note") == "not measured" else "MISSING") if o["value"] is None \
             else f"{o['value']:.4g}"
         mg = "-" if o["margin"] is None else f"{o['margin']:+.3g}"
-        flag = "" if o["pass"] and o.get("note") != "not measured" else ("  (short bench)" if o["pass"] else "  FAIL")
+        if (o.get("note") or "").startswith("characterisation"):
+            flag = "  (characterisation: outside its limit)" if o["margin"] < 0 else "  (characterisation)"
+        else:
+            flag = "" if o["pass"] and o.get("note") not in ("not measured", "missing") else \
+                ("  (short bench)" if o["pass"] else "  FAIL")
         print(f"{o['param']:<12} {o['condition'][:34]:<34} {val:>11} {fmt_limit(r):>14} {fmt_requested(r):>10} "
               f"{mg:>10}  {r['unit']}{flag}")
     nfail = sum(not o["pass"] for o in out)
-    nmiss = sum(o.get("note") == "not measured" for o in out)
-    print(f"{name}: {len(out) - nfail - (nmiss if short else 0)} passed, {nfail} failed"
+    nmiss = sum(o.get("note") in ("not measured", "missing") for o in out)
+    nchar = sum((o.get("note") or "").startswith("characterisation") for o in out)
+    print(f"{name}: {len(out) - nfail - nchar - (nmiss if short else 0)} passed, {nfail} failed"
+          + (f", {nchar} characterisation values (rows held by another bench: they gate nothing)" if nchar else "")
           + (f", {nmiss} rows not measured at every point their conditions ask for (a short bench: not met; "
              f"see `zf unmet`)" if short and nmiss else ""))
     return ok

@@ -2,11 +2,12 @@
 
 Three kinds of entry:
   row           a row of spec/spec.yaml whose latest results fail somewhere, or that lacks a
-                measurement at a point its `conditions` ask for ("not measured", never met). The
-                results are the build's results/<block>.json of every block of the table (a bench
-                may measure another block's row: the tile's measures the LNA's and the buffer's
-                currents with the real bias chain) and <block>_post.json (post-layout: failures
-                count, coverage is the pre-layout results'); a row no file measures is not measured.
+                measurement at a point its `conditions` ask for ("not measured", never met). A row's
+                results are those of the bench that holds it (spec.bench_of: its `bench`, else its
+                block): the build's results/<bench>.json and <bench>_post.json (post-layout: failures
+                count, coverage is the pre-layout results'). Another bench's figures of the row (the
+                LNA's own bench between 50 ohm ports) are characterisation and never count; a row
+                no file of its bench measures is not measured.
   item          a part of the tile in spec/deliverables.yaml not built yet: an item is built only
                 when its proof ran and passed in the same build (every test it names passed in the
                 build's test record, tests.json, written by the test run; or the result file it
@@ -47,11 +48,10 @@ def row_entries(results_dir: Path, spec_path: Path = spec.SPEC) -> list[dict]:
             cache[name] = spec.read_results(f)["rows"] if f.is_file() else None
         return cache[name]
 
-    blocks = list(dict.fromkeys(r["block"] for r in table["rows"]))
-    pre_all = [m for b in blocks for m in (measured(b) or [])]
-    post_all = [m for b in blocks for m in (measured(f"{b}_post") or [])]
     out = []
     for r in table["rows"]:
+        bench = spec.bench_of(r)
+        pre_all, post_all = measured(bench) or [], measured(f"{bench}_post") or []
         base = {"id": r["id"], "block": r["block"], "limit": r["limit"], "requested": r["requested"],
                 "unit": r["unit"]}
         oor = r.get("out_of_reach")
@@ -64,8 +64,8 @@ def row_entries(results_dir: Path, spec_path: Path = spec.SPEC) -> list[dict]:
         ms = [dict(m, _post=False) for m in pre] + [dict(m, _post=True) for m in post_all if m["param"] == r["id"]]
         total = len(spec.required_points(r, table) or [()])
         if not ms:
-            why = f"no results for block {r['block']} (zf bench {r['block']})" if measured(r["block"]) is None \
-                else f"no measurement in the results of block {r['block']}"
+            why = f"no results of bench {bench} (zf bench {bench})" if measured(bench) is None \
+                else f"no measurement in the results of bench {bench}"
             out.append({**base, "kind": "row", "what": f"not measured: {why}; {total} point(s) required",
                         "value": None, "where": "-", "margin": None, "missing": total})
             continue

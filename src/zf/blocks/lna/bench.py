@@ -1,4 +1,8 @@
-"""`zf bench lna`: S-parameters, NF, stability, two-tone IIP3, P1dB of the LNA over PVT.
+"""`zf bench lna`: S-parameters, NF, stability, two-tone IIP3, P1dB of the LNA over PVT, between 50 ohm ports.
+
+Characterisation: it gates nothing. The LNA's rows hold at the tile's pins (spec.yaml `bench: tile`,
+`zf bench tile`), where its output network works into the buffer's gate, not into 50 ohm; here the
+same figures of the LNA alone are printed against the limits for comparison (`zf check lna`).
 
 Every deck of the run goes to ngspice in one parallel batch (zf.bench.runner.run_many):
 per PVT point one `sp` deck (0.1-20 GHz, 25 MHz grid, with noise) and four
@@ -258,6 +262,7 @@ def cmd_bench(a) -> int:
     print_worst()
     print(f"wrote {RESULTS / 'lna.json'}, {RESULTS / 'lna_detail.json'}, {BUILD / 'lna'}/*.s2p, "
           f"{RESULTS}/lna_{{s11,s21,nf}}.png ({out['detail']['seconds']:.0f} s)")
+    print("characterisation between 50 ohm ports: the LNA's rows hold at the tile's pins (zf bench tile)")
     return 0
 
 
@@ -312,18 +317,10 @@ def add_cli(sub) -> None:
 
 
 def worst_table(name: str = "lna") -> list[dict]:
-    """Per spec row: the worst value over the run's points, where, and the margin (markdown-ready)."""
+    """Per LNA row: the worst value over the run's points, where, and the margin (markdown-ready)."""
     rows = json.loads((RESULTS / f"{name}.json").read_text())["rows"]
-    out = []
-    for r in specmod.rows("lna"):
-        ms = [m for m in rows if m["param"] == r["id"]]
-        if not ms:
-            continue
-        w = min(ms, key=lambda m: specmod.margin(r, m["value"]))
-        out.append({"param": r["id"], "limit": specmod.fmt_limit(r), "unit": r["unit"], "worst": w["value"],
-                    "where": fanout.tag((w["corner"], w["temp"], w["vdd"])),
-                    "margin": specmod.margin(r, w["value"]), "n": len(ms)})
-    return out
+    return [dict(w, where=fanout.tag((w["corner"], w["temp"], w["vdd"])))
+            for w in specmod.worst_entries(rows, specmod.rows("lna"))]
 
 
 def print_worst(name: str = "lna") -> None:

@@ -1038,8 +1038,9 @@ def post_connectivity(b: Block, netlist_path) -> list[str]:
 def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False, write_results: bool = True,
             pre_points: list | None = None) -> dict:
     """DRC, LVS, our rules, Magic extraction (C) plus the routes' R and L (zf.hand.route) -> post-layout
-    netlist -> re-bench at the short PVT set (pre_points: postlayout.run's);
-    writes <out_dir>/signoff.json and build/results/lna_signoff.json (and lna_post.json if rebench)."""
+    netlist -> re-bench in the tile at its short RF set, where the LNA's rows hold (pre_points:
+    postlayout.run's); writes <out_dir>/signoff.json and build/results/lna_signoff.json (and
+    tile_post.json if rebench)."""
     import json
     from pathlib import Path
     from zf import RESULTS
@@ -1087,7 +1088,7 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
         post = rep["extract"].get("routes", {}).get("netlist", rep["extract"]["netlist"])
         cmp = PL.run(d, post, b.name, quiet=quiet, pre_points=pre_points, pins=b.pins)
         rep["rebench"] = {"points": cmp["points"], "table": PL.table(cmp)}
-        rep["check_post"] = spec.check("lna", post=True)
+        rep["check_post"] = spec.check("tile", post=True)
     summary = {"block": "lna", "chip": d.chip, "drc_violations": sum(rep["drc"].get("counts", {}).values()),
                "drc": rep["drc"]["summary"], "lvs": rep["lvs"]["summary"], "lvs_match": rep["lvs"]["pass"],
                "rules": rep["rules"]["summary"], "extraction_asked": rep["extract"]["asked"],
@@ -1128,9 +1129,10 @@ def cmd_signoff(a) -> int:
     print(f"block {rep['size_um'][0]:.0f} x {rep['size_um'][1]:.0f} um, {rep['area_um2'] / 1e6:.3f} mm2")
     ok = rep["pass"]
     if "rebench" in rep:
-        print("pre- vs post-layout (bare schematic / schematic + wiring estimate, as benched / extracted):")
+        print("pre- vs post-layout at the tile's pins (bare schematic LNA / schematic + wiring estimate, as "
+              "benched / extracted):")
         print(rep["rebench"]["table"])
-        print(f"zf check lna --post: {'PASS' if rep['check_post'] else 'FAIL'} (build/results/lna_post_check.json)")
+        print(f"zf check tile --post: {'PASS' if rep['check_post'] else 'FAIL'} (build/results/tile_post_check.json)")
     print(f"report: {Path(OUT) / 'signoff.json'}, build/results/lna_signoff.json")
     return 0 if ok else 1
 

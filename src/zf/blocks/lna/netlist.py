@@ -137,7 +137,10 @@ def series_routes(text: str, subckt: str, rl: list, scale: float = 1.0, source: 
     """Put each route's series R and L ([net, instance, ohm, pH], zf.hand.route via the layout) between
     `instance`'s terminal on `net` and the rest of the net: the instance is the device at the route's
     near end (M1's gate for g1), the rest of the net (spirals, caps, wiring C) sits at its far end.
-    Works on the schematic block and on the extracted netlist alike (instance names as given)."""
+    Works on the schematic block and on the extracted netlist alike (instance names as given). The routes
+    are the same aluminium as the spirals: their R carries the metal's TC1 (kit.metal_tc1), as the
+    spirals' resistors do (zf.hand.spiral)."""
+    tc = kit.metal_tc1()
     lines = text.split("\n")
     start = next(i for i, ln in enumerate(lines) if ln.lower().startswith(f".subckt {subckt.lower()} "))
     stop = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
@@ -154,7 +157,7 @@ def series_routes(text: str, subckt: str, rl: list, scale: float = 1.0, source: 
         near = f"{net}_rt{j}"
         tok[pos[0]] = near
         lines[hit[0]] = " ".join(tok)
-        extra += [f"Rroute{j} {net} {net}_rm{j} {max(r_ohm * scale, 1e-3):.5g}",
+        extra += [f"Rroute{j} {net} {net}_rm{j} {max(r_ohm * scale, 1e-3):.5g} tc1={tc:.6g}",
                   f"Lroute{j} {net}_rm{j} {near} {l_ph * scale:.5g}p"]
     lines[stop:stop] = extra
     return "\n".join(lines)

@@ -1,15 +1,13 @@
-"""Post-layout re-bench of the LNA: the same S-parameter / noise and two-tone benches as `zf bench lna`,
-run on the extracted netlist and, side by side, on the schematic netlist at the same PVT points.
+"""Post-layout re-bench of the LNA at the tile's pins, where its rows hold: the tile's bench (power-up,
+the chain's S-parameters and noise, two-tone IIP3, the currents) with the extracted LNA in the tile, and
+side by side the schematic LNA at the same PVT points (run). Rows for `zf check tile --post` go to
+build/results/tile_post.json. Here too: the extraction's wiring capacitors on schematic net names, for
+the tuner (wiring_caps), and the routes' R and L put on the extracted devices (post_routes).
 
-The bench functions are the LNA engineer's (zf.bench.sparams.sp_deck, zf.bench.twotone.tran_deck,
-sparams.metrics, twotone.iip3_two_levels, sim.idd_total); they already take the block's netlist text
-and subckt name, so no hook was needed. Rows for `zf check lna --post` go to build/results/lna_post.json.
-
-Port order: the benches call the block by position (`X1 vdd 0 in outp ib1 ib2 ib3 <subckt>` for the LNA's
-declared pins vdd vss rfin rfout ibias ibias2 vcas). That line is built from the block's declared pins
-(zf.layout.block.Block.pins, lvs_netlist.PINS) through netlist.BENCH_NODES, and every netlist benched must have
-its `.subckt` line in that same order (the post-layout netlist takes it from the declared pins,
-zf.signoff.extract), or the bench refuses it naming the ports that differ.
+Port order: the tile calls the LNA by position (`Xlna vdd vss rfin lna_out ib_lna1 ib_lna2 ib_cas <subckt>`,
+the LNA's declared pins vdd vss rfin rfout ibias ibias2 vcas, zf.blocks.tile). The extracted netlist's
+`.subckt` line must list the declared pins (zf.layout.block.Block.pins, lvs_netlist.PINS) in that order
+(zf.signoff.extract writes it so), or the bench refuses it naming the ports that differ.
 """
 from __future__ import annotations
 
@@ -17,25 +15,16 @@ import json
 import re
 
 from zf import RESULTS
-from zf.bench import fanout, sparams, twotone
-from zf.bench.runner import run_many
-from zf.blocks.lna import netlist, sim
+from zf.bench import fanout
+from zf.blocks.lna import netlist
 from zf.blocks.lna.design import LnaDesign
 from zf.errors import ZfError
 from zf.signoff.lvs import order_problem, subckt_ports
 
+
 def _pins_default() -> tuple:
     from zf.blocks.lna import lvs_netlist as LV
     return tuple(LV.PINS)
-
-
-def call_line(subckt: str, pins=None, inst: str = "X1") -> str:
-    """The bench's instance line of the block, its nodes in the order of the declared pins."""
-    pins = tuple(pins or _pins_default())
-    unknown = [p for p in pins if p.lower() not in netlist.BENCH_NODES]
-    if unknown:
-        raise ZfError(f"post-layout bench: declared pin(s) {unknown} have no bench node (netlist.BENCH_NODES)")
-    return netlist.bench_call(subckt, pins, inst)
 
 
 def check_port_order(text: str, subckt: str, pins=None, what: str = "netlist") -> None:
@@ -121,121 +110,53 @@ def _farad(v: str) -> float:
     return float(v)
 
 
-def nodeset_for(text: str, subckt: str, vdd: float, d: LnaDesign | None = None) -> str:
-    """The bench's .nodeset on the nodes of this block netlist (see net_map)."""
-    nm = net_map(text, subckt, d)
-    keep = []
-    for tok in netlist.nodesets("X1", vdd).split()[1:]:
-        name = tok.split("(")[1].split(")")[0]
-        if not name.startswith("x1."):
-            keep.append(tok)
-        elif name[3:] in nm:
-            keep.append(tok.replace(name, "x1." + nm[name[3:]].lower()))
-    return ".nodeset " + " ".join(keep)
-
-
-def _bench_lines(d, text, subckt, vdd, ns, pins=None):
-    return [text.rstrip(), f"Vdd vdd 0 {vdd}", *netlist.bench_sources(d), call_line(subckt, pins), ns]
-
-
-def decks(d: LnaDesign, text: str, subckt: str, tag: str, pts=None, iip3=True, pins=None, at=None) -> list:
-    """pts: default the LNA's short set (typical and each row's known worst point); pins: the block's
-    declared pins (default the LNA's), the order the netlist's .subckt line must have and the bench calls;
-    at: {point: the design with the bias chain's reference currents there} (sim.on_chain), as `zf bench lna`
-    drives the pins; the design's own where it is None."""
-    check_port_order(text, subckt, pins, f"{tag} netlist")
-    call = call_line(subckt, pins)
-    out = []
-    for p in pts or fanout.short_points("lna"):
-        c, t, v = p
-        tg = f"{tag}_{fanout.tag(p)}"
-        dp = at[p] if at is not None else d
-        ns = nodeset_for(text, subckt, v, d)
-        out.append(sparams.sp_deck(f"sp_{tg}", text, c, t, v, netlist.bench_sources(dp), call, ns,
-                                   meta={"kind": "sp", "pt": p, "tag": tag,
-                                         "refs_a": sum(netlist.ref_currents(dp).values())}))
-        if iip3:
-            f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
-            for lv in twotone.iip3_levels(0):
-                out.append(twotone.tran_deck(f"iip3_{tg}_{lv:g}".replace("-", "m"), sparams.lib_lines(c),
-                                             _bench_lines(dp, text, subckt, v, ns, pins), t, (f1, f2), lv, 3 * f2,
-                                             meta={"kind": "iip3", "pt": p, "lv": lv, "tag": tag}))
-    return out
-
-
-def collect(d: LnaDesign, res: list, tag: str) -> tuple[list, list]:
-    """(rows for zf check, per-point metrics) of one netlist's results."""
-    by = {}
-    for r in res:
-        m = r.deck.meta
-        if m["tag"] != tag:
-            continue
-        e = by.setdefault(m["pt"], {"iip3": {}})
-        if m["kind"] == "sp":
-            e["sp"] = sparams.metrics(sparams.parse(r), d.bands_ghz, d.band_edges_ghz)
-            e["idd"] = sim.idd_total(r)
-        else:
-            e["iip3"][m["lv"]] = r
-    rows, pts = [], []
-    for p, e in by.items():
-        c, t, v = p
-        mt = dict(e["sp"])
-        if len(e["iip3"]) == 2:
-            r2 = twotone.iip3_two_levels(*(e["iip3"][x] for x in twotone.iip3_levels(0)))
-            mt["iip3_b1"] = min(r2["iip3"], r2["iip3_hi"])   # as the schematic bench's row
-        mt["idd"] = e["idd"]
-        pts.append({"corner": c, "temp": t, "vdd": v, **mt})
-        for param, key, unit in (("lna_idd", "idd", "A"), ("s21_b1", "s21_b1", "dB"), ("s21_b2", "s21_b2", "dB"),
-                                 ("nf_b1", "nf_b1", "dB"), ("nf_b2", "nf_b2", "dB"), ("s11_b1", "s11_b1", "dB"),
-                                 ("s11_b2", "s11_b2", "dB"), ("s12", "s12", "dB"), ("iip3_b1", "iip3_b1", "dBm"),
-                                 ("lna_mu_min", "mu_min", "-")):
-            if key in mt:
-                rows.append({"param": param, "corner": c, "temp": t, "vdd": v, "value": float(mt[key]), "unit": unit})
-    return rows, pts
-
-
-def run(d: LnaDesign, post_netlist, subckt: str, quiet: bool = False, name: str = "lna_post",
-        pre_points: list | None = None, pins=None) -> dict:
-    """Bench at the LNA's short set (fanout.short_points): the bare schematic (sch), the schematic with the layout wiring estimate the
-    design was tuned with (pre: what `zf bench lna` runs, netlist.bench_block) and the extracted
-    netlist (post). Writes RESULTS/<name>.json (post rows) and RESULTS/<name>_compare.json.
-    pre_points: the per-point figures of a `zf bench lna --short` run of the same design already made
-    (its detail["points"]), used as the 'pre' column instead of benching the same decks again.
-    pins: the block's declared pins (Block.pins; default the LNA's): each netlist's .subckt line must
-    list them in that order, and the bench calls the block in it."""
+def run(d: LnaDesign, post_netlist, subckt: str, quiet: bool = False, name: str = "tile_post",
+        pre_points: list | None = None, pins=None, prof=None) -> dict:
+    """The post-layout bench at the tile's pins, where the LNA's rows hold (spec.yaml `bench: tile`): the
+    tile's own bench (zf.blocks.tile.bench.run: power-up, small-signal at the state reached and two-tone
+    IIP3 at its short RF set; the currents and the small-signal rows at every PVT point) with the
+    extracted LNA (post) in place of the design's, and,
+    side by side at the same points, the bare schematic LNA (sch, no IIP3) and the schematic with the
+    layout's wiring estimate (pre: what `zf bench tile` runs). Writes RESULTS/<name>.json (the post rows,
+    for `zf check tile --post` and `zf unmet`) and RESULTS/<name>_compare.json.
+    pre_points: the RF-set figures of a `zf bench tile --short` run of the same design already made (its
+    detail entries with rf_set), used as the 'pre' column instead of benching the same decks again.
+    pins: the block's declared pins (Block.pins; default the LNA's): the extracted netlist's .subckt line
+    must list them in that order, the order the tile's instance calls them."""
+    from zf import profile
+    from zf.blocks.tile import bench as TB
+    prof = prof or profile.load()
     post_text = open(post_netlist).read()
-    pts = fanout.short_points("lna")
-    if pre_points is not None and {(p["corner"], p["temp"], p["vdd"]) for p in pre_points} != set(pts):
-        raise ZfError("post-layout bench: the given 'pre' figures are not at the LNA's short points")
-    at = sim.on_chain(d, pts)
-    ds = (decks(d, netlist.block(d), netlist.SUBCKT, "sch", pts, iip3=False, pins=pins, at=at)
-          + decks(d, post_text, subckt, "post", pts, pins=pins, at=at)
-          + ([] if pre_points is not None
-             else decks(d, netlist.bench_block(d), netlist.SUBCKT, "pre", pts, pins=pins, at=at)))
-    res = run_many(ds, group="lna_post", label="post-layout bench", quiet=quiet)
-    _, sch_pts = collect(d, res, "sch")
-    if pre_points is None:
-        pre_rows, pre_pts = collect(d, res, "pre")
-    else:
-        pre_pts = [{k: v for k, v in p.items() if k != "p1db_curve"} for p in pre_points]
-        pre_rows = None
-    post_rows, post_pts = collect(d, res, "post")
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"{name}.json").write_text(json.dumps({"block": "lna", "post": True, "netlist": str(post_netlist),
-                                                      "rows": post_rows}, indent=1))
+    check_port_order(post_text, subckt, pins, "post-layout netlist")
+    pts = list(TB.SHORT)
     key = lambda p: (p["corner"], p["temp"], p["vdd"])  # noqa: E731
-    sch = {key(p): p for p in sch_pts}
-    post = {key(p): p for p in post_pts}
-    cmp = {"points": [{"sch": sch[key(a)], "pre": a, "post": post[key(a)]} for a in pre_pts], "pre_rows": pre_rows}
+    if pre_points is not None:
+        pre_pts = [p for p in pre_points if p.get("rf_set")]
+        if {key(p) for p in pre_pts} != set(pts):
+            raise ZfError("post-layout bench: the given 'pre' figures are not at the tile's short RF set")
+    else:
+        pre_pts = [p for p in TB.run(prof, pts, name="tile_pre", lna_d=d, plots=False, quiet=quiet,
+                                     with_currents=False)["detail"] if p.get("rf_set")]
+    # the small-signal rows and the currents at every PVT point (a DC operating point and an sp deck each),
+    # the power-up and the two-tone at the short RF set, as `zf bench tile --short` runs the schematic
+    post = TB.run(prof, pts, name=name, lna_d=d, plots=False, quiet=quiet, lna_block=(post_text, subckt),
+                  post=True)
+    sch = TB.run(prof, pts, name="tile_sch", lna_d=d, plots=False, quiet=quiet, with_iip3=False,
+                 with_currents=False, lna_block=(netlist.block(d), netlist.SUBCKT))
+    post_pts = {key(p): p for p in post["detail"] if p.get("rf_set")}
+    sch_pts = {key(p): p for p in sch["detail"] if p.get("rf_set")}
+    cmp = {"points": [{"sch": sch_pts[key(a)], "pre": a, "post": post_pts[key(a)]} for a in pre_pts]}
+    RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"{name}_compare.json").write_text(json.dumps(cmp, indent=1))
     return cmp
 
 
 def table(cmp: dict) -> str:
-    """Markdown table per PVT point (S21, NF, S11 per band; S12, IIP3, current): bare schematic /
-    schematic with the wiring estimate (the bench) / extracted layout; IIP3 and current pre / post."""
+    """Markdown table per PVT point at the tile's pins (S21, NF, S11 per band; S12, IIP3, the tile's
+    current): bare schematic LNA / schematic with the wiring estimate (the bench) / extracted layout;
+    IIP3 and current pre / post."""
     hdr = ("| point | S21 b1 sch/pre/post | S21 b2 sch/pre/post | NF b1 sch/pre/post | NF b2 sch/pre/post | "
-           "S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | I mA pre/post |")
+           "S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | tile mA pre/post |")
     out = [hdr, "|" + "---|" * 10]
     for e in cmp["points"]:
         a, b = e["pre"], e["post"]
@@ -244,7 +165,7 @@ def table(cmp: dict) -> str:
         f3 = lambda k, n=1: f"{s0[k]:.{n}f} / {a[k]:.{n}f} / {b[k]:.{n}f}"  # noqa: E731
         out.append(f"| {fanout.tag((a['corner'], a['temp'], a['vdd']))} | {f3('s21_b1')} dB | {f3('s21_b2')} dB | "
                    f"{f3('nf_b1', 2)} dB | {f3('nf_b2', 2)} dB | {f3('s11_b1')} dB | {f3('s11_b2')} dB | {f('s12')} dB | "
-                   f"{f('iip3_b1')} dBm | {a['idd']*1e3:.2f} / {b['idd']*1e3:.2f} |")
+                   f"{f('iip3')} dBm | {a['idd']*1e3:.2f} / {b['idd']*1e3:.2f} |")
     return "\n".join(out)
 
 

@@ -1,23 +1,29 @@
-"""Numerical tuning of the LNA in ngspice, held against the worst PVT points, not typical alone.
+"""Numerical tuning of the LNA in ngspice, inside the tile, held against the worst PVT points.
 
-The hand match (zf.hand.match) treats M1 as one capacitor and ignores Cgd and the spirals'
-own capacitance. Here the continuous knobs - the inner diameters of the five spirals (turns,
-width and space stay at the solver's drawable choice, and din never goes below the smallest
-one the layout can draw), the Cp, Cin, Cc and Cout sizes, the two load resistors, M3's width
-per copy and the two bias references - are adjusted by Levenberg-Marquardt steps on residuals
-measured in ngspice at the PVT points where each spec row was found to be worst (TUNE_POINTS):
+The user's LNA rows hold at the tile's pins (spec.yaml, `bench: tile`): RFIN to RFOUT through the LNA
+and the 50 ohm buffer, on the real bias chain (bandgap, constant-gm generator, distribution). So the
+tuner simulates the tile (zf.blocks.tile.netlist with the candidate LNA; the distribution is sized from
+the candidate's reference currents), one deck per PVT point: the DC operating point from the bandgap's
+running-state nodeset, every block's current, then the chain's S-parameters and noise from 0.1 to
+20 GHz (zf.blocks.tile.bench.current_decks). The LNA's output network works into the buffer's gate,
+not into 50 ohm.
 
-  * S11 <= S11_TARGET_DB across both bands at every point,
-  * S21 (worst in band) >= the spec limit + S21_MARGIN_DB at every point,
-  * NF (worst in band) <= the spec limit - NF_MARGIN_DB at every point,
-  * IIP3 (band 1, two tones) >= the spec limit + IIP3_MARGIN_DB at the points that carry it,
-  * the LNA current <= the spec limit - IDD_MARGIN_A at the hottest, highest-supply fast point,
+The hand match (zf.hand.match) treats M1 as one capacitor and ignores Cgd and the spirals' own
+capacitance. Here the continuous knobs - the inner diameters of the five spirals (turns, width and
+space stay at the solver's drawable choice, and din never goes below the smallest one the layout can
+draw), the Cp, Cin, Cc and Cout sizes, the two load resistors, M3's width per copy and the two bias
+references - are adjusted by Levenberg-Marquardt steps on residuals measured at the PVT points where
+each row was found worst over all 45 (TUNE_POINTS; `zf bench tile` then checks all 45):
+
+  * S11 <= S11_TARGET_DB across each band,
+  * S21 at each band centre >= the row's limit + S21_MARGIN_DB,
+  * NF at each band centre <= the row's limit - NF_MARGIN_DB,
+  * S22 at RFOUT <= the row's limit - S22_MARGIN_DB across each band,
+  * mu >= 1 from 0.1 to 20 GHz,
+  * the LNA's current <= its row - IDD_MARGIN_A and the tile's <= its row - IDD_MARGIN_A,
   * and, at typical, a small pull towards lower NF.
 
-Why PVT points and not typical: a design tuned at typical alone met every row there and lost IIP3
-at every -40 C point. The IM3 of this two-stage LNA is a vector sum (M1, M3, and M3 mixing the
-band-1 second harmonic that stage 1 hands it near the upper band), which moves with temperature;
-only a cost that sees the cold points can keep it.
+IIP3 is not in the cost: at the tile's pins the output stage sets it, not the LNA's tuning (docs/tile.md).
 
 Layout parasitics: when the design carries `notes.wiring_c` ([net_a, net_b, fF] on schematic net
 names, from the extraction of its own layout: `zf signoff lna` writes build/lna/wiring_c.json and
@@ -38,39 +44,40 @@ from typing import Callable
 import numpy as np
 
 from zf import profile as profmod
-from zf.bench import sparams, twotone
+from zf.bench import sparams
 from zf.bench.runner import Deck, out, run_deck, run_many
 from zf.blocks.lna import design as dmod
-from zf.blocks.lna import netlist, sim
+from zf.blocks.lna import netlist
 from zf.errors import ZfError
 from zf.signoff import spec as specmod
 
 DOUT_MAX_UM = {"lg": 300.0, "lp": 300.0, "ls": 190.0, "ld1": 300.0, "ld2": 300.0}
 
-# Margins the tuner aims for at the worst tune point. The ask was 1 dB NF and 3 dB S21 margin and
-# S11 <= -12 dB. With the layout's ~1.2 pF of wiring capacitance on the RF nets, the kit's metal TC in
-# the spirals and mu > 1 from 0.1 to 20 GHz, the 8 mA design cannot hold those (with targets
-# S11 -11.5 / S21 +2 / NF -0.6 / IIP3 +1 the cost stalled with every target short and the hot slow
-# corner still outside the table), so the targets sit just inside the table's limits; the residuals
-# are one-sided, so a target met gives nothing more. docs/lna.md reports what is reached.
-S11_TARGET_DB = -10.6
-S21_MARGIN_DB = 0.8
-NF_MARGIN_DB = 0.25
-IIP3_MARGIN_DB = 0.6
-IDD_MARGIN_A = 0.15e-3
-MU_MARGIN = 0.0      # mu -> 1 from above at 0.1 GHz, where the DC-blocked ports reflect almost fully
+# Margins the tuner aims for at the worst tune point: 0.3 dB of NF and 1 dB of S21 (the spiral model's
+# loss is confirmed by no field solver, docs/tile.md), S11 and S22 0.5 dB inside their rows. The
+# residuals are one-sided, so a target met gives nothing more.
+S11_TARGET_DB = -10.5
+S21_MARGIN_DB = 1.0
+NF_MARGIN_DB = 0.3
+S22_MARGIN_DB = 0.5
+IDD_MARGIN_A = 0.1e-3
+# mu -> 1 from above at 0.1 GHz, where the DC-blocked ports reflect almost fully; between the bands the
+# chain's gain peaks (stage 1 and the output network both resonate there) and mu dips at the cold corners
+MU_MARGIN = 0.01
 
-# (corner, temp C, vdd V, two-tone IIP3 here?) - where the full 45-point run found each row worst
+# (corner, temp C, vdd V): where `zf bench tile` over all 45 points found each row worst
 TUNE_POINTS = (
-    ("tt", 27.0, 1.2, True),       # typical: NF pull
-    ("ss", 125.0, 1.08, True),     # lowest gain, highest NF
-    ("ff", 125.0, 1.08, False),    # worst upper-band S21 / NF of the design tuned at typical
-    ("ff", 125.0, 1.32, False),    # highest current, worst lower-band S11
-    ("ff", -40.0, 1.32, True),     # cold: IIP3
-    ("sf", -40.0, 1.32, True),     # cold: worst IIP3 of the design tuned at typical
-    ("fs", -40.0, 1.08, True),     # cold, low supply
+    ("tt", 27.0, 1.2),       # typical: NF pull
+    ("ss", 125.0, 1.08),     # lowest gain, highest NF (both bands)
+    ("ss", 125.0, 1.32),     # worst lower-band S22
+    ("tt", 125.0, 1.08),     # next-highest NF, low upper-band gain
+    ("fs", 125.0, 1.08),     # low upper-band gain
+    ("ff", 125.0, 1.32),     # highest currents, worst lower-band S11
+    ("ff", -40.0, 1.32),     # worst upper-band S11 and S22
+    ("ff", -40.0, 1.08),     # least mu of the design tuned with M1 at 14 copies
+    ("ss", -40.0, 1.32),     # least mu
+    ("ss", -40.0, 1.08),     # worst upper-band S11
 )
-IDD_POINT = ("ff", 125.0, 1.32)
 TYPICAL = ("tt", 27.0, 1.2)
 
 
@@ -143,45 +150,35 @@ def clip(x, ks) -> np.ndarray:
 
 
 # ------------------------------------------------------------------ evaluation
-def _decks(d: dmod.LnaDesign, tag: str) -> list[Deck]:
-    block = netlist.bench_block(d)          # with the layout's wiring capacitors when the design has them
-    decks = []
-    for c, t, v, ip in TUNE_POINTS:
-        ptag = f"{tag}_{c}_{t:g}_{v:g}".replace("-", "m").replace(".", "p")
-        # the whole 0.1-20 GHz sweep of the bench: the stability row (mu) is held between and above the bands
-        decks.append(sparams.sp_deck(f"{ptag}_sp", block, c, t, v, netlist.bench_sources(d), netlist.bench_call(),
-                                     netlist.nodesets("X1", v), meta={"pt": (c, t, v), "kind": "sp",
-                                                                      "refs_a": sum(netlist.ref_currents(d).values())}))
-        if ip:
-            from zf.blocks.lna.bench import _tt_bench_lines     # the LNA bench's own two-tone wiring
-            f1, f2 = twotone.tones(d.bands_ghz[0] * 1e9)
-            decks.append(twotone.tran_deck(f"{ptag}_ip", sparams.lib_lines(c), _tt_bench_lines(d, v), t, (f1, f2),
-                                           twotone.iip3_levels(0)[0], 3 * f2, meta={"pt": (c, t, v), "kind": "ip"}))
-    return decks
+def _decks(d: dmod.LnaDesign, tag: str, prof) -> list[Deck]:
+    from zf.blocks.tile import bench as tile_bench
+    return tile_bench.current_decks(prof, d, list(TUNE_POINTS), list(TUNE_POINTS), tag=tag)
 
 
 def _metrics(d: dmod.LnaDesign, results) -> dict | None:
     """{pt: metrics} from one design's decks; None if any deck failed."""
+    from zf.blocks.tile import bench as tile_bench
     if any(r is None for r in results):
         return None
+    try:
+        _, split = tile_bench.currents_rows(results)
+    except ZfError:                  # an operating point off the bandgap's running state
+        return None
     m: dict = {}
-    for r in results:
-        pt = r.deck.meta["pt"]
-        e = m.setdefault(pt, {})
-        if r.deck.meta["kind"] == "sp":
-            e.update(sparams.metrics(sparams.parse(r), d.bands_ghz, d.band_edges_ghz))
-            e["idd"] = sim.idd_total(r)
-        else:
-            e["iip3_b1"] = twotone.iip3_from(r)["iip3"]
+    for r, e in zip(results, split):
+        pt = (r.deck.meta["corner"], r.deck.meta["temp"], r.deck.meta["vdd"])
+        m[pt] = {**sparams.metrics(sparams.parse(r), d.bands_ghz, d.band_edges_ghz), "idd": e["lna"],
+                 "idd_tile": e["tile"]}
     return m
 
 
-def evaluate(designs: list[dmod.LnaDesign], group="lna_tune") -> list:
-    """Metrics ({pt: metrics}, or None where a deck failed) of several designs at every tune point,
-    all decks in one parallel batch."""
+def evaluate(designs: list[dmod.LnaDesign], group="lna_tune", prof=None) -> list:
+    """Metrics ({pt: metrics}, or None where a deck failed) of several designs at every tune point, each
+    inside the tile, all decks in one parallel batch."""
+    prof = prof or profmod.load()
     decks, spans = [], []
     for i, d in enumerate(designs):
-        ds = _decks(d, f"d{i}")
+        ds = _decks(d, f"d{i}", prof)
         spans.append((len(decks), len(ds)))
         decks += ds
     res = run_many(decks, group=group, quiet=True, tolerant=True)
@@ -189,7 +186,7 @@ def evaluate(designs: list[dmod.LnaDesign], group="lna_tune") -> list:
 
 
 def spec_limits() -> dict:
-    return {r["id"]: r["limit"] for r in specmod.rows("lna")}
+    return {r["id"]: r["limit"] for r in specmod.rows()}
 
 
 def residuals(m: dict | None, lim: dict) -> np.ndarray | None:
@@ -200,15 +197,16 @@ def residuals(m: dict | None, lim: dict) -> np.ndarray | None:
     for pt, e in sorted(m.items()):
         for b in ("b1", "b2"):
             r.append(2.0 * max(0.0, e[f"s11_{b}"] - S11_TARGET_DB))
-            r.append(1.5 * max(0.0, lim[f"s21_{b}"] + S21_MARGIN_DB - e[f"s21_{b}_min"]))
-            r.append(2.0 * max(0.0, e[f"nf_{b}_max"] - (lim[f"nf_{b}"] - NF_MARGIN_DB)))
-        r.append(1.7 * max(0.0, lim["iip3_b1"] + IIP3_MARGIN_DB - e["iip3_b1"]) if "iip3_b1" in e else 0.0)
-        # the current is a hard row: 20 per mA over
-        r.append(2e4 * max(0.0, e["idd"] - (lim["lna_idd"] - IDD_MARGIN_A)) if pt == IDD_POINT else 0.0)
-        # unconditional stability 0.1-20 GHz (mu > 1): 0.4 per 0.01 short
-        r.append(40.0 * max(0.0, lim["lna_mu_min"] + MU_MARGIN - e["mu_min"]))
+            r.append(1.5 * max(0.0, lim[f"s21_{b}"] + S21_MARGIN_DB - e[f"s21_{b}"]))
+            r.append(2.0 * max(0.0, e[f"nf_{b}"] - (lim[f"nf_{b}"] - NF_MARGIN_DB)))
+            r.append(2.0 * max(0.0, e[f"s22_{b}"] - (lim[f"buf_s22_{b}"] - S22_MARGIN_DB)))
+        # the currents are hard rows: 20 per mA over
+        r.append(2e4 * max(0.0, e["idd"] - (lim["lna_idd"] - IDD_MARGIN_A)))
+        r.append(2e4 * max(0.0, e["idd_tile"] - (lim["tile_idd"] - IDD_MARGIN_A)))
+        # unconditional stability 0.1-20 GHz (mu > 1), a hard row: 4 per 0.01 short
+        r.append(400.0 * max(0.0, lim["lna_mu_min"] + MU_MARGIN - e["mu_min"]))
     tt = m[TYPICAL]
-    r.append(0.25 * (tt["nf_b1_max"] + tt["nf_b2_max"]))      # and always a little lower NF
+    r.append(0.25 * (tt["nf_b1"] + tt["nf_b2"]))      # and always a little lower NF
     return np.array(r)
 
 
@@ -216,9 +214,9 @@ def summary(m: dict) -> str:
     """Worst figures over the tune points."""
     es = list(m.values())
     w = lambda key, f=min: f(e[key] for e in es if key in e)  # noqa: E731
-    return (f"S11 {w('s11_b1', max):6.2f}/{w('s11_b2', max):6.2f}  S21 {w('s21_b1_min'):5.2f}/{w('s21_b2_min'):5.2f}  "
-            f"NF {w('nf_b1_max', max):4.2f}/{w('nf_b2_max', max):4.2f}  IIP3 {w('iip3_b1'):5.1f}  "
-            f"I {w('idd', max)*1e3:.2f} mA  mu {w('mu_min'):.3f}")
+    return (f"S11 {w('s11_b1', max):6.2f}/{w('s11_b2', max):6.2f}  S21 {w('s21_b1'):5.2f}/{w('s21_b2'):5.2f}  "
+            f"NF {w('nf_b1', max):4.2f}/{w('nf_b2', max):4.2f}  S22 {w('s22_b1', max):6.2f}/{w('s22_b2', max):6.2f}  "
+            f"I {w('idd', max)*1e3:.2f}/{w('idd_tile', max)*1e3:.2f} mA  mu {w('mu_min'):.3f}")
 
 
 def refamily(d: dmod.LnaDesign, verbose=True) -> tuple[dmod.LnaDesign, list]:
@@ -256,7 +254,8 @@ WIRING_RAMP = (0.25, 0.5, 0.75, 1.0)
 RAMP_ABOVE_COST = 100.0
 
 
-def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint=None, rounds=3) -> dmod.LnaDesign:
+def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint=None, rounds=3,
+         prof=None) -> dmod.LnaDesign:
     """Levenberg-Marquardt rounds; between rounds a spiral whose din sits on a bound moves to the
     drawable family that holds the inductance it asks for (refamily), and the better design is kept.
 
@@ -267,7 +266,7 @@ def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint
     from zf.errors import ZfError
     ramp = (1.0,)
     if (d.notes or {}).get("wiring_c") or (d.notes or {}).get("wiring_rl"):
-        r0 = residuals(evaluate([d], group)[0], spec_limits())
+        r0 = residuals(evaluate([d], group, prof)[0], spec_limits())
         if r0 is None or float(r0 @ r0) > RAMP_ABOVE_COST:   # far from its targets with the wiring: ramp it in
             ramp = WIRING_RAMP
     for k in ramp[:-1]:
@@ -275,16 +274,16 @@ def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint
         d.notes = {**d.notes, "wiring_scale": k}
         if verbose:
             print(f"  wiring parasitics at {k:.0%}", flush=True)
-        d, _ = _tune_lm(d, max(4, iters // 2), group, verbose, None)
+        d, _ = _tune_lm(d, max(4, iters // 2), group, verbose, None, prof)
         dn, changed = refamily(d, verbose)
-        if changed and evaluate([dn], group)[0] is not None:
+        if changed and evaluate([dn], group, prof)[0] is not None:
             d = dn
     d = d.copy()
     d.notes = {k: v for k, v in d.notes.items() if k != "wiring_scale"}
     best_d, best_c = d, math.inf
     for rnd in range(rounds):
         try:
-            dd, c = _tune_lm(d, iters, group, verbose, checkpoint)
+            dd, c = _tune_lm(d, iters, group, verbose, checkpoint, prof)
         except ZfError as e:
             if rnd == 0:              # no round ran: there is no tuned design to return
                 raise
@@ -300,7 +299,7 @@ def tune(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint
     return best_d
 
 
-def _tune_lm(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint=None):
+def _tune_lm(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkpoint=None, prof=None):
     """Levenberg-Marquardt with a forward-difference Jacobian; every batch runs on all cores.
     Returns (design, cost)."""
     from zf.errors import ZfError
@@ -310,7 +309,7 @@ def _tune_lm(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkp
     h = 0.03
     lam = 1.0
     t0 = time.time()
-    m0 = evaluate([unpack(x, d, ks)], group)[0]
+    m0 = evaluate([unpack(x, d, ks)], group, prof)[0]
     r = residuals(m0, lim)
     if r is None:
         raise ZfError("zf tune lna: the starting design does not simulate (see build/runs/lna_tune)")
@@ -319,7 +318,7 @@ def _tune_lm(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkp
         print(f"  [start] cost {best[0]:8.3f}  {summary(m0)}", flush=True)
     for it in range(iters):
         xs = [clip(x + h * np.eye(len(x))[i], ks) for i in range(len(x))]
-        ms = evaluate([unpack(xx, d, ks) for xx in xs], group)
+        ms = evaluate([unpack(xx, d, ks) for xx in xs], group, prof)
         J = np.zeros((len(r), len(x)))
         for i, mm in enumerate(ms):
             ri = residuals(mm, lim)
@@ -331,7 +330,7 @@ def _tune_lm(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkp
             A = J.T @ J + lm * np.diag(np.diag(J.T @ J) + 1e-6)
             step = np.clip(-np.linalg.solve(A, J.T @ r), -0.25, 0.25)
             cands.append(clip(x + step, ks))
-        mc = evaluate([unpack(xx, d, ks) for xx in cands], group)
+        mc = evaluate([unpack(xx, d, ks) for xx in cands], group, prof)
         scored = []
         for lm, xx, mm in zip(lams, cands, mc):
             rr = residuals(mm, lim)
@@ -355,9 +354,10 @@ def _tune_lm(d: dmod.LnaDesign, iters=20, group="lna_tune", verbose=True, checkp
     outd.notes = dict(outd.notes)
     wired = [w for k, w in (("wiring_c", "extracted wiring capacitors"), ("wiring_rl", "route R and L"))
              if outd.notes.get(k)]
-    outd.notes.update(source="zf.blocks.lna.tune: Levenberg-Marquardt in ngspice at the worst PVT points "
-                             "(TUNE_POINTS), with the kit's metal TC in the spirals and mu >= 1 from 0.1 to "
-                             "20 GHz" + (", with the layout's " + " and ".join(wired) if wired else ""),
+    outd.notes.update(source="zf.blocks.lna.tune: Levenberg-Marquardt in ngspice inside the tile (the buffer "
+                             "and the real bias chain) at the worst PVT points (TUNE_POINTS), with the kit's "
+                             "metal TC in the spirals and routes and mu >= 1 from 0.1 to 20 GHz"
+                             + (", with the layout's " + " and ".join(wired) if wired else ""),
                       tuned_cost=round(best[0], 4))
     return outd, best[0]
 
@@ -421,7 +421,7 @@ def run(chip=None, start=None, iters=20, write=True, fresh=False, wiring=None) -
             d.notes = {**d.notes, "wiring_rl": json.loads(prl.read_text())["wiring_rl"],
                        "wiring_rl_from": f"zf signoff lna (zf.hand.route), {time.strftime('%Y-%m-%d')}"}
     path = dmod.design_path(prof.name)
-    d = tune(d, iters=iters, checkpoint=path if write else None)
+    d = tune(d, iters=iters, checkpoint=path if write else None, prof=prof)
     d = record_currents(d)
     if write:
         d.save(path)

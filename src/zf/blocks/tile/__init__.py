@@ -32,17 +32,21 @@ PINS = ("vdd", "vss", "rfin", "rfout", "vref")
 PROBES = ("vp_lna", "vp_ib1", "vp_ib2", "vp_cas", "vp_buf")
 
 
-def netlist(prof=None, lna_d=None, bench: bool = False, probes: bool = False) -> str:
+def netlist(prof=None, lna_d=None, bench: bool = False, probes: bool = False, lna_block=None) -> str:
     """All block subckts and the tile subckt.
     bench: the LNA as its benches simulate it, with its layout's wiring capacitors
     (zf.blocks.lna.netlist.bench_block), and the bandgap's diode instances merged (zf.blocks.vref.subckt:
     the same devices without mismatch); the tile itself (bench=False) holds kit devices only.
     probes: bench-only 0 V sources in series with the LNA's supply and reference pins and the buffer's supply
-    (PROBES; read as i(v.<tile instance>.<source>))."""
+    (PROBES; read as i(v.<tile instance>.<source>)).
+    lna_block: (netlist text, subckt name) of the LNA in place of the design's, its .subckt line in the
+    LNA's declared pin order (the extracted layout: its post-layout bench at the tile's pins)."""
     prof = prof or P.load()
     d = lna_d or lna_design.for_profile(prof)
+    lna_text, lna_sub = lna_block or ((lna_netlist.bench_block(d) if bench else lna_netlist.block(d)),
+                                      lna_netlist.SUBCKT)
     parts = [vref.subckt(merged=bench), bias.subckt(), biasdist.subckt(biasdist.design(prof, lna_d=d)),
-             (lna_netlist.bench_block(d) if bench else lna_netlist.block(d)), buffer.netlist(buffer.for_profile(prof))]
+             lna_text.rstrip() + "\n", buffer.netlist(buffer.for_profile(prof))]
     # with probes, each block pin sits on its own node behind a 0 V source
     pv_lna, pi1, pi2, pcas, pv_buf = (("vdd_lna", "ib_lna1_p", "ib_lna2_p", "ib_cas_p", "vdd_buf") if probes
                                       else ("vdd", "ib_lna1", "ib_lna2", "ib_cas", "vdd"))
@@ -54,7 +58,7 @@ def netlist(prof=None, lna_d=None, bench: bool = False, probes: bool = False) ->
         "Xref vdd vref vss ibg zf_vref",
         "Xcgm vdd vgp vss zf_cgm",
         "Xdist vdd vgp vss ibg ib_lna1 ib_lna2 ib_buf ib_cas zf_biasdist",
-        f"Xlna {pv_lna} vss rfin lna_out {pi1} {pi2} {pcas} zf_lna",
+        f"Xlna {pv_lna} vss rfin lna_out {pi1} {pi2} {pcas} {lna_sub}",
         f"Xbuf {pv_buf} vss lna_out rfout ib_buf zf_buffer",
         *meters,
         f".ends {SUBCKT}"]) + "\n")

@@ -29,7 +29,11 @@ from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the ba
 from zf.signoff import spec
 
 RAMPS = (1e-6, 100e-6)
-SHORT = fanout.short_points("tile")   # typical and each tile row's known worst point (spec.yaml)
+# The rows measured only at the RF set (power-up transients and the two-tone): every other row the bench
+# holds is measured at every PVT point in every run (current_decks runs the small-signal deck there).
+RF_SET_ROWS = ("iip3_b1", "tile_settle", "tile_op_match")
+# The short RF set: typical and the known worst points of those rows (spec.yaml)
+SHORT = tuple([fanout.TYPICAL] + [p for p in spec.worst_points("tile", ids=RF_SET_ROWS) if p != fanout.TYPICAL])
 IIP3_DBM = twotone.iip3_levels(0)     # band 1 (the chain's IIP3 row), the LNA bench's levels
 # Bias nodes compared between the settled transient and the small-signal operating point.
 BIAS_NODES = ("vref", "xt.vgp", "xt.ibg", "xt.ib_lna1", "xt.ib_lna2", "xt.ib_buf", "xt.ib_cas", "xt.lna_out",
@@ -86,10 +90,10 @@ def _tag(c, t, v, extra=""):
     return f"{c}_{t:g}C_{v:g}V{extra}".replace("-", "m").replace(".", "p")
 
 
-def powerup_deck(prof, corner, temp, vdd, ramp, lna_d=None) -> Deck:
+def powerup_deck(prof, corner, temp, vdd, ramp, lna_d=None, lna_block=None) -> Deck:
     t_end = ramp + max(60e-6, 0.5 * ramp)
     step = min(ramp / 50, 0.2e-6)
-    net = tile.netlist(prof, lna_d, bench=True)
+    net = tile.netlist(prof, lna_d, bench=True, lna_block=lna_block)
     nodes = bias_nodes(net)
     vecs = " ".join([f"v({n})" for n in nodes] + [M1_CURRENT, "v(vdd)"])
     lines = [f"* tile power-up {corner} {temp} {vdd} ramp {ramp}", *kit.Corner(corner).lib_lines(),
@@ -131,9 +135,9 @@ def _nodeset(final: dict) -> str:
     return ".nodeset " + " ".join(f"v({n})={v:.6f}" for n, v in final.items())
 
 
-def sp_deck(prof, corner, temp, vdd, final, lna_d=None) -> Deck:
+def sp_deck(prof, corner, temp, vdd, final, lna_d=None, lna_block=None) -> Deck:
     lines = [f"* tile small-signal {corner} {temp} {vdd}", *kit.Corner(corner).lib_lines(),
-             tile.netlist(prof, lna_d, bench=True),
+             tile.netlist(prof, lna_d, bench=True, lna_block=lna_block),
              f"Vdd vdd 0 {vdd}", "Xt vdd 0 rfin rfout vref zf_tile",
              "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
              _nodeset(final),
@@ -147,26 +151,49 @@ def sp_deck(prof, corner, temp, vdd, final, lna_d=None) -> Deck:
                 meta={"corner": corner, "temp": temp, "vdd": vdd})
 
 
-def current_decks(prof, lna_d=None, points=None) -> list[Deck]:
+def current_decks(prof, lna_d=None, points=None, sp_points=(), lna_block=None, tag="idd") -> list[Deck]:
     """DC operating point of the whole tile at every PVT point (default: all corners, temperatures and
     supplies): each block's current with the real bias chain driving it, through bench-only 0 V
     ammeters (zf.blocks.tile.PROBES). The `op` starts from the bandgap's running-state nodeset
     (ngspice may otherwise find the zero state); VREF is read back so a point that landed in the zero
-    state shows (currents_rows refuses it)."""
+    state shows (currents_rows refuses it). At the points of `sp_points` the same deck then runs the
+    chain's S-parameters and noise RFIN -> RFOUT (0.1-20 GHz) around that operating point.
+    lna_block: (netlist text, subckt) of the LNA in place of the design's (the extracted layout)."""
     pts = points or fanout.points()
+    sp_points = {tuple(p) for p in sp_points}
     meters = {p: f"i(v.xt.{p})" for p in tile.PROBES}
     decks = []
     for c, t, v in pts:
-        lines = [f"* tile currents {c} {t} {v}", *kit.Corner(c).lib_lines(),
-                 tile.netlist(prof, lna_d, bench=True, probes=True),
-                 f"Vdd vdd 0 {v}", "Xt vdd 0 rfin rfout vref zf_tile", "Rin rfin 0 50", "Rout rfout 0 50",
+        sp = (c, t, v) in sp_points
+        lines = [f"* tile currents {c} {t} {v}" + (" and small-signal" if sp else ""), *kit.Corner(c).lib_lines(),
+                 tile.netlist(prof, lna_d, bench=True, probes=True, lna_block=lna_block),
+                 f"Vdd vdd 0 {v}", "Xt vdd 0 rfin rfout vref zf_tile",
+                 *(["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"] if sp
+                   else ["Rin rfin 0 50", "Rout rfout 0 50"]),
                  vref.nodesets("xt.xref", v),
                  ".control", f"option temp={t}", "op", out("itot", "-i(vdd)"), out("vref", "v(vref)"),
-                 out("im1", M1_CURRENT), *[out(p, m) for p, m in meters.items()], ".endc", ".end"]
-        decks.append(Deck(f"idd_{_tag(c, t, v)}",
+                 out("im1", M1_CURRENT), *[out(p, m) for p, m in meters.items()],
+                 *([f"sp lin {sparams.n_points()} {sparams.F_START:.6g} {sparams.F_STOP:.6g} 1",
+                    "wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2 NF NFmin"] if sp else []),
+                 ".endc", ".end"]
+        decks.append(Deck(f"{tag}_{_tag(c, t, v)}",
                           "\n".join(lines) + "\n", expect=("itot", "vref", "im1") + tile.PROBES,
-                          meta={"corner": c, "temp": t, "vdd": v}))
+                          meta={"corner": c, "temp": t, "vdd": v, "sp": sp}, cost=3.0 if sp else 1.0))
     return decks
+
+
+# The rows the chain's S-parameters and noise give at a point (RFIN -> RFOUT): spec row id -> the
+# figure of zf.bench.sparams.metrics. S21 and NF at the band centres, S11 and S22 worst across each band,
+# S12 worst across both, mu the least from 0.1 to 20 GHz.
+SP_ROWS = {"s21_b1": ("s21_b1", "dB"), "s21_b2": ("s21_b2", "dB"), "nf_b1": ("nf_b1", "dB"),
+           "nf_b2": ("nf_b2", "dB"), "s11_b1": ("s11_b1", "dB"), "s11_b2": ("s11_b2", "dB"),
+           "s12": ("s12", "dB"), "buf_s22_b1": ("s22_b1", "dB"), "buf_s22_b2": ("s22_b2", "dB"),
+           "lna_mu_min": ("mu_min", "-")}
+
+
+def sp_rows(base: dict, spm: dict) -> list[dict]:
+    """Spec rows (SP_ROWS) at one point from the chain's sparams.metrics."""
+    return [dict(base, param=rid, value=float(spm[key]), unit=unit) for rid, (key, unit) in SP_ROWS.items()]
 
 
 def currents_rows(res) -> tuple[list[dict], list[dict]]:
@@ -303,23 +330,26 @@ def plot_m1(rep: dict, path) -> None:
     plt.close(fig)
 
 
-def iip3_decks(prof, corner, temp, vdd, final, lna_d=None) -> list[Deck]:
+def iip3_decks(prof, corner, temp, vdd, final, lna_d=None, lna_block=None) -> list[Deck]:
     fc = round(prof.bands_ghz[0] * 1e9 / twotone.DF) * twotone.DF
     f1, f2 = twotone.tones(fc)
-    bl = [tile.netlist(prof, lna_d, bench=True), f"Vdd vdd 0 {vdd}", "Xt vdd 0 in outp vref zf_tile", _nodeset(final)]
+    bl = [tile.netlist(prof, lna_d, bench=True, lna_block=lna_block), f"Vdd vdd 0 {vdd}", "Xt vdd 0 in outp vref zf_tile", _nodeset(final)]
     return [twotone.tran_deck(f"iip3_{_tag(corner, temp, vdd)}_{p:g}".replace("-", "m"),
                               kit.Corner(corner).lib_lines(), bl, temp, (f1, f2), p, 3 * f2,
                               meta={"corner": corner, "temp": temp, "vdd": vdd}) for p in IIP3_DBM]
 
 
 def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=False,
-        with_iip3=True, with_currents=True, current_points=None) -> dict:
-    """with_currents: the tile's, the LNA's and the buffer's currents from DC operating points
-    (current_decks) at `current_points` (default every PVT point), whatever `points` the RF benches
-    run at."""
+        with_iip3=True, with_currents=True, current_points=None, lna_block=None, post=False) -> dict:
+    """The RF set `points`: power-up (both ramps), the small-signal deck at the state it reached, and the
+    two-tone IIP3 there. with_currents: every block's current from DC operating points (current_decks) at
+    `current_points` (default every PVT point), and at each of those outside the RF set the chain's
+    S-parameters and noise around that operating point (one deck), so the small-signal rows are measured
+    at every point of the grid whatever the RF set. lna_block: (text, subckt) of an LNA netlist in place
+    of the design's; post: the results are the post-layout ones (<name>.json says so)."""
     prof = prof or P.load()
     kit.require_tools(("ngspice",))
-    pu = run_many([powerup_deck(prof, c, t, v, r, lna_d) for c, t, v in points for r in RAMPS],
+    pu = run_many([powerup_deck(prof, c, t, v, r, lna_d, lna_block) for c, t, v in points for r in RAMPS],
                   group=f"{name}_powerup", label="tile power-up", quiet=quiet)
     st = {}
     for r in pu:
@@ -329,18 +359,28 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
     ss_decks, tt_decks = [], []
     for c, t, v in points:
         fin = st[(c, t, v, RAMPS[-1])]["final"]
-        ss_decks.append(sp_deck(prof, c, t, v, fin, lna_d))
+        ss_decks.append(sp_deck(prof, c, t, v, fin, lna_d, lna_block))
         if with_iip3:
-            tt_decks += iip3_decks(prof, c, t, v, fin, lna_d)
-    idd_decks = current_decks(prof, lna_d, current_points) if with_currents else []
+            tt_decks += iip3_decks(prof, c, t, v, fin, lna_d, lna_block)
+    cur_pts = (current_points or fanout.points()) if with_currents else []
+    rf = {tuple(p) for p in points}
+    idd_decks = current_decks(prof, lna_d, cur_pts, [p for p in cur_pts if tuple(p) not in rf],
+                              lna_block) if cur_pts else []
     res = run_many(ss_decks + tt_decks + idd_decks, group=f"{name}_rf", label="tile RF and currents",
                    quiet=quiet)
     rows, detail = [], []
     split = []
-    if idd_decks:
-        cur_rows, split = currents_rows(res[len(ss_decks) + len(tt_decks):])
-        rows += cur_rows
     nss = len(ss_decks)
+    if idd_decks:
+        idd_res = res[nss + len(tt_decks):]
+        cur_rows, split = currents_rows(idd_res)
+        rows += cur_rows
+        for r in idd_res:
+            if r.deck.meta["sp"]:
+                base = {k: r.deck.meta[k] for k in ("corner", "temp", "vdd")}
+                spm = sparams.metrics(sparams.parse(r), prof.bands_ghz, prof.band_edges_ghz)
+                rows += sp_rows(base, spm)
+                detail.append({**base, **spm, "idd": r.values["itot"], "rf_set": False})
     for k, (c, t, v) in enumerate(points):
         r = res[k]
         base = {"corner": c, "temp": t, "vdd": v}
@@ -352,38 +392,34 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
         if with_iip3:
             try:
                 ip = twotone.iip3_two_levels(res[nss + 2 * k], res[nss + 2 * k + 1])
-                iip3 = ip["iip3"]
+                iip3 = min(ip["iip3"], ip["iip3_hi"])      # the lower of the two levels' figures
             except (ValueError, ZeroDivisionError):
                 iip3 = -math.inf
         t_set = max(st[(c, t, v, rp)]["t_settle"] for rp in RAMPS)
-        rows += [dict(base, param="chain_s21_b1", value=spm["s21_b1"], unit="dB"),
-                 dict(base, param="chain_s21_b2", value=spm["s21_b2"], unit="dB"),
-                 dict(base, param="chain_nf_b1", value=spm["nf_b1"], unit="dB"),
-                 dict(base, param="chain_nf_b2", value=spm["nf_b2"], unit="dB"),
-                 dict(base, param="chain_s11", value=max(spm["s11_b1"], spm["s11_b2"]), unit="dB"),
-                 dict(base, param="chain_s22", value=max(spm["s22_b1"], spm["s22_b2"]), unit="dB"),
-                 dict(base, param="chain_s12", value=spm["s12"], unit="dB"),
-                 dict(base, param="tile_settle", value=t_set, unit="s"),
+        rows += sp_rows(base, spm)
+        rows += [dict(base, param="tile_settle", value=t_set, unit="s"),
                  dict(base, param="tile_op_match", value=max(op_diff, ramp_diff), unit="V")]
         if with_iip3:
-            rows.append(dict(base, param="chain_iip3_b1", value=iip3, unit="dBm"))
-        detail.append({**base, **spm, "idd": r.values["idd"], "iip3": ip.get("iip3"), "iip3_slope": ip.get("slope_im3"),
+            rows.append(dict(base, param="iip3_b1", value=iip3, unit="dBm"))
+        detail.append({**base, **spm, "idd": r.values["idd"], "rf_set": True, "iip3": iip3,
+                       "iip3_levels": [ip.get("iip3"), ip.get("iip3_hi")], "iip3_slope": ip.get("slope_im3"),
+                       "iip3_gain_db": ip.get("gain_db"),
                        "op_diff_v": op_diff, "ramp_state_diff_v": ramp_diff,
                        "settle_s": {f"{rp*1e6:g}us": st[(c, t, v, rp)]["t_settle"] for rp in RAMPS},
                        "vref": st[(c, t, v, RAMPS[-1])]["vref"], "i_m1": st[(c, t, v, RAMPS[-1])]["i_m1"]})
     RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"{name}.json").write_text(json.dumps({"block": "tile", **fanout.stated(points), "rows": rows},
-                                                     indent=1))
+    head = {"block": "tile", **fanout.stated(points), **({"post": True} if post else {})}
+    (RESULTS / f"{name}.json").write_text(json.dumps({**head, "rows": rows}, indent=1))
     (RESULTS / f"{name}_detail.json").write_text(json.dumps(detail, indent=1))
     rep = None
-    if split:
+    if split and not post:
         (RESULTS / f"{name}_currents.json").write_text(json.dumps(split, indent=1))
         rep = bias_report(prof, split, lna_d, quiet=quiet)
         (RESULTS / f"{name}_bias.json").write_text(json.dumps(rep, indent=1))
         (RESULTS / f"{name}_bias.md").write_text(bias_table(rep))
     if plots:
-        _plots(st, res[:nss], points, prof, name)
-        if split:
+        _plots(st, res[:nss] + [r for r in res[nss + len(tt_decks):] if r.deck.meta["sp"]], points, prof, name)
+        if split and not post:
             plot_currents(split, RESULTS / f"{name}_currents.png")
             plot_m1(rep, RESULTS / f"{name}_m1.png")
     return {"rows": rows, "detail": detail, "currents": split, "bias": rep}
@@ -404,33 +440,52 @@ def _plots(st, sp_res, points, prof, name):
     for a in ax:
         a.set_xlabel("time (us)")
         a.grid(alpha=0.3)
-    ax[0].legend(fontsize=6)
-    fig.suptitle("tile power-up")
+    if len(st) <= 10:
+        ax[0].legend(fontsize=6)
+    fig.suptitle(f"tile power-up: {len(st)} runs (1 us and 100 us ramps from 0 V at each point of the RF set)")
     fig.tight_layout()
     fig.savefig(RESULTS / f"{name}_powerup.png", dpi=100)
     plt.close(fig)
-    fig, ax = plt.subplots(1, 3, figsize=(14, 4))
-    for r, (c, t, v) in zip(sp_res, points):
+    plot_sparams(sp_res, prof, RESULTS / f"{name}_sparams.png")
+
+
+def plot_sparams(sp_res, prof, path) -> None:
+    """The chain's S21, S11, S22 and NF (RFIN -> RFOUT) at every point benched, typical bold, with the spec
+    masks of the rows (red): S21 and NF at the band centres, S11 and S22 across each band."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    lim = {r["id"]: r["limit"] for r in spec.rows()}
+    fig, ax = plt.subplots(1, 4, figsize=(18, 4.2))
+    for r in sp_res:
+        m = r.deck.meta
         sp = sparams.parse(r)
-        lab = f"{c} {t:g}C {v:g}V"
-        ax[0].plot(sp.f / 1e9, sp.db(1, 0), label=lab)
-        ax[1].plot(sp.f / 1e9, sp.db(0, 0), label=lab)
-        ax[2].plot(sp.f / 1e9, sp.nf_db, label=lab)
-    for (lo, hi) in prof.band_edges_ghz:
+        typ = (m["corner"], m["temp"], m["vdd"]) == fanout.TYPICAL
+        kw = dict(color="k", lw=1.8, label="tt 27 C 1.2 V", zorder=5) if typ else dict(lw=0.5, alpha=0.5)
+        for a, y in zip(ax, (sp.db(1, 0), sp.db(0, 0), sp.db(1, 1), sp.nf_db)):
+            a.plot(sp.f / 1e9, y, **kw)
+    edges = prof.band_edges_ghz
+    for (lo, hi) in edges:
         for a in ax:
-            a.axvspan(lo, hi, color="g", alpha=0.1)
-    ax[0].set_ylabel("S21 RFIN->RFOUT (dB)")
-    ax[1].set_ylabel("S11 (dB)")
-    ax[1].axhline(-10, color="r", lw=0.8)
-    ax[2].set_ylabel("NF (dB, 290 K)")
-    ax[2].set_ylim(0, 10)
-    for a in ax:
+            a.axvspan(lo, hi, color="g", alpha=0.08)
+    for b, (fc, (lo, hi)) in enumerate(zip(prof.bands_ghz, edges), 1):
+        ax[0].plot([fc], [lim[f"s21_b{b}"]], "r^", ms=9)
+        ax[0].hlines(lim[f"s21_b{b}"], lo, hi, color="r", lw=2)
+        ax[1].hlines(lim[f"s11_b{b}"], lo, hi, color="r", lw=2)
+        ax[2].hlines(lim[f"buf_s22_b{b}"], lo, hi, color="r", lw=2)
+        ax[3].plot([fc], [lim[f"nf_b{b}"]], "rv", ms=9)
+        ax[3].hlines(lim[f"nf_b{b}"], lo, hi, color="r", lw=2)
+    for a, lab in zip(ax, ("S21 RFIN->RFOUT (dB)", "S11 at RFIN (dB)", "S22 at RFOUT (dB)", "NF (dB, source at 290 K)")):
+        a.set_ylabel(lab)
         a.set_xlim(0, 8)
         a.set_xlabel("GHz")
         a.grid(alpha=0.3)
-        a.legend(fontsize=7)
+    ax[3].set_ylim(0, 10)
+    ax[0].set_ylim(-30, 30)
+    ax[0].legend(fontsize=7)
+    fig.suptitle(f"the tile's chain at {len(sp_res)} PVT points (spec masks in red)")
     fig.tight_layout()
-    fig.savefig(RESULTS / f"{name}_sparams.png", dpi=100)
+    fig.savefig(path, dpi=100)
     plt.close(fig)
 
 
@@ -463,5 +518,79 @@ def plot_currents(split: list[dict], path) -> None:
 
 
 def full_points():
-    import itertools
-    return list(itertools.product(("tt", "ss", "ff"), (-40.0, 27.0, 125.0), (1.08, 1.2, 1.32)))
+    """Every PVT point of the table: 5 corners x -40/27/125 C x 1.08/1.2/1.32 V."""
+    return fanout.points()
+
+
+def scale_spiral_r(text: str, k: float, prefix: str = "zf_lna_sp_") -> str:
+    """The netlist with every spiral's series resistance (the metal ladder of our spiral model,
+    zf.hand.spiral: Ra, Rb*, Rdc inside each `.subckt <prefix>...`) times k; the substrate network, the
+    inductances and everything outside the spirals unchanged. A sensitivity of the design to its spiral
+    model's loss, which no field solver on this machine confirms."""
+    out, inside = [], False
+    for ln in text.split("\n"):
+        tok = ln.split()
+        if tok[:1] == [".subckt"] and len(tok) > 1 and tok[1].startswith(prefix):
+            inside = True
+        elif tok[:1] == [".ends"]:
+            inside = False
+        elif inside and tok and (tok[0] in ("Ra", "Rdc") or (tok[0].startswith("Rb") and tok[0][2:].isdigit())):
+            tok[3] = f"{float(tok[3]) * k:.6g}"
+            ln = " ".join(tok)
+        out.append(ln)
+    return "\n".join(out)
+
+
+def spiral_r_sensitivity(prof=None, k: float = 1.5, points=None, lna_d=None, quiet=False,
+                         name="tile_spiral_r") -> list[dict]:
+    """The rows the tile's small-signal deck gives (SP_ROWS, and the currents) at `points` (default all 45)
+    with every spiral's series R times k (scale_spiral_r). Written to RESULTS/<name>.json, which no bench
+    name reads: a sensitivity, it gates nothing. Returns the worst entries (spec.worst_entries)."""
+    from zf.blocks.lna import design as lna_design
+    prof = prof or P.load()
+    d = lna_d or lna_design.for_profile(prof)
+    pts = points or fanout.points()
+    block = (scale_spiral_r(lna_netlist.bench_block(d), k), lna_netlist.SUBCKT)
+    res = run_many(current_decks(prof, d, pts, pts, block, tag="sr"), group=name,
+                   label=f"tile, spiral R x{k:g}", quiet=quiet)
+    rows, _ = currents_rows(res)
+    for r in res:
+        base = {x: r.deck.meta[x] for x in ("corner", "temp", "vdd")}
+        rows += sp_rows(base, sparams.metrics(sparams.parse(r), prof.bands_ghz, prof.band_edges_ghz))
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / f"{name}.json").write_text(json.dumps({"spiral_r_scale": k, "points": [list(p) for p in pts],
+                                                      "rows": rows}, indent=1))
+    return spec.worst_entries(rows, spec.bench_rows("tile"))
+
+
+def noise_split(prof=None, point=fanout.TYPICAL, lna_d=None) -> dict:
+    """The chain's noise contributions RFIN -> RFOUT at one PVT point (ngspice .noise, zf.bench.noisesplit: the
+    circuit at the point's temperature, the source resistor at 290 K), grouped by device instance inside the
+    tile's blocks (xt.xlna.xm1, xt.xbuf.xmf, ...): {"f": band centres, "F_db": the split's own NF, "shares":
+    {instance: output noise / the source's, per band}}. Its F is the IEEE figure with no referral: a check
+    of the sp deck's NF from an independent analysis."""
+    import numpy as np
+    from zf.bench import noisesplit
+    from zf.bench.runner import run_deck
+    prof = prof or P.load()
+    c, t, v = point
+    bench = [tile.netlist(prof, lna_d, bench=True), f"Vdd vdd 0 {v}", "Xt vdd 0 rfin outp vref zf_tile",
+             *noisesplit.source_lines(t, "rfin"), "Rl outp 0 50 noisy=0", vref.nodesets("xt.xref", v)]
+    f = [b * 1e9 for b in prof.bands_ghz]
+    r = run_deck(noisesplit.noise_deck(f"ns_{_tag(c, t, v)}", kit.Corner(c).lib_lines(), bench, f, t),
+                 group="tile_noise")
+    vec = noisesplit.read_ascii_raw(r.run_dir / "noise.txt")
+    names = [n for n in vec if n.startswith("onoise_") and n != "onoise_spectrum"]
+    totals = [n for n in names if not any(o != n and n.startswith(o + "_") for o in names)]
+    g: dict = {}
+    for n in totals:
+        path = n[len("onoise_"):]
+        path = path.split(".", 1)[1] if "." in path else path
+        parts = path.split(".")
+        key = ".".join(parts[:3]) if parts[0] == "xt" else path
+        g[key] = g.get(key, 0) + vec[n] ** 2
+    src = g.pop("rs")
+    tot = vec["onoise_spectrum"] ** 2
+    return {"f": [float(x) for x in vec["frequency"]], "F_db": [float(x) for x in 10 * np.log10(tot / src)],
+            "shares": {k: [float(x) for x in val / src] for k, val in sorted(g.items(), key=lambda kv: -kv[1][0])},
+            "sum_check": [float(x) for x in (sum(g.values()) + src) / tot]}

@@ -20,6 +20,7 @@ def tile_points(short: bool, corners=None, temps=None, vdds=None) -> tuple[list,
 
 
 def _bench(a):
+    import json
     from zf import profile
     from zf.signoff import spec
     prof = profile.load(getattr(a, "chip", None))
@@ -27,15 +28,35 @@ def _bench(a):
         from zf.blocks.buffer import bench
         bench.bench(prof, short=a.short)
     else:
+        from zf import RESULTS
         from zf.blocks.tile import bench
         pts, cur = tile_points(a.short, getattr(a, "corner", None), getattr(a, "temp", None),
                                getattr(a, "vdd", None))
+        k = getattr(a, "spiral_r", None)
+        if k is not None:
+            if not k > 0:
+                from zf.errors import ZfError
+                raise ZfError(f"--spiral-r {k:g}: give the factor on every spiral's series R, a number > 0 "
+                              f"(e.g. 1.5)")
+            worst = bench.spiral_r_sensitivity(prof, k, cur)
+            print(f"the tile's small-signal rows with every spiral's series R x{k:g} at {len(cur)} points "
+                  f"(a sensitivity: {RESULTS / 'tile_spiral_r.json'}, it gates nothing):")
+            print(spec.worst_markdown(worst))
+            return 0
         o = bench.run(prof, pts, current_points=cur)
         bench.print_currents(o["currents"])
         if o["bias"]:
             bench.print_bias_report(o["bias"])
+        rows = json.loads((RESULTS / "tile.json").read_text())["rows"]
+        table = spec.worst_markdown(spec.worst_entries(rows, spec.bench_rows("tile")))
+        (RESULTS / "tile_worst.md").write_text(table)
+        print(f"worst case of each row the tile's bench holds ({RESULTS / 'tile_worst.md'}):")
+        print(table)
     return 0 if spec.check(a.block) else 1
 
 
 def add_cli(sub) -> None:
-    _extend(sub, "bench", ("tile", "buffer"), _bench, "run a block's benches")
+    p = _extend(sub, "bench", ("tile", "buffer"), _bench, "run a block's benches")
+    p.add_argument("--spiral-r", type=float, dest="spiral_r",
+                   help="tile: a sensitivity, not a bench: the small-signal rows at every point the lists allow "
+                        "with every spiral's series R times this factor (e.g. 1.5); gates nothing")

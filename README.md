@@ -28,23 +28,22 @@ generated files go under `build/` (never committed). Set `ZF_JOBS` to limit the
 parallel ngspice runs (default: all cores).
 
 `make all` runs, in order: `zf size lna` and `zf spec` (milestone 1), the LNA's
-short PVT bench and `zf check lna`, the reference's CI bench (`--mc 30 --seed 7`)
-and `zf check vref`/`bias`, the LNA's layout and sign-off (`zf gds lna`, `zf
-signoff lna`: DRC, LVS, rules, extraction, post-layout re-bench), and the
-buffer's and the tile's benches with their checks. A failing check does not stop
-the other steps (make -k); the job prints `zf unmet` last and exits 1 if any check failed. State today
-(docs/lna.md, docs/lna_signoff.md, docs/bias.md, docs/tile.md): with the real bias chain driving its
-reference pins at every point, the LNA meets every row of the table over the full 5 x 3 x 3 PVT grid
-(450 rows, with its layout's wiring capacitance and routes' R and L in the bench; margins are thin:
-NF 0.09 / 0.11 dB, S21 0.07 dB and IIP3 0.10 dB at their worst points, the current 0.12 mA),
-its layout is DRC-clean and LVS-matched and `zf check lna --post` passes on the extracted netlist; the reference (with its loop's phase margin, and its start-up and loop under
-mismatch at every corner, docs/vref.md) and the bias pass (M1's gm within -7.6 / +3.9 % over
-temperature);
-the LNA's, the buffer's and the tile's currents hold their rows at all 45 points (LNA 4.61-7.89 mA,
-buffer 2.47-3.42 mA, tile 7.29-11.49 mA: docs/bias.md); the reference and bias have no layout yet; the
-tile's chain rows at RFOUT fail where docs/tile.md says (the LNA's output network is tuned for 50 ohm,
-not for the buffer's gate; the chain's IIP3 cannot be met after this LNA). tile_w/tile_h have no tile
-layout yet.
+short PVT bench and `zf check lna` (characterisation between 50 ohm ports), the reference's CI bench
+(`--mc 30 --seed 7`) and `zf check vref`/`bias`, the buffer's and the tile's benches with their checks,
+and the LNA's layout and sign-off (`zf gds lna`, `zf signoff lna`: DRC, LVS, rules, extraction, the
+post-layout re-bench in the tile). A failing check does not stop the other steps (make -k); the job
+prints `zf unmet` last and exits 1 if any check failed.
+
+State today (docs/tile.md, docs/lna_signoff.md, docs/bias.md, docs/vref.md): the user's LNA rows and the
+buffer's hold at the tile's pins, RFIN to RFOUT through the LNA and the buffer on the real bias chain
+(spec.yaml `bench: tile`). Over all 45 PVT points every one of them passes but IIP3: NF 4.31 / 5.39 dB at
+the worst point (ss 125 C 1.08 V; margins 0.19 / 0.11 dB), S21 21.1 / 11.1 dB, S11 -10.30 / -10.38 dB,
+S22 -10.49 / -11.23 dB, mu >= 1.095 from 0.1 to 20 GHz, the LNA 4.57-7.90 mA, the buffer 2.47-3.42 mA, the
+tile 7.26-11.50 mA; IIP3 at the pins reads -13.9 to -21.3 dBm (row >= -10 dBm) and stays on `zf unmet`.
+With every spiral's series R at 1.5x both NF rows fail (4.99 / 5.76 dB). The LNA's layout is DRC-clean
+and LVS-matched, and its extraction in the tile fails only IIP3, as the schematic does. The reference
+and the bias pass their rows; they, the distribution and the buffer have no layout yet, nor has the tile
+(tile_w, tile_h).
 
 ## Commands
 
@@ -63,16 +62,20 @@ layout yet.
 `zf check` reads `build/results/BLOCK.json` = `{"rows": [{"param": <spec row id>,
 "corner", "temp", "vdd", "value", "unit"}], "short": bool, "points": [...]}`, prints value, our
 limit, the user's figure (`requested`) and the margin per row, writes
-`build/results/BLOCK_check.json` and exits 1 if any value fails, a spec row of the block has no
-measurement, or a point a row's `conditions` ask for has none. A short bench says so in its results
+`build/results/BLOCK_check.json` and exits 1 if any value of a row the bench holds fails (the rows
+whose `bench` is BLOCK, or whose block is BLOCK and which name no other bench), such a row has no
+measurement, or a point a row's `conditions` ask for has none. A row another bench holds that this
+bench measures too (the LNA's own bench measures the rows the tile's pins hold) is printed as
+characterisation and gates nothing. A short bench says so in its results
 (`"short": true`): its missing points are printed as NOT MEASURED (never met) and do not fail the
 check; `zf unmet` lists those rows until a full run covers them. A temperature or supply given as a
 span ("-40..125", a figure over a sweep) covers every table value inside it.
 
 `zf unmet` prints one table and writes `build/results/unmet.json` (`{"rows": [...]}`, each with
 `kind`, `id`, `what`; spec rows also `value`, `where`, `limit`, `requested`, `margin`):
-`row` - a row of spec/spec.yaml that fails in the latest results (its post-layout results
-included) or lacks a measurement at a point its conditions ask for; `item` - an entry of
+`row` - a row of spec/spec.yaml that fails in the latest results of the bench that holds it (its
+`bench`, else its block; post-layout results included) or lacks a measurement at a point its
+conditions ask for (another bench's figures of the row are characterisation and never count); `item` - an entry of
 spec/deliverables.yaml (what the tile must be made of) whose proof did not run and pass in the
 same build (the tests it names, recorded by the test run in `<build>/tests.json`, or a result
 file); `out_of_reach` - a row with an `out_of_reach` entry (the docs section with three recorded
@@ -81,15 +84,21 @@ every item built. `ZF_BUILD` chooses the build (CI: `build/test-run`).
 
 ## Buffer and tile (src/zf/blocks/buffer, src/zf/blocks/tile)
 
-    zf bench buffer [--short]      # S22 across both bands, current -> build/results/buffer.json, zf check buffer
-    zf bench tile [--short]        # power-up (1 us and 100 us ramps) -> settle time, then S-parameters, NF and
-                                   # two-tone IIP3 RFIN->RFOUT at the operating point the transient reached;
-                                   # and at all 45 PVT points the DC currents of the tile, the LNA and the
-                                   # buffer as the real bias chain sets them (rows tile_idd, lna_idd, buf_idd;
-                                   # build/results/tile_currents.json and .png), and M1's current at each point
-                                   # beside the LNA's design point, with the NF on the chain's references at the
-                                   # NF rows' worst point (build/results/tile_bias.json, .md, tile_m1.png)
-    zf bench tile --corner tt --temp 27 --vdd 1.2   # the same at the points the lists leave (currents included)
+    zf bench buffer [--short]      # the buffer alone from a 50 ohm source: characterisation (its rows hold at RFOUT)
+    zf bench tile                  # where the LNA's and the buffer's rows hold (spec.yaml `bench: tile`), all 45
+                                   # PVT points: power-up (1 us and 100 us ramps) -> settle time, then
+                                   # S21, NF, S11, S22, S12, mu and two-tone IIP3 RFIN->RFOUT at the operating
+                                   # point the transient reached; the DC currents of the tile, the LNA and the
+                                   # buffer as the real bias chain sets them (build/results/tile_currents.json,
+                                   # .png), M1's current beside the LNA's design point (tile_bias.json, .md,
+                                   # tile_m1.png), the worst case of every row (tile_worst.md), the chain's
+                                   # S-parameters and NF with the spec masks (tile_sparams.png)
+    zf bench tile --short          # the power-up and the two-tone at typical and the RF-set rows' known worst
+                                   # points (spec.yaml `worst`); the small-signal rows and the currents still
+                                   # at all 45 points (a DC operating point and an sp deck each)
+    zf bench tile --corner tt --temp 27 --vdd 1.2   # the same at the points the lists leave
+    zf bench tile --spiral-r 1.5   # a sensitivity, gating nothing: the small-signal rows at all 45 points with
+                                   # every spiral's series R x1.5 (build/results/tile_spiral_r.json)
 
 Tile pins: VDD, VSS, RFIN, RFOUT and VREF (the bandgap's output, for the chip's
 other blocks and for test). No enable pin: the tile is on when VDD is; the
@@ -203,8 +212,9 @@ extracted fingers combine to W=40u, and rfmode is compared (rfnmos cells give 1,
 Commands:
 
     zf gds lna [--chip X]            # build/lna/lna.gds, lna_lvs.cir (from the LnaDesign), lna.png
-    zf signoff lna                   # DRC, LVS, rules, Magic C extraction, post-layout re-bench
-                                     # (build/results/lna_post.json, zf check lna --post), lna_signoff.json
+    zf signoff lna                   # DRC, LVS, rules, Magic C extraction, post-layout re-bench in the tile
+                                     # at its pins (build/results/tile_post.json, zf check tile --post),
+                                     # lna_signoff.json
     pytest tests/test_lna_layout.py  # LNA DRC/LVS/rules/extraction, second profile
     zf gds testblock                 # build/cs_stage/cs_stage.gds and .cir
     zf signoff testblock [--rc]      # DRC, LVS, rules, extraction
@@ -216,17 +226,19 @@ Commands:
 Design object, netlist and benches; see docs/lna.md for the figures. The planted faults of every block
 are patches that the tests apply to copies of the tree: tests/faults/README.md.
 
-    zf bench lna --short [--corner tt,ss,ff]   # typical and each row's known worst point (spec.yaml `worst`, from
-                                               # the last full run: 7 points), filtered by --corner/--temp/--vdd
+    zf bench lna --short [--corner tt,ss,ff]   # characterisation between 50 ohm ports (the LNA's rows hold at
+                                               # the tile's pins: zf bench tile): typical and each LNA row's
+                                               # known worst point, filtered by --corner/--temp/--vdd
     zf bench lna                               # all 5 x 3 x 3 PVT points (--corner/--temp/--vdd filter)
-    zf check lna                               # hold build/results/lna.json against the table
+    zf check lna                               # its figures against the limits, as characterisation (gates nothing)
     zf bench lna --corner tt --temp 27 --vdd 1.2 --rows s11_b1,nf_b1
                                                # some rows only: the S-parameter deck of each point (iip3_b1
                                                # adds the two-tone; no P1dB sweep, no noise split)
     zf tune lna [--fresh] [--wiring build/lna/wiring_c.json] [--iters N]
-                                               # re-tune at the worst PVT points in ngspice (with the
-                                               # layout's extracted wiring C and, from wiring_rl.json
-                                               # beside it, the routes' R and L) -> src/zf/blocks/lna/design_<chip>.yaml
+                                               # re-tune inside the tile (buffer and real bias chain) at the
+                                               # worst PVT points in ngspice (with the layout's extracted
+                                               # wiring C and, from wiring_rl.json beside it, the routes' R
+                                               # and L) -> src/zf/blocks/lna/design_<chip>.yaml
     pytest tests/test_lna_netlist.py tests/test_lna_bench.py
 
 Bench parasitics: the committed design carries the wiring capacitors extracted from its own layout
@@ -242,8 +254,8 @@ Pins of `zf_lna`: vdd vss rfin rfout ibias ibias2 vcas. `ibias` is the reference
 wide-swing mirror, `ibias2` the one of the second stage (M3), `vcas` the current into the stack that
 biases the cascode gates (M2, M4). `zf bench lna` drives the three, at each PVT point, with the
 currents the tile's bias chain delivers there (`zf.blocks.lna.sim.on_chain`, the tile's DC operating
-point); the tuner drives them with the design's own (`ibias_a`, `ibias2_a`, `icas_a`: the chain's at
-typical) from ideal sources. `zf bench lna` writes build/results/lna.json (spec rows),
+point); the tuner runs the whole tile, whose distribution is sized from the design's own (`ibias_a`,
+`ibias2_a`, `icas_a`). `zf bench lna` writes build/results/lna.json (spec rows),
 lna_detail.json (S22, K, NFmin, IIP3 slope, P1dB, noise split, each point's reference currents),
 build/lna/*.s2p and build/results/lna_{s11,s21,nf}.png. The LNA current row counts the supply
 current plus the three reference currents.

@@ -126,10 +126,10 @@ at 1.2 V only). The tile's power-up uses the same caps.
 
 Each bench that several tests read runs once per CI run, as a session fixture writing into the run's
 own folder `build/test-run/` (wiped when the run starts): the reference's CI form
-(`zf bench vref --mc 30 --seed 7`), the LNA's short bench and the bias bench (tests/conftest.py).
-The LNA's post-layout bench takes its "pre" column (the schematic with the wiring estimate, what
-`zf bench lna --short` runs) from the short bench's run of the same design (`pre_points`: the design
-is checked to be the same and the points to be the short set) instead of running the same decks again.
+(`zf bench vref --mc 30 --seed 7`), the tile's short bench, the LNA's short bench (characterisation)
+and the bias bench (tests/conftest.py). The LNA's post-layout bench, which runs in the tile, takes its
+"pre" column (the schematic with the wiring estimate, what `zf bench tile --short` runs) from the tile's
+short run (`pre_points`: checked to be the short RF set) instead of running the same decks again.
 The reference's Monte Carlo reproducibility test compares samples of the CI form's run with a second
 run of two of its seeds, and the corner-plus-mismatch test re-runs only the TC decks.
 
@@ -162,12 +162,15 @@ nothing): a run that stalls shows which test, and which tool call in it, it wait
 
 ## Short forms run the known worst points
 
-A short bench runs typical plus the known worst point of each of its block's rows, stated in
-spec/spec.yaml (`worst:` of each row, read by `zf.bench.fanout.short_points`; the table's loader
-refuses a point outside its corners, temperatures and supplies). The points come from the full runs:
-the LNA's from the 45-point run (450 rows, all pass), the buffer's and the tile's from the 27-point
-study of docs/tile.md, the reference's from its CI form. The LNA's short form now runs 7 points (3
-before; the old three are among them), the buffer's 3, the tile's 5. The reference's short form
+A short bench runs typical plus the known worst point of each of the rows it holds or characterises,
+stated in spec/spec.yaml (`worst:` of each row, read by `zf.bench.fanout.short_points`; the table's
+loader refuses a point outside its corners, temperatures and supplies). The points come from the full
+runs: the LNA's, the buffer's and the tile's rows from the tile's 45-point run (docs/tile.md), the
+reference's from its CI form. The tile's short form runs its power-up and two-tone at typical and the
+worst points of the rows measured only there (4 points), and its small-signal rows and currents at all
+45 points (one DC operating point and one sp deck each, about 2 CPU-s a point): every row but IIP3,
+settle and the operating-point match is measured at every point in CI. The LNA's characterisation
+runs 8 points, the buffer's 4. The reference's short form
 (`zf bench vref --short`) runs its loop, TC and PSRR decks at the worst points' corner and supply
 pairs and its start-ups at the points themselves: PSRR is now read at ss/125 C/1.08 V (41.07 dB),
 where the short form had read 46.6 dB at 1.2 V (41.10 dB in the CI form; 41.07 before the merged diodes).
@@ -184,14 +187,14 @@ Every test of the suite before is still there, checking the same rows at the sam
 | ... Monte Carlo samples | 30, seed 7 | 30, seed 7 |
 | the reference's faults | r2_ratio_skew, rz_shorted, no_startup (`zf fault`) | r2_ratio_skew, rz_shorted, no start-up circuit and a full-strength kick (patches, tests/faults) |
 | LNA short bench | 3 points, every row | 7 points (the 3 among them), every row |
-| LNA post-layout bench | 3 points, sch/pre/post | 7 points, sch/pre/post |
+| LNA post-layout bench | 3 points, sch/pre/post (the LNA alone) | in the tile: 45 points small-signal, 4 points power-up and two-tone, sch/pre/post at those 4 |
 | LNA faults, layout faults, tile faults | as listed in README | the same |
 | buffer short bench | 3 points | 3 points (its rows' worst points) |
-| tile power-up and small signal | 3 points x 2 ramps | 5 points x 2 ramps |
+| tile power-up and small signal | 3 points x 2 ramps | power-up 4 points x 2 ramps; small signal at all 45 points |
 | bias bench | gm over T per corner, supply sensitivity, 60 start-ups | the same |
 
 ## What is left
 
-* The tile's and the buffer's worst points come from the 27-point study of docs/tile.md, not from a
-  45-point run of today's chain; the chain's issues will rerun it.
+* The worst points in the table come from one 45-point run of `zf bench tile`; a design change that
+  moves them needs that run again (it takes about 7 minutes on 8 cores).
 * A missing tool stops the run at once with the doctor's one-line error; no test is skipped.

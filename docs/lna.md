@@ -1,15 +1,23 @@
 # The dual-band LNA: schematic level, benches over PVT, planted faults
 
+**Where the LNA's rows hold.** At the tile's pins, RFIN to RFOUT through the LNA and the 50 ohm
+buffer, on the real bias chain at the operating point the power-up reaches (spec/spec.yaml,
+`bench: tile`; `zf bench tile`, docs/tile.md). The LNA's output network is tuned into the buffer's
+gate, not into 50 ohm, and `zf tune lna` tunes it inside the tile. `zf bench lna`, the LNA alone
+between 50 ohm ports, is characterisation: `zf check lna` prints its figures against the limits and
+gates nothing. The tables below that come from the 50 ohm bench describe the LNA before its output
+network was tuned into the buffer; docs/tile.md holds the figures that count.
+
 Default profile (chips/sensor_hub.yaml): 2.4-2.5 and 5.15-5.35 GHz, LNA 8 mA, 1.2 V.
 Design file: `src/zf/blocks/lna/design_sensor_hub.yaml` (the one source of truth: the bench
 netlist, the LVS netlist, the layout and the faults are generated from it by `zf.blocks.lna`).
 
 ## Circuit (subckt `zf_lna`, pins vdd vss rfin rfout ibias ibias2 vcas)
 
-    rfin -Cin- Lg -(Lp||Cp)- g1;  M1 (14 x 20 um, ng=8, rfmode=1) source -Ls- vss
+    rfin -Cin- Lg -(Lp||Cp)- g1;  M1 (12 x 20 um, ng=8, rfmode=1) source -Ls- vss
     M1 -> cascode M2 (8 x 20 um, gate at vcas) -> d1;  stage-1 load Ld1 || Rd1 to vdd
-    d1 -Cc- g3;  M3 (10 x 22.56 um, ng=8) -> cascode M4 (5 x 23.28 um, gate g4) -> d3
-    load Ld2 || Rd2 to vdd;  d3 -Cout- rfout
+    d1 -Cc- g3;  M3 (10 x 22.08 um, ng=8) -> cascode M4 (5 x 23.28 um, gate g4) -> d3
+    load Ld2 || Rd2 to vdd;  d3 -Cout- rfout (into the buffer's gate, in the tile)
     ibias  -> Mb1c (copy of M2) over Mb1 (5 um, copy of M1): a wide-swing mirror; Cb1; -> Rb1 (rhigh) -> g1
     ibias2 -> Mb2c (copy of M4) over Mb2 (5 x 2.5 um, copy of M3) likewise; Cb2; -> Rb2 (rhigh) -> g3
     vcas   -> Mbc (0.5 um, M2's current density) over Mbx (0.8 um, M1's): the cascode gates' bias; Ccas
@@ -29,13 +37,13 @@ tt, 27 C, 1.2 V (the ideal-source benches of the tuner use them).
 
 | element | value (our spiral model at 27 C) |
 |---|---|
-| Lg | octagon n=3 w=14 s=2 din=127.7 um (dout 220 um), 2.28 nH, Q 11.3 / 15.1 at 2.45 / 5.3 GHz |
-| Lp, Cp | octagon n=2 w=18 s=2 din=224 um (dout 300 um), 1.96 nH, Q 12.5 / 16.8; Cp cap_cmim 25.39 um square, 0.97 pF |
-| Ls | octagon n=2 w=8 s=2 din=112.8 um (dout 149 um), 0.99 nH, Q 5.6 / 8.8 |
-| Ld1 | octagon n=3 w=12 s=2 din=121.3 um (dout 201 um), 2.18 nH; Rd1 rppd 2 x 20 um |
-| Ld2 | octagon n=3 w=14 s=2 din=208 um (dout 300 um), 3.93 nH; Rd2 rppd 2 x 20 um |
-| Cin / Cc / Cout | cap_cmim 8.42 / 5.40 / 0.68 pF (Cin at the kit's largest MIM, MIM.g) |
-| bias | ibias 58.0 uA (M1 3.18 mA), ibias2 130.4 uA (M3 2.64 mA), vcas 4.3 uA, at typical on the chain |
+| Lg | octagon n=3 w=14 s=2 din=134.7 um (dout 227 um), 2.42 nH, Q 11.5 / 15.1 at 2.45 / 5.3 GHz |
+| Lp, Cp | octagon n=2 w=18 s=2 din=224 um (dout 300 um), 1.96 nH, Q 12.5 / 16.8; Cp cap_cmim 26.86 um square, 1.08 pF |
+| Ls | octagon n=2 w=8 s=2 din=89.1 um (dout 125 um), 0.76 nH, Q 5.1 / 8.1 |
+| Ld1 | octagon n=3 w=12 s=2 din=127.0 um (dout 207 um), 2.30 nH; Rd1 rppd 2 x 20 um |
+| Ld2 | octagon n=4 w=12 s=2 din=192 um (dout 300 um), 6.25 nH, Q 11.7 / 10.5 (tuned into the buffer's gate); Rd2 rppd 2 x 20 um |
+| Cin / Cc / Cout | cap_cmim 8.42 / 5.40 / 8.42 pF (Cin and Cout at the kit's largest MIM, MIM.g) |
+| bias | ibias 68.3 uA (M1 3.24 mA at 48:1), ibias2 130.1 uA (M3 2.49 mA), vcas 4.3 uA, at typical on the chain |
 
 Every inductor is one of our spirals (zf.hand.spiral, now with the kit's aluminium TC1 on its
 metal), every C a cap_cmim, every R an rppd/rhigh; `tests/test_lna_netlist.py` parses the block
@@ -88,7 +96,7 @@ S11 0.45 -> 0.93 and 0.55 -> 0.63 dB, IIP3 0.23 -> 0.37 dB. The block is 938 x 7
    ff/125/1.08, ff/125/1.32, ff/-40/1.32, sf/-40/1.32, fs/-40/1.08): a design tuned at typical passed
    at typical and lost IIP3 at every -40 C point.
 
-## Worst case over the full PVT run (5 corners x -40/27/125 C x 1.08/1.2/1.32 V, 45 points)
+## Worst case over the full PVT run, the LNA alone into 50 ohm (characterisation; the design before its output network was tuned into the buffer)
 
 `zf bench lna` on the real bias chain's currents at every point (docs/bias.md), then `zf check lna`:
 **450 rows pass, 0 fail.** With the layout's wiring capacitors and route R/L.
@@ -110,7 +118,7 @@ mu's minimum is at 0.1 GHz, where both DC-blocked ports reflect almost fully (|S
 mu -> 1 from above); K >= 7.3 at every point.
 
 **The margins are thin, and that is the state of this design, not a target met with room.** The
-user's issue asked 1 dB of NF and 3 dB of S21 margin at the worst point and S11 <= -12 dB: reached at
+ask was 1 dB of NF and 3 dB of S21 margin at the worst point and S11 <= -12 dB: reached at
 typical, not at the hot slow corner. With the layout's parasitics, the metal TC and mu > 1 held, the
 tuner stalled with every one of those targets short (tune.py's header), so its targets sit just inside
 the table. The hot, slow, low-supply corner is the binding one: the spirals lose 35 % more there, and M1's
@@ -168,19 +176,24 @@ Share of the added noise (F - 1) by instance group; the groups add to the total 
 
 So: M1 19/32 %, the gate spirals 28/14 %, the rest 53/54 %.
 
-## Planted faults (patches of design_sensor_hub.yaml, tests/faults; `zf bench lna` at the typical point)
+## Planted faults (patches of design_sensor_hub.yaml, tests/faults; caught at the tile's pins)
 
-| fault | change | must fail | failed |
-|---|---|---|---|
-| m1_quarter | M1 at a quarter width (14 copies of 5 um, same reference) | nf_b1, s11_b1 | nf_b1, nf_b2, s11_b1, s11_b2, s21_b1, s21_b2 |
-| cp_dropped | Cp removed | s11_b1 | s11_b1, s11_b2 |
-| load2_half_turns | Ld2 3 -> 1 turn | s21_b1 | s21_b1, s21_b2 |
+| fault | change | must fail |
+|---|---|---|
+| m1_quarter | M1 at a quarter width (12 copies of 5 um, same reference) | nf_b1, s11_b1 |
+| cp_dropped | Cp removed | s11_b1 |
+| load2_half_turns | Ld2 4 -> 2 turns | s21_b1 |
 
 All three are caught (tests/faults/test_lna_faults.py): each patch is applied to a copy of the tree,
-whose own `zf bench lna --corner tt --temp 27 --vdd 1.2 --rows ...` (the same S-parameter deck, with
-the wiring estimate) and `zf check lna` fail the rows; see tests/faults/README.md.
+whose own `zf bench tile --corner tt --temp 27 --vdd 1.2` and `zf check tile` fail the rows at the
+tile's pins, where they hold; see tests/faults/README.md and docs/tile.md.
 
 ## Tuning (`zf tune lna [--wiring build/lna/wiring_c.json] [--iters N]`)
+
+Since the rows hold at the tile's pins the tuner simulates the tile (the buffer and the real bias chain)
+at ten points, the rows' worst over all 45, without a two-tone (docs/tile.md); what follows describes
+the tuner as it ran on the LNA alone, whose structure (knobs, rounds, the wiring ramp) it keeps.
+
 
 Levenberg-Marquardt with a parallel forward-difference Jacobian over 16 knobs (five spiral inner
 diameters bounded below by what the layout draws, Cp, Cin, Cc, Cout, Rd1, Rd2, M3's width per copy,

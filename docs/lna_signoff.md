@@ -1,9 +1,9 @@
-# LNA layout and sign-off (issue 6)
+# LNA layout and sign-off
 
 Everything below comes from `zf gds lna` and `zf signoff lna` on the default profile
 (`chips/sensor_hub.yaml`) with the committed tuned design (`design_sensor_hub.yaml`, docs/lna.md).
 Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
-`build/results/lna_post.json`, `build/results/lna_post_compare.json`, `build/lna/wiring_c.json`.
+`build/results/tile_post.json`, `build/results/tile_post_compare.json`, `build/lna/wiring_c.json`.
 
 ![LNA layout](img/lna_layout.png)
 
@@ -12,11 +12,11 @@ Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
 | check | result |
 |---|---|
 | DRC (kit deck, full, `--no_density` only) | **0 violations** (read from the lyrdb), 25-40 s |
-| LVS (kit deck, deep) | **match**, incl. device sizes (M1 `w=20u ng=8 m=14 rfmode=1`, M3/M4 cascode rows, the five inductors' w/s/d/turns), no property errors, no black box, non-empty extraction |
-| our rules | GR.1 (296 gate fingers of M1/M2/M3/M4 inside closed p+ rings >= 1 um), GR.2 (rings on vss, contacted), SP.1/SP.2 (spiral keep-out) **pass** |
+| LVS (kit deck, deep) | **match**, incl. device sizes (M1 `w=20u ng=8 m=12 rfmode=1`, M3/M4 cascode rows, the five inductors' w/s/d/turns), no property errors, no black box, non-empty extraction |
+| our rules | GR.1 (280 gate fingers of M1/M2/M3/M4 inside closed p+ rings >= 1 um), GR.2 (rings on vss, contacted), SP.1/SP.2 (spiral keep-out) **pass** |
 | extraction | **Magic C + our route R/L estimate** (see below); every spiral port net reaches a kit device, all pins present |
-| post-layout re-bench | `zf check lna --post` **passes** at the short set: typical and each row's known worst point (7 points, 70 rows) |
-| block | **938 x 702 um = 0.658 mm2**: the tile's width and its height less a 180 um strip for reference, bias and buffer (`layout.MAX_W_UM`, `MAX_H_UM`) |
+| post-layout re-bench | in the tile, at its pins, where the LNA's rows hold (docs/tile.md): `zf check tile --post` fails only IIP3, which the schematic fails too; pre and post agree within 0.2 dB of gain and 0.02 dB of NF |
+| block | **945 x 702 um = 0.663 mm2**: the tile's width and its height less a strip for reference, bias and buffer (`layout.MAX_W_UM`, `MAX_H_UM`) |
 | planted layout faults | 6 of 6 caught (`tests/faults/test_layout_faults.py`, tests/faults/README.md) |
 
 ## Layout (src/zf/blocks/lna/layout.py)
@@ -48,10 +48,10 @@ bottom edge on Metal3 beside ibias and ibias2):
 - The layout refuses a design it cannot draw as the LVS netlist states it (`layout.check_devices`): a
   MOS finger off the 5 nm grid, a MIM cap above the kit's 5625 um2 (Mim_g).
 
-Session 3 changes:
+Settled in earlier design rounds:
 - The tuned design is drawable: the tuner's din bounds come from `zf.layout.spiral.fits`, and the
-  solver (`zf.hand.spiral.solve(..., drawable=fits)`) only picks drawable families. Session 2's
-  tuned Lg (n=5, din 58 um) and Lp (n=4, din 82 um) could not be drawn.
+  solver (`zf.hand.spiral.solve(..., drawable=fits)`) only picks drawable families. An earlier
+  tune's Lg (n=5, din 58 um) and Lp (n=4, din 82 um) could not be drawn.
 - Stage 2 is a cascode: an M4 row above the M3 row (its gate now on g4, above).
 - Floorplan compacted to the tile width: Cdec (56 x 95 um, under the MIM.g area limit) and Cout in
   one column right of stage 2 with the rfout drop beside it; the column stays right of the g1 drop
@@ -78,7 +78,7 @@ its drawn geometry) gives the devices and the **capacitance**. Magic R+C (extres
 its resistor network puts every finger's terminals on separate nodes, so the extracted fingers can
 no longer be merged back into the schematic's `rfmode=1` instance form, which carries the kit's
 gate-resistance model (KIT_NOTES: 1.6 vs 3.7 dB NF). The **routes' series R and L** therefore come
-from our own estimate on the drawn route shapes (`zf.hand.route`, session 4):
+from our own estimate on the drawn route shapes (`zf.hand.route`):
 
 - L: partial self-inductance of each straight segment (Ruehli/Grover closed form, metal thickness
   from the kit's ITF; `tests/test_route.py` checks it against a filament sum of the Neumann
@@ -87,7 +87,7 @@ from our own estimate on the drawn route shapes (`zf.hand.route`, session 4):
   around the whole perimeter). The spiral model keeps its one-sided (Yue-Wong) factor, because in
   a coil the neighbouring turns push the current to one face; a straight route has none.
   The one-sided form on the routes would double R (x2.6 on TopMetal2 at 5.3 GHz against x1.13):
-  on session 3's design at ss/125 C/1.08 V it adds 0.29 dB NF at 2.45 GHz, the perimeter form
+  on a design tuned with capacitance only, at ss/125 C/1.08 V, it adds 0.29 dB NF at 2.45 GHz, the perimeter form
   0.05 dB (and 0.64 against 0.40 dB at 5.3 GHz, where the detuning by L dominates);
 - each route sits between the device at its near end and the rest of its net
   (`layout.ROUTE_ANCHORS`: g1 between M1's gate and Lp/Cp/Rb1, d1 between M2's drain and
@@ -102,70 +102,44 @@ would still add.
 
 | route | from the device ... to | R at 5.3 GHz | L |
 |---|---|---|---|
-| rfin | pin to Cin | 0.44 ohm | 192 pH |
-| nin | Cin to Lg | 0.38 ohm | 131 pH |
-| na | Lg to Lp/Cp | 0.87 ohm | 402 pH |
-| g1 | M1 gate to Lp/Cp/Rb1 | 0.83 ohm | 259 pH |
+| rfin | pin to Cin | 0.40 ohm | 167 pH |
+| nin | Cin to Lg | 0.34 ohm | 107 pH |
+| na | Lg to Lp/Cp | 0.87 ohm | 407 pH |
+| g1 | M1 gate to Lp/Cp/Rb1 | 0.93 ohm | 311 pH |
 | s1 | M1 source to Ls | 0.05 ohm | 16 pH |
-| d1 | M2 drain to Ld1/Rd1/Cc | 1.71 ohm | 684 pH |
-| g3 | M3 gate to Cc/Rb2 | 0.73 ohm | 298 pH |
-| d3 | M4 drain to Ld2/Rd2/Cout | 0.99 ohm | 276 pH |
+| d1 | M2 drain to Ld1/Rd1/Cc | 1.82 ohm | 753 pH |
+| g3 | M3 gate to Cc/Rb2 | 0.78 ohm | 330 pH |
+| d3 | M4 drain to Ld2/Rd2/Cout | 1.28 ohm | 358 pH |
 | rfout | Cout to pin | 0.44 ohm | 119 pH |
-| all | | 6.44 ohm | 2377 pH |
+| all | | 6.90 ohm | 2567 pH |
 
-What it did: the design tuned with capacitance only (session 3, signed off then) reads, with these
+Each route's R carries the metal's TC1 (kit.metal_tc1, as the spirals' ladders): 34 % more at 125 C.
+
+What it did: a design tuned with capacitance only reads, with these
 routes, NF 4.48 / 5.67 dB (limits 4.5 / 5.5) and S11 -8.2 dB at 5.3 GHz at ss/125 C/1.08 V, and
 S11 -9.2 dB at 5.3 GHz at typical: it would have failed after layout.
 The largest single term is na (Lg to Lp, 0.4 nH across the top of the block): it adds to Lg and
 detunes the upper band's match. The design was re-tuned against the routes (below).
 
-**The extracted capacitance is large (1262 fF over the nets) and it is designed for.** `zf signoff
+**The extracted capacitance is large (1320 fF over the nets) and it is designed for.** `zf signoff
 lna` writes the extracted capacitors on schematic nets to build/lna/wiring_c.json; `zf tune lna
 --wiring` tunes against them and the design file carries them, so every bench simulates the block
-with its own layout's wiring (netlist.bench_block). Largest: g1 106 fF to ground + 25 fF to s1
-(route 54 fF, M1's 14 gate rings 45 fF), d1 96 + 36 (vdd) + 49 (dm1), g3 143, d3 126, s1-dm1 87
-(M1's finger-to-finger coupling), na 55, rfin 67 (Cin's bottom plate), vdd 175 fF.
+with its own layout's wiring (netlist.bench_block). Largest, each net's total: d1 180 fF, dm1 163 fF
+(74 fF of it to s1: M1's finger-to-finger coupling), g3 161 fF, g1 144 fF (100 fF to ground), dm3
+134 fF, s1 121 fF, d3 116 fF, rfout 77 fF, rfin 73 fF (Cin's bottom plate), na 64 fF.
 
 ## Pre- vs post-layout (`zf signoff lna`)
 
-sch = the bare schematic (no wiring), pre = the schematic with its layout's wiring estimate (C and
-route R/L; what `zf bench lna` runs), post = the extracted netlist with the routes' R and L.
-
-| point | S21 b1 sch/pre/post | S21 b2 sch/pre/post | NF b1 sch/pre/post | NF b2 sch/pre/post | S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | I mA pre/post |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p2V | 13.4 / 16.2 / 16.2 dB | 19.7 / 11.2 / 11.2 dB | 3.10 / 2.87 / 2.87 dB | 3.20 / 3.88 / 3.86 dB | -6.5 / -13.0 / -12.9 dB | -8.0 / -13.9 / -14.0 dB | -58.3 / -58.0 dB | -9.1 / -9.1 dBm | 6.54 / 6.54 |
-| ff_125C_1p32V | 10.2 / 13.0 / 13.0 dB | 17.2 / 9.0 / 8.9 dB | 4.43 / 4.12 / 4.11 dB | 4.74 / 5.49 / 5.48 dB | -6.2 / -12.0 / -12.0 dB | -6.7 / -12.2 / -12.2 dB | -58.2 / -57.9 dB | -6.5 / -6.5 dBm | 6.65 / 6.65 |
-| sf_125C_1p08V | 11.2 / 13.9 / 14.0 dB | 17.8 / 9.4 / 9.4 dB | 4.42 / 4.09 / 4.08 dB | 4.31 / 5.17 / 5.15 dB | -6.0 / -12.2 / -12.2 dB | -8.1 / -14.4 / -14.5 dB | -56.8 / -56.6 dB | -7.2 / -7.2 dBm | 6.54 / 6.54 |
-| ss_125C_1p08V | 11.9 / 14.5 / 14.5 dB | 18.4 / 9.8 / 9.7 dB | 4.44 / 4.13 / 4.12 dB | 4.08 / 5.03 / 5.01 dB | -6.2 / -13.7 / -13.7 dB | -9.4 / -14.8 / -15.2 dB | -56.9 / -56.7 dB | -7.3 / -7.2 dBm | 6.52 / 6.52 |
-| ff_m40C_1p32V | 13.6 / 16.6 / 16.6 dB | 19.9 / 11.7 / 11.7 dB | 2.29 / 2.13 / 2.12 dB | 2.74 / 3.20 / 3.19 dB | -6.9 / -12.7 / -12.7 dB | -6.5 / -11.1 / -11.2 dB | -59.6 / -59.3 dB | -9.3 / -9.3 dBm | 6.53 / 6.53 |
-| fs_125C_1p08V | 11.1 / 13.8 / 13.8 dB | 17.5 / 9.2 / 9.1 dB | 4.42 / 4.11 / 4.11 dB | 4.32 / 5.23 / 5.21 dB | -6.3 / -12.9 / -12.9 dB | -8.3 / -14.5 / -14.6 dB | -56.9 / -56.7 dB | -6.9 / -6.9 dBm | 6.57 / 6.57 |
-| fs_m40C_1p32V | 14.5 / 17.4 / 17.4 dB | 20.5 / 12.1 / 12.1 dB | 2.30 / 2.14 / 2.14 dB | 2.48 / 3.04 / 3.03 dB | -7.1 / -14.0 / -13.9 dB | -8.0 / -13.5 / -13.6 dB | -59.6 / -59.3 dB | -9.5 / -9.5 dBm | 6.53 / 6.53 |
-
-`zf check lna --post`: **passes** (70 rows at the 7 points). Its thinnest margin is NF at 5.3 GHz at
-ff/125 C/1.32 V: 5.48 dB post against 5.5 dB (5.49 dB pre), the design's own margin, which the
-layout does not move. Pre and post agree within 0.1 dB in gain, NF and IIP3 and within 0.4 dB in
-S11: the pre column's wiring estimate is the previous layout's extraction (the design file's notes),
-and this layout leaves every RF route as drawn (the same R and L) and moves the RF nets'
-capacitance by at most 3 fF each (table below); the remaining differences (device forms as
-extracted, the capacitors Magic puts on nodes that map to no schematic net) are small.
-
-| net | wiring C in the design notes | this layout | change |
-|---|---|---|---|
-| g1 | 153.5 fF | 151.7 fF | -1.7 fF |
-| dm1 | 178.5 fF | 178.6 fF | +0.0 fF |
-| d1 | 181.3 fF | 177.4 fF | -3.8 fF (the vdd column beside it is gone; M2's gate bus now couples to vcas) |
-| g3 | 156.8 fF | 158.0 fF | +1.3 fF (Cg4's vss strap beside the g3 vertical) |
-| dm3 | 135.2 fF | 135.3 fF | +0.0 fF |
-| d3 | 98.6 fF | 98.9 fF | +0.3 fF |
-| s1 | 140.3 fF | 141.6 fF | +1.3 fF (Ccas's vss strap and the vcas riser cross the s1 bus) |
-
-The routes' R and L read 0.1 % above the notes on g1 and d1 (0.8296 against 0.829 ohm, 259.5
-against 259.2 pH; 1.715 against 1.714 ohm, 684.1 against 683.5 pH): the stage-1 buses are sized
-from the design's bias current, which the design's last change lowered; the old layout code draws
-the same on the present design. `zf signoff lna --no-rebench` then `zf tune lna --wiring
-build/lna/wiring_c.json` carries this layout's figures into the design file (a re-tune). The bare-schematic column shows why the
-estimate has to be in the bench: without it the upper band's gain reads 10 dB high and the lower
-band's match 6 dB wrong.
+The post-layout bench runs the extracted netlist (Magic C plus the routes' R and L) **in the tile, at its
+pins**, where the LNA's rows hold: the tile's own bench with the extracted LNA in place of the design's
+(the small-signal rows and the currents at all 45 points, the power-up and the two-tone at the short RF
+set), beside the bare schematic LNA (sch) and the schematic with its layout's wiring estimate (pre, what
+`zf bench tile` runs). The table and its reading are in docs/tile.md ("After layout"). In short: pre and
+post agree within 0.2 dB of gain, 0.02 dB of NF and 0.1 dB of S11, because the design's wiring estimate
+is this layout's own extraction (two tune / extract rounds: the layout of the design tuned with it
+extracts to 1320 fF and 2567 pH, 0.3 % from the estimate), and `zf check tile --post` fails only IIP3,
+which the schematic fails as well. The bare-schematic column shows why the estimate has to be in the
+bench: without it the upper band's gain reads 14 dB high and the lower band's match 6 dB wrong.
 
 ## Planted layout faults (tests/faults/test_layout_faults.py)
 
@@ -174,11 +148,11 @@ fail, the others listed still pass on the same copy.
 
 | fault | check | caught by | still passes |
 |---|---|---|---|
-| spiral_turn_short (Lg, TopMetal2 bar across its two outer turns) | LVS | inductor LG: nr_r 2 vs 3, d 159.8 vs 127.7 um | rules |
-| guard_ring_removed (the stage-1 and stage-2 ring cells) | rules | GR.1: 296 of 296 gate fingers outside a ring | LVS |
+| spiral_turn_short (Lg, TopMetal2 bar across its two outer turns) | LVS | inductor LG: nr_r 2 vs 3 (and its diameter) | rules |
+| guard_ring_removed (the stage-1 and stage-2 ring cells) | rules | GR.1: 280 of 280 gate fingers outside a ring | LVS |
 | net_short (vdd and d1 TopMetal2 tracks bridged) | LVS | nets and devices (Cc, Rd1, M2, Ld1) no longer match | rules |
 | net_open (the ibias Metal4 line cut) | LVS | Mb1's terminals connect differently, IBIAS net mismatch | rules |
-| device_missized (M1's channel 20 -> 18 um wide, layout only) | LVS | property mismatch W=(252, 280), nothing else | DRC, rules |
+| device_missized (M1's channel 20 -> 18 um wide, layout only) | LVS | property mismatch W=(216, 240), nothing else | DRC, rules |
 | spacing_cut (the na track moved 5 nm: 1.995 um from the nin lead stub) | DRC | TM2.b only | LVS, rules |
 
 ## Second profile
@@ -189,12 +163,12 @@ regenerates at 944 x 639 um and passes DRC and LVS as drawn, no size touched
 (`tests/test_lna_layout.py`). Its electrical figures are those of an untuned hand start: a chip that
 adopts it runs `zf tune lna --chip` and two tune/extract rounds as for the default profile.
 
-Session 5 ran that tune from the hand start (`zf tune lna --chip tests/cases/profiles/other_bands.yaml
+A tune from the hand start ran (`zf tune lna --chip tests/cases/profiles/other_bands.yaml
 --fresh`, 4 parallel runs, about 90 s an iteration) and stopped it after five iterations. The cost
 fell from 3580 to 592, and at the tune points' worst it read S21 6.2 / 7.4 dB (from 1.1 / 7.1), NF
 4.9 / 7.6 dB (from 5.9 / 6.9) and S11 -8.6 / -7.0 dB (from -4.4 / -2.9). That is still far outside
-the table. A second run started from stop 9's checkpoint instead (cost 34 under this session's
-evaluation). It stalled after 11 iterations at cost 16.7, S21 12.4 / 9.8 dB, S11 -10.5 / -10.8 dB
+the table. A second run started from an earlier checkpoint instead (cost 34 under the evaluation of
+that time, the LNA alone between 50 ohm ports). It stalled after 11 iterations at cost 16.7, S21 12.4 / 9.8 dB, S11 -10.5 / -10.8 dB
 and NF 5.40 / 5.98 dB at the hot slow point. The NF rows (4.5 / 5.5 dB) are 0.9 / 0.5 dB away:
 at 2.0 GHz the gate spirals need more inductance at a lower Q. So this profile's electrical
 sign-off (tune, extract, re-tune, post-layout check) is still to do, and the NF rows may not be

@@ -1,168 +1,249 @@
-# The tile at schematic level - state and figures
+# The tile at schematic level: where the LNA's rows hold
 
-`zf bench tile --short` on the default profile (chips/sensor_hub.yaml): LNA +
-50 ohm buffer + Banba bandgap + constant-gm bias + bias distribution, every
-block generated from the profile, no ideal element inside the tile (the bench
-holds only VDD's ramp source and the 50 ohm ports, and the LNA's layout wiring
-estimate, docs/lna_signoff.md, as bench parasitics).
+The product is the tile; a user sees its pins. The user's LNA rows (S21, NF, S11, S12, IIP3, the LNA's
+current and mu) and the buffer's rows (S22, its current) hold **at the tile's pins**: RFIN to RFOUT
+through the LNA and the 50 ohm buffer, with the real bias chain (bandgap, constant-gm generator,
+distribution) and at the operating point the power-up reaches. spec/spec.yaml says so for each row
+(`bench: tile`); every row keeps its id and its limit, and the chain rows the tile once carried beside
+them (the same figures measured at RFOUT) are merged into them: one row per figure. The LNA's own bench
+between 50 ohm ports (`zf bench lna`) and the buffer's (`zf bench buffer`) are characterisation: `zf
+check lna` / `zf check buffer` print their figures against the limits and gate nothing, and `zf unmet`
+never counts them.
+
+`zf bench tile` on the default profile (chips/sensor_hub.yaml), every block generated from the profile,
+no ideal element inside the tile (the bench holds only VDD's source and the 50 ohm ports, and the LNA's
+layout wiring estimate as bench parasitics, docs/lna_signoff.md):
+
+- at every PVT point (5 corners x -40/27/125 C x 1.08/1.2/1.32 V): power-up from VDD = 0 (1 us and
+  100 us ramps, every capacitor at 0 V), then at the state the 100 us ramp reached the chain's
+  S-parameters and noise from 0.1 to 20 GHz and the two-tone IIP3 (tones on exact FFT bins, two input
+  levels, the IM3 slope reported); and each block's DC current through bench-only ammeters;
+- `--short` (CI) runs the power-up and the two-tone at typical and at the known worst points of the
+  rows measured only there (iip3_b1 ff -40 C 1.32 V, tile_settle fs 125 C 1.08 V, tile_op_match
+  ff -40 C 1.08 V), and still the small-signal rows and the currents at all 45 points: each point's DC
+  operating point (from the bandgap's running-state nodeset) followed by the sp deck, about 2 CPU-s a
+  point. At the RF set the two ways to the operating point agree to under a microvolt (row
+  tile_op_match), and the sp figures from either deck agree to 0.02 dB (tests/test_tile.py).
+
+## What changed in the design to hold the rows there
+
+- **The LNA's output network is tuned into the buffer's gate.** The buffer's input is a transistor gate
+  behind its 110 kohm bias resistor, not 50 ohm: Ld2 went from 3.93 nH (3 turns, w 14 um, din 208 um)
+  to 6.25 nH (4 turns, w 12 um, din 192 um, dout 300 um), Cout from 21 to 75 um a side. Stage 2 now
+  works into the gate with voltage gain, so the buffer's noise is divided by the LNA's gain: the
+  buffer (Mf and its back-termination Rt) adds 3 % of the source noise at 2.45 GHz and 20 % at 5.3 GHz
+  at ss 125 C 1.08 V (noise split below), against the +0.2 to 0.9 dB a 50 ohm buffer input cost.
+- **M1 is 12 copies of 20 um (was 14), at 48:1 from its reference.** At a fixed current, the narrower
+  device runs at a higher current density and fT: at ss 125 C 1.08 V the chain's NF read 0.08 / 0.23 dB
+  lower with 12 copies than with 14 (before re-matching), 0.10 / 0.45 dB lower with 10 but with S11 at
+  -6.8 dB, which the gate network could not re-match inside the tune's iterations. 12 copies re-match.
+- **`zf tune lna` tunes inside the tile** (zf.blocks.lna.tune): every candidate is simulated as the
+  tile (the distribution sized from the candidate's reference currents, the buffer, the bandgap, the
+  generator) at the rows' worst points over all 45 (ten points: typical, ss 125 C at 1.08 and 1.32 V,
+  tt and fs 125 C 1.08 V, ff 125 C 1.32 V, ff -40 C at 1.08 and 1.32 V, ss -40 C at 1.08 and 1.32 V),
+  each deck the DC operating point, the currents and the sp sweep. Targets: S11 and S22 0.5 dB inside
+  their rows, S21 +1 dB, NF -0.3 dB, mu >= 1.01 (a hard term), the LNA's and the tile's currents 0.1 mA
+  inside theirs. IIP3 is not in the cost (below).
+- **Two tune / extract rounds**: the tuned design was laid out (`zf gds lna`, DRC clean, LVS match), its
+  extraction (1320 fF of wiring C, 2567 pH of route L) went into the design's notes and the design was
+  re-tuned against it; its own layout then extracts to 1320 fF and 2567 pH (0.3 % from the estimate it
+  was tuned with).
+- **The routes' series R carries the metal's TC1**, as the spirals' ladders do (kit.metal_tc1, 0.35 %/K
+  from 27 C): the route R is 34 % higher at 125 C, about +0.07 dB of NF at ss 125 C against a route R
+  without TC.
+
+## Worst case over all 45 PVT points (`zf bench tile`, build/results/tile_worst.md)
+
+| row | limit | worst | where | margin | points failing |
+|---|---|---|---|---|---|
+| lna_idd | <= 8 mA | 7.897 mA | ff 125 C 1.32 V | +0.103 mA | 0 of 45 |
+| s21_b1 | >= 12 dB | 21.08 dB | ss 125 C 1.08 V | +9.08 | 0 of 45 |
+| s21_b2 | >= 8 dB | 11.12 dB | ss 125 C 1.08 V | +3.12 | 0 of 45 |
+| nf_b1 | <= 4.5 dB | 4.310 dB | ss 125 C 1.08 V | **+0.190** | 0 of 45 |
+| nf_b2 | <= 5.5 dB | 5.391 dB | ss 125 C 1.08 V | **+0.109** | 0 of 45 |
+| s11_b1 | <= -10 dB | -10.30 dB | ff 125 C 1.2 V | +0.298 | 0 of 45 |
+| s11_b2 | <= -10 dB | -10.38 dB | ss -40 C 1.08 V | +0.383 | 0 of 45 |
+| s12 | <= -30 dB | -79.96 dB | fs 125 C 1.08 V | +50.0 | 0 of 45 |
+| iip3_b1 | >= -10 dBm | -21.26 dBm | ff -40 C 1.32 V | **-11.3** | **45 of 45** |
+| lna_mu_min | >= 1 | 1.095 (at 0.1 GHz) | ff -40 C 1.08 V | +0.095 | 0 of 45 |
+| buf_s22_b1 | <= -10 dB | -10.49 dB | ss 125 C 1.32 V | +0.494 | 0 of 45 |
+| buf_s22_b2 | <= -10 dB | -11.23 dB | ff -40 C 1.2 V | +1.23 | 0 of 45 |
+| buf_idd | <= 3.5 mA | 3.424 mA | ff 27 C 1.32 V | +0.076 mA | 0 of 45 |
+| tile_idd | <= 12 mA | 11.50 mA | ff 125 C 1.32 V | +0.50 mA | 0 of 45 |
+| tile_settle | <= 30 us | 6.25 us | fs 125 C 1.08 V | +23.8 us | 0 of 45 |
+| tile_op_match | <= 5 mV | 0.047 mV | ff -40 C 1.08 V | +4.95 mV | 0 of 45 |
+
+Every row passes at every point but IIP3, which fails at all 45 (section "IIP3 at the tile's pins" below,
+and `zf unmet`). tile_w and tile_h have no tile layout yet.
+
+![the chain at 45 points](img/tile_sparams.png)
+
+S21, S11 at RFIN, S22 at RFOUT and NF (source at 290 K) at all 45 points, typical in black; the rows'
+masks in red (S21 and NF at the band centres, S11 and S22 across each band).
+
+| figure | tt 27 C 1.2 V | ss 125 C 1.08 V | ff -40 C 1.32 V | ss -40 C 1.08 V | ff 125 C 1.32 V |
+|---|---|---|---|---|---|
+| S21 2.45 / 5.3 GHz (dB) | 25.04 / 14.04 | 21.08 / 11.12 | 26.85 / 15.22 | 23.83 / 12.88 | 24.98 / 14.24 |
+| NF 2.45 / 5.3 GHz (dB) | 2.88 / 3.97 | 4.31 / 5.39 | 2.03 / 3.09 | 2.42 / 3.48 | 3.66 / 4.87 |
+| S11 worst in band 1 / 2 (dB) | -11.62 / -12.36 | -13.23 / -11.85 | -10.70 / -12.85 | -13.65 / -10.38 | -10.31 / -14.63 |
+| S22 worst in band 1 / 2 (dB) | -16.25 / -16.99 | -10.64 / -18.77 | -15.09 / -11.24 | -18.42 / -15.37 | -13.88 / -18.92 |
+| S12 (dB) | -82.6 | -80.3 | -85.3 | -84.5 | -81.3 |
+| IIP3 2.45 GHz (dBm) | -18.65 | -13.91 | -21.26 | -18.72 | -16.28 |
+| mu, least 0.1-20 GHz | 1.164 | 1.267 | 1.096 | 1.178 | 1.150 |
+| tile current (mA) | 9.00 | 8.31 | 9.81 | 7.26 | 11.50 |
+| settle, slower ramp (us) | 3.6 | 5.6 | 5.7 | 4.5 | 3.8 |
+
+## NF: the margin reached, and why it is thin
+
+The tune aimed at 0.3 dB of NF margin at the worst point and reached **0.19 / 0.11 dB** (4.310 / 5.391 dB
+at ss 125 C 1.08 V, against 4.5 / 5.5 dB). The noise split there (`zf.blocks.tile.bench.noise_split`,
+ngspice .noise with the source at 290 K; its own F, 4.310 / 5.392 dB, is the sp deck's figure), each
+generator's output noise as a share of the source's:
+
+| generator | 2.45 GHz | 5.3 GHz |
+|---|---|---|
+| Lp (gate tank spiral) | 45.6 % | 11.0 % |
+| M3 (stage 2) | 35.7 % | 29.4 % |
+| M1 | 30.3 % | 70.4 % |
+| Lg | 13.2 % | 19.6 % |
+| M2 (cascode) | 12.1 % | 47.6 % |
+| Ld1 | 8.6 % | 8.4 % |
+| Ls | 4.3 % | 6.0 % |
+| M4 | 2.5 % | 18.4 % |
+| buffer Mf / Rt | 2.1 / 1.1 % | 11.8 / 7.9 % |
+| route resistors (g1, na, ...) | 8 % | 7 % |
+
+Why it stops there: the spirals carry 43 % of the added noise at 2.45 GHz (Lp alone 27 %: the tank is
+inductive in band 1, near its resonance, and its loss is magnified there), and stage 2 (M3, M4) another
+30 %, because stage 1's single-resonance load (Ld1 || Rd1, resonant between the bands) gives little
+gain at either band centre. At 5.3 GHz M1 and its cascode dominate. The levers the tune holds were
+measured one at a time at ss 125 C 1.08 V: 10 % more M1 current lowers NF 0.12 / 0.16 dB but puts the
+LNA at 8.33 mA at ff 125 C 1.32 V (row 8 mA); 30 % less stage-2 current raises it 0.27 / 0.29 dB; the
+two trade at the same NF per mA, so the split is at its optimum for the 8 mA row. Moving Ld1's
+resonance trades one band against the other (din +20 um: 3.99 / 5.76 dB; -20 um: 5.05 / 5.28 dB).
+What would buy margin is structural: a dual-resonant stage-1 load (gain at both band centres, so stage
+2 no longer counts), or a higher-Q gate tank. Both need more spiral area than the tile leaves (the LNA
+is 945 x 702 um of the 1000 x 900 um tile), and they are left for a later design round.
+
+## Sensitivity: every spiral's series R at 1.5x
+
+No field solver on this machine confirms our spiral model, and published open simulations of SG13G2
+spirals show lower Q than ours. `zf bench tile --spiral-r 1.5` runs the small-signal rows at all 45
+points with every spiral's metal ladder (zf.hand.spiral: Ra, Rb*, Rdc) times 1.5, the substrate network
+and the inductances unchanged (build/results/tile_spiral_r.json; it gates nothing):
+
+| row | limit | worst, spiral R x1 | worst, spiral R x1.5 | where | points failing at x1.5 |
+|---|---|---|---|---|---|
+| nf_b1 | <= 4.5 dB | 4.310 dB | **4.993 dB** | ss 125 C 1.08 V | 12 of 45 |
+| nf_b2 | <= 5.5 dB | 5.391 dB | **5.755 dB** | ss 125 C 1.08 V | 6 of 45 |
+| s21_b1 | >= 12 dB | 21.08 dB | 20.07 dB | ss 125 C 1.08 V | 0 |
+| s21_b2 | >= 8 dB | 11.12 dB | 10.53 dB | ss 125 C 1.08 V | 0 |
+| s11_b1 / s11_b2 | <= -10 dB | -10.30 / -10.38 dB | -10.44 / -10.64 dB | | 0 |
+| mu, S22, S12, currents | | | all pass | | 0 |
+
+**The design does not survive 1.5x spiral R: both NF rows fail, by 0.49 / 0.26 dB at the hot slow
+corner.** Gain, match, stability and the currents hold. It survives about 1.14x: at
+`--spiral-r 1.14` the worst NF reads 4.503 / 5.495 dB (4.5 / 5.5). If the spirals are as lossy as the
+published simulations suggest, the NF rows fail at the hot corners; the spiral model's check against a
+solver of our own is its own piece of work.
+
+## Stability, and the gain between the bands
+
+mu > 1 from 0.1 to 20 GHz at all 45 points (least 1.095, at 0.1 GHz, where both DC-blocked ports reflect
+almost fully). Between the bands the chain has a gain peak: stage 1's load and the output network both
+resonate near 3.05 GHz, and S21 reaches 28 dB there at ss 125 C 1.08 V and **42.7 dB at ff -40 C 1.32 V**.
+S12 is about -80 dB, so the chain stays unconditionally stable (mu), and S22 peaks at about -3 dB at
+3.1 GHz (out of band). No row covers out-of-band gain; it amplifies a 3 GHz blocker by 40 dB, and the
+chain has 9 dB more gain in band 1 than the S21 row asks, which the chain-IIP3 work (a gain plan) has
+to take back.
 
 ## Power-up
 
-VDD ramps from 0 (1 us and 100 us), every capacitor starting at 0 V (`uic`).
-Settle time = from VDD at 90 % until VREF and M1's drain current (the current in
-the source spiral) both stay within 1 % of their final values; a reference
-that settles in the zero state counts as never settled.
-
 ![power-up](img/tile_powerup.png)
 
-| point | settle (1 us / 100 us ramp) | VREF | M1 current | op point vs transient |
-|---|---|---|---|---|
-| tt 27 C 1.2 V | 2.5 / 3.9 us | 0.599 V | 3.18 mA | 0.03 uV |
-| ss -40 C 1.08 V | 4.5 / 1.9 us | 0.602 V | 2.20 mA | 0.21 uV |
-| ss 125 C 1.08 V | 3.9 / 5.5 us | 0.603 V | 3.31 mA | 0.03 uV |
-| ff -40 C 1.32 V | 1.2 / 6.0 us | 0.598 V | 3.20 mA | 0.22 uV |
-| ss -40 C 1.32 V | 2.3 / 3.8 us | 0.601 V | 2.29 mA | 0.39 uV |
-
-The small-signal deck takes a .nodeset of every bias node (VREF, the
-constant-gm gate line, the bandgap's tap, the four distribution outputs, the LNA's gates,
-drains and source, the buffer's drain and the bandgap's inner nodes) at the
-transient's final value; its operating point agrees with the transient to
-under a microvolt (row tile_op_match <= 5 mV), and the 1 us and 100 us ramps
-reach the same state.
-
-## Chain RFIN -> RFOUT at that operating point
-
-![chain](img/tile_sparams.png)
-
-| figure | tt 27 C 1.2 V | ss -40 C 1.08 V | ss 125 C 1.08 V | ff -40 C 1.32 V | ss -40 C 1.32 V | limit |
-|---|---|---|---|---|---|---|
-| S21 at 2.45 / 5.3 GHz (dB) | 12.71 / 19.31 | **11.74** / 18.59 | **9.41** / 16.71 | 14.06 / 20.27 | 12.63 / 19.81 | >= 12 / 8 |
-| NF 2.45 / 5.3 GHz (dB, 290 K) | 3.31 / 4.17 | 2.86 / 3.64 | **4.97** / 5.44 | 2.38 / 3.38 | 2.80 / 3.57 | <= 4.5 / 5.5 |
-| S11 worst in band (dB) | -13.6 | -13.2 | -14.2 | -11.4 | -13.5 | <= -10 |
-| S22 worst in band (dB) | -12.3 | -11.4 | -14.5 | **-9.1** | -11.3 | <= -10 |
-| S12 (dB) | -75 | -76 | -72 | -78 | -77 | <= -30 |
-| IIP3 2.45 GHz (dBm) | **-19.1** | **-20.2** | **-16.6** | **-20.2** | **-20.4** | >= -10 |
-| tile current (mA) | 9.02 | 7.29 | 8.31 | 9.85 | 7.71 | <= 12 |
-| settle, slower of the ramps (us) | 3.9 | 4.5 | 5.5 | 6.0 | 3.8 | <= 30 |
-
-The chain's S21 and NF at 2.45 GHz fail at the slow corner and its S22 at ff, -40 C, 1.32 V, for the
-reasons below (the LNA's output network is tuned for 50 ohm, not for the buffer's gate); the chain's
-IIP3 fails everywhere. The currents hold at every point (next section).
-
-`zf check tile` also reports tile_w and tile_h as missing: there is no tile layout yet. The
-tile-current row in this table is the short points'; the next section has every PVT point.
+VDD ramps from 0 (1 us and 100 us), every capacitor starting at 0 V (`uic`). Settle time = from VDD at
+90 % until VREF and M1's drain current (the current in the source spiral) both stay within 1 % of their
+final values; a reference that settles in the zero state counts as never settled. Over the 90 power-ups
+(45 points, two ramps): settle 2.3 us (ss 27 C 1.2 V) to 6.25 us (fs 125 C 1.08 V) against 30 us; VREF
+0.5975-0.603 V at the corners; the small-signal deck's operating point is the transient's final state
+within 0.047 mV on every bias node (row tile_op_match <= 5 mV), and the 1 us and 100 us ramps reach the
+same state. On the 1 us ramp M1 carries up to 16 mA for well under a microsecond while the decoupling
+charges.
 
 ## Currents with the real bias chain
 
-`zf bench tile` also solves the tile's DC operating point at all 45 PVT points (5 corners x
--40/27/125 C x 1.08/1.2/1.32 V) and reads each block's current through bench-only 0 V ammeters
-(`zf.blocks.tile.PROBES`; the tile subckt itself holds none). tile.json carries `tile_idd`, the
-user's `lna_idd` (supply plus its three reference currents, as the LNA bench counts it) and
-`buf_idd` at every point, so `zf check tile` holds the LNA and the buffer to their rows **as the tile
-biases them**. docs/bias.md has the chain's design (a weak-inversion constant-gm generator for M1's
-reference, the bandgap's core current for the rest, the LNA's cascode gates on their own bias with
-wide-swing mirrors), the analysis and the attempts.
+`zf bench tile` solves the tile's DC operating point at all 45 points and reads each block's current
+through bench-only 0 V ammeters (`zf.blocks.tile.PROBES`; the tile subckt itself holds none): the
+user's `lna_idd` (supply plus its three reference currents, as the LNA bench counts it), `buf_idd` and
+`tile_idd`. docs/bias.md has the chain's design.
 
 ![currents](img/tile_currents.png)
 
 | block | smallest | largest | row | points over |
 |---|---|---|---|---|
-| tile | 7.29 mA (ss -40 C 1.08 V) | 11.49 mA (ff 125 C 1.32 V) | <= 12 mA | 0 of 45 |
-| LNA | 4.61 mA (ss -40 C 1.08 V) | 7.89 mA (ff 125 C 1.32 V) | <= 8 mA | 0 of 45 |
+| tile | 7.26 mA (ss -40 C 1.08 V) | 11.50 mA (ff 125 C 1.32 V) | <= 12 mA | 0 of 45 |
+| LNA | 4.57 mA (ss -40 C 1.08 V) | 7.90 mA (ff 125 C 1.32 V) | <= 8 mA | 0 of 45 |
 | buffer | 2.47 mA (ss 125 C 1.08 V) | 3.42 mA (ff 27 C 1.32 V) | <= 3.5 mA | 0 of 45 |
 
-With the chain before this design: tile 6.26-15.58 mA, LNA 4.08-10.98 mA, buffer 2.10-4.45 mA
-(10, 11 and 10 of 45 points over their rows).
+M1's drain current as the chain sets it (build/results/tile_bias.md): 2.23 mA (ss -40 C 1.08 V) to
+4.82 mA (ff 125 C 1.32 V), against 3.21-3.28 mA on the design's ideal references; 3.36 mA at the NF rows'
+worst point, ss 125 C 1.08 V, where the ideal references give 3.21 mA.
 
-## What fails, and why
+## After layout: the extracted LNA in the tile (`zf signoff lna`)
 
-- **The LNA is designed for the 50 ohm load of its bench, and the buffer is not one.** The LNA was
-  tuned with its layout's wiring capacitance (docs/lna.md); its output network (Ld2, Cout)
-  is an L-match into 50 ohm. The buffer's input is a transistor gate behind a 110 kohm bias resistor,
-  so in the tile the LNA's output resonance moves up: the chain gains 9 dB in the upper band over
-  the LNA's own S21 and loses 3 dB in the lower band. At the hot slow corner the lower band then
-  falls to 9.4 dB and its NF rises to 5.05 dB. Tried: a 50 ohm input for the buffer
-  (rsil from the gate to a decoupled copy of its bias). The LNA then sees its load, and the chain is
-  the LNA's S21 plus the buffer's gm x (Rt || 50 ohm): at 3 mA that is -4 dB, so the chain read
-  11.6 / 6.8 dB at typical (rows 12 / 8 dB), the chain IIP3 -13.6 / -11.5 / -14.2 dBm, S22
-  -17.8 dB. A terminated buffer needs about twice its current for unity gain; the 3.5 mA buffer row
-  and the 12 mA tile row do not allow it. Reverted: the buffer kept its high-impedance input.
-- **Chain NF and S21 rows leave the buffer no budget.** They equal the LNA's rows, and the LNA has
-  0.09 / 0.11 dB of NF margin and 0.50 / 0.07 dB of gain margin at ss/125 C/1.08 V (12.5 / 8.07 dB of
-  gain, on the bias chain's currents). A buffer whose input is the 50 ohm load the LNA is tuned for adds
-  at least the noise of that termination: (F_buf - 1) / G_LNA with NF_buf >= 3 dB (about 6 dB for a resistive
-  termination plus its transistor) is +0.2 to 0.4 dB at 2.45 GHz and +0.45 to 0.9 dB at 5.3 GHz
-  there, and it costs the gain above. Only a high-impedance buffer input, where the LNA's second
-  stage works into the buffer's gate with voltage gain, makes the buffer's noise negligible, and
-  then the LNA's output network has to be tuned for that gate, not for 50 ohm.
-- **Chain IIP3, every point: the row cannot be met with any buffer.** The LNA's own IIP3, into
-  50 ohm, is -9.90 dBm at its worst point (row >= -10 dBm: 0.10 dB of margin). A buffer after it
-  can only lower the cascade's IIP3 (1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_buffer), and with the chain's
-  gain >= 12 dB the buffer would need an input IIP3 above +15 dBm to cost less than 0.2 dB: a
-  class-A stage at 3 mA reaches about +4 dBm. The chain row (ours, added with the tile) therefore
-  contradicts the LNA's own row plus the 12 mA tile budget. This is the user's call: a chain IIP3
-  row set from the cascade (for example the LNA's row less 3 dB), or more buffer current (the tile
-  budget), or a tighter LNA IIP3. The limit is not moved.
+The LNA's sign-off re-benches its extracted netlist (Magic C plus our routes' R and L) **in the tile, at
+its pins**, with the tile's own bench (build/results/tile_post.json, `zf check tile --post`; `zf unmet`
+counts its failures): the small-signal rows and the currents at all 45 points, the power-up and the
+two-tone at the short RF set. Beside it, at the RF set, the bare schematic LNA (sch) and the schematic
+with the layout's wiring estimate (pre, what `zf bench tile` runs):
 
-## Decisions the tile waits for
+| point | S21 b1 sch/pre/post | S21 b2 sch/pre/post | NF b1 sch/pre/post | NF b2 sch/pre/post | S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | tile mA pre/post |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1p2V | 19.0 / 25.0 / 25.2 dB | 28.2 / 14.0 / 13.9 dB | 3.19 / 2.88 / 2.87 dB | 3.01 / 3.97 / 3.97 dB | -5.7 / -11.6 / -11.6 dB | -9.6 / -12.4 / -12.3 dB | -82.6 / -82.7 dB | -18.7 / -18.7 dBm | 9.00 / 9.00 |
+| ff_m40C_1p32V | 20.7 / 26.8 / 27.0 dB | 28.6 / 15.2 / 15.1 dB | 2.29 / 2.03 / 2.03 dB | 2.47 / 3.09 / 3.09 dB | -5.8 / -10.7 / -10.7 dB | -8.2 / -12.9 / -12.8 dB | -85.3 / -85.4 dB | -21.3 / -21.3 dBm | 9.81 / 9.81 |
+| fs_125C_1p08V | 16.7 / 22.6 / 22.7 dB | 25.9 / 11.9 / 11.7 dB | 4.35 / 3.99 / 3.98 dB | 3.86 / 5.20 / 5.21 dB | -5.5 / -11.7 / -11.7 dB | -9.7 / -12.9 / -12.9 dB | -80.0 / -80.0 dB | -16.0 / -16.0 dBm | 9.48 / 9.48 |
+| ff_m40C_1p08V | 19.9 / 26.1 / 26.3 dB | 27.3 / 14.1 / 13.9 dB | 2.32 / 2.05 / 2.05 dB | 2.50 / 3.17 / 3.17 dB | -5.9 / -10.7 / -10.7 dB | -8.3 / -12.6 / -12.6 dB | -84.6 / -84.6 dB | -21.0 / -21.1 dBm | 9.30 / 9.30 |
 
-1. **Where the user's LNA rows hold.** (a) The LNA alone between 50 ohm ports, as now (450/450
-   rows). Then the chain rows, set equal to the LNA's when the tile was specified, need a stated budget for the
-   buffer (for example chain NF = LNA row + 0.5 dB, chain S21 = LNA row - 3 dB). Those are limit
-   revisions after milestone 1, and only the user can grant them. Or (b) at the tile's pins, RFIN
-   to RFOUT: the LNA's output network is re-tuned into the buffer's gate, and the LNA's 50 ohm
-   bench becomes characterisation only. (b) moves the LNA's spirals and caps, so its layout and
-   sign-off run again.
-   What (b) gives, measured on the tile with the earlier bias chain (a scratch run, not committed as the design). Only the
-   LNA's output network was moved: Ld2 from 3.93 nH (3 turns, w 14, din 208 um) to 5.78 nH (a
-   drawable 4-turn octagon, w 12, din 179 um, dout 287 um, inside the floorplan's 300 um) and Cout
-   from 21 to 25 um. `zf bench tile --short` with the real bias chain and the power-up, against
-   today's tile at the same points:
+The extracted LNA's worst case at the tile's pins over all 45 points (small-signal rows and currents;
+the power-up and IIP3 at the 4 points of the RF set): NF 4.295 / 5.404 dB at ss 125 C 1.08 V (margins
+0.205 / 0.096 dB), S21 21.27 / 10.93 dB there, S11 -10.28 / -10.36 dB, S22 -10.45 / -11.26 dB, mu 1.095,
+the LNA 7.897 mA; IIP3 -16.0 to -21.3 dBm, failing at the 4 points as the schematic does.
 
-   | row | tt 27 C 1.2 V | ss 125 C 1.08 V | ff -40 C 1.32 V | limit |
-   |---|---|---|---|---|
-   | chain S21 2.45 / 5.3 GHz | 19.7 / 16.5 dB | 15.9 / 13.4 dB (today 10.05 / 17.6) | 23.0 / 19.0 dB | >= 12 / 8 |
-   | chain NF 2.45 / 5.3 GHz | 2.91 / 3.91 dB | **4.54** / 5.48 dB (today 4.90 / 5.40) | 1.92 / 2.87 dB | <= 4.5 / 5.5 |
-   | chain S11 | -12.9 dB | -14.1 dB | -10.25 dB | <= -10 |
-   | chain S22 | -15.5 dB | -13.0 dB | -10.5 dB (today -9.0) | <= -10 |
-   | chain IIP3 | -17.0 dBm | -13.7 dBm | -18.8 dBm | >= -10 |
+Pre and post agree within 0.2 dB of gain, 0.02 dB of NF and 0.1 dB of S11: the wiring estimate the
+design carries is its own layout's. The post-layout check fails only IIP3, as the schematic does. The
+buffer, the bandgap, the generator and the distribution are still schematic in this bench: they have
+no layout yet, and the tile's post-layout sign-off with all of them extracted is still to do (`zf
+unmet`: signoff_tile, signoff_buffer, ...).
 
-   Over the chain rows' full conditions (`zf bench tile`: tt/ss/ff x -40/27/125 C x 1.08/1.2/1.32 V,
-   27 points, real bias chain), worst point of each row, today's tile against (b):
+## IIP3 at the tile's pins: fails everywhere
 
-   | row | limit | today: worst (where), points failing | (b): worst (where), points failing |
-   |---|---|---|---|
-   | chain S21 2.45 GHz | >= 12 dB | 8.77 dB (ss -40 C 1.08 V), 8 of 27 | 14.63 dB (ss -40 C 1.08 V), 0 |
-   | chain S21 5.3 GHz | >= 8 dB | 16.6 dB, 0 | 12.03 dB (ss -40 C 1.08 V), 0 |
-   | chain NF 2.45 GHz | <= 4.5 dB | 4.90 dB (ss 125 C 1.08 V), 2 | **4.536** dB (ss 125 C 1.08 V), 1 |
-   | chain NF 5.3 GHz | <= 5.5 dB | 5.40 dB (ss 125 C 1.08 V), 0 | 5.481 dB (ss 125 C 1.08 V), 0 |
-   | chain S11 | <= -10 dB | -10.16 dB (ff -40 C 1.32 V), 0 | -10.25 dB (ff -40 C 1.32 V), 0 |
-   | chain S22 | <= -10 dB | -8.97 dB (ff -40 C 1.32 V), 3 | -10.45 dB (ff -40 C 1.32 V), 0 |
-   | chain S12 | <= -30 dB | -73.8 dB, 0 | -78.4 dB, 0 |
-   | chain IIP3 | >= -10 dBm | -21.4 dBm (ss -40 C 1.32 V), 27 | -18.8 dBm (ff -40 C 1.32 V), 27 |
-   | settle / op match | 30 us / 5 mV | 19.2 us / < 1 uV, 0 | 19.2 us / 15 uV, 0 |
+-13.9 dBm (ss 125 C 1.08 V) to -21.3 dBm (ff -40 C 1.32 V) against >= -10 dBm, the IM3 slope 2.97-3.01
+between the two levels at every point (the small-signal region). The buffer, a class-A common-source
+stage at 3 mA, compresses long before the LNA does, and the chain has 9 to 15 dB more gain in band 1 than
+the S21 row asks. The cascade 1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_buffer says where the room is: a gain
+plan that holds the chain's gain in a window over PVT and an output stage that uses its current better.
+That is the next piece of work; until then iip3_b1 stays on `zf unmet`.
 
-   (Settle times in this table predate the bandgap's start-up hysteresis; the RF rows do not depend on it.)
+## Planted faults at the tile's pins
 
-   Small moves of the same network at ss/125 C/1.08 V trade the two bands' NF against each other.
-   Ld2 din 190 um with Cout 32 um gives 4.491 / 5.493 dB, inside both rows by under 0.01 dB: that is
-   the edge, not a margin. Margin needs the re-tune below.
+Each a patch the tests apply to a copy of the tree (tests/faults), then `zf bench tile --corner C --temp
+T --vdd V` and `zf check tile` on the copy; the committed tile passes the same row at the same point:
 
-   With ideal references in place of the bias chain, the same network gives a worst-case chain NF
-   of 3.75 / 4.54 dB over the three points. The buffer's noise no longer counts, because stage 2
-   now has voltage gain into the gate. The 0.04 dB still missing at 2.45 GHz was the earlier bias
-   chain's lower current at the hot slow corner. A tile-level re-tune of the LNA with the bias chain
-   in its bench is the work (b) asks for (the LNA's bench now drives its pins from the chain).
+| fault | patch | point | row that fails |
+|---|---|---|---|
+| M1 at a quarter of its width | design YAML | tt 27 C 1.2 V | nf_b1 and s11_b1 |
+| Cp of the gate tank dropped | design YAML | tt 27 C 1.2 V | s11_b1 |
+| Ld2 (stage-2 load) at half its turns (4 -> 2) | design YAML | tt 27 C 1.2 V | s21_b1 |
+| the bandgap's start-up removed | bandgap module | tt 27 C 1.2 V | tile_settle (VREF never leaves zero) |
+| the distribution's output to M1's reference left open | tile wiring | tt 27 C 1.2 V | s21_b1 (no gain) |
+| the generator's gm-setting resistor at 0.7x | bias module | ff 125 C 1.32 V | lna_idd |
 
-2. **Chain IIP3 >= -10 dBm at RFOUT.** The cascade bound rules it out with any buffer after this
-   LNA: the LNA alone is -8.7 dBm at typical and -9.9 dBm at its worst point. It needs a budget
-   (for example LNA row - 3 dB), more buffer current than the 3.5 mA buffer row and 12 mA tile row
-   allow, or a more linear (lower-gain) LNA, which costs NF margin.
-The bias concept, the third decision this section held, is settled (docs/bias.md): a gm-referenced
-generator for M1 that uses the +-10 % gm budget, with every row held by the real chain.
+## Weak points, in order
 
-Planted faults (patches the tests apply to copies of the tree, tests/faults; `zf bench tile` at one
-point): the bandgap's start-up removed -> VREF never leaves zero, tile_settle fails (typical); the
-LNA's stage-1 reference opened -> no gain, chain_s21 and NF fail (typical); the generator's
-gm-setting resistor at 0.7x -> M1's reference 1 / 0.7 higher and lna_idd fails at ff, 125 C, 1.32 V,
-where the committed chain holds it.
+1. IIP3 fails at all 45 points (above).
+2. The NF margin is 0.19 / 0.11 dB, not the 0.3 dB aimed at, and it does not survive 1.14x the spirals'
+   series R; the spiral model is confirmed by no solver.
+3. The chain's gain peaks at 3.05 GHz between the bands (up to 42.7 dB).
+4. S11 and S22 hold by 0.3-0.5 dB at their worst points; the LNA's current by 0.10 mA and the buffer's by
+   0.08 mA at their hottest, highest-supply fast points.
+5. Post-layout covers the LNA only; the other blocks are schematic.

@@ -4,8 +4,8 @@ A planted fault is a patch in this folder. A test copies the tree, applies the p
 `git apply` (tests/patched.py), and runs the product's own commands on the copy (`zf bench BLOCK ...`,
 `zf check BLOCK`), with the copy's src/ and its own build/. The test asserts that the row the fault
 must break fails there, and that the committed design passes the same row at the same point. For the
-committed results it reuses the session's benches (tests/conftest.py: `lna_short`, `vref_ci`,
-`tile_short`, `bias_ci`).
+committed results it reuses the session's benches (tests/conftest.py: `vref_ci`, `tile_short`,
+`bias_ci`).
 
 Nothing in src/ knows about faults. No switch, option, sub-command or design field plants one. The
 design under test is the committed design, changed only by the patch.
@@ -37,15 +37,15 @@ A patch goes stale when the lines it changes are edited. Remake it against the n
 
 | fault | patch kind | file it patches | the check that must catch it | test |
 |---|---|---|---|---|
-| m1_quarter: M1 at a quarter of its width (14 copies, each 5 um instead of 20 um, same bias reference) | design YAML: a device size | src/zf/blocks/lna/design_sensor_hub.yaml (`lna_m1_quarter.diff`) | `zf bench lna --corner tt --temp 27 --vdd 1.2 --rows nf_b1,s11_b1`, then `zf check lna`: nf_b1 and s11_b1 fail | tests/faults/test_lna_faults.py::test_lna_fault_is_caught[m1_quarter] |
-| cp_dropped: Cp of the Lp-Cp gate tank removed | design YAML: a device removed | src/zf/blocks/lna/design_sensor_hub.yaml (`lna_cp_dropped.diff`) | `zf bench lna ... --rows s11_b1`, then `zf check lna`: s11_b1 (the 2.45 GHz match) fails | tests/faults/test_lna_faults.py::test_lna_fault_is_caught[cp_dropped] |
-| load2_half_turns: the stage-2 load spiral Ld2 at half its turns (3 -> 1, same width, space and inner diameter) | design YAML: a spiral geometry | src/zf/blocks/lna/design_sensor_hub.yaml (`lna_load2_half_turns.diff`) | `zf bench lna ... --rows s21_b1`, then `zf check lna`: s21_b1 fails | tests/faults/test_lna_faults.py::test_lna_fault_is_caught[load2_half_turns] |
+| m1_quarter: M1 at a quarter of its width (12 copies, each 5 um instead of 20 um, same bias reference) | design YAML: a device size | src/zf/blocks/lna/design_sensor_hub.yaml (`lna_m1_quarter.diff`) | at the tile's pins: `zf bench tile --corner tt --temp 27 --vdd 1.2` (exit 1), then `zf check tile`: nf_b1 and s11_b1 fail | tests/faults/test_lna_faults.py::test_lna_fault_is_caught[m1_quarter] |
+| cp_dropped: Cp of the Lp-Cp gate tank removed | design YAML: a device removed | src/zf/blocks/lna/design_sensor_hub.yaml (`lna_cp_dropped.diff`) | `zf bench tile ...` at typical, then `zf check tile`: s11_b1 (the 2.45 GHz match) fails | tests/faults/test_lna_faults.py::test_lna_fault_is_caught[cp_dropped] |
+| load2_half_turns: the stage-2 load spiral Ld2 at half its turns (4 -> 2, same width, space and inner diameter) | design YAML: a spiral geometry | src/zf/blocks/lna/design_sensor_hub.yaml (`lna_load2_half_turns.diff`) | `zf bench tile ...` at typical, then `zf check tile`: s21_b1 fails | tests/faults/test_lna_faults.py::test_lna_fault_is_caught[load2_half_turns] |
 | r2_ratio_skew: both R2 resistors of the bandgap 20 % high | design module: a design value | src/zf/blocks/vref/__init__.py (`vref_r2_ratio_skew.diff`) | `zf bench vref --rows vref_tc --corner tt --vdd 1.2`, then `zf check vref`: vref_tc fails | tests/faults/test_vref_faults.py::test_vref_fault_is_caught[r2_ratio_skew] |
 | rz_shorted: the Miller zero resistor Rz shorted (Cc straight from o1 onto vg) | design module: netlist lines | src/zf/blocks/vref/__init__.py (`vref_rz_shorted.diff`) | `zf bench vref --rows vref_pm --corner tt --temp 27 --vdd 1.2`, then `zf check vref`: vref_pm fails | tests/faults/test_vref_faults.py::test_vref_fault_is_caught[rz_shorted] |
 | no_startup (bandgap): the start-up circuit (RS, MS3, MS2, the inverter, MSO) removed | design module: netlist lines | src/zf/blocks/vref/__init__.py (`vref_no_startup.diff`) | `zf bench vref --corner tt --temp -40 --vdd 1.2 --rows startup`, then `zf check vref`: every ramp ends stuck at zero, startup fails | tests/faults/test_vref_startup_faults.py::test_no_startup_circuit_sticks_at_zero_on_every_ramp |
 | full_strength_kick (bandgap): the kick MS2 driven rail to rail through a second inverter | design module: netlist lines | src/zf/blocks/vref/__init__.py (`vref_full_strength_kick.diff`) | `zf bench vref --corner ff --temp -40 --vdd 1.2 --rows startup`, then `zf check vref`: the 1 us ramp oscillates, startup fails there (the long ramps pass) | tests/faults/test_vref_startup_faults.py::test_a_full_strength_kick_oscillates_after_the_fast_ramp |
 | no_startup (tile): the bandgap's start-up circuit removed, the bandgap's own patch | design module: netlist lines | src/zf/blocks/vref/__init__.py (`vref_no_startup.diff`) | `zf bench tile --corner tt --temp 27 --vdd 1.2` (exit 1), then `zf check tile`: tile_settle fails | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[no_startup] |
-| bias_open (tile): the distribution's output to the LNA's stage-1 reference left open | design module: the tile's wiring | src/zf/blocks/tile/__init__.py (`tile_bias_open.diff`) | `zf bench tile --corner tt --temp 27 --vdd 1.2` (exit 1), then `zf check tile`: chain_s21_b1 fails | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[bias_open] |
+| bias_open (tile): the distribution's output to the LNA's stage-1 reference left open | design module: the tile's wiring | src/zf/blocks/tile/__init__.py (`tile_bias_open.diff`) | `zf bench tile --corner tt --temp 27 --vdd 1.2` (exit 1), then `zf check tile`: s21_b1 fails (no gain at the tile's pins) | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[bias_open] |
 | bias no_startup: the constant-gm generator's start-up circuit (RSU, MSS, MSK) removed | design module: netlist lines | src/zf/blocks/bias/__init__.py (`bias_no_startup.diff`) | `zf bench bias --corner ss`: exit 1, a start-up ramp at -40 C ends with M1 near zero (STUCK; in weak inversion the loop starts from leakage where the devices leak more) | tests/faults/test_bias_faults.py::test_generator_without_start_up_stays_at_zero |
 | rs_low (tile): the constant-gm generator's gm-setting resistor RS (rppd and rsil parts) at 0.7 of its length | design module: a device size | src/zf/blocks/bias/__init__.py (`bias_rs_low.diff`) | `zf bench tile --corner ff --temp 125 --vdd 1.32` (exit 1), then `zf check tile`: lna_idd fails (M1's reference 1 / 0.7 higher) | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[rs_low] |
 
@@ -78,9 +78,9 @@ the folder it runs in and still exits 0.
   declared pins (`Block.pins`) and fails, naming each position that differs. It also checks that the
   extracted subcircuit (`<top>_extracted.cir`) holds exactly the declared pins. Its order is KLayout's own net
   numbering (cs_stage comes out `VSS VB VDD IN OUT`), so it is not a call order. The post-layout
-  netlist (`zf.signoff.extract`) and the post-layout benches (`zf.blocks.lna.postlayout.call_line`)
-  take their order from the declared pins, and the benches refuse a netlist whose `.subckt` line
-  is not in that order.
+  netlist (`zf.signoff.extract`) takes its order from the declared pins, and the post-layout bench in
+  the tile (`zf.blocks.lna.postlayout.check_port_order`), which calls the LNA by position, refuses a
+  netlist whose `.subckt` line is not in that order.
 
 ### Tolerance source
 
@@ -108,9 +108,9 @@ be read as exact without anyone noticing.
 | `test_wl_just_past_tolerance_fails_lvs[cs_stage-spiral_w]` | cs_stage | `L1` w 6u → 6.305u (extracted 5.996u, edge 6.3035u); 6.300u passes | `inductor $1<->1 … w=(5.996, 6.305)` |
 | `test_wl_just_past_tolerance_fails_lvs[lna-mos_w]` | LNA | `MMB1` (m=1) w 5u → 5.005u | `sg13_lv_nmos $13<->MB1 … W=(5, 5.005)` |
 | `test_wl_just_past_tolerance_fails_lvs[lna-res_l]` | LNA | `RRD1` (rppd) l 20u → 20.005u | `rppd $16<->RD1 … l=(20, 20.005)` |
-| `test_wl_just_past_tolerance_fails_lvs[lna-spiral_d]` | LNA | `LLG` d 127.745u → 134.33u (extracted 127.776u, edge 134.329u); 134.325u passes | `inductor $3<->LG … d=(127.776, 134.33)` |
+| `test_wl_just_past_tolerance_fails_lvs[lna-spiral_d]` | LNA | `LLG` d 134.695u → 141.65u (extracted 134.736u, edge 141.6455u); 141.645u passes | `inductor $5<->LG … d=(134.736, 141.65)` |
 | `test_swapped_ports_fail_lvs[cs_stage-IN-OUT]` | cs_stage | `.SUBCKT cs_stage OUT IN VDD VB VSS` | deck: match; our step: `port order: … ports differ at position 1: IN declared, OUT in the line; 2: OUT declared, IN in the line` |
-| `test_swapped_ports_fail_lvs[lna-vdd-vss]` | LNA | `.SUBCKT lna vss vdd rfin rfout ibias ibias2` | deck: match; our step: `port order: … position 1: vdd declared, vss in the line; 2: vss declared, vdd in the line` |
+| `test_swapped_ports_fail_lvs[lna-vdd-vss]` | LNA | `.SUBCKT lna vss vdd rfin rfout ibias ibias2 vcas` | deck: match; our step: `port order: … position 1: vdd declared, vss in the line; 2: vss declared, vdd in the line` |
 
 Cost: each block is generated once (a few seconds), and each LVS run takes 5–8 s. The file makes 12 LVS runs,
 about 100 CPU-s and 75 s wall on 2 cores (`build/ci_profile.md`).
@@ -156,8 +156,8 @@ To add a layout fault:
 | fault | script (options on the LNA; on the test block) | check that must catch it, and the reason asserted | checks that must still pass | test |
 |---|---|---|---|---|
 | spiral_turn_short | `spiral_turn_short.py --cell lna_lg`; `--cell cs_stage_L1`: a TopMetal2 bar across the two outer turns on the flat opposite the leads | LVS: the only property mismatch is the spiral's inductor (LG; L1), its turn count one less (`nr_r=(2, 3)`; `(1, 2)`) | rules | `tests/faults/test_layout_faults.py::test_lna_layout_fault[spiral_turn_short]`, `::test_testblock_layout_fault[spiral_turn_short]` |
-| guard_ring_removed | `guard_ring_removed.py --cells lna_guard1 lna_guard3`; `--cells cs_stage_guard`: the amplifying stages' ring cells deleted with their references | rules: exactly GR.1 fails, every amplifying gate outside a ring (296 of 296; 16 of 16); on the test block also GR.2 (no ring left) | LVS on the LNA (the test block's VSS pin sits on its ring) | `::test_lna_layout_fault[guard_ring_removed]`, `::test_testblock_layout_fault[guard_ring_removed]` |
+| guard_ring_removed | `guard_ring_removed.py --cells lna_guard1 lna_guard3`; `--cells cs_stage_guard`: the amplifying stages' ring cells deleted with their references | rules: exactly GR.1 fails, every amplifying gate outside a ring (280 of 280; 16 of 16); on the test block also GR.2 (no ring left) | LVS on the LNA (the test block's VSS pin sits on its ring) | `::test_lna_layout_fault[guard_ring_removed]`, `::test_testblock_layout_fault[guard_ring_removed]` |
 | net_short | `net_short.py --nets vdd --metal TopMetal2` (vdd to the nearest other net: the d1 track); `--nets OUT VSS`: a bar filling the gap between the closest facing shapes | LVS: net mismatches on both nets (VDD, D1; OUT, VSS) | rules | `::test_lna_layout_fault[net_short]`, `::test_testblock_layout_fault[net_short]` |
 | net_open | `net_open.py --net ibias`; `--net OUT`: the net's longest shape cut across with a 2 um gap | LVS: a net mismatch on the cut net (IBIAS; OUT) | rules | `::test_lna_layout_fault[net_open]`, `::test_testblock_layout_fault[net_open]` |
-| device_missized | `device_missized.py --ring lna_guard1 --row 0 --factor 0.9`; `--ring cs_stage_guard ...`: M1's copies (the lowest row in the ring) get a channel 0.9 x as wide, their cell copied if M2 shares it | LVS: the only property mismatch is M1's W, nothing unmatched (`W=(252, 280)`; `W=(36, 40)`) | DRC (clean), rules | `::test_lna_layout_fault[device_missized]`, `::test_testblock_layout_fault[device_missized]` |
+| device_missized | `device_missized.py --ring lna_guard1 --row 0 --factor 0.9`; `--ring cs_stage_guard ...`: M1's copies (the lowest row in the ring) get a channel 0.9 x as wide, their cell copied if M2 shares it | LVS: the only property mismatch is M1's W, nothing unmatched (`W=(216, 240)`; `W=(36, 40)`) | DRC (clean), rules | `::test_lna_layout_fault[device_missized]`, `::test_testblock_layout_fault[device_missized]` |
 | spacing_cut | `spacing_cut.py --metal TopMetal2`: the shape that reaches the kit's minimum space less 5 nm with the shortest move and no connection changed (the na track, 5 nm towards the nin lead stub: 2 -> 1.995 um) | DRC: exactly the metal's space rule (`TM2.b`), the minimum printed as read from the kit | LVS, rules | `::test_lna_layout_fault[spacing_cut]` (the test block has no shape that can move so) |
