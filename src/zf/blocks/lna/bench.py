@@ -20,13 +20,12 @@ Writes
 from __future__ import annotations
 
 import json
-import math
 import time
 
 import numpy as np
 
 from zf import BUILD, RESULTS
-from zf.bench import fanout, noisesplit, sparams, twotone
+from zf.bench import fanout, sparams, twotone
 from zf.bench.runner import run_many
 from zf.blocks.lna import netlist, sim
 from zf.blocks.lna.design import LnaDesign

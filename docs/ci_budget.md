@@ -65,6 +65,12 @@ After the unmet list and the planted faults as patches (234 tests, every planted
 copy, the LVS damages, the layout fault scripts), the same clean-clone run on 2 cores: 15.3 minutes of
 pytest (15.9 for the whole `.ci/run`), 23.8 CPU-minutes, 589 ngspice decks.
 
+With the LNA's rows held at the tile's pins (254 tests: the tile's short bench now runs the small-signal
+rows at all 45 points, the LNA's post-layout bench runs in the tile, and the LNA's faults through the
+tile's bench), the same clean-clone run on 2 cores: 18.8 minutes of pytest (19.4 for the whole
+`.ci/run`), 30.8 CPU-minutes, 725 ngspice decks. The most expensive test is still the first layout fault,
+which carries the LNA's sign-off and its post-layout bench in the tile (548 CPU-s).
+
 ## What changed
 
 ### Start-up at a cost (the reference and the tile's power-up)
