@@ -63,9 +63,11 @@ def read_ascii_raw(path) -> dict:
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-def split(res: Result, inst: str = "x1", source: str = "rs") -> dict:
+def split(res: Result, inst: str = "x1", source: str = "rs", depth: int = 1) -> dict:
     """Output noise power per group (the source resistor's as "source") per frequency, the total,
-    and the split's own F = total / source (IEEE when the source sits at T0, source_lines)."""
+    and the split's own F = total / source (IEEE when the source sits at T0, source_lines). A group is
+    the instance path `depth` levels below `inst` (x1.xm1 -> m1; depth 2: xt.xlna.xm1 -> lna.m1); a
+    generator with no deeper path (an element that is no instance) is "bench:<path>"."""
     vec = read_ascii_raw(res.run_dir / "noise.txt")
     f = vec["frequency"]
     names = [n for n in vec if n.startswith("onoise_") and n != "onoise_spectrum"]
@@ -75,8 +77,8 @@ def split(res: Result, inst: str = "x1", source: str = "rs") -> dict:
         path = n[len("onoise_"):]
         path = path.split(".", 1)[1] if "." in path else path
         parts = path.split(".")
-        if parts[0] == inst and len(parts) > 2:
-            g = parts[1][1:] if parts[1].startswith("x") else parts[1]
+        if parts[0] == inst and len(parts) > depth + 1:
+            g = ".".join(q[1:] if q.startswith("x") else q for q in parts[1:depth + 1])
         elif parts[0] == source:
             g = "source"
         else:

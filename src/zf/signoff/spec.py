@@ -31,6 +31,7 @@ def load(path: Path = SPEC) -> dict:
     ids = [r["id"] for r in d["rows"]]
     if len(ids) != len(set(ids)):
         raise ZfError(f"{path}: spec row ids repeat")
+    blocks = {r.get("block") for r in d["rows"]}
     for r in d["rows"]:
         for k in ("id", "block", "param", "unit", "kind", "requested", "limit", "conditions"):
             if k not in r:
@@ -49,7 +50,6 @@ def load(path: Path = SPEC) -> dict:
         if narrowed and not r.get("conditions_why"):
             raise ZfError(f"{path}: spec row {r['id']} is defined at fewer points than the whole table; say why "
                           f"in conditions_why, or make its conditions all")
-        blocks = {x["block"] for x in d["rows"]}
         if r.get("bench", r["block"]) not in blocks:
             raise ZfError(f"{path}: spec row {r['id']}: bench '{r['bench']}' is no block of the table "
                           f"({', '.join(sorted(blocks))}); name the bench whose results hold the row")
@@ -190,10 +190,11 @@ def worst_entries(measured: list[dict], rows_: list[dict]) -> list[dict]:
 def worst_markdown(entries: list[dict]) -> str:
     """worst_entries as a markdown table (currents in mA, times in us)."""
     scale = {"A": (1e3, "mA"), "s": (1e6, "us")}
+    table = {r["id"]: r for r in load()["rows"]}
     out = ["| row | limit | worst | where | margin | points failing |", "|---|---|---|---|---|---|"]
     for w in entries:
         k, u = scale.get(w["unit"], (1.0, "" if w["unit"] == "-" else w["unit"]))
-        r = row(w["param"])
+        r = table[w["param"]]
         lim = fmt_limit({**r, "limit": [x * k for x in r["limit"]] if isinstance(r["limit"], list)
                          else r["limit"] * k})
         where = f"{w['corner']} {w['temp']:g} C {w['vdd']:g} V" if w.get("corner") else "-"

@@ -162,11 +162,12 @@ def current_decks(prof, lna_d=None, points=None, sp_points=(), lna_block=None, t
     pts = points or fanout.points()
     sp_points = {tuple(p) for p in sp_points}
     meters = {p: f"i(v.xt.{p})" for p in tile.PROBES}
+    net = tile.netlist(prof, lna_d, bench=True, probes=True, lna_block=lna_block)   # the same at every point
     decks = []
     for c, t, v in pts:
         sp = (c, t, v) in sp_points
         lines = [f"* tile currents {c} {t} {v}" + (" and small-signal" if sp else ""), *kit.Corner(c).lib_lines(),
-                 tile.netlist(prof, lna_d, bench=True, probes=True, lna_block=lna_block),
+                 net,
                  f"Vdd vdd 0 {v}", "Xt vdd 0 rfin rfout vref zf_tile",
                  *(["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"] if sp
                    else ["Rin rfin 0 50", "Rout rfout 0 50"]),
@@ -566,10 +567,10 @@ def spiral_r_sensitivity(prof=None, k: float = 1.5, points=None, lna_d=None, qui
 def noise_split(prof=None, point=fanout.TYPICAL, lna_d=None) -> dict:
     """The chain's noise contributions RFIN -> RFOUT at one PVT point (ngspice .noise, zf.bench.noisesplit: the
     circuit at the point's temperature, the source resistor at 290 K), grouped by device instance inside the
-    tile's blocks (xt.xlna.xm1, xt.xbuf.xmf, ...): {"f": band centres, "F_db": the split's own NF, "shares":
-    {instance: output noise / the source's, per band}}. Its F is the IEEE figure with no referral: a check
-    of the sp deck's NF from an independent analysis."""
-    import numpy as np
+    tile's blocks (zf.bench.noisesplit.split two levels deep: lna.m1, buf.mf, ...; an element that is no
+    instance, like the LNA's bench-only route resistors, as bench:<path>): {"f": band centres, "F_db": the
+    split's own NF, "shares": {group: output noise / the source's, per band}}. Its F is the IEEE figure with
+    no referral: a check of the sp deck's NF from an independent analysis."""
     from zf.bench import noisesplit
     from zf.bench.runner import run_deck
     prof = prof or P.load()
@@ -579,18 +580,9 @@ def noise_split(prof=None, point=fanout.TYPICAL, lna_d=None) -> dict:
     f = [b * 1e9 for b in prof.bands_ghz]
     r = run_deck(noisesplit.noise_deck(f"ns_{_tag(c, t, v)}", kit.Corner(c).lib_lines(), bench, f, t),
                  group="tile_noise")
-    vec = noisesplit.read_ascii_raw(r.run_dir / "noise.txt")
-    names = [n for n in vec if n.startswith("onoise_") and n != "onoise_spectrum"]
-    totals = [n for n in names if not any(o != n and n.startswith(o + "_") for o in names)]
-    g: dict = {}
-    for n in totals:
-        path = n[len("onoise_"):]
-        path = path.split(".", 1)[1] if "." in path else path
-        parts = path.split(".")
-        key = ".".join(parts[:3]) if parts[0] == "xt" else path
-        g[key] = g.get(key, 0) + vec[n] ** 2
-    src = g.pop("rs")
-    tot = vec["onoise_spectrum"] ** 2
-    return {"f": [float(x) for x in vec["frequency"]], "F_db": [float(x) for x in 10 * np.log10(tot / src)],
-            "shares": {k: [float(x) for x in val / src] for k, val in sorted(g.items(), key=lambda kv: -kv[1][0])},
-            "sum_check": [float(x) for x in (sum(g.values()) + src) / tot]}
+    ns = noisesplit.split(r, inst="xt", depth=2)
+    src = ns["groups"].pop("source")
+    return {"f": [float(x) for x in ns["f"]], "F_db": [float(x) for x in 10 * np.log10(ns["F"])],
+            "shares": {k: [float(x) for x in val / src] for k, val in sorted(ns["groups"].items(),
+                                                                            key=lambda kv: -kv[1][0])},
+            "sum_check": [float(x) for x in ns["sum_check"]]}
