@@ -10,6 +10,11 @@
 #       absmax -> |value| <= limit
 # conditions: the PVT points the row must be measured at (all = every corner, temperature or supply
 #        of the table below); a point without a measurement is "not measured", never met (zf unmet).
+#        mismatch: worst -> the row holds under the kit's mismatch too: at each of its `worst` points, with
+#        every library's corner-plus-mismatch section, its figure over the Monte Carlo samples (fixed seeds) is
+#        mean + 3 sigma, or the greatest sample if greater (a min row: mean - 3 sigma, or the least sample),
+#        the 3-sigma convention of the VREF spread row. Rows whose figure is set by current mirrors of
+#        minimum-length devices; until a Monte Carlo covers such a point it is not measured (zf unmet).
 # conditions_why: why a row is defined at fewer points than the whole table.
 # worst: the row's known worst PVT point(s) [corner, temp C, vdd V], read from the last full run of the
 #        bench that measures it (docs/ci_budget.md lists the runs); a short bench runs typical plus these points.
@@ -37,7 +42,7 @@ rows:
     kind: max
     requested: 8.0e-3
     limit: 8.0e-3
-    conditions: {corners: all, temps: all, vdd: all}
+    conditions: {corners: all, temps: all, vdd: all, mismatch: worst}
     worst: [[ff, 125, 1.32]]
   - id: s21_b1
     block: lna
@@ -67,7 +72,7 @@ rows:
     kind: max
     requested: 4.5
     limit: 4.5
-    conditions: {corners: all, temps: all, vdd: all}
+    conditions: {corners: all, temps: all, vdd: all, mismatch: worst}
     worst: [[ss, 125, 1.08]]
   - id: nf_b2
     block: lna
@@ -77,7 +82,7 @@ rows:
     kind: max
     requested: 5.5
     limit: 5.5
-    conditions: {corners: all, temps: all, vdd: all}
+    conditions: {corners: all, temps: all, vdd: all, mismatch: worst}
     worst: [[ss, 125, 1.08]]
   - id: s11_b1
     block: lna
@@ -261,11 +266,11 @@ rows:
     requested: null
     limit: 3.5e-3
     reason: >-
-      The buffer's share of the tile budget. The default profile gives the buffer 3 mA;
+      The buffer's share of the tile budget, set for a 3 mA buffer design:
       the mirror from the bias distribution moves with corner and temperature by about
       +-8 % in simulation, so 3.5 mA bounds it inside the 12 mA tile budget
       (8 + 3.5 + reference < 12 mA).
-    conditions: {corners: all, temps: all, vdd: all}
+    conditions: {corners: all, temps: all, vdd: all, mismatch: worst}
     worst: [[ff, 27, 1.32]]
   - id: tile_idd
     block: tile
@@ -275,7 +280,8 @@ rows:
     requested: null
     limit: 12.0e-3
     reason: The default chip profile's tile_current_budget.
-    conditions: {corners: all, temps: all, vdd: all}
+    conditions: {corners: all, temps: all, vdd: all, mismatch: worst}
+    worst: [[ff, 125, 1.32]]
   - id: tile_settle
     block: tile
     param: Power-up settle time, VDD at 90 % to VREF and M1 drain current within 1 % of final

@@ -61,10 +61,13 @@ def _expected_unmet(measured: list, short_points) -> set:
         cond = r["conditions"]
         if cond:
             grid = set(itertools.product(d["corners"], map(float, d["temps_c"]), map(float, d["supply_v"])))
-            have = {(m["corner"], float(m["temp"]), float(m["vdd"])) for m in ms}
+            have = {(m["corner"], float(m["temp"]), float(m["vdd"])) for m in ms if not m.get("mismatch")}
             lacks = bool(grid - have)
         else:
             lacks = not ms
+        if cond and cond.get("mismatch") == "worst":     # and each worst point under mismatch
+            have_mc = {(m["corner"], float(m["temp"]), float(m["vdd"])) for m in ms if m.get("mismatch")}
+            lacks = lacks or any((c, float(t), float(v)) not in have_mc for c, t, v in r["worst"])
         if bad or lacks:
             out.add(r["id"])
     return out

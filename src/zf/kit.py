@@ -214,6 +214,22 @@ def mim_cap_per_um2() -> float:
     return float(m.group(1))
 
 
+@functools.lru_cache(maxsize=None)
+def mos_mismatch(dev: str = "nmos") -> dict:
+    """The kit's mismatch coefficients of the lv MOS (sg13g2_moslv_mismatch.lib): delvto (V um) and factuo
+    (relative, um), whose sigma the model divides by sqrt(m W L) in um^2, and dw, dl (m), drawn once per
+    instance whatever its m."""
+    text = (models_dir() / MISMATCH_INCLUDES[0]).read_text()
+    out = {}
+    for k in ("delvto", "factuo", "dw", "dl"):
+        m = re.search(rf"sg13g2_lv_{dev}_{k}_mm\s*=\s*([0-9.eE+-]+)", text)
+        if not m:
+            raise ZfError(f"could not read sg13g2_lv_{dev}_{k}_mm from {MISMATCH_INCLUDES[0]}: the kit version is "
+                          f"not supported")
+        out[k] = float(m.group(1))
+    return out
+
+
 # Shortest lv nmos gate the kit's models are fitted for (SG13G2 lv device, 0.13 um).
 NMOS_LMIN_UM = 0.13
 

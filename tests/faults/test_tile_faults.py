@@ -13,6 +13,10 @@ tests/conftest.py, whose currents cover all 45 points).
   its length: in weak inversion the loop's current is n UT ln(K) / RS, so M1's reference rises 1 / 0.7 and
   the LNA's current row fails at its known worst point (ff, 125 C, 1.32 V), where the committed chain holds
   it by 0.1 mA.
+- buffer_one_replica.diff: the buffer's replica Mb one copy instead of four, at the same ratio per copy: the
+  buffer's nominal current is unchanged, and its spread under the kit's mismatch doubles (a quarter of the
+  replica's area). Only the Monte Carlo at the row's worst point (ff, 27 C, 1.32 V) sees it: the nominal
+  figure there passes, mean + 3 sigma fails.
 """
 import pytest
 
@@ -33,5 +37,27 @@ def test_tile_fault_is_caught(tmp_path, tile_short, name):
     assert p.returncode == 1, p.stdout + p.stderr               # its own check fails
     assert results(tree, "tile")["points"] == [list(pt)]
     assert row in failing(checked(tree, "tile")), p.stdout
-    ours = [r for r in tile_short["rows"] if r["param"] == row and at(r, pt)]
+    # the fault shows in the nominal figure (a row under mismatch may fail there on the committed design too:
+    # zf unmet lists it), which the committed design meets at the same point
+    nominal = lambda rows: [r for r in rows if r["param"] == row and at(r, pt) and not r.get("mismatch")]  # noqa
+    assert spec.failed_rows(nominal(results(tree, "tile")["rows"])) == [row]
+    ours = nominal(tile_short["rows"])
     assert len(ours) == 1 and spec.failed_rows(ours) == []
+
+
+def test_a_fault_only_the_mismatch_shows(tmp_path, tile_short):
+    """buffer_one_replica.diff: at the buffer's row's worst point the patched tile's nominal current passes
+    (the ratio per copy is kept) and the same row under mismatch fails; the committed tile passes both."""
+    pt = ("ff", 27.0, 1.32)
+    tree = patched(tmp_path, "buffer_one_replica.diff", touches="src/zf/blocks/buffer/__init__.py")
+    p = zf(tree, "bench", "tile", "--corner", pt[0], "--temp", f"{pt[1]:g}", "--vdd", f"{pt[2]:g}")
+    assert p.returncode == 1, p.stdout + p.stderr
+    got = [r for r in results(tree, "tile")["rows"] if r["param"] == "buf_idd" and at(r, pt)]
+    nominal = [r for r in got if not r.get("mismatch")]
+    mc = [r for r in got if r.get("mismatch")]
+    assert len(nominal) == len(mc) == 1
+    assert spec.failed_rows(nominal) == [] and spec.failed_rows(mc) == ["buf_idd"]
+    ours = [r for r in tile_short["rows"] if r["param"] == "buf_idd" and at(r, pt) and r.get("mismatch")]
+    assert len(ours) == 1 and spec.failed_rows(ours) == []
+    assert abs(nominal[0]["value"] / next(r["value"] for r in tile_short["rows"] if r["param"] == "buf_idd"
+                                          and at(r, pt) and not r.get("mismatch")) - 1) < 0.01

@@ -84,8 +84,8 @@ def refer_290(nf_db: np.ndarray, temp_c: float) -> np.ndarray:
     return 10 * np.log10(1 + (f - 1) * t / T0)
 
 
-def parse(res: Result) -> SP:
-    d = res.curve("sp.dat")
+def parse(res: Result, fname: str = "sp.dat") -> SP:
+    d = res.curve(fname)
     f = d[:, 0]
     c = lambda k: d[:, 3 * k + 1] + 1j * d[:, 3 * k + 2]  # noqa: E731  (x re im) per vector
     s = np.zeros((len(f), 2, 2), complex)

@@ -53,6 +53,10 @@ def load(path: Path = SPEC) -> dict:
         if r.get("bench", r["block"]) not in blocks:
             raise ZfError(f"{path}: spec row {r['id']}: bench '{r['bench']}' is no block of the table "
                           f"({', '.join(sorted(blocks))}); name the bench whose results hold the row")
+        mm = cond.get("mismatch")
+        if mm is not None and (mm != "worst" or not r.get("worst")):
+            raise ZfError(f"{path}: spec row {r['id']}: conditions mismatch '{mm}': write `mismatch: worst` (the row "
+                          f"under the kit's mismatch at each of its `worst` points), and give the row a `worst` list")
         oor = r.get("out_of_reach")
         if oor is not None and not (isinstance(oor, dict) and oor.get("doc") and "best" in oor):
             raise ZfError(f"{path}: spec row {r['id']}: out_of_reach needs doc (docs/<file>.md#<section> with the "
@@ -136,14 +140,53 @@ def covers(m: dict, point: tuple) -> bool:
     return m.get("corner") == c and _covers(m.get("temp"), t) and _covers(m.get("vdd"), v)
 
 
+MISMATCH = "mismatch"
+
+
+def mismatch_points(r: dict) -> list[tuple]:
+    """The points where a row must also hold under the kit's mismatch (conditions `mismatch: worst`: each of
+    its `worst` points, the corner with every library's mismatch section); [] for other rows."""
+    if (r.get("conditions") or {}).get("mismatch") != "worst":
+        return []
+    return [(str(c), float(t), float(v)) for c, t, v in r.get("worst") or []]
+
+
 def unmeasured(r: dict, measured: list[dict], d: dict | None = None) -> list[tuple]:
     """The points the row asks for that no measurement of it covers ([] when all are covered; for a
-    row of no PVT point, [()] when it has no measurement at all)."""
+    row of no PVT point, [()] when it has no measurement at all). A point is covered by a measurement
+    without mismatch; each mismatch point of the row (mismatch_points) by a Monte Carlo measurement of
+    it (one carrying `mismatch`), and is listed as (corner, temp, vdd, "mismatch") while it has none."""
     ms = [m for m in measured if m["param"] == r["id"] and m.get("value") is not None]
+    nominal, mc = [m for m in ms if not m.get(MISMATCH)], [m for m in ms if m.get(MISMATCH)]
     pts = required_points(r, d)
+    miss_mc = [(*p, MISMATCH) for p in mismatch_points(r) if not any(covers(m, p) for m in mc)]
     if pts is None:
-        return [] if ms else [()]
-    return [p for p in pts if not any(covers(m, p) for m in ms)]
+        return ([] if nominal else [()]) + miss_mc
+    return [p for p in pts if not any(covers(m, p) for m in nominal)] + miss_mc
+
+
+def mismatch_figure(r: dict, values) -> dict:
+    """A row's figure from Monte Carlo samples of mismatch at one point (the table's 3-sigma convention, as
+    its VREF spread row): for a max row the greater of mean + 3 sigma and the greatest sample, for a min row
+    the lesser of mean - 3 sigma and the least sample. A sample that is not a finite number (a run that did
+    not reach its operating point) makes the figure fail: +inf for a max row, -inf for a min row."""
+    k = r["kind"]
+    if k not in ("max", "min"):
+        raise ZfError(f"spec row {r['id']}: a mismatch figure is defined for max and min rows, not '{k}'")
+    x = [float(v) for v in values]
+    if len(x) < 2:
+        raise ZfError(f"spec row {r['id']}: {len(x)} Monte Carlo sample(s); a sigma needs two or more")
+    bad = sum(not math.isfinite(v) for v in x)
+    ok = [v for v in x if math.isfinite(v)]
+    mean = sum(ok) / len(ok) if ok else math.nan
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in ok) / (len(ok) - 1)) if len(ok) > 1 else math.nan
+    if k == "max":
+        fig = math.inf if bad or len(ok) < 2 else max(mean + 3 * sigma, max(ok))
+    else:
+        fig = -math.inf if bad or len(ok) < 2 else min(mean - 3 * sigma, min(ok))
+    return {"value": fig, "mean": mean, "sigma": sigma, "samples": len(x), "failed_samples": bad,
+            "least": min(ok) if ok else math.nan, "greatest": max(ok) if ok else math.nan,
+            "past_limit": sum(margin(r, v) < 0 for v in ok)}
 
 
 def supplies(path: Path = SPEC) -> tuple:
@@ -296,7 +339,7 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
         if ours:
             miss = unmeasured(r, measured, table)
             if miss:
-                total = len(required_points(r, table) or [()])
+                total = len(required_points(r, table) or [()]) + len(mismatch_points(r))
                 out.append({"param": r["id"], "condition": f"{len(miss)} of {total} points",
                             "value": None, "limit": r["limit"], "requested": r["requested"], "margin": None,
                             "pass": short, "unit": r["unit"], "note": "not measured",
@@ -315,7 +358,7 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
         else:
             flag = "" if o["pass"] and o.get("note") not in ("not measured", "missing") else \
                 ("  (short bench)" if o["pass"] else "  FAIL")
-        print(f"{o['param']:<12} {o['condition'][:34]:<34} {val:>11} {fmt_limit(r):>14} {fmt_requested(r):>10} "
+        print(f"{o['param']:<12} {o['condition'][:50]:<34} {val:>11} {fmt_limit(r):>14} {fmt_requested(r):>10} "
               f"{mg:>10}  {r['unit']}{flag}")
     nfail = sum(not o["pass"] for o in out)
     nmiss = sum(o.get("note") in ("not measured", "missing") for o in out)

@@ -7,7 +7,10 @@ Three kinds of entry:
                 block): the build's results/<bench>.json and <bench>_post.json (post-layout: failures
                 count, coverage is the pre-layout results'). Another bench's figures of the row (the
                 LNA's own bench between 50 ohm ports) are characterisation and never count; a row
-                no file of its bench measures is not measured.
+                no file of its bench measures is not measured. A row whose conditions ask for
+                mismatch (`mismatch: worst`) also needs a Monte Carlo measurement at each of its worst
+                points (its figure: mean +- 3 sigma or the worst sample, spec.mismatch_figure); one
+                that fails is listed like any failing value, one that is missing as not measured.
   item          a part of the tile in spec/deliverables.yaml not built yet: an item is built only
                 when its proof ran and passed in the same build (every test it names passed in the
                 build's test record, tests.json, written by the test run; or the result file it
@@ -62,7 +65,7 @@ def row_entries(results_dir: Path, spec_path: Path = spec.SPEC) -> list[dict]:
             continue
         pre = [m for m in pre_all if m["param"] == r["id"]]
         ms = [dict(m, _post=False) for m in pre] + [dict(m, _post=True) for m in post_all if m["param"] == r["id"]]
-        total = len(spec.required_points(r, table) or [()])
+        total = len(spec.required_points(r, table) or [()]) + len(spec.mismatch_points(r))
         if not ms:
             why = f"no results of bench {bench} (zf bench {bench})" if measured(bench) is None \
                 else f"no measurement in the results of bench {bench}"

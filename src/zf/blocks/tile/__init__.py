@@ -32,7 +32,8 @@ PINS = ("vdd", "vss", "rfin", "rfout", "vref")
 PROBES = ("vp_lna", "vp_ib1", "vp_ib2", "vp_cas", "vp_buf")
 
 
-def netlist(prof=None, lna_d=None, bench: bool = False, probes: bool = False, lna_block=None) -> str:
+def netlist(prof=None, lna_d=None, bench: bool = False, probes: bool = False, lna_block=None,
+            mismatch: bool = False) -> str:
     """All block subckts and the tile subckt.
     bench: the LNA as its benches simulate it, with its layout's wiring capacitors
     (zf.blocks.lna.netlist.bench_block), and the bandgap's diode instances merged (zf.blocks.vref.subckt:
@@ -40,12 +41,14 @@ def netlist(prof=None, lna_d=None, bench: bool = False, probes: bool = False, ln
     probes: bench-only 0 V sources in series with the LNA's supply and reference pins and the buffer's supply
     (PROBES; read as i(v.<tile instance>.<source>)).
     lna_block: (netlist text, subckt name) of the LNA in place of the design's, its .subckt line in the
-    LNA's declared pin order (the extracted layout: its post-layout bench at the tile's pins)."""
+    LNA's declared pin order (the extracted layout: its post-layout bench at the tile's pins).
+    mismatch: a bench under the kit's mismatch: every device its own instance (the bandgap's diodes not
+    merged, as in the tile itself: the kit draws mismatch once per instance)."""
     prof = prof or P.load()
     d = lna_d or lna_design.for_profile(prof)
     lna_text, lna_sub = lna_block or ((lna_netlist.bench_block(d) if bench else lna_netlist.block(d)),
                                       lna_netlist.SUBCKT)
-    parts = [vref.subckt(merged=bench), bias.subckt(), biasdist.subckt(biasdist.design(prof, lna_d=d)),
+    parts = [vref.subckt(merged=bench and not mismatch), bias.subckt(), biasdist.subckt(biasdist.design(prof, lna_d=d)),
              lna_text.rstrip() + "\n", buffer.netlist(buffer.for_profile(prof))]
     # with probes, each block pin sits on its own node behind a 0 V source
     pv_lna, pi1, pi2, pcas, pv_buf = (("vdd_lna", "ib_lna1_p", "ib_lna2_p", "ib_cas_p", "vdd_buf") if probes

@@ -24,6 +24,7 @@ from zf import profile as P
 from zf.bench import fanout, sparams, twotone
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import tile, vref
+from zf.errors import ZfError
 from zf.blocks.lna import netlist as lna_netlist
 from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the bandgap's loop sets it
 from zf.signoff import spec
@@ -201,7 +202,6 @@ def currents_rows(res) -> tuple[list[dict], list[dict]]:
     """Spec rows tile_idd, lna_idd (supply plus its three references: the LNA bench's definition) and
     buf_idd (supply, without its reference: the buffer bench's definition) at every point, and the
     split per point for the report."""
-    from zf.errors import ZfError
     rows, split = [], []
     for r in res:
         base = dict(r.deck.meta)
@@ -216,6 +216,160 @@ def currents_rows(res) -> tuple[list[dict], list[dict]]:
         split.append(dict(base, tile=x["itot"], lna=lna, buf=x["vp_buf"], rest=x["itot"] - lna - x["vp_buf"],
                           vref=x["vref"], i_m1=abs(x["im1"]), ib1=x["vp_ib1"], ib2=x["vp_ib2"], icas=x["vp_cas"]))
     return rows, split
+
+
+# ---------------------------------------------------------------- Monte Carlo of mismatch
+# The rows the tile holds under the kit's mismatch (spec.yaml conditions `mismatch: worst`: the currents set by
+# the minimum-length mirrors, and the NF that follows M1's current) at their worst points: N samples of the
+# corner with every library's mismatch section, sample k drawn by `setseed <seed + k>` then `reset`.
+MC_SAMPLES, MC_SEED = 30, 1
+MC_CHUNK = 10                    # samples per deck (decks run in parallel)
+CURRENT_ROWS = ("tile_idd", "lna_idd", "buf_idd")
+
+
+def mc_plan(ids=None) -> dict:
+    """{(corner, temp, vdd): [row ids]} of the rows the tile's bench holds that must hold under mismatch
+    (spec.mismatch_points), in table order; `ids`: of these rows only."""
+    plan: dict = {}
+    for r in spec.bench_rows("tile"):
+        if ids is not None and r["id"] not in ids:
+            continue
+        for p in spec.mismatch_points(r):
+            plan.setdefault(p, []).append(r["id"])
+    unknown = [i for ids_ in plan.values() for i in ids_ if i not in CURRENT_ROWS and i not in SP_ROWS]
+    if unknown:
+        raise ZfError(f"spec row {unknown[0]}: the tile's Monte Carlo measures the currents and the small-signal "
+                      f"rows ({', '.join(CURRENT_ROWS + tuple(SP_ROWS))}), not this one")
+    return plan
+
+
+def mc_seeds(n: int, seed: int) -> list[int]:
+    if n < 2:
+        raise ZfError(f"--mc {n}: the tile's Monte Carlo needs two or more samples for a sigma (default "
+                      f"{MC_SAMPLES})")
+    return list(range(seed, seed + n))
+
+
+def mc_decks(prof, plan: dict, seeds: list[int], lna_d=None, tag="mc") -> list[Deck]:
+    """The tile as the current rows are held (the bench's ammeters, 50 ohm at RFIN and RFOUT, every device its
+    own instance: tile.netlist(mismatch=True)) at each point of `plan`, the corner plus mismatch, one DC
+    operating point per sample; where a small-signal row is planned, the chain's S-parameters and noise around
+    it too (sp_<seed>.dat). MC_CHUNK samples a deck."""
+    net = tile.netlist(prof, lna_d, bench=True, probes=True, mismatch=True)
+    decks = []
+    for (c, t, v), ids in plan.items():
+        sp = any(i in SP_ROWS for i in ids)
+        for k0 in range(0, len(seeds), MC_CHUNK):
+            chunk = seeds[k0:k0 + MC_CHUNK]
+            lines = [f"* tile under mismatch {c} {t} {v}, seeds {chunk[0]}..{chunk[-1]}",
+                     *kit.Corner(c, mismatch=True).lib_lines(), net,
+                     f"Vdd vdd 0 {v}", "Xt vdd 0 rfin rfout vref zf_tile",
+                     *(["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"] if sp
+                       else ["Rin rfin 0 50", "Rout rfout 0 50"]),
+                     vref.nodesets("xt.xref", v), ".control"]
+            for s_ in chunk:
+                # `reset` restores the options: the temperature is set after it, every sample
+                lines += [f"setseed {s_}", "reset", f"option temp={t}", "op",
+                          out(f"itot_{s_}", "-i(vdd)"), out(f"vref_{s_}", "v(vref)"),
+                          *[out(f"{p}_{s_}", f"i(v.xt.{p})") for p in tile.PROBES]]
+                if sp:
+                    lines += [f"sp lin {sparams.n_points()} {sparams.F_START:.6g} {sparams.F_STOP:.6g} 1",
+                              f"wrdata sp_{s_}.dat S_1_1 S_2_1 S_1_2 S_2_2 NF NFmin"]
+            lines += [".endc", ".end"]
+            decks.append(Deck(f"{tag}_{_tag(c, t, v)}_{chunk[0]}", "\n".join(lines) + "\n",
+                              expect=tuple(f"{x}_{s_}" for s_ in chunk for x in ("itot", "vref") + tile.PROBES),
+                              meta={"corner": c, "temp": t, "vdd": v, "seeds": chunk, "sp": sp},
+                              cost=(3.0 if sp else 1.0) * len(chunk)))
+    return decks
+
+
+def mc_samples(res, prof) -> dict:
+    """{(corner, temp, vdd): {"seeds": [...], "vref": [...], row id: [value per sample]}} from the Monte Carlo
+    decks' results. A sample whose VREF is not the bandgap's running state has not started: its values are
+    NaN (kept, not dropped: spec.mismatch_figure fails the row on it)."""
+    out: dict = {}
+    for r in res:
+        m = r.deck.meta
+        e = out.setdefault((m["corner"], m["temp"], m["vdd"]), {"seeds": [], "vref": []})
+        for s_ in m["seeds"]:
+            lost = [k for k in ("itot", "vref") + tile.PROBES if f"{k}_{s_}" not in r.values]
+            if lost:
+                raise ZfError(f"{r.deck.name}: sample {s_} reports no {lost[0]}; see {r.run_dir}/ngspice.log")
+            x = {k: r.values[f"{k}_{s_}"] for k in ("itot", "vref") + tile.PROBES}
+            started = 0.5 * VREF_NOMINAL < x["vref"] < 1.5 * VREF_NOMINAL
+            vals = {"tile_idd": x["itot"], "lna_idd": x["vp_lna"] + x["vp_ib1"] + x["vp_ib2"] + x["vp_cas"],
+                    "buf_idd": x["vp_buf"]}
+            if m["sp"]:
+                spm = sparams.metrics(sparams.parse(r, f"sp_{s_}.dat"), prof.bands_ghz, prof.band_edges_ghz)
+                vals.update({rid: float(spm[key]) for rid, (key, _) in SP_ROWS.items()})
+            e["seeds"].append(s_)
+            e["vref"].append(x["vref"])
+            for k, val in vals.items():
+                e.setdefault(k, []).append(val if started else math.nan)
+    return out
+
+
+def mc_rows(samples: dict, plan: dict) -> list[dict]:
+    """The figures under mismatch (spec.mismatch_figure) of the planned rows at every point the samples
+    measure them (a point's samples give every current, and the small-signal rows where it ran the sp deck:
+    a row is judged at its own worst point and wherever else it was measured), each a measurement of its
+    row carrying `mismatch` (the statistics) and `extra` (how it was taken)."""
+    table = {r["id"]: r for r in spec.rows()}
+    ids = [rid for rid in table if any(rid in v for v in plan.values())]
+    rows = []
+    for p, e in samples.items():
+        seeds = e["seeds"]
+        for rid in (i for i in ids if i in e):
+            r = table[rid]
+            f = spec.mismatch_figure(r, e[rid])
+            side = "+" if r["kind"] == "max" else "-"
+            rows.append({"corner": p[0], "temp": p[1], "vdd": p[2], "param": rid, "value": f["value"],
+                         "unit": r["unit"], spec.MISMATCH: {**{k: v for k, v in f.items() if k != "value"},
+                                                            "seeds": [seeds[0], seeds[-1]]},
+                         "extra": f"mismatch x{len(seeds)}: mean {side} 3 sigma"})
+    return rows
+
+
+def mc_table(rows: list[dict], nominal: dict) -> str:
+    """Markdown: per row under mismatch, the point, the nominal figure (no mismatch, same point), the mean,
+    sigma, least and greatest sample, the figure judged, the limit and how many samples lie past it."""
+    lim = {r["id"]: spec.fmt_limit(r) for r in spec.rows()}
+    out = ["| row | point | nominal | mean | sigma | least | greatest | figure (mean +- 3 sigma or worst sample) "
+           "| limit | samples past it | not started |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for m in rows:
+        s_ = m[spec.MISMATCH]
+        nom = nominal.get((m["param"], m["corner"], m["temp"], m["vdd"]))
+        out.append(f"| {m['param']} | {_tag(m['corner'], m['temp'], m['vdd'])} | "
+                   f"{'-' if nom is None else f'{nom:.5g}'} | {s_['mean']:.5g} | {s_['sigma']:.3g} | "
+                   f"{s_['least']:.5g} | {s_['greatest']:.5g} | {m['value']:.5g} | {lim[m['param']]} | "
+                   f"{s_['past_limit']} of {s_['samples']} | {s_['failed_samples']} |")
+    return "\n".join(out) + "\n"
+
+
+def plot_mc(samples: dict, plan: dict, path) -> None:
+    """A histogram per row under mismatch, its limit and its mean +- 3 sigma marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    table = {r["id"]: r for r in spec.rows()}
+    items = [(p, rid) for p, ids in plan.items() for rid in ids]      # each row at its own worst point
+    fig, ax = plt.subplots(1, len(items), figsize=(3.2 * len(items), 3))
+    for a, (p, rid) in zip(np.atleast_1d(ax), items):
+        r = table[rid]
+        x = np.array(samples[p][rid], float)
+        scale = 1e3 if r["unit"] == "A" else 1.0
+        x = x[np.isfinite(x)] * scale
+        a.hist(x, bins=12, color="tab:blue", alpha=0.7)
+        a.axvline(float(r["limit"]) * scale, color="r", lw=2, label="limit")
+        if len(x) > 1:
+            for k in (-3, 3):
+                a.axvline(x.mean() + k * x.std(ddof=1), color="k", ls="--", lw=0.8)
+        a.set_title(f"{rid} at {_tag(*p)}", fontsize=8)
+        a.set_xlabel("mA" if r["unit"] == "A" else r["unit"])
+    fig.suptitle("the tile under the kit's mismatch (dashed: mean +- 3 sigma; red: the row's limit)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
 
 
 def extremes(entries: list[dict], key: str) -> tuple[dict, dict]:
@@ -341,13 +495,17 @@ def iip3_decks(prof, corner, temp, vdd, final, lna_d=None, lna_block=None) -> li
 
 
 def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=False,
-        with_iip3=True, with_currents=True, current_points=None, lna_block=None, post=False) -> dict:
+        with_iip3=True, with_currents=True, current_points=None, lna_block=None, post=False,
+        mc: int = MC_SAMPLES, mc_seed: int = MC_SEED) -> dict:
     """The RF set `points`: power-up (both ramps), the small-signal deck at the state it reached, and the
     two-tone IIP3 there. with_currents: every block's current from DC operating points (current_decks) at
     `current_points` (default every PVT point), and at each of those outside the RF set the chain's
     S-parameters and noise around that operating point (one deck), so the small-signal rows are measured
     at every point of the grid whatever the RF set. lna_block: (text, subckt) of an LNA netlist in place
-    of the design's; post: the results are the post-layout ones (<name>.json says so)."""
+    of the design's; post: the results are the post-layout ones (<name>.json says so).
+    mc: Monte Carlo samples of mismatch (seeds mc_seed, mc_seed + 1, ...) at the worst points of the rows that
+    must hold under it (mc_plan), those of the current points' grid; 0 only where the results are no
+    schematic's rows (post-layout, or without currents)."""
     prof = prof or P.load()
     kit.require_tools(("ngspice",))
     pu = run_many([powerup_deck(prof, c, t, v, r, lna_d, lna_block) for c, t, v in points for r in RAMPS],
@@ -367,8 +525,13 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
     rf = {tuple(p) for p in points}
     idd_decks = current_decks(prof, lna_d, cur_pts, [p for p in cur_pts if tuple(p) not in rf],
                               lna_block) if cur_pts else []
-    res = run_many(ss_decks + tt_decks + idd_decks, group=f"{name}_rf", label="tile RF and currents",
+    grid = {tuple(p) for p in cur_pts}
+    plan = {p: ids for p, ids in mc_plan().items() if p in grid} if mc and not post and lna_block is None else {}
+    mc_d = mc_decks(prof, plan, mc_seeds(mc, mc_seed), lna_d) if plan else []
+    res = run_many(ss_decks + tt_decks + idd_decks + mc_d, group=f"{name}_rf", label="tile RF, currents and mismatch",
                    quiet=quiet)
+    mc_res = res[len(res) - len(mc_d):]
+    res = res[:len(res) - len(mc_d)]
     rows, detail = [], []
     split = []
     nss = len(ss_decks)
@@ -408,7 +571,21 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
                        "op_diff_v": op_diff, "ramp_state_diff_v": ramp_diff,
                        "settle_s": {f"{rp*1e6:g}us": st[(c, t, v, rp)]["t_settle"] for rp in RAMPS},
                        "vref": st[(c, t, v, RAMPS[-1])]["vref"], "i_m1": st[(c, t, v, RAMPS[-1])]["i_m1"]})
+    samples, mc_rows_ = {}, []
+    if mc_res:
+        samples = mc_samples(mc_res, prof)
+        mc_rows_ = mc_rows(samples, plan)
+        nominal = {(m["param"], m["corner"], m["temp"], m["vdd"]): m["value"] for m in rows}
+        rows += mc_rows_
     RESULTS.mkdir(parents=True, exist_ok=True)
+    if mc_rows_:
+        (RESULTS / f"{name}_mc.json").write_text(json.dumps(
+            {"rows": mc_rows_, "nominal": [{"param": k[0], "corner": k[1], "temp": k[2], "vdd": k[3], "value": v}
+                                           for k, v in nominal.items() if k[0] in {m["param"] for m in mc_rows_}
+                                           and (k[1], k[2], k[3]) in plan],
+             "samples": [{"corner": p[0], "temp": p[1], "vdd": p[2], **e} for p, e in samples.items()]},
+            indent=1, default=float))
+        (RESULTS / f"{name}_mc.md").write_text(mc_table(mc_rows_, nominal))
     head = {"block": "tile", **fanout.stated(points), **({"post": True} if post else {})}
     (RESULTS / f"{name}.json").write_text(json.dumps({**head, "rows": rows}, indent=1))
     (RESULTS / f"{name}_detail.json").write_text(json.dumps(detail, indent=1))
@@ -423,7 +600,9 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
         if split and not post:
             plot_currents(split, RESULTS / f"{name}_currents.png")
             plot_m1(rep, RESULTS / f"{name}_m1.png")
-    return {"rows": rows, "detail": detail, "currents": split, "bias": rep}
+        if samples:
+            plot_mc(samples, plan, RESULTS / f"{name}_mc.png")
+    return {"rows": rows, "detail": detail, "currents": split, "bias": rep, "mc": mc_rows_, "mc_samples": samples}
 
 
 def _plots(st, sp_res, points, prof, name):

@@ -43,8 +43,12 @@ def _bench(a):
                   f"(a sensitivity: {RESULTS / 'tile_spiral_r.json'}, it gates nothing):")
             print(spec.worst_markdown(worst))
             return 0
-        o = bench.run(prof, pts, current_points=cur)
+        mc = bench.MC_SAMPLES if a.mc is None else a.mc
+        o = bench.run(prof, pts, current_points=cur, mc=mc, mc_seed=bench.MC_SEED if a.seed is None else a.seed)
         bench.print_currents(o["currents"])
+        if o["mc"]:
+            print(f"under the kit's mismatch ({RESULTS / 'tile_mc.md'}):")
+            print((RESULTS / "tile_mc.md").read_text())
         if o["bias"]:
             bench.print_bias_report(o["bias"])
         rows = json.loads((RESULTS / "tile.json").read_text())["rows"]

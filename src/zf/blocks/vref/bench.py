@@ -597,6 +597,8 @@ def summary(out_: dict) -> None:
 
 
 def main(a) -> int:
+    if a.seed is None:
+        a.seed = 7
     corners = tuple(a.corner.split(",")) if a.corner else CORNERS
     for c in corners:
         if c not in CORNERS:

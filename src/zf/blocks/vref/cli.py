@@ -45,9 +45,13 @@ def add_cli(sub) -> None:
     if not _has(p, "--corner"):
         p.add_argument("--corner", help="comma list of tt,ss,ff,sf,fs (default all)")
     if not _has(p, "--mc"):
-        p.add_argument("--mc", type=int, default=0, help="vref: Monte Carlo samples (global + mismatch, tt, 27 C)")
+        p.add_argument("--mc", type=int, default=None,
+                       help="vref: Monte Carlo samples (global + mismatch, tt, 27 C; default none); tile: samples of "
+                            "each corner plus mismatch at the worst points of the rows that hold under it (default 30)")
     if not _has(p, "--seed"):
-        p.add_argument("--seed", type=int, default=7, help="vref: Monte Carlo seed (same seed, same samples)")
+        p.add_argument("--seed", type=int, default=None,
+                       help="Monte Carlo seed, same seed same samples (vref: default 7; tile: the first sample's, "
+                            "default 1)")
     if not _has(p, "--short"):
         p.add_argument("--short", action="store_true", help="vref: typical and each row's known worst point (spec.yaml `worst`)")
     if not _has(p, "--rows"):

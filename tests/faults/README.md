@@ -48,6 +48,7 @@ A patch goes stale when the lines it changes are edited. Remake it against the n
 | bias_open (tile): the distribution's output to the LNA's stage-1 reference left open | design module: the tile's wiring | src/zf/blocks/tile/__init__.py (`tile_bias_open.diff`) | `zf bench tile --corner tt --temp 27 --vdd 1.2` (exit 1), then `zf check tile`: s21_b1 fails (no gain at the tile's pins) | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[bias_open] |
 | bias no_startup: the constant-gm generator's start-up circuit (RSU, MSS, MSK) removed | design module: netlist lines | src/zf/blocks/bias/__init__.py (`bias_no_startup.diff`) | `zf bench bias --corner ss`: exit 1, a start-up ramp at -40 C ends with M1 near zero (STUCK; in weak inversion the loop starts from leakage where the devices leak more) | tests/faults/test_bias_faults.py::test_generator_without_start_up_stays_at_zero |
 | rs_low (tile): the constant-gm generator's gm-setting resistor RS (rppd and rsil parts) at 0.7 of its length | design module: a device size | src/zf/blocks/bias/__init__.py (`bias_rs_low.diff`) | `zf bench tile --corner ff --temp 125 --vdd 1.32` (exit 1), then `zf check tile`: lna_idd fails (M1's reference 1 / 0.7 higher) | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[rs_low] |
+| one_replica (tile): the buffer's replica Mb one copy instead of four, the ratio per copy kept | design module: a design value | src/zf/blocks/buffer/__init__.py (`buffer_one_replica.diff`) | `zf bench tile --corner ff --temp 27 --vdd 1.32` (exit 1): buf_idd's nominal figure passes, its figure under mismatch (mean + 3 sigma of 30 samples) fails | tests/faults/test_tile_faults.py::test_a_fault_only_the_mismatch_shows |
 
 tests/faults/test_patched.py checks the mechanism itself. A stale patch fails, and so does a patch that
 changes a file it does not name. A copy inside another git repository is still patched: git must not
