@@ -224,7 +224,7 @@ def worst_entries(measured: list[dict], rows_: list[dict]) -> list[dict]:
             continue
         w = min(ms, key=lambda m: margin(r, m["value"]))
         out.append({"param": r["id"], "limit": fmt_limit(r), "unit": r["unit"], "worst": w["value"],
-                    "corner": w.get("corner"), "temp": w.get("temp"), "vdd": w.get("vdd"),
+                    "corner": w.get("corner"), "temp": w.get("temp"), "vdd": w.get("vdd"), "extra": w.get("extra"),
                     "margin": margin(r, w["value"]), "n": len(ms),
                     "failing": sum(margin(r, m["value"]) < 0 for m in ms)})
     return out
@@ -241,6 +241,8 @@ def worst_markdown(entries: list[dict]) -> str:
         lim = fmt_limit({**r, "limit": [x * k for x in r["limit"]] if isinstance(r["limit"], list)
                          else r["limit"] * k})
         where = f"{w['corner']} {w['temp']:g} C {w['vdd']:g} V" if w.get("corner") else "-"
+        if w.get("extra"):
+            where += f" ({w['extra']})"
         out.append(f"| {w['param']} | {lim} {u} | {w['worst'] * k:.4g} {u} | {where} | {w['margin'] * k:+.3g} | "
                    f"{w['failing']} of {w['n']} |")
     return "\n".join(out) + "\n"

@@ -24,9 +24,9 @@ from zf import profile as P
 from zf.bench import fanout, sparams, twotone
 from zf.bench.runner import Deck, out, run_many
 from zf.blocks import tile, vref
-from zf.errors import ZfError
 from zf.blocks.lna import netlist as lna_netlist
 from zf.blocks.vref import bench as vref_bench   # its start-up step cap: the bandgap's loop sets it
+from zf.errors import ZfError
 from zf.signoff import spec
 
 RAMPS = (1e-6, 100e-6)
@@ -227,13 +227,11 @@ MC_CHUNK = 10                    # samples per deck (decks run in parallel)
 CURRENT_ROWS = ("tile_idd", "lna_idd", "buf_idd")
 
 
-def mc_plan(ids=None) -> dict:
+def mc_plan() -> dict:
     """{(corner, temp, vdd): [row ids]} of the rows the tile's bench holds that must hold under mismatch
-    (spec.mismatch_points), in table order; `ids`: of these rows only."""
+    (spec.mismatch_points), in table order."""
     plan: dict = {}
     for r in spec.bench_rows("tile"):
-        if ids is not None and r["id"] not in ids:
-            continue
         for p in spec.mismatch_points(r):
             plan.setdefault(p, []).append(r["id"])
     unknown = [i for ids_ in plan.values() for i in ids_ if i not in CURRENT_ROWS and i not in SP_ROWS]

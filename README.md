@@ -36,14 +36,29 @@ prints `zf unmet` last and exits 1 if any check failed.
 
 State today (docs/tile.md, docs/lna_signoff.md, docs/bias.md, docs/vref.md): the user's LNA rows and the
 buffer's hold at the tile's pins, RFIN to RFOUT through the LNA and the buffer on the real bias chain
-(spec.yaml `bench: tile`). Over all 45 PVT points every one of them passes but IIP3: NF 4.31 / 5.39 dB at
-the worst point (ss 125 C 1.08 V; margins 0.19 / 0.11 dB), S21 21.1 / 11.1 dB, S11 -10.30 / -10.38 dB,
-S22 -10.49 / -11.23 dB, mu >= 1.095 from 0.1 to 20 GHz, the LNA 4.57-7.90 mA, the buffer 2.47-3.42 mA, the
-tile 7.26-11.50 mA; IIP3 at the pins reads -13.9 to -21.3 dBm (row >= -10 dBm) and stays on `zf unmet`.
-With every spiral's series R at 1.5x both NF rows fail (4.99 / 5.76 dB). The LNA's layout is DRC-clean
-and LVS-matched, and its extraction in the tile fails only IIP3, as the schematic does. The reference
-and the bias pass their rows; they, the distribution and the buffer have no layout yet, nor has the tile
-(tile_w, tile_h).
+(spec.yaml `bench: tile`). Over all 45 PVT points every one of them passes but IIP3: NF 4.32 / 5.43 dB at
+the worst point (ss 125 C 1.08 V; margins 0.18 / 0.07 dB), S21 20.1 / 10.4 dB, S11 -10.30 / -10.38 dB,
+S22 -10.78 / -11.54 dB, mu >= 1.096 from 0.1 to 20 GHz, the LNA 4.57-7.89 mA, the buffer 2.09-2.90 mA, the
+tile 6.90-11.07 mA; IIP3 at the pins reads -16.2 to -22.8 dBm (row >= -10 dBm) and stays on `zf unmet`.
+
+**Under the kit's mismatch the LNA's current row and both NF rows fail, and this design cannot mend
+it.** The current and NF rows must also hold at mean + 3 sigma of mismatch at their worst corners
+(spec.yaml `mismatch: worst`; every `zf bench tile`, CI's included, runs 30 samples there). The buffer's
+and the tile's hold (3.20 mA at ff 27 C 1.32 V, 11.81 mA at ff 125 C 1.32 V); the LNA's current reads
+8.53 mA at ff 125 C 1.32 V (row 8 mA) and the NF 4.53 / 5.77 dB at ss 125 C 1.08 V (rows 4.5 / 5.5). M1's
+and M3's currents are mirrors of minimum-length replicas whose mismatch spreads the LNA's current by
+0.22 mA (1 sigma), while the current row and the NF rows hold by 0.11 mA and 0.07 dB (NF b2) at opposite
+ends of the same bias; a replica big enough costs more reference current than the row leaves, and a
+longer one does not track M1 (docs/bias.md, "Under mismatch": the analysis and four attempts). What would
+mend it is a bias that senses M1's own current, or an LNA with NF margin to spend: not done. Those three
+rows stay on `zf unmet` with their figures; CI lists them and does not turn red on them.
+
+With every spiral's series R at 1.5x both NF rows fail (5.00 / 5.79 dB). The LNA's layout is DRC-clean
+and LVS-matched, and its extraction in the tile fails only IIP3, as the schematic does (NF 4.30 / 5.44 dB
+at ss 125 C 1.08 V). The reference and the bias pass their rows;
+they, the distribution and the buffer have no layout yet, nor has the tile (tile_w, tile_h). The figures
+of this section are from `zf bench tile` (all 45 points), `zf bench tile --spiral-r 1.5` and `zf signoff
+lna` at commit 9166684.
 
 ## Commands
 
@@ -66,7 +81,10 @@ limit, the user's figure (`requested`) and the margin per row, writes
 whose `bench` is BLOCK, or whose block is BLOCK and which name no other bench), such a row has no
 measurement, or a point a row's `conditions` ask for has none. A row another bench holds that this
 bench measures too (the LNA's own bench measures the rows the tile's pins hold) is printed as
-characterisation and gates nothing. A short bench says so in its results
+characterisation and gates nothing. A row whose conditions say `mismatch: worst` also needs, at each of
+its `worst` points, a Monte Carlo measurement (a results row carrying `mismatch`: the samples' mean,
+sigma, least and greatest; its value mean + 3 sigma, or the worst sample if further out); without one
+that point is not measured. A short bench says so in its results
 (`"short": true`): its missing points are printed as NOT MEASURED (never met) and do not fail the
 check; `zf unmet` lists those rows until a full run covers them. A temperature or supply given as a
 span ("-40..125", a figure over a sweep) covers every table value inside it.
@@ -96,6 +114,11 @@ every item built. `ZF_BUILD` chooses the build (CI: `build/test-run`).
     zf bench tile --short          # the power-up and the two-tone at typical and the RF-set rows' known worst
                                    # points (spec.yaml `worst`); the small-signal rows and the currents still
                                    # at all 45 points (a DC operating point and an sp deck each)
+    zf bench tile --mc 30 --seed 1 # (the default of every tile bench, --short too) the rows that hold under
+                                   # mismatch (spec.yaml `mismatch: worst`: the current and NF rows) at their
+                                   # worst points, each library's corner-plus-mismatch section, 30 samples
+                                   # drawn by setseed 1..30: mean + 3 sigma or the worst sample
+                                   # (tile_mc.json, .md, .png)
     zf bench tile --corner tt --temp 27 --vdd 1.2   # the same at the points the lists leave
     zf bench tile --spiral-r 1.5   # a sensitivity, gating nothing: the small-signal rows at all 45 points with
                                    # every spiral's series R x1.5 (build/results/tile_spiral_r.json)

@@ -94,12 +94,13 @@ its NF / S21 rows at the hot slow corner leave about the same small margin.
 
 | block | smallest | largest | row | points over |
 |---|---|---|---|---|
-| tile | 7.29 mA (ss -40 C 1.08 V) | 11.49 mA (ff 125 C 1.32 V) | <= 12 mA | 0 of 45 |
-| LNA | 4.61 mA (ss -40 C 1.08 V) | 7.89 mA (ff 125 C 1.32 V) | <= 8 mA | 0 of 45 |
-| buffer | 2.47 mA (ss 125 C 1.08 V) | 3.42 mA (ff 27 C 1.32 V) | <= 3.5 mA | 0 of 45 |
+| tile | 6.90 mA (ss -40 C 1.08 V) | 11.07 mA (ff 125 C 1.32 V) | <= 12 mA | 0 of 45 |
+| LNA | 4.57 mA (ss -40 C 1.08 V) | 7.89 mA (ff 125 C 1.32 V) | <= 8 mA | 0 of 45 |
+| buffer | 2.09 mA (ss 125 C 1.08 V) | 2.90 mA (ff 27 C 1.32 V) | <= 3.5 mA | 0 of 45 |
 
-At typical the LNA takes 5.90 mA (M1 3.18 mA, its references 58 / 129 / 4.3 uA), the buffer 2.96 mA,
-the bandgap, generator and distribution 0.16 mA: 9.02 mA for the tile.
+(`zf bench tile` at commit 9166684, the buffer at 2.5 mA: section "Under mismatch".) At typical the LNA
+takes 5.88 mA (M1 3.22 mA, its references 68 / 129 / 4.3 uA), the buffer 2.50 mA, the bandgap,
+generator, distribution and the buffer's 100 uA reference 0.23 mA: 8.61 mA for the tile.
 
 M1's gm against 27 C over -40..125 C (`zf bench bias`, six temperatures, each corner at each supply):
 
@@ -143,7 +144,8 @@ The LNA's rows on the chain's currents at all 45 points (`zf bench lna`, 450 row
 
 The margins are thin, as they were; the chain did not buy any. NF and S21 at ss, 125 C, 1.08 V and
 IIP3 at ss, -40 C, 1.32 V sit 0.07-0.11 dB inside their rows, the LNA's current 0.11-0.12 mA inside its
-row (the tile's sweep / the LNA's bench), the buffer's 0.08 mA. What would widen them is listed at the end of the attempts.
+row (the tile's sweep / the LNA's bench). What would widen them is listed at the end of the attempts;
+under mismatch the LNA's current and NF rows do not hold (section "Under mismatch").
 
 ## Tried and measured (the design space, in figures)
 
@@ -202,3 +204,97 @@ the rest of the chain as it was at the time.
    gm-referenced M1 reference widens both.
    What would: a process spread under rppd's (none on this kit without a trim), or an LNA that needs less
    current at the hot slow corner for its NF and gain.
+
+## Under mismatch: the rows at mean + 3 sigma at their worst corners
+
+The table's current rows (lna_idd, buf_idd, tile_idd) and NF rows (nf_b1, nf_b2) hold under the kit's
+mismatch too (spec.yaml conditions `mismatch: worst`): at each row's worst point, every library from its
+corner-plus-mismatch section, the row's figure over the samples is mean + 3 sigma, or the worst sample if
+that lies further out (the 3-sigma convention of the VREF spread row). `zf bench tile` runs it every time
+(`--short` too, so CI does): 30 samples, sample k drawn by `setseed k` and `reset` (ngspice's reset
+restores the options, so the temperature is set after it), every device of the tile its own instance
+(the bandgap's diodes not merged), at ff 125 C 1.32 V (lna_idd, tile_idd; the case of the current rows),
+ff 27 C 1.32 V (buf_idd) and ss 125 C 1.08 V (nf_b1, nf_b2, a full sp sweep per sample); every current
+is judged at every one of these points (build/results/tile_mc.json, .md, .png). A sample whose bandgap did
+not start fails its rows.
+
+**Why matching matters here.** Every current the rows count is a mirror of a minimum-length replica:
+M1 at 48:1 from Mb1 (5 x 0.13 um), M3 at about 18:1 from Mb2 (5 x 2.5 x 0.13 um), the buffer's Mf from its
+replica. Minimum length is forced: the replica must track its RF device over corner and temperature (a
+longer replica does not, attempt 1 below). So the replica's threshold mismatch, delvto / sqrt(W L), times
+gm / I at the mirrored device, is the spread of the row. zf.hand.mismatch gives it from the kit's
+coefficients (delvto 3.9 mV um, factuo 0.5 % um, kit.mos_mismatch) and the operating point: at
+ff 125 C 1.32 V 4.5 % of M1's 4.81 mA and 3.3 % of M3's 2.83 mA, 0.237 mA on the LNA's current together;
+the Monte Carlo reads 0.220 mA (a test holds the two within 0.7-1.6 of each other).
+
+Where the spread came from on the design before this section's change (the tile's Monte Carlo deck with
+every device but the named ones at `mm_ok=0`, 30 samples at ff 125 C 1.32 V; sigma of the LNA's current /
+the buffer's): Mb1 0.202 mA, Mb2 0.094 mA, M1 0.080 mA, M3 0.063 mA, the generator 0.022 mA, the
+distribution 0.026 mA, the bandgap 0.013 mA; the buffer's replica Mb (1.23 x 0.13 um, one instance)
+0.230 mA, Mf 0.043 mA.
+
+### The buffer and the tile: mended
+
+![the tile under mismatch](img/tile_mc.png)
+
+(`zf bench tile` at commit 9166684: each row at its own worst point, 30 samples; every figure of the
+"now" column below is that run's, build/results/tile_mc.md. The "before" column: a deck of the same
+procedure (the same libraries, setseed 1-30, reset, the temperature, the operating point; it reads the
+same 8.528 mA on the LNA as the bench does on the unchanged LNA) on the design at commit bbd5719.)
+
+The buffer's replica is now four copies of its former size, each its own instance (the kit draws dw and dl
+once per instance whatever its m), at the same ratio per copy (reference 100 uA for 2.5 mA), and the
+buffer runs at 2.5 mA at typical (chips/sensor_hub.yaml `buffer_current`; it was 3 mA). Its nominal
+spread over corner and temperature (+16 % at ff 27 C 1.32 V, the bandgap line's rppd and the mirror's
+drain on VDD through Rt) leaves 3 mA no room for 3 sigma under a 3.5 mA row; 2.7 mA left the tile's row
+0.045 mA short (12.045 mA), 2.6 mA 0.03-0.05 mA inside it (30 and 60 samples), so 2.5 mA. What it costs
+at the NF rows' worst point, ss 125 C 1.08 V: NF b2 +0.036 dB (5.427 dB, the buffer's noise is divided by
+less gain), S21 b2 0.8 dB (10.35 dB, row 8 dB); S22 gains 0.3 dB; IIP3 at the pins, already failing,
+moves 1.5-2.3 dB further under its row (docs/tile.md).
+
+| row (point) | before: nominal / mean + 3 sigma (samples past the limit) | now: nominal / mean + 3 sigma (past) | limit |
+|---|---|---|---|
+| buf_idd (ff 27 C 1.32 V) | 3.424 / 4.137 mA (9 of 30) | 2.895 / 3.204 mA (0) | <= 3.5 mA |
+| buf_idd (ff 125 C 1.32 V) | mean 3.355, 3.998 mA (6 of 30) | 2.891 / 3.152 mA (0) | <= 3.5 mA |
+| tile_idd (ff 125 C 1.32 V) | 11.504 / 12.335 mA (2 of 30) | 11.066 / 11.811 mA (0) | <= 12 mA |
+| lna_idd (ff 125 C 1.32 V) | 7.897 / 8.529 mA (7 of 30) | 7.892 / 8.528 mA (7 of 30) | <= 8 mA |
+| nf_b1 (ss 125 C 1.08 V) | 4.310 / 4.520 dB (0 of 30) | 4.318 / 4.530 dB (0 of 30) | <= 4.5 dB |
+| nf_b2 (ss 125 C 1.08 V) | 5.391 / 5.725 dB (7 of 30) | 5.427 / 5.772 dB (10 of 30) | <= 5.5 dB |
+
+### The LNA's current and NF rows: not met under mismatch, and why
+
+lna_idd, nf_b1 and nf_b2 fail at mean + 3 sigma and stay on `zf unmet` with their figures. Nominal, they
+pass at every one of the 45 points. The cause is the pair of rows the LNA's bias sits between (section
+"The budget" above): the current row at ff 125 C 1.32 V and the NF rows at ss 125 C 1.08 V share about
+0.13 mA and 0.07-0.11 dB of margin, and trade 0.013 dB of NF per 1 % of M1's reference (0.05 mA at the
+fast hot corner). Under mismatch both ends need three sigma: 0.66 mA of current and 0.31 dB of NF
+(sigma 0.10 dB, M1's current spread at the slow corner) today. With the NF spread following the current
+spread (0.47 dB per mA here), both rows hold only if the LNA's current sigma is under about 0.05 mA: a
+quarter of today's, so a replica of about 20 times the area at minimum length, and 20 times the reference
+current (about 2 mA at the fast hot corner), which the 8 mA row cannot pay.
+
+Attempts (variants of the tile's Monte Carlo deck on the design as it stood, 30 samples, seeds 1-30; the
+variants were scratch edits, not kept in the tree):
+
+1. **Longer replicas** (Mb1, Mb2 and the buffer's Mb at L 0.2 / 0.26 / 0.39 / 2 um, each width set so that
+   M1, stage 2 and the buffer carry their typical currents at tt 27 C 1.2 V): the replica leaves M1's
+   minimum-length behaviour (reverse short-channel threshold, mobility) and the ratio moves with
+   temperature and corner: the LNA's largest current over the 45 points 9.72 / 11.20 / 13.43 / 20.59 mA
+   (row 8 mA). At L 0.2 um the width needed is 3.0 um against 5 um at 0.13 um: no area is gained either.
+2. **M1, M3 and Mf written as their copies** (12, 10 and 6 instances, each its own dl and dw draw, as the
+   layout draws them): the LNA's sigma 0.220 -> 0.204 mA; lna_idd 8.457 mA, nf_b1 4.494 dB, nf_b2 5.679 dB.
+   Not adopted: it does not reach the rows, and it would change the LVS netlist's form for 0.016 mA.
+3. **Mb1 at four copies** (reference x4, with attempt 2): sigma 0.137 mA, but the reference adds 0.36 mA:
+   lna_idd 8.203 nominal, 8.613 mA at mean + 3 sigma (28 of 30 samples over); nf_b2 5.547 dB (1 over),
+   nf_b1 4.408 dB. The current row loses more than the NF row gains.
+4. **M1's reference from the bandgap's line** (flat in temperature, ff / ss 1.11 / 0.91 against the
+   generator's 1.18 / 0.86): the LNA moves only 5.08-6.66 mA over the 45 points and lna_idd passes under
+   mismatch (7.176 mA), but M1 carries 2.76 mA at ss 125 C 1.08 V: NF 4.572 / 5.786 dB nominal there (both
+   rows fail without any mismatch), and M1's gm falls with the mobility hot on a flat current (the gm row,
+   -10 % at 125 C, section "Temperature" above). Raising that reference 1.22x to give M1 its 3.36 mA back
+   would put the LNA near 7.45 mA at ff 27 C 1.32 V and 8.1 mA at mean + 3 sigma (an estimate from the
+   figures above, not run).
+
+What would mend it is a bias whose accuracy does not come from a small replica's area: M1's own current
+sensed and servoed to a reference (a new block, with its own headroom cost at 1.08 V, where M1's drain
+needs every millivolt), or an LNA with NF margin to spend (section "NF" of docs/tile.md). Neither is done.

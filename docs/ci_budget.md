@@ -71,6 +71,13 @@ tile's bench), the same clean-clone run on 2 cores: 18.8 minutes of pytest (19.4
 `.ci/run`), 30.8 CPU-minutes, 725 ngspice decks. The most expensive test is still the first layout fault,
 which carries the LNA's sign-off and its post-layout bench in the tile (548 CPU-s).
 
+With the tile's rows under mismatch (269 tests: the tile's short bench runs 30 samples of each corner plus
+mismatch at the worst points of the current and NF rows, 9 decks, the NF point with an sp sweep a sample;
+the rs_low fault's copy runs the 30 samples at ff 125 C 1.32 V, and the buffer's one-replica fault its
+own at ff 27 C 1.32 V), a clean clone of commit 9166684, empty HOME, no standard input, CI=true,
+`taskset -c 0,1`, ZF_JOBS=2: 17.4 minutes of pytest (17.8 for the whole `.ci/run`), 29.4 CPU-minutes,
+748 ngspice decks.
+
 ## What changed
 
 ### Start-up at a cost (the reference and the tile's power-up)
@@ -198,9 +205,12 @@ Every test of the suite before is still there, checking the same rows at the sam
 | buffer short bench | 3 points | 3 points (its rows' worst points) |
 | tile power-up and small signal | 3 points x 2 ramps | power-up 4 points x 2 ramps; small signal at all 45 points |
 | bias bench | gm over T per corner, supply sensitivity, 60 start-ups | the same |
+| the tile under mismatch | - | 30 samples (seeds 1-30) at ff 125 C 1.32 V, ff 27 C 1.32 V and ss 125 C 1.08 V: the three currents at each, the small-signal rows at the last |
 
 ## What is left
 
 * The worst points in the table come from one 45-point run of `zf bench tile`; a design change that
   moves them needs that run again (it takes about 7 minutes on 8 cores).
+* The Monte Carlo runs at the rows' nominal worst points only; a point where mismatch alone makes a row
+  worse than there is not searched for.
 * A missing tool stops the run at once with the doctor's one-line error; no test is skipped.

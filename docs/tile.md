@@ -23,7 +23,10 @@ layout wiring estimate as bench parasitics, docs/lna_signoff.md):
   ff -40 C 1.08 V), and still the small-signal rows and the currents at all 45 points: each point's DC
   operating point (from the bandgap's running-state nodeset) followed by the sp deck, about 2 CPU-s a
   point. At the RF set the two ways to the operating point agree to under a microvolt (row
-  tile_op_match), and the sp figures from either deck agree to 0.02 dB (tests/test_tile.py).
+  tile_op_match), and the sp figures from either deck agree to 0.02 dB (tests/test_tile.py);
+- in both, the current and NF rows under the kit's mismatch at their worst points (30 samples of each
+  corner plus mismatch, seeds 1-30: mean + 3 sigma or the worst sample; spec.yaml `mismatch: worst`);
+  docs/bias.md, "Under mismatch", has the figures and why the LNA's rows fail there.
 
 ## What changed in the design to hold the rows there
 
@@ -54,27 +57,41 @@ layout wiring estimate as bench parasitics, docs/lna_signoff.md):
 
 ## Worst case over all 45 PVT points (`zf bench tile`, build/results/tile_worst.md)
 
-| row | limit | worst | where | margin | points failing |
-|---|---|---|---|---|---|
-| lna_idd | <= 8 mA | 7.897 mA | ff 125 C 1.32 V | +0.103 mA | 0 of 45 |
-| s21_b1 | >= 12 dB | 21.08 dB | ss 125 C 1.08 V | +9.08 | 0 of 45 |
-| s21_b2 | >= 8 dB | 11.12 dB | ss 125 C 1.08 V | +3.12 | 0 of 45 |
-| nf_b1 | <= 4.5 dB | 4.310 dB | ss 125 C 1.08 V | **+0.190** | 0 of 45 |
-| nf_b2 | <= 5.5 dB | 5.391 dB | ss 125 C 1.08 V | **+0.109** | 0 of 45 |
-| s11_b1 | <= -10 dB | -10.30 dB | ff 125 C 1.2 V | +0.298 | 0 of 45 |
-| s11_b2 | <= -10 dB | -10.38 dB | ss -40 C 1.08 V | +0.383 | 0 of 45 |
-| s12 | <= -30 dB | -79.96 dB | fs 125 C 1.08 V | +50.0 | 0 of 45 |
-| iip3_b1 | >= -10 dBm | -21.26 dBm | ff -40 C 1.32 V | **-11.3** | **45 of 45** |
-| lna_mu_min | >= 1 | 1.095 (at 0.1 GHz) | ff -40 C 1.08 V | +0.095 | 0 of 45 |
-| buf_s22_b1 | <= -10 dB | -10.49 dB | ss 125 C 1.32 V | +0.494 | 0 of 45 |
-| buf_s22_b2 | <= -10 dB | -11.23 dB | ff -40 C 1.2 V | +1.23 | 0 of 45 |
-| buf_idd | <= 3.5 mA | 3.424 mA | ff 27 C 1.32 V | +0.076 mA | 0 of 45 |
-| tile_idd | <= 12 mA | 11.50 mA | ff 125 C 1.32 V | +0.50 mA | 0 of 45 |
-| tile_settle | <= 30 us | 6.25 us | fs 125 C 1.08 V | +23.8 us | 0 of 45 |
-| tile_op_match | <= 5 mV | 0.047 mV | ff -40 C 1.08 V | +4.95 mV | 0 of 45 |
+From `zf bench tile` (all 45 points, the Monte Carlo at its default 30 samples) at commit 9166684; the
+nominal figures first, then the rows under mismatch (mean + 3 sigma at their worst points):
 
-Every row passes at every point but IIP3, which fails at all 45 (section "IIP3 at the tile's pins" below,
-and `zf unmet`). tile_w and tile_h have no tile layout yet.
+| row | limit | worst (nominal) | where | margin | points failing |
+|---|---|---|---|---|---|
+| lna_idd | <= 8 mA | 7.892 mA | ff 125 C 1.32 V | +0.108 mA | 0 of 45 |
+| s21_b1 | >= 12 dB | 20.06 dB | ss 125 C 1.08 V | +8.06 | 0 of 45 |
+| s21_b2 | >= 8 dB | 10.35 dB | ss 125 C 1.08 V | +2.35 | 0 of 45 |
+| nf_b1 | <= 4.5 dB | 4.318 dB | ss 125 C 1.08 V | **+0.182** | 0 of 45 |
+| nf_b2 | <= 5.5 dB | 5.427 dB | ss 125 C 1.08 V | **+0.073** | 0 of 45 |
+| s11_b1 | <= -10 dB | -10.30 dB | ff 125 C 1.2 V | +0.298 | 0 of 45 |
+| s11_b2 | <= -10 dB | -10.38 dB | ss -40 C 1.08 V | +0.382 | 0 of 45 |
+| s12 | <= -30 dB | -79.86 dB | fs 125 C 1.08 V | +49.9 | 0 of 45 |
+| iip3_b1 | >= -10 dBm | -22.76 dBm | ff -40 C 1.32 V | **-12.8** | **45 of 45** |
+| lna_mu_min | >= 1 | 1.096 (at 0.1 GHz) | ff -40 C 1.08 V | +0.096 | 0 of 45 |
+| buf_s22_b1 | <= -10 dB | -10.78 dB | ss 125 C 1.32 V | +0.777 | 0 of 45 |
+| buf_s22_b2 | <= -10 dB | -11.54 dB | ff -40 C 1.2 V | +1.54 | 0 of 45 |
+| buf_idd | <= 3.5 mA | 2.895 mA | ff 27 C 1.32 V | +0.605 mA | 0 of 45 |
+| tile_idd | <= 12 mA | 11.07 mA | ff 125 C 1.32 V | +0.93 mA | 0 of 45 |
+| tile_settle | <= 30 us | 6.25 us | fs 125 C 1.08 V | +23.8 us | 0 of 45 |
+| tile_op_match | <= 5 mV | 0.094 mV | tt 125 C 1.32 V | +4.91 mV | 0 of 45 |
+
+| row under mismatch | limit | mean + 3 sigma (or worst sample) | where | margin | samples past the limit |
+|---|---|---|---|---|---|
+| lna_idd | <= 8 mA | **8.528 mA** | ff 125 C 1.32 V | **-0.528 mA** | 7 of 30 |
+| tile_idd | <= 12 mA | 11.81 mA | ff 125 C 1.32 V | +0.189 mA | 0 of 30 |
+| buf_idd | <= 3.5 mA | 3.204 mA | ff 27 C 1.32 V | +0.296 mA | 0 of 30 |
+| nf_b1 | <= 4.5 dB | **4.530 dB** | ss 125 C 1.08 V | **-0.030** | 0 of 30 |
+| nf_b2 | <= 5.5 dB | **5.772 dB** | ss 125 C 1.08 V | **-0.272** | 10 of 30 |
+
+Nominal, every row passes at every point but IIP3, which fails at all 45 (section "IIP3 at the tile's pins"
+below, and `zf unmet`). Under the kit's mismatch the LNA's current row and both NF rows fail at their
+worst points; the buffer's and the tile's current rows hold (docs/bias.md, "Under mismatch", has the
+samples, where the spread comes from, the attempts and why the LNA's rows stay on `zf unmet`). tile_w
+and tile_h have no tile layout yet.
 
 ![the chain at 45 points](img/tile_sparams.png)
 
@@ -83,21 +100,23 @@ masks in red (S21 and NF at the band centres, S11 and S22 across each band).
 
 | figure | tt 27 C 1.2 V | ss 125 C 1.08 V | ff -40 C 1.32 V | ss -40 C 1.08 V | ff 125 C 1.32 V |
 |---|---|---|---|---|---|
-| S21 2.45 / 5.3 GHz (dB) | 25.04 / 14.04 | 21.08 / 11.12 | 26.85 / 15.22 | 23.83 / 12.88 | 24.98 / 14.24 |
-| NF 2.45 / 5.3 GHz (dB) | 2.88 / 3.97 | 4.31 / 5.39 | 2.03 / 3.09 | 2.42 / 3.48 | 3.66 / 4.87 |
-| S11 worst in band 1 / 2 (dB) | -11.62 / -12.36 | -13.23 / -11.85 | -10.70 / -12.85 | -13.65 / -10.38 | -10.31 / -14.63 |
-| S22 worst in band 1 / 2 (dB) | -16.25 / -16.99 | -10.64 / -18.77 | -15.09 / -11.24 | -18.42 / -15.37 | -13.88 / -18.92 |
-| S12 (dB) | -82.6 | -80.3 | -85.3 | -84.5 | -81.3 |
-| IIP3 2.45 GHz (dBm) | -18.65 | -13.91 | -21.26 | -18.72 | -16.28 |
-| mu, least 0.1-20 GHz | 1.164 | 1.267 | 1.096 | 1.178 | 1.150 |
-| tile current (mA) | 9.00 | 8.31 | 9.81 | 7.26 | 11.50 |
+| S21 2.45 / 5.3 GHz (dB) | 23.95 / 13.21 | 20.06 / 10.35 | 25.74 / 14.36 | 22.75 / 12.04 | 23.95 / 13.47 |
+| NF 2.45 / 5.3 GHz (dB) | 2.88 / 3.99 | 4.32 / 5.43 | 2.04 / 3.11 | 2.42 / 3.50 | 3.67 / 4.88 |
+| S11 worst in band 1 / 2 (dB) | -11.62 / -12.36 | -13.23 / -11.85 | -10.70 / -12.85 | -13.65 / -10.38 | -10.31 / -14.62 |
+| S22 worst in band 1 / 2 (dB) | -16.79 / -17.63 | -10.91 / -18.30 | -15.00 / -11.54 | -18.83 / -15.89 | -14.32 / -19.51 |
+| S12 (dB) | -82.5 | -80.2 | -85.2 | -84.4 | -81.2 |
+| IIP3 2.45 GHz (dBm) | -20.58 | -16.18 | -22.76 | -20.15 | -18.63 |
+| mu, least 0.1-20 GHz | 1.164 | 1.269 | 1.096 | 1.179 | 1.151 |
+| tile current (mA) | 8.61 | 7.99 | 9.35 | 6.90 | 11.07 |
 | settle, slower ramp (us) | 3.6 | 5.6 | 5.7 | 4.5 | 3.8 |
 
 ## NF: the margin reached, and why it is thin
 
-The tune aimed at 0.3 dB of NF margin at the worst point and reached **0.19 / 0.11 dB** (4.310 / 5.391 dB
-at ss 125 C 1.08 V, against 4.5 / 5.5 dB). The noise split there (`zf.blocks.tile.bench.noise_split`,
-ngspice .noise with the source at 290 K; its own F, 4.310 / 5.392 dB, is the sp deck's figure), each
+The tune aimed at 0.3 dB of NF margin at the worst point and reached 0.19 / 0.11 dB; with the buffer at
+2.5 mA (docs/bias.md, "Under mismatch") it is **0.18 / 0.07 dB** (4.318 / 5.427 dB at ss 125 C 1.08 V,
+against 4.5 / 5.5 dB), and under the kit's mismatch both NF rows fail there (4.530 / 5.772 dB at
+mean + 3 sigma). The noise split there (`zf.blocks.tile.bench.noise_split` at commit 9166684,
+ngspice .noise with the source at 290 K; its own F, 4.318 / 5.427 dB, is the sp deck's figure), each
 generator's output noise as a share of the source's:
 
 | generator | 2.45 GHz | 5.3 GHz |
@@ -110,7 +129,7 @@ generator's output noise as a share of the source's:
 | Ld1 | 8.6 % | 8.4 % |
 | Ls | 4.3 % | 6.0 % |
 | M4 | 2.5 % | 18.4 % |
-| buffer Mf / Rt | 2.1 / 1.1 % | 11.8 / 7.9 % |
+| buffer Mf / Rt | 2.3 / 1.4 % | 12.9 / 9.6 % |
 | route resistors (g1, na, ...) | 8 % | 7 % |
 
 Why it stops there: the spirals carry 43 % of the added noise at 2.45 GHz (Lp alone 27 %: the tank is
@@ -134,27 +153,29 @@ and the inductances unchanged (build/results/tile_spiral_r.json; it gates nothin
 
 | row | limit | worst, spiral R x1 | worst, spiral R x1.5 | where | points failing at x1.5 |
 |---|---|---|---|---|---|
-| nf_b1 | <= 4.5 dB | 4.310 dB | **4.993 dB** | ss 125 C 1.08 V | 12 of 45 |
-| nf_b2 | <= 5.5 dB | 5.391 dB | **5.755 dB** | ss 125 C 1.08 V | 6 of 45 |
-| s21_b1 | >= 12 dB | 21.08 dB | 20.07 dB | ss 125 C 1.08 V | 0 |
-| s21_b2 | >= 8 dB | 11.12 dB | 10.53 dB | ss 125 C 1.08 V | 0 |
-| s11_b1 / s11_b2 | <= -10 dB | -10.30 / -10.38 dB | -10.44 / -10.64 dB | | 0 |
+| nf_b1 | <= 4.5 dB | 4.318 dB | **5.001 dB** | ss 125 C 1.08 V | 12 of 45 |
+| nf_b2 | <= 5.5 dB | 5.427 dB | **5.793 dB** | ss 125 C 1.08 V | 7 of 45 |
+| s21_b1 | >= 12 dB | 20.06 dB | 19.06 dB | ss 125 C 1.08 V | 0 |
+| s21_b2 | >= 8 dB | 10.35 dB | 9.76 dB | ss 125 C 1.08 V | 0 |
+| s11_b1 / s11_b2 | <= -10 dB | -10.30 / -10.38 dB | -10.44 / -10.63 dB | | 0 |
 | mu, S22, S12, currents | | | all pass | | 0 |
 
-**The design does not survive 1.5x spiral R: both NF rows fail, by 0.49 / 0.26 dB at the hot slow
-corner.** Gain, match, stability and the currents hold. It survives about 1.14x: at
-`--spiral-r 1.14` the worst NF reads 4.503 / 5.495 dB (4.5 / 5.5). If the spirals are as lossy as the
+(`zf bench tile --spiral-r 1.5` at commit 9166684.) **The design does not survive 1.5x spiral R: both
+NF rows fail, by 0.50 / 0.29 dB at the hot slow corner.** Gain, match, stability and the currents hold.
+With the buffer at 3 mA it survived about 1.14x (`--spiral-r 1.14`: 4.503 / 5.495 dB); that run was not
+repeated at 2.5 mA, where the NF b2 margin is 0.036 dB thinner. If the spirals are as lossy as the
 published simulations suggest, the NF rows fail at the hot corners; the spiral model's check against a
 solver of our own is its own piece of work.
 
 ## Stability, and the gain between the bands
 
-mu > 1 from 0.1 to 20 GHz at all 45 points (least 1.095, at 0.1 GHz, where both DC-blocked ports reflect
+mu > 1 from 0.1 to 20 GHz at all 45 points (least 1.096, at 0.1 GHz, where both DC-blocked ports reflect
 almost fully). Between the bands the chain has a gain peak: stage 1's load and the output network both
-resonate near 3.05 GHz, and S21 reaches 28 dB there at ss 125 C 1.08 V and **42.7 dB at ff -40 C 1.32 V**.
+resonate near 3.05 GHz, and S21 reaches 27.2 dB there at ss 125 C 1.08 V and **41.8 dB at ff -40 C 1.32 V**
+(`zf bench tile` at commit 9166684; 42.7 dB with the buffer at 3 mA).
 S12 is about -80 dB, so the chain stays unconditionally stable (mu), and S22 peaks at about -3 dB at
 3.1 GHz (out of band). No row covers out-of-band gain; it amplifies a 3 GHz blocker by 40 dB, and the
-chain has 9 dB more gain in band 1 than the S21 row asks, which the chain-IIP3 work (a gain plan) has
+chain has 8 dB more gain in band 1 than the S21 row asks, which the chain-IIP3 work (a gain plan) has
 to take back.
 
 ## Power-up
@@ -164,10 +185,10 @@ to take back.
 VDD ramps from 0 (1 us and 100 us), every capacitor starting at 0 V (`uic`). Settle time = from VDD at
 90 % until VREF and M1's drain current (the current in the source spiral) both stay within 1 % of their
 final values; a reference that settles in the zero state counts as never settled. Over the 90 power-ups
-(45 points, two ramps): settle 2.3 us (ss 27 C 1.2 V) to 6.25 us (fs 125 C 1.08 V) against 30 us; VREF
-0.5975-0.603 V at the corners; the small-signal deck's operating point is the transient's final state
-within 0.047 mV on every bias node (row tile_op_match <= 5 mV), and the 1 us and 100 us ramps reach the
-same state. On the 1 us ramp M1 carries up to 16 mA for well under a microsecond while the decoupling
+(45 points, two ramps; `zf bench tile` at commit 9166684): settle 2.25 us (ss 27 C 1.2 V) to 6.25 us
+(fs 125 C 1.08 V) against 30 us; VREF 0.5964-0.6042 V at the corners; the small-signal deck's operating
+point is the transient's final state within 0.094 mV on every bias node (row tile_op_match <= 5 mV), and
+the 1 us and 100 us ramps reach the same state. On the 1 us ramp M1 carries up to 16 mA for well under a microsecond while the decoupling
 charges.
 
 ## Currents with the real bias chain
@@ -181,9 +202,13 @@ user's `lna_idd` (supply plus its three reference currents, as the LNA bench cou
 
 | block | smallest | largest | row | points over |
 |---|---|---|---|---|
-| tile | 7.26 mA (ss -40 C 1.08 V) | 11.50 mA (ff 125 C 1.32 V) | <= 12 mA | 0 of 45 |
-| LNA | 4.57 mA (ss -40 C 1.08 V) | 7.90 mA (ff 125 C 1.32 V) | <= 8 mA | 0 of 45 |
-| buffer | 2.47 mA (ss 125 C 1.08 V) | 3.42 mA (ff 27 C 1.32 V) | <= 3.5 mA | 0 of 45 |
+| tile | 6.90 mA (ss -40 C 1.08 V) | 11.07 mA (ff 125 C 1.32 V) | <= 12 mA | 0 of 45 |
+| LNA | 4.57 mA (ss -40 C 1.08 V) | 7.89 mA (ff 125 C 1.32 V) | <= 8 mA | 0 of 45 |
+| buffer | 2.09 mA (ss 125 C 1.08 V) | 2.90 mA (ff 27 C 1.32 V) | <= 3.5 mA | 0 of 45 |
+
+(`zf bench tile` at commit 9166684.) Under the kit's mismatch, at mean + 3 sigma of 30 samples: the LNA
+8.53 mA at ff 125 C 1.32 V (fails), the tile 11.81 mA there, the buffer 3.20 mA at ff 27 C 1.32 V
+(docs/bias.md, "Under mismatch").
 
 M1's drain current as the chain sets it (build/results/tile_bias.md): 2.23 mA (ss -40 C 1.08 V) to
 4.82 mA (ff 125 C 1.32 V), against 3.21-3.28 mA on the design's ideal references; 3.36 mA at the NF rows'
@@ -199,15 +224,16 @@ with the layout's wiring estimate (pre, what `zf bench tile` runs):
 
 | point | S21 b1 sch/pre/post | S21 b2 sch/pre/post | NF b1 sch/pre/post | NF b2 sch/pre/post | S11 b1 sch/pre/post | S11 b2 sch/pre/post | S12 pre/post | IIP3 b1 pre/post | tile mA pre/post |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p2V | 19.0 / 25.0 / 25.2 dB | 28.2 / 14.0 / 13.9 dB | 3.19 / 2.88 / 2.87 dB | 3.01 / 3.97 / 3.97 dB | -5.7 / -11.6 / -11.6 dB | -9.6 / -12.4 / -12.3 dB | -82.6 / -82.7 dB | -18.7 / -18.7 dBm | 9.00 / 9.00 |
-| ff_m40C_1p32V | 20.7 / 26.8 / 27.0 dB | 28.6 / 15.2 / 15.1 dB | 2.29 / 2.03 / 2.03 dB | 2.47 / 3.09 / 3.09 dB | -5.8 / -10.7 / -10.7 dB | -8.2 / -12.9 / -12.8 dB | -85.3 / -85.4 dB | -21.3 / -21.3 dBm | 9.81 / 9.81 |
-| fs_125C_1p08V | 16.7 / 22.6 / 22.7 dB | 25.9 / 11.9 / 11.7 dB | 4.35 / 3.99 / 3.98 dB | 3.86 / 5.20 / 5.21 dB | -5.5 / -11.7 / -11.7 dB | -9.7 / -12.9 / -12.9 dB | -80.0 / -80.0 dB | -16.0 / -16.0 dBm | 9.48 / 9.48 |
-| ff_m40C_1p08V | 19.9 / 26.1 / 26.3 dB | 27.3 / 14.1 / 13.9 dB | 2.32 / 2.05 / 2.05 dB | 2.50 / 3.17 / 3.17 dB | -5.9 / -10.7 / -10.7 dB | -8.3 / -12.6 / -12.6 dB | -84.6 / -84.6 dB | -21.0 / -21.1 dBm | 9.30 / 9.30 |
+| tt_27C_1p2V | 18.0 / 23.9 / 24.1 dB | 27.4 / 13.2 / 13.0 dB | 3.20 / 2.88 / 2.87 dB | 3.01 / 3.99 / 3.99 dB | -5.7 / -11.6 / -11.6 dB | -9.6 / -12.4 / -12.3 dB | -82.5 / -82.6 dB | -20.6 / -20.7 dBm | 8.61 / 8.61 |
+| ff_m40C_1p32V | 19.6 / 25.7 / 25.9 dB | 27.8 / 14.4 / 14.2 dB | 2.30 / 2.04 / 2.03 dB | 2.47 / 3.11 / 3.11 dB | -5.8 / -10.7 / -10.7 dB | -8.2 / -12.8 / -12.8 dB | -85.2 / -85.3 dB | -22.8 / -22.9 dBm | 9.35 / 9.35 |
+| fs_125C_1p08V | 15.7 / 21.5 / 21.7 dB | 25.3 / 11.1 / 10.9 dB | 4.37 / 4.00 / 3.99 dB | 3.86 / 5.23 / 5.24 dB | -5.5 / -11.7 / -11.7 dB | -9.6 / -12.9 / -12.9 dB | -79.9 / -79.9 dB | -18.0 / -18.1 dBm | 9.13 / 9.13 |
+| ff_m40C_1p08V | 18.9 / 25.0 / 25.2 dB | 26.5 / 13.2 / 13.1 dB | 2.33 / 2.06 / 2.05 dB | 2.50 / 3.18 / 3.19 dB | -5.9 / -10.7 / -10.7 dB | -8.3 / -12.6 / -12.6 dB | -84.5 / -84.6 dB | -22.5 / -22.7 dBm | 8.86 / 8.86 |
 
-The extracted LNA's worst case at the tile's pins over all 45 points (small-signal rows and currents;
-the power-up and IIP3 at the 4 points of the RF set): NF 4.295 / 5.404 dB at ss 125 C 1.08 V (margins
-0.205 / 0.096 dB), S21 21.27 / 10.93 dB there, S11 -10.28 / -10.36 dB, S22 -10.45 / -11.26 dB, mu 1.095,
-the LNA 7.897 mA; IIP3 -16.0 to -21.3 dBm, failing at the 4 points as the schematic does.
+(`zf gds lna` and `zf signoff lna` at commit 9166684.) The extracted LNA's worst case at the tile's pins
+over all 45 points (small-signal rows and currents; the power-up and IIP3 at the 4 points of the RF set):
+NF 4.302 / 5.442 dB at ss 125 C 1.08 V (margins 0.198 / 0.058 dB), S21 20.26 / 10.16 dB there, S11
+-10.28 / -10.36 dB, S22 -10.73 / -11.57 dB, mu 1.096, the LNA 7.897 mA; IIP3 -18.1 to -22.9 dBm, failing
+at the 4 points as the schematic does. The post-layout bench runs no Monte Carlo.
 
 Pre and post agree within 0.2 dB of gain, 0.02 dB of NF and 0.1 dB of S11: the wiring estimate the
 design carries is its own layout's. The post-layout check fails only IIP3, as the schematic does. The
@@ -217,9 +243,10 @@ unmet`: signoff_tile, signoff_buffer, ...).
 
 ## IIP3 at the tile's pins: fails everywhere
 
--13.9 dBm (ss 125 C 1.08 V) to -21.3 dBm (ff -40 C 1.32 V) against >= -10 dBm, the IM3 slope 2.97-3.01
-between the two levels at every point (the small-signal region). The buffer, a class-A common-source
-stage at 3 mA, compresses long before the LNA does, and the chain has 9 to 15 dB more gain in band 1 than
+-16.2 dBm (ss 125 C 1.08 V) to -22.8 dBm (ff -40 C 1.32 V) against >= -10 dBm (`zf bench tile` at commit
+9166684; -13.9 to -21.3 dBm with the buffer at 3 mA), the IM3 slope 2.96-3.00 between the two levels at
+every point (the small-signal region). The buffer, a class-A common-source stage at 2.5 mA, compresses
+long before the LNA does, and the chain has 9 to 15 dB more gain in band 1 than
 the S21 row asks. The cascade 1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_buffer says where the room is: a gain
 plan that holds the chain's gain in a window over PVT and an output stage that uses its current better.
 That is the next piece of work; until then iip3_b1 stays on `zf unmet`.
@@ -237,13 +264,16 @@ T --vdd V` and `zf check tile` on the copy; the committed tile passes the same r
 | the bandgap's start-up removed | bandgap module | tt 27 C 1.2 V | tile_settle (VREF never leaves zero) |
 | the distribution's output to M1's reference left open | tile wiring | tt 27 C 1.2 V | s21_b1 (no gain) |
 | the generator's gm-setting resistor at 0.7x | bias module | ff 125 C 1.32 V | lna_idd |
+| the buffer's replica one copy instead of four (ratio per copy kept) | buffer module | ff 27 C 1.32 V | buf_idd under mismatch only (its nominal figure passes) |
 
 ## Weak points, in order
 
 1. IIP3 fails at all 45 points (above).
-2. The NF margin is 0.19 / 0.11 dB, not the 0.3 dB aimed at, and it does not survive 1.14x the spirals'
-   series R; the spiral model is confirmed by no solver.
-3. The chain's gain peaks at 3.05 GHz between the bands (up to 42.7 dB).
-4. S11 and S22 hold by 0.3-0.5 dB at their worst points; the LNA's current by 0.10 mA and the buffer's by
-   0.08 mA at their hottest, highest-supply fast points.
-5. Post-layout covers the LNA only; the other blocks are schematic.
+2. Under the kit's mismatch the LNA's current row and both NF rows fail at their worst points
+   (docs/bias.md, "Under mismatch": not mendable with the LNA's replica mirrors).
+3. The NF margin is 0.18 / 0.07 dB nominal, not the 0.3 dB aimed at, and it does not survive 1.14x the
+   spirals' series R; the spiral model is confirmed by no solver.
+4. The chain's gain peaks at 3.05-3.08 GHz between the bands (up to 41.8 dB).
+5. S11 holds by 0.3-0.4 dB and S22 by 0.8 dB at their worst points; the LNA's current by 0.11 mA
+   nominal at its fast hot point.
+6. Post-layout covers the LNA only; the other blocks are schematic.

@@ -283,7 +283,7 @@ gate, PMOS 1:1 mirror 40/2 um, RS = rppd 20.9 um at w = 2 um + rsil 30 um at w =
 start-up RSU/MSS/MSK), at the LNA M1's length and about its current density. Its current (22.9 uA
 at tt) goes through the distribution (PMOS of the generator's length, width scaled by
 I_out/I_gen, fingers <= 10 um; `zf.blocks.biasdist.currents()` -> lna1 71.9 uA, lna2 141.8 uA,
-buffer 30.0 uA from the chip profile, the LNA design's ibias/ibias2 and buffer_current/100) into
+buffer 100 uA from the chip profile, the LNA design's ibias/ibias2 and buffer_current/25) into
 the LNA's diode MB1 and its rhigh RB1 into M1's gate (`zf.blocks.lna` design: M1 14 x 20 um,
 L 0.13 um, mirror 1:56). M1's drain is held at 0.5 V.
 
