@@ -165,6 +165,11 @@ def unmeasured(r: dict, measured: list[dict], d: dict | None = None) -> list[tup
     return [p for p in pts if not any(covers(m, p) for m in nominal)] + miss_mc
 
 
+def point_count(r: dict, d: dict | None = None) -> int:
+    """How many points the row asks for: its PVT points (1 for a row of none) and its mismatch points."""
+    return len(required_points(r, d) or [()]) + len(mismatch_points(r))
+
+
 def mismatch_figure(r: dict, values) -> dict:
     """A row's figure from Monte Carlo samples of mismatch at one point (the table's 3-sigma convention, as
     its VREF spread row): for a max row the greater of mean + 3 sigma and the greatest sample, for a min row
@@ -181,9 +186,9 @@ def mismatch_figure(r: dict, values) -> dict:
     mean = sum(ok) / len(ok) if ok else math.nan
     sigma = math.sqrt(sum((v - mean) ** 2 for v in ok) / (len(ok) - 1)) if len(ok) > 1 else math.nan
     if k == "max":
-        fig = math.inf if bad or len(ok) < 2 else max(mean + 3 * sigma, max(ok))
+        fig = math.inf if bad else max(mean + 3 * sigma, max(ok))
     else:
-        fig = -math.inf if bad or len(ok) < 2 else min(mean - 3 * sigma, min(ok))
+        fig = -math.inf if bad else min(mean - 3 * sigma, min(ok))
     return {"value": fig, "mean": mean, "sigma": sigma, "samples": len(x), "failed_samples": bad,
             "least": min(ok) if ok else math.nan, "greatest": max(ok) if ok else math.nan,
             "past_limit": sum(margin(r, v) < 0 for v in ok)}
@@ -341,7 +346,7 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
         if ours:
             miss = unmeasured(r, measured, table)
             if miss:
-                total = len(required_points(r, table) or [()]) + len(mismatch_points(r))
+                total = point_count(r, table)
                 out.append({"param": r["id"], "condition": f"{len(miss)} of {total} points",
                             "value": None, "limit": r["limit"], "requested": r["requested"], "margin": None,
                             "pass": short, "unit": r["unit"], "note": "not measured",

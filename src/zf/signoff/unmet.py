@@ -65,7 +65,7 @@ def row_entries(results_dir: Path, spec_path: Path = spec.SPEC) -> list[dict]:
             continue
         pre = [m for m in pre_all if m["param"] == r["id"]]
         ms = [dict(m, _post=False) for m in pre] + [dict(m, _post=True) for m in post_all if m["param"] == r["id"]]
-        total = len(spec.required_points(r, table) or [()]) + len(spec.mismatch_points(r))
+        total = spec.point_count(r, table)
         if not ms:
             why = f"no results of bench {bench} (zf bench {bench})" if measured(bench) is None \
                 else f"no measurement in the results of bench {bench}"

@@ -198,6 +198,14 @@ def sp_rows(base: dict, spm: dict) -> list[dict]:
     return [dict(base, param=rid, value=float(spm[key]), unit=unit) for rid, (key, unit) in SP_ROWS.items()]
 
 
+def row_currents(x: dict) -> dict:
+    """The current rows from one operating point's readings (itot and the PROBES' ammeters): tile_idd the
+    supply, lna_idd the LNA's supply plus its three references (the LNA bench's definition), buf_idd the
+    buffer's supply without its reference (the buffer bench's)."""
+    return {"tile_idd": x["itot"], "lna_idd": x["vp_lna"] + x["vp_ib1"] + x["vp_ib2"] + x["vp_cas"],
+            "buf_idd": x["vp_buf"]}
+
+
 def currents_rows(res) -> tuple[list[dict], list[dict]]:
     """Spec rows tile_idd, lna_idd (supply plus its three references: the LNA bench's definition) and
     buf_idd (supply, without its reference: the buffer bench's definition) at every point, and the
@@ -209,10 +217,9 @@ def currents_rows(res) -> tuple[list[dict], list[dict]]:
         if not 0.5 * VREF_NOMINAL < x["vref"] < 1.5 * VREF_NOMINAL:
             raise ZfError(f"{r.deck.name}: the DC operating point has VREF = {x['vref']:.3f} V (not the "
                           f"bandgap's running state); run folder {r.run_dir}")
-        lna = x["vp_lna"] + x["vp_ib1"] + x["vp_ib2"] + x["vp_cas"]
-        rows += [dict(base, param="tile_idd", value=x["itot"], unit="A"),
-                 dict(base, param="lna_idd", value=lna, unit="A"),
-                 dict(base, param="buf_idd", value=x["vp_buf"], unit="A")]
+        cur = row_currents(x)
+        lna = cur["lna_idd"]
+        rows += [dict(base, param=rid, value=v, unit="A") for rid, v in cur.items()]
         split.append(dict(base, tile=x["itot"], lna=lna, buf=x["vp_buf"], rest=x["itot"] - lna - x["vp_buf"],
                           vref=x["vref"], i_m1=abs(x["im1"]), ib1=x["vp_ib1"], ib2=x["vp_ib2"], icas=x["vp_cas"]))
     return rows, split
@@ -295,8 +302,7 @@ def mc_samples(res, prof) -> dict:
                 raise ZfError(f"{r.deck.name}: sample {s_} reports no {lost[0]}; see {r.run_dir}/ngspice.log")
             x = {k: r.values[f"{k}_{s_}"] for k in ("itot", "vref") + tile.PROBES}
             started = 0.5 * VREF_NOMINAL < x["vref"] < 1.5 * VREF_NOMINAL
-            vals = {"tile_idd": x["itot"], "lna_idd": x["vp_lna"] + x["vp_ib1"] + x["vp_ib2"] + x["vp_cas"],
-                    "buf_idd": x["vp_buf"]}
+            vals = row_currents(x)
             if m["sp"]:
                 spm = sparams.metrics(sparams.parse(r, f"sp_{s_}.dat"), prof.bands_ghz, prof.band_edges_ghz)
                 vals.update({rid: float(spm[key]) for rid, (key, _) in SP_ROWS.items()})
@@ -577,12 +583,11 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
         rows += mc_rows_
     RESULTS.mkdir(parents=True, exist_ok=True)
     if mc_rows_:
+        nom = [{k: m[k] for k in ("param", "corner", "temp", "vdd")} for m in mc_rows_]
         (RESULTS / f"{name}_mc.json").write_text(json.dumps(
-            {"rows": mc_rows_, "nominal": [{"param": k[0], "corner": k[1], "temp": k[2], "vdd": k[3], "value": v}
-                                           for k, v in nominal.items() if k[0] in {m["param"] for m in mc_rows_}
-                                           and (k[1], k[2], k[3]) in plan],
+            {"rows": mc_rows_, "nominal": [dict(n, value=nominal.get(tuple(n.values()))) for n in nom],
              "samples": [{"corner": p[0], "temp": p[1], "vdd": p[2], **e} for p, e in samples.items()]},
-            indent=1, default=float))
+            indent=1))
         (RESULTS / f"{name}_mc.md").write_text(mc_table(mc_rows_, nominal))
     head = {"block": "tile", **fanout.stated(points), **({"post": True} if post else {})}
     (RESULTS / f"{name}.json").write_text(json.dumps({**head, "rows": rows}, indent=1))
