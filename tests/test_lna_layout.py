@@ -68,6 +68,64 @@ def test_lna_drc_clean(signed):
     assert signed["drc"]["counts"] == {}
 
 
+def test_gate_nets_on_spirals_carry_an_antenna_guard(d):
+    """Each MOS gate net that is one piece of metal with a spiral (its own end, or the far end of a spiral
+    on it) has an antenna guard on it, an nmos whose drain, gate and source are that net, in the LVS
+    netlist, the bench netlist and the layout alike."""
+    from zf.blocks.lna import netlist
+    metal = {}                                  # net -> the nets one piece of metal with it (through spirals)
+    for a, b in LV.SPIRAL_NETS.values():
+        for x, y in ((a, b), (b, a)):
+            metal.setdefault(x, {x}).add(y)
+    changed = True
+    while changed:
+        changed = False
+        for n, group in metal.items():
+            more = set().union(*(metal.get(m, {m}) for m in group)) - group
+            if more:
+                group |= more
+                changed = True
+    gates = {nets[1] for nets in LV.MOS_NETS.values()}
+    exposed = sorted(g for g in gates if g in metal)
+    assert exposed == ["g1"], exposed
+    assert set(exposed) <= set(LV.GUARD_NETS.values())
+    b = LY.build(d)
+    block = netlist.block(d)
+    for k, n in LV.GUARD_NETS.items():
+        assert re.search(rf"^M{k.upper()} {n} {n} {n} vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1$", b.schematic, re.M)
+        assert re.search(rf"^X{k.capitalize()} {n} {n} {n} vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1$", block, re.M)
+        assert b.devices[k.upper()]["pcell"] == "nmos"
+
+
+def test_case_c_antenna(signed):
+    """The case ../shared/cases/c-antenna as its README gives it: the kit's DRC runner with its antenna
+    rules only (the command line read from the case) on the layout the sign-off wrote; no violation, and
+    a report that holds the antenna rules' categories and no marker."""
+    import json
+    import subprocess
+    from zf import kit
+    from zf.signoff import drc as DRC
+    case = Path(__file__).resolve().parents[2] / "shared" / "cases" / "c-antenna" / "README.md"
+    assert case.is_file(), f"the case is not beside the repository: {case}"
+    line = next(ln.strip() for ln in case.read_text().splitlines() if ln.strip().startswith("run_drc.py"))
+    run = OUT / "c_antenna"
+    if run.exists():
+        import shutil
+        shutil.rmtree(run)
+    args = re.findall(r"--\w+(?:=<[^>]*>)?", line)
+    assert args == ["--path=<the generated lna.gds>", "--run_dir=<a fresh folder>", "--antenna_only"], line
+    args = [f"--path={signed['gds']}", f"--run_dir={run}", "--antenna_only"]
+    p = subprocess.run([kit.python_exe(), str(kit.drc_script()), *args], stdin=subprocess.DEVNULL, capture_output=True,
+                       text=True, env=kit.klayout_env(run.parent / "c_antenna_tmp"))
+    log = p.stdout + p.stderr
+    assert "Violated rules" not in log and p.returncode == 0, log[-2000:]
+    r = subprocess.run([kit.python_exe(), "-c", DRC._READ_RDB, str(run)], capture_output=True, text=True)
+    data = json.loads(r.stdout)
+    assert data["files"] and all("antenna" in f for f in data["files"]), data["files"]
+    assert {"Ant.a", "Ant.b_TopMetal2", "Ant.e_TopMetal2", "Ant.i"} <= set(data["categories"])
+    assert data["counts"] == {}, data["counts"]
+
+
 def test_lna_lvs_match(signed):
     assert signed["lvs"]["pass"], signed["lvs"]["reasons"]
 

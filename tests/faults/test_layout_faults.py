@@ -19,7 +19,9 @@ import pytest
 
 from zf import BUILD, kit
 from zf.blocks.lna import layout as LY
+from zf.blocks.lna import lvs_netlist as LV
 from zf.layout import flow, testblock
+from zf.layout import pcells as P
 
 SCRIPTS = Path(__file__).parent / "layout"
 OUT = BUILD / "test_layout_faults"
@@ -32,6 +34,7 @@ LNA = {
     "net_open": (["--net", "ibias"], "lvs", ["rules"]),
     "device_missized": (["--ring", "lna_guard1", "--row", "0", "--factor", "0.9"], "lvs", ["drc", "rules"]),
     "spacing_cut": (["--metal", "TopMetal2"], "drc", ["lvs", "rules"]),
+    "antenna_guard_removed": (["--cell", P.key("nmos", LV.mos_params(LV.netlist.Guard()))], "drc", ["rules"]),
 }
 # The test block's VSS pin sits on its guard ring, so removing the ring also takes the pin: LVS is not
 # asked to pass there. No shape of the test block can be moved to another net without changing a
@@ -123,6 +126,13 @@ def width_only(inst: str, w_layout: float, w_schematic: float):
     return check
 
 
+def antenna_only(rule: str, gates: int):
+    """The kit's antenna rule `rule` alone, on `gates` gate polygons (one marker each)."""
+    def check(r, did):
+        assert r.counts == {rule: gates}, (did, r.counts)
+    return check
+
+
 def space_rule_only(rule: str, minimum: float):
     def check(r, did):
         assert set(r.counts) == {rule}, (did, r.counts)
@@ -148,7 +158,8 @@ def reason_on_lna(fault: str, d):
             "net_short": nets_mismatch("VDD", "D1"),
             "net_open": nets_mismatch("IBIAS"),
             "device_missized": width_only("M1", round(0.9 * w, 6), w),
-            "spacing_cut": space_rule_only("TM2.b", kit.drc_rules()["TM2_b"])}[fault]
+            "spacing_cut": space_rule_only("TM2.b", kit.drc_rules()["TM2_b"]),
+            "antenna_guard_removed": antenna_only("Ant.b_TopMetal2", d.m1.m * d.m1.ng)}[fault]
 
 
 @pytest.mark.parametrize("fault", list(LNA))

@@ -1,13 +1,18 @@
-"""DRC with the kit's full deck (run_drc.py); the result is read from the report database.
+"""DRC with the kit's deck (run_drc.py); the result is read from the report database.
 
-Block level runs with --no_density only (density and fill belong to the tile); no other
-rule table is switched off. Each KLayout runs on one thread (--density_thr=1; see run()). The
-count per rule comes from <run_dir>/*_full.lyrdb, read with klayout.rdb under $PYTHON_EXE (the
-kit's python), never from the exit code alone.
+Rule groups run at block level (the runner's own names): `main` (ihp-sg13g2.drc: every table, FEOL, BEOL,
+forbidden layers, pins, off-grid, angles, recommended rules), `sg13g2_maximal` (its remaining rules) and
+`antenna` (antenna.drc: Ant.a-i, gate area against connected poly, contact, metal and via area, with and
+without a protection diode). `density` (density.drc) runs only with density=True: density and fill
+belong to a finished tile. Each KLayout runs on one thread (--density_thr=1; see run()). The count
+per rule comes from <run_dir>/*_full.lyrdb, read with klayout.rdb under $PYTHON_EXE (the kit's python),
+never from the exit code alone; a run whose log does not name every group asked for, or whose report
+lacks the antenna rules' categories, is an error, never a clean result.
 """
 from __future__ import annotations
 
 import json
+import re
 import shutil
 import subprocess
 import time
@@ -21,6 +26,7 @@ _READ_RDB = r"""
 import sys, json, glob
 import klayout.rdb as rdb
 out = {}
+cats = set()
 files = sorted(glob.glob(sys.argv[1] + "/*.lyrdb"))
 full = [f for f in files if f.endswith("_full.lyrdb")] or files
 for f in full:
@@ -30,13 +36,14 @@ for f in full:
         def walk(c):
             n = c.num_items()
             subs = list(c.each_sub_category())
+            cats.add(c.name())
             if subs:
                 for s in subs:
                     walk(s)
             elif n:
                 out[c.name()] = out.get(c.name(), 0) + n
         walk(cat)
-print(json.dumps({"files": full, "counts": out}))
+print(json.dumps({"files": full, "counts": out, "categories": sorted(cats)}))
 """
 
 
@@ -92,6 +99,37 @@ def _run_once(cmd: list, run_dir: Path) -> tuple:
     return p.returncode, data, dt
 
 
+# The rule groups a block-level run asks for (run_drc.py's names) and how each shows it ran to its end:
+# `main` and `sg13g2_maximal` write a closing line to their own log; `antenna` writes none, so its report's
+# first and last rule categories must both be there.
+GROUPS = ("main", "sg13g2_maximal", "antenna")
+_LOG_END = {"main": "KLayout DRC run for tables 'main' completed",
+            "sg13g2_maximal": "KLayout DRC run for maximum ruleSet completed"}
+_CATEGORIES = {"antenna": ("Ant.a", "Ant.i")}
+
+
+def groups_problem(run_dir: Path, data: dict, groups) -> str:
+    """'' when every rule group in `groups` ran to its end (the runner's log names it, its own log closes,
+    its categories are in the report), else what is missing."""
+    out = (run_dir / "run_drc.out").read_text(errors="replace") if (run_dir / "run_drc.out").is_file() else ""
+    ran = set(re.findall(r"Running IHP-SG13G2 (\S+) checks", out))
+    miss = [g for g in groups if g not in ran]
+    if miss:
+        return f"the runner's log names no run of rule group(s) {', '.join(miss)}"
+    if len(groups) > 1 and not any(str(f).endswith("_full.lyrdb") for f in data.get("files", [])):
+        return "no merged report (*_full.lyrdb) of the rule groups"
+    cats = set(data.get("categories", []))
+    for g in groups:
+        if g in _LOG_END:
+            logs = list(run_dir.glob(f"*_{g}.log"))
+            if not logs or not any(_LOG_END[g] in f.read_text(errors="replace") for f in logs):
+                return f"rule group {g} did not finish (its log lacks '{_LOG_END[g]}')"
+        lacking = [c for c in _CATEGORIES.get(g, ()) if c not in cats]
+        if lacking:
+            return f"rule group {g}'s categories {', '.join(lacking)} are not in the report"
+    return ""
+
+
 def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False) -> DrcResult:
     """Run the kit's deck on gds (top cell top); density off unless density=True.
 
@@ -109,7 +147,9 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False)
     # mode on several threads has crashed at random on this kit's deck, and a KLayout that crashes runs a
     # handler that forks addr2line and allocates on the heap that failed; on one thread the LNA's DRC takes
     # 34.5 s against 31.6 s on eight (6 cores).
-    cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--run_dir={run_dir}", "--density_thr=1"]
+    cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--run_dir={run_dir}", "--density_thr=1",
+           "--antenna"]
+    groups = list(GROUPS) + (["density"] if density else [])
     if top:
         cmd.append(f"--topcell={top}")
     if not density:
@@ -129,5 +169,9 @@ def run(gds: Path, run_dir: Path, top: str | None = None, density: bool = False)
         raise ZfError(f"DRC: the deck wrote no report database in {run_dir}: {_tail(run_dir / 'run_drc.out')}")
     if crashed:
         raise ZfError(f"DRC: the deck exited {code} with an empty report twice; its log ends: "
+                      f"{_tail(run_dir / 'run_drc.out')}")
+    bad = groups_problem(run_dir, data, groups)
+    if bad:
+        raise ZfError(f"DRC: {bad} in {run_dir}; the result is not read as clean or counted: "
                       f"{_tail(run_dir / 'run_drc.out')}")
     return DrcResult(str(gds), top or "", str(run_dir), data["counts"], dt, code, data["files"], first_crash)

@@ -288,12 +288,16 @@ def build(d: LnaDesign) -> Block:
         specs.append(("cmim", {"w": LV._u(c.w_um), "l": LV._u(c.l_um)}))
     for k, rr in ress.items():
         specs.append((rr.kind, {"w": LV._u(rr.w_um), "l": LV._u(rr.l_um)}))
+    guard = ("nmos", LV.mos_params(LV.netlist.Guard()))
+    specs.append(guard)
     devs = P.generate(specs)
     dv = {k: devs[P.key(p, prm)] for k, (p, prm) in zip(list(LV.MOS_NETS), specs[:len(LV.MOS_NETS)])}
     for k, c in caps.items():
         dv[k] = devs[P.key("cmim", {"w": LV._u(c.w_um), "l": LV._u(c.l_um)})]
     for k, rr in ress.items():
         dv[k] = devs[P.key(rr.kind, {"w": LV._u(rr.w_um), "l": LV._u(rr.l_um)})]
+    for k in LV.GUARD_NETS:
+        dv[k] = devs[P.key(*guard)]
     for k in ("m1", "m2", "m3"):
         if dv[k].pcell != "rfnmos":
             raise ZfError(f"LNA layout: {k} must be an rfmode=1 device (rfnmos copies)")
@@ -851,6 +855,17 @@ def _build_rest(d, blk, r, dv, mp):
         bot, tp = pins[0], pins[-1]
         # gate side: Metal1 -> TopMetal1 onto the gate net's vertical (extended over the resistor)
         r.stack(xv, (tp[1] + tp[3]) / 2, "Metal1", "TopMetal1", w=2.0)
+        # the gate net's antenna guard (netlist.ANTENNA_GUARDS), joined to the resistor's head on Metal1: its n+
+        # in the p-substrate 3 um right of the stage-1 guard ring (LU.b: n+ within 20 um of a substrate tie)
+        for kg, guarded in LV.GUARD_NETS.items():
+            if guarded == gnet:
+                yc = (tp[1] + tp[3]) / 2
+                pg = antenna_guard(top, dv[kg], fp["ring1"][2] + 3.0, yc)
+                if pg.bbox[2] + 3.0 > p.bbox[0]:
+                    raise ZfError(f"LNA floorplan: no room for {kg} between the stage-1 ring and {k}")
+                blk.devices[kg.upper()] = {"pcell": "nmos", "params": dict(dv[kg].params), "bbox": pg.bbox,
+                                           "instance": kg.upper()}
+                rect(top, "Metal1", pg.bbox[2] - 0.3, yc - 0.25, xv, yc + 0.25)
         if ytop is not None:
             r.v(gnet, xv, fp["row1_gate"], (tp[1] + tp[3]) / 2, w=2.0)
         # bias side: Metal1 -> Metal3, Metal3 down to the line, Metal3 -> Metal4. Rb2's drop runs 3 um left
@@ -919,6 +934,26 @@ def _build_rest(d, blk, r, dv, mp):
         r.seg("vdd", "TopMetal1", xr2 - 1, yb2 - 1, x_spine, yb2 + 1)
         r.stack(xr2, yt2, "Metal1", "TopMetal2", w=2.0)
         r.v("d3", xr2, yt2, l2la[1], w=2.0, metal="TopMetal2")
+
+
+def antenna_guard(top, dev: P.Device, x0: float, yc: float) -> P.Placed:
+    """Place a one-finger nmos (an antenna guard, netlist.ANTENNA_GUARDS) with its left edge at x0 and join
+    its source, drain and gate: a poly bar over the gate's top end with one contact, and one Metal1 plate
+    over the tops of the source and drain strips and that contact, centred on y = yc."""
+    m1 = sorted(P._shapes(P.Placed(dev, 0.0, 0.0), "Metal1"), key=lambda b: b[0])
+    poly = [b for b in P._shapes(P.Placed(dev, 0.0, 0.0), "GatPoly")]
+    if dev.pcell != "nmos" or len(m1) != 2 or len(poly) != 1:
+        raise ZfError(f"antenna guard: {dev.key} is not a one-finger nmos")
+    pb = poly[0]
+    y_act = max(b[3] for b in m1)                      # top of the source/drain strips (= the active's)
+    pb0, pb1 = pb[3] - 0.01, pb[3] + 0.35               # poly bar above the gate's end
+    plate = (m1[0][0], y_act - 0.25, m1[1][2], pb1 - 0.03)
+    p = P.place(top, dev, x0 - dev.bbox[0], yc - (plate[1] + plate[3]) / 2)
+    cx = p.x + (pb[0] + pb[2]) / 2
+    P.box(top, "GatPoly", p.x + pb[0] - 0.1, p.y + pb0, p.x + pb[2] + 0.1, p.y + pb1)
+    P.box(top, "Cont", cx - 0.08, p.y + pb0 + 0.1, cx + 0.08, p.y + pb0 + 0.26)
+    P.box(top, "Metal1", *p.box(plate))
+    return p
 
 
 def rotated(sl: S.SpiralLayout, angle_deg: int, name: str, reflect: bool = False) -> S.SpiralLayout:

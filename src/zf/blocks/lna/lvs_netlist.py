@@ -6,7 +6,8 @@ are only the forms the kit's LVS deck reads:
   multiplies w by m and compares rfmode (rfnmos cells give 1, nmos cells 0);
 - cap_cmim `C<inst> a b cap_cmim w= l= m=1`; rppd/rhigh `R<inst> a b <sub> <kind> w= l= b=0 m=1`;
 - each spiral `L<inst> <LA> <LB> <sub> inductor w= s= d= nr_r=` (zf.layout.spiral.lvs_line),
-  LA = inner end (the model's b), LB = outer end (the model's a).
+  LA = inner end (the model's b), LB = outer end (the model's a);
+- each antenna guard (netlist.ANTENNA_GUARDS) an nmos `M<inst> <net> <net> <net> vss sg13_lv_nmos ...`.
 
 The top cell and the .SUBCKT are both NAME; pins in the bench order (netlist.PINS), so the
 post-layout netlist drops into the bench subckt call unchanged.
@@ -35,6 +36,7 @@ MOS_NETS = {"m1": ("dm1", "g1", "s1", "vss"), "m2": ("d1", "vcas", "dm1", "vss")
 CAP_NETS = {"cin": ("nin", "rfin"), "cp": ("g1", "na"), "cc": ("d1", "g3"), "cout": ("d3", "rfout"),
             "cb1": ("ibias", "vss"), "cb2": ("ibias2", "vss"), "cdec": ("vdd", "vss"), "ccas": ("vcas", "vss"),
             "cg4": ("g4", "vss")}
+GUARD_NETS = netlist.ANTENNA_GUARDS     # {inst: the gate net an antenna guard sits on}
 RES_NETS = {"rb1": ("ibias", "g1"), "rb2": ("ibias2", "g3"), "rd1": ("vdd", "d1"), "rd2": ("vdd", "d3"),
             "rg4": ("vcas", "g4")}
 
@@ -70,6 +72,8 @@ def text(d: LnaDesign, name: str = NAME) -> str:
         r = getattr(d, k)
         if r is not None:
             L.append(f"R{k.upper()} {a} {b} {GROUND} {r.kind} w={_u(r.w_um)} l={_u(r.l_um)} b=0 m=1")
+    for k, n in GUARD_NETS.items():
+        L.append(mos_line(k.upper(), (n, n, n, GROUND), netlist.Guard()))
     for k, (lb, la) in SPIRAL_NETS.items():
         L.append(S.lvs_line(f"L{k.upper()}", la, lb, GROUND, getattr(d, k).geometry()))
     L.append(f".ENDS {name}")

@@ -1,12 +1,36 @@
 """SPICE text of the LNA from an LnaDesign: the block subckt (kit devices and our spirals only)."""
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 from zf import kit
 from zf.blocks.lna.design import LnaDesign
 from zf.hand import spiral
 
 SUBCKT = "zf_lna"
 PINS = ("vdd", "vss", "rfin", "rfout", "ibias", "ibias2", "vcas")
+# Antenna protection: {instance: the gate net it guards}. The kit's rule Ant.b allows a gate at most 200
+# times its area of connected metal unless a diode (n+ or p+ active of more than 0.16 um2) sits on its
+# net; then Ant.e allows 20000. In metal, M1's gate is one piece with the Lp spiral (g1, its inner end)
+# and, through Lp's outer end na, the Lg spiral and the nin track: two TopMetal2 spirals on 31 um2 of gate.
+# The guard is an nmos with drain, gate and source on the net and its bulk on the substrate (vss): its two
+# n+ junctions are the diode, its channel carries no DC current (no drain-source voltage), and the kit's
+# PSP model simulates it at every corner and temperature. The kit's own diode (dantenna) cannot be
+# benched: its model stalls ngspice's transient at 85 C and above (docs/lna_signoff.md, Antenna rules).
+ANTENNA_GUARDS = {"mant1": "g1"}
+ANTENNA_W_UM, ANTENNA_L_UM = 1.0, 0.13     # one finger: n+ source and drain of 0.31 um2 each
+
+
+@dataclass(frozen=True)
+class Guard:
+    """An antenna guard's device in the form mos_line reads."""
+    w_um: float = ANTENNA_W_UM
+    l_um: float = ANTENNA_L_UM
+    ng: int = 1
+    m: int = 1
+    rfmode: int = 0
+
+
 # The reference pins (each takes a current in) and the bench nodes that drive them.
 REF_PINS = {"ibias": "ib1", "ibias2": "ib2", "vcas": "ib3"}
 # The bench node each pin is tied to (the ports `in` / `outp`, the reference nodes).
@@ -85,11 +109,13 @@ def block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
         L.append(res_line("XRd2", "vdd", "d3", d.rd2))
     L += [cap_line("XCout", "d3", "rfout", d.cout),
           "* bias: wide-swing mirrors fed at ibias / ibias2 (Mb under its cascode Mbc on vcas, the diode"
-          " connection from the cascode's drain), decoupled, into the gates through rhigh",
+          " connection from the cascode's drain), decoupled, into the gates through rhigh; M1's gate net"
+          " guarded by the n+ junctions of an nmos whose terminals all sit on it (ANTENNA_GUARDS)",
           mos_line("XMb1", "nb1", "ibias", "vss", "vss", d.mb1),
           mos_line("XMb1c", "ibias", "vcas", "nb1", "vss", d.mb1c),
           cap_line("XCb1", "ibias", "vss", d.cb1),
           res_line("XRb1", "ibias", "g1", d.rb1),
+          *[mos_line(f"X{k.capitalize()}", n, n, n, "vss", Guard()) for k, n in ANTENNA_GUARDS.items()],
           mos_line("XMb2", "nb2", "ibias2", "vss", "vss", d.mb2),
           mos_line("XMb2c", "ibias2", "vcas", "nb2", "vss", d.mb2c),
           cap_line("XCb2", "ibias2", "vss", d.cb2),

@@ -162,3 +162,4 @@ To add a layout fault:
 | net_open | `net_open.py --net ibias`; `--net OUT`: the net's longest shape cut across with a 2 um gap | LVS: a net mismatch on the cut net (IBIAS; OUT) | rules | `::test_lna_layout_fault[net_open]`, `::test_testblock_layout_fault[net_open]` |
 | device_missized | `device_missized.py --ring lna_guard1 --row 0 --factor 0.9`; `--ring cs_stage_guard ...`: M1's copies (the lowest row in the ring) get a channel 0.9 x as wide, their cell copied if M2 shares it | LVS: the only property mismatch is M1's W, nothing unmatched (`W=(216, 240)`; `W=(36, 40)`) | DRC (clean), rules | `::test_lna_layout_fault[device_missized]`, `::test_testblock_layout_fault[device_missized]` |
 | spacing_cut | `spacing_cut.py --metal TopMetal2`: the shape that reaches the kit's minimum space less 5 nm with the shortest move and no connection changed (the na track, 5 nm towards the nin lead stub: 2 -> 1.995 um) | DRC: exactly the metal's space rule (`TM2.b`), the minimum printed as read from the kit | LVS, rules | `::test_lna_layout_fault[spacing_cut]` (the test block has no shape that can move so) |
+| antenna_guard_removed | `antenna_guard_removed.py --cell nmos_l0p13u_ng1_w1u`: the antenna guard on M1's gate net g1 (a one-finger nmos whose source, drain and gate are all g1, `zf.blocks.lna.netlist.ANTENNA_GUARDS`) deleted with its reference; the cell must be placed exactly once | DRC: exactly the kit's antenna rule `Ant.b_TopMetal2`, one marker per gate polygon of M1 (m x ng: 96) | rules | `::test_lna_layout_fault[antenna_guard_removed]` (the test block's gate net holds no spiral; its antenna ratio stays under the limit) |
