@@ -37,28 +37,34 @@ prints `zf unmet` last and exits 1 if any check failed.
 State today (docs/tile.md, docs/lna_signoff.md, docs/bias.md, docs/vref.md): the user's LNA rows and the
 buffer's hold at the tile's pins, RFIN to RFOUT through the LNA and the buffer on the real bias chain
 (spec.yaml `bench: tile`). Over all 45 PVT points every one of them passes but IIP3: NF 4.32 / 5.43 dB at
-the worst point (ss 125 C 1.08 V; margins 0.18 / 0.07 dB), S21 20.1 / 10.4 dB, S11 -10.30 / -10.38 dB,
+the worst point (ss 125 C 1.08 V; margins 0.18 / 0.07 dB), S21 20.1 / 10.4 dB, S11 -10.32 / -10.35 dB,
 S22 -10.78 / -11.54 dB, mu >= 1.096 from 0.1 to 20 GHz, the LNA 4.57-7.89 mA, the buffer 2.09-2.90 mA, the
 tile 6.90-11.07 mA; IIP3 at the pins reads -16.2 to -22.8 dBm (row >= -10 dBm) and stays on `zf unmet`.
 
 **Under the kit's mismatch the LNA's current row and both NF rows fail, and this design cannot mend
 it.** The current and NF rows must also hold at mean + 3 sigma of mismatch at their worst corners
 (spec.yaml `mismatch: worst`; every `zf bench tile`, CI's included, runs 30 samples there). The buffer's
-and the tile's hold (3.20 mA at ff 27 C 1.32 V, 11.81 mA at ff 125 C 1.32 V); the LNA's current reads
-8.53 mA at ff 125 C 1.32 V (row 8 mA) and the NF 4.53 / 5.77 dB at ss 125 C 1.08 V (rows 4.5 / 5.5). M1's
+and the tile's hold (3.22 mA at ff 27 C 1.32 V, 11.93 mA at ff 125 C 1.32 V); the LNA's current reads
+8.62 mA at ff 125 C 1.32 V (row 8 mA) and the NF 4.54 / 5.78 dB at ss 125 C 1.08 V (rows 4.5 / 5.5;
+`zf bench tile` at commit 169776f). M1's
 and M3's currents are mirrors of minimum-length replicas whose mismatch spreads the LNA's current by
-0.22 mA (1 sigma), while the current row and the NF rows hold by 0.11 mA and 0.07 dB (NF b2) at opposite
+0.24 mA (1 sigma), while the current row and the NF rows hold by 0.11 mA and 0.07 dB (NF b2) at opposite
 ends of the same bias; a replica big enough costs more reference current than the row leaves, and a
 longer one does not track M1 (docs/bias.md, "Under mismatch": the analysis and four attempts). What would
 mend it is a bias that senses M1's own current, or an LNA with NF margin to spend: not done. Those three
 rows stay on `zf unmet` with their figures; CI lists them and does not turn red on them.
 
-With every spiral's series R at 1.5x both NF rows fail (5.00 / 5.79 dB). The LNA's layout is DRC-clean
-and LVS-matched, and its extraction in the tile fails only IIP3, as the schematic does (NF 4.30 / 5.44 dB
-at ss 125 C 1.08 V). The reference and the bias pass their rows;
+With every spiral's series R at 1.5x both NF rows fail (5.00 / 5.79 dB). The LNA's layout is clean on the
+kit's DRC runner with its antenna rules (rule groups main, sg13g2_maximal and antenna; density and fill wait
+for a finished tile: docs/lna_signoff.md, "Which rule groups") and LVS-matched, and its extraction in the
+tile fails only IIP3, as the schematic does (NF 4.30 / 5.46 dB at ss 125 C 1.08 V, `zf signoff lna` at
+commit 169776f). M1's gate net carries an antenna guard (a one-finger nmos on g1) because it is one piece of
+metal with two TopMetal2 spirals; the kit's own antenna diode cannot be benched (its model stalls
+ngspice's transient at 85 C and above). Through commit 1932d87 the sign-off ran no antenna rule and that
+layout fails Ant.b_TopMetal2 on M1's 96 gate fingers. The reference and the bias pass their rows;
 they, the distribution and the buffer have no layout yet, nor has the tile (tile_w, tile_h). The figures
-of this section are from `zf bench tile` (all 45 points), `zf bench tile --spiral-r 1.5` and `zf signoff
-lna` at commit 9166684.
+of this section are from `zf bench tile` (all 45 points) and `zf signoff lna` at commit 169776f, and from
+`zf bench tile --spiral-r 1.5` at commit 9166684 (before the antenna guard).
 
 ## Commands
 
@@ -220,7 +226,8 @@ Modules (kit paths and layers only through `zf.kit`: `klayout_env(tmp)`, `run_kl
 - `zf.layout.block.Block`: a built layout plus its LVS netlist, spirals, routes and devices;
   `zf.layout.flow`: `signoff(block, dir)` and `check(block, gds, netlist, dir, "drc"|"lvs"|"rules")`;
   `zf.layout.testblock`: the common-source test block (4 x rfnmos, cmim, rppd, spiral, guard ring).
-- `zf.signoff.drc` (kit deck, `--no_density` only, counts per rule from the lyrdb),
+- `zf.signoff.drc` (the kit's runner with `--antenna --no_density`: rule groups main, sg13g2_maximal and
+  antenna, each checked to have run; counts per rule from the lyrdb),
   `zf.signoff.lvs` (kit deck in deep mode; verdict from the log and the lvsdb; property
   mismatches, unmatched devices/nets/pins), `zf.signoff.rules` (our rules: GR.1/GR.2 guard ring
   closed, >= 1 um wide and on the ground net around the amplifying gates; SP.1/SP.2 spiral keep-out),

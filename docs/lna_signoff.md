@@ -11,13 +11,75 @@ Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
 
 | check | result |
 |---|---|
-| DRC (kit deck, full, `--no_density` only) | **0 violations** (read from the lyrdb), 25-40 s |
+| DRC (the kit's runner with `--antenna --no_density`: rule groups `main`, `sg13g2_maximal` and `antenna`; `density` only on a finished tile) | **0 violations** (read from the lyrdb; a run whose log or report lacks a group is an error), 17-40 s |
 | LVS (kit deck, deep) | **match**, incl. device sizes (M1 `w=20u ng=8 m=12 rfmode=1`, M3/M4 cascode rows, the five inductors' w/s/d/turns), no property errors, no black box, non-empty extraction |
 | our rules | GR.1 (280 gate fingers of M1/M2/M3/M4 inside closed p+ rings >= 1 um), GR.2 (rings on vss, contacted), SP.1/SP.2 (spiral keep-out) **pass** |
 | extraction | **Magic C + our route R/L estimate** (see below); every spiral port net reaches a kit device, all pins present |
 | post-layout re-bench | in the tile, at its pins, where the LNA's rows hold (docs/tile.md): `zf check tile --post` fails only IIP3, which the schematic fails too; pre and post agree within 0.2 dB of gain and 0.02 dB of NF |
 | block | **945 x 702 um = 0.663 mm2**: the tile's width and its height less a strip for reference, bias and buffer (`layout.MAX_W_UM`, `MAX_H_UM`) |
-| planted layout faults | 6 of 6 caught (`tests/faults/test_layout_faults.py`, tests/faults/README.md) |
+| planted layout faults | 7 of 7 caught (`tests/faults/test_layout_faults.py`, tests/faults/README.md) |
+
+## Which rule groups of the kit's DRC the sign-off runs
+
+`zf.signoff.drc` calls the kit's runner (`run_drc.py`, libs.tech/klayout/tech/drc) with `--antenna
+--no_density --density_thr=1` and reads the merged report (`*_full.lyrdb`). That runs three of the
+runner's four rule groups:
+
+| group | deck file | rules | at block level |
+|---|---|---|---|
+| `main` | ihp-sg13g2.drc | every table: FEOL, BEOL, forbidden layers, pins, off-grid, angles, recommended rules | run |
+| `sg13g2_maximal` | rule_decks/sg13g2_maximal.drc | the remaining rules of the full set | run |
+| `antenna` | rule_decks/antenna.drc | Ant.a-Ant.i: gate area against connected poly (Ant.a), contact (Ant.c), cumulative metal (Ant.b without, Ant.e with a protection diode) and via area (Ant.d, Ant.f); diode size and wells (Ant.g-i) | run |
+| `density` | rule_decks/density.drc | metal and active density, fill | not run: a block is not a finished chip; the tile is to run it |
+
+A run counts only when the runner's log names each group it asked for, the `main` and `sg13g2_maximal`
+logs close ("... completed"), and the report holds the antenna deck's first and last categories (Ant.a,
+Ant.i); otherwise `zf signoff` stops with an error naming what is missing (tests/test_drc.py plants each
+case). Before commit 169776f the sign-off ran `main` and `sg13g2_maximal` only, and the layout it called
+clean held 96 antenna markers (below).
+
+## Antenna rules: M1's gate net
+
+The layout through commit 1932d87 failed the kit's rule Ant.b_TopMetal2 ("Max. ratio of cumulative
+TopMetal2 area to connected Gate area (without protection diode) = 200.0") on each of M1's 96 gate
+fingers (12 copies x 8). In metal, M1's gate net g1 is one piece with the Lp spiral (g1 is its inner
+end) and, through Lp's outer end na, with the Lg spiral and the nin track: on the layout of commit
+169776f, 61 287 um2 of TopMetal2 and 75 190 um2 of metal in all against 31.3 um2 of gate, a ratio of
+about 2400 (a KLayout netlist of the GDS, every layer connected; the deck accumulates layer by layer).
+Nothing on g1 was diffusion: Rb1 is poly, Cp and Cin are MIM.
+
+The mend is a guard on g1 (`zf.blocks.lna.netlist.ANTENNA_GUARDS`): a one-finger nmos (w 1 um,
+l 0.13 um) whose drain, gate and source are all g1 and whose bulk is the substrate. Its two n+
+junctions (0.34 um2 each) are the diode the deck counts (any n+ or p+ active on the gate's net over
+0.16 um2), which moves g1 from Ant.b (200) to Ant.e (20 000): 2400 is under it. With no voltage
+across its channel it carries no DC current; it adds about 1-2 fF to g1. It sits 3 um right of the
+stage-1 ring (LU.b wants n+ within 20 um of a substrate tie), joined on Metal1 to Rb1's head. It is
+in the bench netlist, the LVS netlist and the layout alike (tests/test_lna_layout.py
+`test_gate_nets_on_spirals_carry_an_antenna_guard`).
+
+Why not the kit's own antenna diode (`dantenna`, n+ in the p-substrate): its ngspice model does not
+finish a transient at 85 C or above. Measured here with ngspice 45: a lone `dantenna` (kit size,
+0.78 x 0.78 um) charged through 100 kOhm by a 0 to 0.6 V ramp over 1 us, 61 us of `tran`: 0.04 s at
+-40, 27 and 60 C, no end within 20 s at 85, 100, 110 and 125 C; the tile's power-up deck (fs 125 C
+1.08 V, 1 us ramp) with it on g1 had not ended after 600 s against 4.1 s without it. Its `darea`
+model runs again when any one of `tt`, `rs` or the breakdown parameters is removed from a copy. The
+tile's power-up and two-tone benches are transients at 125 C, so a block holding it could not be
+benched.
+
+What it cost, from `zf bench tile` (45 points) and `zf signoff lna` at commit 169776f against the same
+runs at 9166684: nominal NF 4.318 / 5.431 dB at ss 125 C 1.08 V (5.427 before), post-layout NF 4.30 /
+5.46 dB there (4.30 / 5.44). The Monte Carlo figures moved more, 8.62 mA on lna_idd (8.53), 4.54 /
+5.78 dB on the NF rows (4.53 / 5.77), 11.93 mA on tile_idd (11.81): one more device in the netlist
+changes which random draw each device takes (`setseed` 1-30), so every sample differs; the guard's
+own part in the currents is nil.
+
+What checks it: the sign-off (above); the planted fault `antenna_guard_removed` (the guard's cell
+deleted from a copy of the GDS: DRC must fail exactly Ant.b_TopMetal2 on the 96 gates); two limits on
+the kit's deck in tests/test_drc.py (a gate and a Metal1 plate at 0.99 and 1.01 times Ant.b's 200
+without a diode and Ant.e's 20 000 with one: only the runs past the limit are flagged); and the case
+../shared/cases/c-antenna, run by `make test` as its README gives it (`run_drc.py --antenna_only` on
+the layout the sign-off wrote: no violation and no marker in its report;
+tests/test_lna_layout.py `test_case_c_antenna`).
 
 ## Layout (src/zf/blocks/lna/layout.py)
 
@@ -154,6 +216,7 @@ fail, the others listed still pass on the same copy.
 | net_open (the ibias Metal4 line cut) | LVS | Mb1's terminals connect differently, IBIAS net mismatch | rules |
 | device_missized (M1's channel 20 -> 18 um wide, layout only) | LVS | property mismatch W=(216, 240), nothing else | DRC, rules |
 | spacing_cut (the na track moved 5 nm: 1.995 um from the nin lead stub) | DRC | TM2.b only | LVS, rules |
+| antenna_guard_removed (the antenna guard on g1, its cell deleted) | DRC | Ant.b_TopMetal2 only, one marker per M1 gate finger (96) | rules |
 
 ## Second profile
 

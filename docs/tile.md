@@ -58,7 +58,13 @@ layout wiring estimate as bench parasitics, docs/lna_signoff.md):
 ## Worst case over all 45 PVT points (`zf bench tile`, build/results/tile_worst.md)
 
 From `zf bench tile` (all 45 points, the Monte Carlo at its default 30 samples) at commit 9166684; the
-nominal figures first, then the rows under mismatch (mean + 3 sigma at their worst points):
+nominal figures first, then the rows under mismatch (mean + 3 sigma at their worst points). From commit
+169776f the LNA carries an antenna guard on M1's gate (docs/lna_signoff.md, "Antenna rules"); the same run
+there moved these figures: nominal NF b2 5.431 dB (margin 0.069), S11 -10.32 / -10.35 dB, and under
+mismatch lna_idd 8.618 mA (9 of 30 samples past 8 mA), nf_b1 4.540 dB, nf_b2 5.785 dB (11 of 30), buf_idd
+3.217 mA, tile_idd 11.93 mA (0 of 30); the extracted LNA at ss 125 C 1.08 V reads NF 4.304 / 5.461 dB
+(`zf signoff lna`). The figures below are those of commit 9166684 (the Monte Carlo's moved most because the
+added instance shifts every device's random draw).
 
 | row | limit | worst (nominal) | where | margin | points failing |
 |---|---|---|---|---|---|
