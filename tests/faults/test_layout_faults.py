@@ -34,7 +34,7 @@ LNA = {
     "net_open": (["--net", "ibias"], "lvs", ["rules"]),
     "device_missized": (["--ring", "lna_guard1", "--row", "0", "--factor", "0.9"], "lvs", ["drc", "rules"]),
     "spacing_cut": (["--metal", "TopMetal2"], "drc", ["lvs", "rules"]),
-    "antenna_guard_removed": (["--cell", P.key("nmos", LV.mos_params(LV.netlist.Guard()))], "drc", ["rules"]),
+    "antenna_guard_removed": (["--cell", P.key("nmos", LV.mos_params(LV.netlist.guard_mos()))], "drc", ["rules"]),
 }
 # The test block's VSS pin sits on its guard ring, so removing the ring also takes the pin: LVS is not
 # asked to pass there. No shape of the test block can be moved to another net without changing a

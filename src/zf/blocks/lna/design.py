@@ -1,7 +1,7 @@
 """The LNA's design object: every device size and spiral geometry, one source of truth.
 
 The bench netlist (netlist.py), the LVS netlist (lvs_netlist.py) and the layout are all
-generated from an `LnaDesign`. The tuned design for a chip
+generated from an `LnaDesign`; the first is held to the second device by device (netlist.same_as_lvs). The tuned design for a chip
 profile is a small committed YAML beside this file (design_<chip>.yaml), written by
 the tuner (tune.py); `for_profile()` loads it, or derives a starting design from
 the hand sizing when none is committed.

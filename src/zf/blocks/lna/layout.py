@@ -3,7 +3,8 @@
 Everything is generated from `LnaDesign` (design.for_profile): spiral geometries, the rfnmos
 copies of M1/M2/M3/M4 (m copies of w/ng each), the wide-swing bias mirrors and the cascode-gate
 stack, every cmim/rppd/rhigh.
-The LVS netlist comes from the same object (lvs_netlist.text). Nothing is retyped.
+The LVS netlist comes from the same object (lvs_netlist.text). Nothing is retyped; the netlist the
+benches simulate is held to the LVS netlist device by device (netlist.same_as_lvs).
 
 Floorplan (x right, y up; all positions computed from the spiral sizes and device counts):
 
@@ -63,7 +64,7 @@ from zf.layout import pcells as P
 from zf.layout import spiral as S
 from zf.layout.block import Block
 from zf.layout.spiral import L, g
-from zf.signoff import rules
+from zf.signoff import netmatch, rules
 
 NAME = LV.NAME
 OUT = BUILD / "lna"
@@ -288,7 +289,7 @@ def build(d: LnaDesign) -> Block:
         specs.append(("cmim", {"w": LV._u(c.w_um), "l": LV._u(c.l_um)}))
     for k, rr in ress.items():
         specs.append((rr.kind, {"w": LV._u(rr.w_um), "l": LV._u(rr.l_um)}))
-    guard = ("nmos", LV.mos_params(LV.netlist.Guard()))
+    guard = ("nmos", LV.mos_params(LV.netlist.guard_mos()))
     specs.append(guard)
     devs = P.generate(specs)
     dv = {k: devs[P.key(p, prm)] for k, (p, prm) in zip(list(LV.MOS_NETS), specs[:len(LV.MOS_NETS)])}
@@ -1097,6 +1098,17 @@ def signoff(d: LnaDesign, out_dir=OUT, rebench: bool = True, quiet: bool = False
         rep["extract"]["summary"] += "; " + "; ".join(conn)
     rep["pass"] = rep["pass"] and not conn
     from zf.blocks.lna import netlist as NL
+    # LVS held the layout to b.schematic; the benches simulate netlist.bench_block: the two must be one
+    # circuit device by device (zf.signoff.netmatch), or every figure belongs to another circuit
+    try:
+        NL.bench_block(d)
+        n_dev = len(netmatch.subckts(b.schematic)[b.name.lower()][1])
+        rep["lvs"]["simulated"] = f"the benched netlist is the LVS netlist device by device ({n_dev} devices)"
+    except ZfError as e:
+        rep["lvs"]["simulated"] = str(e)
+        rep["lvs"]["pass"] = rep["pass"] = False
+        rebench = False
+    rep["lvs"]["summary"] += "; " + rep["lvs"]["simulated"]
     from zf.blocks.lna import postlayout as PL
     if not conn:
         # the wiring capacitors on schematic nets, for `zf tune lna --wiring` (tuning for the layout)

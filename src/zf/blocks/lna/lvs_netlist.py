@@ -1,7 +1,9 @@
 """LVS (schematic) netlist of the LNA, generated from the same LnaDesign as the bench netlist.
 
-The bench netlist (netlist.block) and this one share the nets and instances; the differences
-are only the forms the kit's LVS deck reads:
+The bench netlist (netlist.block) and this one share the nets and instances, and
+zf.signoff.netmatch holds them to that device by device each time netlist.block or
+netlist.bench_block writes a text (netlist.same_as_lvs); the differences are only the forms the
+kit's LVS deck reads:
 - MOS: `M<inst> d g s b sg13_lv_nmos w=<one copy> l= ng= m=<copies> [rfmode=1]`: the deck
   multiplies w by m and compares rfmode (rfnmos cells give 1, nmos cells 0);
 - cap_cmim `C<inst> a b cap_cmim w= l= m=1`; rppd/rhigh `R<inst> a b <sub> <kind> w= l= b=0 m=1`;
@@ -73,7 +75,7 @@ def text(d: LnaDesign, name: str = NAME) -> str:
         if r is not None:
             L.append(f"R{k.upper()} {a} {b} {GROUND} {r.kind} w={_u(r.w_um)} l={_u(r.l_um)} b=0 m=1")
     for k, n in GUARD_NETS.items():
-        L.append(mos_line(k.upper(), (n, n, n, GROUND), netlist.Guard()))
+        L.append(mos_line(k.upper(), (n, n, n, GROUND), netlist.guard_mos()))
     for k, (lb, la) in SPIRAL_NETS.items():
         L.append(S.lvs_line(f"L{k.upper()}", la, lb, GROUND, getattr(d, k).geometry()))
     L.append(f".ENDS {name}")

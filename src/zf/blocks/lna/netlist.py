@@ -1,11 +1,12 @@
 """SPICE text of the LNA from an LnaDesign: the block subckt (kit devices and our spirals only)."""
 from __future__ import annotations
 
-from dataclasses import dataclass
-
 from zf import kit
 from zf.blocks.lna.design import LnaDesign
 from zf.hand import spiral
+from zf.blocks.lna.design import Mos
+from zf.errors import ZfError
+from zf.signoff import netmatch
 
 SUBCKT = "zf_lna"
 PINS = ("vdd", "vss", "rfin", "rfout", "ibias", "ibias2", "vcas")
@@ -21,14 +22,9 @@ ANTENNA_GUARDS = {"mant1": "g1"}
 ANTENNA_W_UM, ANTENNA_L_UM = 1.0, 0.13     # one finger: n+ source and drain of 0.31 um2 each
 
 
-@dataclass(frozen=True)
-class Guard:
-    """An antenna guard's device in the form mos_line reads."""
-    w_um: float = ANTENNA_W_UM
-    l_um: float = ANTENNA_L_UM
-    ng: int = 1
-    m: int = 1
-    rfmode: int = 0
+def guard_mos() -> Mos:
+    """An antenna guard's device: one finger of ANTENNA_W_UM / ANTENNA_L_UM."""
+    return Mos(ANTENNA_W_UM, 1, 1, ANTENNA_L_UM, 0)
 
 
 # The reference pins (each takes a current in) and the bench nodes that drive them.
@@ -115,7 +111,7 @@ def block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
           mos_line("XMb1c", "ibias", "vcas", "nb1", "vss", d.mb1c),
           cap_line("XCb1", "ibias", "vss", d.cb1),
           res_line("XRb1", "ibias", "g1", d.rb1),
-          *[mos_line(f"X{k.capitalize()}", n, n, n, "vss", Guard()) for k, n in ANTENNA_GUARDS.items()],
+          *[mos_line(f"X{k.capitalize()}", n, n, n, "vss", guard_mos()) for k, n in ANTENNA_GUARDS.items()],
           mos_line("XMb2", "nb2", "ibias2", "vss", "vss", d.mb2),
           mos_line("XMb2c", "ibias2", "vcas", "nb2", "vss", d.mb2c),
           cap_line("XCb2", "ibias2", "vss", d.cb2),
@@ -130,7 +126,48 @@ def block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
           "* supply decoupling",
           cap_line("XCdec", "vdd", "vss", d.cdec),
           f".ends {prefix}"]
-    return "\n".join(L) + "\n"
+    text = "\n".join(L) + "\n"
+    same_as_lvs(text, d, prefix)
+    return text
+
+
+def same_as_lvs(text: str, d: LnaDesign, prefix: str = SUBCKT, what: str = "the simulated LNA netlist") -> None:
+    """ZfError unless subckt `prefix` of `text` is, device by device (type, nets, sizes, spiral models), the
+    LVS netlist of the same design (lvs_netlist.text), the one the kit's LVS holds the layout to
+    (zf.signoff.netmatch). block() and bench_block() call it on every text they give a bench."""
+    from zf.blocks.lna import lvs_netlist as LV
+    diffs = netmatch.differences(text, prefix, LV.text(d), LV.NAME)
+    if diffs:
+        more = f" (and {len(diffs) - 3} more)" if len(diffs) > 3 else ""
+        raise ZfError(f"{what} is not the LVS netlist of design '{d.chip}': " + "; ".join(diffs[:3]) + more)
+
+
+def without_bench_only(text: str) -> str:
+    """`text` less what bench_block adds for the bench alone: the wiring capacitors (Cwire<i>), and each
+    route's series pair (Rroute<j> net net_rm<j>, Lroute<j> net_rm<j> net_rt<j>) with the instance terminal
+    it moved to net_rt<j> put back on net. Only exact pairs of that form are undone."""
+    import re
+    lines = text.split("\n")
+    tok = [ln.split() for ln in lines]
+    back, drop = {}, set()
+    for i, t in enumerate(tok):
+        if t and re.fullmatch(r"(?i)rroute\d+", t[0]) and len(t) >= 4:
+            j = t[0][6:]
+            k = next((n for n, u in enumerate(tok) if u and u[0].lower() == f"lroute{j}" and len(u) == 4
+                      and u[1] == t[2] == f"{t[1]}_rm{j}" and u[2] == f"{t[1]}_rt{j}"), None)
+            if k is not None:
+                back[tok[k][2]] = t[1]
+                drop |= {i, k}
+        elif t and re.fullmatch(r"(?i)cwire\d+", t[0]):
+            drop.add(i)
+    out = []
+    for i, (ln, t) in enumerate(zip(lines, tok)):
+        if i in drop:
+            continue
+        if t and t[0][0].upper() == "X" and any(x in back for x in t[1:]):
+            ln = " ".join(back.get(x, x) if "=" not in x else x for x in t)
+        out.append(ln)
+    return "\n".join(out)
 
 
 def bench_block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> str:
@@ -150,13 +187,16 @@ def bench_block(d: LnaDesign, prefix: str = SUBCKT, noiseless: tuple = ()) -> st
     if rl:
         text = series_routes(text, prefix, rl, k, f"route estimate '{notes.get('wiring_rl_from', '?')}'")
     if not wc:
+        same_as_lvs(without_bench_only(text), d, prefix, "the benched LNA netlist")
         return text
     end = f".ends {prefix}\n"
     caps = [f"* bench-only: wiring capacitance of the layout (extraction '{notes.get('wiring_c_from', '?')}'), "
             f"{sum(c for _, _, c in wc):.0f} fF in {len(wc)} capacitors"]
     caps += [f"Cwire{i} {a} {b} {c * k:.5g}f" for i, (a, b, c) in enumerate(wc) if c > 0]
     assert text.count(end) == 1
-    return text.replace(end, "\n".join(caps) + "\n" + end)
+    text = text.replace(end, "\n".join(caps) + "\n" + end)
+    same_as_lvs(without_bench_only(text), d, prefix, "the benched LNA netlist")
+    return text
 
 
 def series_routes(text: str, subckt: str, rl: list, scale: float = 1.0, source: str = "") -> str:
@@ -223,29 +263,12 @@ KIT_CELLS = (kit.NMOS, kit.PMOS, kit.CMIM, kit.RFCMIM, kit.RPPD, kit.RHIGH, kit.
 
 
 def subckt_body(text: str, name: str = SUBCKT) -> tuple[list[str], list[str]]:
-    """(pins, element lines) of subckt `name` in `text` (continuations joined, comments dropped)."""
-    lines, cur = [], None
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
-    pins, body = None, []
-    for s in lines:
-        tok = s.split()
-        if tok[0].lower() == ".subckt" and tok[1] == name:
-            pins, cur = tok[2:], True
-            continue
-        if cur and tok[0].lower().startswith(".ends"):
-            break
-        if cur:
-            body.append(s)
-    if pins is None:
+    """(pins, element lines) of subckt `name` in `text` (continuations joined, comments dropped;
+    zf.signoff.netmatch.subckts)."""
+    cells = netmatch.subckts(text)
+    if name.lower() not in cells:
         raise ValueError(f"subckt {name} not in the text")
-    return pins, body
+    return cells[name.lower()]
 
 
 def foreign_elements(text: str, name: str = SUBCKT, prefix: str = SUBCKT) -> list[str]:

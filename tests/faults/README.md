@@ -49,6 +49,10 @@ A patch goes stale when the lines it changes are edited. Remake it against the n
 | bias no_startup: the constant-gm generator's start-up circuit (RSU, MSS, MSK) removed | design module: netlist lines | src/zf/blocks/bias/__init__.py (`bias_no_startup.diff`) | `zf bench bias --corner ss`: exit 1, a start-up ramp at -40 C ends with M1 near zero (STUCK; in weak inversion the loop starts from leakage where the devices leak more) | tests/faults/test_bias_faults.py::test_generator_without_start_up_stays_at_zero |
 | rs_low (tile): the constant-gm generator's gm-setting resistor RS (rppd and rsil parts) at 0.7 of its length | design module: a device size | src/zf/blocks/bias/__init__.py (`bias_rs_low.diff`) | `zf bench tile --corner ff --temp 125 --vdd 1.32` (exit 1), then `zf check tile`: lna_idd fails (M1's reference 1 / 0.7 higher) | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[rs_low] |
 | one_replica (tile): the buffer's replica Mb one copy instead of four, the ratio per copy kept | design module: a design value | src/zf/blocks/buffer/__init__.py (`buffer_one_replica.diff`) | `zf bench tile --corner ff --temp 27 --vdd 1.32` (exit 1): buf_idd's nominal figure passes, its figure under mismatch (mean + 3 sigma of 30 samples) fails | tests/faults/test_tile_faults.py::test_a_fault_only_the_mismatch_shows |
+| sim_m2_gate_vdd: M2's gate on vdd instead of vcas, in the simulated netlist alone | generator: a netlist line (simulation only) | src/zf/blocks/lna/netlist.py (`lna_sim_m2_gate_vdd.diff`) | `zf bench lna --corner tt --temp 27 --vdd 1.2 --rows s11_b1`: refused before any deck (the simulated netlist is not the LVS netlist: m2's nets), no results written | tests/faults/test_sim_netlist_faults.py::test_planted_simulation_only_faults_are_refused[lna_sim_m2_gate_vdd.diff] |
+| sim_m4_gate_vcas: M4's gate on vcas instead of g4, in the simulated netlist alone | generator: a netlist line (simulation only) | src/zf/blocks/lna/netlist.py (`lna_sim_m4_gate_vcas.diff`) | the same command: refused, m4's nets named | tests/faults/test_sim_netlist_faults.py::test_planted_simulation_only_faults_are_refused[lna_sim_m4_gate_vcas.diff] |
+| sim_mos_width: every MOS one 5 nm grid step wider per copy, in the simulated netlist alone | generator: the MOS line writer (simulation only) | src/zf/blocks/lna/netlist.py (`lna_sim_mos_width.diff`) | the same command: refused, each MOS's two widths named | tests/faults/test_sim_netlist_faults.py::test_planted_simulation_only_faults_are_refused[lna_sim_mos_width.diff] |
+| the case c-lvs-sim-netlist: Cp 5 % wider and longer in the simulated netlist alone | generator: a netlist line (simulation only) | src/zf/blocks/lna/netlist.py (../shared/cases/c-lvs-sim-netlist/cp_sim_only.diff; a copy in tests/fixtures/c-lvs-sim-netlist, held to the same bytes) | the same command: refused, Cp's two sizes named | tests/faults/test_sim_netlist_faults.py::test_case_c_lvs_sim_netlist |
 
 tests/faults/test_patched.py checks the mechanism itself. A stale patch fails, and so does a patch that
 changes a file it does not name. A copy inside another git repository is still patched: git must not
