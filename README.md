@@ -56,7 +56,10 @@ rows stay on `zf unmet` with their figures; CI lists them and does not turn red 
 
 With every spiral's series R at 1.5x both NF rows fail (5.00 / 5.79 dB). The LNA's layout is clean on the
 kit's DRC runner with its antenna rules (rule groups main, sg13g2_maximal and antenna; density and fill wait
-for a finished tile: docs/lna_signoff.md, "Which rule groups") and LVS-matched, and its extraction in the
+for a finished tile: docs/lna_signoff.md, "Which rule groups") and LVS-matched. The netlist every bench
+simulates is compared with that LVS netlist device by device (types, nets, sizes, spiral models) each
+time it is written, and a difference stops the bench (docs/lna_signoff.md, "The netlist the benches
+simulate"); through commit 8409b06 nothing compared them. Its extraction in the
 tile fails only IIP3, as the schematic does (NF 4.30 / 5.46 dB at ss 125 C 1.08 V, `zf signoff lna` at
 commit 169776f). M1's gate net carries an antenna guard (a one-finger nmos on g1) because it is one piece of
 metal with two TopMetal2 spirals; the kit's own antenna diode cannot be benched (its model stalls

@@ -13,6 +13,7 @@ Machine-readable: `build/results/lna_signoff.json`, `build/lna/signoff.json`,
 |---|---|
 | DRC (the kit's runner with `--antenna --no_density`: rule groups `main`, `sg13g2_maximal` and `antenna`; `density` only on a finished tile) | **0 violations** (read from the lyrdb; a run whose log or report lacks a group is an error), 17-40 s |
 | LVS (kit deck, deep) | **match**, incl. device sizes (M1 `w=20u ng=8 m=12 rfmode=1`, M3/M4 cascode rows, the five inductors' w/s/d/turns), no property errors, no black box, non-empty extraction |
+| simulated netlist vs LVS netlist | **the same circuit device by device** (30 devices: type, nets, sizes, spiral models; `zf.signoff.netmatch`, below; `zf signoff lna --no-rebench` at commit 8bbba40) |
 | our rules | GR.1 (280 gate fingers of M1/M2/M3/M4 inside closed p+ rings >= 1 um), GR.2 (rings on vss, contacted), SP.1/SP.2 (spiral keep-out) **pass** |
 | extraction | **Magic C + our route R/L estimate** (see below); every spiral port net reaches a kit device, all pins present |
 | post-layout re-bench | in the tile, at its pins, where the LNA's rows hold (docs/tile.md): `zf check tile --post` fails only IIP3, which the schematic fails too; pre and post agree within 0.2 dB of gain and 0.02 dB of NF |
@@ -81,13 +82,63 @@ without a diode and Ant.e's 20 000 with one: only the runs past the limit are fl
 the layout the sign-off wrote: no violation and no marker in its report;
 tests/test_lna_layout.py `test_case_c_antenna`).
 
+## The netlist the benches simulate is the netlist LVS matched
+
+LVS holds the layout to the LVS netlist (`lvs_netlist.text`, `M`/`C`/`R`/`L` lines in the forms the
+kit's deck reads). The benches simulate another text: `netlist.block` (X instances of the kit's subckts
+and our spiral models) and `netlist.bench_block` (the same plus the bench-only wiring estimate). Both
+come from one `LnaDesign`, by two generators. Through commit 8409b06 nothing compared their outputs: a
+generator could write a device one way for simulation alone and CI stayed green. With Cp 5 % wider and
+longer in the simulated netlist only (the case ../shared/cases/c-lvs-sim-netlist), LVS still matched,
+because it never reads that text, and the post-layout re-bench stayed inside its tolerances. Every
+figure the benches reported then belonged to a circuit that was not the one laid out.
+
+`zf.signoff.netmatch` now compares the two texts device by device. `block()` and `bench_block()` call
+it (`netlist.same_as_lvs`) on every text they hand to a bench and stop with a one-line error naming each
+difference, so no LNA, tile, tuner or Monte Carlo deck is built from a text that differs. What it
+holds equal:
+
+- the subckt's pins, in order;
+- the devices, paired by instance name (XM1 / MM1, XCp / CCP, XLg / LLG); a device in one text only is
+  a difference, and so is any element that is not a kit device or one of our spirals;
+- each kit device: the cell, the nets in order, every parameter as a number (w, l, ng, m, rfmode; b and
+  m of the passives, at the kit's defaults where a line leaves them out);
+- each spiral: the nets (the model's outer end, inner end, substrate against the LVS line's LB, LA,
+  substrate), and the model subckt the bench calls, line by line, against our model
+  (`zf.hand.spiral.build`) of the octagon the LVS line draws (w, s, d, nr_r).
+
+What it lets differ, and why:
+
+- cap_cmim's plates are compared as a pair, not in order. The kit's model is a 55 mOhm resistor in
+  series with a linear capacitor (no voltage coefficient) between its two pins, with nothing to the
+  substrate, so both orders are the same two-terminal element in every analysis. The LVS deck holds the
+  plates' order to the layout (top plate first).
+- `bench_block`'s bench-only elements are taken out before the comparison: the wiring capacitors
+  (`Cwire<i>`), and each route's `Rroute<j>`/`Lroute<j>` pair with the terminal it moved put back on
+  its net. Only pairs of exactly that form are undone; anything else stays in and is compared.
+- `noisy=0` on a spiral's resistors (the noise-split bench only).
+
+What it does not cover: `zf bench tile --spiral-r K` scales every spiral's series R after the check.
+That run is a sensitivity and gates no row. The post-layout re-bench simulates the extracted netlist,
+which the LVS run itself compares with the layout.
+
+Tests: tests/test_netmatch.py has each kind of difference one step past equal (a 5 nm grid step of a
+W, L or plate, a copy, a finger, rfmode, a net, a cell, a device added or dropped, a spiral model one
+unit off in its sixth digit). It also covers garbled and missing input (each a difference, never a pass)
+and the same edits in the LVS text. Every deck the LNA's and the tile's benches build is checked to hold
+the checked block. tests/faults/test_sim_netlist_faults.py applies the case's patch and three planted
+faults (M2's gate on vdd, M4's gate on vcas, every MOS one grid step wider), each in the simulated
+netlist's generator alone, to copies of the tree. `zf bench lna` refuses on each, naming the device. The
+sign-off's LVS entry records the comparison (`"simulated"` in build/lna/signoff.json).
+
 ## Layout (src/zf/blocks/lna/layout.py)
 
 Generated from `LnaDesign`: the five spirals (`zf.layout.spiral.draw` at each geometry; Ls turned
 +90 degrees, Ld2 mirrored and turned so both leads face the devices), M1/M2 and M3/M4 as m copies of
 `rfnmos` PCells strapped into stacked rows in one p+ ring per stage (the cascode's source bus is the
 lower row's drain bus), the bias mirrors as strapped `nmos` cells in their own ring, every cmim,
-rppd and rhigh. The LVS netlist (`lvs_netlist.py`) is generated from the same object.
+rppd and rhigh. The LVS netlist (`lvs_netlist.py`) is generated from the same object, and the netlist the
+benches simulate is held to it device by device (above, "The netlist the benches simulate").
 
 The cascode gates on the bias pin vcas (pins vdd vss rfin rfout ibias ibias2 vcas; vcas on the
 bottom edge on Metal3 beside ibias and ibias2):
