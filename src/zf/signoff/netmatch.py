@@ -38,7 +38,8 @@ from zf.errors import ZfError
 
 MOS_CELLS = (kit.NMOS, kit.PMOS)
 RES_CELLS = (kit.RPPD, kit.RHIGH, kit.RSIL)
-KIT_CELLS = tuple(c.lower() for c in (*MOS_CELLS, *RES_CELLS, kit.CMIM, kit.RFCMIM, kit.NPN))
+KIT_CELLS = (*MOS_CELLS, *RES_CELLS, kit.CMIM, kit.RFCMIM, kit.NPN)     # the project's one list of them
+_KIT = {c.lower() for c in KIT_CELLS}
 SPIRAL_LVS = "inductor"                        # the deck's spiral class (zf.layout.spiral.lvs_line)
 SPIRAL_SHAPE = "octagon"                       # the only shape zf.layout.spiral draws
 DEFAULTS = {"m": 1.0, "ng": 1.0, "rfmode": 0.0, "b": 0.0}
@@ -216,13 +217,13 @@ def differences(sim: str, sim_top: str, lvs: str, lvs_top: str) -> list[str]:
         s, l_ = sdev[name], ldev[name]
         scell, lcell = s[1].lower(), l_[1].lower()
         if lcell == SPIRAL_LVS:
-            if scell in KIT_CELLS or scell not in scells:
+            if scell in _KIT or scell not in scells:
                 out.append(f"{name}: an inductor in the LVS netlist, {scell} in the simulated netlist")
             else:
                 out += _spiral(name, s, l_, scells)
             continue
-        if scell not in KIT_CELLS or lcell not in KIT_CELLS:
-            bad = scell if scell not in KIT_CELLS else lcell
+        if scell not in _KIT or lcell not in _KIT:
+            bad = scell if scell not in _KIT else lcell
             where = "simulated" if bad == scell else "LVS"
             out.append(f"{name}: cell {bad} in the {where} netlist is neither a kit device nor a spiral")
             continue

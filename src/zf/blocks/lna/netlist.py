@@ -259,7 +259,7 @@ def bench_call(subckt: str = SUBCKT, pins=PINS, inst: str = "X1") -> str:
     return f"{inst} {' '.join(BENCH_NODES[p.lower()] for p in pins)} {subckt}"
 
 
-KIT_CELLS = (kit.NMOS, kit.PMOS, kit.CMIM, kit.RFCMIM, kit.RPPD, kit.RHIGH, kit.RSIL, kit.NPN)
+KIT_CELLS = netmatch.KIT_CELLS
 
 
 def subckt_body(text: str, name: str = SUBCKT) -> tuple[list[str], list[str]]:
