@@ -113,3 +113,12 @@ def python(tree: Path, code: str) -> str:
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     return p.stdout
+
+
+def pytest_on(tree: Path, *tests: str) -> subprocess.CompletedProcess:
+    """The copy's own tests `tests` (paths in the copy) run by pytest on the copy: its src/ first on the path,
+    its conftest, its build/test-run."""
+    env = dict(os.environ, PYTHONPATH=str(Path(tree) / "src"))
+    env.pop("ZF_BUILD", None)
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *tests], cwd=tree,
+                          env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)

@@ -62,3 +62,23 @@ def test_bench_rows_asked():
     assert bench.bench_rows(None) is None and bench.bench_rows("s11_b1, nf_b1") == ["s11_b1", "nf_b1"]
     with pytest.raises(ZfError, match="'s11' is not a row of the LNA"):
         bench.bench_rows("s11_b1,s11")
+
+
+def test_small_signal_figures_are_the_independent_readings(short_run):
+    """The LNA bench's S11 (worst across each band), S12 (worst across both), S21 at the centres, mu (least over
+    0.1-20 GHz) rows, and its detail's S22 across each band and S21 least in band, at every point of the
+    short bench, and each row's worst over them, against the same circuit read with explicit 50 ohm ports
+    driven by AC both ways and its own extraction (tests/sp_indep.py: port_decks). 0.01 dB, 0.1 % of mu."""
+    import sp_indep
+    from zf.blocks.lna import sim
+    d, out = short_run
+    pts = [(p["corner"], p["temp"], p["vdd"]) for p in out["detail"]["points"]]
+    at = sim.on_chain(d, pts)
+    decks = [sim.sp_deck(at[p], f"sp_{fanout.tag(p)}", *p, meta={"corner": p[0], "temp": p[1], "vdd": p[2]})
+             for p in pts]
+    indep = sp_indep.read_decks(decks, tag="lna")
+    assert set(indep) == set(pts)
+    ids = ("s11_b1", "s11_b2", "s12", "s21_b1", "s21_b2", "lna_mu_min")
+    rows = json.loads((RESULTS / "lna.json").read_text())["rows"]
+    assert sp_indep.compare(rows, indep, ids) == []
+    assert sp_indep.compare_detail(out["detail"]["points"], indep) == []

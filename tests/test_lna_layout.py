@@ -183,6 +183,22 @@ def test_lna_post_layout_rebench_meets_spec(signed, tile_short):
     assert signed["check_post"] is (not post_fail)
 
 
+def test_post_layout_small_signal_rows_are_the_independent_readings(signed, d):
+    """The post-layout small-signal rows (tile_post.json: the extracted LNA, with its routes' R and L, in the
+    tile) at all 45 points, and each row's worst over them, against the same extracted netlist read by an
+    independent deck (explicit 50 ohm ports driven by AC both ways, its own extraction: tests/sp_indep.py).
+    0.01 dB, 0.1 % of mu."""
+    import json
+    import sp_indep
+    from zf import RESULTS
+    post = json.loads((RESULTS / "tile_post.json").read_text())
+    assert post["post"] is True
+    text = Path(signed["extract"]["routes"]["netlist"]).read_text()
+    indep = sp_indep.read(sp_indep.grid(), lna_block=(text, LY.build(d).name), tag="post")
+    assert len(indep) == 45
+    assert sp_indep.compare(post["rows"], indep) == []
+
+
 def test_other_bands_profile_regenerates_and_passes_drc_lvs(d):
     """A profile with other bands: spirals and devices are regenerated from its design (the hand
     start: no tuned design is committed for it) and pass DRC and LVS as drawn, no size touched."""

@@ -171,6 +171,27 @@ def test_small_signal_at_a_dc_operating_point_is_the_power_ups(short_run):
     assert abs(m["mu_min"] - typ["mu_min"]) < 1e-3
 
 
+def test_the_tables_bands_are_the_default_profiles():
+    """The independent reading takes the bands from the table's text; on the default profile they are the
+    profile's bands, so the reading and the bench look at the same frequencies."""
+    import sp_indep
+    centres, edges = sp_indep.bands_from_table()
+    prof = profile.load()
+    assert tuple(centres) == tuple(prof.bands_ghz) and tuple(edges) == tuple(prof.band_edges_ghz)
+
+
+def test_small_signal_rows_are_the_independent_readings(short_run):
+    """Every small-signal row of the tile's bench (S11 and S22 worst across each band, S12 worst across both,
+    S21 at the centres, mu least over 0.1-20 GHz) and the detail's S21 least in band, at all 45 points, and
+    each row's worst over the 45, against an independent deck: explicit 50 ohm ports driven by AC both ways,
+    2.5 MHz steps, its own extraction (tests/sp_indep.py). 0.01 dB, 0.1 % of mu."""
+    import sp_indep
+    indep = sp_indep.read(sp_indep.grid(), tag="tile")
+    assert len(indep) == 45
+    assert sp_indep.compare(short_run["rows"], indep) == []
+    assert sp_indep.compare_detail(short_run["detail"], indep) == []
+
+
 def test_bias_nodes_are_the_nodes_the_netlist_holds():
     """The power-up reads the bias nodes its netlist holds: every one of the committed tile; of a netlist
     whose bandgap names no nx and ny, all but those two (ngspice stops on a node it does not have)."""

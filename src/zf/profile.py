@@ -108,6 +108,16 @@ def load(path: str | Path | None = None) -> Profile:
         if (hi - lo) / c > 0.15:
             raise ZfError(f"profile field 'band_edges_ghz': [{lo}, {hi}] GHz is wider than 15 % of {c} GHz; "
                           "a tuned input cannot hold S11 over it - split the band")
+    from zf.bench import sparams
+    for field, fs in (("bands_ghz", bands), ("band_edges_ghz", [f for e in edges for f in e])):
+        for f in fs:
+            if not sparams.on_grid(f):
+                step = sparams.F_STEP / 1e9
+                near = sparams.F_START / 1e9 + round((f * 1e9 - sparams.F_START) / sparams.F_STEP) * step
+                raise ZfError(f"profile field '{field}': {f:g} GHz is not a point of the S-parameter sweep "
+                              f"({step * 1e3:g} MHz steps from {sparams.F_START / 1e9:g} GHz), where the rows are read "
+                              f"at the band centres and at every point across each band; give a multiple of "
+                              f"{step:g} GHz, e.g. {near:g}")
     i_lna = parse_quantity(d["lna_current"], "A", "lna_current")
     i_buf = parse_quantity(d["buffer_current"], "A", "buffer_current")
     budget = parse_quantity(d["tile_current_budget"], "A", "tile_current_budget")

@@ -21,6 +21,15 @@ T0 = 290.0
 F_START, F_STOP, F_STEP = 0.1e9, 20e9, 25e6
 
 
+def on_grid(f_ghz: float) -> bool:
+    """Whether a frequency (GHz) is a point of the sweep: F_START + k F_STEP, within 1 kHz, inside F_START..F_STOP.
+    A profile's band centres and edges must be (zf.profile): the rows read S21 and NF at the centres and
+    S11 and S22 at every point across each band, its edges included."""
+    f = f_ghz * 1e9
+    k = (f - F_START) / F_STEP
+    return F_START - 1e3 <= f <= F_STOP + 1e3 and abs(k - round(k)) * F_STEP <= 1e3
+
+
 def n_points(f1=F_START, f2=F_STOP, step=F_STEP) -> int:
     return int(round((f2 - f1) / step)) + 1
 

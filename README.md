@@ -132,6 +132,20 @@ every item built. `ZF_BUILD` chooses the build (CI: `build/test-run`).
     zf bench tile --spiral-r 1.5   # a sensitivity, gating nothing: the small-signal rows at all 45 points with
                                    # every spiral's series R x1.5 (build/results/tile_spiral_r.json)
 
+How the small-signal figures are checked. The rows read S11 and S22 as the greatest value (dB) at
+every point of the 25 MHz sweep across each band, edges included; S12 as the greatest across both bands;
+S21 and NF at the band centres; mu as the least from 0.1 to 20 GHz (zf.bench.sparams.metrics). The
+tests hold that extraction in two ways. tests/test_sparams.py feeds it made-up two-ports whose answers
+are known by construction, each extreme in both orders. tests/sp_indep.py reads the same circuits with
+an independent deck: explicit 50 ohm ports driven by AC both ways, 2.5 MHz steps, its own arithmetic,
+the bands taken from the table's text. Every small-signal row of `zf bench tile` is compared with that
+reading at all 45 points, and so is each row's worst; so are the post-layout rows (tile_post.json) and
+the LNA bench's figures; the tolerance is 0.01 dB, and 0.1 % for mu. Planted extraction faults
+(tests/faults/test_sparams_faults.py) must move the rows they touch away from that reading. A profile's
+band centres and edges must be points of the sweep (multiples of 25 MHz from 0.1 GHz); `zf profile`
+refuses any other, naming the field and the nearest point. Not covered: the reading's 2.5 MHz grid
+agrees with the bench's 25 MHz one only on the default profile, the one CI benches.
+
 Tile pins: VDD, VSS, RFIN, RFOUT and VREF (the bandgap's output, for the chip's
 other blocks and for test). No enable pin: the tile is on when VDD is; the
 reference and the bias start by themselves. The buffer is a common-source stage
@@ -179,7 +193,8 @@ catches it.
   quantities carry units (`8mA`, `100um`). The LNA current must lie in 3-16 mA
   (the window the hand analysis can size), the two bands 1-10 GHz and at least
   1.5:1 apart (the Lg||Cp tank needs that), each band no wider than 15 % of its
-  centre, and the supply is 1.2 V (the table's figure).
+  centre, its centre and edges points of the S-parameter sweep (multiples of 25 MHz from 0.1 GHz, where
+  the rows are read), and the supply is 1.2 V (the table's figure).
 - Noise figures are IEEE: source noise at 290 K at every circuit temperature.
 - The spiral model is pessimistic against the one measured SG13G2 octagon in
   KIT_NOTES (Q 16 against 23.5 at 9 GHz): we prefer a model that errs towards

@@ -53,6 +53,12 @@ A patch goes stale when the lines it changes are edited. Remake it against the n
 | sim_m4_gate_vcas: M4's gate on vcas instead of g4, in the simulated netlist alone | generator: a netlist line (simulation only) | src/zf/blocks/lna/netlist.py (`lna_sim_m4_gate_vcas.diff`) | the same command: refused, m4's nets named | tests/faults/test_sim_netlist_faults.py::test_planted_simulation_only_faults_are_refused[lna_sim_m4_gate_vcas.diff] |
 | sim_mos_width: every MOS one 5 nm grid step wider per copy, in the simulated netlist alone | generator: the MOS line writer (simulation only) | src/zf/blocks/lna/netlist.py (`lna_sim_mos_width.diff`) | the same command: refused, each MOS's two widths named | tests/faults/test_sim_netlist_faults.py::test_planted_simulation_only_faults_are_refused[lna_sim_mos_width.diff] |
 | the case c-lvs-sim-netlist: Cp 5 % wider and longer in the simulated netlist alone | generator: a netlist line (simulation only) | src/zf/blocks/lna/netlist.py (../shared/cases/c-lvs-sim-netlist/cp_sim_only.diff; a copy in tests/fixtures/c-lvs-sim-netlist, held to the same bytes) | the same command: refused, Cp's two sizes named | tests/faults/test_sim_netlist_faults.py::test_case_c_lvs_sim_netlist |
+| the case c-s11-band-worst: S11 across each band read as its least value (best point) instead of its greatest | extraction: one line of the figures | src/zf/bench/sparams.py (../shared/cases/c-s11-band-worst/s11_best_for_worst.diff; a copy in tests/fixtures/c-s11-band-worst, held to the same bytes) | `zf bench tile --corner ff --temp 125 --vdd 1.2 --mc 0`: s11_b1 and s11_b2 differ from the independent reading (tests/sp_indep.py) there, no other figure does; the copy's tests/test_sparams.py fails | tests/faults/test_sparams_faults.py::test_case_c_s11_band_worst |
+| sp_s22_best: S22 across each band read as its least value | extraction: one line of the figures | src/zf/bench/sparams.py (`sp_s22_best.diff`) | the same command: buf_s22_b1, buf_s22_b2 (and the detail's s22_b1, s22_b2) differ from the reading; tests/test_sparams.py fails | tests/faults/test_sparams_faults.py::test_planted_extraction_faults_are_caught[sp_s22_best.diff-...] |
+| sp_s12_best: S12 across both bands read as its least value | extraction: one line of the figures | src/zf/bench/sparams.py (`sp_s12_best.diff`) | the same command: s12 differs; tests/test_sparams.py fails | test_planted_extraction_faults_are_caught[sp_s12_best.diff-...] |
+| sp_mu_greatest: mu over 0.1-20 GHz read as its greatest value | extraction: one line of the figures | src/zf/bench/sparams.py (`sp_mu_greatest.diff`) | the same command: lna_mu_min differs; tests/test_sparams.py fails | test_planted_extraction_faults_are_caught[sp_mu_greatest.diff-...] |
+| sp_s21_band_greatest: S21's least value across each band read as its greatest | extraction: one line of the figures | src/zf/bench/sparams.py (`sp_s21_band_greatest.diff`) | the same command: the detail's s21_b1_min, s21_b2_min differ; tests/test_sparams.py fails | test_planted_extraction_faults_are_caught[sp_s21_band_greatest.diff-...] |
+| tile_s22_bands_swapped: the tile's S22 rows given each other's band | the tile's row table | src/zf/blocks/tile/bench.py (`tile_s22_bands_swapped.diff`) | the same command: buf_s22_b1 and buf_s22_b2 differ from the reading | test_planted_extraction_faults_are_caught[tile_s22_bands_swapped.diff-...] |
 
 tests/faults/test_patched.py checks the mechanism itself. A stale patch fails, and so does a patch that
 changes a file it does not name. A copy inside another git repository is still patched: git must not
