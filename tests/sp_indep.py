@@ -156,12 +156,15 @@ def read_decks(sp_decks: list[Deck], tag: str = "ind", quiet: bool = True) -> di
     return out_
 
 
-# The rows the reading gives; a bench's figure agrees with the reading within 0.01 dB, or 0.1 % of mu.
+# The rows the reading gives. A bench's figure agrees with the reading within 0.02 dB, or 0.1 % of mu: ngspice
+# solves an operating point to its reltol (1e-3), and two solutions of one circuit from different starting
+# guesses (the bench's power-up state, the reading's bandgap nodeset) differ by up to 0.008 dB here; a band's
+# least and greatest S11, S21, S12 and S22 differ by 0.2 dB or more at every point of the default profile.
 ROWS = ("s11_b1", "s11_b2", "buf_s22_b1", "buf_s22_b2", "s12", "s21_b1", "s21_b2", "lna_mu_min")
 
 
 def agrees(rid: str, a: float, b: float) -> bool:
-    return abs(a - b) <= (1e-3 * abs(b) if rid == "lna_mu_min" else 0.01)
+    return abs(a - b) <= (1e-3 * abs(b) if rid == "lna_mu_min" else 0.02)
 
 
 def worst(rid: str, values) -> float:
@@ -205,7 +208,7 @@ DETAIL = {"s22_b1": "buf_s22_b1", "s22_b2": "buf_s22_b2", "s21_b1_min": "s21_b1_
 
 def compare_detail(points: list[dict], indep: dict) -> list[str]:
     """Every difference between a bench's per-point detail (corner, temp, vdd and DETAIL's keys) and the
-    independent reading, at every point of the reading: 0.01 dB, and mu's frequency within one step of
+    independent reading, at every point of the reading: 0.02 dB, and mu's frequency within one step of
     the bench's 25 MHz grid."""
     by = {(p["corner"], float(p["temp"]), float(p["vdd"])): p for p in points}
     bad = []
@@ -215,7 +218,7 @@ def compare_detail(points: list[dict], indep: dict) -> list[str]:
             bad.append(f"{pt}: not in the bench's detail")
             continue
         for k, ik in DETAIL.items():
-            tol = 0.025 if k == "f_mu_min_ghz" else 0.01
+            tol = 0.025 if k == "f_mu_min_ghz" else 0.02
             if abs(p[k] - fig[ik]) > tol:
                 bad.append(f"{k} at {pt}: bench {p[k]:.4f}, independent {fig[ik]:.4f}")
     return bad

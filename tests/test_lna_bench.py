@@ -68,7 +68,7 @@ def test_small_signal_figures_are_the_independent_readings(short_run):
     """The LNA bench's S11 (worst across each band), S12 (worst across both), S21 at the centres, mu (least over
     0.1-20 GHz) rows, and its detail's S22 across each band and S21 least in band, at every point of the
     short bench, and each row's worst over them, against the same circuit read with explicit 50 ohm ports
-    driven by AC both ways and its own extraction (tests/sp_indep.py: port_decks). 0.01 dB, 0.1 % of mu."""
+    driven by AC both ways and its own extraction (tests/sp_indep.py: port_decks). 0.02 dB, 0.1 % of mu."""
     import sp_indep
     from zf.blocks.lna import sim
     d, out = short_run

@@ -187,7 +187,7 @@ def test_post_layout_small_signal_rows_are_the_independent_readings(signed, d):
     """The post-layout small-signal rows (tile_post.json: the extracted LNA, with its routes' R and L, in the
     tile) at all 45 points, and each row's worst over them, against the same extracted netlist read by an
     independent deck (explicit 50 ohm ports driven by AC both ways, its own extraction: tests/sp_indep.py).
-    0.01 dB, 0.1 % of mu."""
+    0.02 dB, 0.1 % of mu."""
     import json
     import sp_indep
     from zf import RESULTS

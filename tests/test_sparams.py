@@ -208,12 +208,12 @@ def test_independent_worst_is_the_tables_kind_in_either_order(a, b):
     assert sp_indep.compare(_indep_rows(ind), ind) == []
 
 
-@pytest.mark.parametrize("rid,step,found", [("s11_b1", 0.011, True), ("s11_b1", -0.011, True),
-                                            ("s11_b1", 0.009, False), ("lna_mu_min", 1.2e-3, True),
+@pytest.mark.parametrize("rid,step,found", [("s11_b1", 0.021, True), ("s11_b1", -0.021, True),
+                                            ("s11_b1", 0.019, False), ("lna_mu_min", 1.2e-3, True),
                                             ("lna_mu_min", 0.8e-3, False)])
 def test_independent_comparison_flags_one_point_just_past_its_tolerance(rid, step, found):
     """One figure at one point of the bench's rows moved just past (or just inside) the comparison's
-    tolerance (0.01 dB; mu 0.1 %): named, or not."""
+    tolerance (0.02 dB; mu 0.1 %): named, or not."""
     import sp_indep
     ind = _two_points(-12.0, -10.5)
     rows = _indep_rows(ind)
@@ -269,3 +269,25 @@ def test_independent_reading_of_a_known_two_port():
     d = s * s - 0.5 * g(10.0)
     assert fig["lna_mu_min"] == pytest.approx((1 - s * s) / (abs(s - d * s) + 0.5 * g(10.0)))
     assert fig["f_mu_min_ghz"] == pytest.approx(f[k_mu] / 1e9)
+
+
+@pytest.mark.parametrize("key,step,found", [("s22_b2", 0.021, True), ("s22_b2", -0.019, False),
+                                            ("s21_b1_min", -0.021, True), ("f_mu_min_ghz", 0.026, True),
+                                            ("f_mu_min_ghz", 0.024, False)])
+def test_independent_detail_comparison_flags_one_point_just_past_its_tolerance(key, step, found):
+    """The detail's per-point figures (S22 across each band, S21 least in band, where mu is least) against the
+    reading: 0.02 dB, and one 25 MHz step of the bench's grid for mu's frequency; a point the detail lacks
+    is named."""
+    import sp_indep
+    ind = _two_points(-12.0, -10.5)
+    for fig in ind.values():
+        fig.update(s21_b1_min=9.0, s21_b2_min=8.0, f_mu_min_ghz=0.1)
+    detail = [dict(corner=p[0], temp=p[1], vdd=p[2], **{k: fig[ik] for k, ik in sp_indep.DETAIL.items()})
+              for p, fig in ind.items()]
+    assert sp_indep.compare_detail(detail, ind) == []
+    detail[1][key] += step
+    bad = sp_indep.compare_detail(detail, ind)
+    assert bool(bad) == found, bad
+    if found:
+        assert bad[0].startswith(f"{key} at ('ss', 125.0, 1.08)"), bad
+    assert "not in the bench's detail" in sp_indep.compare_detail(detail[:1], ind)[-1]

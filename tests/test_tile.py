@@ -184,7 +184,7 @@ def test_small_signal_rows_are_the_independent_readings(short_run):
     """Every small-signal row of the tile's bench (S11 and S22 worst across each band, S12 worst across both,
     S21 at the centres, mu least over 0.1-20 GHz) and the detail's S21 least in band, at all 45 points, and
     each row's worst over the 45, against an independent deck: explicit 50 ohm ports driven by AC both ways,
-    2.5 MHz steps, its own extraction (tests/sp_indep.py). 0.01 dB, 0.1 % of mu."""
+    2.5 MHz steps, its own extraction (tests/sp_indep.py). 0.02 dB, 0.1 % of mu."""
     import sp_indep
     indep = sp_indep.read(sp_indep.grid(), tag="tile")
     assert len(indep) == 45

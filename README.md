@@ -140,7 +140,7 @@ are known by construction, each extreme in both orders. tests/sp_indep.py reads 
 an independent deck: explicit 50 ohm ports driven by AC both ways, 2.5 MHz steps, its own arithmetic,
 the bands taken from the table's text. Every small-signal row of `zf bench tile` is compared with that
 reading at all 45 points, and so is each row's worst; so are the post-layout rows (tile_post.json) and
-the LNA bench's figures; the tolerance is 0.01 dB, and 0.1 % for mu. Planted extraction faults
+the LNA bench's figures; the tolerance is 0.02 dB (two operating-point solutions of one circuit differ by up to 0.008 dB), and 0.1 % for mu. Planted extraction faults
 (tests/faults/test_sparams_faults.py) must move the rows they touch away from that reading. A profile's
 band centres and edges must be points of the sweep (multiples of 25 MHz from 0.1 GHz); `zf profile`
 refuses any other, naming the field and the nearest point. Not covered: the reading's 2.5 MHz grid
