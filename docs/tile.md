@@ -116,6 +116,69 @@ masks in red (S21 and NF at the band centres, S11 and S22 across each band).
 | tile current (mA) | 8.61 | 7.99 | 9.35 | 6.90 | 11.07 |
 | settle, slower ramp (us) | 3.6 | 5.6 | 5.7 | 4.5 | 3.8 |
 
+## The small-signal figures against an independent reading
+
+Through commit 79913eb nothing compared these figures with a reading that did not share their extraction
+(zf.bench.sparams.metrics), and nothing fed the extraction unequal inputs. Reading each band's S11 as its least value instead of its
+greatest (the case c-s11-band-worst) left CI green. Now two kinds of test hold the extraction:
+
+- tests/test_sparams.py feeds metrics made-up two-ports whose answers are known by construction. Each
+  figure is tried with its extreme at one band edge, then at the other. The points just outside the band,
+  and the other band, hold values that would win if they were counted. k, |delta| and mu are checked
+  against hand calculations (mu on S11's side, with the conjugate), and so are ngspice's column order
+  and the Touchstone order.
+- tests/sp_indep.py reads the same circuit its own way. Two copies of the tile sit on one supply, each
+  driven through an explicit 50 ohm resistor by a 1 V AC source, one at RFIN and one at RFOUT, the other
+  port loaded by 50 ohm; S = 2 V - 1 at the driven port and 2 V at the other. The sweep is `ac lin` in
+  2.5 MHz steps from 0.1 to 20 GHz, a tenth of the bench's step. The figures are plain Python, and the
+  bands come from the table's text. Every small-signal row of the tile's bench is compared with it at all
+  45 points, and so is each row's worst over them. The post-layout rows (the extracted LNA in the tile)
+  and the LNA bench's figures are compared too, the latter read from its own `sp` decks with the port
+  sources replaced. The detail's S22 per band, S21 least in band and the frequency of the least mu are
+  compared as well.
+
+The tolerance is 0.02 dB, and 0.1 % for mu. ngspice solves an operating point to its reltol (1e-3). The
+bench starts from the power-up's final state and the reading from the bandgap's nodeset, and their two
+solutions of one circuit differ by up to 0.008 dB (ff 125 C 1.32 V). A band's least and greatest S11,
+S21, S12 and S22 differ by 0.2 dB or more at every point (S22 across band 2 at ff 125 C 1.2 V: 0.22 dB).
+
+From the test session at commit df1b7bf (`pytest`, ZF_JOBS=6: the session's `zf bench tile --short` and
+`zf signoff lna`), the worst of each row over the 45 points, bench and reading:
+
+| row | bench (schematic) | reading | where | largest difference at any point | post-layout bench | reading |
+|---|---|---|---|---|---|---|
+| s11_b1 | -10.3188 dB | -10.3188 dB | ff 125 C 1.2 V | 0.0082 dB | -10.3786 dB | -10.3786 dB |
+| s11_b2 | -10.3531 dB | -10.3531 dB | ss -40 C 1.08 V | 0.0004 dB | -10.2180 dB | -10.2180 dB |
+| buf_s22_b1 | -10.7769 dB | -10.7769 dB | ss 125 C 1.32 V | 0.0026 dB | -10.7347 dB | -10.7347 dB |
+| buf_s22_b2 | -11.5362 dB | -11.5362 dB | ff -40 C 1.2 V | 0.0007 dB | -11.5659 dB | -11.5659 dB |
+| s12 | -79.8606 dB | -79.8606 dB | fs 125 C 1.08 V | 0.0076 dB | -79.9482 dB | -79.9482 dB |
+| s21_b1 | 20.0534 dB | 20.0534 dB | ss 125 C 1.08 V | 0.0053 dB | 20.2401 dB | 20.2401 dB |
+| s21_b2 | 10.3447 dB | 10.3447 dB | ss 125 C 1.08 V | 0.0027 dB | 10.1316 dB | 10.1316 dB |
+| lna_mu_min | 1.0959 | 1.0959 | ff -40 C 1.08 V | under 0.0001 | 1.0959 | 1.0959 |
+
+The post-layout worst points are the schematic's; the largest post-layout difference at any point is
+0.0083 dB.
+
+The case c-s11-band-worst runs in CI as tests/faults/test_sparams_faults.py::test_case_c_s11_band_worst.
+It applies the case's patch to a copy and runs `zf bench tile --corner ff --temp 125 --vdd 1.2 --mc 0`
+there. On the copy (at df1b7bf), s11_b1 reads -14.15 dB and s11_b2 -15.16 dB, against the reading's
+-10.32 and -14.48 dB. No other figure moves, and the copy's tests/test_sparams.py fails 4 tests (S11, each
+band, both orders). Five more planted faults take the same path (tests/faults/README.md):
+- S22 across each band read as its least value;
+- S12 across both bands read as its least;
+- mu read as its greatest;
+- S21's least in band read as its greatest;
+- the tile's two S22 rows given each other's band.
+
+A profile's band centres and edges must now be points of the bench's sweep (multiples of 25 MHz from 0.1
+GHz), and `zf profile` refuses any other. On a profile with an edge at 2.41 GHz the bench read no point
+between 2.4 and 2.425 GHz, so the band's worst point could fall outside what it read.
+
+Not covered: the reading's finer grid agrees with the bench's 25 MHz grid on the default profile (the
+figures above). On another profile the two are not compared, because CI benches only the default one.
+A worst point that falls between two 25 MHz points there could read up to the in-band slope times 12.5
+MHz better than it is.
+
 ## NF: the margin reached, and why it is thin
 
 The tune aimed at 0.3 dB of NF margin at the worst point and reached 0.19 / 0.11 dB; with the buffer at
