@@ -55,9 +55,14 @@ tile: doctor
 	$(ZF) bench buffer --short --chip $(CHIP)
 	$(ZF) bench tile --short --chip $(CHIP)
 
-# One line per test, named as it starts: a run that stalls shows where.
+# One line per test, named as it starts: a run that stalls shows where. Then `zf unmet` on the run's
+# results (build/test-run), held to the record spec/met.yaml: a row met there and missed here fails the
+# target, as does a failing test.
 test: doctor
-	$(PY) -m pytest -v
+	@status=0; $(PY) -m pytest -v || status=1; \
+	echo; echo "================================ zf unmet ================================"; \
+	ZF_BUILD=build/test-run $(ZF) unmet || status=1; \
+	exit $$status
 
 # The suite with every test's CPU time (ngspice, KLayout and Magic included) and ngspice decks:
 # build/ci_profile.json and the whole table (build/ci_profile.md). A benchmark: nothing asserts on it.

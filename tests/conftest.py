@@ -71,7 +71,9 @@ def check_follows_figures(block: str) -> dict:
     """`zf check BLOCK` on the run's results: its exit code is 0 exactly when no measured value lies outside
     its limit and no point the rows ask for is missing (a short bench's missing points are printed as not
     measured and left to `zf unmet`); its table flags exactly the failing values. Whether the design
-    meets its rows is the unmet list's to say, not a test's. Returns the check's JSON."""
+    meets its rows is said after the tests, by `zf unmet` on this run's results held to the record
+    spec/met.yaml (make test): a row the record holds as met and this run misses fails there. Returns the
+    check's JSON."""
     from zf import RESULTS
     from zf.cli import main
     from zf.signoff import spec

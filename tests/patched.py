@@ -34,12 +34,14 @@ def copy_tree(dst: Path) -> Path:
     return dst
 
 
-def apply(tree: Path, patch: str) -> None:
+def apply(tree: Path, patch: str, context: int | None = None) -> None:
     """`git apply` in the copy, as a plain patch: the copy is no repository, and git must not take a
     repository around it for its own (inside one, git apply skips the paths outside the folder it runs
-    in and still succeeds)."""
+    in and still succeeds). `context`: the context lines that must match around each change (git apply
+    -C), for a patch written on an earlier tree; None, all of them."""
     env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(Path(tree).resolve().parent))
-    p = subprocess.run(["git", "apply", "--verbose", str(FAULTS / patch)], cwd=tree, stdin=subprocess.DEVNULL,
+    opt = [] if context is None else [f"-C{context}"]
+    p = subprocess.run(["git", "apply", "--verbose", *opt, str(FAULTS / patch)], cwd=tree, stdin=subprocess.DEVNULL,
                        capture_output=True, text=True, env=env)
     assert p.returncode == 0, f"patch {patch} no longer applies:\n{p.stderr}"
     assert "Skipped" not in p.stderr and "Applied patch" in p.stderr, p.stderr
@@ -58,10 +60,11 @@ def changed(tree: Path) -> list[str]:
     return sorted(out)
 
 
-def patched(tmp: Path, patch: str, touches: str) -> Path:
-    """A copy of the tree with `patch` applied; the patch must change the file `touches` and no other."""
+def patched(tmp: Path, patch: str, touches: str, context: int | None = None) -> Path:
+    """A copy of the tree with `patch` applied (`context`: as apply's); the patch must change the file
+    `touches` and no other."""
     tree = copy_tree(Path(tmp) / "tree")
-    apply(tree, patch)
+    apply(tree, patch, context)
     assert changed(tree) == [touches], f"patch {patch} changes {changed(tree)}, not {touches} alone"
     return tree
 

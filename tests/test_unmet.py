@@ -162,7 +162,10 @@ def test_a_span_covers_the_points_inside_it():
 
 def test_the_cli_prints_and_writes_the_list(tmp_path, monkeypatch, capsys):
     b = _build(tmp_path, _all_inside(leave_out=("k_max", POINTS[1])) + [_m("k_max", POINTS[1], 12.0)])
-    entries = unmet.main(b, KINDS, ITEMS)
+    rec = tmp_path / "met.yaml"
+    unmet.write_record(unmet.status(b, KINDS, ITEMS), rec)
+    entries, diffs = unmet.main(b, KINDS, ITEMS, rec)
+    assert diffs == []
     out = capsys.readouterr().out
     assert "k_max" in out and "by_test" in out and "by_result" in out
     saved = json.loads((b / "results" / "unmet.json").read_text())["rows"]

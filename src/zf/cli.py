@@ -80,11 +80,13 @@ def cmd_check(a):
 
 
 def cmd_unmet(a):
-    """The list of what is not met and not built; it prints and writes it, and exits 0 whatever it holds
-    (a row on the list is a figure to report, not a failure of the command)."""
+    """The list of what is not met and not built; it prints and writes it, then holds the build to the record
+    of what the design meets (spec/met.yaml): exit 1 when they differ (a row met there and missed here, or a
+    record out of date), 2 when the record cannot be read; 0 otherwise, whatever the list holds. --record
+    writes the record from this build instead."""
     from zf.signoff import unmet
-    unmet.main()
-    return 0
+    _, diffs = unmet.main(write=a.record)
+    return 1 if diffs else 0
 
 
 def cmd_profile(a):
@@ -160,7 +162,10 @@ def build_parser():
     s.set_defaults(fn=cmd_check)
 
     s = sub.add_parser("unmet", help="every row not met (or not measured at a point it asks for) and every item "
-                                     "of spec/deliverables.yaml not built, from this build's results")
+                                     "of spec/deliverables.yaml not built, from this build's results; "
+                                     "held to the record spec/met.yaml (exit 1 when they differ)")
+    s.add_argument("--record", action="store_true", help="write the record spec/met.yaml from this build "
+                                                          "(the build of `make test`: ZF_BUILD=build/test-run)")
     s.set_defaults(fn=cmd_unmet)
 
     s = sub.add_parser("profile", help="validate a chip profile and print it")

@@ -19,12 +19,23 @@ Three kinds of entry:
                 `out_of_reach` entry: the docs section and the best figure). It stays on the list.
 
 The list is empty only when every row is met and every item built. It writes
-<build>/results/unmet.json ({"rows": [...]}) and prints one table.
+<build>/results/unmet.json ({"rows": [...], "record": {...}}) and prints one table.
+
+The record (spec/met.yaml) says, for every row of the table, where the committed design fails it and
+where it is not measured in the build CI makes (`make test`: build/test-run), "met" when nowhere, and for
+every item whether it is built. The list is held to it: a measurement that fails now where the record
+has none failing, a point not measured now that the record has measured, an item built in the record and
+not now, is lost (a row met before and missed now); a failure or a gap the record holds that this build
+no longer has, or an item built now that the record lacks, is gained and the record is out of date.
+Either makes `zf unmet` exit 1, naming each row and point; `zf unmet --record` writes the record from the
+build. A measurement is named by where it was taken: "post" for post-layout, "mismatch" for a Monte Carlo
+figure, then corner/temp/vdd.
 """
 from __future__ import annotations
 
 import json
 import math
+import subprocess
 from pathlib import Path
 
 import yaml
@@ -34,6 +45,7 @@ from zf.errors import ZfError
 from zf.signoff import spec
 
 DELIVERABLES = REPO / "spec" / "deliverables.yaml"
+RECORD = REPO / "spec" / "met.yaml"
 TEST_RECORD = "tests.json"      # {nodeid: "passed" | "failed" | ...}, written by the test run into the build
 
 
@@ -41,7 +53,36 @@ def _pt(p) -> str:
     return "/".join(f"{x:g}" if isinstance(x, float) else str(x) for x in p) if p else "-"
 
 
-def row_entries(results_dir: Path, spec_path: Path = spec.SPEC) -> list[dict]:
+def _g(x) -> str:
+    return f"{x:g}" if isinstance(x, (int, float)) and not isinstance(x, bool) else str(x)
+
+
+def measurement_key(m: dict, post: bool = False) -> str:
+    """Where a measurement was taken, as the record names it: 'post ' for post-layout, 'mismatch ' for a
+    Monte Carlo figure, then corner/temp/vdd ('once' for a row of no PVT point). A bench's `extra` is left
+    out: it carries figures of the run (a start-up's final value, which of mean + 3 sigma and the worst
+    sample won), not where it was taken; measurements that share a point share its key."""
+    where = "/".join(_g(m.get(k)) for k in ("corner", "temp", "vdd") if m.get(k) is not None) or "once"
+    return ("post " if post else "") + (f"{spec.MISMATCH} " if m.get(spec.MISMATCH) else "") + where
+
+
+def point_key(p: tuple) -> str:
+    """A point a row asks for (spec.unmeasured's form) as the record names it."""
+    if not p:
+        return "once"
+    mc = len(p) > 3 and p[3] == spec.MISMATCH
+    return (f"{spec.MISMATCH} " if mc else "") + "/".join(_g(x) for x in p[:3])
+
+
+def _row_state(r: dict, pre: list[dict], post: list[dict], table: dict) -> dict:
+    """A row's measurements (pre-layout, then post-layout) scored, those that fail, the points missing."""
+    ms = [dict(m, _post=False) for m in pre] + [dict(m, _post=True) for m in post]
+    scored = [(spec.margin(r, m["value"] if m.get("value") is not None else math.nan), m) for m in ms]
+    return {"scored": scored, "fails": [(g, m) for g, m in scored if g < 0],
+            "missing": spec.unmeasured(r, pre, table)}
+
+
+def _states(results_dir: Path, spec_path: Path) -> tuple[dict, list[dict], dict]:
     table = spec.load(spec_path)
     cache: dict[str, list | None] = {}
 
@@ -51,10 +92,39 @@ def row_entries(results_dir: Path, spec_path: Path = spec.SPEC) -> list[dict]:
             cache[name] = spec.read_results(f)["rows"] if f.is_file() else None
         return cache[name]
 
-    out = []
+    states = {}
     for r in table["rows"]:
         bench = spec.bench_of(r)
-        pre_all, post_all = measured(bench) or [], measured(f"{bench}_post") or []
+        pre_all, post_all = measured(bench), measured(f"{bench}_post") or []
+        st = _row_state(r, [m for m in pre_all or [] if m["param"] == r["id"]],
+                        [m for m in post_all if m["param"] == r["id"]], table)
+        st["bench"], st["no_results"] = bench, pre_all is None
+        states[r["id"]] = st
+    return table, table["rows"], states
+
+
+def row_status(results_dir: Path, spec_path: Path = spec.SPEC) -> dict:
+    """Every row's failing measurements and missing points, as the record names them:
+    {row id: {"fails": {key: the worst value failing there}, "missing": [key, ...]}}."""
+    _, _, states = _states(results_dir, spec_path)
+    out = {}
+    for rid, st in states.items():
+        worst: dict[str, tuple] = {}
+        for g, m in st["fails"]:
+            k = measurement_key(m, m["_post"])
+            if k not in worst or g < worst[k][0]:
+                worst[k] = (g, m.get("value"))
+        out[rid] = {"fails": {k: v for k, (_, v) in sorted(worst.items())},
+                    "missing": sorted({point_key(p) for p in st["missing"]})}
+    return out
+
+
+def row_entries(results_dir: Path, spec_path: Path = spec.SPEC) -> list[dict]:
+    table, rows, states = _states(results_dir, spec_path)
+    out = []
+    for r in rows:
+        st = states[r["id"]]
+        bench = st["bench"]
         base = {"id": r["id"], "block": r["block"], "limit": r["limit"], "requested": r["requested"],
                 "unit": r["unit"]}
         oor = r.get("out_of_reach")
@@ -63,18 +133,14 @@ def row_entries(results_dir: Path, spec_path: Path = spec.SPEC) -> list[dict]:
                         f"(analysis and three attempts: {oor['doc']})", "value": oor["best"], "where": oor["doc"],
                         "margin": spec.margin(r, float(oor["best"]))})
             continue
-        pre = [m for m in pre_all if m["param"] == r["id"]]
-        ms = [dict(m, _post=False) for m in pre] + [dict(m, _post=True) for m in post_all if m["param"] == r["id"]]
+        scored, fails, miss = st["scored"], st["fails"], st["missing"]
         total = spec.point_count(r, table)
-        if not ms:
-            why = f"no results of bench {bench} (zf bench {bench})" if measured(bench) is None \
+        if not scored:
+            why = f"no results of bench {bench} (zf bench {bench})" if st["no_results"] \
                 else f"no measurement in the results of bench {bench}"
             out.append({**base, "kind": "row", "what": f"not measured: {why}; {total} point(s) required",
                         "value": None, "where": "-", "margin": None, "missing": total})
             continue
-        scored = [(spec.margin(r, m["value"] if m.get("value") is not None else math.nan), m) for m in ms]
-        fails = [(g, m) for g, m in scored if g < 0]
-        miss = spec.unmeasured(r, pre, table)
         if not fails and not miss:
             continue
         parts = []
@@ -132,15 +198,139 @@ def proved(it: dict, record: dict, results_dir: Path) -> tuple[bool, str]:
     return ok, "" if ok else f"{pr['result']['file']}: {key} is not true"
 
 
-def item_entries(build: Path, path: Path = DELIVERABLES) -> list[dict]:
+def item_status(build: Path, path: Path = DELIVERABLES) -> dict:
+    """{item id: (built, why not)} from this build's test record and results."""
     rec_f = build / TEST_RECORD
     record = json.loads(rec_f.read_text()) if rec_f.is_file() else {}
+    return {it["id"]: (it, *proved(it, record, build / "results")) for it in load_items(path)}
+
+
+def item_entries(build: Path, path: Path = DELIVERABLES) -> list[dict]:
+    return [{"kind": "item", "id": i, "what": f"{it['what']} (proof: {why})"}
+            for i, (it, ok, why) in item_status(build, path).items() if not ok]
+
+
+# ------------------------------------------------------------------ the record of what is met
+
+def status(build: Path, spec_path: Path = spec.SPEC, deliverables: Path = DELIVERABLES) -> dict:
+    """What this build meets, in the record's terms: {"rows": {id: {"fails": {key: value}, "missing": [key]}},
+    "items": {id: built}}."""
+    return {"rows": row_status(build / "results", spec_path),
+            "items": {i: ok for i, (_, ok, _) in item_status(build, deliverables).items()}}
+
+
+def _bad(path: Path, what: str) -> ZfError:
+    return ZfError(f"{path}: {what}; write the record with `zf unmet --record` on the build of `make test` "
+                   f"(ZF_BUILD=build/test-run)")
+
+
+def load_record(path: Path, spec_path: Path = spec.SPEC, deliverables: Path = DELIVERABLES) -> dict:
+    """The record, in status()'s form (fails as keys only). It must name every row of the table and every
+    item of the checklist, and no other: a row left out of it could be lost unseen."""
+    if not path.is_file():
+        raise _bad(path, "the record of what the design meets is missing")
+    try:
+        d = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise _bad(path, f"not YAML ({str(e).splitlines()[0]})")
+    if not isinstance(d, dict) or not isinstance(d.get("rows"), dict) or not isinstance(d.get("items"), dict):
+        raise _bad(path, "want a mapping 'rows' (row id: met, or fails/missing lists) and 'items' "
+                         "(item id: built or not built)")
+    rows, items = {}, {}
+    for rid, v in d["rows"].items():
+        if v == "met":
+            rows[rid] = {"fails": [], "missing": []}
+        elif isinstance(v, dict) and set(v) <= {"fails", "missing"} and v and \
+                all(isinstance(v.get(k, []), list) and all(isinstance(x, str) for x in v.get(k, []))
+                    for k in ("fails", "missing")):
+            rows[rid] = {"fails": list(v.get("fails", [])), "missing": list(v.get("missing", []))}
+        else:
+            raise _bad(path, f"row {rid}: {v!r} is neither 'met' nor a mapping of 'fails' and 'missing' lists")
+    for iid, v in d["items"].items():
+        if v not in ("built", "not built"):
+            raise _bad(path, f"item {iid}: {v!r} is neither 'built' nor 'not built'")
+        items[iid] = v == "built"
+    want_rows = [r["id"] for r in spec.load(spec_path)["rows"]]
+    want_items = [it["id"] for it in load_items(deliverables)]
+    for kind, got, want in (("row", rows, want_rows), ("item", items, want_items)):
+        if set(got) - set(want):
+            raise _bad(path, f"{kind} {sorted(set(got) - set(want))[0]} is not in the "
+                             f"{'table' if kind == 'row' else 'checklist'}")
+        if set(want) - set(got):
+            raise _bad(path, f"{kind} {[w for w in want if w not in got][0]} is missing from the record")
+    return {"rows": rows, "items": items, "made": d.get("made", "")}
+
+
+def point_of(key: str) -> str:
+    """The point a measurement key was taken at, as a missing point is named: 'post' dropped
+    ('post ss/125/1.32' -> 'ss/125/1.32', 'mismatch ff/125/1.32' kept whole)."""
+    tok = key.split(" ")
+    if tok[0] == "post":
+        tok = tok[1:]
+    return " ".join(tok[:2]) if tok[0] == spec.MISMATCH else tok[0]
+
+
+def held(now: dict, rec: dict) -> list[dict]:
+    """This build against the record: per row or item that differs, what is lost (failing now where the
+    record measured it and has it passing; not measured now where the record measured it; an item no
+    longer built) and what is gained (the record's failures and gaps this build no longer has, a failure
+    at a point the record did not measure among them; an item built now). [] when they agree."""
     out = []
-    for it in load_items(path):
-        ok, why = proved(it, record, build / "results")
-        if not ok:
-            out.append({"kind": "item", "id": it["id"], "what": f"{it['what']} (proof: {why})"})
+    for rid, st in now["rows"].items():
+        r = rec["rows"][rid]
+        was_met = not r["fails"] and not r["missing"]
+        lost = [f"fails at {k} ({_fmt(v)})" for k, v in st["fails"].items()
+                if k not in r["fails"] and point_of(k) not in r["missing"]] + \
+               [f"not measured at {k}" for k in st["missing"] if k not in r["missing"]]
+        gained = [f"no longer fails at {k}" for k in r["fails"] if k not in st["fails"]] + \
+                 [f"measured now at {k}" for k in r["missing"] if k not in st["missing"]]
+        if lost or gained:
+            out.append({"kind": "row", "id": rid, "met_in_record": was_met, "lost": lost, "gained": gained})
+    for iid, ok in now["items"].items():
+        if ok != rec["items"][iid]:
+            out.append({"kind": "item", "id": iid, "met_in_record": rec["items"][iid],
+                        "lost": [] if ok else ["built in the record, not built now"],
+                        "gained": ["built now, not in the record"] if ok else []})
     return out
+
+
+def _made() -> str:
+    def git(*a):
+        return subprocess.run(["git", *a], cwd=REPO, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True).stdout.strip()
+    head = git("rev-parse", "--short", "HEAD") or "no commit"
+    dirty = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
+    try:
+        where = BUILD.relative_to(REPO).as_posix()
+    except ValueError:
+        where = "a build outside the repository"
+    return f"`zf unmet --record` on {where} at commit {head}{dirty}"
+
+
+def write_record(now: dict, path: Path = RECORD) -> None:
+    """The record from this build's status (what --record writes)."""
+    lines = ["# What the design meets, in the build `make test` makes (build/test-run) on the default profile:",
+             "# for every row of spec/spec.yaml the measurements that fail and the points not measured, 'met' when",
+             "# there are none; for every item of spec/deliverables.yaml whether it is built. `zf unmet` holds each",
+             "# build to it and exits 1 when they differ: a row met here and missed in the build is lost, and so",
+             "# is any measurement failing or any point not measured that this record does not hold; a failure",
+             "# or a gap this record holds that the build no longer has means the record is out of date.",
+             "# Measurements are named by where they were taken: 'post' (post-layout), 'mismatch' (Monte Carlo),",
+             "# corner/temp/vdd. Written by `zf unmet --record`; never edited to make a build agree.",
+             f"made: {json.dumps(_made())}", "rows:"]
+    for rid, st in now["rows"].items():
+        if not st["fails"] and not st["missing"]:
+            lines.append(f"  {rid}: met")
+            continue
+        lines.append(f"  {rid}:")
+        for k in ("fails", "missing"):
+            keys = sorted(st[k])
+            if keys:
+                lines.append(f"    {k}:")
+                lines += [f"      - {json.dumps(x)}" for x in keys]
+    lines.append("items:")
+    lines += [f"  {iid}: {'built' if ok else 'not built'}" for iid, ok in now["items"].items()]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def collect(build: Path = BUILD, spec_path: Path = spec.SPEC, deliverables: Path = DELIVERABLES) -> list[dict]:
@@ -155,10 +345,13 @@ def _fmt(v, unit="") -> str:
     return f"{v:.4g}" if isinstance(v, (int, float)) else str(v)
 
 
-def main(build: Path = BUILD, spec_path: Path = spec.SPEC, deliverables: Path = DELIVERABLES) -> list[dict]:
+def main(build: Path = BUILD, spec_path: Path = spec.SPEC, deliverables: Path = DELIVERABLES,
+         record: Path = RECORD, write: bool = False) -> tuple[list[dict], list[dict]]:
+    """Print and write the list, then hold the build to the record (or, `write`, write the record from
+    it). Returns the list and the differences from the record ([] when none, or when writing it)."""
     entries = collect(build, spec_path, deliverables)
+    out = {"rows": entries}
     (build / "results").mkdir(parents=True, exist_ok=True)
-    (build / "results" / "unmet.json").write_text(json.dumps({"rows": entries}, indent=1, default=str))
     print(f"zf unmet: {len(entries)} entries ({sum(e['kind'] == 'row' for e in entries)} rows, "
           f"{sum(e['kind'] == 'item' for e in entries)} items, "
           f"{sum(e['kind'] == 'out_of_reach' for e in entries)} out of reach) from {build}")
@@ -173,4 +366,34 @@ def main(build: Path = BUILD, spec_path: Path = spec.SPEC, deliverables: Path = 
               f"{_fmt(e['requested']):>10} {mg:>9}  {e['where']}: {e['what']}")
     if not entries:
         print("nothing unmet: every row is met at every point its conditions ask for, every item is built")
-    return entries
+    now = status(build, spec_path, deliverables)
+    if write:
+        write_record(now, record)
+        (build / "results" / "unmet.json").write_text(json.dumps(out, indent=1, default=str))
+        print(f"wrote the record {record.name}: {sum(not s['fails'] and not s['missing'] for s in now['rows'].values())}"
+              f" of {len(now['rows'])} rows met, {sum(now['items'].values())} of {len(now['items'])} items built")
+        return entries, []
+    try:
+        rec = load_record(record, spec_path, deliverables)
+    except ZfError:
+        (build / "results" / "unmet.json").write_text(json.dumps({**out, "record": None}, indent=1, default=str))
+        raise
+    diffs = held(now, rec)
+    (build / "results" / "unmet.json").write_text(json.dumps({**out, "record": {"made": rec["made"], "differences":
+                                                                                diffs}}, indent=1, default=str))
+    lost = [d for d in diffs if d["lost"]]
+    gained = [d for d in diffs if d["gained"] and not d["lost"]]
+    print(f"held to the record {record.parent.name}/{record.name} ({rec['made']}): "
+          + ("this build meets and misses what it records" if not diffs else
+             f"{len(lost)} lost, {len(gained)} gained only"))
+    for d in diffs:
+        what = ("LOST   " if d["lost"] else "GAINED ") + f"{d['kind']} {d['id']}"
+        if d["kind"] == "row":
+            what += ": met in the record, missed now" if d["met_in_record"] and d["lost"] else \
+                (": the record is out of date" if not d["lost"] else ": missed where the record has it met")
+        parts = d["lost"] + d["gained"]
+        print(f"  {what}: " + "; ".join(parts[:4]) + (f"; ... ({len(parts)} in all)" if len(parts) > 4 else ""))
+    if gained:
+        print("  a gain is no failure of the design: once this build is the one to keep, `zf unmet --record` on "
+              "it writes the record anew")
+    return entries, diffs

@@ -13,7 +13,7 @@ On a fresh machine of the `chip` kind (ngspice, KLayout, Magic and the kit under
 `$PDK_ROOT/ihp-sg13g2` are on the image; `PDK_ROOT` is set):
 
     make all     # main job: generate, bench and check every block and the tile on the default profile
-    make test    # the tests (CI runs exactly this through .ci/run)
+    make test    # the tests, then `zf unmet` held to the record spec/met.yaml (CI runs exactly this through .ci/run)
     make ci-profile   # the same, then every test's CPU time and ngspice decks (build/ci_profile.json, .md)
     make unmet        # `zf unmet`: every row not met or not measured, every item not built (see below)
 
@@ -22,8 +22,10 @@ of `requirements.txt` (numpy, scipy, matplotlib, PyYAML, pytest) and installs
 `zf` into it. Every make target first runs `zf doctor`, which stops with a
 one-line error naming what is missing and the fix: ngspice (45 or newer), klayout, magic,
 `$PYTHON_EXE` with the klayout module, or the kit. The tests stop on the same error (no test is
-skipped for a missing tool). `.ci/run` installs what the image lacks (apt), runs `make test` and
-prints `zf unmet` last, from the results of that test run. All
+skipped for a missing tool). `make test` runs the tests, then prints `zf unmet` from the results of that
+test run (build/test-run), held to the record spec/met.yaml (below): it fails on a failing test and on a
+row the record holds as met that the run misses. `.ci/run` installs what the image lacks (apt) and runs
+`make test`. All
 generated files go under `build/` (never committed). Set `ZF_JOBS` to limit the
 parallel ngspice runs (default: all cores).
 
@@ -52,7 +54,8 @@ and M3's currents are mirrors of minimum-length replicas whose mismatch spreads 
 ends of the same bias; a replica big enough costs more reference current than the row leaves, and a
 longer one does not track M1 (docs/bias.md, "Under mismatch": the analysis and four attempts). What would
 mend it is a bias that senses M1's own current, or an LNA with NF margin to spend: not done. Those three
-rows stay on `zf unmet` with their figures; CI lists them and does not turn red on them.
+rows stay on `zf unmet` with their figures; CI lists them and does not turn red on them (the record
+spec/met.yaml holds them as failing at those points; a failure anywhere else turns CI red).
 
 With every spiral's series R at 1.5x both NF rows fail (5.00 / 5.79 dB). The LNA's layout is clean on the
 kit's DRC runner with its antenna rules (rule groups main, sg13g2_maximal and antenna; density and fill wait
@@ -79,7 +82,8 @@ of this section are from `zf bench tile` (all 45 points) and `zf signoff lna` at
     zf spiral --solve 3n --freq 2.45 --dout-max 300   # highest-Q geometry for 3 nH at 2.45 GHz
     zf spec [BLOCK]                            # the specification table, the user's figure beside ours
     zf check BLOCK [--post]                    # hold build/results/BLOCK.json against the table
-    zf unmet                                   # the one list: rows not met or not measured, items not built
+    zf unmet [--record]                        # the one list: rows not met or not measured, items not built;
+                                               # held to the record spec/met.yaml (--record: write it)
     zf profile --chip chips/X.yaml             # validate a chip profile
     zf doctor                                  # tools and kit present?
 
@@ -108,6 +112,27 @@ same build (the tests it names, recorded by the test run in `<build>/tests.json`
 file); `out_of_reach` - a row with an `out_of_reach` entry (the docs section with three recorded
 attempts, and its best figure), which stays listed. It is empty only when every row is met and
 every item built. `ZF_BUILD` chooses the build (CI: `build/test-run`).
+
+**A row once met fails CI when missed.** spec/met.yaml records what the committed design meets in the
+build `make test` makes: for every row of the table, the measurements that fail and the points not
+measured ("met" when there are none), each named by where it was taken (`post` for post-layout, `mismatch`
+for a Monte Carlo figure, then corner/temp/vdd), and for every item whether it is built. `zf unmet` holds
+its build to that record after printing the list, and exits 1 when they differ, naming each row and
+point: **lost** is a measurement failing at a point the record measured with no failure there, a point not
+measured that the record has measured, an item no longer built (a row met in the record and missed now
+says "met in the record, missed now"); **gained** is a failure or gap the record holds that the build no
+longer has (a point measured now that the record did not measure, whatever it reads), or an item built
+now: the design may be better, but the record is out of date, and a later loss of what was gained would
+pass unseen. tests/test_met_record.py holds this on made-up tables (each kind and side of a limit just
+past and just inside at one of two points, post-layout, Monte Carlo, a garbled or missing record), and
+tests/faults/test_met_record_faults.py on design edits applied to copies: the case c-row-regression (the
+buffer's back-termination 16.5 um long: buf_s22_b1 lost at ss 125 C 1.32 V) and the LNA's Cp 10 % larger
+(nf_b1's nominal figure at ss 125 C 1.08 V and s11_b2 at ss -40 C 1.08 V lost). `zf unmet --record` writes the record from the build
+(the command and commit go in its `made` line); it is written from the results of `make test` and
+committed with the change that moved them. A record that is missing, not YAML, or does not name exactly
+the table's rows and the checklist's items stops `zf unmet` with a one-line error (exit 2). The record is
+of the default profile, the only one in chips/: a build of another profile is held to it as well.
+`zf unmet` exits 0 when the build agrees with the record, whatever the list holds.
 
 ## Buffer and tile (src/zf/blocks/buffer, src/zf/blocks/tile)
 
@@ -209,8 +234,12 @@ catches it.
   are not in it (docs/lna_signoff.md).
 - Package versions are pinned to the newest the Python 3.11 registry serves
   (numpy 2.4.6, the 2.5 line needs Python 3.12).
-- `zf unmet` exits 0 whatever the list holds (a row on it is a figure to report, not a failure of the
-  command); a release reads the list, not the exit code. `zf check` after a short bench passes on
+- `zf unmet` exits 0 whatever the list holds when its build agrees with the record spec/met.yaml (a row
+  never met is a figure to report, not a failure of the command); a release reads the list. It exits 1
+  when the build differs from the record. `make all` measures the rows at the points the test run does
+  (the same failures and gaps as the record), but runs no tests, so every item the record holds as built
+  reads lost in its build; `make all` prints the list and the comparison and does not take that exit
+  status (its own comes from the blocks' checks). `zf check` after a short bench passes on
   what it measured and prints every other point NOT MEASURED; only a full run can make a row leave
   the list.
 - A start-up is timed from VDD reaching the table's lowest supply (1.08 V) or 90 % of its own final
