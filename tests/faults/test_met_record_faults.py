@@ -3,8 +3,9 @@ copy of the tree: on the copy, the tile's own bench at the PVT points where the 
 (`zf bench tile --corner .. --temp .. --vdd .. --mc 0`), then the copy's `zf unmet`, held to the record
 spec/met.yaml it carries. A bench of a few points leaves every other point of the record unmeasured, so the
 command exits 1 on any copy; what tells the edit is which rows it names as failing where the record has
-them passing: exactly the rows the edit moves past their limits, at those points, and none on a copy of
-the committed tree benched at the same points.
+them passing: exactly the rows the edit moves past their limits, at those points. The committed design
+meets each of them there: the session's own bench of the committed tree (tile_short, tests/conftest.py)
+passes the same row at the same point.
 
 - the case ../shared/cases/c-row-regression (buffer_rt_long.diff: the buffer's rsil back-termination drawn
   16.5 um long instead of 13.5 um; a committed copy in tests/fixtures/c-row-regression, held to the same
@@ -20,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from patched import copy_tree, patched, zf
+from patched import patched, zf
 
 FIXTURES = Path(__file__).resolve().parents[1] / "fixtures"
 SHARED_CASES = Path(__file__).resolve().parents[3] / "shared" / "cases"
@@ -44,24 +45,19 @@ def _lost_by_failure(tree, temps: str, vdds: str) -> tuple:
     return p.returncode, p.stdout, out
 
 
-@pytest.fixture(scope="module")
-def committed(tmp_path_factory):
-    """A copy of the committed tree benched at every point the edits below are judged at: no row fails
-    there where the record has it passing."""
-    tree = copy_tree(tmp_path_factory.mktemp("committed"))
-    code, _, lost = _lost_by_failure(tree, "-40,125", "1.08,1.32")
-    return code, lost
+def _committed_passes(tile_short, rid: str, point: tuple) -> None:
+    """The session's bench of the committed tree meets row `rid` at `point` (its nominal figure)."""
+    from zf.signoff import spec
+    r = spec.row(rid)
+    (m,) = [m for m in tile_short["rows"] if m["param"] == rid and not m.get(spec.MISMATCH)
+            and (m["corner"], float(m["temp"]), float(m["vdd"])) == point]
+    assert spec.margin(r, m["value"]) > 0, (rid, point, m["value"])
 
 
-def test_the_committed_tree_loses_nothing_by_a_failure(committed):
-    code, lost = committed
-    assert code == 1          # the points a four-point bench leaves unmeasured are lost
-    assert lost == {}
-
-
-def test_case_c_row_regression(tmp_path, committed):
+def test_case_c_row_regression(tmp_path, tile_short):
     """The case: its patch on a copy; `zf unmet` exits 1 and names buf_s22_b1, met in the record, failing
-    now at ss 125 C 1.32 V (S22 past -10 dB), and no other row failing."""
+    now at ss 125 C 1.32 V (S22 past -10 dB), and no other row failing; the committed design meets it there."""
+    _committed_passes(tile_short, "buf_s22_b1", ("ss", 125.0, 1.32))
     fixture = FIXTURES / "c-row-regression" / "buffer_rt_long.diff"
     shared = SHARED_CASES / "c-row-regression" / "buffer_rt_long.diff"
     assert shared.is_file(), f"the case is not beside the repository: {shared}"
@@ -75,9 +71,11 @@ def test_case_c_row_regression(tmp_path, committed):
     assert "LOST   row buf_s22_b1: met in the record, missed now: " in out
 
 
-def test_gate_tank_cp_larger(tmp_path, committed):
+def test_gate_tank_cp_larger(tmp_path, tile_short):
     """lna_cp_larger.diff: nf_b1 (on the list for its Monte Carlo figure; its nominal figure met) and s11_b2
-    (met) named, each failing at its one point, and no other row."""
+    (met) named, each failing at its one point, and no other row; the committed design meets both there."""
+    _committed_passes(tile_short, "nf_b1", ("ss", 125.0, 1.08))
+    _committed_passes(tile_short, "s11_b2", ("ss", -40.0, 1.08))
     tree = patched(tmp_path, "lna_cp_larger.diff", LNA_DESIGN)
     code, out, lost = _lost_by_failure(tree, "-40,125", "1.08")
     assert code == 1

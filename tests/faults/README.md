@@ -59,8 +59,8 @@ A patch goes stale when the lines it changes are edited. Remake it against the n
 | sp_mu_greatest: mu over 0.1-20 GHz read as its greatest value | extraction: one line of the figures | src/zf/bench/sparams.py (`sp_mu_greatest.diff`) | the same command: lna_mu_min differs; tests/test_sparams.py fails | test_planted_extraction_faults_are_caught[sp_mu_greatest.diff-...] |
 | sp_s21_band_greatest: S21's least value across each band read as its greatest | extraction: one line of the figures | src/zf/bench/sparams.py (`sp_s21_band_greatest.diff`) | the same command: the detail's s21_b1_min, s21_b2_min differ; tests/test_sparams.py fails | test_planted_extraction_faults_are_caught[sp_s21_band_greatest.diff-...] |
 | tile_s22_bands_swapped: the tile's S22 rows given each other's band | the tile's row table | src/zf/blocks/tile/bench.py (`tile_s22_bands_swapped.diff`) | the same command: buf_s22_b1 and buf_s22_b2 differ from the reading | test_planted_extraction_faults_are_caught[tile_s22_bands_swapped.diff-...] |
-| the case c-row-regression: the buffer's rsil back-termination Rt drawn 16.5 um long instead of 13.5 um | design module: a device size | src/zf/blocks/buffer/__init__.py (../shared/cases/c-row-regression/buffer_rt_long.diff; a copy in tests/fixtures/c-row-regression, held to the same bytes; applied with two lines of context, as its third line above the change is the buffer's current of an earlier tree) | `zf bench tile --corner ss --temp 125 --vdd 1.32 --mc 0`, then `zf unmet` held to the record spec/met.yaml: exit 1, buf_s22_b1 named met in the record and failing now at ss/125/1.32, no other row failing where the record has it passing (a copy of the committed tree benched at the same points: none) | tests/faults/test_met_record_faults.py::test_case_c_row_regression |
-| cp_larger: the LNA's gate-tank Cp 28.17 um square instead of 26.86 um (10 % more area) | design YAML: a device size | src/zf/blocks/lna/design_sensor_hub.yaml (`lna_cp_larger.diff`) | `zf bench tile --corner ss --temp=-40,125 --vdd 1.08 --mc 0`, then `zf unmet`: exit 1, nf_b1 failing at ss/125/1.08 (a row on the list for its Monte Carlo figure alone, its nominal figure there recorded as met) and s11_b2 at ss/-40/1.08, no other row | tests/faults/test_met_record_faults.py::test_gate_tank_cp_larger |
+| the case c-row-regression: the buffer's rsil back-termination Rt drawn 16.5 um long instead of 13.5 um | design module: a device size | src/zf/blocks/buffer/__init__.py (../shared/cases/c-row-regression/buffer_rt_long.diff; a copy in tests/fixtures/c-row-regression, held to the same bytes; applied with two lines of context, as its third line above the change is the buffer's current of an earlier tree) | `zf bench tile --corner ss --temp 125 --vdd 1.32 --mc 0`, then `zf unmet` held to the record spec/met.yaml: exit 1, buf_s22_b1 named met in the record and failing now at ss/125/1.32, no other row failing where the record has it passing; the session's bench of the committed tree passes buf_s22_b1 there | tests/faults/test_met_record_faults.py::test_case_c_row_regression |
+| cp_larger: the LNA's gate-tank Cp 28.17 um square instead of 26.86 um (10 % more area) | design YAML: a device size | src/zf/blocks/lna/design_sensor_hub.yaml (`lna_cp_larger.diff`) | `zf bench tile --corner ss --temp=-40,125 --vdd 1.08 --mc 0`, then `zf unmet`: exit 1, nf_b1 failing at ss/125/1.08 (a row on the list for its Monte Carlo figure alone, its nominal figure there recorded as met) and s11_b2 at ss/-40/1.08, no other row; the session's bench of the committed tree passes both there | tests/faults/test_met_record_faults.py::test_gate_tank_cp_larger |
 
 tests/faults/test_patched.py checks the mechanism itself. A stale patch fails, and so does a patch that
 changes a file it does not name. A copy inside another git repository is still patched: git must not
