@@ -114,7 +114,7 @@ def test_negative_sample_count_is_a_one_line_error(opt, capsys):
     from zf.cli import main
     assert main(["bench", "vref", opt, "-3"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
-    assert len(err) == 1 and opt in err[0] and "positive count" in err[0]
+    assert len(err) == 1 and opt in err[0] and "whole number >= 0" in err[0]
 
 
 def test_started_state_window():

@@ -1,11 +1,10 @@
 """zf: the zoned-front command line."""
 from __future__ import annotations
 
-import argparse
 import json
 import sys
 
-from zf import RESULTS
+from zf import RESULTS, args
 from zf.errors import ZfError
 
 
@@ -36,21 +35,65 @@ def cmd_size(a):
     return 0
 
 
+SPICE_NAME = r"[A-Za-z_][A-Za-z0-9_]*"
+
+
+def _freqs_ghz(s: str) -> list[float]:
+    """--freq of `zf spiral`: one frequency or a comma list, GHz, each inside the S-parameter sweep's span
+    (where the project uses the model)."""
+    import math
+    from zf.bench import sparams
+    lo, hi = sparams.F_START / 1e9, sparams.F_STOP / 1e9
+    parts = [x.strip() for x in str(s).split(",")]
+    try:
+        if not all(parts):
+            raise ValueError
+        fs = [float(x) for x in parts]
+    except ValueError:
+        raise ZfError(f"--freq: '{s}' is not a frequency in GHz or a comma list of them; write e.g. --freq 2.45,5.3")
+    for f in fs:
+        if not (math.isfinite(f) and lo <= f <= hi):
+            raise ZfError(f"--freq: {f:g} GHz is outside {lo:g}..{hi:g} GHz, the span the benches sweep; give "
+                          f"frequencies inside it")
+    return fs
+
+
 def cmd_spiral(a):
+    import re
+    from pathlib import Path
     from zf.hand import spiral
     from zf.profile import parse_quantity
+    freqs = _freqs_ghz(a.freq)
+    geometry = [k for k in ("turns", "width", "space", "din") if getattr(a, k) is not None]
+    if a.name is not None and not re.fullmatch(SPICE_NAME, a.name):
+        raise ZfError(f"--name: '{a.name}' is not a SPICE subckt name; use letters, digits and _ (not first a digit)")
+    if a.out is not None and Path(a.out).is_dir():
+        raise ZfError(f"--out: {a.out} is a folder; give the file to write, e.g. {Path(a.out) / 'spiral.sp'}")
     if a.solve:
+        if geometry:
+            raise ZfError(f"--{geometry[0]}: --solve chooses the geometry; give either --solve or --turns, --width, "
+                          f"--space and --din")
+        if a.shape not in (None, "octagon"):
+            raise ZfError(f"--shape {a.shape}: --solve chooses an octagon, the only shape the layout draws; "
+                          f"leave --shape out")
+        if len(freqs) > 1:
+            raise ZfError(f"--freq {a.freq}: --solve chooses the geometry of the highest Q at one frequency; give "
+                          f"one (e.g. --freq {freqs[0]:g}), then report that geometry at a list with --turns, "
+                          f"--width, --space and --din")
         L = parse_quantity(a.solve if a.solve.endswith("H") else a.solve + "H", "H", "--solve")
-        f = float(a.freq) * 1e9
+        if not L > 0:
+            raise ZfError(f"--solve {a.solve}: give the inductance to reach, > 0 (e.g. 2.5n)")
         from zf.layout.spiral import fits
-        m = spiral.solve(L, f, a.dout_max, drawable=fits)
+        m = spiral.solve(L, freqs[0] * 1e9, a.dout_max, drawable=fits)
     else:
-        missing = [k for k in ("turns", "width", "space", "din") if getattr(a, k) is None]
+        missing = [k for k in ("turns", "width", "space", "din") if k not in geometry]
         if missing:
             raise ZfError(f"--{missing[0]} is missing: give --turns, --width, --space and --din (um), or --solve L")
-        m = spiral.build(spiral.Geometry(a.shape, a.turns, a.width, a.space, a.din))
-    freqs = [float(x) * 1e9 for x in str(a.freq).split(",")]
-    r = spiral.report(m, freqs)
+        m = spiral.build(spiral.Geometry(a.shape or "octagon", a.turns, a.width, a.space, a.din))
+        if m.geom.dout_um > a.dout_max:
+            raise ZfError(f"--turns/--width/--space/--din: the outer size is {m.geom.dout_um:.1f} um, above "
+                          f"--dout-max {a.dout_max:g} um; give a smaller geometry (or a larger --dout-max)")
+    r = spiral.report(m, [f * 1e9 for f in freqs])
     g = m.geom
     print(f"{g.shape}: n={g.turns} w={g.width_um} um s={g.space_um} um din={g.din_um} um dout={g.dout_um:.2f} um")
     print(f"L = {r['L_nH']:.4f} nH (modified Wheeler)  Rdc = {r['Rdc_ohm']:.3f} ohm  Cs = {r['Cs_fF']:.2f} fF  "
@@ -61,7 +104,6 @@ def cmd_spiral(a):
     print(f"peak Q = {r['q_peak']:.2f} at {r['f_q_peak_ghz']:.2f} GHz; self-resonance {r['srf_ghz']:.2f} GHz")
     name = a.name or f"zf_spiral_{g.shape[:3]}_n{g.turns}_w{g.width_um:g}_s{g.space_um:g}_d{g.din_um:g}".replace(".", "p")
     out = a.out or str(RESULTS / f"{name}.sp")
-    from pathlib import Path
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(m.subckt(name))
     print(f"wrote subckt {name} to {out}")
@@ -76,6 +118,7 @@ def cmd_spec(a):
 
 def cmd_check(a):
     from zf.signoff import spec
+    spec.block_arg(a.block)
     return 0 if spec.check(a.block, post=a.post) else 1
 
 
@@ -129,7 +172,7 @@ def cmd_signoff(a):
 
 
 def build_parser():
-    p = argparse.ArgumentParser(prog="zf", description="zoned-front: SG13G2 dual-band receive front-end tile")
+    p = args.Parser(prog="zf", description="zoned-front: SG13G2 dual-band receive front-end tile")
     sub = p.add_subparsers(dest="cmd", required=True)
 
     s = sub.add_parser("size", help="hand analysis: size a block (lna)")
@@ -140,15 +183,18 @@ def build_parser():
     s.set_defaults(fn=cmd_size)
 
     s = sub.add_parser("spiral", help="our spiral inductor model: L, R(f), C, Q(f), SRF, SPICE subckt")
-    s.add_argument("--shape", default="octagon", choices=["square", "hexagon", "octagon"])
-    s.add_argument("--turns", type=int)
-    s.add_argument("--width", type=float, help="trace width, um")
-    s.add_argument("--space", type=float, help="turn spacing, um")
-    s.add_argument("--din", type=float, help="inner diameter, um")
-    s.add_argument("--freq", default="2.45", help="frequency (GHz), or a comma list")
-    s.add_argument("--solve", help="required inductance (e.g. 2.5n): choose the highest-Q geometry at --freq")
-    s.add_argument("--dout-max", type=float, default=300.0, help="largest outer size for --solve, um")
-    s.add_argument("--name", help="subckt name")
+    s.add_argument("--shape", choices=["square", "hexagon", "octagon"], help="default octagon (--solve: octagon only)")
+    s.add_argument("--turns", type=args.count(1))
+    s.add_argument("--width", type=args.positive, help="trace width, um")
+    s.add_argument("--space", type=args.positive, help="turn spacing, um")
+    s.add_argument("--din", type=args.positive, help="inner diameter, um")
+    s.add_argument("--freq", default="2.45", help="frequency (GHz), or a comma list (one with --solve); inside the "
+                                                  "benches' sweep, 0.1-20 GHz")
+    s.add_argument("--solve", help="required inductance (e.g. 2.5n): choose the highest-Q geometry at --freq "
+                                   "(instead of --turns, --width, --space, --din)")
+    s.add_argument("--dout-max", type=args.positive, default=300.0,
+                   help="largest outer size, um: --solve searches within it, a given geometry must lie within it")
+    s.add_argument("--name", help="subckt name (letters, digits, _)")
     s.add_argument("--out", help="where to write the subckt (default build/results/<name>.sp)")
     s.set_defaults(fn=cmd_spiral)
 
@@ -197,13 +243,57 @@ def build_parser():
     # `zf bench tile|buffer` (zf.blocks.tile.cli)
     from zf.blocks.tile.cli import add_cli as _tile_cli
     _tile_cli(sub)
+    p.zf_commands = sub.choices
+    _mark_takes(sub.choices)
     return p
 
 
+# The options each block takes, by command (the option's dest): any other option given with the block is a
+# one-line error, and each option's help lists the blocks that take it. One table for both.
+TAKES = {
+    "bench": {
+        "lna": ("corner", "temp", "vdd", "short", "rows", "chip"),
+        "vref": ("corner", "temp", "vdd", "short", "rows", "mc", "seed", "corner_mc"),
+        "bias": ("corner",),
+        "tile": ("corner", "temp", "vdd", "short", "chip", "mc", "seed", "spiral_r"),
+        "buffer": ("short", "chip"),
+    },
+    "gds": {"testblock": (), "lna": ("chip",)},
+    "signoff": {"testblock": ("rc",), "lna": ("chip", "no_rebench")},
+}
+
+
+def _options(p) -> list:
+    return [act for act in p._actions if act.option_strings and act.dest != "help"]
+
+
+def _mark_takes(commands) -> None:
+    """Each option of a command in TAKES: its help ends with the blocks that take it."""
+    for cmd, blocks in TAKES.items():
+        for act in _options(commands[cmd]):
+            who = [b for b, takes in blocks.items() if act.dest in takes]
+            act.help = f"{act.help or ''} [{', '.join(who) if who else 'no block'}]".strip()
+
+
+def check_takes(commands, a) -> None:
+    """An option given (not at its default) with a block that does not take it: a one-line error."""
+    blocks = TAKES.get(a.cmd)
+    if blocks is None:
+        return
+    takes = blocks[a.block]
+    for act in _options(commands[a.cmd]):
+        if act.dest not in takes and getattr(a, act.dest) != act.default:
+            names = ", ".join(x.option_strings[0] for x in _options(commands[a.cmd]) if x.dest in takes) or "no option"
+            raise ZfError(f"{act.option_strings[0]}: `zf {a.cmd} {a.block}` does not take it (it takes {names}); "
+                          f"leave it out")
+
+
 def main(argv=None) -> int:
-    args = build_parser().parse_args(argv)
+    p = build_parser()
     try:
-        return args.fn(args)
+        a = p.parse_args(argv)
+        check_takes(p.zf_commands, a)
+        return a.fn(a)
     except ZfError as e:
         msg = str(e)
         first, _, rest = msg.partition("\n")

@@ -61,16 +61,103 @@ def pdk_root() -> Path:
     return p
 
 
+# Every file and folder of the kit the flow reads, relative to $PDK_ROOT/ihp-sg13g2, by what it is; a
+# folder (a trailing /) must hold something. The doctor checks each, with the model files the listed ones
+# include, the OSDI models the .spiceinit loads and every library section the corners name
+# (kit_missing); every path below is one of these (kit_file names a missing one).
+MODELS = "libs.tech/ngspice/models"
+KIT_FILES = {
+    "the ngspice models": ("libs.tech/ngspice/.spiceinit",
+                           *(f"{MODELS}/{f}" for f in ("cornerMOSlv.lib", "cornerHBT.lib", "cornerRES.lib",
+                                                       "cornerCAP.lib", "sg13g2_moslv_mismatch.lib",
+                                                       "sg13g2_moslv_mod_mismatch.lib", "resistors_mod.lib"))),
+    "the DRC deck": ("libs.tech/klayout/tech/drc/run_drc.py", "libs.tech/klayout/tech/drc/ihp-sg13g2.drc",
+                     "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+                     "libs.tech/klayout/tech/drc/rule_decks/"),
+    "the LVS deck": ("libs.tech/klayout/tech/lvs/run_lvs.py", "libs.tech/klayout/tech/lvs/sg13g2.lvs",
+                     "libs.tech/klayout/tech/lvs/rule_decks/"),
+    "the KLayout technology and PCells": ("libs.tech/klayout/tech/sg13g2.lyp", "libs.tech/klayout/tech/sg13g2.lyt",
+                                          "libs.tech/klayout/tech/pymacros/",
+                                          "libs.tech/klayout/python/sg13g2_pycell_lib/"),
+    "the Magic technology": ("libs.tech/magic/ihp-sg13g2.magicrc", "libs.tech/magic/ihp-sg13g2.tech"),
+    "the layer stack (ITF)": ("libs.tech/parasitics/itf/sg13g2_typ.itf",),
+}
+
+
+def _present(p: Path, folder: bool) -> bool:
+    if folder:
+        return p.is_dir() and any(p.iterdir())
+    return p.is_file() and p.stat().st_size > 0
+
+
+def kit_file(rel: str) -> Path:
+    """A file of the kit (a path of KIT_FILES, or a model file under MODELS) that must be there."""
+    p = pdk_root() / rel.rstrip("/")
+    if not _present(p, rel.endswith("/")):
+        raise ZfError(f"the kit lacks $PDK_ROOT/{KIT_NAME}/{rel} (or it is empty), which the flow reads: "
+                      f"install the IHP open PDK complete there (`zf doctor` lists every missing file)")
+    return p
+
+
+def model_file(name: str) -> Path:
+    return kit_file(f"{MODELS}/{name}")
+
+
+_REF = re.compile(r"^\s*(?:\.include|\.inc|\.lib)\s+['\"]?([^\s'\"]+\.[A-Za-z]+)['\"]?", re.I | re.M)
+_OSDI = re.compile(r"^\s*osdi\s+['\"]?([^'\"\s]+)", re.M)
+
+
+def kit_missing() -> list[tuple[str, str]]:
+    """What the flow reads and the kit lacks, as (what, path under $PDK_ROOT/ihp-sg13g2): the files of
+    KIT_FILES, the model files they include (followed through), the OSDI models the .spiceinit loads and
+    the library sections the corners name (path 'file: section')."""
+    root = pdk_root()
+    out = []
+    for what, rels in KIT_FILES.items():
+        out += [(what, r) for r in rels if not _present(root / r.rstrip("/"), r.endswith("/"))]
+    models = "the ngspice models"
+    listed = [r for r in KIT_FILES[models] if r.startswith(MODELS)]
+    todo = [r for r in listed if _present(root / r, False)]
+    seen = set(listed)
+    texts = {}
+    while todo:
+        rel = todo.pop()
+        text = texts[rel] = (root / rel).read_text(errors="replace")
+        for ref in _REF.findall(text):
+            r = f"{MODELS}/{ref}"
+            if r in seen:
+                continue
+            seen.add(r)
+            if _present(root / r, False):
+                todo.append(r)
+            else:
+                out.append((models, r))
+    si = root / KIT_FILES[models][0]
+    if _present(si, False):
+        for ref in _OSDI.findall(si.read_text(errors="replace")):
+            path = ref.replace("$PDK_ROOT", str(root.parent)).replace("$PDK", KIT_NAME)
+            if not _present(Path(path), False):
+                out.append((models, str(Path(path).relative_to(root)) if Path(path).is_relative_to(root) else ref))
+    for lib, (fname, sections) in CORNER_LIBS.items():
+        rel = f"{MODELS}/{fname}"
+        if rel not in texts:
+            continue
+        have = {s.lower() for s in re.findall(r"^\s*\.lib\s+(\S+)\s*$", texts[rel], re.I | re.M)}
+        want = [s + sfx for s in sections.values() for sfx in ("", "_mismatch")] + [STAT_SECTIONS[lib]]
+        out += [(models, f"{rel}: {s}") for s in dict.fromkeys(want) if s.lower() not in have]
+    return out
+
+
 def ngspice_dir() -> Path:
     return pdk_root() / "libs.tech" / "ngspice"
 
 
 def models_dir() -> Path:
-    return ngspice_dir() / "models"
+    return pdk_root() / MODELS
 
 
 def spiceinit() -> Path:
-    return ngspice_dir() / ".spiceinit"
+    return kit_file("libs.tech/ngspice/.spiceinit")
 
 
 def klayout_tech_dir() -> Path:
@@ -78,7 +165,7 @@ def klayout_tech_dir() -> Path:
 
 
 def itf_file() -> Path:
-    return pdk_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+    return kit_file("libs.tech/parasitics/itf/sg13g2_typ.itf")
 
 
 def sim_env() -> dict:
@@ -206,7 +293,7 @@ def stack() -> Stack:
 @functools.lru_cache(maxsize=1)
 def mim_cap_per_um2() -> float:
     """MIM capacitance density (F/um^2) from the kit's typical cap corner."""
-    text = (models_dir() / "cornerCAP.lib").read_text()
+    text = model_file("cornerCAP.lib").read_text()
     m = re.search(r"\.LIB\s+cap_typ\s*\n\s*\.param\s+cap_carea\s*=\s*([0-9.eE+-]+)", text)
     if not m:
         raise ZfError("could not read cap_carea from cornerCAP.lib: the kit version is not supported")
@@ -219,7 +306,7 @@ def mos_mismatch(dev: str = "nmos") -> dict:
     """The kit's mismatch coefficients of the lv MOS (sg13g2_moslv_mismatch.lib): delvto (V um) and factuo
     (relative, um), whose sigma the model divides by sqrt(m W L) in um^2, and dw, dl (m), drawn once per
     instance whatever its m."""
-    text = (models_dir() / MISMATCH_INCLUDES[0]).read_text()
+    text = model_file(MISMATCH_INCLUDES[0]).read_text()
     out = {}
     for k in ("delvto", "factuo", "dw", "dl"):
         m = re.search(rf"sg13g2_lv_{dev}_{k}_mm\s*=\s*([0-9.eE+-]+)", text)
@@ -245,7 +332,7 @@ def stack_poly_rsh() -> float:
 def res_sheet(kind: str, corner: str = "tt") -> float:
     """Sheet resistance (ohm/sq) of rppd, rhigh or rsil at a corner, from the kit's cornerRES.lib."""
     fname, sections = CORNER_LIBS["res"]
-    text = (models_dir() / fname).read_text()
+    text = model_file(fname).read_text()
     sec = re.search(rf"\.LIB\s+{sections[corner]}\s*\n(.*?)\.ENDL", text, re.S | re.I)
     m = sec and re.search(rf"rsh_{kind}\s*=\s*([0-9.eE+-]+)", sec.group(1))
     if not m:
@@ -257,7 +344,7 @@ def res_sheet(kind: str, corner: str = "tt") -> float:
 def metal_tc1() -> float:
     """Linear temperature coefficient (1/K, referred to 27 C) of the aluminium interconnect: the TC1 of
     the kit's `Rparasitic` model (resistors_mod.lib), which its extraction flow puts on wiring R."""
-    text = (models_dir() / "resistors_mod.lib").read_text()
+    text = model_file("resistors_mod.lib").read_text()
     m = re.search(r"\.subckt\s+Rparasitic\b.*?\.param[^\n]*?\bTC1\s*=\s*([0-9.eE+-]+)", text, re.S | re.I)
     if not m:
         raise ZfError("could not read the TC1 of Rparasitic from resistors_mod.lib: the kit version is not supported")
@@ -317,6 +404,15 @@ def doctor() -> str:
     """Every tool and the kit the flow needs, or a one-line error naming what is missing and the fix."""
     require_tools()
     pdk_root()
+    missing = kit_missing()
+    if missing:
+        groups = {}
+        for what, rel in missing:
+            groups.setdefault(what, []).append(rel)
+        named = "; ".join(f"{what}: {rels[0]}" + (f" and {len(rels) - 1} more" if len(rels) > 1 else "")
+                          for what, rels in groups.items())
+        raise ZfError(f"the kit at $PDK_ROOT/{KIT_NAME} lacks {len(missing)} of the files the flow reads ({named}); "
+                      f"install the IHP open PDK complete there")
     v = ngspice_version()
     if v < NGSPICE_MIN:
         raise ZfError(f"ngspice {v} is too old: install ngspice {NGSPICE_MIN} or newer")
@@ -329,15 +425,15 @@ def doctor() -> str:
 
 
 def drc_script() -> Path:
-    return klayout_tech_dir() / "tech" / "drc" / "run_drc.py"
+    return kit_file("libs.tech/klayout/tech/drc/run_drc.py")
 
 
 def lvs_script() -> Path:
-    return klayout_tech_dir() / "tech" / "lvs" / "run_lvs.py"
+    return kit_file("libs.tech/klayout/tech/lvs/run_lvs.py")
 
 
 def magicrc() -> Path:
-    return pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    return kit_file("libs.tech/magic/ihp-sg13g2.magicrc")
 
 
 def magic_env(run: Path) -> dict:
@@ -347,7 +443,7 @@ def magic_env(run: Path) -> dict:
 
 
 def lyp_file() -> Path:
-    return klayout_tech_dir() / "tech" / "sg13g2.lyp"
+    return kit_file("libs.tech/klayout/tech/sg13g2.lyp")
 
 
 @functools.lru_cache(maxsize=1)
@@ -376,5 +472,5 @@ def layer(name: str) -> tuple:
 def drc_rules() -> dict:
     """Rule values (um) the kit's DRC deck uses, from its sg13g2_tech_default.json."""
     import json
-    p = klayout_tech_dir() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    p = kit_file("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
     return json.loads(p.read_text())["drc_rules"]

@@ -5,10 +5,7 @@ from __future__ import annotations
 import itertools
 
 from zf.errors import ZfError
-from zf.kit import MOS_CORNERS
 
-TEMPS = (-40.0, 27.0, 125.0)
-VDDS = (1.08, 1.2, 1.32)
 TYPICAL = ("tt", 27.0, 1.2)
 
 
@@ -22,30 +19,60 @@ def short_points(block: str) -> tuple:
     return tuple([TYPICAL] + [p for p in worst if p != TYPICAL])
 
 
-def _list(s, conv, name, allowed=None):
+def table_grid() -> tuple:
+    """The table's corners, temperatures (C) and supplies (V) (spec/spec.yaml corners, temps_c, supply_v)."""
+    from zf.signoff import spec
+    d = spec.load()
+    return (tuple(str(c) for c in d["corners"]), tuple(float(t) for t in d["temps_c"]),
+            tuple(float(v) for v in d["supply_v"]))
+
+
+def _fmt(vals) -> str:
+    return ",".join(f"{v:g}" if isinstance(v, float) else str(v) for v in vals)
+
+
+def _list(s, conv, name, allowed, what, unit=""):
+    """A --corner/--temp/--vdd list: None when not given, else its values (each once), each one of the table's."""
     if s is None:
         return None
+    parts = [x.strip() for x in str(s).split(",")]
+    eg = f"--{name}={_fmt(allowed[::2])}"
     try:
-        vals = [conv(x) for x in str(s).split(",") if x.strip()]
+        if not all(parts):
+            raise ValueError
+        vals = [conv(x) for x in parts]
     except ValueError:
-        raise ZfError(f"--{name}: '{s}' is not a comma list; write e.g. --{name} {','.join(map(str, allowed or []))}")
-    if allowed is not None:
-        bad = [v for v in vals if v not in allowed]
-        if bad:
-            raise ZfError(f"--{name}: '{bad[0]}' is not one of {','.join(map(str, allowed))}")
-    return vals
+        raise ZfError(f"--{name}: '{s}' is not a comma list of {what}; write e.g. {eg}")
+    u = f" {unit}" if unit else ""
+    for v in vals:
+        if v in allowed:
+            continue
+        if unit and not min(allowed) <= v <= max(allowed):
+            raise ZfError(f"--{name}: {v:g}{u} is outside the table's {what}, {min(allowed):g}..{max(allowed):g}{u}; "
+                          f"give some of its points {_fmt(allowed)}{u} (spec/spec.yaml), e.g. {eg}")
+        shown = f"{v:g}{u}" if unit else repr(v)
+        raise ZfError(f"--{name}: {shown} is not one of the table's {what} ({_fmt(allowed)}{u}, spec/spec.yaml), "
+                      f"the points the benches run at; give some of them, e.g. {eg}")
+    return list(dict.fromkeys(vals))
+
+
+def pvt_lists(corners=None, temps=None, vdds=None) -> tuple:
+    """The --corner, --temp and --vdd lists of a command, each checked against the table: (corners, temps,
+    vdds), each None when not given."""
+    cs, ts, vs = table_grid()
+    return (_list(corners, str, "corner", cs, "corners"), _list(temps, float, "temp", ts, "temperatures", "C"),
+            _list(vdds, float, "vdd", vs, "supplies", "V"))
 
 
 def points(corners=None, temps=None, vdds=None, short=False, block: str = "lna") -> list[tuple]:
     """[(corner, temp_c, vdd)]. short: the block's short set (short_points), filtered by the given lists."""
-    cs = _list(corners, str, "corner", MOS_CORNERS)
-    ts = _list(temps, float, "temp")
-    vs = _list(vdds, float, "vdd")
+    cs, ts, vs = pvt_lists(corners, temps, vdds)
     if short:
         pts = [p for p in short_points(block) if (cs is None or p[0] in cs) and (ts is None or p[1] in ts)
                and (vs is None or p[2] in vs)]
     else:
-        pts = list(itertools.product(cs or MOS_CORNERS, ts or TEMPS, vs or VDDS))
+        all_c, all_t, all_v = table_grid()
+        pts = list(itertools.product(cs or all_c, ts or all_t, vs or all_v))
     if not pts:
         raise ZfError("no PVT point left: the --corner/--temp/--vdd lists exclude every point of the set")
     return pts
@@ -53,7 +80,7 @@ def points(corners=None, temps=None, vdds=None, short=False, block: str = "lna")
 
 def is_full(pts) -> bool:
     """Whether the points are the whole corner x temperature x supply grid of the table."""
-    return set(itertools.product(MOS_CORNERS, TEMPS, VDDS)) <= {(c, float(t), float(v)) for c, t, v in pts}
+    return set(itertools.product(*table_grid())) <= {(c, float(t), float(v)) for c, t, v in pts}
 
 
 def stated(pts) -> dict:

@@ -110,7 +110,11 @@ def run_deck(deck: Deck, group: str = "misc") -> Result:
 
 def jobs_default() -> int:
     env = os.environ.get("ZF_JOBS")
-    return int(env) if env else (os.cpu_count() or 2)
+    if not env:
+        return os.cpu_count() or 2
+    if not env.strip().isdigit() or int(env) < 1:
+        raise ZfError(f"ZF_JOBS='{env}': give the number of ngspice runs at once, a whole number >= 1 (e.g. ZF_JOBS=2)")
+    return int(env)
 
 
 def run_many(decks: list[Deck], group: str, jobs: int | None = None, label: str | None = None,

@@ -74,6 +74,30 @@ def rows(block: str | None = None, path: Path = SPEC) -> list[dict]:
     return [r for r in load(path)["rows"] if block is None or r["block"] == block]
 
 
+def blocks(path: Path = SPEC) -> list[str]:
+    """The table's blocks, in table order."""
+    return list(dict.fromkeys(r["block"] for r in load(path)["rows"]))
+
+
+def block_arg(block: str, what: str = "block") -> str:
+    """A block named on the command line: one of the table's, or a one-line error listing them."""
+    known = blocks()
+    if block not in known:
+        raise ZfError(f"{what} '{block}' is not a block of the table; give one of {', '.join(known)}")
+    return block
+
+
+def rows_arg(s: str, known, whose: str) -> list[str]:
+    """A --rows list: row ids, each one of `known`, each once; a one-line error names the first that is not."""
+    parts = [x.strip() for x in str(s).split(",")]
+    if not all(parts):
+        raise ZfError(f"--rows: '{s}' is not a comma list of row ids; use some of {','.join(known)}")
+    bad = [x for x in parts if x not in known]
+    if bad:
+        raise ZfError(f"--rows: '{bad[0]}' is not a row of {whose}; use some of {','.join(known)}")
+    return list(dict.fromkeys(parts))
+
+
 def bench_of(r: dict) -> str:
     """The bench whose results hold the row (results/<bench>.json): its `bench`, else its block's own."""
     return r.get("bench") or r["block"]
@@ -278,6 +302,8 @@ def fmt_requested(r: dict) -> str:
 
 
 def print_table(block: str | None = None) -> None:
+    if block is not None:
+        block_arg(block)
     d = load()
     print(f"NF convention: {d['nf_convention']}")
     print(f"{'id':<12} {'block':<6} {'unit':<6} {'requested':>10} {'ours':>14}  note / parameter")

@@ -19,7 +19,6 @@ from zf.bench.runner import Deck, out, run_many
 from zf.blocks import bias as B
 from zf.blocks import biasdist as D
 from zf.blocks import vref as V
-from zf.errors import ZfError
 
 TEMPS = (-40, -10, 27, 60, 90, 125)
 VDD = 1.2
@@ -175,10 +174,9 @@ def plot(o, where=RESULTS, name="bias_gm_vs_temp"):
 
 
 def main(a) -> int:
-    corners = tuple(a.corner.split(",")) if getattr(a, "corner", None) else kit.MOS_CORNERS
-    for c in corners:
-        if c not in kit.MOS_CORNERS:
-            raise ZfError(f"--corner: unknown corner '{c}'")
+    from zf.bench import fanout
+    cs = fanout.pvt_lists(getattr(a, "corner", None))[0]
+    corners = tuple(cs) if cs else kit.MOS_CORNERS
     o = run(corners=corners)
     o["startup"] = startup(corners=corners)
     RESULTS.mkdir(parents=True, exist_ok=True)

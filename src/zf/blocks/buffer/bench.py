@@ -47,7 +47,7 @@ def run(b: buf.Buffer, band_edges, corners=("tt",), temps=(27.0,), vdds=(1.2,), 
 
 
 
-def bench(prof, short: bool = True, corners=None, temps=None, vdds=None, out_dir=None) -> dict:
+def bench(prof, short: bool = True, out_dir=None) -> dict:
     """Run the buffer bench and write build/results/buffer.json for `zf check buffer`."""
     import json
 
@@ -56,8 +56,7 @@ def bench(prof, short: bool = True, corners=None, temps=None, vdds=None, out_dir
     if short:
         points = fanout.short_points("buffer")
     else:
-        points = list(itertools.product(corners or kit.MOS_CORNERS, temps or (-40.0, 27.0, 125.0),
-                                         vdds or (1.08, 1.2, 1.32)))
+        points = fanout.points()
     decks = [deck(b, c, t, v) for c, t, v in points]
     res = run_many(decks, group="buffer", label="buffer bench")
     rows = []

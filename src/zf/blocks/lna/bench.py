@@ -269,15 +269,9 @@ def bench_rows(rows: str | None) -> list[str] | None:
     """`--rows` of `zf bench lna`: the spec rows asked for (None: all, with the P1dB sweep and the noise
     split at typical, which are no rows). The S-parameter deck of each point runs whatever is asked (every
     row but iip3_b1 comes from it); iip3_b1 adds the two-tone decks."""
-    if not rows:
+    if rows is None:
         return None
-    from zf.errors import ZfError
-    want = [r.strip() for r in rows.split(",") if r.strip()]
-    known = [r["id"] for r in specmod.rows("lna")]
-    bad = [r for r in want if r not in known]
-    if bad or not want:
-        raise ZfError(f"--rows: '{bad[0] if bad else rows}' is not a row of the LNA; use some of {','.join(known)}")
-    return want
+    return specmod.rows_arg(rows, [r["id"] for r in specmod.rows("lna")], "the LNA")
 
 
 def cmd_tune(a) -> int:
@@ -289,17 +283,18 @@ def cmd_tune(a) -> int:
 
 
 def add_cli(sub) -> None:
+    from zf import args as zargs
     s = sub.add_parser("bench", help="run a block's benches over PVT (lna): results for zf check")
     s.add_argument("block", choices=["lna"])
-    s.add_argument("--corner", help="comma list of tt,ss,ff,sf,fs (default all)")
-    s.add_argument("--temp", help="comma list of temperatures in C (default -40,27,125)")
-    s.add_argument("--vdd", help="comma list of supplies in V (default 1.08,1.2,1.32)")
+    s.add_argument("--corner", help="comma list of the table's corners (tt,ss,ff,sf,fs; default all)")
+    s.add_argument("--temp", help="comma list of the table's temperatures, C (-40,27,125; default all)")
+    s.add_argument("--vdd", help="comma list of the table's supplies, V (1.08,1.2,1.32; default all)")
     s.add_argument("--short", action="store_true",
                    help="typical and each row's known worst point (spec.yaml `worst`), filtered by the lists above")
     s.add_argument("--rows", help="comma list of the block's spec rows to measure (default all). lna: the rows of "
                                   "the S-parameter deck run whatever is asked, iip3_b1 adds the two-tone; the P1dB "
                                   "sweep and the noise split run only without --rows. vref: vref_pm, vref, "
-                                  "vref_tc, iref, psrr_1k, startup")
+                                  "vref_tc, iref, psrr_1k, startup, vref_spread (with --mc)")
     s.add_argument("--chip", help="chip profile YAML (default chips/sensor_hub.yaml)")
     s.set_defaults(fn=cmd_bench)
 
@@ -307,7 +302,7 @@ def add_cli(sub) -> None:
                                        "writes the committed design YAML")
     s.add_argument("block", choices=["lna"])
     s.add_argument("--chip", help="chip profile YAML (default chips/sensor_hub.yaml)")
-    s.add_argument("--iters", type=int, default=20, help="Levenberg-Marquardt iterations (each: one parallel "
+    s.add_argument("--iters", type=zargs.count(1), default=20, help="Levenberg-Marquardt iterations (each: one parallel "
                    "Jacobian over the tune points)")
     s.add_argument("--fresh", action="store_true", help="start from the hand design, not the committed one")
     s.add_argument("--wiring", help="tune against the layout's extracted wiring capacitors as well "

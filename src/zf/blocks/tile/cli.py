@@ -34,10 +34,6 @@ def _bench(a):
                                getattr(a, "vdd", None))
         k = getattr(a, "spiral_r", None)
         if k is not None:
-            if not k > 0:
-                from zf.errors import ZfError
-                raise ZfError(f"--spiral-r {k:g}: give the factor on every spiral's series R, a number > 0 "
-                              f"(e.g. 1.5)")
             worst = bench.spiral_r_sensitivity(prof, k, cur)
             print(f"the tile's small-signal rows with every spiral's series R x{k:g} at {len(cur)} points "
                   f"(a sensitivity: {RESULTS / 'tile_spiral_r.json'}, it gates nothing):")
@@ -61,6 +57,7 @@ def _bench(a):
 
 def add_cli(sub) -> None:
     p = _extend(sub, "bench", ("tile", "buffer"), _bench, "run a block's benches")
-    p.add_argument("--spiral-r", type=float, dest="spiral_r",
+    from zf import args as zargs
+    p.add_argument("--spiral-r", type=zargs.positive, dest="spiral_r",
                    help="tile: a sensitivity, not a bench: the small-signal rows at every point the lists allow "
                         "with every spiral's series R times this factor (e.g. 1.5); gates nothing")

@@ -71,7 +71,7 @@ COST_TC_POINT, COST_LOOP, COST_SU_FAST, COST_SU_LONG, COST_PSRR = 0.07, 2.0, 9.0
 # ---------------------------------------------------------------- Monte Carlo libraries
 def _section(fname: str, sec: str) -> str:
     import re
-    text = (kit.models_dir() / fname).read_text()
+    text = kit.model_file(fname).read_text()
     m = re.search(rf"^\.LIB\s+{sec}\s*\n(.*?)^\.ENDL", text, re.S | re.I | re.M)
     if not m:
         raise ZfError(f"kit section {sec} not found in {fname}")
@@ -599,26 +599,18 @@ def summary(out_: dict) -> None:
 def main(a) -> int:
     if a.seed is None:
         a.seed = 7
-    corners = tuple(a.corner.split(",")) if a.corner else CORNERS
-    for c in corners:
-        if c not in CORNERS:
-            raise ZfError(f"--corner: unknown corner '{c}'; use some of {','.join(CORNERS)}")
-    for opt, val in (("--mc", a.mc), ("--corner-mc", getattr(a, "corner_mc", 0))):
-        if val and val < 0:
-            raise ZfError(f"{opt}: {val} samples; give a positive count (or leave it out)")
+    cs, ts, vs = fanout.pvt_lists(a.corner, getattr(a, "temp", None), getattr(a, "vdd", None))
+    corners = tuple(cs) if cs else CORNERS
     parts = {k: True for k in PARTS}
-    if getattr(a, "rows", None):
-        want = [r.strip() for r in a.rows.split(",") if r.strip()]
+    if getattr(a, "rows", None) is not None:
         known = [r for rs in PARTS.values() for r in rs] + ["vref_spread"]
-        bad = [r for r in want if r not in known]
-        if bad:
-            raise ZfError(f"--rows: '{bad[0]}' is not a row of the reference; use some of {','.join(known)}")
+        want = spec.rows_arg(a.rows, known, "the reference")
+        if "vref_spread" in want and not a.mc:
+            raise ZfError("--rows vref_spread: the spread is the Monte Carlo's figure; give --mc N with it "
+                          "(e.g. --mc 30)")
         parts = {k: any(r in want for r in rs) for k, rs in PARTS.items()}
-    vdds = tuple(float(v) for v in a.vdd.split(",")) if getattr(a, "vdd", None) else VDDS
-    temps = tuple(float(t) for t in a.temp.split(",")) if getattr(a, "temp", None) else None
-    for v in vdds:
-        if v not in VDDS:
-            raise ZfError(f"--vdd: {v:g} V is not a supply of the table; use some of {','.join(map(str, VDDS))}")
+    vdds = tuple(vs) if vs else VDDS
+    temps = tuple(ts) if ts else None
     o = run(corners=corners, short=a.short, mc=a.mc or 0, seed=a.seed, vdds=vdds, temps=temps,
             **{f"do_{k}": on for k, on in parts.items()})
     if getattr(a, "corner_mc", 0):

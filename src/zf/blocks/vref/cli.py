@@ -41,15 +41,16 @@ def _extend(sub, name, blocks, handler, help_):
 
 
 def add_cli(sub) -> None:
+    from zf import args as zargs
     p = _extend(sub, "bench", BENCH_BLOCKS, _bench, "run a block's benches")
     if not _has(p, "--corner"):
         p.add_argument("--corner", help="comma list of tt,ss,ff,sf,fs (default all)")
     if not _has(p, "--mc"):
-        p.add_argument("--mc", type=int, default=None,
+        p.add_argument("--mc", type=zargs.count(0), default=None,
                        help="vref: Monte Carlo samples (global + mismatch, tt, 27 C; default none); tile: samples of "
                             "each corner plus mismatch at the worst points of the rows that hold under it (default 30)")
     if not _has(p, "--seed"):
-        p.add_argument("--seed", type=int, default=None,
+        p.add_argument("--seed", type=zargs.seed, default=None,
                        help="Monte Carlo seed, same seed same samples (vref: default 7; tile: the first sample's, "
                             "default 1)")
     if not _has(p, "--short"):
@@ -58,6 +59,6 @@ def add_cli(sub) -> None:
         p.add_argument("--rows", help="vref: comma list of the reference's spec rows to measure (default all): "
                                       "vref_pm, vref, vref_tc, iref, psrr_1k, startup")
     if not _has(p, "--corner-mc"):
-        p.add_argument("--corner-mc", type=int, default=0, metavar="N",
+        p.add_argument("--corner-mc", type=zargs.count(0), default=0, metavar="N",
                        help="vref: N samples of each corner plus mismatch at each supply (seeds from --seed): "
                             "start-up (1 us ramp, -40/125 C), loop gain and PSRR, TC and current")

@@ -21,8 +21,19 @@ On a fresh machine of the `chip` kind (ngspice, KLayout, Magic and the kit under
 of `requirements.txt` (numpy, scipy, matplotlib, PyYAML, pytest) and installs
 `zf` into it. Every make target first runs `zf doctor`, which stops with a
 one-line error naming what is missing and the fix: ngspice (45 or newer), klayout, magic,
-`$PYTHON_EXE` with the klayout module, or the kit. The tests stop on the same error (no test is
-skipped for a missing tool). `make test` runs the tests, then prints `zf unmet` from the results of that
+`$PYTHON_EXE` with the klayout module, or the kit, or any file of the kit the flow reads: the
+ngspice models (the .spiceinit, the corner libraries and every model file they include, each corner's
+library section, the OSDI models the .spiceinit loads), the DRC and LVS decks, the KLayout technology
+and PCells, the Magic technology and the layer stack (`zf.kit.KIT_FILES`). The tests stop on the same
+error (no test is skipped for a missing tool).
+
+Bad input stops every command with a one-line error naming the input and the fix (exit 2), before any
+deck runs or any file is written: `--corner`, `--temp` and `--vdd` take only the table's corners,
+temperatures (-40, 27, 125 C) and supplies (1.08, 1.2, 1.32 V) (spec/spec.yaml); a block refuses an
+option it does not take (each option's help lists the blocks that take it, `zf bench -h`); counts,
+seeds and factors have their least; a chip profile's fields are checked for kind, range and against the
+table (the LNA's current at most the `lna_idd` limit, the buffer's at most `buf_idd`'s); `ZF_JOBS` is
+a whole number >= 1. `make test` runs the tests, then prints `zf unmet` from the results of that
 test run (build/test-run), held to the record spec/met.yaml (below): it fails on a failing test and on a
 row the record holds as met that the run misses. `.ci/run` installs what the image lacks (apt) and runs
 `make test`. All
@@ -80,12 +91,13 @@ of this section are from `zf bench tile` (all 45 points) and `zf signoff lna` at
     zf spiral --shape octagon --turns 2 --width 12 --space 3 --din 200 --freq 2.45,5.3
                                                # L, R(f), C, Q(f), peak Q, SRF; writes the SPICE subckt
     zf spiral --solve 3n --freq 2.45 --dout-max 300   # highest-Q geometry for 3 nH at 2.45 GHz
+                                               # (one frequency; --freq inside the sweep, 0.1-20 GHz)
     zf spec [BLOCK]                            # the specification table, the user's figure beside ours
     zf check BLOCK [--post]                    # hold build/results/BLOCK.json against the table
     zf unmet [--record]                        # the one list: rows not met or not measured, items not built;
                                                # held to the record spec/met.yaml (--record: write it)
     zf profile --chip chips/X.yaml             # validate a chip profile
-    zf doctor                                  # tools and kit present?
+    zf doctor                                  # tools present, the kit's files the flow reads present?
 
 `zf check` reads `build/results/BLOCK.json` = `{"rows": [{"param": <spec row id>,
 "corner", "temp", "vdd", "value", "unit"}], "short": bool, "points": [...]}`, prints value, our
@@ -213,10 +225,13 @@ catches it.
 
 ## Choices made where the issues are silent
 
-- Chip profile fields: `bands_ghz`, `band_edges_ghz`, `lna_current`,
-  `buffer_current`, `tile_current_budget`, `supply`, `pin_side`, `pad_pitch`;
-  quantities carry units (`8mA`, `100um`). The LNA current must lie in 3-16 mA
-  (the window the hand analysis can size), the two bands 1-10 GHz and at least
+- Chip profile fields: `name`, `bands_ghz`, `band_edges_ghz`, `lna_current`,
+  `buffer_current`, `tile_current_budget`, `supply`, `pin_side`, `pad_pitch`, each once;
+  quantities carry units (`8mA`, `100um`), numbers are plain finite numbers, the name letters, digits
+  and _ (it names the chip's design files). The LNA current must lie in 3-8 mA
+  (3-16 mA is the window the hand analysis can size; the table's `lna_idd` limit is 8 mA), the buffer's
+  in 0.833-3.5 mA (two copies of its output device at least; the table's `buf_idd` limit at most),
+  the two bands 1-10 GHz and at least
   1.5:1 apart (the Lg||Cp tank needs that), each band no wider than 15 % of its
   centre, its centre and edges points of the S-parameter sweep (multiples of 25 MHz from 0.1 GHz, where
   the rows are read), and the supply is 1.2 V (the table's figure).
