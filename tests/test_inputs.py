@@ -117,7 +117,8 @@ def _not_taken():
 @pytest.mark.parametrize("cmd, block, opt, val", _not_taken())
 def test_an_option_the_block_does_not_take_is_refused(cmd, block, opt, val, capsys):
     """Every (block, option) pair TAKES leaves out, with a value the option itself accepts."""
-    _one_line(capsys, [cmd, block, opt, *val], opt, f"`zf {cmd} {block}` does not take it")
+    why = cli.WHY_NOT.get((cmd, block, opt.lstrip("-").replace("-", "_")))
+    _one_line(capsys, [cmd, block, opt, *val], opt, f"{why}; drop {opt}" if why else f"`zf {cmd} {block}` does not take it")
 
 
 @pytest.mark.parametrize("argv, fragment", [

@@ -261,6 +261,9 @@ TAKES = {
     "gds": {"testblock": (), "lna": ("chip",)},
     "signoff": {"testblock": ("rc",), "lna": ("chip", "no_rebench")},
 }
+# Why a block does not take an option, where the reason is more than that it has no use for it.
+WHY_NOT = {("signoff", "lna", "rc"): "the LNA is signed off with Magic C extraction (R+C splits the fingers the "
+                                     "rfmode devices are merged from; see signoff's extraction_why)"}
 
 
 def _options(p) -> list:
@@ -283,6 +286,9 @@ def check_takes(commands, a) -> None:
     takes = blocks[a.block]
     for act in _options(commands[a.cmd]):
         if act.dest not in takes and getattr(a, act.dest) != act.default:
+            why = WHY_NOT.get((a.cmd, a.block, act.dest))
+            if why:
+                raise ZfError(f"{act.option_strings[0]}: {why}; drop {act.option_strings[0]}")
             names = ", ".join(x.option_strings[0] for x in _options(commands[a.cmd]) if x.dest in takes) or "no option"
             raise ZfError(f"{act.option_strings[0]}: `zf {a.cmd} {a.block}` does not take it (it takes {names}); "
                           f"leave it out")

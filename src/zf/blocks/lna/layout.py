@@ -1161,9 +1161,6 @@ def cmd_gds(a) -> int:
 
 def cmd_signoff(a) -> int:
     from pathlib import Path
-    if getattr(a, "rc", False):
-        raise ZfError("--rc: the LNA is signed off with Magic C extraction (R+C splits the fingers the rfmode "
-                      "devices are merged from; see signoff's extraction_why); drop --rc")
     d = design_for(a.chip)
     rep = signoff(d, OUT, rebench=not a.no_rebench)
     for c in ("drc", "lvs", "rules", "extract"):
