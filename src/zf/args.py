@@ -35,6 +35,15 @@ def count(least: int, most: int | None = None):
     return conv
 
 
+def comma_list(s, conv=str) -> list:
+    """A comma list given on the command line, each item stripped and converted; ValueError on an empty
+    item (a stray comma) or one conv refuses. The caller names the option in its one-line error."""
+    parts = [x.strip() for x in str(s).split(",")]
+    if not all(parts):
+        raise ValueError(f"an empty item in '{s}'")
+    return [conv(x) for x in parts]
+
+
 def seed(s: str) -> int:
     return count(0, SEED_MAX)(s)
 

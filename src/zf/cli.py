@@ -11,7 +11,7 @@ from zf.errors import ZfError
 def _bands(s: str):
     from zf.profile import check_bands
     try:
-        vals = [float(x) for x in s.split(",")]
+        vals = args.comma_list(s, float)
     except ValueError:
         raise ZfError(f"--bands: '{s}' is not a list of GHz figures; write e.g. --bands 2.45,5.3")
     return check_bands(vals, "--bands")
@@ -44,11 +44,8 @@ def _freqs_ghz(s: str) -> list[float]:
     import math
     from zf.bench import sparams
     lo, hi = sparams.F_START / 1e9, sparams.F_STOP / 1e9
-    parts = [x.strip() for x in str(s).split(",")]
     try:
-        if not all(parts):
-            raise ValueError
-        fs = [float(x) for x in parts]
+        fs = args.comma_list(s, float)
     except ValueError:
         raise ZfError(f"--freq: '{s}' is not a frequency in GHz or a comma list of them; write e.g. --freq 2.45,5.3")
     for f in fs:

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import itertools
 
+from zf.args import comma_list
 from zf.errors import ZfError
 
 TYPICAL = ("tt", 27.0, 1.2)
@@ -35,12 +36,9 @@ def _list(s, conv, name, allowed, what, unit=""):
     """A --corner/--temp/--vdd list: None when not given, else its values (each once), each one of the table's."""
     if s is None:
         return None
-    parts = [x.strip() for x in str(s).split(",")]
     eg = f"--{name}={_fmt(allowed[::2])}"
     try:
-        if not all(parts):
-            raise ValueError
-        vals = [conv(x) for x in parts]
+        vals = comma_list(s, conv)
     except ValueError:
         raise ZfError(f"--{name}: '{s}' is not a comma list of {what}; write e.g. {eg}")
     u = f" {unit}" if unit else ""

@@ -89,8 +89,10 @@ def block_arg(block: str, what: str = "block") -> str:
 
 def rows_arg(s: str, known, whose: str) -> list[str]:
     """A --rows list: row ids, each one of `known`, each once; a one-line error names the first that is not."""
-    parts = [x.strip() for x in str(s).split(",")]
-    if not all(parts):
+    from zf.args import comma_list
+    try:
+        parts = comma_list(s)
+    except ValueError:
         raise ZfError(f"--rows: '{s}' is not a comma list of row ids; use some of {','.join(known)}")
     bad = [x for x in parts if x not in known]
     if bad:
