@@ -1,8 +1,8 @@
 """The constant-gm generator without its start-up circuit (bias_no_startup.diff: RSU, MSS and MSK
 removed from src/zf/blocks/bias/__init__.py), caught by the product's own `zf bench bias --corner ss`:
-its start-up ramps (1 and 100 us, -40 and 125 C, every supply, no nodeset) end with M1 at zero where the
-devices leak least (-40 C, the slow corner: in weak inversion the loop's own gain, K at zero current,
-starts it from leakage elsewhere), and the bench exits 1 naming them. The committed generator starts
+of its 12 start-up ramps (1 and 100 us, -40 and 125 C, every supply, no nodeset) at least one ends with
+M1 near zero, and only at -40 C, where the devices leak least (at 1798554: one, -40 C, 1.08 V, the 1 us
+ramp; the other eleven start from leakage); the bench exits 1 naming it. The committed generator starts
 from every one of the same ramps (the session's `zf bench bias`, tests/conftest.py)."""
 from patched import patched, results, zf
 

@@ -4,7 +4,8 @@ script) then run on the edited copy, as the sign-off runs them on the design. Ea
 the check the fault is aimed at fails, for the fault's reason, and that the checks the fault must not
 touch still pass on the same copy; the committed layout passes every one of them (the sign-off runs of
 tests/test_lna_layout.py and tests/test_layout.py, the session fixtures lna_signed and testblock_signed).
-Outputs under build/test_layout_faults/<block>/<fault>.
+Outputs under build/test-run/test_layout_faults/<block>/<fault> (zf.BUILD, which tests/conftest.py points at
+build/test-run).
 """
 from __future__ import annotations
 

@@ -4,19 +4,25 @@
 tests/conftest.py, whose currents cover all 45 points).
 
 - vref_no_startup.diff, the bandgap's own patch: without its start-up circuit the reference never leaves
-  the zero state, so the tile's power-up never settles (tile_settle). The LNA's bias comes from the
-  constant-gm generator (its own start-up), not from VREF: a dead bandgap shows as a reference that never
-  settles and an operating point the transient did not reach, not as lost gain.
+  the zero state, so the tile's power-up never settles (tile_settle). The currents the distribution takes
+  from the bandgap (its ibg tap: the LNA's cascode and second stage, the buffer) stay off through the
+  power-up, and the state it ends in is not the DC operating point the small-signal benches start from
+  (tile_op_match); the gain, read at that operating point, does not show it. At 1798554, tt 27 C 1.2 V:
+  VREF 0.3 mV and M1 0.6 uA at the end of the power-up, tile_op_match 0.94 V, s21_b1 as committed.
 - tile_bias_open.diff: the distribution's output to the LNA's stage-1 reference left open (the LNA's
   ibias pin no longer reaches its mirror): M1 carries no current and the chain's band-1 gain fails.
 - bias_rs_low.diff: the constant-gm generator's gm-setting resistor RS (its rppd and rsil parts) at 0.7 of
-  its length: in weak inversion the loop's current is n UT ln(K) / RS, so M1's reference rises 1 / 0.7 and
-  the LNA's current row fails at its known worst point (ff, 125 C, 1.32 V), where the committed chain holds
-  it by 0.1 mA.
+  its length: the loop's current rises as RS falls (n UT ln(K) / RS in weak inversion), and the LNA's
+  current row fails at its known worst point (ff, 125 C, 1.32 V), where the committed chain holds its
+  nominal figure by 0.10 mA (at 1798554: M1's reference 1.53 x, lna_idd 10.20 mA against 7.90 mA).
 - buffer_one_replica.diff: the buffer's replica Mb one copy instead of four, at the same ratio per copy: the
-  buffer's nominal current is unchanged, and its spread under the kit's mismatch doubles (a quarter of the
-  replica's area). Only the Monte Carlo at the row's worst point (ff, 27 C, 1.32 V) sees it: the nominal
-  figure there passes, mean + 3 sigma fails.
+  buffer's nominal current moves by less than 1 %, and its spread under the kit's mismatch nearly doubles (a
+  quarter of the replica's area; at 1798554, ff 27 C 1.32 V, sigma 0.219 mA against 0.116 mA over 30
+  samples). Only the Monte Carlo at the row's worst point sees it: the nominal figure there passes, mean +
+  3 sigma fails.
+
+At each point the committed tile exits 1 as well (iip3_b1 fails at every point: zf unmet lists it): the
+exit code says the bench ran its checks, and the rows the tests name tell the fault.
 """
 import pytest
 
@@ -34,7 +40,7 @@ def test_tile_fault_is_caught(tmp_path, tile_short, name):
     patch, path, row, pt = FAULTS[name]
     tree = patched(tmp_path, patch, touches=path)
     p = zf(tree, "bench", "tile", "--corner", pt[0], "--temp", f"{pt[1]:g}", "--vdd", f"{pt[2]:g}")
-    assert p.returncode == 1, p.stdout + p.stderr               # its own check fails
+    assert p.returncode == 1, p.stdout + p.stderr               # its check ran and a row failed (see above)
     assert results(tree, "tile")["points"] == [list(pt)]
     assert row in failing(checked(tree, "tile")), p.stdout
     # the fault shows in the nominal figure (a row under mismatch may fail there on the committed design too:

@@ -4,7 +4,7 @@ where it shows and `zf check vref`; the committed design passes the same row at 
 reference's CI form, tests/conftest.py). Its start-up faults: test_vref_startup_faults.py.
 
 - vref_r2_ratio_skew.diff: both R2 resistors 20 % high (R2A and R2B; R2/R1 and R2/R3 skewed): the
-  PTAT and CTAT currents no longer cancel; the TC fails.
+  temperature coefficients of the PTAT and CTAT currents no longer cancel; the TC fails.
 - vref_rz_shorted.diff: the Miller zero resistor Rz shorted (Cc straight from o1 onto vg): the loop's
   phase margin fails.
 """

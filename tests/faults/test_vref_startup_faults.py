@@ -4,8 +4,9 @@ step cap set by the ramp (zf.blocks.vref.bench.su_cap), and these two show that 
 the 10 ns cap was there for goes unseen.
 
 - vref_full_strength_kick.diff: the kick transistor MS2 driven rail to rail through a second inverter.
-  At ff/-40 C it starts a relaxation oscillation after the 1 us ramp (the kick fires every ~0.47 us
-  for ever); on the long ramps the kick releases at VDD ~0.3 V and the reference starts cleanly.
+  At ff/-40 C it starts a relaxation oscillation after the 1 us ramp (at 1798554 the kick fires every
+  0.47-0.49 us to the end of the run, 41 us); on the long ramps the kick releases at VDD 0.36-0.38 V and
+  the reference starts cleanly.
 - vref_no_startup.diff: the start-up circuit left out: every ramp ends in the zero state.
 """
 import json

@@ -1,13 +1,15 @@
-"""Planted layout fault: a row of MOS copies drawn narrower than the schematic says.
+"""A deliberate test bug (a planted layout fault): a row of MOS copies drawn narrower than the schematic says.
 
     $PYTHON_EXE device_missized.py in.gds out.gds --ring RING_CELL [--row 0] [--factor 0.9]
 
-The MOS cells placed inside the guard ring RING_CELL are grouped in rows by their origin (row 0 is
-the lowest); the chosen row's cell gets a narrower channel: every Activ box under a gate is cut back
-on one side so each finger's width is `factor` times its drawn width (on the 5 nm grid), and the
-contacts that would no longer sit inside it by the kit's Activ enclosure of Cont (Cnt_c) are removed.
-The gates, contacts and metal left are as drawn, so the kit's DRC stays clean. If other instances
-outside the row use the same cell, the row gets its own copy of it. LVS must fail on the device's W.
+The MOS copies placed in the top cell within the bounding box of the guard ring RING_CELL (placed
+once) are grouped in rows by the y of their origin (row 0 is the lowest); the chosen row must hold
+copies of one cell, and that cell gets a narrower channel: every Activ box drawn in the cell under a
+gate is cut back on its right or top side so each finger's width is `factor` times its drawn width
+(on the 5 nm grid), and the contacts that would no longer sit inside it by the kit's Activ enclosure
+of Cont (Cnt_c) are removed. The gates, contacts and metal left are as drawn, so the kit's DRC stays
+clean. If other instances outside the row use the same cell, the row gets its own copy of it (a cell
+named <cell>_narrow holding its shapes). LVS must fail on the device's W.
 """
 import argparse
 import sys
@@ -23,7 +25,7 @@ ap.add_argument("gds_in")
 ap.add_argument("gds_out")
 ap.add_argument("--ring", required=True, help="the guard-ring cell the device rows sit in")
 ap.add_argument("--row", type=int, default=0, help="row of MOS copies inside the ring, 0 = lowest")
-ap.add_argument("--factor", type=float, default=0.9, help="drawn finger width / schematic finger width")
+ap.add_argument("--factor", type=float, default=0.9, help="the edited finger width / the drawn finger width")
 a = ap.parse_args()
 
 g = Gds(a.gds_in)

@@ -1,11 +1,12 @@
-"""Planted layout fault: a route shape cut in two with a gap.
+"""A deliberate test bug (a planted layout fault): a route shape cut in two with a gap.
 
     $PYTHON_EXE net_open.py in.gds out.gds --net NET [--metal METAL] [--gap UM]
 
 NET is named by its pin label. Its longest box shape in the top cell (on METAL, or on any metal) is
-cut across, in the middle of its longest stretch that no other shape on that metal covers, leaving a
-gap of --gap um (default 2). The edited layout is extracted again to see that the two pieces are two
-nets now (no other path joins them). LVS must fail.
+cut across, in the middle of its longest stretch that no other shape on that metal touches or
+overlaps, leaving a gap of --gap um (default 2, on the 5 nm grid); a stretch shorter than the gap plus
+1 um is a failure (exit status 2). The edited layout is extracted again to see that the two pieces are
+two nets now (no other path joins them). LVS must fail.
 """
 import argparse
 import sys

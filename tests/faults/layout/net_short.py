@@ -1,12 +1,14 @@
-"""Planted layout fault: two nets bridged by a metal bar.
+"""A deliberate test bug (a planted layout fault): two nets bridged by a metal bar.
 
     $PYTHON_EXE net_short.py in.gds out.gds --nets NET_A [NET_B] [--metal METAL] [--width UM]
 
 NET_A (and NET_B) are named by their pin labels; without NET_B the bar goes to the nearest other net.
-Among the box shapes of the top cell on one metal (every metal if none is named), the closest pair of
-NET_A and NET_B shapes facing each other across an empty gap is found, and a bar on that metal
-(--width wide, default the larger of 1 um and the metal's minimum width) fills the gap. The edited
-layout is extracted again to see that the two are one net now. LVS must fail.
+Among the box shapes of the top cell on METAL (on each metal if none is named), the closest pair of a
+NET_A shape and a NET_B shape on the same metal that face each other across a gap, over a common
+stretch at least a bar wide, is found, and a bar on that metal (--width wide, default the larger of
+1 um and the metal's minimum width, on the 5 nm grid) fills the gap in the middle of that stretch; a
+gap where the bar would overlap another shape on that metal is passed over. The edited layout is
+extracted again to see that the two are one net now. LVS must fail.
 """
 import argparse
 import sys

@@ -1,16 +1,18 @@
-"""Planted layout fault: a metal shape moved one grid step (5 nm) inside the metal's minimum space
-to another net.
+"""A deliberate test bug (a planted layout fault): a metal shape 5 nm closer to another net than its minimum space.
 
     $PYTHON_EXE spacing_cut.py in.gds out.gds [--metal METAL]
 
 The minimum space is read from the rule file of the kit's DRC deck (M1_b, Mn_b, TM1_b, TM2_b). A box
-shape of the top cell (on METAL, or on any metal) is moved straight towards the nearest shape of
-another net until the space between them is that minimum less 5 nm. The move changes nothing else:
-the part of the shape left behind holds no via or contact and is covered by its own net where it
-joined other shapes, every shape it touched it still touches, the part it moves into holds no via,
-it comes near no other shape, and the two face each other over no more than the parallel run of the
-wide-metal space rules. Of the shapes that can move so, the one with the shortest move is taken.
-The kit's DRC must fail on the metal's space rule alone; LVS still matches.
+shape of the top cell (on METAL, or on any metal; none that overlaps an IND marker) is moved straight
+towards the nearest shape ahead of it on that metal (within 30 um), which must be of another net,
+until the space between them is that minimum less one grid step (5 nm). The move changes nothing
+else: no via, contact or pin label loses its metal (on the part of the shape left behind that no
+other shape of its net covers there is no pin label, and within the kit's largest via enclosure of
+it no via or contact), every shape of its net it touched it still touches, no via or contact touches
+the part it moves into, no shape but the one it approaches (and those it touches) lies within the
+minimum space plus 0.5 um of that part, and the two face each other over no more than the parallel
+run of the wide-metal space rules. Of the shapes that can move so, the one with the shortest move is
+taken. The kit's DRC must fail on the metal's space rule alone; LVS still matches.
 """
 import argparse
 import sys

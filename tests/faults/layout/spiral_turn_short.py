@@ -1,11 +1,13 @@
-"""Planted layout fault: two turns of a spiral shorted by a TopMetal2 bar.
+"""A deliberate test bug (a planted layout fault): two turns of a spiral shorted by a TopMetal2 bar.
 
     $PYTHON_EXE spiral_turn_short.py in.gds out.gds --cell SPIRAL_CELL
 
-On the flat of the spiral opposite its leads (found from the IND pin boxes), the two outer TopMetal2
-turns are joined by a bar one turn wide, from the second turn's inner edge to the outer turn's outer
-edge, drawn in the top cell. The kit's LVS counts the turns as separate TopMetal2 pieces, so the
-extracted inductor's turn count and diameter change: LVS must fail on that inductor.
+The spiral's cell must be placed once in the top cell. On the flat of the spiral opposite its leads
+(found from the IND pin boxes), the two outer TopMetal2 turns are joined by a bar one turn wide,
+centred on the line from the leads through the spiral's centre, from the second turn's inner edge to
+the outer turn's outer edge, drawn in the top cell. The kit's LVS counts the turns as separate
+TopMetal2 pieces, so the extracted inductor's turn count and diameter change: LVS must fail on that
+inductor.
 """
 import argparse
 import sys

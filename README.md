@@ -199,7 +199,9 @@ generated GDS, then the product's DRC, LVS and rule steps run on it; an LVS dama
 generated LVS netlist (a W, L or spiral dimension just past the kit deck's tolerance, read from the
 deck; two ports swapped in the `.SUBCKT` line, which our LVS step checks against the block's declared
 pins). tests/faults/README.md has how to add one and the table of every fault with the check that
-catches it.
+catches it. Each patch and each layout fault script says in its first lines that it is a deliberate test
+bug and what it changes; tests/faults/test_fault_files.py holds that, and holds the numbers of every
+description of a patch (its header, the README, docs/, the tests' docstrings) to the patch's own lines.
 
 ## Layout of the project
 

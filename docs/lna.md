@@ -180,9 +180,9 @@ So: M1 19/32 %, the gate spirals 28/14 %, the rest 53/54 %.
 
 | fault | change | must fail |
 |---|---|---|
-| m1_quarter | M1 at a quarter width (12 copies of 5 um, same reference) | nf_b1, s11_b1 |
-| cp_dropped | Cp removed | s11_b1 |
-| load2_half_turns | Ld2 4 -> 2 turns | s21_b1 |
+| `lna_m1_quarter.diff` | M1 at a quarter width (12 copies of 5 um, same reference) | nf_b1, s11_b1 |
+| `lna_cp_dropped.diff` | Cp removed | s11_b1 |
+| `lna_load2_half_turns.diff` | Ld2 4 -> 2 turns | s21_b1 |
 
 All three are caught (tests/faults/test_lna_faults.py): each patch is applied to a copy of the tree,
 whose own `zf bench tile --corner tt --temp 27 --vdd 1.2` and `zf check tile` fail the rows at the

@@ -263,11 +263,14 @@ fail, the others listed still pass on the same copy.
 |---|---|---|---|
 | spiral_turn_short (Lg, TopMetal2 bar across its two outer turns) | LVS | inductor LG: nr_r 2 vs 3 (and its diameter) | rules |
 | guard_ring_removed (the stage-1 and stage-2 ring cells) | rules | GR.1: 280 of 280 gate fingers outside a ring | LVS |
-| net_short (vdd and d1 TopMetal2 tracks bridged) | LVS | nets and devices (Cc, Rd1, M2, Ld1) no longer match | rules |
-| net_open (the ibias Metal4 line cut) | LVS | Mb1's terminals connect differently, IBIAS net mismatch | rules |
-| device_missized (M1's channel 20 -> 18 um wide, layout only) | LVS | property mismatch W=(216, 240), nothing else | DRC, rules |
+| net_short (vdd and d1 TopMetal2 tracks bridged) | LVS | nets VDD, D1 and VSS mismatch; Cdec, Rd1, Rd2, Ld1 and Ld2 connect differently | rules |
+| net_open (the ibias Metal4 line cut) | LVS | Mb1's and Mb1c's terminals connect differently, IBIAS net mismatch | rules |
+| device_missized (M1's channel 20 -> 18 um wide, layout only) | LVS | property mismatch W=(216, 240) only; no device unmatched or connected differently (M1's nets DM1, G1, S1 and VSS then show as mismatched) | DRC, rules |
 | spacing_cut (the na track moved 5 nm: 1.995 um from the nin lead stub) | DRC | TM2.b only | LVS, rules |
 | antenna_guard_removed (the antenna guard on g1, its cell deleted) | DRC | Ant.b_TopMetal2 only, one marker per M1 gate finger (96) | rules |
+
+The reasons in the table: `pytest tests/faults/test_layout_faults.py` on a copy of commit 1798554 (12
+passed), read from the LVS and DRC reports it wrote under build/test-run/test_layout_faults/lna/.
 
 ## Second profile
 

@@ -327,13 +327,13 @@ T --vdd V` and `zf check tile` on the copy; the committed tile passes the same r
 
 | fault | patch | point | row that fails |
 |---|---|---|---|
-| M1 at a quarter of its width | design YAML | tt 27 C 1.2 V | nf_b1 and s11_b1 |
-| Cp of the gate tank dropped | design YAML | tt 27 C 1.2 V | s11_b1 |
-| Ld2 (stage-2 load) at half its turns (4 -> 2) | design YAML | tt 27 C 1.2 V | s21_b1 |
-| the bandgap's start-up removed | bandgap module | tt 27 C 1.2 V | tile_settle (VREF never leaves zero) |
-| the distribution's output to M1's reference left open | tile wiring | tt 27 C 1.2 V | s21_b1 (no gain) |
-| the generator's gm-setting resistor at 0.7x | bias module | ff 125 C 1.32 V | lna_idd |
-| the buffer's replica one copy instead of four (ratio per copy kept) | buffer module | ff 27 C 1.32 V | buf_idd under mismatch only (its nominal figure passes) |
+| M1 at a quarter of its width | `lna_m1_quarter.diff` (design YAML) | tt 27 C 1.2 V | nf_b1 and s11_b1 |
+| Cp of the gate tank dropped | `lna_cp_dropped.diff` (design YAML) | tt 27 C 1.2 V | s11_b1 |
+| Ld2 (stage-2 load) at half its turns (4 -> 2) | `lna_load2_half_turns.diff` (design YAML) | tt 27 C 1.2 V | s21_b1 |
+| the bandgap's start-up removed | `vref_no_startup.diff` (bandgap module) | tt 27 C 1.2 V | tile_settle (VREF never leaves zero) |
+| the distribution's output to M1's reference left open | `tile_bias_open.diff` (tile wiring) | tt 27 C 1.2 V | s21_b1 (no gain) |
+| the generator's gm-setting resistor at 0.7 of its length | `bias_rs_low.diff` (bias module) | ff 125 C 1.32 V | lna_idd |
+| the buffer's replica one copy instead of four (ratio per copy kept) | `buffer_one_replica.diff` (buffer module) | ff 27 C 1.32 V | buf_idd under mismatch only (its nominal figure passes) |
 
 ## Weak points, in order
 

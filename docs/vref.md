@@ -320,14 +320,20 @@ against the 8 mA row, docs/tile.md), which is decision 3 (bias concept) of docs/
 
 | fault | change (the patch) | caught by |
 |---|---|---|
-| r2_ratio_skew | both R2 x 1.2 | vref_tc 276 ppm/C at tt, 1.2 V (and VREF 0.543 V) |
-| no_startup | RS, MS3, MS2, the inverter and MSO removed | startup: stuck at zero on every ramp |
-| full_strength_kick | MS2 driven rail to rail through a second inverter | startup: oscillates after the 1 us ramp at ff/-40 C |
-| rz_shorted | the Miller zero resistor Rz shorted (Cc straight from o1 onto vg) | vref_pm 10.3-34.6 deg at tt (9 points) |
-| bias no_startup | the generator's RSU, MSS and MSK removed | `zf bench bias`: M1 at zero after every ramp at tt/-40 C |
+| `vref_r2_ratio_skew.diff` | both R2 x 1.2 | vref_tc 275.6 ppm/C at tt, 1.2 V, against 6.7 committed (and VREF 0.543 V, against 0.599) |
+| `vref_no_startup.diff` | RS, MS3, MS2, the inverter and MSO removed | startup: stuck at zero on each of the three ramps at tt/-40 C/1.2 V |
+| `vref_full_strength_kick.diff` | MS2 driven rail to rail through a second inverter | startup: oscillates after the 1 us ramp at ff/-40 C/1.2 V (a kick every 0.48 us to the end of the run, VREF -0.25 to 1.13 V); the long ramps start |
+| `vref_rz_shorted.diff` | the Miller zero resistor Rz shorted (Cc straight from o1 onto vg) | vref_pm 9.7-34.0 deg at tt (9 points), against 59.9-67.0 committed |
+| `bias_no_startup.diff` | the generator's RSU, MSS and MSK removed | `zf bench bias --corner ss`: one of its 12 start-up ramps ends with M1 at zero (ss/-40 C/1.08 V, the 1 us ramp: 1.6 uA against 2.3 mA); at tt all 12 start |
 
-Each patch is applied to a copy of the tree, whose own `zf bench vref --rows ...` (or `zf bench bias`)
-and `zf check vref` must fail; see tests/faults/README.md.
+Each patch is applied to a copy of the tree, whose own `zf bench vref --rows ...` and `zf check vref`
+must fail (for the generator, `zf bench bias --corner ss` must exit 1 naming the stuck run); see
+tests/faults/README.md. The figures above: copies of commit 1798554 with the patch applied, `zf bench vref
+--rows vref_tc --corner tt --vdd 1.2`, `zf bench vref --rows vref_pm --corner tt`, `zf bench vref --corner
+tt --temp -40 --vdd 1.2 --rows startup`, `zf bench vref --corner ff --temp -40 --vdd 1.2 --rows startup`
+(the kick's period and VREF's swing read from the bench's start-up waveform of the 1 us ramp), `zf bench
+bias --corner ss` and `zf bench bias --corner tt`; the committed figures from the same commands on the
+unpatched copy.
 
 ## 6. Known weaknesses
 

@@ -25,13 +25,38 @@ A patch goes stale when the lines it changes are edited. Remake it against the n
    a repository of its own: `git init -q && git add -A && git commit -qm base`.
 2. Make the change there, in one file: the block's committed design (a design YAML, or the block's
    design module), exactly where a designer's edit would land.
-3. `git diff > <repo>/tests/faults/NAME.diff` (name it BLOCK_WHAT.diff).
+3. `git diff > <repo>/tests/faults/NAME.diff` (name it BLOCK_WHAT.diff), then give it its header: comment
+   lines before the diff (git apply skips them), the first saying `# DELIBERATE TEST BUG: a planted fault
+   for a test (tests/faults/test_....py), never for the product.`, the next ones what it changes, with the
+   numbers of the change (old -> new, a factor, a count of copies or turns).
 4. Write the test, next to the others of its block: `tree = patched(tmp_path, "NAME.diff",
    touches="src/...")`, then `zf(tree, "bench", BLOCK, <the fewest points and rows where the fault
    shows>)` and `checked(tree, BLOCK)`. Assert that the row fails there and that the committed
    session results pass the same row at the same point.
 5. Add the fault to the table below. Keep the run small: a few CPU-seconds up to about one CPU-minute
    (build/ci_profile.md).
+
+tests/faults/test_fault_files.py (with tests/fault_files.py) holds every fault file and every text about
+one, without running them:
+
+- each patch here and each fault script in layout/ says in its first five lines that it is a deliberate test
+  bug (the helpers the scripts import, gdsedit.py, are not faults; each other script must be one that
+  test_layout_faults.py runs);
+- each patch has a header, and every number its header gives for the change is the patch's own: "A -> B",
+  "from A to B" and "B instead of A" need A on a removed line and B on an added one; a factor ("x 1.2",
+  "0.7 of its length", "20 % high", "half its turns") a removed and an added number in that ratio or the
+  factor written on an added line; a count ("12 copies", "2 turns") that number on a line of the patch; a
+  test file the header names must apply the patch;
+- each patch applies to the tree, a test names it, and the table below lists it;
+- every item (a table row, a bullet, a paragraph) of README.md, docs/ and tests/ (Markdown, and the
+  docstrings and comments of the Python files) that names a patch gives that patch's numbers, in the same
+  forms, and names no patch that is not there;
+- every row of a table whose first column is headed "fault" names its patch or script.
+
+The numbers are what can be checked without a run. What a description says in words (which device, which
+net, which row fails and why) is held by the fault's own test, which applies the patch and runs the
+product on the copy; the descriptions here and in docs/ say no more than those tests assert or than a run
+they name measured.
 
 ## The faults
 
@@ -47,7 +72,7 @@ A patch goes stale when the lines it changes are edited. Remake it against the n
 | no_startup (tile): the bandgap's start-up circuit removed, the bandgap's own patch | design module: netlist lines | src/zf/blocks/vref/__init__.py (`vref_no_startup.diff`) | `zf bench tile --corner tt --temp 27 --vdd 1.2` (exit 1), then `zf check tile`: tile_settle fails | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[no_startup] |
 | bias_open (tile): the distribution's output to the LNA's stage-1 reference left open | design module: the tile's wiring | src/zf/blocks/tile/__init__.py (`tile_bias_open.diff`) | `zf bench tile --corner tt --temp 27 --vdd 1.2` (exit 1), then `zf check tile`: s21_b1 fails (no gain at the tile's pins) | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[bias_open] |
 | bias no_startup: the constant-gm generator's start-up circuit (RSU, MSS, MSK) removed | design module: netlist lines | src/zf/blocks/bias/__init__.py (`bias_no_startup.diff`) | `zf bench bias --corner ss`: exit 1, a start-up ramp at -40 C ends with M1 near zero (STUCK; in weak inversion the loop starts from leakage where the devices leak more) | tests/faults/test_bias_faults.py::test_generator_without_start_up_stays_at_zero |
-| rs_low (tile): the constant-gm generator's gm-setting resistor RS (rppd and rsil parts) at 0.7 of its length | design module: a device size | src/zf/blocks/bias/__init__.py (`bias_rs_low.diff`) | `zf bench tile --corner ff --temp 125 --vdd 1.32` (exit 1), then `zf check tile`: lna_idd fails (M1's reference 1 / 0.7 higher) | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[rs_low] |
+| rs_low (tile): the constant-gm generator's gm-setting resistor RS (rppd and rsil parts) at 0.7 of its length | design module: a device size | src/zf/blocks/bias/__init__.py (`bias_rs_low.diff`) | `zf bench tile --corner ff --temp 125 --vdd 1.32` (exit 1), then `zf check tile`: lna_idd fails (M1's reference higher: 1.53 x there at 1798554) | tests/faults/test_tile_faults.py::test_tile_fault_is_caught[rs_low] |
 | one_replica (tile): the buffer's replica Mb one copy instead of four, the ratio per copy kept | design module: a design value | src/zf/blocks/buffer/__init__.py (`buffer_one_replica.diff`) | `zf bench tile --corner ff --temp 27 --vdd 1.32` (exit 1): buf_idd's nominal figure passes, its figure under mismatch (mean + 3 sigma of 30 samples) fails | tests/faults/test_tile_faults.py::test_a_fault_only_the_mismatch_shows |
 | sim_m2_gate_vdd: M2's gate on vdd instead of vcas, in the simulated netlist alone | generator: a netlist line (simulation only) | src/zf/blocks/lna/netlist.py (`lna_sim_m2_gate_vdd.diff`) | `zf bench lna --corner tt --temp 27 --vdd 1.2 --rows s11_b1`: refused before any deck (the simulated netlist is not the LVS netlist: m2's nets), no results written | tests/faults/test_sim_netlist_faults.py::test_planted_simulation_only_faults_are_refused[lna_sim_m2_gate_vdd.diff] |
 | sim_m4_gate_vcas: M4's gate on vcas instead of g4, in the simulated netlist alone | generator: a netlist line (simulation only) | src/zf/blocks/lna/netlist.py (`lna_sim_m4_gate_vcas.diff`) | the same command: refused, m4's nets named | tests/faults/test_sim_netlist_faults.py::test_planted_simulation_only_faults_are_refused[lna_sim_m4_gate_vcas.diff] |
@@ -158,7 +183,8 @@ that the checks the fault must not touch still pass on the same copy. Outputs go
 
 To add a layout fault:
 
-1. Write `tests/faults/layout/<fault>.py`: arguments `in.gds out.gds` and options naming what to edit
+1. Write `tests/faults/layout/<fault>.py`, its docstring opening with `A deliberate test bug (a planted
+   layout fault): ...`: arguments `in.gds out.gds` and options naming what to edit
    (cell names, pin labels, layers), never coordinates; find the place in the layout, edit it, write the
    copy, print one line; `gdsedit.fail(...)` when there is no place to plant it.
 2. Add it to `LNA` (and `TESTBLOCK` if the test block has such a place) in `test_layout_faults.py`: the
