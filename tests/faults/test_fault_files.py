@@ -150,8 +150,8 @@ def test_every_row_of_a_fault_table_names_its_file():
 
 
 def test_a_description_the_patch_does_not_bear_out_is_named(tmp_path):
-    """The docstring of a fault test as it once read (two numbers not the patches'), a table row and a
-    bullet's continuation line; the true forms pass."""
+    """A fault test's docstring with two numbers that are not its patches' (14 copies, 3 -> 1 turns), a table
+    row and a bullet's continuation line; the forms with the patches' numbers pass."""
     doc = ('"""The LNA\'s planted faults.\n\n'
            '- lna_m1_quarter.diff: M1 at a quarter of its width (14 copies: each copy a quarter wide), the same\n'
            '  bias reference: NF and S11 of band 1 fail.\n'
