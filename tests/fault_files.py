@@ -231,7 +231,8 @@ def described(path: Path, text: str | None = None) -> list[str]:
 
 def fault_names(folder: Path = FAULTS) -> set[str]:
     """What may name a fault in a table row: its patch's file name, its layout script's file name or stem."""
-    return {f.name for f in fault_files(folder)} | {f.stem for f in fault_files(folder) if f.suffix == ".py"}
+    files = fault_files(folder)
+    return {f.name for f in files} | {f.stem for f in files if f.suffix == ".py"}
 
 
 def unnamed_rows(path: Path, text: str | None = None, names: set | None = None) -> list[str]:
