@@ -10,13 +10,24 @@ CHIP ?= chips/sensor_hub.yaml
 
 # Main job on the default profile: hand sizing and the table, then every block's short
 # bench and check, the LNA's layout sign-off, and the tile's power-up + chain bench.
-# Every step holds its block against spec/spec.yaml. A failing check does not stop the
-# other blocks (make -k): the job runs every step, prints `zf unmet` last (every row not met or
-# not measured, every item not built), then exits 1 if any check failed.
+# Every step holds its block against spec/spec.yaml. A failing step (a check that failed, a one-line
+# error, a crash, a missing tool) does not stop the others (make -k): the job runs every step and prints
+# `zf unmet` last (every row not met or not measured, every item not built). It takes `zf unmet`'s exit 1
+# (the build differs from the record: no tests ran here, so every item reads lost) but not a list that
+# could not be printed (any other failing status, or no zf). It ends with a line naming what failed, and
+# GNU make then exits 2, the status it gives for any recipe that fails (never 1); 0 when every step passed.
 all:
 	@status=0; $(MAKE) --no-print-directory -k steps || status=$$?; \
-	if [ -x $(ZF) ]; then $(ZF) unmet; fi; \
-	if [ $$status -ne 0 ]; then echo "make all: at least one block's check failed (see its table above)"; exit 1; fi
+	list=$${ZF_BUILD:-build}/results/unmet.json; rm -f $$list; unmet=0; \
+	if [ -x $(ZF) ]; then $(ZF) unmet || unmet=$$?; else unmet=none; fi; \
+	if [ $$unmet != none ] && [ $$unmet -le 1 ] && [ ! -f $$list ]; then unmet="$$unmet, no $$list written"; fi; \
+	if [ $$status -ne 0 ]; then echo "make all: a step failed (make names each above: *** [Makefile:LINE: step])"; fi; \
+	case $$unmet in \
+	  0|1) ;; \
+	  none) echo "make all: zf unmet not printed: no $(ZF) (the set-up failed, see above)"; status=1 ;; \
+	  *) echo "make all: zf unmet could not print its list (exit $$unmet; see above)"; status=1 ;; \
+	esac; \
+	exit $$status
 
 steps: doctor size spec lna vref tile gds
 
@@ -57,7 +68,7 @@ tile: doctor
 
 # One line per test, named as it starts: a run that stalls shows where. Then `zf unmet` on the run's
 # results (build/test-run), held to the record spec/met.yaml: a row met there and missed here fails the
-# target, as does a failing test.
+# target, as does a failing test (GNU make then exits 2).
 test: doctor
 	@status=0; $(PY) -m pytest -v || status=1; \
 	echo; echo "================================ zf unmet ================================"; \

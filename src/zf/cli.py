@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import json
 import sys
+import traceback
 
 from zf import RESULTS, args
 from zf.errors import ZfError
@@ -291,6 +292,13 @@ def check_takes(commands, a) -> None:
                           f"leave it out")
 
 
+# The exit statuses of every command: 0 passed; 1 a check ran and failed (a row, a rule, a start-up, a
+# record that differs); 2 a one-line error (bad input, a missing tool or file, a deck that failed); 3 a crash inside zf
+# (an exception it did not expect, printed with its traceback). A crash never reads as a check that
+# failed or as bad input, so `make all` can take `zf unmet`'s 1 (the record differs) and refuse the rest.
+CRASH = 3
+
+
 def main(argv=None) -> int:
     p = build_parser()
     try:
@@ -304,6 +312,11 @@ def main(argv=None) -> int:
         if rest:
             print(rest, file=sys.stderr)
         return 2
+    except Exception as e:
+        traceback.print_exc()
+        print(f"zf: internal error: {type(e).__name__}: {e} (a bug in zf, not in the input; the traceback is "
+              f"above); exit {CRASH}", file=sys.stderr)
+        return CRASH
 
 
 if __name__ == "__main__":

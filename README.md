@@ -19,7 +19,8 @@ On a fresh machine of the `chip` kind (ngspice, KLayout, Magic and the kit under
 
 `make` builds its own virtual environment in `.venv/` with the pinned packages
 of `requirements.txt` (numpy, scipy, matplotlib, PyYAML, pytest) and installs
-`zf` into it. Every make target first runs `zf doctor`, which stops with a
+`zf` into it. Every make target that runs a bench, a check or the tests (`all`, `test`, `ci-profile`
+and the steps `size`, `lna`, `vref`, `tile`, `gds`) first runs `zf doctor`, which stops with a
 one-line error naming what is missing and the fix: ngspice (45 or newer), klayout, magic,
 `$PYTHON_EXE` with the klayout module, or the kit, or any file of the kit the flow reads: the
 ngspice models (the .spiceinit, the corner libraries and every model file they include, each corner's
@@ -33,19 +34,31 @@ temperatures (-40, 27, 125 C) and supplies (1.08, 1.2, 1.32 V) (spec/spec.yaml);
 option it does not take (each option's help lists the blocks that take it, `zf bench -h`); counts,
 seeds and factors have their least; a chip profile's fields are checked for kind, range and against the
 table (the LNA's current at most the `lna_idd` limit, the buffer's at most `buf_idd`'s); `ZF_JOBS` is
-a whole number >= 1. `make test` runs the tests, then prints `zf unmet` from the results of that
-test run (build/test-run), held to the record spec/met.yaml (below): it fails on a failing test and on a
-row the record holds as met that the run misses. `.ci/run` installs what the image lacks (apt) and runs
-`make test`. All
-generated files go under `build/` (never committed). Set `ZF_JOBS` to limit the
-parallel ngspice runs (default: all cores).
+a whole number >= 1. Every `zf` command exits 0 when it passed, 1 when a check ran and failed (a row, a
+rule, a start-up, a record that differs), 2 on a one-line error (bad input, a missing tool or file, a deck
+that failed) and 3 on a crash inside zf (an exception it did not expect, printed with its traceback),
+so a crash never reads as a failed check or as bad input; only an error while Python loads zf, before
+`zf.cli.main` runs, still gives Python's own 1. `make test` runs the tests, then prints `zf unmet` from
+the results of that test run (build/test-run), held to the record spec/met.yaml (below): it fails on a
+failing test and on a build that differs from the record (a row met there and missed here, or a record
+out of date). `.ci/run` installs what the image lacks (apt) and runs `make test`. All generated files go
+under `build/` (never committed). Set `ZF_JOBS` to limit the parallel ngspice runs (default: all
+cores).
 
 `make all` runs, in order: `zf size lna` and `zf spec` (milestone 1), the LNA's
 short PVT bench and `zf check lna` (characterisation between 50 ohm ports), the reference's CI bench
 (`--mc 30 --seed 7`) and `zf check vref`/`bias`, the buffer's and the tile's benches with their checks,
 and the LNA's layout and sign-off (`zf gds lna`, `zf signoff lna`: DRC, LVS, rules, extraction, the
-post-layout re-bench in the tile). A failing check does not stop the other steps (make -k); the job
-prints `zf unmet` last and exits 1 if any check failed.
+post-layout re-bench in the tile). A failing step (a check that failed, a one-line error, a crash, a
+missing tool) does not stop the others (make -k); the job prints `zf unmet` last. It takes `zf unmet`'s
+exit 1 (the build differs from the record; see below) but not a list that could not be printed (another
+failing status, no `.venv/bin/zf`, or no `build/results/unmet.json` written). If a step failed or the
+list could not be printed, it ends with a line `make all: ...` naming which, and **`make` exits 2**: GNU
+make gives 2 for any recipe that fails, whatever status the recipe returned, and no other. It exits 0
+when every step passed. `make test` gives the same two statuses (2 on a failing test, a build that
+differs from the record, or a list that could not be printed). tests/test_exit_status.py runs both
+targets of a copy of the Makefile with GNU make and stand-ins for `zf` and `python`, failing one command
+at a time.
 
 State today (docs/tile.md, docs/lna_signoff.md, docs/bias.md, docs/vref.md): the user's LNA rows and the
 buffer's hold at the tile's pins, RFIN to RFOUT through the LNA and the buffer on the real bias chain
@@ -255,10 +268,10 @@ description of a patch (its header, the README, docs/, the tests' docstrings) to
   never met is a figure to report, not a failure of the command); a release reads the list. It exits 1
   when the build differs from the record. `make all` measures the rows at the points the test run does
   (the same failures and gaps as the record), but runs no tests, so every item the record holds as built
-  reads lost in its build; `make all` prints the list and the comparison and does not take that exit
-  status (its own comes from the blocks' checks). `zf check` after a short bench passes on
-  what it measured and prints every other point NOT MEASURED; only a full run can make a row leave
-  the list.
+  reads lost in its build; `make all` prints the list and the comparison and does not fail on that exit
+  1 (its status comes from its steps), but fails on a list it could not print (Set-up). `zf check`
+  after a short bench passes on what it measured and prints every other point NOT MEASURED; only a full
+  run can make a row leave the list.
 - A start-up is timed from VDD reaching the table's lowest supply (1.08 V) or 90 % of its own final
   value, whichever comes first, so no supply's row reads later than from 90 % as before.
 - Every KLayout we start (PCells, DRC, LVS, PNGs) has a folder of its own for TMPDIR and KLAYOUT_HOME:
