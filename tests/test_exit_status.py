@@ -269,3 +269,25 @@ def test_the_targets_the_readme_names_run_the_doctor_first():
     named = set(re.findall(r"`([\w-]+)`", m.group(1)))
     doctored = {t for t in RULES if t not in ("doctor", ".PHONY", "steps") and _needs(t, "doctor")}
     assert named == doctored, (named, doctored)
+
+
+@pytest.mark.parametrize("failing", [None, "drc", "lvs", "rules", "extract", "check_post"])
+def test_zf_signoff_lna_fails_on_each_of_its_checks(monkeypatch, capsys, failing):
+    """`zf signoff lna` exits 1 when any of its checks failed, the post-layout `zf check tile --post`
+    included, 0 when all passed; one check failing at a time on a
+    made-up report (the sign-off itself is run by tests/test_lna_layout.py)."""
+    from zf.blocks.lna import layout
+
+    def report(d, out, rebench=True):
+        rep = {c: {"pass": c != failing, "summary": c} for c in ("drc", "lvs", "rules")}
+        rep["extract"] = {"pass": failing != "extract", "method": "magic C", "netlist": "x.spice",
+                          "connectivity": "ok"}
+        rep.update({"pass": failing in (None, "check_post"), "size_um": (1, 1), "area_um2": 1.0,
+                    "rebench": {"table": ""}, "check_post": failing != "check_post"})
+        return rep
+
+    monkeypatch.setattr(layout, "design_for", lambda chip: None)
+    monkeypatch.setattr(layout, "signoff", report)
+    assert cli.main(["signoff", "lna"]) == (0 if failing is None else 1), capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert ("FAIL" in out) is (failing is not None), out

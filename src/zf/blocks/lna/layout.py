@@ -1177,6 +1177,7 @@ def cmd_signoff(a) -> int:
               "benched / extracted):")
         print(rep["rebench"]["table"])
         print(f"zf check tile --post: {'PASS' if rep['check_post'] else 'FAIL'} (build/results/tile_post_check.json)")
+        ok = ok and rep["check_post"] is True          # the post-layout check gates the sign-off as DRC does
     print(f"report: {Path(OUT) / 'signoff.json'}, build/results/lna_signoff.json")
     return 0 if ok else 1
 

@@ -321,7 +321,7 @@ Commands:
     zf gds lna [--chip X]            # build/lna/lna.gds, lna_lvs.cir (from the LnaDesign), lna.png
     zf signoff lna                   # DRC, LVS, rules, Magic C extraction, post-layout re-bench in the tile
                                      # at its pins (build/results/tile_post.json, zf check tile --post),
-                                     # lna_signoff.json
+                                     # lna_signoff.json; exit 1 if any of them fails, the post check too
     pytest tests/test_lna_layout.py  # LNA DRC/LVS/rules/extraction, second profile
     zf gds testblock                 # build/cs_stage/cs_stage.gds and .cir
     zf signoff testblock [--rc]      # DRC, LVS, rules, extraction
