@@ -14,8 +14,9 @@ CHIP ?= chips/sensor_hub.yaml
 # error, a crash, a missing tool) does not stop the others (make -k): the job runs every step and prints
 # `zf unmet` last (every row not met or not measured, every item not built). It takes `zf unmet`'s exit 1
 # (the build differs from the record: no tests ran here, so every item reads lost) but not a list that
-# could not be printed (any other failing status, or no zf). It ends with a line naming what failed, and
-# GNU make then exits 2, the status it gives for any recipe that fails (never 1); 0 when every step passed.
+# could not be printed (any other failing status, no zf, no unmet.json written). It ends with a line naming
+# what failed, and GNU make then exits 2, the status it gives for any recipe that fails (never 1); 0 when
+# every step passed.
 all:
 	@status=0; $(MAKE) --no-print-directory -k steps || status=$$?; \
 	list=$${ZF_BUILD:-build}/results/unmet.json; rm -f $$list; unmet=0; \

@@ -293,9 +293,10 @@ def check_takes(commands, a) -> None:
 
 
 # The exit statuses of every command: 0 passed; 1 a check ran and failed (a row, a rule, a start-up, a
-# record that differs); 2 a one-line error (bad input, a missing tool or file, a deck that failed); 3 a crash inside zf
-# (an exception it did not expect, printed with its traceback). A crash never reads as a check that
-# failed or as bad input, so `make all` can take `zf unmet`'s 1 (the record differs) and refuse the rest.
+# record that differs); 2 a one-line error (bad input, a missing tool or file, a deck that failed); 3 a
+# crash inside zf (an exception it did not expect, printed with its traceback). A crash never reads as a
+# check that failed or as bad input, so `make all` can take `zf unmet`'s 1 (the record differs) and refuse
+# the rest.
 CRASH = 3
 
 
