@@ -190,13 +190,13 @@ def test_make_all_fails_on_a_step_that_cannot_run(tree, status):
                                       ({"zf unmet": 1, "no list": True}, "no build/results/unmet.json"),
                                       ({"zf unmet": 0, "no list": True}, "no build/results/unmet.json")],
                          ids=["bad-record", "crash", "differs-without-list", "passes-without-list"])
-def test_make_all_fails_on_a_list_it_could_not_print(tree, stub, why):
-    """Every step passes, but `zf unmet` could not print its list: a record it cannot read (2), a crash
-    (3), or a status that says printed with no list written (an error while Python loads zf gives 1)."""
+def test_make_all_fails_on_a_zf_unmet_that_did_not_finish(tree, stub, why):
+    """Every step passes, but `zf unmet` did not finish: a record it cannot read (2), a crash (3), or a
+    status that says it finished with no list written (an error while Python loads zf gives 1)."""
     p, log = _make(tree, "all", stub)
     out = p.stdout + p.stderr
     assert p.returncode == FAILED, out
-    assert "make all: zf unmet could not print its list" in out and why in out, out
+    assert "make all: zf unmet did not finish" in out and why in out, out
     assert "make all: a step failed" not in out
 
 

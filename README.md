@@ -51,14 +51,14 @@ short PVT bench and `zf check lna` (characterisation between 50 ohm ports), the 
 and the LNA's layout and sign-off (`zf gds lna`, `zf signoff lna`: DRC, LVS, rules, extraction, the
 post-layout re-bench in the tile). A failing step (a check that failed, a one-line error, a crash, a
 missing tool) does not stop the others (make -k); the job prints `zf unmet` last. It takes `zf unmet`'s
-exit 1 (the build differs from the record; see below) but not a list that could not be printed (another
-failing status, no `.venv/bin/zf`, or no `build/results/unmet.json` written). If a step failed or the
-list could not be printed, it ends with a line `make all: ...` naming which, and **`make` exits 2**: GNU
-make gives 2 for any recipe that fails, whatever status the recipe returned, and no other. It exits 0
-when every step passed. `make test` gives the same two statuses (2 on a failing test, a build that
-differs from the record, or a list that could not be printed). tests/test_exit_status.py runs both
-targets of a copy of the Makefile with GNU make and stand-ins for `zf` and `python`, failing one command
-at a time.
+exit 1 (the build differs from the record; see below) but not a `zf unmet` that did not finish (another
+failing status: a record it cannot read, a crash; no `.venv/bin/zf`; or no `build/results/unmet.json`
+written). If a step failed or `zf unmet` did not finish, it ends with a line `make all: ...` naming which,
+and **`make` exits 2**: GNU make gives 2 for any recipe that fails, whatever status the recipe returned,
+and no other. It exits 0 when every step passed and `zf unmet` finished. `make test` gives the same two
+statuses (2 on a failing test, a build that differs from the record, or a `zf unmet` that did not
+finish). tests/test_exit_status.py runs both targets of a copy of the Makefile with GNU make and
+stand-ins for `zf` and `python`, failing one command at a time.
 
 State today (docs/tile.md, docs/lna_signoff.md, docs/bias.md, docs/vref.md): the user's LNA rows and the
 buffer's hold at the tile's pins, RFIN to RFOUT through the LNA and the buffer on the real bias chain
@@ -269,7 +269,7 @@ description of a patch (its header, the README, docs/, the tests' docstrings) to
   when the build differs from the record. `make all` measures the rows at the points the test run does
   (the same failures and gaps as the record), but runs no tests, so every item the record holds as built
   reads lost in its build; `make all` prints the list and the comparison and does not fail on that exit
-  1 (its status comes from its steps), but fails on a list it could not print (Set-up). `zf check`
+  1 (its status comes from its steps), but fails on a `zf unmet` that did not finish (Set-up). `zf check`
   after a short bench passes on what it measured and prints every other point NOT MEASURED; only a full
   run can make a row leave the list.
 - A start-up is timed from VDD reaching the table's lowest supply (1.08 V) or 90 % of its own final
