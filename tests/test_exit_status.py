@@ -75,24 +75,27 @@ def _rules(text):
     return rules
 
 
+def _order(rules, targets):
+    """Each target's commands as make runs them, prerequisites first, each target once (make's order for
+    `make -k steps`): (target, command) pairs."""
+    seen, out = set(), []
+
+    def visit(t):
+        if t in seen or t not in rules:
+            return
+        seen.add(t)
+        for d in rules[t][0]:
+            visit(d)
+        out.extend((t, c) for c in rules[t][1])
+
+    for t in targets:
+        visit(t)
+    return out
+
+
 RULES = _rules(MAKEFILE)
 STEPS = RULES["steps"][0]
-# Each step's commands as make runs them, prerequisites first, each once (make's order for `make -k steps`).
-ORDER = []
-
-
-def _visit(t, seen):
-    if t in seen or t not in RULES:
-        return
-    seen.add(t)
-    for d in RULES[t][0]:
-        _visit(d, seen)
-    ORDER.extend((t, c) for c in RULES[t][1])
-
-
-_seen = set()
-for _t in STEPS:
-    _visit(_t, _seen)
+ORDER = _order(RULES, STEPS)
 STEP_COMMANDS = [(t, c) for t, c in ORDER if c.startswith("zf ")]
 
 
