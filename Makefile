@@ -13,8 +13,9 @@ CHIP ?= chips/sensor_hub.yaml
 # Every step holds its block against spec/spec.yaml. A failing step (a check that failed, a one-line
 # error, a crash, a missing tool) does not stop the others (make -k): the job runs every step and prints
 # `zf unmet` last (every row not met or not measured, every item not built). It takes `zf unmet`'s exit 1
-# (the build differs from the record: no tests ran here, so every item reads lost) but not a `zf unmet`
-# that did not finish (any other failing status, no zf, no unmet.json written). It ends with a line naming
+# (the build differs from the record: no tests ran here, so every item reads lost; or the record is
+# refused, which `make test` fails on) but not a `zf unmet` that did not finish (any other failing
+# status, no zf, no unmet.json written). It ends with a line naming
 # what failed, and GNU make then exits 2, the status it gives for any recipe that fails (never 1); 0 when
 # every step passed and `zf unmet` finished.
 all:

@@ -69,6 +69,30 @@ def patched(tmp: Path, patch: str, touches: str, context: int | None = None) -> 
     return tree
 
 
+GIT_ENV = {"GIT_AUTHOR_NAME": "zf test", "GIT_AUTHOR_EMAIL": "zf-test@localhost",
+           "GIT_COMMITTER_NAME": "zf test", "GIT_COMMITTER_EMAIL": "zf-test@localhost"}
+
+
+def git(cwd: Path, *args: str) -> str:
+    """`git ARGS` in `cwd` (a test's own repository: its author and committer named here); its output."""
+    p = subprocess.run(["git", *args], cwd=cwd, env=dict(os.environ, **GIT_ENV), stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, f"git {' '.join(args)}: {p.stderr}"
+    return p.stdout.strip()
+
+
+def as_repository(folder: Path, commit: bool = True) -> str:
+    """`folder` made a git repository of its own (`zf unmet` reads the records landed before the record from
+    the history of the repository holding it; a copy outside every repository has none to read), its files
+    as they are committed (`commit`), or none: the short commit, or ''."""
+    git(folder, "init", "-q")
+    if not commit:
+        return ""
+    git(folder, "add", "-A")
+    git(folder, "commit", "-q", "-m", "the files as they are")
+    return git(folder, "rev-parse", "--short", "HEAD")
+
+
 def zf(tree: Path, *args: str) -> subprocess.CompletedProcess:
     """`zf ARGS` on the copy (its src/ first on the path, its build/ for every output). The decks it
     ran are added to this process's tally (the CI profile's count)."""

@@ -13,6 +13,7 @@ from zf import cli
 from zf.errors import ZfError
 from zf.signoff import unmet
 
+from patched import as_repository
 from test_unmet import CASES_BY_KIND, INSIDE, ITEMS, KINDS, POINTS, _all_inside, _build, _m
 
 PROOFS = {"tests/x.py::test_a": "passed", "tests/x.py::test_b[p]": "passed"}
@@ -194,7 +195,11 @@ MAIN = unmet.main
 
 
 def _cli(monkeypatch, b, rec, *args):
-    """`zf unmet ARGS` on build `b`, the made-up table and checklist, the record `rec`."""
+    """`zf unmet ARGS` on build `b`, the made-up table and checklist, the record `rec` (its folder a repository
+    of its own with no commit, if it is none: no record has landed before it; tests/test_met_forward.py holds
+    the records landed)."""
+    if not (rec.parent / ".git").exists():
+        as_repository(rec.parent, commit=False)
     monkeypatch.setattr(unmet, "main", lambda write=False: MAIN(b, KINDS, ITEMS, rec, write))
     return cli.main(["unmet", *args])
 

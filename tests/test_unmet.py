@@ -11,6 +11,8 @@ import yaml
 from zf.errors import ZfError
 from zf.signoff import spec, unmet
 
+from patched import as_repository
+
 CASES = Path(__file__).parent / "cases" / "unmet"
 KINDS = CASES / "kinds.yaml"
 ITEMS = CASES / "deliverables.yaml"
@@ -164,6 +166,7 @@ def test_the_cli_prints_and_writes_the_list(tmp_path, monkeypatch, capsys):
     b = _build(tmp_path, _all_inside(leave_out=("k_max", POINTS[1])) + [_m("k_max", POINTS[1], 12.0)])
     rec = tmp_path / "met.yaml"
     unmet.write_record(unmet.status(b, KINDS, ITEMS), rec)
+    as_repository(tmp_path, commit=False)           # a repository where no record has landed
     entries, diffs = unmet.main(b, KINDS, ITEMS, rec)
     assert diffs == []
     out = capsys.readouterr().out

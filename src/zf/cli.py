@@ -122,9 +122,10 @@ def cmd_check(a):
 
 def cmd_unmet(a):
     """The list of what is not met and not built; it prints and writes it, then holds the build to the record
-    of what the design meets (spec/met.yaml): exit 1 when they differ (a row met there and missed here, or a
-    record out of date), 2 when the record cannot be read; 0 otherwise, whatever the list holds. --record
-    writes the record from this build instead."""
+    of what the design meets (spec/met.yaml) and the record to its committed versions: exit 1 when they
+    differ (a row met there and missed here, or a record out of date) or the record loses what a committed
+    version holds, 2 when the record or its history cannot be read; 0 otherwise, whatever the list holds.
+    --record writes the record from this build instead, unless it would lose (exit 1, nothing written)."""
     from zf.signoff import unmet
     _, diffs = unmet.main(write=a.record)
     return 1 if diffs else 0
@@ -207,9 +208,12 @@ def build_parser():
 
     s = sub.add_parser("unmet", help="every row not met (or not measured at a point it asks for) and every item "
                                      "of spec/deliverables.yaml not built, from this build's results; "
-                                     "held to the record spec/met.yaml (exit 1 when they differ)")
+                                     "held to the record spec/met.yaml (exit 1 when they differ), the "
+                                     "record to its committed versions (exit 1 when it loses what one holds)")
     s.add_argument("--record", action="store_true", help="write the record spec/met.yaml from this build "
-                                                          "(the build of `make test`: ZF_BUILD=build/test-run)")
+                                                          "(the build of `make test`: ZF_BUILD=build/test-run); "
+                                                          "nothing is written when it would lose what a "
+                                                          "committed version holds")
     s.set_defaults(fn=cmd_unmet)
 
     s = sub.add_parser("profile", help="validate a chip profile and print it")

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from patched import patched, zf
+from patched import as_repository, patched, zf
 
 FIXTURES = Path(__file__).resolve().parents[1] / "fixtures"
 SHARED_CASES = Path(__file__).resolve().parents[3] / "shared" / "cases"
@@ -34,6 +34,7 @@ def _lost_by_failure(tree, temps: str, vdds: str) -> tuple:
     code, its output, and per row the measurements it names as failing where the record has them passing."""
     b = zf(tree, "bench", "tile", "--corner", "ss", f"--temp={temps}", "--vdd", vdds, "--mc", "0")
     assert b.returncode in (0, 1), b.stdout[-2000:] + b.stderr[-2000:]
+    as_repository(tree)         # the copy's files committed: its record is the one landed
     p = zf(tree, "unmet")
     rec = json.loads((Path(tree) / "build" / "results" / "unmet.json").read_text())["record"]
     assert rec is not None, p.stderr

@@ -30,6 +30,14 @@ no longer has, or an item built now that the record lacks, is gained and the rec
 Either makes `zf unmet` exit 1, naming each row and point; `zf unmet --record` writes the record from the
 build. A measurement is named by where it was taken: "post" for post-layout, "mismatch" for a Monte Carlo
 figure, then corner/temp/vdd.
+
+The record only moves forward. A record re-written from a build that loses a row agrees with that build, so
+the record is also held to every version of it committed before (landed_records: the git history of the
+file in the repository holding it): what a landed record holds met (a point measured with no failure
+there, an item built, a row or item named) and the record no longer holds is refused, named with the
+newest commit holding it, and `zf unmet` exits 1; `--record` writes no record that loses. A history that
+cannot be read (no repository, a shallow clone, no git, a garbled committed version) stops the command
+(exit 2); a record no commit holds has no landed record.
 """
 from __future__ import annotations
 
@@ -224,18 +232,14 @@ def _bad(path: Path, what: str) -> ZfError:
                    f"(ZF_BUILD=build/test-run)")
 
 
-def load_record(path: Path, spec_path: Path = spec.SPEC, deliverables: Path = DELIVERABLES) -> dict:
-    """The record, in status()'s form (fails as keys only). It must name every row of the table and every
-    item of the checklist, and no other: a row left out of it could be lost unseen."""
-    if not path.is_file():
-        raise _bad(path, "the record of what the design meets is missing")
-    try:
-        d = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise _bad(path, f"not YAML ({str(e).splitlines()[0]})")
+def _parse_record(d, path: Path, where: str = "") -> dict:
+    """A record's rows and items in status()'s form (fails as keys only), its shape checked; `where` names
+    the commit it was read at ('' for the file as it is)."""
+    bad = (lambda what: ZfError(f"{path} at commit {where}: {what}; that record cannot be judged")) if where \
+        else (lambda what: _bad(path, what))
     if not isinstance(d, dict) or not isinstance(d.get("rows"), dict) or not isinstance(d.get("items"), dict):
-        raise _bad(path, "want a mapping 'rows' (row id: met, or fails/missing lists) and 'items' "
-                         "(item id: built or not built)")
+        raise bad("want a mapping 'rows' (row id: met, or fails/missing lists) and 'items' "
+                  "(item id: built or not built)")
     rows, items = {}, {}
     for rid, v in d["rows"].items():
         if v == "met":
@@ -245,11 +249,25 @@ def load_record(path: Path, spec_path: Path = spec.SPEC, deliverables: Path = DE
                     for k in ("fails", "missing")):
             rows[rid] = {"fails": list(v.get("fails", [])), "missing": list(v.get("missing", []))}
         else:
-            raise _bad(path, f"row {rid}: {v!r} is neither 'met' nor a mapping of 'fails' and 'missing' lists")
+            raise bad(f"row {rid}: {v!r} is neither 'met' nor a mapping of 'fails' and 'missing' lists")
     for iid, v in d["items"].items():
         if v not in ("built", "not built"):
-            raise _bad(path, f"item {iid}: {v!r} is neither 'built' nor 'not built'")
+            raise bad(f"item {iid}: {v!r} is neither 'built' nor 'not built'")
         items[iid] = v == "built"
+    return {"rows": rows, "items": items, "made": d.get("made", "")}
+
+
+def load_record(path: Path, spec_path: Path = spec.SPEC, deliverables: Path = DELIVERABLES) -> dict:
+    """The record, in status()'s form (fails as keys only). It must name every row of the table and every
+    item of the checklist, and no other: a row left out of it could be lost unseen."""
+    if not path.is_file():
+        raise _bad(path, "the record of what the design meets is missing")
+    try:
+        d = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise _bad(path, f"not YAML ({str(e).splitlines()[0]})")
+    rec = _parse_record(d, path)
+    rows, items = rec["rows"], rec["items"]
     want_rows = [r["id"] for r in spec.load(spec_path)["rows"]]
     want_items = [it["id"] for it in load_items(deliverables)]
     for kind, got, want in (("row", rows, want_rows), ("item", items, want_items)):
@@ -258,7 +276,7 @@ def load_record(path: Path, spec_path: Path = spec.SPEC, deliverables: Path = DE
                              f"{'table' if kind == 'row' else 'checklist'}")
         if set(want) - set(got):
             raise _bad(path, f"{kind} {[w for w in want if w not in got][0]} is missing from the record")
-    return {"rows": rows, "items": items, "made": d.get("made", "")}
+    return rec
 
 
 def point_of(key: str) -> str:
@@ -270,6 +288,14 @@ def point_of(key: str) -> str:
     return " ".join(tok[:2]) if tok[0] == spec.MISMATCH else tok[0]
 
 
+def _lost_keys(was: dict, fails, missing) -> tuple[list[str], list[str]]:
+    """Against a row as a record holds it (`was`: its failing measurement keys and missing points): the
+    measurements of `fails` failing where it measured that point with no failure there, and the points of
+    `missing` it measured."""
+    return ([k for k in fails if k not in was["fails"] and point_of(k) not in was["missing"]],
+            [k for k in missing if k not in was["missing"]])
+
+
 def held(now: dict, rec: dict) -> list[dict]:
     """This build against the record: per row or item that differs, what is lost (failing now where the
     record measured it and has it passing; not measured now where the record measured it; an item no
@@ -279,9 +305,8 @@ def held(now: dict, rec: dict) -> list[dict]:
     for rid, st in now["rows"].items():
         r = rec["rows"][rid]
         was_met = not r["fails"] and not r["missing"]
-        lost = [f"fails at {k} ({_fmt(v)})" for k, v in st["fails"].items()
-                if k not in r["fails"] and point_of(k) not in r["missing"]] + \
-               [f"not measured at {k}" for k in st["missing"] if k not in r["missing"]]
+        fails, gaps = _lost_keys(r, st["fails"], st["missing"])
+        lost = [f"fails at {k} ({_fmt(st['fails'][k])})" for k in fails] + [f"not measured at {k}" for k in gaps]
         gained = [f"no longer fails at {k}" for k in r["fails"] if k not in st["fails"]] + \
                  [f"measured now at {k}" for k in r["missing"] if k not in st["missing"]]
         if lost or gained:
@@ -292,6 +317,112 @@ def held(now: dict, rec: dict) -> list[dict]:
                         "lost": [] if ok else ["built in the record, not built now"],
                         "gained": ["built now, not in the record"] if ok else []})
     return out
+
+
+# ------------------------------------------------------------------ the record only moves forward
+
+def as_record(now: dict) -> dict:
+    """A build's status (status()) in the record's form: what `zf unmet --record` would write from it."""
+    return {"rows": {rid: {"fails": sorted(st["fails"]), "missing": sorted(st["missing"])}
+                     for rid, st in now["rows"].items()},
+            "items": dict(now["items"]), "made": ""}
+
+
+def lost_against(old: dict, new: dict) -> list[dict]:
+    """What the record `new` loses against an earlier record `old`, per row and item: a measurement failing
+    where `old` measured that point with no failure there, a point not measured that `old` measured, an
+    item `old` holds as built and `new` does not, a row or item of `old` that `new` no longer names (taken
+    out of the table or the checklist). Gains (a failure or gap of `old` gone, a row or item new) are no
+    loss. [] when `new` holds everything `old` does."""
+    out = []
+    for rid, was in old["rows"].items():
+        met = not was["fails"] and not was["missing"]
+        now = new["rows"].get(rid)
+        if now is None:
+            out.append({"kind": "row", "id": rid, "met_there": met, "lost": ["no longer in the record (taken "
+                                                                             "out of the table)"]})
+            continue
+        fails, gaps = _lost_keys(was, now["fails"], now["missing"])
+        lost = [f"fails at {k}" for k in fails] + [f"not measured at {k}" for k in gaps]
+        if lost:
+            out.append({"kind": "row", "id": rid, "met_there": met, "lost": lost})
+    for iid, built in old["items"].items():
+        if iid not in new["items"]:
+            out.append({"kind": "item", "id": iid, "met_there": built,
+                        "lost": ["no longer in the record (taken out of the checklist)"]})
+        elif built and not new["items"][iid]:
+            out.append({"kind": "item", "id": iid, "met_there": True, "lost": ["built there, not built here"]})
+    return out
+
+
+def _git(cwd: Path, path: Path, *a: str, may_fail: bool = False) -> str | None:
+    """`git A` in `cwd`: its output; a failure stops with a one-line error naming the record `path`, or, with
+    `may_fail`, gives None."""
+    try:
+        p = subprocess.run(["git", *a], cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as e:
+        raise ZfError(f"{path}: the records landed before it cannot be read: git does not run ({e}); install git")
+    if p.returncode != 0 and may_fail:
+        return None
+    if p.returncode != 0:
+        why = (p.stderr.strip().splitlines() or [f"exit {p.returncode}"])[-1]
+        raise ZfError(f"{path}: the records landed before it cannot be read: `git {' '.join(a)}` failed ({why}); "
+                      f"run zf in a clone of the repository with its whole history")
+    return p.stdout
+
+
+def landed_records(path: Path = RECORD) -> list[tuple[str, dict]]:
+    """Every version of the record file `path` committed in the history of the repository that holds it,
+    newest first, as (short commit, record): the records landed before this one. A record no commit holds
+    (in a repository with no commit yet among them) has none. They cannot be read (a one-line error) outside
+    a git repository, without git, in a clone whose history is cut short (shallow), or when a committed
+    version is garbled."""
+    where = path.parent
+    if not where.is_dir():
+        raise ZfError(f"{path}: its folder does not exist; the records landed before it cannot be read")
+    if _git(where, path, "rev-parse", "--is-shallow-repository").strip() != "false":
+        raise ZfError(f"{path}: the records landed before it cannot be read: this clone's history is cut short "
+                      f"(shallow); fetch the whole of it (git fetch --unshallow)")
+    out = []
+    if _git(where, path, "rev-parse", "--verify", "--quiet", "HEAD", may_fail=True) is None:
+        return out          # a repository with no commit yet: nothing has landed
+    for line in _git(where, path, "log", "--full-history", "--diff-filter=AMCRT", "--format=%H %h", "--",
+                     f"./{path.name}").split("\n"):
+        if not line.strip():
+            continue
+        full, short = line.split()
+        text = _git(where, path, "show", f"{full}:./{path.name}")
+        try:
+            d = yaml.safe_load(text)
+        except yaml.YAMLError as e:
+            raise ZfError(f"{path} at commit {short}: not YAML ({str(e).splitlines()[0]}); that record cannot "
+                          f"be judged")
+        out.append((short, _parse_record(d, path, short)))
+    return out
+
+
+def forward(new: dict, landed: list[tuple[str, dict]]) -> list[dict]:
+    """The record `new` against every record landed before it (landed_records(), newest first): what it
+    loses, per record landed, row or item, each loss named once, at the newest record that holds it.
+    [] when it loses nothing any of them holds: the record only moves forward."""
+    out, seen = [], set()
+    for commit, old in landed:
+        for d in lost_against(old, new):
+            lost = [x for x in d["lost"] if (d["kind"], d["id"], x) not in seen]
+            seen.update((d["kind"], d["id"], x) for x in lost)
+            if lost:
+                out.append({**d, "commit": commit, "lost": lost})
+    return out
+
+
+def _print_refused(refused: list[dict]) -> None:
+    for d in refused:
+        there = f"the record landed at {d['commit']}"
+        what = (f"met in {there}, missed in this one" if d["met_there"] else f"measured in {there}, lost in this "
+                f"one") if d["kind"] == "row" else (f"built in {there}" if d["met_there"] else f"named in {there}")
+        parts = d["lost"]
+        print(f"  REFUSED {d['kind']} {d['id']}: {what}: " + "; ".join(parts[:4])
+              + (f"; ... ({len(parts)} in all)" if len(parts) > 4 else ""))
 
 
 def _made() -> str:
@@ -367,9 +498,40 @@ def main(build: Path = BUILD, spec_path: Path = spec.SPEC, deliverables: Path = 
     if not entries:
         print("nothing unmet: every row is met at every point its conditions ask for, every item is built")
     now = status(build, spec_path, deliverables)
+    name = f"{record.parent.name}/{record.name}"
+
+    def landed_or_stop() -> list[tuple[str, dict]]:
+        """The records landed before this one; when they cannot be read, the list is written with no record
+        judged and the command stops (exit 2)."""
+        try:
+            return landed_records(record)
+        except ZfError:
+            (build / "results" / "unmet.json").write_text(json.dumps({**out, "record": None}, indent=1,
+                                                                     default=str))
+            raise
+
+    def say_landed(landed, refused, whose: str) -> None:
+        if not landed:
+            print(f"held to the records of {name} landed before it: none (no commit of the repository holds one)")
+        elif not refused:
+            print(f"held to the {len(landed)} record(s) of {name} landed before it (git log, newest "
+                  f"{landed[0][0]}): {whose} loses nothing they hold")
+        else:
+            print(f"held to the {len(landed)} record(s) of {name} landed before it (git log, newest "
+                  f"{landed[0][0]}): REFUSED: {whose} loses what they hold at {len(refused)} row(s) or item(s) "
+                  f"(the record only moves forward: a row once met stays met)")
+            _print_refused(refused)
+
     if write:
+        landed = landed_or_stop()
+        refused = forward(as_record(now), landed)
+        (build / "results" / "unmet.json").write_text(json.dumps({**out, "record": None, "refused": refused},
+                                                                 indent=1, default=str))
+        say_landed(landed, refused, "this build")
+        if refused:
+            print(f"the record {name} is not written: mend the design where it loses, then record again")
+            return entries, refused
         write_record(now, record)
-        (build / "results" / "unmet.json").write_text(json.dumps(out, indent=1, default=str))
         print(f"wrote the record {record.name}: {sum(not s['fails'] and not s['missing'] for s in now['rows'].values())}"
               f" of {len(now['rows'])} rows met, {sum(now['items'].values())} of {len(now['items'])} items built")
         return entries, []
@@ -378,12 +540,15 @@ def main(build: Path = BUILD, spec_path: Path = spec.SPEC, deliverables: Path = 
     except ZfError:
         (build / "results" / "unmet.json").write_text(json.dumps({**out, "record": None}, indent=1, default=str))
         raise
+    landed = landed_or_stop()
+    refused = forward(rec, landed)
     diffs = held(now, rec)
-    (build / "results" / "unmet.json").write_text(json.dumps({**out, "record": {"made": rec["made"], "differences":
-                                                                                diffs}}, indent=1, default=str))
+    (build / "results" / "unmet.json").write_text(json.dumps({**out, "record": {
+        "made": rec["made"], "differences": diffs,
+        "landed": {"commits": [c for c, _ in landed], "refused": refused}}}, indent=1, default=str))
     lost = [d for d in diffs if d["lost"]]
     gained = [d for d in diffs if d["gained"] and not d["lost"]]
-    print(f"held to the record {record.parent.name}/{record.name} ({rec['made']}): "
+    print(f"held to the record {name} ({rec['made']}): "
           + ("this build meets and misses what it records" if not diffs else
              f"{len(lost)} lost, {len(gained)} gained only"))
     for d in diffs:
@@ -396,4 +561,5 @@ def main(build: Path = BUILD, spec_path: Path = spec.SPEC, deliverables: Path = 
     if gained:
         print("  a gain is no failure of the design: once this build is the one to keep, `zf unmet --record` on "
               "it writes the record anew")
-    return entries, diffs
+    say_landed(landed, refused, "the record")
+    return entries, diffs + refused

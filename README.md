@@ -35,13 +35,13 @@ option it does not take (each option's help lists the blocks that take it, `zf b
 seeds and factors have their least; a chip profile's fields are checked for kind, range and against the
 table (the LNA's current at most the `lna_idd` limit, the buffer's at most `buf_idd`'s); `ZF_JOBS` is
 a whole number >= 1. Every `zf` command exits 0 when it passed, 1 when a check ran and failed (a row, a
-rule, a start-up, a record that differs), 2 on a one-line error (bad input, a missing tool or file, a deck
+rule, a start-up, a record that differs or is refused), 2 on a one-line error (bad input, a missing tool or file, a deck
 that failed) and 3 on a crash inside zf (an exception it did not expect, printed with its traceback),
 so a crash never reads as a failed check or as bad input; only an error while Python loads zf, before
 `zf.cli.main` runs, still gives Python's own 1. `make test` runs the tests, then prints `zf unmet` from
 the results of that test run (build/test-run), held to the record spec/met.yaml (below): it fails on a
-failing test and on a build that differs from the record (a row met there and missed here, or a record
-out of date). `.ci/run` installs what the image lacks (apt) and runs `make test`. All generated files go
+failing test, on a build that differs from the record (a row met there and missed here, or a record
+out of date) and on a record that loses what a record committed before it holds. `.ci/run` installs what the image lacks (apt) and runs `make test`. All generated files go
 under `build/` (never committed). Set `ZF_JOBS` to limit the parallel ngspice runs (default: all
 cores).
 
@@ -51,9 +51,9 @@ short PVT bench and `zf check lna` (characterisation between 50 ohm ports), the 
 and the LNA's layout and sign-off (`zf gds lna`, `zf signoff lna`: DRC, LVS, rules, extraction, the
 post-layout re-bench in the tile). A failing step (a check that failed, a one-line error, a crash, a
 missing tool) does not stop the others (make -k); the job prints `zf unmet` last. It takes `zf unmet`'s
-exit 1 (the build differs from the record; see below) but not a `zf unmet` that did not finish (another
-failing status: a record it cannot read, a crash; no `.venv/bin/zf`; or no `build/results/unmet.json`
-written). If a step failed or `zf unmet` did not finish, it ends with a line `make all: ...` naming which,
+exit 1 (the build differs from the record, or the record is refused; see below: `make test` fails on
+either) but not a `zf unmet` that did not finish (another failing status: a record or a history it
+cannot read, a crash; no `.venv/bin/zf`; or no `build/results/unmet.json` written). If a step failed or `zf unmet` did not finish, it ends with a line `make all: ...` naming which,
 and **`make` exits 2**: GNU make gives 2 for any recipe that fails, whatever status the recipe returned,
 and no other. It exits 0 when every step passed and `zf unmet` finished. `make test` gives the same two
 statuses (2 on a failing test, a build that differs from the record, or a `zf unmet` that did not
@@ -108,7 +108,8 @@ of this section are from `zf bench tile` (all 45 points) and `zf signoff lna` at
     zf spec [BLOCK]                            # the specification table, the user's figure beside ours
     zf check BLOCK [--post]                    # hold build/results/BLOCK.json against the table
     zf unmet [--record]                        # the one list: rows not met or not measured, items not built;
-                                               # held to the record spec/met.yaml (--record: write it)
+                                               # held to the record spec/met.yaml, the record to its
+                                               # committed versions (--record: write it; never a loss)
     zf profile --chip chips/X.yaml             # validate a chip profile
     zf doctor                                  # tools present, the kit's files the flow reads present?
 
@@ -157,7 +158,28 @@ buffer's back-termination 16.5 um long: buf_s22_b1 lost at ss 125 C 1.32 V) and 
 committed with the change that moved them. A record that is missing, not YAML, or does not name exactly
 the table's rows and the checklist's items stops `zf unmet` with a one-line error (exit 2). The record is
 of the default profile, the only one in chips/: a build of another profile is held to it as well.
-`zf unmet` exits 0 when the build agrees with the record, whatever the list holds.
+`zf unmet` exits 0 when the build agrees with the record and the record loses nothing (below), whatever
+the list holds.
+
+**The record only moves forward.** A record re-written from a build that loses a row agrees with that
+build, so holding the build to the record alone cannot see the loss once both land together. `zf unmet`
+therefore also holds the record, as the file is now, to every version of it committed before (`git log`
+of spec/met.yaml in the repository holding it: the records landed), and exits 1 when it loses what any of
+them holds, printing `REFUSED` with the row or item, the point and the newest commit holding it: a
+measurement failing at a point that record measured with no failure there, a point not measured that it
+measured, an item no longer built, a row or item taken out of the table or checklist. A gain (a failure
+or gap gone, a row or item new) is accepted. `zf unmet --record` writes no record that loses (exit 1,
+the file left as it was): what a landed record holds met can only be won back by mending the design. So
+a row once met stays met for good, and a record committed with a loss turns `make test`, and CI, red.
+The history must be there to judge: outside a git repository, in a shallow clone (`git fetch
+--unshallow`), without git, or with a committed version that is garbled, `zf unmet` stops with a one-line
+error (exit 2). A record no commit holds (a copy of the tree outside its repository) has no landed
+record to lose against, and says so. tests/test_met_forward.py holds this on made-up records (each kind
+of loss and gain, one landed record of several holding the loss, in both orders), on the case
+c-record-ratchet run with the product's `zf unmet` on a copy of the tree made a repository (lost.yaml
+committed over landed.yaml refused, naming buf_s22_b1 at ss/125/1.32; gained.yaml and landed.yaml
+accepted), on `--record` refusing and writing, on each way the history cannot be read, and on this
+repository's own record against its history.
 
 ## Buffer and tile (src/zf/blocks/buffer, src/zf/blocks/tile)
 
@@ -264,9 +286,10 @@ description of a patch (its header, the README, docs/, the tests' docstrings) to
   are not in it (docs/lna_signoff.md).
 - Package versions are pinned to the newest the Python 3.11 registry serves
   (numpy 2.4.6, the 2.5 line needs Python 3.12).
-- `zf unmet` exits 0 whatever the list holds when its build agrees with the record spec/met.yaml (a row
-  never met is a figure to report, not a failure of the command); a release reads the list. It exits 1
-  when the build differs from the record. `make all` measures the rows at the points the test run does
+- `zf unmet` exits 0 whatever the list holds when its build agrees with the record spec/met.yaml and the
+  record loses nothing a committed version of it holds (a row never met is a figure to report, not a
+  failure of the command); a release reads the list. It exits 1 when the build differs from the record
+  or the record is refused. `make all` measures the rows at the points the test run does
   (the same failures and gaps as the record), but runs no tests, so every item the record holds as built
   reads lost in its build; `make all` prints the list and the comparison and does not fail on that exit
   1 (its status comes from its steps), but fails on a `zf unmet` that did not finish (Set-up). `zf check`
