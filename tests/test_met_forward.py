@@ -21,12 +21,12 @@ from pathlib import Path
 import pytest
 import yaml
 
-from zf import REPO, cli
+from zf import REPO
 from zf.errors import ZfError
 from zf.signoff import unmet
 
 from patched import as_repository, copy_tree, git, zf
-from test_met_record import MAIN, PROOFS, SIGNOFF, _met_build, _record
+from test_met_record import PROOFS, SIGNOFF, _cli, _met_build, _record
 from test_unmet import INSIDE, ITEMS, KINDS, POINTS, _all_inside, _build, _m
 
 CASE = "c-record-ratchet"
@@ -34,7 +34,6 @@ FIXTURE = Path(__file__).parent / "fixtures" / CASE
 SHARED_CASE = REPO.parent / "shared" / "cases" / CASE
 CASE_FILES = ("README.md", "landed.yaml", "lost.yaml", "gained.yaml")
 P0, P1 = ("/".join(f"{x:g}" if not isinstance(x, str) else x for x in p) for p in POINTS)   # tt/27/1.2, ss/27/1.2
-_git = git
 
 
 def _repo(folder: Path, rel: str, versions: list[str]) -> list[str]:
@@ -45,9 +44,9 @@ def _repo(folder: Path, rel: str, versions: list[str]) -> list[str]:
     for i, text in enumerate(versions):
         (folder / rel).parent.mkdir(parents=True, exist_ok=True)
         (folder / rel).write_text(text)
-        _git(folder, "add", "-A")
-        _git(folder, "commit", "-q", "-m", f"version {i}")
-        out.append(_git(folder, "rev-parse", "--short", "HEAD"))
+        git(folder, "add", "-A")
+        git(folder, "commit", "-q", "-m", f"version {i}")
+        out.append(git(folder, "rev-parse", "--short", "HEAD"))
     return out
 
 
@@ -149,7 +148,7 @@ def test_case_c_record_ratchet(tmp_path):
     for name, refused in (("lost", [("buf_s22_b1", True, ["fails at ss/125/1.32"])]), ("gained", []),
                           ("landed", [])):
         (tree / "spec" / "met.yaml").write_text(text[name])
-        _git(tree, "commit", "-q", "-am", f"the record {name}", "--allow-empty")
+        git(tree, "commit", "-q", "-am", f"the record {name}", "--allow-empty")
         p = zf(tree, "unmet")
         assert p.returncode == 1, p.stdout[-3000:] + p.stderr[-3000:]
         got = json.loads((tree / "build" / "results" / "unmet.json").read_text())["record"]["landed"]
@@ -162,15 +161,10 @@ def test_case_c_record_ratchet(tmp_path):
                     f"fails at ss/125/1.32") in p.stdout.splitlines()
         else:
             assert "REFUSED" not in p.stdout and "loses nothing they hold" in p.stdout
-        _git(tree, "reset", "-q", "--hard", "HEAD~1")       # each record over landed.yaml alone
+        git(tree, "reset", "-q", "--hard", "HEAD~1")       # each record over landed.yaml alone
 
 
 # ------------------------------------------------------------------ zf unmet --record
-def _cli_at(monkeypatch, b, rec, *args):
-    monkeypatch.setattr(unmet, "main", lambda write=False: MAIN(b, KINDS, ITEMS, rec, write))
-    return cli.main(["unmet", *args])
-
-
 def test_record_writes_nothing_that_loses(tmp_path, monkeypatch, capsys):
     """The record of an all-met build committed in a repository of its own; `zf unmet --record` on a build
     just past one limit at one point exits 1, names the row and point, and leaves the record's bytes as they
@@ -184,7 +178,7 @@ def test_record_writes_nothing_that_loses(tmp_path, monkeypatch, capsys):
     before = rec.read_bytes()
     past = _build(tmp_path / "past", _all_inside(leave_out=("k_max", POINTS[1])) + [_m("k_max", POINTS[1], 10.01)],
                   record=PROOFS, extra=SIGNOFF)
-    assert _cli_at(monkeypatch, past, rec, "--record") == 1
+    assert _cli(monkeypatch, past, rec, "--record") == 1
     out = capsys.readouterr().out
     assert f"  REFUSED row k_max: met in the record landed at {commit}, missed in this one: fails at {P1}" in out
     assert "is not written" in out and rec.read_bytes() == before
@@ -192,12 +186,12 @@ def test_record_writes_nothing_that_loses(tmp_path, monkeypatch, capsys):
     assert [(d["id"], d["lost"]) for d in saved] == [("k_max", [f"fails at {P1}"])]
     # the committed record fails at P1; a build meeting it there only gains: written
     unmet.write_record(unmet.status(past, KINDS, ITEMS), rec)
-    _git(repo, "commit", "-q", "-am", "the record failing at P1")
-    assert _cli_at(monkeypatch, b, rec, "--record") == 0
+    git(repo, "commit", "-q", "-am", "the record failing at P1")
+    assert _cli(monkeypatch, b, rec, "--record") == 0
     assert yaml.safe_load(rec.read_text())["rows"]["k_max"] == "met"
     # ... and the committed record that once held k_max met refuses the build past it again
-    _git(repo, "commit", "-q", "-am", "met again")
-    assert _cli_at(monkeypatch, past, rec, "--record") == 1
+    git(repo, "commit", "-q", "-am", "met again")
+    assert _cli(monkeypatch, past, rec, "--record") == 1
 
 
 def test_holding_refuses_a_committed_record_that_loses(tmp_path, monkeypatch, capsys):
@@ -211,14 +205,14 @@ def test_holding_refuses_a_committed_record_that_loses(tmp_path, monkeypatch, ca
     past = _build(tmp_path / "past", _all_inside(leave_out=("k_min", POINTS[0])) + [_m("k_min", POINTS[0], 4.995)],
                   record=PROOFS, extra=SIGNOFF)
     unmet.write_record(unmet.status(past, KINDS, ITEMS), rec)
-    _git(repo, "commit", "-q", "-am", "re-recorded")
-    assert _cli_at(monkeypatch, past, rec) == 1
+    git(repo, "commit", "-q", "-am", "re-recorded")
+    assert _cli(monkeypatch, past, rec) == 1
     out = capsys.readouterr().out
     assert "this build meets and misses what it records" in out
     assert f"  REFUSED row k_min: met in the record landed at {c0}, missed in this one: fails at {P0}" in out
     rec_json = json.loads((past / "results" / "unmet.json").read_text())["record"]
     assert rec_json["differences"] == [] and [d["id"] for d in rec_json["landed"]["refused"]] == ["k_min"]
-    assert _cli_at(monkeypatch, b, rec) == 1       # the met build against the refused record: gained, and refused
+    assert _cli(monkeypatch, b, rec) == 1       # the met build against the refused record: gained, and refused
 
 
 # ------------------------------------------------------------------ landed records that cannot be read
@@ -226,10 +220,10 @@ def _stops(monkeypatch, capsys, tmp_path, rec, msg):
     with pytest.raises(ZfError, match=msg):
         unmet.landed_records(rec)
     b = _met_build(tmp_path / "b")
-    assert _cli_at(monkeypatch, b, rec) == 2
+    assert _cli(monkeypatch, b, rec, repository=False) == 2
     assert capsys.readouterr().err.startswith(f"zf: error: {rec}")
     assert json.loads((b / "results" / "unmet.json").read_text())["record"] is None
-    assert _cli_at(monkeypatch, b, rec, "--record") == 2
+    assert _cli(monkeypatch, b, rec, "--record", repository=False) == 2
 
 
 def test_no_repository_stops_the_command(tmp_path, monkeypatch, capsys):
@@ -245,7 +239,7 @@ def test_a_shallow_clone_stops_the_command(tmp_path, monkeypatch, capsys):
     src.mkdir()
     rec = _record(src, _met_build(tmp_path))
     _repo(src, "met.yaml", [rec.read_text(), rec.read_text() + "# again\n"])
-    _git(tmp_path, "clone", "-q", "--depth", "1", f"file://{src}", "shallow")
+    git(tmp_path, "clone", "-q", "--depth", "1", f"file://{src}", "shallow")
     _stops(monkeypatch, capsys, tmp_path, tmp_path / "shallow" / "met.yaml", "shallow")
 
 
@@ -274,8 +268,8 @@ def test_a_garbled_committed_version_stops_the_command(tmp_path, monkeypatch, ca
 def test_the_committed_record_loses_nothing_landed_before_it():
     """spec/met.yaml is tracked; every commit of this repository that wrote it (git rev-list) is read as a
     landed record, and the record as it is loses nothing any of them holds."""
-    _git(REPO, "ls-files", "--error-unmatch", "spec/met.yaml")
-    commits = _git(REPO, "rev-list", "HEAD", "--", "spec/met.yaml").split()
+    git(REPO, "ls-files", "--error-unmatch", "spec/met.yaml")
+    commits = git(REPO, "rev-list", "HEAD", "--", "spec/met.yaml").split()
     landed = unmet.landed_records(unmet.RECORD)
-    assert len(commits) >= 1 and [c for c, _ in landed] == [_git(REPO, "rev-parse", "--short", c) for c in commits]
+    assert len(commits) >= 1 and [c for c, _ in landed] == [git(REPO, "rev-parse", "--short", c) for c in commits]
     assert unmet.forward(unmet.load_record(unmet.RECORD), landed) == []

@@ -194,11 +194,11 @@ def test_an_item_built_now_and_not_in_the_record_is_gained(tmp_path):
 MAIN = unmet.main
 
 
-def _cli(monkeypatch, b, rec, *args):
-    """`zf unmet ARGS` on build `b`, the made-up table and checklist, the record `rec` (its folder a repository
-    of its own with no commit, if it is none: no record has landed before it; tests/test_met_forward.py holds
-    the records landed)."""
-    if not (rec.parent / ".git").exists():
+def _cli(monkeypatch, b, rec, *args, repository=True):
+    """`zf unmet ARGS` on build `b`, the made-up table and checklist, the record `rec` (with `repository`, its
+    folder made a repository of its own with no commit if it is none: no record has landed before it;
+    tests/test_met_forward.py holds the records landed)."""
+    if repository and not (rec.parent / ".git").exists():
         as_repository(rec.parent, commit=False)
     monkeypatch.setattr(unmet, "main", lambda write=False: MAIN(b, KINDS, ITEMS, rec, write))
     return cli.main(["unmet", *args])
