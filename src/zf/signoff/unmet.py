@@ -427,8 +427,7 @@ def _print_refused(refused: list[dict]) -> None:
 
 def _made() -> str:
     def git(*a):
-        return subprocess.run(["git", *a], cwd=REPO, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True).stdout.strip()
+        return (_git(REPO, RECORD, *a, may_fail=True) or "").strip()
     head = git("rev-parse", "--short", "HEAD") or "no commit"
     dirty = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
     try:
