@@ -173,7 +173,7 @@ the file left as it was): what a landed record holds met can only be won back by
 a row once met stays met for good, and a record committed with a loss turns `make test`, and CI, red.
 The history must be there to judge: outside a git repository, in a shallow clone (`git fetch
 --unshallow`), without git, or with a committed version that is garbled, `zf unmet` stops with a one-line
-error (exit 2). A record no commit holds (a copy of the tree outside its repository) has no landed
+error (exit 2); `.ci/run` deepens a shallow clone before `make test` (and fails when it cannot). A record no commit holds (a copy of the tree outside its repository) has no landed
 record to lose against, and says so. tests/test_met_forward.py holds this on made-up records (each kind
 of loss and gain, one landed record of several holding the loss, in both orders), on the case
 c-record-ratchet run with the product's `zf unmet` on a copy of the tree made a repository (lost.yaml
