@@ -15,6 +15,8 @@
 #        mean + 3 sigma, or the greatest sample if greater (a min row: mean - 3 sigma, or the least sample),
 #        the 3-sigma convention of the VREF spread row. Rows whose figure is set by current mirrors of
 #        minimum-length devices; until a Monte Carlo covers such a point it is not measured (zf unmet).
+#        mc: true -> the row is a Monte Carlo figure itself (the VREF spread). A Monte Carlo figure of either
+#        kind states its sample count and needs two samples at least (a sigma divides by n - 1).
 # conditions_why: why a row is defined at fewer points than the whole table.
 # worst: the row's known worst PVT point(s) [corner, temp C, vdd V], read from the last full run of the
 #        bench that measures it (docs/ci_budget.md lists the runs); a short bench runs typical plus these points.

@@ -78,7 +78,7 @@ def test_a_sample_that_did_not_run_fails_the_row_and_too_few_samples_are_refused
         spec.mismatch_figure(MAX_ROW, [1.0])
     with pytest.raises(ZfError, match="max and min rows"):
         spec.mismatch_figure({"id": "r", "kind": "range", "limit": [0, 1]}, [0.5, 0.6])
-    with pytest.raises(ZfError, match="two or more"):
+    with pytest.raises(ZfError, match="2 or more samples"):
         bench.mc_seeds(1, 1)
     assert bench.mc_seeds(3, 5) == [5, 6, 7]
 

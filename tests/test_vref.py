@@ -50,9 +50,9 @@ def test_mc_reproducible_for_a_seed(vref_ci):
     ci = vref_ci[1]["curves"]["mc"]["vref"]
     kw = dict(do_tc=False, do_psrr=False, do_startup=False, do_loop=False, quiet=True)
     a = bench.run(mc=2, seed=7, group="test_vref_mc_a", **kw)["curves"]["mc"]["vref"]
-    c = bench.run(mc=1, seed=12, group="test_vref_mc_c", **kw)["curves"]["mc"]["vref"]
+    c = bench.run(mc=2, seed=12, group="test_vref_mc_c", **kw)["curves"]["mc"]["vref"]
     assert a == ci[:2]                  # same seed -> identical numbers (12 digits)
-    assert c[0] not in ci               # another seed -> another sample
+    assert not set(c) & set(ci)         # another seed -> other samples
     assert len(set(ci)) == len(ci) == 30   # the samples differ from each other
     assert all(0.55 < v < 0.65 for v in ci)
 
@@ -93,9 +93,9 @@ def test_corners_plus_mismatch_few_samples():
     assert {r["param"] for r in rows} == {"startup", "vref_pm", "psrr_1k", "vref_tc", "iref"}
     assert all("mc=seed" in r["extra"] for r in rows)
     assert spec.failed_rows(rows) == []
-    # same seed, same numbers (the first sample's TC at ss/1.32 V)
-    again = bench.corner_mc(n=1, corners=("ss",), vdds=(1.32,), temps=(), loop=False, group="test_vref_cmc2")
-    assert again["tcs"][0]["tc"] == t["tcs"][0]["tc"]
+    # same seed, same numbers (the first two samples' TC at ss/1.32 V, from a deck of three sweeps)
+    again = bench.corner_mc(n=3, corners=("ss",), vdds=(1.32,), temps=(), loop=False, group="test_vref_cmc2")
+    assert [e["tc"] for e in again["tcs"][:2]] == [e["tc"] for e in t["tcs"]]
 
 
 @pytest.mark.parametrize("past", [True, False])
@@ -114,7 +114,7 @@ def test_negative_sample_count_is_a_one_line_error(opt, capsys):
     from zf.cli import main
     assert main(["bench", "vref", opt, "-3"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
-    assert len(err) == 1 and opt in err[0] and "whole number >= 0" in err[0]
+    assert len(err) == 1 and opt in err[0] and "0 (no Monte Carlo) or a whole number >= 2" in err[0]
 
 
 def test_started_state_window():

@@ -44,6 +44,21 @@ def comma_list(s, conv=str) -> list:
     return [conv(x) for x in parts]
 
 
+def mc_count(s: str) -> int:
+    """A Monte Carlo sample count: 0 (no Monte Carlo) or a whole number >= spec.MC_LEAST (one sample gives no
+    sigma)."""
+    from zf.signoff import spec
+    try:
+        v = int(s)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{s}' is not a whole number; give 0 (no Monte Carlo) or a whole number "
+                                         f">= {spec.MC_LEAST}")
+    why = spec.mc_refusal(v)
+    if why:
+        raise argparse.ArgumentTypeError(f"{v}: {why}")
+    return v
+
+
 def seed(s: str) -> int:
     return count(0, SEED_MAX)(s)
 

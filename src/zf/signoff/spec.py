@@ -11,6 +11,10 @@ measured (never met), and `zf unmet` lists the row until a full run covers them.
 A measurement covers a point when its corner, temperature and supply are the
 point's; a temperature or supply given as a span "lo..hi" (a figure over a sweep,
 like the box TC) covers every table value inside it.
+
+A Monte Carlo figure (a row whose conditions say `mc: true`, or a measurement carrying `mismatch`) states
+how many samples gave it (`samples`, or the mismatch statistics' `samples`); one that states fewer than
+MC_LEAST, or none, fails wherever it is judged (measured_margin): a sigma needs two samples.
 """
 from __future__ import annotations
 
@@ -196,6 +200,67 @@ def point_count(r: dict, d: dict | None = None) -> int:
     return len(required_points(r, d) or [()]) + len(mismatch_points(r))
 
 
+# A sample standard deviation divides by n - 1: fewer than two samples give no sigma, so no spread.
+MC_LEAST = 2
+
+
+def mc_refusal(n, none: bool = True) -> str | None:
+    """Why `n` is no Monte Carlo sample count and what to give instead, or None when it is one: 0 where `none`
+    (no Monte Carlo), else MC_LEAST and more."""
+    fix = f"0 (no Monte Carlo) or a whole number >= {MC_LEAST}" if none else f"a whole number >= {MC_LEAST}"
+    if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+        return f"out of range; give {fix}"
+    if n >= MC_LEAST or (n == 0 and none):
+        return None
+    return (f"a Monte Carlo needs {MC_LEAST} or more samples for a sigma (a sample standard deviation divides "
+            f"by n - 1); give {fix}")
+
+
+def mc_count(n: int, what: str, none: bool = True) -> int:
+    """A Monte Carlo sample count `n` as given (`what` names the option); ZfError (mc_refusal) otherwise,
+    before any deck runs."""
+    why = mc_refusal(n, none)
+    if why:
+        raise ZfError(f"{what} {n}: {why}")
+    return n
+
+
+def sample_sigma(values, what: str) -> tuple[float, float]:
+    """(mean, sample standard deviation) of `values`; ZfError (naming `what`) for fewer than MC_LEAST."""
+    x = [float(v) for v in values]
+    if len(x) < MC_LEAST:
+        raise ZfError(f"{what}: {len(x)} Monte Carlo sample(s); a sigma needs {MC_LEAST} or more")
+    mean = sum(x) / len(x)
+    return mean, math.sqrt(sum((v - mean) ** 2 for v in x) / (len(x) - 1))
+
+
+def mc_too_few(r: dict, m: dict) -> str | None:
+    """Why the measurement `m` of row `r` is no Monte Carlo figure, or None when it is one or need not be: a
+    row whose conditions say `mc: true` (its `samples`) or a measurement carrying MISMATCH (its statistics'
+    `samples`) must state MC_LEAST samples or more."""
+    if m.get(MISMATCH):
+        stats = m[MISMATCH]
+        n, where = (stats.get("samples") if isinstance(stats, dict) else None), f"{MISMATCH} samples"
+    elif (r.get("conditions") or {}).get("mc"):
+        n, where = m.get("samples"), "samples"
+    else:
+        return None
+    if isinstance(n, bool) or not isinstance(n, int):
+        return f"a Monte Carlo figure stating no sample count ({where}: {n!r})"
+    if n < MC_LEAST:
+        return f"a Monte Carlo figure from {n} sample(s); a sigma needs {MC_LEAST} or more"
+    return None
+
+
+def measured_margin(r: dict, m: dict) -> float:
+    """The margin of measurement `m` of row `r` (margin): -inf for a value not given and for a Monte Carlo
+    figure from too few samples (mc_too_few)."""
+    if mc_too_few(r, m):
+        return -math.inf
+    v = m.get("value")
+    return margin(r, v if v is not None else math.nan)
+
+
 def mismatch_figure(r: dict, values) -> dict:
     """A row's figure from Monte Carlo samples of mismatch at one point (the table's 3-sigma convention, as
     its VREF spread row): for a max row the greater of mean + 3 sigma and the greatest sample, for a min row
@@ -205,7 +270,7 @@ def mismatch_figure(r: dict, values) -> dict:
     if k not in ("max", "min"):
         raise ZfError(f"spec row {r['id']}: a mismatch figure is defined for max and min rows, not '{k}'")
     x = [float(v) for v in values]
-    if len(x) < 2:
+    if len(x) < MC_LEAST:
         raise ZfError(f"spec row {r['id']}: {len(x)} Monte Carlo sample(s); a sigma needs two or more")
     bad = sum(not math.isfinite(v) for v in x)
     ok = [v for v in x if math.isfinite(v)]
@@ -253,11 +318,11 @@ def worst_entries(measured: list[dict], rows_: list[dict]) -> list[dict]:
         ms = [m for m in measured if m["param"] == r["id"] and m.get("value") is not None]
         if not ms:
             continue
-        w = min(ms, key=lambda m: margin(r, m["value"]))
+        w = min(ms, key=lambda m: measured_margin(r, m))
         out.append({"param": r["id"], "limit": fmt_limit(r), "unit": r["unit"], "worst": w["value"],
                     "corner": w.get("corner"), "temp": w.get("temp"), "vdd": w.get("vdd"), "extra": w.get("extra"),
-                    "margin": margin(r, w["value"]), "n": len(ms),
-                    "failing": sum(margin(r, m["value"]) < 0 for m in ms)})
+                    "margin": measured_margin(r, w), "n": len(ms),
+                    "failing": sum(measured_margin(r, m) < 0 for m in ms)})
     return out
 
 
@@ -282,7 +347,7 @@ def worst_markdown(entries: list[dict]) -> str:
 def failed_rows(measured: list[dict]) -> list[str]:
     """Spec row ids among measured rows ({param, value, ...}) that miss their limit."""
     rows = {r["id"]: r for r in load()["rows"]}
-    return sorted({m["param"] for m in measured if margin(rows[m["param"]], m["value"]) < 0})
+    return sorted({m["param"] for m in measured if measured_margin(rows[m["param"]], m) < 0})
 
 
 def fmt_limit(r: dict) -> str:
@@ -365,11 +430,14 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
             if m.get("unit") not in (None, r["unit"]):
                 raise ZfError(f"{src}: {r['id']} given in {m['unit']}, the spec row is in {r['unit']}")
             v = m["value"]
-            mg = margin(r, v if v is not None else math.nan)
+            mg = measured_margin(r, m)
             o = {"param": r["id"], "condition": condition(m), "value": v, "limit": r["limit"],
                  "requested": r["requested"], "margin": mg, "pass": bool(mg >= 0) or not ours, "unit": r["unit"]}
+            few = mc_too_few(r, m)
+            if few:
+                o["note"] = few
             if not ours:
-                o["note"] = f"characterisation (held by zf bench {bench_of(r)})"
+                o["note"] = f"characterisation (held by zf bench {bench_of(r)})" + (f"; {few}" if few else "")
             out.append(o)
         if ours:
             miss = unmeasured(r, measured, table)
@@ -393,6 +461,8 @@ def check(block: str, results_dir: Path = RESULTS, post: bool = False, spec_path
         else:
             flag = "" if o["pass"] and o.get("note") not in ("not measured", "missing") else \
                 ("  (short bench)" if o["pass"] else "  FAIL")
+            if o.get("note") not in (None, "not measured", "missing"):
+                flag += f" ({o['note']})"
         print(f"{o['param']:<12} {o['condition'][:50]:<34} {val:>11} {fmt_limit(r):>14} {fmt_requested(r):>10} "
               f"{mg:>10}  {r['unit']}{flag}")
     nfail = sum(not o["pass"] for o in out)

@@ -10,7 +10,8 @@ Three kinds of entry:
                 no file of its bench measures is not measured. A row whose conditions ask for
                 mismatch (`mismatch: worst`) also needs a Monte Carlo measurement at each of its worst
                 points (its figure: mean +- 3 sigma or the worst sample, spec.mismatch_figure); one
-                that fails is listed like any failing value, one that is missing as not measured.
+                that fails is listed like any failing value, one that is missing as not measured. A
+                Monte Carlo figure from fewer than two samples (or stating none) fails (spec.measured_margin).
   item          a part of the tile in spec/deliverables.yaml not built yet: an item is built only
                 when its proof ran and passed in the same build (every test it names passed in the
                 build's test record, tests.json, written by the test run; or the result file it
@@ -42,7 +43,6 @@ cannot be read (no repository, a shallow clone, no git, a garbled committed vers
 from __future__ import annotations
 
 import json
-import math
 import subprocess
 from pathlib import Path
 
@@ -85,7 +85,7 @@ def point_key(p: tuple) -> str:
 def _row_state(r: dict, pre: list[dict], post: list[dict], table: dict) -> dict:
     """A row's measurements (pre-layout, then post-layout) scored, those that fail, the points missing."""
     ms = [dict(m, _post=False) for m in pre] + [dict(m, _post=True) for m in post]
-    scored = [(spec.margin(r, m["value"] if m.get("value") is not None else math.nan), m) for m in ms]
+    scored = [(spec.measured_margin(r, m), m) for m in ms]
     return {"scored": scored, "fails": [(g, m) for g, m in scored if g < 0],
             "missing": spec.unmeasured(r, pre, table)}
 

@@ -249,9 +249,7 @@ def mc_plan() -> dict:
 
 
 def mc_seeds(n: int, seed: int) -> list[int]:
-    if n < 2:
-        raise ZfError(f"--mc {n}: the tile's Monte Carlo needs two or more samples for a sigma (default "
-                      f"{MC_SAMPLES})")
+    spec.mc_count(n, "--mc", none=False)
     return list(range(seed, seed + n))
 
 
@@ -510,6 +508,7 @@ def run(prof=None, points=SHORT, name="tile", lna_d=None, plots=True, quiet=Fals
     mc: Monte Carlo samples of mismatch (seeds mc_seed, mc_seed + 1, ...) at the worst points of the rows that
     must hold under it (mc_plan), those of the current points' grid; 0 only where the results are no
     schematic's rows (post-layout, or without currents)."""
+    spec.mc_count(mc, "--mc")            # before any deck runs
     prof = prof or P.load()
     kit.require_tools(("ngspice",))
     pu = run_many([powerup_deck(prof, c, t, v, r, lna_d, lna_block) for c, t, v in points for r in RAMPS],

@@ -298,6 +298,7 @@ def corner_mc(d: V.VrefDesign | None = None, n: int = 10, seed: int = 7, corners
     Returns the runs, the worst cases, and spec rows (startup, vref_pm, psrr_1k, vref_tc, iref)
     tagged mc=seed<S>. VREF at 27 C is held by the nominal window over corners and by the spread
     row (global + mismatch); its samples here are in `tcs`."""
+    spec.mc_count(n, "--corner-mc", none=False)
     d = d or V.design()
     seeds = mc_seeds(seed, n)
     decks = []
@@ -419,6 +420,7 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
     temperatures (default SU_TEMPS, LG_TEMPS, PSRR_TEMPS); the TC sweep always spans T_RANGE.
     short: only typical and the rows' known worst points (fanout.short_points): the loop, TC and PSRR
     decks at their corner and supply pairs, the start-ups at the points themselves."""
+    spec.mc_count(mc, "--mc")
     d = d or V.design()
     su_t, lg_t, ps_t = (SU_TEMPS, LG_TEMPS, PSRR_TEMPS) if temps is None else (temps,) * 3
     if short:
@@ -489,12 +491,12 @@ def run(d: V.VrefDesign | None = None, corners=CORNERS, short=False, mc=0, seed=
         for s in mc_seeds(seed, mc):
             rows.append(row("vref_tc", "tt", "-40..125", 1.2, tcs[s], "ppm/C", mc=f"seed{s}", points=f"{len(ts)}"))
         v = np.array([bys[s] for s in mc_seeds(seed, mc)])
-        mu, sd = float(v.mean()), float(v.std(ddof=1)) if len(v) > 1 else 0.0
+        mu, sd = spec.sample_sigma(v, "vref_spread")
         curves["mc"] = {"seed": seed, "n": mc, "vref": v.tolist(), "mean": mu, "sigma": sd,
                         "tc": [tcs[s] for s in mc_seeds(seed, mc)],
                         "three_sigma_pct": 3 * sd / mu * 100}
-        rows.append(row("vref_spread", "tt", 27, 1.2, 3 * sd / mu * 100, "%", mc=f"n{mc}_seed{seed}",
-                        mean=f"{mu:.5f}V", sigma=f"{sd * 1e3:.3f}mV"))
+        rows.append(dict(row("vref_spread", "tt", 27, 1.2, 3 * sd / mu * 100, "%", mc=f"n{mc}_seed{seed}",
+                             mean=f"{mu:.5f}V", sigma=f"{sd * 1e3:.3f}mV"), samples=len(v)))
     partial = (short or tuple(corners) != tuple(CORNERS) or tuple(vdds) != tuple(VDDS) or temps is not None
                or not (do_psrr and do_startup and do_tc and do_loop and mc))
     return {"rows": rows, "short": partial, "curves": curves, "seconds": time.time() - t0,

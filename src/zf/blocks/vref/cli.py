@@ -46,9 +46,10 @@ def add_cli(sub) -> None:
     if not _has(p, "--corner"):
         p.add_argument("--corner", help="comma list of tt,ss,ff,sf,fs (default all)")
     if not _has(p, "--mc"):
-        p.add_argument("--mc", type=zargs.count(0), default=None,
-                       help="vref: Monte Carlo samples (global + mismatch, tt, 27 C; default none); tile: samples of "
-                            "each corner plus mismatch at the worst points of the rows that hold under it (default 30)")
+        p.add_argument("--mc", type=zargs.mc_count, default=None,
+                       help="Monte Carlo samples, 0 (none) or 2 and more (one sample gives no sigma). vref: global + "
+                            "mismatch, tt, 27 C (default none); tile: samples of each corner plus mismatch at the worst "
+                            "points of the rows that hold under it (default 30)")
     if not _has(p, "--seed"):
         p.add_argument("--seed", type=zargs.seed, default=None,
                        help="Monte Carlo seed, same seed same samples (vref: default 7; tile: the first sample's, "
@@ -59,6 +60,7 @@ def add_cli(sub) -> None:
         p.add_argument("--rows", help="vref: comma list of the reference's spec rows to measure (default all): "
                                       "vref_pm, vref, vref_tc, iref, psrr_1k, startup")
     if not _has(p, "--corner-mc"):
-        p.add_argument("--corner-mc", type=zargs.count(0), default=0, metavar="N",
-                       help="vref: N samples of each corner plus mismatch at each supply (seeds from --seed): "
+        p.add_argument("--corner-mc", type=zargs.mc_count, default=0, metavar="N",
+                       help="vref: N samples, 0 (none, the default) or 2 and more, of each corner plus mismatch at "
+                            "each supply (seeds from --seed): "
                             "start-up (1 us ramp, -40/125 C), loop gain and PSRR, TC and current")

@@ -32,7 +32,9 @@ Bad input stops every command with a one-line error naming the input and the fix
 deck runs or any file is written: `--corner`, `--temp` and `--vdd` take only the table's corners,
 temperatures (-40, 27, 125 C) and supplies (1.08, 1.2, 1.32 V) (spec/spec.yaml); a block refuses an
 option it does not take (each option's help lists the blocks that take it, `zf bench -h`); counts,
-seeds and factors have their least; a chip profile's fields are checked for kind, range and against the
+seeds and factors have their least, and a Monte Carlo count (`--mc`, `--corner-mc`) is 0 (none) or 2 and
+more, never 1 (a sample standard deviation divides by n - 1: one sample gives no sigma; the benches' own
+functions refuse it too, tests/test_mc_one_sample.py with the case c-mc-one-sample); a chip profile's fields are checked for kind, range and against the
 table (the LNA's current at most the `lna_idd` limit, the buffer's at most `buf_idd`'s); `ZF_JOBS` is
 a whole number >= 1. Every `zf` command exits 0 when it passed, 1 when a check ran and failed (a row, a
 rule, a start-up, a record that differs or is refused), 2 on a one-line error (bad input, a missing tool or file, a deck
@@ -123,7 +125,9 @@ bench measures too (the LNA's own bench measures the rows the tile's pins hold) 
 characterisation and gates nothing. A row whose conditions say `mismatch: worst` also needs, at each of
 its `worst` points, a Monte Carlo measurement (a results row carrying `mismatch`: the samples' mean,
 sigma, least and greatest; its value mean + 3 sigma, or the worst sample if further out); without one
-that point is not measured. A short bench says so in its results
+that point is not measured. A Monte Carlo figure (such a measurement, or one of a row whose conditions say
+`mc: true`, the VREF spread) states how many samples gave it (`samples`); one from fewer than two samples,
+or stating no count, fails the check and `zf unmet` whatever its value. A short bench says so in its results
 (`"short": true`): its missing points are printed as NOT MEASURED (never met) and do not fail the
 check; `zf unmet` lists those rows until a full run covers them. A temperature or supply given as a
 span ("-40..125", a figure over a sweep) covers every table value inside it.
