@@ -55,7 +55,7 @@ def mc_count(s: str) -> int:
                                          f">= {spec.MC_LEAST}")
     why = spec.mc_refusal(v)
     if why:
-        raise argparse.ArgumentTypeError(f"{v}: {why}")
+        raise argparse.ArgumentTypeError(why)
     return v
 
 

@@ -205,15 +205,15 @@ MC_LEAST = 2
 
 
 def mc_refusal(n, none: bool = True) -> str | None:
-    """Why `n` is no Monte Carlo sample count and what to give instead, or None when it is one: 0 where `none`
-    (no Monte Carlo), else MC_LEAST and more."""
+    """Why `n` is no Monte Carlo sample count and what to give instead (beginning with `n`), or None when it
+    is one: 0 where `none` (no Monte Carlo), else MC_LEAST and more."""
     fix = f"0 (no Monte Carlo) or a whole number >= {MC_LEAST}" if none else f"a whole number >= {MC_LEAST}"
     if isinstance(n, bool) or not isinstance(n, int) or n < 0:
-        return f"out of range; give {fix}"
+        return f"{n} is out of range; give {fix}"
     if n >= MC_LEAST or (n == 0 and none):
         return None
-    return (f"a Monte Carlo needs {MC_LEAST} or more samples for a sigma (a sample standard deviation divides "
-            f"by n - 1); give {fix}")
+    return (f"{n}: a Monte Carlo needs {MC_LEAST} or more samples for a sigma (a sample standard deviation "
+            f"divides by n - 1); give {fix}")
 
 
 def mc_count(n: int, what: str, none: bool = True) -> int:
@@ -221,7 +221,7 @@ def mc_count(n: int, what: str, none: bool = True) -> int:
     before any deck runs."""
     why = mc_refusal(n, none)
     if why:
-        raise ZfError(f"{what} {n}: {why}")
+        raise ZfError(f"{what} {why}")
     return n
 
 
