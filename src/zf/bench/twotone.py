@@ -15,7 +15,6 @@ from __future__ import annotations
 import math
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from zf.bench.runner import Deck, Result, out
 
@@ -84,6 +83,7 @@ def spectrum(res: Result) -> tuple[np.ndarray, np.ndarray]:
         raise ValueError(f"{res.deck.name}: the transient does not cover the analysis window")
     # cubic, not linear: linear interpolation of ngspice's uneven time points leaves an
     # error of (w*h)^2/8 (-40 dBc at 24 points per cycle) that lands in the IM3 bins
+    from scipy.interpolate import CubicSpline     # here, not at import: every zf command loads this module
     keep = np.concatenate(([True], np.diff(t) > 0))
     v = CubicSpline(t[keep], v[keep])(tu)
     # Hann window: every tone and product still sits on a bin (its energy spreads to the

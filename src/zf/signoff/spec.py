@@ -18,6 +18,7 @@ MC_LEAST, or none, fails wherever it is judged (measured_margin): a sigma needs 
 """
 from __future__ import annotations
 
+import copy
 import json
 import math
 from pathlib import Path
@@ -30,8 +31,23 @@ from zf.errors import ZfError
 SPEC = REPO / "spec" / "spec.yaml"
 
 
+_LOADED: dict = {}       # (path, text) -> the table as parsed and checked; load() hands out copies
+
+
 def load(path: Path = SPEC) -> dict:
-    d = yaml.safe_load(path.read_text())
+    """The table in `path`, checked (a one-line ZfError naming the row and field otherwise). The file is read
+    every time; the same text is parsed and checked once per process, and each caller gets its own copy."""
+    text = Path(path).read_text()
+    key = (str(Path(path).resolve()), text)
+    if key not in _LOADED:
+        if len(_LOADED) >= 64:
+            _LOADED.clear()
+        _LOADED[key] = _parse(path, text)
+    return copy.deepcopy(_LOADED[key])
+
+
+def _parse(path: Path, text: str) -> dict:
+    d = yaml.safe_load(text)
     ids = [r["id"] for r in d["rows"]]
     if len(ids) != len(set(ids)):
         raise ZfError(f"{path}: spec row ids repeat")
